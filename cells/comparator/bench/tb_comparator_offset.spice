@@ -1,0 +1,62 @@
+* tb_comparator_offset -- row comp.offset: input-referred offset, |mean| + 3 sigma over
+* 20 Monte Carlo samples with mismatch (tt_mm), seed fixed (setseed, mc_source per sample).
+* Per sample the differential input ramps -40 -> +40 mV and back at 1 mV per clock period
+* (100 MHz, 0.9 V common mode); the threshold is the mean of the input at the first "+"
+* decision going up and at the first "-" decision going down (cancels the ramp direction /
+* memory), so it resolves the offset to +/-0.5 mV.
+.include dut.spice
+.include corner_mm.spice
+.temp 27
+Vdd vdd 0 1.8
+Vss vss 0 0
+Vclk clk 0 pulse(0 1.8 5n 50p 50p 1.2n 10n)
+Vcm cm 0 0.9
+Vd d 0 pwl(0 -40m 0.8u 40m 1.6u -40m)
+Ep inp cm d 0 0.5
+En inn cm d 0 -0.5
+X1 inp inn clk outp outn vdd vss comparator
+Cp outp 0 10f
+Cn outn 0 10f
+.control
+setseed 1
+let n = 20
+* ok counts samples whose up and down switch points were both found inside the ramp
+let s1 = 0
+let s2 = 0
+let k = 0
+let ok = 0
+while k < n
+  mc_source
+  tran 50p 1.6u
+  let vod = v(outp) - v(outn)
+  * impossible values first: a failed .meas then shows instead of leaving the last sample's
+  let tup = -1
+  let tdn = -1
+  let vup = 1
+  let vdn = 1
+  meas tran tup when vod=0 rise=1 from=20n
+  meas tran tdn when vod=0 fall=1 from=0.8u
+  * the clock edge that made each decision, and the input it sampled
+  let eup = 5n + floor((tup - 5n) / 10n) * 10n
+  let edn = 5n + floor((tdn - 5n) / 10n) * 10n
+  meas tran vup find v(d) at=$&eup
+  meas tran vdn find v(d) at=$&edn
+  let off = 1e3 * (vup + vdn) / 2
+  let hyst = 1e3 * (vup - vdn)
+  echo "sample $&k offset_mV $&off updown_mV $&hyst"
+  let s1 = s1 + off
+  let s2 = s2 + off * off
+  if (abs(vup) lt 0.04) and (abs(vdn) lt 0.04)
+    let ok = ok + 1
+  end
+  let k = k + 1
+end
+let m = s1 / n
+let s = sqrt((s2 - n * m * m) / (n - 1))
+let spec = abs(m) + 3 * s
+echo "INFO comp.offset mean_mV $&m sigma_mV $&s samples $&ok"
+if ok eq n
+  echo "RESULT comp.offset $&spec"
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+* tb_comparator_tres -- row comp.tres: resolution time at 1 mV differential overdrive.
+* Clock: 100 MHz, high for one time slice Ts/K = 1.25 ns (50 % to 50 %), 50 ps edges.
+* Load: 10 fF per output (until the path network exists). Input common mode 0.9 V.
+* Overdrive is taken from the netlist's own threshold, as the term means: step 1 finds the
+* threshold with a slow ramp (0.1 mV per clock, up and down, mean of the two switch points);
+* a layout view can carry a few 100 uV of systematic offset that 1 mV would otherwise halve.
+* Step 2 applies threshold +1 / -1 / +1 mV in the slices starting at 5, 15, 25 ns (changed while
+* the latch resets), so the decisions at 15 ns and 25 ns each follow the opposite decision
+* (memory / hysteresis check). tres = clock edge (50 %) to |outp - outn| = 0.9 VDD, the worse
+* polarity; it counts only when each decision is right and still held at the end of its period.
+.include dut.spice
+.include corner.spice
+.temp 27
+Vdd vdd 0 1.8
+Vss vss 0 0
+Vclk clk 0 pulse(0 1.8 5n 50p 50p 1.2n 10n)
+Vcm cm 0 0.9
+* d = ramp + step + threshold (each altered between the two steps)
+Vramp d1 0 pwl(0 -10m 2u 10m 4u -10m)
+Vstep d2 d1 pwl(0 0 40n 0)
+Vth d d2 dc 0
+Ep inp cm d 0 0.5
+En inn cm d 0 -0.5
+X1 inp inn clk outp outn vdd vss comparator
+Cp outp 0 10f
+Cn outn 0 10f
+.control
+* step 1: threshold
+tran 50p 4u
+let vod = v(outp) - v(outn)
+meas tran tup when vod=0 rise=1 from=20n
+meas tran tdn when vod=0 fall=1 from=2u
+let eup = 5n + floor((tup - 5n) / 10n) * 10n
+let edn = 5n + floor((tdn - 5n) / 10n) * 10n
+meas tran vup find v(d) at=$&eup
+meas tran vdn find v(d) at=$&edn
+let vth = (vup + vdn) / 2
+let vth_mv = 1e3 * vth
+echo "INFO comp.vth_mV $&vth_mv"
+* step 2: +1 / -1 / +1 mV beyond the threshold
+alter @vramp[pwl] = [ 0 0 40n 0 ]
+alter @vstep[pwl] = [ 0 1m 9n 1m 9.05n -1m 19n -1m 19.05n 1m 40n 1m ]
+alter vth dc = $&vth
+tran 5p 36n
+let vod = v(outp) - v(outn)
+meas tran held1 find vod at=14.9n
+meas tran held2 find vod at=24.9n
+meas tran held3 find vod at=34.9n
+meas tran tfall trig v(clk) val=0.9 rise=1 td=14n targ vod val=-1.62 fall=1 td=14n
+meas tran trise trig v(clk) val=0.9 rise=1 td=24n targ vod val=1.62 rise=1 td=24n
+if (held1 gt 1.62) and (held2 lt -1.62) and (held3 gt 1.62)
+  let tres_ns = 1e9 * max(tfall, trise)
+  echo "RESULT comp.tres $&tres_ns"
+else
+  echo "tb_comparator_tres: a decision was wrong or not held: $&held1 $&held2 $&held3"
+end
+.endc
+.end

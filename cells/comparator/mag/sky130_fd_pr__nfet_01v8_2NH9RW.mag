@@ -1,0 +1,57 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797438267
+<< checkpaint >>
+rect -1293 1364 1293 1448
+rect -1321 1360 1321 1364
+rect -1333 -1391 1333 1360
+rect -1321 -1395 1321 -1391
+rect -1275 -1417 1275 -1395
+<< nmos >>
+rect -15 -131 15 69
+<< ndiff >>
+rect -73 57 -15 69
+rect -73 -119 -61 57
+rect -27 -119 -15 57
+rect -73 -131 -15 -119
+rect 15 57 73 69
+rect 15 -119 27 57
+rect 61 -119 73 57
+rect 15 -131 73 -119
+<< ndiffc >>
+rect -61 -119 -27 57
+rect 27 -119 61 57
+<< poly >>
+rect -33 141 33 157
+rect -33 107 -17 141
+rect 17 107 33 141
+rect -33 91 33 107
+rect -15 69 15 91
+rect -15 -157 15 -131
+<< polycont >>
+rect -17 107 17 141
+<< locali >>
+rect -33 107 -17 141
+rect 17 107 33 141
+rect -61 57 -27 73
+rect -61 -135 -27 -119
+rect 27 57 61 73
+rect 27 -135 61 -119
+<< viali >>
+rect -61 -119 -27 57
+rect 27 -119 61 57
+<< metal1 >>
+rect -67 57 -21 69
+rect -67 -119 -61 57
+rect -27 -119 -21 57
+rect -67 -131 -21 -119
+rect 21 57 67 69
+rect 21 -119 27 57
+rect 61 -119 67 57
+rect 21 -131 67 -119
+<< properties >>
+string gencell sky130_fd_pr__nfet_01v8
+string library sky130
+string parameters w 1 l 0.15 m 1 nf 1 diffcov 100 polycov 100 guard 0 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 1 botc 0 poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 class mosfet compatible {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt  sky130_fd_bs_flash__special_sonosfet_star  sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_05v0_nvt  sky130_fd_pr__nfet_03v3_nvt} full_metal 1 viasrc 100 viadrn 100 viagate 0 viagb 0 viagr 0 viagl 0 viagt 0
+<< end >>

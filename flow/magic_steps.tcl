@@ -1,0 +1,102 @@
+# magic_steps.tcl -- every Magic step of the flow, run in batch by flow/magic.sh:
+#   STEP=layout  CELL LAYSCRIPT OUTDIR      build the cell from its layout script, write .mag files
+#   STEP=drc     CELL MAG OUTDIR [SEARCH]   full DRC count + listing, then GDS for KLayout
+#   STEP=lvs     CELL MAG OUTDIR [SEARCH]   hierarchical extraction -> OUTDIR/CELL.spice
+#   STEP=rcx     CELL MAG OUTDIR [SEARCH] [RCX_IGNORE]  flat R+C extraction -> OUTDIR/CELL_rcx.spice
+# Parameters come from the environment. Any Tcl error exits 1 (Magic itself would exit 0).
+
+set ::flowdir [file dirname [file normalize [info script]]]
+set ::cwd0 [pwd]   ;# relative paths in the environment are relative to where make ran
+
+proc env_or {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+    if {$default eq ""} { error "environment variable $name is not set" }
+    return $default
+}
+
+# open the top cell from its .mag, with any extra search folders (a fixture's subcells)
+proc open_top {} {
+    set mag [file normalize [file join $::cwd0 [env_or MAG]]]
+    if {![file exists $mag]} { error "layout not found: $mag" }
+    foreach d [split [env_or SEARCH " "] " :"] { if {$d ne ""} { addpath [file normalize [file join $::cwd0 $d]] } }
+    addpath [file dirname $mag]
+    load [file rootname [file tail $mag]] -dereference
+    select top cell
+    return [file rootname [file tail $mag]]
+}
+
+proc step_layout {} {
+    set cell [env_or CELL]
+    set ::outdir [file normalize [env_or OUTDIR]]
+    set script [file normalize [env_or LAYSCRIPT]]
+    if {![file exists $script]} { error "layout script not found: $script" }
+    file mkdir $::outdir
+    foreach f [glob -nocomplain -directory $::outdir *.mag] { file delete $f }
+    cd $::outdir
+    uplevel #0 [list source $script]
+    if {[lsearch [cellname list allcells] $cell] < 0} { error "layout script $script made no cell '$cell'" }
+    load $cell
+    writeall force
+}
+
+proc step_drc {} {
+    set outdir [file normalize [env_or OUTDIR]]
+    file mkdir $outdir
+    cd $outdir
+    set top [open_top]
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n [drc list count total]
+    if {$n eq ""} { set n 0 }
+    set f [open [file join $outdir magic_drc.txt] w]
+    puts $f "count $n"
+    foreach {why boxes} [drc listall why] { puts $f "[llength $boxes] $why" }
+    close $f
+    gds write [file join $outdir $top.gds]
+}
+
+proc step_lvs {} {
+    set outdir [file normalize [env_or OUTDIR]]
+    file mkdir $outdir
+    cd $outdir
+    set top [open_top]
+    extract path $outdir
+    extract all
+    ext2spice lvs
+    ext2spice -p $outdir -o [file join $outdir $top.spice]
+}
+
+# Flat R+C extraction (extresist is unreliable on hierarchy). Nets in RCX_IGNORE (default the
+# supplies) keep their capacitance but get no resistor network: Magic models the substrate and
+# n-well under the devices as a one-dimensional chain of well resistors from device to device,
+# blind to the tap strips beside them, which on the comparator's input pair alone made a 4 mV
+# systematic offset that the real substrate (tapped 0.5 um away) does not have.
+proc step_rcx {} {
+    set outdir [file normalize [env_or OUTDIR]]
+    file mkdir $outdir
+    cd $outdir
+    set top [open_top]
+    cellname rename $top ${top}_hier
+    flatten $top
+    load $top
+    select top cell
+    extract path $outdir
+    extract do resistance
+    extract all
+    ext2sim labels on
+    ext2sim -p $outdir
+    extresist tolerance 10
+    foreach net [env_or RCX_IGNORE "VSS VDD"] { extresist ignore $net }
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -p $outdir -o [file join $outdir ${top}_rcx.spice]
+}
+
+if {[catch {step_[env_or STEP]} msg]} {
+    puts stderr "magic ([env_or STEP]): $msg"
+    exit 1
+}
+exit 0
