@@ -54,7 +54,7 @@ $(NET_RCX): $(MAG)
 	bash $(FLOW)/magic.sh rcx MAG=$(MAG) OUTDIR=$(RUN)/rcx
 
 define SIMRUN
-$(RUN)/$(1)-$(2)-$(3)/results.txt: $(CELLDIR)/bench/$(1).spice $(call view_netlist,$(3)) $(FLOW)/sim.sh
+$(RUN)/$(1)-$(2)-$(3)/results.txt: $(CELLDIR)/bench/$(1).spice $(wildcard $(CELLDIR)/bench/*.inc) $(call view_netlist,$(3)) $(FLOW)/sim.sh
 	bash $(FLOW)/sim.sh $$< $(2) $(3) $(call view_netlist,$(3)) $(RUN)/$(1)-$(2)-$(3)
 endef
 $(foreach r,$(RUNLIST),$(eval $(call SIMRUN,$(word 1,$(subst -, ,$(r))),$(word 2,$(subst -, ,$(r))),$(word 3,$(subst -, ,$(r))))))

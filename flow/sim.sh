@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # sim.sh BENCH CORNER VIEW DUT RUNDIR -- one ngspice bench run in a folder of its own.
 #   BENCH   ngspice deck with a .control block; it includes dut.spice and corner.spice
+#           (directly or through a *.inc file of its folder, copied along)
 #           (or corner_mm.spice for mismatch) and prints "RESULT <row-id> <value>" lines
 #   CORNER  tt ss ff sf fs (27 C, 1.8 V are set in the bench)
 #   VIEW    sch | rcx  (only a label: DUT is the netlist of that view)
@@ -18,6 +19,8 @@ case $view in sch|rcx) ;; *) echo "sim.sh: unknown view '$view' for $(basename "
 
 mkdir -p "$rundir"
 cp "$bench" "$rundir/bench.spice"
+# shared bench parts (*.inc beside the bench) travel with it
+for inc in "$(dirname "$bench")"/*.inc; do if [ -f "$inc" ]; then cp "$inc" "$rundir/"; fi; done
 cp "$dut" "$rundir/dut.spice"
 cd "$rundir"
 rm -f results.txt

@@ -4,19 +4,9 @@
 * so the held outputs and their 10 fF loads charge once per period. The clock source is not in
 * VDD: the clock buffers belong to the phase generator's budget.
 * Averaged over 10 whole periods after the first decision.
-.include dut.spice
+.include comparator_harness.inc
 .include corner.spice
-.temp 27
-Vdd vdd 0 1.8
-Vss vss 0 0
-Vclk clk 0 pulse(0 1.8 5n 50p 50p 1.2n 10n)
-Vcm cm 0 0.9
 Vd d 0 pulse(10m -10m 9n 50p 50p 9.95n 20n)
-Ep inp cm d 0 0.5
-En inn cm d 0 -0.5
-X1 inp inn clk outp outn vdd vss comparator
-Cp outp 0 10f
-Cn outn 0 10f
 .control
 tran 10p 126n
 meas tran iavg avg i(vdd) from=15n to=115n

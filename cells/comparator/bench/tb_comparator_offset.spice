@@ -4,19 +4,9 @@
 * (100 MHz, 0.9 V common mode); the threshold is the mean of the input at the first "+"
 * decision going up and at the first "-" decision going down (cancels the ramp direction /
 * memory), so it resolves the offset to +/-0.5 mV.
-.include dut.spice
+.include comparator_harness.inc
 .include corner_mm.spice
-.temp 27
-Vdd vdd 0 1.8
-Vss vss 0 0
-Vclk clk 0 pulse(0 1.8 5n 50p 50p 1.2n 10n)
-Vcm cm 0 0.9
 Vd d 0 pwl(0 -40m 0.8u 40m 1.6u -40m)
-Ep inp cm d 0 0.5
-En inn cm d 0 -0.5
-X1 inp inn clk outp outn vdd vss comparator
-Cp outp 0 10f
-Cn outn 0 10f
 .control
 setseed 1
 let n = 20

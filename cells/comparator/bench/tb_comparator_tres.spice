@@ -1,6 +1,5 @@
 * tb_comparator_tres -- row comp.tres: resolution time at 1 mV differential overdrive.
-* Clock: 100 MHz, high for one time slice Ts/K = 1.25 ns (50 % to 50 %), 50 ps edges.
-* Load: 10 fF per output (until the path network exists). Input common mode 0.9 V.
+* Stimulus, clock and load: comparator_harness.inc.
 * Overdrive is taken from the netlist's own threshold, as the term means: step 1 finds the
 * threshold with a slow ramp (0.1 mV per clock, up and down, mean of the two switch points);
 * a layout view can carry a few 100 uV of systematic offset that 1 mV would otherwise halve.
@@ -8,22 +7,12 @@
 * the latch resets), so the decisions at 15 ns and 25 ns each follow the opposite decision
 * (memory / hysteresis check). tres = clock edge (50 %) to |outp - outn| = 0.9 VDD, the worse
 * polarity; it counts only when each decision is right and still held at the end of its period.
-.include dut.spice
+.include comparator_harness.inc
 .include corner.spice
-.temp 27
-Vdd vdd 0 1.8
-Vss vss 0 0
-Vclk clk 0 pulse(0 1.8 5n 50p 50p 1.2n 10n)
-Vcm cm 0 0.9
 * d = ramp + step + threshold (each altered between the two steps)
 Vramp d1 0 pwl(0 -10m 2u 10m 4u -10m)
 Vstep d2 d1 pwl(0 0 40n 0)
 Vth d d2 dc 0
-Ep inp cm d 0 0.5
-En inn cm d 0 -0.5
-X1 inp inn clk outp outn vdd vss comparator
-Cp outp 0 10f
-Cn outn 0 10f
 .control
 * step 1: threshold
 tran 50p 4u
