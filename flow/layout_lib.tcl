@@ -1,9 +1,9 @@
 # layout_lib.tcl -- procs every cell's Magic layout script uses (sourced inside Magic, sky130A tech).
 #
-# Floorplan every cell follows: one row of kit-generated devices (sky130::*_01v8 gencells),
-# NMOS group left on the substrate, PMOS group right in one n-well; supplies run below the row
-# (substrate-tap guard ring = VSS, n-tap strip = VDD); every signal net gets one met2 track in a
-# channel above the row, reached by met1 risers (source/drain stripes and gate straps).
+# Floorplan every cell follows: one row of kit-generated devices (sky130::*_01v8 gencells) in
+# groups on the substrate or in n-wells; supplies run below the row (substrate-tap guard ring and
+# p-tap strips = VSS, n-tap strips = VDD); every signal net gets one met2 track in a channel
+# above the row, reached by met1 risers (source/drain stripes and gate straps).
 # Risers of different nets never share an x column, so the channel needs no other router.
 #
 # All coordinates are Magic internal units (sky130A: 1 unit = 0.005 um), snap internal.
@@ -117,24 +117,16 @@ proc lay::place {inst model w l nf x0 ydiff gate stripenets workdir {side r}} {
     return [expr {[lindex $bb 2] + $dx + 60}]
 }
 
-# Tap strip (diffusion + licon + li + mcon + met1), horizontal or vertical, centre line given.
+# Tap strip (diffusion + licon + li + mcon + met1) on a horizontal (y1 = y2) or vertical (x1 = x2)
+# centre line. Per layer: half-width across the strip, extension beyond its ends (li passes the
+# contact by 0.08 um along the strip, li.5).
 proc lay::tap_strip {type x1 y1 x2 y2} {
     variable STRIP_HALF
-    set h $STRIP_HALF
-    set ct [expr {$type eq "psub" ? "psubdiffcont" : "nsubdiffcont"}]
     set df [expr {$type eq "psub" ? "psubdiff" : "nsubdiff"}]
-    if {$y1 == $y2} {
-        paint_box $df [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x2+$h}] [expr {$y1+$h}]
-        paint_box $ct [expr {$x1-17}] [expr {$y1-17}] [expr {$x2+17}] [expr {$y1+17}]
-        paint_box locali [expr {$x1-33}] [expr {$y1-25}] [expr {$x2+33}] [expr {$y1+25}]
-        paint_box mcon [expr {$x1-17}] [expr {$y1-17}] [expr {$x2+17}] [expr {$y1+17}]
-        paint_box metal1 [expr {$x1-29}] [expr {$y1-29}] [expr {$x2+29}] [expr {$y1+29}]
-    } else {
-        paint_box $df [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x1+$h}] [expr {$y2+$h}]
-        paint_box $ct [expr {$x1-17}] [expr {$y1-17}] [expr {$x1+17}] [expr {$y2+17}]
-        paint_box locali [expr {$x1-25}] [expr {$y1-33}] [expr {$x1+25}] [expr {$y2+33}]
-        paint_box mcon [expr {$x1-17}] [expr {$y1-17}] [expr {$x1+17}] [expr {$y2+17}]
-        paint_box metal1 [expr {$x1-29}] [expr {$y1-29}] [expr {$x1+29}] [expr {$y2+29}]
+    set ct [expr {$type eq "psub" ? "psubdiffcont" : "nsubdiffcont"}]
+    foreach {layer across along} [list $df $STRIP_HALF $STRIP_HALF $ct 17 17 locali 25 33 mcon 17 17 metal1 29 29] {
+        if {$y1 == $y2} { set ex $along; set ey $across } else { set ex $across; set ey $along }
+        paint_box $layer [expr {$x1-$ex}] [expr {$y1-$ey}] [expr {$x2+$ex}] [expr {$y2+$ey}]
     }
 }
 
@@ -190,8 +182,7 @@ proc lay::route {ydown_list ytrack_list {pairs {}}} {
 
 # Draw each met2 track from its leftmost to its rightmost tap, also reaching the point
 # xend(net) where one is given (a pin or a landing on the guard ring).
-# pairs: nets of a differential pair get tracks of equal length (both span the union of the two), so their wiring capacitance matches and adds no systematic offset.
-proc lay::tracks {ytrack_list {xend_list {}} {pairs {}}} {
+proc lay::tracks {ytrack_list {xend_list {}}} {
     variable taps; variable TRW
     array set ytrack $ytrack_list
     array set xend $xend_list
@@ -206,10 +197,6 @@ proc lay::tracks {ytrack_list {xend_list {}} {pairs {}}} {
         }
         set x1($net) [expr {[tcl::mathfunc::min {*}$xs]-40}]
         set x2($net) [expr {[tcl::mathfunc::max {*}$xs]+40}]
-    }
-    foreach {a b} $pairs {
-        set x1($a) [set x1($b) [expr {min($x1($a), $x1($b))}]]
-        set x2($a) [set x2($b) [expr {max($x2($a), $x2($b))}]]
     }
     set h [expr {$TRW/2}]
     foreach net [array names ytrack] {
