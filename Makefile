@@ -18,7 +18,7 @@ all: signoff
 
 signoff:
 	@bash $(ROOT)/flow/kit.sh
-	@st=0; for c in $(CELLS); do $(MAKE) --no-print-directory -k CELL=$$c drc lvs sim || st=1; done; \
+	@st=0; for c in $(CELLS); do $(MAKE) --no-print-directory -k CELL=$$c drc lvs rcx sim || st=1; done; \
 	echo; echo "## umkd1s spec table"; echo; \
 	tclsh $(ROOT)/flow/check_spec.tcl -gates || st=1; exit $$st
 

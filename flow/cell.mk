@@ -1,5 +1,5 @@
 # flow/cell.mk -- the one Makefile pattern every cell uses; the top Makefile includes it when
-# CELL is set:  make CELL=<cell> netlist | layout | drc | lvs | rcx | sim | check | signoff | views
+# CELL is set:  make CELL=<cell> netlist | layout | drc | lvs | rcx | sim | check | signoff | views | datasheet
 # A cell is a folder cells/<cell>/ with xschem/<cell>.sch/.sym, layout/<cell>.tcl (Magic script)
 # and bench/<bench>.spice; which bench runs at which corner and view comes from the spec table.
 # Everything generated goes to runs/<cell>/, one folder per step and per bench run.
@@ -30,10 +30,9 @@ RUNLIST := $(shell tclsh $(FLOW)/check_spec.tcl -runlist $(CELL) | tr ' ' '-')
 RESULTS := $(foreach r,$(RUNLIST),$(RUN)/$(r)/results.txt)
 view_netlist = $(if $(filter sch,$(1)),$(NET_SIM),$(NET_RCX))
 
-.PHONY: netlist layout drc lvs rcx sim check signoff views
+.PHONY: netlist layout drc lvs rcx sim check signoff views datasheet
 netlist: $(NET_LVS) $(NET_SIM)
 layout: $(MAG)
-rcx: $(NET_RCX)
 sim: $(RESULTS)
 
 $(NET_LVS) $(NET_SIM) &: $(SCH) $(CELLDIR)/xschem/$(CELL).sym $(FLOW)/netlist.sh
@@ -53,6 +52,11 @@ lvs: $(MAG) $(NET_LVS)
 $(NET_RCX): $(MAG)
 	bash $(FLOW)/magic.sh rcx MAG=$(MAG) OUTDIR=$(RUN)/rcx
 
+# the R+C netlist must be the extracted circuit with its parasitics (pins, every device, C on
+# every signal net), else the rcx benches would measure something else
+rcx: $(NET_RCX) $(NET_LVS)
+	tclsh $(FLOW)/rcx_gate.tcl $(NET_RCX) $(NET_LVS) $(CELL) $(RUN)/rcx
+
 define SIMRUN
 $(RUN)/$(1)-$(2)-$(3)/results.txt: $(CELLDIR)/bench/$(1).spice $(wildcard $(CELLDIR)/bench/*.inc) $(call view_netlist,$(3)) $(FLOW)/sim.sh
 	bash $(FLOW)/sim.sh $$< $(2) $(3) $(call view_netlist,$(3)) $(RUN)/$(1)-$(2)-$(3)
@@ -64,8 +68,12 @@ check:
 
 # sign-off: every gate and bench (-k: all of them, even after a miss), then the verdict
 signoff:
-	@$(MAKE) --no-print-directory -k CELL=$(CELL) drc lvs sim; st=$$?; \
+	@$(MAKE) --no-print-directory -k CELL=$(CELL) drc lvs rcx sim; st=$$?; \
 	tclsh $(FLOW)/check_spec.tcl -block $(CELL) -gates || st=1; exit $$st
+
+# write the datasheet's figures block from the last sign-off run (by hand, like views)
+datasheet:
+	tclsh $(FLOW)/datasheet.tcl write $(CELL)
 
 # publish the generated layout as the cell's committed small view (run by hand, never by a flow)
 views: $(MAG)

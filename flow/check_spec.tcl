@@ -105,7 +105,9 @@ if {![file isdirectory $opt(-runs)]} { puts stderr "check_spec: warning: runs fo
 
 # --- results: key by bench,row,corner,view so a number written by the wrong
 # bench (e.g. a stale copy) is never credited to a row measured elsewhere.
-foreach rf [lsort [glob -nocomplain -types f $opt(-runs)/*/*/results.txt]] {
+# only the folders of cells the table names: runs/tests/ holds planted faults, never credited
+set celldirs [lmap b [lsort -unique $blocks] {file join $opt(-runs) $b}]
+foreach rf [lsort [concat {*}[lmap d $celldirs {glob -nocomplain -types f $d/*/results.txt}]]] {
     set dir [file tail [file dirname $rf]]
     if {![regexp {^(.+)-([^-]+)-([^-]+)$} $dir -> b c v]} continue
     set f [open $rf]; set n 0
@@ -198,12 +200,12 @@ if {![llength $unmet]} { puts "Unmet list: empty" } else {
 }
 foreach e $errs { puts "error: $e" }
 
-# Gate files (<runs>/<cell>/<step>/<gate>.gate: DRC, LVS) are per cell; a FAIL there blocks
+# Gate files (<runs>/<cell>/<step>/<gate>.gate: DRC, LVS, rcx) are per cell; a FAIL there blocks
 # like a spec FAIL, and so does a sign-off gate that never ran for a cell the spec table names.
 if {$opt(-gates)} {
     puts "\n| cell | gate | status | detail |\n|---|---|---|---|"
     set seen {}
-    foreach gf [lsort [glob -nocomplain -types f $opt(-runs)/*/*/*.gate]] {
+    foreach gf [lsort [concat {*}[lmap d $celldirs {glob -nocomplain -types f $d/*/*.gate}]]] {
         set cell [file tail [file dirname [file dirname $gf]]]
         if {$opt(-block) ne "" && $cell ne $opt(-block)} continue
         lappend seen $cell,[file rootname [file tail $gf]]
@@ -221,7 +223,7 @@ if {$opt(-gates)} {
         close $f
     }
     foreach cell [expr {$opt(-block) ne "" ? [list $opt(-block)] : [lsort -unique $blocks]}] {
-        foreach g {drc_magic drc_klayout lvs} {
+        foreach g {drc_magic drc_klayout lvs rcx} {
             if {"$cell,$g" ni $seen} { incr nl; incr nf; puts "| $cell | $g | FAIL | never ran (no $g.gate under $opt(-runs)/$cell) |" }
         }
     }

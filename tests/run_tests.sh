@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # run_tests.sh -- `make test`: the sign-off of every cell (gates, benches at tt/ss/ff on schematic
 # and R+C extraction, spec checker) and the tests that prove each gate can fail: planted faults
-# in tests/cases/ (project-written inputs), a missing or unknown kit, bad input.
+# in tests/cases/ (project-written inputs) or planted at run time on a copy of a generated file
+# (R+C netlist, results), a missing or unknown kit, bad input; and that the committed views and
+# datasheet figures are the ones this run produced.
 # Ends with a plain line "N passed, N failed"; exits non-zero if any test failed.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -70,6 +72,15 @@ run lvs_rejects_swapped_nets expect_fail 1 'lvs comparator: FAIL' \
 run lvs_fixture_w_fresh fresh "$CASES/comparator_w_changed.spice" $N/comparator.spice 1
 run lvs_rejects_changed_w expect_fail 1 'lvs comparator: FAIL.*property errors' \
     bash flow/lvs.sh runs/comparator/lvs/comparator.spice "$CASES/comparator_w_changed.spice" comparator "$T/lvs_w"
+# R+C: the rcx view must be the extracted circuit with its parasitics; a netlist that lost them,
+# or lost a device, must not stand in for the layout (planted on a copy of this run's netlist)
+RCX=runs/comparator/rcx/comparator_rcx.spice
+run rcx_rejects_missing_parasitics expect_fail 1 'rcx comparator: FAIL no parasitic resistor; no capacitance on' bash -c "
+    grep -vE '^[RC]' $RCX > '$T/rcx_bare.spice' &&
+    tclsh flow/rcx_gate.tcl '$T/rcx_bare.spice' $N/comparator.spice comparator '$T/rcx_bare'"
+run rcx_rejects_lost_device expect_fail 1 'rcx comparator: FAIL sky130_fd_pr__.*total W' bash -c "
+    sed '0,/^X/{/^X/d}' $RCX > '$T/rcx_lost.spice' &&
+    tclsh flow/rcx_gate.tcl '$T/rcx_lost.spice' $N/comparator.spice comparator '$T/rcx_lost'"
 # spec: a starved tail makes the comparator too slow; the checker must turn comp.tres to FAIL
 run slow_fixture_fresh fresh "$CASES/comparator_slow_tail.spice" $N/comparator_sim.spice 2
 run spec_rejects_slow_comparator bash -c "
@@ -81,7 +92,7 @@ run unmet_list_must_shrink expect_fail 1 'unmet list: comp.idd tt sch now passes
     { cat spec/unmet.md; echo '| comp.idd | tt | sch | planted by the test |'; } > '$T/unmet_planted.md' &&
     tclsh flow/check_spec.tcl -unmet '$T/unmet_planted.md' -rows comp.idd -corners tt -views sch"
 
-echo "== committed views"
+echo "== committed views and datasheets"
 # the .mag files under cells/<cell>/mag are the generated layout, not a hand-edited copy
 for c in comparator; do
     run "views_current_$c" bash -c "
@@ -89,7 +100,16 @@ for c in comparator; do
             cmp -s <(grep -v '^timestamp' \$f) <(grep -v '^timestamp' '$ROOT/runs/$c/layout/'\$f) || { echo \"stale view: cells/$c/mag/\$f (run make CELL=$c views)\"; exit 1; }
         done
         [ \$(ls | wc -l) -eq \$(ls '$ROOT/runs/$c/layout/'*.mag | wc -l) ] || { echo 'view count differs'; exit 1; }"
+    # the datasheet's figures are this run's (within 1 %); a changed figure must be caught
+    run "datasheet_current_$c" tclsh flow/datasheet.tcl check $c
 done
+run datasheet_rejects_stale_figure expect_fail 1 'datasheet comparator: STALE' bash -c "
+    mkdir -p '$T/stale' && cp -r runs/comparator '$T/stale/' &&
+    sed -i 's/^comp.tres \([0-9.]*\)/comp.tres 1\1/' '$T/stale/comparator/tb_comparator_tres-tt-sch/results.txt' &&
+    tclsh flow/datasheet.tcl check comparator '$T/stale'"
+
+echo "== the sign-off verdict counts only the cells' own runs (planted faults above stay out)"
+run signoff_verdict_after_faults tclsh flow/check_spec.tcl -gates
 
 echo
 [ $fail -eq 0 ] || echo "failed: ${failed[*]}"

@@ -1,0 +1,122 @@
+#!/usr/bin/env tclsh
+# rcx_gate.tcl RCX_SPICE SCH_LVS_SPICE CELL OUTDIR -- is the R+C netlist really the extracted
+# circuit with its parasitics? The rcx view replaces the schematic in every bench, so a netlist
+# that lost its parasitics (or a device, or its pin order) would pass the spec rows silently.
+# Pass only when
+#   - .subckt CELL has the schematic's pins in the schematic's order (benches connect by position),
+#   - every (model, L) has the schematic's total W (fingers and m summed), so no device is lost,
+#   - the netlist holds parasitic resistors, and every signal net of the schematic carries
+#     capacitance (supplies are not asked: they get no resistor network, see magic_steps.tcl).
+# Writes OUTDIR/rcx.gate ("rcx PASS|FAIL <detail>") and OUTDIR/rcx_caps.txt (total C per net,
+# fF: coupling counted on both nets); exits 1 on FAIL, 2 on bad input.
+
+proc die {msg} { puts stderr "rcx_gate: error: $msg"; exit 2 }
+if {[llength $argv] != 4} { die "usage: tclsh rcx_gate.tcl RCX_SPICE SCH_LVS_SPICE CELL OUTDIR" }
+lassign $argv rcx sch cell outdir
+
+# SPICE lines of one .subckt, continuation lines joined; returns {pins cards}
+proc read_subckt {file cell} {
+    if {![file readable $file]} { die "netlist not found: $file" }
+    set f [open $file]; set text [read $f]; close $f
+    set cards {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        lappend cards $line
+    }
+    set pins {}; set body {}; set in 0
+    foreach c $cards {
+        set w [regexp -all -inline {\S+} $c]
+        if {!$in} {
+            if {[string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq $cell} {
+                set in 1; set pins [lrange $w 2 end]
+            }
+            continue
+        }
+        if {[string equal -nocase [lindex $w 0] .ends]} break
+        lappend body $w
+    }
+    if {!$in} { die "$file: no '.subckt $cell'" }
+    return [list $pins $body]
+}
+
+# number with a SPICE scale suffix -> value in the suffix-free unit
+proc num {s} {
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[afpnumk]?)} $s -> v u]} { return "" }
+    set k [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 a 1e-18} [string tolower $u]]
+    return [expr {$v * $k}]
+}
+proc param {words name} {
+    foreach w $words { if {[regexp -nocase "^${name}=(.+)\$" $w -> v]} { return $v } }
+    return ""
+}
+proc root {net} { return [lindex [split $net .] 0] }
+
+lassign [read_subckt $sch $cell] spins sbody
+lassign [read_subckt $rcx $cell] rpins rbody
+set why {}
+if {$rpins ne $spins} { lappend why "pins '$rpins' differ from the schematic's '$spins'" }
+
+# total W per model and L; schematic W is a device's total over its fingers (kit symbols)
+foreach {body arr} [list $sbody SW $rbody RW] {
+    foreach w $body {
+        if {![string match -nocase x* [lindex $w 0]]} continue
+        set model [lindex $w 5]
+        if {![string match sky130_fd_pr__* $model]} continue
+        set m 1
+        foreach p {m mult} { set v [param $w $p]; if {$v ne "" && [string is double -strict $v]} { set m [expr {$m * $v}] } }
+        set key "$model L=[format %.3f [num [param $w l]]]"
+        set W [num [param $w w]]
+        if {$W eq ""} { die "device without W: [join $w]" }
+        if {![info exists ${arr}($key)]} { set ${arr}($key) 0 }
+        set ${arr}($key) [expr {[set ${arr}($key)] + $W * $m}]
+    }
+}
+foreach key [lsort -unique [concat [array names SW] [array names RW]]] {
+    foreach a {SW RW} { if {![info exists ${a}($key)]} { set ${a}($key) 0 } }
+    if {abs($SW($key) - $RW($key)) > 1e-3 * max($SW($key), $RW($key))} {
+        lappend why "$key: total W [format %g $RW($key)] um extracted vs [format %g $SW($key)] um in the schematic"
+    }
+}
+
+# signal nets of the schematic: every net a device or pin touches, but the supplies
+set supplies {VDD VSS vdd vss}
+set nets {}
+foreach p $spins { if {$p ni $supplies} { lappend nets $p } }
+foreach w $sbody {
+    if {![string match -nocase x* [lindex $w 0]]} continue
+    foreach n [lrange $w 1 4] { if {$n ni $supplies && $n ni $nets} { lappend nets $n } }
+}
+set nr 0; set nc 0
+foreach w $rbody {
+    switch -glob -- [string tolower [lindex $w 0]] {
+        r* { incr nr }
+        c* {
+            set v [num [lindex $w 3]]
+            if {$v eq ""} { die "$rcx: capacitor value '[lindex $w 3]' is not a number" }
+            incr nc
+            foreach n [lsort -unique [list [root [lindex $w 1]] [root [lindex $w 2]]]] {
+                if {$n eq "0"} continue
+                if {![info exists C($n)]} { set C($n) 0 }
+                set C($n) [expr {$C($n) + $v}]
+            }
+        }
+    }
+}
+if {$nr == 0} { lappend why "no parasitic resistor" }
+set bare {}
+foreach n $nets { if {![info exists C($n)] || $C($n) <= 0} { lappend bare $n } }
+if {[llength $bare]} { lappend why "no capacitance on [join $bare {, }]" }
+
+file mkdir $outdir
+set f [open [file join $outdir rcx_caps.txt] w]
+foreach n [lsort [array names C]] { puts $f "$n [format %.2f [expr {$C($n) * 1e15}]]" }
+close $f
+if {![llength $why]} {
+    set verdict "PASS [llength [array names RW]] device kinds with the schematic's W, $nr R, $nc C, all [llength $nets] signal nets loaded"
+} else {
+    set verdict "FAIL [join $why {; }]"
+}
+set f [open [file join $outdir rcx.gate] w]; puts $f "rcx $verdict"; close $f
+puts "rcx $cell: $verdict"
+exit [expr {[llength $why] > 0}]

@@ -16,7 +16,7 @@ rows measured on the schematic and on the R+C-extracted layout at tt, ss and ff.
     make test     # the tests: sign-off, benches at 3 corners x 2 views, checker, planted faults
 
 Both end non-zero on a miss. `.ci/run` runs exactly `make test`. One cell, one step:
-`make CELL=comparator drc` (also `netlist layout lvs rcx sim check signoff views`).
+`make CELL=comparator drc` (also `netlist layout lvs rcx sim check signoff views datasheet`).
 A missing or unknown kit stops every step with a message starting `nokit`.
 
 Tools (all from the machine, nothing installed by the project): xschem 3.4, Magic 8.3, netgen
@@ -33,7 +33,9 @@ Tools (all from the machine, nothing installed by the project): xschem 3.4, Magi
 | `flow/layout_lib.tcl` | layout procs shared by cells: kit-generator placement, risers, met2 channel, guard ring, taps |
 | `flow/magic_steps.tcl`, `magic.sh` | Magic batch steps: layout, DRC + GDS, LVS extraction, R+C extraction |
 | `flow/drc.sh`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates, the xschem netlister, one ngspice run, the kit check |
-| `flow/check_spec.tcl` | the spec checker: `| row | corner | view | value | limit | margin | status |` |
+| `flow/check_spec.tcl` | the spec checker: `| row | corner | view | value | limit | margin | status |`, then the gate verdicts |
+| `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, and capacitance on every signal net |
+| `flow/datasheet.tcl` | writes a datasheet's figures block from a run (`make CELL=<cell> datasheet`); `make test` checks it is current |
 | `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults) |
 
 Generated files go to `runs/<cell>/<step>/` and `runs/<cell>/<bench>-<corner>-<view>/` (one
@@ -44,7 +46,7 @@ extraction output and logs are never committed.
 
 | cell | status | datasheet |
 |---|---|---|
-| `comparator` | signed off: DRC 0 (Magic, KLayout), LVS unique match, 13 spec lines pass | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
+| `comparator` | signed off: DRC 0 (Magic, KLayout), LVS unique match, R+C netlist complete, 13 spec lines pass | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
 
 The other blocks of the brief (8-phase clock generator, integrator op-amp with CMFB, path network
 with delta blocks, bootstrapped switch, bias cell) and the modulator-level rows (SNDR, supply
