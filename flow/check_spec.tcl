@@ -3,13 +3,19 @@
 #
 # usage: tclsh flow/check_spec.tcl ?-spec FILE? ?-unmet FILE? ?-runs DIR?
 #            ?-block NAME? ?-rows GLOB? ?-corners LIST? ?-views LIST? ?-gates?
-#        or: tclsh flow/check_spec.tcl -runlist BLOCK   (the runs the table asks of a block)
-# Exit 0 = all binding rows pass, 1 = a failure, 2 = bad input (the
-# message names the file and line so CI logs point straight at it).
+#    or: tclsh flow/check_spec.tcl ?-spec FILE? -runlist BLOCK   the runs the table asks of a block:
+#            "<bench> <corner> <view> <rc>" a line (rc: extraction style of the view, - for sch)
+#    or: tclsh flow/check_spec.tcl ?-spec FILE? -corner NAME     a corner's conditions:
+#            "<device> <rc> <temp> <vdd> <role>"
+#    or: tclsh flow/check_spec.tcl ?-spec FILE? -lines BLOCK|*   every line the table defines:
+#            "spec <id> <corner> <view> <op> <limit> <gating 0|1>" and
+#            "xc <id> <xbench> <corner> <view> <tol>"  (the generated limit-edge tests read these)
+# Exit 0 = all gating lines pass, 1 = a failure, 2 = bad input (the message names the file and
+# line so CI logs point straight at it).
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
 set usage "usage: tclsh flow/check_spec.tcl ?-spec FILE? ?-unmet FILE? ?-runs DIR?\
-?-block NAME? ?-rows GLOB? ?-corners LIST? ?-views LIST? ?-gates? | -runlist BLOCK"
+?-block NAME? ?-rows GLOB? ?-corners LIST? ?-views LIST? ?-gates? | -runlist BLOCK | -corner NAME | -lines BLOCK"
 
 proc die {msg} { puts stderr "check_spec: error: $msg"; exit 2 }
 
@@ -17,7 +23,7 @@ proc die {msg} { puts stderr "check_spec: error: $msg"; exit 2 }
 proc splitlist {s} { return [regexp -all -inline {[^\s,]+} $s] }
 
 array set opt [list -spec $repo/spec/spec_table.md -unmet $repo/spec/unmet.md \
-    -runs $repo/runs -rows * -corners {} -views {} -gates 0 -runlist {} -block {}]
+    -runs $repo/runs -rows * -corners {} -views {} -gates 0 -runlist {} -block {} -corner {} -lines {}]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {$a eq "-gates"} { set opt(-gates) 1; continue }
@@ -55,8 +61,45 @@ proc read_table {file head ncol} {
     return $rows
 }
 
-# --- spec table: validate every row, even those filtered out, so a broken
-# row cannot hide behind a -rows filter.
+# --- conditions: every corner a row may name
+set corners_all {}
+foreach r [read_table $opt(-spec) "| corner |" 8] {
+    lassign $r n cells
+    lassign $cells cn dev rc temp vdd cviews role why
+    set where "$opt(-spec):$n: corner '$cn'"
+    if {$cn eq "" || [info exists K($cn)] || [string match *-* $cn]} { die "$where: empty, duplicate or contains '-'" }
+    if {$dev ni {tt ss ff sf fs}} { die "$where: device section '$dev' not tt ss ff sf fs" }
+    if {$rc ni {nom hrhc lrlc hrlc lrhc}} { die "$where: rc '$rc' not nom hrhc lrlc hrlc lrhc" }
+    if {![string is double -strict $temp] || $temp < -55 || $temp > 150} { die "$where: temp '$temp' not a number in -55..150" }
+    if {![string is double -strict $vdd] || $vdd <= 0 || $vdd > 1.98} { die "$where: vdd '$vdd' not a number in 0..1.98" }
+    if {![llength $cviews] || [llength [lsearch -all -inline -not -regexp $cviews {^(sch|rcx)$}]]} { die "$where: views '$cviews' not sch and/or rcx" }
+    if {$role ni {signoff stretch rcref}} { die "$where: role '$role' not signoff stretch rcref" }
+    set K($cn) [list $dev $rc $temp $vdd $cviews $role]
+    lappend corners_all $cn
+}
+
+# -corner NAME: the conditions a run at that corner uses (flow/sim.sh reads them)
+if {$opt(-corner) ne ""} {
+    if {![info exists K($opt(-corner))]} { die "unknown corner '$opt(-corner)' (conditions of $opt(-spec): $corners_all)" }
+    lassign $K($opt(-corner)) dev rc temp vdd - role
+    puts "$dev $rc $temp $vdd $role"
+    exit 0
+}
+
+# --- benches: the stimulus conditions each bench reports
+foreach r [read_table $opt(-spec) "| bench |" 6] {
+    lassign $r n cells
+    lassign $cells b tclk thigh cload unit note
+    set where "$opt(-spec):$n: bench '$b'"
+    if {$b eq "" || [info exists BC($b)]} { die "$where: empty or duplicate" }
+    foreach {x name} [list $tclk tclk $thigh thigh $cload cload] {
+        if {$x ne "-" && ![string is double -strict $x]} { die "$where: $name '$x' not a number or -" }
+    }
+    set BC($b) [list $tclk $thigh $cload $unit]
+}
+
+# --- spec rows: validate every row, even those filtered out, so a broken row cannot hide
+# behind a -rows filter.
 set spec {}; set blocks {}
 foreach r [read_table $opt(-spec) "| id |" 12] {
     lassign $r n cells
@@ -68,26 +111,79 @@ foreach r [read_table $opt(-spec) "| id |" 12] {
     if {![string is double -strict $limit]} { die "$where: limit '$limit' not a number" }
     if {$brief ne "-" && ![string is double -strict $brief]} { die "$where: brief '$brief' not a number or -" }
     if {$bench eq "" || [string match *-* $bench]} { die "$where: bench '$bench' empty or contains '-'" }
+    if {![info exists BC($bench)]} { die "$where: bench '$bench' has no line in the Benches table" }
     if {![llength $corners] || ![llength $views]} { die "$where: empty corners or views" }
+    foreach c $corners { if {![info exists K($c)]} { die "$where: corner '$c' is not in the Conditions table" } }
+    foreach v $views { if {$v ni {sch rcx}} { die "$where: view '$v' not sch or rcx" } }
     set S($id) [list $bench $kind $op $limit $unit $corners $views $brief]
     lappend blocks $block
     set B($id) $block
     lappend spec $id
 }
 
-# -runlist BLOCK: print the runs the spec asks of one block, "<bench> <corner> <view>" a line
-# (the cell Makefile builds its simulation targets from this, so the table is the only list).
+# --- cross-checks: a second bench per reported figure
+set xcs {}
+foreach r [read_table $opt(-spec) "| row | xbench |" 6] {
+    lassign $r n cells
+    lassign $cells id xb corners views tol catches
+    set where "$opt(-spec):$n: cross-check of '$id'"
+    if {![info exists S($id)]} { die "$where: row '$id' is not in the Rows table" }
+    if {[info exists X($id)]} { die "$where: duplicate" }
+    if {$xb eq [lindex $S($id) 0] || [string match *-* $xb]} { die "$where: xbench '$xb' is the row's own bench or contains '-'" }
+    if {![info exists BC($xb)]} { die "$where: bench '$xb' has no line in the Benches table" }
+    if {![string is double -strict $tol] || $tol <= 0 || $tol >= 1} { die "$where: tol '$tol' not a fraction in (0, 1)" }
+    foreach c $corners { if {![info exists K($c)]} { die "$where: corner '$c' is not in the Conditions table" } }
+    foreach v $views { if {$v ni {sch rcx}} { die "$where: view '$v' not sch or rcx" } }
+    set X($id) [list $xb $corners $views $tol]
+    lappend xcs $id
+}
+
+# the (corner, view) lines of a row or cross-check: its corners x views, where the corner applies
+proc lines_of {corners views} {
+    set out {}
+    foreach c $corners { foreach v $views { if {$v in [lindex $::K($c) 4]} { lappend out [list $c $v] } } }
+    return $out
+}
+# does a line gate? only a binding row at a signoff corner
+proc gating {id c} { return [expr {[lindex $::S($id) 1] eq "binding" && [lindex $::K($c) 5] eq "signoff"}] }
+
+# -runlist BLOCK: "<bench> <corner> <view> <rc>" for every run the table asks of a block (the
+# cell Makefile builds its simulation and extraction targets from this: the table is the only list)
 if {$opt(-runlist) ne ""} {
+    set seen {}
     foreach id $spec {
-        lassign $S($id) bench - - - - corners views
         if {$B($id) ne $opt(-runlist)} continue
-        foreach c $corners { foreach v $views { puts "$bench $c $v" } }
+        lassign $S($id) bench - - - - corners views
+        set runs [lmap cv [lines_of $corners $views] {list $bench {*}$cv}]
+        if {[info exists X($id)]} {
+            lassign $X($id) xb xcorners xviews
+            lappend runs {*}[lmap cv [lines_of $xcorners $xviews] {list $xb {*}$cv}]
+        }
+        foreach r $runs {
+            lassign $r b c v
+            set line "$b $c $v [expr {$v eq "rcx" ? [lindex $K($c) 1] : "-"}]"
+            if {$line ni $seen} { lappend seen $line; puts $line }
+        }
     }
     exit 0
 }
 
-# --- unmet list: each entry must name a real binding row and a corner/view
-# that row is measured at, else it could never match and never shrink.
+# -lines BLOCK: every spec and cross-check line of a block (or * for all)
+if {$opt(-lines) ne ""} {
+    foreach id $spec {
+        if {![string match $opt(-lines) $B($id)]} continue
+        lassign $S($id) - - op limit - corners views
+        foreach cv [lines_of $corners $views] { puts "spec $id [join $cv] $op $limit [gating $id [lindex $cv 0]]" }
+        if {[info exists X($id)]} {
+            lassign $X($id) xb xcorners xviews tol
+            foreach cv [lines_of $xcorners $xviews] { puts "xc $id $xb [join $cv] $tol" }
+        }
+    }
+    exit 0
+}
+
+# --- unmet list: each entry must name a binding row and a signoff corner/view it is measured
+# at, else it could never match and never shrink.
 set unmet {}
 foreach r [read_table $opt(-unmet) "| row |" 4] {
     lassign $r n cells
@@ -97,15 +193,16 @@ foreach r [read_table $opt(-unmet) "| row |" 4] {
     lassign $S($id) - kind - - - corners views
     if {$kind ne "binding"} { die "$where: row '$id' is a stretch row; only binding rows belong here" }
     if {$c ne "*" && $c ni $corners} { die "$where: row '$id' has no corner '$c'" }
+    if {$c ne "*" && [lindex $K($c) 5] ne "signoff"} { die "$where: corner '$c' is not a signoff corner; only gating lines belong here" }
     if {$v ne "*" && $v ni $views} { die "$where: row '$id' has no view '$v'" }
     lappend unmet [list $id $c $v $why]
 }
 
 if {![file isdirectory $opt(-runs)]} { puts stderr "check_spec: warning: runs folder $opt(-runs) not found; every value is missing" }
 
-# --- results: key by bench,row,corner,view so a number written by the wrong
-# bench (e.g. a stale copy) is never credited to a row measured elsewhere.
-# only the folders of cells the table names: runs/tests/ holds planted faults, never credited
+# --- results: key by bench,row,corner,view so a number written by the wrong bench (e.g. a stale
+# copy) is never credited to a row measured elsewhere. Only the folders of cells the table
+# names: runs/tests/ holds planted faults, never credited.
 set celldirs [lmap b [lsort -unique $blocks] {file join $opt(-runs) $b}]
 foreach rf [lsort [concat {*}[lmap d $celldirs {glob -nocomplain -types f $d/*/results.txt}]]] {
     set dir [file tail [file dirname $rf]]
@@ -131,59 +228,120 @@ proc unmet_match {id c v} {
     }
     return 0
 }
+proc keep_row {id} {
+    if {$::opt(-block) ne "" && $::B($id) ne $::opt(-block)} { return 0 }
+    foreach g [splitlist $::opt(-rows)] { if {[string match $g $id]} { return 1 } }
+    return 0
+}
+proc keep_line {c v} {
+    set fc [splitlist $::opt(-corners)]; set fv [splitlist $::opt(-views)]
+    return [expr {(![llength $fc] || $c in $fc) && (![llength $fv] || $v in $fv)}]
+}
 
-set fcorn [splitlist $opt(-corners)]; set fview [splitlist $opt(-views)]
 set nl 0; set np 0; set nf 0; set nu 0; set errs {}
 puts "| row | corner | view | value | limit | margin | status |"
 puts "|---|---|---|---|---|---|---|"
 foreach id $spec {
-    set keep 0
-    foreach g [splitlist $opt(-rows)] { if {[string match $g $id]} { set keep 1 } }
-    if {$opt(-block) ne "" && $B($id) ne $opt(-block)} continue
-    if {!$keep} continue
+    if {![keep_row $id]} continue
     lassign $S($id) bench kind op limit unit corners views brief
     set lim "$op $limit $unit"
     if {$brief ne "-" && $brief != $limit} { append lim " (brief $brief)" }
-    foreach c $corners {
-        if {[llength $fcorn] && $c ni $fcorn} continue
-        foreach v $views {
-            if {[llength $fview] && $v ni $fview} continue
-            incr nl
-            set key [list $bench $id $c $v]
-            if {[info exists R($key)]} {
-                set x $R($key)
-                set m [expr {$op eq "<=" ? $limit - $x : $x - $limit}]
-                set val "[format %.4g $x] $unit"
-                set mar "[format %+.4g $m] $unit"
-                # A zero limit has no meaningful relative margin.
-                if {$limit != 0} { append mar [format " (%.1f %%)" [expr {100.0 * $m / abs($limit)}]] }
-                set ok [expr {$m >= 0}]
-            } else {
-                set val missing; set mar ""; set ok 0
-            }
-            if {$kind eq "stretch"} {
-                # Stretch rows are reported but never gate CI.
-                set st [expr {$ok ? "PASS" : ($val eq "missing" ? "missing (stretch)" : "MISS (stretch)")}]
-            } elseif {[unmet_match $id $c $v]} {
-                # The unmet list may only shrink: a listed row that passes
-                # is a failure until someone deletes its line.
-                if {$ok} {
-                    set st PASS-BUT-LISTED; incr nf
-                    lappend errs "unmet list: $id $c $v now passes: remove it from spec/unmet.md"
-                } else { set st UNMET; incr nu }
-            } else {
-                set st [expr {$ok ? "PASS" : "FAIL"}]
-                if {!$ok} { incr nf }
-            }
-            if {$st eq "PASS"} { incr np }
-            set ST($id,$c,$v) $st
-            puts "| $id | $c | $v | $val | $lim | $mar | $st |"
+    foreach cv [lines_of $corners $views] {
+        lassign $cv c v
+        if {![keep_line $c $v]} continue
+        incr nl
+        set key [list $bench $id $c $v]
+        if {[info exists R($key)]} {
+            set x $R($key)
+            set m [expr {$op eq "<=" ? $limit - $x : $x - $limit}]
+            set val "[format %.4g $x] $unit"
+            set mar "[format %+.4g $m] $unit"
+            # A zero limit has no meaningful relative margin.
+            if {$limit != 0} { append mar [format " (%.1f %%)" [expr {100.0 * $m / abs($limit)}]] }
+            set ok [expr {$m >= 0}]
+        } else {
+            set val missing; set mar ""; set ok 0
         }
+        if {![gating $id $c]} {
+            # stretch rows, and lines at stretch / rcref corners, are reported but never gate CI
+            set tag [expr {$kind eq "stretch" ? "stretch" : [lindex $K($c) 5]}]
+            set st [expr {$ok ? "PASS" : ($val eq "missing" ? "missing ($tag)" : "MISS ($tag)")}]
+        } elseif {[unmet_match $id $c $v]} {
+            # The unmet list may only shrink: a listed line that passes is a failure until
+            # someone deletes its entry.
+            if {$ok} {
+                set st PASS-BUT-LISTED; incr nf
+                lappend errs "unmet list: $id $c $v now passes: remove it from spec/unmet.md"
+            } else { set st UNMET; incr nu }
+        } else {
+            set st [expr {$ok ? "PASS" : "FAIL"}]
+            if {!$ok} { incr nf }
+        }
+        if {$st eq "PASS"} { incr np }
+        set ST($id,$c,$v) $st
+        puts "| $id | $c | $v | $val | $lim | $mar | $st |"
     }
 }
 
 # A typo in -rows must not turn into a silent green run.
 if {$nl == 0} { die "no spec line matches -rows '$opt(-rows)' -corners '$opt(-corners)' -views '$opt(-views)'" }
+
+# --- RC-corner shift: each rcref corner against the signoff corner with the same devices,
+# temperature and supply (printed, gates nothing)
+set shift {}
+foreach rc $corners_all {
+    lassign $K($rc) dev - temp vdd - role
+    if {$role ne "rcref"} continue
+    foreach sc $corners_all {
+        lassign $K($sc) sdev src stemp svdd - srole
+        if {$srole ne "signoff" || $sdev ne $dev || $stemp != $temp || $svdd != $vdd} continue
+        foreach id $spec {
+            if {![keep_row $id]} continue
+            lassign $S($id) bench - - - unit
+            set a [list $bench $id $sc rcx]; set b [list $bench $id $rc rcx]
+            if {![info exists R($a)] || ![info exists R($b)]} continue
+            set d [expr {$R($a) - $R($b)}]
+            set pct [expr {$R($b) != 0 ? [format " (%+.1f %%)" [expr {100.0 * $d / abs($R($b))}]] : ""}]
+            lappend shift "| $id | $sc | $src | [format %.4g $R($a)] $unit | [format %.4g $R($b)] $unit | [format %+.4g $d] $unit$pct |"
+        }
+    }
+}
+if {[llength $shift]} {
+    puts "\nRC-corner shift on the R+C view (corner extraction against nominal, same devices):\n"
+    puts "| row | corner | rc | value | value with nominal RC | shift |\n|---|---|---|---|---|---|"
+    foreach l $shift { puts $l }
+}
+
+# --- cross-checks: they gate, like a spec line (a disagreement means one bench is wrong)
+set xl {}
+foreach id $xcs {
+    if {![keep_row $id]} continue
+    lassign $S($id) bench - - - unit
+    lassign $X($id) xb xcorners xviews tol
+    foreach cv [lines_of $xcorners $xviews] {
+        lassign $cv c v
+        if {![keep_line $c $v]} continue
+        incr nl
+        set a [list $bench $id $c $v]; set b [list $xb $id $c $v]
+        if {[info exists R($a)] && [info exists R($b)]} {
+            set d [expr {$R($b) - $R($a)}]
+            set rel [expr {$R($a) != 0 ? abs($d) / abs($R($a)) : ($d == 0 ? 0 : 1e9)}]
+            set ok [expr {$rel <= $tol}]
+            set txt "| $id | $c | $v | [format %.4g $R($a)] $unit | [format %.4g $R($b)] $unit | [format %+.3g $d] $unit ([format %.1f [expr {100.0 * $rel}]] %) | [format %g [expr {100.0 * $tol}]] % |"
+        } else {
+            set ok 0
+            set txt "| $id | $c | $v | [expr {[info exists R($a)] ? "[format %.4g $R($a)] $unit" : "missing"}] | [expr {[info exists R($b)] ? "[format %.4g $R($b)] $unit" : "missing"}] | | [format %g [expr {100.0 * $tol}]] % |"
+        }
+        if {$ok} { incr np } else { incr nf }
+        lappend xl "$txt [expr {$ok ? "PASS" : "FAIL"}] |"
+    }
+}
+if {[llength $xl]} {
+    puts "\nCross-checks (second bench against the row's bench):\n"
+    puts "| row | corner | view | first | second | difference | tol | status |\n|---|---|---|---|---|---|---|---|"
+    foreach l $xl { puts $l }
+}
+
 puts ""
 if {![llength $unmet]} { puts "Unmet list: empty" } else {
     puts "Unmet list (spec/unmet.md):"
@@ -200,15 +358,15 @@ if {![llength $unmet]} { puts "Unmet list: empty" } else {
 }
 foreach e $errs { puts "error: $e" }
 
-# Gate files (<runs>/<cell>/<step>/<gate>.gate: DRC, LVS, rcx) are per cell; a FAIL there blocks
-# like a spec FAIL, and so does a sign-off gate that never ran for a cell the spec table names.
+# Gate files (<runs>/<cell>/<step>/<gate>.gate: DRC, LVS, rcx per RC corner) are per cell; a FAIL
+# there blocks like a spec FAIL, and so does a sign-off gate that never ran for a cell the spec
+# table names (one rcx gate per RC corner its runs use).
 if {$opt(-gates)} {
     puts "\n| cell | gate | status | detail |\n|---|---|---|---|"
     set seen {}
     foreach gf [lsort [concat {*}[lmap d $celldirs {glob -nocomplain -types f $d/*/*.gate}]]] {
         set cell [file tail [file dirname [file dirname $gf]]]
         if {$opt(-block) ne "" && $cell ne $opt(-block)} continue
-        lappend seen $cell,[file rootname [file tail $gf]]
         set f [open $gf]; set n 0
         foreach line [split [read $f] \n] {
             incr n
@@ -216,6 +374,7 @@ if {$opt(-gates)} {
             if {![regexp {^\s*(\S+)\s+(PASS|FAIL)\s*(.*)$} $line -> g s d]} {
                 close $f; die "$gf:$n: expected '<gate> PASS|FAIL <detail>', got '$line'"
             }
+            lappend seen $cell,$g
             incr nl
             if {$s eq "PASS"} { incr np } else { incr nf }
             puts "| $cell | $g | $s | [string map {| \\|} [string trim $d]] |"
@@ -223,12 +382,20 @@ if {$opt(-gates)} {
         close $f
     }
     foreach cell [expr {$opt(-block) ne "" ? [list $opt(-block)] : [lsort -unique $blocks]}] {
-        foreach g {drc_magic drc_klayout lvs rcx} {
-            if {"$cell,$g" ni $seen} { incr nl; incr nf; puts "| $cell | $g | FAIL | never ran (no $g.gate under $opt(-runs)/$cell) |" }
+        set want {drc_magic drc_klayout lvs}
+        foreach id $spec {
+            if {$B($id) ne $cell} continue
+            lassign $S($id) - - - - - corners views
+            foreach cv [lines_of $corners $views] {
+                if {[lindex $cv 1] eq "rcx"} { set g rcx_[lindex $K([lindex $cv 0]) 1]; if {$g ni $want} { lappend want $g } }
+            }
+        }
+        foreach g $want {
+            if {"$cell,$g" ni $seen} { incr nl; incr nf; puts "| $cell | $g | FAIL | never ran (no $g gate under $opt(-runs)/$cell) |" }
         }
     }
 }
 
-# N counts every printed line (spec and gate); P and F likewise.
+# N counts every printed line (spec, cross-check and gate); P and F likewise.
 puts "\ncheck_spec: $nl lines, $np pass, $nf fail, $nu unmet"
 exit [expr {$nf > 0}]

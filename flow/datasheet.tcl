@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
 # datasheet.tcl write|check CELL ?RUNS? -- the figures block of cells/CELL/datasheet.md comes from
 # a run, never from a hand: between the two marker lines it holds the spec checker's table for
-# the cell, its gate lines, the benches' INFO lines and the extracted capacitance per net.
+# the cell (spec lines, RC-corner shift, cross-checks), its gate lines, the benches' INFO lines and
+# the extracted capacitance per net of each RC corner.
 #   write  replace the block with the figures of RUNS (default runs/); nothing else in the file
 #          changes (make CELL=<cell> datasheet, by hand after a sign-off, like `views`)
-#   check  the committed block must hold the same spec lines and gate verdicts as RUNS, each
+#   check  the committed block must hold the same spec lines, cross-checks and gate verdicts as RUNS, each
 #          value within 1 % (bench values may move in their last digit with the host's libm);
 #          exits 1 on a stale datasheet, 2 on bad input.
 
@@ -38,10 +39,10 @@ proc figures {} {
         close $f
     }
     if {[llength $info]} { lappend out "" "Bench notes (INFO lines of the runs):" "" {*}$info }
-    set capf $runs/$cell/rcx/rcx_caps.txt
-    if {[file readable $capf]} {
+    foreach capf [lsort [glob -nocomplain $runs/$cell/rcx_*/rcx_caps.txt]] {
+        set rc [string range [file tail [file dirname $capf]] 4 end]
         set f [open $capf]; set caps [lmap l [split [string trim [read $f]] \n] {join $l " "}]; close $f
-        lappend out "" "Extracted capacitance per net (fF, coupling counted on both nets): [join $caps {, }]."
+        lappend out "" "Extracted capacitance per net, RC corner $rc (fF, coupling counted on both nets): [join $caps {, }]."
     }
     lappend out "" $end
     return $out
@@ -70,6 +71,9 @@ proc rows {lines} {
         set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
         if {[llength $c] == 7 && [regexp {^[a-z]} [lindex $c 0]] && [lindex $c 0] ne "row"} {
             dict set r "spec [lrange $c 0 2]" [list [lindex [lindex $c 3] 0] [lindex $c 6]]
+        } elseif {[llength $c] == 8 && [regexp {^[a-z]} [lindex $c 0]] && [lindex $c 0] ne "row"} {
+            # cross-check line: the second bench's value and the verdict
+            dict set r "xc [lrange $c 0 2]" [list [lindex [lindex $c 4] 0] [lindex $c 7]]
         } elseif {[llength $c] == 4 && [lindex $c 0] ne "cell" && ![string match -* [lindex $c 0]]} {
             dict set r "gate [lrange $c 0 1]" [list - [lindex $c 2]]
         }

@@ -2,7 +2,7 @@
 #   STEP=layout  CELL LAYSCRIPT OUTDIR      build the cell from its layout script, write .mag files
 #   STEP=drc     CELL MAG OUTDIR [SEARCH]   full DRC count + listing, then GDS for KLayout
 #   STEP=lvs     CELL MAG OUTDIR [SEARCH]   hierarchical extraction -> OUTDIR/CELL.spice
-#   STEP=rcx     CELL MAG OUTDIR [SEARCH] [RCX_IGNORE]  flat R+C extraction -> OUTDIR/CELL_rcx.spice
+#   STEP=rcx     CELL MAG OUTDIR RC [SEARCH] [RCX_IGNORE]  flat R+C extraction in RC corner RC -> OUTDIR/CELL_rcx.spice
 # Parameters come from the environment. Any Tcl error exits 1 (Magic itself would exit 0).
 
 set ::flowdir [file dirname [file normalize [info script]]]
@@ -51,6 +51,10 @@ proc step_drc {} {
     if {$n eq ""} { set n 0 }
     set f [open [file join $outdir magic_drc.txt] w]
     puts $f "count $n"
+    # list the reasons in a box 1 um larger than the cell: Magic may mark an error just outside
+    # the cell's edge (a too narrow shape on its boundary), which the cell's own box would miss
+    select top cell
+    box grow c 1um
     foreach {why boxes} [drc listall why] { puts $f "[llength $boxes] $why" }
     close $f
     gds write [file join $outdir $top.gds]
@@ -67,13 +71,17 @@ proc step_lvs {} {
     ext2spice -p $outdir -o [file join $outdir $top.spice]
 }
 
-# Flat R+C extraction (extresist is unreliable on hierarchy). Nets in RCX_IGNORE (default the
-# supplies) keep their capacitance but get no resistor network: Magic models the substrate and
-# n-well under the devices as a one-dimensional chain of well resistors from device to device,
-# blind to the tap strips beside them, which on the comparator's input pair alone made a 4 mV
-# systematic offset that the real substrate (tapped 0.5 um away) does not have.
+# Flat R+C extraction (extresist is unreliable on hierarchy) in the RC corner RC (nom, hrhc,
+# lrlc, hrlc, lrhc: Magic's extract style ngspice(<rc>), nom = ngspice()). Nets in RCX_IGNORE
+# (default the supplies) keep their capacitance but get no resistor network: Magic models the
+# substrate and n-well under the devices as a one-dimensional chain of well resistors from
+# device to device, blind to the tap strips beside them, which on the comparator's input pair
+# alone made a 4 mV systematic offset that the real substrate (tapped 0.5 um away) does not have.
 proc step_rcx {} {
     set outdir [file normalize [env_or OUTDIR]]
+    set rc [env_or RC]
+    if {$rc ni {nom hrhc lrlc hrlc lrhc}} { error "unknown RC corner '$rc' (known: nom hrhc lrlc hrlc lrhc)" }
+    set style [expr {$rc eq "nom" ? "ngspice()" : "ngspice($rc)"}]
     file mkdir $outdir
     cd $outdir
     set top [open_top]
@@ -81,9 +89,13 @@ proc step_rcx {} {
     flatten $top
     load $top
     select top cell
+    extract style $style
     extract path $outdir
     extract do resistance
     extract all
+    # the .ext file records the style it was extracted in: it must be the one asked for
+    set f [open [file join $outdir $top.ext]]; set ext [read $f]; close $f
+    if {![regexp -line {^style (\S+)$} $ext -> got] || $got ne $style} { error "extraction ran in style [expr {[info exists got] ? $got : "?"}], not $style" }
     ext2sim labels on
     ext2sim -p $outdir
     extresist tolerance 10

@@ -1,18 +1,22 @@
 #!/usr/bin/env tclsh
-# rcx_gate.tcl RCX_SPICE SCH_LVS_SPICE CELL OUTDIR -- is the R+C netlist really the extracted
-# circuit with its parasitics? The rcx view replaces the schematic in every bench, so a netlist
+# rcx_gate.tcl RCX_SPICE SCH_LVS_SPICE CELL OUTDIR RC -- is the R+C netlist really the extracted
+# circuit of RC corner RC with its parasitics? The rcx view replaces the schematic in every bench, so a netlist
 # that lost its parasitics (or a device, or its pin order) would pass the spec rows silently.
 # Pass only when
 #   - .subckt CELL has the schematic's pins in the schematic's order (benches connect by position),
 #   - every (model, L) has the schematic's total W (fingers and m summed), so no device is lost,
 #   - the netlist holds parasitic resistors, and every signal net of the schematic carries
-#     capacitance (supplies are not asked: they get no resistor network, see magic_steps.tcl).
-# Writes OUTDIR/rcx.gate ("rcx PASS|FAIL <detail>") and OUTDIR/rcx_caps.txt (total C per net,
-# fF: coupling counted on both nets); exits 1 on FAIL, 2 on bad input.
+#     capacitance (supplies are not asked: they get no resistor network, see magic_steps.tcl),
+#   - the extraction beside it (CELL.ext in the netlist's folder) ran in RC's style, ngspice(RC)
+#     (nom: ngspice()), so a corner's benches never get another corner's parasitics.
+# Writes OUTDIR/rcx.gate ("rcx_RC PASS|FAIL <detail>"), OUTDIR/rcx_caps.txt (total C per net,
+# fF: coupling counted on both nets) and OUTDIR/rcx_totals.txt (total R in ohm, total C in fF);
+# exits 1 on FAIL, 2 on bad input.
 
 proc die {msg} { puts stderr "rcx_gate: error: $msg"; exit 2 }
-if {[llength $argv] != 4} { die "usage: tclsh rcx_gate.tcl RCX_SPICE SCH_LVS_SPICE CELL OUTDIR" }
-lassign $argv rcx sch cell outdir
+if {[llength $argv] != 5} { die "usage: tclsh rcx_gate.tcl RCX_SPICE SCH_LVS_SPICE CELL OUTDIR RC" }
+lassign $argv rcx sch cell outdir rc
+if {$rc ni {nom hrhc lrlc hrlc lrhc}} { die "unknown RC corner '$rc' (known: nom hrhc lrlc hrlc lrhc)" }
 
 # SPICE lines of one .subckt, continuation lines joined; returns {pins cards}
 proc read_subckt {file cell} {
@@ -87,14 +91,18 @@ foreach w $sbody {
     if {![string match -nocase x* [lindex $w 0]]} continue
     foreach n [lrange $w 1 4] { if {$n ni $supplies && $n ni $nets} { lappend nets $n } }
 }
-set nr 0; set nc 0
+set nr 0; set nc 0; set rtot 0.0; set ctot 0.0
 foreach w $rbody {
     switch -glob -- [string tolower [lindex $w 0]] {
-        r* { incr nr }
+        r* {
+            set v [num [lindex $w 3]]
+            if {$v eq ""} { die "$rcx: resistor value '[lindex $w 3]' is not a number" }
+            incr nr; set rtot [expr {$rtot + $v}]
+        }
         c* {
             set v [num [lindex $w 3]]
             if {$v eq ""} { die "$rcx: capacitor value '[lindex $w 3]' is not a number" }
-            incr nc
+            incr nc; set ctot [expr {$ctot + $v}]
             foreach n [lsort -unique [list [root [lindex $w 1]] [root [lindex $w 2]]]] {
                 if {$n eq "0"} continue
                 if {![info exists C($n)]} { set C($n) 0 }
@@ -108,15 +116,29 @@ set bare {}
 foreach n $nets { if {![info exists C($n)] || $C($n) <= 0} { lappend bare $n } }
 if {[llength $bare]} { lappend why "no capacitance on [join $bare {, }]" }
 
+# the extraction style of the .ext the netlist was written from
+set style [expr {$rc eq "nom" ? "ngspice()" : "ngspice($rc)"}]
+set extf [file join [file dirname $rcx] $cell.ext]
+if {![file readable $extf]} {
+    lappend why "no extraction record $extf (style unknown)"
+} else {
+    set f [open $extf]; set ext [read $f]; close $f
+    if {![regexp -line {^style (\S+)$} $ext -> got]} { set got ? }
+    if {$got ne $style} { lappend why "extracted in style $got, not $style (RC corner $rc)" }
+}
+
 file mkdir $outdir
 set f [open [file join $outdir rcx_caps.txt] w]
 foreach n [lsort [array names C]] { puts $f "$n [format %.2f [expr {$C($n) * 1e15}]]" }
 close $f
+set f [open [file join $outdir rcx_totals.txt] w]
+puts $f "R_ohm [format %.1f $rtot]\nC_fF [format %.2f [expr {$ctot * 1e15}]]"
+close $f
 if {![llength $why]} {
-    set verdict "PASS [llength [array names RW]] device kinds with the schematic's W, $nr R, $nc C, all [llength $nets] signal nets loaded"
+    set verdict "PASS $style: [llength [array names RW]] device kinds with the schematic's W, $nr R ([format %.0f $rtot] ohm), $nc C ([format %.1f [expr {$ctot * 1e15}]] fF), all [llength $nets] signal nets loaded"
 } else {
     set verdict "FAIL [join $why {; }]"
 }
-set f [open [file join $outdir rcx.gate] w]; puts $f "rcx $verdict"; close $f
-puts "rcx $cell: $verdict"
+set f [open [file join $outdir rcx.gate] w]; puts $f "rcx_$rc $verdict"; close $f
+puts "rcx_$rc $cell: $verdict"
 exit [expr {[llength $why] > 0}]

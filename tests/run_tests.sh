@@ -1,10 +1,19 @@
 #!/usr/bin/env bash
-# run_tests.sh -- `make test`: the sign-off of every cell (gates, benches at tt/ss/ff on schematic
-# and R+C extraction, spec checker) and the tests that prove each gate can fail: planted faults
-# in tests/cases/ (project-written inputs) or planted at run time on a copy of a generated file
-# (R+C netlist, results), a missing or unknown kit, bad input; and that the committed views and
-# datasheet figures are the ones this run produced.
-# Ends with a plain line "N passed, N failed"; exits non-zero if any test failed.
+# run_tests.sh -- `make test`: the sign-off of every cell (gates, benches at every corner and view
+# of the spec table, spec checker) and the tests that prove each gate can fail:
+#   - kit and bad input: a missing or unknown kit ("nokit"), unknown corner, missing files;
+#   - conditions: every run measured at the spec table's VDD, temperature, clock, load, device
+#     section and RC extraction (flow/check_conditions.tcl), and planted mismatches caught;
+#   - limits: every spec line and cross-check fed a value one step past its limit must FAIL and
+#     one step inside must PASS (tests/limit_edges.tcl, generated from the table), and broken
+#     copies of the checker must be caught by that test;
+#   - DRC rule edges: one grid step under a rule fails both decks, exactly at it passes both
+#     (tests/cases/drc_edges/edges.md);
+#   - planted faults every cell declares in cells/<cell>/faults.md (DRC, LVS, rcx, spec);
+#   - RC corners: the extractions are ordered (hrhc > nom > lrlc in total R and C);
+#   - the committed views and datasheet figures are the ones this run produced.
+# Everything is written below runs/tests/. Ends with a plain line "N passed, N failed"; exits
+# non-zero if any test failed.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 cd "$ROOT"
@@ -12,6 +21,7 @@ CASES=$ROOT/tests/cases
 T=$ROOT/runs/tests                # every test writes below here, never into a source folder
 rm -rf "$T"; mkdir -p "$T"
 pass=0; fail=0; failed=()
+CELLS=$(cd cells && ls -d */ | tr -d /)
 
 # run NAME CMD...: a test passes when CMD exits 0; its output goes to $T/NAME.log
 run() {
@@ -33,68 +43,156 @@ expect_fail() {
     else [ $rc -eq "$code" ] || { echo "expected exit $code"; return 1; }; fi
     grep -qE -- "$pat" <<< "$out" || { echo "expected output matching: $pat"; return 1; }
 }
-# a planted-fault fixture must differ from the design's own current netlist in exactly the
-# planted lines; otherwise it has gone stale and would test an old circuit
+# expect_pass PATTERN CMD...: CMD must exit 0 and print PATTERN
+expect_pass() {
+    local pat=$1; shift
+    local out rc
+    out=$("$@" 2>&1); rc=$?
+    echo "$out"; echo "exit $rc"
+    [ $rc -eq 0 ] || { echo "expected exit 0"; return 1; }
+    grep -qE -- "$pat" <<< "$out" || { echo "expected output matching: $pat"; return 1; }
+}
+# fresh FIXTURE NETLIST "-R +A": a planted-fault fixture must differ from the design's own current
+# netlist in exactly the planted lines (R removed, A added); otherwise it has gone stale and
+# would test an old circuit
 fresh() {
-    local fixture=$1 netlist=$2 nlines=$3
-    local d
+    local fixture=$1 netlist=$2 planted=$3
+    local d nr na
+    read -r nr na <<< "$(tr -d '+-' <<< "$planted")"
     d=$(diff <(grep -v '^\*' "$netlist") <(grep -v '^\*' "$fixture"))
     echo "$d"
-    [ "$(grep -c '^>' <<< "$d")" -eq "$nlines" ] && [ "$(grep -c '^<' <<< "$d")" -eq "$nlines" ] \
-        || { echo "fixture $fixture is stale: it must differ from $netlist in exactly $nlines planted line(s)"; return 1; }
+    [ "$(grep -c '^<' <<< "$d")" -eq "$nr" ] && [ "$(grep -c '^>' <<< "$d")" -eq "$na" ] \
+        || { echo "fixture $fixture is stale: it must differ from $netlist by $planted line(s)"; return 1; }
 }
+# md FILE HEADER NCOL: the rows of a markdown table, tab-separated
+md() { tclsh tests/md_table.tcl "$@"; }
 
 echo "== kit and bad input"
 run nokit_missing_root  expect_fail nz '^nokit: ' env PDK_ROOT=/nonexistent/pdk make --no-print-directory CELL=comparator netlist
-run nokit_unknown_kit   expect_fail nz '^nokit: unknown kit' env PDK=gf180mcuD bash flow/kit.sh
+run nokit_unknown_kit   expect_fail nz '^nokit: unknown kit' env PDK=nokit bash flow/kit.sh
 run nokit_in_sim        expect_fail 3 '^nokit: ' env PDK_ROOT= bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice tt sch x.spice "$T/x"
 run bad_corner          expect_fail 2 "unknown corner 'xx'" bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice xx sch x.spice "$T/x"
 run bad_bench_file      expect_fail 2 'bench not found: .*no_such_bench' bash flow/sim.sh no_such_bench.spice tt sch x.spice "$T/x"
 run bad_cell            expect_fail nz 'CELL=no_such_cell: no schematic' make --no-print-directory CELL=no_such_cell drc
+run bad_rc_corner       expect_fail 2 "unknown RC corner 'xx'" tclsh flow/rcx_gate.tcl x.spice y.spice comparator "$T/x" xx
 run bad_spec_table      expect_fail 2 "op '=<' not <= or >=" bash -c "sed 's/| binding | <= | 1.25 |/| binding | =< | 1.25 |/' spec/spec_table.md > '$T/bad_spec.md' && tclsh flow/check_spec.tcl -spec '$T/bad_spec.md'"
+run bad_spec_corner     expect_fail 2 "corner 'tx' is not in the Conditions table" bash -c "sed 's/| tt ss ff ss_125C_1v71/| tx ss ff ss_125C_1v71/' spec/spec_table.md > '$T/bad_corner.md' && tclsh flow/check_spec.tcl -spec '$T/bad_corner.md'"
+# a flow never overwrites a committed source: every step writes below runs/
+run sources_untouched_before bash -c "git status --porcelain -- cells spec flow tests > '$T/status_before.txt'; echo ok"
 
 echo "== sign-off of every cell (gates + benches + spec table)"
-for c in comparator; do
+for c in $CELLS; do
     run "signoff_$c" make --no-print-directory CELL=$c signoff
     sed -n '/^| row |/,/^check_spec:/p' "$T/signoff_$c.log"
 done
+echo "-- the unmet list (spec/unmet.md)"
+sed -n '/^| row |/,$p' spec/unmet.md
 
-echo "== planted faults: each gate must reject its fault"
-N=runs/comparator/netlist
-# DRC: a met1 spacing cut (0.10 um < 0.14 um) beside the comparator; both decks must count it
-run drc_rejects_spacing_cut expect_fail 1 'magic FAIL .*met1\.2.*klayout FAIL .*m1\.2' \
-    bash flow/drc.sh "$CASES/comparator_drc_spacing_cut.mag" "$T/drc_fault" runs/comparator/layout
-# LVS: clock and an input swapped on two devices
-run lvs_fixture_swap_fresh fresh "$CASES/comparator_swap_clk_inp.spice" $N/comparator.spice 2
-run lvs_rejects_swapped_nets expect_fail 1 'lvs comparator: FAIL' \
-    bash flow/lvs.sh runs/comparator/lvs/comparator.spice "$CASES/comparator_swap_clk_inp.spice" comparator "$T/lvs_swap"
-# LVS: an input device narrowed (W 8 -> 6): a property error
-run lvs_fixture_w_fresh fresh "$CASES/comparator_w_changed.spice" $N/comparator.spice 1
-run lvs_rejects_changed_w expect_fail 1 'lvs comparator: FAIL.*property errors' \
-    bash flow/lvs.sh runs/comparator/lvs/comparator.spice "$CASES/comparator_w_changed.spice" comparator "$T/lvs_w"
-# R+C: the rcx view must be the extracted circuit with its parasitics; a netlist that lost them,
-# or lost a device, must not stand in for the layout (planted on a copy of this run's netlist)
-RCX=runs/comparator/rcx/comparator_rcx.spice
-run rcx_rejects_missing_parasitics expect_fail 1 'rcx comparator: FAIL no parasitic resistor; no capacitance on' bash -c "
-    grep -vE '^[RC]' $RCX > '$T/rcx_bare.spice' &&
-    tclsh flow/rcx_gate.tcl '$T/rcx_bare.spice' $N/comparator.spice comparator '$T/rcx_bare'"
-run rcx_rejects_lost_device expect_fail 1 'rcx comparator: FAIL sky130_fd_pr__.*total W' bash -c "
-    sed '0,/^X/{/^X/d}' $RCX > '$T/rcx_lost.spice' &&
-    tclsh flow/rcx_gate.tcl '$T/rcx_lost.spice' $N/comparator.spice comparator '$T/rcx_lost'"
-# spec: a starved tail makes the comparator too slow; the checker must turn comp.tres to FAIL
-run slow_fixture_fresh fresh "$CASES/comparator_slow_tail.spice" $N/comparator_sim.spice 2
-run spec_rejects_slow_comparator bash -c "
-    bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice tt sch '$CASES/comparator_slow_tail.spice' '$T/runs/comparator/tb_comparator_tres-tt-sch' &&
-    out=\$(tclsh flow/check_spec.tcl -runs '$T/runs' -rows comp.tres -corners tt -views sch); rc=\$?; echo \"\$out\";
-    [ \$rc -eq 1 ] && grep -qE '^\| comp\.tres \| tt \| sch \| .*\| FAIL \|$' <<< \"\$out\""
-# unmet list only shrinks: a listed row that now passes is an error
+echo "== conditions: every run at the spec table's VDD, temperature, clock, load, corner and RC extraction"
+for c in $CELLS; do
+    run "conditions_$c" tclsh flow/check_conditions.tcl -block $c
+    grep -c '| PASS |' "$T/conditions_$c.log" | sed "s/^/      $c: /; s/$/ checks pass/"
+done
+# planted mismatches, each a real run: the nominal extraction simulated as the ss corner (whose
+# RC corner is hrhc), a bench that sets its own temperature, and a bench with doubled load
+P=$T/cond_plant/runs/comparator
+mkdir -p "$P" "$T/cond_plant/bench"
+for d in netlist rcx_nom rcx_hrhc rcx_lrlc; do [ -e runs/comparator/$d ] && ln -s "$ROOT/runs/comparator/$d" "$P/$d"; done
+cp cells/comparator/bench/*.inc cells/comparator/bench/tb_comparator_idd.spice "$T/cond_plant/bench/"
+run conditions_rejects_wrong_rc_corner expect_fail 1 '\| tb_comparator_idd-ss-rcx \| netlist \| FAIL \| dut.spice is not rcx_hrhc/comparator_rcx.spice; it is rcx_nom' bash -c "
+    bash flow/sim.sh cells/comparator/bench/tb_comparator_idd.spice ss rcx runs/comparator/rcx_nom/comparator_rcx.spice '$P/tb_comparator_idd-ss-rcx' &&
+    tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-ss-rcx"
+run conditions_rejects_bench_temp expect_fail 1 '\| tb_comparator_idd-ss_125C_1v71-sch \| temp \| FAIL \| ngspice ran at TEMP 27 C' bash -c "
+    mkdir -p '$T/cond_plant/temp' && cp '$T/cond_plant/bench/'* '$T/cond_plant/temp/' &&
+    sed -i 's/^\.include corner\.spice\$/.include corner.spice\n.temp 27/' '$T/cond_plant/temp/tb_comparator_idd.spice' &&
+    grep -q '^.temp 27' '$T/cond_plant/temp/tb_comparator_idd.spice' &&
+    bash flow/sim.sh '$T/cond_plant/temp/tb_comparator_idd.spice' ss_125C_1v71 sch runs/comparator/netlist/comparator_sim.spice '$P/tb_comparator_idd-ss_125C_1v71-sch' &&
+    tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-ss_125C_1v71-sch"
+run conditions_rejects_doubled_load expect_fail 1 '\| tb_comparator_idd-tt-sch \| load \| FAIL \| cload_outp 20 fF, not 10 fF' bash -c "
+    mkdir -p '$T/cond_plant/load' && cp '$T/cond_plant/bench/'* '$T/cond_plant/load/' &&
+    sed -i 's/^Cp outp 0 10f\$/Cp outp 0 20f/' '$T/cond_plant/load/comparator_harness.inc' &&
+    bash flow/sim.sh '$T/cond_plant/load/tb_comparator_idd.spice' tt sch runs/comparator/netlist/comparator_sim.spice '$P/tb_comparator_idd-tt-sch' &&
+    tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-tt-sch"
+
+echo "== limits: one step past every limit fails, one step inside passes (generated from the table)"
+run limit_edges_spec_table tclsh tests/limit_edges.tcl "$T/limit_edges/spec_table"
+# the real table has no >= row yet: a table written for the test covers >=, zero, negative limits
+run limit_edges_both_sides tclsh tests/limit_edges.tcl -spec "$CASES/spec_ge_rows.md" -both "$T/limit_edges/ge_rows"
+# the edge test itself must catch a checker that is wrong by a hair (a check that cannot fail is
+# a defect): strict instead of inclusive limits, the op ignored, a cross-check tolerance doubled
+mkdir -p "$T/broken_checker"
+sed 's/set ok \[expr {\$m >= 0}\]/set ok [expr {$m > 0}]/' flow/check_spec.tcl > "$T/broken_checker/strict.tcl"
+sed 's/set m \[expr {\$op eq "<=" ? \$limit - \$x : \$x - \$limit}\]/set m [expr {$limit - $x}]/' flow/check_spec.tcl > "$T/broken_checker/no_op.tcl"
+sed 's/set ok \[expr {\$rel <= \$tol}\]/set ok [expr {$rel <= 2 * $tol}]/' flow/check_spec.tcl > "$T/broken_checker/loose_xc.tcl"
+for b in strict no_op loose_xc; do
+    run "limit_edges_catch_${b}_checker" bash -c "
+        ! cmp -s flow/check_spec.tcl '$T/broken_checker/$b.tcl' || { echo 'the planted checker bug did not apply'; exit 1; }
+        tclsh tests/limit_edges.tcl -spec '$CASES/spec_ge_rows.md' -both -checker '$T/broken_checker/$b.tcl' '$T/limit_edges/$b'; rc=\$?
+        [ \$rc -eq 1 ] || { echo \"limit_edges exit \$rc with a broken checker: expected 1\"; exit 1; }"
+done
+# the unmet list only shrinks: a listed line that now passes is an error
 run unmet_list_must_shrink expect_fail 1 'unmet list: comp.idd tt sch now passes' bash -c "
     { cat spec/unmet.md; echo '| comp.idd | tt | sch | planted by the test |'; } > '$T/unmet_planted.md' &&
     tclsh flow/check_spec.tcl -unmet '$T/unmet_planted.md' -rows comp.idd -corners tt -views sch"
 
+echo "== DRC rule edges: one 5 nm grid step under a rule fails Magic and KLayout, exactly at it passes"
+while IFS=$'\t' read -r case rule value expect mre kre; do
+    mag=$CASES/drc_edges/$case.mag
+    if [ "$expect" = PASS ]; then
+        run "drc_edge_$case" expect_pass "magic PASS 0 errors; klayout PASS 0 errors" bash flow/drc.sh "$mag" "$T/drc_edges/$case"
+    else
+        run "drc_edge_$case" expect_fail 1 "magic FAIL [0-9]+ errors \([^)]*${mre}[^)]*\)\)?; klayout FAIL [0-9]+ errors \([^)]*${kre}" bash flow/drc.sh "$mag" "$T/drc_edges/$case"
+    fi
+done < <(md "$CASES/drc_edges/edges.md" "| case |" 6)
+
+echo "== planted faults: each gate must reject its fault (cells/<cell>/faults.md)"
+for c in $CELLS; do
+    [ -f "cells/$c/faults.md" ] || { run "faults_listed_$c" bash -c "echo 'cells/$c/faults.md: no planted faults declared'; exit 1"; continue; }
+    N=runs/$c/netlist
+    k=0
+    while IFS=$'\t' read -r what gate fixture planted args expect; do
+        k=$((k+1)); name=$(printf '%s_fault%02d_%s' "$c" "$k" "$gate"); out=$T/faults/$c/$k
+        set -- $args
+        case $gate in
+        drc)
+            run "$name" expect_fail 1 "$expect" bash flow/drc.sh "$CASES/$fixture" "$out" "runs/$c/layout" ;;
+        lvs)
+            run "${name}_fresh" fresh "$CASES/$fixture" "$N/$c.spice" "$planted"
+            run "$name" expect_fail 1 "$expect" bash flow/lvs.sh "runs/$c/lvs/$c.spice" "$CASES/$fixture" "$c" "$out" ;;
+        rcx)
+            mut=$1 rc=$2 src=runs/$c/rcx_$2; mkdir -p "$out"
+            cp "$src/$c.ext" "$out/"
+            case $mut in
+            strip_rc)     grep -vE '^[RC]' "$src/${c}_rcx.spice" > "$out/${c}_rcx.spice"; grc=$rc ;;
+            drop_device)  sed '0,/^X/{/^X/d}' "$src/${c}_rcx.spice" > "$out/${c}_rcx.spice"; grc=$rc ;;
+            wrong_style:*) cp "$src/${c}_rcx.spice" "$out/"; grc=${mut#wrong_style:} ;;
+            *) echo "cells/$c/faults.md: unknown rcx mutation '$mut'"; grc=bad ;;
+            esac
+            run "$name" expect_fail 1 "$expect" tclsh flow/rcx_gate.tcl "$out/${c}_rcx.spice" "$N/$c.spice" "$c" "$out" "$grc" ;;
+        spec)
+            bench=$1 corner=$2 view=$3 row=$4
+            run "${name}_fresh" fresh "$CASES/$fixture" "$N/${c}_sim.spice" "$planted"
+            run "$name" bash -c "
+                bash flow/sim.sh cells/$c/bench/$bench.spice $corner $view '$CASES/$fixture' '$out/runs/$c/$bench-$corner-$view' &&
+                res=\$(tclsh flow/check_spec.tcl -runs '$out/runs' -rows $row -corners $corner -views $view); rc=\$?; echo \"\$res\";
+                [ \$rc -eq 1 ] && grep -qE '^\| $row \| $corner \| $view \| .*\| $expect \|\$' <<< \"\$res\"" ;;
+        *)
+            run "$name" bash -c "echo 'cells/$c/faults.md: fault \"$what\": unknown gate \"$gate\" (drc lvs rcx spec)'; exit 1" ;;
+        esac
+    done < <(md "cells/$c/faults.md" "| fault |" 6)
+    [ $k -gt 0 ] || run "faults_listed_$c" bash -c "echo 'cells/$c/faults.md lists no fault'; exit 1"
+done
+
+echo "== RC corners: hrhc carries more R and C than nominal, lrlc less"
+for c in $CELLS; do
+    run "rc_corners_ordered_$c" bash -c "
+        for rc in lrlc nom hrhc; do f=runs/$c/rcx_\$rc/rcx_totals.txt; [ -f \$f ] || { echo \"no \$f\"; exit 1; }; echo \"\$rc \$(tr '\n' ' ' < \$f)\"; done > '$T/rc_$c.txt'; cat '$T/rc_$c.txt'
+        awk '{ r[NR]=\$3; c[NR]=\$5 } END { ok = (r[1] < r[2] && r[2] < r[3] && c[1] < c[2] && c[2] < c[3]); if (!ok) print \"not ordered lrlc < nom < hrhc\"; exit !ok }' '$T/rc_$c.txt'"
+done
+
 echo "== committed views and datasheets"
 # the .mag files under cells/<cell>/mag are the generated layout, not a hand-edited copy
-for c in comparator; do
+for c in $CELLS; do
     run "views_current_$c" bash -c "
         cd cells/$c/mag && for f in *.mag; do
             cmp -s <(grep -v '^timestamp' \$f) <(grep -v '^timestamp' '$ROOT/runs/$c/layout/'\$f) || { echo \"stale view: cells/$c/mag/\$f (run make CELL=$c views)\"; exit 1; }
@@ -110,6 +208,7 @@ run datasheet_rejects_stale_figure expect_fail 1 'datasheet comparator: STALE' b
 
 echo "== the sign-off verdict counts only the cells' own runs (planted faults above stay out)"
 run signoff_verdict_after_faults tclsh flow/check_spec.tcl -gates
+run sources_untouched_after bash -c "git status --porcelain -- cells spec flow tests | diff '$T/status_before.txt' - && echo 'no source changed'"
 
 echo
 [ $fail -eq 0 ] || echo "failed: ${failed[*]}"

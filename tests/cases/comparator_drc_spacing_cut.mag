@@ -1,14 +1,15 @@
 magic
 tech sky130A
+magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -630 830 5625 2181
-rect -930 -630 5625 830
+rect -1260 1660 11250 4362
+rect -1860 -1260 11250 1660
 << metal1 >>
-rect -300 0 -200 200
-rect -190 0 -90 200
+rect -600 0 -400 400
+rect -373 0 -173 400
 use comparator  comparator_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 0 4995 1551
+box 0 0 9990 3102
 << end >>

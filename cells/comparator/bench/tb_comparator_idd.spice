@@ -8,17 +8,20 @@
 .include corner.spice
 Vd d 0 pulse(10m -10m 9n 50p 50p 9.95n 20n)
 .control
+let vs = @vdd[dc]
+let vmin2 = -0.64 * vs * vs
 tran 10p 126n
 meas tran iavg avg i(vdd) from=15n to=115n
 let vod = v(outp) - v(outn)
 meas tran held1 find vod at=114.9n
 meas tran held2 find vod at=124.9n
-* toggling check: the last two decisions differ
-if (held1 * held2 lt -2.5)
+* toggling check: the last two decisions differ, each held beyond 0.8 VDD
+if (held1 * held2 lt vmin2)
   let idd_ua = -1e6 * iavg
   echo "RESULT comp.idd $&idd_ua"
 else
   echo "tb_comparator_idd: decisions did not toggle: $&held1 $&held2"
 end
 .endc
+.include comparator_conditions.inc
 .end

@@ -49,4 +49,5 @@ if ok eq n
   echo "RESULT comp.offset $&spec"
 end
 .endc
+.include comparator_conditions.inc
 .end

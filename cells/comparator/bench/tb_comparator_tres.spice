@@ -14,6 +14,11 @@ Vramp d1 0 pwl(0 -10m 2u 10m 4u -10m)
 Vstep d2 d1 pwl(0 0 40n 0)
 Vth d d2 dc 0
 .control
+* levels from the supply this corner runs at: clock 50 %, held |outp - outn| = 0.9 VDD
+let vs = @vdd[dc]
+let vhalf = vs / 2
+let v90 = 0.9 * vs
+let v90n = -v90
 * step 1: threshold
 tran 50p 4u
 let vod = v(outp) - v(outn)
@@ -35,13 +40,14 @@ let vod = v(outp) - v(outn)
 meas tran held1 find vod at=14.9n
 meas tran held2 find vod at=24.9n
 meas tran held3 find vod at=34.9n
-meas tran tfall trig v(clk) val=0.9 rise=1 td=14n targ vod val=-1.62 fall=1 td=14n
-meas tran trise trig v(clk) val=0.9 rise=1 td=24n targ vod val=1.62 rise=1 td=24n
-if (held1 gt 1.62) and (held2 lt -1.62) and (held3 gt 1.62)
+meas tran tfall trig v(clk) val=$&vhalf rise=1 td=14n targ vod val=$&v90n fall=1 td=14n
+meas tran trise trig v(clk) val=$&vhalf rise=1 td=24n targ vod val=$&v90 rise=1 td=24n
+if (held1 gt v90) and (held2 lt v90n) and (held3 gt v90)
   let tres_ns = 1e9 * max(tfall, trise)
   echo "RESULT comp.tres $&tres_ns"
 else
   echo "tb_comparator_tres: a decision was wrong or not held: $&held1 $&held2 $&held3"
 end
 .endc
+.include comparator_conditions.inc
 .end

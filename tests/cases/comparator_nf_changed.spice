@@ -1,9 +1,9 @@
-* planted fault: input device XM1A narrowed from W=8 to W=6 (a property error only)
+* planted fault: input device XM1A drawn with 2 fingers instead of 4 at the same total W=8
 .subckt comparator inp inn clk outp outn VDD VSS
 *.PININFO inp:I inn:I clk:I outp:O outn:O VDD:B VSS:B
 XM0A tail clk VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 m=1
 XM0B tail clk VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 m=1
-XM1A dn inp tail VSS sky130_fd_pr__nfet_01v8 L=0.3 W=6 nf=4 m=1
+XM1A dn inp tail VSS sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=2 m=1
 XM1B dn inp tail VSS sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=4 m=1
 XM2A dp inn tail VSS sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=4 m=1
 XM2B dp inn tail VSS sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=4 m=1

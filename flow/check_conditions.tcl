@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# check_conditions.tcl ?-spec FILE? ?-runs DIR? ?-block CELL? ?-run BENCH-CORNER-VIEW?
+# Do the runs measure at the conditions the spec table claims? For every run the table asks of a
+# cell (check_spec.tcl -runlist), its folder runs/<cell>/<bench>-<corner>-<view>/ must show:
+#   corner   conditions.txt (what flow/sim.sh was given) names the corner's device section, RC
+#            style, temperature and supply;
+#   lib      the corner file the bench includes (corner.spice, or corner_mm.spice for mismatch)
+#            loads the corner's section (its _mm twin), sets .temp and .param vsup to the table's,
+#            and no other deck file in the folder loads a .lib or sets .temp (no bench overrides);
+#   temp     every "Doing analysis at TEMP = " ngspice printed is the corner's temperature;
+#   vdd      the supply the circuit saw (COND vdd, the mean of v(vdd)) and the clock's swing
+#            (COND vclk) are the corner's VDD;
+#   clock    COND tclk and COND thigh (at 50 % of the swing) are the Benches table's period and
+#            high time;
+#   load     COND cload_* (each output's load) are the Benches table's load;
+#   netlist  dut.spice is the view's netlist: the schematic's simulation netlist, or for rcx the
+#            extraction of the corner's own RC style (runs/<cell>/rcx_<rc>/), whose gate passed.
+# Prints | run | check | status | detail |; exits 1 on any mismatch or missing run, 2 on bad input.
+
+set repo [file dirname [file dirname [file normalize [info script]]]]
+proc die {msg} { puts stderr "check_conditions: error: $msg"; exit 2 }
+array set opt [list -spec $repo/spec/spec_table.md -runs $repo/runs -block {} -run {}]
+foreach {k v} $argv {
+    if {![info exists opt($k)] || $v eq ""} { die "bad option '$k' (usage: ?-spec FILE? ?-runs DIR? ?-block CELL? ?-run BENCH-CORNER-VIEW?)" }
+    set opt($k) $v
+}
+if {[llength $argv] % 2} { die "options come in pairs: $argv" }
+
+proc spec {args} {
+    if {[catch {exec tclsh $::repo/flow/check_spec.tcl -spec $::opt(-spec) {*}$args} out]} { die "check_spec.tcl $args: $out" }
+    return $out
+}
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+# the Benches table: tclk thigh cload unit per bench (read here with the checker's own rules)
+proc benches {} {
+    set f [open $::opt(-spec)]; set lines [split [read $f] \n]; close $f
+    set in 0; set out {}
+    foreach l $lines {
+        set t [string trim $l]
+        if {!$in} { if {[string match "| bench |*" $t]} { set in 1 }; continue }
+        if {![string match |* $t]} break
+        if {[regexp {^\|[\s|:-]*$} $t]} continue
+        set c [lmap x [lrange [split $t |] 1 end-1] {string trim $x}]
+        dict set out [lindex $c 0] [lrange $c 1 4]
+    }
+    return $out
+}
+proc near {a b rel} { return [expr {abs($a - $b) <= $rel * max(abs($a), abs($b)) + 1e-30}] }
+
+set BT [benches]
+# the cells: every block the Rows table names
+set f [open $opt(-spec)]; set text [read $f]; close $f
+set cells {}
+set in 0
+foreach l [split $text \n] {
+    set t [string trim $l]
+    if {!$in} { if {[string match "| id |*" $t]} { set in 1 }; continue }
+    if {![string match |* $t]} break
+    if {[regexp {^\|[\s|:-]*$} $t]} continue
+    set b [string trim [lindex [split $t |] 2]]
+    if {$b ni $cells} { lappend cells $b }
+}
+if {$opt(-block) ne ""} {
+    if {$opt(-block) ni $cells} { die "no cell '$opt(-block)' in $opt(-spec) (cells: $cells)" }
+    set cells [list $opt(-block)]
+}
+
+set nfail 0; set nrun 0
+puts "| run | check | status | detail |\n|---|---|---|---|"
+proc verdict {run check ok detail} {
+    puts "| $run | $check | [expr {$ok ? "PASS" : "FAIL"}] | $detail |"
+    if {!$ok} { incr ::nfail }
+}
+
+foreach cell $cells {
+    foreach r [split [spec -runlist $cell] \n] {
+        lassign $r bench c v rc
+        set run $bench-$c-$v
+        if {$opt(-run) ne "" && $run ne $opt(-run)} continue
+        incr nrun
+        set d [file join $opt(-runs) $cell $run]
+        if {![file isdirectory $d]} { verdict $run run 0 "never ran (no folder $d)"; continue }
+        lassign [spec -corner $c] dev trc temp vdd
+        # corner: what sim.sh was given
+        set why {}
+        if {![file readable $d/conditions.txt]} { lappend why "no conditions.txt" } else {
+            set given [dict create {*}[slurp $d/conditions.txt]]
+            foreach {k want} [list corner $c device $dev rc $trc temp $temp vdd $vdd view $v] {
+                if {![dict exists $given $k] || [dict get $given $k] ne $want} {
+                    lappend why "$k '[expr {[dict exists $given $k] ? [dict get $given $k] : "?"}]' not '$want'"
+                }
+            }
+        }
+        verdict $run corner [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : "$c: devices $dev, RC $trc, $temp C, $vdd V"}]
+
+        # lib: the corner file the bench includes, and no override elsewhere
+        set deck {}
+        foreach g [glob -nocomplain -directory $d *.spice *.inc] {
+            if {[file tail $g] ni {dut.spice corner.spice corner_mm.spice}} { lappend deck $g }
+        }
+        set inc {}
+        set why {}
+        foreach g $deck {
+            set t [slurp $g]
+            foreach {- name -} [regexp -all -inline -line -nocase {^\s*\.include\s+(corner(_mm)?\.spice)\s*$} $t] { lappend inc $name }
+            if {[regexp -line -nocase {^\s*\.(lib|temp)\M.*$} $t line]} { lappend why "[file tail $g] overrides the corner: '[string trim $line]'" }
+            if {[regexp -line -nocase {^\s*\.options?\s.*\m(temp|tnom)\s*=.*$} $t line]} { lappend why "[file tail $g] overrides the corner: '[string trim $line]'" }
+        }
+        set inc [lsort -unique $inc]
+        if {[llength $inc] != 1} { lappend why "the bench must include exactly one of corner.spice, corner_mm.spice (found: [expr {[llength $inc] ? $inc : "none"}])" } else {
+            set cf [file join $d [lindex $inc 0]]
+            set sect [expr {[lindex $inc 0] eq "corner_mm.spice" ? "${dev}_mm" : $dev}]
+            if {![file readable $cf]} { lappend why "no [lindex $inc 0]" } else {
+                set t [slurp $cf]
+                if {![regexp -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $t -> lib got] || $got ne $sect} { lappend why "[lindex $inc 0] loads section '[expr {[info exists got] ? $got : "?"}]', not '$sect'" }
+                if {![regexp -line {^\.temp\s+(\S+)\s*$} $t -> got] || $got != $temp} { lappend why "[lindex $inc 0] sets .temp '[expr {[info exists got] ? $got : "?"}]', not $temp" }
+                if {![regexp -line {^\.param\s+vsup=(\S+)\s*$} $t -> got] || $got != $vdd} { lappend why "[lindex $inc 0] sets vsup '[expr {[info exists got] ? $got : "?"}]', not $vdd" }
+            }
+        }
+        verdict $run lib [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : "[lindex $inc 0]: section $sect, .temp $temp, vsup $vdd"}]
+
+        # temp and COND lines from what ngspice printed
+        set log [expr {[file readable $d/ngspice.log] ? [slurp $d/ngspice.log] : ""}]
+        set temps [lsort -unique [lmap {- t} [regexp -all -inline -line {Doing analysis at TEMP = ([-0-9.eE+]+)} $log] {format %g $t}]]
+        set ok [expr {[llength $temps] == 1 && [lindex $temps 0] == $temp}]
+        verdict $run temp $ok [expr {[llength $temps] ? "ngspice ran at TEMP [join $temps {, }] C (table $temp C)" : "ngspice announced no analysis temperature"}]
+        set cond {}
+        foreach {- k val} [regexp -all -inline -line {^COND (\S+) (\S+)\s*$} $log] {
+            if {[string is double -strict $val]} { dict set cond $k $val }
+        }
+        lassign [dict get $BT $bench] tclk thigh cload
+        set why {}; set seen {}
+        foreach {k want rel} [list vdd $vdd 1e-3 vclk $vdd 1e-2] {
+            if {![dict exists $cond $k]} { lappend why "no COND $k" } elseif {![near [dict get $cond $k] $want $rel]} { lappend why "$k [dict get $cond $k] V, not $want V" } else { lappend seen "$k [format %g [dict get $cond $k]] V" }
+        }
+        verdict $run vdd [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : [join $seen ", "]}]
+        set why {}; set seen {}
+        foreach {k want} [list tclk $tclk thigh $thigh] {
+            if {$want eq "-"} continue
+            if {![dict exists $cond $k]} { lappend why "no COND $k" } elseif {![near [expr {[dict get $cond $k] * 1e9}] $want 1e-2]} { lappend why "$k [format %.4g [expr {[dict get $cond $k] * 1e9}]] ns, not $want ns" } else { lappend seen "$k [format %.4g [expr {[dict get $cond $k] * 1e9}]] ns" }
+        }
+        verdict $run clock [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : [expr {[llength $seen] ? [join $seen ", "] : "no clock in this bench"}]}]
+        set why {}; set seen {}
+        if {$cload ne "-"} {
+            set loads [dict filter $cond key cload_*]
+            if {![dict size $loads]} { lappend why "no COND cload_*" }
+            dict for {k x} $loads {
+                if {![near [expr {$x * 1e15}] $cload 1e-3]} { lappend why "$k [format %.4g [expr {$x * 1e15}]] fF, not $cload fF" } else { lappend seen "$k [format %.4g [expr {$x * 1e15}]] fF" }
+            }
+        }
+        verdict $run load [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : [expr {[llength $seen] ? [join $seen ", "] : "no load in this bench"}]}]
+
+        # netlist: the view's own netlist, for rcx the corner's own RC extraction
+        set want [expr {$v eq "sch" ? [file join $opt(-runs) $cell netlist ${cell}_sim.spice] : [file join $opt(-runs) $cell rcx_$rc ${cell}_rcx.spice]}]
+        set why {}
+        if {![file readable $d/dut.spice]} { lappend why "no dut.spice" } elseif {![file readable $want]} { lappend why "no $want" } elseif {[slurp $d/dut.spice] ne [slurp $want]} {
+            lappend why "dut.spice is not [file tail [file dirname $want]]/[file tail $want]"
+            foreach o [glob -nocomplain [file join $opt(-runs) $cell rcx_* ${cell}_rcx.spice] [file join $opt(-runs) $cell netlist ${cell}_sim.spice]] {
+                if {[slurp $o] eq [slurp $d/dut.spice]} { lappend why "it is [file tail [file dirname $o]]/[file tail $o]" }
+            }
+        }
+        if {$v eq "rcx" && ![llength $why]} {
+            set gf [file join $opt(-runs) $cell rcx_$rc rcx.gate]
+            if {![file readable $gf] || ![regexp "^rcx_$rc PASS" [slurp $gf]]} { lappend why "the rcx_$rc gate did not pass ($gf)" }
+        }
+        verdict $run netlist [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : ($v eq "sch" ? "schematic netlist" : "R+C extraction rcx_$rc")}]
+    }
+}
+if {$nrun == 0} { die "no run matches (-block '$opt(-block)' -run '$opt(-run)')" }
+puts "\ncheck_conditions: $nrun runs, $nfail mismatches"
+exit [expr {$nfail > 0}]

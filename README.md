@@ -7,36 +7,49 @@ OSR x K = 64, 6.25 MHz band. The brief is `../shared/mission.md`; the papers are
 `../shared/seeds/`.
 
 Every block is drawn here from the kit's own devices (sky130_fd_pr nfet_01v8, pfet_01v8, ...
-from `$PDK_ROOT`), signed off with DRC (Magic and KLayout), LVS (Magic + netgen) and its spec
-rows measured on the schematic and on the R+C-extracted layout at tt, ss and ff.
+from `$PDK_ROOT`), signed off with DRC (Magic and KLayout), LVS (Magic + netgen, finger by
+finger) and its spec rows measured on the schematic and on the R+C-extracted layout at tt, ss
+and ff, each device corner with its own RC extraction corner (tt with nominal, ss with high-R
+high-C, ff with low-R low-C), plus PVT stretch lines (ss at 125 C and 1.71 V, ff at -40 C and
+1.89 V) that are printed with their margins and gate nothing.
 
 ## Set-up and use (fresh machine with the kit in `$PDK_ROOT`)
 
     make          # main job: sign-off of every cell, prints the spec table; fails on any miss
-    make test     # the tests: sign-off, benches at 3 corners x 2 views, checker, planted faults
+    make test     # the tests: sign-off, conditions, limit edges, DRC rule edges, planted faults
 
-Both end non-zero on a miss. `.ci/run` runs exactly `make test`. One cell, one step:
-`make CELL=comparator drc` (also `netlist layout lvs rcx sim check signoff views datasheet`).
-A missing or unknown kit stops every step with a message starting `nokit`.
+Both end non-zero on a miss; `make test` ends with a plain line `N passed, N failed`. One cell,
+one step: `make CELL=comparator drc` (also `netlist layout lvs rcx sim check signoff views
+datasheet`). A missing or unknown kit stops every step with a message starting `nokit`.
 
-Tools (all from the machine, nothing installed by the project): xschem 3.4, Magic 8.3, netgen
-1.5, KLayout 0.30 (`sky130A_mr.drc`), ngspice 45, tclsh 8.6, GNU make, bash.
+`.ci/run` is the CI entry: it runs `apt-get update` and `apt-get install -y` of the Debian
+packages the flow and tests call (`bash make tcl tcl8.6 gawk sed grep diffutils coreutils
+findutils git`), checks that the EDA tools and the kit that come with the machine are there
+(xschem, magic, netgen, klayout, ngspice, `$PDK_ROOT/sky130A`; it stops with a message naming a
+missing one, it never installs them), then runs exactly `make test`. It passes with `HOME` set
+to an empty folder: nothing reads or writes the home folder.
+
+Tools (from the machine): xschem 3.4, Magic 8.3, netgen 1.5, KLayout 0.30 (`sky130A_mr.drc`),
+ngspice 45, tclsh 8.6, GNU make, bash.
 
 ## What is here
 
 | path | what |
 |---|---|
-| `spec/spec_table.md` | the one spec table: every limit, its corners and views, the reason beside it |
-| `spec/unmet.md` | the unmet list: binding figures not yet met (CI prints it; it only shrinks) |
-| `cells/<cell>/` | one folder per cell: `xschem/` schematic and symbol, `layout/<cell>.tcl` (Magic script that draws it), `mag/` (the generated layout, committed as a small view), `bench/` (ngspice benches), `datasheet.md` |
+| `spec/spec_table.md` | the one spec table: every limit with its reason; the conditions of every corner (device section, RC extraction corner, temperature, VDD, role) and bench (clock, load); the cross-check of every reported figure with its tolerance |
+| `spec/unmet.md` | the unmet list: binding figures not yet met, each with its reason (CI prints it; it only shrinks) |
+| `cells/<cell>/` | one folder per cell: `xschem/` schematic and symbol, `layout/<cell>.tcl` (Magic script that draws it), `mag/` (the generated layout, committed as a small view), `bench/` (ngspice benches and their cross-checks), `faults.md` (the cell's planted faults: fault, gate, expected verdict), `datasheet.md` |
 | `flow/cell.mk` | the one Makefile pattern every cell uses (included by `Makefile` with `CELL=`) |
 | `flow/layout_lib.tcl` | layout procs shared by cells: kit-generator placement, risers, met2 channel, guard ring, taps |
-| `flow/magic_steps.tcl`, `magic.sh` | Magic batch steps: layout, DRC + GDS, LVS extraction, R+C extraction |
-| `flow/drc.sh`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates, the xschem netlister, one ngspice run, the kit check |
-| `flow/check_spec.tcl` | the spec checker: `| row | corner | view | value | limit | margin | status |`, then the gate verdicts |
-| `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, and capacitance on every signal net |
+| `flow/magic_steps.tcl`, `magic.sh` | Magic batch steps: layout, DRC + GDS, LVS extraction, R+C extraction per RC corner |
+| `flow/drc.sh`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates, the xschem netlister, one ngspice run at a corner of the spec table, the kit check |
+| `flow/lvs_fingers.tcl`, `lvs_setup.tcl` | LVS finger by finger with exact W and L (the kit's netgen setup merges fingers, ignores nf and allows 1 %) |
+| `flow/check_spec.tcl` | the spec checker: `| row | corner | view | value | limit | margin | status |`, the RC-corner shift, the cross-checks, then the gate verdicts |
+| `flow/check_conditions.tcl` | every run against the spec table's conditions: device section, RC extraction, temperature ngspice ran at, VDD, clock, load |
+| `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, capacitance on every signal net, and was extracted in its RC corner's style |
 | `flow/datasheet.tcl` | writes a datasheet's figures block from a run (`make CELL=<cell> datasheet`); `make test` checks it is current |
-| `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults) |
+| `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults, DRC rule edges, a spec table with `>=` rows) |
+| `tests/limit_edges.tcl` | generated limit tests: every spec line and cross-check one step past its limit must FAIL, one step inside and exactly at it must PASS |
 
 Generated files go to `runs/<cell>/<step>/` and `runs/<cell>/<bench>-<corner>-<view>/` (one
 folder per run, one ngspice thread per run, runs in parallel under `make -j`); GDS, waveforms,
@@ -46,7 +59,7 @@ extraction output and logs are never committed.
 
 | cell | status | datasheet |
 |---|---|---|
-| `comparator` | signed off: DRC 0 (Magic, KLayout), LVS unique match, R+C netlist complete, 13 spec lines pass | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
+| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; every binding line passes but tres at ss with its hrhc extraction (1.29 ns, in the unmet list, issue 6); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
 
 The other blocks of the brief (8-phase clock generator, integrator op-amp with CMFB, path network
 with delta blocks, bootstrapped switch, bias cell) and the modulator-level rows (SNDR, supply
@@ -62,3 +75,9 @@ the blocks that measure them.
   chain of well resistors from device to device, blind to the tap strips 0.5 um away; on the
   comparator's input pair that artefact alone made a 4 mV systematic offset.
 - Monte Carlo uses the kit's `*_mm` sections with `setseed` and `mc_source` before every sample.
+- Corners come from the spec table's Conditions: `flow/sim.sh` writes each run's `corner.spice`
+  (`.lib` section, `.temp`, `.param vsup`) from it, benches take VDD from `vsup` and report
+  the conditions they ran at (`COND` lines), and `flow/check_conditions.tcl` holds those, the
+  temperature ngspice announces and the netlist each run used against the table.
+- Every reported figure has a second bench that measures it another way (`<bench>_xc`); the
+  checker fails a line when the two disagree by more than the tolerance in the spec table.

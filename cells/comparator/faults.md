@@ -1,0 +1,29 @@
+# comparator — planted faults
+
+Each fault must be rejected by its gate; `make test` (tests/run_tests.sh) reads this table, plants
+every fault on this run's generated files and fails unless the gate prints `expect` (a regex) and
+exits non-zero. Fixtures are project-written inputs in `tests/cases/`; a netlist fixture must
+differ from the netlist the flow generates now in exactly the lines `planted` gives (`-removed
++added`), else it has gone stale and would test an old circuit. Gates:
+
+- `drc`: `flow/drc.sh` on the fixture .mag (it places the generated cell and adds a shape).
+- `lvs`: `flow/lvs.sh` of the extracted layout against the fixture (a schematic-side netlist).
+- `rcx`: `flow/rcx_gate.tcl` on a copy of this run's R+C netlist of RC corner `args[1]`, changed by
+  `args[0]`: `strip_rc` (all parasitic R and C removed), `drop_device` (the first device card
+  removed), `wrong_style:<rc>` (the netlist handed over as RC corner `<rc>`).
+- `spec`: `flow/sim.sh` of bench `args[0]` at corner `args[1]`, view `args[2]` with the fixture as
+  the netlist, then the spec checker on row `args[3]`, which must print FAIL.
+
+| fault | gate | fixture | planted | args | expect |
+|-------|------|---------|---------|------|--------|
+| met1 spacing 0.135 um (one grid step under m1.2) beside the cell | drc | comparator_drc_spacing_cut.mag | - | - | magic FAIL .*met1\.2.*klayout FAIL .*m1\.2 |
+| clock and an input swapped on the tail and an input device | lvs | comparator_swap_clk_inp.spice | -2 +2 | - | lvs comparator: FAIL |
+| latch device W one grid step narrower (2 -> 1.995 um) | lvs | comparator_w_step.spice | -1 +1 | - | lvs comparator: FAIL.*property errors |
+| latch device L one grid step longer (0.15 -> 0.155 um) | lvs | comparator_l_step.spice | -1 +1 | - | lvs comparator: FAIL.*property errors |
+| input device with 2 fingers instead of 4 at the same total W | lvs | comparator_nf_changed.spice | -1 +1 | - | lvs comparator: FAIL |
+| reset device missing | lvs | comparator_missing_device.spice | -1 +0 | - | lvs comparator: FAIL |
+| extra device (nfet outp to VSS) | lvs | comparator_extra_device.spice | -0 +1 | - | lvs comparator: FAIL |
+| R+C netlist without its parasitics | rcx | - | - | strip_rc nom | rcx_nom comparator: FAIL no parasitic resistor; no capacitance on |
+| R+C netlist that lost a device | rcx | - | - | drop_device nom | rcx_nom comparator: FAIL sky130_fd_pr__.*total W |
+| nominal extraction handed over as the ss corner's hrhc | rcx | - | - | wrong_style:hrhc nom | rcx_hrhc comparator: FAIL extracted in style ngspice\(\), not ngspice\(hrhc\) |
+| tail starved (W 4 -> 0.42, L 0.15 -> 0.55): too slow | spec | comparator_slow_tail.spice | -2 +2 | tb_comparator_tres tt sch comp.tres | FAIL |

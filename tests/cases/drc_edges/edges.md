@@ -1,0 +1,29 @@
+# DRC rule-edge cases
+
+Each case is its own top cell (`<case>.mag`, sky130A, `magscale 1 2`: 1 unit = 0.005 um).
+Check one with `bash flow/drc.sh tests/cases/drc_edges/<case>.mag /tmp/drc_edges/<case>`.
+A PASS case must give 0 errors in both decks; a FAIL case must fail both decks and only on the
+rule named (`magic`: regex on Magic's DRC reason text; `klayout`: regex on the KLayout
+sky130A_mr.drc category).
+
+| case | rule | value (um) | expect | magic | klayout |
+|------|------|-----------:|--------|-------|---------|
+| m1_space_0p140 | met1 spacing (m1.2, min 0.14) | 0.140 | PASS | - | - |
+| m1_space_0p135 | met1 spacing (m1.2, min 0.14) | 0.135 | FAIL | `met1\.2` | `m1\.2` |
+| m1_width_0p140 | met1 width (m1.1, min 0.14) | 0.140 | PASS | - | - |
+| m1_width_0p135 | met1 width (m1.1, min 0.14) | 0.135 | FAIL | `met1\.1` | `m1\.1` |
+| m1_mcon_encl_0p030 | met1 enclosure of mcon (m1.4, min 0.03) | 0.030 | PASS | - | - |
+| m1_mcon_encl_0p025 | met1 enclosure of mcon (m1.4, min 0.03) | 0.025 | FAIL | `met1\.4` | `791_m1\.4` |
+
+Notes
+- Spacing: two 0.50 x 1.00 met1 rectangles.
+- Width: one met1 strip 1.00 um long, area >= 0.135 um2 (above m1.6, 0.083 um2). Magic marks the
+  width error just outside the strip's edge, outside the cell's box: flow/magic_steps.tcl lists
+  the DRC reasons in a box grown by 1 um so that such an error is named, not only counted.
+- Enclosure: one 0.17 x 0.17 mcon (viali) on li1. met1 encloses it by 0.030 (or 0.025) on the left,
+  0.030 on the right, 0.060 below and 0.270 above. So the one-direction 0.06 rule (met1.5 / m1.5)
+  and met1 area hold, and only m1.4 is at stake. In KLayout the category is `791_m1.4`; `m1.4` there
+  is a separate check (mcon not covered by met1 at all).
+- The nwell enclosure of pdiff (difftap.8, 0.18) is not used. KLayout's sky130A_mr.drc has no
+  difftap.8 check (nor poly.8), so the 0.175 case passes KLayout. In Magic even the 0.180 case
+  fails nwell.4 (nwell with no metal-connected N+ tap) and LU.3.

@@ -1,0 +1,28 @@
+# A spec table written for the tests: rows of every kind the limit-edge test must cover that the
+# real table does not have yet (op >=, a negative limit, a zero limit, a stretch row, a
+# cross-check of a >= row). flow/check_spec.tcl reads it like spec/spec_table.md.
+
+| id | block | bench | quantity | kind | op | limit | unit | corners | views | brief | reason |
+|----|-------|-------|----------|------|----|-------|------|---------|-------|-------|--------|
+| amp.gain | amp | tb_amp_ac | DC gain | binding | >= | 40 | dB | tt ss ff ss_hot | sch rcx | 40 | test row: op >= |
+| amp.pm | amp | tb_amp_ac | phase margin above 60 degrees | binding | >= | 0 | deg | tt | sch | - | test row: zero limit |
+| amp.spur | amp | tb_amp_tran | spur at fs | stretch | <= | -50 | dBFS | tt | sch | -50 | test row: negative limit, stretch |
+| amp.idd | amp | tb_amp_tran | supply current | binding | <= | 0.9 | mA | tt ss_rcnom | rcx | - | test row: op <= with an rcref corner |
+
+| corner | device | rc | temp | vdd | views | role | reason |
+|--------|--------|----|------|-----|-------|------|--------|
+| tt | tt | nom | 27 | 1.8 | sch rcx | signoff | test |
+| ss | ss | hrhc | 27 | 1.8 | sch rcx | signoff | test |
+| ff | ff | lrlc | 27 | 1.8 | sch rcx | signoff | test |
+| ss_hot | ss | hrhc | 125 | 1.71 | sch rcx | stretch | test |
+| ss_rcnom | ss | nom | 27 | 1.8 | rcx | rcref | test |
+
+| bench | tclk | thigh | cload | unit | note |
+|-------|------|-------|-------|------|------|
+| tb_amp_ac | - | - | 1000 | ns ns fF | test |
+| tb_amp_tran | 10 | 1.25 | 1000 | ns ns fF | test |
+| tb_amp_ac_xc | - | - | 1000 | ns ns fF | test |
+
+| row | xbench | corners | views | tol | catches |
+|-----|--------|---------|-------|-----|---------|
+| amp.gain | tb_amp_ac_xc | tt | sch rcx | 0.05 | test |
