@@ -20,7 +20,8 @@ signoff:
 	@bash $(ROOT)/flow/kit.sh
 	@st=0; for c in $(CELLS); do $(MAKE) --no-print-directory -k CELL=$$c drc lvs rcx sim || st=1; done; \
 	echo; echo "## umkd1s spec table"; echo; \
-	tclsh $(ROOT)/flow/check_spec.tcl -gates || st=1; exit $$st
+	tclsh $(ROOT)/flow/check_spec.tcl -gates || st=1; \
+	tclsh $(ROOT)/flow/check_conditions.tcl -quiet 1 || st=1; exit $$st
 
 test:
 	@bash $(ROOT)/tests/run_tests.sh

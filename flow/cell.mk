@@ -83,10 +83,12 @@ $(foreach r,$(RUNLIST),$(eval $(call SIMRUN,$(call run_b,$(r)),$(call run_c,$(r)
 check:
 	tclsh $(FLOW)/check_spec.tcl -block $(CELL) -gates
 
-# sign-off: every gate and bench (-k: all of them, even after a miss), then the verdict
+# sign-off: every gate and bench (-k: all of them, even after a miss), then the verdict and the
+# conditions every run measured at (against the spec table)
 signoff:
 	@$(MAKE) --no-print-directory -k CELL=$(CELL) drc lvs rcx sim; st=$$?; \
-	tclsh $(FLOW)/check_spec.tcl -block $(CELL) -gates || st=1; exit $$st
+	tclsh $(FLOW)/check_spec.tcl -block $(CELL) -gates || st=1; \
+	tclsh $(FLOW)/check_conditions.tcl -block $(CELL) -quiet 1 || st=1; exit $$st
 
 # write the datasheet's figures block from the last sign-off run (by hand, like views)
 datasheet:

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# check_conditions.tcl ?-spec FILE? ?-runs DIR? ?-block CELL? ?-run BENCH-CORNER-VIEW?
+# check_conditions.tcl ?-spec FILE? ?-runs DIR? ?-block CELL? ?-run BENCH-CORNER-VIEW? ?-quiet 1?
 # Do the runs measure at the conditions the spec table claims? For every run the table asks of a
 # cell (check_spec.tcl -runlist), its folder runs/<cell>/<bench>-<corner>-<view>/ must show:
 #   corner   conditions.txt (what flow/sim.sh was given) names the corner's device section, RC
@@ -15,13 +15,14 @@
 #   load     COND cload_* (each output's load) are the Benches table's load;
 #   netlist  dut.spice is the view's netlist: the schematic's simulation netlist, or for rcx the
 #            extraction of the corner's own RC style (runs/<cell>/rcx_<rc>/), whose gate passed.
-# Prints | run | check | status | detail |; exits 1 on any mismatch or missing run, 2 on bad input.
+# Prints | run | check | status | detail | (with -quiet 1 only the mismatches) and a summary line;
+# exits 1 on any mismatch or missing run, 2 on bad input.
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
 proc die {msg} { puts stderr "check_conditions: error: $msg"; exit 2 }
-array set opt [list -spec $repo/spec/spec_table.md -runs $repo/runs -block {} -run {}]
+array set opt [list -spec $repo/spec/spec_table.md -runs $repo/runs -block {} -run {} -quiet 0]
 foreach {k v} $argv {
-    if {![info exists opt($k)] || $v eq ""} { die "bad option '$k' (usage: ?-spec FILE? ?-runs DIR? ?-block CELL? ?-run BENCH-CORNER-VIEW?)" }
+    if {![info exists opt($k)] || $v eq ""} { die "bad option '$k' (usage: ?-spec FILE? ?-runs DIR? ?-block CELL? ?-run BENCH-CORNER-VIEW? ?-quiet 1?)" }
     set opt($k) $v
 }
 if {[llength $argv] % 2} { die "options come in pairs: $argv" }
@@ -31,35 +32,14 @@ proc spec {args} {
     return $out
 }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-# the Benches table: tclk thigh cload unit per bench (read here with the checker's own rules)
-proc benches {} {
-    set f [open $::opt(-spec)]; set lines [split [read $f] \n]; close $f
-    set in 0; set out {}
-    foreach l $lines {
-        set t [string trim $l]
-        if {!$in} { if {[string match "| bench |*" $t]} { set in 1 }; continue }
-        if {![string match |* $t]} break
-        if {[regexp {^\|[\s|:-]*$} $t]} continue
-        set c [lmap x [lrange [split $t |] 1 end-1] {string trim $x}]
-        dict set out [lindex $c 0] [lrange $c 1 4]
-    }
-    return $out
-}
 proc near {a b rel} { return [expr {abs($a - $b) <= $rel * max(abs($a), abs($b)) + 1e-30}] }
 
-set BT [benches]
-# the cells: every block the Rows table names
-set f [open $opt(-spec)]; set text [read $f]; close $f
+# the Benches table (tclk thigh cload per bench) and the cells the Rows table names, as the
+# spec checker reads and validates them
+set BT {}
+foreach l [split [spec -info benches] \n] { dict set BT [lindex $l 0] [lrange $l 1 3] }
 set cells {}
-set in 0
-foreach l [split $text \n] {
-    set t [string trim $l]
-    if {!$in} { if {[string match "| id |*" $t]} { set in 1 }; continue }
-    if {![string match |* $t]} break
-    if {[regexp {^\|[\s|:-]*$} $t]} continue
-    set b [string trim [lindex [split $t |] 2]]
-    if {$b ni $cells} { lappend cells $b }
-}
+foreach l [split [spec -info rows] \n] { if {[lindex $l 1] ni $cells} { lappend cells [lindex $l 1] } }
 if {$opt(-block) ne ""} {
     if {$opt(-block) ni $cells} { die "no cell '$opt(-block)' in $opt(-spec) (cells: $cells)" }
     set cells [list $opt(-block)]
@@ -68,6 +48,7 @@ if {$opt(-block) ne ""} {
 set nfail 0; set nrun 0
 puts "| run | check | status | detail |\n|---|---|---|---|"
 proc verdict {run check ok detail} {
+    if {$ok && $::opt(-quiet)} return
     puts "| $run | $check | [expr {$ok ? "PASS" : "FAIL"}] | $detail |"
     if {!$ok} { incr ::nfail }
 }

@@ -7,6 +7,7 @@
 #            "<bench> <corner> <view> <rc>" a line (rc: extraction style of the view, - for sch)
 #    or: tclsh flow/check_spec.tcl ?-spec FILE? -corner NAME     a corner's conditions:
 #            "<device> <rc> <temp> <vdd> <role>"
+#    or: tclsh flow/check_spec.tcl ?-spec FILE? -info rows|benches   the Rows or Benches table
 #    or: tclsh flow/check_spec.tcl ?-spec FILE? -lines BLOCK|*   every line the table defines:
 #            "spec <id> <corner> <view> <op> <limit> <gating 0|1>" and
 #            "xc <id> <xbench> <corner> <view> <tol>"  (the generated limit-edge tests read these)
@@ -23,7 +24,7 @@ proc die {msg} { puts stderr "check_spec: error: $msg"; exit 2 }
 proc splitlist {s} { return [regexp -all -inline {[^\s,]+} $s] }
 
 array set opt [list -spec $repo/spec/spec_table.md -unmet $repo/spec/unmet.md \
-    -runs $repo/runs -rows * -corners {} -views {} -gates 0 -runlist {} -block {} -corner {} -lines {}]
+    -runs $repo/runs -rows * -corners {} -views {} -gates 0 -runlist {} -block {} -corner {} -lines {} -info {}]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {$a eq "-gates"} { set opt(-gates) 1; continue }
@@ -164,6 +165,17 @@ if {$opt(-runlist) ne ""} {
             set line "$b $c $v [expr {$v eq "rcx" ? [lindex $K($c) 1] : "-"}]"
             if {$line ni $seen} { lappend seen $line; puts $line }
         }
+    }
+    exit 0
+}
+
+# -info rows|benches: the validated tables for other tools: "<id> <block> <bench>" a row, or
+# "<bench> <tclk> <thigh> <cload>" a bench (ns, ns, fF; - where a bench has none)
+if {$opt(-info) ne ""} {
+    switch -- $opt(-info) {
+        rows    { foreach id $spec { puts "$id $B($id) [lindex $S($id) 0]" } }
+        benches { foreach b [lsort [array names BC]] { puts "$b [lrange $BC($b) 0 2]" } }
+        default { die "-info '$opt(-info)': not rows or benches" }
     }
     exit 0
 }

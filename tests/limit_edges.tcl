@@ -31,7 +31,6 @@ if {[llength $argv] != 1} { die "usage: tclsh limit_edges.tcl ?-spec FILE? ?-bot
 set out [file normalize [lindex $argv 0]]
 
 if {[catch {exec tclsh $checker -spec $spec -lines *} lines]} { die "check_spec -lines: $lines" }
-# bench of each row, for the results folder name: from -runlist per block
 set slines {}; set xlines {}
 foreach l [split $lines \n] {
     switch -- [lindex $l 0] {
@@ -42,18 +41,9 @@ foreach l [split $lines \n] {
 if {![llength $slines]} { die "$spec defines no spec line" }
 set ops [lsort -unique [lmap l $slines {lindex $l 3}]]
 
-# the bench and block of every row id, read from the Rows table
-set f [open $spec]; set text [read $f]; close $f
-set in 0
-foreach l [split $text \n] {
-    set t [string trim $l]
-    if {!$in} { if {[string match "| id |*" $t]} { set in 1 }; continue }
-    if {![string match |* $t]} break
-    if {[regexp {^\|[\s|:-]*$} $t]} continue
-    set c [lmap x [lrange [split [string map [list \\| x] $t] |] 1 end-1] {string trim $x}]
-    set BENCH([lindex $c 0]) [lindex $c 2]
-    set BLOCK([lindex $c 0]) [lindex $c 1]
-}
+# the bench and block of every row id, as the checker reads the Rows table
+if {[catch {exec tclsh $checker -spec $spec -info rows} rows]} { die "check_spec -info rows: $rows" }
+foreach l [split $rows \n] { lassign $l id block bench; set BENCH($id) $bench; set BLOCK($id) $block }
 
 proc step {limit} { return [expr {$limit == 0 ? 1e-3 : 0.005 * abs($limit)}] }
 proc write_result {root block bench c v id x} {
