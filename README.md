@@ -27,7 +27,7 @@ packages the flow and tests call (`bash make tcl tcl8.6 gawk sed grep diffutils 
 findutils git`), checks that the EDA tools and the kit that come with the machine are there
 (xschem, magic, netgen, klayout, ngspice, `$PDK_ROOT/sky130A`; it stops with a message naming a
 missing one, it never installs them), then runs exactly `make test`. It passes with `HOME` set
-to an empty folder: nothing reads or writes the home folder.
+to an empty folder: the flow needs nothing from it (xschem creates its `~/.xschem` there).
 
 Tools (from the machine): xschem 3.4, Magic 8.3, netgen 1.5, KLayout 0.30 (`sky130A_mr.drc`),
 ngspice 45, tclsh 8.6, GNU make, bash.
