@@ -27,6 +27,11 @@ foreach {k v} $argv {
 }
 if {[llength $argv] % 2} { die "options come in pairs: $argv" }
 
+# conditions of a corner, asked of the checker once per corner
+proc corner {c} {
+    if {![info exists ::CORNER($c)]} { set ::CORNER($c) [spec -corner $c] }
+    return $::CORNER($c)
+}
 proc spec {args} {
     if {[catch {exec tclsh $::repo/flow/check_spec.tcl -spec $::opt(-spec) {*}$args} out]} { die "check_spec.tcl $args: $out" }
     return $out
@@ -61,7 +66,7 @@ foreach cell $cells {
         incr nrun
         set d [file join $opt(-runs) $cell $run]
         if {![file isdirectory $d]} { verdict $run run 0 "never ran (no folder $d)"; continue }
-        lassign [spec -corner $c] dev trc temp vdd
+        lassign [corner $c] dev trc temp vdd
         # corner: what sim.sh was given
         set why {}
         if {![file readable $d/conditions.txt]} { lappend why "no conditions.txt" } else {

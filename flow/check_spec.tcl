@@ -34,31 +34,10 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     set opt($a) [lindex $argv [incr i]]
 }
 
-# Read the first pipe table whose header starts with $head. Escaped pipes
-# (\|) are swapped for a control char before splitting so that quantity
-# text like |outp-outn| never shifts columns, then restored for display.
-# Returns a list of {lineno cells}.
+# the tables of the spec file and the unmet list (flow/md_table.tcl); a malformed one stops here
+source [file join [file dirname [file normalize [info script]]] md_table.tcl]
 proc read_table {file head ncol} {
-    if {![file readable $file]} { die "$file: cannot read file" }
-    set f [open $file]; set lines [split [read $f] \n]; close $f
-    set rows {}; set in 0; set n 0
-    foreach line $lines {
-        incr n; set t [string trim $line]
-        if {!$in} { if {[string match "$head*" $t]} { set in 1 }; continue }
-        if {![string match |* $t]} break                  ;# table ended
-        if {[regexp {^\|[\s|:-]*$} $t]} continue           ;# |---| rule
-        set t [string map [list \\| \x01] $t]
-        if {![string match *| $t]} { die "$file:$n: table line does not end in '|'" }
-        set cells {}
-        foreach c [lrange [split $t |] 1 end-1] {
-            lappend cells [string map [list \x01 |] [string trim $c]]
-        }
-        if {[llength $cells] != $ncol} {
-            die "$file:$n: expected $ncol cells, found [llength $cells]"
-        }
-        lappend rows [list $n $cells]
-    }
-    if {!$in} { die "$file: no table header '$head'" }
+    if {[catch {md::read_table $file $head $ncol} rows]} { die $rows }
     return $rows
 }
 

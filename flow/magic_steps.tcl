@@ -72,11 +72,12 @@ proc step_lvs {} {
 }
 
 # Flat R+C extraction (extresist is unreliable on hierarchy) in the RC corner RC (nom, hrhc,
-# lrlc, hrlc, lrhc: Magic's extract style ngspice(<rc>), nom = ngspice()). Nets in RCX_IGNORE
-# (default the supplies) keep their capacitance but get no resistor network: Magic models the
-# substrate and n-well under the devices as a one-dimensional chain of well resistors from
-# device to device, blind to the tap strips beside them, which on the comparator's input pair
-# alone made a 4 mV systematic offset that the real substrate (tapped 0.5 um away) does not have.
+# lrlc, hrlc, lrhc: Magic's extract style ngspice(<rc>), nom = ngspice()); the .ext file records
+# the style and flow/rcx_gate.tcl checks it is the one asked for. Nets in RCX_IGNORE (default
+# the supplies) keep their capacitance but get no resistor network: Magic models the substrate
+# and n-well under the devices as a one-dimensional chain of well resistors from device to
+# device, blind to the tap strips beside them, which on the comparator's input pair alone made a
+# 4 mV systematic offset that the real substrate (tapped 0.5 um away) does not have.
 proc step_rcx {} {
     set outdir [file normalize [env_or OUTDIR]]
     set rc [env_or RC]
@@ -93,9 +94,6 @@ proc step_rcx {} {
     extract path $outdir
     extract do resistance
     extract all
-    # the .ext file records the style it was extracted in: it must be the one asked for
-    set f [open [file join $outdir $top.ext]]; set ext [read $f]; close $f
-    if {![regexp -line {^style (\S+)$} $ext -> got] || $got ne $style} { error "extraction ran in style [expr {[info exists got] ? $got : "?"}], not $style" }
     ext2sim labels on
     ext2sim -p $outdir
     extresist tolerance 10

@@ -78,7 +78,7 @@ foreach case {past past_lo inside inside_lo at} {
         # the first value is the row's own result at that line (written above when the row is
         # measured there; else a stand-in of 1)
         if {[info exists VAL($key)]} { set a $VAL($key) } else {
-            set a [expr {[info exists VAL(at,$id,$c,$v)] ? $VAL(at,$id,$c,$v) : 1.0}]
+            set a 1.0
             write_result $root $BLOCK($id) $BENCH($id) $c $v $id $a
         }
         if {$a == 0} { set a 1.0 }

@@ -65,7 +65,7 @@ fresh() {
         || { echo "fixture $fixture is stale: it must differ from $netlist by $planted line(s)"; return 1; }
 }
 # md FILE HEADER NCOL: the rows of a markdown table, tab-separated
-md() { tclsh tests/md_table.tcl "$@"; }
+md() { tclsh flow/md_table.tcl "$@"; }
 
 echo "== kit and bad input"
 run nokit_missing_root  expect_fail nz '^nokit: ' env PDK_ROOT=/nonexistent/pdk make --no-print-directory CELL=comparator netlist
@@ -121,6 +121,7 @@ run limit_edges_both_sides tclsh tests/limit_edges.tcl -spec "$CASES/spec_ge_row
 # the edge test itself must catch a checker that is wrong by a hair (a check that cannot fail is
 # a defect): strict instead of inclusive limits, the op ignored, a cross-check tolerance doubled
 mkdir -p "$T/broken_checker"
+cp flow/md_table.tcl "$T/broken_checker/"     # the checker sources its table reader from its own folder
 sed 's/set ok \[expr {\$m >= 0}\]/set ok [expr {$m > 0}]/' flow/check_spec.tcl > "$T/broken_checker/strict.tcl"
 sed 's/set m \[expr {\$op eq "<=" ? \$limit - \$x : \$x - \$limit}\]/set m [expr {$limit - $x}]/' flow/check_spec.tcl > "$T/broken_checker/no_op.tcl"
 sed 's/set ok \[expr {\$rel <= \$tol}\]/set ok [expr {$rel <= 2 * $tol}]/' flow/check_spec.tcl > "$T/broken_checker/loose_xc.tcl"

@@ -45,6 +45,7 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `flow/drc.sh`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates, the xschem netlister, one ngspice run at a corner of the spec table, the kit check |
 | `flow/lvs_fingers.tcl`, `lvs_setup.tcl` | LVS finger by finger with exact W and L (the kit's netgen setup merges fingers, ignores nf and allows 1 %) |
 | `flow/check_spec.tcl` | the spec checker: `| row | corner | view | value | limit | margin | status |`, the RC-corner shift, the cross-checks, then the gate verdicts |
+| `flow/md_table.tcl` | the one reader of the markdown tables (spec table, unmet list, fault lists, rule-edge cases) |
 | `flow/check_conditions.tcl` | every run against the spec table's conditions: device section, RC extraction, temperature ngspice ran at, VDD, clock, load |
 | `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, capacitance on every signal net, and was extracted in its RC corner's style |
 | `flow/datasheet.tcl` | writes a datasheet's figures block from a run (`make CELL=<cell> datasheet`); `make test` checks it is current |
