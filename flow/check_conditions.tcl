@@ -13,6 +13,8 @@
 #   clock    COND tclk and COND thigh (at 50 % of the swing) are the Benches table's period and
 #            high time;
 #   load     COND cload_* (each output's load) are the Benches table's load;
+#   vcm      the COND vcm lines (input common mode of each analysis) are the table's vcm list;
+#   source   COND rsrc_* / csrc_* (source impedance per input) are the table's, none if ideal;
 #   netlist  dut.spice is the view's netlist: the schematic's simulation netlist, or for rcx the
 #            extraction of the corner's own RC style (runs/<cell>/rcx_<rc>/), whose gate passed.
 # Prints | run | check | status | detail | (with -quiet 1 only the mismatches) and a summary line;
@@ -42,7 +44,7 @@ proc near {a b rel} { return [expr {abs($a - $b) <= $rel * max(abs($a), abs($b))
 # the Benches table (tclk thigh cload per bench) and the cells the Rows table names, as the
 # spec checker reads and validates them
 set BT {}
-foreach l [split [spec -info benches] \n] { dict set BT [lindex $l 0] [lrange $l 1 3] }
+foreach l [split [spec -info benches] \n] { dict set BT [lindex $l 0] [lrange $l 1 end] }
 set cells {}
 foreach l [split [spec -info rows] \n] { if {[lindex $l 1] ni $cells} { lappend cells [lindex $l 1] } }
 if {$opt(-block) ne ""} {
@@ -110,11 +112,11 @@ foreach cell $cells {
         set temps [lsort -unique [lmap {- t} [regexp -all -inline -line {Doing analysis at TEMP = ([-0-9.eE+]+)} $log] {format %g $t}]]
         set ok [expr {[llength $temps] == 1 && [lindex $temps 0] == $temp}]
         verdict $run temp $ok [expr {[llength $temps] ? "ngspice ran at TEMP [join $temps {, }] C (table $temp C)" : "ngspice announced no analysis temperature"}]
-        set cond {}
+        set cond {}; set condall {}
         foreach {- k val} [regexp -all -inline -line {^COND (\S+) (\S+)\s*$} $log] {
-            if {[string is double -strict $val]} { dict set cond $k $val }
+            if {[string is double -strict $val]} { dict set cond $k $val; dict lappend condall $k $val }
         }
-        lassign [dict get $BT $bench] tclk thigh cload
+        lassign [dict get $BT $bench] tclk thigh cload vcm rsrc csrc
         set why {}; set seen {}
         foreach {k want rel} [list vdd $vdd 1e-3 vclk $vdd 1e-2] {
             if {![dict exists $cond $k]} { lappend why "no COND $k" } elseif {![near [dict get $cond $k] $want $rel]} { lappend why "$k [dict get $cond $k] V, not $want V" } else { lappend seen "$k [format %g [dict get $cond $k]] V" }
@@ -135,6 +137,37 @@ foreach cell $cells {
             }
         }
         verdict $run load [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : [expr {[llength $seen] ? [join $seen ", "] : "no load in this bench"}]}]
+
+        # input common mode: the set of COND vcm a bench printed (one per analysis, the mean of
+        # its two inputs) is the Benches table's list, each within 1 mV
+        set why {}; set seen {}
+        if {$vcm ne "-"} {
+            set got [expr {[dict exists $condall vcm] ? [dict get $condall vcm] : {}}]
+            if {![llength $got]} { lappend why "no COND vcm" }
+            foreach x $got {
+                if {![llength [lmap w $vcm {if {abs($x - $w) <= 1e-3} {set w} else continue}]]} { lappend why "vcm [format %.4g $x] V is not one of the table's ($vcm V)" }
+            }
+            foreach w $vcm {
+                if {![llength [lmap x $got {if {abs($x - $w) <= 1e-3} {set x} else continue}]]} { lappend why "no analysis at vcm $w V" }
+            }
+            if {![llength $why]} { lappend seen "vcm [join [lsort -unique -real [lmap x $got {format %.4g $x}]] {, }] V" }
+        }
+        verdict $run vcm [expr {![llength $why]}] [expr {[llength $why] ? [join [lsort -unique $why] "; "] : [expr {[llength $seen] ? [join $seen ", "] : "no input in this bench"}]}]
+        # source impedance on each input: COND rsrc_* (ohm) and csrc_* (F) are the table's, or none
+        # where the table gives an ideal source
+        set why {}; set seen {}
+        foreach {k want scale u} [list rsrc $rsrc 1 ohm csrc $csrc 1e15 fF] {
+            set got [dict filter $cond key ${k}_*]
+            if {$want eq "-"} {
+                if {[dict size $got]} { lappend why "[join [dict keys $got] {, }] printed, but the table gives an ideal source" }
+                continue
+            }
+            if {![dict size $got]} { lappend why "no COND ${k}_*" }
+            dict for {n x} $got {
+                if {![near [expr {$x * $scale}] $want 1e-3]} { lappend why "$n [format %.4g [expr {$x * $scale}]] $u, not $want $u" } else { lappend seen "$n [format %.4g [expr {$x * $scale}]] $u" }
+            }
+        }
+        verdict $run source [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : [expr {[llength $seen] ? [join $seen ", "] : "ideal source"}]}]
 
         # netlist: the view's own netlist, for rcx the corner's own RC extraction
         set want [expr {$v eq "sch" ? [file join $opt(-runs) $cell netlist ${cell}_sim.spice] : [file join $opt(-runs) $cell rcx_$rc ${cell}_rcx.spice]}]

@@ -67,15 +67,20 @@ if {$opt(-corner) ne ""} {
 }
 
 # --- benches: the stimulus conditions each bench reports
-foreach r [read_table $opt(-spec) "| bench |" 6] {
+foreach r [read_table $opt(-spec) "| bench |" 9] {
     lassign $r n cells
-    lassign $cells b tclk thigh cload unit note
+    lassign $cells b tclk thigh cload vcm rsrc csrc unit note
     set where "$opt(-spec):$n: bench '$b'"
     if {$b eq "" || [info exists BC($b)]} { die "$where: empty or duplicate" }
-    foreach {x name} [list $tclk tclk $thigh thigh $cload cload] {
+    foreach {x name} [list $tclk tclk $thigh thigh $cload cload $rsrc rsrc $csrc csrc] {
         if {$x ne "-" && ![string is double -strict $x]} { die "$where: $name '$x' not a number or -" }
     }
-    set BC($b) [list $tclk $thigh $cload $unit]
+    # vcm: the input common modes the bench measures at (V), a list, or - where it has no input
+    if {$vcm ne "-"} {
+        foreach x $vcm { if {![string is double -strict $x] || $x < 0 || $x > 1.98} { die "$where: vcm '$vcm' not - or a list of voltages in 0..1.98" } }
+    }
+    if {($rsrc eq "-") != ($csrc eq "-")} { die "$where: rsrc '$rsrc' and csrc '$csrc': give both (a source impedance) or neither (an ideal source)" }
+    set BC($b) [list $tclk $thigh $cload $vcm $rsrc $csrc $unit]
 }
 
 # --- spec rows: validate every row, even those filtered out, so a broken row cannot hide
@@ -149,11 +154,12 @@ if {$opt(-runlist) ne ""} {
 }
 
 # -info rows|benches: the validated tables for other tools: "<id> <block> <bench>" a row, or
-# "<bench> <tclk> <thigh> <cload>" a bench (ns, ns, fF; - where a bench has none)
+# "<bench> <tclk> <thigh> <cload> {<vcm>...} <rsrc> <csrc>" a bench (ns, ns, fF, V, ohm, fF; - where
+# a bench has none), each line a Tcl list
 if {$opt(-info) ne ""} {
     switch -- $opt(-info) {
         rows    { foreach id $spec { puts "$id $B($id) [lindex $S($id) 0]" } }
-        benches { foreach b [lsort [array names BC]] { puts "$b [lrange $BC($b) 0 2]" } }
+        benches { foreach b [lsort [array names BC]] { puts [list $b {*}[lrange $BC($b) 0 5]] } }
         default { die "-info '$opt(-info)': not rows or benches" }
     }
     exit 0

@@ -110,7 +110,7 @@ run conditions_rejects_bench_temp expect_fail 1 '\| tb_comparator_idd-ss_125C_1v
     tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-ss_125C_1v71-sch"
 run conditions_rejects_doubled_load expect_fail 1 '\| tb_comparator_idd-tt-sch \| load \| FAIL \| cload_outp 20 fF, not 10 fF' bash -c "
     mkdir -p '$T/cond_plant/load' && cp '$T/cond_plant/bench/'* '$T/cond_plant/load/' &&
-    sed -i 's/^Cp outp 0 10f\$/Cp outp 0 20f/' '$T/cond_plant/load/comparator_harness.inc' &&
+    sed -i 's/^Cp outp 0 10f\$/Cp outp 0 20f/' '$T/cond_plant/load/comparator_core.inc' &&
     bash flow/sim.sh '$T/cond_plant/load/tb_comparator_idd.spice' tt sch runs/comparator/netlist/comparator_sim.spice '$P/tb_comparator_idd-tt-sch' &&
     tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-tt-sch"
 

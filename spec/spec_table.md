@@ -44,14 +44,14 @@ The stimulus conditions of every bench, as the bench itself reports them (`COND`
 period and high time at 50 % of the clock swing (which must equal VDD), and the load on each
 output. `-` where a bench has no clock or load.
 
-| bench | tclk | thigh | cload | unit | note |
-|-------|------|-------|-------|------|------|
-| tb_comparator_tres | 10 | 1.25 | 10 | ns ns fF | the path's phase: 100 MHz, one slice high (Ts/K) |
-| tb_comparator_idd | 10 | 1.25 | 10 | ns ns fF | as tres |
-| tb_comparator_offset | 10 | 1.25 | 10 | ns ns fF | as tres |
-| tb_comparator_tres_xc | 10 | 1.25 | 10 | ns ns fF | as tres |
-| tb_comparator_idd_xc | 10 | 1.25 | 10 | ns ns fF | as tres |
-| tb_comparator_offset_xc | 10 | 1.25 | 10 | ns ns fF | as tres |
+| bench | tclk | thigh | cload | vcm | rsrc | csrc | unit | note |
+|-------|------|-------|-------|-----|------|------|------|------|
+| tb_comparator_tres | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | the path's phase: 100 MHz, one slice high (Ts/K) |
+| tb_comparator_idd | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
+| tb_comparator_offset | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
+| tb_comparator_tres_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
+| tb_comparator_idd_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
+| tb_comparator_offset_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
 
 ## Cross-checks
 
