@@ -9,7 +9,9 @@
 #   inside   one step inside on the passing side, cross-checks inside from above -> all PASS, exit 0
 #   inside_lo  cross-checks inside from below                               -> all PASS, exit 0
 #   at       exactly at the limit (limits are inclusive), cross-checks equal -> all PASS, exit 0
-# step = 0.5 % of |limit| (1e-3 for a zero limit); for a cross-check, tol x (1 +/- 0.5 %).
+# step = 0.5 % of |limit| (1e-3 for a zero limit); for a cross-check, tol x (1 +/- 0.5 %) of
+# the first value, or where the first value is 0 (a zero limit, case at) 1e-3 past either side
+# and exactly 0 inside (against a zero first value the checker passes only an equal second).
 # The unmet list is an empty one here, so every gating line meets its plain verdict. Prints one
 # line per case; exits 1 if any line of any case has the wrong status, 2 on bad input. With
 # -both it also fails when the table has no line with op <= or none with op >=. -checker runs
@@ -81,12 +83,14 @@ foreach case {past past_lo inside inside_lo at} {
             set a 1.0
             write_result $root $BLOCK($id) $BENCH($id) $c $v $id $a
         }
-        if {$a == 0} { set a 1.0 }
+        # a first value of 0 (a zero limit met exactly) has no relative band: the checker
+        # passes only an equal second value, so one step (1e-3) either side must fail
+        set d [expr {$a == 0 ? 1e-3 : abs($a) * $tol}]
         switch -- $case {
-            past      { set x [expr {$a + abs($a) * $tol * 1.005}] }
-            past_lo   { set x [expr {$a - abs($a) * $tol * 1.005}] }
-            inside    { set x [expr {$a + abs($a) * $tol * 0.995}] }
-            inside_lo { set x [expr {$a - abs($a) * $tol * 0.995}] }
+            past      { set x [expr {$a + $d * 1.005}] }
+            past_lo   { set x [expr {$a - $d * 1.005}] }
+            inside    { set x [expr {$a == 0 ? 0.0 : $a + $d * 0.995}] }
+            inside_lo { set x [expr {$a == 0 ? 0.0 : $a - $d * 0.995}] }
             at        { set x $a }
         }
         write_result $root $BLOCK($id) $xb $c $v $id $x

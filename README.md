@@ -11,7 +11,7 @@ from `$PDK_ROOT`), signed off with DRC (Magic and KLayout), LVS (Magic + netgen,
 finger) and its spec rows measured on the schematic and on the R+C-extracted layout at tt, ss
 and ff, each device corner with its own RC extraction corner (tt with nominal, ss with high-R
 high-C, ff with low-R low-C), plus PVT stretch lines (ss at 125 C and 1.71 V, ff at -40 C and
-1.89 V) that are printed with their margins and gate nothing.
+1.89 V, ss and fs at -40 C and 1.71 V) that are printed with their margins and gate nothing.
 
 ## Set-up and use (fresh machine with the kit in `$PDK_ROOT`)
 
@@ -60,7 +60,7 @@ extraction output and logs are never committed.
 
 | cell | status | datasheet |
 |---|---|---|
-| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; every binding line passes but tres at ss with its hrhc extraction (1.29 ns, in the unmet list, issue 6); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
+| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; tres and lost decisions measured over the input common-mode window 0.85-0.95 V; every binding line passes but tres at ss with its hrhc extraction (1.49 ns at Vcm 0.85 V, in the unmet list, issue 6); no decision lost at any signoff corner, 4 of 30 lost at the fs, -40 C, 1.71 V stretch corner; every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
 
 The other blocks of the brief (8-phase clock generator, integrator op-amp with CMFB, path network
 with delta blocks, bootstrapped switch, bias cell) and the modulator-level rows (SNDR, supply

@@ -8,7 +8,7 @@ must be held before the next time slice, Ts/K = 1.25 ns.
 
 | pin | dir | function |
 |---|---|---|
-| inp, inn | in | differential input (common mode 0.9 V in every bench) |
+| inp, inn | in | differential input (common mode 0.85-0.95 V, the integrator's window: tres and lost decisions are measured at 0.85, 0.9 and 0.95 V, the other benches at 0.9 V) |
 | clk | in | the path's phase: high = evaluate (one slice, 1.25 ns), low = reset |
 | outp, outn | out | decision, complementary, held through the reset phase until the next evaluation |
 | VDD, VSS | supply | 1.8 V, ground (VSS is also the guard ring and substrate) |
@@ -37,8 +37,8 @@ above the row; the latch and input tracks have grounded shield tracks on both si
 nets of a pair rise to the same height and their tracks span mirror-image lengths. Substrate-
 tap guard ring (VSS) around the cell, p-tap strips under the NMOS groups, n-tap strips (VDD)
 under the two PMOS groups. The systematic threshold of the extracted layout at each corner is in
-the bench notes under Figures (tres bench, step 1, +-0.05 mV resolution; the cross-check
-bench's bisection gives it to 0.01 mV).
+the bench notes under Figures, per input common mode (tres bench, step 1, +-0.05 mV resolution;
+the cross-check bench's bisection gives it to 0.01 mV).
 
 ## Figures
 
@@ -46,7 +46,8 @@ Measured by `make CELL=comparator signoff`; limits, their reasons and every cond
 `spec/spec_table.md`. sch = xschem netlist; rcx = flat R+C extraction of the layout in the
 corner's own RC extraction corner (Magic `ngspice(<rc>)`): tt with nominal, ss with high-R
 high-C (hrhc), ff with low-R low-C (lrlc), at 27 C and 1.8 V. Stretch lines (gate nothing):
-ss at 125 C and 1.71 V (hrhc), ff at -40 C and 1.89 V (lrlc). `ss_rcnom` / `ff_rcnom` are the
+ss at 125 C and 1.71 V (hrhc), ff at -40 C and 1.89 V (lrlc), ss and fs at -40 C and 1.71 V
+(hrhc; tres and lost decisions only). `ss_rcnom` / `ff_rcnom` are the
 ss and ff devices with the nominal extraction, printed to show what each RC corner costs.
 Every figure is cross-checked by a second bench (below the spec lines).
 
@@ -54,18 +55,22 @@ Every figure is cross-checked by a second bench (below the spec lines).
 
 | row | corner | view | value | limit | margin | status |
 |---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 0.3637 ns | <= 1.25 ns | +0.8863 ns (70.9 %) | PASS |
-| comp.tres | tt | rcx | 0.903 ns | <= 1.25 ns | +0.347 ns (27.8 %) | PASS |
-| comp.tres | ss | sch | 0.4296 ns | <= 1.25 ns | +0.8204 ns (65.6 %) | PASS |
-| comp.tres | ss | rcx | 1.29 ns | <= 1.25 ns | -0.03974 ns (-3.2 %) | UNMET |
-| comp.tres | ff | sch | 0.3119 ns | <= 1.25 ns | +0.9381 ns (75.1 %) | PASS |
-| comp.tres | ff | rcx | 0.7119 ns | <= 1.25 ns | +0.5381 ns (43.0 %) | PASS |
-| comp.tres | ss_125C_1v71 | sch | 0.4489 ns | <= 1.25 ns | +0.8011 ns (64.1 %) | PASS |
-| comp.tres | ss_125C_1v71 | rcx | 1.286 ns | <= 1.25 ns | -0.03586 ns (-2.9 %) | MISS (stretch) |
-| comp.tres | ff_n40C_1v89 | sch | 0.2978 ns | <= 1.25 ns | +0.9522 ns (76.2 %) | PASS |
-| comp.tres | ff_n40C_1v89 | rcx | 0.692 ns | <= 1.25 ns | +0.558 ns (44.6 %) | PASS |
-| comp.tres | ss_rcnom | rcx | 1.075 ns | <= 1.25 ns | +0.1753 ns (14.0 %) | PASS |
-| comp.tres | ff_rcnom | rcx | 0.7744 ns | <= 1.25 ns | +0.4756 ns (38.1 %) | PASS |
+| comp.tres | tt | sch | 0.4033 ns | <= 1.25 ns | +0.8467 ns (67.7 %) | PASS |
+| comp.tres | tt | rcx | 1.026 ns | <= 1.25 ns | +0.224 ns (17.9 %) | PASS |
+| comp.tres | ss | sch | 0.4823 ns | <= 1.25 ns | +0.7677 ns (61.4 %) | PASS |
+| comp.tres | ss | rcx | 1.485 ns | <= 1.25 ns | -0.2354 ns (-18.8 %) | UNMET |
+| comp.tres | ff | sch | 0.3419 ns | <= 1.25 ns | +0.9081 ns (72.7 %) | PASS |
+| comp.tres | ff | rcx | 0.7946 ns | <= 1.25 ns | +0.4554 ns (36.4 %) | PASS |
+| comp.tres | ss_125C_1v71 | sch | 0.4832 ns | <= 1.25 ns | +0.7668 ns (61.3 %) | PASS |
+| comp.tres | ss_125C_1v71 | rcx | 1.409 ns | <= 1.25 ns | -0.1589 ns (-12.7 %) | MISS (stretch) |
+| comp.tres | ff_n40C_1v89 | sch | 0.3424 ns | <= 1.25 ns | +0.9076 ns (72.6 %) | PASS |
+| comp.tres | ff_n40C_1v89 | rcx | 0.8174 ns | <= 1.25 ns | +0.4326 ns (34.6 %) | PASS |
+| comp.tres | ss_n40C_1v71 | sch | 0.5602 ns | <= 1.25 ns | +0.6898 ns (55.2 %) | PASS |
+| comp.tres | ss_n40C_1v71 | rcx | 1.861 ns | <= 1.25 ns | -0.6105 ns (-48.8 %) | MISS (stretch) |
+| comp.tres | fs_n40C_1v71 | sch | 0.5372 ns | <= 1.25 ns | +0.7128 ns (57.0 %) | PASS |
+| comp.tres | fs_n40C_1v71 | rcx | missing | <= 1.25 ns |  | missing (stretch) |
+| comp.tres | ss_rcnom | rcx | 1.239 ns | <= 1.25 ns | +0.01122 ns (0.9 %) | PASS |
+| comp.tres | ff_rcnom | rcx | 0.8638 ns | <= 1.25 ns | +0.3862 ns (30.9 %) | PASS |
 | comp.idd | tt | sch | 18.88 uA | <= 50 uA | +31.12 uA (62.2 %) | PASS |
 | comp.idd | tt | rcx | 41.34 uA | <= 50 uA | +8.663 uA (17.3 %) | PASS |
 | comp.idd | ss | sch | 19.04 uA | <= 50 uA | +30.96 uA (61.9 %) | PASS |
@@ -78,6 +83,20 @@ Every figure is cross-checked by a second bench (below the spec lines).
 | comp.idd | ff_n40C_1v89 | rcx | 39.29 uA | <= 50 uA | +10.71 uA (21.4 %) | PASS |
 | comp.idd | ss_rcnom | rcx | 41.33 uA | <= 50 uA | +8.673 uA (17.3 %) | PASS |
 | comp.idd | ff_rcnom | rcx | 41.32 uA | <= 50 uA | +8.681 uA (17.4 %) | PASS |
+| comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | tt | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_125C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_125C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff_n40C_1v89 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff_n40C_1v89 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | fs_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | fs_n40C_1v71 | rcx | 4 decisions | <= 0 decisions | -4 decisions | MISS (stretch) |
 | comp.offset | tt | sch | 11.16 mV | <= 20 mV | +8.836 mV (44.2 %) | PASS |
 | comp.offset | tt | rcx | 6.727 mV | <= 20 mV | +13.27 mV (66.4 %) | PASS |
 
@@ -85,24 +104,26 @@ RC-corner shift on the R+C view (corner extraction against nominal, same devices
 
 | row | corner | rc | value | value with nominal RC | shift |
 |---|---|---|---|---|---|
-| comp.tres | ss | hrhc | 1.29 ns | 1.075 ns | +0.215 ns (+20.0 %) |
+| comp.tres | ss | hrhc | 1.485 ns | 1.239 ns | +0.2467 ns (+19.9 %) |
 | comp.idd | ss | hrhc | 47.06 uA | 41.33 uA | +5.73 uA (+13.9 %) |
-| comp.tres | ff | lrlc | 0.7119 ns | 0.7744 ns | -0.06247 ns (-8.1 %) |
+| comp.tres | ff | lrlc | 0.7946 ns | 0.8638 ns | -0.06918 ns (-8.0 %) |
 | comp.idd | ff | lrlc | 39.1 uA | 41.32 uA | -2.222 uA (-5.4 %) |
 
 Cross-checks (second bench against the row's bench):
 
 | row | corner | view | first | second | difference | tol | status |
 |---|---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 0.3637 ns | 0.378 ns | +0.0143 ns (3.9 %) | 10 % | PASS |
-| comp.tres | tt | rcx | 0.903 ns | 0.9355 ns | +0.0325 ns (3.6 %) | 10 % | PASS |
+| comp.tres | tt | sch | 0.4033 ns | 0.4175 ns | +0.0143 ns (3.5 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 1.026 ns | 1.056 ns | +0.0303 ns (3.0 %) | 10 % | PASS |
 | comp.idd | tt | sch | 18.88 uA | 18.88 uA | +0.0058 uA (0.0 %) | 2 % | PASS |
 | comp.idd | tt | rcx | 41.34 uA | 41.33 uA | -0.0063 uA (0.0 %) | 2 % | PASS |
+| comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions (0.0 %) | 25 % | PASS |
+| comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions (0.0 %) | 25 % | PASS |
 | comp.offset | tt | sch | 11.16 mV | 11.44 mV | +0.28 mV (2.5 %) | 10 % | PASS |
 | comp.offset | tt | rcx | 6.727 mV | 6.962 mV | +0.235 mV (3.5 %) | 10 % | PASS |
 
 Unmet list (spec/unmet.md):
-- comp.tres ss rcx: 1.29 ns against 1.25 with the ss corner's own high-R high-C extraction (1.08 ns with nominal RC): the one-row floorplan's risers and met2 channel put about 28 fF of wiring on each latch node, and regeneration slows with it; the layout rework is issue 6 (comparator hardened) -- now: ss/rcx UNMET
+- comp.tres ss rcx: 1.49 ns against 1.25 with the ss corner's own high-R high-C extraction, worst at the low end of the common-mode window (Vcm 0.85 V; 1.28 ns at 0.9 V, 1.18 ns at 0.95 V; 1.24 ns at 0.85 V with nominal RC): the one-row floorplan's risers and met2 channel put about 28 fF of wiring on each latch node, and regeneration slows with it; the layout rework is issue 6 (comparator hardened) -- now: ss/rcx UNMET
 
 | cell | gate | status | detail |
 |---|---|---|---|
@@ -119,52 +140,221 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 413.304 fC
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3021.08 fC, meas integ 3014.67 fC
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 188.817 fC
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV -0.7 (first + written going up at -0.6, first - going down at -0.8)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999996 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV -0.9 (first + written going up at -0.8, first - going down at -1)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999996 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV -1.3 (first + written going up at -1.2, first - going down at -1.4)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999996 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999995 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999995 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999995 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV -0.5 (first + written going up at -0.4, first - going down at -0.6)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV -0.7 (first + written going up at -0.6, first - going down at -0.8)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV -1.1 (first + written going up at -1, first - going down at -1.2)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV 0.1 (first + written going up at 1.6, first - going down at -1.4)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 4 of 10, worst held swing -1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV -1.45041E-16 (first + written going up at -2.64671E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -0.3 (first + written going up at -0.2, first - going down at -0.4)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999987 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999987 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.3 (first + written going up at -0.2, first - going down at -0.4)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999987 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold_mV -1.45001E-16 (first + written going up at -2.64592E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999987 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999987 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV -1.45107E-16 (first + written going up at -2.64804E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999987 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.8, first - going down at -0.8)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at 0.2, first - going down at -0.4)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.2 (first + written going up at -2.64804E-16, first - going down at -0.4)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 threshold_mV 0.1 (first + written going up at 0.2, first - going down at -2.5411E-17)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64704E-16, first - going down at -0.2)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.3 (first + written going up at -0.2, first - going down at -0.4)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV -0.273438 (after a + -0.273438, after a - -0.273438)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV -0.117188 (after a + -0.117188, after a - -0.117188)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV 0.0390625 (after a + 0.0390625, after a - 0.0390625)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_offset-tt-rcx: comp.offset mean_mV -0.225 sigma_mV 2.16719 samples 20
 - tb_comparator_offset-tt-sch: comp.offset mean_mV -1.175 sigma_mV 3.32959 samples 20
 - tb_comparator_offset_xc-tt-rcx: comp.offset mean_mV -0.257812 sigma_mV 2.23466 samples 20
 - tb_comparator_offset_xc-tt-rcx: comp.offset_xc memory_flips 6 bisections_per_sample 2 halvings 10
 - tb_comparator_offset_xc-tt-sch: comp.offset mean_mV -1.17773 sigma_mV 3.42219 samples 20
 - tb_comparator_offset_xc-tt-sch: comp.offset_xc memory_flips 8 bisections_per_sample 2 halvings 10
-- tb_comparator_tres-ff-rcx: comp.vth_mV -0.9
-- tb_comparator_tres-ff-sch: comp.vth_mV 0
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV -0.8
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV 0
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV -0.2
-- tb_comparator_tres-ss-rcx: comp.vth_mV -0.1
-- tb_comparator_tres-ss-sch: comp.vth_mV 0
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV -0.2
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV 0
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV 0
-- tb_comparator_tres-tt-rcx: comp.vth_mV -0.1
-- tb_comparator_tres-tt-sch: comp.vth_mV 0
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV -0.0830078
-- tb_comparator_tres_xc-tt-rcx: comp.vth_after_pos_mV -0.0830078
-- tb_comparator_tres_xc-tt-rcx: comp.vth_after_neg_mV -0.0830078
-- tb_comparator_tres_xc-tt-rcx: comp.vth_hyst_uV 0
-- tb_comparator_tres_xc-tt-rcx: comp.tres_pos_ns 0.93399
-- tb_comparator_tres_xc-tt-rcx: comp.tres_pos_outp95_ns 0.93399
-- tb_comparator_tres_xc-tt-rcx: comp.tres_pos_outn05_ns 0.79719
-- tb_comparator_tres_xc-tt-rcx: comp.t50_pos_outp_rise_ns 0.80751
-- tb_comparator_tres_xc-tt-rcx: comp.t50_pos_outn_fall_ns 0.6982
-- tb_comparator_tres_xc-tt-rcx: comp.tres_neg_ns 0.93552
-- tb_comparator_tres_xc-tt-rcx: comp.tres_neg_outn95_ns 0.93552
-- tb_comparator_tres_xc-tt-rcx: comp.tres_neg_outp05_ns 0.7946
-- tb_comparator_tres_xc-tt-rcx: comp.t50_neg_outn_rise_ns 0.81029
-- tb_comparator_tres_xc-tt-rcx: comp.t50_neg_outp_fall_ns 0.69864
-- tb_comparator_tres_xc-tt-sch: comp.vth_mV 0
-- tb_comparator_tres_xc-tt-sch: comp.vth_after_pos_mV -0.00488281
-- tb_comparator_tres_xc-tt-sch: comp.vth_after_neg_mV 0.00488281
-- tb_comparator_tres_xc-tt-sch: comp.vth_hyst_uV -9.76562
-- tb_comparator_tres_xc-tt-sch: comp.tres_pos_ns 0.37795
-- tb_comparator_tres_xc-tt-sch: comp.tres_pos_outp95_ns 0.37795
-- tb_comparator_tres_xc-tt-sch: comp.tres_pos_outn05_ns 0.312
-- tb_comparator_tres_xc-tt-sch: comp.t50_pos_outp_rise_ns 0.32026
-- tb_comparator_tres_xc-tt-sch: comp.t50_pos_outn_fall_ns 0.2679
-- tb_comparator_tres_xc-tt-sch: comp.tres_neg_ns 0.37795
-- tb_comparator_tres_xc-tt-sch: comp.tres_neg_outn95_ns 0.37795
-- tb_comparator_tres_xc-tt-sch: comp.tres_neg_outp05_ns 0.312
-- tb_comparator_tres_xc-tt-sch: comp.t50_neg_outn_rise_ns 0.32026
-- tb_comparator_tres_xc-tt-sch: comp.t50_neg_outp_fall_ns 0.2679
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 -0.65 (up -0.6, down -0.7)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 0.789477 neg 0.794602
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 -0.95 (up -0.9, down -1)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 0.709282 neg 0.709552
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 -1.25 (up -1.2, down -1.3)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 0.661794 neg 0.662844
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.85 pos 0.341863 neg 0.341863
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.9 pos 0.311854 neg 0.311854
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.95 pos 0.294645 neg 0.294645
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 -0.55 (up -0.5, down -0.6)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 0.815422 neg 0.817424
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 -0.75 (up -0.7, down -0.8)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 0.688889 neg 0.69427
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -1.05 (up -1, down -1.1)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 0.623699 neg 0.628706
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.85 pos 0.342407 neg 0.342407
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 0.297817 neg 0.297817
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.274386 neg 0.274386
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.05 (up -2.64698E-16, down -0.1)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.863782 neg 0.863722
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.15 (up -0.1, down -0.2)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.771752 neg 0.775153
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.35 (up -0.3, down -0.4)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.721157 neg 0.722208
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 0.05 (up 1.5, down -1.4)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.05 (up 0.1, down -0.2)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.34897 neg 1.3538
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.2 (up -0.1, down -0.3)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 1.1685 neg 1.17208
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.85 1.92908E-16 (up -2.64698E-16, down 6.50515E-16)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.537234 neg 0.537234
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.436551 neg 0.436551
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 1.92925E-16 (up -2.64671E-16, down 6.50521E-16)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.390696 neg 0.390696
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.85 pos 1.47802 neg 1.48543
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.15 (up -0.1, down -0.2)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 1.28427 neg 1.28462
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.95 -0.25 (up -0.2, down -0.3)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.95 pos 1.16839 neg 1.17994
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.85 pos 0.482297 neg 0.482297
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.9 pos 0.429603 neg 0.429603
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.95 1.92938E-16 (up -2.64645E-16, down 6.50521E-16)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.95 pos 0.400897 neg 0.400897
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.85 -0.05 (up -2.64698E-16, down -0.1)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.40271 neg 1.4089
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.9 -0.2 (up -0.1, down -0.3)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.28337 neg 1.28586
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.95 -0.35 (up -0.3, down -0.4)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.95 pos 1.2064 neg 1.21307
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.483202 neg 0.483202
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.448888 neg 0.448888
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.428364 neg 0.428364
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 0 (up 0.8, down -0.8)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.86053 neg 1.84074
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.05 (up 0.2, down -0.3)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.4748 neg 1.49469
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.25 (up -0.1, down -0.4)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 1.34486 neg 1.3475
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.56016 neg 0.56016
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.482244 neg 0.482244
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.447473 neg 0.447473
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 1.23878 neg 1.23608
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 -0.05 (up -2.64698E-16, down -0.1)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 1.0749 neg 1.07055
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.15 (up -0.1, down -0.2)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.983979 neg 0.984433
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50518E-16)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 1.02119 neg 1.02605
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.05 (up -2.64698E-16, down -0.1)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.899833 neg 0.905952
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.25 (up -0.2, down -0.3)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.835636 neg 0.835649
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.403263 neg 0.403263
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.9 pos 0.36366 neg 0.36366
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 0.341423 neg 0.341423
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 -0.244141 (after pos -0.244141, after neg -0.244141, hysteresis 0 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.86728 (outp 95 % 0.86728, outn 5 % 0.73054; VDD/2: outp rise 0.74086, outn fall 0.63161)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 neg 0.8677 (outn 95 % 0.8677, outp 5 % 0.72677; VDD/2: outn rise 0.74251, outp fall 0.63096)
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 -0.0878906 (after pos -0.0878906, after neg -0.0878906, hysteresis 0 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 pos 0.93431 (outp 95 % 0.93431, outn 5 % 0.7975; VDD/2: outp rise 0.80783, outn fall 0.69851)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 neg 0.93521 (outn 95 % 0.93521, outp 5 % 0.79429; VDD/2: outn rise 0.80998, outp fall 0.69833)
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 0.0292969 (after pos 0.0292969, after neg 0.0292969, hysteresis 0 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 pos 1.05464 (outp 95 % 1.05464, outn 5 % 0.9179; VDD/2: outp rise 0.92815, outn fall 0.81865)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 1.05638 (outn 95 % 1.05638, outp 5 % 0.91556; VDD/2: outn rise 0.93116, outp fall 0.8193)
+- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.95 0 (after pos -0.00976562, after neg 0.00976562, hysteresis -19.5312 uV)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 pos 0.3558 (outp 95 % 0.3558, outn 5 % 0.28981; VDD/2: outp rise 0.29802, outn fall 0.24569)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 neg 0.3558 (outn 95 % 0.3558, outp 5 % 0.28981; VDD/2: outn rise 0.29802, outp fall 0.24569)
+- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.9 0 (after pos -0.00976562, after neg 0.00976562, hysteresis -19.5312 uV)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.9 pos 0.37795 (outp 95 % 0.37795, outn 5 % 0.312; VDD/2: outp rise 0.32026, outn fall 0.2679)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.9 neg 0.37795 (outn 95 % 0.37795, outp 5 % 0.312; VDD/2: outn rise 0.32026, outp fall 0.2679)
+- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.85 0 (after pos -0.00976562, after neg 0.00976562, hysteresis -19.5312 uV)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 pos 0.41754 (outp 95 % 0.41754, outn 5 % 0.3517; VDD/2: outp rise 0.35989, outn fall 0.30745)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 neg 0.41754 (outn 95 % 0.41754, outp 5 % 0.3517; VDD/2: outn rise 0.35989, outp fall 0.30745)
 
 Extracted capacitance per net, RC corner hrhc (fF, coupling counted on both nets): VDD 29.75, VSS 224.48, clk 34.83, dn 24.91, dp 24.17, inn 19.54, inp 19.53, outn 30.45, outp 30.29, sn 13.40, sp 13.84, tail 33.90, xn 27.90, xp 27.89.
 
@@ -180,10 +370,21 @@ which reports the supply, clock period and high time, and the load the run reall
 (`flow/check_conditions.tcl` holds them against the table):
 
 - `tb_comparator_tres`: clock 100 MHz, high one slice (1.25 ns at 50 %), 50 ps edges; 10 fF on
-  each output. Step 1 finds the netlist's threshold with a 0.1 mV-per-clock ramp up and down;
-  step 2 applies threshold +1, -1, +1 mV in successive periods, so both measured decisions
-  follow the opposite decision. tres = clock edge (50 %) to |outp - outn| = 0.9 VDD, the worse
-  polarity, counted only if every decision is right and still held at the end of its period.
+  each output; at each input common mode 0.85, 0.9, 0.95 V. Step 1 finds the netlist's
+  threshold at that common mode: a 2 mV-per-clock ramp up and down brackets it, then a
+  0.1 mV-per-clock ramp up and down over the bracket +-1 mV (mean of the two switch points,
+  +-0.05 mV; about 1.1 us of simulated time a common mode, where the former single ramp took
+  4 us for one); step 2 applies threshold +1, -1, +1 mV in successive periods, so both measured
+  decisions follow the opposite decision. tres = clock edge (50 %) to |outp - outn| = 0.9 VDD,
+  the worst over common modes and polarities, counted only if every decision is right and still
+  held at the end of its period.
+- `tb_comparator_lost`: at each common mode, the threshold as in tres (the fine ramp at
+  0.2 mV per clock, +-0.1 mV), then ten decisions, threshold -50 +1 -1 +1 -1 +50 -1 +1 -1 +1 mV,
+  each read 9.9 ns after its clock edge: lost when the held outp - outn is not beyond 0.9 VDD
+  with the input's sign. The figure is the count over the 30 decisions; INFO lines give the
+  count and the worst held swing per common mode. Where small decisions are lost the ramp's two
+  switch points spread apart (up to +1.6 / -1.4 mV at fs, -40 C, 1.71 V, Vcm 0.85 V); their
+  mean is still the threshold.
 - `tb_comparator_idd`: average VDD current over 10 periods, decision toggling every period
   (+-10 mV), 10 fF loads. The clock's own drive is not in VDD (it belongs to the phase
   generator).
@@ -193,10 +394,17 @@ which reports the supply, clock period and high time, and the load the run reall
 
 Cross-check benches (the same quantity another way; tolerances in the spec table):
 
-- `tb_comparator_tres_xc`: threshold by bisection on a DC-held input (after a + and after a -
-  decision), each polarity in its own transient after the opposite decision, end point = the
-  later single-ended output within 5 % of its rail. It reads 3.6-3.9 % above the first bench by
-  construction (both outputs within 5 % of the rails implies |outp - outn| >= 0.9 VDD).
+- `tb_comparator_tres_xc`: at each common mode (high to low), threshold by bisection on a
+  DC-held input (after a + and after a - decision), each polarity in its own transient after the
+  opposite decision, end point = the later single-ended output within 5 % of its rail. It reads
+  3.0-3.5 % above the first bench by construction (both outputs within 5 % of the rails implies
+  |outp - outn| >= 0.9 VDD).
+- `tb_comparator_lost_xc`: at each common mode (high to low), threshold by bisection (8
+  halvings of +-10 mV, after a + and after a - decision), then threshold +10 -1 +1 -1 +1 -10 +1
+  -1 +1 -1 mV with the input changing 2.5 ns before each edge; a decision counts as written when
+  the sign-true outp - outn stays beyond 0.9 VDD over the whole second half of its period. It
+  counted the same as the first bench where decisions are lost (4 at fs, -40 C, 1.71 V, rcx; 15
+  on the planted weak-overwrite fault).
 - `tb_comparator_idd_xc`: charge drawn from VDD (`integ`) over 16 whole periods at another
   offset, the input toggling in the opposite order.
 - `tb_comparator_offset_xc`: per-sample bisection of a DC-held input to 0.08 mV, from a known
@@ -205,19 +413,31 @@ Cross-check benches (the same quantity another way; tolerances in the spec table
 
 ## Margins and what to watch
 
-- **Unmet: tres at ss with its own hrhc extraction** reads 1.29 ns against 1.25 (1.08 ns with the
-  nominal extraction, +20 %); the hot, low-supply stretch line (ss, 125 C, 1.71 V, hrhc) is
-  1.29 ns as well. The cause is wiring: the one-row floorplan's risers and met2 channel put
-  about 20-28 fF on each latch node, so tres rises 2.5-3x from schematic to layout. The layout
-  rework (two-row floorplan, shorter latch nets) is issue 6; the line stays in `spec/unmet.md`
-  until then.
+- **Unmet: tres at ss with its own hrhc extraction** reads 1.49 ns against 1.25, worst at the
+  low end of the common-mode window (Vcm 0.85 V; 1.28 ns at 0.9 V, 1.18 ns at 0.95 V; 1.24 ns at
+  0.85 V with the nominal extraction, +20 %); the hot, low-supply stretch line (ss, 125 C,
+  1.71 V, hrhc) is 1.41 ns. Before the window was widened (Vcm 0.9 V only) the ss/hrhc line read
+  1.29 ns. The cause is wiring: the one-row floorplan's risers and met2 channel put about 20-28 fF
+  on each latch node, so tres rises 2.5-3x from schematic to layout. The layout rework
+  (two-row floorplan, shorter latch nets) is issue 6; the line stays in `spec/unmet.md` until
+  then.
+- **Lost decisions at the cold, low-supply stretch corners.** No decision is lost at any corner
+  and common mode but one: at fs, -40 C, 1.71 V with hrhc wiring and Vcm 0.85 V
+  four of the eight 1 mV decisions stay at the previous, opposite value: a 1 mV step is written
+  only from +1.6 / -1.4 mV (the ramp's switch points), so tres has no figure there. At ss, -40 C,
+  1.71 V the same point writes 1 mV with 0.2 mV to spare (switch points +-0.8 mV) and takes
+  1.86 ns. Both are the layout's latch-node wiring again: the schematic writes every decision at
+  both corners (tres 0.54-0.56 ns).
+- The extracted layout's systematic threshold moves with the common mode, most at ff/lrlc:
+  -0.65, -0.95, -1.25 mV at Vcm 0.85, 0.9, 0.95 V (tt: +0.05, -0.05, -0.25 mV).
 - Supply current at ss/hrhc is 47 uA against the 50 uA budget (5.9 % margin; 41 uA with nominal
   RC): the same wiring capacitance, charged every cycle. It has the same cure.
 - The RC corner moves ff the other way: lrlc makes tres 8 % faster and idd 5 % lower than
   nominal RC.
 - The 10 fF output load stands in for the path network, which does not exist yet; its real load
-  will replace it. The input common mode is 0.9 V in every bench; the window the integrator
-  will present is issue 6's.
+  will replace it. tres and lost decisions are measured over the common-mode window
+  0.85-0.95 V (the integrator's output common mode 0.9 V +- 50 mV, issue 6's window; the hand
+  analysis has not set another); supply current and offset are measured at 0.9 V only.
 - Offset on the extracted layout (6.7 mV, |mean| + 3 sigma) is below the schematic's (11.2 mV).
   The two draw different samples: the extracted netlist has one device per finger, so mismatch
   is drawn per finger, where the schematic draws one value per multi-finger device. Which of

@@ -27,3 +27,4 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 | R+C netlist that lost a device | rcx | - | - | drop_device nom | rcx_nom comparator: FAIL sky130_fd_pr__.*total W |
 | nominal extraction handed over as the ss corner's hrhc | rcx | - | - | wrong_style:hrhc nom | rcx_hrhc comparator: FAIL extracted in style ngspice\(\), not ngspice\(hrhc\) |
 | tail starved (W 4 -> 0.42, L 0.15 -> 0.55): too slow | spec | comparator_slow_tail.spice | -2 +2 | tb_comparator_tres tt sch comp.tres | FAIL |
+| hold-latch overwrite devices M19/M20 weak (W 4 -> 1 um, nf 2 -> 1): the held decision is never overwritten | spec | comparator_weak_overwrite.spice | -2 +2 | tb_comparator_lost tt sch comp.lost | FAIL |
