@@ -10,7 +10,7 @@
 #    or: tclsh flow/check_spec.tcl ?-spec FILE? -info rows|benches   the Rows or Benches table
 #    or: tclsh flow/check_spec.tcl ?-spec FILE? -lines BLOCK|*   every line the table defines:
 #            "spec <id> <corner> <view> <op> <limit> <gating 0|1>" and
-#            "xc <id> <xbench> <corner> <view> <tol>"  (the generated limit-edge tests read these)
+#            "xc <id> <xbench> <corner> <view> <tol> <atol>"  (the generated limit-edge tests read these)
 # Exit 0 = all gating lines pass, 1 = a failure, 2 = bad input (the message names the file and
 # line so CI logs point straight at it).
 
@@ -116,10 +116,17 @@ foreach r [read_table $opt(-spec) "| row | xbench |" 6] {
     if {[info exists X($id)]} { die "$where: duplicate" }
     if {$xb eq [lindex $S($id) 0] || [string match *-* $xb]} { die "$where: xbench '$xb' is the row's own bench or contains '-'" }
     if {![info exists BC($xb)]} { die "$where: bench '$xb' has no line in the Benches table" }
+    # tol: "<fraction>" or "<fraction> + <floor> <unit>": an absolute floor in the row's own unit,
+    # for a figure that is zero by design on some view (a relative tolerance means nothing at 0)
+    set atol 0
+    if {[regexp {^(\S+)\s*\+\s*(\S+)\s+(\S+)$} $tol -> tol atol aunit]} {
+        if {![string is double -strict $atol] || $atol <= 0} { die "$where: absolute floor '$atol' not a positive number" }
+        if {$aunit ne [lindex $S($id) 4]} { die "$where: absolute floor in '$aunit', not the row's unit '[lindex $S($id) 4]'" }
+    }
     if {![string is double -strict $tol] || $tol <= 0 || $tol >= 1} { die "$where: tol '$tol' not a fraction in (0, 1)" }
     foreach c $corners { if {![info exists K($c)]} { die "$where: corner '$c' is not in the Conditions table" } }
     foreach v $views { if {$v ni {sch rcx}} { die "$where: view '$v' not sch or rcx" } }
-    set X($id) [list $xb $corners $views $tol]
+    set X($id) [list $xb $corners $views $tol $atol]
     lappend xcs $id
 }
 
@@ -172,8 +179,8 @@ if {$opt(-lines) ne ""} {
         lassign $S($id) - - op limit - corners views
         foreach cv [lines_of $corners $views] { puts "spec $id [join $cv] $op $limit [gating $id [lindex $cv 0]]" }
         if {[info exists X($id)]} {
-            lassign $X($id) xb xcorners xviews tol
-            foreach cv [lines_of $xcorners $xviews] { puts "xc $id $xb [join $cv] $tol" }
+            lassign $X($id) xb xcorners xviews tol atol
+            foreach cv [lines_of $xcorners $xviews] { puts "xc $id $xb [join $cv] $tol $atol" }
         }
     }
     exit 0
@@ -314,7 +321,8 @@ set xl {}
 foreach id $xcs {
     if {![keep_row $id]} continue
     lassign $S($id) bench - - - unit
-    lassign $X($id) xb xcorners xviews tol
+    lassign $X($id) xb xcorners xviews tol atol
+    set tols "[format %g [expr {100.0 * $tol}]] %[expr {$atol > 0 ? " + [format %g $atol] $unit" : ""}]"
     foreach cv [lines_of $xcorners $xviews] {
         lassign $cv c v
         if {![keep_line $c $v]} continue
@@ -323,11 +331,13 @@ foreach id $xcs {
         if {[info exists R($a)] && [info exists R($b)]} {
             set d [expr {$R($b) - $R($a)}]
             set rel [expr {$R($a) != 0 ? abs($d) / abs($R($a)) : ($d == 0 ? 0 : 1e9)}]
-            set ok [expr {$rel <= $tol}]
-            set txt "| $id | $c | $v | [format %.4g $R($a)] $unit | [format %.4g $R($b)] $unit | [format %+.3g $d] $unit ([format %.1f [expr {100.0 * $rel}]] %) | [format %g [expr {100.0 * $tol}]] % |"
+            # allowed: tol x |first|, plus the row's absolute floor where it has one
+            set lim [expr {$tol * abs($R($a)) + $atol}]
+            set ok [expr {abs($d) <= $lim}]
+            set txt "| $id | $c | $v | [format %.4g $R($a)] $unit | [format %.4g $R($b)] $unit | [format %+.3g $d] $unit ([format %.1f [expr {100.0 * $rel}]] %) | $tols |"
         } else {
             set ok 0
-            set txt "| $id | $c | $v | [expr {[info exists R($a)] ? "[format %.4g $R($a)] $unit" : "missing"}] | [expr {[info exists R($b)] ? "[format %.4g $R($b)] $unit" : "missing"}] | | [format %g [expr {100.0 * $tol}]] % |"
+            set txt "| $id | $c | $v | [expr {[info exists R($a)] ? "[format %.4g $R($a)] $unit" : "missing"}] | [expr {[info exists R($b)] ? "[format %.4g $R($b)] $unit" : "missing"}] | | $tols |"
         }
         if {$ok} { incr np } else { incr nf }
         lappend xl "$txt [expr {$ok ? "PASS" : "FAIL"}] |"

@@ -9,7 +9,8 @@
 #   inside   one step inside on the passing side, cross-checks inside from above -> all PASS, exit 0
 #   inside_lo  cross-checks inside from below                               -> all PASS, exit 0
 #   at       exactly at the limit (limits are inclusive), cross-checks equal -> all PASS, exit 0
-# step = 0.5 % of |limit| (1e-3 for a zero limit); for a cross-check, tol x (1 +/- 0.5 %).
+# step = 0.5 % of |limit| (1e-3 for a zero limit); for a cross-check, its allowed difference
+# (tol x |first| + its absolute floor, if the table gives one) x (1 +/- 0.5 %).
 # The unmet list is an empty one here, so every gating line meets its plain verdict. Prints one
 # line per case; exits 1 if any line of any case has the wrong status, 2 on bad input. With
 # -both it also fails when the table has no line with op <= or none with op >=. -checker runs
@@ -73,7 +74,8 @@ foreach case {past past_lo inside inside_lo at} {
         set VAL($case,$id,$c,$v) $x
     }
     foreach l $xlines {
-        lassign $l id xb c v tol
+        lassign $l id xb c v tol atol
+        if {$atol eq ""} { set atol 0 }
         set key $case,$id,$c,$v
         # the first value is the row's own result at that line (written above when the row is
         # measured there; else a stand-in of 1)
@@ -83,10 +85,10 @@ foreach case {past past_lo inside inside_lo at} {
         }
         if {$a == 0} { set a 1.0 }
         switch -- $case {
-            past      { set x [expr {$a + abs($a) * $tol * 1.005}] }
-            past_lo   { set x [expr {$a - abs($a) * $tol * 1.005}] }
-            inside    { set x [expr {$a + abs($a) * $tol * 0.995}] }
-            inside_lo { set x [expr {$a - abs($a) * $tol * 0.995}] }
+            past      { set x [expr {$a + (abs($a) * $tol + $atol) * 1.005}] }
+            past_lo   { set x [expr {$a - (abs($a) * $tol + $atol) * 1.005}] }
+            inside    { set x [expr {$a + (abs($a) * $tol + $atol) * 0.995}] }
+            inside_lo { set x [expr {$a - (abs($a) * $tol + $atol) * 0.995}] }
             at        { set x $a }
         }
         write_result $root $BLOCK($id) $xb $c $v $id $x

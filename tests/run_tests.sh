@@ -77,6 +77,7 @@ run bad_cell            expect_fail nz 'CELL=no_such_cell: no schematic' make --
 run bad_rc_corner       expect_fail 2 "unknown RC corner 'xx'" tclsh flow/rcx_gate.tcl x.spice y.spice comparator "$T/x" xx
 run bad_spec_table      expect_fail 2 "op '=<' not <= or >=" bash -c "sed 's/| binding | <= | 1.25 |/| binding | =< | 1.25 |/' spec/spec_table.md > '$T/bad_spec.md' && tclsh flow/check_spec.tcl -spec '$T/bad_spec.md'"
 run bad_spec_corner     expect_fail 2 "corner 'tx' is not in the Conditions table" bash -c "sed 's/| tt ss ff ss_125C_1v71/| tx ss ff ss_125C_1v71/' spec/spec_table.md > '$T/bad_corner.md' && tclsh flow/check_spec.tcl -spec '$T/bad_corner.md'"
+run bad_xc_floor_unit   expect_fail 2 "absolute floor in 'uA', not the row's unit 'mV'" bash -c "sed 's/| 0.1 + 0.1 mV |/| 0.1 + 0.1 uA |/' spec/spec_table.md > '$T/bad_floor.md' && tclsh flow/check_spec.tcl -spec '$T/bad_floor.md'"
 # a flow never overwrites a committed source: every step writes below runs/
 run sources_untouched_before bash -c "git status --porcelain -- cells spec flow tests > '$T/status_before.txt'; echo ok"
 
@@ -124,7 +125,7 @@ mkdir -p "$T/broken_checker"
 cp flow/md_table.tcl "$T/broken_checker/"     # the checker sources its table reader from its own folder
 sed 's/set ok \[expr {\$m >= 0}\]/set ok [expr {$m > 0}]/' flow/check_spec.tcl > "$T/broken_checker/strict.tcl"
 sed 's/set m \[expr {\$op eq "<=" ? \$limit - \$x : \$x - \$limit}\]/set m [expr {$limit - $x}]/' flow/check_spec.tcl > "$T/broken_checker/no_op.tcl"
-sed 's/set ok \[expr {\$rel <= \$tol}\]/set ok [expr {$rel <= 2 * $tol}]/' flow/check_spec.tcl > "$T/broken_checker/loose_xc.tcl"
+sed 's/set ok \[expr {abs(\$d) <= \$lim}\]/set ok [expr {abs($d) <= 2 * $lim}]/' flow/check_spec.tcl > "$T/broken_checker/loose_xc.tcl"
 for b in strict no_op loose_xc; do
     run "limit_edges_catch_${b}_checker" bash -c "
         ! cmp -s flow/check_spec.tcl '$T/broken_checker/$b.tcl' || { echo 'the planted checker bug did not apply'; exit 1; }

@@ -1,24 +1,86 @@
 * tb_comparator_idd_xc -- cross-check of row comp.idd (average VDD current, 100 MHz clock, the
-* decision toggling every cycle), measured another way than tb_comparator_idd.
-* Stimulus, clock and load: comparator_harness.inc.
+* decision toggling every cycle at 1 mV overdrive about the netlist's own threshold), measured
+* another way than tb_comparator_idd. Stimulus, clock and load: comparator_harness.inc.
 * How it differs from the first bench:
+* - threshold: bisection on a DC-held input (the source altered between short transients, never
+*   ramped), once after a "+" and once after a "-" decision (+/-10 mV beyond x in the first
+*   period), threshold = the mean of the two, each to 10 uV; the first bench ramps 0.1 mV per
+*   clock up and down.
 * - current: the charge drawn out of the VDD source, q(t) = integral of -i(vdd) (the vector
 *   function integ(), trapezoids on the simulator's own time points), taken at the two ends of
 *   the window and divided by its length; the first bench uses meas avg i(vdd).
 * - window: 16 whole periods from 23 ns to 183 ns (starting 2 ns before a rising edge, in the
 *   reset phase); the first bench takes 10 periods from 15 ns to 115 ns.
-* - input: a repeating pwl (r=) that starts negative and changes sign at 7.5 ns, 17.5 ns, ...
-*   (mid-reset), so every decision is the opposite of the first bench's decision at that edge;
-*   the first bench uses a pulse source that starts positive and switches at 9 ns, 19 ns, ...
+* - input: the threshold plus 1 mV times a repeating pwl (r=) of +/-1 that starts negative and
+*   changes sign at 7.5 ns, 17.5 ns, ... (mid-reset), so every decision is the opposite of the
+*   first bench's decision at that edge; the first bench uses a pulse source that starts positive
+*   and switches at 9 ns, 19 ns, ...
 * - check: every decision from the one before the window to the last one in it (18 of them) must
 *   be held beyond 0.9 VDD differentially at the end of its period with the sign of its input,
 *   so they toggle; the first bench checks the last two. The time step is 20 ps (first: 10 ps).
 * The clock source is not in VDD (the clock buffers are the phase generator's budget).
 .include comparator_harness.inc
 .include corner.spice
-Vd d 0 pwl(0 -10m 7.5n -10m 7.55n 10m 17.5n 10m 17.55n -10m 20n -10m) r=0
+* d = vpre (the conditioning input of a bisection trial, zero from 9.05 ns) + vx (held DC)
+*     + 1 mV x u (the toggle; gain 0 while bisecting)
+Vpre d1 0 pwl(0 0 9n 0 9.05n 0 200n 0)
+Vx d2 d1 dc 0
+Vu u 0 pwl(0 -1 7.5n -1 7.55n 1 17.5n 1 17.55n -1 20n -1) r=0
+Etog d d2 u 0 0
 .control
 let vs = @vdd[dc]
+let vbig = 10m
+let vres = 10u
+let fails = 0
+* ---- threshold: two bisections, conditioning decision positive (pp = 1) and negative (pp = -1)
+let thr = vector(2)
+let pp = 1
+let ib = 0
+while ib lt 2
+  let lo = -vbig
+  let hi = vbig
+  while (hi - lo) gt vres
+    let xin = (lo + hi) / 2
+    let pre = pp * vbig - xin
+    alter vx dc = $&xin
+    alter @vpre[pwl] = [ 0 $&pre 9n $&pre 9.05n 0 200n 0 ]
+    tran 10p 25n
+    let vodx = v(outp) - v(outn)
+    let d1x = 0
+    let d2x = 0
+    meas tran d1x find vodx at=14.9n
+    meas tran d2x find vodx at=24.9n
+    set s1 = "$&d1x"
+    set s2 = "$&d2x"
+    setplot const
+    destroy all
+    let dprior = $s1
+    let dec = $s2
+    if (dprior * pp) lt (0.9 * vs)
+      let fails = fails + 1
+      echo "tb_comparator_idd_xc: conditioning decision wrong or not held: $&dprior (x = $&xin)"
+    end
+    if dec gt 0
+      let hi = xin
+    else
+      let lo = xin
+    end
+  end
+  let thr[ib] = (lo + hi) / 2
+  if (hi ge vbig - vres) or (lo le vres - vbig)
+    let fails = fails + 1
+    echo "tb_comparator_idd_xc: threshold not inside +/- 10 mV"
+  end
+  let pp = -1
+  let ib = ib + 1
+end
+let vth = (thr[0] + thr[1]) / 2
+let vth_mv = 1e3 * vth
+echo "INFO comp.idd_xc vth_mV $&vth_mv"
+* ---- the toggling run: threshold +/- 1 mV
+alter vx dc = $&vth
+alter @vpre[pwl] = [ 0 0 200n 0 ]
+alter @etog[gain] = 1m
 let t1 = 23n
 let t2 = 183n
 tran 20p 186n
@@ -36,10 +98,9 @@ meas tran qm integ i(vdd) from=$&t1 to=$&t2
 let qm_fc = -1e15 * qm
 let qc_fc = 1e15 * (q2 - q1)
 echo "INFO comp.idd_xc charge in window: integ() $&qc_fc fC, meas integ $&qm_fc fC"
-* decisions: the edge at 5.025 ns + 10 ns k sees d = -10 mV for even k, +10 mV for odd k; each
-* read at the end of its period (k from 1, the period before the window, to 17, the last one in it)
+* decisions: the edge at 5.025 ns + 10 ns k sees the threshold -1 mV for even k, +1 mV for odd k;
+* each read at the end of its period (k from 1, the period before the window, to 17, the last one in it)
 let vod = v(outp) - v(outn)
-let ok = 1
 let k = 1
 while k le 17
   let tk = 5n + 10n * k + 9.9n
@@ -47,18 +108,18 @@ while k le 17
   let dk = 0
   meas tran dk find vod at=$&tk
   if (want * dk) lt (0.9 * vs)
-    let ok = 0
+    let fails = fails + 1
     echo "tb_comparator_idd_xc: decision $&k wrong or not held: $&dk V (expected sign $&want)"
   end
   let k = k + 1
 end
 let cyc_fc = 1e15 * (q2 - q1) / 16
 echo "INFO comp.idd_xc charge per clock cycle $&cyc_fc fC"
-if ok
+if fails eq 0
   let idd_ua = 1e6 * idd_x
   echo "RESULT comp.idd $&idd_ua"
 else
-  echo "tb_comparator_idd_xc: decisions did not toggle, no figure"
+  echo "tb_comparator_idd_xc: $&fails check(s) failed, no figure"
 end
 .endc
 .include comparator_conditions.inc

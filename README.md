@@ -60,7 +60,7 @@ extraction output and logs are never committed.
 
 | cell | status | datasheet |
 |---|---|---|
-| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; every binding line passes but tres at ss with its hrhc extraction (1.29 ns, in the unmet list, issue 6); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
+| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; every binding line passes but tres at ss with its hrhc extraction (1.29 ns), the kickback on the integrator stand-in (1 kOhm + 0.5 pF: 0.9-1.5 mV against 0.5 on both views) and the threshold shift it causes on the extracted view (0.8-0.9 mV against 0.5), all in the unmet list, issue 6; every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
 
 The other blocks of the brief (8-phase clock generator, integrator op-amp with CMFB, path network
 with delta blocks, bootstrapped switch, bias cell) and the modulator-level rows (SNDR, supply
@@ -81,4 +81,6 @@ the blocks that measure them.
   the conditions they ran at (`COND` lines), and `flow/check_conditions.tcl` holds those, the
   temperature ngspice announces and the netlist each run used against the table.
 - Every reported figure has a second bench that measures it another way (`<bench>_xc`); the
-  checker fails a line when the two disagree by more than the tolerance in the spec table.
+  checker fails a line when the two disagree by more than the tolerance in the spec table
+  (a fraction of the first figure, plus an absolute floor in the row's unit, `0.1 + 0.1 mV`,
+  where a figure is zero by design on some view and a fraction of it means nothing).

@@ -17,7 +17,9 @@ lines not yet met are listed in `spec/unmet.md`, nowhere else.
 | id | block | bench | quantity | kind | op | limit | unit | corners | views | brief | reason |
 |----|-------|-------|----------|------|----|-------|------|---------|-------|-------|--------|
 | comp.tres | comparator | tb_comparator_tres | clk edge (50 %) to held \|outp-outn\| = 0.9 VDD; 1 mV overdrive, Vcm 0.9 V, 10 fF per output, worse polarity, each after the opposite decision | binding | <= | 1.25 | ns | tt ss ff ss_125C_1v71 ff_n40C_1v89 ss_rcnom ff_rcnom | sch rcx | 1.25 | Ts/K: a path's decision must be held before the next time slice (Ts/K = 10 ns / 8) uses it as feedback |
-| comp.idd | comparator | tb_comparator_idd | average VDD current, 100 MHz clock, decision toggling every cycle, 10 fF per output | binding | <= | 50 | uA | tt ss ff ss_125C_1v71 ff_n40C_1v89 ss_rcnom ff_rcnom | sch rcx | - | budget: 8 comparators take at most 0.4 mA of the 3 mA analog supply (clock drive is counted in the phase generator) |
+| comp.idd | comparator | tb_comparator_idd | average VDD current, 100 MHz clock, decision toggling every cycle at +/-1 mV about the netlist's own threshold (the latch lingers near metastability, the longest crowbar current; +/-10 mV printed beside it), 10 fF per output | binding | <= | 50 | uA | tt ss ff ss_125C_1v71 ff_n40C_1v89 ss_125C_1v89 ss_rcnom ff_rcnom | sch rcx | - | budget: 8 comparators take at most 0.4 mA of the 3 mA analog supply (clock drive is counted in the phase generator) |
+| comp.kick | comparator | tb_comparator_kick | differential kickback on a source of the integrator's output impedance (until the op-amp exists: each input through 1 kOhm from an ideal source, 0.5 pF from the input to ground): the largest \|(v(inp)-v(inn)) - applied differential\| over the next path's slice (this clock's rising edge + Ts/K to + 2 Ts/K), the worse decision, at 1 mV overdrive about the comparator's own threshold on that source, each decision after the opposite one, Vcm 0.9 V, 10 fF per output | binding | <= | 0.5 | mV | tt ss ff | sch rcx | - | budget: the next path's comparator decides on the same node one slice (Ts/K) later, and this clock's falling edge (the latch reset) lands at the start of that slice, so the peak over the slice, not the value at its first instant, is what the next comparator can integrate; the delay row resolves 1 mV in Ts/K, so the error it sees may take at most half of that overdrive: a 1 mV integrator output still arrives as >= 0.5 mV of the right sign, and halving the overdrive costs the regeneration tau ln 2 (60-95 ps at the extracted 90-137 ps). As a quantizer-input error the loop shapes it like the offset; it is the delay row's premise it threatens |
+| comp.kickvth | comparator | tb_comparator_kick | systematic threshold shift the source impedance causes: \|threshold on the 1 kOhm + 0.5 pF source (as comp.kick) - threshold on the ideal source\|, the same netlist in the same analysis, Vcm 0.9 V, 10 fF per output | binding | <= | 0.5 | mV | tt ss ff | sch rcx | - | budget: the delay row applies its 1 mV overdrive about the threshold on an ideal source; on the integrator the threshold sits this far away, so 0.5 mV leaves half the overdrive in the worse polarity (as comp.kick; issue 6 suggests 0.5 mV). The shift is the same in all 8 paths (a common offset the loop absorbs), but it comes from unequal coupling of clk and the latch to the two inputs, changes with the real op-amp's impedance, and is no part of the random-offset budget (comp.offset) |
 | comp.offset | comparator | tb_comparator_offset | input-referred offset \|mean\| + 3 sigma, 20 Monte Carlo samples (mismatch section of the corner, setseed 1) | binding | <= | 20 | mV | tt | sch rcx | - | budget: per-path offsets differ, so they do not cancel in the loop but repeat every Ts and land as tones at multiples of fs (stretch row: <= -50 dBFS); 20 mV is 2 % of the 1 V differential integrator swing planned for the op-amp (to be confirmed by its issue) and leaves most of the tone budget to the path capacitors |
 
 ## Conditions
@@ -35,6 +37,7 @@ devices with nominal wiring, to show what its own RC corner costs) are printed a
 | ff | ff | lrlc | 27 | 1.8 | sch rcx | signoff | fast devices with the least wiring R and C: fast pairs with fast, the sharpest edges and kickback |
 | ss_125C_1v71 | ss | hrhc | 125 | 1.71 | sch rcx | stretch | hot and 5 % low supply: the slowest a part on the shuttle sees |
 | ff_n40C_1v89 | ff | lrlc | -40 | 1.89 | sch rcx | stretch | cold and 5 % high supply: the fastest, the most crowbar and kickback current |
+| ss_125C_1v89 | ss | hrhc | 125 | 1.89 | sch rcx | stretch | hot and 5 % high supply: the most supply current of ss, tt, ff at 125 C and -40 C with 1.89 V on the R+C view (slowest regeneration, so the longest crowbar current, plus the most wiring C and the highest swing) |
 | ss_rcnom | ss | nom | 27 | 1.8 | rcx | rcref | ss with nominal wiring: the shift the hrhc extraction causes at ss |
 | ff_rcnom | ff | nom | 27 | 1.8 | rcx | rcref | ff with nominal wiring: the shift the lrlc extraction causes at ff |
 
@@ -52,15 +55,21 @@ output. `-` where a bench has no clock or load.
 | tb_comparator_tres_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
 | tb_comparator_idd_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
 | tb_comparator_offset_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
+| tb_comparator_kick | 10 | 1.25 | 10 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | as tres, on the integrator stand-in: 1 kOhm from the ideal source, 0.5 pF to ground, per input |
+| tb_comparator_kick_xc | 10 | 1.25 | 10 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | as kick |
 
 ## Cross-checks
 
 Each reported figure measured a second, independent way (another bench, another method), at the
-corners and views listed. A line passes when |second - first| <= tol x |first|; `catches` says
-which errors of the first bench that tolerance would expose.
+corners and views listed. A line passes when |second - first| <= tol x |first|, plus the absolute
+floor `+ <floor> <unit>` where `tol` gives one (in the row's unit, for a figure that is zero by
+design on some view: a fraction of zero allows nothing); `catches` says which errors of the first
+bench that tolerance would expose.
 
 | row | xbench | corners | views | tol | catches |
 |-----|--------|---------|-------|-----|---------|
 | comp.tres | tb_comparator_tres_xc | tt | sch rcx | 0.1 | a factor of 2 either way (48 % or 107 % off); the clock's falling edge taken for its rising (1.25 ns: 57-77 % off); a wrong decision in either bench prints no figure; not a min reported as the max at tt, where the polarities differ by < 0.2 % (the second bench reads 3.6-3.9 % higher by construction: both outputs within 5 % of their rails) |
-| comp.idd | tb_comparator_idd_xc | tt | sch rcx | 0.02 | a factor of 2; a sign slip (negative current: 200 % off); an input that stops toggling (-39 %); a window holding only the static current (the two agreed within 0.05 %) |
+| comp.idd | tb_comparator_idd_xc | tt | sch rcx | 0.02 | a factor of 2; a sign slip (negative current: 200 % off); an input that stops toggling (-38 % at 1 mV, sch and rcx); a window holding only the static current; the +/-10 mV current reported for the +/-1 mV one (-3.5 % sch, -5 % rcx at tt); each bench finds the threshold itself (ramp, bisection), and the two agreed within 0.1 % |
+| comp.kick | tb_comparator_kick_xc | tt | sch rcx | 0.1 | a factor of 2; the window a slice late (from the falling edge + Ts/K: -90 % sch, -47 % rcx) or a slice early (the comparator's own evaluation: +95 %, +157 %); the residual at the next path's edge alone (-97 %, -58 %); one input's single-ended kick (x12); on rcx the better decision reported for the worse (-20 %; on sch the two are equal by symmetry); the two agreed within 0.5 % |
+| comp.kickvth | tb_comparator_kick_xc | tt | sch rcx | 0.1 + 0.1 mV | a factor of 2 at tt rcx (0.9 mV: 0.45 off against 0.19 allowed); both DUTs on the same source (0 against 0.9). On sch the shift is 0 by symmetry in both benches, where a relative tolerance means nothing: the 0.1 mV floor covers the ramp's resolution of a difference of two thresholds (0.05 mV) and the bisection's (0.01 mV) |
 | comp.offset | tb_comparator_offset_xc | tt | sch rcx | 0.1 | a factor of 2; sigma or 2 sigma reported for 3 sigma (-60 %, -30 %); not a one-direction ramp error here (-4 to +8 %: this comparator has < 0.2 mV of memory, shown per sample by the second bench's updown_mV); the two draw the same Monte Carlo samples and agreed within 0.5 mV per sample |

@@ -27,3 +27,4 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 | R+C netlist that lost a device | rcx | - | - | drop_device nom | rcx_nom comparator: FAIL sky130_fd_pr__.*total W |
 | nominal extraction handed over as the ss corner's hrhc | rcx | - | - | wrong_style:hrhc nom | rcx_hrhc comparator: FAIL extracted in style ngspice\(\), not ngspice\(hrhc\) |
 | tail starved (W 4 -> 0.42, L 0.15 -> 0.55): too slow | spec | comparator_slow_tail.spice | -2 +2 | tb_comparator_tres tt sch comp.tres | FAIL |
+| 1 fF from clk to inp (asymmetric clock coupling): threshold shift on the integrator's 1 kOhm + 0.5 pF source | spec | comparator_kick_clk_inp.spice | -0 +1 | tb_comparator_kick tt sch comp.kickvth | FAIL |

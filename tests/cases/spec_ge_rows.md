@@ -1,6 +1,7 @@
 # A spec table written for the tests: rows of every kind the limit-edge test must cover that the
 # real table does not have yet (op >=, a negative limit, a zero limit, a stretch row, a
-# cross-check of a >= row). flow/check_spec.tcl reads it like spec/spec_table.md.
+# cross-check of a >= row, a cross-check with an absolute floor at an rcref corner).
+# flow/check_spec.tcl reads it like spec/spec_table.md.
 
 | id | block | bench | quantity | kind | op | limit | unit | corners | views | brief | reason |
 |----|-------|-------|----------|------|----|-------|------|---------|-------|-------|--------|
@@ -17,12 +18,14 @@
 | ss_hot | ss | hrhc | 125 | 1.71 | sch rcx | stretch | test |
 | ss_rcnom | ss | nom | 27 | 1.8 | rcx | rcref | test |
 
-| bench | tclk | thigh | cload | unit | note |
-|-------|------|-------|-------|------|------|
-| tb_amp_ac | - | - | 1000 | ns ns fF | test |
-| tb_amp_tran | 10 | 1.25 | 1000 | ns ns fF | test |
-| tb_amp_ac_xc | - | - | 1000 | ns ns fF | test |
+| bench | tclk | thigh | cload | vcm | rsrc | csrc | unit | note |
+|-------|------|-------|-------|-----|------|------|------|------|
+| tb_amp_ac | - | - | 1000 | 0.9 | - | - | ns ns fF V ohm fF | test |
+| tb_amp_tran | 10 | 1.25 | 1000 | 0.85 0.9 0.95 | 1000 | 500 | ns ns fF V ohm fF | test |
+| tb_amp_ac_xc | - | - | 1000 | 0.9 | - | - | ns ns fF V ohm fF | test |
+| tb_amp_tran_xc | 10 | 1.25 | 1000 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | test |
 
 | row | xbench | corners | views | tol | catches |
 |-----|--------|---------|-------|-----|---------|
 | amp.gain | tb_amp_ac_xc | tt | sch rcx | 0.05 | test |
+| amp.idd | tb_amp_tran_xc | tt ss_rcnom | rcx | 0.1 + 0.02 mA | test: relative tolerance plus an absolute floor |
