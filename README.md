@@ -81,4 +81,6 @@ the blocks that measure them.
   the conditions they ran at (`COND` lines), and `flow/check_conditions.tcl` holds those, the
   temperature ngspice announces and the netlist each run used against the table.
 - Every reported figure has a second bench that measures it another way (`<bench>_xc`); the
-  checker fails a line when the two disagree by more than the tolerance in the spec table.
+  checker fails a line when the two disagree by more than the tolerance in the spec table
+  (a fraction of the first figure, plus an absolute floor in the row's unit, `0.1 + 0.1 mV`,
+  where a figure is zero by design on some view and a fraction of it means nothing).

@@ -1,6 +1,8 @@
 # A spec table written for the tests: rows of every kind the limit-edge test must cover that the
 # real table does not have yet (op >=, a negative limit, a zero limit, a stretch row, a
 # cross-check of a >= row and one of a zero-limit row). flow/check_spec.tcl reads it like spec/spec_table.md.
+# cross-check of a >= row, a cross-check with an absolute floor at an rcref corner).
+# flow/check_spec.tcl reads it like spec/spec_table.md.
 
 | id | block | bench | quantity | kind | op | limit | unit | corners | views | brief | reason |
 |----|-------|-------|----------|------|----|-------|------|---------|-------|-------|--------|
@@ -23,8 +25,12 @@
 | tb_amp_tran | 10 | 1.25 | 1000 | 0.85 0.9 0.95 | 1000 | 500 | ns ns fF V ohm fF | test: a vcm list and a source impedance |
 | tb_amp_ac_xc | - | - | 1000 | 0.9 | - | - | ns ns fF V ohm fF | test |
 | tb_amp_pm_xc | - | - | 1000 | - | - | - | ns ns fF V ohm fF | test: no input |
+| tb_amp_tran | 10 | 1.25 | 1000 | 0.85 0.9 0.95 | 1000 | 500 | ns ns fF V ohm fF | test |
+| tb_amp_ac_xc | - | - | 1000 | 0.9 | - | - | ns ns fF V ohm fF | test |
+| tb_amp_tran_xc | 10 | 1.25 | 1000 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | test |
 
 | row | xbench | corners | views | tol | catches |
 |-----|--------|---------|-------|-----|---------|
 | amp.gain | tb_amp_ac_xc | tt | sch rcx | 0.05 | test |
 | amp.pm | tb_amp_pm_xc | tt | sch | 0.25 | test: cross-check of a zero-limit row (at the limit the first value is 0) |
+| amp.idd | tb_amp_tran_xc | tt ss_rcnom | rcx | 0.1 + 0.02 mA | test: relative tolerance plus an absolute floor |
