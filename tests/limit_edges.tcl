@@ -10,7 +10,8 @@
 #   inside_lo  cross-checks inside from below                               -> all PASS, exit 0
 #   at       exactly at the limit (limits are inclusive), cross-checks equal -> all PASS, exit 0
 # step = 0.5 % of |limit| (1e-3 for a zero limit); for a cross-check, its allowed difference
-# (tol x |first| + its absolute floor, if the table gives one) x (1 +/- 0.5 %).
+# (tol x |first| + its absolute floor, if the table gives one) x (1 +/- 0.5 %), or where that
+# difference is 0 (a first value of 0 without a floor) 1e-3 past either side and equal inside.
 # The unmet list is an empty one here, so every gating line meets its plain verdict. Prints one
 # line per case; exits 1 if any line of any case has the wrong status, 2 on bad input. With
 # -both it also fails when the table has no line with op <= or none with op >=. -checker runs
@@ -83,14 +84,15 @@ foreach case {past past_lo inside inside_lo at} {
             set a 1.0
             write_result $root $BLOCK($id) $BENCH($id) $c $v $id $a
         }
-        # a first value of 0 (a zero limit met exactly) has no relative band: the checker
-        # passes only an equal second value, so one step (1e-3) either side must fail
-        set d [expr {$a == 0 ? 1e-3 : abs($a) * $tol}]
+        # the allowed difference: tol x |first| plus the absolute floor, if any; a first value of 0
+        # (a zero limit met exactly) with no floor has no band at all: the checker passes only an
+        # equal second value, so one step (1e-3) either side must fail and an equal one pass
+        set d [expr {abs($a) * $tol + $atol}]
         switch -- $case {
-            past      { set x [expr {$a + (abs($a) * $tol + $atol) * 1.005}] }
-            past_lo   { set x [expr {$a - (abs($a) * $tol + $atol) * 1.005}] }
-            inside    { set x [expr {$a + (abs($a) * $tol + $atol) * 0.995}] }
-            inside_lo { set x [expr {$a - (abs($a) * $tol + $atol) * 0.995}] }
+            past      { set x [expr {$a + ($d > 0 ? $d * 1.005 : 1e-3)}] }
+            past_lo   { set x [expr {$a - ($d > 0 ? $d * 1.005 : 1e-3)}] }
+            inside    { set x [expr {$d > 0 ? $a + $d * 0.995 : $a}] }
+            inside_lo { set x [expr {$d > 0 ? $a - $d * 0.995 : $a}] }
             at        { set x $a }
         }
         write_result $root $BLOCK($id) $xb $c $v $id $x

@@ -1,7 +1,6 @@
 # A spec table written for the tests: rows of every kind the limit-edge test must cover that the
 # real table does not have yet (op >=, a negative limit, a zero limit, a stretch row, a
-# cross-check of a >= row and one of a zero-limit row). flow/check_spec.tcl reads it like spec/spec_table.md.
-# cross-check of a >= row, a cross-check with an absolute floor at an rcref corner).
+# cross-check of a >= row, one of a zero-limit row, one with an absolute floor at an rcref corner).
 # flow/check_spec.tcl reads it like spec/spec_table.md.
 
 | id | block | bench | quantity | kind | op | limit | unit | corners | views | brief | reason |
@@ -25,8 +24,6 @@
 | tb_amp_tran | 10 | 1.25 | 1000 | 0.85 0.9 0.95 | 1000 | 500 | ns ns fF V ohm fF | test: a vcm list and a source impedance |
 | tb_amp_ac_xc | - | - | 1000 | 0.9 | - | - | ns ns fF V ohm fF | test |
 | tb_amp_pm_xc | - | - | 1000 | - | - | - | ns ns fF V ohm fF | test: no input |
-| tb_amp_tran | 10 | 1.25 | 1000 | 0.85 0.9 0.95 | 1000 | 500 | ns ns fF V ohm fF | test |
-| tb_amp_ac_xc | - | - | 1000 | 0.9 | - | - | ns ns fF V ohm fF | test |
 | tb_amp_tran_xc | 10 | 1.25 | 1000 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | test |
 
 | row | xbench | corners | views | tol | catches |
