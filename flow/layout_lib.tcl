@@ -1,10 +1,13 @@
 # layout_lib.tcl -- procs every cell's Magic layout script uses (sourced inside Magic, sky130A tech).
 #
-# Floorplan every cell follows: one row of kit-generated devices (sky130::*_01v8 gencells) in
-# groups on the substrate or in n-wells; supplies run below the row (substrate-tap guard ring and
-# p-tap strips = VSS, n-tap strips = VDD); every signal net gets one met2 track in a channel
-# above the row, reached by met1 risers (source/drain stripes and gate straps).
-# Risers of different nets never share an x column, so the channel needs no other router.
+# Floorplan every cell follows: two rows of kit-generated devices (sky130::*_01v8 gencells) facing
+# a met2 routing channel between them. The bottom row stands on its supply rail (gate contacts
+# on top, towards the channel); the top row hangs from its rail (gate contacts below, towards the
+# channel). Within a row, devices form groups on the substrate or in an n-well; supply stripes run
+# to the row's own rail (substrate-tap guard ring and p-tap strips = VSS, n-tap strips = VDD), every
+# other stripe and every gate strap reaches its net's met2 track in the channel on a met1 riser.
+# A net used by one row only gets a track next to that row, so its risers are short.
+# lay::check_columns proves that no two risers of different nets come closer than met1 spacing.
 #
 # All coordinates are Magic internal units (sky130A: 1 unit = 0.005 um), snap internal.
 
@@ -12,12 +15,15 @@ namespace eval lay {
     variable dev      ;# dev(<inst>,...) geometry of placed devices
     variable insts {}
     variable taps  {}  ;# list of {net x} taps onto tracks
+    variable cols  {}  ;# every riser drawn: {net x ylo yhi}
     # design-rule derived dimensions (internal units)
     variable M1W 46        ;# met1 riser width (0.23 um, = kit stripe width)
     variable V1 52         ;# via1 drawn size in Magic (0.26 um incl. metal)
     variable TRW 28        ;# met2 track width (0.14 um, minimum: least area capacitance)
-    variable TRP 84        ;# met2 track pitch (0.42 um: 0.26 + 0.14 space + slack)
+    variable TRP 84        ;# met2 track pitch (0.42 um: 0.26 pad + 0.14 space + slack)
     variable STRIP_HALF 41 ;# tap strip: diffusion half-height (0.205 um)
+    variable GAP 60        ;# between the drawn extents of neighbouring devices (diff.3 0.27 um)
+    variable GAPW 300      ;# between a substrate group and an n-well group; the well edge sits midway
 }
 
 proc lay::paint_box {layer x1 y1 x2 y2} {
@@ -30,11 +36,14 @@ proc lay::paint_box {layer x1 y1 x2 y2} {
 proc lay::read_devcell {cellname dir} {
     set f [open [file join $dir $cellname.mag]]
     set layer ""
-    set stripes {}; set pcs {}; set gy {}; set bx {}; set by {}
+    set stripes {}; set pcs {}; set gy {}; set bx {}; set by {}; set ex {}; set ey {}
     while {[gets $f line] >= 0} {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} continue
         if {$layer ne "checkpaint"} { lappend bx $x1 $x2; lappend by $y1 $y2 }
+        # the device's own extent: a pfet's cell also draws an n-well around it, which merges
+        # with the group's well and sets no spacing to the next device
+        if {$layer ni {checkpaint nwell}} { lappend ex $x1 $x2; lappend ey $y1 $y2 }
         switch -- $layer {
             viali    { if {$y2 - $y1 > 40} { lappend stripes [list [expr {($x1+$x2)/2}] $y1 $y2] } }
             polycont { lappend pcs [list $x1 $y1 $x2 $y2] }
@@ -43,78 +52,101 @@ proc lay::read_devcell {cellname dir} {
     }
     close $f
     return [list [lsort -integer -index 0 $stripes] $pcs [tcl::mathfunc::min {*}$gy] [tcl::mathfunc::max {*}$gy] \
-                [tcl::mathfunc::min {*}$bx] [tcl::mathfunc::min {*}$by]]
+                [tcl::mathfunc::min {*}$bx] [tcl::mathfunc::min {*}$by]  [tcl::mathfunc::min {*}$ex] [tcl::mathfunc::min {*}$ey] [tcl::mathfunc::max {*}$ex] [tcl::mathfunc::max {*}$ey]]
 }
 
-# Place device <inst>: diffusion bottom at ydiff, leftmost drawn shape at x0. stripenets: one net
-# per diffusion stripe, left to right. side: where the gate strap goes, r (right of the last
-# stripe) or l (left of the first): a half-circuit pair is drawn as mirror images (strap r, then
-# strap l), so both nets of the pair see the same neighbours. Returns where the next may start.
-proc lay::place {inst model w l nf x0 ydiff gate stripenets workdir {side r}} {
+# Place device <inst> in row b (bottom: diffusion bottom at yref, gate contacts above it) or t
+# (top: diffusion top at yref, gate contacts below it), its leftmost drawn shape (strap and via
+# pads included) at x0. stripenets: one net per diffusion stripe, left to right. side: where the
+# gate strap goes, r (right of the last stripe) or l (left of the first): mirror partners are
+# drawn with opposite sides, so both see the same neighbours. Only records the geometry: the
+# strap and risers are drawn by lay::route, after every move. Returns the rightmost drawn x.
+proc lay::place {inst model w l nf row x0 yref gate stripenets workdir {side r}} {
     variable dev; variable insts
     if {[llength $stripenets] != $nf + 1} { error "layout: $inst has nf=$nf but [llength $stripenets] stripe nets" }
     if {$side ni {r l}} { error "layout: $inst: gate strap side '$side' is not r or l" }
+    if {$row ni {b t}} { error "layout: $inst: row '$row' is not b or t" }
     box values $x0 0 $x0 0
+    set tc [expr {$row eq "b"}]
     magic::gencell sky130::sky130_fd_pr__$model $inst w $w l $l nf $nf guard 0 \
-        topc 1 botc 0 viagate 0 full_metal 1 viasrc 100 viadrn 100
+        topc $tc botc [expr {!$tc}] viagate 0 full_metal 1 viasrc 100 viadrn 100
     set cd [instance list celldef $inst]
     pushbox; select cell $inst; set bb [box values]; popbox
     # write the new child so its geometry can be read back
     set here [pwd]; cd $workdir; writeall force $cd; cd $here
-    lassign [read_devcell $cd $workdir] stripes pcs dylo dyhi cx0 cy0
-    # instance origin = placed bbox corner minus the cell's own bbox corner
+    lassign [read_devcell $cd $workdir] stripes pcs dylo dyhi cx0 cy0 ex0 ey0 ex1 ey1
+    # placed coordinates = cell coordinates + (ox, oy)
     set ox [expr {[lindex $bb 0] - $cx0}]
     set oy [expr {[lindex $bb 1] - $cy0}]
-    # shift: diffusion bottom to ydiff; with the strap on the left, the strap starts at x0
-    # (its mcon 105 units left of the first stripe)
-    set dy [expr {$ydiff - ($oy + $dylo)}]
-    set dx [expr {$side eq "l" ? ($x0 + 105) - ($ox + [lindex $stripes 0 0]) : 0}]
+    set xs [lmap s $stripes {expr {$ox + [lindex $s 0]}}]
+    # gate strap: mcon (34 wide) 62 units beyond the outer stripe's centre; its riser at gx
+    set xm [expr {$side eq "r" ? [lindex $xs end] + 62 : [lindex $xs 0] - 62 - 34}]
+    set gx [expr {$xm + 17}]
+    # drawn extent: the device, the strap and every via pad (met2 pad half-width 32)
+    set xmin [tcl::mathfunc::min [expr {$ox + $ex0}] $xm [expr {$gx - 32}] [expr {[lindex $xs 0] - 32}]]
+    set xmax [tcl::mathfunc::max [expr {$ox + $ex1}] [expr {$xm + 34}] [expr {$gx + 32}] [expr {[lindex $xs end] + 32}]]
+    set dx [expr {$x0 - $xmin}]
+    set dy [expr {$row eq "b" ? $yref - ($oy + $dylo) : $yref - ($oy + $dyhi)}]
     select cell $inst
     if {$dy != 0} { move n $dy }
     if {$dx != 0} { move e $dx }
     select clear
-    set ox [expr {$ox + $dx}]
-    set oy [expr {$oy + $dy}]
+    set ox [expr {$ox + $dx}]; set oy [expr {$oy + $dy}]
+    set dev($inst,row) $row
+    set dev($inst,side) $side
+    set dev($inst,gate) $gate
     set dev($inst,stripes) {}
     foreach s $stripes n $stripenets {
         lassign $s xc y1 y2
         lappend dev($inst,stripes) [list [expr {$ox+$xc}] [expr {$oy+$y1-12}] [expr {$oy+$y2+12}] $n]
     }
-    set dev($inst,pcs) {}
-    foreach p $pcs { lassign $p a b c d; lappend dev($inst,pcs) [list [expr {$ox+$a}] [expr {$oy+$b}] [expr {$ox+$c}] [expr {$oy+$d}]] }
-    set dev($inst,gate) $gate
-    set dev($inst,top) [expr {[lindex $bb 3] + $dy}]
-    # gate strap: li bar through every gate contact, out past the outer stripe, where an mcon
-    # lands it on a met1 riser (xm = left edge of the mcon)
-    if {$side eq "r"} {
-        set xm [expr {[lindex $dev($inst,stripes) end 0] + 62}]
-    } else {
-        set xm [expr {[lindex $dev($inst,stripes) 0 0] - 62 - 34}]
-    }
-    # at L = 0.15 um the kit alternates gate contacts above and below the fingers (their poly
-    # pads do not fit side by side): a second li bar joins the lower ones, and an li strap at
-    # xm ties the two bars
-    set ymid [expr {$oy + ($dylo + $dyhi) / 2}]
-    set top {}; set bot {}
-    foreach p $dev($inst,pcs) { if {[lindex $p 1] > $ymid} { lappend top $p } else { lappend bot $p } }
-    lassign [lindex $top 0] - py1 - py2
-    set xs [lmap p $top {lindex $p 0}]
-    lappend xs [expr {$xm+34}] $xm {*}[lmap p $top {lindex $p 2}]
-    paint_box locali [tcl::mathfunc::min {*}$xs] $py1 [tcl::mathfunc::max {*}$xs] $py2
-    paint_box mcon $xm $py1 [expr {$xm+34}] $py2
-    if {[llength $bot]} {
-        lassign [lindex $bot 0] - by1 - by2
-        set xs [lmap p $bot {lindex $p 0}]
-        lappend xs [expr {$xm+34}] $xm {*}[lmap p $bot {lindex $p 2}]
-        paint_box locali [tcl::mathfunc::min {*}$xs] $by1 [tcl::mathfunc::max {*}$xs] $by2
-        paint_box locali $xm $by1 [expr {$xm+34}] $py2
-    }
-    set dev($inst,gx) [expr {$xm+17}]
-    set dev($inst,gy) [expr {$py1-12}]
+    set dev($inst,pcs) [lmap p $pcs { lassign $p a b c d; list [expr {$ox+$a}] [expr {$oy+$b}] [expr {$ox+$c}] [expr {$oy+$d}] }]
+    set dev($inst,xm) [expr {$xm + $dx}]
+    set dev($inst,ymid) [expr {$oy + ($dylo + $dyhi) / 2}]
+    set dev($inst,xmin) $x0
+    set dev($inst,xmax) [expr {$xmax + $dx}]
+    set dev($inst,ylo) [expr {$oy + $ey0}]
+    set dev($inst,yhi) [expr {$oy + $ey1}]
     lappend insts $inst
-    if {$side eq "r"} { return [expr {$xm + 72}] }
-    # strap on the left: the next device keeps diffusion spacing from this one's right edge
-    return [expr {[lindex $bb 2] + $dx + 60}]
+    return $dev($inst,xmax)
+}
+
+# Shift a placed device (and its recorded geometry) by dx, dy.
+proc lay::shift {inst dx dy} {
+    variable dev
+    select cell $inst
+    if {$dy != 0} { move n $dy }
+    if {$dx != 0} { move e $dx }
+    select clear
+    set dev($inst,stripes) [lmap s $dev($inst,stripes) { lassign $s x a b n; list [expr {$x+$dx}] [expr {$a+$dy}] [expr {$b+$dy}] $n }]
+    set dev($inst,pcs) [lmap p $dev($inst,pcs) { lassign $p a b c d; list [expr {$a+$dx}] [expr {$b+$dy}] [expr {$c+$dx}] [expr {$d+$dy}] }]
+    foreach k {xm xmin xmax} { incr dev($inst,$k) $dx }
+    foreach k {ymid ylo yhi} { incr dev($inst,$k) $dy }
+}
+
+# Place a row: a list of groups {kind {inst model w l nf side gate {stripe nets} ...}}, kind sub
+# or well, left to right from x0, GAP between devices and GAPW between groups of different kinds.
+# Returns a list of {kind x1 x2} spans (drawn extents of each group).
+proc lay::place_row {groups row x0 yref workdir} {
+    variable GAP; variable GAPW
+    set spans {}
+    set x $x0
+    set prev ""
+    foreach grp $groups {
+        lassign $grp kind devs
+        if {$kind ni {sub well}} { error "layout: group kind '$kind' is not sub or well" }
+        if {$prev ne ""} { set x [expr {$x + ($prev eq $kind ? $GAP : $GAPW)}] }
+        set x1 $x
+        set first 1
+        foreach {i m w l nf sd g s} $devs {
+            if {!$first} { set x [expr {$x + $GAP}] }
+            set x [place $i $m $w $l $nf $row $x $yref $g $s $workdir $sd]
+            set first 0
+        }
+        lappend spans [list $kind $x1 $x]
+        set prev $kind
+    }
+    return $spans
 }
 
 # Tap strip (diffusion + licon + li + mcon + met1) on a horizontal (y1 = y2) or vertical (x1 = x2)
@@ -148,35 +180,92 @@ proc lay::via1 {xc yc} {
     paint_box metal2 [expr {$xc-$h-6}] [expr {$yc-$h}] [expr {$xc+$h+6}] [expr {$yc+$h}]
 }
 
-# Route every placed device: stripes on a supply net drop to that supply's rail (top edge
-# ydown(net)); every other stripe and every gate riser climbs to its net's track, ytrack(net).
-proc lay::route {ydown_list ytrack_list {pairs {}}} {
-    variable dev; variable insts; variable taps; variable M1W
-    array set ydown $ydown_list
-    array set ytrack $ytrack_list
-    # riser tops: both nets of a pair climb to the higher of their two tracks, so each net's
-    # risers are as long as its partner's and pass under the partner's track as often
-    foreach n [array names ytrack] { set ytop($n) $ytrack($n) }
-    foreach {a b} $pairs { set ytop($a) [set ytop($b) [expr {max($ytrack($a), $ytrack($b))}]] }
+# met1 riser of net at x from ylo to yhi (width M1W), recorded for lay::check_columns
+proc lay::riser {net x ylo yhi} {
+    variable M1W; variable cols
     set hw [expr {$M1W/2}]
+    paint_box metal1 [expr {$x-$hw}] $ylo [expr {$x+$hw}] $yhi
+    lappend cols [list $net $x [expr {min($ylo,$yhi)}] [expr {max($ylo,$yhi)}]]
+}
+
+# Gate strap of a device: an li bar through the gate contacts next to the channel, out past the
+# outer stripe to an mcon at xm. At L = 0.15 um the kit alternates gate contacts on both sides of
+# the fingers (their poly pads do not fit side by side): a second li bar joins the far ones, and an
+# li strap at xm ties the two bars. Returns the y where the gate riser starts.
+proc lay::strap {i} {
+    variable dev
+    set xm $dev($i,xm)
+    set near {}; set far {}
+    foreach p $dev($i,pcs) {
+        set above [expr {[lindex $p 1] > $dev($i,ymid)}]
+        if {$above == ($dev($i,row) eq "b")} { lappend near $p } else { lappend far $p }
+    }
+    if {![llength $near]} { error "layout: $i has no gate contact on the channel side" }
+    lassign [lindex $near 0] - py1 - py2
+    set xs [concat [lmap p $near {lindex $p 0}] [lmap p $near {lindex $p 2}] $xm [expr {$xm+34}]]
+    paint_box locali [tcl::mathfunc::min {*}$xs] $py1 [tcl::mathfunc::max {*}$xs] $py2
+    paint_box mcon $xm $py1 [expr {$xm+34}] $py2
+    if {[llength $far]} {
+        lassign [lindex $far 0] - fy1 - fy2
+        set xs [concat [lmap p $far {lindex $p 0}] [lmap p $far {lindex $p 2}] $xm [expr {$xm+34}]]
+        paint_box locali [tcl::mathfunc::min {*}$xs] $fy1 [tcl::mathfunc::max {*}$xs] $fy2
+        paint_box locali $xm [expr {min($fy1,$py1)}] [expr {$xm+34}] [expr {max($fy2,$py2)}]
+    }
+    return [expr {$dev($i,row) eq "b" ? $py1 - 12 : $py2 + 12}]
+}
+
+# Route every placed device: supply stripes run to their row's rail (rail(<row>,<net>): the rail
+# edge facing the row); every other stripe and every gate strap reaches its net's track ytrack(net).
+# A pair's two nets reach the farther of their two tracks (bottom row: the higher, top row: the
+# lower), so each net's risers are as long as its partner's and pass the same tracks.
+proc lay::route {rail_list ytrack_list {pairs {}}} {
+    variable dev; variable insts; variable taps
+    array set rail $rail_list
+    array set ytrack $ytrack_list
+    foreach n [array names ytrack] { set yb($n) [set yt($n) $ytrack($n)] }
+    foreach {a b} $pairs {
+        set yb($a) [set yb($b) [expr {max($ytrack($a), $ytrack($b))}]]
+        set yt($a) [set yt($b) [expr {min($ytrack($a), $ytrack($b))}]]
+    }
     foreach i $insts {
+        set row $dev($i,row)
         foreach s $dev($i,stripes) {
             lassign $s xc y1 y2 net
-            if {[info exists ydown($net)]} {
-                paint_box metal1 [expr {$xc-$hw}] $ydown($net) [expr {$xc+$hw}] $y2
-            } else {
-                if {![info exists ytrack($net)]} { error "layout: no track for net $net ($i)" }
-                paint_box metal1 [expr {$xc-$hw}] $y1 [expr {$xc+$hw}] [expr {$ytop($net)+26}]
-                via1 $xc $ytrack($net)
-                lappend taps [list $net $xc]
+            if {[info exists rail($row,$net)]} {
+                if {$row eq "b"} { riser $net $xc $rail($row,$net) $y2 } else { riser $net $xc $y1 $rail($row,$net) }
+                continue
             }
+            if {![info exists ytrack($net)]} { error "layout: no track for net $net ($i)" }
+            if {$row eq "b"} { riser $net $xc $y1 [expr {$yb($net)+26}] } else { riser $net $xc [expr {$yt($net)-26}] $y2 }
+            via1 $xc $ytrack($net)
+            lappend taps [list $net $xc]
         }
         set net $dev($i,gate)
         if {![info exists ytrack($net)]} { error "layout: no track for gate net $net ($i)" }
-        set gx $dev($i,gx)
-        paint_box metal1 [expr {$gx-23}] $dev($i,gy) [expr {$gx+23}] [expr {$ytop($net)+26}]
+        set gy [strap $i]
+        set gx [expr {$dev($i,xm) + 17}]
+        if {$row eq "b"} { riser $net $gx $gy [expr {$yb($net)+26}] } else { riser $net $gx [expr {$yt($net)-26}] $gy }
         via1 $gx $ytrack($net)
         lappend taps [list $net $gx]
+    }
+}
+
+# No two risers of different nets may come closer than met1 spacing (0.14 um = 28): a riser
+# (46 wide) beside another net's riser or via pad (52 wide, 6 past the riser's end) needs 77
+# between centres where their heights overlap. Two rows share x columns, so the channel's
+# one-net-per-column rule alone cannot promise it.
+proc lay::check_columns {} {
+    variable cols
+    set n [llength $cols]
+    for {set a 0} {$a < $n} {incr a} {
+        lassign [lindex $cols $a] na xa la ha
+        for {set b [expr {$a+1}]} {$b < $n} {incr b} {
+            lassign [lindex $cols $b] nb xb lb hb
+            if {$na eq $nb || abs($xa - $xb) >= 23 + 28 + 26} continue
+            if {$la - 6 < $hb + 6 + 28 && $lb - 6 < $ha + 6 + 28} {
+                error "layout: riser of $na at x=$xa (y $la..$ha) too close to riser of $nb at x=$xb (y $lb..$hb)"
+            }
+        }
     }
 }
 
