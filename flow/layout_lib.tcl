@@ -270,8 +270,11 @@ proc lay::check_columns {} {
 }
 
 # Draw each met2 track from its leftmost to its rightmost tap, also reaching the point
-# xend(net) where one is given (a pin or a landing on the guard ring).
-proc lay::tracks {ytrack_list {xend_list {}}} {
+# xend(net) where one is given (a pin or a landing on the guard ring). Tracks of a pair get
+# equal lengths: mirror partners (mirror: a list of pairs, e.g. dn dp, about the cell's centre
+# line xc) span mirror images of the union of their spans; two self-symmetric nets (same: e.g.
+# the two inputs of an ABBA pair) span the union of their spans.
+proc lay::tracks {ytrack_list {xend_list {}} {mirror {}} {same {}} {xc 0}} {
     variable taps; variable TRW
     array set ytrack $ytrack_list
     array set xend $xend_list
@@ -286,6 +289,16 @@ proc lay::tracks {ytrack_list {xend_list {}}} {
         }
         set x1($net) [expr {[tcl::mathfunc::min {*}$xs]-40}]
         set x2($net) [expr {[tcl::mathfunc::max {*}$xs]+40}]
+    }
+    foreach {a b} $mirror {
+        set u1 [expr {min($x1($a), 2*$xc - $x2($b))}]
+        set u2 [expr {max($x2($a), 2*$xc - $x1($b))}]
+        set x1($a) $u1; set x2($a) $u2
+        set x1($b) [expr {2*$xc - $u2}]; set x2($b) [expr {2*$xc - $u1}]
+    }
+    foreach {a b} $same {
+        set x1($a) [set x1($b) [expr {min($x1($a), $x1($b))}]]
+        set x2($a) [set x2($b) [expr {max($x2($a), $x2($b))}]]
     }
     set h [expr {$TRW/2}]
     foreach net [array names ytrack] {

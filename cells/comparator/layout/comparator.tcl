@@ -59,7 +59,7 @@ set top {
 # dummies' gates). Pairs sit side by side between shields: each net of a pair has the same
 # neighbours (a shield and its partner). sn runs beside outp and sp beside outn: those move the
 # same way when they move.
-if {![info exists chan]} { set chan {tail | inp inn | dn dp | clk | sn outp | sp outn | xn | xp} }
+if {![info exists chan]} { set chan {tail | inp inn | dn dp | clk | sn outp | sp outn | xn | xp |} }
 set pairs {xn xp dn dp sn sp outp outn inp inn}
 
 # vertical plan (internal units, 1 = 5 nm)
@@ -133,7 +133,8 @@ lay::check_columns
 # inputs and clock enter on the left, outputs leave on the right
 set xpin [expr {$xl + 41 + 100}]
 set xout [expr {$xr - 41 - 100}]
-lay::tracks [array get ytr] [list inp $xpin inn $xpin clk $xpin outp $xout outn $xout VSS $xr]
+# mirror partners' tracks as mirror images, the inputs' tracks of equal length
+lay::tracks [array get ytr] [list inp $xpin inn $xpin clk $xpin outp $xout outn $xout VSS $xr]  {dn dp xn xp sn sp outp outn} {inp inn} [expr {($xl + $xr) / 2}]
 foreach y $shields { lay::shield $y $xl $xr }
 
 # ports in subckt pin order: inp inn clk outp outn VDD VSS
