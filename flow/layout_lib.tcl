@@ -188,19 +188,31 @@ proc lay::riser {net x ylo yhi} {
     lappend cols [list $net $x [expr {min($ylo,$yhi)}] [expr {max($ylo,$yhi)}]]
 }
 
-# Gate strap of a device: an li bar through the gate contacts next to the channel, out past the
-# outer stripe to an mcon at xm. At L = 0.15 um the kit alternates gate contacts on both sides of
-# the fingers (their poly pads do not fit side by side): a second li bar joins the far ones, and an
-# li strap at xm ties the two bars. Returns the y where the gate riser starts.
-proc lay::strap {i} {
+# Gate contacts of a device: those next to the channel (near) and those on the far side
+proc lay::gate_contacts {i} {
     variable dev
-    set xm $dev($i,xm)
     set near {}; set far {}
     foreach p $dev($i,pcs) {
         set above [expr {[lindex $p 1] > $dev($i,ymid)}]
         if {$above == ($dev($i,row) eq "b")} { lappend near $p } else { lappend far $p }
     }
     if {![llength $near]} { error "layout: $i has no gate contact on the channel side" }
+    return [list $near $far]
+}
+# the y where a device's gate riser starts (the near contacts' edge, met1 past the mcon)
+proc lay::gate_y {i} {
+    lassign [lindex [gate_contacts $i] 0 0] - py1 - py2
+    return [expr {$::lay::dev($i,row) eq "b" ? $py1 - 12 : $py2 + 12}]
+}
+
+# Gate strap of a device: an li bar through the gate contacts next to the channel, out past the
+# outer stripe to an mcon at xm. At L = 0.15 um the kit alternates gate contacts on both sides of
+# the fingers (their poly pads do not fit side by side): a second li bar joins the far ones, and an
+# li strap at xm ties the two bars.
+proc lay::strap {i} {
+    variable dev
+    set xm $dev($i,xm)
+    lassign [gate_contacts $i] near far
     lassign [lindex $near 0] - py1 - py2
     set xs [concat [lmap p $near {lindex $p 0}] [lmap p $near {lindex $p 2}] $xm [expr {$xm+34}]]
     paint_box locali [tcl::mathfunc::min {*}$xs] $py1 [tcl::mathfunc::max {*}$xs] $py2
@@ -211,15 +223,15 @@ proc lay::strap {i} {
         paint_box locali [tcl::mathfunc::min {*}$xs] $fy1 [tcl::mathfunc::max {*}$xs] $fy2
         paint_box locali $xm [expr {min($fy1,$py1)}] [expr {$xm+34}] [expr {max($fy2,$py2)}]
     }
-    return [expr {$dev($i,row) eq "b" ? $py1 - 12 : $py2 + 12}]
 }
 
-# Route every placed device: supply stripes run to their row's rail (rail(<row>,<net>): the rail
-# edge facing the row); every other stripe and every gate strap reaches its net's track ytrack(net).
-# A pair's two nets reach the farther of their two tracks (bottom row: the higher, top row: the
-# lower), so each net's risers are as long as its partner's and pass the same tracks.
-proc lay::route {rail_list ytrack_list {pairs {}}} {
-    variable dev; variable insts; variable taps
+# The risers route would draw, as {net x ylo yhi}: supply stripes run to their row's rail
+# (rail(<row>,<net>): the rail edge facing the row); every other stripe and every gate strap
+# reaches its net's track ytrack(net). A pair's two nets reach the farther of their two tracks
+# (bottom row: the higher, top row: the lower), so each net's risers are as long as its
+# partner's and pass the same tracks. Draws nothing: a script can try placements with it.
+proc lay::plan {rail_list ytrack_list {pairs {}} {only {}}} {
+    variable dev; variable insts
     array set rail $rail_list
     array set ytrack $ytrack_list
     foreach n [array names ytrack] { set yb($n) [set yt($n) $ytrack($n)] }
@@ -227,46 +239,64 @@ proc lay::route {rail_list ytrack_list {pairs {}}} {
         set yb($a) [set yb($b) [expr {max($ytrack($a), $ytrack($b))}]]
         set yt($a) [set yt($b) [expr {min($ytrack($a), $ytrack($b))}]]
     }
-    foreach i $insts {
+    set out {}
+    foreach i [expr {[llength $only] ? $only : $insts}] {
         set row $dev($i,row)
         foreach s $dev($i,stripes) {
             lassign $s xc y1 y2 net
             if {[info exists rail($row,$net)]} {
-                if {$row eq "b"} { riser $net $xc $rail($row,$net) $y2 } else { riser $net $xc $y1 $rail($row,$net) }
+                lappend out [expr {$row eq "b" ? [list $net $xc $rail($row,$net) $y2 rail] : [list $net $xc $y1 $rail($row,$net) rail]}]
                 continue
             }
             if {![info exists ytrack($net)]} { error "layout: no track for net $net ($i)" }
-            if {$row eq "b"} { riser $net $xc $y1 [expr {$yb($net)+26}] } else { riser $net $xc [expr {$yt($net)-26}] $y2 }
-            via1 $xc $ytrack($net)
-            lappend taps [list $net $xc]
+            lappend out [expr {$row eq "b" ? [list $net $xc $y1 [expr {$yb($net)+26}] track] : [list $net $xc [expr {$yt($net)-26}] $y2 track]}]
         }
         set net $dev($i,gate)
         if {![info exists ytrack($net)]} { error "layout: no track for gate net $net ($i)" }
-        set gy [strap $i]
+        set gy [gate_y $i]
         set gx [expr {$dev($i,xm) + 17}]
-        if {$row eq "b"} { riser $net $gx $gy [expr {$yb($net)+26}] } else { riser $net $gx [expr {$yt($net)-26}] $gy }
-        via1 $gx $ytrack($net)
-        lappend taps [list $net $gx]
+        lappend out [expr {$row eq "b" ? [list $net $gx $gy [expr {$yb($net)+26}] track] : [list $net $gx [expr {$yt($net)-26}] $gy track]}]
+    }
+    return $out
+}
+
+proc lay::route {rail_list ytrack_list {pairs {}}} {
+    variable insts; variable taps
+    array set ytrack $ytrack_list
+    foreach i $insts { strap $i }
+    foreach r [plan $rail_list $ytrack_list $pairs] {
+        lassign $r net x lo hi kind
+        riser $net $x $lo $hi
+        if {$kind eq "track"} {
+            via1 $x $ytrack($net)
+            lappend taps [list $net $x]
+        }
     }
 }
 
-# No two risers of different nets may come closer than met1 spacing (0.14 um = 28): a riser
-# (46 wide) beside another net's riser or via pad (52 wide, 6 past the riser's end) needs 77
-# between centres where their heights overlap. Two rows share x columns, so the channel's
+# Pairs of risers {net x ylo yhi} of different nets closer than met1 spacing (0.14 um = 28): a
+# riser (46 wide) beside another net's riser or via pad (52 wide, 6 past the riser's end) needs
+# 77 between centres where their heights overlap. Two rows share x columns, so the channel's
 # one-net-per-column rule alone cannot promise it.
-proc lay::check_columns {} {
-    variable cols
-    set n [llength $cols]
+proc lay::conflicts {risers} {
+    set n [llength $risers]
+    set out {}
     for {set a 0} {$a < $n} {incr a} {
-        lassign [lindex $cols $a] na xa la ha
+        lassign [lindex $risers $a] na xa la ha
         for {set b [expr {$a+1}]} {$b < $n} {incr b} {
-            lassign [lindex $cols $b] nb xb lb hb
+            lassign [lindex $risers $b] nb xb lb hb
             if {$na eq $nb || abs($xa - $xb) >= 23 + 28 + 26} continue
             if {$la - 6 < $hb + 6 + 28 && $lb - 6 < $ha + 6 + 28} {
-                error "layout: riser of $na at x=$xa (y $la..$ha) too close to riser of $nb at x=$xb (y $lb..$hb)"
+                lappend out "riser of $na at x=$xa (y $la..$ha) too close to riser of $nb at x=$xb (y $lb..$hb)"
             }
         }
     }
+    return $out
+}
+proc lay::check_columns {} {
+    variable cols
+    set c [conflicts $cols]
+    if {[llength $c]} { error "layout: [lindex $c 0]" }
 }
 
 # Draw each met2 track from its leftmost to its rightmost tap, also reaching the point

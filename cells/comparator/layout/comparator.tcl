@@ -19,48 +19,56 @@ source [file join $flowdir layout_lib.tcl]
 # device: inst model w(per finger) l nf strap-side gate {stripe nets, left to right}
 set bottom {
     {sub {
-        M0A  nfet_01v8 2   0.15 2 r clk  {VSS tail VSS}
-        MD1  nfet_01v8 2   0.3  1 l VSS  {VSS VSS}
-        M1A  nfet_01v8 2   0.3  4 r inp  {tail dn tail dn tail}
-        M2A  nfet_01v8 2   0.3  4 l inn  {tail dp tail dp tail}
-        M2B  nfet_01v8 2   0.3  4 r inn  {tail dp tail dp tail}
-        M1B  nfet_01v8 2   0.3  4 l inp  {tail dn tail dn tail}
-        MD2  nfet_01v8 2   0.3  1 r VSS  {VSS VSS}
-        M0B  nfet_01v8 2   0.15 2 l clk  {VSS tail VSS}
+        M0A  nfet_01v8 3   0.15 2 l clk  {VSS tail VSS}
+        MD1  nfet_01v8 3   0.15 1 l VSS  {VSS VSS}
+        M1A  nfet_01v8 3   0.15 4 r inp  {tail dn tail dn tail}
+        M2A  nfet_01v8 3   0.15 4 l inn  {tail dp tail dp tail}
+        M2B  nfet_01v8 3   0.15 4 r inn  {tail dp tail dp tail}
+        M1B  nfet_01v8 3   0.15 4 l inp  {tail dn tail dn tail}
+        MD2  nfet_01v8 3   0.15 1 r VSS  {VSS VSS}
+        M0B  nfet_01v8 3   0.15 2 r clk  {VSS tail VSS}
     }}
 }
 set top {
     {sub {
-        M17  nfet_01v8 1   0.15 1 l outn {VSS outp}
-        M19  nfet_01v8 2   0.15 2 l sn   {VSS outn VSS}
-        M12  nfet_01v8 1   0.15 1 l xn   {VSS sn}
-        M3   nfet_01v8 2   0.15 1 l xp   {dn xn}
+        M12  nfet_01v8 2   0.15 1 l xn   {VSS sn}
+        M3   nfet_01v8 2   0.15 2 l xp   {dn xn dn}
     }}
     {well {
-        M15  pfet_01v8 2   0.15 2 l outn {VDD outp VDD}
-        M11  pfet_01v8 2   0.15 1 l xn   {VDD sn}
+        M11  pfet_01v8 2   0.15 2 l xn   {VDD sn VDD}
         M9   pfet_01v8 0.5 0.15 1 l clk  {VDD dn}
         M7   pfet_01v8 0.5 0.15 1 l clk  {VDD xn}
         M5   pfet_01v8 2   0.15 1 l xp   {VDD xn}
         M6   pfet_01v8 2   0.15 1 r xn   {xp VDD}
         M8   pfet_01v8 0.5 0.15 1 r clk  {xp VDD}
         M10  pfet_01v8 0.5 0.15 1 r clk  {dp VDD}
-        M13  pfet_01v8 2   0.15 1 r xp   {sp VDD}
-        M16  pfet_01v8 2   0.15 2 r outp {VDD outn VDD}
+        M13  pfet_01v8 2   0.15 2 r xp   {VDD sp VDD}
     }}
     {sub {
-        M4   nfet_01v8 2   0.15 1 r xn   {xp dp}
-        M14  nfet_01v8 1   0.15 1 r xp   {sp VSS}
-        M20  nfet_01v8 2   0.15 2 r sp   {VSS outp VSS}
+        M4   nfet_01v8 2   0.15 2 r xn   {dp xp dp}
+        M14  nfet_01v8 2   0.15 1 r xp   {sp VSS}
+        M22  nfet_01v8 0.5 0.15 1 r sn   {VSS snb}
+        M19  nfet_01v8 2   0.15 4 r sn   {VSS outn VSS outn VSS}
+        M17  nfet_01v8 1   0.15 1 r outn {VSS outp}
         M18  nfet_01v8 1   0.15 1 r outp {outn VSS}
+        M20  nfet_01v8 2   0.15 4 r sp   {VSS outp VSS outp VSS}
+        M24  nfet_01v8 0.5 0.15 1 r sp   {spb VSS}
+    }}
+    {well {
+        M21  pfet_01v8 1   0.15 1 r sn   {VDD snb}
+        M25  pfet_01v8 2   0.15 2 r snb  {VDD outp VDD}
+        M15  pfet_01v8 2   0.15 2 r outn {VDD outp VDD}
+        M16  pfet_01v8 2   0.15 2 r outp {VDD outn VDD}
+        M26  pfet_01v8 2   0.15 2 r spb  {VDD outn VDD}
+        M23  pfet_01v8 1   0.15 1 r sp   {spb VDD}
     }}
 }
 # met2 channel, bottom to top, "|" = grounded shield track (the first one also takes the
 # dummies' gates). Pairs sit side by side between shields: each net of a pair has the same
 # neighbours (a shield and its partner). sn runs beside outp and sp beside outn: those move the
 # same way when they move.
-if {![info exists chan]} { set chan {tail | inp inn | dn dp | clk | sn outp | sp outn | xn | xp |} }
-set pairs {xn xp dn dp sn sp outp outn inp inn}
+if {![info exists chan]} { set chan {tail | inp inn | dn dp | clk | snb spb | outp outn | sn sp | xn | xp |} }
+set pairs {xn xp dn dp inp inn sn sp}
 
 # vertical plan (internal units, 1 = 5 nm)
 set y_ring   41     ;# bottom guard-ring centre line
@@ -75,12 +83,14 @@ load comparator
 # rows: the bottom one at its final height, the top one hung from y = 0 for now, then centred
 set bspans [lay::place_row $bottom b $x0 $y_diff $outdir]
 set tspans [lay::place_row $top t $x0 0 $outdir]
-set bw [expr {[lindex $bspans end 2] - $x0}]
-set tw [expr {[lindex $tspans end 2] - $x0}]
+# mirror axes: the top row's between M5 and M6, the bottom row's between M2A and M2B
+set axt [expr {($lay::dev(M5,xmax) + $lay::dev(M6,xmin)) / 2}]
+set axb [expr {($lay::dev(M2A,xmax) + $lay::dev(M2B,xmin)) / 2}]
 set binsts [lmap i $lay::insts {if {$lay::dev($i,row) eq "b"} {set i} else continue}]
 set tinsts [lmap i $lay::insts {if {$lay::dev($i,row) eq "t"} {set i} else continue}]
-set dxb [expr {max(0, ($tw - $bw) / 2)}]
-set dxt [expr {max(0, ($bw - $tw) / 2)}]
+set dxb [expr {max(0, $axt - $axb)}]
+set dxt [expr {max(0, $axb - $axt)}]
+set xc [expr {$axt + $dxt}]           ;# the cell's mirror axis
 
 # channel above the bottom row
 set ybtop [tcl::mathfunc::max {*}[lmap i $binsts {set lay::dev($i,yhi)}]]
@@ -101,12 +111,25 @@ foreach i $binsts { if {$dxb} { lay::shift $i $dxb 0 } }
 foreach i $tinsts { lay::shift $i $dxt $dyt }
 set bspans [lmap s $bspans {lassign $s k a b; list $k [expr {$a+$dxb}] [expr {$b+$dxb}]}]
 set tspans [lmap s $tspans {lassign $s k a b; list $k [expr {$a+$dxt}] [expr {$b+$dxt}]}]
+# the tail devices' clock risers climb past the dn/dp tracks, which the top row's dn/dp risers
+# reach from above: move M0A out (and M0B mirrored) until its riser clears every one of them
+set avoid {}
+foreach i $tinsts { foreach s $lay::dev($i,stripes) { if {[lindex $s 3] in {dn dp}} { lappend avoid [lindex $s 0] } } }
+set d 0
+while {[llength [lmap a $avoid {expr {abs($lay::dev(M0A,xm) + 17 - $d - $a) < 77 ? 1 : [continue]}}]]} { incr d 5 }
+if {$d} {
+    lay::shift M0A [expr {-$d}] 0
+    lay::shift M0B $d 0
+    set bspans [lmap s $bspans {lassign $s k a b; list $k [expr {$a-$d}] [expr {$b+$d}]}]
+}
 set y_tdiff $dyt                        ;# diffusion top of the top row
 set y_ttap  [expr {$y_tdiff + 201}]     ;# top tap strips' centre line
 set y_ring2 [expr {$y_ttap + 218}]      ;# top guard-ring centre line
 
-set xl [expr {$x0 - 100 - 41 - 160}]    ;# guard ring, left centre line (room for the input pins)
-set xr [expr {$x0 + max($bw, $tw) + 100 + 41 + 160}]
+set xlo [tcl::mathfunc::min {*}[lmap i $lay::insts {set lay::dev($i,xmin)}]]
+set xhi [tcl::mathfunc::max {*}[lmap i $lay::insts {set lay::dev($i,xmax)}]]
+set xl [expr {$xlo - 100 - 41 - 160}]   ;# guard ring, left centre line (room for the input pins)
+set xr [expr {$xhi + 100 + 41 + 160}]
 lay::guard_ring $xl $y_ring $xr $y_ring2
 
 # tap strips: bottom p-taps under the input stage; top: p-taps over the NMOS groups, n-taps (VDD)
@@ -130,11 +153,31 @@ foreach sp $tspans {
 
 lay::route [list b,VSS [expr {$y_ring + 29}] t,VSS [expr {$y_ring2 - 29}] t,VDD [expr {$y_ttap - 29}]] [array get ytr] $pairs
 lay::check_columns
+# the wells' n-tap strips are one VDD: a met2 strap along them (over the p-tap strips between),
+# landed on each strip by a via1 at its first and last x clear of every riser; the via's met1
+# pad lies along the strip, inside its height
+set xw [lmap sp $tspans {lassign $sp kind x1 x2; if {$kind eq "well"} {list $x1 $x2} else continue}]
+if {[llength $xw] > 1} {
+    proc clear_at {x y} { foreach c $lay::cols { lassign $c n cx lo hi; if {abs($cx - $x) < 23 + 28 + 32 && $lo < $y + 26 + 28 && $hi > $y - 26 - 28} { return 0 } }; return 1 }
+    set vx {}
+    foreach w $xw {
+        lassign $w x1 x2
+        for {set x $x1} {$x <= $x2 && ![clear_at $x $y_ttap]} {incr x 5} {}
+        for {set y $x2} {$y >= $x1 && ![clear_at $y $y_ttap]} {incr y -5} {}
+        if {$x > $x2} { error "layout: no room for a VDD via on the well strip $x1..$x2" }
+        lappend vx $x $y
+    }
+    lay::paint_box metal2 [expr {[lindex $vx 0] - 32}] [expr {$y_ttap - 26}] [expr {[lindex $vx end] + 32}] [expr {$y_ttap + 26}]
+    foreach x $vx {
+        lay::paint_box via1 [expr {$x - 26}] [expr {$y_ttap - 26}] [expr {$x + 26}] [expr {$y_ttap + 26}]
+        lay::paint_box metal1 [expr {$x - 32}] [expr {$y_ttap - 26}] [expr {$x + 32}] [expr {$y_ttap + 26}]
+    }
+}
 # inputs and clock enter on the left, outputs leave on the right
 set xpin [expr {$xl + 41 + 100}]
 set xout [expr {$xr - 41 - 100}]
 # mirror partners' tracks as mirror images, the inputs' tracks of equal length
-lay::tracks [array get ytr] [list inp $xpin inn $xpin clk $xpin outp $xout outn $xout VSS $xr]  {dn dp xn xp sn sp outp outn} {inp inn} [expr {($xl + $xr) / 2}]
+lay::tracks [array get ytr] [list inp $xpin inn $xpin clk $xpin outp $xout outn $xout VSS $xr]  {dn dp xn xp} {inp inn sn sp} $xc
 foreach y $shields { lay::shield $y $xl $xr }
 
 # ports in subckt pin order: inp inn clk outp outn VDD VSS

@@ -36,7 +36,7 @@ C {iopin.sym} -200 20 0 0 {name=p_VSS lab=VSS}
 N -220 20 -260 20 {lab=VSS}
 C {lab_pin.sym} -260 20 0 0 {name=l_VSS sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 760 0 0 {name=M0A
-W=4
+W=6
 L=0.15
 nf=2
 mult=1
@@ -58,7 +58,7 @@ C {lab_pin.sym} 450 760 0 0 {name=l2 sig_type=std_logic lab=clk}
 N 520 760 550 760 {lab=VSS}
 C {lab_pin.sym} 550 760 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 760 0 0 {name=M0B
-W=4
+W=6
 L=0.15
 nf=2
 mult=1
@@ -80,8 +80,8 @@ C {lab_pin.sym} 650 760 0 0 {name=l6 sig_type=std_logic lab=clk}
 N 720 760 750 760 {lab=VSS}
 C {lab_pin.sym} 750 760 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 520 0 0 {name=M1A
-W=8
-L=0.3
+W=12
+L=0.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,8 +102,8 @@ C {lab_pin.sym} 50 520 0 0 {name=l10 sig_type=std_logic lab=inp}
 N 120 520 150 520 {lab=VSS}
 C {lab_pin.sym} 150 520 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=M1B
-W=8
-L=0.3
+W=12
+L=0.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,8 +124,8 @@ C {lab_pin.sym} 250 520 0 0 {name=l14 sig_type=std_logic lab=inp}
 N 320 520 350 520 {lab=VSS}
 C {lab_pin.sym} 350 520 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 520 0 0 {name=M2A
-W=8
-L=0.3
+W=12
+L=0.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,8 +146,8 @@ C {lab_pin.sym} 650 520 0 0 {name=l18 sig_type=std_logic lab=inn}
 N 720 520 750 520 {lab=VSS}
 C {lab_pin.sym} 750 520 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=M2B
-W=8
-L=0.3
+W=12
+L=0.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -168,8 +168,8 @@ C {lab_pin.sym} 850 520 0 0 {name=l22 sig_type=std_logic lab=inn}
 N 920 520 950 520 {lab=VSS}
 C {lab_pin.sym} 950 520 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=MD1
-W=2
-L=0.3
+W=3
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -190,8 +190,8 @@ C {lab_pin.sym} 1050 700 0 0 {name=l26 sig_type=std_logic lab=VSS}
 N 1120 700 1150 700 {lab=VSS}
 C {lab_pin.sym} 1150 700 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=MD2
-W=2
-L=0.3
+W=3
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -212,9 +212,9 @@ C {lab_pin.sym} 1250 700 0 0 {name=l30 sig_type=std_logic lab=VSS}
 N 1320 700 1350 700 {lab=VSS}
 C {lab_pin.sym} 1350 700 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 280 0 0 {name=M3
-W=2
+W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -234,9 +234,9 @@ C {lab_pin.sym} 250 280 0 0 {name=l34 sig_type=std_logic lab=xp}
 N 320 280 350 280 {lab=VSS}
 C {lab_pin.sym} 350 280 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 280 0 0 {name=M4
-W=2
+W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -388,9 +388,9 @@ C {lab_pin.sym} 850 60 0 0 {name=l62 sig_type=std_logic lab=clk}
 N 920 60 950 60 {lab=VDD}
 C {lab_pin.sym} 950 60 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=M11
-W=2
+W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -410,7 +410,7 @@ C {lab_pin.sym} 1450 -160 0 0 {name=l66 sig_type=std_logic lab=xn}
 N 1520 -160 1550 -160 {lab=VDD}
 C {lab_pin.sym} 1550 -160 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 60 0 0 {name=M12
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -432,9 +432,9 @@ C {lab_pin.sym} 1450 60 0 0 {name=l70 sig_type=std_logic lab=xn}
 N 1520 60 1550 60 {lab=VSS}
 C {lab_pin.sym} 1550 60 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -160 0 0 {name=M13
-W=2
+W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -454,7 +454,7 @@ C {lab_pin.sym} 1750 -160 0 0 {name=l74 sig_type=std_logic lab=xp}
 N 1820 -160 1850 -160 {lab=VDD}
 C {lab_pin.sym} 1850 -160 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=M14
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -564,9 +564,9 @@ C {lab_pin.sym} 1850 860 0 0 {name=l94 sig_type=std_logic lab=outp}
 N 1920 860 1950 860 {lab=VSS}
 C {lab_pin.sym} 1950 860 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1080 0 0 {name=M19
-W=4
+W=8
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -586,9 +586,9 @@ C {lab_pin.sym} 1350 1080 0 0 {name=l98 sig_type=std_logic lab=sn}
 N 1420 1080 1450 1080 {lab=VSS}
 C {lab_pin.sym} 1450 1080 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1080 0 0 {name=M20
-W=4
+W=8
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -607,3 +607,135 @@ N 1980 1080 1950 1080 {lab=sp}
 C {lab_pin.sym} 1950 1080 0 0 {name=l102 sig_type=std_logic lab=sp}
 N 2020 1080 2050 1080 {lab=VSS}
 C {lab_pin.sym} 2050 1080 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M21
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2420 -170 2420 -140 {lab=snb}
+C {lab_pin.sym} 2420 -140 1 1 {name=l_M21_d sig_type=std_logic lab=snb}
+N 2420 -230 2420 -260 {lab=VDD}
+C {lab_pin.sym} 2420 -260 3 1 {name=l_M21_s sig_type=std_logic lab=VDD}
+N 2380 -200 2350 -200 {lab=sn}
+C {lab_pin.sym} 2350 -200 0 0 {name=l_M21_g sig_type=std_logic lab=sn}
+N 2420 -200 2450 -200 {lab=VDD}
+C {lab_pin.sym} 2450 -200 0 1 {name=l_M21_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M22
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2420 -30 2420 -60 {lab=snb}
+C {lab_pin.sym} 2420 -60 3 1 {name=l_M22_d sig_type=std_logic lab=snb}
+N 2420 30 2420 60 {lab=VSS}
+C {lab_pin.sym} 2420 60 1 1 {name=l_M22_s sig_type=std_logic lab=VSS}
+N 2380 0 2350 0 {lab=sn}
+C {lab_pin.sym} 2350 0 0 0 {name=l_M22_g sig_type=std_logic lab=sn}
+N 2420 0 2450 0 {lab=VSS}
+C {lab_pin.sym} 2450 0 0 1 {name=l_M22_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=M23
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2720 -170 2720 -140 {lab=spb}
+C {lab_pin.sym} 2720 -140 1 1 {name=l_M23_d sig_type=std_logic lab=spb}
+N 2720 -230 2720 -260 {lab=VDD}
+C {lab_pin.sym} 2720 -260 3 1 {name=l_M23_s sig_type=std_logic lab=VDD}
+N 2680 -200 2650 -200 {lab=sp}
+C {lab_pin.sym} 2650 -200 0 0 {name=l_M23_g sig_type=std_logic lab=sp}
+N 2720 -200 2750 -200 {lab=VDD}
+C {lab_pin.sym} 2750 -200 0 1 {name=l_M23_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M24
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2720 -30 2720 -60 {lab=spb}
+C {lab_pin.sym} 2720 -60 3 1 {name=l_M24_d sig_type=std_logic lab=spb}
+N 2720 30 2720 60 {lab=VSS}
+C {lab_pin.sym} 2720 60 1 1 {name=l_M24_s sig_type=std_logic lab=VSS}
+N 2680 0 2650 0 {lab=sp}
+C {lab_pin.sym} 2650 0 0 0 {name=l_M24_g sig_type=std_logic lab=sp}
+N 2720 0 2750 0 {lab=VSS}
+C {lab_pin.sym} 2750 0 0 1 {name=l_M24_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M25
+W=4
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2420 430 2420 460 {lab=outp}
+C {lab_pin.sym} 2420 460 1 1 {name=l_M25_d sig_type=std_logic lab=outp}
+N 2420 370 2420 340 {lab=VDD}
+C {lab_pin.sym} 2420 340 3 1 {name=l_M25_s sig_type=std_logic lab=VDD}
+N 2380 400 2350 400 {lab=snb}
+C {lab_pin.sym} 2350 400 0 0 {name=l_M25_g sig_type=std_logic lab=snb}
+N 2420 400 2450 400 {lab=VDD}
+C {lab_pin.sym} 2450 400 0 1 {name=l_M25_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 400 0 0 {name=M26
+W=4
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2720 430 2720 460 {lab=outn}
+C {lab_pin.sym} 2720 460 1 1 {name=l_M26_d sig_type=std_logic lab=outn}
+N 2720 370 2720 340 {lab=VDD}
+C {lab_pin.sym} 2720 340 3 1 {name=l_M26_s sig_type=std_logic lab=VDD}
+N 2680 400 2650 400 {lab=spb}
+C {lab_pin.sym} 2650 400 0 0 {name=l_M26_g sig_type=std_logic lab=spb}
+N 2720 400 2750 400 {lab=VDD}
+C {lab_pin.sym} 2750 400 0 1 {name=l_M26_b sig_type=std_logic lab=VDD}
