@@ -22,6 +22,7 @@ namespace eval lay {
     variable TRW 28        ;# met2 track width (0.14 um, minimum: least area capacitance)
     variable TRP 84        ;# met2 track pitch (0.42 um: 0.26 pad + 0.14 space + slack)
     variable STRIP_HALF 41 ;# tap strip: diffusion half-height (0.205 um)
+    variable trackw        ;# trackw(<net>): a wider track than TRW (a net carrying DC current)
     variable GAP 60        ;# between the drawn extents of neighbouring devices (diff.3 0.27 um)
     variable GAPW 300      ;# between a substrate group and an n-well group; the well edge sits midway
 }
@@ -330,8 +331,8 @@ proc lay::tracks {ytrack_list {xend_list {}} {mirror {}} {same {}} {xc 0}} {
         set x1($a) [set x1($b) [expr {min($x1($a), $x1($b))}]]
         set x2($a) [set x2($b) [expr {max($x2($a), $x2($b))}]]
     }
-    set h [expr {$TRW/2}]
     foreach net [array names ytrack] {
+        set h [expr {[width $net] / 2}]
         paint_box metal2 $x1($net) [expr {$ytrack($net)-$h}] $x2($net) [expr {$ytrack($net)+$h}]
         # name internal nets too: extracted netlists then read like the schematic
         if {![info exists xend($net)]} {
@@ -356,4 +357,26 @@ proc lay::pin {name layer x y} {
     box values [expr {$x-10}] [expr {$y-10}] [expr {$x+10}] [expr {$y+10}]
     label $name c $layer
     port make
+}
+
+# Track width of a net: TRW unless the cell gives trackw(<net>)
+proc lay::width {net} {
+    variable trackw; variable TRW
+    return [expr {[info exists trackw($net)] ? $trackw($net) : $TRW}]
+}
+
+# Centre lines of a channel: a list of nets and "|" (a grounded shield track), bottom to top,
+# starting at y0; neighbours sit TRP apart, more where a track is wider. Returns {net y ...}
+# in channel order ("|" for each shield).
+proc lay::channel {chan y0} {
+    variable TRP; variable TRW
+    set out {}
+    set y $y0
+    set prev ""
+    foreach n $chan {
+        if {$prev ne ""} { set y [expr {$y + $TRP + ([width $prev] - $TRW) / 2 + ([width $n] - $TRW) / 2}] }
+        lappend out $n $y
+        set prev $n
+    }
+    return $out
 }

@@ -29,6 +29,16 @@ set bottom {
         M0B  nfet_01v8 3   0.15 2 r clk  {VSS tail VSS}
     }}
 }
+set bottom_out {
+    {sub {
+        M22  nfet_01v8 0.5 0.15 1 r sn   {VSS snb}
+        M19  nfet_01v8 2   0.15 4 r sn   {VSS outn VSS outn VSS}
+        M17  nfet_01v8 1   0.15 1 r outn {VSS outp}
+        M18  nfet_01v8 1   0.15 1 r outp {outn VSS}
+        M20  nfet_01v8 2   0.15 4 r sp   {VSS outp VSS outp VSS}
+        M24  nfet_01v8 0.5 0.15 1 r sp   {spb VSS}
+    }}
+}
 set top {
     {sub {
         M12  nfet_01v8 2   0.15 1 l xn   {VSS sn}
@@ -47,12 +57,6 @@ set top {
     {sub {
         M4   nfet_01v8 2   0.15 2 r xn   {dp xp dp}
         M14  nfet_01v8 2   0.15 1 r xp   {sp VSS}
-        M22  nfet_01v8 0.5 0.15 1 r sn   {VSS snb}
-        M19  nfet_01v8 2   0.15 4 r sn   {VSS outn VSS outn VSS}
-        M17  nfet_01v8 1   0.15 1 r outn {VSS outp}
-        M18  nfet_01v8 1   0.15 1 r outp {outn VSS}
-        M20  nfet_01v8 2   0.15 4 r sp   {VSS outp VSS outp VSS}
-        M24  nfet_01v8 0.5 0.15 1 r sp   {spb VSS}
     }}
     {well {
         M21  pfet_01v8 1   0.15 1 r sn   {VDD snb}
@@ -67,8 +71,11 @@ set top {
 # dummies' gates). Pairs sit side by side between shields: each net of a pair has the same
 # neighbours (a shield and its partner). sn runs beside outp and sp beside outn: those move the
 # same way when they move.
-if {![info exists chan]} { set chan {tail | inp inn | dn dp | clk | snb spb | outp outn | sn sp | xn | xp |} }
+if {![info exists chan]} { set chan {tail | inp inn | dn dp | clk | outp outn | snb spb | sn sp | xn | xp |} }
 set pairs {xn xp dn dp inp inn sn sp}
+# the tail track carries both halves' current from the tail devices at the ends to the input pair:
+# wide, so its drop does not favour the outer (inp) devices over the inner (inn) ones
+set lay::trackw(tail) 160
 
 # vertical plan (internal units, 1 = 5 nm)
 set y_ring   41     ;# bottom guard-ring centre line
@@ -81,50 +88,62 @@ cellname rename (UNNAMED) comparator
 load comparator
 
 # rows: the bottom one at its final height, the top one hung from y = 0 for now, then centred
-set bspans [lay::place_row $bottom b $x0 $y_diff $outdir]
+set ispans [lay::place_row $bottom b $x0 $y_diff $outdir]
+set iinsts $lay::insts
+set ospans [lay::place_row $bottom_out b $x0 $y_diff $outdir]
+set oinsts [lrange $lay::insts [llength $iinsts] end]
 set tspans [lay::place_row $top t $x0 0 $outdir]
-# mirror axes: the top row's between M5 and M6, the bottom row's between M2A and M2B
+set tinsts [lrange $lay::insts [expr {[llength $iinsts] + [llength $oinsts]}] end]
+# mirror axes: the top row's between M5 and M6, the input stage's between M2A and M2B
 set axt [expr {($lay::dev(M5,xmax) + $lay::dev(M6,xmin)) / 2}]
 set axb [expr {($lay::dev(M2A,xmax) + $lay::dev(M2B,xmin)) / 2}]
-set binsts [lmap i $lay::insts {if {$lay::dev($i,row) eq "b"} {set i} else continue}]
-set tinsts [lmap i $lay::insts {if {$lay::dev($i,row) eq "t"} {set i} else continue}]
 set dxb [expr {max(0, $axt - $axb)}]
 set dxt [expr {max(0, $axb - $axt)}]
-set xc [expr {$axt + $dxt}]           ;# the cell's mirror axis
+set xc [expr {$axt + $dxt}]           ;# the latch core's mirror axis
 
 # channel above the bottom row
-set ybtop [tcl::mathfunc::max {*}[lmap i $binsts {set lay::dev($i,yhi)}]]
+set ybtop [tcl::mathfunc::max {*}[lmap i [concat $iinsts $oinsts] {set lay::dev($i,yhi)}]]
 set y0 [expr {$ybtop + 60 + 32}]
-set k 0
 set shields {}
-foreach n $chan {
-    set y [expr {$y0 + $k*$lay::TRP}]
+foreach {n y} [lay::channel $chan $y0] {
     if {$n eq "|"} { lappend shields $y } else { set ytr($n) $y }
-    incr k
 }
 set ytr(VSS) [lindex $shields 0]
 set ylast $y
 # top row: its lowest shape 60 above the last track's via pads
 set ytlo [tcl::mathfunc::min {*}[lmap i $tinsts {set lay::dev($i,ylo)}]]
 set dyt [expr {$ylast + 32 + 60 - $ytlo}]
-foreach i $binsts { if {$dxb} { lay::shift $i $dxb 0 } }
+foreach i $iinsts { if {$dxb} { lay::shift $i $dxb 0 } }
 foreach i $tinsts { lay::shift $i $dxt $dyt }
-set bspans [lmap s $bspans {lassign $s k a b; list $k [expr {$a+$dxb}] [expr {$b+$dxb}]}]
+set ispans [lmap s $ispans {lassign $s k a b; list $k [expr {$a+$dxb}] [expr {$b+$dxb}]}]
 set tspans [lmap s $tspans {lassign $s k a b; list $k [expr {$a+$dxt}] [expr {$b+$dxt}]}]
-# the tail devices' clock risers climb past the dn/dp tracks, which the top row's dn/dp risers
-# reach from above: move M0A out (and M0B mirrored) until its riser clears every one of them
-set avoid {}
-foreach i $tinsts { foreach s $lay::dev($i,stripes) { if {[lindex $s 3] in {dn dp}} { lappend avoid [lindex $s 0] } } }
-set d 0
-while {[llength [lmap a $avoid {expr {abs($lay::dev(M0A,xm) + 17 - $d - $a) < 77 ? 1 : [continue]}}]]} { incr d 5 }
-if {$d} {
-    lay::shift M0A [expr {-$d}] 0
-    lay::shift M0B $d 0
-    set bspans [lmap s $bspans {lassign $s k a b; list $k [expr {$a-$d}] [expr {$b+$d}]}]
-}
 set y_tdiff $dyt                        ;# diffusion top of the top row
 set y_ttap  [expr {$y_tdiff + 201}]     ;# top tap strips' centre line
 set y_ring2 [expr {$y_ttap + 218}]      ;# top guard-ring centre line
+set rails [list b,VSS [expr {$y_ring + 29}] t,VSS [expr {$y_ring2 - 29}] t,VDD [expr {$y_ttap - 29}]]
+
+# the tail devices' clock risers climb past the dn/dp tracks, which the top row's dn/dp risers
+# reach from above: move M0A out (and M0B mirrored) until its riser clears every one of them
+set d 0
+while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts M0A M0B]]]]} {
+    lay::shift M0A -5 0
+    lay::shift M0B 5 0
+    incr d 5
+    if {$d > 2000} { error "layout: no room for the tail devices' clock risers" }
+}
+set ispans [lmap s $ispans {lassign $s k a b; list $k [expr {$a-$d}] [expr {$b+$d}]}]
+# the output stage's NMOS: right of the input stage, under the output PMOS well, moved on until
+# none of its risers meets one of the top row's (their nets use tracks both rows reach)
+set xo [expr {max([lindex $ispans end 2] + $lay::GAP, [lindex $tspans end 1] - 200)}]
+foreach i $oinsts { lay::shift $i [expr {$xo - $x0}] 0 }
+set d 0
+while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts $oinsts M0B]]]]} {
+    foreach i $oinsts { lay::shift $i 5 0 }
+    incr d 5
+    if {$d > 4000} { error "layout: no placement of the output NMOS clears the top row's risers" }
+}
+set ospans [lmap s $ospans {lassign $s k a b; list $k [expr {$a + $xo - $x0 + $d}] [expr {$b + $xo - $x0 + $d}]}]
+set bspans [concat $ispans $ospans]
 
 set xlo [tcl::mathfunc::min {*}[lmap i $lay::insts {set lay::dev($i,xmin)}]]
 set xhi [tcl::mathfunc::max {*}[lmap i $lay::insts {set lay::dev($i,xmax)}]]
