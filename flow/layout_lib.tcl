@@ -331,6 +331,16 @@ proc lay::tracks {ytrack_list {xend_list {}} {mirror {}} {same {}} {xc 0}} {
         set x1($a) [set x1($b) [expr {min($x1($a), $x1($b))}]]
         set x2($a) [set x2($b) [expr {max($x2($a), $x2($b))}]]
     }
+    # two nets in one slot must stay met2 spacing (0.14 um) apart, pads included
+    set nets [lsort [array names ytrack]]
+    foreach a $nets {
+        foreach b $nets {
+            if {[string compare $a $b] >= 0 || $ytrack($a) != $ytrack($b)} continue
+            if {$x1($a) < $x2($b) + 28 && $x1($b) < $x2($a) + 28} {
+                error "layout: tracks of $a ($x1($a)..$x2($a)) and $b ($x1($b)..$x2($b)) share a slot and meet"
+            }
+        }
+    }
     foreach net [array names ytrack] {
         set h [expr {[width $net] / 2}]
         paint_box metal2 $x1($net) [expr {$ytrack($net)-$h}] $x2($net) [expr {$ytrack($net)+$h}]
@@ -365,18 +375,20 @@ proc lay::width {net} {
     return [expr {[info exists trackw($net)] ? $trackw($net) : $TRW}]
 }
 
-# Centre lines of a channel: a list of nets and "|" (a grounded shield track), bottom to top,
-# starting at y0; neighbours sit TRP apart, more where a track is wider. Returns {net y ...}
-# in channel order ("|" for each shield).
+# Centre lines of a channel: a list of slots, bottom to top, starting at y0: a net, "|" (a
+# grounded shield track) or "a/b", two nets sharing one slot side by side (mirror partners that
+# never cross the cell's axis: lay::tracks proves their spans apart). Neighbours sit TRP apart,
+# more where a track is wider. Returns {net y ...} in channel order ("|" for each shield).
 proc lay::channel {chan y0} {
     variable TRP; variable TRW
     set out {}
     set y $y0
     set prev ""
-    foreach n $chan {
-        if {$prev ne ""} { set y [expr {$y + $TRP + ([width $prev] - $TRW) / 2 + ([width $n] - $TRW) / 2}] }
-        lappend out $n $y
-        set prev $n
+    foreach slot $chan {
+        set w [tcl::mathfunc::max {*}[lmap n [split $slot /] {width $n}]]
+        if {$prev ne ""} { set y [expr {$y + $TRP + ($prev - $TRW) / 2 + ($w - $TRW) / 2}] }
+        foreach n [split $slot /] { lappend out $n $y }
+        set prev $w
     }
     return $out
 }

@@ -29,49 +29,53 @@ set bottom {
         M0B  nfet_01v8 3   0.15 2 r clk  {VSS tail VSS}
     }}
 }
-set bottom_out {
+set bottom_left {
     {sub {
-        M22  nfet_01v8 0.5 0.15 1 r sn   {VSS snb}
-        M19  nfet_01v8 2   0.15 4 r sn   {VSS outn VSS outn VSS}
-        M17  nfet_01v8 1   0.15 1 r outn {VSS outp}
+        M22  nfet_01v8 2   0.15 1 l sn   {VSS snb}
+        M19  nfet_01v8 2   0.15 2 l sn   {VSS outn VSS}
+        M17  nfet_01v8 1   0.15 1 l outn {VSS outp}
+    }}
+}
+set bottom_right {
+    {sub {
         M18  nfet_01v8 1   0.15 1 r outp {outn VSS}
-        M20  nfet_01v8 2   0.15 4 r sp   {VSS outp VSS outp VSS}
-        M24  nfet_01v8 0.5 0.15 1 r sp   {spb VSS}
+        M20  nfet_01v8 2   0.15 2 r sp   {VSS outp VSS}
+        M24  nfet_01v8 2   0.15 1 r sp   {spb VSS}
     }}
 }
 set top {
+    {well {
+        M21  pfet_01v8 2   0.15 2 l sn   {VDD snb VDD}
+        M25  pfet_01v8 2   0.15 3 l snb  {VDD outp VDD outp}
+        M15  pfet_01v8 2   0.15 1 l outn {VDD outp}
+    }}
     {sub {
-        M12  nfet_01v8 2   0.15 1 l xn   {VSS sn}
+        M12  nfet_01v8 1   0.15 1 l xn   {VSS sn}
         M3   nfet_01v8 2   0.15 2 l xp   {dn xn dn}
     }}
     {well {
-        M11  pfet_01v8 2   0.15 2 l xn   {VDD sn VDD}
-        M9   pfet_01v8 0.5 0.15 1 l clk  {VDD dn}
+        M11  pfet_01v8 2   0.15 1 l xn   {VDD sn}
         M7   pfet_01v8 0.5 0.15 1 l clk  {VDD xn}
         M5   pfet_01v8 2   0.15 1 l xp   {VDD xn}
         M6   pfet_01v8 2   0.15 1 r xn   {xp VDD}
         M8   pfet_01v8 0.5 0.15 1 r clk  {xp VDD}
-        M10  pfet_01v8 0.5 0.15 1 r clk  {dp VDD}
-        M13  pfet_01v8 2   0.15 2 r xp   {VDD sp VDD}
+        M13  pfet_01v8 2   0.15 1 r xp   {sp VDD}
     }}
     {sub {
         M4   nfet_01v8 2   0.15 2 r xn   {dp xp dp}
-        M14  nfet_01v8 2   0.15 1 r xp   {sp VSS}
+        M14  nfet_01v8 1   0.15 1 r xp   {sp VSS}
     }}
     {well {
-        M21  pfet_01v8 1   0.15 1 r sn   {VDD snb}
-        M25  pfet_01v8 2   0.15 2 r snb  {VDD outp VDD}
-        M15  pfet_01v8 2   0.15 2 r outn {VDD outp VDD}
-        M16  pfet_01v8 2   0.15 2 r outp {VDD outn VDD}
-        M26  pfet_01v8 2   0.15 2 r spb  {VDD outn VDD}
-        M23  pfet_01v8 1   0.15 1 r sp   {spb VDD}
+        M16  pfet_01v8 2   0.15 1 r outp {outn VDD}
+        M26  pfet_01v8 2   0.15 3 r spb  {outn VDD outn VDD}
+        M23  pfet_01v8 2   0.15 2 r sp   {VDD spb VDD}
     }}
 }
 # met2 channel, bottom to top, "|" = grounded shield track (the first one also takes the
 # dummies' gates). Pairs sit side by side between shields: each net of a pair has the same
 # neighbours (a shield and its partner). sn runs beside outp and sp beside outn: those move the
 # same way when they move.
-if {![info exists chan]} { set chan {tail | inp inn | dn dp | clk | outp outn | snb spb | sn sp | xn | xp |} }
+if {![info exists chan]} { set chan {tail | inp inn | dn dp | clk | outp outn | snb/spb sn/sp | xn | xp |} }
 set pairs {xn xp dn dp inp inn sn sp}
 # the tail track carries both halves' current from the tail devices at the ends to the input pair:
 # wide, so its drop does not favour the outer (inp) devices over the inner (inn) ones
@@ -90,19 +94,23 @@ load comparator
 # rows: the bottom one at its final height, the top one hung from y = 0 for now, then centred
 set ispans [lay::place_row $bottom b $x0 $y_diff $outdir]
 set iinsts $lay::insts
-set ospans [lay::place_row $bottom_out b $x0 $y_diff $outdir]
-set oinsts [lrange $lay::insts [llength $iinsts] end]
+set lspans [lay::place_row $bottom_left b $x0 $y_diff $outdir]
+set linsts [lrange $lay::insts [llength $iinsts] end]
+set n0 [llength $lay::insts]
+set rspans [lay::place_row $bottom_right b $x0 $y_diff $outdir]
+set rinsts [lrange $lay::insts $n0 end]
+set n0 [llength $lay::insts]
 set tspans [lay::place_row $top t $x0 0 $outdir]
-set tinsts [lrange $lay::insts [expr {[llength $iinsts] + [llength $oinsts]}] end]
+set tinsts [lrange $lay::insts $n0 end]
 # mirror axes: the top row's between M5 and M6, the input stage's between M2A and M2B
 set axt [expr {($lay::dev(M5,xmax) + $lay::dev(M6,xmin)) / 2}]
 set axb [expr {($lay::dev(M2A,xmax) + $lay::dev(M2B,xmin)) / 2}]
 set dxb [expr {max(0, $axt - $axb)}]
 set dxt [expr {max(0, $axb - $axt)}]
-set xc [expr {$axt + $dxt}]           ;# the latch core's mirror axis
+set xc [expr {$axt + $dxt}]           ;# the cell's mirror axis
 
 # channel above the bottom row
-set ybtop [tcl::mathfunc::max {*}[lmap i [concat $iinsts $oinsts] {set lay::dev($i,yhi)}]]
+set ybtop [tcl::mathfunc::max {*}[lmap i [concat $iinsts $linsts $rinsts] {set lay::dev($i,yhi)}]]
 set y0 [expr {$ybtop + 60 + 32}]
 set shields {}
 foreach {n y} [lay::channel $chan $y0] {
@@ -122,6 +130,19 @@ set y_ttap  [expr {$y_tdiff + 201}]     ;# top tap strips' centre line
 set y_ring2 [expr {$y_ttap + 218}]      ;# top guard-ring centre line
 set rails [list b,VSS [expr {$y_ring + 29}] t,VSS [expr {$y_ring2 - 29}] t,VDD [expr {$y_ttap - 29}]]
 
+# the nets both rows reach (dn dp clk) have risers from above and below in the same band of the
+# channel: spread the top row's halves apart about the axis until no top riser meets a bottom one
+set tl [lmap i $tinsts {expr {$lay::dev($i,xmax) <= $xc ? $i : [continue]}}]
+set tr [lmap i $tinsts {expr {$lay::dev($i,xmin) >= $xc ? $i : [continue]}}]
+set d 0
+while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts $iinsts]]]]} {
+    foreach i $tl { lay::shift $i -5 0 }
+    foreach i $tr { lay::shift $i 5 0 }
+    incr d 5
+    if {$d > 2000} { error "layout: no spread of the top row clears the input stage's risers" }
+}
+puts "LAYOUT top-row spread [expr {2 * $d}]"
+set tspans [lmap s $tspans {lassign $s k a b; list $k [expr {$a + ($b <= $xc ? -$d : ($a >= $xc ? $d : -$d))}] [expr {$b + ($a >= $xc ? $d : ($b <= $xc ? -$d : $d))}]}]
 # the tail devices' clock risers climb past the dn/dp tracks, which the top row's dn/dp risers
 # reach from above: move M0A out (and M0B mirrored) until its riser clears every one of them
 set d 0
@@ -132,18 +153,22 @@ while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat
     if {$d > 2000} { error "layout: no room for the tail devices' clock risers" }
 }
 set ispans [lmap s $ispans {lassign $s k a b; list $k [expr {$a-$d}] [expr {$b+$d}]}]
-# the output stage's NMOS: right of the input stage, under the output PMOS well, moved on until
-# none of its risers meets one of the top row's (their nets use tracks both rows reach)
-set xo [expr {max([lindex $ispans end 2] + $lay::GAP, [lindex $tspans end 1] - 200)}]
-foreach i $oinsts { lay::shift $i [expr {$xo - $x0}] 0 }
+# the output stage's NMOS beside the input stage, mirror images of each other, moved outwards
+# until none of their risers meets one of the top row's (their nets use tracks both rows reach)
+set dl [expr {[lindex $ispans 0 1] - $lay::GAP - [lindex $lspans end 2]}]
+set dr [expr {[lindex $ispans end 2] + $lay::GAP - $x0}]
+foreach i $linsts { lay::shift $i $dl 0 }
+foreach i $rinsts { lay::shift $i $dr 0 }
 set d 0
-while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts $oinsts M0B]]]]} {
-    foreach i $oinsts { lay::shift $i 5 0 }
+while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts $linsts $rinsts M0A M0B]]]]} {
+    foreach i $linsts { lay::shift $i -5 0 }
+    foreach i $rinsts { lay::shift $i 5 0 }
     incr d 5
     if {$d > 4000} { error "layout: no placement of the output NMOS clears the top row's risers" }
 }
-set ospans [lmap s $ospans {lassign $s k a b; list $k [expr {$a + $xo - $x0 + $d}] [expr {$b + $xo - $x0 + $d}]}]
-set bspans [concat $ispans $ospans]
+set lspans [lmap s $lspans {lassign $s k a b; list $k [expr {$a + $dl - $d}] [expr {$b + $dl - $d}]}]
+set rspans [lmap s $rspans {lassign $s k a b; list $k [expr {$a + $dr + $d}] [expr {$b + $dr + $d}]}]
+set bspans [concat $lspans $ispans $rspans]
 
 set xlo [tcl::mathfunc::min {*}[lmap i $lay::insts {set lay::dev($i,xmin)}]]
 set xhi [tcl::mathfunc::max {*}[lmap i $lay::insts {set lay::dev($i,xmax)}]]
@@ -196,7 +221,7 @@ if {[llength $xw] > 1} {
 set xpin [expr {$xl + 41 + 100}]
 set xout [expr {$xr - 41 - 100}]
 # mirror partners' tracks as mirror images, the inputs' tracks of equal length
-lay::tracks [array get ytr] [list inp $xpin inn $xpin clk $xpin outp $xout outn $xout VSS $xr]  {dn dp xn xp} {inp inn sn sp} $xc
+lay::tracks [array get ytr] [list inp $xpin inn $xpin clk $xpin outp $xout outn $xout VSS $xr]  {dn dp xn xp sn sp snb spb outp outn} {inp inn} $xc
 foreach y $shields { lay::shield $y $xl $xr }
 
 # ports in subckt pin order: inp inn clk outp outn VDD VSS

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {comparator: StrongARM latch + inverter buffers + set/reset hold latch} -40 -560 0 0 0.6 0.6 {}
-T {StrongARM latch (M0A/M0B..M10; the tail is split in two, one each side of the input pair): clk low = precharge xp/xn/dp/dn to VDD, clk high = evaluate/regenerate.} -40 -500 0 0 0.35 0.35 {}
+T {StrongARM latch (M0A/M0B..M8; the tail is split in two, one each side of the input pair): clk low = precharge xp/xn to VDD (dn/dp follow to VDD - Vt through M3/M4), clk high = evaluate/regenerate.} -40 -500 0 0 0.35 0.35 {}
 T {MD1/MD2 are dummies of the input pair (all terminals on VSS), for layout matching only.} -40 -470 0 0 0.35 0.35 {}
 T {Inverters M11..M14 isolate the StrongARM nodes xp/xn from the state-dependent input load of the hold latch;} -40 -440 0 0 0.35 0.35 {}
 T {without them the latch state loads xp/xn unequally and the comparator gets memory/hysteresis.} -40 -410 0 0 0.35 0.35 {}
@@ -343,54 +343,10 @@ N 880 -160 850 -160 {lab=clk}
 C {lab_pin.sym} 850 -160 0 0 {name=l54 sig_type=std_logic lab=clk}
 N 920 -160 950 -160 {lab=VDD}
 C {lab_pin.sym} 950 -160 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 60 0 0 {name=M9
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 120 30 120 0 {lab=VDD}
-C {lab_pin.sym} 120 0 3 1 {name=l56 sig_type=std_logic lab=VDD}
-N 120 90 120 120 {lab=dn}
-C {lab_pin.sym} 120 120 1 1 {name=l57 sig_type=std_logic lab=dn}
-N 80 60 50 60 {lab=clk}
-C {lab_pin.sym} 50 60 0 0 {name=l58 sig_type=std_logic lab=clk}
-N 120 60 150 60 {lab=VDD}
-C {lab_pin.sym} 150 60 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 60 0 0 {name=M10
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 920 30 920 0 {lab=VDD}
-C {lab_pin.sym} 920 0 3 1 {name=l60 sig_type=std_logic lab=VDD}
-N 920 90 920 120 {lab=dp}
-C {lab_pin.sym} 920 120 1 1 {name=l61 sig_type=std_logic lab=dp}
-N 880 60 850 60 {lab=clk}
-C {lab_pin.sym} 850 60 0 0 {name=l62 sig_type=std_logic lab=clk}
-N 920 60 950 60 {lab=VDD}
-C {lab_pin.sym} 950 60 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=M11
-W=4
+W=2
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -410,7 +366,7 @@ C {lab_pin.sym} 1450 -160 0 0 {name=l66 sig_type=std_logic lab=xn}
 N 1520 -160 1550 -160 {lab=VDD}
 C {lab_pin.sym} 1550 -160 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 60 0 0 {name=M12
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -432,9 +388,9 @@ C {lab_pin.sym} 1450 60 0 0 {name=l70 sig_type=std_logic lab=xn}
 N 1520 60 1550 60 {lab=VSS}
 C {lab_pin.sym} 1550 60 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -160 0 0 {name=M13
-W=4
+W=2
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -454,7 +410,7 @@ C {lab_pin.sym} 1750 -160 0 0 {name=l74 sig_type=std_logic lab=xp}
 N 1820 -160 1850 -160 {lab=VDD}
 C {lab_pin.sym} 1850 -160 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=M14
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -476,9 +432,9 @@ C {lab_pin.sym} 1750 60 0 0 {name=l78 sig_type=std_logic lab=xp}
 N 1820 60 1850 60 {lab=VSS}
 C {lab_pin.sym} 1850 60 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 640 0 0 {name=M15
-W=4
+W=2
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -498,9 +454,9 @@ C {lab_pin.sym} 1450 640 0 0 {name=l82 sig_type=std_logic lab=outn}
 N 1520 640 1550 640 {lab=VDD}
 C {lab_pin.sym} 1550 640 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 640 0 0 {name=M16
-W=4
+W=2
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -564,9 +520,9 @@ C {lab_pin.sym} 1850 860 0 0 {name=l94 sig_type=std_logic lab=outp}
 N 1920 860 1950 860 {lab=VSS}
 C {lab_pin.sym} 1950 860 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1080 0 0 {name=M19
-W=8
+W=4
 L=0.15
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -586,9 +542,9 @@ C {lab_pin.sym} 1350 1080 0 0 {name=l98 sig_type=std_logic lab=sn}
 N 1420 1080 1450 1080 {lab=VSS}
 C {lab_pin.sym} 1450 1080 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1080 0 0 {name=M20
-W=8
+W=4
 L=0.15
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -608,9 +564,9 @@ C {lab_pin.sym} 1950 1080 0 0 {name=l102 sig_type=std_logic lab=sp}
 N 2020 1080 2050 1080 {lab=VSS}
 C {lab_pin.sym} 2050 1080 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M21
-W=1
+W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -630,7 +586,7 @@ C {lab_pin.sym} 2350 -200 0 0 {name=l_M21_g sig_type=std_logic lab=sn}
 N 2420 -200 2450 -200 {lab=VDD}
 C {lab_pin.sym} 2450 -200 0 1 {name=l_M21_b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M22
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -652,9 +608,9 @@ C {lab_pin.sym} 2350 0 0 0 {name=l_M22_g sig_type=std_logic lab=sn}
 N 2420 0 2450 0 {lab=VSS}
 C {lab_pin.sym} 2450 0 0 1 {name=l_M22_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=M23
-W=1
+W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -674,7 +630,7 @@ C {lab_pin.sym} 2650 -200 0 0 {name=l_M23_g sig_type=std_logic lab=sp}
 N 2720 -200 2750 -200 {lab=VDD}
 C {lab_pin.sym} 2750 -200 0 1 {name=l_M23_b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M24
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -696,9 +652,9 @@ C {lab_pin.sym} 2650 0 0 0 {name=l_M24_g sig_type=std_logic lab=sp}
 N 2720 0 2750 0 {lab=VSS}
 C {lab_pin.sym} 2750 0 0 1 {name=l_M24_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M25
-W=4
+W=6
 L=0.15
-nf=2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -718,9 +674,9 @@ C {lab_pin.sym} 2350 400 0 0 {name=l_M25_g sig_type=std_logic lab=snb}
 N 2420 400 2450 400 {lab=VDD}
 C {lab_pin.sym} 2450 400 0 1 {name=l_M25_b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 400 0 0 {name=M26
-W=4
+W=6
 L=0.15
-nf=2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
