@@ -2,134 +2,230 @@
 # Run by flow/magic_steps.tcl (STEP=layout) inside Magic; writes comparator.mag and its device
 # cells into $outdir.
 #
-# Floorplan: one row, mirror-symmetric about its centre. The input pair sits in the middle as
-# dummy|1A|2A|2B|1B|dummy (ABBA: one centroid, both end fingers with the same neighbours),
-# flanked by the split tail. Outwards follow the half-circuits: the left half carries the
-# inp-side devices (dn, xn, sn), the right half their mirror images (dp, xp, sp), each as
-# NMOS latch | PMOS in an n-well | NMOS inverter and hold latch. Mirror images keep every
-# parasitic of a net equal to its partner's, so the layout adds no systematic offset; the
-# gate straps sit on the outer side of each device. A substrate-tap guard ring (VSS) surrounds
-# the cell; tap strips run under every group (p-taps = VSS, n-taps in the wells = VDD).
+# Floorplan: two rows facing one met2 channel, mirror-symmetric about the vertical centre line.
+# Bottom row: the input stage, tail M0A | dummy | M1A M2A M2B M1B (ABBA: one centroid, both end
+# fingers with the same neighbours) | dummy | tail M0B, the two input gate straps of each half
+# side by side (inp's and inn's strap see the same neighbours: a tail stripe and each other).
+# Top row: the latch and output stage, one n-well in the middle holding the regenerating PMOS
+# pair M5|M6 at the centre with the resets and inverter PMOS outside them, the NMOS latch M3 / M4
+# just outside the well, then the inverter NMOS and the hold latch. The left half carries the
+# inp-side devices (dn, xn, sn), the right half their mirror images (dp, xp, sp).
+# The channel holds the bottom row's own nets at the bottom (tail, inp, inn), the top row's own
+# at the top (xn xp next to the latch, then the output nets), the nets both rows use in the
+# middle: every latch riser is a short drop from the top row. Guard ring (VSS) around the cell.
 
 source [file join $flowdir layout_lib.tcl]
 
-# Groups left to right: {well devices}; a device is
-#   inst model w(per finger) l nf strap-side gate {stripe nets, left to right}
-# Right-half devices repeat their left partners mirrored: strap side swapped, stripe nets
-# reversed and mapped inp->inn, dn->dp, xn->xp, sn->sp, outn->outp.
-set groups {
+# device: inst model w(per finger) l nf strap-side gate {stripe nets, left to right}
+set bottom {
     {sub {
-        M17  nfet_01v8 1   0.15 1 l outn {VSS outp}
-        M19  nfet_01v8 2   0.15 2 l sn   {VSS outn VSS}
-        M12  nfet_01v8 1   0.15 1 l xn   {VSS sn}
-    }}
-    {well {
-        M15  pfet_01v8 2   0.15 2 l outn {VDD outp VDD}
-        M11  pfet_01v8 2   0.15 1 l xn   {VDD sn}
-        M5   pfet_01v8 2   0.15 1 l xp   {VDD xn}
-        M7   pfet_01v8 0.5 0.15 1 l clk  {VDD xn}
-        M9   pfet_01v8 0.5 0.15 1 l clk  {VDD dn}
-    }}
-    {sub {
-        M3   nfet_01v8 2   0.15 1 l xp   {xn dn}
-        M0A  nfet_01v8 2   0.15 2 l clk  {VSS tail VSS}
-        MD1  nfet_01v8 2   0.3  1 l VSS  {VSS VSS}
-        M1A  nfet_01v8 2   0.3  4 l inp  {tail dn tail dn tail}
-        M2A  nfet_01v8 2   0.3  4 l inn  {tail dp tail dp tail}
-        M2B  nfet_01v8 2   0.3  4 r inn  {tail dp tail dp tail}
-        M1B  nfet_01v8 2   0.3  4 r inp  {tail dn tail dn tail}
-        MD2  nfet_01v8 2   0.3  1 r VSS  {VSS VSS}
-        M0B  nfet_01v8 2   0.15 2 r clk  {VSS tail VSS}
-        M4   nfet_01v8 2   0.15 1 r xn   {dp xp}
-    }}
-    {well {
-        M10  pfet_01v8 0.5 0.15 1 r clk  {dp VDD}
-        M8   pfet_01v8 0.5 0.15 1 r clk  {xp VDD}
-        M6   pfet_01v8 2   0.15 1 r xn   {xp VDD}
-        M13  pfet_01v8 2   0.15 1 r xp   {sp VDD}
-        M16  pfet_01v8 2   0.15 2 r outp {VDD outn VDD}
-    }}
-    {sub {
-        M14  nfet_01v8 1   0.15 1 r xp   {sp VSS}
-        M20  nfet_01v8 2   0.15 2 r sp   {VSS outp VSS}
-        M18  nfet_01v8 1   0.15 1 r outp {outn VSS}
+        M0A  nfet_01v8 3   0.15 2 l clk  {VSS tail VSS}
+        MD1  nfet_01v8 3   0.15 1 l VSS  {VSS VSS}
+        M1A  nfet_01v8 3   0.15 4 r inp  {tail dn tail dn tail}
+        M2A  nfet_01v8 3   0.15 4 l inn  {tail dp tail dp tail}
+        M2B  nfet_01v8 3   0.15 4 r inn  {tail dp tail dp tail}
+        M1B  nfet_01v8 3   0.15 4 l inp  {tail dn tail dn tail}
+        MD2  nfet_01v8 3   0.15 1 r VSS  {VSS VSS}
+        M0B  nfet_01v8 3   0.15 2 r clk  {VSS tail VSS}
     }}
 }
-# met2 channel, bottom to top, "|" = grounded shield track. The latch and input nodes have a
-# shield on both sides: no coupling between a pair's two nodes (they swing apart, so coupling
-# would count twice) and the same neighbours for both. sn runs beside outp and sp beside outn:
-# those move the same way when they move. The regenerating nodes sit lowest (shortest risers).
-set chan {VSS VDD tail | xn | xp | dn | dp | sn outp | sp outn | inp | inn | clk |}
-set pairs {xn xp dn dp sn sp outp outn inp inn}
+set bottom_left {
+    {sub {
+        M22  nfet_01v8 2   0.15 1 l sn   {VSS snb}
+        M19  nfet_01v8 2   0.15 2 l sn   {VSS outn VSS}
+        M17  nfet_01v8 1   0.15 1 l outn {VSS outp}
+    }}
+}
+set bottom_right {
+    {sub {
+        M18  nfet_01v8 1   0.15 1 r outp {outn VSS}
+        M20  nfet_01v8 2   0.15 2 r sp   {VSS outp VSS}
+        M24  nfet_01v8 2   0.15 1 r sp   {spb VSS}
+    }}
+}
+set top {
+    {well {
+        M21  pfet_01v8 2   0.15 2 l sn   {VDD snb VDD}
+        M25  pfet_01v8 2   0.15 3 l snb  {VDD outp VDD outp}
+        M15  pfet_01v8 2   0.15 1 l outn {VDD outp}
+    }}
+    {sub {
+        M12  nfet_01v8 1   0.15 1 l xn   {VSS sn}
+        M3   nfet_01v8 2   0.15 2 l xp   {dn xn dn}
+    }}
+    {well {
+        M11  pfet_01v8 2   0.15 1 l xn   {VDD sn}
+        M7   pfet_01v8 0.5 0.15 1 l clk  {VDD xn}
+        M5   pfet_01v8 2   0.15 1 l xp   {VDD xn}
+        M6   pfet_01v8 2   0.15 1 r xn   {xp VDD}
+        M8   pfet_01v8 0.5 0.15 1 r clk  {xp VDD}
+        M13  pfet_01v8 2   0.15 1 r xp   {sp VDD}
+    }}
+    {sub {
+        M4   nfet_01v8 2   0.15 2 r xn   {dp xp dp}
+        M14  nfet_01v8 1   0.15 1 r xp   {sp VSS}
+    }}
+    {well {
+        M16  pfet_01v8 2   0.15 1 r outp {outn VDD}
+        M26  pfet_01v8 2   0.15 3 r spb  {outn VDD outn VDD}
+        M23  pfet_01v8 2   0.15 2 r sp   {VDD spb VDD}
+    }}
+}
+# met2 channel, bottom to top, "|" = grounded shield track (the first one also takes the
+# dummies' gates). Pairs sit side by side between shields: each net of a pair has the same
+# neighbours (a shield and its partner). sn runs beside outp and sp beside outn: those move the
+# same way when they move.
+if {![info exists chan]} { set chan {tail | inp inn | dn dp | clk | outp outn | snb/spb sn/sp | xn | xp |} }
+set pairs {xn xp dn dp inp inn sn sp}
+# the tail track carries both halves' current from the tail devices at the ends to the input pair:
+# wide, so its drop does not favour the outer (inp) devices over the inner (inn) ones
+set lay::trackw(tail) 160
 
 # vertical plan (internal units, 1 = 5 nm)
-set y_ring   41     ;# guard-ring bottom centre line
-set y_tap    259    ;# tap strips' centre line (n-taps inside the wells)
-set y_nw     182    ;# n-well bottom
-set y_diff   460    ;# diffusion bottom of every device (room for lower gate contacts)
-set x_ring   41     ;# guard-ring left centre line
+set y_ring   41     ;# bottom guard-ring centre line
+set y_tap    259    ;# bottom tap strip's centre line
+set y_diff   460    ;# diffusion bottom of the bottom row
+set x0       400
 
 snap internal
 cellname rename (UNNAMED) comparator
 load comparator
 
-# place the groups; a well group gets an n-well with 0.6 um clearance to the NMOS beside it
-set x [expr {$x_ring + 41 + 160}]
-set spans {}
-foreach grp $groups {
-    lassign $grp kind devs
-    if {$kind eq "well"} { set x [expr {$x + 220}] }
-    set x1 $x
-    foreach {i m w l nf sd g s} $devs { set x [lay::place $i $m $w $l $nf $x $y_diff $g $s $outdir $sd] }
-    lappend spans [list $kind $x1 $x]
-    if {$kind eq "well"} { set x [expr {$x + 200}] }
-}
-set x_ring2 [expr {$x + 100 + 41}]
+# rows: the bottom one at its final height, the top one hung from y = 0 for now, then centred
+set ispans [lay::place_row $bottom b $x0 $y_diff $outdir]
+set iinsts $lay::insts
+set lspans [lay::place_row $bottom_left b $x0 $y_diff $outdir]
+set linsts [lrange $lay::insts [llength $iinsts] end]
+set n0 [llength $lay::insts]
+set rspans [lay::place_row $bottom_right b $x0 $y_diff $outdir]
+set rinsts [lrange $lay::insts $n0 end]
+set n0 [llength $lay::insts]
+set tspans [lay::place_row $top t $x0 0 $outdir]
+set tinsts [lrange $lay::insts $n0 end]
+# mirror axes: the top row's between M5 and M6, the input stage's between M2A and M2B
+set axt [expr {($lay::dev(M5,xmax) + $lay::dev(M6,xmin)) / 2}]
+set axb [expr {($lay::dev(M2A,xmax) + $lay::dev(M2B,xmin)) / 2}]
+set dxb [expr {max(0, $axt - $axb)}]
+set dxt [expr {max(0, $axb - $axt)}]
+set xc [expr {$axt + $dxt}]           ;# the cell's mirror axis
 
-# channel above the tallest device
-set ytop [tcl::mathfunc::max {*}[lmap i $lay::insts {set lay::dev($i,top)}]]
-set y0 [expr {$ytop + 60 + 26}]
-set k 0
+# channel above the bottom row
+set ybtop [tcl::mathfunc::max {*}[lmap i [concat $iinsts $linsts $rinsts] {set lay::dev($i,yhi)}]]
+set y0 [expr {$ybtop + 60 + 32}]
 set shields {}
-foreach n $chan {
-    set y [expr {$y0 + $k*$lay::TRP}]
+foreach {n y} [lay::channel $chan $y0] {
     if {$n eq "|"} { lappend shields $y } else { set ytr($n) $y }
-    incr k
 }
-set y_ring2 [expr {$y + 26 + 100 + 41}]
+set ytr(VSS) [lindex $shields 0]
+set ylast $y
+# top row: its lowest shape 60 above the last track's via pads
+set ytlo [tcl::mathfunc::min {*}[lmap i $tinsts {set lay::dev($i,ylo)}]]
+set dyt [expr {$ylast + 32 + 60 - $ytlo}]
+foreach i $iinsts { if {$dxb} { lay::shift $i $dxb 0 } }
+foreach i $tinsts { lay::shift $i $dxt $dyt }
+set ispans [lmap s $ispans {lassign $s k a b; list $k [expr {$a+$dxb}] [expr {$b+$dxb}]}]
+set tspans [lmap s $tspans {lassign $s k a b; list $k [expr {$a+$dxt}] [expr {$b+$dxt}]}]
+set y_tdiff $dyt                        ;# diffusion top of the top row
+set y_ttap  [expr {$y_tdiff + 201}]     ;# top tap strips' centre line
+set y_ring2 [expr {$y_ttap + 218}]      ;# top guard-ring centre line
+set rails [list b,VSS [expr {$y_ring + 29}] t,VSS [expr {$y_ring2 - 29}] t,VDD [expr {$y_ttap - 29}]]
 
-lay::guard_ring $x_ring $y_ring $x_ring2 $y_ring2
-# wells and tap strips: every device has its body tie right under it, the input pair's bodies
-# all the same short path to VSS
-foreach sp $spans {
+# the nets both rows reach (dn dp clk) have risers from above and below in the same band of the
+# channel: spread the top row's halves apart about the axis until no top riser meets a bottom one
+set tl [lmap i $tinsts {expr {$lay::dev($i,xmax) <= $xc ? $i : [continue]}}]
+set tr [lmap i $tinsts {expr {$lay::dev($i,xmin) >= $xc ? $i : [continue]}}]
+set d 0
+while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts $iinsts]]]]} {
+    foreach i $tl { lay::shift $i -5 0 }
+    foreach i $tr { lay::shift $i 5 0 }
+    incr d 5
+    if {$d > 2000} { error "layout: no spread of the top row clears the input stage's risers" }
+}
+puts "LAYOUT top-row spread [expr {2 * $d}]"
+set tspans [lmap s $tspans {lassign $s k a b; list $k [expr {$a + ($b <= $xc ? -$d : ($a >= $xc ? $d : -$d))}] [expr {$b + ($a >= $xc ? $d : ($b <= $xc ? -$d : $d))}]}]
+# the tail devices' clock risers climb past the dn/dp tracks, which the top row's dn/dp risers
+# reach from above: move M0A out (and M0B mirrored) until its riser clears every one of them
+set d 0
+while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts M0A M0B]]]]} {
+    lay::shift M0A -5 0
+    lay::shift M0B 5 0
+    incr d 5
+    if {$d > 2000} { error "layout: no room for the tail devices' clock risers" }
+}
+set ispans [lmap s $ispans {lassign $s k a b; list $k [expr {$a-$d}] [expr {$b+$d}]}]
+# the output stage's NMOS beside the input stage, mirror images of each other, moved outwards
+# until none of their risers meets one of the top row's (their nets use tracks both rows reach)
+set dl [expr {[lindex $ispans 0 1] - $lay::GAP - [lindex $lspans end 2]}]
+set dr [expr {[lindex $ispans end 2] + $lay::GAP - $x0}]
+foreach i $linsts { lay::shift $i $dl 0 }
+foreach i $rinsts { lay::shift $i $dr 0 }
+set d 0
+while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts $linsts $rinsts M0A M0B]]]]} {
+    foreach i $linsts { lay::shift $i -5 0 }
+    foreach i $rinsts { lay::shift $i 5 0 }
+    incr d 5
+    if {$d > 4000} { error "layout: no placement of the output NMOS clears the top row's risers" }
+}
+set lspans [lmap s $lspans {lassign $s k a b; list $k [expr {$a + $dl - $d}] [expr {$b + $dl - $d}]}]
+set rspans [lmap s $rspans {lassign $s k a b; list $k [expr {$a + $dr + $d}] [expr {$b + $dr + $d}]}]
+set bspans [concat $lspans $ispans $rspans]
+
+set xlo [tcl::mathfunc::min {*}[lmap i $lay::insts {set lay::dev($i,xmin)}]]
+set xhi [tcl::mathfunc::max {*}[lmap i $lay::insts {set lay::dev($i,xmax)}]]
+set xl [expr {$xlo - 100 - 41 - 160}]   ;# guard ring, left centre line (room for the input pins)
+set xr [expr {$xhi + 100 + 41 + 160}]
+lay::guard_ring $xl $y_ring $xr $y_ring2
+
+# tap strips: bottom p-taps under the input stage; top: p-taps over the NMOS groups, n-taps (VDD)
+# inside the well over the PMOS group
+foreach sp $bspans {
+    lassign $sp kind x1 x2
+    lay::tap_strip psub [expr {$x1 + 50}] $y_tap [expr {$x2 - 50}] $y_tap
+}
+foreach sp $tspans {
     lassign $sp kind x1 x2
     if {$kind eq "well"} {
-        lay::paint_box nwell [expr {$x1 - 180}] $y_nw [expr {$x2 + 40}] [expr {$ytop + 40}]
-        lay::tap_strip nsub [expr {$x1 - 100}] $y_tap [expr {$x2 - 60}] $y_tap
-        # the two wells' tap strips meet on a VDD track: a riser left of the first device
-        set xv [expr {$x1 - 75}]
-        lay::paint_box metal1 [expr {$xv - 23}] $y_tap [expr {$xv + 23}] [expr {$ytr(VDD) + 26}]
-        lay::via1 $xv $ytr(VDD)
-        lappend lay::taps [list VDD $xv]
+        set wlo [tcl::mathfunc::min {*}[lmap i $tinsts {expr {$lay::dev($i,xmin) >= $x1 && $lay::dev($i,xmax) <= $x2 ? $lay::dev($i,ylo) : 1e9}}]]
+        set h [expr {$lay::GAPW / 2}]
+        lay::paint_box nwell [expr {$x1 - $h}] [expr {int($wlo) - 40}] [expr {$x2 + $h}] [expr {$y_ttap + 41 + 36}]
+        lay::tap_strip nsub $x1 $y_ttap $x2 $y_ttap
+        set x_vdd [expr {($x1 + $x2) / 2}]
     } else {
-        lay::tap_strip psub [expr {$x1 + 40}] $y_tap [expr {$x2 - 100}] $y_tap
+        lay::tap_strip psub [expr {$x1 + 50}] $y_ttap [expr {$x2 - 50}] $y_ttap
     }
 }
-set x_vdd [expr {[lindex $spans 1 1] - 40}]
 
-lay::route [list VSS [expr {$y_ring + 29}] VDD [expr {$y_tap + 29}]] [array get ytr] $pairs
-# VSS track lands on the guard ring at both ends
-lay::via1 $x_ring $ytr(VSS)
-lappend lay::taps [list VSS $x_ring]
+lay::route [list b,VSS [expr {$y_ring + 29}] t,VSS [expr {$y_ring2 - 29}] t,VDD [expr {$y_ttap - 29}]] [array get ytr] $pairs
+lay::check_columns
+# the wells' n-tap strips are one VDD: a met2 strap along them (over the p-tap strips between),
+# landed on each strip by a via1 at its first and last x clear of every riser; the via's met1
+# pad lies along the strip, inside its height
+set xw [lmap sp $tspans {lassign $sp kind x1 x2; if {$kind eq "well"} {list $x1 $x2} else continue}]
+if {[llength $xw] > 1} {
+    proc clear_at {x y} { foreach c $lay::cols { lassign $c n cx lo hi; if {abs($cx - $x) < 23 + 28 + 32 && $lo < $y + 26 + 28 && $hi > $y - 26 - 28} { return 0 } }; return 1 }
+    set vx {}
+    foreach w $xw {
+        lassign $w x1 x2
+        for {set x $x1} {$x <= $x2 && ![clear_at $x $y_ttap]} {incr x 5} {}
+        for {set y $x2} {$y >= $x1 && ![clear_at $y $y_ttap]} {incr y -5} {}
+        if {$x > $x2} { error "layout: no room for a VDD via on the well strip $x1..$x2" }
+        lappend vx $x $y
+    }
+    lay::paint_box metal2 [expr {[lindex $vx 0] - 32}] [expr {$y_ttap - 26}] [expr {[lindex $vx end] + 32}] [expr {$y_ttap + 26}]
+    foreach x $vx {
+        lay::paint_box via1 [expr {$x - 26}] [expr {$y_ttap - 26}] [expr {$x + 26}] [expr {$y_ttap + 26}]
+        lay::paint_box metal1 [expr {$x - 32}] [expr {$y_ttap - 26}] [expr {$x + 32}] [expr {$y_ttap + 26}]
+    }
+}
 # inputs and clock enter on the left, outputs leave on the right
-set xpin [expr {$x_ring + 41 + 100}]
-set xout [expr {$x_ring2 - 41 - 100}]
-lay::tracks [array get ytr] [list inp $xpin inn $xpin clk $xpin outp $xout outn $xout VSS $x_ring2]
-foreach y $shields { lay::shield $y $x_ring $x_ring2 }
-lay::via1 $x_ring2 $ytr(VSS)
+set xpin [expr {$xl + 41 + 100}]
+set xout [expr {$xr - 41 - 100}]
+# mirror partners' tracks as mirror images, the inputs' tracks of equal length
+lay::tracks [array get ytr] [list inp $xpin inn $xpin clk $xpin outp $xout outn $xout VSS $xr]  {dn dp xn xp sn sp snb spb outp outn} {inp inn} $xc
+foreach y $shields { lay::shield $y $xl $xr }
 
 # ports in subckt pin order: inp inn clk outp outn VDD VSS
 foreach p {inp inn clk} { lay::pin $p metal2 [expr {$xpin - 20}] $ytr($p) }
 foreach p {outp outn} { lay::pin $p metal2 [expr {$xout + 20}] $ytr($p) }
-lay::pin VDD metal1 $x_vdd $y_tap
-lay::pin VSS metal1 [expr {$x_ring + 200}] $y_ring
+lay::pin VDD metal1 $x_vdd $y_ttap
+lay::pin VSS metal1 [expr {$xl + 200}] $y_ring
