@@ -334,7 +334,9 @@ foreach id $xcs {
             # allowed: tol x |first|, plus the row's absolute floor where it has one
             set lim [expr {$tol * abs($R($a)) + $atol}]
             set ok [expr {abs($d) <= $lim}]
-            set txt "| $id | $c | $v | [format %.4g $R($a)] $unit | [format %.4g $R($b)] $unit | [format %+.3g $d] $unit ([format %.1f [expr {100.0 * $rel}]] %) | $tols |"
+            # against a first value of 0 a relative difference means nothing: none printed
+            set pct [expr {$R($a) != 0 ? " ([format %.1f [expr {100.0 * $rel}]] %)" : ""}]
+            set txt "| $id | $c | $v | [format %.4g $R($a)] $unit | [format %.4g $R($b)] $unit | [format %+.3g $d] $unit$pct | $tols |"
         } else {
             set ok 0
             set txt "| $id | $c | $v | [expr {[info exists R($a)] ? "[format %.4g $R($a)] $unit" : "missing"}] | [expr {[info exists R($b)] ? "[format %.4g $R($b)] $unit" : "missing"}] | | $tols |"

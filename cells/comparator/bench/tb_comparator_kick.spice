@@ -11,12 +11,17 @@
 * starting at 5, 15, 25 ns (changed at 9 ns and 19 ns, 12 time constants before the next edge),
 * so the decisions at 15 ns ("-") and 25 ns ("+") each follow the opposite one, at the 1 mV
 * overdrive of the delay row, where regeneration is slowest and the latch swing lands closest to
-* the next slice. The kickback is the differential error on the source node,
-*   ek(t) = (v(inp) - v(inn)) - v(d)   (node minus the applied differential; settled: 0 before the edge)
-* and comp.kick = the largest |ek| over the next path's slice, from this clock's rising edge
-* (50 %) + Ts/K to + 2 Ts/K, the worse of the two decisions: the next path's comparator samples
-* the same node then (and this clock's falling edge, the reset, lands at its start). INFO lines
-* give each decision's value, the residual at the next path's edge and the peak over the cycle.
+* the next slice. The kickback is the differential error on the source node against the same
+* network without a comparator (comparator_source.inc's replica: a step of the source is not
+* kickback),
+*   ek(t) = (v(inp) - v(inn)) - (v(repp) - v(repn))   (settled: 0 before the edge)
+* and comp.kick = the largest |ek| over the other paths' slices, from this clock's rising edge
+* (50 %) + Ts/K to its next rising edge (- 0.1 ns), the worse of the two decisions: all eight
+* comparators sample the one integrator output, each in its own slice, so the kickback may hurt
+* wherever it lands outside this comparator's own slice (a slow reset only moves it into a later
+* path's slice). INFO lines give each decision's value, the peak over the next path's slice
+* alone, the residual at the next path's edge and the error left before this comparator's own
+* next edge.
 * A figure counts only when X1's three decisions are right and held at the end of their periods.
 * Step 2 ends at 35 ns, on whole periods from the first edge: the mean of the inputs (COND vcm)
 * then holds no part-period of kickback.
@@ -86,7 +91,7 @@ let held3 = 0
 meas tran held1 find vod at=14.9n
 meas tran held2 find vod at=24.9n
 meas tran held3 find vod at=34.9n
-let ek = (v(inp) - v(inn)) - v(d)
+let ek = (v(inp) - v(inn)) - (v(repp) - v(repn))
 * the rising edges (50 %) of the two measured decisions: "-" at the second, "+" at the third
 let te2 = -1
 let te3 = -1
@@ -116,10 +121,10 @@ meas tran mx3 max ek from=$&a3 to=$&b3
 meas tran mn3 min ek from=$&a3 to=$&b3
 meas tran at2 find ek at=$&a2
 meas tran at3 find ek at=$&a3
-meas tran px2 max ek from=$&te2 to=$&c2
-meas tran pn2 min ek from=$&te2 to=$&c2
-meas tran px3 max ek from=$&te3 to=$&c3
-meas tran pn3 min ek from=$&te3 to=$&c3
+meas tran px2 max ek from=$&a2 to=$&c2
+meas tran pn2 min ek from=$&a2 to=$&c2
+meas tran px3 max ek from=$&a3 to=$&c3
+meas tran pn3 min ek from=$&a3 to=$&c3
 * settled before each measured edge: the error left from the decision before
 let t2s = te2 - 0.1n
 let t3s = te3 - 0.1n
@@ -133,10 +138,10 @@ let cyc_neg = 1e3 * max(px2, -pn2)
 let cyc_pos = 1e3 * max(px3, -pn3)
 let pre2_uv = 1e6 * pre2
 let pre3_uv = 1e6 * pre3
-echo "INFO comp.kick decision_minus next_slice_peak_mV $&kneg at_next_edge_mV $&at2_mv cycle_peak_mV $&cyc_neg before_edge_uV $&pre2_uv"
-echo "INFO comp.kick decision_plus next_slice_peak_mV $&kpos at_next_edge_mV $&at3_mv cycle_peak_mV $&cyc_pos before_edge_uV $&pre3_uv"
+echo "INFO comp.kick decision_minus next_slice_peak_mV $&kneg at_next_edge_mV $&at2_mv other_slices_peak_mV $&cyc_neg before_edge_uV $&pre2_uv"
+echo "INFO comp.kick decision_plus next_slice_peak_mV $&kpos at_next_edge_mV $&at3_mv other_slices_peak_mV $&cyc_pos before_edge_uV $&pre3_uv"
 if (held1 gt v90) and (held2 lt v90n) and (held3 gt v90) and (te2 gt 0) and (te3 gt 0)
-  let kick = max(kneg, kpos)
+  let kick = max(cyc_neg, cyc_pos)
   echo "RESULT comp.kick $&kick"
 else
   echo "tb_comparator_kick: a decision was wrong or not held: $&held1 $&held2 $&held3"

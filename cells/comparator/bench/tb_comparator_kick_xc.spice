@@ -15,8 +15,9 @@
 * - stimulus: one transient per decision, the input held at X1's threshold +1 mV or -1 mV after
 *   the opposite decision on -/+10 mV in the first period (the first bench runs +1 / -1 / +1 mV
 *   in one transient); the time step is 2 ps (first: 5 ps).
-* - window: the next path's slice is taken from this clock's own falling edge (50 %), where the
-*   next phase rises, for Ts/K; the first bench takes its rising edge + Ts/K to + 2 Ts/K.
+* - window: the other paths' slices are taken from this clock's own falling edge (50 %), where the
+*   next phase rises, to 0.1 ns before its next rising edge (7 Ts/K - 0.1 ns); the first bench
+*   takes its rising edge + Ts/K to its next rising edge - 0.1 ns.
 * RESULT comp.kick = the worse decision's largest |kickback| in that window (mV); RESULT
 * comp.kickvth = |X1's threshold - X2's| (mV). A figure counts only when every decision (the
 * conditioning ones included) is right and held beyond 0.9 VDD at the end of its period.
@@ -147,7 +148,7 @@ while ip lt 2
   meas tran w1 find vo at=14.9n
   meas tran w2 find vo at=24.9n
   meas tran tfall when v(clk)=$&vhalf fall=2
-  let tend = tfall + tslice
+  let tend = tfall + 7 * tslice - 0.1n
   let mx = 0
   let mn = 0
   meas tran mx max ekm from=$&tfall to=$&tend
@@ -159,9 +160,9 @@ while ip lt 2
     echo "tb_comparator_kick_xc: decision $&sg wrong or not held: before $&w1, measured $&w2"
   end
   if sg gt 0
-    echo "INFO comp.kick_xc decision_plus next_slice_peak_mV $&km"
+    echo "INFO comp.kick_xc decision_plus other_slices_peak_mV $&km"
   else
-    echo "INFO comp.kick_xc decision_minus next_slice_peak_mV $&km"
+    echo "INFO comp.kick_xc decision_minus other_slices_peak_mV $&km"
   end
   let sg = -1
   let ip = ip + 1

@@ -1,18 +1,23 @@
-# comparator.tcl -- Magic layout of cell `comparator` (StrongARM latch + inverters + hold latch).
-# Run by flow/magic_steps.tcl (STEP=layout) inside Magic; writes comparator.mag and its device
-# cells into $outdir.
+# comparator.tcl -- Magic layout of cell `comparator` (StrongARM latch + inverters + hold latch
+# with a push-pull overwrite). Run by flow/magic_steps.tcl (STEP=layout) inside Magic; writes
+# comparator.mag and its device cells into $outdir.
 #
-# Floorplan: two rows facing one met2 channel, mirror-symmetric about the vertical centre line.
-# Bottom row: the input stage, tail M0A | dummy | M1A M2A M2B M1B (ABBA: one centroid, both end
-# fingers with the same neighbours) | dummy | tail M0B, the two input gate straps of each half
-# side by side (inp's and inn's strap see the same neighbours: a tail stripe and each other).
-# Top row: the latch and output stage, one n-well in the middle holding the regenerating PMOS
-# pair M5|M6 at the centre with the resets and inverter PMOS outside them, the NMOS latch M3 / M4
-# just outside the well, then the inverter NMOS and the hold latch. The left half carries the
-# inp-side devices (dn, xn, sn), the right half their mirror images (dp, xp, sp).
-# The channel holds the bottom row's own nets at the bottom (tail, inp, inn), the top row's own
-# at the top (xn xp next to the latch, then the output nets), the nets both rows use in the
-# middle: every latch riser is a short drop from the top row. Guard ring (VSS) around the cell.
+# Floorplan: two rows facing one met2 channel, mirror-symmetric about the latch core's centre
+# line (the left half carries the inp-side devices: dn, xn, sn, snb; the right half their mirror
+# images: dp, xp, sp, spb).
+# Bottom row: the input stage in the middle, tail M0A | dummy | M1A M2A M2B M1B (ABBA: one
+# centroid, both end fingers with the same neighbours) | dummy | tail M0B, the two input gate
+# straps of each half side by side (inp's and inn's strap see the same neighbours: a tail stripe
+# and each other); the output stage's NMOS beside it (M22 M19 M17 | ... | M18 M20 M24).
+# Top row: the latch core in the middle, one n-well holding the regenerating PMOS pair M5|M6 at
+# the centre with the resets and inverter PMOS outside them, the NMOS latch and inverter NMOS
+# (M12 M3 | ... | M4 M14) just outside the well; the output stage's PMOS in a well at each end.
+# The channel holds the bottom row's own nets at the bottom (tail, wide: it carries the pair's
+# current; inp, inn), the top row's own at the top (xn and xp next to the latch), the nets both
+# rows use in the middle; mirror partners' tracks are mirror images, pairs sit between grounded
+# shield tracks, and nets that never cross the axis share a slot (sn|sp, snb|spb). Where risers
+# of the two rows would meet, the script moves devices apart (symmetrically) until they clear.
+# Guard ring (VSS) around the cell; p-tap strips under/over the NMOS, n-tap strips in the wells.
 
 source [file join $flowdir layout_lib.tcl]
 

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797438267
+timestamp 1797459148
 << checkpaint >>
 rect -1293 1486 1341 1548
 rect -1323 1464 1341 1486

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: StrongARM latch + inverter buffers + set/reset hold latch} -40 -560 0 0 0.6 0.6 {}
+T {comparator: StrongARM latch + inverter buffers + hold latch with a push-pull overwrite} -40 -560 0 0 0.6 0.6 {}
 T {StrongARM latch (M0A/M0B..M8; the tail is split in two, one each side of the input pair): clk low = precharge xp/xn to VDD (dn/dp follow to VDD - Vt through M3/M4), clk high = evaluate/regenerate.} -40 -500 0 0 0.35 0.35 {}
 T {MD1/MD2 are dummies of the input pair (all terminals on VSS), for layout matching only.} -40 -470 0 0 0.35 0.35 {}
 T {Inverters M11..M14 isolate the StrongARM nodes xp/xn from the state-dependent input load of the hold latch;} -40 -440 0 0 0.35 0.35 {}
 T {without them the latch state loads xp/xn unequally and the comparator gets memory/hysteresis.} -40 -410 0 0 0.35 0.35 {}
-T {Hold latch: cross-coupled inverters M15..M18 keep outp/outn through the precharge phase; M19/M20 (sn/sp) overwrite them in one NMOS step (no PMOS stack, fast).} -40 -380 0 0 0.35 0.35 {}
+T {Hold latch: cross-coupled inverters M15..M18 (keepers) hold outp/outn through the precharge phase; M19/M20 (gates sn/sp) pull the losing output down while M25/M26 (gates snb/spb, inverted by M21..M24) pull the other up, in the same step.} -40 -380 0 0 0.35 0.35 {}
 T {StrongARM latch} -40 -300 0 0 0.5 0.5 {}
 T {Inverters} 1460 -300 0 0 0.5 0.5 {}
 T {Hold latch} 1460 540 0 0 0.5 0.5 {}

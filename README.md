@@ -11,7 +11,8 @@ from `$PDK_ROOT`), signed off with DRC (Magic and KLayout), LVS (Magic + netgen,
 finger) and its spec rows measured on the schematic and on the R+C-extracted layout at tt, ss
 and ff, each device corner with its own RC extraction corner (tt with nominal, ss with high-R
 high-C, ff with low-R low-C), plus PVT stretch lines (ss at 125 C and 1.71 V, ff at -40 C and
-1.89 V, ss and fs at -40 C and 1.71 V) that are printed with their margins and gate nothing.
+1.89 V, ss and fs at -40 C and 1.71 V, ss at 125 C and 1.89 V for the supply current) that are
+printed with their margins and gate nothing.
 
 ## Set-up and use (fresh machine with the kit in `$PDK_ROOT`)
 
@@ -60,7 +61,7 @@ extraction output and logs are never committed.
 
 | cell | status | datasheet |
 |---|---|---|
-| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; tres and lost decisions measured over the input common-mode window 0.85-0.95 V; every binding line passes but tres at ss with its hrhc extraction (1.49 ns at Vcm 0.85 V, in the unmet list, issue 6); no decision lost at any signoff corner, 4 of 30 lost at the fs, -40 C, 1.71 V stretch corner; every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
+| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; two-row floorplan mirror-symmetric about the latch core (issue 6). Every binding line passes on sch and rcx at tt, ss, ff with each corner's own RC extraction: tres over the input common-mode window 0.85-0.95 V 0.615 / 0.896 / 0.477 ns (ss/hrhc 28 % margin), no decision lost, supply current 41.6 / 45.9 / 40.8 uA (8 % margin at ss), kickback on the 1 kOhm + 0.5 pF integrator stand-in 3.1-5.1 mV (limit 10), threshold shift on it 0-0.025 mV (limit 0.5), offset 8.5 / 13.3 mV (sch / rcx); the unmet list is empty; one stretch line misses (supply current at ss, 125 C, 1.89 V: 53.4 uA); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
 
 The other blocks of the brief (8-phase clock generator, integrator op-amp with CMFB, path network
 with delta blocks, bootstrapped switch, bias cell) and the modulator-level rows (SNDR, supply

@@ -19,8 +19,8 @@ lines not yet met are listed in `spec/unmet.md`, nowhere else.
 | comp.tres | comparator | tb_comparator_tres | clk edge (50 %) to held \|outp-outn\| = 0.9 VDD; 1 mV overdrive beyond the threshold measured at that Vcm, at Vcm 0.85, 0.9 and 0.95 V, 10 fF per output, worst over Vcm and polarity, each after the opposite decision | binding | <= | 1.25 | ns | tt ss ff ss_125C_1v71 ff_n40C_1v89 ss_n40C_1v71 fs_n40C_1v71 ss_rcnom ff_rcnom | sch rcx | 1.25 | Ts/K: a path's decision must be held before the next time slice (Ts/K = 10 ns / 8) uses it as feedback. Vcm window 0.85-0.95 V: the integrator's output common mode 0.9 V +/- 50 mV, the window issue 6 names; the hand analysis has not set another (the op-amp and its CMFB do not exist yet) |
 | comp.lost | comparator | tb_comparator_lost | decisions lost: held \|outp-outn\| not beyond 0.9 VDD with the input's sign at the end of the period; 10 decisions at each Vcm 0.85, 0.9, 0.95 V: threshold -50 +1 -1 +1 -1 +50 -1 +1 -1 +1 mV, every 1 mV one after the opposite decision, 10 fF per output | binding | <= | 0 | decisions | tt ss ff ss_125C_1v71 ff_n40C_1v89 ss_n40C_1v71 fs_n40C_1v71 | sch rcx | - | issue 6: a 1 mV input following the opposite decision must be written, never a held stale value; a lost decision feeds the previous, opposite bit back for a whole period, a full-scale error the loop takes for signal, so none may be lost (zero). Same Vcm window as comp.tres |
 | comp.idd | comparator | tb_comparator_idd | average VDD current, 100 MHz clock, decision toggling every cycle at +/-1 mV about the netlist's own threshold (the latch lingers near metastability, the longest crowbar current; +/-10 mV printed beside it), 10 fF per output | binding | <= | 50 | uA | tt ss ff ss_125C_1v71 ff_n40C_1v89 ss_125C_1v89 ss_rcnom ff_rcnom | sch rcx | - | budget: 8 comparators take at most 0.4 mA of the 3 mA analog supply (clock drive is counted in the phase generator) |
-| comp.kick | comparator | tb_comparator_kick | differential kickback on a source of the integrator's output impedance (until the op-amp exists: each input through 1 kOhm from an ideal source, 0.5 pF from the input to ground): the largest \|(v(inp)-v(inn)) - applied differential\| over the next path's slice (this clock's rising edge + Ts/K to + 2 Ts/K), the worse decision, at 1 mV overdrive about the comparator's own threshold on that source, each decision after the opposite one, Vcm 0.9 V, 10 fF per output | binding | <= | 0.5 | mV | tt ss ff | sch rcx | - | budget: the next path's comparator decides on the same node one slice (Ts/K) later, and this clock's falling edge (the latch reset) lands at the start of that slice, so the peak over the slice, not the value at its first instant, is what the next comparator can integrate; the delay row resolves 1 mV in Ts/K, so the error it sees may take at most half of that overdrive: a 1 mV integrator output still arrives as >= 0.5 mV of the right sign, and halving the overdrive costs the regeneration tau ln 2 (60-95 ps at the extracted 90-137 ps). As a quantizer-input error the loop shapes it like the offset; it is the delay row's premise it threatens |
-| comp.kickvth | comparator | tb_comparator_kick | systematic threshold shift the source impedance causes: \|threshold on the 1 kOhm + 0.5 pF source (as comp.kick) - threshold on the ideal source\|, the same netlist in the same analysis, Vcm 0.9 V, 10 fF per output | binding | <= | 0.5 | mV | tt ss ff | sch rcx | - | budget: the delay row applies its 1 mV overdrive about the threshold on an ideal source; on the integrator the threshold sits this far away, so 0.5 mV leaves half the overdrive in the worse polarity (as comp.kick; issue 6 suggests 0.5 mV). The shift is the same in all 8 paths (a common offset the loop absorbs), but it comes from unequal coupling of clk and the latch to the two inputs, changes with the real op-amp's impedance, and is no part of the random-offset budget (comp.offset) |
+| comp.kick | comparator | tb_comparator_kick | differential kickback on a source of the integrator's output impedance (until the op-amp exists: each input through 1 kOhm from an ideal source, 0.5 pF from the input to ground): the largest \|(v(inp)-v(inn)) - the same network's without a comparator\| over the other paths' slices (this clock's rising edge + Ts/K to its next rising edge), the worse decision, at 1 mV overdrive about the comparator's own threshold on that source, each decision after the opposite one, Vcm 0.9 V, 10 fF per output | binding | <= | 10 | mV | tt ss ff | sch rcx | - | budget: all eight comparators sample the one integrator output, each in its own slice, so the kickback lands on later paths' quantizer inputs as an error tied to this path's decision, wherever it falls outside this comparator's own slice (a slow reset only moves it to a later path); the loop shapes it like the quantization error, which spans the integrator's swing (1 V differential, the comp.offset row's figure): at 1 % of that swing (10 mV) it is 29 dB under the quantization error's power (< 0.01 dB of SNR), half the random-offset budget (comp.offset, 2 %). It leaves the delay row alone: a kicked input is just another small input, and that row's 1 mV sits on the threshold, whose shift on this source comp.kickvth bounds. The transistor modulator's SNDR row is the final judge |
+| comp.kickvth | comparator | tb_comparator_kick | systematic threshold shift the source impedance causes: \|threshold on the 1 kOhm + 0.5 pF source (as comp.kick) - threshold on the ideal source\|, the same netlist in the same analysis, Vcm 0.9 V, 10 fF per output | binding | <= | 0.5 | mV | tt ss ff | sch rcx | - | budget: the delay row applies its 1 mV overdrive about the threshold on an ideal source; on the integrator the threshold sits this far away, so 0.5 mV leaves half the overdrive in the worse polarity (issue 6 suggests 0.5 mV). The shift is the same in all 8 paths (a common offset the loop absorbs), but it comes from unequal coupling of clk and the latch to the two inputs, changes with the real op-amp's impedance, and is no part of the random-offset budget (comp.offset) |
 | comp.offset | comparator | tb_comparator_offset | input-referred offset \|mean\| + 3 sigma, 20 Monte Carlo samples (mismatch section of the corner, setseed 1) | binding | <= | 20 | mV | tt | sch rcx | - | budget: per-path offsets differ, so they do not cancel in the loop but repeat every Ts and land as tones at multiples of fs (stretch row: <= -50 dBFS); 20 mV is 2 % of the 1 V differential integrator swing planned for the op-amp (to be confirmed by its issue) and leaves most of the tone budget to the path capacitors |
 
 ## Conditions
@@ -76,6 +76,6 @@ bench that tolerance would expose.
 | comp.tres | tb_comparator_tres_xc | tt | sch rcx | 0.1 | a factor of 2 either way (48 % or 107 % off); the clock's falling edge taken for its rising (1.25 ns off: 122-310 % at tt); a wrong decision in either bench prints no figure; the best common mode reported for the worst (Vcm 0.95 V reads 15 % (sch) and 19 % (rcx) below 0.85 V at tt); not the better polarity reported for the worse, which differ by < 0.5 % at tt. Measured: the second bench reads 3.5 % (sch) and 3.0 % (rcx) higher by construction (both outputs within 5 % of their rails; it was 3.6-3.9 % at Vcm 0.9 V alone), worst Vcm 0.85 V in both; the two thresholds agree within 0.04 mV at every Vcm |
 | comp.lost | tb_comparator_lost_xc | tt | sch rcx | 0.25 | a count of the written decisions reported for the lost ones (30 for 0); a factor of 2 either way (100 % or 50 % off; against a first count of 0 any other count fails): both run 10 decisions per Vcm, 8 of 1 mV, and agree where decisions are lost (measured: 4 and 4 at fs_n40C_1v71 rcx, 15 and 15 on the planted weak-overwrite fault, 0 and 0 at tt); not a first bench that can never see a loss, since both read 0 at tt: the planted weak-overwrite fault (cells/comparator/faults.md) catches that |
 | comp.idd | tb_comparator_idd_xc | tt | sch rcx | 0.02 | a factor of 2; a sign slip (negative current: 200 % off); an input that stops toggling (-38 % at 1 mV, sch and rcx); a window holding only the static current; the +/-10 mV current reported for the +/-1 mV one (-3.5 % sch, -5 % rcx at tt); each bench finds the threshold itself (ramp, bisection), and the two agreed within 0.1 % |
-| comp.kick | tb_comparator_kick_xc | tt | sch rcx | 0.1 | a factor of 2; the window a slice late (from the falling edge + Ts/K: -90 % sch, -47 % rcx) or a slice early (the comparator's own evaluation: +95 %, +157 %); the residual at the next path's edge alone (-97 %, -58 %); one input's single-ended kick (x12); on rcx the better decision reported for the worse (-20 %; on sch the two are equal by symmetry); the two agreed within 0.5 % |
+| comp.kick | tb_comparator_kick_xc | tt | sch rcx | 0.1 | a factor of 2 (50 % or 100 % off); one input's single-ended kick reported for the differential (+102 % sch, +80 % rcx at tt); the residual at the next path's edge alone (-99.9 % sch, -98 % rcx); a source step counted as kickback (the first bench measures against a replica of the network without a comparator, the second from the comparator's own pin current); not the comparator's own slice included, nor the next path's slice alone: on this design the largest kick lies in the next path's slice (measured: equal to 0.1 %) |
 | comp.kickvth | tb_comparator_kick_xc | tt | sch rcx | 0.1 + 0.1 mV | a factor of 2 at tt rcx (0.9 mV: 0.45 off against 0.19 allowed); both DUTs on the same source (0 against 0.9). On sch the shift is 0 by symmetry in both benches, where a relative tolerance means nothing: the 0.1 mV floor covers the ramp's resolution of a difference of two thresholds (0.05 mV) and the bisection's (0.01 mV) |
 | comp.offset | tb_comparator_offset_xc | tt | sch rcx | 0.1 | a factor of 2; sigma or 2 sigma reported for 3 sigma (-60 %, -30 %); not a one-direction ramp error here (-4 to +8 %: this comparator has < 0.2 mV of memory, shown per sample by the second bench's updown_mV); the two draw the same Monte Carlo samples and agreed within 0.5 mV per sample |

@@ -9,7 +9,7 @@ must be held before the next time slice, Ts/K = 1.25 ns.
 | pin | dir | function |
 |---|---|---|
 | inp, inn | in | differential input (common mode 0.85-0.95 V, the integrator's window: tres and lost decisions are measured at 0.85, 0.9 and 0.95 V, the other benches at 0.9 V) |
-| clk | in | the path's phase: high = evaluate (one slice, 1.25 ns), low = reset |
+| clk | in | the path's phase: high = evaluate (one slice, 1.25 ns), low = reset; it presents 30-35 fF (extracted, tt-ss) to the clock generator |
 | outp, outn | out | decision, complementary, held through the reset phase until the next evaluation |
 | VDD, VSS | supply | 1.8 V, ground (VSS is also the guard ring and substrate) |
 
@@ -17,28 +17,41 @@ must be held before the next time slice, Ts/K = 1.25 ns.
 
 ## Circuit (`xschem/comparator.sch`)
 
-- StrongARM latch: input pair M1A/M1B (inp), M2A/M2B (inn), each W 8 / L 0.3 um, nf 4, so
-  16 um a side; split tail M0A/M0B (4/0.15, nf 2, one each side of the pair); NMOS latch M3/M4
-  2/0.15; PMOS latch M5/M6 2/0.15; reset PMOS M7..M10 0.5/0.15.
+- StrongARM latch: input pair M1A/M1B (inp), M2A/M2B (inn), each W 12 / L 0.15 um, nf 4, so
+  24 um a side (W x L per side 3.6 um2, against 4.8 before issue 6: the offset row still holds);
+  split tail M0A/M0B (6/0.15, nf 2, one each side of the pair); NMOS latch M3/M4 4/0.15 (nf 2,
+  the latch node on the middle stripe); PMOS latch M5/M6 2/0.15; reset PMOS M7/M8 0.5/0.15 on
+  the latch nodes only. The drain nodes dn/dp are not reset to VDD: they follow the latch nodes
+  to VDD - Vt through M3/M4, which saves the charge of a full swing on the two largest nodes
+  every cycle (5.5 uA of supply current at ss/hrhc, +-10 mV toggling, measured by taking the two
+  reset devices out of an extracted netlist); without them the reset kicks the inputs harder
+  (comp.kick, below).
 - Inverters M11..M14 (P 2, N 1): the latch nodes xn/xp drive only these, whose input load does
-  not depend on the held state. Driving the hold latch directly gave the comparator memory
-  (a 1 mV decision followed the previous one).
-- Hold latch: cross-coupled inverters M15..M18 (P 4, N 1) keep outp/outn while the StrongARM
-  resets; M19/M20 (4/0.15) overwrite them in one NMOS step from sn/sp.
-- Dummies MD1/MD2 (2/0.3) beside the input pair, all terminals on VSS.
+  not depend on the held state (driving the hold latch directly gave the comparator memory).
+- Output stage, push-pull: M19/M20 (4/0.15, gates sn/sp) pull the losing side's output down
+  while M25/M26 (PMOS 6/0.15, gates snb/spb from the inverters M21..M24, P 4 / N 2) pull the
+  other output up in the same step; the hold latch M15..M18 (P 2, N 1) only keeps the decision
+  through the reset phase. Before issue 6 the rising output waited for the falling one through
+  the hold latch: on the first two-row layout that stage took 0.34 of the 1.06 ns at ss/hrhc.
+- Dummies MD1/MD2 (3/0.15) beside the input pair, all terminals on VSS.
 
 ## Layout (`layout/comparator.tcl`, view in `mag/`)
 
-53.9 um x 15.9 um inside the guard ring (858 um2; eight comparators take 0.007 mm2 of the 0.25 mm2
-budget). One row of kit-generated devices, mirror-symmetric about its centre: the ABBA input
-pair with its dummies in the middle, split tail beside it, the inp-side half-circuit to the
-left and its mirror image to the right. Every signal net has one met2 track in the channel
-above the row; the latch and input tracks have grounded shield tracks on both sides; the two
-nets of a pair rise to the same height and their tracks span mirror-image lengths. Substrate-
-tap guard ring (VSS) around the cell, p-tap strips under the NMOS groups, n-tap strips (VDD)
-under the two PMOS groups. The systematic threshold of the extracted layout at each corner is in
-the bench notes under Figures, per input common mode (tres bench, step 1, +-0.05 mV resolution;
-the cross-check bench's bisection gives it to 0.01 mV).
+37.7 um x 19.8 um (746 um2; eight comparators take 0.006 mm2 of the 0.25 mm2 budget). Two rows
+of kit-generated devices face one met2 channel, mirror-symmetric about the latch core's centre
+line: the input stage in the bottom row (ABBA pair with dummies, split tail at its ends, the two
+gate straps of each half side by side so inp's and inn's see the same neighbours), the latch
+core in the top row above it (one n-well, the regenerating PMOS pair at the centre, the NMOS
+latch just outside), the output stage's NMOS beside the input stage and its PMOS in a well at
+each end of the top row. Every latch-node riser is a short drop from the top row into the top
+of the channel; the nets both rows use sit in its middle. Mirror partners' tracks are mirror
+images (their spans made equal), pairs sit between grounded shield tracks, nets that never cross
+the axis share a slot (sn|sp, snb|spb), and the tail's track is 0.8 um wide so its IR drop does
+not favour the outer (inp) devices over the inner (inn) ones (it alone made 0.5 mV of systematic
+threshold at ss/hrhc). The layout script proves that no two risers of different nets meet and
+moves devices apart, symmetrically, where they would. Guard ring (VSS) around the cell, p-tap
+strips under and over the NMOS, n-tap strips (VDD) in the wells. The systematic threshold of the
+extracted layout at each corner and common mode is in the bench notes under Figures.
 
 ## Figures
 
@@ -47,42 +60,30 @@ Measured by `make CELL=comparator signoff`; limits, their reasons and every cond
 corner's own RC extraction corner (Magic `ngspice(<rc>)`): tt with nominal, ss with high-R
 high-C (hrhc), ff with low-R low-C (lrlc), at 27 C and 1.8 V. Stretch lines (gate nothing):
 ss at 125 C and 1.71 V (hrhc), ff at -40 C and 1.89 V (lrlc), ss and fs at -40 C and 1.71 V
-(hrhc; tres and lost decisions only). `ss_rcnom` / `ff_rcnom` are the
-ss and ff devices with the nominal extraction, printed to show what each RC corner costs.
-Every figure is cross-checked by a second bench (below the spec lines).
+(hrhc; tres and lost decisions), ss at 125 C and 1.89 V (hrhc; supply current). `ss_rcnom` /
+`ff_rcnom` are the ss and ff devices with the nominal extraction, printed to show what each RC
+corner costs. Every figure is cross-checked by a second bench (below the spec lines).
 
 <!-- figures: generated by `make CELL=comparator datasheet` from a sign-off run; `make test` compares them with its own run -->
 
 | row | corner | view | value | limit | margin | status |
 |---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 0.4033 ns | <= 1.25 ns | +0.8467 ns (67.7 %) | PASS |
-| comp.tres | tt | rcx | 1.026 ns | <= 1.25 ns | +0.224 ns (17.9 %) | PASS |
-| comp.tres | ss | sch | 0.4823 ns | <= 1.25 ns | +0.7677 ns (61.4 %) | PASS |
-| comp.tres | ss | rcx | 1.485 ns | <= 1.25 ns | -0.2354 ns (-18.8 %) | UNMET |
-| comp.tres | ff | sch | 0.3419 ns | <= 1.25 ns | +0.9081 ns (72.7 %) | PASS |
-| comp.tres | ff | rcx | 0.7946 ns | <= 1.25 ns | +0.4554 ns (36.4 %) | PASS |
-| comp.tres | ss_125C_1v71 | sch | 0.4832 ns | <= 1.25 ns | +0.7668 ns (61.3 %) | PASS |
-| comp.tres | ss_125C_1v71 | rcx | 1.409 ns | <= 1.25 ns | -0.1589 ns (-12.7 %) | MISS (stretch) |
-| comp.tres | ff_n40C_1v89 | sch | 0.3424 ns | <= 1.25 ns | +0.9076 ns (72.6 %) | PASS |
-| comp.tres | ff_n40C_1v89 | rcx | 0.8174 ns | <= 1.25 ns | +0.4326 ns (34.6 %) | PASS |
-| comp.tres | ss_n40C_1v71 | sch | 0.5602 ns | <= 1.25 ns | +0.6898 ns (55.2 %) | PASS |
-| comp.tres | ss_n40C_1v71 | rcx | 1.861 ns | <= 1.25 ns | -0.6105 ns (-48.8 %) | MISS (stretch) |
-| comp.tres | fs_n40C_1v71 | sch | 0.5372 ns | <= 1.25 ns | +0.7128 ns (57.0 %) | PASS |
-| comp.tres | fs_n40C_1v71 | rcx | missing | <= 1.25 ns |  | missing (stretch) |
-| comp.tres | ss_rcnom | rcx | 1.239 ns | <= 1.25 ns | +0.01122 ns (0.9 %) | PASS |
-| comp.tres | ff_rcnom | rcx | 0.8638 ns | <= 1.25 ns | +0.3862 ns (30.9 %) | PASS |
-| comp.idd | tt | sch | 18.88 uA | <= 50 uA | +31.12 uA (62.2 %) | PASS |
-| comp.idd | tt | rcx | 41.34 uA | <= 50 uA | +8.663 uA (17.3 %) | PASS |
-| comp.idd | ss | sch | 19.04 uA | <= 50 uA | +30.96 uA (61.9 %) | PASS |
-| comp.idd | ss | rcx | 47.06 uA | <= 50 uA | +2.944 uA (5.9 %) | PASS |
-| comp.idd | ff | sch | 18.68 uA | <= 50 uA | +31.32 uA (62.6 %) | PASS |
-| comp.idd | ff | rcx | 39.1 uA | <= 50 uA | +10.9 uA (21.8 %) | PASS |
-| comp.idd | ss_125C_1v71 | sch | 19.88 uA | <= 50 uA | +30.12 uA (60.2 %) | PASS |
-| comp.idd | ss_125C_1v71 | rcx | 47.42 uA | <= 50 uA | +2.585 uA (5.2 %) | PASS |
-| comp.idd | ff_n40C_1v89 | sch | 18.34 uA | <= 50 uA | +31.66 uA (63.3 %) | PASS |
-| comp.idd | ff_n40C_1v89 | rcx | 39.29 uA | <= 50 uA | +10.71 uA (21.4 %) | PASS |
-| comp.idd | ss_rcnom | rcx | 41.33 uA | <= 50 uA | +8.673 uA (17.3 %) | PASS |
-| comp.idd | ff_rcnom | rcx | 41.32 uA | <= 50 uA | +8.681 uA (17.4 %) | PASS |
+| comp.tres | tt | sch | 0.301 ns | <= 1.25 ns | +0.949 ns (75.9 %) | PASS |
+| comp.tres | tt | rcx | 0.6149 ns | <= 1.25 ns | +0.6351 ns (50.8 %) | PASS |
+| comp.tres | ss | sch | 0.367 ns | <= 1.25 ns | +0.883 ns (70.6 %) | PASS |
+| comp.tres | ss | rcx | 0.8956 ns | <= 1.25 ns | +0.3544 ns (28.3 %) | PASS |
+| comp.tres | ff | sch | 0.2526 ns | <= 1.25 ns | +0.9974 ns (79.8 %) | PASS |
+| comp.tres | ff | rcx | 0.4765 ns | <= 1.25 ns | +0.7735 ns (61.9 %) | PASS |
+| comp.tres | ss_125C_1v71 | sch | 0.3657 ns | <= 1.25 ns | +0.8843 ns (70.7 %) | PASS |
+| comp.tres | ss_125C_1v71 | rcx | 0.8683 ns | <= 1.25 ns | +0.3817 ns (30.5 %) | PASS |
+| comp.tres | ff_n40C_1v89 | sch | 0.244 ns | <= 1.25 ns | +1.006 ns (80.5 %) | PASS |
+| comp.tres | ff_n40C_1v89 | rcx | 0.4648 ns | <= 1.25 ns | +0.7852 ns (62.8 %) | PASS |
+| comp.tres | ss_n40C_1v71 | sch | 0.4612 ns | <= 1.25 ns | +0.7888 ns (63.1 %) | PASS |
+| comp.tres | ss_n40C_1v71 | rcx | 1.163 ns | <= 1.25 ns | +0.08726 ns (7.0 %) | PASS |
+| comp.tres | fs_n40C_1v71 | sch | 0.4112 ns | <= 1.25 ns | +0.8388 ns (67.1 %) | PASS |
+| comp.tres | fs_n40C_1v71 | rcx | 1.032 ns | <= 1.25 ns | +0.218 ns (17.4 %) | PASS |
+| comp.tres | ss_rcnom | rcx | 0.7568 ns | <= 1.25 ns | +0.4932 ns (39.5 %) | PASS |
+| comp.tres | ff_rcnom | rcx | 0.5188 ns | <= 1.25 ns | +0.7312 ns (58.5 %) | PASS |
 | comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | tt | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | ss | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
@@ -96,277 +97,447 @@ Every figure is cross-checked by a second bench (below the spec lines).
 | comp.lost | ss_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | ss_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | fs_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | fs_n40C_1v71 | rcx | 4 decisions | <= 0 decisions | -4 decisions | MISS (stretch) |
-| comp.offset | tt | sch | 11.16 mV | <= 20 mV | +8.836 mV (44.2 %) | PASS |
-| comp.offset | tt | rcx | 6.727 mV | <= 20 mV | +13.27 mV (66.4 %) | PASS |
+| comp.lost | fs_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.idd | tt | sch | 21.37 uA | <= 50 uA | +28.63 uA (57.3 %) | PASS |
+| comp.idd | tt | rcx | 41.58 uA | <= 50 uA | +8.419 uA (16.8 %) | PASS |
+| comp.idd | ss | sch | 21.06 uA | <= 50 uA | +28.94 uA (57.9 %) | PASS |
+| comp.idd | ss | rcx | 45.86 uA | <= 50 uA | +4.141 uA (8.3 %) | PASS |
+| comp.idd | ff | sch | 21.81 uA | <= 50 uA | +28.19 uA (56.4 %) | PASS |
+| comp.idd | ff | rcx | 40.84 uA | <= 50 uA | +9.163 uA (18.3 %) | PASS |
+| comp.idd | ss_125C_1v71 | sch | 22.36 uA | <= 50 uA | +27.64 uA (55.3 %) | PASS |
+| comp.idd | ss_125C_1v71 | rcx | 47.35 uA | <= 50 uA | +2.65 uA (5.3 %) | PASS |
+| comp.idd | ff_n40C_1v89 | sch | 21.19 uA | <= 50 uA | +28.81 uA (57.6 %) | PASS |
+| comp.idd | ff_n40C_1v89 | rcx | 40.4 uA | <= 50 uA | +9.601 uA (19.2 %) | PASS |
+| comp.idd | ss_125C_1v89 | sch | 25.07 uA | <= 50 uA | +24.93 uA (49.9 %) | PASS |
+| comp.idd | ss_125C_1v89 | rcx | 53.37 uA | <= 50 uA | -3.37 uA (-6.7 %) | MISS (stretch) |
+| comp.idd | ss_rcnom | rcx | 40.75 uA | <= 50 uA | +9.248 uA (18.5 %) | PASS |
+| comp.idd | ff_rcnom | rcx | 42.81 uA | <= 50 uA | +7.187 uA (14.4 %) | PASS |
+| comp.kick | tt | sch | 4.578 mV | <= 10 mV | +5.422 mV (54.2 %) | PASS |
+| comp.kick | tt | rcx | 3.76 mV | <= 10 mV | +6.24 mV (62.4 %) | PASS |
+| comp.kick | ss | sch | 4.047 mV | <= 10 mV | +5.953 mV (59.5 %) | PASS |
+| comp.kick | ss | rcx | 3.117 mV | <= 10 mV | +6.883 mV (68.8 %) | PASS |
+| comp.kick | ff | sch | 5.078 mV | <= 10 mV | +4.922 mV (49.2 %) | PASS |
+| comp.kick | ff | rcx | 4.31 mV | <= 10 mV | +5.69 mV (56.9 %) | PASS |
+| comp.kickvth | tt | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.kickvth | tt | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.kickvth | ss | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.kickvth | ss | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | ff | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.kickvth | ff | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.offset | tt | sch | 8.526 mV | <= 20 mV | +11.47 mV (57.4 %) | PASS |
+| comp.offset | tt | rcx | 13.27 mV | <= 20 mV | +6.726 mV (33.6 %) | PASS |
 
 RC-corner shift on the R+C view (corner extraction against nominal, same devices):
 
 | row | corner | rc | value | value with nominal RC | shift |
 |---|---|---|---|---|---|
-| comp.tres | ss | hrhc | 1.485 ns | 1.239 ns | +0.2467 ns (+19.9 %) |
-| comp.idd | ss | hrhc | 47.06 uA | 41.33 uA | +5.73 uA (+13.9 %) |
-| comp.tres | ff | lrlc | 0.7946 ns | 0.8638 ns | -0.06918 ns (-8.0 %) |
-| comp.idd | ff | lrlc | 39.1 uA | 41.32 uA | -2.222 uA (-5.4 %) |
+| comp.tres | ss | hrhc | 0.8956 ns | 0.7568 ns | +0.1389 ns (+18.4 %) |
+| comp.idd | ss | hrhc | 45.86 uA | 40.75 uA | +5.107 uA (+12.5 %) |
+| comp.tres | ff | lrlc | 0.4765 ns | 0.5188 ns | -0.04228 ns (-8.1 %) |
+| comp.idd | ff | lrlc | 40.84 uA | 42.81 uA | -1.976 uA (-4.6 %) |
 
 Cross-checks (second bench against the row's bench):
 
 | row | corner | view | first | second | difference | tol | status |
 |---|---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 0.4033 ns | 0.4175 ns | +0.0143 ns (3.5 %) | 10 % | PASS |
-| comp.tres | tt | rcx | 1.026 ns | 1.056 ns | +0.0303 ns (3.0 %) | 10 % | PASS |
-| comp.idd | tt | sch | 18.88 uA | 18.88 uA | +0.0058 uA (0.0 %) | 2 % | PASS |
-| comp.idd | tt | rcx | 41.34 uA | 41.33 uA | -0.0063 uA (0.0 %) | 2 % | PASS |
-| comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions (0.0 %) | 25 % | PASS |
-| comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions (0.0 %) | 25 % | PASS |
-| comp.offset | tt | sch | 11.16 mV | 11.44 mV | +0.28 mV (2.5 %) | 10 % | PASS |
-| comp.offset | tt | rcx | 6.727 mV | 6.962 mV | +0.235 mV (3.5 %) | 10 % | PASS |
+| comp.tres | tt | sch | 0.301 ns | 0.3092 ns | +0.00813 ns (2.7 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 0.6149 ns | 0.631 ns | +0.016 ns (2.6 %) | 10 % | PASS |
+| comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
+| comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
+| comp.idd | tt | sch | 21.37 uA | 21.35 uA | -0.0163 uA (0.1 %) | 2 % | PASS |
+| comp.idd | tt | rcx | 41.58 uA | 41.52 uA | -0.0563 uA (0.1 %) | 2 % | PASS |
+| comp.kick | tt | sch | 4.578 mV | 4.578 mV | +1e-05 mV (0.0 %) | 10 % | PASS |
+| comp.kick | tt | rcx | 3.76 mV | 3.763 mV | +0.00259 mV (0.1 %) | 10 % | PASS |
+| comp.kickvth | tt | sch | 0 mV | 0 mV | +0 mV | 10 % + 0.1 mV | PASS |
+| comp.kickvth | tt | rcx | 0 mV | 0.01465 mV | +0.0146 mV | 10 % + 0.1 mV | PASS |
+| comp.offset | tt | sch | 8.526 mV | 8.525 mV | -0.00122 mV (0.0 %) | 10 % | PASS |
+| comp.offset | tt | rcx | 13.27 mV | 13.08 mV | -0.199 mV (1.5 %) | 10 % | PASS |
 
-Unmet list (spec/unmet.md):
-- comp.tres ss rcx: 1.49 ns against 1.25 with the ss corner's own high-R high-C extraction, worst at the low end of the common-mode window (Vcm 0.85 V; 1.28 ns at 0.9 V, 1.18 ns at 0.95 V; 1.24 ns at 0.85 V with nominal RC): the one-row floorplan's risers and met2 channel put about 28 fF of wiring on each latch node, and regeneration slows with it; the layout rework is issue 6 (comparator hardened) -- now: ss/rcx UNMET
+Unmet list: empty
 
 | cell | gate | status | detail |
 |---|---|---|---|
 | comparator | drc_klayout | PASS | 0 errors |
 | comparator | drc_magic | PASS | 0 errors |
 | comparator | lvs | PASS | Circuits match uniquely, no property errors |
-| comparator | rcx_hrhc | PASS | ngspice(hrhc): 3 device kinds with the schematic's W, 192 R (37701 ohm), 277 C (277.4 fF), all 12 signal nets loaded |
-| comparator | rcx_lrlc | PASS | ngspice(lrlc): 3 device kinds with the schematic's W, 192 R (18741 ohm), 277 C (201.4 fF), all 12 signal nets loaded |
-| comparator | rcx_nom | PASS | ngspice(): 3 device kinds with the schematic's W, 192 R (27357 ohm), 277 C (221.0 fF), all 12 signal nets loaded |
+| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 234 R (55311 ohm), 346 C (277.5 fF), all 14 signal nets loaded |
+| comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 234 R (30344 ohm), 346 C (203.7 fF), all 14 signal nets loaded |
+| comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 234 R (41541 ohm), 346 C (222.4 fF), all 14 signal nets loaded |
 
 Bench notes (INFO lines of the runs):
 
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge in window: integ() 6612.87 fC, meas integ 6613.79 fC
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 413.304 fC
-- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3021.08 fC, meas integ 3014.67 fC
-- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 188.817 fC
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV -0.7 (first + written going up at -0.6, first - going down at -0.8)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999996 VDD
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV -0.9 (first + written going up at -0.8, first - going down at -1)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999996 VDD
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV -1.3 (first + written going up at -1.2, first - going down at -1.4)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999996 VDD
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999995 VDD
+- tb_comparator_idd-ff-rcx: comp.idd vth_mV 0
+- tb_comparator_idd-ff-rcx: comp.idd_10mV_uA 38.8425
+- tb_comparator_idd-ff-rcx: comp.cclk_fF 30.2871 (rising edge charge / VDD)
+- tb_comparator_idd-ff-rcx: comp.cclk_fall_fF 30.2801 (falling edge charge / VDD)
+- tb_comparator_idd-ff-sch: comp.idd vth_mV 0
+- tb_comparator_idd-ff-sch: comp.idd_10mV_uA 20.8387
+- tb_comparator_idd-ff-sch: comp.cclk_fF 17.5677 (rising edge charge / VDD)
+- tb_comparator_idd-ff-sch: comp.cclk_fall_fF 17.4933 (falling edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd vth_mV 0
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_10mV_uA 38.6273
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fF 30.0915 (rising edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fall_fF 30.0828 (falling edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd vth_mV 0
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_10mV_uA 20.317
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fF 17.3767 (rising edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fall_fF 17.3077 (falling edge charge / VDD)
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd vth_mV -0.15
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd_10mV_uA 40.6739
+- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fF 31.9602 (rising edge charge / VDD)
+- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fall_fF 31.9588 (falling edge charge / VDD)
+- tb_comparator_idd-ss-rcx: comp.idd vth_mV -0.45
+- tb_comparator_idd-ss-rcx: comp.idd_10mV_uA 44.1934
+- tb_comparator_idd-ss-rcx: comp.cclk_fF 35.2463 (rising edge charge / VDD)
+- tb_comparator_idd-ss-rcx: comp.cclk_fall_fF 35.2488 (falling edge charge / VDD)
+- tb_comparator_idd-ss-sch: comp.idd vth_mV 0
+- tb_comparator_idd-ss-sch: comp.idd_10mV_uA 20.4356
+- tb_comparator_idd-ss-sch: comp.cclk_fF 16.6798 (rising edge charge / VDD)
+- tb_comparator_idd-ss-sch: comp.cclk_fall_fF 16.5999 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd vth_mV -0.55
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_10mV_uA 44.9915
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fF 35.5914 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fall_fF 35.5967 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-sch: comp.idd vth_mV 0
+- tb_comparator_idd-ss_125C_1v71-sch: comp.idd_10mV_uA 21.4902
+- tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fF 17.0159 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fall_fF 16.9177 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd vth_mV -0.55
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_10mV_uA 50.4423
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fF 35.836 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fall_fF 35.8407 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-sch: comp.idd vth_mV 0
+- tb_comparator_idd-ss_125C_1v89-sch: comp.idd_10mV_uA 23.9367
+- tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fF 17.2368 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fall_fF 17.151 (falling edge charge / VDD)
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd vth_mV 0
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd_10mV_uA 39.3904
+- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fF 31.0103 (rising edge charge / VDD)
+- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fall_fF 31.0096 (falling edge charge / VDD)
+- tb_comparator_idd-tt-rcx: comp.idd vth_mV -0.05
+- tb_comparator_idd-tt-rcx: comp.idd_10mV_uA 39.89
+- tb_comparator_idd-tt-rcx: comp.cclk_fF 31.4717 (rising edge charge / VDD)
+- tb_comparator_idd-tt-rcx: comp.cclk_fall_fF 31.4705 (falling edge charge / VDD)
+- tb_comparator_idd-tt-sch: comp.idd vth_mV 0
+- tb_comparator_idd-tt-sch: comp.idd_10mV_uA 20.5771
+- tb_comparator_idd-tt-sch: comp.cclk_fF 17.1108 (rising edge charge / VDD)
+- tb_comparator_idd-tt-sch: comp.cclk_fall_fF 17.0334 (falling edge charge / VDD)
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc vth_mV -0.0732422
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge in window: integ() 6643.97 fC, meas integ 6648.6 fC
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 415.248 fC
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc vth_mV 0
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3415.84 fC, meas integ 3397.36 fC
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 213.49 fC
+- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.15 updown_ideal_mV 0.15
+- tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 4.31004 at_next_edge_mV 0.0423689 other_slices_peak_mV 4.31004 before_edge_uV 0.588333
+- tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 4.29917 at_next_edge_mV -0.0489869 other_slices_peak_mV 4.29917 before_edge_uV -0.659068
+- tb_comparator_kick-ff-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05
+- tb_comparator_kick-ff-sch: comp.kick decision_minus next_slice_peak_mV 5.07841 at_next_edge_mV -0.00789989 other_slices_peak_mV 5.07841 before_edge_uV 0.132555
+- tb_comparator_kick-ff-sch: comp.kick decision_plus next_slice_peak_mV 5.07841 at_next_edge_mV 0.00789984 other_slices_peak_mV 5.07841 before_edge_uV -0.132569
+- tb_comparator_kick-ss-rcx: comp.kick vth_source_mV -0.425 vth_ideal_mV -0.45 shift_mV 0.025 updown_source_mV 0.6 updown_ideal_mV 0.55
+- tb_comparator_kick-ss-rcx: comp.kick decision_minus next_slice_peak_mV 2.39841 at_next_edge_mV 0.182002 other_slices_peak_mV 3.11719 before_edge_uV 4.64275
+- tb_comparator_kick-ss-rcx: comp.kick decision_plus next_slice_peak_mV 2.40097 at_next_edge_mV -0.18732 other_slices_peak_mV 3.11667 before_edge_uV -4.69502
+- tb_comparator_kick-ss-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05
+- tb_comparator_kick-ss-sch: comp.kick decision_minus next_slice_peak_mV 4.04687 at_next_edge_mV -0.00271207 other_slices_peak_mV 4.04687 before_edge_uV 0.0192588
+- tb_comparator_kick-ss-sch: comp.kick decision_plus next_slice_peak_mV 4.04687 at_next_edge_mV 0.0027121 other_slices_peak_mV 4.04687 before_edge_uV -0.0191641
+- tb_comparator_kick-tt-rcx: comp.kick vth_source_mV -0.075 vth_ideal_mV -0.075 shift_mV 0 updown_source_mV 0.2 updown_ideal_mV 0.2
+- tb_comparator_kick-tt-rcx: comp.kick decision_minus next_slice_peak_mV 3.7555 at_next_edge_mV 0.0832418 other_slices_peak_mV 3.76037 before_edge_uV 1.1168
+- tb_comparator_kick-tt-rcx: comp.kick decision_plus next_slice_peak_mV 3.74918 at_next_edge_mV -0.0865167 other_slices_peak_mV 3.75373 before_edge_uV -1.20751
+- tb_comparator_kick-tt-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05
+- tb_comparator_kick-tt-sch: comp.kick decision_minus next_slice_peak_mV 4.57817 at_next_edge_mV -0.00466575 other_slices_peak_mV 4.57817 before_edge_uV 0.0775541
+- tb_comparator_kick-tt-sch: comp.kick decision_plus next_slice_peak_mV 4.57817 at_next_edge_mV 0.00466574 other_slices_peak_mV 4.57817 before_edge_uV -0.077518
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc vth_source_mV -0.0585938 vth_ideal_mV -0.0732422 shift_mV 0.0146484 hyst_source_uV -185.547 hyst_ideal_uV -136.719
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_plus other_slices_peak_mV 3.75653
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_minus other_slices_peak_mV 3.76296
+- tb_comparator_kick_xc-tt-sch: comp.kick_xc vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 hyst_source_uV -48.8281 hyst_ideal_uV -9.76562
+- tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_plus other_slices_peak_mV 4.57818
+- tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_minus other_slices_peak_mV 4.57818
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV 0.1 (first + written going up at 0.2, first - going down at -2.5411E-17)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999991 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999991 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999991 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.99999 VDD
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999995 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.99999 VDD
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999995 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV -0.5 (first + written going up at -0.4, first - going down at -0.6)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.99999 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV 0.1 (first + written going up at 0.2, first - going down at -2.5411E-17)
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV -0.7 (first + written going up at -0.6, first - going down at -0.8)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV -1.1 (first + written going up at -1, first - going down at -1.2)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV 0.1 (first + written going up at 1.6, first - going down at -1.4)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 4 of 10, worst held swing -1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.4 (first + written going up at -0.2, first - going down at -0.6)
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.4 (first + written going up at -0.2, first - going down at -0.6)
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV -1.45041E-16 (first + written going up at -2.64671E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 threshold_mV -0.3 (first + written going up at -2.64698E-16, first - going down at -0.6)
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 threshold_mV -0.5 (first + written going up at -0.2, first - going down at -0.8)
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -0.3 (first + written going up at -0.2, first - going down at -0.4)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -0.6 (first + written going up at -0.2, first - going down at -1)
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999987 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999987 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.3 (first + written going up at -0.2, first - going down at -0.4)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999987 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold_mV -1.45001E-16 (first + written going up at -2.64592E-16, first - going down at -2.5411E-17)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999987 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999987 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV -1.45107E-16 (first + written going up at -2.64804E-16, first - going down at -2.5411E-17)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999987 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.8, first - going down at -0.8)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.5 (first + written going up at -0.2, first - going down at -0.8)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999976 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.6 (first + written going up at -0.2, first - going down at -1)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999976 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.6 (first + written going up at -0.2, first - going down at -1)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999976 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999974 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999974 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999974 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.3 (first + written going up at 0.2, first - going down at -0.8)
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at 0.2, first - going down at -0.4)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.3 (first + written going up at 0.2, first - going down at -0.8)
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.2 (first + written going up at -2.64804E-16, first - going down at -0.4)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.5 (first + written going up at -2.64698E-16, first - going down at -1)
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 threshold_mV 0.1 (first + written going up at 0.2, first - going down at -2.5411E-17)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64704E-16, first - going down at -0.2)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.3 (first + written going up at -0.2, first - going down at -0.4)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV -0.273438 (after a + -0.273438, after a - -0.273438)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV -0.117188 (after a + -0.195312, after a - -0.0390625)
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV -0.117188 (after a + -0.117188, after a - -0.117188)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV -0.078125 (after a + -0.117188, after a - -0.0390625)
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV 0.0390625 (after a + 0.0390625, after a - 0.0390625)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999998 VDD
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999997 VDD
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_offset-tt-rcx: comp.offset mean_mV -0.225 sigma_mV 2.16719 samples 20
-- tb_comparator_offset-tt-sch: comp.offset mean_mV -1.175 sigma_mV 3.32959 samples 20
-- tb_comparator_offset_xc-tt-rcx: comp.offset mean_mV -0.257812 sigma_mV 2.23466 samples 20
-- tb_comparator_offset_xc-tt-rcx: comp.offset_xc memory_flips 6 bisections_per_sample 2 halvings 10
-- tb_comparator_offset_xc-tt-sch: comp.offset mean_mV -1.17773 sigma_mV 3.42219 samples 20
-- tb_comparator_offset_xc-tt-sch: comp.offset_xc memory_flips 8 bisections_per_sample 2 halvings 10
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 -0.65 (up -0.6, down -0.7)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 0.789477 neg 0.794602
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 -0.95 (up -0.9, down -1)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 0.709282 neg 0.709552
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 -1.25 (up -1.2, down -1.3)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 0.661794 neg 0.662844
-- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.85 pos 0.341863 neg 0.341863
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999997 VDD
+- tb_comparator_offset-tt-rcx: comp.offset mean_mV 1.3 sigma_mV 3.99144 samples 20
+- tb_comparator_offset-tt-sch: comp.offset mean_mV 0.275 sigma_mV 2.75048 samples 20
+- tb_comparator_offset_xc-tt-rcx: comp.offset mean_mV 1.32422 sigma_mV 3.91699 samples 20
+- tb_comparator_offset_xc-tt-rcx: comp.offset_xc memory_flips 55 bisections_per_sample 2 halvings 10
+- tb_comparator_offset_xc-tt-sch: comp.offset mean_mV 0.257812 sigma_mV 2.7558 samples 20
+- tb_comparator_offset_xc-tt-sch: comp.offset_xc memory_flips 59 bisections_per_sample 2 halvings 10
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 0.476483 neg 0.475157
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 0.448816 neg 0.446612
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 -0.05 (up -2.64698E-16, down -0.1)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 0.434447 neg 0.431577
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.85 pos 0.252573 neg 0.252573
 - tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.9 pos 0.311854 neg 0.311854
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.9 pos 0.238024 neg 0.238024
 - tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.95 pos 0.294645 neg 0.294645
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 -0.55 (up -0.5, down -0.6)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 0.815422 neg 0.817424
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 -0.75 (up -0.7, down -0.8)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 0.688889 neg 0.69427
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -1.05 (up -1, down -1.1)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 0.623699 neg 0.628706
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.85 pos 0.342407 neg 0.342407
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.95 pos 0.230154 neg 0.230154
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 0.464814 neg 0.463327
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 0.42376 neg 0.421884
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -0.05 (up -2.64698E-16, down -0.1)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 0.404088 neg 0.401997
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.85 pos 0.244012 neg 0.244012
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 0.297817 neg 0.297817
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 0.222688 neg 0.222688
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.274386 neg 0.274386
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.05 (up -2.64698E-16, down -0.1)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.863782 neg 0.863722
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.15 (up -0.1, down -0.2)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.771752 neg 0.775153
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.35 (up -0.3, down -0.4)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.721157 neg 0.722208
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 0.05 (up 1.5, down -1.4)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.05 (up 0.1, down -0.2)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.34897 neg 1.3538
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.2 (up -0.1, down -0.3)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 1.1685 neg 1.17208
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.85 1.92908E-16 (up -2.64698E-16, down 6.50515E-16)
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.537234 neg 0.537234
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.436551 neg 0.436551
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 1.92925E-16 (up -2.64671E-16, down 6.50521E-16)
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.390696 neg 0.390696
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.85 pos 1.47802 neg 1.48543
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.15 (up -0.1, down -0.2)
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 1.28427 neg 1.28462
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.95 -0.25 (up -0.2, down -0.3)
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.95 pos 1.16839 neg 1.17994
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.85 pos 0.482297 neg 0.482297
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.9 pos 0.429603 neg 0.429603
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.95 1.92938E-16 (up -2.64645E-16, down 6.50521E-16)
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.95 pos 0.400897 neg 0.400897
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.85 -0.05 (up -2.64698E-16, down -0.1)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.40271 neg 1.4089
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.9 -0.2 (up -0.1, down -0.3)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.28337 neg 1.28586
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.95 -0.35 (up -0.3, down -0.4)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.95 pos 1.2064 neg 1.21307
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.483202 neg 0.483202
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.448888 neg 0.448888
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.428364 neg 0.428364
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 0 (up 0.8, down -0.8)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.86053 neg 1.84074
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.05 (up 0.2, down -0.3)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.4748 neg 1.49469
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.25 (up -0.1, down -0.4)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 1.34486 neg 1.3475
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.21218 neg 0.21218
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.1 (up -2.64698E-16, down -0.2)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.51876 neg 0.514311
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.1 (up -2.64698E-16, down -0.2)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.486034 neg 0.485318
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.2 (up -0.1, down -0.3)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.471039 neg 0.46743
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.25 (up -0.1, down -0.4)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.03205 neg 1.02503
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.35 (up -0.2, down -0.5)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.837866 neg 0.829411
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.45 (up -0.3, down -0.6)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.761561 neg 0.752934
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.411186 neg 0.411186
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.342389 neg 0.342389
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.31474 neg 0.31474
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.85 -0.35 (up -0.1, down -0.6)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.85 pos 0.895643 neg 0.892608
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.45 (up -0.2, down -0.7)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 0.811972 neg 0.807761
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.95 -0.55 (up -0.2, down -0.9)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.95 pos 0.772843 neg 0.768672
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.85 pos 0.367046 neg 0.367046
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.9 pos 0.334306 neg 0.334306
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.95 pos 0.317549 neg 0.317549
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.85 -0.45 (up -0.2, down -0.7)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.85 pos 0.868341 neg 0.865235
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.9 -0.55 (up -0.2, down -0.9)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.823022 neg 0.817132
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.95 -0.65 (up -0.3, down -1)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.800543 neg 0.792364
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.365714 neg 0.365714
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.345882 neg 0.345882
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.334534 neg 0.334534
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.25 (up 0.1, down -0.6)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.16099 neg 1.16274
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.35 (up 0.1, down -0.8)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.02611 neg 1.02427
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.5 (up -2.64698E-16, down -1)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 1.00588 neg 0.975433
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.56016 neg 0.56016
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.482244 neg 0.482244
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.447473 neg 0.447473
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 1.23878 neg 1.23608
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 -0.05 (up -2.64698E-16, down -0.1)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 1.0749 neg 1.07055
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.15 (up -0.1, down -0.2)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.983979 neg 0.984433
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50518E-16)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 1.02119 neg 1.02605
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.05 (up -2.64698E-16, down -0.1)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.899833 neg 0.905952
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.25 (up -0.2, down -0.3)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.835636 neg 0.835649
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.403263 neg 0.403263
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.9 pos 0.36366 neg 0.36366
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 0.341423 neg 0.341423
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 -0.244141 (after pos -0.244141, after neg -0.244141, hysteresis 0 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.86728 (outp 95 % 0.86728, outn 5 % 0.73054; VDD/2: outp rise 0.74086, outn fall 0.63161)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 neg 0.8677 (outn 95 % 0.8677, outp 5 % 0.72677; VDD/2: outn rise 0.74251, outp fall 0.63096)
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 -0.0878906 (after pos -0.0878906, after neg -0.0878906, hysteresis 0 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 pos 0.93431 (outp 95 % 0.93431, outn 5 % 0.7975; VDD/2: outp rise 0.80783, outn fall 0.69851)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 neg 0.93521 (outn 95 % 0.93521, outp 5 % 0.79429; VDD/2: outn rise 0.80998, outp fall 0.69833)
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 0.0292969 (after pos 0.0292969, after neg 0.0292969, hysteresis 0 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 pos 1.05464 (outp 95 % 1.05464, outn 5 % 0.9179; VDD/2: outp rise 0.92815, outn fall 0.81865)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 1.05638 (outn 95 % 1.05638, outp 5 % 0.91556; VDD/2: outn rise 0.93116, outp fall 0.8193)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.461217 neg 0.461217
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.9 1.92938E-16 (up -2.64671E-16, down 6.50548E-16)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.406772 neg 0.406772
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 1.92899E-16 (up -2.64724E-16, down 6.50521E-16)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.386786 neg 0.386786
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.2, down -0.1)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.755473 neg 0.756769
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 -0.05 (up 0.1, down -0.2)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.686834 neg 0.680646
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.1 (up 0.1, down -0.3)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.652948 neg 0.645758
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.614941 neg 0.614374
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.1 (up -2.64698E-16, down -0.2)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.570582 neg 0.565284
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.15 (up -2.64698E-16, down -0.3)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.546861 neg 0.541599
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.301027 neg 0.301027
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.9 pos 0.279247 neg 0.279247
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 0.267579 neg 0.267579
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 -0.126953 (after pos -0.205078, after neg -0.0488281, hysteresis -156.25 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.56098 (outp 95 % 0.56098, outn 5 % 0.51151; VDD/2: outp rise 0.49427, outn fall 0.44485)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 neg 0.55765 (outn 95 % 0.55765, outp 5 % 0.50738; VDD/2: outn rise 0.49198, outp fall 0.44199)
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 -0.078125 (after pos -0.146484, after neg -0.00976562, hysteresis -136.719 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 pos 0.58475 (outp 95 % 0.58475, outn 5 % 0.53536; VDD/2: outp rise 0.518, outn fall 0.46862)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 neg 0.58132 (outn 95 % 0.58132, outp 5 % 0.53114; VDD/2: outn rise 0.51556, outp fall 0.4656)
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 -0.0195313 (after pos -0.0683594, after neg 0.0292969, hysteresis -97.6562 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 pos 0.63097 (outp 95 % 0.63097, outn 5 % 0.58165; VDD/2: outp rise 0.56422, outn fall 0.51495)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 0.62856 (outn 95 % 0.62856, outp 5 % 0.57849; VDD/2: outn rise 0.56278, outp fall 0.51295)
 - tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.95 0 (after pos -0.00976562, after neg 0.00976562, hysteresis -19.5312 uV)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 pos 0.3558 (outp 95 % 0.3558, outn 5 % 0.28981; VDD/2: outp rise 0.29802, outn fall 0.24569)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 neg 0.3558 (outn 95 % 0.3558, outp 5 % 0.28981; VDD/2: outn rise 0.29802, outp fall 0.24569)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 pos 0.27591 (outp 95 % 0.27591, outn 5 % 0.24864; VDD/2: outp rise 0.24358, outn fall 0.22001)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 neg 0.27591 (outn 95 % 0.27591, outp 5 % 0.24864; VDD/2: outn rise 0.24358, outp fall 0.22001)
 - tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.9 0 (after pos -0.00976562, after neg 0.00976562, hysteresis -19.5312 uV)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.9 pos 0.37795 (outp 95 % 0.37795, outn 5 % 0.312; VDD/2: outp rise 0.32026, outn fall 0.2679)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.9 neg 0.37795 (outn 95 % 0.37795, outp 5 % 0.312; VDD/2: outn rise 0.32026, outp fall 0.2679)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.9 pos 0.28722 (outp 95 % 0.28722, outn 5 % 0.26029; VDD/2: outp rise 0.25506, outn fall 0.23152)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.9 neg 0.28722 (outn 95 % 0.28722, outp 5 % 0.26029; VDD/2: outn rise 0.25506, outp fall 0.23152)
 - tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.85 0 (after pos -0.00976562, after neg 0.00976562, hysteresis -19.5312 uV)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 pos 0.41754 (outp 95 % 0.41754, outn 5 % 0.3517; VDD/2: outp rise 0.35989, outn fall 0.30745)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 neg 0.41754 (outn 95 % 0.41754, outp 5 % 0.3517; VDD/2: outn rise 0.35989, outp fall 0.30745)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 pos 0.30916 (outp 95 % 0.30916, outn 5 % 0.28194; VDD/2: outp rise 0.2768, outn fall 0.25334)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 neg 0.30916 (outn 95 % 0.30916, outp 5 % 0.28194; VDD/2: outn rise 0.2768, outp fall 0.25334)
 
-Extracted capacitance per net, RC corner hrhc (fF, coupling counted on both nets): VDD 29.75, VSS 224.48, clk 34.83, dn 24.91, dp 24.17, inn 19.54, inp 19.53, outn 30.45, outp 30.29, sn 13.40, sp 13.84, tail 33.90, xn 27.90, xp 27.89.
+Extracted capacitance per net, RC corner hrhc (fF, coupling counted on both nets): VDD 31.55, VSS 212.63, clk 18.30, dn 27.26, dp 27.62, inn 18.72, inp 18.77, outn 30.57, outp 30.19, sn 19.01, snb 11.77, sp 18.27, spb 11.49, tail 39.53, xn 19.73, xp 19.65.
 
-Extracted capacitance per net, RC corner lrlc (fF, coupling counted on both nets): VDD 24.45, VSS 164.39, clk 23.83, dn 17.47, dp 16.95, inn 12.68, inp 12.68, outn 22.56, outp 22.04, sn 9.70, sp 10.21, tail 25.68, xn 20.01, xp 20.18.
+Extracted capacitance per net, RC corner lrlc (fF, coupling counted on both nets): VDD 26.92, VSS 156.58, clk 12.64, dn 19.80, dp 19.79, inn 12.77, inp 12.82, outn 22.81, outp 22.70, sn 13.00, snb 8.26, sp 12.81, spb 8.21, tail 30.09, xn 14.14, xp 14.10.
 
-Extracted capacitance per net, RC corner nom (fF, coupling counted on both nets): VDD 25.89, VSS 179.48, clk 26.90, dn 19.39, dp 18.70, inn 14.38, inp 14.42, outn 24.96, outp 24.65, sn 10.88, sp 11.23, tail 27.42, xn 21.77, xp 21.86.
+Extracted capacitance per net, RC corner nom (fF, coupling counted on both nets): VDD 28.56, VSS 170.74, clk 14.22, dn 21.38, dp 21.44, inn 14.14, inp 14.18, outn 24.63, outp 24.46, sn 14.90, snb 9.32, sp 14.58, spb 9.22, tail 32.02, xn 15.55, xp 15.50.
 
 <!-- end of figures -->
 
+## Before and after issue 6 (comparator hardened)
+
+Before: the one-row floorplan of issue 5 (53.9 x 15.9 um) with its circuit (input pair 16 um a
+side at L 0.3, tail 4, latch 2, hold-latch overwrite by NMOS only, dn/dp reset), measured with
+today's benches (a worktree at the issue-5 commit with the present `bench/` and spec table);
+after: the figures above. rcx with each corner's own RC extraction.
+
+| figure | corner | before sch | before rcx | after sch | after rcx |
+|---|---|---|---|---|---|
+| tres, worst over Vcm 0.85/0.9/0.95 V (ns) | tt | 0.403 | 1.026 | 0.301 | 0.615 |
+| | ss | 0.482 | 1.485 (UNMET) | 0.367 | 0.896 (28 % margin) |
+| | ff | 0.342 | 0.795 | 0.253 | 0.477 |
+| | ss 125 C 1.71 V | - | 1.409 | 0.366 | 0.868 |
+| | ss -40 C 1.71 V | - | 1.861 | 0.461 | 1.163 |
+| | fs -40 C 1.71 V | - | no figure (decisions lost at 0.85 V) | 0.411 | 1.032 |
+| tres at ss per Vcm 0.85 / 0.9 / 0.95 V (ns) | ss | 0.482 / 0.430 / 0.401 | 1.485 / 1.285 / 1.180 | 0.367 / 0.334 / 0.318 | 0.896 / 0.812 / 0.773 |
+| lost decisions (of 30) | signoff corners | 0 | 0 | 0 | 0 |
+| | fs -40 C 1.71 V | - | 4 | 0 | 0 |
+| supply current, +-1 mV (uA) | tt | 19.6 | 43.5 | 21.4 | 41.6 |
+| | ss | 19.6 | 49.0 (2 % margin) | 21.1 | 45.9 (8 % margin) |
+| | ff | 19.6 | 41.8 | 21.8 | 40.8 |
+| | ss 125 C 1.89 V | - | 56.0 | 25.1 | 53.4 (stretch, misses 50) |
+| kickback, peak over the other paths' slices (mV) | tt | 1.33 | 1.13 | 4.58 | 3.76 |
+| | ss | 1.21 | 0.89 | 4.05 | 3.12 |
+| | ff | 1.46 | 1.28 | 5.08 | 4.31 |
+| threshold shift on the 1 kOhm + 0.5 pF source (mV) | tt | 0 | 0.90 | 0 | 0 |
+| | ss | 0 | 0.83 | 0 | 0.025 |
+| | ff | 0 | 0.85 | 0 | 0 |
+| clock-pin load (fF, rising-edge charge / VDD) | tt | 12.9 | 42.8 | 17.1 | 31.5 |
+| | ss | 12.6 | 51.0 | 16.7 | 35.2 |
+| offset, \|mean\| + 3 sigma (mV) | tt | 11.2 | 6.7 | 8.5 | 13.3 |
+
+Extracted capacitance per net (fF, nominal / hrhc; coupling counted on both nets):
+
+| net | before | after |
+|---|---|---|
+| xn, xp (latch nodes) | 21.8 / 27.9 | 15.6 / 19.7 |
+| dn, dp | 19.4 / 24.9 | 21.4 / 27.3 |
+| outn, outp | 25.0 / 30.5 | 24.6 / 30.6 |
+| sn, sp | 10.9 / 13.4 | 14.9 / 19.0 |
+| clk | 26.9 / 34.8 | 14.2 / 18.3 |
+| tail | 27.4 / 33.9 | 32.0 / 39.5 |
+
+What moved it: the latch nodes lost 29 % of their capacitance (their taps span 16 um instead
+of 39, and their risers drop straight from the top row into the top of the channel); the
+output stage pulls both outputs at once; the L 0.15 input pair and the larger tail keep the integration phase fast
+at the low end of the common-mode window. dn/dp carry more capacitance than before (the larger
+input pair's stripes and the risers from the top row), which the missing dn/dp reset more than
+pays for in current. The threshold shift on the source is gone because every pair of nets now
+couples equally to clk and to the other half (mirror-image tracks, the input straps side by
+side, the wide tail track). The kickback is larger: without the dn/dp reset the drain nodes are
+recharged through the latch NMOS, the loser's side later than the winner's, and the larger
+input pair couples that difference to the inputs; a symmetric slow dn/dp reset (L 0.5) brought
+it to 0.45-0.5 mV on the schematic but cost 8 uA at ss, above the 50 uA budget. The kick row's
+limit (10 mV, its reason in the spec table) is what the loop can absorb; the transistor
+modulator's SNDR row will confirm it.
+
 Benches (`bench/`), each one ngspice run in its own folder; all take VDD and temperature from the
 corner file `flow/sim.sh` writes from the spec table, and end with `comparator_conditions.inc`,
-which reports the supply, clock period and high time, and the load the run really used
+which reports the supply, clock period and high time, the load, the input common mode and the
+source impedance the run really used
 (`flow/check_conditions.tcl` holds them against the table):
 
 - `tb_comparator_tres`: clock 100 MHz, high one slice (1.25 ns at 50 %), 50 ps edges; 10 fF on
@@ -383,11 +554,25 @@ which reports the supply, clock period and high time, and the load the run reall
   each read 9.9 ns after its clock edge: lost when the held outp - outn is not beyond 0.9 VDD
   with the input's sign. The figure is the count over the 30 decisions; INFO lines give the
   count and the worst held swing per common mode. Where small decisions are lost the ramp's two
-  switch points spread apart (up to +1.6 / -1.4 mV at fs, -40 C, 1.71 V, Vcm 0.85 V); their
-  mean is still the threshold.
-- `tb_comparator_idd`: average VDD current over 10 periods, decision toggling every period
-  (+-10 mV), 10 fF loads. The clock's own drive is not in VDD (it belongs to the phase
-  generator).
+  switch points spread apart (up to +1.6 / -1.4 mV at fs, -40 C, 1.71 V, Vcm 0.85 V on the
+  layout before issue 6); their mean is still the threshold.
+- `tb_comparator_idd`: average VDD current over 10 periods, decision toggling every period at
+  +-1 mV about the netlist's own threshold (found first with a 0.1 mV-per-clock ramp), 10 fF
+  loads; +-10 mV is printed beside it (INFO). 1 mV is the worse case: the latch lingers near
+  metastability and conducts from VDD to ground meanwhile. The clock's own drive is not in VDD
+  (it belongs to the phase generator); the load the clock pin presents to it is printed as
+  `INFO comp.cclk_fF` (the charge the clock source delivers per rising edge, over the edge and
+  the high phase, / VDD) and `INFO comp.cclk_fall_fF` (the charge it takes back per falling
+  edge / VDD).
+- `tb_comparator_kick`: the comparator on the integrator stand-in (1 kOhm + 0.5 pF per input,
+  `comparator_source.inc`), with a reference copy of the same netlist on the ideal source in the
+  same analysis. Step 1 ramps the source +-5 mV at 0.05 mV per clock: comp.kickvth = |threshold
+  on the network - threshold on the ideal source|. Step 2 holds the source at the network's
+  threshold +1, -1, +1 mV: comp.kick = the largest |(v(inp) - v(inn)) - the same network's without a
+  comparator| (a replica beside it: a step of the source is no kickback) over the other paths'
+  slices (rising edge + Ts/K to the next rising edge - 0.1 ns), the worse decision; INFO lines
+  give each decision's value, the peak over the next path's slice alone, the residual at the
+  next path's edge and the error left before this comparator's own next edge.
 - `tb_comparator_offset`: 20 Monte Carlo samples (`setseed 1`, `mc_source` before each); per
   sample a +-40 mV ramp up and down at 1 mV per clock, threshold = mean of the two switch points
   (resolution +-0.5 mV).
@@ -397,48 +582,55 @@ Cross-check benches (the same quantity another way; tolerances in the spec table
 - `tb_comparator_tres_xc`: at each common mode (high to low), threshold by bisection on a
   DC-held input (after a + and after a - decision), each polarity in its own transient after the
   opposite decision, end point = the later single-ended output within 5 % of its rail. It reads
-  3.0-3.5 % above the first bench by construction (both outputs within 5 % of the rails implies
+  2.6-2.7 % above the first bench at tt by construction (both outputs within 5 % of the rails implies
   |outp - outn| >= 0.9 VDD).
 - `tb_comparator_lost_xc`: at each common mode (high to low), threshold by bisection (8
   halvings of +-10 mV, after a + and after a - decision), then threshold +10 -1 +1 -1 +1 -10 +1
   -1 +1 -1 mV with the input changing 2.5 ns before each edge; a decision counts as written when
   the sign-true outp - outn stays beyond 0.9 VDD over the whole second half of its period. It
-  counted the same as the first bench where decisions are lost (4 at fs, -40 C, 1.71 V, rcx; 15
-  on the planted weak-overwrite fault).
-- `tb_comparator_idd_xc`: charge drawn from VDD (`integ`) over 16 whole periods at another
-  offset, the input toggling in the opposite order.
+  counted the same as the first bench where decisions are lost (4 at fs, -40 C, 1.71 V, rcx on
+  the layout before issue 6; 15 on the planted weak-overwrite fault).
+- `tb_comparator_idd_xc`: threshold by bisection (after a + and after a - decision), then the
+  charge drawn from VDD (`integ`) over 16 whole periods at another offset, the input toggling
+  +-1 mV in the opposite order (a repeating pwl scaled by a VCVS).
+- `tb_comparator_kick_xc`: both thresholds by bisection on DC-held sources (to 10 uV); the
+  kickback not from node voltages but from the comparator's pin currents (0 V sources) and the
+  network's element values, solving C dv/dt = (vsrc - v)/R - ipin per input with `integ`; one
+  transient per decision; the window from the clock's falling edge to 0.1 ns before its next
+  rising edge.
 - `tb_comparator_offset_xc`: per-sample bisection of a DC-held input to 0.08 mV, from a known
   previous decision each way (`updown_mV` shows the comparator's memory: < 0.2 mV). It draws the
   same Monte Carlo samples as the ramp bench; per sample the two agree within 0.5 mV.
 
 ## Margins and what to watch
 
-- **Unmet: tres at ss with its own hrhc extraction** reads 1.49 ns against 1.25, worst at the
-  low end of the common-mode window (Vcm 0.85 V; 1.28 ns at 0.9 V, 1.18 ns at 0.95 V; 1.24 ns at
-  0.85 V with the nominal extraction, +20 %); the hot, low-supply stretch line (ss, 125 C,
-  1.71 V, hrhc) is 1.41 ns. Before the window was widened (Vcm 0.9 V only) the ss/hrhc line read
-  1.29 ns. The cause is wiring: the one-row floorplan's risers and met2 channel put about 20-28 fF
-  on each latch node, so tres rises 2.5-3x from schematic to layout. The layout rework
-  (two-row floorplan, shorter latch nets) is issue 6; the line stays in `spec/unmet.md` until
-  then.
-- **Lost decisions at the cold, low-supply stretch corners.** No decision is lost at any corner
-  and common mode but one: at fs, -40 C, 1.71 V with hrhc wiring and Vcm 0.85 V
-  four of the eight 1 mV decisions stay at the previous, opposite value: a 1 mV step is written
-  only from +1.6 / -1.4 mV (the ramp's switch points), so tres has no figure there. At ss, -40 C,
-  1.71 V the same point writes 1 mV with 0.2 mV to spare (switch points +-0.8 mV) and takes
-  1.86 ns. Both are the layout's latch-node wiring again: the schematic writes every decision at
-  both corners (tres 0.54-0.56 ns).
-- The extracted layout's systematic threshold moves with the common mode, most at ff/lrlc:
-  -0.65, -0.95, -1.25 mV at Vcm 0.85, 0.9, 0.95 V (tt: +0.05, -0.05, -0.25 mV).
-- Supply current at ss/hrhc is 47 uA against the 50 uA budget (5.9 % margin; 41 uA with nominal
-  RC): the same wiring capacitance, charged every cycle. It has the same cure.
-- The RC corner moves ff the other way: lrlc makes tres 8 % faster and idd 5 % lower than
-  nominal RC.
+- **tres at ss with its own hrhc extraction** is 0.896 ns at Vcm 0.85 V (28 % margin; 0.812 ns
+  at 0.9 V, 0.773 ns at 0.95 V; 0.757 ns with the nominal extraction, so the ss corner's wiring
+  costs +18 %). The slowest stretch line is ss, -40 C, 1.71 V: 1.163 ns (7 % margin), then fs,
+  -40 C, 1.71 V: 1.032 ns. The common mode matters most at the cold, slow corners: the input
+  pair's overdrive shrinks with Vcm.
+- **Supply current** at ss/hrhc is 45.9 uA against the 50 uA budget (8 % margin) at +-1 mV
+  toggling, 44.2 uA at +-10 mV; the stretch line ss, 125 C, 1.89 V reads 53.4 uA and misses the
+  budget (it gates nothing). Most of the current is wiring capacitance charged every cycle: the
+  schematic draws 21 uA. Per 10 fF added on both nodes of a pair the current grows by 4.5 uA
+  (xn/xp), 3.0 (dn/dp), 2.6 (snb/spb), 1.9 (sn/sp) and 1.8 uA (outn/outp) (measured at ss/hrhc by
+  adding capacitors to an extracted netlist while the layout was being reworked).
+- **Kickback** is 3.1-5.1 mV over the other paths' slices, against a 10 mV limit set by what the
+  loop absorbs (spec table). The threshold shift it causes on the source is 0-0.025 mV (0.5 mV
+  limit). The kick follows the latch reset (the next path's slice); the residual left before this
+  comparator's own next edge is about 1 uV.
+- The extracted layout's systematic threshold is within 0.55 mV at every signoff corner and
+  common mode (largest at ss/hrhc: -0.35, -0.45, -0.55 mV at Vcm 0.85, 0.9, 0.95 V); it was -1.25
+  mV at ff/lrlc before issue 6.
+- Offset on the extracted layout (13.3 mV, |mean| + 3 sigma) is above the schematic's (8.5 mV);
+  before issue 6 it was the other way round (6.7 against 11.2 mV). The two draw different
+  samples: the extracted netlist has one device per finger, so mismatch is drawn per finger,
+  where the schematic draws one value per multi-finger device. Which the kit's mismatch model
+  intends is not settled here; both lines gate (34 % margin on rcx).
 - The 10 fF output load stands in for the path network, which does not exist yet; its real load
-  will replace it. tres and lost decisions are measured over the common-mode window
-  0.85-0.95 V (the integrator's output common mode 0.9 V +- 50 mV, issue 6's window; the hand
-  analysis has not set another); supply current and offset are measured at 0.9 V only.
-- Offset on the extracted layout (6.7 mV, |mean| + 3 sigma) is below the schematic's (11.2 mV).
-  The two draw different samples: the extracted netlist has one device per finger, so mismatch
-  is drawn per finger, where the schematic draws one value per multi-finger device. Which of
-  the two the kit's mismatch model intends is not settled here; both lines gate.
+  will replace it. tres and lost decisions are measured over the common-mode window 0.85-0.95 V
+  (the integrator's output common mode 0.9 V +- 50 mV, issue 6's window; the hand analysis has
+  not set another); supply current, kickback and offset at 0.9 V only.
+- The brief's latch-width fault ("latch widths cut so that Tcomp exceeds Ts/K") cannot be planted
+  on the schematic: with M3..M6 all at the minimum 0.42 um the schematic still resolves in
+  0.39 ns (tt) / 0.53 ns (ss); the starved-tail fault stands in for it.

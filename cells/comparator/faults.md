@@ -18,7 +18,7 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 |-------|------|---------|---------|------|--------|
 | met1 spacing 0.135 um (one grid step under m1.2) beside the cell | drc | comparator_drc_spacing_cut.mag | - | - | magic FAIL .*met1\.2.*klayout FAIL .*m1\.2 |
 | clock and an input swapped on the tail and an input device | lvs | comparator_swap_clk_inp.spice | -2 +2 | - | lvs comparator: FAIL |
-| latch device W one grid step narrower (2 -> 1.995 um) | lvs | comparator_w_step.spice | -1 +1 | - | lvs comparator: FAIL.*property errors |
+| latch device W one grid step narrower (4 -> 3.995 um) | lvs | comparator_w_step.spice | -1 +1 | - | lvs comparator: FAIL.*property errors |
 | latch device L one grid step longer (0.15 -> 0.155 um) | lvs | comparator_l_step.spice | -1 +1 | - | lvs comparator: FAIL.*property errors |
 | input device with 2 fingers instead of 4 at the same total W | lvs | comparator_nf_changed.spice | -1 +1 | - | lvs comparator: FAIL |
 | reset device missing | lvs | comparator_missing_device.spice | -1 +0 | - | lvs comparator: FAIL |
@@ -26,6 +26,6 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 | R+C netlist without its parasitics | rcx | - | - | strip_rc nom | rcx_nom comparator: FAIL no parasitic resistor; no capacitance on |
 | R+C netlist that lost a device | rcx | - | - | drop_device nom | rcx_nom comparator: FAIL sky130_fd_pr__.*total W |
 | nominal extraction handed over as the ss corner's hrhc | rcx | - | - | wrong_style:hrhc nom | rcx_hrhc comparator: FAIL extracted in style ngspice\(\), not ngspice\(hrhc\) |
-| tail starved (W 4 -> 0.42, L 0.15 -> 0.55): too slow | spec | comparator_slow_tail.spice | -2 +2 | tb_comparator_tres tt sch comp.tres | FAIL |
+| tail starved (W 6 -> 0.42, L 0.15 -> 0.55): too slow | spec | comparator_slow_tail.spice | -2 +2 | tb_comparator_tres tt sch comp.tres | FAIL |
 | hold-latch overwrite devices M19/M20 weak (W 4 -> 1 um, nf 2 -> 1): the held decision is never overwritten | spec | comparator_weak_overwrite.spice | -2 +2 | tb_comparator_lost tt sch comp.lost | FAIL |
 | 1 fF from clk to inp (asymmetric clock coupling): threshold shift on the integrator's 1 kOhm + 0.5 pF source | spec | comparator_kick_clk_inp.spice | -0 +1 | tb_comparator_kick tt sch comp.kickvth | FAIL |
