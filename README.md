@@ -41,7 +41,7 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `spec/unmet.md` | the unmet list: binding figures not yet met, each with its reason (CI prints it; it only shrinks) |
 | `cells/<cell>/` | one folder per cell: `xschem/` schematic and symbol, `layout/<cell>.tcl` (Magic script that draws it), `mag/` (the generated layout, committed as a small view), `bench/` (ngspice benches and their cross-checks), `faults.md` (the cell's planted faults: fault, gate, expected verdict), `datasheet.md` |
 | `flow/cell.mk` | the one Makefile pattern every cell uses (included by `Makefile` with `CELL=`) |
-| `flow/layout_lib.tcl` | layout procs shared by cells: kit-generator placement, risers, met2 channel, guard ring, taps |
+| `flow/layout_lib.tcl` | layout procs shared by cells: two rows of kit-generated devices facing one met2 channel (placement, straps, risers and their clearance check, tracks, shared slots, shields, guard ring, taps) |
 | `flow/magic_steps.tcl`, `magic.sh` | Magic batch steps: layout, DRC + GDS, LVS extraction, R+C extraction per RC corner |
 | `flow/drc.sh`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates, the xschem netlister, one ngspice run at a corner of the spec table, the kit check |
 | `flow/lvs_fingers.tcl`, `lvs_setup.tcl` | LVS finger by finger with exact W and L (the kit's netgen setup merges fingers, ignores nf and allows 1 %) |
