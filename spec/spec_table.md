@@ -76,6 +76,6 @@ bench that tolerance would expose.
 | comp.tres | tb_comparator_tres_xc | tt | sch rcx | 0.1 | a factor of 2 either way (48 % or 107 % off); the clock's falling edge taken for its rising (1.25 ns off: 122-310 % at tt); a wrong decision in either bench prints no figure; the best common mode reported for the worst (Vcm 0.95 V reads 15 % (sch) and 19 % (rcx) below 0.85 V at tt); not the better polarity reported for the worse, which differ by < 0.5 % at tt. Measured: the second bench reads 3.5 % (sch) and 3.0 % (rcx) higher by construction (both outputs within 5 % of their rails; it was 3.6-3.9 % at Vcm 0.9 V alone), worst Vcm 0.85 V in both; the two thresholds agree within 0.04 mV at every Vcm |
 | comp.lost | tb_comparator_lost_xc | tt | sch rcx | 0.25 | a count of the written decisions reported for the lost ones (30 for 0); a factor of 2 either way (100 % or 50 % off; against a first count of 0 any other count fails): both run 10 decisions per Vcm, 8 of 1 mV, and agree where decisions are lost (measured: 4 and 4 at fs_n40C_1v71 rcx, 15 and 15 on the planted weak-overwrite fault, 0 and 0 at tt); not a first bench that can never see a loss, since both read 0 at tt: the planted weak-overwrite fault (cells/comparator/faults.md) catches that |
 | comp.idd | tb_comparator_idd_xc | tt | sch rcx | 0.02 | a factor of 2; a sign slip (negative current: 200 % off); an input that stops toggling (-38 % at 1 mV, sch and rcx); a window holding only the static current; the +/-10 mV current reported for the +/-1 mV one (-3.5 % sch, -5 % rcx at tt); each bench finds the threshold itself (ramp, bisection), and the two agreed within 0.1 % |
-| comp.kick | tb_comparator_kick_xc | tt | sch rcx | 0.1 | a factor of 2 (50 % or 100 % off); one input's single-ended kick reported for the differential (+102 % sch, +80 % rcx at tt); the residual at the next path's edge alone (-99.9 % sch, -98 % rcx); a source step counted as kickback (the first bench measures against a replica of the network without a comparator, the second from the comparator's own pin current); not the comparator's own slice included, nor the next path's slice alone: on this design the largest kick lies in the next path's slice (measured: equal to 0.1 %) |
+| comp.kick | tb_comparator_kick_xc | tt | sch rcx | 0.1 | a factor of 2 (50 % or 100 % off); one input's single-ended kick reported for the differential (+102 % sch, +80 % rcx at tt); the residual at the next path's edge alone (-99.9 % sch, -98 % rcx); a source step counted as kickback (the first bench measures against a replica of the network without a comparator, the second from the comparator's own pin current); not the comparator's own slice included, nor the next path's slice alone: on this design the largest kick lies in the next path's slice (the two peaks agree within 0.2 %) |
 | comp.kickvth | tb_comparator_kick_xc | tt | sch rcx | 0.1 + 0.1 mV | a factor of 2 at tt rcx (0.9 mV: 0.45 off against 0.19 allowed); both DUTs on the same source (0 against 0.9). On sch the shift is 0 by symmetry in both benches, where a relative tolerance means nothing: the 0.1 mV floor covers the ramp's resolution of a difference of two thresholds (0.05 mV) and the bisection's (0.01 mV) |
 | comp.offset | tb_comparator_offset_xc | tt | sch rcx | 0.1 | a factor of 2; sigma or 2 sigma reported for 3 sigma (-60 %, -30 %); not a one-direction ramp error here (-4 to +8 %: this comparator has < 0.2 mV of memory, shown per sample by the second bench's updown_mV); the two draw the same Monte Carlo samples and agreed within 0.5 mV per sample |
