@@ -6,7 +6,9 @@
 #   write  replace the block with the figures of RUNS (default runs/); nothing else in the file
 #          changes (make CELL=<cell> datasheet, by hand after a sign-off, like `views`)
 #   check  the committed block must hold the same spec lines, cross-checks and gate verdicts as RUNS, each
-#          value within 1 % (bench values may move in their last digit with the host's libm);
+#          value within 1 % plus the absolute floor of the row's cross-check where it has one (a figure
+#          zero by design moves by its resolution between runs: Magic's extraction is not bit-identical;
+#          bench values may also move in their last digit with the host's libm);
 #          exits 1 on a stale datasheet, 2 on bad input.
 
 proc die {msg} { puts stderr "datasheet: error: $msg"; exit 2 }
@@ -82,12 +84,21 @@ proc rows {lines} {
 }
 set have [rows [lrange $lines $i0 $i1]]
 set want [rows $new]
+# a row whose figure is zero by design on some view carries an absolute floor in its cross-check
+# (the measurement's resolution, in the row's unit): a figure moves by that much from run to
+# run (Magic's extraction is not bit-identical between runs), so the floor widens the 1 % band
+if {[catch {exec tclsh $repo/flow/check_spec.tcl -lines $cell} xl]} { die "spec checker: $xl" }
+set floor {}
+foreach l [split $xl \n] {
+    if {[lindex $l 0] eq "xc" && [llength $l] >= 7} { dict set floor [lindex $l 1] [lindex $l 6] }
+}
 set why {}
 dict for {k v} $want {
     if {![dict exists $have $k]} { lappend why "$k: not in the datasheet"; continue }
     lassign $v x st; lassign [dict get $have $k] y hst
     if {$st ne $hst} { lappend why "$k: status $hst in the datasheet, $st now" }
-    if {[string is double -strict $x] && (![string is double -strict $y] || abs($x - $y) > 0.01 * max(abs($x), abs($y)))} {
+    set fl [expr {[dict exists $floor [lindex $k 1]] ? [dict get $floor [lindex $k 1]] : 0}]
+    if {[string is double -strict $x] && (![string is double -strict $y] || abs($x - $y) > 0.01 * max(abs($x), abs($y)) + $fl)} {
         lappend why "$k: $y in the datasheet, $x now"
     }
 }

@@ -207,6 +207,12 @@ run datasheet_rejects_stale_figure expect_fail 1 'datasheet comparator: STALE' b
     mkdir -p '$T/stale' && cp -r runs/comparator '$T/stale/' &&
     sed -i 's/^comp.tres \([0-9.]*\)/comp.tres 1\1/' '$T/stale/comparator/tb_comparator_tres-tt-sch/results.txt' &&
     tclsh flow/datasheet.tcl check comparator '$T/stale'"
+# the floor of a zero-by-design row (comp.kickvth: 0.1 mV) must not hide a real change
+run datasheet_rejects_stale_floor_row expect_fail 1 'comp.kickvth tt rcx: 0 in the datasheet, 0.2 now' bash -c "
+    mkdir -p '$T/stale_floor' && cp -r runs/comparator '$T/stale_floor/' &&
+    sed -i 's/^comp.kickvth [0-9.]*/comp.kickvth 0.2/' '$T/stale_floor/comparator/tb_comparator_kick-tt-rcx/results.txt' &&
+    grep -q '^comp.kickvth 0.2' '$T/stale_floor/comparator/tb_comparator_kick-tt-rcx/results.txt' &&
+    tclsh flow/datasheet.tcl check comparator '$T/stale_floor'"
 
 echo "== the sign-off verdict counts only the cells' own runs (planted faults above stay out)"
 run signoff_verdict_after_faults tclsh flow/check_spec.tcl -gates
