@@ -330,12 +330,11 @@ foreach id $xcs {
         set a [list $bench $id $c $v]; set b [list $xb $id $c $v]
         if {[info exists R($a)] && [info exists R($b)]} {
             set d [expr {$R($b) - $R($a)}]
-            set rel [expr {$R($a) != 0 ? abs($d) / abs($R($a)) : ($d == 0 ? 0 : 1e9)}]
             # allowed: tol x |first|, plus the row's absolute floor where it has one
             set lim [expr {$tol * abs($R($a)) + $atol}]
             set ok [expr {abs($d) <= $lim}]
             # against a first value of 0 a relative difference means nothing: none printed
-            set pct [expr {$R($a) != 0 ? " ([format %.1f [expr {100.0 * $rel}]] %)" : ""}]
+            set pct [expr {$R($a) != 0 ? " ([format %.1f [expr {100.0 * abs($d) / abs($R($a))}]] %)" : ""}]
             set txt "| $id | $c | $v | [format %.4g $R($a)] $unit | [format %.4g $R($b)] $unit | [format %+.3g $d] $unit$pct | $tols |"
         } else {
             set ok 0

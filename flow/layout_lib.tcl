@@ -127,27 +127,47 @@ proc lay::shift {inst dx dy} {
 
 # Place a row: a list of groups {kind {inst model w l nf side gate {stripe nets} ...}}, kind sub
 # or well, left to right from x0, GAP between devices and GAPW between groups of different kinds.
-# Returns a list of {kind x1 x2} spans (drawn extents of each group).
+# Returns the groups as placed, {kind {inst ...}} each; lay::span gives a group's extent wherever
+# its devices have moved since.
 proc lay::place_row {groups row x0 yref workdir} {
     variable GAP; variable GAPW
-    set spans {}
+    set placed {}
     set x $x0
     set prev ""
     foreach grp $groups {
         lassign $grp kind devs
         if {$kind ni {sub well}} { error "layout: group kind '$kind' is not sub or well" }
         if {$prev ne ""} { set x [expr {$x + ($prev eq $kind ? $GAP : $GAPW)}] }
-        set x1 $x
-        set first 1
+        set members {}
         foreach {i m w l nf sd g s} $devs {
-            if {!$first} { set x [expr {$x + $GAP}] }
+            if {[llength $members]} { set x [expr {$x + $GAP}] }
             set x [place $i $m $w $l $nf $row $x $yref $g $s $workdir $sd]
-            set first 0
+            lappend members $i
         }
-        lappend spans [list $kind $x1 $x]
+        lappend placed [list $kind $members]
         set prev $kind
     }
-    return $spans
+    return $placed
+}
+
+# Drawn extent {x1 x2} of a set of placed devices (a group, a row)
+proc lay::span {insts} {
+    variable dev
+    return [list [tcl::mathfunc::min {*}[lmap i $insts {set dev($i,xmin)}]] [tcl::mathfunc::max {*}[lmap i $insts {set dev($i,xmax)}]]]
+}
+
+# Move the devices of left by -5 and those of right by +5 units at a time until the risers of the
+# devices in check meet no other net's (lay::plan, lay::conflicts); more than limit units apart
+# is an error naming what. Returns how far each side moved.
+proc lay::spread {left right check limit what rail_list ytrack_list {pairs {}}} {
+    set d 0
+    while {[llength [conflicts [plan $rail_list $ytrack_list $pairs $check]]]} {
+        foreach i $left { shift $i -5 0 }
+        foreach i $right { shift $i 5 0 }
+        incr d 5
+        if {$d > $limit} { error "layout: $what" }
+    }
+    return $d
 }
 
 # Tap strip (diffusion + licon + li + mcon + met1) on a horizontal (y1 = y2) or vertical (x1 = x2)

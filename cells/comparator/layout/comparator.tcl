@@ -97,16 +97,15 @@ cellname rename (UNNAMED) comparator
 load comparator
 
 # rows: the bottom one at its final height, the top one hung from y = 0 for now, then centred
-set ispans [lay::place_row $bottom b $x0 $y_diff $outdir]
-set iinsts $lay::insts
-set lspans [lay::place_row $bottom_left b $x0 $y_diff $outdir]
-set linsts [lrange $lay::insts [llength $iinsts] end]
-set n0 [llength $lay::insts]
-set rspans [lay::place_row $bottom_right b $x0 $y_diff $outdir]
-set rinsts [lrange $lay::insts $n0 end]
-set n0 [llength $lay::insts]
-set tspans [lay::place_row $top t $x0 0 $outdir]
-set tinsts [lrange $lay::insts $n0 end]
+set igroups [lay::place_row $bottom b $x0 $y_diff $outdir]
+set lgroups [lay::place_row $bottom_left b $x0 $y_diff $outdir]
+set rgroups [lay::place_row $bottom_right b $x0 $y_diff $outdir]
+set tgroups [lay::place_row $top t $x0 0 $outdir]
+proc members {groups} { concat {*}[lmap g $groups {lindex $g 1}] }
+set iinsts [members $igroups]
+set linsts [members $lgroups]
+set rinsts [members $rgroups]
+set tinsts [members $tgroups]
 # mirror axes: the top row's between M5 and M6, the input stage's between M2A and M2B
 set axt [expr {($lay::dev(M5,xmax) + $lay::dev(M6,xmin)) / 2}]
 set axb [expr {($lay::dev(M2A,xmax) + $lay::dev(M2B,xmin)) / 2}]
@@ -128,8 +127,6 @@ set ytlo [tcl::mathfunc::min {*}[lmap i $tinsts {set lay::dev($i,ylo)}]]
 set dyt [expr {$ylast + 32 + 60 - $ytlo}]
 foreach i $iinsts { if {$dxb} { lay::shift $i $dxb 0 } }
 foreach i $tinsts { lay::shift $i $dxt $dyt }
-set ispans [lmap s $ispans {lassign $s k a b; list $k [expr {$a+$dxb}] [expr {$b+$dxb}]}]
-set tspans [lmap s $tspans {lassign $s k a b; list $k [expr {$a+$dxt}] [expr {$b+$dxt}]}]
 set y_tdiff $dyt                        ;# diffusion top of the top row
 set y_ttap  [expr {$y_tdiff + 201}]     ;# top tap strips' centre line
 set y_ring2 [expr {$y_ttap + 218}]      ;# top guard-ring centre line
@@ -139,73 +136,51 @@ set rails [list b,VSS [expr {$y_ring + 29}] t,VSS [expr {$y_ring2 - 29}] t,VDD [
 # channel: spread the top row's halves apart about the axis until no top riser meets a bottom one
 set tl [lmap i $tinsts {expr {$lay::dev($i,xmax) <= $xc ? $i : [continue]}}]
 set tr [lmap i $tinsts {expr {$lay::dev($i,xmin) >= $xc ? $i : [continue]}}]
-set d 0
-while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts $iinsts]]]]} {
-    foreach i $tl { lay::shift $i -5 0 }
-    foreach i $tr { lay::shift $i 5 0 }
-    incr d 5
-    if {$d > 2000} { error "layout: no spread of the top row clears the input stage's risers" }
-}
+set d [lay::spread $tl $tr [concat $tinsts $iinsts] 2000 "no spread of the top row clears the input stage's risers" $rails [array get ytr] $pairs]
 puts "LAYOUT top-row spread [expr {2 * $d}]"
-set tspans [lmap s $tspans {lassign $s k a b; list $k [expr {$a + ($b <= $xc ? -$d : ($a >= $xc ? $d : -$d))}] [expr {$b + ($a >= $xc ? $d : ($b <= $xc ? -$d : $d))}]}]
 # the tail devices' clock risers climb past the dn/dp tracks, which the top row's dn/dp risers
 # reach from above: move M0A out (and M0B mirrored) until its riser clears every one of them
-set d 0
-while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts M0A M0B]]]]} {
-    lay::shift M0A -5 0
-    lay::shift M0B 5 0
-    incr d 5
-    if {$d > 2000} { error "layout: no room for the tail devices' clock risers" }
-}
-set ispans [lmap s $ispans {lassign $s k a b; list $k [expr {$a-$d}] [expr {$b+$d}]}]
+lay::spread M0A M0B [concat $tinsts M0A M0B] 2000 "no room for the tail devices' clock risers" $rails [array get ytr] $pairs
 # the output stage's NMOS beside the input stage, mirror images of each other, moved outwards
 # until none of their risers meets one of the top row's (their nets use tracks both rows reach)
-set dl [expr {[lindex $ispans 0 1] - $lay::GAP - [lindex $lspans end 2]}]
-set dr [expr {[lindex $ispans end 2] + $lay::GAP - $x0}]
+lassign [lay::span $iinsts] ix1 ix2
+set dl [expr {$ix1 - $lay::GAP - [lindex [lay::span $linsts] 1]}]
 foreach i $linsts { lay::shift $i $dl 0 }
-foreach i $rinsts { lay::shift $i $dr 0 }
-set d 0
-while {[llength [lay::conflicts [lay::plan $rails [array get ytr] $pairs [concat $tinsts $linsts $rinsts M0A M0B]]]]} {
-    foreach i $linsts { lay::shift $i -5 0 }
-    foreach i $rinsts { lay::shift $i 5 0 }
-    incr d 5
-    if {$d > 4000} { error "layout: no placement of the output NMOS clears the top row's risers" }
-}
-set lspans [lmap s $lspans {lassign $s k a b; list $k [expr {$a + $dl - $d}] [expr {$b + $dl - $d}]}]
-set rspans [lmap s $rspans {lassign $s k a b; list $k [expr {$a + $dr + $d}] [expr {$b + $dr + $d}]}]
-set bspans [concat $lspans $ispans $rspans]
+foreach i $rinsts { lay::shift $i [expr {$ix2 + $lay::GAP - $x0}] 0 }
+lay::spread $linsts $rinsts [concat $tinsts $linsts $rinsts M0A M0B] 4000 "no placement of the output NMOS clears the top row's risers" $rails [array get ytr] $pairs
 
-set xlo [tcl::mathfunc::min {*}[lmap i $lay::insts {set lay::dev($i,xmin)}]]
-set xhi [tcl::mathfunc::max {*}[lmap i $lay::insts {set lay::dev($i,xmax)}]]
+lassign [lay::span $lay::insts] xlo xhi
 set xl [expr {$xlo - 100 - 41 - 160}]   ;# guard ring, left centre line (room for the input pins)
 set xr [expr {$xhi + 100 + 41 + 160}]
 lay::guard_ring $xl $y_ring $xr $y_ring2
 
 # tap strips: bottom p-taps under the input stage; top: p-taps over the NMOS groups, n-taps (VDD)
 # inside the well over the PMOS group
-foreach sp $bspans {
-    lassign $sp kind x1 x2
+foreach g [concat $lgroups $igroups $rgroups] {
+    lassign [lay::span [lindex $g 1]] x1 x2
     lay::tap_strip psub [expr {$x1 + 50}] $y_tap [expr {$x2 - 50}] $y_tap
 }
-foreach sp $tspans {
-    lassign $sp kind x1 x2
+set xw {}                               ;# the wells' spans
+foreach g $tgroups {
+    lassign $g kind insts
+    lassign [lay::span $insts] x1 x2
     if {$kind eq "well"} {
-        set wlo [tcl::mathfunc::min {*}[lmap i $tinsts {expr {$lay::dev($i,xmin) >= $x1 && $lay::dev($i,xmax) <= $x2 ? $lay::dev($i,ylo) : 1e9}}]]
+        set wlo [tcl::mathfunc::min {*}[lmap i $insts {set lay::dev($i,ylo)}]]
         set h [expr {$lay::GAPW / 2}]
         lay::paint_box nwell [expr {$x1 - $h}] [expr {int($wlo) - 40}] [expr {$x2 + $h}] [expr {$y_ttap + 41 + 36}]
         lay::tap_strip nsub $x1 $y_ttap $x2 $y_ttap
         set x_vdd [expr {($x1 + $x2) / 2}]
+        lappend xw [list $x1 $x2]
     } else {
         lay::tap_strip psub [expr {$x1 + 50}] $y_ttap [expr {$x2 - 50}] $y_ttap
     }
 }
 
-lay::route [list b,VSS [expr {$y_ring + 29}] t,VSS [expr {$y_ring2 - 29}] t,VDD [expr {$y_ttap - 29}]] [array get ytr] $pairs
+lay::route $rails [array get ytr] $pairs
 lay::check_columns
 # the wells' n-tap strips are one VDD: a met2 strap along them (over the p-tap strips between),
 # landed on each strip by a via1 at its first and last x clear of every riser; the via's met1
 # pad lies along the strip, inside its height
-set xw [lmap sp $tspans {lassign $sp kind x1 x2; if {$kind eq "well"} {list $x1 $x2} else continue}]
 if {[llength $xw] > 1} {
     proc clear_at {x y} { foreach c $lay::cols { lassign $c n cx lo hi; if {abs($cx - $x) < 23 + 28 + 32 && $lo < $y + 26 + 28 && $hi > $y - 26 - 28} { return 0 } }; return 1 }
     set vx {}
