@@ -1,10 +1,12 @@
 # umkd1s -- top Makefile.
-#   make            sign-off of every cell (DRC, LVS, benches on schematic and R+C extraction at
+#   make            sign-off of every block (DRC, LVS, benches on schematic and R+C extraction at
 #                   every corner the spec table names) and the spec table; fails on any miss
 #   make test       the test suite (gates, benches, checker and the planted-fault tests)
-#   make CELL=<cell> <step>   one step of one cell: netlist layout drc lvs rcx sim check signoff views
+#   make CELL=<block> <step>  one step of one block: netlist layout drc lvs rcx sim check signoff views
+#                   datasheet (a behavioural block has no layout: its drc, lvs, rcx do nothing)
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-CELLS := comparator
+# the built blocks of the spec table's Blocks table (cells and the behavioural reference)
+CELLS := $(shell tclsh $(ROOT)/flow/check_spec.tcl -info blocks 2>/dev/null | awk '$$3 != "-" { print $$1 }')
 NPROC := $(shell nproc 2>/dev/null || echo 2)
 ifeq ($(filter -j%,$(MAKEFLAGS)),)
 MAKEFLAGS += -j$(NPROC)

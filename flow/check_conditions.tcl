@@ -5,7 +5,8 @@
 #   corner   conditions.txt (what flow/sim.sh was given) names the corner's device section, RC
 #            style, temperature and supply;
 #   lib      the corner file the bench includes (corner.spice, or corner_mm.spice for mismatch)
-#            loads the corner's section (its _mm twin), sets .temp and .param vsup to the table's,
+#            loads the corner's section (its _mm twin; none at a behavioural corner), sets .temp
+#            and .param vsup to the table's,
 #            and no other deck file in the folder loads a .lib or sets .temp (no bench overrides);
 #   temp     every "Doing analysis at TEMP = " ngspice printed is the corner's temperature;
 #   vdd      the supply the circuit saw (COND vdd, the mean of v(vdd)) and the clock's swing
@@ -15,8 +16,9 @@
 #   load     COND cload_* (each output's load) are the Benches table's load;
 #   vcm      the COND vcm lines (input common mode of each analysis) are the table's vcm list;
 #   source   COND rsrc_* / csrc_* (source impedance per input) are the table's, none if ideal;
-#   netlist  dut.spice is the view's netlist: the schematic's simulation netlist, or for rcx the
-#            extraction of the corner's own RC style (runs/<cell>/rcx_<rc>/), whose gate passed.
+#   netlist  dut.spice is the view's netlist: the schematic's simulation netlist (for a behav view,
+#            the behavioural model), or for rcx the extraction of the corner's own RC style
+#            (runs/<cell>/rcx_<rc>/), whose gate passed.
 # Prints | run | check | status | detail | (with -quiet 1 only the mismatches) and a summary line;
 # exits 1 on any mismatch or missing run, 2 on bad input.
 
@@ -97,10 +99,13 @@ foreach cell $cells {
         set inc [lsort -unique $inc]
         if {[llength $inc] != 1} { lappend why "the bench must include exactly one of corner.spice, corner_mm.spice (found: [expr {[llength $inc] ? $inc : "none"}])" } else {
             set cf [file join $d [lindex $inc 0]]
-            set sect [expr {[lindex $inc 0] eq "corner_mm.spice" ? "${dev}_mm" : $dev}]
+            set sect [expr {$dev eq "-" ? "none" : [lindex $inc 0] eq "corner_mm.spice" ? "${dev}_mm" : $dev}]
             if {![file readable $cf]} { lappend why "no [lindex $inc 0]" } else {
                 set t [slurp $cf]
-                if {![regexp -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $t -> lib got] || $got ne $sect} { lappend why "[lindex $inc 0] loads section '[expr {[info exists got] ? $got : "?"}]', not '$sect'" }
+                if {$dev eq "-"} {
+                    # a behavioural corner loads no device models
+                    if {[regexp -line {^\.lib\s.*$} $t line]} { lappend why "[lindex $inc 0] loads '$line' at a behavioural corner" }
+                } elseif {![regexp -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $t -> lib got] || $got ne $sect} { lappend why "[lindex $inc 0] loads section '[expr {[info exists got] ? $got : "?"}]', not '$sect'" }
                 if {![regexp -line {^\.temp\s+(\S+)\s*$} $t -> got] || $got != $temp} { lappend why "[lindex $inc 0] sets .temp '[expr {[info exists got] ? $got : "?"}]', not $temp" }
                 if {![regexp -line {^\.param\s+vsup=(\S+)\s*$} $t -> got] || $got != $vdd} { lappend why "[lindex $inc 0] sets vsup '[expr {[info exists got] ? $got : "?"}]', not $vdd" }
             }
@@ -170,7 +175,7 @@ foreach cell $cells {
         verdict $run source [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : [expr {[llength $seen] ? [join $seen ", "] : "ideal source"}]}]
 
         # netlist: the view's own netlist, for rcx the corner's own RC extraction
-        set want [expr {$v eq "sch" ? [file join $opt(-runs) $cell netlist ${cell}_sim.spice] : [file join $opt(-runs) $cell rcx_$rc ${cell}_rcx.spice]}]
+        set want [expr {$v in {sch behav} ? [file join $opt(-runs) $cell netlist ${cell}_sim.spice] : [file join $opt(-runs) $cell rcx_$rc ${cell}_rcx.spice]}]
         set why {}
         if {![file readable $d/dut.spice]} { lappend why "no dut.spice" } elseif {![file readable $want]} { lappend why "no $want" } elseif {[slurp $d/dut.spice] ne [slurp $want]} {
             lappend why "dut.spice is not [file tail [file dirname $want]]/[file tail $want]"
@@ -182,7 +187,7 @@ foreach cell $cells {
             set gf [file join $opt(-runs) $cell rcx_$rc rcx.gate]
             if {![file readable $gf] || ![regexp "^rcx_$rc PASS" [slurp $gf]]} { lappend why "the rcx_$rc gate did not pass ($gf)" }
         }
-        verdict $run netlist [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : ($v eq "sch" ? "schematic netlist" : "R+C extraction rcx_$rc")}]
+        verdict $run netlist [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : ($v eq "sch" ? "schematic netlist" : $v eq "behav" ? "behavioural model" : "R+C extraction rcx_$rc")}]
     }
 }
 if {$nrun == 0} { die "no run matches (-block '$opt(-block)' -run '$opt(-run)')" }

@@ -7,7 +7,8 @@
 #            "<bench> <corner> <view> <rc>" a line (rc: extraction style of the view, - for sch)
 #    or: tclsh flow/check_spec.tcl ?-spec FILE? -corner NAME     a corner's conditions:
 #            "<device> <rc> <temp> <vdd> <role>"
-#    or: tclsh flow/check_spec.tcl ?-spec FILE? -info rows|benches   the Rows or Benches table
+#    or: tclsh flow/check_spec.tcl ?-spec FILE? -info rows|benches|blocks   the Rows, Benches or
+#            Blocks table
 #    or: tclsh flow/check_spec.tcl ?-spec FILE? -lines BLOCK|*   every line the table defines:
 #            "spec <id> <corner> <view> <op> <limit> <gating 0|1>" and
 #            "xc <id> <xbench> <corner> <view> <tol> <atol>"  (the generated limit-edge tests read these)
@@ -41,6 +42,24 @@ proc read_table {file head ncol} {
     return $rows
 }
 
+# --- blocks: where each block lives and how it is signed off. kind `cell`: schematic and layout,
+# views sch and rcx, gates DRC, LVS and rcx; kind `behav`: a behavioural model, view behav, no
+# layout. folder `-`: not built yet (its rows print, nothing is run for it, its binding lines
+# stand in the unmet list)
+set blocks_all {}
+foreach r [read_table $opt(-spec) "| block |" 4] {
+    lassign $r n cells
+    lassign $cells bn kind folder what
+    set where "$opt(-spec):$n: block '$bn'"
+    if {$bn eq "" || [info exists BK($bn)] || [string match *-* $bn]} { die "$where: empty, duplicate or contains '-'" }
+    if {$kind ni {cell behav}} { die "$where: kind '$kind' not cell or behav" }
+    if {$folder ne "-" && ![file isdirectory [file join $repo $folder]]} { die "$where: folder '$folder' does not exist (give - while the block is not built)" }
+    set BK($bn) [list $kind $folder]
+    lappend blocks_all $bn
+}
+proc built {b} { return [expr {[lindex $::BK($b) 1] ne "-"}] }
+proc views_of_kind {kind} { return [expr {$kind eq "behav" ? {behav} : {sch rcx}}] }
+
 # --- conditions: every corner a row may name
 set corners_all {}
 foreach r [read_table $opt(-spec) "| corner |" 8] {
@@ -48,11 +67,13 @@ foreach r [read_table $opt(-spec) "| corner |" 8] {
     lassign $cells cn dev rc temp vdd cviews role why
     set where "$opt(-spec):$n: corner '$cn'"
     if {$cn eq "" || [info exists K($cn)] || [string match *-* $cn]} { die "$where: empty, duplicate or contains '-'" }
-    if {$dev ni {tt ss ff sf fs}} { die "$where: device section '$dev' not tt ss ff sf fs" }
-    if {$rc ni {nom hrhc lrlc hrlc lrhc}} { die "$where: rc '$rc' not nom hrhc lrlc hrlc lrhc" }
+    # a behavioural corner (views behav) has no device section and no wiring: - and -
+    if {$dev ni {tt ss ff sf fs -}} { die "$where: device section '$dev' not tt ss ff sf fs (or - for a behavioural corner)" }
+    if {$rc ni {nom hrhc lrlc hrlc lrhc -}} { die "$where: rc '$rc' not nom hrhc lrlc hrlc lrhc (or - for a behavioural corner)" }
     if {![string is double -strict $temp] || $temp < -55 || $temp > 150} { die "$where: temp '$temp' not a number in -55..150" }
     if {![string is double -strict $vdd] || $vdd <= 0 || $vdd > 1.98} { die "$where: vdd '$vdd' not a number in 0..1.98" }
-    if {![llength $cviews] || [llength [lsearch -all -inline -not -regexp $cviews {^(sch|rcx)$}]]} { die "$where: views '$cviews' not sch and/or rcx" }
+    if {![llength $cviews] || [llength [lsearch -all -inline -not -regexp $cviews {^(sch|rcx|behav)$}]]} { die "$where: views '$cviews' not sch, rcx or behav" }
+    if {("behav" in $cviews && $cviews ne "behav") || ($cviews eq "behav") != ($dev eq "-") || ($dev eq "-") != ($rc eq "-")} { die "$where: a behavioural corner has views behav alone, device - and rc -; a device corner has neither" }
     if {$role ni {signoff stretch rcref}} { die "$where: role '$role' not signoff stretch rcref" }
     set K($cn) [list $dev $rc $temp $vdd $cviews $role]
     lappend corners_all $cn
@@ -99,7 +120,14 @@ foreach r [read_table $opt(-spec) "| id |" 12] {
     if {![info exists BC($bench)]} { die "$where: bench '$bench' has no line in the Benches table" }
     if {![llength $corners] || ![llength $views]} { die "$where: empty corners or views" }
     foreach c $corners { if {![info exists K($c)]} { die "$where: corner '$c' is not in the Conditions table" } }
-    foreach v $views { if {$v ni {sch rcx}} { die "$where: view '$v' not sch or rcx" } }
+    if {![info exists BK($block)]} { die "$where: block '$block' is not in the Blocks table" }
+    set kv [views_of_kind [lindex $BK($block) 0]]
+    foreach v $views { if {$v ni $kv} { die "$where: view '$v' is not a view of a [lindex $BK($block) 0] block ([join $kv {, }])" } }
+    # a corner the row names must be measured on one of the row's views at least (a behavioural
+    # corner serves a behav row, a device corner a cell row)
+    foreach c $corners {
+        if {![llength [lmap v $views {expr {$v in [lindex $K($c) 4] ? $v : [continue]}}]]} { die "$where: corner '$c' has none of the row's views ($views)" }
+    }
     set S($id) [list $bench $kind $op $limit $unit $corners $views $brief]
     lappend blocks $block
     set B($id) $block
@@ -117,15 +145,16 @@ foreach r [read_table $opt(-spec) "| row | xbench |" 6] {
     if {$xb eq [lindex $S($id) 0] || [string match *-* $xb]} { die "$where: xbench '$xb' is the row's own bench or contains '-'" }
     if {![info exists BC($xb)]} { die "$where: bench '$xb' has no line in the Benches table" }
     # tol: "<fraction>" or "<fraction> + <floor> <unit>": an absolute floor in the row's own unit,
-    # for a figure that is zero by design on some view (a relative tolerance means nothing at 0)
+    # for a figure that is zero by design on some view (a relative tolerance means nothing at 0),
+    # or for a figure in dB, whose agreement is a difference in dB ("0 + 1 dB": fraction 0)
     set atol 0
     if {[regexp {^(\S+)\s*\+\s*(\S+)\s+(\S+)$} $tol -> tol atol aunit]} {
         if {![string is double -strict $atol] || $atol <= 0} { die "$where: absolute floor '$atol' not a positive number" }
         if {$aunit ne [lindex $S($id) 4]} { die "$where: absolute floor in '$aunit', not the row's unit '[lindex $S($id) 4]'" }
     }
-    if {![string is double -strict $tol] || $tol <= 0 || $tol >= 1} { die "$where: tol '$tol' not a fraction in (0, 1)" }
+    if {![string is double -strict $tol] || $tol < 0 || $tol >= 1 || ($tol == 0 && $atol == 0)} { die "$where: tol '$tol' not a fraction in (0, 1), nor 0 with an absolute floor" }
     foreach c $corners { if {![info exists K($c)]} { die "$where: corner '$c' is not in the Conditions table" } }
-    foreach v $views { if {$v ni {sch rcx}} { die "$where: view '$v' not sch or rcx" } }
+    foreach v $views { if {$v ni [lindex $S($id) 6]} { die "$where: view '$v' is not one of the row's views ([lindex $S($id) 6])" } }
     set X($id) [list $xb $corners $views $tol $atol]
     lappend xcs $id
 }
@@ -143,6 +172,7 @@ proc gating {id c} { return [expr {[lindex $::S($id) 1] eq "binding" && [lindex 
 # cell Makefile builds its simulation and extraction targets from this: the table is the only list)
 if {$opt(-runlist) ne ""} {
     set seen {}
+    if {[info exists BK($opt(-runlist))] && ![built $opt(-runlist)]} { exit 0 }   ;# nothing runs for a block not built
     foreach id $spec {
         if {$B($id) ne $opt(-runlist)} continue
         lassign $S($id) bench - - - - corners views
@@ -160,14 +190,16 @@ if {$opt(-runlist) ne ""} {
     exit 0
 }
 
-# -info rows|benches: the validated tables for other tools: "<id> <block> <bench>" a row, or
+# -info rows|benches|blocks: the validated tables for other tools: "<id> <block> <bench>" a row,
 # "<bench> <tclk> <thigh> <cload> {<vcm>...} <rsrc> <csrc>" a bench (ns, ns, fF, V, ohm, fF; - where
-# a bench has none), each line a Tcl list
+# a bench has none), or "<block> <kind> <folder>" a block (folder - while not built), each line a
+# Tcl list
 if {$opt(-info) ne ""} {
     switch -- $opt(-info) {
         rows    { foreach id $spec { puts "$id $B($id) [lindex $S($id) 0]" } }
         benches { foreach b [lsort [array names BC]] { puts [list $b {*}[lrange $BC($b) 0 5]] } }
-        default { die "-info '$opt(-info)': not rows or benches" }
+        blocks  { foreach b $blocks_all { puts "$b [join $BK($b)]" } }
+        default { die "-info '$opt(-info)': not rows, benches or blocks" }
     }
     exit 0
 }
@@ -269,7 +301,7 @@ foreach id $spec {
         if {![gating $id $c]} {
             # stretch rows, and lines at stretch / rcref corners, are reported but never gate CI
             set tag [expr {$kind eq "stretch" ? "stretch" : [lindex $K($c) 5]}]
-            set st [expr {$ok ? "PASS" : ($val eq "missing" ? "missing ($tag)" : "MISS ($tag)")}]
+            set st [expr {$ok ? "PASS" : ($val ne "missing" ? "MISS ($tag)" : ([built $B($id)] ? "missing ($tag)" : "not built ($tag)"))}]
         } elseif {[unmet_match $id $c $v]} {
             # The unmet list may only shrink: a listed line that passes is a failure until
             # someone deletes its entry.
@@ -351,9 +383,11 @@ if {[llength $xl]} {
 }
 
 puts ""
-if {![llength $unmet]} { puts "Unmet list: empty" } else {
+# the unmet list, as far as it concerns the rows shown (with -block or -rows, only theirs)
+set shown [lmap u $unmet {expr {[keep_row [lindex $u 0]] ? $u : [continue]}}]
+if {![llength $unmet]} { puts "Unmet list: empty" } elseif {![llength $shown]} { puts "Unmet list: no entry for the rows shown ([llength $unmet] for other rows)" } else {
     puts "Unmet list (spec/unmet.md):"
-    foreach u $unmet {
+    foreach u $shown {
         lassign $u id c v why
         set now {}
         foreach k [lsort [array names ST $id,*]] {
@@ -367,10 +401,10 @@ if {![llength $unmet]} { puts "Unmet list: empty" } else {
 foreach e $errs { puts "error: $e" }
 
 # Gate files (<runs>/<cell>/<step>/<gate>.gate: DRC, LVS, rcx per RC corner) are per cell; a FAIL
-# there blocks like a spec FAIL, and so does a sign-off gate that never ran for a cell the spec
-# table names (one rcx gate per RC corner its runs use).
+# there blocks like a spec FAIL, and so does a sign-off gate that never ran for a built cell the
+# spec table names (one rcx gate per RC corner its runs use).
 if {$opt(-gates)} {
-    puts "\n| cell | gate | status | detail |\n|---|---|---|---|"
+    set gl {}
     set seen {}
     foreach gf [lsort [concat {*}[lmap d $celldirs {glob -nocomplain -types f $d/*/*.gate}]]] {
         set cell [file tail [file dirname [file dirname $gf]]]
@@ -385,11 +419,13 @@ if {$opt(-gates)} {
             lappend seen $cell,$g
             incr nl
             if {$s eq "PASS"} { incr np } else { incr nf }
-            puts "| $cell | $g | $s | [string map {| \\|} [string trim $d]] |"
+            lappend gl "| $cell | $g | $s | [string map {| \\|} [string trim $d]] |"
         }
         close $f
     }
     foreach cell [expr {$opt(-block) ne "" ? [list $opt(-block)] : [lsort -unique $blocks]}] {
+        # only a built cell has a layout: a behavioural block and a block not built have no gate
+        if {![info exists BK($cell)] || ![built $cell] || [lindex $BK($cell) 0] ne "cell"} continue
         set want {drc_magic drc_klayout lvs}
         foreach id $spec {
             if {$B($id) ne $cell} continue
@@ -399,9 +435,11 @@ if {$opt(-gates)} {
             }
         }
         foreach g $want {
-            if {"$cell,$g" ni $seen} { incr nl; incr nf; puts "| $cell | $g | FAIL | never ran (no $g gate under $opt(-runs)/$cell) |" }
+            if {"$cell,$g" ni $seen} { incr nl; incr nf; lappend gl "| $cell | $g | FAIL | never ran (no $g gate under $opt(-runs)/$cell) |" }
         }
     }
+    # a behavioural block has no gate: no table
+    if {[llength $gl]} { puts "\n| cell | gate | status | detail |\n|---|---|---|---|"; foreach l $gl { puts $l } }
 }
 
 # N counts every printed line (spec, cross-check and gate); P and F likewise.

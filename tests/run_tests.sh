@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# run_tests.sh -- `make test`: the sign-off of every cell (gates, benches at every corner and view
-# of the spec table, spec checker) and the tests that prove each gate can fail:
+# run_tests.sh -- `make test`: the sign-off of every built block of the spec table (gates, benches at
+# every corner and view of the spec table, spec checker; the behavioural reference's benches) and
+# the tests that prove each gate can fail:
 #   - kit and bad input: a missing or unknown kit ("nokit"), unknown corner, missing files;
 #   - conditions: every run measured at the spec table's VDD, temperature, clock, load, device
 #     section and RC extraction (flow/check_conditions.tcl), and planted mismatches caught;
@@ -9,7 +10,9 @@
 #     copies of the checker must be caught by that test;
 #   - DRC rule edges: one grid step under a rule fails both decks, exactly at it passes both
 #     (tests/cases/drc_edges/edges.md);
-#   - planted faults every cell declares in cells/<cell>/faults.md (DRC, LVS, rcx, spec);
+#   - the SNDR procedure: known answers within 0.3 dB (and planted procedure bugs caught), no
+#     figure from a short, aborted or mid-transition record;
+#   - planted faults every block declares in its folder's faults.md (DRC, LVS, rcx, spec);
 #   - RC corners: the extractions are ordered (hrhc > nom > lrlc in total R and C);
 #   - the committed views and datasheet figures are the ones this run produced.
 # Everything is written below runs/tests/. Ends with a plain line "N passed, N failed"; exits
@@ -21,7 +24,15 @@ CASES=$ROOT/tests/cases
 T=$ROOT/runs/tests                # every test writes below here, never into a source folder
 rm -rf "$T"; mkdir -p "$T"
 pass=0; fail=0; failed=()
-CELLS=$(cd cells && ls -d */ | tr -d /)
+# the built blocks of the spec table's Blocks table: name, kind (cell | behav) and folder
+declare -A KIND FOLDER
+CELLS=""; LAYCELLS=""
+while read -r b k f; do
+    [ "$f" = - ] && continue
+    KIND[$b]=$k; FOLDER[$b]=$f; CELLS="$CELLS $b"
+    [ "$k" = cell ] && LAYCELLS="$LAYCELLS $b"
+done < <(tclsh flow/check_spec.tcl -info blocks)
+[ -n "$CELLS" ] || { echo "run_tests: the spec table's Blocks table names no built block"; exit 2; }
 
 # run NAME CMD...: a test passes when CMD exits 0; its output goes to $T/NAME.log
 run() {
@@ -73,21 +84,29 @@ run nokit_unknown_kit   expect_fail nz '^nokit: unknown kit' env PDK=nokit bash 
 run nokit_in_sim        expect_fail 3 '^nokit: ' env PDK_ROOT= bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice tt sch x.spice "$T/x"
 run bad_corner          expect_fail 2 "unknown corner 'xx'" bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice xx sch x.spice "$T/x"
 run bad_bench_file      expect_fail 2 'bench not found: .*no_such_bench' bash flow/sim.sh no_such_bench.spice tt sch x.spice "$T/x"
-run bad_cell            expect_fail nz 'CELL=no_such_cell: no schematic' make --no-print-directory CELL=no_such_cell drc
+run bad_cell            expect_fail nz 'CELL=no_such_cell: no such block' make --no-print-directory CELL=no_such_cell drc
+run unbuilt_block       expect_fail nz 'CELL=opamp: block not built' make --no-print-directory CELL=opamp sim
+run behav_view_at_device_corner expect_fail 2 "view 'behav' at corner 'tt'" bash flow/sim.sh reference/bench/tb_ref_k16.spice tt behav x.spice "$T/x"
+run sch_view_at_behav_corner    expect_fail 2 "view 'sch' at corner 'behav'" bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice behav sch x.spice "$T/x"
 run bad_rc_corner       expect_fail 2 "unknown RC corner 'xx'" tclsh flow/rcx_gate.tcl x.spice y.spice comparator "$T/x" xx
 run bad_spec_table      expect_fail 2 "op '=<' not <= or >=" bash -c "sed 's/| binding | <= | 1.25 |/| binding | =< | 1.25 |/' spec/spec_table.md > '$T/bad_spec.md' && tclsh flow/check_spec.tcl -spec '$T/bad_spec.md'"
 run bad_spec_corner     expect_fail 2 "corner 'tx' is not in the Conditions table" bash -c "sed 's/| tt ss ff ss_125C_1v71/| tx ss ff ss_125C_1v71/' spec/spec_table.md > '$T/bad_corner.md' && tclsh flow/check_spec.tcl -spec '$T/bad_corner.md'"
 run bad_xc_floor_unit   expect_fail 2 "absolute floor in 'uA', not the row's unit 'mV'" bash -c "sed 's/| 0.1 + 0.1 mV |/| 0.1 + 0.1 uA |/' spec/spec_table.md > '$T/bad_floor.md' && tclsh flow/check_spec.tcl -spec '$T/bad_floor.md'"
+run bad_spec_block      expect_fail 2 "row 'ref.snr_k16': block 'refx' is not in the Blocks table" bash -c "sed 's/| ref.snr_k16 | reference |/| ref.snr_k16 | refx |/' spec/spec_table.md > '$T/bad_block.md' && tclsh flow/check_spec.tcl -spec '$T/bad_block.md'"
+run bad_spec_behav_view expect_fail 2 "row 'ref.snr_k16': view 'sch' is not a view of a behav block" bash -c "sed '/^| ref.snr_k16 |/s/| behav | behav | - |/| behav | sch | - |/' spec/spec_table.md > '$T/bad_bview.md' && tclsh flow/check_spec.tcl -spec '$T/bad_bview.md'"
+run bad_block_folder    expect_fail 2 "block 'opamp': folder 'cells/opamp' does not exist" bash -c "sed 's/| opamp | cell | - |/| opamp | cell | cells\\/opamp |/' spec/spec_table.md > '$T/bad_folder.md' && tclsh flow/check_spec.tcl -spec '$T/bad_folder.md'"
+run bad_xc_zero_tol     expect_fail 2 "tol '0' not a fraction in \\(0, 1\\), nor 0 with an absolute floor" bash -c "sed '/^| ref.snr_k16 | tb_ref_k16_xc/s/| 0 + 1 dB |/| 0 |/' spec/spec_table.md > '$T/bad_tol.md' && tclsh flow/check_spec.tcl -spec '$T/bad_tol.md'"
 # a flow never overwrites a committed source: every step writes below runs/
-run sources_untouched_before bash -c "git status --porcelain -- cells spec flow tests > '$T/status_before.txt'; echo ok"
+run sources_untouched_before bash -c "git status --porcelain -- cells reference spec flow tests > '$T/status_before.txt'; echo ok"
 
 echo "== sign-off of every cell (gates + benches + spec table)"
 for c in $CELLS; do
     run "signoff_$c" make --no-print-directory CELL=$c signoff
     sed -n '/^| row |/,/^check_spec:/p' "$T/signoff_$c.log"
 done
-echo "-- the unmet list (spec/unmet.md)"
-sed -n '/^| row |/,$p' spec/unmet.md
+echo "-- the whole spec table: every row of the brief, UNMET where its block is not built, and the unmet list"
+run spec_table_all tclsh flow/check_spec.tcl -gates
+sed -n '/^| row |/,/^check_spec:/p' "$T/spec_table_all.log"
 
 echo "== conditions: every run at the spec table's VDD, temperature, clock, load, corner and RC extraction"
 for c in $CELLS; do
@@ -114,6 +133,66 @@ run conditions_rejects_doubled_load expect_fail 1 '\| tb_comparator_idd-tt-sch \
     sed -i 's/^Cp outp 0 10f\$/Cp outp 0 20f/' '$T/cond_plant/load/comparator_core.inc' &&
     bash flow/sim.sh '$T/cond_plant/load/tb_comparator_idd.spice' tt sch runs/comparator/netlist/comparator_sim.spice '$P/tb_comparator_idd-tt-sch' &&
     tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-tt-sch"
+# the behavioural reference: a copy of a finished run whose corner file loads device models (a
+# behavioural corner has none), and one whose comparator clock ran at half the period
+R=$T/cond_plant_ref/runs/reference
+mkdir -p "$R" && ln -s "$ROOT/runs/reference/netlist" "$R/netlist"
+run conditions_rejects_lib_at_behav_corner expect_fail 1 '\| tb_ref_k16-behav-behav \| lib \| FAIL \| corner.spice loads .*at a behavioural corner' bash -c "
+    cp -r runs/reference/tb_ref_k16-behav-behav '$R/' &&
+    echo '.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt' >> '$R/tb_ref_k16-behav-behav/corner.spice' &&
+    tclsh flow/check_conditions.tcl -runs '$T/cond_plant_ref/runs' -block reference -run tb_ref_k16-behav-behav"
+run conditions_rejects_ref_clock expect_fail 1 '\| tb_ref_k16_xc-behav-behav \| clock \| FAIL \| tclk 5 ns, not 10 ns' bash -c "
+    cp -r runs/reference/tb_ref_k16_xc-behav-behav '$R/' &&
+    sed -i 's/^COND tclk .*/COND tclk 5e-09/' '$R/tb_ref_k16_xc-behav-behav/ngspice.log' &&
+    tclsh flow/check_conditions.tcl -runs '$T/cond_plant_ref/runs' -block reference -run tb_ref_k16_xc-behav-behav"
+
+echo "== SNDR procedure: known answers, no figure from a bad record, the second computation"
+# a run folder with the procedures and the reference's read, as flow/sim.sh would make it
+S=$T/sndr; mkdir -p "$S"
+cp flow/*.inc reference/bench/*.inc "$CASES/sndr_known_answer.spice" "$CASES/sndr_no_figure.spice" "$S/"
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$S/.spiceinit"
+# known_answer DIR: every KNOWN figure within 0.3 dB of its analytic value (dBFS within 0.01 dB),
+# all ten of them present
+known_answer() {
+    (cd "$1" && ngspice -b sndr_known_answer.spice > known.log 2>&1)
+    grep -E '^(KNOWN|SNDR|MOVSUM)' "$1/known.log"
+    awk '$1 == "KNOWN" && $4 == "expected" { n++; d = $5 - $7; if (d < 0) d = -d; tol = ($3 == "dbfs") ? 0.01 : 0.3;
+            if (d > tol) { bad++; print "off by " d " dB (tol " tol "): " $0 } }
+         END { if (n != 10) { print n + 0 " KNOWN figures, expected 10"; exit 1 } exit bad > 0 }' "$1/known.log"
+}
+run sndr_known_answer known_answer "$S"
+# the known answer must catch a wrong filter: the path sum applied once (sinc, resampled at fs)
+mkdir -p "$S/sinc1" && cp "$S"/* "$S/.spiceinit" "$S/sinc1/" 2>/dev/null
+sed -i 's/let sd_out = sd_out + (sd_k - sd_i) \* sd_b\[1, sd_n\] + sd_i \* sd_b\[0, sd_n - 1\]/let sd_out = sd_out + sd_b[1, sd_n]/' "$S/sinc1/sndr.inc"
+run sndr_known_answer_catches_sinc1 bash -c "
+    ! cmp -s flow/sndr.inc '$S/sinc1/sndr.inc' || { echo 'the planted filter bug did not apply'; exit 1; }
+    $(declare -f known_answer); ! known_answer '$S/sinc1'"
+# and the second computation counting the harmonics as noise (its SNR would read its SNDR)
+mkdir -p "$S/noharm" && cp "$S"/* "$S/.spiceinit" "$S/noharm/" 2>/dev/null
+sed -i 's/let ms_harm = ms_harm + ms_p\[ms_h \* ms_bin\]/let ms_harm = ms_harm/' "$S/noharm/sndr_movsum.inc"
+run sndr_known_answer_catches_harmonics bash -c "
+    ! cmp -s flow/sndr_movsum.inc '$S/noharm/sndr_movsum.inc' || { echo 'the planted harmonic bug did not apply'; exit 1; }
+    $(declare -f known_answer); ! known_answer '$S/noharm'"
+# a short record, a value between the levels, a run that stopped half-way: no figure; the same
+# run to its end: a figure from both computations
+run sndr_no_figure bash -c "
+    cd '$S' && ngspice -b sndr_no_figure.spice > nofig.log 2>&1; grep -E '^(NOFIG|SNDR|MOVSUM)' nofig.log
+    for c in short midlevel stream_short stream_midlevel run_half run_half_xc; do
+        grep -q \"^NOFIG \$c ok 0\$\" nofig.log || { echo \"case \$c: expected ok 0\"; exit 1; }
+    done
+    [ \$(grep -c ': no figure: ' nofig.log) -eq 6 ] || { echo 'expected 6 no-figure lines'; exit 1; }
+    grep -q '^NOFIG full ok 1\$' nofig.log && grep -q '^NOFIG full_xc ok 1\$' nofig.log || { echo 'the full run gave no figure'; exit 1; }"
+# a reference bench whose run stops short prints no RESULT, so the checker finds the row missing
+mkdir -p "$S/short_run"
+run sndr_short_run_no_result bash -c "
+    sed 's/^let rd_tstop = (rd_n0 + rd_n + 3) \* rd_ts\$/let rd_tstop = (rd_n0 + rd_n \/ 2) * rd_ts/' reference/bench/ref_run.inc > '$S/short_run/ref_run.inc'
+    ! cmp -s reference/bench/ref_run.inc '$S/short_run/ref_run.inc' || { echo 'the planted short run did not apply'; exit 1; }
+    mkdir -p '$S/short_run/bench' && cp reference/bench/* '$S/short_run/bench/' && cp '$S/short_run/ref_run.inc' '$S/short_run/bench/'
+    bash flow/sim.sh '$S/short_run/bench/tb_ref_k16.spice' behav behav runs/reference/netlist/reference_sim.spice '$S/short_run/runs/reference/tb_ref_k16-behav-behav'
+    grep -E 'no figure|RESULT' '$S/short_run/runs/reference/tb_ref_k16-behav-behav/ngspice.log'
+    [ ! -s '$S/short_run/runs/reference/tb_ref_k16-behav-behav/results.txt' ] || { echo 'a short run gave a result'; exit 1; }
+    res=\$(tclsh flow/check_spec.tcl -runs '$S/short_run/runs' -rows ref.snr_k16); echo \"\$res\"
+    grep -qE '^\| ref.snr_k16 \| behav \| behav \| missing \|' <<< \"\$res\""
 
 echo "== limits: one step past every limit fails, one step inside passes (generated from the table)"
 run limit_edges_spec_table tclsh tests/limit_edges.tcl "$T/limit_edges/spec_table"
@@ -147,9 +226,9 @@ while IFS=$'\t' read -r case rule value expect mre kre; do
     fi
 done < <(md "$CASES/drc_edges/edges.md" "| case |" 6)
 
-echo "== planted faults: each gate must reject its fault (cells/<cell>/faults.md)"
+echo "== planted faults: each gate must reject its fault (<block folder>/faults.md)"
 for c in $CELLS; do
-    [ -f "cells/$c/faults.md" ] || { run "faults_listed_$c" bash -c "echo 'cells/$c/faults.md: no planted faults declared'; exit 1"; continue; }
+    [ -f "${FOLDER[$c]}/faults.md" ] || { run "faults_listed_$c" bash -c "echo '${FOLDER[$c]}/faults.md: no planted faults declared'; exit 1"; continue; }
     N=runs/$c/netlist
     k=0
     while IFS=$'\t' read -r what gate fixture planted args expect; do
@@ -168,25 +247,25 @@ for c in $CELLS; do
             strip_rc)     grep -vE '^[RC]' "$src/${c}_rcx.spice" > "$out/${c}_rcx.spice"; grc=$rc ;;
             drop_device)  sed '0,/^X/{/^X/d}' "$src/${c}_rcx.spice" > "$out/${c}_rcx.spice"; grc=$rc ;;
             wrong_style:*) cp "$src/${c}_rcx.spice" "$out/"; grc=${mut#wrong_style:} ;;
-            *) echo "cells/$c/faults.md: unknown rcx mutation '$mut'"; grc=bad ;;
+            *) echo "${FOLDER[$c]}/faults.md: unknown rcx mutation '$mut'"; grc=bad ;;
             esac
             run "$name" expect_fail 1 "$expect" tclsh flow/rcx_gate.tcl "$out/${c}_rcx.spice" "$N/$c.spice" "$c" "$out" "$grc" ;;
         spec)
             bench=$1 corner=$2 view=$3 row=$4
             run "${name}_fresh" fresh "$CASES/$fixture" "$N/${c}_sim.spice" "$planted"
             run "$name" bash -c "
-                bash flow/sim.sh cells/$c/bench/$bench.spice $corner $view '$CASES/$fixture' '$out/runs/$c/$bench-$corner-$view' &&
+                bash flow/sim.sh ${FOLDER[$c]}/bench/$bench.spice $corner $view '$CASES/$fixture' '$out/runs/$c/$bench-$corner-$view' &&
                 res=\$(tclsh flow/check_spec.tcl -runs '$out/runs' -rows $row -corners $corner -views $view); rc=\$?; echo \"\$res\";
                 [ \$rc -eq 1 ] && grep -qE '^\| $row \| $corner \| $view \| .*\| $expect \|\$' <<< \"\$res\"" ;;
         *)
-            run "$name" bash -c "echo 'cells/$c/faults.md: fault \"$what\": unknown gate \"$gate\" (drc lvs rcx spec)'; exit 1" ;;
+            run "$name" bash -c "echo '${FOLDER[$c]}/faults.md: fault \"$what\": unknown gate \"$gate\" (drc lvs rcx spec)'; exit 1" ;;
         esac
-    done < <(md "cells/$c/faults.md" "| fault |" 6)
-    [ $k -gt 0 ] || run "faults_listed_$c" bash -c "echo 'cells/$c/faults.md lists no fault'; exit 1"
+    done < <(md "${FOLDER[$c]}/faults.md" "| fault |" 6)
+    [ $k -gt 0 ] || run "faults_listed_$c" bash -c "echo '${FOLDER[$c]}/faults.md lists no fault'; exit 1"
 done
 
 echo "== RC corners: hrhc carries more R and C than nominal, lrlc less"
-for c in $CELLS; do
+for c in $LAYCELLS; do
     run "rc_corners_ordered_$c" bash -c "
         for rc in lrlc nom hrhc; do f=runs/$c/rcx_\$rc/rcx_totals.txt; [ -f \$f ] || { echo \"no \$f\"; exit 1; }; echo \"\$rc \$(tr '\n' ' ' < \$f)\"; done > '$T/rc_$c.txt'; cat '$T/rc_$c.txt'
         awk '{ r[NR]=\$3; c[NR]=\$5 } END { ok = (r[1] < r[2] && r[2] < r[3] && c[1] < c[2] && c[2] < c[3]); if (!ok) print \"not ordered lrlc < nom < hrhc\"; exit !ok }' '$T/rc_$c.txt'"
@@ -194,13 +273,15 @@ done
 
 echo "== committed views and datasheets"
 # the .mag files under cells/<cell>/mag are the generated layout, not a hand-edited copy
-for c in $CELLS; do
+for c in $LAYCELLS; do
     run "views_current_$c" bash -c "
         cd cells/$c/mag && for f in *.mag; do
             cmp -s <(grep -v '^timestamp' \$f) <(grep -v '^timestamp' '$ROOT/runs/$c/layout/'\$f) || { echo \"stale view: cells/$c/mag/\$f (run make CELL=$c views)\"; exit 1; }
         done
         [ \$(ls | wc -l) -eq \$(ls '$ROOT/runs/$c/layout/'*.mag | wc -l) ] || { echo 'view count differs'; exit 1; }"
-    # the datasheet's figures are this run's (within 1 %); a changed figure must be caught
+done
+# the datasheet's figures are this run's (within 1 %); a changed figure must be caught
+for c in $CELLS; do
     run "datasheet_current_$c" tclsh flow/datasheet.tcl check $c
 done
 run datasheet_rejects_stale_figure expect_fail 1 'datasheet comparator: STALE' bash -c "
@@ -216,7 +297,7 @@ run datasheet_rejects_stale_floor_row expect_fail 1 'comp.kickvth tt rcx: 0 in t
 
 echo "== the sign-off verdict counts only the cells' own runs (planted faults above stay out)"
 run signoff_verdict_after_faults tclsh flow/check_spec.tcl -gates
-run sources_untouched_after bash -c "git status --porcelain -- cells spec flow tests | diff '$T/status_before.txt' - && echo 'no source changed'"
+run sources_untouched_after bash -c "git status --porcelain -- cells reference spec flow tests | diff '$T/status_before.txt' - && echo 'no source changed'"
 
 echo
 [ $fail -eq 0 ] || echo "failed: ${failed[*]}"

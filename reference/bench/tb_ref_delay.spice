@@ -1,0 +1,51 @@
+* tb_ref_delay -- use case 1, "SNR falls as comparator delay grows from Ts/2K to Ts/2": row
+* ref.delay_drop, the SNR at tcomp = Ts/2K less the SNR at tcomp = Ts/2, K=8, nominal phase
+* assignment, -1 dBFS; the sweep Ts/2K, 0.75 Ts/K, Ts/K, 2 Ts/K, Ts/2 (0.625, 0.9375, 1.25, 2.5,
+* 5 ns) is printed (INFO), each point a mean over the bins 17, 19, 23. tcomp runs from the
+* clock's 50 % point to the DAC's: at Ts/K a decision lands as the next path's comparator samples,
+* which misses it; at Ts/2 it lands as its own integrating phase ends, so its charge moves with
+* the previous period's decision.
+.include dut.spice
+.include corner.spice
+.include ref_modulator.inc
+.control
+* every scalar in the plot const, which every later plot sees
+setplot const
+compose bins values 17 19 23
+compose tcs values 0.625n 0.9375n 1.25n 2.5n 5n
+let acc = vector(5) * 0
+let rd_k = 8
+let rd_early = 0
+let nok = 0
+let ib = 0
+while ib lt 3
+  let rd_bin = bins[ib]
+  let id = 0
+  while id lt 5
+    let rd_tcomp = tcs[id]
+.include ref_run.inc
+    set sd_tag = "tcomp $&rd_tcomp"
+.include ref_measure.inc
+    let acc[id] = acc[id] + sd_snr
+    let nok = nok + sd_ok
+    destroy {$rd_tran}
+    let id = id + 1
+  end
+  let ib = ib + 1
+end
+if nok eq 15
+  let snr = acc / 3
+  let id = 0
+  while id lt 5
+    let x = snr[id]
+    let t = tcs[id] * 1e9
+    echo "INFO ref.delay tcomp $&t ns: SNR $&x dB (K=8, nominal, mean of bins 17 19 23)"
+    let id = id + 1
+  end
+  let drop = snr[0] - snr[4]
+  echo "RESULT ref.delay_drop $&drop"
+else
+  echo "tb_ref_delay: $&nok of 15 records gave a figure: no result"
+end
+.endc
+.end

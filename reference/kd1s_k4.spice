@@ -1,0 +1,13 @@
+* kd1s_k4 -- the behavioural KD1S with K=4 paths: one shared ideal integrator (kd1s_integrator)
+* and 4 paths (kd1s_path) in slice order. Pins: in (differential-mode input), vint (integrator
+* output), y0 .. y3 (each path's held decision, logic 0 / 1). Parameters: ts (1/fs), tcomp
+* (comparator delay, >= 13 ps), early (0 nominal, 1 one phase early), vref (DAC level, full
+* scale), vck (phase swing), cs / cf (integrator gain cs/cf).
+* Generated for K = 4, 8 and 16 alike: only the path count differs.
+.subckt kd1s_k4 in vint y0 y1 y2 y3 ts=10n tcomp=30p early=0 vref=1.8 vck=1.8 cs=1p cf=2p
+Xint vg vint kd1s_integrator cf={cf}
+X0 in vint vg y0 kd1s_path k=0 kk=4 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+X1 in vint vg y1 kd1s_path k=1 kk=4 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+X2 in vint vg y2 kd1s_path k=2 kk=4 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+X3 in vint vg y3 kd1s_path k=3 kk=4 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+.ends

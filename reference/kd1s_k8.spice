@@ -1,0 +1,17 @@
+* kd1s_k8 -- the behavioural KD1S with K=8 paths: one shared ideal integrator (kd1s_integrator)
+* and 8 paths (kd1s_path) in slice order. Pins: in (differential-mode input), vint (integrator
+* output), y0 .. y7 (each path's held decision, logic 0 / 1). Parameters: ts (1/fs), tcomp
+* (comparator delay, >= 13 ps), early (0 nominal, 1 one phase early), vref (DAC level, full
+* scale), vck (phase swing), cs / cf (integrator gain cs/cf).
+* Generated for K = 4, 8 and 16 alike: only the path count differs.
+.subckt kd1s_k8 in vint y0 y1 y2 y3 y4 y5 y6 y7 ts=10n tcomp=30p early=0 vref=1.8 vck=1.8 cs=1p cf=2p
+Xint vg vint kd1s_integrator cf={cf}
+X0 in vint vg y0 kd1s_path k=0 kk=8 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+X1 in vint vg y1 kd1s_path k=1 kk=8 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+X2 in vint vg y2 kd1s_path k=2 kk=8 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+X3 in vint vg y3 kd1s_path k=3 kk=8 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+X4 in vint vg y4 kd1s_path k=4 kk=8 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+X5 in vint vg y5 kd1s_path k=5 kk=8 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+X6 in vint vg y6 kd1s_path k=6 kk=8 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+X7 in vint vg y7 kd1s_path k=7 kk=8 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}
+.ends

@@ -12,16 +12,19 @@ finger) and its spec rows measured on the schematic and on the R+C-extracted lay
 and ff, each device corner with its own RC extraction corner (tt with nominal, ss with high-R
 high-C, ff with low-R low-C), plus PVT stretch lines (ss at 125 C and 1.71 V, ff at -40 C and
 1.89 V, ss and fs at -40 C and 1.71 V, ss at 125 C and 1.89 V for the supply current) that are
-printed with their margins and gate nothing.
+printed with their margins and gate nothing. The behavioural reference (`reference/`: ideal parts,
+which live only there and in benches) proves use case 1 and the SNDR procedure every modulator
+bench uses.
 
 ## Set-up and use (fresh machine with the kit in `$PDK_ROOT`)
 
-    make          # main job: sign-off of every cell, prints the spec table; fails on any miss
-    make test     # the tests: sign-off, conditions, limit edges, DRC rule edges, planted faults
+    make          # main job: sign-off of every block, prints the spec table; fails on any miss
+    make test     # the tests: sign-off, conditions, SNDR procedure, limit edges, DRC rule edges,
+                  # planted faults
 
 Both end non-zero on a miss; `make test` ends with a plain line `N passed, N failed`. One cell,
 one step: `make CELL=comparator drc` (also `netlist layout lvs rcx sim check signoff views
-datasheet`). A missing or unknown kit stops every step with a message starting `nokit`.
+datasheet`; `make CELL=reference sim check` for the behavioural reference, which has no layout). A missing or unknown kit stops every step with a message starting `nokit`.
 
 `.ci/run` is the CI entry: it runs `apt-get update` and `apt-get install -y` of the Debian
 packages the flow and tests call (`bash make tcl tcl8.6 gawk sed grep diffutils coreutils
@@ -37,10 +40,12 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 
 | path | what |
 |---|---|
-| `spec/spec_table.md` | the one spec table: every limit with its reason; the conditions of every corner (device section, RC extraction corner, temperature, VDD, role) and bench (clock, load); the cross-check of every reported figure with its tolerance |
+| `spec/spec_table.md` | the one spec table: every block of the brief (where it lives, or `-` while not built); every limit with its reason, every row of the brief among them; the conditions of every corner (device section, RC extraction corner, temperature, VDD, role; `behav` for the behavioural reference) and bench (clock, load); the cross-check of every reported figure with its tolerance |
 | `spec/unmet.md` | the unmet list: binding figures not yet met, each with its reason (CI prints it; it only shrinks) |
+| `reference/` | the behavioural KD1S of use case 1 (model files `kd1s_*.spice`, `bench/` with the reference benches and their cross-checks, `faults.md`, `datasheet.md`): ideal parts live only here |
+| `flow/sndr.inc`, `flow/sndr_movsum.inc` | the one SNDR procedure every modulator bench includes (path bits -> sinc^2 resampled at fs -> 1024-point spectrum -> SNR, SNDR, dBFS; no figure from a short or broken record) and its independent second computation (the K fs stream, a moving K-sum, a K x 1024-point spectrum) |
 | `cells/<cell>/` | one folder per cell: `xschem/` schematic and symbol, `layout/<cell>.tcl` (Magic script that draws it), `mag/` (the generated layout, committed as a small view), `bench/` (ngspice benches and their cross-checks), `faults.md` (the cell's planted faults: fault, gate, expected verdict), `datasheet.md` |
-| `flow/cell.mk` | the one Makefile pattern every cell uses (included by `Makefile` with `CELL=`) |
+| `flow/cell.mk` | the one Makefile pattern every block uses (included by `Makefile` with `CELL=`; a behavioural block has no layout steps) |
 | `flow/layout_lib.tcl` | layout procs shared by cells: two rows of kit-generated devices facing one met2 channel (placement, straps, risers and their clearance check, tracks, shared slots, shields, guard ring, taps) |
 | `flow/magic_steps.tcl`, `magic.sh` | Magic batch steps: layout, DRC + GDS, LVS extraction, R+C extraction per RC corner |
 | `flow/drc.sh`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates, the xschem netlister, one ngspice run at a corner of the spec table, the kit check |
@@ -50,23 +55,26 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `flow/check_conditions.tcl` | every run against the spec table's conditions: device section, RC extraction, temperature ngspice ran at, VDD, clock, load |
 | `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, capacitance on every signal net, and was extracted in its RC corner's style |
 | `flow/datasheet.tcl` | writes a datasheet's figures block from a run (`make CELL=<cell> datasheet`); `make test` checks it is current |
-| `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults, DRC rule edges, a spec table with `>=` rows) |
+| `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults, DRC rule edges, a spec table with `>=` rows, the SNDR procedure's known-answer and no-figure decks) |
 | `tests/limit_edges.tcl` | generated limit tests: every spec line and cross-check one step past its limit must FAIL, one step inside and exactly at it must PASS |
 
 Generated files go to `runs/<cell>/<step>/` and `runs/<cell>/<bench>-<corner>-<view>/` (one
 folder per run, one ngspice thread per run, runs in parallel under `make -j`); GDS, waveforms,
 extraction output and logs are never committed.
 
-## Cells
+## Blocks
 
-| cell | status | datasheet |
+| block | status | datasheet |
 |---|---|---|
 | `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; two-row floorplan mirror-symmetric about the latch core (issue 6). Every binding line passes on sch and rcx at tt, ss, ff with each corner's own RC extraction: tres over the input common-mode window 0.85-0.95 V 0.615 / 0.896 / 0.477 ns (ss/hrhc 28 % margin), no decision lost, supply current 41.6 / 45.9 / 40.8 uA (8 % margin at ss), kickback on the 1 kOhm + 0.5 pF integrator stand-in 3.1-5.1 mV (limit 10), threshold shift on it 0-0.025 mV (limit 0.5), offset 8.5 / 13.3 mV (sch / rcx); the unmet list is empty; one stretch line misses (supply current at ss, 125 C, 1.89 V: 53.4 uA); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
+| `reference` | behavioural KD1S (issue 7), K = 4, 8, 16, comparator delay and phase assignment as parameters, the SNDR procedure and its independent second computation. Every row passes at -1 dBFS, means of the bins 17, 19, 23: K=8 SNR 57.15 dB (window 56.5-60.5, 0.65 dB margin), K=8 minus K=4 8.64 dB (7-11), SNR falls 33.5 dB from tcomp Ts/2K to Ts/2 (limit 12), early beats nominal by 5.3 dB SNDR at tcomp Ts/K (limit 3); K=16 66.9 dB (stretch 65.6); the second computation agrees within 0.18-0.89 dB (limit 1); the procedure meets its known answers within 0.001 dB (limit 0.3 dB) | [reference/datasheet.md](reference/datasheet.md) |
 
-The other blocks of the brief (8-phase clock generator, integrator op-amp with CMFB, path network
-with delta blocks, bootstrapped switch, bias cell) and the modulator-level rows (SNDR, supply
-current, ripple rejection, area) come with their own issues; their rows join the spec table with
-the blocks that measure them.
+Every row of the brief is in the spec table now. The blocks not built yet (the transistor-level
+modulator with its 8-phase clock generator, path network and bias cell; the integrator op-amp with
+CMFB; the bootstrapped switch) stand in its Blocks table with folder `-`: their binding rows (SNDR,
+analog supply current, ripple rejection, area, op-amp DC gain) print as UNMET and stand in
+`spec/unmet.md` with the reason "block not built", their stretch rows print as `not built`, and
+nothing runs for them. The list only shrinks: a listed line that passes fails CI.
 
 ## Conventions
 
@@ -84,4 +92,13 @@ the blocks that measure them.
 - Every reported figure has a second bench that measures it another way (`<bench>_xc`); the
   checker fails a line when the two disagree by more than the tolerance in the spec table
   (a fraction of the first figure, plus an absolute floor in the row's unit, `0.1 + 0.1 mV`,
-  where a figure is zero by design on some view and a fraction of it means nothing).
+  where a figure is zero by design on some view and a fraction of it means nothing; a figure in dB
+  is held to a difference in dB alone, `0 + 1 dB`).
+- SNDR, the project's convention, computed once (`flow/sndr.inc`) and included by every modulator
+  bench: the K path bits in path order form the K fs bit stream; the path sum is applied twice
+  (sinc^2) and resampled at fs; a 1024-point FFT with a rectangular window on a coherent tone on a
+  prime bin; band bins 1..64 (6.25 MHz); SNR excludes harmonics 2..5, SNDR nothing; each SNDR row
+  names its bin, amplitude and processing. A short or broken record gives no figure. Its
+  cross-check (`flow/sndr_movsum.inc`) reads the K fs stream with a moving K-sum and a K x 1024-point
+  spectrum. A 1-bit first-order loop is tonal: one record scatters by about 1 dB with bin and
+  phase, so the reference's rows are means over three prime bins (17, 19, 23).

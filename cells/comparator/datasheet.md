@@ -153,7 +153,7 @@ Cross-checks (second bench against the row's bench):
 | comp.offset | tt | sch | 8.526 mV | 8.525 mV | -0.00122 mV (0.0 %) | 10 % | PASS |
 | comp.offset | tt | rcx | 13.27 mV | 13.08 mV | -0.199 mV (1.5 %) | 10 % | PASS |
 
-Unmet list: empty
+Unmet list: no entry for the rows shown (5 for other rows)
 
 | cell | gate | status | detail |
 |---|---|---|---|
@@ -378,12 +378,12 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 0.222688 neg 0.222688
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.21218 neg 0.21218
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.1 (up -2.64698E-16, down -0.2)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.51876 neg 0.514311
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.1 (up -2.64645E-16, down -0.2)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.51876 neg 0.514312
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.1 (up -2.64698E-16, down -0.2)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.486034 neg 0.485318
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.486033 neg 0.485319
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.2 (up -0.1, down -0.3)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.471039 neg 0.46743
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.471038 neg 0.46743
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.25 (up -0.1, down -0.4)
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.03205 neg 1.02503
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.35 (up -0.2, down -0.5)
@@ -433,17 +433,17 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 1.92899E-16 (up -2.64724E-16, down 6.50521E-16)
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.386786 neg 0.386786
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.2, down -0.1)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.755473 neg 0.756769
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.755472 neg 0.75677
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 -0.05 (up 0.1, down -0.2)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.686834 neg 0.680646
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.686833 neg 0.680647
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.1 (up 0.1, down -0.3)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.652948 neg 0.645758
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.652946 neg 0.645759
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.614941 neg 0.614374
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.61494 neg 0.614375
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.1 (up -2.64698E-16, down -0.2)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.570582 neg 0.565284
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.570581 neg 0.565285
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.15 (up -2.64698E-16, down -0.3)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.546861 neg 0.541599
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.54686 neg 0.5416
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.301027 neg 0.301027
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)

@@ -1,0 +1,13 @@
+# reference — planted faults
+
+Each fault must be rejected by its gate; `make test` (tests/run_tests.sh) reads this table, plants
+every fault and fails unless the gate prints `expect`. The behavioural reference has no layout, so
+its faults are `spec` faults: `flow/sim.sh` of bench `args[0]` at corner `args[1]`, view `args[2]`
+with the fixture (in `tests/cases/`) as the model netlist, then the spec checker on row `args[3]`,
+which must print FAIL. A fixture must differ from the model netlist the flow generates now
+(`runs/reference/netlist/reference_sim.spice`) in exactly the lines `planted` gives (`-removed
++added`), else it has gone stale.
+
+| fault | gate | fixture | planted | args | expect |
+|-------|------|---------|---------|------|--------|
+| the phases of paths 3 and 4 of the K=8 modulator swapped (the clock wiring mistake of the paper's test chip): path 3 samples, integrates and decides in slice 4 and path 4 in slice 3, so the path bits come out of order | spec | reference_swapped_phases.spice | -2 +2 | tb_ref_snr behav behav ref.snr_k8 | FAIL |
