@@ -123,14 +123,19 @@ foreach cell $cells {
         }
         lassign [dict get $BT $bench] tclk thigh cload vcm rsrc csrc
         set why {}; set seen {}
+        # every value a bench printed (a bench with several analyses prints each), not only the last
         foreach {k want rel} [list vdd $vdd 1e-3 vclk $vdd 1e-2] {
-            if {![dict exists $cond $k]} { lappend why "no COND $k" } elseif {![near [dict get $cond $k] $want $rel]} { lappend why "$k [dict get $cond $k] V, not $want V" } else { lappend seen "$k [format %g [dict get $cond $k]] V" }
+            if {![dict exists $condall $k]} { lappend why "no COND $k"; continue }
+            set bad [lmap x [dict get $condall $k] {expr {[near $x $want $rel] ? [continue] : $x}}]
+            if {[llength $bad]} { lappend why "$k [join [lsort -unique $bad] {, }] V, not $want V" } else { lappend seen "$k [format %g [dict get $cond $k]] V" }
         }
         verdict $run vdd [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : [join $seen ", "]}]
         set why {}; set seen {}
         foreach {k want} [list tclk $tclk thigh $thigh] {
             if {$want eq "-"} continue
-            if {![dict exists $cond $k]} { lappend why "no COND $k" } elseif {![near [expr {[dict get $cond $k] * 1e9}] $want 1e-2]} { lappend why "$k [format %.4g [expr {[dict get $cond $k] * 1e9}]] ns, not $want ns" } else { lappend seen "$k [format %.4g [expr {[dict get $cond $k] * 1e9}]] ns" }
+            if {![dict exists $condall $k]} { lappend why "no COND $k"; continue }
+            set bad [lmap x [dict get $condall $k] {expr {[near [expr {$x * 1e9}] $want 1e-2] ? [continue] : [format %.4g [expr {$x * 1e9}]]}}]
+            if {[llength $bad]} { lappend why "$k [join [lsort -unique $bad] {, }] ns, not $want ns" } else { lappend seen "$k [format %.4g [expr {[dict get $cond $k] * 1e9}]] ns" }
         }
         verdict $run clock [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : [expr {[llength $seen] ? [join $seen ", "] : "no clock in this bench"}]}]
         set why {}; set seen {}

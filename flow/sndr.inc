@@ -10,7 +10,8 @@
 * Output: the line "SNDR <tag> bin <b>: SNR <x> dB, SNDR <y> dB, amplitude <a> dBFS, samples <n>"
 * and, in the plot const, sd_ok (1 when the figures are valid), sd_snr, sd_sndr, sd_dbfs. A
 * record that is short or holds a value that is not a clean logic level (an aborted run, a read
-* in mid-transition) prints "SNDR <tag>: no figure: <why>" and leaves sd_ok = 0: no figure at all.
+* in mid-transition), or whose tone bin is not the largest of the band (a wrong bin), prints
+* "SNDR <tag>: no figure: <why>" and leaves sd_ok = 0: no figure at all.
 * Only the known-answer test (tests/cases/sndr_known_answer.spice) sets the variable
 * sd_accept_analog, to feed a synthetic analog stream (y = (s + 1)/2) through the same procedure:
 * it skips the logic-level check, nothing else.
@@ -26,7 +27,7 @@
 *   - an sd_n-point FFT with a rectangular window (ngspice `fft`, specwindow none): the coherent
 *     tone falls in one bin, and the rectangle adds no noise bandwidth;
 *   - band: bins 1 .. sd_n/16 (6.25 MHz at fs = 100 MHz: 64 bins of 1024), DC excluded;
-*   - SNR = tone / (band bins without the tone and without harmonics 2..5, folded about fs/2);
+*   - SNR = tone / (band bins without the tone and without harmonics 2..5);
 *     SNDR = tone / (every band bin but the tone);
 *   - amplitude: the tone's magnitude against full scale, K^2 (every bit +1) times the sinc^2
 *     gain at the tone, (sin(pi b/n) / (K sin(pi b/(K n))))^2, in dBFS.
@@ -47,6 +48,8 @@ end
 let sd_i = 0
 while sd_i lt sd_k
   set sd_ki = "$&sd_i"
+  * a sentinel first: a failed let keeps the old vector, so a missing path would pass as the last one
+  let sd_yi = vector(1) * 0.5
   let sd_yi = {$sd_src}.sd_y{$sd_ki}
   let sd_len = length(sd_yi)
   if sd_len ne (sd_n + 1)
@@ -86,25 +89,24 @@ if sd_bad eq 0
   let sd_x = sd_out
   set specwindow=none
   fft sd_x
+  unset specwindow
   set sd_fplot = $curplot
   let sd_mx = mag(sd_x)
   setplot const
   let sd_p = {$sd_fplot}.sd_mx * {$sd_fplot}.sd_mx
   destroy {$sd_fplot} {$sd_tplot}
   let sd_band = floor(sd_n / 16)
-  * harmonics 2..5 of the tone, folded about fs/2, where they land in band
+  * harmonics 2..5 of the tone where they land in band (5 x n/16 < n/2: none folds about fs/2)
   let sd_ex = vector(sd_band + 1) * 0
   let sd_h = 2
   while sd_h le 5
-    let sd_hb = sd_h * sd_bin - sd_n * floor(sd_h * sd_bin / sd_n)
-    if sd_hb gt sd_n / 2
-      let sd_hb = sd_n - sd_hb
-    end
-    if (sd_hb ge 1) and (sd_hb le sd_band) and (sd_hb ne sd_bin)
-      let sd_ex[sd_hb] = 1
+    if sd_h * sd_bin le sd_band
+      let sd_ex[sd_h * sd_bin] = 1
     end
     let sd_h = sd_h + 1
   end
+  * the tone must be the largest bin of the band, or the record is not the tone it claims
+  let sd_pmax = vecmax(sd_p[1, sd_band])
   let sd_pn = 0
   let sd_pd = 0
   let sd_i = 1
@@ -120,12 +122,16 @@ if sd_bad eq 0
   if (sd_bin lt 1) or (sd_bin gt sd_band) or (sd_pn le 0)
     echo "SNDR $sd_tag: no figure: tone bin $&sd_bin not inside the band 1..$&sd_band, or no noise"
   else
-    let sd_g = (sin(pi * sd_bin / sd_n) / (sd_k * sin(pi * sd_bin / (sd_k * sd_n))))^2
-    let sd_snr = 10 * log10(sd_p[sd_bin] / sd_pn)
-    let sd_sndr = 10 * log10(sd_p[sd_bin] / sd_pd)
-    let sd_dbfs = 20 * log10(sqrt(sd_p[sd_bin]) / (sd_k * sd_k * sd_g))
-    let sd_ok = 1
-    echo "SNDR $sd_tag bin $&sd_bin: SNR $&sd_snr dB, SNDR $&sd_sndr dB, amplitude $&sd_dbfs dBFS, samples $&sd_n"
+    if sd_p[sd_bin] lt sd_pmax
+      echo "SNDR $sd_tag: no figure: bin $&sd_bin is not the largest of the band (no tone there)"
+    else
+      let sd_g = (sin(pi * sd_bin / sd_n) / (sd_k * sin(pi * sd_bin / (sd_k * sd_n))))^2
+      let sd_snr = 10 * log10(sd_p[sd_bin] / sd_pn)
+      let sd_sndr = 10 * log10(sd_p[sd_bin] / sd_pd)
+      let sd_dbfs = 20 * log10(sqrt(sd_p[sd_bin]) / (sd_k * sd_k * sd_g))
+      let sd_ok = 1
+      echo "SNDR $sd_tag bin $&sd_bin: SNR $&sd_snr dB, SNDR $&sd_sndr dB, amplitude $&sd_dbfs dBFS, samples $&sd_n"
+    end
   end
 else
   echo "SNDR $sd_tag: no figure: $sd_why"

@@ -9,8 +9,9 @@
 * ms_tag names the record.
 * Output: the line "MOVSUM <tag> bin <b>: SNR <x> dB, SNDR <y> dB, samples <n>" and, in the plot
 * const, ms_ok, ms_snr, ms_sndr; a short stream or one off a logic level prints
-* "MOVSUM <tag>: no figure: <why>" and leaves ms_ok = 0. Only the known-answer test sets
-* ms_accept_analog, to feed a synthetic analog stream: it skips the logic-level check.
+* "MOVSUM <tag>: no figure: <why>" and leaves ms_ok = 0, as does a tone bin that is not the band's
+* largest. Only the known-answer test sets ms_accept_analog, to feed a synthetic analog stream: it
+* skips the logic-level check.
 *
 * Why it must agree with the sinc^2 figure within 1 dB: both read the same in-band quantisation
 * noise and tone. Here nothing is resampled, so no noise folds into the band; the moving K-sum
@@ -26,6 +27,8 @@ let ms_ok = 0
 let ms_snr = 0
 let ms_sndr = 0
 let ms_m = ms_k * ms_n
+* a sentinel first: a failed let keeps the old vector, so a missing stream would pass as the last
+let ms_sv = vector(1) * 0.5
 let ms_sv = {$ms_src}.ms_s
 let ms_len = length(ms_sv)
 if ms_len ne ms_k * (ms_n + 1)
@@ -51,12 +54,14 @@ else
     end
     setplot new
     set ms_tplot = $curplot
-    let ms_t = vector(ms_m) * 1.25n
+    * the time step only labels the bins: Ts/K at fs = 100 MHz
+    let ms_t = vector(ms_m) * 10n / ms_k
     setscale ms_t
     settype time ms_t
     let ms_x = ms_y
     set specwindow=none
     fft ms_x
+    unset specwindow
     set ms_fplot = $curplot
     let ms_mx = mag(ms_x)
     setplot const
@@ -78,8 +83,8 @@ else
       end
       let ms_h = ms_h + 1
     end
-    if (ms_all - ms_tone - ms_harm le 0) or (ms_tone le 0)
-      echo "MOVSUM $ms_tag: no figure: no tone or no noise in the band"
+    if (ms_all - ms_tone - ms_harm le 0) or (ms_tone lt vecmax(ms_p[1, floor(ms_n / 16)]))
+      echo "MOVSUM $ms_tag: no figure: no noise in the band, or bin $&ms_bin is not its largest (no tone there)"
     else
       let ms_snr = 10 * log10(ms_tone / (ms_all - ms_tone - ms_harm))
       let ms_sndr = 10 * log10(ms_tone / (ms_all - ms_tone))

@@ -3,7 +3,7 @@
 * output), y0 .. y3 (each path's held decision, logic 0 / 1). Parameters: ts (1/fs), tcomp
 * (comparator delay, >= 13 ps), early (0 nominal, 1 one phase early), vref (DAC level, full
 * scale), vck (phase swing), cs / cf (integrator gain cs/cf).
-* Generated for K = 4, 8 and 16 alike: only the path count differs.
+* kd1s_k4, kd1s_k8 and kd1s_k16 differ only in the path count.
 .subckt kd1s_k4 in vint y0 y1 y2 y3 ts=10n tcomp=30p early=0 vref=1.8 vck=1.8 cs=1p cf=2p
 Xint vg vint kd1s_integrator cf={cf}
 X0 in vint vg y0 kd1s_path k=0 kk=4 ts={ts} tcomp={tcomp} early={early} vref={vref} vck={vck} cs={cs}

@@ -19,11 +19,12 @@
 * adc_bridge, 1 ps d_dff rise/fall, 10 ps = half the dac_bridge's 20 ps edge), so tcomp >= 13 ps.
 * Every XSPICE delay is set here: their defaults (about 1 ns) would make the comparator slow.
 * The DAC drives +vref for a 1 and -vref for a 0 (vref: the differential reference, full scale).
-.subckt kd1s_path in vint vg y k=0 kk=8 ts=10n tcomp=30p early=0 vref=1.8 vck=1.8 cs=1p
-.param tsl={ts/kk} gap=20p tr=20p
+.subckt kd1s_path in vint vg y k=0 kc=-1 kk=8 ts=10n tcomp=30p early=0 vref=1.8 vck=1.8 cs=1p
+* kc: the slot of the comparator clock, k unless given (a planted fault swaps two paths' kc)
+.param tsl={ts/kk} gap=20p tr=20p kck={kc < 0 ? k : kc}
 Vp1 p1 0 pulse(0 {vck} {k*tsl + gap} {tr} {tr} {tsl - 2*gap - tr} {ts})
 Vp2 p2 0 pulse(0 {vck} {(k+1)*tsl + gap} {tr} {tr} {ts/2 - 2*gap - tr} {ts})
-Vck ck 0 pulse(0 {vck} {(k+1-early)*tsl + ts - tr/2} {tr} {tr} {ts/2 - tr} {ts})
+Vck ck 0 pulse(0 {vck} {(kck+1-early)*tsl + ts - tr/2} {tr} {tr} {ts/2 - tr} {ts})
 S1 in top p1 0 swph
 S2 bot 0 p1 0 swph
 S3 dac top p2 0 swph

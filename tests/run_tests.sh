@@ -10,7 +10,7 @@
 #     copies of the checker must be caught by that test;
 #   - DRC rule edges: one grid step under a rule fails both decks, exactly at it passes both
 #     (tests/cases/drc_edges/edges.md);
-#   - the SNDR procedure: known answers within 0.3 dB (and planted procedure bugs caught), no
+#   - the SNDR procedure: known answers within 0.01 dB (and planted procedure bugs caught), no
 #     figure from a short, aborted or mid-transition record;
 #   - planted faults every block declares in its folder's faults.md (DRC, LVS, rcx, spec);
 #   - RC corners: the extractions are ordered (hrhc > nom > lrlc in total R and C);
@@ -151,52 +151,70 @@ echo "== SNDR procedure: known answers, no figure from a bad record, the second 
 S=$T/sndr; mkdir -p "$S"
 cp flow/*.inc reference/bench/*.inc "$CASES/sndr_known_answer.spice" "$CASES/sndr_no_figure.spice" "$S/"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$S/.spiceinit"
-# known_answer DIR: every KNOWN figure within 0.3 dB of its analytic value (dBFS within 0.01 dB),
-# all ten of them present
+# known_answer DIR: every KNOWN figure within 0.01 dB of its analytic value (the issue asks 0.3 dB;
+# the computations agree to 1e-4 dB, and 0.01 dB lets a band off by one bin show), all ten present
 known_answer() {
     (cd "$1" && ngspice -b sndr_known_answer.spice > known.log 2>&1)
     grep -E '^(KNOWN|SNDR|MOVSUM)' "$1/known.log"
-    awk '$1 == "KNOWN" && $4 == "expected" { n++; d = $5 - $7; if (d < 0) d = -d; tol = ($3 == "dbfs") ? 0.01 : 0.3;
+    awk '$1 == "KNOWN" && $4 == "expected" { n++; d = $5 - $7; if (d < 0) d = -d; tol = 0.01;
             if (d > tol) { bad++; print "off by " d " dB (tol " tol "): " $0 } }
          END { if (n != 10) { print n + 0 " KNOWN figures, expected 10"; exit 1 } exit bad > 0 }' "$1/known.log"
 }
 run sndr_known_answer known_answer "$S"
-# the known answer must catch a wrong filter: the path sum applied once (sinc, resampled at fs)
-mkdir -p "$S/sinc1" && cp "$S"/* "$S/.spiceinit" "$S/sinc1/" 2>/dev/null
-sed -i 's/let sd_out = sd_out + (sd_k - sd_i) \* sd_b\[1, sd_n\] + sd_i \* sd_b\[0, sd_n - 1\]/let sd_out = sd_out + sd_b[1, sd_n]/' "$S/sinc1/sndr.inc"
+# the known answer must catch a wrong filter: the path sum applied once (sinc, resampled at fs,
+# still scaled to K^2 at DC so that only the folded noise tells) must read a sinc2_snr off
+mkdir -p "$S/sinc1" && cp "$S"/*.inc "$S"/*.spice "$S/.spiceinit" "$S/sinc1/"
+sed -i 's/let sd_out = sd_out + (sd_k - sd_i) \* sd_b\[1, sd_n\] + sd_i \* sd_b\[0, sd_n - 1\]/let sd_out = sd_out + sd_k * sd_b[1, sd_n]/' "$S/sinc1/sndr.inc"
 run sndr_known_answer_catches_sinc1 bash -c "
-    ! cmp -s flow/sndr.inc '$S/sinc1/sndr.inc' || { echo 'the planted filter bug did not apply'; exit 1; }
-    $(declare -f known_answer); ! known_answer '$S/sinc1'"
+    grep -q 'let sd_out = sd_out + sd_k \* sd_b\[1, sd_n\]' '$S/sinc1/sndr.inc' || { echo 'the planted filter bug did not apply'; exit 1; }
+    $(declare -f known_answer); out=\$(known_answer '$S/sinc1'); rc=\$?; echo \"\$out\"
+    [ \$rc -ne 0 ] && grep -q '^off by .*KNOWN white sinc2_snr' <<< \"\$out\" && ! grep -q '^off by .*dbfs' <<< \"\$out\""
 # and the second computation counting the harmonics as noise (its SNR would read its SNDR)
-mkdir -p "$S/noharm" && cp "$S"/* "$S/.spiceinit" "$S/noharm/" 2>/dev/null
+mkdir -p "$S/noharm" && cp "$S"/*.inc "$S"/*.spice "$S/.spiceinit" "$S/noharm/"
 sed -i 's/let ms_harm = ms_harm + ms_p\[ms_h \* ms_bin\]/let ms_harm = ms_harm/' "$S/noharm/sndr_movsum.inc"
 run sndr_known_answer_catches_harmonics bash -c "
-    ! cmp -s flow/sndr_movsum.inc '$S/noharm/sndr_movsum.inc' || { echo 'the planted harmonic bug did not apply'; exit 1; }
-    $(declare -f known_answer); ! known_answer '$S/noharm'"
+    grep -q '^ *let ms_harm = ms_harm\$' '$S/noharm/sndr_movsum.inc' || { echo 'the planted harmonic bug did not apply'; exit 1; }
+    $(declare -f known_answer); out=\$(known_answer '$S/noharm'); rc=\$?; echo \"\$out\"
+    [ \$rc -ne 0 ] && grep -q '^off by .*KNOWN h3 movsum_snr' <<< \"\$out\""
 # a short record, a value between the levels, a run that stopped half-way: no figure; the same
 # run to its end: a figure from both computations
 run sndr_no_figure bash -c "
     cd '$S' && ngspice -b sndr_no_figure.spice > nofig.log 2>&1; grep -E '^(NOFIG|SNDR|MOVSUM)' nofig.log
-    for c in short midlevel stream_short stream_midlevel run_half run_half_xc; do
+    for c in short midlevel path_missing stream_short stream_midlevel stream_missing run_half run_half_xc run_gone run_gone_xc path9 path9_xc; do
         grep -q \"^NOFIG \$c ok 0\$\" nofig.log || { echo \"case \$c: expected ok 0\"; exit 1; }
     done
-    [ \$(grep -c ': no figure: ' nofig.log) -eq 6 ] || { echo 'expected 6 no-figure lines'; exit 1; }
+    [ \$(grep -c ': no figure: ' nofig.log) -eq 12 ] || { echo 'expected 12 no-figure lines'; exit 1; }
     grep -q '^NOFIG full ok 1\$' nofig.log && grep -q '^NOFIG full_xc ok 1\$' nofig.log || { echo 'the full run gave no figure'; exit 1; }"
 # a reference bench whose run stops short prints no RESULT, so the checker finds the row missing
 mkdir -p "$S/short_run"
 run sndr_short_run_no_result bash -c "
     sed 's/^let rd_tstop = (rd_n0 + rd_n + 3) \* rd_ts\$/let rd_tstop = (rd_n0 + rd_n \/ 2) * rd_ts/' reference/bench/ref_run.inc > '$S/short_run/ref_run.inc'
-    ! cmp -s reference/bench/ref_run.inc '$S/short_run/ref_run.inc' || { echo 'the planted short run did not apply'; exit 1; }
+    grep -q '^let rd_tstop = (rd_n0 + rd_n / 2) \* rd_ts$' '$S/short_run/ref_run.inc' || { echo 'the planted short run did not apply'; exit 1; }
     mkdir -p '$S/short_run/bench' && cp reference/bench/* '$S/short_run/bench/' && cp '$S/short_run/ref_run.inc' '$S/short_run/bench/'
     bash flow/sim.sh '$S/short_run/bench/tb_ref_k16.spice' behav behav runs/reference/netlist/reference_sim.spice '$S/short_run/runs/reference/tb_ref_k16-behav-behav'
     grep -E 'no figure|RESULT' '$S/short_run/runs/reference/tb_ref_k16-behav-behav/ngspice.log'
+    grep -q '^SNDR k16: no figure: path [0-9]* has [0-9]* samples' '$S/short_run/runs/reference/tb_ref_k16-behav-behav/ngspice.log' || { echo 'the run did not end in a short record'; exit 1; }
     [ ! -s '$S/short_run/runs/reference/tb_ref_k16-behav-behav/results.txt' ] || { echo 'a short run gave a result'; exit 1; }
     res=\$(tclsh flow/check_spec.tcl -runs '$S/short_run/runs' -rows ref.snr_k16); echo \"\$res\"
     grep -qE '^\| ref.snr_k16 \| behav \| behav \| missing \|' <<< \"\$res\""
 
+# the cross-check must catch a real read bug: the per-period read half a slice early, so the last
+# path's bit is taken before it decided (a period stale); the K=16 record read that way against
+# the second computation of the real run must fail the cross-check line
+mkdir -p "$S/misread/bench"
+run xc_catches_misread bash -c "
+    cp reference/bench/* '$S/misread/bench/'
+    sed -i 's/^let rd_t0 = (rd_n0 + 1) \* rd_ts + rd_tcomp + (0.5 - rd_early) \* rd_tsl\$/let rd_t0 = (rd_n0 + 1) * rd_ts + rd_tcomp + (-0.5 - rd_early) * rd_tsl/' '$S/misread/bench/ref_read.inc'
+    grep -q '(-0.5 - rd_early)' '$S/misread/bench/ref_read.inc' || { echo 'the planted read bug did not apply'; exit 1; }
+    bash flow/sim.sh '$S/misread/bench/tb_ref_k16.spice' behav behav runs/reference/netlist/reference_sim.spice '$S/misread/runs/reference/tb_ref_k16-behav-behav'
+    cp -r runs/reference/tb_ref_k16_xc-behav-behav '$S/misread/runs/reference/'
+    res=\$(tclsh flow/check_spec.tcl -runs '$S/misread/runs' -rows ref.snr_k16); echo \"\$res\"
+    grep -qE '^\| ref.snr_k16 \| behav \| behav \| [0-9.]+ dB \| [0-9.]+ dB \| .* FAIL \|\$' <<< \"\$res\""
+
 echo "== limits: one step past every limit fails, one step inside passes (generated from the table)"
 run limit_edges_spec_table tclsh tests/limit_edges.tcl "$T/limit_edges/spec_table"
-# the real table has no >= row yet: a table written for the test covers >=, zero, negative limits
+# a table written for the test covers what the real one lacks: zero and negative limits, an rcref
+# corner, a dB cross-check of a behavioural row
 run limit_edges_both_sides tclsh tests/limit_edges.tcl -spec "$CASES/spec_ge_rows.md" -both "$T/limit_edges/ge_rows"
 # the edge test itself must catch a checker that is wrong by a hair (a check that cannot fail is
 # a defect): strict instead of inclusive limits, the op ignored, a cross-check tolerance doubled

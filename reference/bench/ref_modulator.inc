@@ -5,8 +5,9 @@
 * (node prefix m: its path outputs my0 ..), whose path count kk (4, 8, 16), comparator delay
 * tcomp and phase assignment early (0 nominal, 1 one phase early) the bench alters between its
 * records (ref_run.inc: alterparam, then reset re-reads the deck and its .if).
-* Why one modulator at a time: five K=8 modulators side by side took 2.3 times as long as the same
-* five records one after the other (the union of their breakpoints sets the time step).
+* Why one modulator at a time: side by side, the union of all their breakpoints sets every
+* modulator's time step, and five K=8 modulators together ran slower than the same five records
+* one after the other.
 .param ts=10n npts=1024 bin=19 dbfs=-1 kk=8 tcomp=30p early=0
 Vin in 0 sin(0 {vsup * pwr(10, dbfs/20)} {bin / (npts * ts)})
 .if (kk == 4)

@@ -16,6 +16,9 @@
 setplot const
 let rd_tsl = rd_ts / rd_k
 let rd_t0 = (rd_n0 + 1) * rd_ts + rd_tcomp + (0.5 - rd_early) * rd_tsl
+* a sentinel first: a failed let keeps the old vector (a run that made no plot would read the
+* last record's time); 0 leaves the record at 2 samples, which gives no figure
+let rd_tv = vector(1) * 0
 let rd_tv = {$rd_tran}.time
 let rd_tend = rd_tv[length(rd_tv) - 1]
 let rd_m = floor((rd_tend - rd_t0) / rd_ts + 1e-6) + 1

@@ -11,6 +11,9 @@
 setplot const
 let rd_tsl = rd_ts / rd_k
 let rd_t0 = rd_n0 * rd_ts + rd_tcomp + (1.5 - rd_early) * rd_tsl
+* a sentinel first: a failed let keeps the old vector (a run that made no plot would read the
+* last record's time); 0 leaves the record at 2 samples, which gives no figure
+let rd_tv = vector(1) * 0
 let rd_tv = {$rd_tran}.time
 let rd_tend = rd_tv[length(rd_tv) - 1]
 let rd_m = floor((rd_tend - rd_t0) / rd_tsl + 1e-6) + 1
@@ -31,9 +34,21 @@ setscale rd_t
 settype time rd_t
 let rd_jp = rd_j - rd_k * floor(rd_j / rd_k)
 let ms_s = rd_j * 0
+let rd_bad = 0
 let rd_i = 0
 while rd_i lt rd_k
   set rd_ki = "$&rd_i"
-  let ms_s = ms_s + (rd_jp eq rd_i) * interpolate({$rd_tran}.{$rd_mod}y{$rd_ki})
+  * a path that is missing must not vanish from the sum: a sentinel, then its length checked
+  let rd_yp = vector(1) * 0.5
+  let rd_yp = interpolate({$rd_tran}.{$rd_mod}y{$rd_ki})
+  if length(rd_yp) ne length(rd_j)
+    let rd_bad = 1
+  else
+    let ms_s = ms_s + (rd_jp eq rd_i) * rd_yp
+  end
   let rd_i = rd_i + 1
+end
+* a missing path leaves the stream at 1 sample: no figure
+if rd_bad eq 1
+  let ms_s = vector(1) * 0.5
 end

@@ -1,6 +1,7 @@
 * sndr_known_answer -- the SNDR procedure (flow/sndr.inc) and its cross-check (flow/sndr_movsum.inc)
 * fed synthetic streams whose SNR, SNDR and amplitude are known analytically; tests/run_tests.sh
-* holds each measured figure within 0.3 dB of its expected one (the amplitude within 0.01 dB).
+* holds each measured figure within 0.01 dB of its expected one (issue 7 asks 0.3 dB; the
+* computations agree to 1e-4 dB, and 0.01 dB lets a band off by one bin show).
 * The stream at K*fs (K = 8, n = 1024 periods at fs, plus the period before the record), sample m:
 *   s[m] = A sin(2 pi b m / (K n))                              the tone: b = 19, A = 0.5 (-6.02 dBFS
 *                                                                against the stream's full scale 1)
@@ -8,19 +9,26 @@
 *                                                                white noise in band: a = 2e-4
 *        + sum over even j in 2..64 but 2b of ao cos(2 pi (n - j) m / (K n) + pi j^2 / 32)
 *                                                                noise just below fs: ao = 0.1
+*        + a64 cos(2 pi 64 m / (K n)) + a64 cos(2 pi 65 m / (K n)) + dc
+*                                                                the band's last bin and the first
+*                                                                beyond it, and DC (out of band):
+*                                                                a64 = 5e-4, dc = 0.01
 *        (+ A3 sin(2 pi 3b m / (K n)), A3 = A * 10^(-45/20), in the case h3)
 * White noise as a flat multitone with fixed quadratic phases: a random record's power in a few
 * dozen bins scatters by about 0.5 dB, more than the 0.3 dB held here. The noise below fs is what
 * resampling at fs folds into the band (onto the even bins, so it adds to the in-band noise in
 * power): the sinc^2 filter's double zero at fs leaves about as much of it as there is noise in
-* band, a single path sum thirty times more, so the case fails on a wrong filter.
+* band, a single path sum thirty times more, so the case fails on a wrong filter. Bin 64 counts as
+* noise and bin 65 and DC do not: each moves a figure by far more than the tolerance if the band
+* is off by one bin at either end.
 * Expected figures from the filters' gains alone (no FFT): the sinc^2 path sum resampled at fs
 * passes bin j of K*fs with H(j) = (sin(pi j / n) / (K sin(pi j / (K n))))^2 (relative to DC) onto
 * bin j mod n (folded); the moving K-sum, not resampled, passes bin j with G(j) = sqrt(H(j)) and
 * leaves the noise below fs out of band:
-*   sinc^2: SNR = 10 log10(A^2 H(b)^2 / (sum a^2 H(j)^2 + sum ao^2 H(n - j)^2)),
+*   sinc^2: SNR = 10 log10(A^2 H(b)^2 / (sum a^2 H(j)^2 + sum ao^2 H(n - j)^2 + a64^2 H(64)^2)),
 *           SNDR the same with A3^2 H(3b)^2 added to the noise (case h3), SNR unchanged;
-*   moving sum: SNR = 10 log10(A^2 G(b)^2 / sum a^2 G(j)^2), SNDR likewise with A3^2 G(3b)^2;
+*   moving sum: SNR = 10 log10(A^2 G(b)^2 / (sum a^2 G(j)^2 + a64^2 G(64)^2)), SNDR likewise with
+*   A3^2 G(3b)^2;
 *   amplitude: 20 log10(A) dBFS.
 * Prints "KNOWN <case> <figure> expected <x> measured <y>" lines.
 .control
@@ -34,6 +42,8 @@ let aa = 0.5
 let an = 2e-4
 let ao = 0.1
 let a3 = aa * 10^(-45 / 20)
+let a64 = 5e-4
+let dc = 0.01
 * ---- expected figures
 let pn_h = 0
 let pn_g = 0
@@ -45,8 +55,12 @@ while j le 64
     let pn_h = pn_h + an^2 * g^4
     let pn_g = pn_g + an^2 * g^2
   end
-  if (j - 2 * floor(j / 2) eq 0) and (j ne 2 * bb)
+  if (j - 2 * floor(j / 2) eq 0) and (j ne 2 * bb) and (j ne 64)
     let pn_h = pn_h + ao^2 * go^4
+  end
+  if j eq 64
+    let pn_h = pn_h + a64^2 * g^4
+    let pn_g = pn_g + a64^2 * g^2
   end
   let j = j + 1
 end
@@ -86,11 +100,12 @@ while ic lt 2
     if (j - 2 * floor(j / 2) eq 1) and (j ne bb) and (j ne 3 * bb)
       let s = s + an * cos(2 * pi * j * m / (kk * nn) + pi * j * j / 64)
     end
-    if (j - 2 * floor(j / 2) eq 0) and (j ne 2 * bb)
+    if (j - 2 * floor(j / 2) eq 0) and (j ne 2 * bb) and (j ne 64)
       let s = s + ao * cos(2 * pi * (nn - j) * m / (kk * nn) + pi * j * j / 32)
     end
     let j = j + 1
   end
+  let s = s + a64 * cos(2 * pi * 64 * m / (kk * nn)) + a64 * cos(2 * pi * 65 * m / (kk * nn)) + dc
   let ms_s = (s + 1) / 2
   * per path for the procedure: y_k[n] = (s[K n + k] + 1) / 2, n = 0 .. 1024
   setplot new

@@ -1,9 +1,10 @@
-* sndr_no_figure -- a record that is short or not at logic levels gives no figure at all: the SNDR
-* procedure (flow/sndr.inc), its cross-check (flow/sndr_movsum.inc) and the reference's read
-* (reference/bench/ref_read.inc, ref_read_stream.inc through ref_measure.inc) on a run that stopped
-* early. tests/run_tests.sh expects the "no figure" lines and "NOFIG <case> ok 0" for every bad
-* case, and "NOFIG full ok 1" (with a figure) for the same run carried to its end, so the check
-* is not one that always refuses.
+* sndr_no_figure -- a record that is short, misses a path or holds a value off the logic levels
+* gives no figure at all: the SNDR procedure (flow/sndr.inc), its cross-check
+* (flow/sndr_movsum.inc) and the reference's read (reference/bench/ref_read.inc,
+* ref_read_stream.inc through ref_measure.inc) on a run that stopped early, a run whose plot is
+* gone and a read of a path the run does not have. tests/run_tests.sh expects a "no figure" line
+* and "NOFIG <case> ok 0" for every bad case, and "NOFIG full ok 1" (with a figure) for the same
+* run carried to its end, so the check is not one that always refuses.
 * The "modulator" here is 8 pulse sources standing for the path outputs my0 .. my7 (node prefix m,
 * as in the reference benches), logic 0 / 1, each flipping once per period with its 20 ps edge
 * centred on the decision time the reads assume, (p + 1) * Ts/K + tcomp (tcomp 30 ps); path 0 flips
@@ -48,6 +49,13 @@ let sd_y5[100] = 0.5
 set sd_tag = "midlevel"
 .include sndr.inc
 echo "NOFIG midlevel ok $&sd_ok"
+* ---- (g) a path missing altogether (a failed let must not leave the last path standing in)
+setplot {$p1}
+let sd_y5 = sd_y4
+unlet sd_y7
+set sd_tag = "path_missing"
+.include sndr.inc
+echo "NOFIG path_missing ok $&sd_ok"
 * ---- (c) the cross-check's stream one sample short, (d) a value off the levels
 setplot {$p1}
 let ms_s = vector(8 * 1025 - 1) * 0
@@ -60,6 +68,12 @@ let ms_s[4000] = 0.3
 set ms_tag = "stream_midlevel"
 .include sndr_movsum.inc
 echo "NOFIG stream_midlevel ok $&ms_ok"
+* ---- (h) no stream at all
+setplot {$p1}
+unlet ms_s
+set ms_tag = "stream_missing"
+.include sndr_movsum.inc
+echo "NOFIG stream_missing ok $&ms_ok"
 * ---- (e) a run that stopped half-way through the record: the reference's read takes only the
 * read times the run reached, so both computations see a short record
 setplot const
@@ -83,9 +97,32 @@ set sd_tag = "run_half_xc"
 echo "NOFIG run_half_xc ok $&sd_ok"
 unset ref_xc
 destroy {$rd_tran}
-* ---- (f) the same run carried to the end of the record: both give a figure
+* ---- (j) the run's plot gone (a run that made none): no time, no paths
+setplot const
+set sd_tag = "run_gone"
+.include ref_measure.inc
+echo "NOFIG run_gone ok $&sd_ok"
+set ref_xc
+set sd_tag = "run_gone_xc"
+.include ref_measure.inc
+echo "NOFIG run_gone_xc ok $&sd_ok"
+unset ref_xc
+* ---- (f) the same run carried to the end of the record
 tran 1n 10.43u 160n 1n
 set rd_tran = $curplot
+* (i) first a read that asks for a ninth path the run does not have
+setplot const
+let rd_k = 9
+set sd_tag = "path9"
+.include ref_measure.inc
+echo "NOFIG path9 ok $&sd_ok"
+set ref_xc
+set sd_tag = "path9_xc"
+.include ref_measure.inc
+echo "NOFIG path9_xc ok $&sd_ok"
+unset ref_xc
+let rd_k = 8
+* then the record as it is: both give a figure
 setplot const
 set sd_tag = "full"
 .include ref_measure.inc

@@ -101,4 +101,5 @@ nothing runs for them. The list only shrinks: a listed line that passes fails CI
   names its bin, amplitude and processing. A short or broken record gives no figure. Its
   cross-check (`flow/sndr_movsum.inc`) reads the K fs stream with a moving K-sum and a K x 1024-point
   spectrum. A 1-bit first-order loop is tonal: one record scatters by about 1 dB with bin and
-  phase, so the reference's rows are means over three prime bins (17, 19, 23).
+  phase, so the reference's binding rows are means over three prime bins (17, 19, 23; the K=16
+  stretch row is one record).

@@ -31,16 +31,30 @@ stage), so a decision that lands late in `p2` still moves its charge, after late
 sampled. The model is the differential mode: input about 0 V, full scale = `vref` = vsup (the
 differential reference; the hand analysis of issue 8 sets the real one).
 
-Parameters of `kd1s_k<K>`: `ts`, `tcomp`, `early`, `vref`, `vck`, `cs`, `cf`. The benches hold one
+Parameters of `kd1s_k<K>`: `ts`, `tcomp`, `early`, `vref`, `vck`, `cs`, `cf`; a path also takes `kc`,
+the slot of its comparator clock (its own slot unless given; the planted fault swaps two). The benches hold one
 modulator (`reference/bench/ref_modulator.inc`) whose K, tcomp and phase assignment they alter
 between records (`alterparam`, then `reset` re-reads the deck and its `.if`); one at a time,
-because five K=8 modulators side by side took 2.3 times as long as the same five records in turn.
+because side by side the union of all their breakpoints sets every modulator's time step.
 
 Numerics: a first-order 1-bit loop is chaotic in one sense: a decision on a v(vint) within the
-simulator's tolerance of zero can go either way, and the record after it changes. Changing the
-maximum time step from 50 ps to 1 ns moved single records by up to 0.3 dB and the three-bin mean
-of ref.snr_k8 by 0.14 dB; a figure is repeatable on one machine, and the cross-check reruns the
-same deck, so it sees the same bits.
+simulator's tolerance of zero can go either way, and the record after it changes. Any change of
+the time step (the maximum step, another modulator in the deck) moves single records by a few
+tenths of a dB; a figure is repeatable on one machine, and the cross-check reruns the same deck,
+so it sees the same bits.
+
+What the delay rows mean in this model. Its integrator settles in about 10 ps, so a decision that
+reaches the DAC before the next comparator samples costs nothing: the sweep reads about the same SNR
+at Ts/2K and 0.75 Ts/K. At Tcomp = Ts/K exactly the DAC passes its 50 % point as the next
+comparator samples, which then sees only part of the correction (the model's 20 ps DAC edge and
+10 ps RC decide how much): the nominal assignment loses about 14 dB there, and clocking one phase
+early wins it back but for the one slice of excess loop delay. In the paper the integrator needs
+half a slice to settle, so its early-phase regime starts at Ts/2K; the settling time constant
+enters with the hand analysis (issue 8). At Ts/2 each decision lands as its own integrating
+phase ends, so every path feeds back its decision of one period before: the loop is then a
+parallel one with a period of delay, and the SNR falls by about 33 dB, more than the paper's
+Fig. 8 (about 18 dB from 9 to 6 bits), whose model the paper does not give. The row asks a fall
+of at least 12 dB; the SNR at each delay is printed.
 
 ## The SNDR procedure (`flow/sndr.inc`) and its cross-check (`flow/sndr_movsum.inc`)
 
@@ -59,14 +73,17 @@ stream on a slice grid (each sample from the path that decided last, half a slic
 decision), a moving K-sum at K fs and a K x 1024-point spectrum, with its own SNR arithmetic. Why
 they agree: nothing is resampled there, so no noise folds into the band; the moving sum only keeps
 a rectangular window from leaking the noise near K fs/2 into the band; and sinc^2's double zero
-leaves little noise from near fs to fold. Per record they differed by 0.01 to 1.1 dB (bin 19, where
-sinc^2 folds in some noise from near fs), in the three-bin means by 0.2 to 0.9 dB (below).
+leaves little noise from near fs to fold. Per record they differ by up to 1.14 dB (bin 19, where
+sinc^2 folds in some noise from near fs, which a tonal 1-bit loop puts in tones), in the three-bin
+means by 0.02 to 0.9 dB (below); the cross-check holds the reported figures, the means, to 1 dB.
 
 Known answers (`tests/cases/sndr_known_answer.spice`, in `make test`): a tone with white noise (a
 flat multitone, so its in-band power is exact) in band and noise just below fs (which resampling
 folds in), with and without a 3rd harmonic at -45 dBc, through both computations, against SNR,
-SNDR and amplitude computed from the filters' gains alone: within 0.3 dB (0.01 dB for dBFS); the
-same test with the path sum applied once, or with the harmonics counted as noise, fails.
+SNDR and amplitude computed from the filters' gains alone: within 0.01 dB (issue 7 asks 0.3 dB;
+they agree to 1e-4 dB), with power at DC and on the bins 64 and 65 so that a band off by one bin
+at either end shows; the same test with the path sum applied once (still scaled to K^2), or with
+the harmonics counted as noise, fails.
 
 ## Benches
 
@@ -83,8 +100,10 @@ the conditions it ran at), `ref_measure.inc` (one record measured: `ref_read.inc
 procedure, or `ref_read_stream.inc` and the cross-check). Run: `make CELL=reference sim`, then
 `make CELL=reference check`; `make CELL=reference datasheet` rewrites the figures below.
 
-Planted fault (`faults.md`): the phases of paths 3 and 4 of the K=8 modulator swapped (the paper's
-test-chip mistake) must fail ref.snr_k8.
+Planted faults (`faults.md`), each must fail ref.snr_k8: all phases of paths 3 and 4 of the K=8
+modulator swapped (the loop is unchanged, the bits leave out of order), and their comparator
+clocks alone swapped (a one-slice skew inside the loop, like the clock wiring mistake of the
+paper's test chip).
 
 <!-- figures: generated by `make CELL=reference datasheet` from a sign-off run; `make test` compares them with its own run -->
 

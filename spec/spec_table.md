@@ -129,10 +129,10 @@ bench that tolerance would expose.
 | comp.kick | tb_comparator_kick_xc | tt | sch rcx | 0.1 | a factor of 2 (50 % or 100 % off); one input's single-ended kick reported for the differential (+102 % sch, +80 % rcx at tt); the residual at the next path's edge alone (-99.9 % sch, -98 % rcx); a source step counted as kickback (the first bench measures against a replica of the network without a comparator, the second from the comparator's own pin current); not the comparator's own slice included, nor the next path's slice alone: on this design the largest kick lies in the next path's slice (the two peaks agree within 0.2 %) |
 | comp.kickvth | tb_comparator_kick_xc | tt | sch rcx | 0.1 + 0.1 mV | a factor of 2 at tt rcx (0.9 mV: 0.45 off against 0.19 allowed); both DUTs on the same source (0 against 0.9). On sch the shift is 0 by symmetry in both benches, where a relative tolerance means nothing: the 0.1 mV floor covers the ramp's resolution of a difference of two thresholds (0.05 mV) and the bisection's (0.01 mV) |
 | comp.offset | tb_comparator_offset_xc | tt | sch rcx | 0.1 | a factor of 2; sigma or 2 sigma reported for 3 sigma (-60 %, -30 %); not a one-direction ramp error here (-4 to +8 %: this comparator has < 0.2 mV of memory, shown per sample by the second bench's updown_mV); the two draw the same Monte Carlo samples and agreed within 0.5 mV per sample |
-| ref.snr_k8 | tb_ref_snr_xc | behav | behav | 0 + 1 dB | the second computation of the same bits (the K fs stream read on a slice grid, a moving K-sum, a K x 1024-point spectrum: flow/sndr_movsum.inc), which shares no code with the first: a factor of 2 in the noise (3 dB); the bare path sum (sinc, about 40 dB) in the procedure; a path read one period off or out of order by the per-period read (ref_read.inc), which the slice-grid read does not share. Measured: the three records differ by 0.01 to 1.1 dB (bin 19 the most: sinc^2 folds some noise from near fs), their means by 0.24 dB |
+| ref.snr_k8 | tb_ref_snr_xc | behav | behav | 0 + 1 dB | the second computation of the same bits (the K fs stream read on a slice grid, a moving K-sum, a K x 1024-point spectrum: flow/sndr_movsum.inc), which shares no code with the first: a factor of 2 in the noise (3 dB); the bare path sum (sinc, about 40 dB) in the procedure; one path read from the wrong period (e.g. read before it decided) or the paths summed out of order by the per-period read (ref_read.inc), which the slice-grid read does not share. The tolerance holds the reported figures, means of three records: single records differ by up to 1.14 dB (bin 19: sinc^2 folds in some noise from near fs, which a tonal 1-bit loop puts in tones), their means by 0.02 to 0.9 dB (datasheet) |
 | ref.snr_k8_max | tb_ref_snr_xc | behav | behav | 0 + 1 dB | as ref.snr_k8 |
 | ref.k8_minus_k4 | tb_ref_snr_xc | behav | behav | 0 + 1 dB | as ref.snr_k8, for both K; a K=4 record read as K=8 (or the reverse) by either computation |
 | ref.k8_minus_k4_max | tb_ref_snr_xc | behav | behav | 0 + 1 dB | as ref.k8_minus_k4 |
 | ref.delay_drop | tb_ref_delay_xc | behav | behav | 0 + 1 dB | as ref.snr_k8, at every delay of the sweep; a read that follows the nominal decision times when the delay moved them (each computation derives its read times from the delay on its own grid) |
-| ref.early_gain | tb_ref_early_xc | behav | behav | 0 + 1 dB | as ref.snr_k8, on SNDR; the sense of the difference (nominal less early would read -5 dB); an early record read at the nominal times (a slice off) |
+| ref.early_gain | tb_ref_early_xc | behav | behav | 0 + 1 dB | as ref.snr_k8, on SNDR; an early record read at the nominal times (a slice off). Not the sense of the difference: the cross-check runs the same bench, so it takes early less nominal the same way (a swapped sense would read -5 dB and fail the row itself) |
 | ref.snr_k16 | tb_ref_k16_xc | behav | behav | 0 + 1 dB | as ref.snr_k8, for K = 16 (16 x 1024 points in the second computation) |
