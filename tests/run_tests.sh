@@ -161,21 +161,26 @@ known_answer() {
          END { if (n != 10) { print n + 0 " KNOWN figures, expected 10"; exit 1 } exit bad > 0 }' "$1/known.log"
 }
 run sndr_known_answer known_answer "$S"
-# the known answer must catch a wrong filter: the path sum applied once (sinc, resampled at fs,
-# still scaled to K^2 at DC so that only the folded noise tells) must read a sinc2_snr off
-mkdir -p "$S/sinc1" && cp "$S"/*.inc "$S"/*.spice "$S/.spiceinit" "$S/sinc1/"
-sed -i 's/let sd_out = sd_out + (sd_k - sd_i) \* sd_b\[1, sd_n\] + sd_i \* sd_b\[0, sd_n - 1\]/let sd_out = sd_out + sd_k * sd_b[1, sd_n]/' "$S/sinc1/sndr.inc"
-run sndr_known_answer_catches_sinc1 bash -c "
-    grep -q 'let sd_out = sd_out + sd_k \* sd_b\[1, sd_n\]' '$S/sinc1/sndr.inc' || { echo 'the planted filter bug did not apply'; exit 1; }
-    $(declare -f known_answer); out=\$(known_answer '$S/sinc1'); rc=\$?; echo \"\$out\"
-    [ \$rc -ne 0 ] && grep -q '^off by .*KNOWN white sinc2_snr' <<< \"\$out\" && ! grep -q '^off by .*dbfs' <<< \"\$out\""
-# and the second computation counting the harmonics as noise (its SNR would read its SNDR)
-mkdir -p "$S/noharm" && cp "$S"/*.inc "$S"/*.spice "$S/.spiceinit" "$S/noharm/"
-sed -i 's/let ms_harm = ms_harm + ms_p\[ms_h \* ms_bin\]/let ms_harm = ms_harm/' "$S/noharm/sndr_movsum.inc"
-run sndr_known_answer_catches_harmonics bash -c "
-    grep -q '^ *let ms_harm = ms_harm\$' '$S/noharm/sndr_movsum.inc' || { echo 'the planted harmonic bug did not apply'; exit 1; }
-    $(declare -f known_answer); out=\$(known_answer '$S/noharm'); rc=\$?; echo \"\$out\"
-    [ \$rc -ne 0 ] && grep -q '^off by .*KNOWN h3 movsum_snr' <<< \"\$out\""
+# planted_known NAME FILE SED APPLIED MUSTFAIL [MUSTNOT]: the known answer run on a copy whose FILE
+# is changed by SED (APPLIED proves the change is there) must fail with an "off by" line matching
+# MUSTFAIL, and none matching MUSTNOT
+planted_known() {
+    local name=$1 file=$2 sedx=$3 applied=$4 mustfail=$5 mustnot=${6:-^$}
+    mkdir -p "$S/$name" && cp "$S"/*.inc "$S"/*.spice "$S/.spiceinit" "$S/$name/"
+    sed -i "$sedx" "$S/$name/$file"
+    grep -q -- "$applied" "$S/$name/$file" || { echo "the planted change to $file did not apply"; return 1; }
+    local out rc; out=$(known_answer "$S/$name"); rc=$?; echo "$out"
+    [ $rc -ne 0 ] && grep -q -- "^off by .*$mustfail" <<< "$out" && ! grep -q -- "^off by .*$mustnot" <<< "$out"
+}
+# a wrong filter: the path sum applied once (sinc, resampled at fs, still scaled to K^2 at DC so
+# that only the folded noise tells) must read a sinc2_snr off, its amplitude right
+run sndr_known_answer_catches_sinc1 planted_known sinc1 sndr.inc \
+    's/let sd_out = sd_out + (sd_k - sd_i) \* sd_b\[1, sd_n\] + sd_i \* sd_b\[0, sd_n - 1\]/let sd_out = sd_out + sd_k * sd_b[1, sd_n]/' \
+    'let sd_out = sd_out + sd_k \* sd_b\[1, sd_n\]' 'KNOWN white sinc2_snr' 'dbfs'
+# the second computation counting the harmonics as noise (its SNR would read its SNDR)
+run sndr_known_answer_catches_harmonics planted_known noharm sndr_movsum.inc \
+    's/let ms_harm = ms_harm + ms_p\[ms_h \* ms_bin\]/let ms_harm = ms_harm/' \
+    '^ *let ms_harm = ms_harm$' 'KNOWN h3 movsum_snr'
 # a short record, a value between the levels, a run that stopped half-way: no figure; the same
 # run to its end: a figure from both computations
 run sndr_no_figure bash -c "
