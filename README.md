@@ -67,7 +67,7 @@ extraction output and logs are never committed.
 | block | status | datasheet |
 |---|---|---|
 | `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; two-row floorplan mirror-symmetric about the latch core (issue 6). Every binding line passes on sch and rcx at tt, ss, ff with each corner's own RC extraction: tres over the input common-mode window 0.85-0.95 V 0.615 / 0.896 / 0.477 ns (ss/hrhc 28 % margin), no decision lost, supply current 41.6 / 45.9 / 40.8 uA (8 % margin at ss), kickback on the 1 kOhm + 0.5 pF integrator stand-in 3.1-5.1 mV (limit 10), threshold shift on it 0-0.025 mV (limit 0.5), offset 8.5 / 13.3 mV (sch / rcx); the unmet list is empty; one stretch line misses (supply current at ss, 125 C, 1.89 V: 53.4 uA); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
-| `reference` | behavioural KD1S (issue 7), K = 4, 8, 16, comparator delay and phase assignment as parameters, the SNDR procedure and its independent second computation. Every row passes at -1 dBFS, means of the bins 17, 19, 23: K=8 SNR 57.15 dB (window 56.5-60.5, 0.65 dB margin), K=8 minus K=4 8.64 dB (7-11), SNR falls 33.5 dB from tcomp Ts/2K to Ts/2 (limit 12), early beats nominal by 5.3 dB SNDR at tcomp Ts/K (limit 3); K=16 66.9 dB (stretch 65.6); the second computation agrees within 0.18-0.89 dB (limit 1); the procedure meets its known answers within 0.001 dB (limit 0.3 dB) | [reference/datasheet.md](reference/datasheet.md) |
+| `reference` | behavioural KD1S (issue 7), K = 4, 8, 16, comparator delay and phase assignment as parameters, the SNDR procedure and its independent second computation. Every row passes at -1 dBFS, means of the bins 17, 19, 23: K=8 SNR 57.15 dB (window 56.5-60.5, 0.65 dB margin), K=8 minus K=4 8.64 dB (7-11), SNR falls 33.5 dB from tcomp Ts/2K to Ts/2 (limit 12), early beats nominal by 5.3 dB SNDR at tcomp Ts/K (limit 3); K=16 66.9 dB (stretch 65.6); the second computation agrees within 0.18-0.89 dB on every reported figure (limit 1 dB; single records up to 1.14 dB); the procedure meets its known answers within 0.001 dB (limit 0.3 dB) | [reference/datasheet.md](reference/datasheet.md) |
 
 Every row of the brief is in the spec table now. The blocks not built yet (the transistor-level
 modulator with its 8-phase clock generator, path network and bias cell; the integrator op-amp with
