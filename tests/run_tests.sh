@@ -24,12 +24,13 @@ CASES=$ROOT/tests/cases
 T=$ROOT/runs/tests                # every test writes below here, never into a source folder
 rm -rf "$T"; mkdir -p "$T"
 pass=0; fail=0; failed=()
-# the built blocks of the spec table's Blocks table: name, kind (cell | behav) and folder
-declare -A KIND FOLDER
+# the built blocks of the spec table's Blocks table: all of them (CELLS), those with a layout
+# (LAYCELLS, kind cell), and each one's folder
+declare -A FOLDER
 CELLS=""; LAYCELLS=""
 while read -r b k f; do
     [ "$f" = - ] && continue
-    KIND[$b]=$k; FOLDER[$b]=$f; CELLS="$CELLS $b"
+    FOLDER[$b]=$f; CELLS="$CELLS $b"
     [ "$k" = cell ] && LAYCELLS="$LAYCELLS $b"
 done < <(tclsh flow/check_spec.tcl -info blocks)
 [ -n "$CELLS" ] || { echo "run_tests: the spec table's Blocks table names no built block"; exit 2; }
