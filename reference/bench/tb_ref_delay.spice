@@ -12,40 +12,22 @@
 * every scalar in the plot const, which every later plot sees
 setplot const
 compose bins values 17 19 23
-compose tcs values 0.625n 0.9375n 1.25n 2.5n 5n
-let acc = vector(5) * 0
-let rd_k = 8
-let rd_early = 0
-let nok = 0
-let ib = 0
-while ib lt 3
-  let rd_bin = bins[ib]
-  let id = 0
-  while id lt 5
-    let rd_tcomp = tcs[id]
-.include ref_run.inc
-    set sd_tag = "tcomp $&rd_tcomp"
-.include ref_measure.inc
-    let acc[id] = acc[id] + sd_snr
-    let nok = nok + sd_ok
-    destroy {$rd_tran}
-    let id = id + 1
-  end
-  let ib = ib + 1
-end
-if nok eq 15
-  let snr = acc / 3
+compose ck values 8 8 8 8 8
+compose ctc values 0.625n 0.9375n 1.25n 2.5n 5n
+compose cea values 0 0 0 0 0
+.include ref_cases.inc
+if (nok eq nrec) and (nrec gt 0)
   let id = 0
   while id lt 5
     let x = snr[id]
-    let t = tcs[id] * 1e9
+    let t = ctc[id] * 1e9
     echo "INFO ref.delay tcomp $&t ns: SNR $&x dB (K=8, nominal, mean of bins 17 19 23)"
     let id = id + 1
   end
   let drop = snr[0] - snr[4]
   echo "RESULT ref.delay_drop $&drop"
 else
-  echo "tb_ref_delay: $&nok of 15 records gave a figure: no result"
+  echo "tb_ref_delay: $&nok of $&nrec records gave a figure: no result"
 end
 .endc
 .end

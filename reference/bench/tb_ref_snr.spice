@@ -12,30 +12,13 @@
 * every scalar in the plot const, which every later plot sees
 setplot const
 compose bins values 17 19 23
-compose ks values 8 4
-let acc = vector(2) * 0
-let rd_tcomp = 30p
-let rd_early = 0
-let nok = 0
-let ib = 0
-while ib lt 3
-  let rd_bin = bins[ib]
-  let ik = 0
-  while ik lt 2
-    let rd_k = ks[ik]
-.include ref_run.inc
-    set sd_tag = "k$&rd_k"
-.include ref_measure.inc
-    let acc[ik] = acc[ik] + sd_snr
-    let nok = nok + sd_ok
-    destroy {$rd_tran}
-    let ik = ik + 1
-  end
-  let ib = ib + 1
-end
-if nok eq 6
-  let snr8 = acc[0] / 3
-  let snr4 = acc[1] / 3
+compose ck values 8 4
+compose ctc values 30p 30p
+compose cea values 0 0
+.include ref_cases.inc
+if (nok eq nrec) and (nrec gt 0)
+  let snr8 = snr[0]
+  let snr4 = snr[1]
   let d84 = snr8 - snr4
   echo "INFO ref.snr_k4 $&snr4 dB (K=4, mean of bins 17 19 23)"
   echo "RESULT ref.snr_k8 $&snr8"
@@ -43,7 +26,7 @@ if nok eq 6
   echo "RESULT ref.k8_minus_k4 $&d84"
   echo "RESULT ref.k8_minus_k4_max $&d84"
 else
-  echo "tb_ref_snr: $&nok of 6 records gave a figure: no result"
+  echo "tb_ref_snr: $&nok of $&nrec records gave a figure: no result"
 end
 .endc
 .end
