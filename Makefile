@@ -2,6 +2,8 @@
 #   make            sign-off of every block (DRC, LVS, benches on schematic and R+C extraction at
 #                   every corner the spec table names) and the spec table; fails on any miss
 #   make test       the test suite (gates, benches, checker and the planted-fault tests)
+#   make release    release notes, only when the unmet list holds nothing but rows out of reach and
+#                   the sign-off of the last runs passes; refuses (exit 1, the list printed) otherwise
 #   make CELL=<block> <step>  one step of one block: netlist layout drc lvs rcx sim check signoff views
 #                   datasheet (a behavioural block has no layout: its drc, lvs, rcx do nothing)
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
@@ -15,7 +17,7 @@ endif
 ifdef CELL
 include $(ROOT)/flow/cell.mk
 else
-.PHONY: all signoff test clean
+.PHONY: all signoff test release clean
 all: signoff
 
 signoff:
@@ -27,6 +29,9 @@ signoff:
 
 test:
 	@bash $(ROOT)/tests/run_tests.sh
+
+release:
+	@tclsh $(ROOT)/flow/release.tcl
 
 clean:
 	rm -rf $(ROOT)/runs

@@ -114,9 +114,13 @@ foreach cell $cells {
 
         # temp and COND lines from what ngspice printed
         set log [expr {[file readable $d/ngspice.log] ? [slurp $d/ngspice.log] : ""}]
-        set temps [lsort -unique [lmap {- t} [regexp -all -inline -line {Doing analysis at TEMP = ([-0-9.eE+]+)} $log] {format %g $t}]]
-        set ok [expr {[llength $temps] == 1 && [lindex $temps 0] == $temp}]
-        verdict $run temp $ok [expr {[llength $temps] ? "ngspice ran at TEMP [join $temps {, }] C (table $temp C)" : "ngspice announced no analysis temperature"}]
+        # every announced temperature, as printed (ngspice prints 1e-6 C steps), within half that
+        # step of the table's: exact to the log's resolution
+        set temps [lsort -unique [lmap {- t} [regexp -all -inline -line {Doing analysis at TEMP = ([-0-9.eE+]+)} $log] {set t}]]
+        set ok [expr {[llength $temps] > 0}]
+        foreach t $temps { if {abs($t - $temp) > 5e-7} { set ok 0 } }
+        set shown [lsort -unique [lmap t $temps {string trimright [string trimright [format %.6f $t] 0] .}]]
+        verdict $run temp $ok [expr {[llength $temps] ? "ngspice ran at TEMP [join $shown {, }] C (table $temp C)" : "ngspice announced no analysis temperature"}]
         set cond {}; set condall {}
         foreach {- k val} [regexp -all -inline -line {^COND (\S+) (\S+)\s*$} $log] {
             if {[string is double -strict $val]} { dict set cond $k $val; dict lappend condall $k $val }

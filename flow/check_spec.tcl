@@ -1,5 +1,11 @@
 #!/usr/bin/env tclsh
 # check_spec.tcl - compare measured results against spec/spec_table.md.
+# Prints every line (row x corner x view) with its value, limit and margin, the RC-corner shift,
+# the cross-checks, a verdict per row (FAIL when any one of its gating lines or cross-checks
+# fails, its worst gating line named), the unmet list (spec/unmet.md: binding figures not met,
+# items of the specification not built) and, with -gates, the DRC, LVS and rcx gates. The table
+# is validated first: among others, a limit that eases the specification's figure (`specified`)
+# and an `out of reach` record without its analysis, three attempts and best figure stop it.
 #
 # usage: tclsh flow/check_spec.tcl ?-spec FILE? ?-unmet FILE? ?-runs DIR?
 #            ?-block NAME? ?-rows GLOB? ?-corners LIST? ?-views LIST? ?-gates?
@@ -109,13 +115,17 @@ foreach r [read_table $opt(-spec) "| bench |" 9] {
 set spec {}; set blocks {}
 foreach r [read_table $opt(-spec) "| id |" 12] {
     lassign $r n cells
-    lassign $cells id block bench qty kind op limit unit corners views brief reason
+    lassign $cells id block bench qty kind op limit unit corners views specified reason
     set where "$opt(-spec):$n: row '$id'"
     if {$id eq "" || [info exists S($id)]} { die "$where: empty or duplicate id" }
     if {$kind ni {binding stretch}} { die "$where: kind '$kind' not binding|stretch" }
     if {$op ni {<= >=}} { die "$where: op '$op' not <= or >=" }
     if {![string is double -strict $limit]} { die "$where: limit '$limit' not a number" }
-    if {$brief ne "-" && ![string is double -strict $brief]} { die "$where: brief '$brief' not a number or -" }
+    if {$specified ne "-" && ![string is double -strict $specified]} { die "$where: specified '$specified' not a number or -" }
+    # a limit is never eased against the specification's figure: it equals it or is tighter
+    if {$specified ne "-" && (($op eq "<=" && $limit > $specified) || ($op eq ">=" && $limit < $specified))} {
+        die "$where: limit $op $limit eases the specified $op $specified (a limit may only equal or tighten the specification's figure)"
+    }
     if {$bench eq "" || [string match *-* $bench]} { die "$where: bench '$bench' empty or contains '-'" }
     if {![info exists BC($bench)]} { die "$where: bench '$bench' has no line in the Benches table" }
     if {![llength $corners] || ![llength $views]} { die "$where: empty corners or views" }
@@ -128,7 +138,7 @@ foreach r [read_table $opt(-spec) "| id |" 12] {
     foreach c $corners {
         if {![llength [lmap v $views {expr {$v in [lindex $K($c) 4] ? $v : [continue]}}]]} { die "$where: corner '$c' has none of the row's views ($views)" }
     }
-    set S($id) [list $bench $kind $op $limit $unit $corners $views $brief]
+    set S($id) [list $bench $kind $op $limit $unit $corners $views $specified]
     lappend blocks $block
     set B($id) $block
     lappend spec $id
@@ -218,21 +228,35 @@ if {$opt(-lines) ne ""} {
     exit 0
 }
 
-# --- unmet list: each entry must name a binding row and a signoff corner/view it is measured
-# at, else it could never match and never shrink.
+# --- unmet list, first table: binding figures not met. Each entry must name a binding row and a
+# signoff corner/view it is measured at, else it could never match and never shrink. `out of
+# reach` is `-`, or the record that lets a row stand at a release: the analysis, three attempts
+# and the best figure, in that order ("analysis: ...; attempt 1: ...; attempt 2: ...; attempt 3:
+# ...; best: ..."). The second table, items of the specification not built, belongs to the
+# coverage check (flow/check_coverage.tcl); it is printed here with the rest of the list.
+set oor_re {^analysis: .+; attempt 1: .+; attempt 2: .+; attempt 3: .+; best: ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?) (\S+)$}
 set unmet {}
-foreach r [read_table $opt(-unmet) "| row |" 4] {
+foreach r [read_table $opt(-unmet) "| row |" 5] {
     lassign $r n cells
-    lassign $cells id c v why
+    lassign $cells id c v why oor
     set where "$opt(-unmet):$n"
+    if {$oor ne "-"} {
+        if {![regexp $oor_re $oor -> best bunit] || ![string is double -strict $best]} { die "$where: out of reach '$oor': give - or 'analysis: ...; attempt 1: ...; attempt 2: ...; attempt 3: ...; best: <number> <unit>' (an analysis, three recorded attempts and the best figure)" }
+        if {[info exists S($id)]} {
+            lassign $S($id) - - bop blimit bu
+            if {$bunit ne $bu} { die "$where: out of reach: best figure in '$bunit', not the row's unit '$bu'" }
+            if {($bop eq "<=" && $best <= $blimit) || ($bop eq ">=" && $best >= $blimit)} { die "$where: out of reach: the best figure $best $bu meets the limit $bop $blimit $bu, so the row is not out of reach: take it off the list when it passes" }
+        }
+    }
     if {![info exists S($id)]} { die "$where: row '$id' is not in the spec table" }
     lassign $S($id) - kind - - - corners views
     if {$kind ne "binding"} { die "$where: row '$id' is a stretch row; only binding rows belong here" }
     if {$c ne "*" && $c ni $corners} { die "$where: row '$id' has no corner '$c'" }
     if {$c ne "*" && [lindex $K($c) 5] ne "signoff"} { die "$where: corner '$c' is not a signoff corner; only gating lines belong here" }
     if {$v ne "*" && $v ni $views} { die "$where: row '$id' has no view '$v'" }
-    lappend unmet [list $id $c $v $why]
+    lappend unmet [list $id $c $v $why $oor]
 }
+set unmet_items [lmap r [read_table $opt(-unmet) "| item |" 2] {lindex $r 1}]
 
 if {![file isdirectory $opt(-runs)]} { puts stderr "check_spec: warning: runs folder $opt(-runs) not found; every value is missing" }
 
@@ -279,9 +303,9 @@ puts "| row | corner | view | value | limit | margin | status |"
 puts "|---|---|---|---|---|---|---|"
 foreach id $spec {
     if {![keep_row $id]} continue
-    lassign $S($id) bench kind op limit unit corners views brief
+    lassign $S($id) bench kind op limit unit corners views specified
     set lim "$op $limit $unit"
-    if {$brief ne "-" && $brief != $limit} { append lim " (brief $brief)" }
+    if {$specified ne "-" && $specified != $limit} { append lim " (specified $specified)" }
     foreach cv [lines_of $corners $views] {
         lassign $cv c v
         if {![keep_line $c $v]} continue
@@ -315,6 +339,8 @@ foreach id $spec {
         }
         if {$st eq "PASS"} { incr np }
         set ST($id,$c,$v) $st
+        # every line of the row, for its verdict: corner, view, status, margin, gating
+        lappend RL($id) [list $c $v $st [expr {$val eq "missing" ? "" : $m}] [gating $id $c]]
         puts "| $id | $c | $v | $val | $lim | $mar | $st |"
     }
 }
@@ -373,6 +399,7 @@ foreach id $xcs {
             set txt "| $id | $c | $v | [expr {[info exists R($a)] ? "[format %.4g $R($a)] $unit" : "missing"}] | [expr {[info exists R($b)] ? "[format %.4g $R($b)] $unit" : "missing"}] | | $tols |"
         }
         if {$ok} { incr np } else { incr nf }
+        if {!$ok} { lappend RXF($id) "$c/$v" }
         lappend xl "$txt [expr {$ok ? "PASS" : "FAIL"}] |"
     }
 }
@@ -382,13 +409,55 @@ if {[llength $xl]} {
     foreach l $xl { puts $l }
 }
 
+# --- row verdicts: one line per row, from every one of its lines and cross-checks, so that a
+# single failing corner, view or cross-check among passing ones fails the row. The worst line is
+# the one with the least margin among the lines that gate (all lines for a row with none).
+# Verdicts: PASS; FAIL (a gating line or a cross-check fails, or a listed line passes); UNMET
+# (every failing gating line is listed in spec/unmet.md); for a row with no gating line (stretch
+# rows, lines at stretch or rcref corners only) MISS, missing or not built as its lines read.
+set rv {}
+foreach id $spec {
+    if {![info exists RL($id)]} continue
+    lassign $S($id) - kind - - unit
+    set gl [lmap l $RL($id) {expr {[lindex $l 4] ? $l : [continue]}}]
+    set pool [expr {[llength $gl] ? $gl : $RL($id)}]
+    set worst ""; set wm ""
+    foreach l $pool {
+        lassign $l c v st m
+        if {$m ne "" && ($wm eq "" || $m < $wm)} { set wm $m; set worst "$c/$v" }
+    }
+    set sts [lmap l $pool {lindex $l 2}]
+    set xf [expr {[info exists RXF($id)] ? $RXF($id) : {}}]
+    if {[llength $gl]} {
+        if {[lsearch -all -inline -regexp $sts {^(FAIL|PASS-BUT-LISTED)$}] ne "" || [llength $xf]} { set verdict FAIL } \
+        elseif {"UNMET" in $sts} { set verdict UNMET } else { set verdict PASS }
+    } else {
+        if {[llength $xf]} { set verdict FAIL } \
+        elseif {[lsearch -glob $sts "not built*"] >= 0} { set verdict "not built" } \
+        elseif {[lsearch -glob $sts "missing*"] >= 0} { set verdict missing } \
+        elseif {[lsearch -glob $sts "MISS*"] >= 0} { set verdict MISS } else { set verdict PASS }
+    }
+    set npass [llength [lsearch -all -exact [lmap l $RL($id) {lindex $l 2}] PASS]]
+    set lines "$npass/[llength $RL($id)] pass ([llength $gl] gating)"
+    if {[llength $xf]} { append lines ", cross-check FAIL at [join $xf {, }]" }
+    set RV($id) $verdict
+    lappend rv "| $id | $kind | $lines | [expr {$worst eq "" ? "-" : $worst}] | [expr {$wm eq "" ? "-" : "[format %+.4g $wm] $unit"}] | $verdict |"
+}
+if {[llength $rv]} {
+    puts "\nRow verdicts (every line and cross-check of a row; the worst gating line):\n"
+    puts "| row | kind | lines | worst line | margin | verdict |\n|---|---|---|---|---|---|"
+    foreach l $rv { puts $l }
+}
+
 puts ""
-# the unmet list, as far as it concerns the rows shown (with -block or -rows, only theirs)
+# the unmet list, as far as it concerns the rows shown (with -block or -rows, only theirs), then
+# the items of the specification not built (every one, whatever is shown)
 set shown [lmap u $unmet {expr {[keep_row [lindex $u 0]] ? $u : [continue]}}]
-if {![llength $unmet]} { puts "Unmet list: empty" } elseif {![llength $shown]} { puts "Unmet list: no entry for the rows shown ([llength $unmet] for other rows)" } else {
-    puts "Unmet list (spec/unmet.md):"
+if {![llength $unmet]} { puts "Unmet list, binding figures not met: empty" } elseif {![llength $shown]} { puts "Unmet list, binding figures not met: no entry for the rows shown ([llength $unmet] for other rows)" } else {
+    puts "Unmet list, binding figures not met (spec/unmet.md):"
     foreach u $shown {
-        lassign $u id c v why
+        lassign $u id c v why oor
+        if {$oor ne "-"} { append why " (out of reach: $oor)" }
         set now {}
         foreach k [lsort [array names ST $id,*]] {
             lassign [split $k ,] - kc kv
@@ -397,6 +466,11 @@ if {![llength $unmet]} { puts "Unmet list: empty" } elseif {![llength $shown]} {
         if {![llength $now]} { set now "not checked (filtered out)" } else { set now [join $now ", "] }
         puts "- $id $c $v: $why -- now: $now"
     }
+}
+if {![llength $unmet_items]} { puts "Unmet list, items of the specification not built: empty" } else {
+    puts "Unmet list, items of the specification not built ([llength $unmet_items], spec/unmet.md; spec/coverage.md says where each is to be built):"
+    # listed whole when the whole table is shown; a block's or a row's view gives the count
+    if {$opt(-block) eq "" && $opt(-rows) eq "*"} { foreach u $unmet_items { puts "- [lindex $u 0]: [lindex $u 1]" } }
 }
 foreach e $errs { puts "error: $e" }
 

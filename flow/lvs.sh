@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # lvs.sh LAYOUT_SPICE SCHEM_SPICE CELL OUTDIR -- netgen LVS; writes OUTDIR/lvs_report.txt and the
 # gate line "lvs PASS|FAIL <why>" to OUTDIR/lvs.gate. netgen exits 0 whatever it finds, so the
-# verdict is read from its report: pass only on "Circuits match uniquely." with no property error.
+# verdict is read from its report: pass only on "Circuits match uniquely." with no property error
+# and no pin of the top cell marked unmatched or mismatched in its pin table.
 # The comparison is finger by finger with exact W and L (flow/lvs_fingers.tcl, flow/lvs_setup.tcl).
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
@@ -20,6 +21,28 @@ if [ ! -s "$rep" ]; then
     why="netgen wrote no report (see $out/netgen.log)"
 else
     grep -q '^Final result: Circuits match uniquely\.' "$rep" || why="$(grep -m1 '^Final result' "$rep" || echo 'no final result')"
+    # netgen's final line says "Top level cell failed pin matching." also when the netlists
+    # themselves differ (a short or an open in the layout) and its pin table then lists pins it
+    # paired by force: on a failed run, name that first, with the device and net counts that differ
+    # (only then: on a hierarchical run a subcell may print it before being flattened and matched)
+    if [ -n "$why" ] && grep -q '^Netlists do not match\.' "$rep" && ! grep -q '^Final result: Netlists do not match' "$rep"; then
+        counts=$(grep -E '^Number of (devices|nets): [0-9]+ \*\*Mismatch\*\*' "$rep" \
+            | sed -E 's/^Number of ([a-z]+): ([0-9]+) .*\|Number of [a-z]+: ([0-9]+).*/\1 \2 in the layout, \3 in the schematic/' | paste -sd ';' - | sed 's/;/; /g')
+        why="Netlists do not match${counts:+ ($counts)}; ${why:-}"
+    fi
+    # the top cell's pin table: netgen's final line stays "Circuits match uniquely." when a pin
+    # of one side is connected to nothing (a layout pin label on a floating shape, a port the
+    # schematic does not have): the table then marks it "(no matching pin)", and says "Cell pin
+    # lists are equivalent." all the same. Any row marked "(no matching pin)", "(no pin, node
+    # is ...)" or "**Mismatch**" fails, as does a pin list netgen had to alter or could not match.
+    pins=$(sed -n "/^Subcircuit pins:/{n;/^Circuit 1: $cell *|Circuit 2: $cell *\$/{:a;n;p;/^Cell pin lists/q;ba}}" "$rep")
+    if [ -z "$pins" ]; then
+        why="${why:+$why; }no pin list of $cell in the report"
+    else
+        bad=$(grep -E '\(no matching pin\)|\(no pin, node is|\*\*Mismatch\*\*' <<< "$pins" | sed -E 's/ +\|/ | /; s/ +$//' | paste -sd ';' - | sed 's/;/; /g' || true)
+        [ -n "$bad" ] && why="${why:+$why; }pins differ: $bad"
+        grep -qE '^Cell pin lists for .* (altered to match|do not match)\.' <<< "$pins" && [ -z "$bad" ] && why="${why:+$why; }$(grep -m1 '^Cell pin lists' <<< "$pins")"
+    fi
     grep -qi 'property error' "$rep" && why="${why:+$why; }property errors (device sizes differ)"
 fi
 [ -z "$why" ] && verdict="PASS Circuits match uniquely, no property errors" || verdict="FAIL $why"

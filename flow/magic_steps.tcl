@@ -3,6 +3,7 @@
 #   STEP=drc     CELL MAG OUTDIR [SEARCH]   full DRC count + listing, then GDS for KLayout
 #   STEP=lvs     CELL MAG OUTDIR [SEARCH]   hierarchical extraction -> OUTDIR/CELL.spice
 #   STEP=rcx     CELL MAG OUTDIR RC [SEARCH] [RCX_IGNORE]  flat R+C extraction in RC corner RC -> OUTDIR/CELL_rcx.spice
+#   STEP=mutate  MAG OUTDIR MUTATION MARGS   paint (short) or erase (open) a layer in a box of the top cell, save it
 # Parameters come from the environment. Any Tcl error exits 1 (Magic itself would exit 0).
 
 set ::flowdir [file dirname [file normalize [info script]]]
@@ -103,6 +104,60 @@ proc step_rcx {} {
     ext2spice cthresh 0
     ext2spice extresist on
     ext2spice -p $outdir -o [file join $outdir ${top}_rcx.spice]
+}
+
+# STEP=mutate MAG OUTDIR MUTATION MARGS: a planted layout fault for the LVS gate's own tests
+# (flow/mutate_layout.sh copies the cell's .mag files into OUTDIR and calls this on the copy of
+# the top cell, MAG). MUTATION short paints, open erases layer MARGS = "LAYER X1 Y1 X2 Y2" (um)
+# in that box of the top cell only, then saves it. An open whose box holds none of LAYER in the
+# top cell fails, naming the subcells whose LAYER lies there if that is why.
+proc step_mutate {} {
+    set outdir [file normalize [env_or OUTDIR]]
+    set mut [env_or MUTATION]
+    if {$mut ni {short open}} { error "unknown mutation '$mut' (this step knows: short open)" }
+    set margs [env_or MARGS]
+    if {[llength $margs] != 5} { error "$mut: expected LAYER X1 Y1 X2 Y2 (um), got '$margs'" }
+    lassign $margs layer x1 y1 x2 y2
+    set type [tech layers $layer]
+    if {$type eq ""} { error "$mut: unknown layer '$layer'" }
+    foreach v {x1 y1 x2 y2} {
+        if {![string is double -strict [set $v]]} { error "$mut: [string toupper $v] '[set $v]' is not a number (um)" }
+    }
+    if {$x1 >= $x2 || $y1 >= $y2} { error "$mut: empty box ($x1 $y1) ($x2 $y2): need X1 < X2 and Y1 < Y2" }
+    cd $outdir
+    set top [open_top]
+    set where "box ($x1 $y1) ($x2 $y2) um"
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    select clear
+    select area $type
+    set found [lindex [what -list] 0]
+    select clear
+    if {$mut eq "open"} {
+        if {$found eq ""} {
+            # is the layer there in a subcell? look in a flattened copy (never saved)
+            flatten __mutate_flat
+            load __mutate_flat
+            box values ${x1}um ${y1}um ${x2}um ${y2}um
+            select area $type
+            set inflat [lindex [what -list] 0]
+            select clear
+            load $top
+            box values ${x1}um ${y1}um ${x2}um ${y2}um
+            select area
+            set subs [lmap c [lindex [what -list] 2] {lindex $c 0}]
+            select clear
+            if {$inflat ne ""} {
+                error "open: nothing erased: the $type in the $where is not drawn in top cell $top but in subcell(s) [join $subs {, }]: pick a wire of the top cell"
+            }
+            error "open: nothing erased: no $type in the $where (top cell $top or its subcells)"
+        }
+        erase $type
+    } else {
+        paint $type
+    }
+    select top cell
+    save $top
+    puts "MUTATE $mut $type $where in $top (top-cell $type there before: [expr {$found eq {} ? {none} : $found}])"
 }
 
 if {[catch {step_[env_or STEP]} msg]} {

@@ -1,20 +1,33 @@
 #!/usr/bin/env bash
 # run_tests.sh -- `make test`: the sign-off of every built block of the spec table (gates, benches at
 # every corner and view of the spec table, spec checker; the behavioural reference's benches) and
-# the tests that prove each gate can fail:
+# the tests that prove each gate can fail, each with one case just past its limit and its twin just
+# inside, and for every check over several items one case where a single item fails among passing
+# ones:
 #   - kit and bad input: a missing or unknown kit ("nokit"), unknown corner, missing files;
 #   - conditions: every run measured at the spec table's VDD, temperature, clock, load, device
-#     section and RC extraction (flow/check_conditions.tcl), and planted mismatches caught;
+#     section and RC extraction (flow/check_conditions.tcl), planted mismatches caught, and one
+#     run's VDD, temperature or load one step off among the block's runs;
 #   - limits: every spec line and cross-check fed a value one step past its limit must FAIL and
-#     one step inside must PASS (tests/limit_edges.tcl, generated from the table), and broken
-#     copies of the checker must be caught by that test;
-#   - DRC rule edges: one grid step under a rule fails both decks, exactly at it passes both
+#     one step inside must PASS (tests/limit_edges.tcl, generated from the table); each line of a
+#     several-line row and each cross-check alone past its limit must fail its row and the
+#     sign-off (-single); broken copies of the checker must be caught by those tests; no limit
+#     eases the specification's figure; `make release` refuses while the unmet list holds items;
+#   - DRC rule edges: one grid step under a rule fails both decks on that rule alone, exactly at
+#     it passes both, on met1 and on a second layer beside a clean met1 pair
 #     (tests/cases/drc_edges/edges.md);
 #   - the SNDR procedure: known answers within 0.01 dB (and planted procedure bugs caught), no
 #     figure from a short, aborted or mid-transition record;
-#   - planted faults every block declares in its folder's faults.md (DRC, LVS, rcx, spec);
-#   - RC corners: the extractions are ordered (hrhc > nom > lrlc in total R and C);
-#   - the committed views and datasheet figures are the ones this run produced.
+#   - planted faults every block declares in its folder's faults.md (DRC, LVS on the schematic
+#     side and in the layout: a pin swap, a short, an open; rcx, spec);
+#   - RC corners: the extractions are ordered (hrhc > nom > lrlc in total R and C), and one
+#     corner's netlist missing one net's capacitance fails the sign-off alone;
+#   - the committed views and datasheet figures are the ones this run produced;
+#   - the repository: only the field's languages, only the specification's devices and no ideal
+#     element in a signed-off cell, one cell per file, test inputs in place, nothing generated
+#     committed;
+#   - coverage: every item of the specification (spec/coverage.md) proven by a passing row or test
+#     of this run, or in the unmet list, which is printed.
 # Everything is written below runs/tests/. Ends with a plain line "N passed, N failed"; exits
 # non-zero if any test failed.
 set -u
@@ -39,9 +52,10 @@ done < <(tclsh flow/check_spec.tcl -info blocks)
 run() {
     local name=$1; shift
     if "$@" > "$T/$name.log" 2>&1; then
-        pass=$((pass+1)); echo "PASS  $name"
+        pass=$((pass+1)); echo "PASS  $name"; echo "PASS $name" >> "$T/test_results.txt"
     else
         fail=$((fail+1)); failed+=("$name"); echo "FAIL  $name   (log: runs/tests/$name.log)"
+        echo "FAIL $name" >> "$T/test_results.txt"
         tail -n 15 "$T/$name.log" | sed 's/^/      | /'
     fi
 }
@@ -105,9 +119,29 @@ for c in $CELLS; do
     run "signoff_$c" make --no-print-directory CELL=$c signoff
     sed -n '/^| row |/,/^check_spec:/p' "$T/signoff_$c.log"
 done
-echo "-- the whole spec table: every row of the brief, UNMET where its block is not built, and the unmet list"
+echo "-- the whole spec table: every row of the specification, UNMET where its block is not built, the row verdicts and the unmet list"
 run spec_table_all tclsh flow/check_spec.tcl -gates
 sed -n '/^| row |/,/^check_spec:/p' "$T/spec_table_all.log"
+# use case 2 asks that the CI table print every row: every row id of the spec table has a line
+# and a verdict in that printout
+# every line of each row (corners x views) in the table of lines, and its verdict among the row verdicts
+prints_every_row() {
+    local log=$T/spec_table_all.log id c v e n=0 lines verdicts
+    lines=$(sed -n '/^| row | corner | view |/,/^$/p' "$log"); verdicts=$(sed -n '/^| row | kind | lines |/,/^$/p' "$log")
+    while read -r tok id c v rest; do
+        [ "$tok" = spec ] || continue
+        e=${id//./\\.}
+        grep -qE "^\| $e \| $c \| $v \| " <<< "$lines" || { echo "row $id: no line for $c $v"; return 1; }
+        n=$((n+1))
+    done < <(tclsh flow/check_spec.tcl -lines '*')
+    for id in $(tclsh flow/check_spec.tcl -info rows | awk '{ print $1 }'); do
+        e=${id//./\\.}
+        grep -qE "^\| $e \| (binding|stretch) \| [^|]+ \| [^|]+ \| [^|]+ \| (PASS|FAIL|UNMET|MISS|missing|not built) \|$" <<< "$verdicts" || { echo "row $id: no verdict printed"; return 1; }
+    done
+    [ $n -gt 0 ] || { echo "no line"; return 1; }
+    echo "$n lines of $(tclsh flow/check_spec.tcl -info rows | wc -l) rows, each printed, each row with its verdict"
+}
+run spec_table_prints_every_row prints_every_row
 
 echo "== conditions: every run at the spec table's VDD, temperature, clock, load, corner and RC extraction"
 for c in $CELLS; do
@@ -146,13 +180,39 @@ run conditions_rejects_ref_clock expect_fail 1 '\| tb_ref_k16_xc-behav-behav \| 
     cp -r runs/reference/tb_ref_k16_xc-behav-behav '$R/' &&
     sed -i 's/^COND tclk .*/COND tclk 5e-09/' '$R/tb_ref_k16_xc-behav-behav/ngspice.log' &&
     tclsh flow/check_conditions.tcl -runs '$T/cond_plant_ref/runs' -block reference -run tb_ref_k16_xc-behav-behav"
+# one run among all of the block's: the comparator's runs all linked into a tree, one of them
+# (tres at ss on the R+C view) copied and its VDD, temperature or load moved one step past the
+# check's tolerance (VDD 0.1 %: 1.8019 V; temperature to the 1e-6 C the log prints: 27.000001 C; load 0.1 %: 10.011 fF); the
+# check over every run must FAIL on that run and that check alone, and its twin one step inside
+# (1.8017 V; 27 C as ngspice printed it; 10.009 fF) must PASS
+CR=tb_comparator_tres-ss-rcx
+cond_single() {
+    local name=$1 sedx=$2 applied=$3 want=$4 tree=$T/cond_single/$1/runs/comparator
+    mkdir -p "$tree"
+    for d in runs/comparator/*/; do d=${d%/}; [ "$(basename "$d")" = "$CR" ] || ln -s "$ROOT/$d" "$tree/"; done
+    cp -r "runs/comparator/$CR" "$tree/"
+    [ -z "$sedx" ] || sed -i "$sedx" "$tree/$CR/ngspice.log"
+    [ -z "$applied" ] || grep -qE -- "$applied" "$tree/$CR/ngspice.log" || { echo "the planted change did not apply"; return 1; }
+    local out rc; out=$(tclsh flow/check_conditions.tcl -runs "$T/cond_single/$name/runs" -block comparator -quiet 1); rc=$?
+    echo "$out"; echo "exit $rc"
+    if [ "$want" = PASS ]; then [ $rc -eq 0 ] && return 0; echo "expected exit 0"; return 1; fi
+    [ $rc -eq 1 ] || { echo "expected exit 1"; return 1; }
+    [ "$(grep -c '| FAIL |' <<< "$out")" -eq 1 ] || { echo "expected exactly one failing check"; return 1; }
+    grep -qE -- "$want" <<< "$out" || { echo "expected: $want"; return 1; }
+}
+run conditions_single_run_vdd_past  cond_single vdd_past  's/^COND vdd .*/COND vdd 1.8019/' '^COND vdd 1.8019$' "\\| $CR \\| vdd \\| FAIL \\| vdd 1.8019 V, not 1.8 V"
+run conditions_single_run_vdd_twin  cond_single vdd_twin  's/^COND vdd .*/COND vdd 1.8017/' '^COND vdd 1.8017$' PASS
+run conditions_single_run_temp_past cond_single temp_past 's/TEMP = 27.000000/TEMP = 27.000001/' 'TEMP = 27.000001' "\\| $CR \\| temp \\| FAIL \\| ngspice ran at TEMP 27.000001 C"
+run conditions_single_run_temp_twin cond_single temp_twin '' 'TEMP = 27.000000' PASS
+run conditions_single_run_load_past cond_single load_past 's/^COND cload_outp .*/COND cload_outp 1.0011E-14/' '^COND cload_outp 1.0011E-14$' "\\| $CR \\| load \\| FAIL \\| cload_outp 10.01 fF, not 10 fF"
+run conditions_single_run_load_twin cond_single load_twin 's/^COND cload_outp .*/COND cload_outp 1.0009E-14/' '^COND cload_outp 1.0009E-14$' PASS
 
 echo "== SNDR procedure: known answers, no figure from a bad record, the second computation"
 # a run folder with the procedures and the reference's read, as flow/sim.sh would make it
 S=$T/sndr; mkdir -p "$S"
 cp flow/*.inc reference/bench/*.inc "$CASES/sndr_known_answer.spice" "$CASES/sndr_no_figure.spice" "$S/"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$S/.spiceinit"
-# known_answer DIR: every KNOWN figure within 0.01 dB of its analytic value (the issue asks 0.3 dB;
+# known_answer DIR: every KNOWN figure within 0.01 dB of its analytic value (0.3 dB would do;
 # the computations agree to 1e-4 dB, and 0.01 dB lets a band off by one bin show), all ten present
 known_answer() {
     (cd "$1" && ngspice -b sndr_known_answer.spice > known.log 2>&1)
@@ -235,18 +295,123 @@ for b in strict no_op loose_xc; do
         tclsh tests/limit_edges.tcl -spec '$CASES/spec_ge_rows.md' -both -checker '$T/broken_checker/$b.tcl' '$T/limit_edges/$b'; rc=\$?
         [ \$rc -eq 1 ] || { echo \"limit_edges exit \$rc with a broken checker: expected 1\"; exit 1; }"
 done
+echo "-- one item fails while the rest pass: each line of every several-line row alone one step past its"
+echo "   limit (its twin one step inside, the rest at their limits), each cross-check alone past its tolerance"
+run limit_edges_single_spec_table tclsh tests/limit_edges.tcl -single "$T/limit_edges/single_spec_table"
+grep -E '^(single_row|single_xc|single_listed|limit_edges)' "$T/limit_edges_single_spec_table.log" | sed 's/^/      /'
+run limit_edges_single_both_sides tclsh tests/limit_edges.tcl -single -both -spec "$CASES/spec_ge_rows.md" "$T/limit_edges/single_ge_rows"
+grep -E '^(single_row|single_xc|single_listed|limit_edges)' "$T/limit_edges_single_both_sides.log" | sed 's/^/      /'
+# checkers that report a row by its best line: a row that passes when any one line passes, the
+# best line reported as the worst, a row verdict blind to its cross-checks, a listed line that
+# hides another failing line of its row (UNMET before FAIL); each must be caught
+sed 's/if {\[lsearch -all -inline -regexp \$sts {^(FAIL|PASS-BUT-LISTED)\$}\] ne "" || \[llength \$xf\]}/if {[llength [lsearch -all -regexp $sts {^(FAIL|PASS-BUT-LISTED)$}]] == [llength $sts] || [llength $xf]}/' flow/check_spec.tcl > "$T/broken_checker/best_corner.tcl"
+sed 's/if {\$m ne "" \&\& (\$wm eq "" || \$m < \$wm)}/if {$m ne "" \&\& ($wm eq "" || $m > $wm)}/' flow/check_spec.tcl > "$T/broken_checker/best_as_worst.tcl"
+sed 's/        if {!\$ok} { lappend RXF(\$id) "\$c\/\$v" }/        if {0} { lappend RXF($id) "$c\/$v" }/' flow/check_spec.tcl > "$T/broken_checker/row_blind_to_xc.tcl"
+sed 's/        if {\[lsearch -all -inline -regexp \$sts {^(FAIL|PASS-BUT-LISTED)\$}\] ne "" || \[llength \$xf\]} { set verdict FAIL }/        if {"UNMET" in $sts} { set verdict UNMET } elseif {[lsearch -all -inline -regexp $sts {^(FAIL|PASS-BUT-LISTED)$}] ne "" || [llength $xf]} { set verdict FAIL }/' flow/check_spec.tcl > "$T/broken_checker/unmet_hides_fail.tcl"
+for b in best_corner best_as_worst row_blind_to_xc unmet_hides_fail; do
+    run "limit_edges_single_catch_${b}_checker" bash -c "
+        ! cmp -s flow/check_spec.tcl '$T/broken_checker/$b.tcl' || { echo 'the planted checker bug did not apply'; exit 1; }
+        tclsh tests/limit_edges.tcl -single -both -spec '$CASES/spec_ge_rows.md' -checker '$T/broken_checker/$b.tcl' '$T/limit_edges/single_$b'; rc=\$?
+        [ \$rc -eq 1 ] || { echo \"limit_edges -single exit \$rc with a broken checker: expected 1\"; exit 1; }"
+done
 # the unmet list only shrinks: a listed line that now passes is an error
 run unmet_list_must_shrink expect_fail 1 'unmet list: comp.idd tt sch now passes' bash -c "
-    { cat spec/unmet.md; echo '| comp.idd | tt | sch | planted by the test |'; } > '$T/unmet_planted.md' &&
+    sed '/^| mod.sndr | \\* | \\* |/a | comp.idd | tt | sch | planted by the test | - |' spec/unmet.md > '$T/unmet_planted.md' &&
+    grep -q '^| comp.idd | tt | sch | planted' '$T/unmet_planted.md' &&
     tclsh flow/check_spec.tcl -unmet '$T/unmet_planted.md' -rows comp.idd -corners tt -views sch"
 
+echo "== no limit eased against the specification's figure (specified column)"
+# a limit one step looser than the specified figure stops the checker, on each side; the same
+# limit one step tighter passes
+limit_variant() { sed "/^| $1 |/s/| $2 | $3 | $4 | \\([^|]*\\) | \\([^|]*\\) | \\([^|]*\\) | $5 |/| $2 | $3 | $6 | \\1 | \\2 | \\3 | $5 |/" spec/spec_table.md > "$7"; grep -q "^| $1 | .*| $2 | $3 | $6 | " "$7" || { echo "the planted limit did not apply"; return 1; }; }
+run limit_not_eased_le_past expect_fail 2 "row 'comp.tres': limit <= 1.26 eases the specified <= 1.25" bash -c "
+    $(declare -f limit_variant); limit_variant comp.tres binding '<=' 1.25 1.25 1.26 '$T/eased_le.md' && tclsh flow/check_spec.tcl -spec '$T/eased_le.md' -info rows"
+run limit_not_eased_le_twin expect_pass 'comp.tres' bash -c "
+    $(declare -f limit_variant); limit_variant comp.tres binding '<=' 1.25 1.25 1.24 '$T/tight_le.md' && tclsh flow/check_spec.tcl -spec '$T/tight_le.md' -info rows"
+run limit_not_eased_ge_past expect_fail 2 "row 'mod.sndr': limit >= 47.9 eases the specified >= 48" bash -c "
+    $(declare -f limit_variant); limit_variant mod.sndr binding '>=' 48 48 47.9 '$T/eased_ge.md' && tclsh flow/check_spec.tcl -spec '$T/eased_ge.md' -info rows"
+run limit_not_eased_ge_twin expect_pass 'mod.sndr' bash -c "
+    $(declare -f limit_variant); limit_variant mod.sndr binding '>=' 48 48 48.1 '$T/tight_ge.md' && tclsh flow/check_spec.tcl -spec '$T/tight_ge.md' -info rows"
+# every row whose specified cell is a number has a limit equal to it or tighter (the checker
+# refuses the table otherwise; this lists them)
+run limit_not_eased_every_row bash -c "
+    tclsh flow/md_table.tcl spec/spec_table.md '| id |' 12 | awk -F'\t' '\$11 != \"-\" { n++; l = \$7 + 0; s = \$11 + 0;
+        ok = (\$6 == \"<=\") ? (l <= s) : (l >= s); printf \"%s %s %s (specified %s) %s\n\", \$1, \$6, \$7, \$11, ok ? \"ok\" : \"EASED\"; if (!ok) bad++ }
+        END { print n \" rows with a specified figure\"; exit (bad > 0 || n == 0) }'"
+
+echo "== release: refused while the unmet list holds anything but rows out of reach"
+release_today() {
+    local out rc; out=$(make --no-print-directory release 2>&1); rc=$?
+    echo "$out"; echo "exit $rc"
+    [ $rc -ne 0 ] || { echo "make release went through"; return 1; }
+    grep -qE '^release: refused: [0-9]+ entries block it' <<< "$out" || { echo "no refusal line"; return 1; }
+    # the list printed: every item of the unmet list's second table, and its figures
+    local it; for it in $(md spec/unmet.md "| item |" 2 | cut -f1); do
+        grep -qF -- "- item $it: " <<< "$out" || { echo "item $it not printed"; return 1; }
+    done
+    grep -qE '^- figure mod\.sndr \* \*: ' <<< "$out" || { echo "figure mod.sndr not printed"; return 1; }
+}
+run release_refuses_today release_today
+grep -E '^- (figure|item) ' "$T/release_refuses_today.log" | head -3 | sed 's/^/      /'
+# on the test table's runs with every line inside but one (amp.gain ss rcx one step past): listed
+# without a record, refused; listed with an analysis but two attempts, refused (the checker stops);
+# listed with an analysis, three attempts and the best figure, the release goes through
+REL=$T/limit_edges/single_ge_rows/single/amp.gain-ss-rcx-past
+unmet_with() { printf '| row | corner | view | reason | out of reach |\n|---|---|---|---|---|\n| amp.gain | ss | rcx | planted by the test | %s |\n\n| item | reason |\n|---|---|\n' "$1" > "$2"; }
+OOR3='analysis: test; attempt 1: a; attempt 2: b; attempt 3: c; best: 39.8 dB'
+OOR2='analysis: test; attempt 1: a; attempt 2: b; best: 39.8 dB'
+# the test table's own coverage (one item, built) and a test record that passed whole
+printf '| item | section | words | where | proof |\n|---|---|---|---|---|\n| amp.built | test | a built item | here | test:x |\n' > "$T/rel_cov.md"
+printf 'PASS x\n' > "$T/rel_tests.txt"
+RELOPTS="-coverage $T/rel_cov.md -tests $T/rel_tests.txt"
+run release_refuses_row_without_record expect_fail 1 'figure amp.gain ss rcx: planted by the test \(not out of reach' bash -c "
+    $(declare -f unmet_with); unmet_with - '$T/rel_norecord.md' && tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_norecord.md' -runs '$REL' -out '$T/rel_norecord_notes.md'"
+run release_refuses_two_attempts expect_fail 2 "out of reach .*three recorded attempts" bash -c "
+    $(declare -f unmet_with); unmet_with '$OOR2' '$T/rel_two.md' && tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_two.md' -runs '$REL' -out '$T/rel_two_notes.md'"
+OOR3MEETS='analysis: test; attempt 1: a; attempt 2: b; attempt 3: c; best: 40.2 dB'
+run release_refuses_best_that_meets expect_fail 2 'the best figure 40.2 dB meets the limit >= 40 dB' bash -c "
+    $(declare -f unmet_with); unmet_with '$OOR3MEETS' '$T/rel_meets.md' && tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_meets.md' -runs '$REL' -out '$T/rel_meets_notes.md'"
+run release_refuses_unbuilt_item expect_fail 1 'item block.x: planted' bash -c "
+    $(declare -f unmet_with); unmet_with '$OOR3' '$T/rel_item.md' && echo '| block.x | planted |' >> '$T/rel_item.md' &&
+    tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_item.md' -runs '$REL' -out '$T/rel_item_notes.md'"
+run release_refuses_second_failing_line expect_fail 1 'the sign-off fails' bash -c "
+    $(declare -f unmet_with); unmet_with '$OOR3' '$T/rel_two_lines.md' && cp -r '$REL' '$T/rel_two_lines_runs' &&
+    sed -i 's/^amp.gain .*/amp.gain 39.8/' '$T/rel_two_lines_runs/amp/tb_amp_ac-ff-sch/results.txt' &&
+    tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_two_lines.md' -runs '$T/rel_two_lines_runs' -out '$T/rel_two_lines_notes.md'"
+# an item of the coverage table not built but dropped from the unmet list, and a last make test
+# with a failure: each blocks the release
+run release_refuses_item_dropped_from_list expect_fail 1 'item amp.todo: not built' bash -c "
+    $(declare -f unmet_with); unmet_with '$OOR3' '$T/rel_drop.md' && { cat '$T/rel_cov.md'; echo '| amp.todo | test | an item not built | - | - |'; } > '$T/rel_drop_cov.md' &&
+    tclsh flow/release.tcl -coverage '$T/rel_drop_cov.md' -tests '$T/rel_tests.txt' -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_drop.md' -runs '$REL' -out '$T/rel_drop_notes.md'"
+run release_refuses_failed_tests expect_fail 1 'the last make test did not pass .*FAIL y' bash -c "
+    $(declare -f unmet_with); unmet_with '$OOR3' '$T/rel_ft.md' && printf 'PASS x\nFAIL y\n' > '$T/rel_ft_tests.txt' &&
+    tclsh flow/release.tcl -coverage '$T/rel_cov.md' -tests '$T/rel_ft_tests.txt' -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_ft.md' -runs '$REL' -out '$T/rel_ft_notes.md'"
+run release_allows_out_of_reach expect_pass 'release: notes written' bash -c "
+    $(declare -f unmet_with); unmet_with '$OOR3' '$T/rel_oor.md' && tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_oor.md' -runs '$REL' -out '$T/rel_oor_notes.md' &&
+    grep -q '^| amp.gain | >= 40 dB | 40 | binding | .* | ss/rcx | .* | UNMET |\$' '$T/rel_oor_notes.md' && grep -q '^- amp.gain ss rcx: analysis: test' '$T/rel_oor_notes.md' && cat '$T/rel_oor_notes.md'"
+
 echo "== DRC rule edges: one 5 nm grid step under a rule fails Magic and KLayout, exactly at it passes"
+# drc_only MRE KRE CMD...: the DRC run must fail both decks on the rule named and on nothing else:
+# every reason Magic lists matches MRE and every KLayout category KRE (the li1 and met2 cases
+# carry a met1 pair exactly at its rule beside them, which must stay clean)
+drc_only() {
+    local mre=$1 kre=$2; shift 2
+    local out rc dir; out=$("$@" 2>&1); rc=$?; dir=${*: -1}
+    echo "$out"; echo "exit $rc"
+    [ $rc -eq 1 ] || { echo "expected exit 1"; return 1; }
+    grep -qE "magic FAIL [0-9]+ errors .*; klayout FAIL [0-9]+ errors" <<< "$out" || { echo "expected both decks to fail"; return 1; }
+    local reasons cats; reasons=$(sed 1d "$dir/magic_drc.txt")
+    cats=$(sed -n '/<items>/,$p' "$dir/klayout.lyrdb" | grep -o "<category>[^<]*" | sed "s/<category>//; s/'//g" | sort -u)
+    echo "magic reasons: $reasons"; echo "klayout categories: $cats"
+    [ -n "$reasons" ] && ! grep -vE -- "$mre" <<< "$reasons" || { echo "a Magic reason other than $mre"; return 1; }
+    [ -n "$cats" ] && ! grep -vE -- "$kre" <<< "$cats" || { echo "a KLayout category other than $kre"; return 1; }
+}
 while IFS=$'\t' read -r case rule value expect mre kre; do
     mag=$CASES/drc_edges/$case.mag
     if [ "$expect" = PASS ]; then
         run "drc_edge_$case" expect_pass "magic PASS 0 errors; klayout PASS 0 errors" bash flow/drc.sh "$mag" "$T/drc_edges/$case"
     else
-        run "drc_edge_$case" expect_fail 1 "magic FAIL [0-9]+ errors \([^)]*${mre}[^)]*\)\)?; klayout FAIL [0-9]+ errors \([^)]*${kre}" bash flow/drc.sh "$mag" "$T/drc_edges/$case"
+        run "drc_edge_$case" drc_only "$mre" "$kre" bash flow/drc.sh "$mag" "$T/drc_edges/$case"
     fi
 done < <(md "$CASES/drc_edges/edges.md" "| case |" 6)
 
@@ -264,6 +429,13 @@ for c in $CELLS; do
         lvs)
             run "${name}_fresh" fresh "$CASES/$fixture" "$N/$c.spice" "$planted"
             run "$name" expect_fail 1 "$expect" bash flow/lvs.sh "runs/$c/lvs/$c.spice" "$CASES/$fixture" "$c" "$out" ;;
+        lvs_layout)
+            # the generated layout copied and changed by flow/mutate_layout.sh (args: the mutation),
+            # extracted, and compared with the design's own schematic netlist
+            run "$name" expect_fail 1 "$expect" bash -c "
+                bash flow/mutate_layout.sh runs/$c/layout '$out/layout' $args &&
+                bash flow/magic.sh lvs MAG='$out/layout/$c.mag' OUTDIR='$out/lvs' &&
+                bash flow/lvs.sh '$out/lvs/$c.spice' '$N/$c.spice' $c '$out/lvs'" ;;
         rcx)
             mut=$1 rc=$2 src=runs/$c/rcx_$2; mkdir -p "$out"
             cp "$src/$c.ext" "$out/"
@@ -287,6 +459,15 @@ for c in $CELLS; do
     done < <(md "${FOLDER[$c]}/faults.md" "| fault |" 6)
     [ $k -gt 0 ] || run "faults_listed_$c" bash -c "echo '${FOLDER[$c]}/faults.md lists no fault'; exit 1"
 done
+# the twin of the layout faults: the same copy, extraction and LVS with no change must PASS (so a
+# layout fault's FAIL comes from the fault, not from the copy)
+for c in $LAYCELLS; do
+    grep -q '| lvs_layout |' "${FOLDER[$c]}/faults.md" || continue
+    run "${c}_lvs_layout_twin" expect_pass "lvs $c: PASS" bash -c "
+        bash flow/mutate_layout.sh runs/$c/layout '$T/faults/$c/twin/layout' none &&
+        bash flow/magic.sh lvs MAG='$T/faults/$c/twin/layout/$c.mag' OUTDIR='$T/faults/$c/twin/lvs' &&
+        bash flow/lvs.sh '$T/faults/$c/twin/lvs/$c.spice' 'runs/$c/netlist/$c.spice' $c '$T/faults/$c/twin/lvs'"
+done
 
 echo "== RC corners: hrhc carries more R and C than nominal, lrlc less"
 for c in $LAYCELLS; do
@@ -294,6 +475,39 @@ for c in $LAYCELLS; do
         for rc in lrlc nom hrhc; do f=runs/$c/rcx_\$rc/rcx_totals.txt; [ -f \$f ] || { echo \"no \$f\"; exit 1; }; echo \"\$rc \$(tr '\n' ' ' < \$f)\"; done > '$T/rc_$c.txt'; cat '$T/rc_$c.txt'
         awk '{ r[NR]=\$3; c[NR]=\$5 } END { ok = (r[1] < r[2] && r[2] < r[3] && c[1] < c[2] && c[2] < c[3]); if (!ok) print \"not ordered lrlc < nom < hrhc\"; exit !ok }' '$T/rc_$c.txt'"
 done
+
+echo "== rcx gate: one RC corner's netlist missing one net's capacitance while the others are complete"
+# the comparator's runs linked into a tree with its three R+C netlists copied; in the ss corner's
+# (hrhc) every capacitor on outp removed: that corner's gate and the sign-off must FAIL while the
+# other corners' gates pass; the twin keeps one capacitor on outp (the gate asks for some), PASS
+rcx_single() {    # NAME KEEP WANT: KEEP capacitors on outp kept in the hrhc netlist; WANT PASS or FAIL
+    local name=$1 keep=$2 want=$3 tree=$T/rcx_single/$1/runs/comparator d rc out code
+    mkdir -p "$tree"
+    for d in runs/comparator/*/; do d=${d%/}; case $(basename "$d") in rcx_*) ;; *) ln -s "$ROOT/$d" "$tree/";; esac; done
+    for rc in nom hrhc lrlc; do
+        mkdir -p "$tree/rcx_$rc" && cp "runs/comparator/rcx_$rc/comparator.ext" "runs/comparator/rcx_$rc/comparator_rcx.spice" "$tree/rcx_$rc/" || return 1
+    done
+    awk -v keep="$keep" '/^C/ { a = $2; b = $3; sub(/\..*/, "", a); sub(/\..*/, "", b)
+            if (a == "outp" || b == "outp") { n++; if (n > keep) next } } { print }' \
+        "runs/comparator/rcx_hrhc/comparator_rcx.spice" > "$tree/rcx_hrhc/comparator_rcx.spice"
+    local n; n=$(awk '/^C/ { a = $2; b = $3; sub(/\..*/, "", a); sub(/\..*/, "", b); if (a == "outp" || b == "outp") n++ } END { print n + 0 }' "$tree/rcx_hrhc/comparator_rcx.spice")
+    echo "capacitors on outp in the hrhc netlist: $n (kept $keep)"
+    [ "$n" -eq "$keep" ] || { echo "the planted netlist did not come out as planned"; return 1; }
+    for rc in nom hrhc lrlc; do
+        tclsh flow/rcx_gate.tcl "$tree/rcx_$rc/comparator_rcx.spice" runs/comparator/netlist/comparator.spice comparator "$tree/rcx_$rc" $rc
+    done
+    out=$(tclsh flow/check_spec.tcl -runs "$T/rcx_single/$name/runs" -block comparator -gates); code=$?
+    sed -n '/^| cell | gate |/,$p' <<< "$out"
+    if [ "$want" = PASS ]; then
+        [ $code -eq 0 ] || { echo "expected the sign-off to pass"; return 1; }
+        return 0
+    fi
+    [ $code -eq 1 ] || { echo "expected the sign-off to fail (exit 1, got $code)"; return 1; }
+    grep -qE '^\| comparator \| rcx_hrhc \| FAIL \| .*no capacitance on outp' <<< "$out" || { echo "expected rcx_hrhc FAIL on outp"; return 1; }
+    [ "$(grep -c '| FAIL |' <<< "$out")" -eq 1 ] || { echo "expected the hrhc gate alone to fail, every other gate and line passing"; return 1; }
+}
+run rcx_gate_one_corner_missing_net_c rcx_single past 0 FAIL
+run rcx_gate_one_corner_twin rcx_single twin 1 PASS
 
 echo "== committed views and datasheets"
 # the .mag files under cells/<cell>/mag are the generated layout, not a hand-edited copy
@@ -321,6 +535,198 @@ run datasheet_rejects_stale_floor_row expect_fail 1 'comp.kickvth tt rcx: 0 in t
 
 echo "== the sign-off verdict counts only the cells' own runs (planted faults above stay out)"
 run signoff_verdict_after_faults tclsh flow/check_spec.tcl -gates
+
+echo "== the repository: languages, devices, one cell per file, test inputs, no generated files"
+# only the field's languages: Tcl, bash, SPICE and ngspice control scripts, xschem, Magic, make,
+# markdown; a file without one of their suffixes must be a bash or Tcl script
+languages_only() {
+    local f bad="" n=0
+    while read -r f; do
+        n=$((n+1))
+        case $f in
+            *.tcl|*.sh|*.spice|*.inc|*.sch|*.sym|*.mag|*.md|*.mk|Makefile|.gitignore) ;;
+            *) head -1 "$f" | grep -qE '^#!/usr/bin/env (bash|tclsh)$' || bad="$bad $f" ;;
+        esac
+    done < <(git ls-files)
+    [ -z "$bad" ] || { echo "files in another language:$bad"; return 1; }
+    echo "$n tracked files, each Tcl, bash, SPICE/ngspice, xschem, Magic, make or markdown"
+}
+run languages_only languages_only
+# a signed-off cell holds only the specification's devices and no ideal element: its schematic
+# netlist has kit instances (X) alone, each of nfet_01v8, pfet_01v8, cap_mim_m3_1, res_xhigh_po,
+# pnp_05v5; its R+C netlists add only parasitic R and C to those devices
+devices_ok() {    # FILE...: the netlists to hold to that
+    local f models bad allowed n=0
+    for f in "$@"; do
+        [ -f "$f" ] || { echo "no $f"; return 1; }
+        models=$(grep -oE 'sky130_fd_pr__[A-Za-z0-9_]+' "$f" | sort -u)
+        [ -n "$models" ] || { echo "$f: no kit device"; return 1; }
+        bad=$(grep -vE '^sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1|res_xhigh_po(_[0-9p]+)?|pnp_05v5(_W[0-9p]+L[0-9p]+)?)$' <<< "$models" || true)
+        [ -z "$bad" ] || { echo "$f: devices outside the specification's list: $bad"; return 1; }
+        # only kit instances (X) inside the cell, plus the parasitic R and C of an extraction:
+        # any other card (a B/E/G/F/H source, a switch, an XSPICE A, a plain M, R, C, V ...) fails
+        case $f in *_rcx.spice) allowed='^([XRC]|\+|\*|\.|$)' ;; *) allowed='^(X|\+|\*|\.|$)' ;; esac
+        if sed -n '/^\.subckt/,/^\.ends/p' "$f" | grep -viE "$allowed"; then echo "$f: a card other than a kit device in a signed-off cell"; return 1; fi
+        echo "$f: $(echo $models)"; n=$((n+1))
+    done
+    [ $n -gt 0 ] || { echo "no netlist checked"; return 1; }
+}
+devices_allowed() {
+    local c files=()
+    for c in $LAYCELLS; do files+=(runs/$c/netlist/$c.spice runs/$c/rcx_*/${c}_rcx.spice); done
+    devices_ok "${files[@]}"
+}
+run devices_allowed devices_allowed
+# planted: an ideal source inside the comparator's schematic netlist, and a device the
+# specification does not name (a 5 V nfet); each must fail
+mkdir -p "$T/devices"
+run devices_allowed_catches_ideal_source expect_fail 1 'a card other than a kit device' bash -c "
+    sed '/^\\.ends/i B1 outp 0 V=0' runs/comparator/netlist/comparator.spice > '$T/devices/ideal.spice' && grep -q '^B1 outp' '$T/devices/ideal.spice' &&
+    $(declare -f devices_ok); devices_ok '$T/devices/ideal.spice'"
+run devices_allowed_catches_other_device expect_fail 1 'devices outside the specification.s list: sky130_fd_pr__nfet_g5v0d10v5' bash -c "
+    sed '0,/sky130_fd_pr__nfet_01v8 /s//sky130_fd_pr__nfet_g5v0d10v5 /' runs/comparator/netlist/comparator.spice > '$T/devices/other.spice' && grep -q g5v0d10v5 '$T/devices/other.spice' &&
+    $(declare -f devices_ok); devices_ok '$T/devices/other.spice'"
+# one cell per file: a cell folder has one schematic, one symbol and one layout script, named
+# after it; each model file of a behavioural block holds one subcircuit
+one_cell_per_file() {
+    local c d f n
+    for c in $LAYCELLS; do
+        d=${FOLDER[$c]}
+        [ "$(ls $d/xschem/*.sch)" = "$d/xschem/$c.sch" ] && [ "$(ls $d/xschem/*.sym)" = "$d/xschem/$c.sym" ] || { echo "$d/xschem: not one schematic and one symbol named $c"; return 1; }
+        [ "$(ls $d/layout)" = "$c.tcl" ] || { echo "$d/layout: not one layout script $c.tcl"; return 1; }
+        echo "$d: one schematic, one symbol, one layout script"
+    done
+    for c in $CELLS; do
+        [ "${FOLDER[$c]}" != "cells/$c" ] || continue
+        for f in ${FOLDER[$c]}/*.spice; do
+            n=$(grep -ciE '^\.subckt ' "$f"); [ "$n" -eq 1 ] || { echo "$f: $n subcircuits"; return 1; }
+            echo "$f: one subcircuit"
+        done
+    done
+}
+run one_cell_per_file one_cell_per_file
+# inputs the project writes for tests live in tests/cases/, files taken from elsewhere in
+# tests/fixtures/; nothing else under tests/ but the test scripts
+test_inputs_in_place() {
+    local bad; bad=$(git ls-files tests | grep -vE '^tests/(run_tests\.sh|limit_edges\.tcl|cases/.+|fixtures/.+)$' || true)
+    [ -z "$bad" ] || { echo "test inputs outside tests/cases and tests/fixtures: $bad"; return 1; }
+    echo "$(git ls-files tests/cases | wc -l) project-written inputs in tests/cases, $(git ls-files tests/fixtures | wc -l) taken ones in tests/fixtures"
+}
+run test_inputs_in_place test_inputs_in_place
+no_generated_files_committed() {
+    local bad; bad=$(git ls-files | grep -E '(\.(gds|gds2|oas|raw|ext|spef|def|log|sim|nodes|lyrdb)$|^runs/)' || true)
+    [ -z "$bad" ] || { echo "generated files committed: $bad"; return 1; }
+    echo "no GDS, waveform, extraction output, log or run folder is tracked"
+}
+run no_generated_files_committed no_generated_files_committed
+# the Blocks table names no memory; when one appears, the specification's write-and-read pattern
+# test becomes due and this test fails until spec/coverage.md gives that item its proof
+no_memory_block() {
+    local blocks; blocks=$(md spec/spec_table.md "| block |" 4) || return 1
+    if grep -iE 'memory|sram|[^a-z]ram[^a-z]|register file|bit ?cell' <<< "$blocks"; then echo "a memory block: its pattern test is due"; return 1; fi
+    echo "no memory among the blocks: $(cut -f1 <<< "$blocks" | tr '\n' ' ')"
+}
+run no_memory_block no_memory_block
+# the reference documents were copied into shared/ with a one-page index naming each of them
+document_index_complete() {
+    local idx=../shared/seeds/INDEX.md f b n=0
+    [ -f $idx ] || { echo "no $idx"; return 1; }
+    for f in ../shared/seeds/*; do
+        b=$(basename "$f"); [ "$b" = INDEX.md ] && continue
+        grep -qF "| $b |" $idx || { echo "$b is not in $idx"; return 1; }
+        n=$((n+1))
+    done
+    [ $n -gt 0 ] || { echo "no document beside $idx"; return 1; }
+    echo "$n documents, each in $idx"
+}
+run document_index_complete document_index_complete
+# the tools the specification names are the ones on the machine, at its versions (Magic 8.3,
+# ngspice 45), and the README names them and every package .ci/run installs (where one were not
+# served, the README would say which stands in for it)
+readme_names_tools() {
+    local pk p readme v; readme=$(tr '\n' ' ' < README.md)
+    for p in 'xschem' 'Magic 8\.3' 'netgen' 'ngspice 45' 'tclsh'; do grep -qE "$p" <<< "$readme" || { echo "README does not name $p"; return 1; }; done
+    v=$(magic --version 2>&1 | head -1); [[ $v == 8.3.* ]] || { echo "magic is '$v', not 8.3 as the specification names"; return 1; }
+    v=$(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]*' | head -1); [ "$v" = ngspice-45 ] || { echo "ngspice is '$v', not 45 as the specification names"; return 1; }
+    for p in xschem netgen tclsh; do command -v $p > /dev/null || { echo "$p is not on this machine"; return 1; }; done
+    pk=$(sed -n 's/^PKGS="\(.*\)"$/\1/p' .ci/run)
+    [ -n "$pk" ] || { echo "no PKGS line in .ci/run"; return 1; }
+    for p in $pk; do grep -qE "(\`| )$p( |\`)" <<< "$readme" || { echo "README does not name the package $p that .ci/run installs"; return 1; }; done
+    echo "the specification's tools are here (Magic $(magic --version 2>&1 | head -1), ngspice 45) and named in the README, with every package .ci/run installs: $pk"
+}
+run readme_names_tools readme_names_tools
+# CI runs exactly the README's test command on every landing
+ci_runs_make_test() {
+    [ "$(grep -vE '^\s*(#|$)' .ci/run | tail -1)" = "make test" ] || { echo ".ci/run does not end by running make test"; return 1; }
+    grep -qE '^ +make test ' README.md || { echo "the README gives no make test command"; return 1; }
+    echo ".ci/run ends with make test, the README's test command"
+}
+run ci_runs_make_test ci_runs_make_test
+# no copy of a kit's macros, standard cells, pads or bitcells: the only kit cells in the project's
+# layouts and netlists are sky130_fd_pr devices that Magic's generator draws
+no_kit_macros_copied() {
+    local bad; bad=$(git grep -lE 'sky130_(fd_sc_|fd_io|sram|fd_bd|ef_)' -- cells reference tests/cases 2>/dev/null || true)
+    [ -z "$bad" ] || { echo "kit macros or cells named in: $bad"; return 1; }
+    bad=$(git ls-files 'cells/*/mag/*.mag' | xargs -r grep -h '^use ' | awk '{ print $2 }' | sort -u | grep -vE '^sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1|res_xhigh_po|pnp_05v5)' || true)
+    own=$(git ls-files 'cells/*/mag/*.mag' | xargs -n1 basename | sed 's/\.mag$//')
+    bad=$(grep -vxF -f <(echo "$own") <<< "$bad" || true)
+    [ -z "$bad" ] || { echo "layouts place cells that are neither the project's nor generated devices: $bad"; return 1; }
+    echo "no kit macro, standard cell, pad or bitcell in cells/, reference/ or tests/cases/"
+}
+run no_kit_macros_copied no_kit_macros_copied
+# the corners of the CI paragraph: every row of a cell is measured at typical and two extreme
+# corners (tt, ss, ff), but those the specification itself gives another form: the Monte Carlo
+# rows (a short fixed-seed Monte Carlo, at tt: comp.offset, mod.fs_spur) and a layout measurement
+# (mod.area, one line); a planted row with ff dropped must fail
+corners_ok() {    # SPEC
+    local blocks rows id block corners bad="" n=0
+    blocks=$(md "$1" "| block |" 4 | awk -F'\t' '$2 == "cell" { print $1 }') || return 1
+    while IFS=$'\t' read -r id block _ _ _ _ _ _ corners _; do
+        grep -qxF "$block" <<< "$blocks" || continue
+        case $id in comp.offset|mod.fs_spur|mod.area) continue ;; esac
+        for c in tt ss ff; do [[ " $corners " == *" $c "* ]] || bad="$bad $id($c)"; done
+        n=$((n+1))
+    done < <(md "$1" "| id |" 12)
+    [ -z "$bad" ] || { echo "rows without a typical or extreme corner:$bad"; return 1; }
+    echo "$n rows of cells each at tt, ss and ff"
+}
+run corners_tt_and_extremes corners_ok spec/spec_table.md
+run corners_catch_dropped_ff expect_fail 1 'rows without a typical or extreme corner: comp.kick\(ff\)' bash -c "
+    sed '/^| comp.kick |/s/| tt ss ff | sch rcx |/| tt ss | sch rcx |/' spec/spec_table.md > '$T/corners_dropped.md' && grep -q '^| comp.kick | .*| tt ss | sch rcx |' '$T/corners_dropped.md' &&
+    $(declare -f md corners_ok); corners_ok '$T/corners_dropped.md'"
+
+echo "== coverage of the specification: every item proven by a passing check or in the unmet list"
+# planted: an item not built dropped from the unmet list; an item proven yet listed; an item whose
+# proof failed in this run and is not listed; a row the specification gives a figure for dropped
+# from the coverage table; an unknown item in the unmet list. Each must fail; the real one passes
+cp "$T/test_results.txt" "$T/cov_results.txt"
+run coverage_catches_unlisted_item expect_fail 1 'block.clkgen: not built \(where -\) and not in the unmet list' bash -c "
+    grep -v '^| block.clkgen |' spec/unmet.md > '$T/cov_unlisted.md' && ! cmp -s spec/unmet.md '$T/cov_unlisted.md' &&
+    tclsh flow/check_coverage.tcl -tests '$T/cov_results.txt' -unmet '$T/cov_unlisted.md'"
+run coverage_catches_listed_proven expect_fail 1 'block.comparator: built and proven, yet in the unmet list' bash -c "
+    { cat spec/unmet.md; echo '| block.comparator | planted by the test |'; } > '$T/cov_listed.md' &&
+    tclsh flow/check_coverage.tcl -tests '$T/cov_results.txt' -unmet '$T/cov_listed.md'"
+run coverage_catches_failed_proof expect_fail 1 'block.comparator: neither proven by a passing check nor in the unmet list \(test signoff_comparator FAIL\)' bash -c "
+    sed 's/^PASS signoff_comparator\$/FAIL signoff_comparator/' '$T/cov_results.txt' > '$T/cov_failed.txt' && grep -q '^FAIL signoff_comparator\$' '$T/cov_failed.txt' &&
+    tclsh flow/check_coverage.tcl -tests '$T/cov_failed.txt'"
+run coverage_catches_dropped_spec_row expect_fail 1 'row mod.sndr \(specified 48\) is named by no item' bash -c "
+    grep -v '^| uc2.sndr |' spec/coverage.md > '$T/cov_dropped.md' && grep -v '^| uc2.sndr |' spec/unmet.md > '$T/cov_dropped_unmet.md' &&
+    tclsh flow/check_coverage.tcl -tests '$T/cov_results.txt' -coverage '$T/cov_dropped.md' -unmet '$T/cov_dropped_unmet.md'"
+run coverage_catches_unknown_item expect_fail 2 "item 'no.such.item' is not an item of" bash -c "
+    { cat spec/unmet.md; echo '| no.such.item | planted by the test |'; } > '$T/cov_unknown.md' &&
+    tclsh flow/check_coverage.tcl -tests '$T/cov_results.txt' -unmet '$T/cov_unknown.md'"
+# a row of the specification eased behind the `specified` column's back: its figure dropped and
+# its limit loosened together, or a binding row turned stretch; each must fail
+run coverage_catches_eased_row expect_fail 1 "uc2.comp_delay: row comp.tres does not hold the specification's .*specified '-', not 1.25; limit <= 2.5 eases <= 1.25" bash -c "
+    sed '/^| comp.tres |/s/| binding | <= | 1.25 | ns | \\(.*\\) | 1.25 | specification/| binding | <= | 2.5 | ns | \\1 | - | specification/' spec/spec_table.md > '$T/cov_eased.md' &&
+    grep -q '^| comp.tres | .* | <= | 2.5 | ns | ' '$T/cov_eased.md' &&
+    tclsh flow/check_coverage.tcl -tests '$T/cov_results.txt' -spec '$T/cov_eased.md'"
+run coverage_catches_binding_made_stretch expect_fail 1 "uc2.sndr: row mod.sndr does not hold the specification's 'SNDR >= 48 dB': kind stretch, not binding" bash -c "
+    sed '/^| mod.sndr |/s/| binding | >= | 48 |/| stretch | >= | 48 |/' spec/spec_table.md > '$T/cov_demoted.md' && grep -q '^| mod.sndr | .* | stretch | >= | 48 |' '$T/cov_demoted.md' &&
+    grep -v '^| mod.sndr | \\* | \\* |' spec/unmet.md > '$T/cov_demoted_unmet.md' &&
+    tclsh flow/check_coverage.tcl -tests '$T/cov_results.txt' -spec '$T/cov_demoted.md' -unmet '$T/cov_demoted_unmet.md'"
+run coverage_complete tclsh flow/check_coverage.tcl -tests "$T/test_results.txt"
+sed -n '/^| item |/,/^check_coverage:/p' "$T/coverage_complete.log" | grep -vE '^\| [^|]+ \| [^|]+ \| [^|]+ \| [^|]+ \| PASS \|$'
 run sources_untouched_after bash -c "git status --porcelain -- cells reference spec flow tests | diff '$T/status_before.txt' - && echo 'no source changed'"
 
 echo

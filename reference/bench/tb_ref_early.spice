@@ -1,7 +1,7 @@
 * tb_ref_early -- use case 3 on the behavioural reference: row ref.early_gain, the SNDR with each
 * comparator clocked one phase early less the SNDR with the nominal assignment, both at tcomp =
-* Ts/K (1.25 ns, the top of the regime Ts/2K < Tcomp <= Ts/K where the paper clocks early), K=8,
-* -1 dBFS, each a mean over the bins 17, 19, 23 (the brief judges early against nominal on SNDR;
+* Ts/K (1.25 ns, the top of the regime Ts/2K < Tcomp <= Ts/K where Saxena et al., KD1S modulator, Sec. IV.C, clocks early), K=8,
+* -1 dBFS, each a mean over the bins 17, 19, 23 (use case 3 of the specification judges early against nominal on SNDR;
 * the SNR figures are printed beside it). Nominal: each decision lands as the next path's
 * comparator samples, which misses it. Early: each decision is ready as its own integrating phase
 * starts, so every charge moves with its final decision, one slice late.

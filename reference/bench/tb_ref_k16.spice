@@ -1,4 +1,4 @@
-* tb_ref_k16 -- the K=16 option runs (phase 2 of the brief asks for it; use case 1 asks only that it
+* tb_ref_k16 -- the K=16 option runs (phase 2 of the specification asks for it; use case 1 asks only that it
 * runs): stretch row ref.snr_k16, the SNR of the K=16 modulator (ideal comparator, tcomp 30 ps) at
 * the same fs and band (OSR*K = 128), -1 dBFS, one record at bin 19 (a K=16 record takes about
 * twice a K=8 one).

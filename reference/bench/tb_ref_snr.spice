@@ -1,4 +1,4 @@
-* tb_ref_snr -- use case 1 of the brief on the behavioural reference: rows ref.snr_k8 and
+* tb_ref_snr -- use case 1 of the specification on the behavioural reference: rows ref.snr_k8 and
 * ref.snr_k8_max (SNR of the K=8 modulator with an ideal comparator, tcomp 30 ps) and
 * ref.k8_minus_k4, ref.k8_minus_k4_max (K=8 against K=4 at the same fs and band: OSR*K 64 against
 * 32), at -1 dBFS; each figure a mean over three prime bins near 2 MHz (17, 19, 23: 1.66, 1.86,

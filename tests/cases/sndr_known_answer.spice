@@ -1,6 +1,6 @@
 * sndr_known_answer -- the SNDR procedure (flow/sndr.inc) and its cross-check (flow/sndr_movsum.inc)
 * fed synthetic streams whose SNR, SNDR and amplitude are known analytically; tests/run_tests.sh
-* holds each measured figure within 0.01 dB of its expected one (issue 7 asks 0.3 dB; the
+* holds each measured figure within 0.01 dB of its expected one (the
 * computations agree to 1e-4 dB, and 0.01 dB lets a band off by one bin show).
 * The stream at K*fs (K = 8, n = 1024 periods at fs, plus the period before the record), sample m:
 *   s[m] = A sin(2 pi b m / (K n))                              the tone: b = 19, A = 0.5 (-6.02 dBFS

@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< locali >>
+rect 0 400 100 600
+rect 134 400 234 600
+<< metal1 >>
+rect 0 0 100 200
+rect 128 0 228 200
+<< end >>

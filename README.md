@@ -3,8 +3,10 @@
 A K-Delta-1-Sigma (KD1S) modulator on SKY130 for an IF digitizer that shares its tile and supply
 with digital logic: K = 8 time-interleaved 1-bit paths, one shared fully-differential integrator
 op-amp, first-order NTF 2 sin(2 pi f / (K fs)), 1.8 V, fs = 100 MHz per path (800 MHz effective),
-OSR x K = 64, 6.25 MHz band. The brief is `../shared/mission.md`; the papers are in
-`../shared/seeds/`.
+OSR x K = 64, 6.25 MHz band. The specification is `../shared/specification.md`; the papers it
+starts from are in `../shared/seeds/` (`INDEX.md` names them). Documents are cited by title and
+section: V. Saxena, K. Li, G. Zheng and R. J. Baker, "A K-Delta-1-Sigma Modulator for Wideband
+Analog to Digital Conversion", cited as "Saxena et al., KD1S modulator, Sec. IV.D" and so on.
 
 Every block is drawn here from the kit's own devices (sky130_fd_pr nfet_01v8, pfet_01v8, ...
 from `$PDK_ROOT`), signed off with DRC (Magic and KLayout), LVS (Magic + netgen, finger by
@@ -19,8 +21,11 @@ bench uses.
 ## Set-up and use (fresh machine with the kit in `$PDK_ROOT`)
 
     make          # main job: sign-off of every block, prints the spec table; fails on any miss
-    make test     # the tests: sign-off, conditions, SNDR procedure, limit edges, DRC rule edges,
-                  # planted faults
+    make test     # the tests: sign-off, conditions, SNDR procedure, limit edges (all lines, and
+                  # each line alone among passing ones), DRC rule edges, planted faults, the
+                  # coverage of the specification and the unmet list
+    make release  # release notes; refuses (non-zero, the list printed) while the unmet list
+                  # holds anything but binding figures shown out of reach
 
 Both end non-zero on a miss; `make test` ends with a plain line `N passed, N failed`. One cell,
 one step: `make CELL=comparator drc` (also `netlist layout lvs rcx sim check signoff views
@@ -40,8 +45,9 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 
 | path | what |
 |---|---|
-| `spec/spec_table.md` | the one spec table: every block of the brief (where it lives, or `-` while not built); every limit with its reason, every row of the brief among them; the conditions of every corner (device section, RC extraction corner, temperature, VDD, role; `behav` for the behavioural reference) and bench (clock, load); the cross-check of every reported figure with its tolerance |
-| `spec/unmet.md` | the unmet list: binding figures not yet met, each with its reason (CI prints it; it only shrinks) |
+| `spec/spec_table.md` | the one spec table: every block of the specification (where it lives, or `-` while not built); every limit with its reason and the specification's figure (`specified`: a limit equals it or is tighter, never eased), every row of the specification among them; the conditions of every corner (device section, RC extraction corner, temperature, VDD, role; `behav` for the behavioural reference) and bench (clock, load); the cross-check of every reported figure with its tolerance |
+| `spec/coverage.md` | one line per item of the specification (block, row, use case and its acceptance, hand-over view, fault, CI duty, milestone, phase-2 item): its section, where it is built (or `-`) and what proves it (`row:` a spec row's verdict, `test:` a test of `make test`) |
+| `spec/unmet.md` | the unmet list: binding figures not yet met (each with its reason, and `out of reach` with an analysis, three attempts and the best figure where that is shown) and every item of the specification not built; CI prints it; it only shrinks |
 | `reference/` | the behavioural KD1S of use case 1 (model files `kd1s_*.spice`, `bench/` with the reference benches and their cross-checks, `faults.md`, `datasheet.md`): ideal parts live only here |
 | `flow/sndr.inc`, `flow/sndr_movsum.inc` | the one SNDR procedure every modulator bench includes (path bits -> sinc^2 resampled at fs -> 1024-point spectrum -> SNR, SNDR, dBFS; no figure from a short or broken record) and its independent second computation (the K fs stream, a moving K-sum, a K x 1024-point spectrum) |
 | `cells/<cell>/` | one folder per cell: `xschem/` schematic and symbol, `layout/<cell>.tcl` (Magic script that draws it), `mag/` (the generated layout, committed as a small view), `bench/` (ngspice benches and their cross-checks), `faults.md` (the cell's planted faults: fault, gate, expected verdict), `datasheet.md` |
@@ -50,13 +56,16 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `flow/magic_steps.tcl`, `magic.sh` | Magic batch steps: layout, DRC + GDS, LVS extraction, R+C extraction per RC corner |
 | `flow/drc.sh`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates, the xschem netlister, one ngspice run at a corner of the spec table, the kit check |
 | `flow/lvs_fingers.tcl`, `lvs_setup.tcl` | LVS finger by finger with exact W and L (the kit's netgen setup merges fingers, ignores nf and allows 1 %) |
-| `flow/check_spec.tcl` | the spec checker: `| row | corner | view | value | limit | margin | status |`, the RC-corner shift, the cross-checks, then the gate verdicts |
+| `flow/check_spec.tcl` | the spec checker: `| row | corner | view | value | limit | margin | status |`, the RC-corner shift, the cross-checks, a verdict per row (its worst gating line; FAIL when any one line or cross-check fails), the unmet list, then the gate verdicts |
+| `flow/check_coverage.tcl` | the coverage check: every item of `spec/coverage.md` proven by a passing row or test of this run, or in the unmet list; a listed item that is proven fails |
+| `flow/release.tcl` | `make release`: refuses while the unmet list holds an item or a figure not shown out of reach, or the sign-off fails; else writes `runs/release/release_notes.md` from the spec table |
+| `flow/mutate_layout.sh` | a copy of a generated layout with one planted fault (two pin labels swapped, a short or an open painted in Magic) for the LVS gate's tests |
 | `flow/md_table.tcl` | the one reader of the markdown tables (spec table, unmet list, fault lists, rule-edge cases) |
 | `flow/check_conditions.tcl` | every run against the spec table's conditions: device section, RC extraction, temperature ngspice ran at, VDD, clock, load |
 | `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, capacitance on every signal net, and was extracted in its RC corner's style |
 | `flow/datasheet.tcl` | writes a datasheet's figures block from a run (`make CELL=<cell> datasheet`); `make test` checks it is current |
 | `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults, DRC rule edges, a spec table with `>=` rows, the SNDR procedure's known-answer and no-figure decks) |
-| `tests/limit_edges.tcl` | generated limit tests: every spec line and cross-check one step past its limit must FAIL, one step inside and exactly at it must PASS |
+| `tests/limit_edges.tcl` | generated limit tests: every spec line and cross-check one step past its limit must FAIL, one step inside and exactly at it must PASS; with `-single`, each line of every several-line row alone one step past (the rest one step inside) must FAIL its row and the sign-off, and each cross-check alone past its tolerance likewise, each with its passing twin |
 
 Generated files go to `runs/<cell>/<step>/` and `runs/<cell>/<bench>-<corner>-<view>/` (one
 folder per run, one ngspice thread per run, runs in parallel under `make -j`); GDS, waveforms,
@@ -66,20 +75,34 @@ extraction output and logs are never committed.
 
 | block | status | datasheet |
 |---|---|---|
-| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; two-row floorplan mirror-symmetric about the latch core (issue 6). Every binding line passes on sch and rcx at tt, ss, ff with each corner's own RC extraction: tres over the input common-mode window 0.85-0.95 V 0.615 / 0.896 / 0.477 ns (ss/hrhc 28 % margin), no decision lost, supply current 41.6 / 45.9 / 40.8 uA (8 % margin at ss), kickback on the 1 kOhm + 0.5 pF integrator stand-in 3.1-5.1 mV (limit 10), threshold shift on it 0-0.025 mV (limit 0.5), offset 8.5 / 13.3 mV (sch / rcx); the unmet list is empty; one stretch line misses (supply current at ss, 125 C, 1.89 V: 53.4 uA); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
-| `reference` | behavioural KD1S (issue 7), K = 4, 8, 16, comparator delay and phase assignment as parameters, the SNDR procedure and its independent second computation. Every row passes at -1 dBFS, means of the bins 17, 19, 23: K=8 SNR 57.15 dB (window 56.5-60.5, 0.65 dB margin), K=8 minus K=4 8.64 dB (7-11), SNR falls 33.5 dB from tcomp Ts/2K to Ts/2 (limit 12), early beats nominal by 5.3 dB SNDR at tcomp Ts/K (limit 3); K=16 66.9 dB (stretch 65.6); the second computation agrees within 0.18-0.89 dB on every reported figure (limit 1 dB; single records up to 1.14 dB); the procedure meets its known answers within 0.001 dB (limit 0.3 dB) | [reference/datasheet.md](reference/datasheet.md) |
+| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; two-row floorplan mirror-symmetric about the latch core. Every binding line passes on sch and rcx at tt, ss, ff with each corner's own RC extraction: tres over the input common-mode window 0.85-0.95 V 0.615 / 0.896 / 0.477 ns (ss/hrhc 28 % margin), no decision lost, supply current 41.6 / 45.9 / 40.8 uA (8 % margin at ss), kickback on the 1 kOhm + 0.5 pF integrator stand-in 3.1-5.1 mV (limit 10), threshold shift on it 0-0.025 mV (limit 0.5), offset 8.5 / 13.3 mV (sch / rcx); none of its lines is in the unmet list; one stretch line misses (supply current at ss, 125 C, 1.89 V: 53.4 uA); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
+| `reference` | behavioural KD1S of use case 1, K = 4, 8, 16, comparator delay and phase assignment as parameters, the SNDR procedure and its independent second computation. Every row passes at -1 dBFS, means of the bins 17, 19, 23: K=8 SNR 57.15 dB (window 56.5-60.5, 0.65 dB margin), K=8 minus K=4 8.64 dB (7-11), SNR falls 33.5 dB from tcomp Ts/2K to Ts/2 (limit 12), early beats nominal by 5.3 dB SNDR at tcomp Ts/K (limit 3); K=16 66.9 dB (stretch 65.6); the second computation agrees within 0.18-0.89 dB on every reported figure (limit 1 dB; single records up to 1.14 dB); the procedure meets its known answers within 0.001 dB (limit 0.3 dB) | [reference/datasheet.md](reference/datasheet.md) |
 
-Every row of the brief is in the spec table now. The blocks not built yet (the transistor-level
+Every row of the specification is in the spec table, and every item of it (78: the design's
+parameters, blocks, rows, use cases and their acceptance, hand-over views, faults, CI duties,
+out-of-scope rules, the first milestone, phase 2) is in `spec/coverage.md` with where it is built
+and what proves it: 33 are built and proven by this run's rows and tests, 45 are not built and
+stand in the unmet list. The rows of the specification's tables are held to its own words there
+(op, figure, kind), besides the `specified` column. The blocks not built yet (the transistor-level
 modulator with its 8-phase clock generator, path network and bias cell; the integrator op-amp with
 CMFB; the bootstrapped switch) stand in its Blocks table with folder `-`: their binding rows (SNDR,
-analog supply current, ripple rejection, area, op-amp DC gain) print as UNMET and stand in
-`spec/unmet.md` with the reason "block not built", their stretch rows print as `not built`, and
-nothing runs for them. The list only shrinks: a listed line that passes fails CI.
+analog supply current, ripple rejection, area, early against nominal on SNDR, op-amp DC gain)
+print as UNMET and stand in `spec/unmet.md` with the reason "block not built", their stretch rows
+print as `not built`, and nothing runs for them; every item not built stands in the list's second
+table. CI prints the list; `make release` refuses while it holds anything but figures shown out of
+reach. The list only shrinks: a listed line or item that passes fails CI.
 
 ## Conventions
 
-- A spec limit changes once, at most by a factor of 2, with the reason written next to it; the
-  brief's figure stays in the `brief` column and is printed beside the limit.
+- A spec limit is never eased: the specification's figure stays in the `specified` column and is
+  printed beside the limit where they differ; the limit equals it or is tighter (the checker stops
+  on an eased one). The first milestone's hand analysis may confirm or tighten a limit, with its
+  reason in the table.
+- Every check over several corners, views, ports, clocks or layers has a case where a single item
+  fails one step past its limit while the rest pass, and its passing twin one step inside: spec
+  lines and cross-checks (`tests/limit_edges.tcl -single`), the conditions of one run (VDD,
+  temperature, load), one RC corner's netlist missing one net's capacitance, one pin swapped in
+  the layout, one rule of a second layer (li1, met2) cut beside a clean met1 pair.
 - R+C extraction is flat (`extresist` on hierarchy is unreliable). Supply nets keep their
   capacitance but get no resistor network: Magic models the substrate under the devices as a
   chain of well resistors from device to device, blind to the tap strips 0.5 um away; on the

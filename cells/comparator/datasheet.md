@@ -18,7 +18,7 @@ must be held before the next time slice, Ts/K = 1.25 ns.
 ## Circuit (`xschem/comparator.sch`)
 
 - StrongARM latch: input pair M1A/M1B (inp), M2A/M2B (inn), each W 12 / L 0.15 um, nf 4, so
-  24 um a side (W x L per side 3.6 um2, against 4.8 before issue 6: the offset row still holds);
+  24 um a side (W x L per side 3.6 um2, against 4.8 before the two-row rework: the offset row still holds);
   split tail M0A/M0B (6/0.15, nf 2, one each side of the pair); NMOS latch M3/M4 4/0.15 (nf 2,
   the latch node on the middle stripe); PMOS latch M5/M6 2/0.15; reset PMOS M7/M8 0.5/0.15 on
   the latch nodes only. The drain nodes dn/dp are not reset to VDD: they follow the latch nodes
@@ -31,7 +31,7 @@ must be held before the next time slice, Ts/K = 1.25 ns.
 - Output stage, push-pull: M19/M20 (4/0.15, gates sn/sp) pull the losing side's output down
   while M25/M26 (PMOS 6/0.15, gates snb/spb from the inverters M21..M24, P 4 / N 2) pull the
   other output up in the same step; the hold latch M15..M18 (P 2, N 1) only keeps the decision
-  through the reset phase. Before issue 6 the rising output waited for the falling one through
+  through the reset phase. Before the two-row rework the rising output waited for the falling one through
   the hold latch: on the first two-row layout that stage took 0.34 of the 1.06 ns at ss/hrhc.
 - Dummies MD1/MD2 (3/0.15) beside the input pair, all terminals on VSS.
 
@@ -153,7 +153,19 @@ Cross-checks (second bench against the row's bench):
 | comp.offset | tt | sch | 8.526 mV | 8.525 mV | -0.00122 mV (0.0 %) | 10 % | PASS |
 | comp.offset | tt | rcx | 13.27 mV | 13.08 mV | -0.199 mV (1.5 %) | 10 % | PASS |
 
-Unmet list: no entry for the rows shown (5 for other rows)
+Row verdicts (every line and cross-check of a row; the worst gating line):
+
+| row | kind | lines | worst line | margin | verdict |
+|---|---|---|---|---|---|
+| comp.tres | binding | 16/16 pass (6 gating) | ss/rcx | +0.3544 ns | PASS |
+| comp.lost | binding | 14/14 pass (6 gating) | tt/sch | +0 decisions | PASS |
+| comp.idd | binding | 13/14 pass (6 gating) | ss/rcx | +4.141 uA | PASS |
+| comp.kick | binding | 6/6 pass (6 gating) | ff/sch | +4.922 mV | PASS |
+| comp.kickvth | binding | 6/6 pass (6 gating) | ss/rcx | +0.475 mV | PASS |
+| comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +6.726 mV | PASS |
+
+Unmet list, binding figures not met: no entry for the rows shown (6 for other rows)
+Unmet list, items of the specification not built (45, spec/unmet.md; spec/coverage.md says where each is to be built):
 
 | cell | gate | status | detail |
 |---|---|---|---|
@@ -477,11 +489,11 @@ Extracted capacitance per net, RC corner nom (fF, coupling counted on both nets)
 
 <!-- end of figures -->
 
-## Before and after issue 6 (comparator hardened)
+## Before and after the two-row rework (comparator hardened)
 
-Before: the one-row floorplan of issue 5 (53.9 x 15.9 um) with its circuit (input pair 16 um a
+Before: the first, one-row floorplan (53.9 x 15.9 um) with its circuit (input pair 16 um a
 side at L 0.3, tail 4, latch 2, hold-latch overwrite by NMOS only, dn/dp reset), measured with
-today's benches (a worktree at the issue-5 commit with the present `bench/` and spec table);
+today's benches (a worktree at the commit of the one-row layout with the present `bench/` and spec table);
 after: the figures above. rcx with each corner's own RC extraction.
 
 | figure | corner | before sch | before rcx | after sch | after rcx |
@@ -555,7 +567,7 @@ source impedance the run really used
   with the input's sign. The figure is the count over the 30 decisions; INFO lines give the
   count and the worst held swing per common mode. Where small decisions are lost the ramp's two
   switch points spread apart (up to +1.6 / -1.4 mV at fs, -40 C, 1.71 V, Vcm 0.85 V on the
-  layout before issue 6); their mean is still the threshold.
+  layout before the two-row rework); their mean is still the threshold.
 - `tb_comparator_idd`: average VDD current over 10 periods, decision toggling every period at
   +-1 mV about the netlist's own threshold (found first with a 0.1 mV-per-clock ramp), 10 fF
   loads; +-10 mV is printed beside it (INFO). 1 mV is the worse case: the latch lingers near
@@ -589,7 +601,7 @@ Cross-check benches (the same quantity another way; tolerances in the spec table
   -1 +1 -1 mV with the input changing 2.5 ns before each edge; a decision counts as written when
   the sign-true outp - outn stays beyond 0.9 VDD over the whole second half of its period. It
   counted the same as the first bench where decisions are lost (4 at fs, -40 C, 1.71 V, rcx on
-  the layout before issue 6; 15 on the planted weak-overwrite fault).
+  the layout before the two-row rework; 15 on the planted weak-overwrite fault).
 - `tb_comparator_idd_xc`: threshold by bisection (after a + and after a - decision), then the
   charge drawn from VDD (`integ`) over 16 whole periods at another offset, the input toggling
   +-1 mV in the opposite order (a repeating pwl scaled by a VCVS).
@@ -621,16 +633,16 @@ Cross-check benches (the same quantity another way; tolerances in the spec table
   comparator's own next edge is about 1 uV.
 - The extracted layout's systematic threshold is within 0.55 mV at every signoff corner and
   common mode (largest at ss/hrhc: -0.35, -0.45, -0.55 mV at Vcm 0.85, 0.9, 0.95 V); it was -1.25
-  mV at ff/lrlc before issue 6.
+  mV at ff/lrlc before the two-row rework.
 - Offset on the extracted layout (13.3 mV, |mean| + 3 sigma) is above the schematic's (8.5 mV);
-  before issue 6 it was the other way round (6.7 against 11.2 mV). The two draw different
+  before the two-row rework it was the other way round (6.7 against 11.2 mV). The two draw different
   samples: the extracted netlist has one device per finger, so mismatch is drawn per finger,
   where the schematic draws one value per multi-finger device. Which the kit's mismatch model
   intends is not settled here; both lines gate (34 % margin on rcx).
 - The 10 fF output load stands in for the path network, which does not exist yet; its real load
   will replace it. tres and lost decisions are measured over the common-mode window 0.85-0.95 V
-  (the integrator's output common mode 0.9 V +- 50 mV, issue 6's window; the hand analysis has
+  (the integrator's output common mode 0.9 V +- 50 mV, assumed; the hand analysis has
   not set another); supply current, kickback and offset at 0.9 V only.
-- The brief's latch-width fault ("latch widths cut so that Tcomp exceeds Ts/K") cannot be planted
+- The specification's latch-width fault ("latch widths cut so that Tcomp exceeds Ts/K") cannot be planted
   on the schematic: with M3..M6 all at the minimum 0.42 um the schematic still resolves in
   0.39 ns (tt) / 0.53 ns (ss); the starved-tail fault stands in for it.

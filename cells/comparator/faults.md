@@ -8,6 +8,11 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 
 - `drc`: `flow/drc.sh` on the fixture .mag (it places the generated cell and adds a shape).
 - `lvs`: `flow/lvs.sh` of the extracted layout against the fixture (a schematic-side netlist).
+- `lvs_layout`: the generated layout copied and changed by `flow/mutate_layout.sh` with `args`
+  (`swap_labels A B`: two pin labels trade names, every other pin in place; `short LAYER X1 Y1 X2
+  Y2`: LAYER painted in the box, um; `open ...`: LAYER erased there), extracted and compared by
+  `flow/lvs.sh` with the design's own schematic netlist. The same copy unchanged (`none`) must
+  pass (`comparator_lvs_layout_twin`).
 - `rcx`: `flow/rcx_gate.tcl` on a copy of this run's R+C netlist of RC corner `args[1]`, changed by
   `args[0]`: `strip_rc` (all parasitic R and C removed), `drop_device` (the first device card
   removed), `wrong_style:<rc>` (the netlist handed over as RC corner `<rc>`).
@@ -23,6 +28,10 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 | input device with 2 fingers instead of 4 at the same total W | lvs | comparator_nf_changed.spice | -1 +1 | - | lvs comparator: FAIL |
 | reset device missing | lvs | comparator_missing_device.spice | -1 +0 | - | lvs comparator: FAIL |
 | extra device (nfet outp to VSS) | lvs | comparator_extra_device.spice | -0 +1 | - | lvs comparator: FAIL |
+| clk and inp pin labels swapped in the layout, every other pin in place | lvs_layout | - | - | swap_labels clk inp | lvs comparator: FAIL .*pins differ: clk . inp \*\*Mismatch\*\*; inp . clk \*\*Mismatch\*\*$ |
+| outp and outn pin labels swapped in the layout (netgen's pin table pairs them, the circuit does not) | lvs_layout | - | - | swap_labels outp outn | lvs comparator: FAIL .*Netlists do not match |
+| inp and inn shorted in the layout (met2 joining their tracks beside the pins) | lvs_layout | - | - | short metal2 -0.2 7.3 -0.1 7.86 | lvs comparator: FAIL Netlists do not match \(nets 15 in the layout, 16 in the schematic\) |
+| clk opened in the layout (its met2 track cut on the centre line, devices on both pieces) | lvs_layout | - | - | open metal2 17.8 9.78 18.05 10.0 | lvs comparator: FAIL Netlists do not match \(nets 17 in the layout, 16 in the schematic\) |
 | R+C netlist without its parasitics | rcx | - | - | strip_rc nom | rcx_nom comparator: FAIL no parasitic resistor; no capacitance on |
 | R+C netlist that lost a device | rcx | - | - | drop_device nom | rcx_nom comparator: FAIL sky130_fd_pr__.*total W |
 | nominal extraction handed over as the ss corner's hrhc | rcx | - | - | wrong_style:hrhc nom | rcx_hrhc comparator: FAIL extracted in style ngspice\(\), not ngspice\(hrhc\) |

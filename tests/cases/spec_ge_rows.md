@@ -9,7 +9,7 @@
 | amp | cell | - | test block |
 | model | behav | - | test block: behavioural |
 
-| id | block | bench | quantity | kind | op | limit | unit | corners | views | brief | reason |
+| id | block | bench | quantity | kind | op | limit | unit | corners | views | specified | reason |
 |----|-------|-------|----------|------|----|-------|------|---------|-------|-------|--------|
 | amp.gain | amp | tb_amp_ac | DC gain | binding | >= | 40 | dB | tt ss ff ss_hot | sch rcx | 40 | test row: op >= |
 | amp.pm | amp | tb_amp_ac | phase margin above 60 degrees | binding | >= | 0 | deg | tt | sch | - | test row: zero limit |

@@ -14,6 +14,10 @@ sky130A_mr.drc category).
 | m1_width_0p135 | met1 width (m1.1, min 0.14) | 0.135 | FAIL | `met1\.1` | `m1\.1` |
 | m1_mcon_encl_0p030 | met1 enclosure of mcon (m1.4, min 0.03) | 0.030 | PASS | - | - |
 | m1_mcon_encl_0p025 | met1 enclosure of mcon (m1.4, min 0.03) | 0.025 | FAIL | `met1\.4` | `791_m1\.4` |
+| li1_space_0p170 | li1 spacing (li.3, min 0.17) | 0.170 | PASS | - | - |
+| li1_space_0p165 | li1 spacing (li.3, min 0.17) | 0.165 | FAIL | `li\.3` | `li\.3` |
+| m2_space_0p140 | met2 spacing (m2.2, min 0.14) | 0.140 | PASS | - | - |
+| m2_space_0p135 | met2 spacing (m2.2, min 0.14) | 0.135 | FAIL | `met2\.2` | `m2\.2` |
 
 Notes
 - Spacing: two 0.50 x 1.00 met1 rectangles.
@@ -24,6 +28,11 @@ Notes
   0.030 on the right, 0.060 below and 0.270 above. So the one-direction 0.06 rule (met1.5 / m1.5)
   and met1 area hold, and only m1.4 is at stake. In KLayout the category is `791_m1.4`; `m1.4` there
   is a separate check (mcon not covered by met1 at all).
+- Second layer: the met1 pair of the spacing case at its rule (0.50 x 1.00, 0.140 apart, clean), and
+  1.00 um above it a 0.50 x 1.00 pair of li1 (0.170 or 0.165 apart; li.1 width 0.17 and li.6 area
+  0.0561 um2 hold) or of met2 (0.140 or 0.135 apart; m2.1 width and m2.6 area 0.0676 um2 hold).
+  Only the second layer's spacing is at stake; the met1 pair keeps the regex honest (it must not be
+  met1.2 / m1.2 that fails).
 - The nwell enclosure of pdiff (difftap.8, 0.18) is not used. KLayout's sky130A_mr.drc has no
   difftap.8 check (nor poly.8), so the 0.175 case passes KLayout. In Magic even the 0.180 case
   fails nwell.4 (nwell with no metal-connected N+ tap) and LU.3.
