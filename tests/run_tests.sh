@@ -48,13 +48,14 @@ while read -r b k f; do
 done < <(tclsh flow/check_spec.tcl -info blocks)
 [ -n "$CELLS" ] || { echo "run_tests: the spec table's Blocks table names no built block"; exit 2; }
 
-# run NAME CMD...: a test passes when CMD exits 0; its output goes to $T/NAME.log
+# run NAME CMD...: a test passes when CMD exits 0; its output goes to $T/NAME.log; the line it
+# prints gives its wall time (where CI's minutes go)
 run() {
-    local name=$1; shift
+    local name=$1 t0=$SECONDS; shift
     if "$@" > "$T/$name.log" 2>&1; then
-        pass=$((pass+1)); echo "PASS  $name"; echo "PASS $name" >> "$T/test_results.txt"
+        pass=$((pass+1)); echo "PASS  $name   ($((SECONDS - t0)) s)"; echo "PASS $name" >> "$T/test_results.txt"
     else
-        fail=$((fail+1)); failed+=("$name"); echo "FAIL  $name   (log: runs/tests/$name.log)"
+        fail=$((fail+1)); failed+=("$name"); echo "FAIL  $name   ($((SECONDS - t0)) s; log: runs/tests/$name.log)"
         echo "FAIL $name" >> "$T/test_results.txt"
         tail -n 15 "$T/$name.log" | sed 's/^/      | /'
     fi
