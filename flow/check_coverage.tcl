@@ -34,9 +34,8 @@ proc table {file head ncol} {
     return $rows
 }
 
-# the spec table's rows (validated by the checker): id -> {kind specified}
-if {[catch {exec tclsh $repo/flow/check_spec.tcl -spec $opt(-spec) -info rows} out]} { die "check_spec -info rows: $out" }
-foreach l [split $out \n] { set ROW([lindex $l 0]) 1 }
+# the spec table's rows (the checker below validates the table whole): kind, specified, op, limit
+set errs {}
 foreach r [table $opt(-spec) "| id |" 12] {
     lassign [lindex $r 1] id - - - kind op limit - - - specified
     set RK($id) $kind; set RS($id) $specified; set RO($id) $op; set RL($id) $limit
@@ -59,13 +58,9 @@ close $f
 # the row verdicts of this run (the checker exits 1 on a failing line: its table still prints)
 set rc [catch {exec tclsh $repo/flow/check_spec.tcl -spec $opt(-spec) -unmet $opt(-unmet) -runs $opt(-runs) -gates 2>@1} out]
 if {$rc && ([lindex $::errorCode 0] ne "CHILDSTATUS" || [lindex $::errorCode 2] != 1)} { die "check_spec: $out" }
-set in 0
-foreach l [split $out \n] {
-    if {[string match "Row verdicts*" $l]} { set in 1; continue }
-    if {$in && [regexp {^\| (\S+) \| (binding|stretch) \| .* \| ([^|]+) \|$} $l -> id kind v]} { set RV($id) [string trim $v] }
-    if {$in && [string match "Unmet list*" $l]} break
-}
-foreach id [array names ROW] { if {![info exists RV($id)]} { die "check_spec printed no verdict for row '$id'" } }
+if {[catch {md::parse_table $out "| row | kind | lines |" 6 "check_spec's output"} vrows]} { die "check_spec printed no row verdicts: $vrows" }
+foreach r $vrows { set RV([lindex $r 1 0]) [lindex $r 1 5] }
+foreach id [array names RK] { if {![info exists RV($id)]} { die "check_spec printed no verdict for row '$id'" } }
 
 # the unmet list's items
 foreach r [table $opt(-unmet) "| item |" 2] {
@@ -87,7 +82,7 @@ foreach r [table $opt(-coverage) "| item |" 5] {
     if {$proof ne "-"} {
         foreach tok $proof {
             if {[regexp {^row:(.+)$} $tok -> id]} {
-                if {![info exists ROW($id)]} { die "$at: proof '$tok': no row '$id' in $opt(-spec)" }
+                if {![info exists RK($id)]} { die "$at: proof '$tok': no row '$id' in $opt(-spec)" }
             } elseif {![regexp {^test:\S+$} $tok]} { die "$at: proof token '$tok' is not row:<id> or test:<name>" }
         }
     }
@@ -145,7 +140,6 @@ proc token {tok} {
     return [list 1 "[llength $names] test[expr {[llength $names] > 1 ? "s" : ""}] PASS" 0]
 }
 
-if {![info exists errs]} { set errs {} }
 set nb 0; set nn 0; set np 0
 puts "| item | section | where | proof | status |\n|---|---|---|---|---|"
 foreach it $items {

@@ -240,16 +240,13 @@ foreach r [read_table $opt(-unmet) "| row |" 5] {
     lassign $r n cells
     lassign $cells id c v why oor
     set where "$opt(-unmet):$n"
+    if {![info exists S($id)]} { die "$where: row '$id' is not in the spec table" }
+    lassign $S($id) - kind bop blimit bu corners views
     if {$oor ne "-"} {
         if {![regexp $oor_re $oor -> best bunit] || ![string is double -strict $best]} { die "$where: out of reach '$oor': give - or 'analysis: ...; attempt 1: ...; attempt 2: ...; attempt 3: ...; best: <number> <unit>' (an analysis, three recorded attempts and the best figure)" }
-        if {[info exists S($id)]} {
-            lassign $S($id) - - bop blimit bu
-            if {$bunit ne $bu} { die "$where: out of reach: best figure in '$bunit', not the row's unit '$bu'" }
-            if {($bop eq "<=" && $best <= $blimit) || ($bop eq ">=" && $best >= $blimit)} { die "$where: out of reach: the best figure $best $bu meets the limit $bop $blimit $bu, so the row is not out of reach: take it off the list when it passes" }
-        }
+        if {$bunit ne $bu} { die "$where: out of reach: best figure in '$bunit', not the row's unit '$bu'" }
+        if {($bop eq "<=" && $best <= $blimit) || ($bop eq ">=" && $best >= $blimit)} { die "$where: out of reach: the best figure $best $bu meets the limit $bop $blimit $bu, so the row is not out of reach: take it off the list when it passes" }
     }
-    if {![info exists S($id)]} { die "$where: row '$id' is not in the spec table" }
-    lassign $S($id) - kind - - - corners views
     if {$kind ne "binding"} { die "$where: row '$id' is a stretch row; only binding rows belong here" }
     if {$c ne "*" && $c ni $corners} { die "$where: row '$id' has no corner '$c'" }
     if {$c ne "*" && [lindex $K($c) 5] ne "signoff"} { die "$where: corner '$c' is not a signoff corner; only gating lines belong here" }

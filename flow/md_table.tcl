@@ -1,16 +1,23 @@
 #!/usr/bin/env tclsh
 # md_table.tcl -- the project's reader of markdown pipe tables (the spec table, the unmet list,
-# each cell's faults.md, the DRC rule-edge cases).
+# each cell's faults.md, the DRC rule-edge cases, and the tables the spec checker prints).
 #   sourced:  md::read_table FILE HEADER NCOL -> list of {lineno cells} of the first table whose
 #             header line starts with HEADER; escaped \| inside a cell stays a |; a malformed
-#             table raises an error naming the file and line.
+#             table raises an error naming the file and line. md::parse_table TEXT HEADER NCOL
+#             does the same on text.
 #   run:      tclsh flow/md_table.tcl FILE HEADER NCOL -- the rows, one line each, cells separated
 #             by a tab, `code` quotes dropped (for shell loops); exits 2 on a malformed or empty
 #             table.
 namespace eval md {}
 proc md::read_table {file head ncol} {
     if {![file readable $file]} { error "$file: cannot read file" }
-    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set f [open $file]; set text [read $f]; close $f
+    return [md::parse_table $text $head $ncol $file]
+}
+# md::parse_table TEXT HEADER NCOL ?NAME?: the same on text (a tool's printed output, e.g. the
+# spec checker's row verdicts); NAME stands for the file in error messages
+proc md::parse_table {text head ncol {file "text"}} {
+    set lines [split $text \n]
     set rows {}; set in 0; set n 0
     foreach line $lines {
         incr n; set t [string trim $line]

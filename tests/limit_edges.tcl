@@ -33,6 +33,7 @@
 # several-line row of either op). -checker runs another checker (the tests hand it broken copies,
 # which must fail here).
 set repo [file dirname [file dirname [file normalize [info script]]]]
+source [file join $repo flow md_table.tcl]
 proc die {msg} { puts stderr "limit_edges: error: $msg"; exit 2 }
 set spec $repo/spec/spec_table.md
 set cover 0
@@ -140,17 +141,18 @@ proc check {root {unmet ""}} {
 }
 # the statuses the checker printed: "spec <id> <c> <v>", "xc <id> <c> <v>", "row <id>" -> status;
 # "worst <id>" -> the row's worst line
+# (read with the project's table reader; a table the checker did not print leaves its lines "not printed")
 proc statuses {res} {
-    set st {}; set sec spec
-    foreach r [split $res \n] {
-        if {[string match "Cross-checks*" $r]} { set sec xc; continue }
-        if {[string match "Row verdicts*" $r]} { set sec row; continue }
-        if {[string match "Unmet list*" $r]} { set sec none; continue }
-        set c [lmap x [lrange [split $r |] 1 end-1] {string trim $x}]
-        switch -- $sec {
-            spec { if {[llength $c] == 7} { dict set st "spec [lrange $c 0 2]" [lindex $c 6] } }
-            xc   { if {[llength $c] == 8} { dict set st "xc [lrange $c 0 2]" [lindex $c 7] } }
-            row  { if {[llength $c] == 6} { dict set st "row [lindex $c 0]" [lindex $c 5]; dict set st "worst [lindex $c 0]" [lindex $c 3] } }
+    set st {}
+    foreach {head ncol} {"| row | corner | view | value |" 7 "| row | corner | view | first |" 8 "| row | kind | lines |" 6} {
+        if {[catch {md::parse_table $res $head $ncol "checker output"} rows]} continue
+        foreach r $rows {
+            set c [lindex $r 1]
+            switch -- $ncol {
+                7 { dict set st "spec [lrange $c 0 2]" [lindex $c 6] }
+                8 { dict set st "xc [lrange $c 0 2]" [lindex $c 7] }
+                6 { dict set st "row [lindex $c 0]" [lindex $c 5]; dict set st "worst [lindex $c 0]" [lindex $c 3] }
+            }
         }
     }
     return $st

@@ -187,10 +187,15 @@ run conditions_rejects_ref_clock expect_fail 1 '\| tb_ref_k16_xc-behav-behav \| 
 # check over every run must FAIL on that run and that check alone, and its twin one step inside
 # (1.8017 V; 27 C as ngspice printed it; 10.009 fF) must PASS
 CR=tb_comparator_tres-ss-rcx
+# link_runs TREE GLOB: every folder of runs/comparator/ linked into TREE but those matching GLOB
+# (the ones a case copies to change)
+link_runs() {
+    local d; mkdir -p "$1"
+    for d in runs/comparator/*/; do d=${d%/}; [[ $(basename "$d") == $2 ]] || ln -s "$ROOT/$d" "$1/"; done
+}
 cond_single() {
     local name=$1 sedx=$2 applied=$3 want=$4 tree=$T/cond_single/$1/runs/comparator
-    mkdir -p "$tree"
-    for d in runs/comparator/*/; do d=${d%/}; [ "$(basename "$d")" = "$CR" ] || ln -s "$ROOT/$d" "$tree/"; done
+    link_runs "$tree" "$CR"
     cp -r "runs/comparator/$CR" "$tree/"
     [ -z "$sedx" ] || sed -i "$sedx" "$tree/$CR/ngspice.log"
     [ -z "$applied" ] || grep -qE -- "$applied" "$tree/$CR/ngspice.log" || { echo "the planted change did not apply"; return 1; }
@@ -361,35 +366,44 @@ REL=$T/limit_edges/single_ge_rows/single/amp.gain-ss-rcx-past
 unmet_with() { printf '| row | corner | view | reason | out of reach |\n|---|---|---|---|---|\n| amp.gain | ss | rcx | planted by the test | %s |\n\n| item | reason |\n|---|---|\n' "$1" > "$2"; }
 OOR3='analysis: test; attempt 1: a; attempt 2: b; attempt 3: c; best: 39.8 dB'
 OOR2='analysis: test; attempt 1: a; attempt 2: b; best: 39.8 dB'
-# the test table's own coverage (one item, built) and a test record that passed whole
-printf '| item | section | words | where | proof |\n|---|---|---|---|---|\n| amp.built | test | a built item | here | test:x |\n' > "$T/rel_cov.md"
-printf 'PASS x\n' > "$T/rel_tests.txt"
-RELOPTS="-coverage $T/rel_cov.md -tests $T/rel_tests.txt"
-run release_refuses_row_without_record expect_fail 1 'figure amp.gain ss rcx: planted by the test \(not out of reach' bash -c "
-    $(declare -f unmet_with); unmet_with - '$T/rel_norecord.md' && tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_norecord.md' -runs '$REL' -out '$T/rel_norecord_notes.md'"
-run release_refuses_two_attempts expect_fail 2 "out of reach .*three recorded attempts" bash -c "
-    $(declare -f unmet_with); unmet_with '$OOR2' '$T/rel_two.md' && tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_two.md' -runs '$REL' -out '$T/rel_two_notes.md'"
 OOR3MEETS='analysis: test; attempt 1: a; attempt 2: b; attempt 3: c; best: 40.2 dB'
-run release_refuses_best_that_meets expect_fail 2 'the best figure 40.2 dB meets the limit >= 40 dB' bash -c "
-    $(declare -f unmet_with); unmet_with '$OOR3MEETS' '$T/rel_meets.md' && tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_meets.md' -runs '$REL' -out '$T/rel_meets_notes.md'"
-run release_refuses_unbuilt_item expect_fail 1 'item block.x: planted' bash -c "
-    $(declare -f unmet_with); unmet_with '$OOR3' '$T/rel_item.md' && echo '| block.x | planted |' >> '$T/rel_item.md' &&
-    tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_item.md' -runs '$REL' -out '$T/rel_item_notes.md'"
-run release_refuses_second_failing_line expect_fail 1 'the sign-off fails' bash -c "
-    $(declare -f unmet_with); unmet_with '$OOR3' '$T/rel_two_lines.md' && cp -r '$REL' '$T/rel_two_lines_runs' &&
-    sed -i 's/^amp.gain .*/amp.gain 39.8/' '$T/rel_two_lines_runs/amp/tb_amp_ac-ff-sch/results.txt' &&
-    tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_two_lines.md' -runs '$T/rel_two_lines_runs' -out '$T/rel_two_lines_notes.md'"
+# the test table's own coverage (one item, built) and a test record that passed whole; beside
+# them, a coverage table with an item not built, and a test record with a failure
+printf '| item | section | words | where | proof |\n|---|---|---|---|---|\n| amp.built | test | a built item | here | test:x |\n' > "$T/rel_cov.md"
+{ cat "$T/rel_cov.md"; echo '| amp.todo | test | an item not built | - | - |'; } > "$T/rel_drop_cov.md"
+printf 'PASS x\n' > "$T/rel_tests.txt"
+printf 'PASS x\nFAIL y\n' > "$T/rel_ft_tests.txt"
+# release_case NAME OOR ITEM [OPTION VALUE ...]: release.tcl on the test table's runs with an unmet
+# list holding amp.gain ss rcx with the out-of-reach record OOR (and the item ITEM unless -); the
+# options given override the defaults (the test table's coverage and passing test record)
+release_case() {
+    local name=$1 oor=$2 item=$3; shift 3
+    unmet_with "$oor" "$T/rel_$name.md"
+    [ "$item" = - ] || echo "| $item | planted |" >> "$T/rel_$name.md"
+    tclsh flow/release.tcl -coverage "$T/rel_cov.md" -tests "$T/rel_tests.txt" -spec "$CASES/spec_ge_rows.md" \
+        -unmet "$T/rel_$name.md" -runs "$REL" -out "$T/rel_${name}_notes.md" "$@"
+}
+# a second line of the row (ff sch) failing beside the listed one
+release_two_lines() {
+    cp -r "$REL" "$T/rel_two_lines_runs" && sed -i 's/^amp.gain .*/amp.gain 39.8/' "$T/rel_two_lines_runs/amp/tb_amp_ac-ff-sch/results.txt" &&
+    grep -qx 'amp.gain 39.8' "$T/rel_two_lines_runs/amp/tb_amp_ac-ff-sch/results.txt" || { echo "the planted line did not apply"; return 3; }
+    release_case two_lines "$OOR3" - -runs "$T/rel_two_lines_runs"
+}
+release_out_of_reach() {
+    release_case oor "$OOR3" - &&
+    grep -q '^| amp.gain | >= 40 dB | 40 | binding | .* | ss/rcx | .* | UNMET |$' "$T/rel_oor_notes.md" && grep -q '^- amp.gain ss rcx: analysis: test' "$T/rel_oor_notes.md" && cat "$T/rel_oor_notes.md"
+}
+run release_refuses_row_without_record expect_fail 1 'figure amp.gain ss rcx: planted by the test \(not out of reach' release_case norecord - -
+run release_refuses_two_attempts expect_fail 2 "out of reach .*three recorded attempts" release_case two "$OOR2" -
+run release_refuses_best_that_meets expect_fail 2 'the best figure 40.2 dB meets the limit >= 40 dB' release_case meets "$OOR3MEETS" -
+run release_refuses_unbuilt_item expect_fail 1 'item block.x: planted' release_case item "$OOR3" block.x
+run release_refuses_second_failing_line expect_fail 1 'the sign-off fails' release_two_lines
 # an item of the coverage table not built but dropped from the unmet list, and a last make test
 # with a failure: each blocks the release
-run release_refuses_item_dropped_from_list expect_fail 1 'item amp.todo: not built' bash -c "
-    $(declare -f unmet_with); unmet_with '$OOR3' '$T/rel_drop.md' && { cat '$T/rel_cov.md'; echo '| amp.todo | test | an item not built | - | - |'; } > '$T/rel_drop_cov.md' &&
-    tclsh flow/release.tcl -coverage '$T/rel_drop_cov.md' -tests '$T/rel_tests.txt' -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_drop.md' -runs '$REL' -out '$T/rel_drop_notes.md'"
-run release_refuses_failed_tests expect_fail 1 'the last make test did not pass .*FAIL y' bash -c "
-    $(declare -f unmet_with); unmet_with '$OOR3' '$T/rel_ft.md' && printf 'PASS x\nFAIL y\n' > '$T/rel_ft_tests.txt' &&
-    tclsh flow/release.tcl -coverage '$T/rel_cov.md' -tests '$T/rel_ft_tests.txt' -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_ft.md' -runs '$REL' -out '$T/rel_ft_notes.md'"
-run release_allows_out_of_reach expect_pass 'release: notes written' bash -c "
-    $(declare -f unmet_with); unmet_with '$OOR3' '$T/rel_oor.md' && tclsh flow/release.tcl $RELOPTS -spec '$CASES/spec_ge_rows.md' -unmet '$T/rel_oor.md' -runs '$REL' -out '$T/rel_oor_notes.md' &&
-    grep -q '^| amp.gain | >= 40 dB | 40 | binding | .* | ss/rcx | .* | UNMET |\$' '$T/rel_oor_notes.md' && grep -q '^- amp.gain ss rcx: analysis: test' '$T/rel_oor_notes.md' && cat '$T/rel_oor_notes.md'"
+run release_refuses_item_dropped_from_list expect_fail 1 'item amp.todo: not built' release_case drop "$OOR3" - -coverage "$T/rel_drop_cov.md"
+run release_refuses_failed_tests expect_fail 1 'the last make test did not pass .*FAIL y' release_case ft "$OOR3" - -tests "$T/rel_ft_tests.txt"
+run release_allows_out_of_reach expect_pass 'release: notes written' release_out_of_reach
+
 
 echo "== DRC rule edges: one 5 nm grid step under a rule fails Magic and KLayout, exactly at it passes"
 # drc_only MRE KRE CMD...: the DRC run must fail both decks on the rule named and on nothing else:
@@ -482,9 +496,8 @@ echo "== rcx gate: one RC corner's netlist missing one net's capacitance while t
 # (hrhc) every capacitor on outp removed: that corner's gate and the sign-off must FAIL while the
 # other corners' gates pass; the twin keeps one capacitor on outp (the gate asks for some), PASS
 rcx_single() {    # NAME KEEP WANT: KEEP capacitors on outp kept in the hrhc netlist; WANT PASS or FAIL
-    local name=$1 keep=$2 want=$3 tree=$T/rcx_single/$1/runs/comparator d rc out code
-    mkdir -p "$tree"
-    for d in runs/comparator/*/; do d=${d%/}; case $(basename "$d") in rcx_*) ;; *) ln -s "$ROOT/$d" "$tree/";; esac; done
+    local name=$1 keep=$2 want=$3 tree=$T/rcx_single/$1/runs/comparator rc out code
+    link_runs "$tree" 'rcx_*'
     for rc in nom hrhc lrlc; do
         mkdir -p "$tree/rcx_$rc" && cp "runs/comparator/rcx_$rc/comparator.ext" "runs/comparator/rcx_$rc/comparator_rcx.spice" "$tree/rcx_$rc/" || return 1
     done
