@@ -42,9 +42,16 @@ NET_SIM := $(RUN)/netlist/$(CELL)_sim.spice
 MAG     := $(RUN)/layout/$(CELL).mag
 # a behavioural block's model: every .spice file of its folder, in name order
 BEHAV_FILES := $(sort $(wildcard $(CELLDIR)/*.spice))
-# "<bench>-<corner>-<view>-<rc>" for every run the spec table asks of this cell (rc: the Magic
-# extraction style of the corner's R+C view, "-" for the schematic)
-RUNLIST := $(shell tclsh $(FLOW)/check_spec.tcl -runlist $(CELL) | tr ' ' '-')
+# TIER: ci runs the corners of tier ci, each bench in its short form (make test, CI); full (the
+# default, make) runs every corner, and at the ci corners the short forms too (spec table,
+# Conditions `tier` and Benches `short`)
+TIER ?= full
+ifeq ($(filter $(TIER),ci full),)
+$(error TIER=$(TIER): not ci or full)
+endif
+# "<bench>-<corner>-<view>-<rc>-<form>" for every run the spec table asks of this cell in this tier
+# (rc: the Magic extraction style of the corner's R+C view, "none" for the schematic; form: full or short)
+RUNLIST := $(shell tclsh $(FLOW)/check_spec.tcl -tier $(TIER) -runlist $(CELL) | awk '{ if ($$4 == "-") $$4 = "none"; print $$1 "-" $$2 "-" $$3 "-" $$4 "-" $$5 }')
 ifeq ($(RUNLIST),)
 $(error CELL=$(CELL): the spec table asks no run of this cell (or cannot be read: tclsh flow/check_spec.tcl -runlist $(CELL)))
 endif
@@ -52,10 +59,26 @@ run_b  = $(word 1,$(subst -, ,$(1)))
 run_c  = $(word 2,$(subst -, ,$(1)))
 run_v  = $(word 3,$(subst -, ,$(1)))
 run_rc = $(word 4,$(subst -, ,$(1)))
-RCS     := $(sort $(foreach r,$(RUNLIST),$(filter-out -,$(call run_rc,$(r)))))
+run_f  = $(word 5,$(subst -, ,$(1)))
+# a run's folder: runs/<cell>/<bench>-<corner>-<view>, a short form's under runs/<cell>/short/
+run_dir = $(RUN)/$(if $(filter short,$(5)),short/)$(1)-$(2)-$(3)
+# what of the spec table a run's deck takes (a corner's device section, temperature and supply; a
+# bench's short form), one stamp file each, rewritten only when it changes: a run is redone when
+# they change, never for an edit of the table's prose
+STAMPS := $(RUN)/stamps
+STAMP_ERR := $(shell tclsh $(FLOW)/check_spec.tcl -stamps $(CELL) $(STAMPS) 2>&1)
+ifneq ($(STAMP_ERR),)
+$(error CELL=$(CELL): $(STAMP_ERR))
+endif
+RCS     := $(sort $(foreach r,$(RUNLIST),$(filter-out none,$(call run_rc,$(r)))))
 # R+C netlist of one RC corner: runs/<cell>/rcx_<rc>/<cell>_rcx.spice
 net_rcx  = $(RUN)/rcx_$(1)/$(CELL)_rcx.spice
-RESULTS := $(foreach r,$(RUNLIST),$(RUN)/$(call run_b,$(r))-$(call run_c,$(r))-$(call run_v,$(r))/results.txt)
+# the runs, longest first by the CPU seconds the last report gives them (spec/signoff.md, Figures),
+# those it does not know before them: on a few cores the last runs to end are then short ones
+RUNDIRS := $(foreach r,$(RUNLIST),$(patsubst $(RUN)/%,%,$(call run_dir,$(call run_b,$(r)),$(call run_c,$(r)),$(call run_v,$(r)),-,$(call run_f,$(r)))))
+ORDER   := $(shell awk -F' [|] ' '$$1 == "| $(CELL)" && NF >= 10 { print $$10 + 0, ($$6 == "short" ? "short/" : "") $$2 "-" $$4 "-" $$5 }' $(ROOT)/spec/signoff.md 2>/dev/null | sort -rn | awk '!seen[$$2]++ { print $$2 }')
+KNOWN   := $(filter $(RUNDIRS),$(ORDER))
+RESULTS := $(addsuffix /results.txt,$(addprefix $(RUN)/,$(filter-out $(KNOWN),$(RUNDIRS)) $(KNOWN)))
 view_netlist = $(if $(filter sch behav,$(2)),$(NET_SIM),$(call net_rcx,$(1)))
 
 .PHONY: netlist layout drc lvs rcx sim check signoff views datasheet
@@ -113,23 +136,27 @@ views: $(MAG)
 	cp $(RUN)/layout/*.mag $(CELLDIR)/mag/
 endif
 
-# a run depends on its bench, the bench a cross-check wraps (<bench>_xc includes <bench>), the
-# bench parts (*.inc), the shared procedures (flow/*.inc), its netlist and the spec table
+# a cross-check bench that wraps its bench (".include tb_<bench>.spice": the same deck measured a
+# second way) reads that bench's records from its run beside it (flow/sim.sh): it runs after it
+WRAPPERS := $(notdir $(basename $(shell grep -l '^\.include  *tb_[A-Za-z0-9_]*\.spice' $(CELLDIR)/bench/*_xc.spice 2>/dev/null)))
+# a run depends on its bench, the bench a cross-check wraps (<bench>_xc includes <bench>) and,
+# for a wrapper, that bench's run, the bench parts (*.inc), the shared procedures (flow/*.inc), its
+# netlist, sim.sh and the stamps of its corner and bench
 define SIMRUN
-$(RUN)/$(1)-$(2)-$(3)/results.txt: $(CELLDIR)/bench/$(1).spice $(filter-out $(CELLDIR)/bench/$(1).spice,$(wildcard $(CELLDIR)/bench/$(patsubst %_xc,%,$(1)).spice)) $(wildcard $(CELLDIR)/bench/*.inc) $(wildcard $(FLOW)/*.inc) $(call view_netlist,$(4),$(3)) $(FLOW)/sim.sh $(ROOT)/spec/spec_table.md
-	bash $(FLOW)/sim.sh $$< $(2) $(3) $(call view_netlist,$(4),$(3)) $(RUN)/$(1)-$(2)-$(3)
+$(call run_dir,$(1),$(2),$(3),-,$(5))/results.txt: $(CELLDIR)/bench/$(1).spice $(filter-out $(CELLDIR)/bench/$(1).spice,$(wildcard $(CELLDIR)/bench/$(patsubst %_xc,%,$(1)).spice)) $(wildcard $(CELLDIR)/bench/*.inc) $(wildcard $(FLOW)/*.inc) $(call view_netlist,$(4),$(3)) $(FLOW)/sim.sh $(STAMPS)/corner_$(2).txt $(STAMPS)/bench_$(1).txt $(if $(filter $(1),$(WRAPPERS)),$(call run_dir,$(patsubst %_xc,%,$(1)),$(2),$(3),-,$(5))/results.txt)
+	SIM_RECORDS=$(if $(filter $(1)_xc-$(2)-$(3)-%-$(5),$(RUNLIST)),1,0) bash $(FLOW)/sim.sh $$< $(2) $(3) $(call view_netlist,$(4),$(3)) $(call run_dir,$(1),$(2),$(3),-,$(5)) $(5)
 endef
-$(foreach r,$(RUNLIST),$(eval $(call SIMRUN,$(call run_b,$(r)),$(call run_c,$(r)),$(call run_v,$(r)),$(call run_rc,$(r)))))
+$(foreach r,$(RUNLIST),$(eval $(call SIMRUN,$(call run_b,$(r)),$(call run_c,$(r)),$(call run_v,$(r)),$(call run_rc,$(r)),$(call run_f,$(r)))))
 
 check:
-	tclsh $(FLOW)/check_spec.tcl -block $(CELL) -gates
+	tclsh $(FLOW)/check_spec.tcl -tier $(TIER) -block $(CELL) -gates
 
 # sign-off: every gate and bench (-k: all of them, even after a miss), then the verdict and the
 # conditions every run measured at (against the spec table)
 signoff:
 	@$(MAKE) --no-print-directory -k CELL=$(CELL) drc lvs rcx sim; st=$$?; \
-	tclsh $(FLOW)/check_spec.tcl -block $(CELL) -gates || st=1; \
-	tclsh $(FLOW)/check_conditions.tcl -block $(CELL) -quiet 1 || st=1; exit $$st
+	tclsh $(FLOW)/check_spec.tcl -tier $(TIER) -block $(CELL) -gates || st=1; \
+	tclsh $(FLOW)/check_conditions.tcl -tier $(TIER) -block $(CELL) -quiet 1 || st=1; exit $$st
 
 # write the datasheet's figures block from the last sign-off run (by hand, like views)
 datasheet:

@@ -1,9 +1,13 @@
 #!/usr/bin/env tclsh
-# check_conditions.tcl ?-spec FILE? ?-runs DIR? ?-block CELL? ?-run BENCH-CORNER-VIEW? ?-quiet 1?
+# check_conditions.tcl ?-spec FILE? ?-runs DIR? ?-block CELL? ?-run BENCH-CORNER-VIEW? ?-tier ci|full? ?-quiet 1?
 # Do the runs measure at the conditions the spec table claims? For every run the table asks of a
-# cell (check_spec.tcl -runlist), its folder runs/<cell>/<bench>-<corner>-<view>/ must show:
+# cell in the tier (check_spec.tcl -runlist), its folder runs/<cell>/<bench>-<corner>-<view>/ (a
+# short form's under runs/<cell>/short/) must show:
 #   corner   conditions.txt (what flow/sim.sh was given) names the corner's device section, RC
 #            style, temperature and supply;
+#   form     the form it was run in; a short form's variables (Benches, `short`) each reported by
+#            the bench as it ran (COND name value), and a full form's each reported with another
+#            value (the bench did not run short);
 #   lib      the corner file the bench includes (corner.spice, or corner_mm.spice for mismatch)
 #            loads the corner's section (its _mm twin; none at a behavioural corner), sets .temp
 #            and .param vsup to the table's,
@@ -24,9 +28,9 @@
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
 proc die {msg} { puts stderr "check_conditions: error: $msg"; exit 2 }
-array set opt [list -spec $repo/spec/spec_table.md -runs $repo/runs -block {} -run {} -quiet 0]
+array set opt [list -spec $repo/spec/spec_table.md -runs $repo/runs -block {} -run {} -quiet 0 -tier full]
 foreach {k v} $argv {
-    if {![info exists opt($k)] || $v eq ""} { die "bad option '$k' (usage: ?-spec FILE? ?-runs DIR? ?-block CELL? ?-run BENCH-CORNER-VIEW? ?-quiet 1?)" }
+    if {![info exists opt($k)] || $v eq ""} { die "bad option '$k' (usage: ?-spec FILE? ?-runs DIR? ?-block CELL? ?-run BENCH-CORNER-VIEW? ?-tier ci|full? ?-quiet 1?)" }
     set opt($k) $v
 }
 if {[llength $argv] % 2} { die "options come in pairs: $argv" }
@@ -63,9 +67,9 @@ proc verdict {run check ok detail} {
 }
 
 foreach cell $cells {
-    foreach r [split [spec -runlist $cell] \n] {
-        lassign $r bench c v rc
-        set run $bench-$c-$v
+    foreach r [split [spec -tier $opt(-tier) -runlist $cell] \n] {
+        lassign $r bench c v rc form
+        set run [expr {$form eq "short" ? "short/" : ""}]$bench-$c-$v
         if {$opt(-run) ne "" && $run ne $opt(-run)} continue
         incr nrun
         set d [file join $opt(-runs) $cell $run]
@@ -73,6 +77,7 @@ foreach cell $cells {
         lassign [corner $c] dev trc temp vdd
         # corner: what sim.sh was given
         set why {}
+        unset -nocomplain given
         if {![file readable $d/conditions.txt]} { lappend why "no conditions.txt" } else {
             set given [dict create {*}[slurp $d/conditions.txt]]
             foreach {k want} [list corner $c device $dev rc $trc temp $temp vdd $vdd view $v] {
@@ -125,7 +130,22 @@ foreach cell $cells {
         foreach {- k val} [regexp -all -inline -line {^COND (\S+) (\S+)\s*$} $log] {
             if {[string is double -strict $val]} { dict set cond $k $val; dict lappend condall $k $val }
         }
-        lassign [dict get $BT $bench] tclk thigh cload vcm rsrc csrc
+        lassign [dict get $BT $bench] tclk thigh cload vcm rsrc csrc short
+        # form: the one asked, and the short form's variables as the bench ran them
+        set why {}; set seen {}
+        set gform [expr {[info exists given] && [dict exists $given form] ? [dict get $given form] : "?"}]
+        if {$gform ne $form} { lappend why "run in form '$gform', not '$form'" }
+        if {$short ne "-"} {
+            foreach p $short {
+                lassign [split $p =] sn sv
+                if {![dict exists $condall $sn]} { lappend why "no COND $sn (the short form's variable)"; continue }
+                set got [lsort -unique [dict get $condall $sn]]
+                if {$form eq "short" && ($got != $sv || [llength $got] != 1)} { lappend why "$sn [join $got {, }], not the short form's $sv" }
+                if {$form eq "full" && $sv in $got} { lappend why "$sn $sv: the full form ran as the short one" }
+                lappend seen "$sn [join $got {, }]"
+            }
+        }
+        verdict $run form [expr {![llength $why]}] [expr {[llength $why] ? [join $why "; "] : "$form form[expr {[llength $seen] ? " ([join $seen {, }])" : ""}]"}]
         set why {}; set seen {}
         # every value a bench printed (a bench with several analyses prints each), not only the last
         foreach {k want rel} [list vdd $vdd 1e-3 vclk $vdd 1e-2] {

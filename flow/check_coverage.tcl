@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# check_coverage.tcl -tests FILE ?-coverage FILE? ?-unmet FILE? ?-spec FILE? ?-runs DIR? ?-specification FILE?
+# check_coverage.tcl -tests FILE ?-coverage FILE? ?-unmet FILE? ?-spec FILE? ?-runs DIR? ?-tier ci|full? ?-specification FILE?
 # Is every item of the specification either proven by a passing check or in the unmet list?
 # Reads spec/coverage.md (one line per item: where it is built, or -, and its proof: row:<id> and
 # test:<glob> tokens), the unmet list's two tables (spec/unmet.md) and this run: the row verdicts
-# of the spec checker (flow/check_spec.tcl -gates on RUNS) and the test results of `make test`
+# of the spec checker (flow/check_spec.tcl -gates on RUNS, tier ci by default: the runs of make test) and the test results of `make test`
 # (FILE: "PASS <name>" / "FAIL <name>" lines, written by tests/run_tests.sh).
 # An item's proof holds when every token does: a binding row's verdict is PASS (a stretch row's
 # PASS or MISS: measured and printed, it gates nothing), and every test the glob names ran and
@@ -20,10 +20,10 @@
 set repo [file dirname [file dirname [file normalize [info script]]]]
 proc die {msg} { puts stderr "check_coverage: error: $msg"; exit 2 }
 array set opt [list -coverage $repo/spec/coverage.md -unmet $repo/spec/unmet.md \
-    -spec $repo/spec/spec_table.md -runs $repo/runs -tests {} \
+    -spec $repo/spec/spec_table.md -runs $repo/runs -tests {} -tier ci \
     -specification [file join [file dirname $repo] shared specification.md]]
 foreach {k v} $argv {
-    if {![info exists opt($k)] || $v eq ""} { die "bad option '$k' (usage: -tests FILE ?-coverage FILE? ?-unmet FILE? ?-spec FILE? ?-runs DIR? ?-specification FILE?)" }
+    if {![info exists opt($k)] || $v eq ""} { die "bad option '$k' (usage: -tests FILE ?-coverage FILE? ?-unmet FILE? ?-spec FILE? ?-runs DIR? ?-tier ci|full? ?-specification FILE?)" }
     set opt($k) $v
 }
 if {[llength $argv] % 2} { die "options come in pairs: $argv" }
@@ -56,7 +56,7 @@ foreach line [split [read $f] \n] {
 close $f
 
 # the row verdicts of this run (the checker exits 1 on a failing line: its table still prints)
-set rc [catch {exec tclsh $repo/flow/check_spec.tcl -spec $opt(-spec) -unmet $opt(-unmet) -runs $opt(-runs) -gates 2>@1} out]
+set rc [catch {exec tclsh $repo/flow/check_spec.tcl -spec $opt(-spec) -unmet $opt(-unmet) -runs $opt(-runs) -tier $opt(-tier) -gates 2>@1} out]
 if {$rc && ([lindex $::errorCode 0] ne "CHILDSTATUS" || [lindex $::errorCode 2] != 1)} { die "check_spec: $out" }
 if {[catch {md::parse_table $out "| row | kind | lines |" 6 "check_spec's output"} vrows]} { die "check_spec printed no row verdicts: $vrows" }
 foreach r $vrows { set RV([lindex $r 1 0]) [lindex $r 1 5] }

@@ -9,21 +9,29 @@
 #
 # usage: tclsh flow/check_spec.tcl ?-spec FILE? ?-unmet FILE? ?-runs DIR?
 #            ?-block NAME? ?-rows GLOB? ?-corners LIST? ?-views LIST? ?-gates?
-#    or: tclsh flow/check_spec.tcl ?-spec FILE? -runlist BLOCK   the runs the table asks of a block:
-#            "<bench> <corner> <view> <rc>" a line (rc: extraction style of the view, - for sch)
+#    or: tclsh flow/check_spec.tcl ?-spec FILE? ?-tier ci|full? -runlist BLOCK   the runs the table
+#            asks of a block in a tier: "<bench> <corner> <view> <rc> <form>" a line (rc: extraction
+#            style of the view, - for sch; form: full, or short for a bench's short form)
 #    or: tclsh flow/check_spec.tcl ?-spec FILE? -corner NAME     a corner's conditions:
-#            "<device> <rc> <temp> <vdd> <role>"
+#            "<device> <rc> <temp> <vdd> <role> <tier>"
+#    or: tclsh flow/check_spec.tcl ?-spec FILE? -stamps BLOCK DIR   writes DIR/corner_<c>.txt (device
+#            section, temperature, supply) and DIR/bench_<b>.txt (short form) for every run of the
+#            block, each only when its text changes: the runs depend on these, not on the prose
 #    or: tclsh flow/check_spec.tcl ?-spec FILE? -info rows|benches|blocks   the Rows, Benches or
 #            Blocks table
 #    or: tclsh flow/check_spec.tcl ?-spec FILE? -lines BLOCK|*   every line the table defines:
 #            "spec <id> <corner> <view> <op> <limit> <gating 0|1>" and
 #            "xc <id> <xbench> <corner> <view> <tol> <atol>"  (the generated limit-edge tests read these)
+# -tier ci|full (default full): the corners whose lines are read and judged. `full`: every corner,
+# each bench in its full form. `ci`: the corners of tier ci alone, each bench in its short form
+# (runs/<cell>/short/<bench>-<corner>-<view>/ for a bench with one); the lines at the other corners
+# print as "not run (tier full)", judged by `make` (its report, spec/signoff.md).
 # Exit 0 = all gating lines pass, 1 = a failure, 2 = bad input (the message names the file and
 # line so CI logs point straight at it).
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
 set usage "usage: tclsh flow/check_spec.tcl ?-spec FILE? ?-unmet FILE? ?-runs DIR?\
-?-block NAME? ?-rows GLOB? ?-corners LIST? ?-views LIST? ?-gates? | -runlist BLOCK | -corner NAME | -lines BLOCK"
+?-block NAME? ?-rows GLOB? ?-corners LIST? ?-views LIST? ?-tier ci|full? ?-gates? | -runlist BLOCK | -corner NAME | -lines BLOCK | -stamps BLOCK DIR"
 
 proc die {msg} { puts stderr "check_spec: error: $msg"; exit 2 }
 
@@ -31,15 +39,17 @@ proc die {msg} { puts stderr "check_spec: error: $msg"; exit 2 }
 proc splitlist {s} { return [regexp -all -inline {[^\s,]+} $s] }
 
 array set opt [list -spec $repo/spec/spec_table.md -unmet $repo/spec/unmet.md \
-    -runs $repo/runs -rows * -corners {} -views {} -gates 0 -runlist {} -block {} -corner {} -lines {} -info {}]
+    -runs $repo/runs -rows * -corners {} -views {} -gates 0 -runlist {} -block {} -corner {} -lines {} -info {} -tier full -stamps {}]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {$a eq "-gates"} { set opt(-gates) 1; continue }
+    if {$a eq "-stamps" && $i + 2 < [llength $argv]} { set opt(-stamps) [lrange $argv $i+1 $i+2]; incr i 2; continue }
     if {![info exists opt($a)] || $i + 1 >= [llength $argv]} {
         puts stderr "check_spec: error: bad option '$a'\n$usage"; exit 2
     }
     set opt($a) [lindex $argv [incr i]]
 }
+if {$opt(-tier) ni {ci full}} { puts stderr "check_spec: error: -tier '$opt(-tier)' not ci or full\n$usage"; exit 2 }
 
 # the tables of the spec file and the unmet list (flow/md_table.tcl); a malformed one stops here
 source [file join [file dirname [file normalize [info script]]] md_table.tcl]
@@ -68,9 +78,9 @@ proc views_of_kind {kind} { return [expr {$kind eq "behav" ? {behav} : {sch rcx}
 
 # --- conditions: every corner a row may name
 set corners_all {}
-foreach r [read_table $opt(-spec) "| corner |" 8] {
+foreach r [read_table $opt(-spec) "| corner |" 9] {
     lassign $r n cells
-    lassign $cells cn dev rc temp vdd cviews role why
+    lassign $cells cn dev rc temp vdd cviews role tier why
     set where "$opt(-spec):$n: corner '$cn'"
     if {$cn eq "" || [info exists K($cn)] || [string match *-* $cn]} { die "$where: empty, duplicate or contains '-'" }
     # a behavioural corner (views behav) has no device section and no wiring: - and -
@@ -81,22 +91,26 @@ foreach r [read_table $opt(-spec) "| corner |" 8] {
     if {![llength $cviews] || [llength [lsearch -all -inline -not -regexp $cviews {^(sch|rcx|behav)$}]]} { die "$where: views '$cviews' not sch, rcx or behav" }
     if {("behav" in $cviews && $cviews ne "behav") || ($cviews eq "behav") != ($dev eq "-") || ($dev eq "-") != ($rc eq "-")} { die "$where: a behavioural corner has views behav alone, device - and rc -; a device corner has neither" }
     if {$role ni {signoff stretch rcref}} { die "$where: role '$role' not signoff stretch rcref" }
-    set K($cn) [list $dev $rc $temp $vdd $cviews $role]
+    # tier: ci corners run in CI and in make, full corners in make alone; a corner that gates
+    # (signoff) always runs in CI
+    if {$tier ni {ci full}} { die "$where: tier '$tier' not ci or full" }
+    if {$role eq "signoff" && $tier ne "ci"} { die "$where: a signoff corner runs in CI: tier '$tier', not ci" }
+    set K($cn) [list $dev $rc $temp $vdd $cviews $role $tier]
     lappend corners_all $cn
 }
 
 # -corner NAME: the conditions a run at that corner uses (flow/sim.sh reads them)
 if {$opt(-corner) ne ""} {
     if {![info exists K($opt(-corner))]} { die "unknown corner '$opt(-corner)' (conditions of $opt(-spec): $corners_all)" }
-    lassign $K($opt(-corner)) dev rc temp vdd - role
-    puts "$dev $rc $temp $vdd $role"
+    lassign $K($opt(-corner)) dev rc temp vdd - role tier
+    puts "$dev $rc $temp $vdd $role $tier"
     exit 0
 }
 
 # --- benches: the stimulus conditions each bench reports
-foreach r [read_table $opt(-spec) "| bench |" 9] {
+foreach r [read_table $opt(-spec) "| bench |" 10] {
     lassign $r n cells
-    lassign $cells b tclk thigh cload vcm rsrc csrc unit note
+    lassign $cells b tclk thigh cload vcm rsrc csrc unit short note
     set where "$opt(-spec):$n: bench '$b'"
     if {$b eq "" || [info exists BC($b)]} { die "$where: empty or duplicate" }
     foreach {x name} [list $tclk tclk $thigh thigh $cload cload $rsrc rsrc $csrc csrc] {
@@ -107,8 +121,18 @@ foreach r [read_table $opt(-spec) "| bench |" 9] {
         foreach x $vcm { if {![string is double -strict $x] || $x < 0 || $x > 1.98} { die "$where: vcm '$vcm' not - or a list of voltages in 0..1.98" } }
     }
     if {($rsrc eq "-") != ($csrc eq "-")} { die "$where: rsrc '$rsrc' and csrc '$csrc': give both (a source impedance) or neither (an ideal source)" }
-    set BC($b) [list $tclk $thigh $cload $vcm $rsrc $csrc $unit]
+    # short: the short form's ngspice variables, "name=value ..." (a lower-case name, a number), or -
+    if {$short ne "-"} {
+        foreach p [regexp -all -inline {[^\s,]+} $short] {
+            if {![regexp {^[a-z][a-z0-9_]*=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$} $p -> sv] || ![string is double -strict $sv]} { die "$where: short '$short': give - or name=value pairs (a lower-case name, a number)" }
+        }
+        set short [regexp -all -inline {[^\s,]+} $short]
+        if {![llength $short]} { die "$where: short is empty: give - or name=value pairs" }
+    }
+    set BC($b) [list $tclk $thigh $cload $vcm $rsrc $csrc $unit $short]
 }
+proc has_short {b} { return [expr {[lindex $::BC($b) 7] ne "-"}] }
+proc tier_of {c} { return [lindex $::K($c) 6] }
 
 # --- spec rows: validate every row, even those filtered out, so a broken row cannot hide
 # behind a -rows filter.
@@ -180,34 +204,69 @@ proc gating {id c} { return [expr {[lindex $::S($id) 1] eq "binding" && [lindex 
 
 # -runlist BLOCK: "<bench> <corner> <view> <rc>" for every run the table asks of a block (the
 # cell Makefile builds its simulation and extraction targets from this: the table is the only list)
-if {$opt(-runlist) ne ""} {
+# every (bench corner view) the table asks of a block, in both tiers, each once
+proc block_runs {block} {
     set seen {}
-    if {[info exists BK($opt(-runlist))] && ![built $opt(-runlist)]} { exit 0 }   ;# nothing runs for a block not built
-    foreach id $spec {
-        if {$B($id) ne $opt(-runlist)} continue
-        lassign $S($id) bench - - - - corners views
+    foreach id $::spec {
+        if {$::B($id) ne $block} continue
+        lassign $::S($id) bench - - - - corners views
         set runs [lmap cv [lines_of $corners $views] {list $bench {*}$cv}]
-        if {[info exists X($id)]} {
-            lassign $X($id) xb xcorners xviews
+        if {[info exists ::X($id)]} {
+            lassign $::X($id) xb xcorners xviews
             lappend runs {*}[lmap cv [lines_of $xcorners $xviews] {list $xb {*}$cv}]
         }
-        foreach r $runs {
-            lassign $r b c v
-            set line "$b $c $v [expr {$v eq "rcx" ? [lindex $K($c) 1] : "-"}]"
-            if {$line ni $seen} { lappend seen $line; puts $line }
-        }
+        foreach r $runs { if {$r ni $seen} { lappend seen $r } }
+    }
+    return $seen
+}
+# the forms a run takes in a tier: in ci, a ci corner's run in the bench's short form (or its full
+# form where it has none); in full, every run in its full form, and at a ci corner its short form
+# too (the report gives both, so CI's short figures are checked against the same deck)
+proc forms_of {b c tier} {
+    set ci [expr {[tier_of $c] eq "ci"}]
+    if {$tier eq "ci"} { return [expr {!$ci ? {} : [has_short $b] ? {short} : {full}}] }
+    return [expr {$ci && [has_short $b] ? {full short} : {full}}]
+}
+
+if {$opt(-runlist) ne ""} {
+    if {[info exists BK($opt(-runlist))] && ![built $opt(-runlist)]} { exit 0 }   ;# nothing runs for a block not built
+    foreach r [block_runs $opt(-runlist)] {
+        lassign $r b c v
+        foreach form [forms_of $b $c $opt(-tier)] { puts "$b $c $v [expr {$v eq "rcx" ? [lindex $K($c) 1] : "-"}] $form" }
+    }
+    exit 0
+}
+
+# -stamps BLOCK DIR: what of the table a run's deck takes, one file per corner (device section,
+# temperature, supply) and per bench (its short form), rewritten only when it changes, so that a
+# run is redone when its conditions change and never for an edit of the table's prose
+if {$opt(-stamps) ne ""} {
+    lassign $opt(-stamps) blk dir
+    if {![info exists BK($blk)]} { die "-stamps: no block '$blk' in the Blocks table" }
+    file mkdir $dir
+    set want {}
+    foreach r [block_runs $blk] {
+        lassign $r b c v
+        dict set want corner_$c.txt "[lrange $K($c) 0 0] [lrange $K($c) 2 3]"
+        dict set want bench_$b.txt [join [lindex $BC($b) 7]]
+    }
+    dict for {name text} $want {
+        set p [file join $dir $name]
+        if {[file exists $p]} { set h [open $p]; set old [string trimright [read $h] \n]; close $h; if {$old eq $text} continue }
+        set h [open $p w]; puts $h $text; close $h
     }
     exit 0
 }
 
 # -info rows|benches|blocks: the validated tables for other tools: "<id> <block> <bench>" a row,
 # "<bench> <tclk> <thigh> <cload> {<vcm>...} <rsrc> <csrc>" a bench (ns, ns, fF, V, ohm, fF; - where
-# a bench has none), or "<block> <kind> <folder>" a block (folder - while not built), each line a
+# a bench has none; then its short form, - or {name=value ...}), or "<block> <kind> <folder>" a
+# block (folder - while not built), each line a
 # Tcl list
 if {$opt(-info) ne ""} {
     switch -- $opt(-info) {
         rows    { foreach id $spec { puts "$id $B($id) [lindex $S($id) 0]" } }
-        benches { foreach b [lsort [array names BC]] { puts [list $b {*}[lrange $BC($b) 0 5]] } }
+        benches { foreach b [lsort [array names BC]] { puts [list $b {*}[lrange $BC($b) 0 5] [lindex $BC($b) 7]] } }
         blocks  { foreach b $blocks_all { puts "$b [join $BK($b)]" } }
         default { die "-info '$opt(-info)': not rows, benches or blocks" }
     }
@@ -260,10 +319,15 @@ if {![file isdirectory $opt(-runs)]} { puts stderr "check_spec: warning: runs fo
 # --- results: key by bench,row,corner,view so a number written by the wrong bench (e.g. a stale
 # copy) is never credited to a row measured elsewhere. Only the folders of cells the table
 # names: runs/tests/ holds planted faults, never credited.
+# A bench's short form lives in runs/<cell>/short/: in tier ci it stands for the bench (where the
+# bench has one), in tier full it is never read here (the report gives it beside the full form).
 set celldirs [lmap b [lsort -unique $blocks] {file join $opt(-runs) $b}]
-foreach rf [lsort [concat {*}[lmap d $celldirs {glob -nocomplain -types f $d/*/results.txt}]]] {
+foreach rf [lsort [concat {*}[lmap d $celldirs {glob -nocomplain -types f $d/*/results.txt $d/short/*/results.txt}]]] {
     set dir [file tail [file dirname $rf]]
     if {![regexp {^(.+)-([^-]+)-([^-]+)$} $dir -> b c v]} continue
+    set short [expr {[file tail [file dirname [file dirname $rf]]] eq "short"}]
+    set wanted [expr {$opt(-tier) eq "ci" && [info exists BC($b)] && [has_short $b] ? "short" : "full"}]
+    if {($short ? "short" : "full") ne $wanted} continue
     set f [open $rf]; set n 0
     foreach line [split [read $f] \n] {
         incr n
@@ -290,6 +354,7 @@ proc keep_row {id} {
     foreach g [splitlist $::opt(-rows)] { if {[string match $g $id]} { return 1 } }
     return 0
 }
+proc in_tier {c} { return [expr {$::opt(-tier) eq "full" || [tier_of $c] eq "ci"}] }
 proc keep_line {c v} {
     set fc [splitlist $::opt(-corners)]; set fv [splitlist $::opt(-views)]
     return [expr {(![llength $fc] || $c in $fc) && (![llength $fv] || $v in $fv)}]
@@ -306,6 +371,11 @@ foreach id $spec {
     foreach cv [lines_of $corners $views] {
         lassign $cv c v
         if {![keep_line $c $v]} continue
+        if {![in_tier $c]} {
+            # CI does not run this corner: make does, and its report holds the line
+            puts "| $id | $c | $v | not run (tier full) | $lim | | not run (tier full) |"
+            continue
+        }
         incr nl
         set key [list $bench $id $c $v]
         if {[info exists R($key)]} {
@@ -380,7 +450,7 @@ foreach id $xcs {
     set tols "[format %g [expr {100.0 * $tol}]] %[expr {$atol > 0 ? " + [format %g $atol] $unit" : ""}]"
     foreach cv [lines_of $xcorners $xviews] {
         lassign $cv c v
-        if {![keep_line $c $v]} continue
+        if {![keep_line $c $v] || ![in_tier $c]} continue
         incr nl
         set a [list $bench $id $c $v]; set b [list $xb $id $c $v]
         if {[info exists R($a)] && [info exists R($b)]} {
@@ -502,7 +572,7 @@ if {$opt(-gates)} {
             if {$B($id) ne $cell} continue
             lassign $S($id) - - - - - corners views
             foreach cv [lines_of $corners $views] {
-                if {[lindex $cv 1] eq "rcx"} { set g rcx_[lindex $K([lindex $cv 0]) 1]; if {$g ni $want} { lappend want $g } }
+                if {[lindex $cv 1] eq "rcx" && [in_tier [lindex $cv 0]]} { set g rcx_[lindex $K([lindex $cv 0]) 1]; if {$g ni $want} { lappend want $g } }
             }
         }
         foreach g $want {

@@ -1,22 +1,24 @@
 #!/usr/bin/env tclsh
-# datasheet.tcl write|check CELL ?RUNS? -- the figures block of <folder>/datasheet.md (the block's
+# datasheet.tcl write CELL ?RUNS? | check CELL ?REPORT? -- the figures block of <folder>/datasheet.md (the block's
 # folder in the spec table's Blocks table: cells/CELL/ for a cell) comes from a run, never from a
 # hand: between the two marker lines it holds the spec checker's table for the cell (spec lines,
 # RC-corner shift, cross-checks), its gate lines, the benches' INFO lines and the extracted
 # capacitance per net of each RC corner.
 #   write  replace the block with the figures of RUNS (default runs/); nothing else in the file
 #          changes (make CELL=<cell> datasheet, by hand after a sign-off, like `views`)
-#   check  the committed block must hold the same spec lines, cross-checks and gate verdicts as RUNS, each
-#          value within 1 % plus the absolute floor of the row's cross-check where it has one (a figure
-#          zero by design moves by its resolution between runs: Magic's extraction is not bit-identical;
+#   check  the committed block must hold the same spec lines, cross-checks and gate verdicts as the
+#          full sign-off's report (REPORT, default spec/signoff.md: its spec table, every corner;
+#          CI holds the report to the current inputs and to its own figures), each value within
+#          1 % plus the absolute floor of the row's cross-check where it has one (a figure zero by
+#          design moves by its resolution between runs: Magic's extraction is not bit-identical;
 #          bench values may also move in their last digit with the host's libm);
 #          exits 1 on a stale datasheet, 2 on bad input.
 
 proc die {msg} { puts stderr "datasheet: error: $msg"; exit 2 }
-if {[llength $argv] ni {2 3}} { die "usage: tclsh datasheet.tcl write|check CELL ?RUNS?" }
+if {[llength $argv] ni {2 3}} { die "usage: tclsh datasheet.tcl write CELL ?RUNS? | check CELL ?REPORT?" }
 set repo [file dirname [file dirname [file normalize [info script]]]]
 lassign $argv mode cell runs
-if {$runs eq ""} { set runs $repo/runs }
+if {$runs eq ""} { set runs [expr {$mode eq "check" ? "$repo/spec/signoff.md" : "$repo/runs"}] }
 if {$mode ni {write check}} { die "mode '$mode' is not write or check" }
 # the block's folder (spec table, Blocks): cells/<cell>/ for a cell, reference/ for the reference
 set folder ""
@@ -60,7 +62,23 @@ set f [open $ds]; set lines [split [read $f] \n]; close $f
 set i0 [lsearch -exact $lines $begin]
 set i1 [lsearch -exact $lines $end]
 if {$i0 < 0 || $i1 < $i0} { die "$ds: no figures block (the lines '$begin' ... '$end')" }
-set new [figures]
+if {$mode eq "check"} {
+    # the report's spec table section: the lines of this cell's rows, its cross-checks and gates
+    if {![file readable $runs]} { die "no report $runs (run make)" }
+    set f [open $runs]; set rl [split [read $f] \n]; close $f
+    set j0 [lsearch -glob $rl "## Spec table*"]
+    set j1 [lsearch -glob $rl "## Figures*"]
+    if {$j0 < 0 || $j1 < $j0} { die "$runs: no spec table section (## Spec table ... ## Figures)" }
+    if {[catch {exec tclsh $repo/flow/check_spec.tcl -lines $cell} xl0]} { die "spec checker: $xl0" }
+    set ids [lsort -unique [lmap l [split $xl0 \n] {lindex $l 1}]]
+    set new {}
+    foreach l [lrange $rl $j0 $j1] {
+        set c [string trim [lindex [split $l |] 1]]
+        if {$c in $ids || $c eq $cell} { lappend new $l }
+    }
+} else {
+    set new [figures]
+}
 
 if {$mode eq "write"} {
     set f [open $ds.tmp w]

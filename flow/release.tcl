@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# release.tcl ?-spec FILE? ?-unmet FILE? ?-runs DIR? ?-out FILE? -- `make release`: cut a release
+# release.tcl ?-spec FILE? ?-unmet FILE? ?-runs DIR? ?-tier ci|full? ?-out FILE? -- `make release`: cut a release
 # only when nothing stands in the unmet list (spec/unmet.md) but binding figures an analysis and
 # three recorded attempts show out of reach (their `out of reach` cell), and the sign-off of the
-# runs in RUNS passes (flow/check_spec.tcl -gates). Otherwise it refuses: prints what blocks it and
+# runs in RUNS passes (flow/check_spec.tcl -gates, tier full by default: the runs of make). Otherwise it refuses: prints what blocks it and
 # exits 1 (2 on bad input). On success it writes the release notes (default
 # runs/release/release_notes.md; a flow never writes into a committed source) from the spec table:
 # every row with its limit, the specification's figure, its worst gating line and verdict, and the
@@ -10,11 +10,11 @@
 # not built, or the last `make test` (runs/tests/test_results.txt) did not pass whole.
 set repo [file dirname [file dirname [file normalize [info script]]]]
 proc die {msg} { puts stderr "release: error: $msg"; exit 2 }
-array set opt [list -spec $repo/spec/spec_table.md -unmet $repo/spec/unmet.md -runs $repo/runs \
+array set opt [list -spec $repo/spec/spec_table.md -unmet $repo/spec/unmet.md -runs $repo/runs -tier full \
     -out $repo/runs/release/release_notes.md -coverage $repo/spec/coverage.md \
     -tests $repo/runs/tests/test_results.txt]
 foreach {k v} $argv {
-    if {![info exists opt($k)] || $v eq ""} { die "bad option '$k' (usage: ?-spec FILE? ?-unmet FILE? ?-runs DIR? ?-out FILE? ?-coverage FILE? ?-tests FILE?)" }
+    if {![info exists opt($k)] || $v eq ""} { die "bad option '$k' (usage: ?-spec FILE? ?-unmet FILE? ?-runs DIR? ?-tier ci|full? ?-out FILE? ?-coverage FILE? ?-tests FILE?)" }
     set opt($k) $v
 }
 if {[llength $argv] % 2} { die "options come in pairs: $argv" }
@@ -26,7 +26,7 @@ proc table {file head ncol} {
 
 # the checker validates both tables of the unmet list (an out-of-reach record of the wrong form
 # stops it with exit 2) and gives the sign-off verdict
-set rc [catch {exec tclsh $repo/flow/check_spec.tcl -spec $opt(-spec) -unmet $opt(-unmet) -runs $opt(-runs) -gates 2>@1} out]
+set rc [catch {exec tclsh $repo/flow/check_spec.tcl -spec $opt(-spec) -unmet $opt(-unmet) -runs $opt(-runs) -tier $opt(-tier) -gates 2>@1} out]
 set code [expr {$rc ? ([lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : 2) : 0}]
 if {$code == 2} { puts "release: refused: the spec checker stopped on bad input:\n[string map [list "\nchild process exited abnormally" ""] $out]"; exit 2 }
 

@@ -36,6 +36,7 @@ cd "$ROOT"
 CASES=$ROOT/tests/cases
 T=$ROOT/runs/tests                # every test writes below here, never into a source folder
 rm -rf "$T"; mkdir -p "$T"
+LEDGER0=$(cat runs/cpu_ledger.txt 2>/dev/null | wc -l)   # the runs before this make test
 pass=0; fail=0; failed=()
 # the built blocks of the spec table's Blocks table: all of them (CELLS), those with a layout
 # (LAYCELLS, kind cell), and each one's folder
@@ -52,13 +53,35 @@ done < <(tclsh flow/check_spec.tcl -info blocks)
 # prints gives its wall time (where CI's minutes go)
 run() {
     local name=$1 t0=$SECONDS; shift
-    if "$@" > "$T/$name.log" 2>&1; then
-        pass=$((pass+1)); echo "PASS  $name   ($((SECONDS - t0)) s)"; echo "PASS $name" >> "$T/test_results.txt"
+    if "$@" > "$T/$name.log" 2>&1; then verdict "$name" 0 $((SECONDS - t0)); else verdict "$name" 1 $((SECONDS - t0)); fi
+}
+verdict() {    # NAME RC SECONDS: count and print a test's verdict
+    local name=$1 rc=$2 secs=$3
+    if [ "$rc" -eq 0 ]; then
+        pass=$((pass+1)); echo "PASS  $name   ($secs s)"; echo "PASS $name" >> "$T/test_results.txt"
     else
-        fail=$((fail+1)); failed+=("$name"); echo "FAIL  $name   ($((SECONDS - t0)) s; log: runs/tests/$name.log)"
+        fail=$((fail+1)); failed+=("$name"); echo "FAIL  $name   ($secs s; log: runs/tests/$name.log)"
         echo "FAIL $name" >> "$T/test_results.txt"
         tail -n 15 "$T/$name.log" | sed 's/^/      | /'
     fi
+}
+# bg_start NAME CMD...: a test whose simulations need nothing the tests before it make starts at
+# once in the background, beside the sign-off's runs, so that the cores are never idle while a
+# single test simulates; bg_collect NAME waits for it and prints its verdict where it belongs
+declare -A BGPID
+BGORDER=()
+bg_start() {
+    local name=$1; shift
+    BGORDER+=("$name")
+    ( t0=$SECONDS; if "$@" > "$T/$name.log" 2>&1; then rc=0; else rc=1; fi; echo "$rc $((SECONDS - t0))" > "$T/$name.bg" ) &
+    BGPID[$name]=$!
+}
+bg_collect() {
+    local name=$1 rc secs
+    [ -n "${BGPID[$name]:-}" ] || { run "$name" bash -c "echo 'test $name was never started'; exit 1"; return; }
+    wait "${BGPID[$name]}"
+    read -r rc secs < "$T/$name.bg" || { rc=1; secs=0; }
+    verdict "$name" "$rc" "$secs (in the background)"
 }
 # expect_fail CODE PATTERN CMD...: CMD must exit with CODE (or any non-zero for "nz") and print PATTERN
 expect_fail() {
@@ -112,16 +135,86 @@ run bad_spec_block      expect_fail 2 "row 'ref.snr_k16': block 'refx' is not in
 run bad_spec_behav_view expect_fail 2 "row 'ref.snr_k16': view 'sch' is not a view of a behav block" bash -c "sed '/^| ref.snr_k16 |/s/| behav | behav | - |/| behav | sch | - |/' spec/spec_table.md > '$T/bad_bview.md' && tclsh flow/check_spec.tcl -spec '$T/bad_bview.md'"
 run bad_block_folder    expect_fail 2 "block 'opamp': folder 'cells/opamp' does not exist" bash -c "sed 's/| opamp | cell | - |/| opamp | cell | cells\\/opamp |/' spec/spec_table.md > '$T/bad_folder.md' && tclsh flow/check_spec.tcl -spec '$T/bad_folder.md'"
 run bad_xc_zero_tol     expect_fail 2 "tol '0' not a fraction in \\(0, 1\\), nor 0 with an absolute floor" bash -c "sed '/^| ref.snr_k16 | tb_ref_k16_xc/s/| 0 + 1 dB |/| 0 |/' spec/spec_table.md > '$T/bad_tol.md' && tclsh flow/check_spec.tcl -spec '$T/bad_tol.md'"
+run bad_tier            expect_fail 2 "corner 'tt': tier 'nightly' not ci or full" bash -c "sed '/^| tt | tt | nom |/s/| signoff | ci |/| signoff | nightly |/' spec/spec_table.md > '$T/bad_tier.md' && tclsh flow/check_spec.tcl -spec '$T/bad_tier.md'"
+run signoff_corner_not_in_ci expect_fail 2 "corner 'ss': a signoff corner runs in CI: tier 'full', not ci" bash -c "sed '/^| ss | ss | hrhc |/s/| signoff | ci |/| signoff | full |/' spec/spec_table.md > '$T/bad_tier_ss.md' && tclsh flow/check_spec.tcl -spec '$T/bad_tier_ss.md'"
+run bad_short_form      expect_fail 2 "bench 'tb_comparator_offset': short 'mc_n=five': give - or name=value pairs" bash -c "sed '/^| tb_comparator_offset |/s/| mc_n=5 |/| mc_n=five |/' spec/spec_table.md > '$T/bad_short.md' && tclsh flow/check_spec.tcl -spec '$T/bad_short.md'"
+run bad_tier_option     expect_fail 2 "-tier 'nightly' not ci or full" tclsh flow/check_spec.tcl -tier nightly
+run bad_form            expect_fail 2 "unknown form 'brief'" bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice tt sch x.spice "$T/x" brief
+run no_short_form       expect_fail 2 'bench tb_comparator_tres has no short form' bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice tt sch runs/comparator/netlist/comparator_sim.spice "$T/x" short
+# the tiers split the runs: CI runs the ci corners alone, a bench with a short form in it alone;
+# make runs every corner, and the short form beside the full one at the ci corners
+tiers_split_runs() {
+    local ci full; ci=$(tclsh flow/check_spec.tcl -tier ci -runlist comparator) full=$(tclsh flow/check_spec.tcl -tier full -runlist comparator) || return 1
+    echo "ci: $(wc -l <<< "$ci") runs; full: $(wc -l <<< "$full") runs"
+    ! grep -vE ' (tt|ss|ff) (sch|rcx) ' <<< "$ci" || { echo "a corner other than tt, ss, ff in tier ci"; return 1; }
+    grep -qx 'tb_comparator_offset tt rcx nom short' <<< "$ci" && ! grep -q 'tb_comparator_offset tt rcx nom full' <<< "$ci" || { echo "tier ci: offset not in its short form alone"; return 1; }
+    grep -qx 'tb_comparator_offset tt rcx nom short' <<< "$full" && grep -qx 'tb_comparator_offset tt rcx nom full' <<< "$full" || { echo "tier full: offset not in both forms"; return 1; }
+    grep -qx 'tb_comparator_tres ss_n40C_1v71 rcx hrhc full' <<< "$full" && grep -qx 'tb_comparator_idd ff_rcnom rcx nom full' <<< "$full" || { echo "tier full lacks a stretch or rcref corner"; return 1; }
+    for c in tt ss ff; do for v in sch rcx; do grep -q "^tb_comparator_tres $c $v " <<< "$ci" || { echo "tier ci lacks tres $c $v"; return 1; }; done; done
+}
+run tiers_split_runs tiers_split_runs
 # a flow never overwrites a committed source: every step writes below runs/
 run sources_untouched_before bash -c "git status --porcelain -- cells reference spec flow tests > '$T/status_before.txt'; echo ok"
 
-echo "== sign-off of every cell (gates + benches + spec table)"
+echo "== tests that simulate, started in the background beside the sign-off's runs (their verdicts under"
+echo "   'tests run in the background' below): they need the netlists alone"
+for c in $CELLS; do run "netlist_$c" make --no-print-directory CELL=$c netlist; done
+# the conditions plants on the schematic view (see "conditions" below)
+P=$T/cond_plant/runs/comparator
+mkdir -p "$P" "$T/cond_plant/bench"
+ln -s "$ROOT/runs/comparator/netlist" "$P/netlist"
+cp cells/comparator/bench/*.inc cells/comparator/bench/tb_comparator_idd.spice "$T/cond_plant/bench/"
+bg_start conditions_rejects_bench_temp expect_fail 1 '\| tb_comparator_idd-ss_125C_1v71-sch \| temp \| FAIL \| ngspice ran at TEMP 27 C' bash -c "
+    mkdir -p '$T/cond_plant/temp' && cp '$T/cond_plant/bench/'* '$T/cond_plant/temp/' &&
+    sed -i 's/^\.include corner\.spice\$/.include corner.spice\n.temp 27/' '$T/cond_plant/temp/tb_comparator_idd.spice' &&
+    grep -q '^.temp 27' '$T/cond_plant/temp/tb_comparator_idd.spice' &&
+    bash flow/sim.sh '$T/cond_plant/temp/tb_comparator_idd.spice' ss_125C_1v71 sch runs/comparator/netlist/comparator_sim.spice '$P/tb_comparator_idd-ss_125C_1v71-sch' &&
+    tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-ss_125C_1v71-sch"
+bg_start conditions_rejects_doubled_load expect_fail 1 '\| tb_comparator_idd-tt-sch \| load \| FAIL \| cload_outp 20 fF, not 10 fF' bash -c "
+    mkdir -p '$T/cond_plant/load' && cp '$T/cond_plant/bench/'* '$T/cond_plant/load/' &&
+    sed -i 's/^Cp outp 0 10f\$/Cp outp 0 20f/' '$T/cond_plant/load/comparator_core.inc' &&
+    bash flow/sim.sh '$T/cond_plant/load/tb_comparator_idd.spice' tt sch runs/comparator/netlist/comparator_sim.spice '$P/tb_comparator_idd-tt-sch' &&
+    tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-tt-sch"
+# a reference bench whose run stops short prints no RESULT, so the checker finds the row missing
+S=$T/sndr
+mkdir -p "$S/short_run"
+bg_start sndr_short_run_no_result bash -c "
+    sed 's/^let rd_tstop = (rd_n0 + rd_n + 3) \* rd_ts\$/let rd_tstop = (rd_n0 + rd_n \/ 2) * rd_ts/' reference/bench/ref_run.inc > '$S/short_run/ref_run.inc'
+    grep -q '^let rd_tstop = (rd_n0 + rd_n / 2) \* rd_ts$' '$S/short_run/ref_run.inc' || { echo 'the planted short run did not apply'; exit 1; }
+    mkdir -p '$S/short_run/bench' && cp reference/bench/* '$S/short_run/bench/' && cp '$S/short_run/ref_run.inc' '$S/short_run/bench/'
+    bash flow/sim.sh '$S/short_run/bench/tb_ref_k16.spice' behav behav runs/reference/netlist/reference_sim.spice '$S/short_run/runs/reference/tb_ref_k16-behav-behav'
+    grep -E 'no figure|RESULT' '$S/short_run/runs/reference/tb_ref_k16-behav-behav/ngspice.log'
+    grep -q '^SNDR k16: no figure: path [0-9]* has [0-9]* samples' '$S/short_run/runs/reference/tb_ref_k16-behav-behav/ngspice.log' || { echo 'the run did not end in a short record'; exit 1; }
+    [ ! -s '$S/short_run/runs/reference/tb_ref_k16-behav-behav/results.txt' ] || { echo 'a short run gave a result'; exit 1; }
+    res=\$(tclsh flow/check_spec.tcl -runs '$S/short_run/runs' -rows ref.snr_k16); echo \"\$res\"
+    grep -qE '^\| ref.snr_k16 \| behav \| behav \| missing \|' <<< \"\$res\""
+# every block's planted spec faults (faults.md, gate spec: a run of a bench on the fixture netlist,
+# whose row must FAIL); their freshness is checked with the other faults below
 for c in $CELLS; do
-    run "signoff_$c" make --no-print-directory CELL=$c signoff
+    [ -f "${FOLDER[$c]}/faults.md" ] || continue
+    k=0
+    while IFS=$'\t' read -r what gate fixture planted args expect; do
+        k=$((k+1)); [ "$gate" = spec ] || continue
+        name=$(printf '%s_fault%02d_%s' "$c" "$k" "$gate"); out=$T/faults/$c/$k
+        set -- $args
+        bench=$1 corner=$2 view=$3 row=$4
+        bg_start "$name" bash -c "
+            bash flow/sim.sh ${FOLDER[$c]}/bench/$bench.spice $corner $view '$CASES/$fixture' '$out/runs/$c/$bench-$corner-$view' &&
+            res=\$(tclsh flow/check_spec.tcl -runs '$out/runs' -rows $row -corners $corner -views $view); rc=\$?; echo \"\$res\";
+            [ \$rc -eq 1 ] && grep -qE '^\| $row \| $corner \| $view \| .*\| $expect \|\$' <<< \"\$res\""
+    done < <(md "${FOLDER[$c]}/faults.md" "| fault |" 6)
+done
+
+echo "== CI's sign-off (tier ci: the corners of tier ci, each bench in its short form; every block at once)"
+run signoff_runs make --no-print-directory TIER=ci runs
+grep -E '^signoff: ' "$T/signoff_runs.log" | sed 's/^/      /'
+for c in $CELLS; do
+    run "signoff_$c" make --no-print-directory CELL=$c TIER=ci signoff
     sed -n '/^| row |/,/^check_spec:/p' "$T/signoff_$c.log"
 done
-echo "-- the whole spec table: every row of the specification, UNMET where its block is not built, the row verdicts and the unmet list"
-run spec_table_all tclsh flow/check_spec.tcl -gates
+echo "-- the whole spec table: every row of the specification, UNMET where its block is not built, the"
+echo "   lines of tier full as not run here (the report holds them), the row verdicts and the unmet list"
+run spec_table_all tclsh flow/check_spec.tcl -tier ci -gates
 sed -n '/^| row |/,/^check_spec:/p' "$T/spec_table_all.log"
 # use case 2 asks that the CI table print every row: every row id of the spec table has a line
 # and a verdict in that printout
@@ -146,29 +239,16 @@ run spec_table_prints_every_row prints_every_row
 
 echo "== conditions: every run at the spec table's VDD, temperature, clock, load, corner and RC extraction"
 for c in $CELLS; do
-    run "conditions_$c" tclsh flow/check_conditions.tcl -block $c
+    run "conditions_$c" tclsh flow/check_conditions.tcl -tier ci -block $c
     grep -c '| PASS |' "$T/conditions_$c.log" | sed "s/^/      $c: /; s/$/ checks pass/"
 done
-# planted mismatches, each a real run: the nominal extraction simulated as the ss corner (whose
-# RC corner is hrhc), a bench that sets its own temperature, and a bench with doubled load
-P=$T/cond_plant/runs/comparator
-mkdir -p "$P" "$T/cond_plant/bench"
-for d in netlist rcx_nom rcx_hrhc rcx_lrlc; do [ -e runs/comparator/$d ] && ln -s "$ROOT/runs/comparator/$d" "$P/$d"; done
-cp cells/comparator/bench/*.inc cells/comparator/bench/tb_comparator_idd.spice "$T/cond_plant/bench/"
+# planted mismatches: the nominal extraction handed over as the ss corner's (whose RC corner is
+# hrhc): a copy of the real run with that netlist as its dut.spice; and, real runs started above
+# in the background, a bench that sets its own temperature and a bench with doubled load
+for d in rcx_nom rcx_hrhc rcx_lrlc; do [ -e runs/comparator/$d ] && ln -s "$ROOT/runs/comparator/$d" "$P/$d"; done
 run conditions_rejects_wrong_rc_corner expect_fail 1 '\| tb_comparator_idd-ss-rcx \| netlist \| FAIL \| dut.spice is not rcx_hrhc/comparator_rcx.spice; it is rcx_nom' bash -c "
-    bash flow/sim.sh cells/comparator/bench/tb_comparator_idd.spice ss rcx runs/comparator/rcx_nom/comparator_rcx.spice '$P/tb_comparator_idd-ss-rcx' &&
+    cp -r runs/comparator/tb_comparator_idd-ss-rcx '$P/' && cp runs/comparator/rcx_nom/comparator_rcx.spice '$P/tb_comparator_idd-ss-rcx/dut.spice' &&
     tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-ss-rcx"
-run conditions_rejects_bench_temp expect_fail 1 '\| tb_comparator_idd-ss_125C_1v71-sch \| temp \| FAIL \| ngspice ran at TEMP 27 C' bash -c "
-    mkdir -p '$T/cond_plant/temp' && cp '$T/cond_plant/bench/'* '$T/cond_plant/temp/' &&
-    sed -i 's/^\.include corner\.spice\$/.include corner.spice\n.temp 27/' '$T/cond_plant/temp/tb_comparator_idd.spice' &&
-    grep -q '^.temp 27' '$T/cond_plant/temp/tb_comparator_idd.spice' &&
-    bash flow/sim.sh '$T/cond_plant/temp/tb_comparator_idd.spice' ss_125C_1v71 sch runs/comparator/netlist/comparator_sim.spice '$P/tb_comparator_idd-ss_125C_1v71-sch' &&
-    tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-ss_125C_1v71-sch"
-run conditions_rejects_doubled_load expect_fail 1 '\| tb_comparator_idd-tt-sch \| load \| FAIL \| cload_outp 20 fF, not 10 fF' bash -c "
-    mkdir -p '$T/cond_plant/load' && cp '$T/cond_plant/bench/'* '$T/cond_plant/load/' &&
-    sed -i 's/^Cp outp 0 10f\$/Cp outp 0 20f/' '$T/cond_plant/load/comparator_core.inc' &&
-    bash flow/sim.sh '$T/cond_plant/load/tb_comparator_idd.spice' tt sch runs/comparator/netlist/comparator_sim.spice '$P/tb_comparator_idd-tt-sch' &&
-    tclsh flow/check_conditions.tcl -runs '$T/cond_plant/runs' -block comparator -run tb_comparator_idd-tt-sch"
 # the behavioural reference: a copy of a finished run whose corner file loads device models (a
 # behavioural corner has none), and one whose comparator clock ran at half the period
 R=$T/cond_plant_ref/runs/reference
@@ -199,7 +279,7 @@ cond_single() {
     cp -r "runs/comparator/$CR" "$tree/"
     [ -z "$sedx" ] || sed -i "$sedx" "$tree/$CR/ngspice.log"
     [ -z "$applied" ] || grep -qE -- "$applied" "$tree/$CR/ngspice.log" || { echo "the planted change did not apply"; return 1; }
-    local out rc; out=$(tclsh flow/check_conditions.tcl -runs "$T/cond_single/$name/runs" -block comparator -quiet 1); rc=$?
+    local out rc; out=$(tclsh flow/check_conditions.tcl -runs "$T/cond_single/$name/runs" -tier ci -block comparator -quiet 1); rc=$?
     echo "$out"; echo "exit $rc"
     if [ "$want" = PASS ]; then [ $rc -eq 0 ] && return 0; echo "expected exit 0"; return 1; fi
     [ $rc -eq 1 ] || { echo "expected exit 1"; return 1; }
@@ -213,6 +293,28 @@ run conditions_single_run_temp_twin cond_single temp_twin '' 'TEMP = 27.000000' 
 run conditions_single_run_load_past cond_single load_past 's/^COND cload_outp .*/COND cload_outp 1.0011E-14/' '^COND cload_outp 1.0011E-14$' "\\| $CR \\| load \\| FAIL \\| cload_outp 10.01 fF, not 10 fF"
 run conditions_single_run_load_twin cond_single load_twin 's/^COND cload_outp .*/COND cload_outp 1.0009E-14/' '^COND cload_outp 1.0009E-14$' PASS
 
+# the short form: a short run's conditions must show the short form's variable as the bench ran it
+# (COND mc_n 5), a full run's another value; planted among all of the block's runs (ci tier): the
+# short offset run with its bench having ignored the variable (COND mc_n 20) or handed over as the
+# full form; each must FAIL on that run's form check alone; the untouched copy passes
+SR=short/tb_comparator_offset-tt-sch
+form_single() {    # NAME SED FILE WANT
+    local name=$1 sedx=$2 file=$3 want=$4 tree=$T/form_single/$1/runs/comparator d
+    link_runs "$tree" short
+    mkdir -p "$tree/short"
+    for d in runs/comparator/short/*; do [ "short/$(basename "$d")" = "$SR" ] || ln -s "$ROOT/$d" "$tree/short/"; done
+    cp -r "runs/comparator/$SR" "$tree/short/"
+    if [ -n "$sedx" ]; then sed -i "$sedx" "$tree/$SR/$file"; cmp -s "runs/comparator/$SR/$file" "$tree/$SR/$file" && { echo "the planted change did not apply"; return 1; }; fi
+    local out rc; out=$(tclsh flow/check_conditions.tcl -runs "$T/form_single/$name/runs" -tier ci -block comparator -quiet 1); rc=$?
+    echo "$out"; echo "exit $rc"
+    if [ "$want" = PASS ]; then [ $rc -eq 0 ] && return 0; echo "expected exit 0"; return 1; fi
+    [ $rc -eq 1 ] || { echo "expected exit 1"; return 1; }
+    [ "$(grep -c '| FAIL |' <<< "$out")" -eq 1 ] || { echo "expected exactly one failing check"; return 1; }
+    grep -qE -- "$want" <<< "$out" || { echo "expected: $want"; return 1; }
+}
+run conditions_short_form_ignored  form_single ignored 's/^COND mc_n 5$/COND mc_n 20/' ngspice.log "\\| $SR \\| form \\| FAIL \\| mc_n 20, not the short form's 5"
+run conditions_short_form_as_full  form_single as_full 's/^form short$/form full/' conditions.txt "\\| $SR \\| form \\| FAIL \\| run in form 'full', not 'short'"
+run conditions_short_form_twin     form_single twin '' '' PASS
 echo "== SNDR procedure: known answers, no figure from a bad record, the second computation"
 # a run folder with the procedures and the reference's read, as flow/sim.sh would make it
 S=$T/sndr; mkdir -p "$S"
@@ -257,24 +359,13 @@ run sndr_no_figure bash -c "
     done
     [ \$(grep -c ': no figure: ' nofig.log) -eq 12 ] || { echo 'expected 12 no-figure lines'; exit 1; }
     grep -q '^NOFIG full ok 1\$' nofig.log && grep -q '^NOFIG full_xc ok 1\$' nofig.log || { echo 'the full run gave no figure'; exit 1; }"
-# a reference bench whose run stops short prints no RESULT, so the checker finds the row missing
-mkdir -p "$S/short_run"
-run sndr_short_run_no_result bash -c "
-    sed 's/^let rd_tstop = (rd_n0 + rd_n + 3) \* rd_ts\$/let rd_tstop = (rd_n0 + rd_n \/ 2) * rd_ts/' reference/bench/ref_run.inc > '$S/short_run/ref_run.inc'
-    grep -q '^let rd_tstop = (rd_n0 + rd_n / 2) \* rd_ts$' '$S/short_run/ref_run.inc' || { echo 'the planted short run did not apply'; exit 1; }
-    mkdir -p '$S/short_run/bench' && cp reference/bench/* '$S/short_run/bench/' && cp '$S/short_run/ref_run.inc' '$S/short_run/bench/'
-    bash flow/sim.sh '$S/short_run/bench/tb_ref_k16.spice' behav behav runs/reference/netlist/reference_sim.spice '$S/short_run/runs/reference/tb_ref_k16-behav-behav'
-    grep -E 'no figure|RESULT' '$S/short_run/runs/reference/tb_ref_k16-behav-behav/ngspice.log'
-    grep -q '^SNDR k16: no figure: path [0-9]* has [0-9]* samples' '$S/short_run/runs/reference/tb_ref_k16-behav-behav/ngspice.log' || { echo 'the run did not end in a short record'; exit 1; }
-    [ ! -s '$S/short_run/runs/reference/tb_ref_k16-behav-behav/results.txt' ] || { echo 'a short run gave a result'; exit 1; }
-    res=\$(tclsh flow/check_spec.tcl -runs '$S/short_run/runs' -rows ref.snr_k16); echo \"\$res\"
-    grep -qE '^\| ref.snr_k16 \| behav \| behav \| missing \|' <<< \"\$res\""
 
 # the cross-check must catch a real read bug: the per-period read half a slice early, so the last
 # path's bit is taken before it decided (a period stale); the K=16 record read that way against
-# the second computation of the real run must fail the cross-check line
+# the second computation of the real run must fail the cross-check line (in the background: its
+# verdict under "tests run in the background")
 mkdir -p "$S/misread/bench"
-run xc_catches_misread bash -c "
+bg_start xc_catches_misread bash -c "
     cp reference/bench/* '$S/misread/bench/'
     sed -i 's/^let rd_t0 = (rd_n0 + 1) \* rd_ts + rd_tcomp + (0.5 - rd_early) \* rd_tsl\$/let rd_t0 = (rd_n0 + 1) * rd_ts + rd_tcomp + (-0.5 - rd_early) * rd_tsl/' '$S/misread/bench/ref_read.inc'
     grep -q '(-0.5 - rd_early)' '$S/misread/bench/ref_read.inc' || { echo 'the planted read bug did not apply'; exit 1; }
@@ -462,12 +553,10 @@ for c in $CELLS; do
             esac
             run "$name" expect_fail 1 "$expect" tclsh flow/rcx_gate.tcl "$out/${c}_rcx.spice" "$N/$c.spice" "$c" "$out" "$grc" ;;
         spec)
-            bench=$1 corner=$2 view=$3 row=$4
+            # the run itself was started in the background at the top (its verdict under "tests
+            # run in the background"); here, that its fixture is the current netlist but the fault
             run "${name}_fresh" fresh "$CASES/$fixture" "$N/${c}_sim.spice" "$planted"
-            run "$name" bash -c "
-                bash flow/sim.sh ${FOLDER[$c]}/bench/$bench.spice $corner $view '$CASES/$fixture' '$out/runs/$c/$bench-$corner-$view' &&
-                res=\$(tclsh flow/check_spec.tcl -runs '$out/runs' -rows $row -corners $corner -views $view); rc=\$?; echo \"\$res\";
-                [ \$rc -eq 1 ] && grep -qE '^\| $row \| $corner \| $view \| .*\| $expect \|\$' <<< \"\$res\"" ;;
+            [ -n "${BGPID[$name]:-}" ] || run "$name" bash -c "echo 'fault $name: its run was never started'; exit 1" ;;
         *)
             run "$name" bash -c "echo '${FOLDER[$c]}/faults.md: fault \"$what\": unknown gate \"$gate\" (drc lvs rcx spec)'; exit 1" ;;
         esac
@@ -510,7 +599,7 @@ rcx_single() {    # NAME KEEP WANT: KEEP capacitors on outp kept in the hrhc net
     for rc in nom hrhc lrlc; do
         tclsh flow/rcx_gate.tcl "$tree/rcx_$rc/comparator_rcx.spice" runs/comparator/netlist/comparator.spice comparator "$tree/rcx_$rc" $rc
     done
-    out=$(tclsh flow/check_spec.tcl -runs "$T/rcx_single/$name/runs" -block comparator -gates); code=$?
+    out=$(tclsh flow/check_spec.tcl -runs "$T/rcx_single/$name/runs" -tier ci -block comparator -gates); code=$?
     sed -n '/^| cell | gate |/,$p' <<< "$out"
     if [ "$want" = PASS ]; then
         [ $code -eq 0 ] || { echo "expected the sign-off to pass"; return 1; }
@@ -532,23 +621,83 @@ for c in $LAYCELLS; do
         done
         [ \$(ls | wc -l) -eq \$(ls '$ROOT/runs/$c/layout/'*.mag | wc -l) ] || { echo 'view count differs'; exit 1; }"
 done
-# the datasheet's figures are this run's (within 1 %); a changed figure must be caught
+# the datasheet's figures are the full sign-off's (its report, which the tests above hold to the
+# current inputs and to this run's figures), each within 1 %; a changed figure must be caught
 for c in $CELLS; do
     run "datasheet_current_$c" tclsh flow/datasheet.tcl check $c
 done
-run datasheet_rejects_stale_figure expect_fail 1 'datasheet comparator: STALE' bash -c "
-    mkdir -p '$T/stale' && cp -r runs/comparator '$T/stale/' &&
-    sed -i 's/^comp.tres \([0-9.]*\)/comp.tres 1\1/' '$T/stale/comparator/tb_comparator_tres-tt-sch/results.txt' &&
-    tclsh flow/datasheet.tcl check comparator '$T/stale'"
+run datasheet_rejects_stale_figure expect_fail 1 'spec comp.tres tt sch: [0-9.]+ in the datasheet, 1[0-9.]+ now' bash -c "
+    sed 's/^| comp.tres | tt | sch | \([0-9.]*\) ns |/| comp.tres | tt | sch | 1\1 ns |/' spec/signoff.md > '$T/stale_report.md' &&
+    grep -q '^| comp.tres | tt | sch | 1[0-9.]* ns |' '$T/stale_report.md' &&
+    tclsh flow/datasheet.tcl check comparator '$T/stale_report.md'"
 # the floor of a zero-by-design row (comp.kickvth: 0.1 mV) must not hide a real change
 run datasheet_rejects_stale_floor_row expect_fail 1 'comp.kickvth tt rcx: 0 in the datasheet, 0.2 now' bash -c "
-    mkdir -p '$T/stale_floor' && cp -r runs/comparator '$T/stale_floor/' &&
-    sed -i 's/^comp.kickvth [0-9.]*/comp.kickvth 0.2/' '$T/stale_floor/comparator/tb_comparator_kick-tt-rcx/results.txt' &&
-    grep -q '^comp.kickvth 0.2' '$T/stale_floor/comparator/tb_comparator_kick-tt-rcx/results.txt' &&
-    tclsh flow/datasheet.tcl check comparator '$T/stale_floor'"
+    sed 's/^| comp.kickvth | tt | rcx | [0-9.]* mV |/| comp.kickvth | tt | rcx | 0.2 mV |/' spec/signoff.md > '$T/stale_floor_report.md' &&
+    grep -q '^| comp.kickvth | tt | rcx | 0.2 mV |' '$T/stale_floor_report.md' &&
+    tclsh flow/datasheet.tcl check comparator '$T/stale_floor_report.md'"
 
+
+echo "== the full sign-off's report (spec/signoff.md): current, and its figures are this run's"
+# the report's digest matches the current inputs, every figure CI measured is the report's
+run signoff_report_current tclsh flow/signoff_report.tcl check
+grep -E '^(digest|signoff_report):' "$T/signoff_report_current.log" | sed 's/^/      /'
+# planted: a report written before an input changed (one input's md5 in it differs), a report
+# lacking an input added since, one figure changed just past the same deck's last digit (1e-5 of
+# the value) above and below with its twins just inside, a figure of another deck (an R+C run)
+# just past and just inside its row's cross-check tolerance, and a figure the report lacks
+REP=$T/report; mkdir -p "$REP"
+# report_plant NAME SED: a copy of the report changed by SED; the change must apply
+report_plant() { sed "$2" spec/signoff.md > "$REP/$1.md"; ! cmp -s spec/signoff.md "$REP/$1.md" || { echo "the planted change did not apply"; return 3; }; }
+run signoff_report_catches_stale_input expect_fail 1 'STALE cells/comparator/bench/tb_comparator_idd.spice: changed since the report' bash -c "
+    $(declare -f report_plant); REP='$REP'; report_plant stale 's/^| cells\/comparator\/bench\/tb_comparator_idd.spice | [0-9a-f]* |/| cells\/comparator\/bench\/tb_comparator_idd.spice | 00000000000000000000000000000000 |/' &&
+    tclsh flow/signoff_report.tcl check -report '$REP/stale.md'"
+run signoff_report_catches_added_input expect_fail 1 'STALE flow/sim.sh: added since the report' bash -c "
+    $(declare -f report_plant); REP='$REP'; report_plant added '/^| flow\/sim.sh | [0-9a-f]* |/d' &&
+    tclsh flow/signoff_report.tcl check -report '$REP/added.md'"
+# one figure of a same-deck run (comp.tres tt sch: the schematic netlist is the same deck on every
+# host) scaled by FACTOR in a copy of the report
+report_scaled() {    # NAME BENCH ROW CORNER VIEW FORM FACTOR ?NEWDECK?
+    awk -F' [|] ' -v b="$2" -v r="$3" -v c="$4" -v v="$5" -v f="$6" -v k="$7" -v nd="${8:-}" 'BEGIN { OFS = " | " }
+        $2 == b && $3 == r && $4 == c && $5 == v && $6 == f { $8 = sprintf("%.9g", $8 * k); if (nd != "") $9 = nd; n++ } { print }
+        END { if (n != 1) { print "planted " n " lines, not 1" > "/dev/stderr"; exit 3 } }' spec/signoff.md > "$REP/$1.md"
+}
+for s in "up 1.00002 FAIL" "up_twin 1.000005 PASS" "down 0.99998 FAIL" "down_twin 0.999995 PASS"; do
+    set -- $s
+    if [ "$3" = FAIL ]; then
+        run "signoff_report_same_deck_$1" expect_fail 1 'comp.tres tt sch full: CI [0-9.e+-]+, report [0-9.e+-]+ \(the same deck, allowed last digit\)' bash -c "
+            $(declare -f report_scaled); REP='$REP'; report_scaled same_$1 tb_comparator_tres comp.tres tt sch full $2 && tclsh flow/signoff_report.tcl check -report '$REP/same_$1.md'"
+    else
+        run "signoff_report_same_deck_$1" expect_pass 'signoff_report: PASS' bash -c "
+            $(declare -f report_scaled); REP='$REP'; report_scaled same_$1 tb_comparator_tres comp.tres tt sch full $2 && tclsh flow/signoff_report.tcl check -report '$REP/same_$1.md'"
+    fi
+done
+# another deck: comp.idd tt rcx with the report's deck digest changed (as a netlist extracted apart
+# would give): its figure 2.1 % off fails the row's 2 % cross-check tolerance, 1.9 % off passes
+for s in "past 1.021 FAIL" "twin 1.019 PASS" "past_down 0.979 FAIL" "twin_down 0.981 PASS"; do
+    set -- $s
+    if [ "$3" = FAIL ]; then
+        run "signoff_report_other_deck_$1" expect_fail 1 'comp.idd tt rcx full: CI [0-9.e+-]+, report [0-9.e+-]+ \(another deck, allowed xc 2 %\)' bash -c "
+            $(declare -f report_scaled); REP='$REP'; report_scaled other_$1 tb_comparator_idd comp.idd tt rcx full $2 0000 && tclsh flow/signoff_report.tcl check -report '$REP/other_$1.md'"
+    else
+        run "signoff_report_other_deck_$1" expect_pass 'signoff_report: PASS' bash -c "
+            $(declare -f report_scaled); REP='$REP'; report_scaled other_$1 tb_comparator_idd comp.idd tt rcx full $2 0000 && tclsh flow/signoff_report.tcl check -report '$REP/other_$1.md'"
+    fi
+done
+# a short form's figure (comp.offset tt sch, 5 samples) changed: CI's short runs are held too
+run signoff_report_catches_short_figure expect_fail 1 'comp.offset tt sch short: CI' bash -c "
+    $(declare -f report_scaled); REP='$REP'; report_scaled short tb_comparator_offset comp.offset tt sch short 1.001 && tclsh flow/signoff_report.tcl check -report '$REP/short.md'"
+run signoff_report_catches_missing_figure expect_fail 1 'tb_comparator_kick comp.kick ff rcx full: not in the report' bash -c "
+    $(declare -f report_plant); REP='$REP'; report_plant missing '/^| comparator | tb_comparator_kick | comp.kick | ff | rcx | full |/d' &&
+    tclsh flow/signoff_report.tcl check -report '$REP/missing.md'"
+# the report's figure for a run CI made, and CI's figure gone (a run that printed nothing)
+run signoff_report_catches_unmeasured expect_fail 1 'tb_comparator_lost comp.lost ss sch full: in the report, not measured now' bash -c "
+    mkdir -p '$REP/runs' && for d in runs/*/; do ln -sfn \"\$PWD/\$d\" '$REP/runs/'; done &&
+    rm '$REP/runs/comparator' && mkdir -p '$REP/runs/comparator' && for d in runs/comparator/*; do ln -s \"\$PWD/\$d\" '$REP/runs/comparator/'; done &&
+    rm '$REP/runs/comparator/tb_comparator_lost-ss-sch' && cp -r runs/comparator/tb_comparator_lost-ss-sch '$REP/runs/comparator/' &&
+    sed -i '/^comp.lost /d' '$REP/runs/comparator/tb_comparator_lost-ss-sch/results.txt' &&
+    tclsh flow/signoff_report.tcl check -runs '$REP/runs'"
 echo "== the sign-off verdict counts only the cells' own runs (planted faults above stay out)"
-run signoff_verdict_after_faults tclsh flow/check_spec.tcl -gates
+run signoff_verdict_after_faults tclsh flow/check_spec.tcl -tier ci -gates
 
 echo "== the repository: languages, devices, one cell per file, test inputs, no generated files"
 # only the field's languages: Tcl, bash, SPICE and ngspice control scripts, xschem, Magic, make,
@@ -709,6 +858,37 @@ run corners_catch_dropped_ff expect_fail 1 'rows without a typical or extreme co
     sed '/^| comp.kick |/s/| tt ss ff | sch rcx |/| tt ss | sch rcx |/' spec/spec_table.md > '$T/corners_dropped.md' && grep -q '^| comp.kick | .*| tt ss | sch rcx |' '$T/corners_dropped.md' &&
     $(declare -f md corners_ok); corners_ok '$T/corners_dropped.md'"
 
+# CI's tier holds typical and both extreme corners (tt, ss, ff) on the schematic and the R+C view,
+# each a signoff corner with its own device section and its own RC extraction; a table whose ss
+# corner was demoted to a stretch corner of tier full must fail
+ci_corners_ok() {    # SPEC
+    local c dev rc temp vdd role tier views rcs="" bad=""
+    for c in tt ss ff; do
+        read -r dev rc temp vdd role tier <<< "$(tclsh flow/check_spec.tcl -spec "$1" -corner $c)" || return 1
+        views=$(md "$1" "| corner |" 9 | awk -F'\t' -v c=$c '$1 == c { print $6 }')
+        [ "$dev" = $c ] && [ "$role" = signoff ] && [ "$tier" = ci ] && [ "$views" = "sch rcx" ] || bad="$bad corner $c: devices $dev, role $role, tier $tier, views $views;"
+        rcs="$rcs $rc"
+    done
+    [ "$(tr ' ' '\n' <<< "$rcs" | grep -c .)" -eq "$(tr ' ' '\n' <<< "$rcs" | grep . | sort -u | wc -l)" ] || bad="$bad RC extractions not distinct:$rcs;"
+    [ -z "$bad" ] || { echo "CI's tier:$bad"; return 1; }
+    echo "CI's tier: tt, ss, ff, signoff corners on sch and rcx, RC extractions$rcs"
+}
+run ci_tier_typical_and_extremes ci_corners_ok spec/spec_table.md
+run ci_tier_catches_demoted_ss expect_fail 1 "corner ss: devices ss, role stretch, tier full" bash -c "
+    sed '/^| ss | ss | hrhc |/s/| signoff | ci |/| stretch | full |/' spec/spec_table.md > '$T/ci_demoted.md' && grep -q '^| ss | ss | hrhc | .* | stretch | full |' '$T/ci_demoted.md' &&
+    $(declare -f md ci_corners_ok); ci_corners_ok '$T/ci_demoted.md'"
+echo "== tests run in the background (started above, beside the sign-off's runs and the tests since)"
+for name in "${BGORDER[@]}"; do bg_collect "$name"; done
+# the specification: CI ends within 60 minutes. make test's own time so far (the sign-off and every
+# test; what .ci/run does before it takes seconds) must be at most 3600 s; the check fed 3601 s must
+# fail and 3599 s pass
+ci_time_ok() {    # SECONDS_SO_FAR
+    [ "$1" -le 3600 ] || { echo "make test has taken $1 s: CI must end within 60 minutes (3600 s)"; return 1; }
+    echo "make test has taken $1 s of the 3600 s CI may take ($(nproc) cores)"
+}
+run ci_time_within_60_min ci_time_ok $SECONDS
+run ci_time_catches_past expect_fail 1 'make test has taken 3601 s' ci_time_ok 3601
+run ci_time_twin expect_pass 'make test has taken 3599 s' ci_time_ok 3599
 echo "== coverage of the specification: every item proven by a passing check or in the unmet list"
 # planted: an item not built dropped from the unmet list; an item proven yet listed; an item whose
 # proof failed in this run and is not listed; a row the specification gives a figure for dropped
@@ -743,6 +923,14 @@ run coverage_complete tclsh flow/check_coverage.tcl -tests "$T/test_results.txt"
 sed -n '/^| item |/,/^check_coverage:/p' "$T/coverage_complete.log" | grep -vE '^\| [^|]+ \| [^|]+ \| [^|]+ \| [^|]+ \| PASS \|$'
 run sources_untouched_after bash -c "git status --porcelain -- cells reference spec flow tests | diff '$T/status_before.txt' - && echo 'no source changed'"
 
+echo
+echo "== where CI's time goes: CPU seconds of every ngspice run this make test made (run folder, most first)"
+# every ngspice run since this make test began (flow/sim.sh's ledger, runs/cpu_ledger.txt): the
+# sign-off's runs by block, the tests' own runs under runs/tests
+tail -n +$((LEDGER0 + 1)) runs/cpu_ledger.txt 2>/dev/null | sed "s|$ROOT/runs/||; s|^\([0-9.]*\) runs/|\1 |" | sort -rn > "$T/cpu_per_run.txt"
+awk '{ printf "      %8.1f s  %s\n", $1, $2 }' "$T/cpu_per_run.txt"
+awk '{ split($2, p, "/"); g = (p[1] == "tests") ? "tests (planted runs)" : p[1]; s[g] += $1; n[g]++; t += $1 }
+     END { for (g in s) printf "      %-22s %3d runs %8.0f CPU s\n", g, n[g], s[g]; printf "      %-22s %3d runs %8.0f CPU s (%.1f CPU min), wall %d s on %d cores\n", "all", NR, t, t / 60, '"$SECONDS"', '"$(nproc)"' }' "$T/cpu_per_run.txt"
 echo
 [ $fail -eq 0 ] || echo "failed: ${failed[*]}"
 echo "$pass passed, $fail failed"

@@ -8,6 +8,13 @@
 * only costs time (a record then differs by the few decisions taken within the tolerance of
 * zero, as with any change of time step). Leaves the tran plot's name in rd_tran, prints the
 * conditions the run saw and ends in the plot const.
+* A cross-check that measures the same deck a second way (a tb_ref_*_xc bench, which includes its
+* bench) reads its bench's records instead of simulating them again: flow/sim.sh sets records_to
+* in the bench's run (each record is then written to rec-k<K>-bin<bin>-tc<tcomp in ps>-ea<early>.raw
+* in its folder: the vectors the deck saves) and records_from, in the cross-check's, to that
+* folder when that run is the same deck (netlist, corner files, bench, parts and short form alike;
+* the records are removed once read). A record it lacks stops the measurement there (no figure),
+* never a silent re-run; where the bench's run is not the same deck, the cross-check simulates.
 setplot const
 let rd_n0 = 16
 let rd_n = 1024
@@ -18,8 +25,19 @@ alterparam bin = $&rd_bin
 alterparam kk = $&rd_k
 alterparam tcomp = $&rd_tcomp
 alterparam early = $&rd_early
-reset
-tran 1n $&rd_tstop $&rd_tstart 1n
+let rd_tcps = rd_tcomp * 1e12
+set rd_rec = rec-k{$&rd_k}-bin{$&rd_bin}-tc{$&rd_tcps}-ea{$&rd_early}.raw
+if $?records_from
+  * batch ngspice counts a run with no analysis as failed: a 2 ns transient of the deck first
+  tran 1n 2n
+  load $records_from/$rd_rec
+else
+  reset
+  tran 1n $&rd_tstop $&rd_tstart 1n
+  if $?records_to
+    write $rd_rec
+  end
+end
 set rd_tran = $curplot
 set rd_mod = "m"
 * the conditions the run saw (COND lines, checked against the spec table by

@@ -15,16 +15,25 @@ compose bins values 17 19 23
 compose ck values 8 8 8 8 8
 compose ctc values 0.625n 0.9375n 1.25n 2.5n 5n
 compose cea values 0 0 0 0 0
+* the short form (spec table, Benches: short ref_ndelay=2): the sweep's two ends alone, the two
+* points the row takes; each record runs from a reset deck, so they are the full form's records
+if $?ref_ndelay
+  compose ck values 8 8
+  compose ctc values 0.625n 5n
+  compose cea values 0 0
+end
+let nd = length(ctc)
+echo "COND ref_ndelay $&nd"
 .include ref_cases.inc
 if (nok eq nrec) and (nrec gt 0)
   let id = 0
-  while id lt 5
+  while id lt nd
     let x = snr[id]
     let t = ctc[id] * 1e9
     echo "INFO ref.delay tcomp $&t ns: SNR $&x dB (K=8, nominal, mean of bins 17 19 23)"
     let id = id + 1
   end
-  let drop = snr[0] - snr[4]
+  let drop = snr[0] - snr[nd - 1]
   echo "RESULT ref.delay_drop $&drop"
 else
   echo "tb_ref_delay: $&nok of $&nrec records gave a figure: no result"

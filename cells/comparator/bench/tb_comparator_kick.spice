@@ -1,10 +1,13 @@
 * tb_comparator_kick -- rows comp.kick and comp.kickvth: the comparator on a source with the
 * integrator's output impedance (comparator_source.inc: 1 kOhm from an ideal source, 0.5 pF to
 * ground, per input; X2 = the same netlist on the ideal source, for reference).
-* Step 1, thresholds: the differential source d ramps -5 -> +5 mV and back at 0.05 mV per clock
+* Step 1, thresholds: the differential source d ramps -2.5 -> +2.5 mV and back at 0.05 mV per clock
 * period (both DUTs see it, X1 through the network); each DUT's threshold is the mean of the
 * source's value at the edge of its first "+" decision going up and of its first "-" going down
-* (+/-0.025 mV). comp.kickvth = |threshold on the network - threshold on the ideal source| (mV):
+* (+/-0.025 mV). Where a threshold lies beyond that ramp (a planted fault's does), a second ramp
+* over +/-10 mV at 0.1 mV per period finds it (+/-0.05 mV); the ramp taken is printed (INFO).
+* (The single ramp over +/-5 mV this replaces took twice the time for the same grid of inputs.)
+* comp.kickvth = |threshold on the network - threshold on the ideal source| (mV):
 * the systematic shift the kickback during the comparator's own evaluation causes (it arrives on
 * the input through the source impedance while the input pair still integrates).
 * Step 2, kickback: the source is held at X1's own threshold +1 / -1 / +1 mV in the slices
@@ -28,7 +31,7 @@
 .include comparator_source.inc
 .include corner.spice
 * d = ramp + step + threshold (each altered between the two steps); X2 sees the same d
-Vramp d1 0 pwl(0 -5m 2u 5m 4u -5m)
+Vramp d1 0 pwl(0 -2.5m 1u 2.5m 2u -2.5m)
 Vstep d2 d1 pwl(0 0 40n 0)
 Vth d d2 dc 0
 Vref dref d 0
@@ -38,46 +41,77 @@ let vhalf = vs / 2
 let v90 = 0.9 * vs
 let v90n = -v90
 let tslice = 1.25n
-* ---- step 1: the thresholds of X1 (on the network) and X2 (on the ideal source)
-tran 50p 4u
-let vod1 = v(outp) - v(outn)
-let vod2 = v(outp2) - v(outn2)
-* impossible values first: a failed .meas then shows
-let tup1 = -1
-let tdn1 = -1
-let tup2 = -1
-let tdn2 = -1
-meas tran tup1 when vod1=0 rise=1 from=20n
-meas tran tdn1 when vod1=0 fall=1 from=2u
-meas tran tup2 when vod2=0 rise=1 from=20n
-meas tran tdn2 when vod2=0 fall=1 from=2u
-let eup1 = 5n + floor((tup1 - 5n) / 10n) * 10n
-let edn1 = 5n + floor((tdn1 - 5n) / 10n) * 10n
-let eup2 = 5n + floor((tup2 - 5n) / 10n) * 10n
-let edn2 = 5n + floor((tdn2 - 5n) / 10n) * 10n
+* ---- step 1: the thresholds of X1 (on the network) and X2 (on the ideal source): a ramp over
+* +/-2.5 mV at 0.05 mV per clock period; where a threshold lies beyond it (a planted fault),
+* once more over +/-10 mV at 0.1 mV per period. What lives across the two analyses is made in
+* the const plot first.
+setplot const
+let s1_pass = 0
+let thok = 0
+let s1_half = 1u
+let s1_lim = 2.4m
+let s1_end = 2u
+let vth1 = 0
+let vth2 = 0
 let vup1 = 1
 let vdn1 = 1
 let vup2 = 1
 let vdn2 = 1
-meas tran vup1 find v(d) at=$&eup1
-meas tran vdn1 find v(d) at=$&edn1
-meas tran vup2 find v(d) at=$&eup2
-meas tran vdn2 find v(d) at=$&edn2
-let vth1 = (vup1 + vdn1) / 2
-let vth2 = (vup2 + vdn2) / 2
-* both switch points of both DUTs inside the ramp (the range is +/-5 mV)
-let thok = (abs(vup1) lt 4.9m) and (abs(vdn1) lt 4.9m) and (abs(vup2) lt 4.9m) and (abs(vdn2) lt 4.9m)
+let tup1 = -1
+let tdn1 = -1
+let tup2 = -1
+let tdn2 = -1
+while (s1_pass lt 2) and (thok eq 0)
+  if s1_pass eq 1
+    alter @vramp[pwl] = [ 0 -10m 2u 10m 4u -10m ]
+    let s1_half = 2u
+    let s1_lim = 9.9m
+    let s1_end = 4u
+  end
+  setplot const
+  destroy all
+  tran 50p $&s1_end
+  let vod1 = v(outp) - v(outn)
+  let vod2 = v(outp2) - v(outn2)
+  * impossible values first: a failed .meas then shows
+  let tup1 = -1
+  let tdn1 = -1
+  let tup2 = -1
+  let tdn2 = -1
+  meas tran tup1 when vod1=0 rise=1 from=20n
+  meas tran tdn1 when vod1=0 fall=1 from=$&s1_half
+  meas tran tup2 when vod2=0 rise=1 from=20n
+  meas tran tdn2 when vod2=0 fall=1 from=$&s1_half
+  let eup1 = 5n + floor((tup1 - 5n) / 10n) * 10n
+  let edn1 = 5n + floor((tdn1 - 5n) / 10n) * 10n
+  let eup2 = 5n + floor((tup2 - 5n) / 10n) * 10n
+  let edn2 = 5n + floor((tdn2 - 5n) / 10n) * 10n
+  let vup1 = 1
+  let vdn1 = 1
+  let vup2 = 1
+  let vdn2 = 1
+  meas tran vup1 find v(d) at=$&eup1
+  meas tran vdn1 find v(d) at=$&edn1
+  meas tran vup2 find v(d) at=$&eup2
+  meas tran vdn2 find v(d) at=$&edn2
+  let vth1 = (vup1 + vdn1) / 2
+  let vth2 = (vup2 + vdn2) / 2
+  * both switch points of both DUTs inside the ramp
+  let thok = (abs(vup1) lt s1_lim) and (abs(vdn1) lt s1_lim) and (abs(vup2) lt s1_lim) and (abs(vdn2) lt s1_lim)
+  let s1_pass = s1_pass + 1
+end
 let th1_mv = 1e3 * vth1
 let th2_mv = 1e3 * vth2
 let sh_mv = 1e3 * (vth1 - vth2)
 let hy1_mv = 1e3 * (vup1 - vdn1)
 let hy2_mv = 1e3 * (vup2 - vdn2)
-echo "INFO comp.kick vth_source_mV $&th1_mv vth_ideal_mV $&th2_mv shift_mV $&sh_mv updown_source_mV $&hy1_mv updown_ideal_mV $&hy2_mv"
+let lim_mv = 1e3 * s1_lim
+echo "INFO comp.kick vth_source_mV $&th1_mv vth_ideal_mV $&th2_mv shift_mV $&sh_mv updown_source_mV $&hy1_mv updown_ideal_mV $&hy2_mv ramp_mV $&lim_mv"
 if thok
   let kvth = abs(sh_mv)
   echo "RESULT comp.kickvth $&kvth"
 else
-  echo "tb_comparator_kick: a threshold is not inside the +/-5 mV ramp: $&vup1 $&vdn1 $&vup2 $&vdn2"
+  echo "tb_comparator_kick: a threshold is not inside the +/-10 mV ramp: $&vup1 $&vdn1 $&vup2 $&vdn2"
 end
 * ---- step 2: +1 / -1 / +1 mV beyond X1's threshold
 alter @vramp[pwl] = [ 0 0 40n 0 ]

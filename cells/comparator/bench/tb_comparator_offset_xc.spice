@@ -6,15 +6,16 @@
 * short transient of 3.5 clock periods (rising edges at 5, 15, 25 ns); the decision held at the
 * end (outp - outn at 34.9 ns, made by the 25 ns edge) says whether x is above the threshold.
 * Memory: every trial starts from a defined previous decision. Vpre adds a preset of -100 mV or
-* +100 mV during the first slice only (d = x -/+ 100 mV, beyond the +/-40 mV range, so the 5 ns
+* +100 mV during the first slice only (d = x -/+ 100 mV, beyond the +/-20 mV range, so the 5 ns
 * edge always decides "-" or "+"; checked at 14.9 ns), then steps to 0 at 9 ns while the latch
 * resets, so the 15 ns and 25 ns edges see x. Each sample is bisected twice: after a "-"
 * decision (threshold approached from below, as the ramp going up) and after a "+" decision (from
 * above, as the ramp going down); the offset is the mean of the two, and their difference
 * (updown_mV) is the memory / hysteresis. A 15 ns decision that differs from the 25 ns one is
 * counted as a flip (memory at a held input).
-* Bisection: 10 halvings of [-40, +40] mV leave a bracket of 80/1024 = 0.078 mV; the threshold is
-* its midpoint, so each switch point and the offset are resolved to +/-0.04 mV (< 0.1 mV).
+* Bisection: 9 halvings of [-20, +20] mV (the row's limit on either side) leave a bracket of
+* 40/512 = 0.078 mV; the threshold is its midpoint, so each switch point and the offset are
+* resolved to +/-0.04 mV (< 0.1 mV). (10 halvings of [-40, +40] mV before: the same grid.)
 * A bisection converged only if it saw both decisions (bracket inside the range) and its preset
 * decision was right; RESULT is printed only when every bisection of every sample converged.
 .include comparator_harness.inc
@@ -23,8 +24,14 @@ Vpre d1 0 pwl(0 -100m 9n -100m 9.05n 0)
 Vx d d1 dc 0
 .control
 setseed 1
+* the short form (spec table, Benches: short mc_n=5) takes the first mc_n of the same samples:
+* the same seed, so its samples are the full form's first ones
 let n = 20
-let nbis = 10
+if $?mc_n
+  let n = $mc_n
+end
+echo "COND mc_n $&n"
+let nbis = 9
 * everything that lives across trials is made here, before the first analysis (plot const):
 * each trial destroys the plots of the trials before it
 let s1 = 0
@@ -54,8 +61,8 @@ while k < n
     else
       alter @vpre[pwl] = [ 0 100m 9n 100m 9.05n 0 ]
     end
-    let lo = -40m
-    let hi = 40m
+    let lo = -20m
+    let hi = 20m
     let i = 0
     while i < nbis
       let x = (lo + hi) / 2
@@ -85,7 +92,7 @@ while k < n
       let i = i + 1
     end
     * both decisions seen: the bracket left both ends of the range
-    if (lo lt -0.03999) or (hi gt 0.03999)
+    if (lo lt -0.01999) or (hi gt 0.01999)
       let conv = 0
     end
     let th = (lo + hi) / 2

@@ -20,16 +20,37 @@ bench uses.
 
 ## Set-up and use (fresh machine with the kit in `$PDK_ROOT`)
 
-    make          # main job: sign-off of every block, prints the spec table; fails on any miss
-    make test     # the tests: sign-off, conditions, SNDR procedure, limit edges (all lines, and
-                  # each line alone among passing ones), DRC rule edges, planted faults, the
-                  # coverage of the specification and the unmet list
+    make          # main job: the full sign-off of every block (every corner of the spec table,
+                  # each bench in its full form and, at the ci corners, its short form too),
+                  # prints the spec table and writes the report spec/signoff.md; fails on a miss
+    make test     # the tests, CI's job: the sign-off of tier ci (tt, ss, ff and the behavioural
+                  # corner, each bench in its short form), the report checked current and equal
+                  # to CI's figures, conditions, SNDR procedure, limit edges (all lines, and each
+                  # line alone among passing ones), DRC rule edges, planted faults, the coverage
+                  # of the specification and the unmet list; ends with the CPU seconds per run
     make release  # release notes; refuses (non-zero, the list printed) while the unmet list
                   # holds anything but binding figures shown out of reach
 
 Both end non-zero on a miss; `make test` ends with a plain line `N passed, N failed`. One cell,
 one step: `make CELL=comparator drc` (also `netlist layout lvs rcx sim check signoff views
-datasheet`; `make CELL=reference sim check` for the behavioural reference, which has no layout). A missing or unknown kit stops every step with a message starting `nokit`.
+datasheet`; `make CELL=reference sim check` for the behavioural reference, which has no layout);
+`TIER=ci` gives a step CI's runs (`make TIER=ci signoff`: CI's sign-off alone). A missing or
+unknown kit stops every step with a message starting `nokit`.
+
+Two tiers (spec table, Conditions `tier`; Benches `short`). CI runs the corners of tier `ci`:
+every signoff corner (tt, ss and ff on the schematic and the R+C view, each with its own RC
+extraction, and the behavioural corner), each bench in its short form (the offset's Monte Carlo
+on the first 5 of its 20 samples, the same seed; the reference's delay sweep on the two delays its
+row takes). `make` runs everything: the stretch PVT and RC-reference corners, the full forms, and
+the short forms beside them, and writes `spec/signoff.md` (committed): the printed spec table,
+every figure of every run with the digest of its deck, the short forms against the full forms, the
+CPU time per block and tier and the wall time on how many cores, and the md5 of every input (the
+Makefile, `flow/`, the spec table and unmet list, every built block's schematics, symbols, layout
+scripts, benches and models, the kit's model and tech files, the tools' versions). CI fails when
+an input changed since the report (naming each file) or when a figure it measures differs from the
+report's: to the last printed digit where its deck is the same, within the row's cross-check
+tolerance where it is not (an R+C netlist Magic extracted apart). Run `make` after changing an
+input, and commit the report it writes.
 
 `.ci/run` is the CI entry: it runs `apt-get update` and `apt-get install -y` of the Debian
 packages the flow and tests call (`bash make tcl tcl8.6 gawk sed grep diffutils coreutils
@@ -63,13 +84,16 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `flow/md_table.tcl` | the one reader of the markdown tables (spec table, unmet list, fault lists, rule-edge cases) |
 | `flow/check_conditions.tcl` | every run against the spec table's conditions: device section, RC extraction, temperature ngspice ran at, VDD, clock, load |
 | `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, capacitance on every signal net, and was extracted in its RC corner's style |
-| `flow/datasheet.tcl` | writes a datasheet's figures block from a run (`make CELL=<cell> datasheet`); `make test` checks it is current |
+| `flow/datasheet.tcl` | writes a datasheet's figures block from a run (`make CELL=<cell> datasheet`); `make test` checks it against the report |
+| `spec/signoff.md`, `flow/signoff_report.tcl` | the full sign-off's report, written by `make` (`write`) and checked by `make test` (`check`: its digest against the current inputs, CI's figures against its figures) |
 | `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults, DRC rule edges, a spec table with `>=` rows, the SNDR procedure's known-answer and no-figure decks) |
 | `tests/limit_edges.tcl` | generated limit tests: every spec line and cross-check one step past its limit must FAIL, one step inside and exactly at it must PASS; with `-single`, each line of every several-line row alone one step past (the rest one step inside) must FAIL its row and the sign-off, and each cross-check alone past its tolerance likewise, each with its passing twin |
 
-Generated files go to `runs/<cell>/<step>/` and `runs/<cell>/<bench>-<corner>-<view>/` (one
-folder per run, one ngspice thread per run, runs in parallel under `make -j`); GDS, waveforms,
-extraction output and logs are never committed.
+Generated files go to `runs/<cell>/<step>/` and `runs/<cell>/<bench>-<corner>-<view>/` (a short
+form's under `runs/<cell>/short/`; one folder per run, one ngspice thread per run, the blocks' runs
+side by side under `make -j`, progress lines counting them); GDS, waveforms, extraction output and
+logs are never committed. A run is redone when its bench, netlist, parts or conditions change,
+never for an edit of the spec table's prose (`runs/<cell>/stamps/`).
 
 ## Blocks
 
@@ -81,7 +105,7 @@ extraction output and logs are never committed.
 Every row of the specification is in the spec table, and every item of it (78: the design's
 parameters, blocks, rows, use cases and their acceptance, hand-over views, faults, CI duties,
 out-of-scope rules, the first milestone, phase 2) is in `spec/coverage.md` with where it is built
-and what proves it: 33 are built and proven by this run's rows and tests, 45 are not built and
+and what proves it: 35 are built and proven by this run's rows and tests, 43 are not built and
 stand in the unmet list. The rows of the specification's tables are held to its own words there
 (op, figure, kind), besides the `specified` column. The blocks not built yet (the transistor-level
 modulator with its 8-phase clock generator, path network and bias cell; the integrator op-amp with

@@ -90,10 +90,10 @@ the harmonics counted as noise, fails.
 | bench | rows | records (1024 points at fs each, -1 dBFS, bins 17 19 23 unless said) |
 |---|---|---|
 | `tb_ref_snr` | ref.snr_k8, ref.snr_k8_max, ref.k8_minus_k4, ref.k8_minus_k4_max | K = 8 and K = 4, ideal comparator: 6 |
-| `tb_ref_delay` | ref.delay_drop | K = 8, tcomp Ts/2K, 0.75 Ts/K, Ts/K, 2 Ts/K, Ts/2, nominal: 15 |
+| `tb_ref_delay` | ref.delay_drop | K = 8, tcomp Ts/2K, 0.75 Ts/K, Ts/K, 2 Ts/K, Ts/2, nominal: 15; its short form (CI) the two delays the row takes, Ts/2K and Ts/2: 6, the same records |
 | `tb_ref_early` | ref.early_gain | K = 8, tcomp Ts/K, early and nominal: 6 |
 | `tb_ref_k16` | ref.snr_k16 (stretch) | K = 16, ideal comparator, bin 19: 1 |
-| `tb_ref_*_xc` | the cross-checks | the same records, the second computation |
+| `tb_ref_*_xc` | the cross-checks | the same records, the second computation: read from the bench's own run (`ref_run.inc`: the bench writes each record, `flow/sim.sh` hands its folder to the cross-check when the deck is the same), not simulated again |
 
 Shared parts: `ref_modulator.inc` (input and modulator), `ref_cases.inc` (every record of a bench
 that averages over bins: its cases times its bins), `ref_run.inc` (one record's transient and
@@ -143,7 +143,7 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 | ref.snr_k16 | stretch | 1/1 pass (0 gating) | behav/behav | +1.299 dB | PASS |
 
 Unmet list, binding figures not met: no entry for the rows shown (6 for other rows)
-Unmet list, items of the specification not built (45, spec/unmet.md; spec/coverage.md says where each is to be built):
+Unmet list, items of the specification not built (43, spec/unmet.md; spec/coverage.md says where each is to be built):
 
 Bench notes (INFO lines of the runs):
 

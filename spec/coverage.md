@@ -65,7 +65,7 @@ nor listed fails CI, and so does a listed item that is proven. CI prints the res
 | fault.slow_latch | Faults that must fail | one comparator's latch widths cut so that Tcomp exceeds Ts/K, which fails the delay row | - | - |
 | fault.cap_spacing | Faults that must fail | a spacing cut in a capacitor array, which DRC must catch | - | - |
 | fault.guard_ring | Faults that must fail | a guard ring removed, which the layout check must catch | - | - |
-| ci.short_forms | CI | ngspice runs the short form of every test bench | - | - |
+| ci.short_forms | CI | ngspice runs the short form of every test bench | spec/spec_table.md (Conditions `tier`, Benches `short`), flow/cell.mk and the Makefile (TIER=ci in make test, full in make), flow/signoff_report.tcl (spec/signoff.md: the full sign-off, checked current by CI) | test:tiers_split_runs test:signoff_runs test:signoff_report_* test:conditions_short_form_* test:ci_tier_* |
 | ci.every_bench | CI | ngspice runs every test bench, and a script holds each measured figure against the specification table at typical and at least two extreme corners | flow/cell.mk (runs from the spec table), flow/check_spec.tcl | test:signoff_* test:conditions_* test:spec_table_all test:limit_edges_spec_table test:corners_tt_and_extremes |
 | ci.monte_carlo | CI | a short fixed-seed Monte Carlo where matching matters | cells/comparator/bench/tb_comparator_offset (20 samples, setseed 1) | row:comp.offset |
 | ci.every_row_stays | CI | every row of the specification's table stays | spec/spec_table.md, this table, flow/check_coverage.tcl | test:coverage_catches_dropped_spec_row |
@@ -83,7 +83,7 @@ nor listed fails CI, and so does a listed item that is proven. CI prints the res
 | ci.fault_missized | CI | CI plants a key device mis-sized | cells/comparator/faults.md | test:comparator_fault*_lvs test:comparator_fault*_spec |
 | ci.fault_short_open | CI | CI plants a net shorted or opened in the layout | cells/comparator/faults.md (lvs_layout: flow/mutate_layout.sh) | test:comparator_fault*_lvs_layout test:comparator_lvs_layout_twin |
 | ci.fault_spacing | CI | CI plants a spacing cut | cells/comparator/faults.md, tests/cases/drc_edges | test:comparator_fault*_drc test:drc_edge_* |
-| ci.time | CI | CI ends within 60 minutes | - | - |
+| ci.time | CI | CI ends within 60 minutes | tests/run_tests.sh (the time of make test so far, at its end; the CPU seconds of every run printed) | test:ci_time_* |
 | ci.nokit | CI | a test of an unknown kit calls it nokit | tests/run_tests.sh | test:nokit_* |
 | milestone.hand_analysis | First milestone | hand analysis confirms or revises the table, with reasons | - | - |
 | p2.k16 | Phase 2 | K=16 option (the behavioural model runs K=16: row ref.snr_k16; the transistor-level option is not built) | - | - |

@@ -74,55 +74,65 @@ where a bench needs mismatch), `rc` the Magic extraction style `ngspice(<rc>)` o
 (`nom` = `ngspice()`), `views` the views the corner is measured on. Roles: `signoff` lines gate
 binding rows; `stretch` lines (PVT beyond the specification's corners) and `rcref` lines (a signoff corner's
 devices with nominal wiring, to show what its own RC corner costs) are printed and gate nothing.
+`tier` says who runs the corner: `ci` corners run in CI (`make test`, in the short form of each
+bench) and in `make`; `full` corners in `make` alone, whose report (`spec/signoff.md`) CI holds to
+the current inputs and to its own figures. Every signoff corner is `ci` (the checker stops
+otherwise): CI gates every binding line, at typical and the two extreme corners, each with its own
+RC extraction, on both views.
 
-| corner | device | rc | temp | vdd | views | role | reason |
-|--------|--------|----|------|-----|-------|------|--------|
-| tt | tt | nom | 27 | 1.8 | sch rcx | signoff | typical devices with nominal wiring |
-| ss | ss | hrhc | 27 | 1.8 | sch rcx | signoff | slow devices with the most wiring R and C: slow pairs with slow, the longest decision |
-| ff | ff | lrlc | 27 | 1.8 | sch rcx | signoff | fast devices with the least wiring R and C: fast pairs with fast, the sharpest edges and kickback |
-| ss_125C_1v71 | ss | hrhc | 125 | 1.71 | sch rcx | stretch | hot and 5 % low supply: the slowest a part on the shuttle sees |
-| ff_n40C_1v89 | ff | lrlc | -40 | 1.89 | sch rcx | stretch | cold and 5 % high supply: the fastest, the most crowbar and kickback current |
-| ss_n40C_1v71 | ss | hrhc | -40 | 1.71 | sch rcx | stretch | cold and 5 % low supply with slow devices and the most wiring R and C: the input pair and the hold-latch overwrite at their weakest (the comparator before its two-row rework wrote no decision here at -40 C); where a lost decision is likeliest |
-| fs_n40C_1v71 | fs | hrhc | -40 | 1.71 | sch rcx | stretch | as ss_n40C_1v71 with fast NMOS and slow PMOS (the same loss was seen there before the rework): slow PMOS pull-ups in the latch and in the inverters that drive the hold-latch overwrite; hrhc because a lost decision is a race against the clock, and the most wiring R and C makes it slowest |
-| ss_125C_1v89 | ss | hrhc | 125 | 1.89 | sch rcx | stretch | hot and 5 % high supply: the most supply current of ss, tt, ff at 125 C and -40 C with 1.89 V on the R+C view (slowest regeneration, so the longest crowbar current, plus the most wiring C and the highest swing) |
-| ss_rcnom | ss | nom | 27 | 1.8 | rcx | rcref | ss with nominal wiring: the shift the hrhc extraction causes at ss |
-| ff_rcnom | ff | nom | 27 | 1.8 | rcx | rcref | ff with nominal wiring: the shift the lrlc extraction causes at ff |
-| behav | - | - | 27 | 1.8 | behav | signoff | the behavioural reference: no device section and no wiring; ngspice's 27 C; the model takes its DAC reference (full scale) and its phases' swing from vsup |
+| corner | device | rc | temp | vdd | views | role | tier | reason |
+|--------|--------|----|------|-----|-------|------|------|--------|
+| tt | tt | nom | 27 | 1.8 | sch rcx | signoff | ci | typical devices with nominal wiring |
+| ss | ss | hrhc | 27 | 1.8 | sch rcx | signoff | ci | slow devices with the most wiring R and C: slow pairs with slow, the longest decision |
+| ff | ff | lrlc | 27 | 1.8 | sch rcx | signoff | ci | fast devices with the least wiring R and C: fast pairs with fast, the sharpest edges and kickback |
+| ss_125C_1v71 | ss | hrhc | 125 | 1.71 | sch rcx | stretch | full | hot and 5 % low supply: the slowest a part on the shuttle sees |
+| ff_n40C_1v89 | ff | lrlc | -40 | 1.89 | sch rcx | stretch | full | cold and 5 % high supply: the fastest, the most crowbar and kickback current |
+| ss_n40C_1v71 | ss | hrhc | -40 | 1.71 | sch rcx | stretch | full | cold and 5 % low supply with slow devices and the most wiring R and C: the input pair and the hold-latch overwrite at their weakest (the comparator before its two-row rework wrote no decision here at -40 C); where a lost decision is likeliest |
+| fs_n40C_1v71 | fs | hrhc | -40 | 1.71 | sch rcx | stretch | full | as ss_n40C_1v71 with fast NMOS and slow PMOS (the same loss was seen there before the rework): slow PMOS pull-ups in the latch and in the inverters that drive the hold-latch overwrite; hrhc because a lost decision is a race against the clock, and the most wiring R and C makes it slowest |
+| ss_125C_1v89 | ss | hrhc | 125 | 1.89 | sch rcx | stretch | full | hot and 5 % high supply: the most supply current of ss, tt, ff at 125 C and -40 C with 1.89 V on the R+C view (slowest regeneration, so the longest crowbar current, plus the most wiring C and the highest swing) |
+| ss_rcnom | ss | nom | 27 | 1.8 | rcx | rcref | full | ss with nominal wiring: the shift the hrhc extraction causes at ss |
+| ff_rcnom | ff | nom | 27 | 1.8 | rcx | rcref | full | ff with nominal wiring: the shift the lrlc extraction causes at ff |
+| behav | - | - | 27 | 1.8 | behav | signoff | ci | the behavioural reference: no device section and no wiring; ngspice's 27 C; the model takes its DAC reference (full scale) and its phases' swing from vsup |
 
 ## Benches
 
 The stimulus conditions of every bench, as the bench itself reports them (`COND` lines): clock
 period and high time at 50 % of the clock swing (which must equal VDD), and the load on each
-output. `-` where a bench has no clock or load.
+output. `-` where a bench has no clock or load. `short` names the bench's short form, which CI
+runs at the `ci` corners in its place: `name=value` pairs that `flow/sim.sh` sets as ngspice
+variables (`.spiceinit`), which the bench reads (fewer Monte Carlo samples of the same seed, the
+points of a sweep the row takes) and reports (`COND name value`); `-`: the short form is the bench
+itself. A short form measures the same row against the same limit; `make` runs both forms at the
+`ci` corners, and its report gives each.
 
-| bench | tclk | thigh | cload | vcm | rsrc | csrc | unit | note |
-|-------|------|-------|-------|-----|------|------|------|------|
-| tb_comparator_tres | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | the path's phase: 100 MHz, one slice high (Ts/K); the integrator's common-mode window |
-| tb_comparator_idd | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
-| tb_comparator_offset | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
-| tb_comparator_tres_xc | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | as tres |
-| tb_comparator_lost | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | as tres |
-| tb_comparator_lost_xc | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | as tres |
-| tb_comparator_idd_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
-| tb_comparator_offset_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | as tres |
-| tb_comparator_kick | 10 | 1.25 | 10 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | as tres, on the integrator stand-in: 1 kOhm from the ideal source, 0.5 pF to ground, per input |
-| tb_comparator_kick_xc | 10 | 1.25 | 10 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | as kick |
-| tb_ref_snr | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | the reference's path period (fs = 100 MHz) and its comparator clock's high time (50 % duty: the model's comparator acts on the rising edge only); no load, an ideal differential-mode source |
-| tb_ref_snr_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | as tb_ref_snr |
-| tb_ref_delay | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | as tb_ref_snr |
-| tb_ref_delay_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | as tb_ref_snr |
-| tb_ref_early | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | as tb_ref_snr |
-| tb_ref_early_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | as tb_ref_snr |
-| tb_ref_k16 | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | as tb_ref_snr |
-| tb_ref_k16_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | as tb_ref_snr |
-| tb_mod_sndr | - | - | - | - | - | - | ns ns fF V ohm fF | not built: the modulator's sign-off sets its conditions |
-| tb_mod_ripple | - | - | - | - | - | - | ns ns fF V ohm fF | not built |
-| tb_mod_area | - | - | - | - | - | - | ns ns fF V ohm fF | not built (a layout measurement) |
-| tb_mod_mc | - | - | - | - | - | - | ns ns fF V ohm fF | not built |
-| tb_mod_early | - | - | - | - | - | - | ns ns fF V ohm fF | not built |
-| tb_opamp_ac | - | - | - | - | - | - | ns ns fF V ohm fF | not built |
-| tb_bootswitch_ron | - | - | - | - | - | - | ns ns fF V ohm fF | not built |
-| tb_bootswitch_thd | - | - | - | - | - | - | ns ns fF V ohm fF | not built |
+| bench | tclk | thigh | cload | vcm | rsrc | csrc | unit | short | note |
+|-------|------|-------|-------|-----|------|------|------|-------|------|
+| tb_comparator_tres | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | the path's phase: 100 MHz, one slice high (Ts/K); the integrator's common-mode window |
+| tb_comparator_idd | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | - | as tres |
+| tb_comparator_offset | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | mc_n=5 | as tres; short form: the first 5 of the same 20 Monte Carlo samples (setseed 1) |
+| tb_comparator_tres_xc | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | as tres |
+| tb_comparator_lost | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | as tres |
+| tb_comparator_lost_xc | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | as tres |
+| tb_comparator_idd_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | - | as tres |
+| tb_comparator_offset_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | mc_n=5 | as tres; short form as tb_comparator_offset |
+| tb_comparator_kick | 10 | 1.25 | 10 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | - | as tres, on the integrator stand-in: 1 kOhm from the ideal source, 0.5 pF to ground, per input |
+| tb_comparator_kick_xc | 10 | 1.25 | 10 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | - | as kick |
+| tb_ref_snr | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | the reference's path period (fs = 100 MHz) and its comparator clock's high time (50 % duty: the model's comparator acts on the rising edge only); no load, an ideal differential-mode source |
+| tb_ref_snr_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | as tb_ref_snr |
+| tb_ref_delay | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | ref_ndelay=2 | as tb_ref_snr; short form: the delays Ts/2K and Ts/2 alone (the two the row takes, the same records), the sweep's middle points in the full form only |
+| tb_ref_delay_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | ref_ndelay=2 | as tb_ref_snr; short form as tb_ref_delay |
+| tb_ref_early | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | as tb_ref_snr |
+| tb_ref_early_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | as tb_ref_snr |
+| tb_ref_k16 | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | as tb_ref_snr |
+| tb_ref_k16_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | as tb_ref_snr |
+| tb_mod_sndr | - | - | - | - | - | - | ns ns fF V ohm fF | - | not built: the modulator's sign-off sets its conditions |
+| tb_mod_ripple | - | - | - | - | - | - | ns ns fF V ohm fF | - | not built |
+| tb_mod_area | - | - | - | - | - | - | ns ns fF V ohm fF | - | not built (a layout measurement) |
+| tb_mod_mc | - | - | - | - | - | - | ns ns fF V ohm fF | - | not built |
+| tb_mod_early | - | - | - | - | - | - | ns ns fF V ohm fF | - | not built |
+| tb_opamp_ac | - | - | - | - | - | - | ns ns fF V ohm fF | - | not built |
+| tb_bootswitch_ron | - | - | - | - | - | - | ns ns fF V ohm fF | - | not built |
+| tb_bootswitch_thd | - | - | - | - | - | - | ns ns fF V ohm fF | - | not built |
 
 ## Cross-checks
 

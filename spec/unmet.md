@@ -62,9 +62,7 @@ two against each other).
 | fault.slow_latch | not built: on the comparator's schematic the latch devices at the minimum width 0.42 um still resolve in 0.39 ns (tt) and 0.53 ns (ss) with 10 fF per output, so the fault is to be planted with the path network's real load in the modulator; a starved tail stands in (cells/comparator/faults.md) |
 | fault.cap_spacing | not built: needs the capacitor arrays |
 | fault.guard_ring | not built: needs the layout check of use case 4 |
-| ci.short_forms | not built: CI runs every bench in its full form; short forms with the full sign-off in make come with the CI frame's split |
 | ci.central_layout | not built: the modulator's layout |
-| ci.time | not built: no check records CI's time on 2 cores yet (measured by hand: about 32 min) |
 | milestone.hand_analysis | not built: the hand analysis of the first milestone |
 | p2.k16 | not built: the transistor-level K=16 option |
 | p2.decimator | not built: the on-tile adder and decimator |

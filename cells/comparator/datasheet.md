@@ -123,7 +123,7 @@ corner costs. Every figure is cross-checked by a second bench (below the spec li
 | comp.kickvth | ss | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.kickvth | ss | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
 | comp.kickvth | ff | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.kickvth | ff | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.kickvth | ff | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
 | comp.offset | tt | sch | 8.526 mV | <= 20 mV | +11.47 mV (57.4 %) | PASS |
 | comp.offset | tt | rcx | 13.27 mV | <= 20 mV | +6.726 mV (33.6 %) | PASS |
 
@@ -165,7 +165,7 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 | comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +6.726 mV | PASS |
 
 Unmet list, binding figures not met: no entry for the rows shown (6 for other rows)
-Unmet list, items of the specification not built (45, spec/unmet.md; spec/coverage.md says where each is to be built):
+Unmet list, items of the specification not built (43, spec/unmet.md; spec/coverage.md says where each is to be built):
 
 | cell | gate | status | detail |
 |---|---|---|---|
@@ -240,22 +240,22 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc vth_mV 0
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3415.84 fC, meas integ 3397.36 fC
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 213.49 fC
-- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.15 updown_ideal_mV 0.15
-- tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 4.31004 at_next_edge_mV 0.0423689 other_slices_peak_mV 4.31004 before_edge_uV 0.588333
-- tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 4.29917 at_next_edge_mV -0.0489869 other_slices_peak_mV 4.29917 before_edge_uV -0.659068
-- tb_comparator_kick-ff-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05
+- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.025 vth_ideal_mV 0 shift_mV 0.025 updown_source_mV 0.1 updown_ideal_mV 0.15 ramp_mV 2.4
+- tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 4.30987 at_next_edge_mV 0.0423302 other_slices_peak_mV 4.30987 before_edge_uV 0.587583
+- tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 4.29934 at_next_edge_mV -0.0490137 other_slices_peak_mV 4.29934 before_edge_uV -0.65982
+- tb_comparator_kick-ff-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
 - tb_comparator_kick-ff-sch: comp.kick decision_minus next_slice_peak_mV 5.07841 at_next_edge_mV -0.00789989 other_slices_peak_mV 5.07841 before_edge_uV 0.132555
 - tb_comparator_kick-ff-sch: comp.kick decision_plus next_slice_peak_mV 5.07841 at_next_edge_mV 0.00789984 other_slices_peak_mV 5.07841 before_edge_uV -0.132569
-- tb_comparator_kick-ss-rcx: comp.kick vth_source_mV -0.425 vth_ideal_mV -0.45 shift_mV 0.025 updown_source_mV 0.6 updown_ideal_mV 0.55
+- tb_comparator_kick-ss-rcx: comp.kick vth_source_mV -0.425 vth_ideal_mV -0.45 shift_mV 0.025 updown_source_mV 0.6 updown_ideal_mV 0.55 ramp_mV 2.4
 - tb_comparator_kick-ss-rcx: comp.kick decision_minus next_slice_peak_mV 2.39841 at_next_edge_mV 0.182002 other_slices_peak_mV 3.11719 before_edge_uV 4.64275
 - tb_comparator_kick-ss-rcx: comp.kick decision_plus next_slice_peak_mV 2.40097 at_next_edge_mV -0.18732 other_slices_peak_mV 3.11667 before_edge_uV -4.69502
-- tb_comparator_kick-ss-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05
+- tb_comparator_kick-ss-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
 - tb_comparator_kick-ss-sch: comp.kick decision_minus next_slice_peak_mV 4.04687 at_next_edge_mV -0.00271207 other_slices_peak_mV 4.04687 before_edge_uV 0.0192588
 - tb_comparator_kick-ss-sch: comp.kick decision_plus next_slice_peak_mV 4.04687 at_next_edge_mV 0.0027121 other_slices_peak_mV 4.04687 before_edge_uV -0.0191641
-- tb_comparator_kick-tt-rcx: comp.kick vth_source_mV -0.075 vth_ideal_mV -0.075 shift_mV 0 updown_source_mV 0.2 updown_ideal_mV 0.2
+- tb_comparator_kick-tt-rcx: comp.kick vth_source_mV -0.075 vth_ideal_mV -0.075 shift_mV 0 updown_source_mV 0.2 updown_ideal_mV 0.2 ramp_mV 2.4
 - tb_comparator_kick-tt-rcx: comp.kick decision_minus next_slice_peak_mV 3.7555 at_next_edge_mV 0.0832418 other_slices_peak_mV 3.76037 before_edge_uV 1.1168
 - tb_comparator_kick-tt-rcx: comp.kick decision_plus next_slice_peak_mV 3.74918 at_next_edge_mV -0.0865167 other_slices_peak_mV 3.75373 before_edge_uV -1.20751
-- tb_comparator_kick-tt-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05
+- tb_comparator_kick-tt-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
 - tb_comparator_kick-tt-sch: comp.kick decision_minus next_slice_peak_mV 4.57817 at_next_edge_mV -0.00466575 other_slices_peak_mV 4.57817 before_edge_uV 0.0775541
 - tb_comparator_kick-tt-sch: comp.kick decision_plus next_slice_peak_mV 4.57817 at_next_edge_mV 0.00466574 other_slices_peak_mV 4.57817 before_edge_uV -0.077518
 - tb_comparator_kick_xc-tt-rcx: comp.kick_xc vth_source_mV -0.0585938 vth_ideal_mV -0.0732422 shift_mV 0.0146484 hyst_source_uV -185.547 hyst_ideal_uV -136.719
@@ -288,7 +288,7 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.2 (first + written going up at -2.64592E-16, first - going down at -0.4)
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.4 (first + written going up at -0.2, first - going down at -0.6)
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
@@ -390,12 +390,12 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 0.222688 neg 0.222688
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.21218 neg 0.21218
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.1 (up -2.64645E-16, down -0.2)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.51876 neg 0.514312
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.1 (up -2.64698E-16, down -0.2)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.51876 neg 0.514311
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.1 (up -2.64698E-16, down -0.2)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.486033 neg 0.485319
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.486034 neg 0.485318
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.2 (up -0.1, down -0.3)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.471038 neg 0.46743
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.471039 neg 0.46743
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.25 (up -0.1, down -0.4)
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.03205 neg 1.02503
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.35 (up -0.2, down -0.5)
@@ -445,17 +445,17 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 1.92899E-16 (up -2.64724E-16, down 6.50521E-16)
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.386786 neg 0.386786
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.2, down -0.1)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.755472 neg 0.75677
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.755473 neg 0.756769
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 -0.05 (up 0.1, down -0.2)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.686833 neg 0.680647
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.686834 neg 0.680646
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.1 (up 0.1, down -0.3)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.652946 neg 0.645759
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.652948 neg 0.645758
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.61494 neg 0.614375
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.614941 neg 0.614374
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.1 (up -2.64698E-16, down -0.2)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.570581 neg 0.565285
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.570582 neg 0.565284
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.15 (up -2.64698E-16, down -0.3)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.54686 neg 0.5416
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.546861 neg 0.5416
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.301027 neg 0.301027
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)

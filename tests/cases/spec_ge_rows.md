@@ -17,24 +17,24 @@
 | amp.idd | amp | tb_amp_tran | supply current | binding | <= | 0.9 | mA | tt ss_rcnom | rcx | - | test row: op <= with an rcref corner |
 | model.snr | model | tb_model_snr | SNR of a behavioural model | binding | >= | 56.5 | dB | behav | behav | 56.5 | test row: a behav view |
 
-| corner | device | rc | temp | vdd | views | role | reason |
-|--------|--------|----|------|-----|-------|------|--------|
-| tt | tt | nom | 27 | 1.8 | sch rcx | signoff | test |
-| ss | ss | hrhc | 27 | 1.8 | sch rcx | signoff | test |
-| ff | ff | lrlc | 27 | 1.8 | sch rcx | signoff | test |
-| ss_hot | ss | hrhc | 125 | 1.71 | sch rcx | stretch | test |
-| ss_rcnom | ss | nom | 27 | 1.8 | rcx | rcref | test |
-| behav | - | - | 27 | 1.8 | behav | signoff | test: a behavioural corner |
+| corner | device | rc | temp | vdd | views | role | tier | reason |
+|--------|--------|----|------|-----|-------|------|------|--------|
+| tt | tt | nom | 27 | 1.8 | sch rcx | signoff | ci | test |
+| ss | ss | hrhc | 27 | 1.8 | sch rcx | signoff | ci | test |
+| ff | ff | lrlc | 27 | 1.8 | sch rcx | signoff | ci | test |
+| ss_hot | ss | hrhc | 125 | 1.71 | sch rcx | stretch | full | test |
+| ss_rcnom | ss | nom | 27 | 1.8 | rcx | rcref | full | test |
+| behav | - | - | 27 | 1.8 | behav | signoff | ci | test: a behavioural corner |
 
-| bench | tclk | thigh | cload | vcm | rsrc | csrc | unit | note |
-|-------|------|-------|-------|-----|------|------|------|------|
-| tb_amp_ac | - | - | 1000 | 0.9 | - | - | ns ns fF V ohm fF | test |
-| tb_amp_tran | 10 | 1.25 | 1000 | 0.85 0.9 0.95 | 1000 | 500 | ns ns fF V ohm fF | test: a vcm list and a source impedance |
-| tb_amp_ac_xc | - | - | 1000 | 0.9 | - | - | ns ns fF V ohm fF | test |
-| tb_amp_pm_xc | - | - | 1000 | - | - | - | ns ns fF V ohm fF | test: no input |
-| tb_amp_tran_xc | 10 | 1.25 | 1000 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | test |
-| tb_model_snr | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | test |
-| tb_model_snr_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | test |
+| bench | tclk | thigh | cload | vcm | rsrc | csrc | unit | short | note |
+|-------|------|-------|-------|-----|------|------|------|-------|------|
+| tb_amp_ac | - | - | 1000 | 0.9 | - | - | ns ns fF V ohm fF | - | test |
+| tb_amp_tran | 10 | 1.25 | 1000 | 0.85 0.9 0.95 | 1000 | 500 | ns ns fF V ohm fF | - | test: a vcm list and a source impedance |
+| tb_amp_ac_xc | - | - | 1000 | 0.9 | - | - | ns ns fF V ohm fF | - | test |
+| tb_amp_pm_xc | - | - | 1000 | - | - | - | ns ns fF V ohm fF | - | test: no input |
+| tb_amp_tran_xc | 10 | 1.25 | 1000 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | - | test |
+| tb_model_snr | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | test |
+| tb_model_snr_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | test |
 
 | row | xbench | corners | views | tol | catches |
 |-----|--------|---------|-------|-----|---------|

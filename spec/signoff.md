@@ -1,0 +1,491 @@
+# umkd1s sign-off report
+
+Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make test` (CI) checks that its digest matches the current inputs and that every figure CI measures is the figure given here (flow/signoff_report.tcl check). Do not edit: run `make`.
+
+## Verdict
+
+- spec table, tier full: 140 lines, 89 pass, 0 fail, 31 unmet
+- conditions: 76 runs, 0 mismatches
+
+## Spec table (tier full: every corner, each bench in its full form)
+
+| row | corner | view | value | limit | margin | status |
+|---|---|---|---|---|---|---|
+| comp.tres | tt | sch | 0.301 ns | <= 1.25 ns | +0.949 ns (75.9 %) | PASS |
+| comp.tres | tt | rcx | 0.6149 ns | <= 1.25 ns | +0.6351 ns (50.8 %) | PASS |
+| comp.tres | ss | sch | 0.367 ns | <= 1.25 ns | +0.883 ns (70.6 %) | PASS |
+| comp.tres | ss | rcx | 0.8956 ns | <= 1.25 ns | +0.3544 ns (28.3 %) | PASS |
+| comp.tres | ff | sch | 0.2526 ns | <= 1.25 ns | +0.9974 ns (79.8 %) | PASS |
+| comp.tres | ff | rcx | 0.4765 ns | <= 1.25 ns | +0.7735 ns (61.9 %) | PASS |
+| comp.tres | ss_125C_1v71 | sch | 0.3657 ns | <= 1.25 ns | +0.8843 ns (70.7 %) | PASS |
+| comp.tres | ss_125C_1v71 | rcx | 0.8683 ns | <= 1.25 ns | +0.3817 ns (30.5 %) | PASS |
+| comp.tres | ff_n40C_1v89 | sch | 0.244 ns | <= 1.25 ns | +1.006 ns (80.5 %) | PASS |
+| comp.tres | ff_n40C_1v89 | rcx | 0.4648 ns | <= 1.25 ns | +0.7852 ns (62.8 %) | PASS |
+| comp.tres | ss_n40C_1v71 | sch | 0.4612 ns | <= 1.25 ns | +0.7888 ns (63.1 %) | PASS |
+| comp.tres | ss_n40C_1v71 | rcx | 1.163 ns | <= 1.25 ns | +0.08726 ns (7.0 %) | PASS |
+| comp.tres | fs_n40C_1v71 | sch | 0.4112 ns | <= 1.25 ns | +0.8388 ns (67.1 %) | PASS |
+| comp.tres | fs_n40C_1v71 | rcx | 1.032 ns | <= 1.25 ns | +0.218 ns (17.4 %) | PASS |
+| comp.tres | ss_rcnom | rcx | 0.7568 ns | <= 1.25 ns | +0.4932 ns (39.5 %) | PASS |
+| comp.tres | ff_rcnom | rcx | 0.5188 ns | <= 1.25 ns | +0.7312 ns (58.5 %) | PASS |
+| comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | tt | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_125C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_125C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff_n40C_1v89 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff_n40C_1v89 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | fs_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | fs_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.idd | tt | sch | 21.37 uA | <= 50 uA | +28.63 uA (57.3 %) | PASS |
+| comp.idd | tt | rcx | 41.58 uA | <= 50 uA | +8.419 uA (16.8 %) | PASS |
+| comp.idd | ss | sch | 21.06 uA | <= 50 uA | +28.94 uA (57.9 %) | PASS |
+| comp.idd | ss | rcx | 45.86 uA | <= 50 uA | +4.141 uA (8.3 %) | PASS |
+| comp.idd | ff | sch | 21.81 uA | <= 50 uA | +28.19 uA (56.4 %) | PASS |
+| comp.idd | ff | rcx | 40.84 uA | <= 50 uA | +9.163 uA (18.3 %) | PASS |
+| comp.idd | ss_125C_1v71 | sch | 22.36 uA | <= 50 uA | +27.64 uA (55.3 %) | PASS |
+| comp.idd | ss_125C_1v71 | rcx | 47.35 uA | <= 50 uA | +2.65 uA (5.3 %) | PASS |
+| comp.idd | ff_n40C_1v89 | sch | 21.19 uA | <= 50 uA | +28.81 uA (57.6 %) | PASS |
+| comp.idd | ff_n40C_1v89 | rcx | 40.4 uA | <= 50 uA | +9.601 uA (19.2 %) | PASS |
+| comp.idd | ss_125C_1v89 | sch | 25.07 uA | <= 50 uA | +24.93 uA (49.9 %) | PASS |
+| comp.idd | ss_125C_1v89 | rcx | 53.37 uA | <= 50 uA | -3.37 uA (-6.7 %) | MISS (stretch) |
+| comp.idd | ss_rcnom | rcx | 40.75 uA | <= 50 uA | +9.248 uA (18.5 %) | PASS |
+| comp.idd | ff_rcnom | rcx | 42.81 uA | <= 50 uA | +7.187 uA (14.4 %) | PASS |
+| comp.kick | tt | sch | 4.578 mV | <= 10 mV | +5.422 mV (54.2 %) | PASS |
+| comp.kick | tt | rcx | 3.76 mV | <= 10 mV | +6.24 mV (62.4 %) | PASS |
+| comp.kick | ss | sch | 4.047 mV | <= 10 mV | +5.953 mV (59.5 %) | PASS |
+| comp.kick | ss | rcx | 3.117 mV | <= 10 mV | +6.883 mV (68.8 %) | PASS |
+| comp.kick | ff | sch | 5.078 mV | <= 10 mV | +4.922 mV (49.2 %) | PASS |
+| comp.kick | ff | rcx | 4.31 mV | <= 10 mV | +5.69 mV (56.9 %) | PASS |
+| comp.kickvth | tt | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.kickvth | tt | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.kickvth | ss | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.kickvth | ss | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | ff | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.kickvth | ff | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.offset | tt | sch | 8.526 mV | <= 20 mV | +11.47 mV (57.4 %) | PASS |
+| comp.offset | tt | rcx | 13.27 mV | <= 20 mV | +6.726 mV (33.6 %) | PASS |
+| ref.snr_k8 | behav | behav | 57.15 dB | >= 56.5 dB | +0.6473 dB (1.1 %) | PASS |
+| ref.snr_k8_max | behav | behav | 57.15 dB | <= 60.5 dB | +3.353 dB (5.5 %) | PASS |
+| ref.k8_minus_k4 | behav | behav | 8.635 dB | >= 7 dB | +1.635 dB (23.4 %) | PASS |
+| ref.k8_minus_k4_max | behav | behav | 8.635 dB | <= 11 dB | +2.365 dB (21.5 %) | PASS |
+| ref.delay_drop | behav | behav | 33.51 dB | >= 12 dB (specified 0) | +21.51 dB (179.3 %) | PASS |
+| ref.early_gain | behav | behav | 5.335 dB | >= 3 dB (specified 0) | +2.335 dB (77.8 %) | PASS |
+| ref.snr_k16 | behav | behav | 66.9 dB | >= 65.6 dB | +1.299 dB (2.0 %) | PASS |
+| mod.sndr | tt | sch | missing | >= 48 dB |  | UNMET |
+| mod.sndr | tt | rcx | missing | >= 48 dB |  | UNMET |
+| mod.sndr | ss | sch | missing | >= 48 dB |  | UNMET |
+| mod.sndr | ss | rcx | missing | >= 48 dB |  | UNMET |
+| mod.sndr | ff | sch | missing | >= 48 dB |  | UNMET |
+| mod.sndr | ff | rcx | missing | >= 48 dB |  | UNMET |
+| mod.idd | tt | sch | missing | <= 3 mA |  | UNMET |
+| mod.idd | tt | rcx | missing | <= 3 mA |  | UNMET |
+| mod.idd | ss | sch | missing | <= 3 mA |  | UNMET |
+| mod.idd | ss | rcx | missing | <= 3 mA |  | UNMET |
+| mod.idd | ff | sch | missing | <= 3 mA |  | UNMET |
+| mod.idd | ff | rcx | missing | <= 3 mA |  | UNMET |
+| mod.ripple | tt | sch | missing | >= 40 dB |  | UNMET |
+| mod.ripple | tt | rcx | missing | >= 40 dB |  | UNMET |
+| mod.ripple | ss | sch | missing | >= 40 dB |  | UNMET |
+| mod.ripple | ss | rcx | missing | >= 40 dB |  | UNMET |
+| mod.ripple | ff | sch | missing | >= 40 dB |  | UNMET |
+| mod.ripple | ff | rcx | missing | >= 40 dB |  | UNMET |
+| mod.area | tt | rcx | missing | <= 0.25 mm2 |  | UNMET |
+| mod.fs_spur | tt | sch | missing | <= -50 dBFS |  | not built (stretch) |
+| mod.early_gain | tt | sch | missing | >= 1 dB (specified 0) |  | UNMET |
+| mod.early_gain | tt | rcx | missing | >= 1 dB (specified 0) |  | UNMET |
+| mod.early_gain | ss | sch | missing | >= 1 dB (specified 0) |  | UNMET |
+| mod.early_gain | ss | rcx | missing | >= 1 dB (specified 0) |  | UNMET |
+| mod.early_gain | ff | sch | missing | >= 1 dB (specified 0) |  | UNMET |
+| mod.early_gain | ff | rcx | missing | >= 1 dB (specified 0) |  | UNMET |
+| opamp.gain | tt | sch | missing | >= 40 dB |  | UNMET |
+| opamp.gain | tt | rcx | missing | >= 40 dB |  | UNMET |
+| opamp.gain | ss | sch | missing | >= 40 dB |  | UNMET |
+| opamp.gain | ss | rcx | missing | >= 40 dB |  | UNMET |
+| opamp.gain | ff | sch | missing | >= 40 dB |  | UNMET |
+| opamp.gain | ff | rcx | missing | >= 40 dB |  | UNMET |
+| opamp.ugf | tt | sch | missing | >= 300 MHz |  | not built (stretch) |
+| opamp.ugf | tt | rcx | missing | >= 300 MHz |  | not built (stretch) |
+| opamp.ugf | ss | sch | missing | >= 300 MHz |  | not built (stretch) |
+| opamp.ugf | ss | rcx | missing | >= 300 MHz |  | not built (stretch) |
+| opamp.ugf | ff | sch | missing | >= 300 MHz |  | not built (stretch) |
+| opamp.ugf | ff | rcx | missing | >= 300 MHz |  | not built (stretch) |
+| bsw.ron_spread | tt | sch | missing | <= 20 % |  | not built (stretch) |
+| bsw.ron_spread | tt | rcx | missing | <= 20 % |  | not built (stretch) |
+| bsw.ron_spread | ss | sch | missing | <= 20 % |  | not built (stretch) |
+| bsw.ron_spread | ss | rcx | missing | <= 20 % |  | not built (stretch) |
+| bsw.ron_spread | ff | sch | missing | <= 20 % |  | not built (stretch) |
+| bsw.ron_spread | ff | rcx | missing | <= 20 % |  | not built (stretch) |
+| bsw.thd | tt | sch | missing | <= -60 dBc |  | not built (stretch) |
+| bsw.thd | tt | rcx | missing | <= -60 dBc |  | not built (stretch) |
+| bsw.thd | ss | sch | missing | <= -60 dBc |  | not built (stretch) |
+| bsw.thd | ss | rcx | missing | <= -60 dBc |  | not built (stretch) |
+| bsw.thd | ff | sch | missing | <= -60 dBc |  | not built (stretch) |
+| bsw.thd | ff | rcx | missing | <= -60 dBc |  | not built (stretch) |
+
+RC-corner shift on the R+C view (corner extraction against nominal, same devices):
+
+| row | corner | rc | value | value with nominal RC | shift |
+|---|---|---|---|---|---|
+| comp.tres | ss | hrhc | 0.8956 ns | 0.7568 ns | +0.1389 ns (+18.4 %) |
+| comp.idd | ss | hrhc | 45.86 uA | 40.75 uA | +5.107 uA (+12.5 %) |
+| comp.tres | ff | lrlc | 0.4765 ns | 0.5188 ns | -0.04228 ns (-8.1 %) |
+| comp.idd | ff | lrlc | 40.84 uA | 42.81 uA | -1.976 uA (-4.6 %) |
+
+Cross-checks (second bench against the row's bench):
+
+| row | corner | view | first | second | difference | tol | status |
+|---|---|---|---|---|---|---|---|
+| comp.tres | tt | sch | 0.301 ns | 0.3092 ns | +0.00813 ns (2.7 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 0.6149 ns | 0.631 ns | +0.016 ns (2.6 %) | 10 % | PASS |
+| comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
+| comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
+| comp.idd | tt | sch | 21.37 uA | 21.35 uA | -0.0163 uA (0.1 %) | 2 % | PASS |
+| comp.idd | tt | rcx | 41.58 uA | 41.52 uA | -0.0563 uA (0.1 %) | 2 % | PASS |
+| comp.kick | tt | sch | 4.578 mV | 4.578 mV | +1e-05 mV (0.0 %) | 10 % | PASS |
+| comp.kick | tt | rcx | 3.76 mV | 3.763 mV | +0.00259 mV (0.1 %) | 10 % | PASS |
+| comp.kickvth | tt | sch | 0 mV | 0 mV | +0 mV | 10 % + 0.1 mV | PASS |
+| comp.kickvth | tt | rcx | 0 mV | 0.01465 mV | +0.0146 mV | 10 % + 0.1 mV | PASS |
+| comp.offset | tt | sch | 8.526 mV | 8.525 mV | -0.00122 mV (0.0 %) | 10 % | PASS |
+| comp.offset | tt | rcx | 13.27 mV | 13.08 mV | -0.199 mV (1.5 %) | 10 % | PASS |
+| ref.snr_k8 | behav | behav | 57.15 dB | 57.39 dB | +0.243 dB (0.4 %) | 0 % + 1 dB | PASS |
+| ref.snr_k8_max | behav | behav | 57.15 dB | 57.39 dB | +0.243 dB (0.4 %) | 0 % + 1 dB | PASS |
+| ref.k8_minus_k4 | behav | behav | 8.635 dB | 8.851 dB | +0.216 dB (2.5 %) | 0 % + 1 dB | PASS |
+| ref.k8_minus_k4_max | behav | behav | 8.635 dB | 8.851 dB | +0.216 dB (2.5 %) | 0 % + 1 dB | PASS |
+| ref.delay_drop | behav | behav | 33.51 dB | 33.76 dB | +0.248 dB (0.7 %) | 0 % + 1 dB | PASS |
+| ref.early_gain | behav | behav | 5.335 dB | 5.513 dB | +0.178 dB (3.3 %) | 0 % + 1 dB | PASS |
+| ref.snr_k16 | behav | behav | 66.9 dB | 67.79 dB | +0.887 dB (1.3 %) | 0 % + 1 dB | PASS |
+
+Row verdicts (every line and cross-check of a row; the worst gating line):
+
+| row | kind | lines | worst line | margin | verdict |
+|---|---|---|---|---|---|
+| comp.tres | binding | 16/16 pass (6 gating) | ss/rcx | +0.3544 ns | PASS |
+| comp.lost | binding | 14/14 pass (6 gating) | tt/sch | +0 decisions | PASS |
+| comp.idd | binding | 13/14 pass (6 gating) | ss/rcx | +4.141 uA | PASS |
+| comp.kick | binding | 6/6 pass (6 gating) | ff/sch | +4.922 mV | PASS |
+| comp.kickvth | binding | 6/6 pass (6 gating) | ss/rcx | +0.475 mV | PASS |
+| comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +6.726 mV | PASS |
+| ref.snr_k8 | binding | 1/1 pass (1 gating) | behav/behav | +0.6473 dB | PASS |
+| ref.snr_k8_max | binding | 1/1 pass (1 gating) | behav/behav | +3.353 dB | PASS |
+| ref.k8_minus_k4 | binding | 1/1 pass (1 gating) | behav/behav | +1.635 dB | PASS |
+| ref.k8_minus_k4_max | binding | 1/1 pass (1 gating) | behav/behav | +2.365 dB | PASS |
+| ref.delay_drop | binding | 1/1 pass (1 gating) | behav/behav | +21.51 dB | PASS |
+| ref.early_gain | binding | 1/1 pass (1 gating) | behav/behav | +2.335 dB | PASS |
+| ref.snr_k16 | stretch | 1/1 pass (0 gating) | behav/behav | +1.299 dB | PASS |
+| mod.sndr | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| mod.idd | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| mod.ripple | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| mod.area | binding | 0/1 pass (1 gating) | - | - | UNMET |
+| mod.fs_spur | stretch | 0/1 pass (0 gating) | - | - | not built |
+| mod.early_gain | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.gain | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.ugf | stretch | 0/6 pass (0 gating) | - | - | not built |
+| bsw.ron_spread | stretch | 0/6 pass (0 gating) | - | - | not built |
+| bsw.thd | stretch | 0/6 pass (0 gating) | - | - | not built |
+
+Unmet list, binding figures not met (spec/unmet.md):
+- mod.sndr * *: block not built: the transistor-level modulator needs its op-amp, clock generator, path network, input switch and bias cell -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- mod.idd * *: block not built: the transistor-level modulator -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- mod.ripple * *: block not built: the transistor-level modulator (and the bias cell that sets its references) -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- mod.area * *: block not built: the layout of the whole modulator -- now: tt/rcx UNMET
+- mod.early_gain * *: block not built: the transistor-level modulator and its early-phase bench -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.gain * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+Unmet list, items of the specification not built (43, spec/unmet.md; spec/coverage.md says where each is to be built):
+- block.clkgen: not built: the 8-phase non-overlapping clock generator
+- block.opamp: not built: the shared integrator op-amp with CMFB
+- block.pathnet: not built: the switched-capacitor path network with its delta blocks
+- block.bootswitch: not built: the bootstrapped input sampling switch
+- block.bias: not built: the bias cell
+- uc2.modulator: not built: the transistor-level modulator (all its blocks but the comparator are missing)
+- uc2.sndr: not built: the modulator's SNDR bench
+- uc2.opamp_gain: not built: the op-amp's gain bench
+- uc2.idd: not built: the modulator's supply-current measurement
+- uc2.ripple: not built: the modulator's supply-ripple bench
+- uc2.area: not built: the modulator's layout
+- uc2.ugf: not built: the op-amp's loop bench
+- uc2.fs_spur: not built: the modulator's Monte Carlo bench
+- uc3.mod: not built: the transistor-level modulator's early-phase bench
+- uc4.layout: not built: the layout of the whole modulator
+- uc4.cc_caps: not built: the integrator and sampling capacitor arrays
+- uc4.dummies: not built: dummies of the modulator's arrays (the comparator's own layout has none yet)
+- uc4.guard_rings: not built: guard rings around the op-amp and the comparators in the modulator
+- uc4.shields: not built: clock lines shielded from the integrator nodes
+- uc4.drc_lvs: not built: DRC and LVS of the whole modulator
+- uc4.rcx: not built: the whole modulator's extracted netlist against every binding row
+- uc4.layout_check: not built: the Tcl layout check of guard rings and shields
+- uc5.ron: not built: the bootstrapped switch's on-resistance bench
+- uc5.thd: not built: the bootstrapped switch's THD bench
+- uc6.symbol: not built: the modulator's xschem symbol
+- uc6.lef: not built: the modulator's LEF
+- uc6.veriloga: not built: the Verilog-A model and its check against the behavioural reference
+- uc6.datasheet: not built: the modulator's datasheet
+- fault.phase_swap_lvs: not built: needs the clock generator's and the modulator's layout
+- fault.phase_swap_sndr: not built: needs the transistor-level modulator (the behavioural reference already fails ref.snr_k8 with two paths' phases swapped: reference/faults.md)
+- fault.opamp_pair_min: not built: needs the op-amp
+- fault.slow_latch: not built: on the comparator's schematic the latch devices at the minimum width 0.42 um still resolve in 0.39 ns (tt) and 0.53 ns (ss) with 10 fF per output, so the fault is to be planted with the path network's real load in the modulator; a starved tail stands in (cells/comparator/faults.md)
+- fault.cap_spacing: not built: needs the capacitor arrays
+- fault.guard_ring: not built: needs the layout check of use case 4
+- ci.central_layout: not built: the modulator's layout
+- milestone.hand_analysis: not built: the hand analysis of the first milestone
+- p2.k16: not built: the transistor-level K=16 option
+- p2.decimator: not built: the on-tile adder and decimator
+- p2.tile: not built: the top-level tile with analog pads
+- p2.mc200: not built: make mc with 200 Monte Carlo samples
+- design.fd_1v8: not built: the fully differential 1.8 V signal path with its one shared integrator op-amp (the comparator is differential at 1.8 V; the op-amp and the path network are not built)
+- ci.miss_fails: not built: nothing records a release yet; once one is cut, a listed binding line must stop passing CI (today a miss not in the unmet list fails CI, a listed one reads UNMET)
+- ci.lvs_no_black_box: not built: no check or planted fault shows that LVS black-boxes none of the project's own cells (the comparator's only subcells are the kit generator's devices)
+
+| cell | gate | status | detail |
+|---|---|---|---|
+| comparator | drc_klayout | PASS | 0 errors |
+| comparator | drc_magic | PASS | 0 errors |
+| comparator | lvs | PASS | Circuits match uniquely, no property errors |
+| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 234 R (55311 ohm), 346 C (277.5 fF), all 14 signal nets loaded |
+| comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 234 R (30344 ohm), 346 C (203.7 fF), all 14 signal nets loaded |
+| comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 234 R (41541 ohm), 346 C (222.4 fF), all 14 signal nets loaded |
+
+## Figures
+
+Every figure of every run of the full sign-off, as the bench printed it; `form` short is the bench's short form, which CI runs at the ci corners; `deck` the digest of the run's deck (deck.md5). CI's figures must equal these: to the last printed digit where its deck is the same, within the row's cross-check tolerance where it is not.
+
+| block | bench | row | corner | view | form | tier | value | deck | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 6.24264 | ac28162f17fb997aff69baf26f660aa2 | 142.7 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 11.3331 | 83ec2f910a3b810e7e7445c7d89ce9d8 | 61.2 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 6.2915 | 68393a5c389d10ffb34d8632734cf580 | 65.5 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 11.8825 | 5ea8bb9554b244ddeefb03de49c739f4 | 30.4 |
+| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 40.8375 | 88c40cbd0c162fa05bf4184a37ff011d | 46.0 |
+| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 21.8066 | d604d9e116cfb8506f344ffd4fa9cf38 | 21.2 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 40.3992 | f0076e557767f6d26599b25158ea9d68 | 46.7 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 21.1851 | 4fe1d735651d8139d63bf689bd2a78a9 | 21.7 |
+| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 42.8134 | cc27d2eb96f227745ba359e318902999 | 48.2 |
+| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 45.8592 | a832a8848c62af54d64c768cc04998fe | 48.1 |
+| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 21.0603 | 1e7d4fb65f46a2b1237ed9bd3f67fc18 | 22.2 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 47.3502 | b22869328a6b1bbca034030eb060ad0c | 47.7 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 22.3613 | c1cd8cdc6ca898177eccb65965487006 | 21.4 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 53.3704 | 89397d4cb7440254205e3d12e84fd053 | 46.2 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 25.0731 | 2fd5da273c0f0907f6a4a18a758656c4 | 21.8 |
+| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 40.7524 | cd16a4989bd7ef3155c91dd212b0d251 | 47.0 |
+| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 41.5811 | cc690e711f12d09df037331faa36e4ed | 47.0 |
+| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 21.3653 | da1c494eb3d9ae3482ec1b9df8c8a737 | 20.1 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 41.5248 | f145bee975a7afe6bf4c4a53ad68f4f3 | 56.5 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 21.349 | 0f223917ec88bae2c563aa9e060f9e00 | 23.5 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0.025 | 66631fb057f34696ae8498f78ed1cd07 | 114.5 |
+| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 4.30987 | 66631fb057f34696ae8498f78ed1cd07 | 114.5 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | 1381c3e9de6fcb647473e6cf24add549 | 37.7 |
+| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 5.07841 | 1381c3e9de6fcb647473e6cf24add549 | 37.7 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0.025 | 56b1a72e2ec582a7b041d7044b9ce859 | 112.5 |
+| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 3.11719 | 56b1a72e2ec582a7b041d7044b9ce859 | 112.5 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | a77383fab171ff4648e5333fba800325 | 36.5 |
+| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 4.04687 | a77383fab171ff4648e5333fba800325 | 36.5 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0 | ebc8325db89f45a99834f44d81c750d2 | 110.3 |
+| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 3.76037 | ebc8325db89f45a99834f44d81c750d2 | 110.3 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0 | d63fde1976ff72391d79f1142419664e | 40.2 |
+| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 4.57817 | d63fde1976ff72391d79f1142419664e | 40.2 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 3.76296 | e0b008661230672473e365da689fef61 | 139.8 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0146484 | e0b008661230672473e365da689fef61 | 139.8 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 4.57818 | c3a6fd976a649a085bff0b06b8907ac8 | 49.3 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | c3a6fd976a649a085bff0b06b8907ac8 | 49.3 |
+| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | eb9817a885097c08503004d9f848c3e4 | 71.6 |
+| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 071f03025102477e18793c1c8d29a7c2 | 28.1 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 8db64bdcc304b11bfd9308566eeee37b | 69.0 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | f0febf3558ccef64d79d33d0fab93116 | 31.0 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 0 | 52e585ba0f4c6c1a478bb486fc0fff51 | 72.7 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | ee3e08dc05fff51be3796bb06c74dd6b | 31.4 |
+| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | e87831956f3c4cf434a102da609e4f7c | 72.5 |
+| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | 1e5fb1a55077cca3deab20acbc3b0017 | 29.3 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | b648902eeacba49beaa03d911f533a3b | 73.8 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 547351d9a956a16b1556cbf480fc9f97 | 30.1 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 0 | 3dfddba9fc682106e5da7dd9872d105e | 70.5 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | 47a4a786b9339a62e3175f2e41e72b24 | 32.5 |
+| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | 9de1de8825c41e837c16363cca5b9eda | 68.8 |
+| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | 5fd8c0d1ee2c5733370bce63928173a6 | 29.0 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | 25d2ec14059e765b1cb2004cd55647ad | 114.8 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 168be614086b119fa2af6eb56d9b2465 | 47.2 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 13.2743 | f2f093ee4f716885b28e97c02e3ab984 | 493.0 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 8.52644 | 137790d2904170d188ea9b6ae18c5b83 | 201.6 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 13.0752 | e090724a9982ae7904980547b2ef2f85 | 203.0 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 8.52522 | 7409fae2ef176a4e94be581dd714d2dd | 89.0 |
+| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.476483 | bcc5264eb2e7f01549c224e95e052115 | 89.7 |
+| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.252573 | 5763c07f310400c02fa5a5473c55937a | 35.5 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.464814 | 63ea03a68caf046e8157c10bafc97f2a | 80.6 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.244012 | 740eee06c5efb2addb89b1109fa915df | 36.7 |
+| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.51876 | 0bb9d9418e9091b5759bbc7b80a010c4 | 84.5 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 1.03205 | 8aa690513b007f1b6f3132c67cd9eb33 | 83.8 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.411186 | 3133dfd6db7aa5938723e4c692c80641 | 35.7 |
+| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 0.895643 | d080abc8a3a61901069213c5766dae6c | 82.1 |
+| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.367046 | fc14157d0267393e5cdf17e5e00a8901 | 35.2 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.868341 | da392f7603bc8da8168208eb232bcdfd | 90.6 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | sch | full | full | 0.365714 | 76897f4760151c7dcb2ba98ba44c94d0 | 34.7 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 1.16274 | 05521f8e49044e0db861b755eb04e172 | 81.8 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.461217 | 2612118174f69f0e556cf3f15c7b4a5f | 35.4 |
+| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.756769 | 99f2fe77a027053fa5605c6a9dc7b681 | 86.5 |
+| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.614941 | d42aa5d7433eb5a787df5d38a65ab204 | 83.7 |
+| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.301027 | 201a0c5ade03d9b97696e43bf418a6fa | 34.4 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.63097 | d2dc75d67824ae176a8af92553e7f9f6 | 132.5 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.30916 | 0bf0acdd8ba3a5b1a1af7dab95db24ac | 50.8 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 33.5132 | cdbe608484ab3472178e402469f88822 | 105.9 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 33.7613 | 0e437d51f81c500aabee64c10c6d4453 | 1.9 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 33.5132 | 54cb1d56c96e22fe16f655222de2f15e | 261.7 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 33.7613 | b0c69182609ff9b44d0f37d54e9e68f9 | 4.3 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | 5.33467 | cdfbe480a7848b779286f3e08deac9c2 | 100.4 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | 5.51262 | 6359c56bdd1611f1975acba4c54c8f8e | 1.8 |
+| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 53a8fb9ab9b0b85e2b36999607869bb5 | 63.8 |
+| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 465a5bc31dc2ffb998c12d4ca3095c80 | 1.0 |
+| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 7cebccdfdd9e8915b5e22402e44c7dcb | 64.3 |
+| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 7cebccdfdd9e8915b5e22402e44c7dcb | 64.3 |
+| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 7cebccdfdd9e8915b5e22402e44c7dcb | 64.3 |
+| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 7cebccdfdd9e8915b5e22402e44c7dcb | 64.3 |
+| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.2 |
+| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.2 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.2 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.2 |
+
+## Short forms against full forms
+
+The figure CI gates (the short form) beside the full form's, same row, corner and view; each is held to the same limit.
+
+| bench | row | corner | view | short | full | short - full |
+|---|---|---|---|---|---|---|
+| tb_comparator_offset | comp.offset | tt | rcx | 6.24264 | 13.2743 | -7.032 (-53.0 %) |
+| tb_comparator_offset | comp.offset | tt | sch | 11.3331 | 8.52644 | +2.807 (+32.9 %) |
+| tb_comparator_offset_xc | comp.offset | tt | rcx | 6.2915 | 13.0752 | -6.784 (-51.9 %) |
+| tb_comparator_offset_xc | comp.offset | tt | sch | 11.8825 | 8.52522 | +3.357 (+39.4 %) |
+| tb_ref_delay | ref.delay_drop | behav | behav | 33.5132 | 33.5132 | +0 (+0.0 %) |
+| tb_ref_delay_xc | ref.delay_drop | behav | behav | 33.7613 | 33.7613 | +0 (+0.0 %) |
+
+## Time
+
+CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci` the runs CI makes (the ci corners, each bench in its short form), `full only` the rest of the full sign-off (the full corners, and the full forms of benches CI runs short). Gates, extraction and tests are not counted here.
+
+| block | tier | runs | CPU s | CPU min |
+|---|---|---|---|---|
+| comparator | ci | 36 | 2230 | 37.2 |
+| comparator | full only | 30 | 2349 | 39.1 |
+| reference | ci | 8 | 340 | 5.7 |
+| reference | full only | 2 | 266 | 4.4 |
+
+All runs: 5185 CPU s (86.4 CPU min).
+The full sign-off's runs (gates, extraction and 76 bench runs to do) took 965 s of wall time on 8 cores (runs/signoff_time_full.txt).
+
+## Inputs
+
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `5731eedd5e65b7dddb37e3c7446c4883`.
+
+| input | md5 | note |
+|---|---|---|
+| Makefile | 9c36acb36187d2f5a60832470bea6ae7 |  |
+| cells/comparator/bench/comparator_conditions.inc | aca3e4ed683f275ab15e5f266e66d753 |  |
+| cells/comparator/bench/comparator_core.inc | 2d7be1625c0109dc489cdc7bc8287752 |  |
+| cells/comparator/bench/comparator_harness.inc | aa233aabd2d847451eb084292c06af93 |  |
+| cells/comparator/bench/comparator_source.inc | 27ee0d8543423d07b67f2e5a62e84075 |  |
+| cells/comparator/bench/tb_comparator_idd.spice | e50272d6a8008dc12f255daa79f93a2c |  |
+| cells/comparator/bench/tb_comparator_idd_xc.spice | 7367f37d04df28ca296e3bd5d6d35ef6 |  |
+| cells/comparator/bench/tb_comparator_kick.spice | 5b489f4a8ec5553a5aec7dd01b1bb81b |  |
+| cells/comparator/bench/tb_comparator_kick_xc.spice | 9bb73669d5a035197b908401307faa6c |  |
+| cells/comparator/bench/tb_comparator_lost.spice | 09dbffbf9a891547fd6fa8ce99af1935 |  |
+| cells/comparator/bench/tb_comparator_lost_xc.spice | 82adb2ff8770f939358dc0a099b7cd44 |  |
+| cells/comparator/bench/tb_comparator_offset.spice | 5e42d0f8604e75b17f98e26117d83e80 |  |
+| cells/comparator/bench/tb_comparator_offset_xc.spice | f927fb043987dcb431973aaf281fc169 |  |
+| cells/comparator/bench/tb_comparator_tres.spice | c01aac830f93957be5c46c593c2dbb8e |  |
+| cells/comparator/bench/tb_comparator_tres_xc.spice | b160b19adc726c8b717cd32d4f6db469 |  |
+| cells/comparator/layout/comparator.tcl | 7cdffdc8f55ab746383597da01746ed2 |  |
+| cells/comparator/xschem/comparator.sch | dbb1236b4ced69c33c5ba9ae0c5696f9 |  |
+| cells/comparator/xschem/comparator.sym | 035f6720dcae30468c0c7f6070d24166 |  |
+| flow/cell.mk | f7375a61b4211f686aa6e5f336e69313 |  |
+| flow/check_conditions.tcl | 773f2ef1237aa9d01161b6e7393cca48 |  |
+| flow/check_coverage.tcl | 3a3186426ce6ecefab689018a114cb85 |  |
+| flow/check_spec.tcl | fd40cd5366fe53257a91a6052570d9a1 |  |
+| flow/datasheet.tcl | 9ac94a9c8807f03560fd5b7f9bcdc6e0 |  |
+| flow/drc.sh | e5ebd5b09b9ef2131bfb637fffa5b653 |  |
+| flow/kit.sh | 458241cf661403e935ff0521cf8a8709 |  |
+| flow/layout_lib.tcl | 4eb38797d6f899ad2121aa6b7fc34ba5 |  |
+| flow/lvs.sh | 4559caee31bf0df06752d7b43816d513 |  |
+| flow/lvs_fingers.tcl | 0724842b6e6eec16d2f687a84e2dc548 |  |
+| flow/lvs_setup.tcl | 56148a7daf4527328869d4f4992dddb4 |  |
+| flow/magic.sh | ae39c2d5d8e593e6281f056f7e3df7d3 |  |
+| flow/magic_steps.tcl | af47a3d822cffbff0903fa31b07078cc |  |
+| flow/md_table.tcl | 9b058f702f97ab387a89ca21152f37bd |  |
+| flow/mutate_layout.sh | 14bb5499fa9a51fea24a692efbacd8e9 |  |
+| flow/netlist.sh | ee9a70b3e0530bc7b034a71bb32dd407 |  |
+| flow/rcx_gate.tcl | 4df38c8c2568d0cc10ead6bd76a6b5d9 |  |
+| flow/release.tcl | ae266ab5837643516d97dae3af8c8632 |  |
+| flow/signoff_report.tcl | 1a7e46b0e8c5aa37339bbf3afebfc0d2 |  |
+| flow/sim.sh | 0d7c1abbcbfbd856034a046a576a05cf |  |
+| flow/sndr.inc | 8f9423e8833edcf66f0953772e27636e |  |
+| flow/sndr_movsum.inc | 52cf730c03da28189168c607dc2b5b0c |  |
+| reference/bench/ref_cases.inc | 8a3313d9f3fad14bb91439d850a81f83 |  |
+| reference/bench/ref_measure.inc | 23ff3c0afe1fa0abbedd05b896dff537 |  |
+| reference/bench/ref_modulator.inc | f41cde60fb5b70a10bf5b6fceafe3a33 |  |
+| reference/bench/ref_read.inc | b3586dc6500ee4c6c4b3d17c4b72fe0d |  |
+| reference/bench/ref_read_stream.inc | 05546acc3d95c7a85475311bc59b1a4e |  |
+| reference/bench/ref_run.inc | 209ef560afb0451f373252a229b485a5 |  |
+| reference/bench/tb_ref_delay.spice | 3c92fc41f172ca63777098a534172735 |  |
+| reference/bench/tb_ref_delay_xc.spice | 9aa23003cd0b40cc3fddf3b7a79bdc96 |  |
+| reference/bench/tb_ref_early.spice | 3074c379b7b7b15626d26c0a439d6570 |  |
+| reference/bench/tb_ref_early_xc.spice | c5546839a3cda89febfda2f400a1b2bd |  |
+| reference/bench/tb_ref_k16.spice | 7e8ac6d7285afb306d62a97a4e5703ff |  |
+| reference/bench/tb_ref_k16_xc.spice | 5eb6ccbe3a141c997e3b67e224d955bf |  |
+| reference/bench/tb_ref_snr.spice | e120d048c3e04812eec6b01f4e040357 |  |
+| reference/bench/tb_ref_snr_xc.spice | fdae761c1a05c54aee77377e4e90dced |  |
+| reference/kd1s_integrator.spice | 30fd3c7f2a3965cbc7542e28691b8d42 |  |
+| reference/kd1s_k16.spice | 50a613aa32728244d987730e62d7b8cd |  |
+| reference/kd1s_k4.spice | d467eea7a9a092f4953b936fc04cf816 |  |
+| reference/kd1s_k8.spice | a8279f02e3fdc2c0d397de3f3a923cc7 |  |
+| reference/kd1s_path.spice | d1e376d5c5ce1a053879fd194132b16f |  |
+| spec/spec_table.md | 60cc7c21f7277f5a3b71f68647821fd8 |  |
+| spec/unmet.md | 57ce2772df2916ed5827196a9c58225e |  |
+| kit/sky130A/libs.tech/combined/continuous/models_bjt.spice | 3b30a39c5e844d18c29922e57017b574 |  |
+| kit/sky130A/libs.tech/combined/continuous/models_capacitors.spice | 1ec7da86578bc3ae87caeb225a3de7a4 |  |
+| kit/sky130A/libs.tech/combined/continuous/models_diodes.spice | f250b62dd23022875691083c952111f2 |  |
+| kit/sky130A/libs.tech/combined/continuous/models_fet.spice | c5d4afef3389c83c08d96d8798b5179a |  |
+| kit/sky130A/libs.tech/combined/continuous/models_global.spice | 4c5bbbd7c6c149898c871be3cc995035 |  |
+| kit/sky130A/libs.tech/combined/continuous/models_resistors.spice | e5532c57da2f3b3b241644a7d95d065c |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice | 8b94304a19456f15212cb08c777276b3 |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice | 1e848cdd015da0c67878e86c7c9f55e2 |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice | d2dc7092920fc38c544d9f8af87558d8 |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice | 25bca9868e211c3bd8026ab536691f1f |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_fet_fs.spice | 3d64ceacb05caba2240d97dd8f9fb14f |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_fet_sf.spice | 45be95235baa42d7f058c30001e04afa |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice | 53f085d97bf3c6752ddff773d1eda932 |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice | 7410b788d1d6dd580eaa891f31fe5934 |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_res_high.spice | ce916be73bddaa29a9bb9ed67da76808 |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_res_low.spice | bf43f8dfb2f24bcafa18807849d23806 |  |
+| kit/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice | 1e3e2992b8581dd09dfdf55c4bb85da6 |  |
+| kit/sky130A/libs.tech/combined/corners/ff.spice | 73e6b31638abfa794e2c2649ea11d760 |  |
+| kit/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice | eed59b04af81b9024f044aefaf178f51 |  |
+| kit/sky130A/libs.tech/combined/corners/fs.spice | d036b9217e84c4e17fb084940c54b77a |  |
+| kit/sky130A/libs.tech/combined/corners/fs/specialized_cells.spice | 7ed8c3c06a237df6844145702c75c566 |  |
+| kit/sky130A/libs.tech/combined/corners/sf.spice | d58e3e0f94517b8cd52226401b4893a3 |  |
+| kit/sky130A/libs.tech/combined/corners/sf/specialized_cells.spice | feab6bd4d2a570f63020a9efc0ce9286 |  |
+| kit/sky130A/libs.tech/combined/corners/ss.spice | dde2c66711cf4ae8f423750937348c33 |  |
+| kit/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice | d5b6abc37f64c1da29ca82bf4ddf80a0 |  |
+| kit/sky130A/libs.tech/combined/corners/tt.spice | 0745308f7a6210dc41bc3c035fdd11f5 |  |
+| kit/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice | e51458010ae0af696d844cea6547d923 |  |
+| kit/sky130A/libs.tech/combined/parameters/critical.spice | bdaba2afe8e86cb52079e769f7590065 |  |
+| kit/sky130A/libs.tech/combined/parameters/montecarlo.spice | c0f6a842cb4cf6cb410a5229225f32ea |  |
+| kit/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice | f843d287a7623ba72545c271db261c52 |  |
+| kit/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice | c9dc9e02b92db35a7fc5697187bc9315 |  |
+| kit/sky130A/libs.tech/combined/rescap/res_high__cap_low.spice | ea30d898e766ecebce00a6c734b29c01 |  |
+| kit/sky130A/libs.tech/combined/rescap/res_high__cap_low__lin.spice | fa1369090b0a817ce1f87a4251525cd5 |  |
+| kit/sky130A/libs.tech/combined/rescap/res_low__cap_high.spice | a7f7b7752927f610c2dd4dda456da8be |  |
+| kit/sky130A/libs.tech/combined/rescap/res_low__cap_high__lin.spice | c68c0f4ef787d698aef0b0e9df4d8c55 |  |
+| kit/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice | e1bf7bde70f64a6386fdbf38ecc12a96 |  |
+| kit/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice | fa1369090b0a817ce1f87a4251525cd5 |  |
+| kit/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice | 97388965c9b294f8ae0951ab472d752d |  |
+| kit/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice | 58738f7b6c6a24a29a9bb002748b9808 |  |
+| kit/sky130A/libs.tech/combined/sky130.lib.spice | 9c31f657d1172b651eb57a13aa27d292 |  |
+| kit/sky130A/libs.tech/klayout/drc/sky130A_mr.drc | c7ff0eb18ff1b9712acd503224929b44 |  |
+| kit/sky130A/libs.tech/magic/sky130A.magicrc | 0ae0e20be52e909a8288452191ffb18f |  |
+| kit/sky130A/libs.tech/magic/sky130A.tech | 31387bb97a47447c251acaaf93d04d05 |  |
+| kit/sky130A/libs.tech/netgen/sky130A_setup.tcl | 98532b0fc96c92624d782e071bb14884 |  |
+| tool/ngspice | 5629733a63cbd7c4c6555d3800ff8be0 | ngspice-45 |
+| tool/magic | c9e9287b5d13decdbcb3a4951996ff34 | 8.3.629 |
+| tool/netgen | dcacb60124d976568eeb33475e8eff5d | Netgen 1.5.321 |
+| tool/klayout | 6da8af74f12d88fc07469b0721e70b7a | KLayout 0.30.8 |
+| tool/xschem | 68174c60666da64c9c453bf8f37b9c0a | XSCHEM V3.4.7 |
