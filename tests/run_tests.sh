@@ -1,10 +1,18 @@
 #!/usr/bin/env bash
-# run_tests.sh -- `make test`: the sign-off of every built block of the spec table (gates, benches at
-# every corner and view of the spec table, spec checker; the behavioural reference's benches) and
-# the tests that prove each gate can fail, each with one case just past its limit and its twin just
-# inside, and for every check over several items one case where a single item fails among passing
-# ones:
-#   - kit and bad input: a missing or unknown kit ("nokit"), unknown corner, missing files;
+# run_tests.sh -- `make test`, CI's job: the sign-off of tier ci of every built block of the spec
+# table (gates; benches at the corners of tier ci, tt, ss, ff on sch and rcx and the behavioural
+# corner, each in its short form; spec checker), the full sign-off's report (spec/signoff.md)
+# checked current and equal to this run's figures, and the tests that prove each gate can fail,
+# each with one case just past its limit and its twin just inside, and for every check over several
+# items one case where a single item fails among passing ones. Tests that simulate start in the
+# background beside the sign-off's runs (the cores are never idle while one test simulates); their
+# verdicts come before the coverage check. At the end, the CPU seconds of every ngspice run.
+#   - kit and bad input: a missing or unknown kit ("nokit"), unknown corner or tier, missing files;
+#   - tiers: CI's runs are the ci corners alone, each bench in its short form, and make's every
+#     corner in both forms; CI's tier holds tt, ss and ff as signoff corners on both views;
+#   - the report: its digest matches the current inputs, every figure CI measured is its figure
+#     (planted: an input changed or added since, one figure just past the same deck's last digit or
+#     another deck's cross-check tolerance on either side, with twins just inside; a figure missing);
 #   - conditions: every run measured at the spec table's VDD, temperature, clock, load, device
 #     section and RC extraction (flow/check_conditions.tcl), planted mismatches caught, and one
 #     run's VDD, temperature or load one step off among the block's runs;
@@ -22,7 +30,7 @@
 #     side and in the layout: a pin swap, a short, an open; rcx, spec);
 #   - RC corners: the extractions are ordered (hrhc > nom > lrlc in total R and C), and one
 #     corner's netlist missing one net's capacitance fails the sign-off alone;
-#   - the committed views and datasheet figures are the ones this run produced;
+#   - the committed views are the ones this run produced, the datasheets' figures the report's;
 #   - the repository: only the field's languages, only the specification's devices and no ideal
 #     element in a signed-off cell, one cell per file, test inputs in place, nothing generated
 #     committed;
@@ -53,21 +61,23 @@ done < <(tclsh flow/check_spec.tcl -info blocks)
 # prints gives its wall time (where CI's minutes go)
 run() {
     local name=$1 t0=$SECONDS; shift
-    if "$@" > "$T/$name.log" 2>&1; then verdict "$name" 0 $((SECONDS - t0)); else verdict "$name" 1 $((SECONDS - t0)); fi
+    if "$@" > "$T/$name.log" 2>&1; then verdict "$name" 0 "$((SECONDS - t0)) s"; else verdict "$name" 1 "$((SECONDS - t0)) s"; fi
 }
-verdict() {    # NAME RC SECONDS: count and print a test's verdict
+verdict() {    # NAME RC TIME: count and print a test's verdict
     local name=$1 rc=$2 secs=$3
     if [ "$rc" -eq 0 ]; then
-        pass=$((pass+1)); echo "PASS  $name   ($secs s)"; echo "PASS $name" >> "$T/test_results.txt"
+        pass=$((pass+1)); echo "PASS  $name   ($secs)"; echo "PASS $name" >> "$T/test_results.txt"
     else
-        fail=$((fail+1)); failed+=("$name"); echo "FAIL  $name   ($secs s; log: runs/tests/$name.log)"
+        fail=$((fail+1)); failed+=("$name"); echo "FAIL  $name   ($secs; log: runs/tests/$name.log)"
         echo "FAIL $name" >> "$T/test_results.txt"
         tail -n 15 "$T/$name.log" | sed 's/^/      | /'
     fi
 }
-# bg_start NAME CMD...: a test whose simulations need nothing the tests before it make starts at
-# once in the background, beside the sign-off's runs, so that the cores are never idle while a
-# single test simulates; bg_collect NAME waits for it and prints its verdict where it belongs
+# bg_start NAME CMD...: a test that keeps one core busy for long (a simulation, a DRC or LVS run)
+# and whose inputs no later test changes runs in the background (those that need only the
+# netlists from the start, beside the sign-off's runs), so that the cores are never idle while a
+# single test runs; bg_collect NAME waits for it and prints its verdict (all of them before the
+# CI-time and coverage checks, which read every verdict)
 declare -A BGPID
 BGORDER=()
 bg_start() {
@@ -81,7 +91,7 @@ bg_collect() {
     [ -n "${BGPID[$name]:-}" ] || { run "$name" bash -c "echo 'test $name was never started'; exit 1"; return; }
     wait "${BGPID[$name]}"
     read -r rc secs < "$T/$name.bg" || { rc=1; secs=0; }
-    verdict "$name" "$rc" "$secs (in the background)"
+    verdict "$name" "$rc" "$secs s, in the background"
 }
 # expect_fail CODE PATTERN CMD...: CMD must exit with CODE (or any non-zero for "nz") and print PATTERN
 expect_fail() {
@@ -515,9 +525,9 @@ drc_only() {
 while IFS=$'\t' read -r case rule value expect mre kre; do
     mag=$CASES/drc_edges/$case.mag
     if [ "$expect" = PASS ]; then
-        run "drc_edge_$case" expect_pass "magic PASS 0 errors; klayout PASS 0 errors" bash flow/drc.sh "$mag" "$T/drc_edges/$case"
+        bg_start "drc_edge_$case" expect_pass "magic PASS 0 errors; klayout PASS 0 errors" bash flow/drc.sh "$mag" "$T/drc_edges/$case"
     else
-        run "drc_edge_$case" drc_only "$mre" "$kre" bash flow/drc.sh "$mag" "$T/drc_edges/$case"
+        bg_start "drc_edge_$case" drc_only "$mre" "$kre" bash flow/drc.sh "$mag" "$T/drc_edges/$case"
     fi
 done < <(md "$CASES/drc_edges/edges.md" "| case |" 6)
 
@@ -531,14 +541,14 @@ for c in $CELLS; do
         set -- $args
         case $gate in
         drc)
-            run "$name" expect_fail 1 "$expect" bash flow/drc.sh "$CASES/$fixture" "$out" "runs/$c/layout" ;;
+            bg_start "$name" expect_fail 1 "$expect" bash flow/drc.sh "$CASES/$fixture" "$out" "runs/$c/layout" ;;
         lvs)
             run "${name}_fresh" fresh "$CASES/$fixture" "$N/$c.spice" "$planted"
             run "$name" expect_fail 1 "$expect" bash flow/lvs.sh "runs/$c/lvs/$c.spice" "$CASES/$fixture" "$c" "$out" ;;
         lvs_layout)
             # the generated layout copied and changed by flow/mutate_layout.sh (args: the mutation),
             # extracted, and compared with the design's own schematic netlist
-            run "$name" expect_fail 1 "$expect" bash -c "
+            bg_start "$name" expect_fail 1 "$expect" bash -c "
                 bash flow/mutate_layout.sh runs/$c/layout '$out/layout' $args &&
                 bash flow/magic.sh lvs MAG='$out/layout/$c.mag' OUTDIR='$out/lvs' &&
                 bash flow/lvs.sh '$out/lvs/$c.spice' '$N/$c.spice' $c '$out/lvs'" ;;
@@ -567,7 +577,7 @@ done
 # layout fault's FAIL comes from the fault, not from the copy)
 for c in $LAYCELLS; do
     grep -q '| lvs_layout |' "${FOLDER[$c]}/faults.md" || continue
-    run "${c}_lvs_layout_twin" expect_pass "lvs $c: PASS" bash -c "
+    bg_start "${c}_lvs_layout_twin" expect_pass "lvs $c: PASS" bash -c "
         bash flow/mutate_layout.sh runs/$c/layout '$T/faults/$c/twin/layout' none &&
         bash flow/magic.sh lvs MAG='$T/faults/$c/twin/layout/$c.mag' OUTDIR='$T/faults/$c/twin/lvs' &&
         bash flow/lvs.sh '$T/faults/$c/twin/lvs/$c.spice' 'runs/$c/netlist/$c.spice' $c '$T/faults/$c/twin/lvs'"
@@ -683,9 +693,10 @@ for s in "past 1.021 FAIL" "twin 1.019 PASS" "past_down 0.979 FAIL" "twin_down 0
             $(declare -f report_scaled); REP='$REP'; report_scaled other_$1 tb_comparator_idd comp.idd tt rcx full $2 0000 && tclsh flow/signoff_report.tcl check -report '$REP/other_$1.md'"
     fi
 done
-# a short form's figure (comp.offset tt sch, 5 samples) changed: CI's short runs are held too
+# a short form's figure (comp.offset tt sch, 5 samples) 20 % off, beyond the row's 10 % cross-check
+# tolerance as well as the last digit: CI's short runs are held to the report too
 run signoff_report_catches_short_figure expect_fail 1 'comp.offset tt sch short: CI' bash -c "
-    $(declare -f report_scaled); REP='$REP'; report_scaled short tb_comparator_offset comp.offset tt sch short 1.001 && tclsh flow/signoff_report.tcl check -report '$REP/short.md'"
+    $(declare -f report_scaled); REP='$REP'; report_scaled short tb_comparator_offset comp.offset tt sch short 1.2 && tclsh flow/signoff_report.tcl check -report '$REP/short.md'"
 run signoff_report_catches_missing_figure expect_fail 1 'tb_comparator_kick comp.kick ff rcx full: not in the report' bash -c "
     $(declare -f report_plant); REP='$REP'; report_plant missing '/^| comparator | tb_comparator_kick | comp.kick | ff | rcx | full |/d' &&
     tclsh flow/signoff_report.tcl check -report '$REP/missing.md'"

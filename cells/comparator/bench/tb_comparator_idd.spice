@@ -31,7 +31,10 @@ let vup = 1
 let vdn = 1
 let vth = 0
 * ---- step 1: threshold
-tran 50p 1.2u
+* maximum step 100 ps: a ramp is read only through its decisions (the sign each edge leaves held);
+* ngspice's error control still refines every edge and regeneration, and the timed analyses keep
+* their 5 ps or 10 ps (50 ps here before: twice the time; a threshold may land a grid step away)
+tran 100p 1.2u
 let vod = v(outp) - v(outn)
 let tup = -1
 let tdn = -1

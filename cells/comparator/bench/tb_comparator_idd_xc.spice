@@ -44,7 +44,9 @@ while ib lt 2
     let pre = pp * vbig - xin
     alter vx dc = $&xin
     alter @vpre[pwl] = [ 0 $&pre 9n $&pre 9.05n 0 200n 0 ]
-    tran 10p 25n
+    * maximum step 50 ps: a bisection trial is read only through the decision it holds (10 ps here
+    * before: three times as long; a bracket may end a step away); the timed analyses keep their step
+    tran 50p 25n
     let vodx = v(outp) - v(outn)
     let d1x = 0
     let d2x = 0

@@ -70,7 +70,10 @@ while (s1_pass lt 2) and (thok eq 0)
   end
   setplot const
   destroy all
-  tran 50p $&s1_end
+  * maximum step 100 ps: a ramp is read only through its decisions (the sign each edge leaves held);
+  * ngspice's error control still refines every edge and regeneration, and the timed analyses keep
+  * their 5 ps or 10 ps (50 ps here before: twice the time; a threshold may land a grid step away)
+  tran 100p $&s1_end
   let vod1 = v(outp) - v(outn)
   let vod2 = v(outp2) - v(outn2)
   * impossible values first: a failed .meas then shows

@@ -56,7 +56,9 @@ while ib lt 2
     alter vx2 dc = $&x2
     alter @vpre[pwl] = [ 0 $&pre1 9n $&pre1 9.05n 0 30n 0 ]
     alter @vpre2[pwl] = [ 0 $&pre2 9n $&pre2 9.05n 0 30n 0 ]
-    tran 10p 25n
+    * maximum step 50 ps: a bisection trial is read only through the decision it holds (10 ps here
+    * before: three times as long; a bracket may end a step away); the timed analyses keep their step
+    tran 50p 25n
     let vo1 = v(outp) - v(outn)
     let vo2 = v(outp2) - v(outn2)
     let p1 = 0

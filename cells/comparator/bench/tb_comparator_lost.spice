@@ -72,7 +72,10 @@ while ic lt ncm
   alter vth dc = 0
   setplot const
   destroy all
-  tran 50p 320n
+  * maximum step 100 ps: a ramp is read only through its decisions (the sign each edge leaves held);
+  * ngspice's error control still refines every edge and regeneration, and the timed analyses keep
+  * their 5 ps or 10 ps (50 ps here before: twice the time; a threshold may land a grid step away)
+  tran 100p 320n
   meas tran cvp avg v(inp)
   meas tran cvn avg v(inn)
   let cvm = (cvp + cvn) / 2
@@ -105,7 +108,10 @@ while ic lt ncm
   alter @vramp[pwl] = [ 0 $&pre 9n $&pre 10n $&r0 $&k_t1 $&r1 $&k_t2 $&r0 ]
   setplot const
   destroy all
-  tran 50p $&k_t2
+  * maximum step 100 ps: a ramp is read only through its decisions (the sign each edge leaves held);
+  * ngspice's error control still refines every edge and regeneration, and the timed analyses keep
+  * their 5 ps or 10 ps (50 ps here before: twice the time; a threshold may land a grid step away)
+  tran 100p $&k_t2
   meas tran cvp avg v(inp)
   meas tran cvn avg v(inn)
   let cvm = (cvp + cvn) / 2

@@ -25,7 +25,9 @@ let k = 0
 let ok = 0
 while k < n
   mc_source
-  tran 50p 0.8u
+  * maximum step 100 ps: the ramp is read only through its decisions (the sign each edge leaves
+  * held), and ngspice's error control still refines every edge (50 ps here before: twice the time)
+  tran 100p 0.8u
   let vod = v(outp) - v(outn)
   * impossible values first: a failed .meas then shows instead of leaving the last sample's
   let tup = -1

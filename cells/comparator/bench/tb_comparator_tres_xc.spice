@@ -77,7 +77,9 @@ while ic lt ncm
       alter @vpre[pwl] = [ 0 $&pre 9n $&pre 9.05n 0 30n 0 ]
       setplot const
       destroy all
-      tran 10p 25n
+      * maximum step 50 ps: a bisection trial is read only through the decision it holds (10 ps here
+      * before: three times as long; a bracket may end a step away); the timed analyses keep their step
+      tran 50p 25n
       meas tran cvp avg v(inp)
       meas tran cvn avg v(inn)
       let cvm = (cvp + cvn) / 2

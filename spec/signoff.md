@@ -13,17 +13,17 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 |---|---|---|---|---|---|---|
 | comp.tres | tt | sch | 0.301 ns | <= 1.25 ns | +0.949 ns (75.9 %) | PASS |
 | comp.tres | tt | rcx | 0.6149 ns | <= 1.25 ns | +0.6351 ns (50.8 %) | PASS |
-| comp.tres | ss | sch | 0.367 ns | <= 1.25 ns | +0.883 ns (70.6 %) | PASS |
+| comp.tres | ss | sch | 0.3686 ns | <= 1.25 ns | +0.8814 ns (70.5 %) | PASS |
 | comp.tres | ss | rcx | 0.8956 ns | <= 1.25 ns | +0.3544 ns (28.3 %) | PASS |
-| comp.tres | ff | sch | 0.2526 ns | <= 1.25 ns | +0.9974 ns (79.8 %) | PASS |
-| comp.tres | ff | rcx | 0.4765 ns | <= 1.25 ns | +0.7735 ns (61.9 %) | PASS |
-| comp.tres | ss_125C_1v71 | sch | 0.3657 ns | <= 1.25 ns | +0.8843 ns (70.7 %) | PASS |
+| comp.tres | ff | sch | 0.2535 ns | <= 1.25 ns | +0.9965 ns (79.7 %) | PASS |
+| comp.tres | ff | rcx | 0.4767 ns | <= 1.25 ns | +0.7733 ns (61.9 %) | PASS |
+| comp.tres | ss_125C_1v71 | sch | 0.3669 ns | <= 1.25 ns | +0.8831 ns (70.6 %) | PASS |
 | comp.tres | ss_125C_1v71 | rcx | 0.8683 ns | <= 1.25 ns | +0.3817 ns (30.5 %) | PASS |
 | comp.tres | ff_n40C_1v89 | sch | 0.244 ns | <= 1.25 ns | +1.006 ns (80.5 %) | PASS |
 | comp.tres | ff_n40C_1v89 | rcx | 0.4648 ns | <= 1.25 ns | +0.7852 ns (62.8 %) | PASS |
 | comp.tres | ss_n40C_1v71 | sch | 0.4612 ns | <= 1.25 ns | +0.7888 ns (63.1 %) | PASS |
-| comp.tres | ss_n40C_1v71 | rcx | 1.163 ns | <= 1.25 ns | +0.08726 ns (7.0 %) | PASS |
-| comp.tres | fs_n40C_1v71 | sch | 0.4112 ns | <= 1.25 ns | +0.8388 ns (67.1 %) | PASS |
+| comp.tres | ss_n40C_1v71 | rcx | 1.172 ns | <= 1.25 ns | +0.07787 ns (6.2 %) | PASS |
+| comp.tres | fs_n40C_1v71 | sch | 0.4128 ns | <= 1.25 ns | +0.8372 ns (67.0 %) | PASS |
 | comp.tres | fs_n40C_1v71 | rcx | 1.032 ns | <= 1.25 ns | +0.218 ns (17.4 %) | PASS |
 | comp.tres | ss_rcnom | rcx | 0.7568 ns | <= 1.25 ns | +0.4932 ns (39.5 %) | PASS |
 | comp.tres | ff_rcnom | rcx | 0.5188 ns | <= 1.25 ns | +0.7312 ns (58.5 %) | PASS |
@@ -50,7 +50,7 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 | comp.idd | ss_125C_1v71 | sch | 22.36 uA | <= 50 uA | +27.64 uA (55.3 %) | PASS |
 | comp.idd | ss_125C_1v71 | rcx | 47.35 uA | <= 50 uA | +2.65 uA (5.3 %) | PASS |
 | comp.idd | ff_n40C_1v89 | sch | 21.19 uA | <= 50 uA | +28.81 uA (57.6 %) | PASS |
-| comp.idd | ff_n40C_1v89 | rcx | 40.4 uA | <= 50 uA | +9.601 uA (19.2 %) | PASS |
+| comp.idd | ff_n40C_1v89 | rcx | 40.4 uA | <= 50 uA | +9.599 uA (19.2 %) | PASS |
 | comp.idd | ss_125C_1v89 | sch | 25.07 uA | <= 50 uA | +24.93 uA (49.9 %) | PASS |
 | comp.idd | ss_125C_1v89 | rcx | 53.37 uA | <= 50 uA | -3.37 uA (-6.7 %) | MISS (stretch) |
 | comp.idd | ss_rcnom | rcx | 40.75 uA | <= 50 uA | +9.248 uA (18.5 %) | PASS |
@@ -133,7 +133,7 @@ RC-corner shift on the R+C view (corner extraction against nominal, same devices
 |---|---|---|---|---|---|
 | comp.tres | ss | hrhc | 0.8956 ns | 0.7568 ns | +0.1389 ns (+18.4 %) |
 | comp.idd | ss | hrhc | 45.86 uA | 40.75 uA | +5.107 uA (+12.5 %) |
-| comp.tres | ff | lrlc | 0.4765 ns | 0.5188 ns | -0.04228 ns (-8.1 %) |
+| comp.tres | ff | lrlc | 0.4767 ns | 0.5188 ns | -0.04204 ns (-8.1 %) |
 | comp.idd | ff | lrlc | 40.84 uA | 42.81 uA | -1.976 uA (-4.6 %) |
 
 Cross-checks (second bench against the row's bench):
@@ -141,13 +141,13 @@ Cross-checks (second bench against the row's bench):
 | row | corner | view | first | second | difference | tol | status |
 |---|---|---|---|---|---|---|---|
 | comp.tres | tt | sch | 0.301 ns | 0.3092 ns | +0.00813 ns (2.7 %) | 10 % | PASS |
-| comp.tres | tt | rcx | 0.6149 ns | 0.631 ns | +0.016 ns (2.6 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 0.6149 ns | 0.6314 ns | +0.0164 ns (2.7 %) | 10 % | PASS |
 | comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
 | comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
 | comp.idd | tt | sch | 21.37 uA | 21.35 uA | -0.0163 uA (0.1 %) | 2 % | PASS |
-| comp.idd | tt | rcx | 41.58 uA | 41.52 uA | -0.0563 uA (0.1 %) | 2 % | PASS |
+| comp.idd | tt | rcx | 41.58 uA | 41.52 uA | -0.0562 uA (0.1 %) | 2 % | PASS |
 | comp.kick | tt | sch | 4.578 mV | 4.578 mV | +1e-05 mV (0.0 %) | 10 % | PASS |
-| comp.kick | tt | rcx | 3.76 mV | 3.763 mV | +0.00259 mV (0.1 %) | 10 % | PASS |
+| comp.kick | tt | rcx | 3.76 mV | 3.763 mV | +0.00262 mV (0.1 %) | 10 % | PASS |
 | comp.kickvth | tt | sch | 0 mV | 0 mV | +0 mV | 10 % + 0.1 mV | PASS |
 | comp.kickvth | tt | rcx | 0 mV | 0.01465 mV | +0.0146 mV | 10 % + 0.1 mV | PASS |
 | comp.offset | tt | sch | 8.526 mV | 8.525 mV | -0.00122 mV (0.0 %) | 10 % | PASS |
@@ -255,96 +255,96 @@ Every figure of every run of the full sign-off, as the bench printed it; `form` 
 
 | block | bench | row | corner | view | form | tier | value | deck | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 6.24264 | ac28162f17fb997aff69baf26f660aa2 | 142.7 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 11.3331 | 83ec2f910a3b810e7e7445c7d89ce9d8 | 61.2 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 6.2915 | 68393a5c389d10ffb34d8632734cf580 | 65.5 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 11.8825 | 5ea8bb9554b244ddeefb03de49c739f4 | 30.4 |
-| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 40.8375 | 88c40cbd0c162fa05bf4184a37ff011d | 46.0 |
-| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 21.8066 | d604d9e116cfb8506f344ffd4fa9cf38 | 21.2 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 40.3992 | f0076e557767f6d26599b25158ea9d68 | 46.7 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 21.1851 | 4fe1d735651d8139d63bf689bd2a78a9 | 21.7 |
-| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 42.8134 | cc27d2eb96f227745ba359e318902999 | 48.2 |
-| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 45.8592 | a832a8848c62af54d64c768cc04998fe | 48.1 |
-| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 21.0603 | 1e7d4fb65f46a2b1237ed9bd3f67fc18 | 22.2 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 47.3502 | b22869328a6b1bbca034030eb060ad0c | 47.7 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 22.3613 | c1cd8cdc6ca898177eccb65965487006 | 21.4 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 53.3704 | 89397d4cb7440254205e3d12e84fd053 | 46.2 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 25.0731 | 2fd5da273c0f0907f6a4a18a758656c4 | 21.8 |
-| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 40.7524 | cd16a4989bd7ef3155c91dd212b0d251 | 47.0 |
-| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 41.5811 | cc690e711f12d09df037331faa36e4ed | 47.0 |
-| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 21.3653 | da1c494eb3d9ae3482ec1b9df8c8a737 | 20.1 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 41.5248 | f145bee975a7afe6bf4c4a53ad68f4f3 | 56.5 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 21.349 | 0f223917ec88bae2c563aa9e060f9e00 | 23.5 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0.025 | 66631fb057f34696ae8498f78ed1cd07 | 114.5 |
-| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 4.30987 | 66631fb057f34696ae8498f78ed1cd07 | 114.5 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | 1381c3e9de6fcb647473e6cf24add549 | 37.7 |
-| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 5.07841 | 1381c3e9de6fcb647473e6cf24add549 | 37.7 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0.025 | 56b1a72e2ec582a7b041d7044b9ce859 | 112.5 |
-| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 3.11719 | 56b1a72e2ec582a7b041d7044b9ce859 | 112.5 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | a77383fab171ff4648e5333fba800325 | 36.5 |
-| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 4.04687 | a77383fab171ff4648e5333fba800325 | 36.5 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0 | ebc8325db89f45a99834f44d81c750d2 | 110.3 |
-| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 3.76037 | ebc8325db89f45a99834f44d81c750d2 | 110.3 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0 | d63fde1976ff72391d79f1142419664e | 40.2 |
-| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 4.57817 | d63fde1976ff72391d79f1142419664e | 40.2 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 3.76296 | e0b008661230672473e365da689fef61 | 139.8 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0146484 | e0b008661230672473e365da689fef61 | 139.8 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 4.57818 | c3a6fd976a649a085bff0b06b8907ac8 | 49.3 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | c3a6fd976a649a085bff0b06b8907ac8 | 49.3 |
-| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | eb9817a885097c08503004d9f848c3e4 | 71.6 |
-| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 071f03025102477e18793c1c8d29a7c2 | 28.1 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 8db64bdcc304b11bfd9308566eeee37b | 69.0 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | f0febf3558ccef64d79d33d0fab93116 | 31.0 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 0 | 52e585ba0f4c6c1a478bb486fc0fff51 | 72.7 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | ee3e08dc05fff51be3796bb06c74dd6b | 31.4 |
-| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | e87831956f3c4cf434a102da609e4f7c | 72.5 |
-| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | 1e5fb1a55077cca3deab20acbc3b0017 | 29.3 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | b648902eeacba49beaa03d911f533a3b | 73.8 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 547351d9a956a16b1556cbf480fc9f97 | 30.1 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 0 | 3dfddba9fc682106e5da7dd9872d105e | 70.5 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | 47a4a786b9339a62e3175f2e41e72b24 | 32.5 |
-| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | 9de1de8825c41e837c16363cca5b9eda | 68.8 |
-| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | 5fd8c0d1ee2c5733370bce63928173a6 | 29.0 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | 25d2ec14059e765b1cb2004cd55647ad | 114.8 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 168be614086b119fa2af6eb56d9b2465 | 47.2 |
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 13.2743 | f2f093ee4f716885b28e97c02e3ab984 | 493.0 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 8.52644 | 137790d2904170d188ea9b6ae18c5b83 | 201.6 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 13.0752 | e090724a9982ae7904980547b2ef2f85 | 203.0 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 8.52522 | 7409fae2ef176a4e94be581dd714d2dd | 89.0 |
-| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.476483 | bcc5264eb2e7f01549c224e95e052115 | 89.7 |
-| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.252573 | 5763c07f310400c02fa5a5473c55937a | 35.5 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.464814 | 63ea03a68caf046e8157c10bafc97f2a | 80.6 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.244012 | 740eee06c5efb2addb89b1109fa915df | 36.7 |
-| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.51876 | 0bb9d9418e9091b5759bbc7b80a010c4 | 84.5 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 1.03205 | 8aa690513b007f1b6f3132c67cd9eb33 | 83.8 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.411186 | 3133dfd6db7aa5938723e4c692c80641 | 35.7 |
-| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 0.895643 | d080abc8a3a61901069213c5766dae6c | 82.1 |
-| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.367046 | fc14157d0267393e5cdf17e5e00a8901 | 35.2 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.868341 | da392f7603bc8da8168208eb232bcdfd | 90.6 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | sch | full | full | 0.365714 | 76897f4760151c7dcb2ba98ba44c94d0 | 34.7 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 1.16274 | 05521f8e49044e0db861b755eb04e172 | 81.8 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.461217 | 2612118174f69f0e556cf3f15c7b4a5f | 35.4 |
-| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.756769 | 99f2fe77a027053fa5605c6a9dc7b681 | 86.5 |
-| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.614941 | d42aa5d7433eb5a787df5d38a65ab204 | 83.7 |
-| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.301027 | 201a0c5ade03d9b97696e43bf418a6fa | 34.4 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.63097 | d2dc75d67824ae176a8af92553e7f9f6 | 132.5 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.30916 | 0bf0acdd8ba3a5b1a1af7dab95db24ac | 50.8 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 33.5132 | cdbe608484ab3472178e402469f88822 | 105.9 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 33.7613 | 0e437d51f81c500aabee64c10c6d4453 | 1.9 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 33.5132 | 54cb1d56c96e22fe16f655222de2f15e | 261.7 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 6.24264 | ca5c9dae8d58d63965875fce2d89853e | 43.6 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 11.3331 | c6ddf7425ede15c6673d40a4256e803f | 20.1 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 6.2915 | 978a6b999067bd278a90e8560b8097b6 | 57.9 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 11.8825 | b9776b795512fe68c9e9ced84cca8e7a | 19.2 |
+| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 40.8375 | fb93ee27140155b30769f2fd35cd37da | 35.3 |
+| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 21.8066 | 1069b57cd093104517f439a17a117e97 | 12.7 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 40.4012 | a612e424ef62750d9bbd173bf113369e | 34.1 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 21.1851 | 895348ba93d4d13613c0c00692608f95 | 13.0 |
+| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 42.8132 | dd89e0cb4095a2acaad79748fe12b079 | 36.3 |
+| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 45.8592 | 41eec388b6fe6ac29df88fdb7a5963ac | 33.4 |
+| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 21.0603 | 638c2b65bdb0faaf9fdb033fb8e27c53 | 11.5 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 47.3502 | e36ef9cdfaca75d9335882737655a9c2 | 36.0 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 22.3613 | 0830205d20b8a2b57c1323420e48c255 | 12.4 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 53.3704 | 321e15bc66bd43f51cfc21d3d35b2294 | 39.8 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 25.0731 | 35ea6facaf156e6606721a4c87d14942 | 13.5 |
+| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 40.7524 | 872280fde6a16ccbe380e60497519422 | 31.5 |
+| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 41.5811 | 0c47c91d1cbfb8aaa4ce08f00e5b16ca | 36.4 |
+| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 21.3653 | 8d03b81fe5eb20b112a6c1d8d2f9a03a | 13.3 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 41.5249 | a4fee48abff973b7c5cf641243990fb6 | 24.6 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 21.349 | 119864c3cabc98184167a64bbcb104e2 | 8.9 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0.025 | da5aad31c4e7c4f30e24a381d7ac4860 | 57.6 |
+| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 4.30987 | da5aad31c4e7c4f30e24a381d7ac4860 | 57.6 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | f1c06cf569c1c0cf7d96d99d6908a7d3 | 20.5 |
+| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 5.07841 | f1c06cf569c1c0cf7d96d99d6908a7d3 | 20.5 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0.025 | 8785001851c924093ca041181ca21a1b | 53.5 |
+| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 3.11719 | 8785001851c924093ca041181ca21a1b | 53.5 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 39a86f0e1b189444ff724276d767582a | 21.9 |
+| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 4.04687 | 39a86f0e1b189444ff724276d767582a | 21.9 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0 | c8fbd29cd326f00ee1d5d0182b1b8bf5 | 57.9 |
+| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 3.76037 | c8fbd29cd326f00ee1d5d0182b1b8bf5 | 57.9 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0 | bcdaafdc9cd858ca4298f16baf481ac6 | 23.9 |
+| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 4.57817 | bcdaafdc9cd858ca4298f16baf481ac6 | 23.9 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 3.76299 | 171d2efde114a2bcc83eabbc974578f5 | 53.2 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0146484 | 171d2efde114a2bcc83eabbc974578f5 | 53.2 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 4.57818 | 46e3323a55ca7ed1e96062ff5139a1ba | 24.9 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | 46e3323a55ca7ed1e96062ff5139a1ba | 24.9 |
+| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 5fe8f1802600a05eca968792475d931f | 50.2 |
+| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 611a35914311a569c5200c04470b6038 | 21.0 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 1e71c4bdc15c2c15ab996df6a31e3bc6 | 55.4 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | 5cfe85d9b825820dcad7aa663eccfed1 | 17.4 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 0 | ce137876ca4a7cc342dca9b48e3873d4 | 53.2 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 165987ba75ecbba0c634c13c8ee575f3 | 17.6 |
+| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | ff406d9807258b05f1b6fd3ab915e580 | 52.9 |
+| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | bd95aee96db6d5c604f70c3b16164417 | 18.9 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | 0c07ec6022dd12ab814af1b54690b989 | 50.9 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 6089b186d5d432e76133af0b9ba20b65 | 16.0 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 0 | d8945425c0e5ab491223ced5ee43f018 | 54.4 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | fefe842d64886ffa7acab09049ef31f1 | 19.2 |
+| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | bcba653ff9385b5d8ac173404a3ca455 | 52.6 |
+| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | e001b4a4a2d4d69f64b43c2bab716022 | 20.1 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | d9acdd90da74d2833f726c4aaef5ee5f | 44.3 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 24ae2bd795e7a6d3f642bfc57754660d | 20.0 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 13.2743 | fcc2e8444b719bfc27cd8d6af4acb134 | 123.3 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 8.52644 | 8d114bedb90e245ec8c400d0799f016b | 46.6 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 13.0752 | a0e3d1cdbabdab618da81ecabc25bfca | 173.6 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 8.52522 | 47501a136b10713cccc45f8f88edb82a | 73.4 |
+| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.476724 | d90f2511db8e1e504a8cc16b11d39ed0 | 41.9 |
+| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.253549 | f928544075974e36e05212c0bccd9617 | 20.7 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.464814 | cef4b2837e16827180dd853b765ee1de | 55.7 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.244012 | a2eb7555f808a5263044a34516dde44f | 22.1 |
+| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.51876 | bbbe4fc6c5828abf8529949f35198b1e | 51.6 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 1.03205 | d240b88f23874fb36d3d8b1593b967c2 | 44.7 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.41282 | 544b691b4dfb0fd7bef8882b3d49f604 | 18.6 |
+| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 0.895643 | 00e59d2912c7c7cfe4f3317f83b7d775 | 52.5 |
+| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.368558 | d7724ada3feb39ecb527247ab8bc0df3 | 21.7 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.868341 | 12b18b13047ec9a9c2a134e3986e6377 | 46.5 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | sch | full | full | 0.366916 | 001068e01489f8d27b775ef87df046d3 | 17.9 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 1.17213 | 8867a33c8a40e0084e850e8d332c716e | 48.6 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.461217 | 3478a97bfac58f744a42844a8e5e32e2 | 20.2 |
+| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.756769 | 44df22337ad8ce9d7dd5c5647aa90722 | 45.8 |
+| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.614941 | b8d76066f89d5b933e7304ceab3cbd92 | 45.3 |
+| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.301027 | 5f412aa8fe64fc76a9f36512f5a0f5ea | 20.7 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.63139 | 483d6cbf61025eb324b7ed4a75892883 | 42.6 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.30916 | 71948ec9b27b7931acf645c2ef8972b6 | 25.1 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 33.5132 | cdbe608484ab3472178e402469f88822 | 109.6 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 33.7613 | 0e437d51f81c500aabee64c10c6d4453 | 2.0 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 33.5132 | 54cb1d56c96e22fe16f655222de2f15e | 261.8 |
 | reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 33.7613 | b0c69182609ff9b44d0f37d54e9e68f9 | 4.3 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | 5.33467 | cdfbe480a7848b779286f3e08deac9c2 | 100.4 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | 5.51262 | 6359c56bdd1611f1975acba4c54c8f8e | 1.8 |
-| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 53a8fb9ab9b0b85e2b36999607869bb5 | 63.8 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | 5.33467 | cdfbe480a7848b779286f3e08deac9c2 | 103.5 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | 5.51262 | 6359c56bdd1611f1975acba4c54c8f8e | 1.7 |
+| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 53a8fb9ab9b0b85e2b36999607869bb5 | 65.7 |
 | reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 465a5bc31dc2ffb998c12d4ca3095c80 | 1.0 |
 | reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 7cebccdfdd9e8915b5e22402e44c7dcb | 64.3 |
 | reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 7cebccdfdd9e8915b5e22402e44c7dcb | 64.3 |
 | reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 7cebccdfdd9e8915b5e22402e44c7dcb | 64.3 |
 | reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 7cebccdfdd9e8915b5e22402e44c7dcb | 64.3 |
-| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.2 |
-| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.2 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.2 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.2 |
+| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.3 |
+| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.3 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.3 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | 4a1ed6fa3ef0ddfc52880a1edafc34dc | 1.3 |
 
 ## Short forms against full forms
 
@@ -365,17 +365,17 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 
 | block | tier | runs | CPU s | CPU min |
 |---|---|---|---|---|
-| comparator | ci | 36 | 2230 | 37.2 |
-| comparator | full only | 30 | 2349 | 39.1 |
-| reference | ci | 8 | 340 | 5.7 |
+| comparator | ci | 36 | 1181 | 19.7 |
+| comparator | full only | 30 | 1289 | 21.5 |
+| reference | ci | 8 | 349 | 5.8 |
 | reference | full only | 2 | 266 | 4.4 |
 
-All runs: 5185 CPU s (86.4 CPU min).
-The full sign-off's runs (gates, extraction and 76 bench runs to do) took 965 s of wall time on 8 cores (runs/signoff_time_full.txt).
+All runs: 3085 CPU s (51.4 CPU min).
+The full sign-off's runs (gates, extraction and 66 bench runs to do) took 421 s of wall time on 6 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `5731eedd5e65b7dddb37e3c7446c4883`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `97eaafd28de1818c0b6769fdf9ad7228`.
 
 | input | md5 | note |
 |---|---|---|
@@ -384,20 +384,20 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | cells/comparator/bench/comparator_core.inc | 2d7be1625c0109dc489cdc7bc8287752 |  |
 | cells/comparator/bench/comparator_harness.inc | aa233aabd2d847451eb084292c06af93 |  |
 | cells/comparator/bench/comparator_source.inc | 27ee0d8543423d07b67f2e5a62e84075 |  |
-| cells/comparator/bench/tb_comparator_idd.spice | e50272d6a8008dc12f255daa79f93a2c |  |
-| cells/comparator/bench/tb_comparator_idd_xc.spice | 7367f37d04df28ca296e3bd5d6d35ef6 |  |
-| cells/comparator/bench/tb_comparator_kick.spice | 5b489f4a8ec5553a5aec7dd01b1bb81b |  |
-| cells/comparator/bench/tb_comparator_kick_xc.spice | 9bb73669d5a035197b908401307faa6c |  |
-| cells/comparator/bench/tb_comparator_lost.spice | 09dbffbf9a891547fd6fa8ce99af1935 |  |
-| cells/comparator/bench/tb_comparator_lost_xc.spice | 82adb2ff8770f939358dc0a099b7cd44 |  |
-| cells/comparator/bench/tb_comparator_offset.spice | 5e42d0f8604e75b17f98e26117d83e80 |  |
-| cells/comparator/bench/tb_comparator_offset_xc.spice | f927fb043987dcb431973aaf281fc169 |  |
-| cells/comparator/bench/tb_comparator_tres.spice | c01aac830f93957be5c46c593c2dbb8e |  |
-| cells/comparator/bench/tb_comparator_tres_xc.spice | b160b19adc726c8b717cd32d4f6db469 |  |
+| cells/comparator/bench/tb_comparator_idd.spice | 16a6d2e8d5b905871ae692590f55163b |  |
+| cells/comparator/bench/tb_comparator_idd_xc.spice | 9484a633a07445ccd025ad07d6ca87ed |  |
+| cells/comparator/bench/tb_comparator_kick.spice | 4f33ca50f4541734238af336b0ad75f6 |  |
+| cells/comparator/bench/tb_comparator_kick_xc.spice | 868515a123486e334065b0df86d92e6a |  |
+| cells/comparator/bench/tb_comparator_lost.spice | 1113edeb96baf09fc1e8e16481a66f6d |  |
+| cells/comparator/bench/tb_comparator_lost_xc.spice | 6734a0117e1e99b088d58341999c3383 |  |
+| cells/comparator/bench/tb_comparator_offset.spice | 099d2287dba09b25907fbc28ce316046 |  |
+| cells/comparator/bench/tb_comparator_offset_xc.spice | fd500a60e72480d303e3e1c638dee84e |  |
+| cells/comparator/bench/tb_comparator_tres.spice | 28d6d5b7ba32be1b287faeb281fec094 |  |
+| cells/comparator/bench/tb_comparator_tres_xc.spice | d735d0e5589109c0895089f00aac0b33 |  |
 | cells/comparator/layout/comparator.tcl | 7cdffdc8f55ab746383597da01746ed2 |  |
 | cells/comparator/xschem/comparator.sch | dbb1236b4ced69c33c5ba9ae0c5696f9 |  |
 | cells/comparator/xschem/comparator.sym | 035f6720dcae30468c0c7f6070d24166 |  |
-| flow/cell.mk | f7375a61b4211f686aa6e5f336e69313 |  |
+| flow/cell.mk | e668d2070c4783517d6c911e9d566a97 |  |
 | flow/check_conditions.tcl | 773f2ef1237aa9d01161b6e7393cca48 |  |
 | flow/check_coverage.tcl | 3a3186426ce6ecefab689018a114cb85 |  |
 | flow/check_spec.tcl | fd40cd5366fe53257a91a6052570d9a1 |  |
@@ -416,7 +416,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/rcx_gate.tcl | 4df38c8c2568d0cc10ead6bd76a6b5d9 |  |
 | flow/release.tcl | ae266ab5837643516d97dae3af8c8632 |  |
 | flow/signoff_report.tcl | 1a7e46b0e8c5aa37339bbf3afebfc0d2 |  |
-| flow/sim.sh | 0d7c1abbcbfbd856034a046a576a05cf |  |
+| flow/sim.sh | 8ddd9a10f2d609bdaeaae6713eb70e78 |  |
 | flow/sndr.inc | 8f9423e8833edcf66f0953772e27636e |  |
 | flow/sndr_movsum.inc | 52cf730c03da28189168c607dc2b5b0c |  |
 | reference/bench/ref_cases.inc | 8a3313d9f3fad14bb91439d850a81f83 |  |

@@ -70,17 +70,17 @@ corner costs. Every figure is cross-checked by a second bench (below the spec li
 |---|---|---|---|---|---|---|
 | comp.tres | tt | sch | 0.301 ns | <= 1.25 ns | +0.949 ns (75.9 %) | PASS |
 | comp.tres | tt | rcx | 0.6149 ns | <= 1.25 ns | +0.6351 ns (50.8 %) | PASS |
-| comp.tres | ss | sch | 0.367 ns | <= 1.25 ns | +0.883 ns (70.6 %) | PASS |
+| comp.tres | ss | sch | 0.3686 ns | <= 1.25 ns | +0.8814 ns (70.5 %) | PASS |
 | comp.tres | ss | rcx | 0.8956 ns | <= 1.25 ns | +0.3544 ns (28.3 %) | PASS |
-| comp.tres | ff | sch | 0.2526 ns | <= 1.25 ns | +0.9974 ns (79.8 %) | PASS |
-| comp.tres | ff | rcx | 0.4765 ns | <= 1.25 ns | +0.7735 ns (61.9 %) | PASS |
-| comp.tres | ss_125C_1v71 | sch | 0.3657 ns | <= 1.25 ns | +0.8843 ns (70.7 %) | PASS |
+| comp.tres | ff | sch | 0.2535 ns | <= 1.25 ns | +0.9965 ns (79.7 %) | PASS |
+| comp.tres | ff | rcx | 0.4767 ns | <= 1.25 ns | +0.7733 ns (61.9 %) | PASS |
+| comp.tres | ss_125C_1v71 | sch | 0.3669 ns | <= 1.25 ns | +0.8831 ns (70.6 %) | PASS |
 | comp.tres | ss_125C_1v71 | rcx | 0.8683 ns | <= 1.25 ns | +0.3817 ns (30.5 %) | PASS |
 | comp.tres | ff_n40C_1v89 | sch | 0.244 ns | <= 1.25 ns | +1.006 ns (80.5 %) | PASS |
 | comp.tres | ff_n40C_1v89 | rcx | 0.4648 ns | <= 1.25 ns | +0.7852 ns (62.8 %) | PASS |
 | comp.tres | ss_n40C_1v71 | sch | 0.4612 ns | <= 1.25 ns | +0.7888 ns (63.1 %) | PASS |
-| comp.tres | ss_n40C_1v71 | rcx | 1.163 ns | <= 1.25 ns | +0.08726 ns (7.0 %) | PASS |
-| comp.tres | fs_n40C_1v71 | sch | 0.4112 ns | <= 1.25 ns | +0.8388 ns (67.1 %) | PASS |
+| comp.tres | ss_n40C_1v71 | rcx | 1.172 ns | <= 1.25 ns | +0.07787 ns (6.2 %) | PASS |
+| comp.tres | fs_n40C_1v71 | sch | 0.4128 ns | <= 1.25 ns | +0.8372 ns (67.0 %) | PASS |
 | comp.tres | fs_n40C_1v71 | rcx | 1.032 ns | <= 1.25 ns | +0.218 ns (17.4 %) | PASS |
 | comp.tres | ss_rcnom | rcx | 0.7568 ns | <= 1.25 ns | +0.4932 ns (39.5 %) | PASS |
 | comp.tres | ff_rcnom | rcx | 0.5188 ns | <= 1.25 ns | +0.7312 ns (58.5 %) | PASS |
@@ -107,7 +107,7 @@ corner costs. Every figure is cross-checked by a second bench (below the spec li
 | comp.idd | ss_125C_1v71 | sch | 22.36 uA | <= 50 uA | +27.64 uA (55.3 %) | PASS |
 | comp.idd | ss_125C_1v71 | rcx | 47.35 uA | <= 50 uA | +2.65 uA (5.3 %) | PASS |
 | comp.idd | ff_n40C_1v89 | sch | 21.19 uA | <= 50 uA | +28.81 uA (57.6 %) | PASS |
-| comp.idd | ff_n40C_1v89 | rcx | 40.4 uA | <= 50 uA | +9.601 uA (19.2 %) | PASS |
+| comp.idd | ff_n40C_1v89 | rcx | 40.4 uA | <= 50 uA | +9.599 uA (19.2 %) | PASS |
 | comp.idd | ss_125C_1v89 | sch | 25.07 uA | <= 50 uA | +24.93 uA (49.9 %) | PASS |
 | comp.idd | ss_125C_1v89 | rcx | 53.37 uA | <= 50 uA | -3.37 uA (-6.7 %) | MISS (stretch) |
 | comp.idd | ss_rcnom | rcx | 40.75 uA | <= 50 uA | +9.248 uA (18.5 %) | PASS |
@@ -133,7 +133,7 @@ RC-corner shift on the R+C view (corner extraction against nominal, same devices
 |---|---|---|---|---|---|
 | comp.tres | ss | hrhc | 0.8956 ns | 0.7568 ns | +0.1389 ns (+18.4 %) |
 | comp.idd | ss | hrhc | 45.86 uA | 40.75 uA | +5.107 uA (+12.5 %) |
-| comp.tres | ff | lrlc | 0.4765 ns | 0.5188 ns | -0.04228 ns (-8.1 %) |
+| comp.tres | ff | lrlc | 0.4767 ns | 0.5188 ns | -0.04204 ns (-8.1 %) |
 | comp.idd | ff | lrlc | 40.84 uA | 42.81 uA | -1.976 uA (-4.6 %) |
 
 Cross-checks (second bench against the row's bench):
@@ -141,13 +141,13 @@ Cross-checks (second bench against the row's bench):
 | row | corner | view | first | second | difference | tol | status |
 |---|---|---|---|---|---|---|---|
 | comp.tres | tt | sch | 0.301 ns | 0.3092 ns | +0.00813 ns (2.7 %) | 10 % | PASS |
-| comp.tres | tt | rcx | 0.6149 ns | 0.631 ns | +0.016 ns (2.6 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 0.6149 ns | 0.6314 ns | +0.0164 ns (2.7 %) | 10 % | PASS |
 | comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
 | comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
 | comp.idd | tt | sch | 21.37 uA | 21.35 uA | -0.0163 uA (0.1 %) | 2 % | PASS |
-| comp.idd | tt | rcx | 41.58 uA | 41.52 uA | -0.0563 uA (0.1 %) | 2 % | PASS |
+| comp.idd | tt | rcx | 41.58 uA | 41.52 uA | -0.0562 uA (0.1 %) | 2 % | PASS |
 | comp.kick | tt | sch | 4.578 mV | 4.578 mV | +1e-05 mV (0.0 %) | 10 % | PASS |
-| comp.kick | tt | rcx | 3.76 mV | 3.763 mV | +0.00259 mV (0.1 %) | 10 % | PASS |
+| comp.kick | tt | rcx | 3.76 mV | 3.763 mV | +0.00262 mV (0.1 %) | 10 % | PASS |
 | comp.kickvth | tt | sch | 0 mV | 0 mV | +0 mV | 10 % + 0.1 mV | PASS |
 | comp.kickvth | tt | rcx | 0 mV | 0.01465 mV | +0.0146 mV | 10 % + 0.1 mV | PASS |
 | comp.offset | tt | sch | 8.526 mV | 8.525 mV | -0.00122 mV (0.0 %) | 10 % | PASS |
@@ -186,15 +186,15 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_idd-ff-sch: comp.idd_10mV_uA 20.8387
 - tb_comparator_idd-ff-sch: comp.cclk_fF 17.5677 (rising edge charge / VDD)
 - tb_comparator_idd-ff-sch: comp.cclk_fall_fF 17.4933 (falling edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd vth_mV 0
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_10mV_uA 38.6273
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd vth_mV -0.05
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_10mV_uA 38.6274
 - tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fF 30.0915 (rising edge charge / VDD)
 - tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fall_fF 30.0828 (falling edge charge / VDD)
 - tb_comparator_idd-ff_n40C_1v89-sch: comp.idd vth_mV 0
 - tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_10mV_uA 20.317
 - tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fF 17.3767 (rising edge charge / VDD)
 - tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fall_fF 17.3077 (falling edge charge / VDD)
-- tb_comparator_idd-ff_rcnom-rcx: comp.idd vth_mV -0.15
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd vth_mV -0.1
 - tb_comparator_idd-ff_rcnom-rcx: comp.idd_10mV_uA 40.6739
 - tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fF 31.9602 (rising edge charge / VDD)
 - tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fall_fF 31.9588 (falling edge charge / VDD)
@@ -234,13 +234,13 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_idd-tt-sch: comp.idd_10mV_uA 20.5771
 - tb_comparator_idd-tt-sch: comp.cclk_fF 17.1108 (rising edge charge / VDD)
 - tb_comparator_idd-tt-sch: comp.cclk_fall_fF 17.0334 (falling edge charge / VDD)
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc vth_mV -0.0732422
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge in window: integ() 6643.97 fC, meas integ 6648.6 fC
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 415.248 fC
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc vth_mV -0.0830078
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge in window: integ() 6643.98 fC, meas integ 6648.6 fC
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 415.249 fC
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc vth_mV 0
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3415.84 fC, meas integ 3397.36 fC
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 213.49 fC
-- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.025 vth_ideal_mV 0 shift_mV 0.025 updown_source_mV 0.1 updown_ideal_mV 0.15 ramp_mV 2.4
+- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.025 vth_ideal_mV 0 shift_mV 0.025 updown_source_mV 0.1 updown_ideal_mV 0.05 ramp_mV 2.4
 - tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 4.30987 at_next_edge_mV 0.0423302 other_slices_peak_mV 4.30987 before_edge_uV 0.587583
 - tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 4.29934 at_next_edge_mV -0.0490137 other_slices_peak_mV 4.29934 before_edge_uV -0.65982
 - tb_comparator_kick-ff-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
@@ -258,45 +258,45 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_kick-tt-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
 - tb_comparator_kick-tt-sch: comp.kick decision_minus next_slice_peak_mV 4.57817 at_next_edge_mV -0.00466575 other_slices_peak_mV 4.57817 before_edge_uV 0.0775541
 - tb_comparator_kick-tt-sch: comp.kick decision_plus next_slice_peak_mV 4.57817 at_next_edge_mV 0.00466574 other_slices_peak_mV 4.57817 before_edge_uV -0.077518
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc vth_source_mV -0.0585938 vth_ideal_mV -0.0732422 shift_mV 0.0146484 hyst_source_uV -185.547 hyst_ideal_uV -136.719
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_plus other_slices_peak_mV 3.75653
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_minus other_slices_peak_mV 3.76296
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc vth_source_mV -0.0634766 vth_ideal_mV -0.078125 shift_mV 0.0146484 hyst_source_uV -195.312 hyst_ideal_uV -126.953
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_plus other_slices_peak_mV 3.7565
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_minus other_slices_peak_mV 3.76299
 - tb_comparator_kick_xc-tt-sch: comp.kick_xc vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 hyst_source_uV -48.8281 hyst_ideal_uV -9.76562
 - tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_plus other_slices_peak_mV 4.57818
 - tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_minus other_slices_peak_mV 4.57818
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV 0.1 (first + written going up at 0.2, first - going down at -2.5411E-17)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999991 VDD
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
 - tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999991 VDD
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999991 VDD
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV -1.4516E-16 (first + written going up at -2.64698E-16, first - going down at -2.56227E-17)
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.99999 VDD
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.99999 VDD
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.99999 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV 0.1 (first + written going up at 0.2, first - going down at -2.5411E-17)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV 0.2 (first + written going up at 0.4, first - going down at -2.5411E-17)
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64804E-16, first - going down at -2.53051E-17)
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.2 (first + written going up at -2.64592E-16, first - going down at -0.4)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.4 (first + written going up at -0.2, first - going down at -0.6)
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.4 (first + written going up at -0.2, first - going down at -0.6)
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV -0.1 (first + written going up at -2.64685E-16, first - going down at -0.2)
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
@@ -306,7 +306,7 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -0.6 (first + written going up at -0.2, first - going down at -1)
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV 0.1 (first + written going up at 0.2, first - going down at -2.5411E-17)
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
@@ -318,17 +318,17 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999976 VDD
 - tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.6 (first + written going up at -0.2, first - going down at -1)
 - tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999976 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999974 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999974 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV -0.1 (first + written going up at -2.64724E-16, first - going down at -0.2)
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999974 VDD
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.3 (first + written going up at 0.2, first - going down at -0.8)
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.3 (first + written going up at 0.2, first - going down at -0.8)
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.5 (first + written going up at -2.64698E-16, first - going down at -1)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.4 (first + written going up at 0.2, first - going down at -1)
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
@@ -340,19 +340,19 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.2 (first + written going up at -2.64592E-16, first - going down at -0.4)
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV -0.3 (first + written going up at -0.2, first - going down at -0.4)
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 threshold_mV -1.4516E-16 (first + written going up at -2.6491E-16, first - going down at -2.5411E-17)
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV 0.1 (first + written going up at 0.2, first - going down at -2.5411E-17)
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV -0.117188 (after a + -0.195312, after a - -0.0390625)
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV -0.078125 (after a + -0.117188, after a - -0.0390625)
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV -0.0390625 (after a + -0.117188, after a - 0.0390625)
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999998 VDD
@@ -363,86 +363,86 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_offset-tt-rcx: comp.offset mean_mV 1.3 sigma_mV 3.99144 samples 20
 - tb_comparator_offset-tt-sch: comp.offset mean_mV 0.275 sigma_mV 2.75048 samples 20
 - tb_comparator_offset_xc-tt-rcx: comp.offset mean_mV 1.32422 sigma_mV 3.91699 samples 20
-- tb_comparator_offset_xc-tt-rcx: comp.offset_xc memory_flips 55 bisections_per_sample 2 halvings 10
+- tb_comparator_offset_xc-tt-rcx: comp.offset_xc memory_flips 55 bisections_per_sample 2 halvings 9
 - tb_comparator_offset_xc-tt-sch: comp.offset mean_mV 0.257812 sigma_mV 2.7558 samples 20
-- tb_comparator_offset_xc-tt-sch: comp.offset_xc memory_flips 59 bisections_per_sample 2 halvings 10
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 0.476483 neg 0.475157
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 0.448816 neg 0.446612
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 -0.05 (up -2.64698E-16, down -0.1)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 0.434447 neg 0.431577
-- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.85 pos 0.252573 neg 0.252573
-- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.9 pos 0.238024 neg 0.238024
+- tb_comparator_offset_xc-tt-sch: comp.offset_xc memory_flips 59 bisections_per_sample 2 halvings 9
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.1 (up 0.2, down 6.50521E-16)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 0.475002 neg 0.476724
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 0.05 (up 0.1, down 6.50521E-16)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 0.447222 neg 0.448173
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 0.432814 neg 0.433112
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.85 pos 0.251891 neg 0.253549
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.9 0.05 (up 0.1, down 6.50627E-16)
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.9 pos 0.237223 neg 0.238939
 - tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
 - tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.95 pos 0.230154 neg 0.230154
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 0.05 (up -2.64698E-16, down 0.1)
 - tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 0.464814 neg 0.463327
 - tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
 - tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 0.42376 neg 0.421884
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -0.05 (up -2.64698E-16, down -0.1)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -0.05 (up -2.64751E-16, down -0.1)
 - tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 0.404088 neg 0.401997
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.85 pos 0.244012 neg 0.244012
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.9 0 (up -0.1, down 0.1)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 0.222688 neg 0.222688
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.21218 neg 0.21218
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.1 (up -2.64698E-16, down -0.2)
 - tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.51876 neg 0.514311
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.1 (up -2.64698E-16, down -0.2)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.486034 neg 0.485318
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.15 (up -0.1, down -0.2)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.487624 neg 0.483591
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.2 (up -0.1, down -0.3)
 - tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.471039 neg 0.46743
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.25 (up -0.1, down -0.4)
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.03205 neg 1.02503
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.35 (up -0.2, down -0.5)
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.837866 neg 0.829411
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.45 (up -0.3, down -0.6)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.761561 neg 0.752934
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.411186 neg 0.411186
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.4 (up -0.2, down -0.6)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.756812 neg 0.757748
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.409552 neg 0.41282
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.342389 neg 0.342389
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.31474 neg 0.31474
 - tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.85 -0.35 (up -0.1, down -0.6)
 - tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.85 pos 0.895643 neg 0.892608
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.45 (up -0.2, down -0.7)
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 0.811972 neg 0.807761
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.5 (up -0.2, down -0.8)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 0.81648 neg 0.80354
 - tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.95 -0.55 (up -0.2, down -0.9)
 - tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.95 pos 0.772843 neg 0.768672
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.85 pos 0.367046 neg 0.367046
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.85 pos 0.365781 neg 0.368558
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.9 1.92965E-16 (up -2.64698E-16, down 6.50627E-16)
 - tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.9 pos 0.334306 neg 0.334306
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.95 pos 0.317549 neg 0.317549
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.95 -0.05 (up -2.64698E-16, down -0.1)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.95 pos 0.319131 neg 0.316355
 - tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.85 -0.45 (up -0.2, down -0.7)
 - tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.85 pos 0.868341 neg 0.865235
 - tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.9 -0.55 (up -0.2, down -0.9)
 - tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.823022 neg 0.817132
 - tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.95 -0.65 (up -0.3, down -1)
 - tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.800543 neg 0.792364
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.365714 neg 0.365714
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.345882 neg 0.345882
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50415E-16)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.364478 neg 0.366916
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.9 0.05 (up 0.1, down 6.50521E-16)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.344683 neg 0.347047
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
 - tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.334534 neg 0.334534
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.25 (up 0.1, down -0.6)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.16099 neg 1.16274
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.3 (up 0.1, down -0.7)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.17213 neg 1.15187
 - tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.35 (up 0.1, down -0.8)
 - tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.02611 neg 1.02427
 - tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.5 (up -2.64698E-16, down -1)
 - tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 1.00588 neg 0.975433
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.85 1.92965E-16 (up -2.64592E-16, down 6.50521E-16)
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.461217 neg 0.461217
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.9 1.92938E-16 (up -2.64671E-16, down 6.50548E-16)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.406772 neg 0.406772
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 1.92899E-16 (up -2.64724E-16, down 6.50521E-16)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.386786 neg 0.386786
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.2, down -0.1)
 - tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.755473 neg 0.756769
@@ -456,11 +456,11 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.570582 neg 0.565284
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.15 (up -2.64698E-16, down -0.3)
 - tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.546861 neg 0.5416
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 0 (up -0.2, down 0.2)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.301027 neg 0.301027
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.9 pos 0.279247 neg 0.279247
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 0.267579 neg 0.267579
 - tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 -0.126953 (after pos -0.205078, after neg -0.0488281, hysteresis -156.25 uV)
 - tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.56098 (outp 95 % 0.56098, outn 5 % 0.51151; VDD/2: outp rise 0.49427, outn fall 0.44485)
@@ -468,9 +468,9 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 -0.078125 (after pos -0.146484, after neg -0.00976562, hysteresis -136.719 uV)
 - tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 pos 0.58475 (outp 95 % 0.58475, outn 5 % 0.53536; VDD/2: outp rise 0.518, outn fall 0.46862)
 - tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 neg 0.58132 (outn 95 % 0.58132, outp 5 % 0.53114; VDD/2: outn rise 0.51556, outp fall 0.4656)
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 -0.0195313 (after pos -0.0683594, after neg 0.0292969, hysteresis -97.6562 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 pos 0.63097 (outp 95 % 0.63097, outn 5 % 0.58165; VDD/2: outp rise 0.56422, outn fall 0.51495)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 0.62856 (outn 95 % 0.62856, outp 5 % 0.57849; VDD/2: outn rise 0.56278, outp fall 0.51295)
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 -0.0292969 (after pos -0.0878906, after neg 0.0292969, hysteresis -117.188 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 pos 0.63139 (outp 95 % 0.63139, outn 5 % 0.58205; VDD/2: outp rise 0.56466, outn fall 0.51539)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 0.62809 (outn 95 % 0.62809, outp 5 % 0.578; VDD/2: outn rise 0.56234, outp fall 0.51251)
 - tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.95 0 (after pos -0.00976562, after neg 0.00976562, hysteresis -19.5312 uV)
 - tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 pos 0.27591 (outp 95 % 0.27591, outn 5 % 0.24864; VDD/2: outp rise 0.24358, outn fall 0.22001)
 - tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 neg 0.27591 (outn 95 % 0.27591, outp 5 % 0.24864; VDD/2: outn rise 0.24358, outp fall 0.22001)
@@ -578,16 +578,28 @@ source impedance the run really used
   edge / VDD).
 - `tb_comparator_kick`: the comparator on the integrator stand-in (1 kOhm + 0.5 pF per input,
   `comparator_source.inc`), with a reference copy of the same netlist on the ideal source in the
-  same analysis. Step 1 ramps the source +-5 mV at 0.05 mV per clock: comp.kickvth = |threshold
-  on the network - threshold on the ideal source|. Step 2 holds the source at the network's
+  same analysis. Step 1 ramps the source +-2.5 mV at 0.05 mV per clock (and, where a threshold
+  lies beyond, as the planted clock-coupling fault's does, once more +-10 mV at 0.1 mV per clock):
+  comp.kickvth = |threshold on the network - threshold on the ideal source|. Step 2 holds the source at the network's
   threshold +1, -1, +1 mV: comp.kick = the largest |(v(inp) - v(inn)) - the same network's without a
   comparator| (a replica beside it: a step of the source is no kickback) over the other paths'
   slices (rising edge + Ts/K to the next rising edge - 0.1 ns), the worse decision; INFO lines
   give each decision's value, the peak over the next path's slice alone, the residual at the
   next path's edge and the error left before this comparator's own next edge.
 - `tb_comparator_offset`: 20 Monte Carlo samples (`setseed 1`, `mc_source` before each); per
-  sample a +-40 mV ramp up and down at 1 mV per clock, threshold = mean of the two switch points
-  (resolution +-0.5 mV).
+  sample a +-20 mV ramp (the row's limit either side) up and down at 1 mV per clock, threshold =
+  mean of the two switch points (resolution +-0.5 mV). Its short form, which CI runs, takes the
+  first 5 of the same samples (spec table, Benches); the report gives both forms' figures.
+
+The ramps and bisection trials, read only through the decisions they leave held, run with a
+maximum time step of 100 ps (ramps) or 50 ps (bisection trials); the analyses that time a
+decision or integrate a current keep 2-10 ps (tres 5 ps, kick 5 ps and 2 ps, idd 10 ps and 20
+ps). Before CI's short forms they ran at 50 ps and 10 ps (and the kick and offset ramps spanned
++-5 and +-40 mV): the time per run fell by a third to two thirds, and where a threshold landed a
+grid step away a figure moved by at most 0.81 %: tres at ss, ff, ss 125 C 1.71 V and fs -40 C
+1.71 V on sch +0.33 to +0.41 %, ff rcx +0.05 %, ss -40 C 1.71 V rcx 1.163 -> 1.172 ns (+0.81 %,
+stretch); kick at ff rcx 4.31004 -> 4.30987 mV with its threshold shift 0 -> 0.025 mV (one step of
+the ramp); the tres cross-check at tt rcx +0.07 %; the rest to the sixth digit or unchanged.
 
 Cross-check benches (the same quantity another way; tolerances in the spec table):
 
