@@ -202,9 +202,10 @@ proc lines_of {corners views} {
 # does a line gate? only a binding row at a signoff corner
 proc gating {id c} { return [expr {[lindex $::S($id) 1] eq "binding" && [lindex $::K($c) 5] eq "signoff"}] }
 
-# -runlist BLOCK: "<bench> <corner> <view> <rc>" for every run the table asks of a block (the
-# cell Makefile builds its simulation and extraction targets from this: the table is the only list)
-# every (bench corner view) the table asks of a block, in both tiers, each once
+# -runlist BLOCK: "<bench> <corner> <view> <rc> <form>" for every run the table asks of a block in
+# the tier (the cell Makefile builds its simulation and extraction targets from this: the table is
+# the only list). block_runs: every (bench corner view) the table asks of a block, in both tiers,
+# each once
 proc block_runs {block} {
     set seen {}
     foreach id $::spec {

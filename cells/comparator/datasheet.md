@@ -123,7 +123,7 @@ corner costs. Every figure is cross-checked by a second bench (below the spec li
 | comp.kickvth | ss | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.kickvth | ss | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
 | comp.kickvth | ff | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.kickvth | ff | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | ff | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.offset | tt | sch | 8.526 mV | <= 20 mV | +11.47 mV (57.4 %) | PASS |
 | comp.offset | tt | rcx | 13.27 mV | <= 20 mV | +6.726 mV (33.6 %) | PASS |
 
@@ -240,7 +240,7 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc vth_mV 0
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3415.84 fC, meas integ 3397.36 fC
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 213.49 fC
-- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.025 vth_ideal_mV 0 shift_mV 0.025 updown_source_mV 0.1 updown_ideal_mV 0.05 ramp_mV 2.4
+- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.025 vth_ideal_mV 0.025 shift_mV 0 updown_source_mV 0.1 updown_ideal_mV 0.1 ramp_mV 2.4
 - tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 4.30987 at_next_edge_mV 0.0423302 other_slices_peak_mV 4.30987 before_edge_uV 0.587583
 - tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 4.29934 at_next_edge_mV -0.0490137 other_slices_peak_mV 4.29934 before_edge_uV -0.65982
 - tb_comparator_kick-ff-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
@@ -288,7 +288,7 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.2 (first + written going up at -2.6491E-16, first - going down at -0.4)
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.4 (first + written going up at -0.2, first - going down at -0.6)
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
@@ -340,7 +340,7 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.2 (first + written going up at -2.64592E-16, first - going down at -0.4)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV -0.3 (first + written going up at -0.2, first - going down at -0.4)
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
@@ -366,7 +366,7 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_offset_xc-tt-rcx: comp.offset_xc memory_flips 55 bisections_per_sample 2 halvings 9
 - tb_comparator_offset_xc-tt-sch: comp.offset mean_mV 0.257812 sigma_mV 2.7558 samples 20
 - tb_comparator_offset_xc-tt-sch: comp.offset_xc memory_flips 59 bisections_per_sample 2 halvings 9
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.1 (up 0.2, down 6.50521E-16)
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.1 (up 0.2, down 6.50415E-16)
 - tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 0.475002 neg 0.476724
 - tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 0.05 (up 0.1, down 6.50521E-16)
 - tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 0.447222 neg 0.448173
@@ -382,7 +382,7 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 0.464814 neg 0.463327
 - tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
 - tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 0.42376 neg 0.421884
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -0.05 (up -2.64751E-16, down -0.1)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -0.05 (up -2.64698E-16, down -0.1)
 - tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 0.404088 neg 0.401997
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.85 pos 0.244012 neg 0.244012
@@ -454,7 +454,7 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.614941 neg 0.614374
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.1 (up -2.64698E-16, down -0.2)
 - tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.570582 neg 0.565284
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.15 (up -2.64698E-16, down -0.3)
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.15 (up -2.64645E-16, down -0.3)
 - tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.546861 neg 0.5416
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 0 (up -0.2, down 0.2)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.301027 neg 0.301027
@@ -598,8 +598,10 @@ ps). Before CI's short forms they ran at 50 ps and 10 ps (and the kick and offse
 +-5 and +-40 mV): the time per run fell by a third to two thirds, and where a threshold landed a
 grid step away a figure moved by at most 0.81 %: tres at ss, ff, ss 125 C 1.71 V and fs -40 C
 1.71 V on sch +0.33 to +0.41 %, ff rcx +0.05 %, ss -40 C 1.71 V rcx 1.163 -> 1.172 ns (+0.81 %,
-stretch); kick at ff rcx 4.31004 -> 4.30987 mV with its threshold shift 0 -> 0.025 mV (one step of
-the ramp); the tres cross-check at tt rcx +0.07 %; the rest to the sixth digit or unchanged.
+stretch); kick at ff rcx 4.31004 -> 4.30987 mV; the tres cross-check at tt rcx +0.07 %; the rest to
+the sixth digit or unchanged. The threshold shift at ff rcx reads 0 or 0.025 mV (one step of the
+ramp) from one R+C extraction to the next: Magic does not extract the same netlist bit for bit
+twice, and CI holds an R+C figure to the report within the row's cross-check tolerance.
 
 Cross-check benches (the same quantity another way; tolerances in the spec table):
 
