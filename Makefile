@@ -37,8 +37,9 @@ runs:
 	echo "signoff: tier $(TIER), blocks $(CELLS): $$n bench runs to do on $(NPROC) cores"; \
 	t0=$$(date +%s); st=0; \
 	SIM_PROGRESS=$(ROOT)/runs/progress.txt $(MAKE) --no-print-directory -k TIER=$(TIER) $(addprefix cellruns-,$(CELLS)) || st=1; \
-	printf 'tier %s\nwall %s\ncores %s\nruns %s\n' $(TIER) $$(( $$(date +%s) - t0 )) $(NPROC) $$n > $(ROOT)/runs/signoff_time_$(TIER).txt; \
-	echo "signoff: tier $(TIER): runs done in $$(( $$(date +%s) - t0 )) s"; exit $$st
+	wall=$$(( $$(date +%s) - t0 )); \
+	printf 'tier %s\nwall %s\ncores %s\nruns %s\n' $(TIER) $$wall $(NPROC) $$n > $(ROOT)/runs/signoff_time_$(TIER).txt; \
+	echo "signoff: tier $(TIER): runs done in $$wall s"; exit $$st
 
 cellruns-%:
 	+@$(MAKE) --no-print-directory -k CELL=$* TIER=$(TIER) drc lvs rcx sim

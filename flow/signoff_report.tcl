@@ -263,7 +263,8 @@ set XT {}
 foreach l [split [spec -lines *] \n] { if {[lindex $l 0] eq "xc"} { dict set XT [lindex $l 1] [lrange $l 5 6] } }
 set nf 0; set nbad 0; set seen {}
 puts "\n| bench | row | corner | view | form | CI | report | deck | allowed | status |\n|---|---|---|---|---|---|---|---|---|---|"
-foreach r [runs_of $opt(-tier)] {
+set tierruns [runs_of $opt(-tier)]
+foreach r $tierruns {
     lassign $r b bench c v form dir
     lassign [run_figures $dir] fig deck
     if {![llength $fig]} { lappend why "$bench $c $v $form: no figure in $dir"; continue }
@@ -289,10 +290,10 @@ foreach r [runs_of $opt(-tier)] {
     }
 }
 # every figure the report gives at the tier's runs was measured
-set tierruns [lmap r [runs_of $opt(-tier)] {lrange $r 1 4}]
+set tierkeys [lmap r $tierruns {lrange $r 1 4}]
 dict for {k x} $RF {
     lassign $k bench row c v form
-    if {[list $bench $c $v $form] in $tierruns && $k ni $seen} { lappend why "$bench $row $c $v $form: in the report, not measured now" }
+    if {[list $bench $c $v $form] in $tierkeys && $k ni $seen} { lappend why "$bench $row $c $v $form: in the report, not measured now" }
 }
 puts ""
 if {[llength $stale]} { lappend why "the report is stale: [llength $stale] input(s) changed since it was written ([join [lmap s $stale {lindex [split $s :] 0}] {, }]); run make" }

@@ -54,9 +54,10 @@ cp "$bench" "$rundir/bench.spice"
 # shared bench parts (*.inc beside the bench), a bench it wraps (".include tb_*.spice" of its own
 # folder) and the shared procedures (flow/*.inc) travel with it
 for inc in "$(dirname "$bench")"/*.inc "$here"/*.inc; do if [ -f "$inc" ]; then cp "$inc" "$rundir/"; fi; done
-for w in $(sed -n 's/^\.include  *\(tb_[A-Za-z0-9_]*\.spice\) *$/\1/p' "$bench"); do
-    [ -f "$(dirname "$bench")/$w" ] || { echo "sim.sh: $(basename "$bench") includes $w, which is not beside it" >&2; exit 2; }
-    cp "$(dirname "$bench")/$w" "$rundir/"
+wraps=$(sed -n 's/^\.include  *\(tb_[A-Za-z0-9_]*\)\.spice *$/\1/p' "$bench")
+for w in $wraps; do
+    [ -f "$benchdir/$w.spice" ] || { echo "sim.sh: $(basename "$bench") includes $w.spice, which is not beside it" >&2; exit 2; }
+    cp "$benchdir/$w.spice" "$rundir/"
 done
 cp "$dut" "$rundir/dut.spice"
 cd "$rundir"
@@ -82,7 +83,7 @@ fi
 # folder: the deck must not carry the checkout's path; the reference benches' ref_run.inc), when
 # that run finished and is the same deck: the same netlist, corner files, bench, parts and
 # .spiceinit; otherwise it simulates them itself
-for w in $(sed -n 's/^\.include  *\(tb_[A-Za-z0-9_]*\)\.spice *$/\1/p' bench.spice); do
+for w in $wraps; do
     base=../$w-$corner-$view
     same=1
     [ -s "$base/results.txt" ] && ls "$base"/rec-*.raw > /dev/null 2>&1 || same=0

@@ -149,7 +149,7 @@ run bad_tier            expect_fail 2 "corner 'tt': tier 'nightly' not ci or ful
 run signoff_corner_not_in_ci expect_fail 2 "corner 'ss': a signoff corner runs in CI: tier 'full', not ci" bash -c "sed '/^| ss | ss | hrhc |/s/| signoff | ci |/| signoff | full |/' spec/spec_table.md > '$T/bad_tier_ss.md' && tclsh flow/check_spec.tcl -spec '$T/bad_tier_ss.md'"
 run bad_short_form      expect_fail 2 "bench 'tb_comparator_offset': short 'mc_n=five': give - or name=value pairs" bash -c "sed '/^| tb_comparator_offset |/s/| mc_n=5 |/| mc_n=five |/' spec/spec_table.md > '$T/bad_short.md' && tclsh flow/check_spec.tcl -spec '$T/bad_short.md'"
 run bad_tier_option     expect_fail 2 "-tier 'nightly' not ci or full" tclsh flow/check_spec.tcl -tier nightly
-run bad_form            expect_fail 2 "unknown form 'brief'" bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice tt sch x.spice "$T/x" brief
+run bad_form            expect_fail 2 "unknown form 'quick'" bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice tt sch x.spice "$T/x" quick
 run no_short_form       expect_fail 2 'bench tb_comparator_tres has no short form' bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice tt sch runs/comparator/netlist/comparator_sim.spice "$T/x" short
 # the tiers split the runs: CI runs the ci corners alone, a bench with a short form in it alone;
 # make runs every corner, and the short form beside the full one at the ci corners
@@ -671,32 +671,25 @@ report_scaled() {    # NAME BENCH ROW CORNER VIEW FORM FACTOR ?NEWDECK?
         $2 == b && $3 == r && $4 == c && $5 == v && $6 == f { $8 = sprintf("%.9g", $8 * k); if (nd != "") $9 = nd; n++ } { print }
         END { if (n != 1) { print "planted " n " lines, not 1" > "/dev/stderr"; exit 3 } }' spec/signoff.md > "$REP/$1.md"
 }
+# report_scaled_check NAME BENCH ROW CORNER VIEW FORM FACTOR ?NEWDECK?: the report check on that copy
+report_scaled_check() { report_scaled "$@" && tclsh flow/signoff_report.tcl check -report "$REP/$1.md"; }
 for s in "up 1.00002 FAIL" "up_twin 1.000005 PASS" "down 0.99998 FAIL" "down_twin 0.999995 PASS"; do
     set -- $s
-    if [ "$3" = FAIL ]; then
-        run "signoff_report_same_deck_$1" expect_fail 1 'comp.tres tt sch full: CI [0-9.e+-]+, report [0-9.e+-]+ \(the same deck, allowed last digit\)' bash -c "
-            $(declare -f report_scaled); REP='$REP'; report_scaled same_$1 tb_comparator_tres comp.tres tt sch full $2 && tclsh flow/signoff_report.tcl check -report '$REP/same_$1.md'"
-    else
-        run "signoff_report_same_deck_$1" expect_pass 'signoff_report: PASS' bash -c "
-            $(declare -f report_scaled); REP='$REP'; report_scaled same_$1 tb_comparator_tres comp.tres tt sch full $2 && tclsh flow/signoff_report.tcl check -report '$REP/same_$1.md'"
-    fi
+    want=(expect_pass 'signoff_report: PASS')
+    [ "$3" = PASS ] || want=(expect_fail 1 'comp.tres tt sch full: CI [0-9.e+-]+, report [0-9.e+-]+ \(the same deck, allowed last digit\)')
+    run "signoff_report_same_deck_$1" "${want[@]}" report_scaled_check same_$1 tb_comparator_tres comp.tres tt sch full $2
 done
 # another deck: comp.idd tt rcx with the report's deck digest changed (as a netlist extracted apart
 # would give): its figure 2.1 % off fails the row's 2 % cross-check tolerance, 1.9 % off passes
 for s in "past 1.021 FAIL" "twin 1.019 PASS" "past_down 0.979 FAIL" "twin_down 0.981 PASS"; do
     set -- $s
-    if [ "$3" = FAIL ]; then
-        run "signoff_report_other_deck_$1" expect_fail 1 'comp.idd tt rcx full: CI [0-9.e+-]+, report [0-9.e+-]+ \(another deck, allowed xc 2 %\)' bash -c "
-            $(declare -f report_scaled); REP='$REP'; report_scaled other_$1 tb_comparator_idd comp.idd tt rcx full $2 0000 && tclsh flow/signoff_report.tcl check -report '$REP/other_$1.md'"
-    else
-        run "signoff_report_other_deck_$1" expect_pass 'signoff_report: PASS' bash -c "
-            $(declare -f report_scaled); REP='$REP'; report_scaled other_$1 tb_comparator_idd comp.idd tt rcx full $2 0000 && tclsh flow/signoff_report.tcl check -report '$REP/other_$1.md'"
-    fi
+    want=(expect_pass 'signoff_report: PASS')
+    [ "$3" = PASS ] || want=(expect_fail 1 'comp.idd tt rcx full: CI [0-9.e+-]+, report [0-9.e+-]+ \(another deck, allowed xc 2 %\)')
+    run "signoff_report_other_deck_$1" "${want[@]}" report_scaled_check other_$1 tb_comparator_idd comp.idd tt rcx full $2 0000
 done
 # a short form's figure (comp.offset tt sch, 5 samples) 20 % off, beyond the row's 10 % cross-check
 # tolerance as well as the last digit: CI's short runs are held to the report too
-run signoff_report_catches_short_figure expect_fail 1 'comp.offset tt sch short: CI' bash -c "
-    $(declare -f report_scaled); REP='$REP'; report_scaled short tb_comparator_offset comp.offset tt sch short 1.2 && tclsh flow/signoff_report.tcl check -report '$REP/short.md'"
+run signoff_report_catches_short_figure expect_fail 1 'comp.offset tt sch short: CI' report_scaled_check short tb_comparator_offset comp.offset tt sch short 1.2
 run signoff_report_catches_missing_figure expect_fail 1 'tb_comparator_kick comp.kick ff rcx full: not in the report' bash -c "
     $(declare -f report_plant); REP='$REP'; report_plant missing '/^| comparator | tb_comparator_kick | comp.kick | ff | rcx | full |/d' &&
     tclsh flow/signoff_report.tcl check -report '$REP/missing.md'"

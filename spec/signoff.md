@@ -255,96 +255,96 @@ Every figure of every run of the full sign-off, as the bench printed it; `form` 
 
 | block | bench | row | corner | view | form | tier | value | deck | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 6.24264 | c46e85865c05e80c595b574fc7d926c0 | 34.8 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 11.3331 | c6ddf7425ede15c6673d40a4256e803f | 19.1 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 6.2915 | 92b1117815f77eb106162ea7fe02ce16 | 43.8 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 11.8825 | b9776b795512fe68c9e9ced84cca8e7a | 19.5 |
-| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 40.8375 | 42496708b51d3a6ad5c3ed6314ab0ba8 | 26.5 |
-| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 21.8066 | 1069b57cd093104517f439a17a117e97 | 13.9 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 40.4012 | 4004e61c369a65af2c0d9925a6b1f7e3 | 26.6 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 21.1851 | 895348ba93d4d13613c0c00692608f95 | 13.0 |
-| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 42.8132 | 73eb3303e6705953e7c20ce4ce609100 | 25.9 |
-| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 45.8592 | 918a68ab3991804e0b516a663ae76612 | 27.0 |
-| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 21.0603 | 638c2b65bdb0faaf9fdb033fb8e27c53 | 13.5 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 47.3502 | a66ca1243d8474eec062d10489b2c452 | 24.9 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 22.3613 | 0830205d20b8a2b57c1323420e48c255 | 12.7 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 53.3704 | a3808750dfa08e10ca82e26f09da50c8 | 26.8 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 25.0731 | 35ea6facaf156e6606721a4c87d14942 | 14.1 |
-| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 40.7524 | 9b9c452b7db557e1948f29a7274f8a2e | 27.3 |
-| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 41.5811 | b25a8234375744b2b3b4908b8a6cf2f1 | 25.9 |
-| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 21.3653 | 8d03b81fe5eb20b112a6c1d8d2f9a03a | 14.6 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 41.5249 | ed5c13f753d386a01a7866fa72236665 | 16.4 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 21.349 | 119864c3cabc98184167a64bbcb104e2 | 9.0 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0 | 20f1a8423f1ac988801ca716e8867893 | 53.1 |
-| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 4.30987 | 20f1a8423f1ac988801ca716e8867893 | 53.1 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | f1c06cf569c1c0cf7d96d99d6908a7d3 | 21.5 |
-| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 5.07841 | f1c06cf569c1c0cf7d96d99d6908a7d3 | 21.5 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0.025 | c2b76d6ad9e7dcb45088d80f75138105 | 55.6 |
-| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 3.11719 | c2b76d6ad9e7dcb45088d80f75138105 | 55.6 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 39a86f0e1b189444ff724276d767582a | 25.6 |
-| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 4.04687 | 39a86f0e1b189444ff724276d767582a | 25.6 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0 | d34436e578011c77cc747e81d691a819 | 65.3 |
-| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 3.76037 | d34436e578011c77cc747e81d691a819 | 65.3 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0 | bcdaafdc9cd858ca4298f16baf481ac6 | 25.0 |
-| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 4.57817 | bcdaafdc9cd858ca4298f16baf481ac6 | 25.0 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 3.76299 | 301add88f71d730f1e762cc6b6f62dd4 | 45.3 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0146484 | 301add88f71d730f1e762cc6b6f62dd4 | 45.3 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 4.57818 | 46e3323a55ca7ed1e96062ff5139a1ba | 21.5 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | 46e3323a55ca7ed1e96062ff5139a1ba | 21.5 |
-| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 99a05133a20f36759525ec575e90b6ca | 39.1 |
-| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 611a35914311a569c5200c04470b6038 | 23.8 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 0352c9f2a44bc6df477fc7a10acd15de | 43.1 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | 5cfe85d9b825820dcad7aa663eccfed1 | 18.9 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 0 | 0d0d7a2a17d0e8de4b4ffa6feb95a1cb | 38.1 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 165987ba75ecbba0c634c13c8ee575f3 | 21.1 |
-| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | fab69f6940057a4f99d327f00ce4bbc8 | 36.5 |
-| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | bd95aee96db6d5c604f70c3b16164417 | 19.8 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | dbc00cb9902e2ee6965601833025d9d1 | 39.0 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 6089b186d5d432e76133af0b9ba20b65 | 20.6 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 0 | e4939aca153f1d2309f3114ef5f3afa8 | 36.9 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | fefe842d64886ffa7acab09049ef31f1 | 19.6 |
-| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | ad2cdbf22e1790b6f1cdab036e375926 | 38.5 |
-| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | e001b4a4a2d4d69f64b43c2bab716022 | 18.9 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | 04b075080120b6a83045a578ef8b9568 | 33.6 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 24ae2bd795e7a6d3f642bfc57754660d | 19.1 |
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 13.2743 | 70dd3536e779175b9005bdf681c9e276 | 115.5 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 8.52644 | 8d114bedb90e245ec8c400d0799f016b | 55.8 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 13.0752 | 2aa4481cc2069baebee4fe7aac1a5296 | 162.3 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 8.52522 | 47501a136b10713cccc45f8f88edb82a | 72.6 |
-| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.476724 | 4387d6cb9ac8c9f434dad3a9c5cd96a7 | 37.8 |
-| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.253549 | f928544075974e36e05212c0bccd9617 | 19.2 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.464814 | a2c6157d443aa17b5ab67a729cd0b382 | 52.1 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.244012 | a2eb7555f808a5263044a34516dde44f | 22.5 |
-| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.51876 | 1a237a2317d2b04af7da050aa924675e | 41.4 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 1.03205 | c667a62c729c313af04eee5a4dd74ef3 | 42.2 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.41282 | 544b691b4dfb0fd7bef8882b3d49f604 | 19.1 |
-| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 0.895643 | 24d2b03546fa407b012f0bd8993dae51 | 42.6 |
-| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.368558 | d7724ada3feb39ecb527247ab8bc0df3 | 22.9 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.868341 | c380a6e2fab0bf8b15d364975e46fb53 | 43.3 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | sch | full | full | 0.366916 | 001068e01489f8d27b775ef87df046d3 | 22.0 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 1.17213 | 2e44dfffc0ad55af3ded7686cc6430b7 | 50.0 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.461217 | 3478a97bfac58f744a42844a8e5e32e2 | 21.1 |
-| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.756769 | 7c7c67db282f7673bafa9542835666ec | 50.2 |
-| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.614941 | d887ffecedab1926821ab25f4e18577f | 43.7 |
-| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.301027 | 5f412aa8fe64fc76a9f36512f5a0f5ea | 21.8 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.63139 | 4dac28dd95f05964f70fd1ec60344f77 | 35.2 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.30916 | 71948ec9b27b7931acf645c2ef8972b6 | 20.8 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 33.5132 | ffc34523ee9a034bfa84989e36299b0e | 89.6 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 6.24264 | c46e85865c05e80c595b574fc7d926c0 | 43.6 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 11.3331 | c6ddf7425ede15c6673d40a4256e803f | 23.9 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 6.2915 | 92b1117815f77eb106162ea7fe02ce16 | 44.9 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 11.8825 | b9776b795512fe68c9e9ced84cca8e7a | 23.0 |
+| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 40.8375 | 42496708b51d3a6ad5c3ed6314ab0ba8 | 35.3 |
+| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 21.8066 | 1069b57cd093104517f439a17a117e97 | 18.0 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 40.4012 | 4004e61c369a65af2c0d9925a6b1f7e3 | 36.4 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 21.1851 | 895348ba93d4d13613c0c00692608f95 | 18.6 |
+| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 42.8132 | 73eb3303e6705953e7c20ce4ce609100 | 35.6 |
+| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 45.8592 | 918a68ab3991804e0b516a663ae76612 | 34.2 |
+| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 21.0603 | 638c2b65bdb0faaf9fdb033fb8e27c53 | 17.5 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 47.3502 | a66ca1243d8474eec062d10489b2c452 | 34.4 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 22.3613 | 0830205d20b8a2b57c1323420e48c255 | 19.2 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 53.3704 | a3808750dfa08e10ca82e26f09da50c8 | 35.2 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 25.0731 | 35ea6facaf156e6606721a4c87d14942 | 17.0 |
+| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 40.7524 | 9b9c452b7db557e1948f29a7274f8a2e | 33.0 |
+| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 41.5811 | b25a8234375744b2b3b4908b8a6cf2f1 | 36.7 |
+| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 21.3653 | 8d03b81fe5eb20b112a6c1d8d2f9a03a | 16.7 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 41.5249 | ed5c13f753d386a01a7866fa72236665 | 23.9 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 21.349 | 119864c3cabc98184167a64bbcb104e2 | 14.7 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0 | 20f1a8423f1ac988801ca716e8867893 | 58.9 |
+| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 4.30987 | 20f1a8423f1ac988801ca716e8867893 | 58.9 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | f1c06cf569c1c0cf7d96d99d6908a7d3 | 27.6 |
+| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 5.07841 | f1c06cf569c1c0cf7d96d99d6908a7d3 | 27.6 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0.025 | c2b76d6ad9e7dcb45088d80f75138105 | 60.0 |
+| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 3.11719 | c2b76d6ad9e7dcb45088d80f75138105 | 60.0 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 39a86f0e1b189444ff724276d767582a | 25.7 |
+| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 4.04687 | 39a86f0e1b189444ff724276d767582a | 25.7 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0 | d34436e578011c77cc747e81d691a819 | 62.6 |
+| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 3.76037 | d34436e578011c77cc747e81d691a819 | 62.6 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0 | bcdaafdc9cd858ca4298f16baf481ac6 | 26.4 |
+| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 4.57817 | bcdaafdc9cd858ca4298f16baf481ac6 | 26.4 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 3.76299 | 301add88f71d730f1e762cc6b6f62dd4 | 51.0 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0146484 | 301add88f71d730f1e762cc6b6f62dd4 | 51.0 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 4.57818 | 46e3323a55ca7ed1e96062ff5139a1ba | 26.1 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | 46e3323a55ca7ed1e96062ff5139a1ba | 26.1 |
+| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 99a05133a20f36759525ec575e90b6ca | 38.9 |
+| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 611a35914311a569c5200c04470b6038 | 23.0 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 0352c9f2a44bc6df477fc7a10acd15de | 52.0 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | 5cfe85d9b825820dcad7aa663eccfed1 | 23.6 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 0 | 0d0d7a2a17d0e8de4b4ffa6feb95a1cb | 43.5 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 165987ba75ecbba0c634c13c8ee575f3 | 23.5 |
+| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | fab69f6940057a4f99d327f00ce4bbc8 | 42.4 |
+| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | bd95aee96db6d5c604f70c3b16164417 | 23.2 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | dbc00cb9902e2ee6965601833025d9d1 | 40.8 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 6089b186d5d432e76133af0b9ba20b65 | 22.9 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 0 | e4939aca153f1d2309f3114ef5f3afa8 | 40.1 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | fefe842d64886ffa7acab09049ef31f1 | 23.5 |
+| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | ad2cdbf22e1790b6f1cdab036e375926 | 39.0 |
+| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | e001b4a4a2d4d69f64b43c2bab716022 | 23.3 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | 04b075080120b6a83045a578ef8b9568 | 49.8 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 24ae2bd795e7a6d3f642bfc57754660d | 20.7 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 13.2743 | 70dd3536e779175b9005bdf681c9e276 | 140.1 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 8.52644 | 8d114bedb90e245ec8c400d0799f016b | 51.7 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 13.0752 | 2aa4481cc2069baebee4fe7aac1a5296 | 178.4 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 8.52522 | 47501a136b10713cccc45f8f88edb82a | 71.0 |
+| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.476724 | 4387d6cb9ac8c9f434dad3a9c5cd96a7 | 49.6 |
+| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.253549 | f928544075974e36e05212c0bccd9617 | 23.9 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.464814 | a2c6157d443aa17b5ab67a729cd0b382 | 56.9 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.244012 | a2eb7555f808a5263044a34516dde44f | 24.2 |
+| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.51876 | 1a237a2317d2b04af7da050aa924675e | 45.1 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 1.03205 | c667a62c729c313af04eee5a4dd74ef3 | 50.9 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.41282 | 544b691b4dfb0fd7bef8882b3d49f604 | 27.3 |
+| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 0.895643 | 24d2b03546fa407b012f0bd8993dae51 | 46.8 |
+| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.368558 | d7724ada3feb39ecb527247ab8bc0df3 | 23.2 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.868341 | c380a6e2fab0bf8b15d364975e46fb53 | 39.8 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | sch | full | full | 0.366916 | 001068e01489f8d27b775ef87df046d3 | 24.6 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 1.17213 | 2e44dfffc0ad55af3ded7686cc6430b7 | 49.2 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.461217 | 3478a97bfac58f744a42844a8e5e32e2 | 25.6 |
+| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.756769 | 7c7c67db282f7673bafa9542835666ec | 44.6 |
+| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.614941 | d887ffecedab1926821ab25f4e18577f | 42.3 |
+| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.301027 | 5f412aa8fe64fc76a9f36512f5a0f5ea | 25.0 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.63139 | 4dac28dd95f05964f70fd1ec60344f77 | 45.8 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.30916 | 71948ec9b27b7931acf645c2ef8972b6 | 22.7 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 33.5132 | ffc34523ee9a034bfa84989e36299b0e | 87.4 |
 | reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 33.7613 | 2631cd2c10447732250b1db35e19bad9 | 1.6 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 33.5132 | 54cb1d56c96e22fe16f655222de2f15e | 205.1 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 33.7613 | b0c69182609ff9b44d0f37d54e9e68f9 | 3.0 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | 5.33467 | 60e2d72bf156c1fe41fe52aaa60ebdac | 87.2 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | 5.51262 | d2bc8f58dad5c9ade3b10a2808ac4e6e | 1.2 |
-| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 4ce243c09b63efc88424728bffe57486 | 53.1 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 33.5132 | 54cb1d56c96e22fe16f655222de2f15e | 203.8 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 33.7613 | b0c69182609ff9b44d0f37d54e9e68f9 | 4.3 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | 5.33467 | 60e2d72bf156c1fe41fe52aaa60ebdac | 84.8 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | 5.51262 | d2bc8f58dad5c9ade3b10a2808ac4e6e | 1.1 |
+| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 4ce243c09b63efc88424728bffe57486 | 53.9 |
 | reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | a05ccfb6d49722c5fb394c76f611a5d0 | 0.7 |
-| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 11f2e3d786466860ef3461cb9b2cae27 | 60.5 |
-| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 11f2e3d786466860ef3461cb9b2cae27 | 60.5 |
-| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 11f2e3d786466860ef3461cb9b2cae27 | 60.5 |
-| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 11f2e3d786466860ef3461cb9b2cae27 | 60.5 |
-| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | d47ba4b19a583a52c78181611db5dac3 | 1.3 |
-| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | d47ba4b19a583a52c78181611db5dac3 | 1.3 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | d47ba4b19a583a52c78181611db5dac3 | 1.3 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | d47ba4b19a583a52c78181611db5dac3 | 1.3 |
+| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 11f2e3d786466860ef3461cb9b2cae27 | 54.4 |
+| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 11f2e3d786466860ef3461cb9b2cae27 | 54.4 |
+| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 11f2e3d786466860ef3461cb9b2cae27 | 54.4 |
+| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 11f2e3d786466860ef3461cb9b2cae27 | 54.4 |
+| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | d47ba4b19a583a52c78181611db5dac3 | 0.9 |
+| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | d47ba4b19a583a52c78181611db5dac3 | 0.9 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | d47ba4b19a583a52c78181611db5dac3 | 0.9 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | d47ba4b19a583a52c78181611db5dac3 | 0.9 |
 
 ## Short forms against full forms
 
@@ -365,21 +365,21 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 
 | block | tier | runs | CPU s | CPU min |
 |---|---|---|---|---|
-| comparator | ci | 36 | 1050 | 17.5 |
-| comparator | full only | 30 | 1179 | 19.6 |
-| reference | ci | 8 | 295 | 4.9 |
+| comparator | ci | 36 | 1210 | 20.2 |
+| comparator | full only | 30 | 1329 | 22.1 |
+| reference | ci | 8 | 285 | 4.7 |
 | reference | full only | 2 | 208 | 3.5 |
 
-All runs: 2732 CPU s (45.5 CPU min).
-The full sign-off's runs (gates, extraction and 76 bench runs to do) took 429 s of wall time on 8 cores (runs/signoff_time_full.txt).
+All runs: 3032 CPU s (50.5 CPU min).
+The full sign-off's runs (gates, extraction and 76 bench runs to do) took 390 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `48bf6c2e6f8cd298a60ec067ff1daf3f`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `7fcdcf855896f5fdfc6678a60cf47fa5`.
 
 | input | md5 | note |
 |---|---|---|
-| Makefile | 9c36acb36187d2f5a60832470bea6ae7 |  |
+| Makefile | ad8070ebdea8d28fc675901c8c250944 |  |
 | cells/comparator/bench/comparator_conditions.inc | aca3e4ed683f275ab15e5f266e66d753 |  |
 | cells/comparator/bench/comparator_core.inc | 2d7be1625c0109dc489cdc7bc8287752 |  |
 | cells/comparator/bench/comparator_harness.inc | aa233aabd2d847451eb084292c06af93 |  |
@@ -415,8 +415,8 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/netlist.sh | ee9a70b3e0530bc7b034a71bb32dd407 |  |
 | flow/rcx_gate.tcl | 4df38c8c2568d0cc10ead6bd76a6b5d9 |  |
 | flow/release.tcl | ae266ab5837643516d97dae3af8c8632 |  |
-| flow/signoff_report.tcl | 1a7e46b0e8c5aa37339bbf3afebfc0d2 |  |
-| flow/sim.sh | 8ddd9a10f2d609bdaeaae6713eb70e78 |  |
+| flow/signoff_report.tcl | 8d2de0dc26aa7fe0edd0cbf9a3aab48c |  |
+| flow/sim.sh | f83cf42933f0c0e4c0ae4fac28a7f998 |  |
 | flow/sndr.inc | 8f9423e8833edcf66f0953772e27636e |  |
 | flow/sndr_movsum.inc | 52cf730c03da28189168c607dc2b5b0c |  |
 | reference/bench/ref_cases.inc | 8a3313d9f3fad14bb91439d850a81f83 |  |
