@@ -41,12 +41,17 @@ proc figures {} {
     foreach line [split $table \n] { if {![string match check_spec:* $line]} { lappend out $line } }
     while {[lindex $out end] eq ""} { set out [lrange $out 0 end-1] }
     set info {}
+    # a reference bench's per-record lines (INFO k<K> ...: one per record, hundreds in the budget
+    # sweeps) are counted, not copied: the bench's own summary lines carry its figures
     foreach log [lsort [glob -nocomplain $runs/$cell/*/ngspice.log]] {
         set f [open $log]
+        set nrec 0
         foreach line [split [read $f] \n] {
+            if {[regexp {^INFO\s+k[0-9]+ } $line]} { incr nrec; continue }
             if {[regexp {^INFO\s+(.*)$} $line -> t]} { lappend info "- [file tail [file dirname $log]]: $t" }
         }
         close $f
+        if {$nrec} { lappend info "- [file tail [file dirname $log]]: $nrec records, one INFO line each in the run's ngspice.log" }
     }
     if {[llength $info]} { lappend out "" "Bench notes (INFO lines of the runs):" "" {*}$info }
     foreach capf [lsort [glob -nocomplain $runs/$cell/rcx_*/rcx_caps.txt]] {

@@ -8,7 +8,9 @@
 * after every path of that period has decided, sd_n + 1 values (the first is the period before
 * the record: the sinc^2 filter reaches one period back); the variable sd_tag names the record.
 * Output: the line "SNDR <tag> bin <b>: SNR <x> dB, SNDR <y> dB, amplitude <a> dBFS, samples <n>"
-* and, in the plot const, sd_ok (1 when the figures are valid), sd_snr, sd_sndr, sd_dbfs. A
+* and, in the plot const, sd_ok (1 when the figures are valid), sd_snr, sd_sndr, sd_dbfs and
+* sd_sfdr (the tone over the largest band bin but the tone, harmonics included: a spur's figure,
+* e.g. the reference ripple's, which the line above does not print). A
 * record that is short or holds a value that is not a clean logic level (an aborted run, a read
 * in mid-transition), or whose tone bin is not the largest of the band (a wrong bin), prints
 * "SNDR <tag>: no figure: <why>" and leaves sd_ok = 0: no figure at all.
@@ -28,7 +30,7 @@
 *     tone falls in one bin, and the rectangle adds no noise bandwidth;
 *   - band: bins 1 .. sd_n/16 (6.25 MHz at fs = 100 MHz: 64 bins of 1024), DC excluded;
 *   - SNR = tone / (band bins without the tone and without harmonics 2..5);
-*     SNDR = tone / (every band bin but the tone);
+*     SNDR = tone / (every band bin but the tone); SFDR (sd_sfdr) = tone / (the largest of them);
 *   - amplitude: the tone's magnitude against full scale, K^2 (every bit +1) times the sinc^2
 *     gain at the tone, (sin(pi b/n) / (K sin(pi b/(K n))))^2, in dBFS.
 * Every scalar lives in the plot const; only the FFT has a plot of its own (destroyed after).
@@ -38,6 +40,7 @@ let sd_ok = 0
 let sd_snr = 0
 let sd_sndr = 0
 let sd_dbfs = 0
+let sd_sfdr = 0
 * ---- validity: every path's record complete and at clean logic levels
 let sd_bad = 0
 set sd_why = "none"
@@ -109,10 +112,14 @@ if sd_bad eq 0
   let sd_pmax = vecmax(sd_p[1, sd_band])
   let sd_pn = 0
   let sd_pd = 0
+  let sd_ps = 0
   let sd_i = 1
   while sd_i le sd_band
     if sd_i ne sd_bin
       let sd_pd = sd_pd + sd_p[sd_i]
+      if sd_p[sd_i] gt sd_ps
+        let sd_ps = sd_p[sd_i]
+      end
       if sd_ex[sd_i] eq 0
         let sd_pn = sd_pn + sd_p[sd_i]
       end
@@ -129,6 +136,7 @@ if sd_bad eq 0
       let sd_snr = 10 * log10(sd_p[sd_bin] / sd_pn)
       let sd_sndr = 10 * log10(sd_p[sd_bin] / sd_pd)
       let sd_dbfs = 20 * log10(sqrt(sd_p[sd_bin]) / (sd_k * sd_k * sd_g))
+      let sd_sfdr = 10 * log10(sd_p[sd_bin] / sd_ps)
       let sd_ok = 1
       echo "SNDR $sd_tag bin $&sd_bin: SNR $&sd_snr dB, SNDR $&sd_sndr dB, amplitude $&sd_dbfs dBFS, samples $&sd_n"
     end

@@ -8,7 +8,8 @@
 * turn), K * (ms_n + 1) values, the first K of them the period before the record; the variable
 * ms_tag names the record.
 * Output: the line "MOVSUM <tag> bin <b>: SNR <x> dB, SNDR <y> dB, samples <n>" and, in the plot
-* const, ms_ok, ms_snr, ms_sndr; a short stream or one off a logic level prints
+* const, ms_ok, ms_snr, ms_sndr and ms_sfdr (the tone over the largest other band bin, harmonics
+* included: the second computation of sndr.inc's sd_sfdr); a short stream or one off a logic level prints
 * "MOVSUM <tag>: no figure: <why>" and leaves ms_ok = 0, as does a tone bin that is not the band's
 * largest. Only the known-answer test sets ms_accept_analog, to feed a synthetic analog stream: it
 * skips the logic-level check.
@@ -26,6 +27,7 @@ setplot const
 let ms_ok = 0
 let ms_snr = 0
 let ms_sndr = 0
+let ms_sfdr = 0
 let ms_m = ms_k * ms_n
 * a sentinel first: a failed let keeps the old vector, so a missing stream would pass as the last
 let ms_sv = vector(1) * 0.5
@@ -88,6 +90,10 @@ else
     else
       let ms_snr = 10 * log10(ms_tone / (ms_all - ms_tone - ms_harm))
       let ms_sndr = 10 * log10(ms_tone / (ms_all - ms_tone))
+      * the largest spur: the band's bins with the tone's set to 0, their largest
+      let ms_q = ms_p[1, floor(ms_n / 16)]
+      let ms_q[ms_bin - 1] = 0
+      let ms_sfdr = 10 * log10(ms_tone / vecmax(ms_q))
       let ms_ok = 1
       echo "MOVSUM $ms_tag bin $&ms_bin: SNR $&ms_snr dB, SNDR $&ms_sndr dB, samples $&ms_m"
     end

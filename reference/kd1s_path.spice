@@ -19,15 +19,40 @@
 * adc_bridge, 1 ps d_dff rise/fall, 10 ps = half the dac_bridge's 20 ps edge), so tcomp >= 13 ps.
 * Every XSPICE delay is set here: their defaults (about 1 ns) would make the comparator slow.
 * The DAC drives +vref for a 1 and -vref for a 0 (vref: the differential reference, full scale).
-.subckt kd1s_path in vint vg y k=0 kc=-1 kk=8 ts=10n tcomp=30p early=0 vref=1.8 vck=1.8 cs=1p
+* Non-ideal parts for the budget sweeps of the hand analysis (spec/hand_analysis.md), present only
+* when ni = 1 (ni = 0 keeps the ideal path, element for element): the comparator's offset vos
+* (it decides 1 when v(vint) > vos) and hysteresis hys (its threshold moves by hys against a change
+* of its held decision: hys > 0 sticks, hys < 0 flips), kT/C noise vn (the rms of the noise the
+* path samples with its input: a trrandom source (gaussian, held; setseed makes it repeatable,
+* which trnoise is not in ngspice 45) in series with the input, new values every half
+* slice, so the value at the end of p1 is one draw, independent between periods and paths), and
+* ripple vrip at frip on the DAC reference (the references are the rails, so the DAC drives
+* +/-(vref + ripple)). dt delays all three phases of the path (a clock skew of the path).
+.subckt kd1s_path in vint vg y k=0 kc=-1 kk=8 ts=10n tcomp=30p early=0 vref=1.8 vck=1.8 cs=1p ni=0 vos=0 hys=0 vn=0 vrip=0 frip=1e6 dt=0 gate=0 mem=0
 * kc: the slot of the comparator clock, k unless given (a planted fault swaps two paths' kc)
 .param tsl={ts/kk} gap=20p tr=20p kck={kc < 0 ? k : kc}
-Vp1 p1 0 pulse(0 {vck} {k*tsl + gap} {tr} {tr} {tsl - 2*gap - tr} {ts})
-Vp2 p2 0 pulse(0 {vck} {(k+1)*tsl + gap} {tr} {tr} {ts/2 - 2*gap - tr} {ts})
-Vck ck 0 pulse(0 {vck} {(kck+1-early)*tsl + ts - tr/2} {tr} {tr} {ts/2 - tr} {ts})
+Vp1 p1 0 pulse(0 {vck} {k*tsl + gap + dt} {tr} {tr} {tsl - 2*gap - tr} {ts})
+Vp2 p2 0 pulse(0 {vck} {(k+1)*tsl + gap + dt} {tr} {tr} {ts/2 - 2*gap - tr} {ts})
+Vck ck 0 pulse(0 {vck} {(kck+1-early)*tsl + ts - tr/2 + dt} {tr} {tr} {ts/2 - tr} {ts})
+.if (ni == 1)
+Vn in inn trrandom(2 {tsl/2} 0 {vn} 0)
+S1 inn top p1 0 swph
+.else
 S1 in top p1 0 swph
+.endif
 S2 bot 0 p1 0 swph
+.if (gate == 1)
+* the DAC gated by the decision (gate = 1, the design the hand analysis takes): the top plate
+* meets the DAC only once the comparator has decided, through a second switch on val, a copy of
+* the comparator clock delayed by tcomp; before it the top plate floats and no charge moves, so
+* the integrator never starts on the previous period's decision
+Vval val 0 pulse(0 {vck} {(kck+1-early)*tsl + ts - tr/2 + tcomp + dt} {tr} {tr} {ts/2 - tr} {ts})
+S3 dac topg p2 0 swph
+S3g topg top val 0 swph
+Cpg topg 0 1f
+.else
 S3 dac top p2 0 swph
+.endif
 S4 bot vg p2 0 swph
 C1 top bot {cs}
 * 1 fF from each plate to ground: with both plates floating between phases, the capacitor alone
@@ -36,11 +61,31 @@ C1 top bot {cs}
 * carry none of the integrated charge
 Cpt top 0 1f
 Cpb bot 0 1f
+.if (ni == 1)
+.if (mem == 0)
+Bcmp vc 0 V = v(vint) - {vos} + {hys} * (2 * v(y) - 1)
+.else
+* input memory mem (a comparator whose internal nodes keep part of its earlier input): it acts
+* on (1 - mem) v(vint) + mem v(vint one slice earlier), the value before the last step; the
+* earlier value through a matched lossless line of delay Ts/K (half amplitude, doubled back)
+Bmb mb 0 V = v(vint)
+Rms mb mt 50
+Tmem mt 0 mo 0 Z0=50 TD={tsl}
+Rml mo 0 50
+Bcmp vc 0 V = v(vint) + {mem} * (2 * v(mo) - v(vint)) - {vos} + {hys} * (2 * v(y) - 1)
+.endif
+Acv [vc] [dv] adcv
+.else
 Acv [vint] [dv] adcv
+.endif
 Acc [ck] [dck] adcc
 Aff dv dck null null q qn dff
 Ady [q] [y] dacb
+.if (ni == 1)
+Bdac dac 0 V = ({vref} + {vrip} * sin(2 * pi * {frip} * time)) * (2 * v(y) - 1)
+.else
 Bdac dac 0 V = {vref}*(2*v(y) - 1)
+.endif
 * Ron 10 Ohm with cs 1 pF: 10 ps, settled to < 1e-9 within a slice; Roff keeps the floating
 * plates' nodes non-singular (1 ms against the 10 ns they float)
 .model swph sw vt={vck/2} vh={vck/10} ron=10 roff=1e9

@@ -138,7 +138,7 @@ run unbuilt_block       expect_fail nz 'CELL=opamp: block not built' make --no-p
 run behav_view_at_device_corner expect_fail 2 "view 'behav' at corner 'tt'" bash flow/sim.sh reference/bench/tb_ref_k16.spice tt behav x.spice "$T/x"
 run sch_view_at_behav_corner    expect_fail 2 "view 'sch' at corner 'behav'" bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice behav sch x.spice "$T/x"
 run bad_rc_corner       expect_fail 2 "unknown RC corner 'xx'" tclsh flow/rcx_gate.tcl x.spice y.spice comparator "$T/x" xx
-run bad_spec_table      expect_fail 2 "op '=<' not <= or >=" bash -c "sed 's/| binding | <= | 1.25 |/| binding | =< | 1.25 |/' spec/spec_table.md > '$T/bad_spec.md' && tclsh flow/check_spec.tcl -spec '$T/bad_spec.md'"
+run bad_spec_table      expect_fail 2 "op '=<' not <= or >=" bash -c "sed '/^| comp.tres |/s/| binding | <= | \\([0-9.]*\\) |/| binding | =< | \\1 |/' spec/spec_table.md > '$T/bad_spec.md' && grep -q '^| comp.tres | .*| binding | =< | [0-9.]* |' '$T/bad_spec.md' && tclsh flow/check_spec.tcl -spec '$T/bad_spec.md'"
 run bad_spec_corner     expect_fail 2 "corner 'tx' is not in the Conditions table" bash -c "sed 's/| tt ss ff ss_125C_1v71/| tx ss ff ss_125C_1v71/' spec/spec_table.md > '$T/bad_corner.md' && tclsh flow/check_spec.tcl -spec '$T/bad_corner.md'"
 run bad_xc_floor_unit   expect_fail 2 "absolute floor in 'uA', not the row's unit 'mV'" bash -c "sed 's/| 0.1 + 0.1 mV |/| 0.1 + 0.1 uA |/' spec/spec_table.md > '$T/bad_floor.md' && tclsh flow/check_spec.tcl -spec '$T/bad_floor.md'"
 run bad_spec_block      expect_fail 2 "row 'ref.snr_k16': block 'refx' is not in the Blocks table" bash -c "sed 's/| ref.snr_k16 | reference |/| ref.snr_k16 | refx |/' spec/spec_table.md > '$T/bad_block.md' && tclsh flow/check_spec.tcl -spec '$T/bad_block.md'"
@@ -199,7 +199,10 @@ bg_start sndr_short_run_no_result bash -c "
     res=\$(tclsh flow/check_spec.tcl -runs '$S/short_run/runs' -rows ref.snr_k16); echo \"\$res\"
     grep -qE '^\| ref.snr_k16 \| behav \| behav \| missing \|' <<< \"\$res\""
 # every block's planted spec faults (faults.md, gate spec: a run of a bench on the fixture netlist,
-# whose row must FAIL); their freshness is checked with the other faults below
+# whose row must FAIL); their freshness is checked with the other faults below. Where the good
+# netlist's own line (row, corner, view) stands in the unmet list, the checker would print UNMET for
+# the faulty figure too and could not tell the two apart: that fault's checker then reads a copy of
+# the unmet list without the row's lines, so its figure must read FAIL, and its log says why
 for c in $CELLS; do
     [ -f "${FOLDER[$c]}/faults.md" ] || continue
     k=0
@@ -208,9 +211,19 @@ for c in $CELLS; do
         name=$(printf '%s_fault%02d_%s' "$c" "$k" "$gate"); out=$T/faults/$c/$k
         set -- $args
         bench=$1 corner=$2 view=$3 row=$4
+        unmet_opt=""; note=":"
+        listed=$(md spec/unmet.md "| row |" 5 | awk -F'\t' -v r="$row" -v c="$corner" -v v="$view"  '$1 == r && ($2 == c || $2 == "*") && ($3 == v || $3 == "*") { printf "| %s | %s | %s | %s | %s |\n", $1, $2, $3, $4, $5 }')
+        if [ -n "$listed" ]; then
+            mkdir -p "$out"
+            awk -v r="| $row |" 'index($0, r) != 1' spec/unmet.md > "$out/unmet.md"
+            { echo "the good netlist's line $row $corner $view is listed unmet (spec/unmet.md):"; echo "$listed"
+              echo "so the checker reads $out/unmet.md, the unmet list without the lines of $row: the fault's figure must read FAIL"; } > "$out/unmet_note.txt"
+            unmet_opt="-unmet '$out/unmet.md'"; note="cat '$out/unmet_note.txt'"
+        fi
         bg_start "$name" bash -c "
+            $note
             bash flow/sim.sh ${FOLDER[$c]}/bench/$bench.spice $corner $view '$CASES/$fixture' '$out/runs/$c/$bench-$corner-$view' &&
-            res=\$(tclsh flow/check_spec.tcl -runs '$out/runs' -rows $row -corners $corner -views $view); rc=\$?; echo \"\$res\";
+            res=\$(tclsh flow/check_spec.tcl -runs '$out/runs' $unmet_opt -rows $row -corners $corner -views $view); rc=\$?; echo \"\$res\";
             [ \$rc -eq 1 ] && grep -qE '^\| $row \| $corner \| $view \| .*\| $expect \|\$' <<< \"\$res\""
     done < <(md "${FOLDER[$c]}/faults.md" "| fault |" 6)
 done
@@ -331,13 +344,13 @@ S=$T/sndr; mkdir -p "$S"
 cp flow/*.inc reference/bench/*.inc "$CASES/sndr_known_answer.spice" "$CASES/sndr_no_figure.spice" "$S/"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$S/.spiceinit"
 # known_answer DIR: every KNOWN figure within 0.01 dB of its analytic value (0.3 dB would do;
-# the computations agree to 1e-4 dB, and 0.01 dB lets a band off by one bin show), all ten present
+# the computations agree to 1e-4 dB, and 0.01 dB lets a band off by one bin show), all twelve present
 known_answer() {
     (cd "$1" && ngspice -b sndr_known_answer.spice > known.log 2>&1)
     grep -E '^(KNOWN|SNDR|MOVSUM)' "$1/known.log"
     awk '$1 == "KNOWN" && $4 == "expected" { n++; d = $5 - $7; if (d < 0) d = -d; tol = 0.01;
             if (d > tol) { bad++; print "off by " d " dB (tol " tol "): " $0 } }
-         END { if (n != 10) { print n + 0 " KNOWN figures, expected 10"; exit 1 } exit bad > 0 }' "$1/known.log"
+         END { if (n != 12) { print n + 0 " KNOWN figures, expected 12"; exit 1 } exit bad > 0 }' "$1/known.log"
 }
 run sndr_known_answer known_answer "$S"
 # planted_known NAME FILE SED APPLIED MUSTFAIL [MUSTNOT]: the known answer run on a copy whose FILE
@@ -383,6 +396,29 @@ bg_start xc_catches_misread bash -c "
     cp -r runs/reference/tb_ref_k16_xc-behav-behav '$S/misread/runs/reference/'
     res=\$(tclsh flow/check_spec.tcl -runs '$S/misread/runs' -rows ref.snr_k16); echo \"\$res\"
     grep -qE '^\| ref.snr_k16 \| behav \| behav \| [0-9.]+ dB \| [0-9.]+ dB \| .* FAIL \|\$' <<< \"\$res\""
+
+# the early-gain cross-check must catch a swapped sense: a copy of tb_ref_early whose short form
+# lists its cases nominal then early (cea 0 1; the bench still takes the first of a pair as early)
+# reads early less nominal with its sign turned; the cross-check takes early and nominal from each
+# record's own comparator clock (ref_cases.inc, rc_phase), so it keeps the true sign and its line
+# must FAIL (the short form's records only; in the background: its verdict under "tests run in the
+# background")
+mkdir -p "$S/swapsense/bench"
+bg_start ref_early_xc_catches_swapped_sense bash -c "
+    cp reference/bench/* '$S/swapsense/bench/'
+    sed -i 's/^  compose cea values 1 0\$/  compose cea values 0 1/' '$S/swapsense/bench/tb_ref_early.spice'
+    grep -q '^  compose cea values 0 1\$' '$S/swapsense/bench/tb_ref_early.spice' || { echo 'the planted swap did not apply'; exit 1; }
+    R='$S/swapsense/runs/reference/short'
+    SIM_RECORDS=1 bash flow/sim.sh '$S/swapsense/bench/tb_ref_early.spice' behav behav runs/reference/netlist/reference_sim.spice \$R/tb_ref_early-behav-behav short
+    bash flow/sim.sh '$S/swapsense/bench/tb_ref_early_xc.spice' behav behav runs/reference/netlist/reference_sim.spice \$R/tb_ref_early_xc-behav-behav short
+    [ -s \$R/tb_ref_early_xc-behav-behav/records_from.txt ] || { echo 'the cross-check did not read the records of the swapped bench'; exit 1; }
+    grep -E '^INFO ref.early tcomp' \$R/tb_ref_early-behav-behav/ngspice.log \$R/tb_ref_early_xc-behav-behav/ngspice.log
+    a=\$(awk '\$1 == \"ref.early_gain\" { print \$2 }' \$R/tb_ref_early-behav-behav/results.txt)
+    b=\$(awk '\$1 == \"ref.early_gain\" { print \$2 }' \$R/tb_ref_early_xc-behav-behav/results.txt)
+    echo \"the swapped bench reads \$a dB, its cross-check \$b dB\"
+    awk -v a=\"\$a\" -v b=\"\$b\" 'BEGIN { exit !(a != \"\" && b != \"\" && a * b < 0) }' || { echo 'expected the two figures of opposite signs'; exit 1; }
+    res=\$(tclsh flow/check_spec.tcl -runs '$S/swapsense/runs' -tier ci -rows ref.early_gain); echo \"\$res\"
+    grep -qE '^\| ref.early_gain \| behav \| behav \| [-0-9.]+ dB \| [-0-9.]+ dB \| .* FAIL \|\$' <<< \"\$res\""
 
 echo "== limits: one step past every limit fails, one step inside passes (generated from the table)"
 run limit_edges_spec_table tclsh tests/limit_edges.tcl "$T/limit_edges/spec_table"
@@ -432,9 +468,9 @@ echo "== no limit eased against the specification's figure (specified column)"
 # limit one step tighter passes
 limit_variant() { sed "/^| $1 |/s/| $2 | $3 | $4 | \\([^|]*\\) | \\([^|]*\\) | \\([^|]*\\) | $5 |/| $2 | $3 | $6 | \\1 | \\2 | \\3 | $5 |/" spec/spec_table.md > "$7"; grep -q "^| $1 | .*| $2 | $3 | $6 | " "$7" || { echo "the planted limit did not apply"; return 1; }; }
 run limit_not_eased_le_past expect_fail 2 "row 'comp.tres': limit <= 1.26 eases the specified <= 1.25" bash -c "
-    $(declare -f limit_variant); limit_variant comp.tres binding '<=' 1.25 1.25 1.26 '$T/eased_le.md' && tclsh flow/check_spec.tcl -spec '$T/eased_le.md' -info rows"
+    $(declare -f limit_variant); limit_variant comp.tres binding '<=' 0.625 1.25 1.26 '$T/eased_le.md' && tclsh flow/check_spec.tcl -spec '$T/eased_le.md' -info rows"
 run limit_not_eased_le_twin expect_pass 'comp.tres' bash -c "
-    $(declare -f limit_variant); limit_variant comp.tres binding '<=' 1.25 1.25 1.24 '$T/tight_le.md' && tclsh flow/check_spec.tcl -spec '$T/tight_le.md' -info rows"
+    $(declare -f limit_variant); limit_variant comp.tres binding '<=' 0.625 1.25 1.24 '$T/tight_le.md' && tclsh flow/check_spec.tcl -spec '$T/tight_le.md' -info rows"
 run limit_not_eased_ge_past expect_fail 2 "row 'mod.sndr': limit >= 47.9 eases the specified >= 48" bash -c "
     $(declare -f limit_variant); limit_variant mod.sndr binding '>=' 48 48 47.9 '$T/eased_ge.md' && tclsh flow/check_spec.tcl -spec '$T/eased_ge.md' -info rows"
 run limit_not_eased_ge_twin expect_pass 'mod.sndr' bash -c "
@@ -445,6 +481,52 @@ run limit_not_eased_every_row bash -c "
     tclsh flow/md_table.tcl spec/spec_table.md '| id |' 12 | awk -F'\t' '\$11 != \"-\" { n++; l = \$7 + 0; s = \$11 + 0;
         ok = (\$6 == \"<=\") ? (l <= s) : (l >= s); printf \"%s %s %s (specified %s) %s\n\", \$1, \$6, \$7, \$11, ok ? \"ok\" : \"EASED\"; if (!ok) bad++ }
         END { print n \" rows with a specified figure\"; exit (bad > 0 || n == 0) }'"
+
+
+echo "== the first milestone's hand analysis: every row the specification gives confirmed or tightened, the cited sections there, the blocks' budgets inside the modulator's rows"
+run hand_analysis_consistent expect_pass 'hand analysis: [0-9]+ rows confirmed, [0-9]+ tightened; budgets 2.85 of 3 mA, 0.098 of 0.25 mm2: ok' tclsh flow/check_hand_analysis.tcl
+# ha_case NAME pass|fail PATTERN SEDSPEC SEDDOC: the checker on copies of the spec table and the
+# document, each with its one planted change (an empty sed script: none), must fail with PATTERN
+# (exit 1) or pass printing it
+ha_plant() {
+    sed "${2:-}" spec/spec_table.md > "$1.md" && sed "${3:-}" spec/hand_analysis.md > "$1.doc.md" &&
+    if cmp -s "$1.md" spec/spec_table.md && cmp -s "$1.doc.md" spec/hand_analysis.md; then echo "the planted change did not apply"; return 1; fi
+}
+ha_case() {
+    local name=$1 mode=$2 pat=$3 ss=$4 sd=$5
+    local cmd="$(declare -f ha_plant); ha_plant '$T/$name' '$ss' '$sd' && tclsh flow/check_hand_analysis.tcl -spec '$T/$name.md' -doc '$T/$name.doc.md'"
+    if [ "$mode" = pass ]; then run "$name" expect_pass "$pat" bash -c "$cmd"; else run "$name" expect_fail 1 "$pat" bash -c "$cmd"; fi
+}
+ha_case hand_analysis_unconfirmed_row fail "row 'mod.idd': the spec table's reason does not say 'Confirmed by the hand analysis'" \
+    '/^| mod.idd | modulator/s/Confirmed by the hand analysis/Read by the hand analysis/' ''
+ha_case hand_analysis_tightened_not_tighter fail "row 'opamp.ugf': tightened, but its limit >= 300 equals the specification's 300" \
+    '/^| opamp.ugf | opamp/s/| >= | 600 | MHz |/| >= | 300 | MHz |/' '/^| opamp.ugf |/s/| >= 600 MHz |/| >= 300 MHz |/'
+ha_case hand_analysis_row_left_out fail "row 'bsw.thd': the specification gives it \(-60\), but Sec. 12 of the hand analysis neither confirms nor tightens it" \
+    '' '/^| bsw.thd | track-mode/d'
+ha_case hand_analysis_limit_differs fail "row 'mod.ripple': limit '>= 41 dB' is not the spec table's '>= 40 dB'" \
+    '' '/^| mod.ripple |/s/| >= 40 dB |/| >= 41 dB |/'
+ha_case hand_analysis_section_missing fail "row 'opamp.pm': its reason cites Sec. 13.4 of the hand analysis, which has no such heading" \
+    '/^| opamp.pm | opamp/s/hand_analysis.md), Sec. 3.4:/hand_analysis.md), Sec. 13.4:/' ''
+# the current budget one step (0.01 mA) over the modulator's 3 mA fails; exactly at it passes
+ha_case hand_analysis_budget_sum_past fail "the blocks' current budgets add up to 3.01, over mod.idd's limit 3" \
+    '/^| opamp.idd | opamp/s/| <= | 1.3 | mA |/| <= | 1.46 | mA |/' '/^| integrator op-amp with CMFB |/s/| opamp.idd | 1.3 |/| opamp.idd | 1.46 |/; /^| sum |/s/| mod.idd | \*\*2.85\*\* |/| mod.idd | **3.01** |/'
+ha_case hand_analysis_budget_sum_twin pass 'budgets 3 of 3 mA' \
+    '/^| opamp.idd | opamp/s/| <= | 1.3 | mA |/| <= | 1.45 | mA |/' '/^| integrator op-amp with CMFB |/s/| opamp.idd | 1.3 |/| opamp.idd | 1.45 |/; /^| sum |/s/| mod.idd | \*\*2.85\*\* |/| mod.idd | **3** |/'
+ha_case hand_analysis_area_sum_past fail "the blocks' area budgets add up to 0.251, over mod.area's limit 0.25" \
+    '/^| bias.area | bias/s/| <= | 0.025 | mm2 |/| <= | 0.178 | mm2 |/' '/^| bias cell |/s/| bias.area | 0.025 |/| bias.area | 0.178 |/; /^| sum |/s/| mod.area | \*\*0.098\*\* |/| mod.area | **0.251** |/'
+ha_case hand_analysis_budget_row_differs fail "budget 'clock generator': 0.65, but the spec table's clkgen.idd gives 0.75" \
+    '/^| clkgen.idd | clkgen/s/| <= | 0.65 | mA |/| <= | 0.75 | mA |/' ''
+ha_case hand_analysis_budget_row_unnamed fail "row 'bias.area': a block's current or area row that the budget table of Sec. 8 does not name" \
+    '' '/^| bias cell |/s/| bias.area | 0.025 |/| - | 0.025 |/'
+run hand_analysis_missing_doc expect_fail 2 "check_hand_analysis: error: -doc: cannot read" tclsh flow/check_hand_analysis.tcl -doc "$T/no_such_hand_analysis.md"
+# the reference's tables in the analysis (Sec. 4.4, 10 and 11, pasted from tclsh flow/budget_tables.tcl)
+# print every budget, stress and row figure as the full sign-off's report gives it, at the printed
+# digits (no run needed); a figure changed by hand must fail
+run hand_analysis_tables_as_report expect_pass 'budget_tables: [0-9]+ tables of .*: every row figure as the report' tclsh flow/budget_tables.tcl report spec/hand_analysis.md
+run hand_analysis_tables_catch_changed_figure expect_fail 1 "table budget:tau in .*: ref.bud_tau 9.99 dB, but the report" bash -c "
+    sed '/^Budget tau /s/: loss [-0-9.]* dB (ref.bud_tau:/: loss 9.99 dB (ref.bud_tau:/' spec/hand_analysis.md > '$T/ha_tables.md' &&
+    grep -q 'loss 9.99 dB (ref.bud_tau:' '$T/ha_tables.md' || { echo 'the planted figure did not apply'; exit 1; }
+    tclsh flow/budget_tables.tcl report '$T/ha_tables.md'"
 
 echo "== release: refused while the unmet list holds anything but rows out of reach"
 release_today() {
@@ -916,7 +998,7 @@ run coverage_catches_unknown_item expect_fail 2 "item 'no.such.item' is not an i
 # a row of the specification eased behind the `specified` column's back: its figure dropped and
 # its limit loosened together, or a binding row turned stretch; each must fail
 run coverage_catches_eased_row expect_fail 1 "uc2.comp_delay: row comp.tres does not hold the specification's .*specified '-', not 1.25; limit <= 2.5 eases <= 1.25" bash -c "
-    sed '/^| comp.tres |/s/| binding | <= | 1.25 | ns | \\(.*\\) | 1.25 | specification/| binding | <= | 2.5 | ns | \\1 | - | specification/' spec/spec_table.md > '$T/cov_eased.md' &&
+    sed '/^| comp.tres |/s/| binding | <= | 0.625 | ns | \\(.*\\) | 1.25 | specification/| binding | <= | 2.5 | ns | \\1 | - | specification/' spec/spec_table.md > '$T/cov_eased.md' &&
     grep -q '^| comp.tres | .* | <= | 2.5 | ns | ' '$T/cov_eased.md' &&
     tclsh flow/check_coverage.tcl -tests '$T/cov_results.txt' -spec '$T/cov_eased.md'"
 run coverage_catches_binding_made_stretch expect_fail 1 "uc2.sndr: row mod.sndr does not hold the specification's 'SNDR >= 48 dB': kind stretch, not binding" bash -c "

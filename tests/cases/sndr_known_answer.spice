@@ -29,7 +29,10 @@
 *           SNDR the same with A3^2 H(3b)^2 added to the noise (case h3), SNR unchanged;
 *   moving sum: SNR = 10 log10(A^2 G(b)^2 / (sum a^2 G(j)^2 + a64^2 G(64)^2)), SNDR likewise with
 *   A3^2 G(3b)^2;
-*   amplitude: 20 log10(A) dBFS.
+*   amplitude: 20 log10(A) dBFS;
+*   SFDR (the tone over the largest other band bin, case h3, where that bin is the harmonic: 16 dB
+*   above the folded noise's largest bin): sinc^2 10 log10(A^2 H(b)^2 / (A3^2 H(3b)^2)), moving sum
+*   10 log10(A^2 G(b)^2 / (A3^2 G(3b)^2)).
 * Prints "KNOWN <case> <figure> expected <x> measured <y>" lines.
 .control
 setplot const
@@ -71,6 +74,8 @@ let x_sndr = 10 * log10(aa^2 * gb^4 / (pn_h + a3^2 * g3^4))
 let x_ms_snr = 10 * log10(aa^2 * gb^2 / pn_g)
 let x_ms_sndr = 10 * log10(aa^2 * gb^2 / (pn_g + a3^2 * g3^2))
 let x_dbfs = 20 * log10(aa)
+let x_sfdr = 10 * log10(aa^2 * gb^4 / (a3^2 * g3^4))
+let x_ms_sfdr = 10 * log10(aa^2 * gb^2 / (a3^2 * g3^2))
 * ---- two cases: white (tone + noise) and h3 (+ a 3rd harmonic)
 let ic = 0
 while ic lt 2
@@ -132,6 +137,7 @@ while ic lt 2
   let m_sndr = sd_sndr
   let m_dbfs = sd_dbfs
   let m_ok = sd_ok
+  let m_sfdr = sd_sfdr
   destroy {$kplot}
   setplot {$splot}
   set ms_tag = "$sd_tag"
@@ -147,6 +153,8 @@ while ic lt 2
     else
       echo "KNOWN $sd_tag sinc2_sndr expected $&x_sndr measured $&m_sndr"
       echo "KNOWN $sd_tag movsum_sndr expected $&x_ms_sndr measured $&ms_sndr"
+      echo "KNOWN $sd_tag sinc2_sfdr expected $&x_sfdr measured $&m_sfdr"
+      echo "KNOWN $sd_tag movsum_sfdr expected $&x_ms_sfdr measured $&ms_sfdr"
     end
     echo "KNOWN $sd_tag dbfs expected $&x_dbfs measured $&m_dbfs"
   else

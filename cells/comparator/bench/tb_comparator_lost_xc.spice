@@ -2,43 +2,57 @@
 * window 0.85, 0.9, 0.95 V), counted another way than tb_comparator_lost.
 * Stimulus, clock and load: comparator_harness.inc; Vcm altered between analyses, each analysis
 * prints "COND vcm" (mean of v(inp), v(inn) over it) for the conditions test.
+* The input's timing is the first bench's (the modulator's, spec/hand_analysis.md, Sec. 3.6, 4.1
+* and 4.4; Bhist, nodes hsg and hwin as in tb_comparator_tres): every decision of the sequence
+* has its last step 0.625 ns before its clock edge (50 %), within 50 ps, 0.9 V from the side
+* opposite to it, the input then quiet until 0.625 ns after the edge, when its own charge moves
+* it 0.9 V against the decision within 50 ps; the later slices' steps (edge + 1.875 and + 3.125
+* ns) take the input to the next decision's opposite side, from where that decision's last step
+* (edge + 9.375 ns) leaves while this one is still held.
 * How it differs from the first bench, at each common mode:
-* - threshold: bisection on a DC-held input (never ramped), twice: after a "+" decision and after
-*   a "-" decision (d = +/-10 mV in the period before); 8 halvings of [-10, +10] mV leave a
-*   bracket of 0.08 mV; threshold = mean of the two. Where small decisions are lost the two
-*   spread apart (printed); their mean is still the threshold. The first bench ramps 2 mV and
-*   then 0.2 mV per clock, up and down.
+* - threshold: bisection on a DC-held input (never ramped), twice: after a "+" decision with the
+*   history from above and after a "-" decision with it from below (d = +/-100 mV in the period
+*   before, on a quiet input; the trial's input then held from its last step, 0.625 ns before the
+*   edge, to the end of the trial, where its decision is read: no own charge, as in
+*   tb_comparator_tres_xc, whose header says why); 11 halvings of [-100, +100] mV
+*   leave a bracket of 0.098 mV; threshold = mean of the two. The two lie apart by twice the
+*   memory the last step leaves (printed); their mean is still the threshold. The first bench
+*   ramps 4 mV and then 0.2 mV per clock, up and down.
 * - sequence: threshold plus
-*      +10  -1  +1  -1  +1  -10  +1  -1  +1  -1  mV
-*   (opposite order and another large amplitude: each 1 mV decision follows the opposite one,
-*   -1 follows a large "+", +1 a large "-"), the input changing 2.5 ns before each clock edge;
-*   the first bench runs -50 +1 -1 +1 -1 +50 -1 +1 -1 +1 mV, changing 6 ns before each edge.
+*      +50  -1  +1  -1  +1  -50  +1  -1  +1  -1  mV
+*   (the opposite order: each 1 mV decision follows the opposite one, -1 follows a large "+",
+*   +1 a large "-"), each value reaching the input with the history's step 3.125 ns after the
+*   edge before it; the first bench runs -50 +1 -1 +1 -1 +50 -1 +1 -1 +1 mV, each value changing
+*   4.375 ns after the edge before it.
 * - detection: a decision counts as written when the sign-true outp - outn stays beyond 0.9 VDD
 *   over the whole second half of its period (its minimum from 5 ns to 9.9 ns after its edge);
 *   the first bench reads it at one instant, 9.9 ns after the edge.
 * - common modes visited high to low (0.95, 0.9, 0.85 V); the first bench goes low to high.
 * RESULT: the number of decisions lost over all common modes (30 decisions). If a bisection
-* does not converge inside +/-10 mV the sequence runs around 0 mV and the INFO line says so.
+* does not converge inside +/-100 mV the sequence runs around 0 mV and the INFO line says so.
 .include comparator_harness.inc
 .include corner.spice
 * d = vpre (conditioning input, bisection only) + vx (held DC: the trial input, or the threshold)
-* + vseq (the sequence)
-Vx d d1 dc 0
-Vpre d1 d2 pwl(0 0 9n 0 9.05n 0 30n 0)
+* + vseq (the sequence) + the history h = -0.9 V x s x window (as in tb_comparator_tres)
+Vx d3 d1 dc 0
+Vpre d1 d2 pwl(0 0 6.9n 0 6.95n 0 30n 0)
 Vseq d2 0 pwl(0 0 1n 0)
+Bhist d d3 V = -0.9 * v(hsg) * v(hwin)
+Vhwin hwin 0 pulse(1 0 4.4n 50p 50p 1.2n 10n)
+Vhsg hsg 0 pwl(0 0 1n 0)
 .control
 let vs = @vdd[dc]
 let v90 = 0.9 * vs
-let vbig = 10m
-let nbis = 8
+let vbig = 100m
+let nbis = 11
 compose cms values 0.95 0.9 0.85
 let seq = vector(10)
-let seq[0] = 10m
+let seq[0] = 50m
 let seq[1] = -1m
 let seq[2] = 1m
 let seq[3] = -1m
 let seq[4] = 1m
-let seq[5] = -10m
+let seq[5] = -50m
 let seq[6] = 1m
 let seq[7] = -1m
 let seq[8] = 1m
@@ -65,15 +79,28 @@ let k = 0
 let k_lost = 0
 let k_worst = 0
 let k_tend = 10n * nseq + 5n
+let hfull = 0
+let hhalf = 0
+let s0 = 0
+let s1 = 0
+let te = 0
+let pw = vector(4 * nseq)
+let sw = vector(2 + 8 * (nseq - 1))
 while ic lt ncm
   let k_cm = cms[ic]
   alter vcm dc = $&k_cm
   alter @vseq[pwl] = [ 0 0 1n 0 ]
   let conv = 1
-* ---- threshold: two bisections, conditioning decision positive (pp = 1) and negative (pp = -1)
+* ---- threshold: two bisections, conditioning decision positive (pp = 1) and negative (pp = -1),
+* the history on the conditioning decision's side (s = -pp: the trial approaches from there), the
+* trial's input held from its last step (14.4 ns) to the end of the trial
+  alter @vhwin[pulse] = [ 1 0 14.4n 50p 50p 20n 30n ]
   let pp = 1
   let ib = 0
   while ib lt 2
+    let hfull = -pp
+    let hhalf = -pp / 2
+    alter @vhsg[pwl] = [ 0 0 6.9n 0 6.95n $&hhalf 8.15n $&hhalf 8.2n $&hfull ]
     let lo = -vbig
     let hi = vbig
     let i = 0
@@ -81,7 +108,7 @@ while ic lt ncm
       let xin = (lo + hi) / 2
       let pre = pp * vbig - xin
       alter vx dc = $&xin
-      alter @vpre[pwl] = [ 0 $&pre 9n $&pre 9.05n 0 30n 0 ]
+      alter @vpre[pwl] = [ 0 $&pre 6.9n $&pre 6.95n 0 30n 0 ]
       setplot const
       destroy all
       * maximum step 50 ps: a bisection trial is read only through the decision it holds (10 ps here
@@ -123,20 +150,39 @@ while ic lt ncm
     echo "INFO comp.lost_xc vcm $&k_cm threshold_mV $&thmv (after a + $&thp, after a - $&thn)"
   else
     let vth = 0
-    echo "INFO comp.lost_xc vcm $&k_cm threshold not found (bisection left +/-10 mV or a conditioning decision was not written): sequence around 0 mV"
+    echo "INFO comp.lost_xc vcm $&k_cm threshold not found (bisection left +/-100 mV or a conditioning decision was not written): sequence around 0 mV"
   end
-* ---- the sequence: value k from 2.5 ns before edge k to 2.5 ns before edge k+1
+* ---- the sequence: value k from 3.125 ns after edge k-1 (with the history's step to its
+* opposite side) to 3.125 ns after edge k; the history's sign s follows it (its steps at edge +
+* 1.875 ns, half way, and + 3.125 ns)
   let pw = vector(4 * nseq)
+  let sw = vector(2 + 8 * (nseq - 1))
+  let sw[1] = seq[0] / abs(seq[0])
   let k = 0
   while k lt nseq
-    let pw[4 * k] = 10n * k + 2.55n
+    let pw[4 * k] = 10n * k - 1.8n
     let pw[4 * k + 1] = seq[k]
-    let pw[4 * k + 2] = 10n * k + 12.5n
+    let pw[4 * k + 2] = 10n * k + 8.15n
     let pw[4 * k + 3] = seq[k]
+    if k lt nseq - 1
+      let s0 = seq[k] / abs(seq[k])
+      let s1 = seq[k + 1] / abs(seq[k + 1])
+      let te = 5.025n + 10n * k
+      let sw[8 * k + 2] = te + 1.875n
+      let sw[8 * k + 3] = s0
+      let sw[8 * k + 4] = te + 1.925n
+      let sw[8 * k + 5] = (s0 + s1) / 2
+      let sw[8 * k + 6] = te + 3.125n
+      let sw[8 * k + 7] = (s0 + s1) / 2
+      let sw[8 * k + 8] = te + 3.175n
+      let sw[8 * k + 9] = s1
+    end
     let k = k + 1
   end
   let pw[0] = 0
   alter @vseq[pwl] = pw
+  alter @vhsg[pwl] = sw
+  alter @vhwin[pulse] = [ 1 0 4.4n 50p 50p 1.2n 10n ]
   alter @vpre[pwl] = [ 0 0 1n 0 ]
   alter vx dc = $&vth
   setplot const

@@ -69,6 +69,7 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `spec/spec_table.md` | the one spec table: every block of the specification (where it lives, or `-` while not built); every limit with its reason and the specification's figure (`specified`: a limit equals it or is tighter, never eased), every row of the specification among them; the conditions of every corner (device section, RC extraction corner, temperature, VDD, role; `behav` for the behavioural reference) and bench (clock, load); the cross-check of every reported figure with its tolerance |
 | `spec/coverage.md` | one line per item of the specification (block, row, use case and its acceptance, hand-over view, fault, CI duty, milestone, phase-2 item): its section, where it is built (or `-`) and what proves it (`row:` a spec row's verdict, `test:` a test of `make test`) |
 | `spec/unmet.md` | the unmet list: binding figures not yet met (each with its reason, and `out of reach` with an analysis, three attempts and the best figure where that is shown) and every item of the specification not built; CI prints it; it only shrinks |
+| `spec/hand_analysis.md` | the first milestone's hand analysis: signal and reference levels, capacitors, the integrator op-amp, the comparator (its delay regime and input timing in the modulator), clock generator, bootstrapped switch, bias cell, every block's current and area budget, the corners, the budget sweeps of the reference, the reference's delay rows off their ties, and the verdict (confirmed or tightened) on every row the specification gives; `flow/check_hand_analysis.tcl` holds it and the spec table to each other, and `flow/budget_tables.tcl` prints its sweep tables from the full-form runs (`check` against them after `make`, `report` against the committed report in `make test`) |
 | `reference/` | the behavioural KD1S of use case 1 (model files `kd1s_*.spice`, `bench/` with the reference benches and their cross-checks, `faults.md`, `datasheet.md`): ideal parts live only here |
 | `flow/sndr.inc`, `flow/sndr_movsum.inc` | the one SNDR procedure every modulator bench includes (path bits -> sinc^2 resampled at fs -> 1024-point spectrum -> SNR, SNDR, dBFS; no figure from a short or broken record) and its independent second computation (the K fs stream, a moving K-sum, a K x 1024-point spectrum) |
 | `cells/<cell>/` | one folder per cell: `xschem/` schematic and symbol, `layout/<cell>.tcl` (Magic script that draws it), `mag/` (the generated layout, committed as a small view), `bench/` (ngspice benches and their cross-checks), `faults.md` (the cell's planted faults: fault, gate, expected verdict), `datasheet.md` |
@@ -99,19 +100,23 @@ never for an edit of the spec table's prose (`runs/<cell>/stamps/`).
 
 | block | status | datasheet |
 |---|---|---|
-| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; two-row floorplan mirror-symmetric about the latch core. Every binding line passes on sch and rcx at tt, ss, ff with each corner's own RC extraction: tres over the input common-mode window 0.85-0.95 V 0.615 / 0.896 / 0.477 ns (ss/hrhc 28 % margin), no decision lost, supply current 41.6 / 45.9 / 40.8 uA (8 % margin at ss), kickback on the 1 kOhm + 0.5 pF integrator stand-in 3.1-5.1 mV (limit 10), threshold shift on it 0-0.025 mV (limit 0.5), offset 8.5 / 13.3 mV (sch / rcx); none of its lines is in the unmet list; one stretch line misses (supply current at ss, 125 C, 1.89 V: 53.4 uA); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
-| `reference` | behavioural KD1S of use case 1, K = 4, 8, 16, comparator delay and phase assignment as parameters, the SNDR procedure and its independent second computation. Every row passes at -1 dBFS, means of the bins 17, 19, 23: K=8 SNR 57.15 dB (window 56.5-60.5, 0.65 dB margin), K=8 minus K=4 8.64 dB (7-11), SNR falls 33.5 dB from tcomp Ts/2K to Ts/2 (limit 12), early beats nominal by 5.3 dB SNDR at tcomp Ts/K (limit 3); K=16 66.9 dB (stretch 65.6); the second computation agrees within 0.18-0.89 dB on every reported figure (limit 1 dB; single records up to 1.14 dB); the procedure meets its known answers within 0.001 dB (limit 0.3 dB) | [reference/datasheet.md](reference/datasheet.md) |
+| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; two-row floorplan mirror-symmetric about the latch core. Its benches apply the modulator's input timing of the hand analysis (spec/hand_analysis.md, Sec. 4.4: the last step, 0.9 V from the opposite side, 0.625 ns before the edge; the path's own charge, 0.9 V against the decision, 0.625 ns after it). Under it the delay row (tightened by the hand analysis to 0.625 ns) and the lost-decision row miss at tt, ss and ff on both views and stand in the unmet list: the drain nodes are not reset, so every 1 mV decision after the step is decided by the comparator's memory of the old input (its threshold 19-34 mV towards it), and on the schematic a large input after the clock falls also overturns held decisions (30 of 30 lost on sch, 24 of 30 on rcx). Passing: supply current 42.2 / 46.9 / 40.7 uA on rcx at tt / ss / ff (6 % margin at ss), kickback 3.1-5.1 mV (limit 10), threshold shift on the integrator stand-in 0-0.025 mV (limit 0.5), offset 8.5 / 13.3 mV (sch / rcx, limit 20); one stretch line misses (supply current at ss, 125 C, 1.89 V: 52.8 uA); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
+| `reference` | behavioural KD1S of use case 1, K = 4, 8, 16, comparator delay and phase assignment as parameters, and the non-ideal parameters of the hand analysis's budget sweeps (finite op-amp: gain, settling, slew; the DAC gated by the decision; comparator offsets, hysteresis and input memory; capacitor mismatch, clock skew, kT/C noise, reference ripple); the SNDR procedure and its independent second computation. At -1 dBFS, means of the bins 17, 19, 23: K=8 SNR 57.15 dB (window 56.5-60.5, 0.65 dB margin), K=8 minus K=4 8.64 dB (7-11); with the hand analysis's op-amp and off the timing ties, SNR falls 18.96 dB from tcomp Ts/2K to 4.9 ns (limit 12) and early loses to nominal by 0.80 dB SNDR at 0.95 Ts/K (limit +3: unmet); K=16 66.9 dB (stretch 65.6); the eleven budget sweeps each within 1 dB at their budget and every budget at once 55.44 dB (limit 50); every figure cross-checked by the second computation | [reference/datasheet.md](reference/datasheet.md) |
 
 Every row of the specification is in the spec table, and every item of it (78: the design's
 parameters, blocks, rows, use cases and their acceptance, hand-over views, faults, CI duties,
 out-of-scope rules, the first milestone, phase 2) is in `spec/coverage.md` with where it is built
-and what proves it: 35 are built and proven by this run's rows and tests, 43 are not built and
-stand in the unmet list. The rows of the specification's tables are held to its own words there
+and what proves it: 36 are built and proven by this run's rows and tests (the first milestone's
+hand analysis among them), 42 are not built and stand in the unmet list. The rows of the specification's tables are held to its own words there
 (op, figure, kind), besides the `specified` column. The blocks not built yet (the transistor-level
 modulator with its 8-phase clock generator, path network and bias cell; the integrator op-amp with
-CMFB; the bootstrapped switch) stand in its Blocks table with folder `-`: their binding rows (SNDR,
-analog supply current, ripple rejection, area, early against nominal on SNDR, op-amp DC gain)
-print as UNMET and stand in `spec/unmet.md` with the reason "block not built", their stretch rows
+CMFB; the bootstrapped switch) stand in its Blocks table with folder `-`: their binding rows (the
+specification's SNDR, analog supply current, ripple rejection, area, early against nominal on SNDR
+and op-amp DC gain, and the rows the hand analysis sets for each block: the op-amp's phase margin,
+settling, slew, swing, CMFB, noise, PSRR, offset, current and area; the clock generator's width,
+gap, skew, edges, order, start-up, current and area; the switch's Ron, oxide stress, current and
+area; the path network's capacitor matching, current and area; the bias cell's accuracy, vcm,
+start-up, PSRR, current and area) print as UNMET and stand in `spec/unmet.md` with the reason "block not built", their stretch rows
 print as `not built`, and nothing runs for them; every item not built stands in the list's second
 table. CI prints the list; `make release` refuses while it holds anything but figures shown out of
 reach. The list only shrinks: a listed line or item that passes fails CI.

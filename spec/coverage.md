@@ -85,7 +85,7 @@ nor listed fails CI, and so does a listed item that is proven. CI prints the res
 | ci.fault_spacing | CI | CI plants a spacing cut | cells/comparator/faults.md, tests/cases/drc_edges | test:comparator_fault*_drc test:drc_edge_* |
 | ci.time | CI | CI ends within 60 minutes | tests/run_tests.sh (the time of make test so far, at its end; the CPU seconds of every run printed) | test:ci_time_* |
 | ci.nokit | CI | a test of an unknown kit calls it nokit | tests/run_tests.sh | test:nokit_* |
-| milestone.hand_analysis | First milestone | hand analysis confirms or revises the table, with reasons | - | - |
+| milestone.hand_analysis | First milestone | hand analysis confirms or revises the table, with reasons | spec/hand_analysis.md (derivations, budgets, the verdict on every row the specification gives), flow/check_hand_analysis.tcl (the document against the spec table), the reference's budget sweeps (reference/bench/tb_ref_budget_*) and tb_ref_vint | test:hand_analysis_* row:ref.vint_swing row:ref.bud_all row:ref.bud_tau row:ref.bud_mem row:ref.delay_drop |
 | p2.k16 | Phase 2 | K=16 option (the behavioural model runs K=16: row ref.snr_k16; the transistor-level option is not built) | - | - |
 | p2.decimator | Phase 2 | on-tile adder and decimator in sky130_fd_sc_hd through Yosys and OpenROAD, co-simulated | - | - |
 | p2.tile | Phase 2 | a top-level tile with analog pads | - | - |

@@ -4,57 +4,65 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 
 ## Verdict
 
-- spec table, tier full: 140 lines, 89 pass, 0 fail, 31 unmet
-- conditions: 76 runs, 0 mismatches
+- spec table, tier full: 361 lines, 106 pass, 0 fail, 209 unmet
+- conditions: 132 runs, 0 mismatches
 
 ## Spec table (tier full: every corner, each bench in its full form)
 
 | row | corner | view | value | limit | margin | status |
 |---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 0.301 ns | <= 1.25 ns | +0.949 ns (75.9 %) | PASS |
-| comp.tres | tt | rcx | 0.6149 ns | <= 1.25 ns | +0.6351 ns (50.8 %) | PASS |
-| comp.tres | ss | sch | 0.3686 ns | <= 1.25 ns | +0.8814 ns (70.5 %) | PASS |
-| comp.tres | ss | rcx | 0.8956 ns | <= 1.25 ns | +0.3544 ns (28.3 %) | PASS |
-| comp.tres | ff | sch | 0.2535 ns | <= 1.25 ns | +0.9965 ns (79.7 %) | PASS |
-| comp.tres | ff | rcx | 0.4767 ns | <= 1.25 ns | +0.7733 ns (61.9 %) | PASS |
-| comp.tres | ss_125C_1v71 | sch | 0.3669 ns | <= 1.25 ns | +0.8831 ns (70.6 %) | PASS |
-| comp.tres | ss_125C_1v71 | rcx | 0.8683 ns | <= 1.25 ns | +0.3817 ns (30.5 %) | PASS |
-| comp.tres | ff_n40C_1v89 | sch | 0.244 ns | <= 1.25 ns | +1.006 ns (80.5 %) | PASS |
-| comp.tres | ff_n40C_1v89 | rcx | 0.4648 ns | <= 1.25 ns | +0.7852 ns (62.8 %) | PASS |
-| comp.tres | ss_n40C_1v71 | sch | 0.4612 ns | <= 1.25 ns | +0.7888 ns (63.1 %) | PASS |
-| comp.tres | ss_n40C_1v71 | rcx | 1.172 ns | <= 1.25 ns | +0.07787 ns (6.2 %) | PASS |
-| comp.tres | fs_n40C_1v71 | sch | 0.4128 ns | <= 1.25 ns | +0.8372 ns (67.0 %) | PASS |
-| comp.tres | fs_n40C_1v71 | rcx | 1.032 ns | <= 1.25 ns | +0.218 ns (17.4 %) | PASS |
-| comp.tres | ss_rcnom | rcx | 0.7568 ns | <= 1.25 ns | +0.4932 ns (39.5 %) | PASS |
-| comp.tres | ff_rcnom | rcx | 0.5188 ns | <= 1.25 ns | +0.7312 ns (58.5 %) | PASS |
-| comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | tt | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ff | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ff | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss_125C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss_125C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ff_n40C_1v89 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ff_n40C_1v89 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | fs_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | fs_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.idd | tt | sch | 21.37 uA | <= 50 uA | +28.63 uA (57.3 %) | PASS |
-| comp.idd | tt | rcx | 41.58 uA | <= 50 uA | +8.419 uA (16.8 %) | PASS |
-| comp.idd | ss | sch | 21.06 uA | <= 50 uA | +28.94 uA (57.9 %) | PASS |
-| comp.idd | ss | rcx | 45.86 uA | <= 50 uA | +4.141 uA (8.3 %) | PASS |
-| comp.idd | ff | sch | 21.81 uA | <= 50 uA | +28.19 uA (56.4 %) | PASS |
-| comp.idd | ff | rcx | 40.84 uA | <= 50 uA | +9.163 uA (18.3 %) | PASS |
-| comp.idd | ss_125C_1v71 | sch | 22.36 uA | <= 50 uA | +27.64 uA (55.3 %) | PASS |
-| comp.idd | ss_125C_1v71 | rcx | 47.35 uA | <= 50 uA | +2.65 uA (5.3 %) | PASS |
-| comp.idd | ff_n40C_1v89 | sch | 21.19 uA | <= 50 uA | +28.81 uA (57.6 %) | PASS |
-| comp.idd | ff_n40C_1v89 | rcx | 40.4 uA | <= 50 uA | +9.599 uA (19.2 %) | PASS |
-| comp.idd | ss_125C_1v89 | sch | 25.07 uA | <= 50 uA | +24.93 uA (49.9 %) | PASS |
-| comp.idd | ss_125C_1v89 | rcx | 53.37 uA | <= 50 uA | -3.37 uA (-6.7 %) | MISS (stretch) |
-| comp.idd | ss_rcnom | rcx | 40.75 uA | <= 50 uA | +9.248 uA (18.5 %) | PASS |
-| comp.idd | ff_rcnom | rcx | 42.81 uA | <= 50 uA | +7.187 uA (14.4 %) | PASS |
+| comp.tres | tt | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | tt | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | ss | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | ss | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | ff | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | ff | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | ss_125C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ss_125C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ff_n40C_1v89 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ff_n40C_1v89 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ss_n40C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ss_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | fs_n40C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | fs_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ss_rcnom | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (rcref) |
+| comp.tres | ff_rcnom | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (rcref) |
+| comp.tres | sf | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | sf | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | fs | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | fs | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.lost | tt | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
+| comp.lost | tt | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
+| comp.lost | ss | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
+| comp.lost | ss | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
+| comp.lost | ff | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
+| comp.lost | ff | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
+| comp.lost | ss_125C_1v71 | sch | 26 decisions | <= 0 decisions | -26 decisions | MISS (stretch) |
+| comp.lost | ss_125C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
+| comp.lost | ff_n40C_1v89 | sch | 30 decisions | <= 0 decisions | -30 decisions | MISS (stretch) |
+| comp.lost | ff_n40C_1v89 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
+| comp.lost | ss_n40C_1v71 | sch | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
+| comp.lost | ss_n40C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
+| comp.lost | fs_n40C_1v71 | sch | 30 decisions | <= 0 decisions | -30 decisions | MISS (stretch) |
+| comp.lost | fs_n40C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
+| comp.idd | tt | sch | 22.32 uA | <= 50 uA | +27.68 uA (55.4 %) | PASS |
+| comp.idd | tt | rcx | 42.21 uA | <= 50 uA | +7.79 uA (15.6 %) | PASS |
+| comp.idd | ss | sch | 22.43 uA | <= 50 uA | +27.57 uA (55.1 %) | PASS |
+| comp.idd | ss | rcx | 46.85 uA | <= 50 uA | +3.149 uA (6.3 %) | PASS |
+| comp.idd | ff | sch | 22.24 uA | <= 50 uA | +27.76 uA (55.5 %) | PASS |
+| comp.idd | ff | rcx | 40.72 uA | <= 50 uA | +9.284 uA (18.6 %) | PASS |
+| comp.idd | ss_125C_1v71 | sch | 23.08 uA | <= 50 uA | +26.92 uA (53.8 %) | PASS |
+| comp.idd | ss_125C_1v71 | rcx | 47.33 uA | <= 50 uA | +2.673 uA (5.3 %) | PASS |
+| comp.idd | ff_n40C_1v89 | sch | 22.08 uA | <= 50 uA | +27.92 uA (55.8 %) | PASS |
+| comp.idd | ff_n40C_1v89 | rcx | 40.88 uA | <= 50 uA | +9.116 uA (18.2 %) | PASS |
+| comp.idd | ss_125C_1v89 | sch | 25.43 uA | <= 50 uA | +24.57 uA (49.1 %) | PASS |
+| comp.idd | ss_125C_1v89 | rcx | 52.78 uA | <= 50 uA | -2.777 uA (-5.6 %) | MISS (stretch) |
+| comp.idd | ss_rcnom | rcx | 41.95 uA | <= 50 uA | +8.053 uA (16.1 %) | PASS |
+| comp.idd | ff_rcnom | rcx | 42.57 uA | <= 50 uA | +7.428 uA (14.9 %) | PASS |
+| comp.idd | sf | sch | 21.43 uA | <= 50 uA | +28.57 uA (57.1 %) | PASS |
+| comp.idd | sf | rcx | 41.53 uA | <= 50 uA | +8.466 uA (16.9 %) | PASS |
+| comp.idd | fs | sch | 23.11 uA | <= 50 uA | +26.89 uA (53.8 %) | PASS |
+| comp.idd | fs | rcx | 42.69 uA | <= 50 uA | +7.313 uA (14.6 %) | PASS |
 | comp.kick | tt | sch | 4.578 mV | <= 10 mV | +5.422 mV (54.2 %) | PASS |
 | comp.kick | tt | rcx | 3.76 mV | <= 10 mV | +6.24 mV (62.4 %) | PASS |
 | comp.kick | ss | sch | 4.047 mV | <= 10 mV | +5.953 mV (59.5 %) | PASS |
@@ -73,9 +81,31 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 | ref.snr_k8_max | behav | behav | 57.15 dB | <= 60.5 dB | +3.353 dB (5.5 %) | PASS |
 | ref.k8_minus_k4 | behav | behav | 8.635 dB | >= 7 dB | +1.635 dB (23.4 %) | PASS |
 | ref.k8_minus_k4_max | behav | behav | 8.635 dB | <= 11 dB | +2.365 dB (21.5 %) | PASS |
-| ref.delay_drop | behav | behav | 33.51 dB | >= 12 dB (specified 0) | +21.51 dB (179.3 %) | PASS |
-| ref.early_gain | behav | behav | 5.335 dB | >= 3 dB (specified 0) | +2.335 dB (77.8 %) | PASS |
+| ref.delay_drop | behav | behav | 18.96 dB | >= 12 dB (specified 0) | +6.96 dB (58.0 %) | PASS |
+| ref.early_gain | behav | behav | -0.7996 dB | >= 3 dB (specified 0) | -3.8 dB (-126.7 %) | UNMET |
 | ref.snr_k16 | behav | behav | 66.9 dB | >= 65.6 dB | +1.299 dB (2.0 %) | PASS |
+| ref.vint_swing | behav | behav | 0.8769 V | <= 0.9 V | +0.02314 V (2.6 %) | PASS |
+| ref.bud_gain | behav | behav | 0.3719 dB | <= 1 dB | +0.6281 dB (62.8 %) | PASS |
+| ref.bud_gain_stress | behav | behav | 4.092 dB | >= 2.5 dB | +1.592 dB (63.7 %) | PASS |
+| ref.bud_tau | behav | behav | 0.04195 dB | <= 1 dB | +0.958 dB (95.8 %) | PASS |
+| ref.bud_tau_stress | behav | behav | 5.532 dB | >= 4 dB | +1.532 dB (38.3 %) | PASS |
+| ref.bud_slew | behav | behav | -0.3842 dB | <= 1 dB | +1.384 dB (138.4 %) | PASS |
+| ref.bud_slew_stress | behav | behav | 5.877 dB | >= 3.5 dB | +2.377 dB (67.9 %) | PASS |
+| ref.bud_offset | behav | behav | -0.5783 dB | <= 1 dB | +1.578 dB (157.8 %) | PASS |
+| ref.bud_offset_stress | behav | behav | 6.272 dB | >= 4.5 dB | +1.772 dB (39.4 %) | PASS |
+| ref.bud_hys | behav | behav | -0.059 dB | <= 1 dB | +1.059 dB (105.9 %) | PASS |
+| ref.bud_hys_stress | behav | behav | 6.597 dB | >= 5 dB | +1.597 dB (31.9 %) | PASS |
+| ref.bud_mem | behav | behav | -1.039 dB | <= 1 dB | +2.039 dB (203.9 %) | PASS |
+| ref.bud_mem_stress | behav | behav | 4.534 dB | >= 3 dB | +1.534 dB (51.1 %) | PASS |
+| ref.bud_capmis | behav | behav | -1.13 dB | <= 1 dB | +2.13 dB (213.0 %) | PASS |
+| ref.bud_capmis_stress | behav | behav | 6.035 dB | >= 4 dB | +2.035 dB (50.9 %) | PASS |
+| ref.bud_skew | behav | behav | -0.1803 dB | <= 1 dB | +1.18 dB (118.0 %) | PASS |
+| ref.bud_skew_stress | behav | behav | 7.671 dB | >= 6 dB | +1.671 dB (27.9 %) | PASS |
+| ref.bud_ktc | behav | behav | 0.238 dB | <= 1 dB | +0.762 dB (76.2 %) | PASS |
+| ref.bud_ktc_stress | behav | behav | 3.75 dB | >= 2 dB | +1.75 dB (87.5 %) | PASS |
+| ref.bud_ripple | behav | behav | 50.56 dB | >= 40 dB | +10.56 dB (26.4 %) | PASS |
+| ref.bud_ripple_stress | behav | behav | 23.11 dB | >= 21 dB | +2.106 dB (10.0 %) | PASS |
+| ref.bud_all | behav | behav | 55.44 dB | >= 50 dB | +5.436 dB (10.9 %) | PASS |
 | mod.sndr | tt | sch | missing | >= 48 dB |  | UNMET |
 | mod.sndr | tt | rcx | missing | >= 48 dB |  | UNMET |
 | mod.sndr | ss | sch | missing | >= 48 dB |  | UNMET |
@@ -108,12 +138,75 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 | opamp.gain | ss | rcx | missing | >= 40 dB |  | UNMET |
 | opamp.gain | ff | sch | missing | >= 40 dB |  | UNMET |
 | opamp.gain | ff | rcx | missing | >= 40 dB |  | UNMET |
-| opamp.ugf | tt | sch | missing | >= 300 MHz |  | not built (stretch) |
-| opamp.ugf | tt | rcx | missing | >= 300 MHz |  | not built (stretch) |
-| opamp.ugf | ss | sch | missing | >= 300 MHz |  | not built (stretch) |
-| opamp.ugf | ss | rcx | missing | >= 300 MHz |  | not built (stretch) |
-| opamp.ugf | ff | sch | missing | >= 300 MHz |  | not built (stretch) |
-| opamp.ugf | ff | rcx | missing | >= 300 MHz |  | not built (stretch) |
+| opamp.ugf | tt | sch | missing | >= 600 MHz (specified 300) |  | not built (stretch) |
+| opamp.ugf | tt | rcx | missing | >= 600 MHz (specified 300) |  | not built (stretch) |
+| opamp.ugf | ss | sch | missing | >= 600 MHz (specified 300) |  | not built (stretch) |
+| opamp.ugf | ss | rcx | missing | >= 600 MHz (specified 300) |  | not built (stretch) |
+| opamp.ugf | ff | sch | missing | >= 600 MHz (specified 300) |  | not built (stretch) |
+| opamp.ugf | ff | rcx | missing | >= 600 MHz (specified 300) |  | not built (stretch) |
+| opamp.pm | tt | sch | missing | >= 60 deg |  | UNMET |
+| opamp.pm | tt | rcx | missing | >= 60 deg |  | UNMET |
+| opamp.pm | ss | sch | missing | >= 60 deg |  | UNMET |
+| opamp.pm | ss | rcx | missing | >= 60 deg |  | UNMET |
+| opamp.pm | ff | sch | missing | >= 60 deg |  | UNMET |
+| opamp.pm | ff | rcx | missing | >= 60 deg |  | UNMET |
+| opamp.settle | tt | sch | missing | <= 0.625 ns |  | UNMET |
+| opamp.settle | tt | rcx | missing | <= 0.625 ns |  | UNMET |
+| opamp.settle | ss | sch | missing | <= 0.625 ns |  | UNMET |
+| opamp.settle | ss | rcx | missing | <= 0.625 ns |  | UNMET |
+| opamp.settle | ff | sch | missing | <= 0.625 ns |  | UNMET |
+| opamp.settle | ff | rcx | missing | <= 0.625 ns |  | UNMET |
+| opamp.slew | tt | sch | missing | >= 4 V/ns |  | UNMET |
+| opamp.slew | tt | rcx | missing | >= 4 V/ns |  | UNMET |
+| opamp.slew | ss | sch | missing | >= 4 V/ns |  | UNMET |
+| opamp.slew | ss | rcx | missing | >= 4 V/ns |  | UNMET |
+| opamp.slew | ff | sch | missing | >= 4 V/ns |  | UNMET |
+| opamp.slew | ff | rcx | missing | >= 4 V/ns |  | UNMET |
+| opamp.swing | tt | sch | missing | >= 0.9 V |  | UNMET |
+| opamp.swing | tt | rcx | missing | >= 0.9 V |  | UNMET |
+| opamp.swing | ss | sch | missing | >= 0.9 V |  | UNMET |
+| opamp.swing | ss | rcx | missing | >= 0.9 V |  | UNMET |
+| opamp.swing | ff | sch | missing | >= 0.9 V |  | UNMET |
+| opamp.swing | ff | rcx | missing | >= 0.9 V |  | UNMET |
+| opamp.cm_err | tt | sch | missing | <= 30 mV |  | UNMET |
+| opamp.cm_err | tt | rcx | missing | <= 30 mV |  | UNMET |
+| opamp.cm_err | ss | sch | missing | <= 30 mV |  | UNMET |
+| opamp.cm_err | ss | rcx | missing | <= 30 mV |  | UNMET |
+| opamp.cm_err | ff | sch | missing | <= 30 mV |  | UNMET |
+| opamp.cm_err | ff | rcx | missing | <= 30 mV |  | UNMET |
+| opamp.cmfb_pm | tt | sch | missing | >= 45 deg |  | UNMET |
+| opamp.cmfb_pm | tt | rcx | missing | >= 45 deg |  | UNMET |
+| opamp.cmfb_pm | ss | sch | missing | >= 45 deg |  | UNMET |
+| opamp.cmfb_pm | ss | rcx | missing | >= 45 deg |  | UNMET |
+| opamp.cmfb_pm | ff | sch | missing | >= 45 deg |  | UNMET |
+| opamp.cmfb_pm | ff | rcx | missing | >= 45 deg |  | UNMET |
+| opamp.cmfb_ugf | tt | sch | missing | >= 100 MHz |  | UNMET |
+| opamp.cmfb_ugf | tt | rcx | missing | >= 100 MHz |  | UNMET |
+| opamp.cmfb_ugf | ss | sch | missing | >= 100 MHz |  | UNMET |
+| opamp.cmfb_ugf | ss | rcx | missing | >= 100 MHz |  | UNMET |
+| opamp.cmfb_ugf | ff | sch | missing | >= 100 MHz |  | UNMET |
+| opamp.cmfb_ugf | ff | rcx | missing | >= 100 MHz |  | UNMET |
+| opamp.noise | tt | sch | missing | <= 0.6 mV |  | UNMET |
+| opamp.noise | tt | rcx | missing | <= 0.6 mV |  | UNMET |
+| opamp.noise | ss | sch | missing | <= 0.6 mV |  | UNMET |
+| opamp.noise | ss | rcx | missing | <= 0.6 mV |  | UNMET |
+| opamp.noise | ff | sch | missing | <= 0.6 mV |  | UNMET |
+| opamp.noise | ff | rcx | missing | <= 0.6 mV |  | UNMET |
+| opamp.psrr | tt | sch | missing | >= 20 dB |  | UNMET |
+| opamp.psrr | tt | rcx | missing | >= 20 dB |  | UNMET |
+| opamp.psrr | ss | sch | missing | >= 20 dB |  | UNMET |
+| opamp.psrr | ss | rcx | missing | >= 20 dB |  | UNMET |
+| opamp.psrr | ff | sch | missing | >= 20 dB |  | UNMET |
+| opamp.psrr | ff | rcx | missing | >= 20 dB |  | UNMET |
+| opamp.offset | tt | sch | missing | <= 10 mV |  | UNMET |
+| opamp.offset | tt | rcx | missing | <= 10 mV |  | UNMET |
+| opamp.idd | tt | sch | missing | <= 1.3 mA |  | UNMET |
+| opamp.idd | tt | rcx | missing | <= 1.3 mA |  | UNMET |
+| opamp.idd | ss | sch | missing | <= 1.3 mA |  | UNMET |
+| opamp.idd | ss | rcx | missing | <= 1.3 mA |  | UNMET |
+| opamp.idd | ff | sch | missing | <= 1.3 mA |  | UNMET |
+| opamp.idd | ff | rcx | missing | <= 1.3 mA |  | UNMET |
+| opamp.area | tt | rcx | missing | <= 0.02 mm2 |  | UNMET |
 | bsw.ron_spread | tt | sch | missing | <= 20 % |  | not built (stretch) |
 | bsw.ron_spread | tt | rcx | missing | <= 20 % |  | not built (stretch) |
 | bsw.ron_spread | ss | sch | missing | <= 20 % |  | not built (stretch) |
@@ -126,26 +219,132 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 | bsw.thd | ss | rcx | missing | <= -60 dBc |  | not built (stretch) |
 | bsw.thd | ff | sch | missing | <= -60 dBc |  | not built (stretch) |
 | bsw.thd | ff | rcx | missing | <= -60 dBc |  | not built (stretch) |
+| bsw.ron | tt | sch | missing | <= 1000 ohm |  | UNMET |
+| bsw.ron | tt | rcx | missing | <= 1000 ohm |  | UNMET |
+| bsw.ron | ss | sch | missing | <= 1000 ohm |  | UNMET |
+| bsw.ron | ss | rcx | missing | <= 1000 ohm |  | UNMET |
+| bsw.ron | ff | sch | missing | <= 1000 ohm |  | UNMET |
+| bsw.ron | ff | rcx | missing | <= 1000 ohm |  | UNMET |
+| bsw.oxide | tt | sch | missing | <= 1.98 V |  | UNMET |
+| bsw.oxide | tt | rcx | missing | <= 1.98 V |  | UNMET |
+| bsw.oxide | ss | sch | missing | <= 1.98 V |  | UNMET |
+| bsw.oxide | ss | rcx | missing | <= 1.98 V |  | UNMET |
+| bsw.oxide | ff | sch | missing | <= 1.98 V |  | UNMET |
+| bsw.oxide | ff | rcx | missing | <= 1.98 V |  | UNMET |
+| bsw.idd | tt | sch | missing | <= 0.15 mA |  | UNMET |
+| bsw.idd | tt | rcx | missing | <= 0.15 mA |  | UNMET |
+| bsw.idd | ss | sch | missing | <= 0.15 mA |  | UNMET |
+| bsw.idd | ss | rcx | missing | <= 0.15 mA |  | UNMET |
+| bsw.idd | ff | sch | missing | <= 0.15 mA |  | UNMET |
+| bsw.idd | ff | rcx | missing | <= 0.15 mA |  | UNMET |
+| bsw.area | tt | rcx | missing | <= 0.01 mm2 |  | UNMET |
+| clkgen.width | tt | sch | missing | >= 1.15 ns |  | UNMET |
+| clkgen.width | tt | rcx | missing | >= 1.15 ns |  | UNMET |
+| clkgen.width | ss | sch | missing | >= 1.15 ns |  | UNMET |
+| clkgen.width | ss | rcx | missing | >= 1.15 ns |  | UNMET |
+| clkgen.width | ff | sch | missing | >= 1.15 ns |  | UNMET |
+| clkgen.width | ff | rcx | missing | >= 1.15 ns |  | UNMET |
+| clkgen.gap | tt | sch | missing | >= 25 ps |  | UNMET |
+| clkgen.gap | tt | rcx | missing | >= 25 ps |  | UNMET |
+| clkgen.gap | ss | sch | missing | >= 25 ps |  | UNMET |
+| clkgen.gap | ss | rcx | missing | >= 25 ps |  | UNMET |
+| clkgen.gap | ff | sch | missing | >= 25 ps |  | UNMET |
+| clkgen.gap | ff | rcx | missing | >= 25 ps |  | UNMET |
+| clkgen.gap | sf | sch | missing | >= 25 ps |  | not built (stretch) |
+| clkgen.gap | sf | rcx | missing | >= 25 ps |  | not built (stretch) |
+| clkgen.gap | fs | sch | missing | >= 25 ps |  | not built (stretch) |
+| clkgen.gap | fs | rcx | missing | >= 25 ps |  | not built (stretch) |
+| clkgen.skew | tt | sch | missing | <= 50 ps |  | UNMET |
+| clkgen.skew | tt | rcx | missing | <= 50 ps |  | UNMET |
+| clkgen.skew | ss | sch | missing | <= 50 ps |  | UNMET |
+| clkgen.skew | ss | rcx | missing | <= 50 ps |  | UNMET |
+| clkgen.skew | ff | sch | missing | <= 50 ps |  | UNMET |
+| clkgen.skew | ff | rcx | missing | <= 50 ps |  | UNMET |
+| clkgen.edge | tt | sch | missing | <= 60 ps |  | UNMET |
+| clkgen.edge | tt | rcx | missing | <= 60 ps |  | UNMET |
+| clkgen.edge | ss | sch | missing | <= 60 ps |  | UNMET |
+| clkgen.edge | ss | rcx | missing | <= 60 ps |  | UNMET |
+| clkgen.edge | ff | sch | missing | <= 60 ps |  | UNMET |
+| clkgen.edge | ff | rcx | missing | <= 60 ps |  | UNMET |
+| clkgen.order | tt | sch | missing | <= 0 errors |  | UNMET |
+| clkgen.order | tt | rcx | missing | <= 0 errors |  | UNMET |
+| clkgen.order | ss | sch | missing | <= 0 errors |  | UNMET |
+| clkgen.order | ss | rcx | missing | <= 0 errors |  | UNMET |
+| clkgen.order | ff | sch | missing | <= 0 errors |  | UNMET |
+| clkgen.order | ff | rcx | missing | <= 0 errors |  | UNMET |
+| clkgen.startup | tt | sch | missing | <= 16 cycles |  | UNMET |
+| clkgen.startup | tt | rcx | missing | <= 16 cycles |  | UNMET |
+| clkgen.startup | ss | sch | missing | <= 16 cycles |  | UNMET |
+| clkgen.startup | ss | rcx | missing | <= 16 cycles |  | UNMET |
+| clkgen.startup | ff | sch | missing | <= 16 cycles |  | UNMET |
+| clkgen.startup | ff | rcx | missing | <= 16 cycles |  | UNMET |
+| clkgen.idd | tt | sch | missing | <= 0.65 mA |  | UNMET |
+| clkgen.idd | tt | rcx | missing | <= 0.65 mA |  | UNMET |
+| clkgen.idd | ss | sch | missing | <= 0.65 mA |  | UNMET |
+| clkgen.idd | ss | rcx | missing | <= 0.65 mA |  | UNMET |
+| clkgen.idd | ff | sch | missing | <= 0.65 mA |  | UNMET |
+| clkgen.idd | ff | rcx | missing | <= 0.65 mA |  | UNMET |
+| clkgen.area | tt | rcx | missing | <= 0.015 mm2 |  | UNMET |
+| pathnet.cap_match | tt | sch | missing | <= 0.1 % |  | UNMET |
+| pathnet.cap_match | tt | rcx | missing | <= 0.1 % |  | UNMET |
+| pathnet.idd | tt | sch | missing | <= 0.2 mA |  | UNMET |
+| pathnet.idd | tt | rcx | missing | <= 0.2 mA |  | UNMET |
+| pathnet.idd | ss | sch | missing | <= 0.2 mA |  | UNMET |
+| pathnet.idd | ss | rcx | missing | <= 0.2 mA |  | UNMET |
+| pathnet.idd | ff | sch | missing | <= 0.2 mA |  | UNMET |
+| pathnet.idd | ff | rcx | missing | <= 0.2 mA |  | UNMET |
+| pathnet.area | tt | rcx | missing | <= 0.02 mm2 |  | UNMET |
+| bias.accuracy | tt | sch | missing | <= 10 % |  | UNMET |
+| bias.accuracy | tt | rcx | missing | <= 10 % |  | UNMET |
+| bias.accuracy | ss | sch | missing | <= 10 % |  | UNMET |
+| bias.accuracy | ss | rcx | missing | <= 10 % |  | UNMET |
+| bias.accuracy | ff | sch | missing | <= 10 % |  | UNMET |
+| bias.accuracy | ff | rcx | missing | <= 10 % |  | UNMET |
+| bias.vcm_err | tt | sch | missing | <= 20 mV |  | UNMET |
+| bias.vcm_err | tt | rcx | missing | <= 20 mV |  | UNMET |
+| bias.vcm_err | ss | sch | missing | <= 20 mV |  | UNMET |
+| bias.vcm_err | ss | rcx | missing | <= 20 mV |  | UNMET |
+| bias.vcm_err | ff | sch | missing | <= 20 mV |  | UNMET |
+| bias.vcm_err | ff | rcx | missing | <= 20 mV |  | UNMET |
+| bias.startup | tt | sch | missing | <= 10 us |  | UNMET |
+| bias.startup | tt | rcx | missing | <= 10 us |  | UNMET |
+| bias.startup | ss | sch | missing | <= 10 us |  | UNMET |
+| bias.startup | ss | rcx | missing | <= 10 us |  | UNMET |
+| bias.startup | ff | sch | missing | <= 10 us |  | UNMET |
+| bias.startup | ff | rcx | missing | <= 10 us |  | UNMET |
+| bias.psrr | tt | sch | missing | >= 20 dB |  | UNMET |
+| bias.psrr | tt | rcx | missing | >= 20 dB |  | UNMET |
+| bias.psrr | ss | sch | missing | >= 20 dB |  | UNMET |
+| bias.psrr | ss | rcx | missing | >= 20 dB |  | UNMET |
+| bias.psrr | ff | sch | missing | >= 20 dB |  | UNMET |
+| bias.psrr | ff | rcx | missing | >= 20 dB |  | UNMET |
+| bias.idd | tt | sch | missing | <= 0.15 mA |  | UNMET |
+| bias.idd | tt | rcx | missing | <= 0.15 mA |  | UNMET |
+| bias.idd | ss | sch | missing | <= 0.15 mA |  | UNMET |
+| bias.idd | ss | rcx | missing | <= 0.15 mA |  | UNMET |
+| bias.idd | ff | sch | missing | <= 0.15 mA |  | UNMET |
+| bias.idd | ff | rcx | missing | <= 0.15 mA |  | UNMET |
+| bias.area | tt | rcx | missing | <= 0.025 mm2 |  | UNMET |
 
 RC-corner shift on the R+C view (corner extraction against nominal, same devices):
 
 | row | corner | rc | value | value with nominal RC | shift |
 |---|---|---|---|---|---|
-| comp.tres | ss | hrhc | 0.8956 ns | 0.7568 ns | +0.1389 ns (+18.4 %) |
-| comp.idd | ss | hrhc | 45.86 uA | 40.75 uA | +5.107 uA (+12.5 %) |
-| comp.tres | ff | lrlc | 0.4767 ns | 0.5188 ns | -0.04204 ns (-8.1 %) |
-| comp.idd | ff | lrlc | 40.84 uA | 42.81 uA | -1.976 uA (-4.6 %) |
+| comp.tres | ss | hrhc | 10 ns | 10 ns | +0 ns (+0.0 %) |
+| comp.idd | ss | hrhc | 46.85 uA | 41.95 uA | +4.904 uA (+11.7 %) |
+| comp.tres | ff | lrlc | 10 ns | 10 ns | +0 ns (+0.0 %) |
+| comp.idd | ff | lrlc | 40.72 uA | 42.57 uA | -1.856 uA (-4.4 %) |
 
 Cross-checks (second bench against the row's bench):
 
 | row | corner | view | first | second | difference | tol | status |
 |---|---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 0.301 ns | 0.3092 ns | +0.00813 ns (2.7 %) | 10 % | PASS |
-| comp.tres | tt | rcx | 0.6149 ns | 0.6314 ns | +0.0164 ns (2.7 %) | 10 % | PASS |
-| comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
-| comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
-| comp.idd | tt | sch | 21.37 uA | 21.35 uA | -0.0163 uA (0.1 %) | 2 % | PASS |
-| comp.idd | tt | rcx | 41.58 uA | 41.52 uA | -0.0562 uA (0.1 %) | 2 % | PASS |
+| comp.tres | tt | sch | 10 ns | 10 ns | +0 ns (0.0 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 10 ns | 10 ns | +0 ns (0.0 %) | 10 % | PASS |
+| comp.lost | tt | sch | 30 decisions | 30 decisions | +0 decisions (0.0 %) | 25 % | PASS |
+| comp.lost | tt | rcx | 24 decisions | 24 decisions | +0 decisions (0.0 %) | 25 % | PASS |
+| comp.idd | tt | sch | 22.32 uA | 22.35 uA | +0.027 uA (0.1 %) | 2 % | PASS |
+| comp.idd | tt | rcx | 42.21 uA | 42.18 uA | -0.0314 uA (0.1 %) | 2 % | PASS |
 | comp.kick | tt | sch | 4.578 mV | 4.578 mV | +1e-05 mV (0.0 %) | 10 % | PASS |
 | comp.kick | tt | rcx | 3.76 mV | 3.763 mV | +0.00262 mV (0.1 %) | 10 % | PASS |
 | comp.kickvth | tt | sch | 0 mV | 0 mV | +0 mV | 10 % + 0.1 mV | PASS |
@@ -156,17 +355,39 @@ Cross-checks (second bench against the row's bench):
 | ref.snr_k8_max | behav | behav | 57.15 dB | 57.39 dB | +0.243 dB (0.4 %) | 0 % + 1 dB | PASS |
 | ref.k8_minus_k4 | behav | behav | 8.635 dB | 8.851 dB | +0.216 dB (2.5 %) | 0 % + 1 dB | PASS |
 | ref.k8_minus_k4_max | behav | behav | 8.635 dB | 8.851 dB | +0.216 dB (2.5 %) | 0 % + 1 dB | PASS |
-| ref.delay_drop | behav | behav | 33.51 dB | 33.76 dB | +0.248 dB (0.7 %) | 0 % + 1 dB | PASS |
-| ref.early_gain | behav | behav | 5.335 dB | 5.513 dB | +0.178 dB (3.3 %) | 0 % + 1 dB | PASS |
+| ref.delay_drop | behav | behav | 18.96 dB | 19.11 dB | +0.152 dB (0.8 %) | 0 % + 1 dB | PASS |
+| ref.early_gain | behav | behav | -0.7996 dB | -0.6031 dB | +0.196 dB (24.6 %) | 0 % + 1 dB | PASS |
 | ref.snr_k16 | behav | behav | 66.9 dB | 67.79 dB | +0.887 dB (1.3 %) | 0 % + 1 dB | PASS |
+| ref.vint_swing | behav | behav | 0.8769 V | 0.8438 V | -0.033 V (3.8 %) | 15 % | PASS |
+| ref.bud_gain | behav | behav | 0.3719 dB | 0.5708 dB | +0.199 dB (53.5 %) | 0 % + 1 dB | PASS |
+| ref.bud_gain_stress | behav | behav | 4.092 dB | 4.19 dB | +0.0974 dB (2.4 %) | 0 % + 1 dB | PASS |
+| ref.bud_tau | behav | behav | 0.04195 dB | 0.2006 dB | +0.159 dB (378.1 %) | 0 % + 1 dB | PASS |
+| ref.bud_tau_stress | behav | behav | 5.532 dB | 5.84 dB | +0.308 dB (5.6 %) | 0 % + 1 dB | PASS |
+| ref.bud_slew | behav | behav | -0.3842 dB | -0.1964 dB | +0.188 dB (48.9 %) | 0 % + 1 dB | PASS |
+| ref.bud_slew_stress | behav | behav | 5.877 dB | 5.717 dB | -0.159 dB (2.7 %) | 0 % + 1 dB | PASS |
+| ref.bud_offset | behav | behav | -0.5783 dB | -0.4732 dB | +0.105 dB (18.2 %) | 0 % + 1 dB | PASS |
+| ref.bud_offset_stress | behav | behav | 6.272 dB | 6.362 dB | +0.0903 dB (1.4 %) | 0 % + 1 dB | PASS |
+| ref.bud_hys | behav | behav | -0.059 dB | -0.08318 dB | -0.0242 dB (41.0 %) | 0 % + 1 dB | PASS |
+| ref.bud_hys_stress | behav | behav | 6.597 dB | 6.512 dB | -0.0844 dB (1.3 %) | 0 % + 1 dB | PASS |
+| ref.bud_mem | behav | behav | -1.039 dB | -0.9158 dB | +0.124 dB (11.9 %) | 0 % + 1 dB | PASS |
+| ref.bud_mem_stress | behav | behav | 4.534 dB | 4.405 dB | -0.129 dB (2.9 %) | 0 % + 1 dB | PASS |
+| ref.bud_capmis | behav | behav | -1.13 dB | -1.252 dB | -0.122 dB (10.8 %) | 0 % + 1 dB | PASS |
+| ref.bud_capmis_stress | behav | behav | 6.035 dB | 5.882 dB | -0.153 dB (2.5 %) | 0 % + 1 dB | PASS |
+| ref.bud_skew | behav | behav | -0.1803 dB | -0.5424 dB | -0.362 dB (200.7 %) | 0 % + 1 dB | PASS |
+| ref.bud_skew_stress | behav | behav | 7.671 dB | 7.267 dB | -0.405 dB (5.3 %) | 0 % + 1 dB | PASS |
+| ref.bud_ktc | behav | behav | 0.238 dB | 0.3253 dB | +0.0874 dB (36.7 %) | 0 % + 1 dB | PASS |
+| ref.bud_ktc_stress | behav | behav | 3.75 dB | 3.871 dB | +0.121 dB (3.2 %) | 0 % + 1 dB | PASS |
+| ref.bud_ripple | behav | behav | 50.56 dB | 50.55 dB | -0.0041 dB (0.0 %) | 0 % + 1 dB | PASS |
+| ref.bud_ripple_stress | behav | behav | 23.11 dB | 23.01 dB | -0.094 dB (0.4 %) | 0 % + 1 dB | PASS |
+| ref.bud_all | behav | behav | 55.44 dB | 55.73 dB | +0.298 dB (0.5 %) | 0 % + 1 dB | PASS |
 
 Row verdicts (every line and cross-check of a row; the worst gating line):
 
 | row | kind | lines | worst line | margin | verdict |
 |---|---|---|---|---|---|
-| comp.tres | binding | 16/16 pass (6 gating) | ss/rcx | +0.3544 ns | PASS |
-| comp.lost | binding | 14/14 pass (6 gating) | tt/sch | +0 decisions | PASS |
-| comp.idd | binding | 13/14 pass (6 gating) | ss/rcx | +4.141 uA | PASS |
+| comp.tres | binding | 0/20 pass (6 gating) | tt/sch | -9.375 ns | UNMET |
+| comp.lost | binding | 0/14 pass (6 gating) | tt/sch | -30 decisions | UNMET |
+| comp.idd | binding | 17/18 pass (6 gating) | ss/rcx | +3.149 uA | PASS |
 | comp.kick | binding | 6/6 pass (6 gating) | ff/sch | +4.922 mV | PASS |
 | comp.kickvth | binding | 6/6 pass (6 gating) | ss/rcx | +0.475 mV | PASS |
 | comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +6.726 mV | PASS |
@@ -174,9 +395,31 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 | ref.snr_k8_max | binding | 1/1 pass (1 gating) | behav/behav | +3.353 dB | PASS |
 | ref.k8_minus_k4 | binding | 1/1 pass (1 gating) | behav/behav | +1.635 dB | PASS |
 | ref.k8_minus_k4_max | binding | 1/1 pass (1 gating) | behav/behav | +2.365 dB | PASS |
-| ref.delay_drop | binding | 1/1 pass (1 gating) | behav/behav | +21.51 dB | PASS |
-| ref.early_gain | binding | 1/1 pass (1 gating) | behav/behav | +2.335 dB | PASS |
+| ref.delay_drop | binding | 1/1 pass (1 gating) | behav/behav | +6.96 dB | PASS |
+| ref.early_gain | binding | 0/1 pass (1 gating) | behav/behav | -3.8 dB | UNMET |
 | ref.snr_k16 | stretch | 1/1 pass (0 gating) | behav/behav | +1.299 dB | PASS |
+| ref.vint_swing | binding | 1/1 pass (1 gating) | behav/behav | +0.02314 V | PASS |
+| ref.bud_gain | binding | 1/1 pass (1 gating) | behav/behav | +0.6281 dB | PASS |
+| ref.bud_gain_stress | binding | 1/1 pass (1 gating) | behav/behav | +1.592 dB | PASS |
+| ref.bud_tau | binding | 1/1 pass (1 gating) | behav/behav | +0.958 dB | PASS |
+| ref.bud_tau_stress | binding | 1/1 pass (1 gating) | behav/behav | +1.532 dB | PASS |
+| ref.bud_slew | binding | 1/1 pass (1 gating) | behav/behav | +1.384 dB | PASS |
+| ref.bud_slew_stress | binding | 1/1 pass (1 gating) | behav/behav | +2.377 dB | PASS |
+| ref.bud_offset | binding | 1/1 pass (1 gating) | behav/behav | +1.578 dB | PASS |
+| ref.bud_offset_stress | binding | 1/1 pass (1 gating) | behav/behav | +1.772 dB | PASS |
+| ref.bud_hys | binding | 1/1 pass (1 gating) | behav/behav | +1.059 dB | PASS |
+| ref.bud_hys_stress | binding | 1/1 pass (1 gating) | behav/behav | +1.597 dB | PASS |
+| ref.bud_mem | binding | 1/1 pass (1 gating) | behav/behav | +2.039 dB | PASS |
+| ref.bud_mem_stress | binding | 1/1 pass (1 gating) | behav/behav | +1.534 dB | PASS |
+| ref.bud_capmis | binding | 1/1 pass (1 gating) | behav/behav | +2.13 dB | PASS |
+| ref.bud_capmis_stress | binding | 1/1 pass (1 gating) | behav/behav | +2.035 dB | PASS |
+| ref.bud_skew | binding | 1/1 pass (1 gating) | behav/behav | +1.18 dB | PASS |
+| ref.bud_skew_stress | binding | 1/1 pass (1 gating) | behav/behav | +1.671 dB | PASS |
+| ref.bud_ktc | binding | 1/1 pass (1 gating) | behav/behav | +0.762 dB | PASS |
+| ref.bud_ktc_stress | binding | 1/1 pass (1 gating) | behav/behav | +1.75 dB | PASS |
+| ref.bud_ripple | binding | 1/1 pass (1 gating) | behav/behav | +10.56 dB | PASS |
+| ref.bud_ripple_stress | binding | 1/1 pass (1 gating) | behav/behav | +2.106 dB | PASS |
+| ref.bud_all | binding | 1/1 pass (1 gating) | behav/behav | +5.436 dB | PASS |
 | mod.sndr | binding | 0/6 pass (6 gating) | - | - | UNMET |
 | mod.idd | binding | 0/6 pass (6 gating) | - | - | UNMET |
 | mod.ripple | binding | 0/6 pass (6 gating) | - | - | UNMET |
@@ -185,17 +428,96 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 | mod.early_gain | binding | 0/6 pass (6 gating) | - | - | UNMET |
 | opamp.gain | binding | 0/6 pass (6 gating) | - | - | UNMET |
 | opamp.ugf | stretch | 0/6 pass (0 gating) | - | - | not built |
+| opamp.pm | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.settle | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.slew | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.swing | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.cm_err | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.cmfb_pm | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.cmfb_ugf | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.noise | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.psrr | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.offset | binding | 0/2 pass (2 gating) | - | - | UNMET |
+| opamp.idd | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| opamp.area | binding | 0/1 pass (1 gating) | - | - | UNMET |
 | bsw.ron_spread | stretch | 0/6 pass (0 gating) | - | - | not built |
 | bsw.thd | stretch | 0/6 pass (0 gating) | - | - | not built |
+| bsw.ron | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| bsw.oxide | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| bsw.idd | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| bsw.area | binding | 0/1 pass (1 gating) | - | - | UNMET |
+| clkgen.width | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| clkgen.gap | binding | 0/10 pass (6 gating) | - | - | UNMET |
+| clkgen.skew | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| clkgen.edge | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| clkgen.order | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| clkgen.startup | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| clkgen.idd | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| clkgen.area | binding | 0/1 pass (1 gating) | - | - | UNMET |
+| pathnet.cap_match | binding | 0/2 pass (2 gating) | - | - | UNMET |
+| pathnet.idd | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| pathnet.area | binding | 0/1 pass (1 gating) | - | - | UNMET |
+| bias.accuracy | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| bias.vcm_err | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| bias.startup | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| bias.psrr | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| bias.idd | binding | 0/6 pass (6 gating) | - | - | UNMET |
+| bias.area | binding | 0/1 pass (1 gating) | - | - | UNMET |
 
 Unmet list, binding figures not met (spec/unmet.md):
+- comp.tres tt sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic a right decision would not be held either: the own charge, still against it while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) -- now: tt/sch UNMET
+- comp.tres tt rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 21.5-27.3 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: tt/rcx UNMET
+- comp.tres ss sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.9-27.9 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) -- now: ss/sch UNMET
+- comp.tres ss rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 19.0-25.5 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; and on a quiet input it resolved in 0.896 ns (the sign-off before this timing), beyond the hand analysis's 0.625 ns as well -- now: ss/rcx UNMET
+- comp.tres ff sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 26.1-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) -- now: ff/sch UNMET
+- comp.tres ff rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ff/rcx UNMET
+- comp.lost tt sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) -- now: tt/sch UNMET
+- comp.lost tt rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 21.6-27.4 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: tt/rcx UNMET
+- comp.lost ss sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.0-27.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) -- now: ss/sch UNMET
+- comp.lost ss rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 19.0-25.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ss/rcx UNMET
+- comp.lost ff sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 26.2-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) -- now: ff/sch UNMET
+- comp.lost ff rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ff/rcx UNMET
 - mod.sndr * *: block not built: the transistor-level modulator needs its op-amp, clock generator, path network, input switch and bias cell -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
 - mod.idd * *: block not built: the transistor-level modulator -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
 - mod.ripple * *: block not built: the transistor-level modulator (and the bias cell that sets its references) -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
 - mod.area * *: block not built: the layout of the whole modulator -- now: tt/rcx UNMET
 - mod.early_gain * *: block not built: the transistor-level modulator and its early-phase bench -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- ref.early_gain behav behav: early less nominal SNDR -0.80 dB at Tcomp 0.95 Ts/K = 1.1875 ns (early 46.56 dB, nominal 47.36 dB, means of bins 17 19 23; limit 3 dB), on the model with the op-amp of the hand analysis (tau = T1/10 = 125 ps, a0 1e5, the DAC gated by the decision): one slice of excess loop delay costs the early assignment more than the nominal assignment loses at 0.95 T1, although there its op-amp has only 62.5 ps (0.5 tau) to settle each decision's charge before the next comparator samples; nominal wins on SNDR at every point of the regime Ts/2K < Tcomp <= Ts/K the full form sweeps (0.55 to 0.95 T1: by 9.56 down to 0.80 dB; no crossover), so use case 3's early-phase gain does not show on this model with this op-amp -- now: behav/behav UNMET
 - opamp.gain * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
-Unmet list, items of the specification not built (43, spec/unmet.md; spec/coverage.md says where each is to be built):
+- opamp.pm * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.settle * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.slew * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.swing * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.cm_err * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.cmfb_pm * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.cmfb_ugf * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.noise * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.psrr * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.offset * *: block not built: the integrator op-amp with CMFB -- now: tt/rcx UNMET, tt/sch UNMET
+- opamp.idd * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- opamp.area * *: block not built: the integrator op-amp with CMFB -- now: tt/rcx UNMET
+- bsw.ron * *: block not built: the bootstrapped input switch -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- bsw.oxide * *: block not built: the bootstrapped input switch -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- bsw.idd * *: block not built: the bootstrapped input switch -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- bsw.area * *: block not built: the bootstrapped input switch -- now: tt/rcx UNMET
+- clkgen.width * *: block not built: the 8-phase clock generator -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- clkgen.gap * *: block not built: the 8-phase clock generator -- now: ff/rcx UNMET, ff/sch UNMET, fs/rcx not built (stretch), fs/sch not built (stretch), sf/rcx not built (stretch), sf/sch not built (stretch), ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- clkgen.skew * *: block not built: the 8-phase clock generator -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- clkgen.edge * *: block not built: the 8-phase clock generator -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- clkgen.order * *: block not built: the 8-phase clock generator -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- clkgen.startup * *: block not built: the 8-phase clock generator -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- clkgen.idd * *: block not built: the 8-phase clock generator -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- clkgen.area * *: block not built: the 8-phase clock generator -- now: tt/rcx UNMET
+- pathnet.cap_match * *: block not built: the path network -- now: tt/rcx UNMET, tt/sch UNMET
+- pathnet.idd * *: block not built: the path network -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- pathnet.area * *: block not built: the path network -- now: tt/rcx UNMET
+- bias.accuracy * *: block not built: the bias cell -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- bias.vcm_err * *: block not built: the bias cell -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- bias.startup * *: block not built: the bias cell -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- bias.psrr * *: block not built: the bias cell -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- bias.idd * *: block not built: the bias cell -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
+- bias.area * *: block not built: the bias cell -- now: tt/rcx UNMET
+Unmet list, items of the specification not built (42, spec/unmet.md; spec/coverage.md says where each is to be built):
 - block.clkgen: not built: the 8-phase non-overlapping clock generator
 - block.opamp: not built: the shared integrator op-amp with CMFB
 - block.pathnet: not built: the switched-capacitor path network with its delta blocks
@@ -231,7 +553,6 @@ Unmet list, items of the specification not built (43, spec/unmet.md; spec/covera
 - fault.cap_spacing: not built: needs the capacitor arrays
 - fault.guard_ring: not built: needs the layout check of use case 4
 - ci.central_layout: not built: the modulator's layout
-- milestone.hand_analysis: not built: the hand analysis of the first milestone
 - p2.k16: not built: the transistor-level K=16 option
 - p2.decimator: not built: the on-tile adder and decimator
 - p2.tile: not built: the top-level tile with analog pads
@@ -255,96 +576,192 @@ Every figure of every run of the full sign-off, as the bench printed it; `form` 
 
 | block | bench | row | corner | view | form | tier | value | deck | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 6.24264 | c46e85865c05e80c595b574fc7d926c0 | 43.6 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 11.3331 | c6ddf7425ede15c6673d40a4256e803f | 23.9 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 6.2915 | 92b1117815f77eb106162ea7fe02ce16 | 44.9 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 11.8825 | b9776b795512fe68c9e9ced84cca8e7a | 23.0 |
-| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 40.8375 | 42496708b51d3a6ad5c3ed6314ab0ba8 | 35.3 |
-| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 21.8066 | 1069b57cd093104517f439a17a117e97 | 18.0 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 40.4012 | 4004e61c369a65af2c0d9925a6b1f7e3 | 36.4 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 21.1851 | 895348ba93d4d13613c0c00692608f95 | 18.6 |
-| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 42.8132 | 73eb3303e6705953e7c20ce4ce609100 | 35.6 |
-| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 45.8592 | 918a68ab3991804e0b516a663ae76612 | 34.2 |
-| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 21.0603 | 638c2b65bdb0faaf9fdb033fb8e27c53 | 17.5 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 47.3502 | a66ca1243d8474eec062d10489b2c452 | 34.4 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 22.3613 | 0830205d20b8a2b57c1323420e48c255 | 19.2 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 53.3704 | a3808750dfa08e10ca82e26f09da50c8 | 35.2 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 25.0731 | 35ea6facaf156e6606721a4c87d14942 | 17.0 |
-| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 40.7524 | 9b9c452b7db557e1948f29a7274f8a2e | 33.0 |
-| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 41.5811 | b25a8234375744b2b3b4908b8a6cf2f1 | 36.7 |
-| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 21.3653 | 8d03b81fe5eb20b112a6c1d8d2f9a03a | 16.7 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 41.5249 | ed5c13f753d386a01a7866fa72236665 | 23.9 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 21.349 | 119864c3cabc98184167a64bbcb104e2 | 14.7 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0 | 20f1a8423f1ac988801ca716e8867893 | 58.9 |
-| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 4.30987 | 20f1a8423f1ac988801ca716e8867893 | 58.9 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | f1c06cf569c1c0cf7d96d99d6908a7d3 | 27.6 |
-| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 5.07841 | f1c06cf569c1c0cf7d96d99d6908a7d3 | 27.6 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0.025 | c2b76d6ad9e7dcb45088d80f75138105 | 60.0 |
-| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 3.11719 | c2b76d6ad9e7dcb45088d80f75138105 | 60.0 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 39a86f0e1b189444ff724276d767582a | 25.7 |
-| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 4.04687 | 39a86f0e1b189444ff724276d767582a | 25.7 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0 | d34436e578011c77cc747e81d691a819 | 62.6 |
-| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 3.76037 | d34436e578011c77cc747e81d691a819 | 62.6 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0 | bcdaafdc9cd858ca4298f16baf481ac6 | 26.4 |
-| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 4.57817 | bcdaafdc9cd858ca4298f16baf481ac6 | 26.4 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 3.76299 | 301add88f71d730f1e762cc6b6f62dd4 | 51.0 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0146484 | 301add88f71d730f1e762cc6b6f62dd4 | 51.0 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 4.57818 | 46e3323a55ca7ed1e96062ff5139a1ba | 26.1 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | 46e3323a55ca7ed1e96062ff5139a1ba | 26.1 |
-| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 99a05133a20f36759525ec575e90b6ca | 38.9 |
-| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 611a35914311a569c5200c04470b6038 | 23.0 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 0352c9f2a44bc6df477fc7a10acd15de | 52.0 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | 5cfe85d9b825820dcad7aa663eccfed1 | 23.6 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 0 | 0d0d7a2a17d0e8de4b4ffa6feb95a1cb | 43.5 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 165987ba75ecbba0c634c13c8ee575f3 | 23.5 |
-| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | fab69f6940057a4f99d327f00ce4bbc8 | 42.4 |
-| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | bd95aee96db6d5c604f70c3b16164417 | 23.2 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | dbc00cb9902e2ee6965601833025d9d1 | 40.8 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 6089b186d5d432e76133af0b9ba20b65 | 22.9 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 0 | e4939aca153f1d2309f3114ef5f3afa8 | 40.1 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | fefe842d64886ffa7acab09049ef31f1 | 23.5 |
-| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | ad2cdbf22e1790b6f1cdab036e375926 | 39.0 |
-| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | e001b4a4a2d4d69f64b43c2bab716022 | 23.3 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | 04b075080120b6a83045a578ef8b9568 | 49.8 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 24ae2bd795e7a6d3f642bfc57754660d | 20.7 |
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 13.2743 | 70dd3536e779175b9005bdf681c9e276 | 140.1 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 8.52644 | 8d114bedb90e245ec8c400d0799f016b | 51.7 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 13.0752 | 2aa4481cc2069baebee4fe7aac1a5296 | 178.4 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 8.52522 | 47501a136b10713cccc45f8f88edb82a | 71.0 |
-| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.476724 | 4387d6cb9ac8c9f434dad3a9c5cd96a7 | 49.6 |
-| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.253549 | f928544075974e36e05212c0bccd9617 | 23.9 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.464814 | a2c6157d443aa17b5ab67a729cd0b382 | 56.9 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.244012 | a2eb7555f808a5263044a34516dde44f | 24.2 |
-| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.51876 | 1a237a2317d2b04af7da050aa924675e | 45.1 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 1.03205 | c667a62c729c313af04eee5a4dd74ef3 | 50.9 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.41282 | 544b691b4dfb0fd7bef8882b3d49f604 | 27.3 |
-| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 0.895643 | 24d2b03546fa407b012f0bd8993dae51 | 46.8 |
-| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.368558 | d7724ada3feb39ecb527247ab8bc0df3 | 23.2 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.868341 | c380a6e2fab0bf8b15d364975e46fb53 | 39.8 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | sch | full | full | 0.366916 | 001068e01489f8d27b775ef87df046d3 | 24.6 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 1.17213 | 2e44dfffc0ad55af3ded7686cc6430b7 | 49.2 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.461217 | 3478a97bfac58f744a42844a8e5e32e2 | 25.6 |
-| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.756769 | 7c7c67db282f7673bafa9542835666ec | 44.6 |
-| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.614941 | d887ffecedab1926821ab25f4e18577f | 42.3 |
-| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.301027 | 5f412aa8fe64fc76a9f36512f5a0f5ea | 25.0 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.63139 | 4dac28dd95f05964f70fd1ec60344f77 | 45.8 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.30916 | 71948ec9b27b7931acf645c2ef8972b6 | 22.7 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 33.5132 | ffc34523ee9a034bfa84989e36299b0e | 87.4 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 33.7613 | 2631cd2c10447732250b1db35e19bad9 | 1.6 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 33.5132 | 54cb1d56c96e22fe16f655222de2f15e | 203.8 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 33.7613 | b0c69182609ff9b44d0f37d54e9e68f9 | 4.3 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | 5.33467 | 60e2d72bf156c1fe41fe52aaa60ebdac | 84.8 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | 5.51262 | d2bc8f58dad5c9ade3b10a2808ac4e6e | 1.1 |
-| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 4ce243c09b63efc88424728bffe57486 | 53.9 |
-| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | a05ccfb6d49722c5fb394c76f611a5d0 | 0.7 |
-| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 11f2e3d786466860ef3461cb9b2cae27 | 54.4 |
-| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 11f2e3d786466860ef3461cb9b2cae27 | 54.4 |
-| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 11f2e3d786466860ef3461cb9b2cae27 | 54.4 |
-| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 11f2e3d786466860ef3461cb9b2cae27 | 54.4 |
-| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | d47ba4b19a583a52c78181611db5dac3 | 0.9 |
-| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | d47ba4b19a583a52c78181611db5dac3 | 0.9 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | d47ba4b19a583a52c78181611db5dac3 | 0.9 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | d47ba4b19a583a52c78181611db5dac3 | 0.9 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 6.24264 | 47b18d61c70f8611dd1b0521a4abc99f | 42.2 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 11.3331 | 7d073e90da0fbe84e78edef5f5054d2e | 18.7 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 6.2915 | 73217635a3b98419be514511076aecd0 | 54.0 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 11.8825 | 94edc9bc36a2331be1ad5e0b3edc21ec | 17.4 |
+| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 40.716 | b8eae47813f0426c260e3d2c56577529 | 52.0 |
+| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 22.2383 | 62827ccb4f441cd69b6515c338903c48 | 23.3 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 40.8842 | ef864bf0e6e78c21174e8cdb7708ac29 | 55.6 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 22.0769 | 0a4f5d7e09d18324e148658d6b00e40c | 18.4 |
+| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 42.5717 | f3761414957fcaba6ea70dee6d078e02 | 57.0 |
+| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 42.6873 | 48d0d0fd781a1d82e398796f6dd720d2 | 48.1 |
+| comparator | tb_comparator_idd | comp.idd | fs | sch | full | full | 23.1101 | 1cbe568222bb0d428bb16e67a3f3ecc0 | 22.0 |
+| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 41.5344 | ffde330caa093ef8a1e8d1b5eedd9495 | 53.0 |
+| comparator | tb_comparator_idd | comp.idd | sf | sch | full | full | 21.426 | ba7b266df80c7d2416f8255c582e666f | 20.4 |
+| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 46.8508 | 170983ab21c32b3db174fc0f46775d09 | 57.8 |
+| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 22.4315 | d2677b01d5399cea9cc3433581478037 | 23.3 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 47.3273 | f304a38c7efe3f09c278f1e60f82763f | 50.1 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 23.082 | 65d867b3a8e083473501d37cf16f406c | 23.0 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 52.7774 | 8fb565dd15f9c6ea649a23f643c29fa6 | 54.1 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 25.4313 | 9ac1b6bb18af4c1ba6a2f574a25e6881 | 22.1 |
+| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 41.9473 | 4f2704821f558c5bd751a9f4cedf5012 | 53.2 |
+| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 42.2102 | 529cd4cb0f7be1b77da5dd798dea05b2 | 54.1 |
+| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 22.3183 | 61197f3d3a802e3b5e5c464ebe0d983b | 23.9 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 42.1788 | 248dc821f1e81b3e14f8e575c7a2dc50 | 21.1 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 22.3453 | 0ac88cacc2d549c6bfff7416d111a868 | 11.1 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0 | 0279a6508e1ac747987d478e685539b1 | 63.9 |
+| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 4.30987 | 0279a6508e1ac747987d478e685539b1 | 63.9 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | 923a88fb8896ff54053edb0d91ef4af2 | 23.0 |
+| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 5.07841 | 923a88fb8896ff54053edb0d91ef4af2 | 23.0 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0.025 | b9f90448a3158dbda59c0cb54e152454 | 70.3 |
+| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 3.11719 | b9f90448a3158dbda59c0cb54e152454 | 70.3 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 5ae61d3d6c9c011b64b984179b331df1 | 24.2 |
+| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 4.04687 | 5ae61d3d6c9c011b64b984179b331df1 | 24.2 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0 | a5cb73a057d0204a6f71e2c195308bb9 | 68.5 |
+| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 3.76037 | a5cb73a057d0204a6f71e2c195308bb9 | 68.5 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0 | 41f669ea437dd9560ca0f7a1475167b8 | 21.8 |
+| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 4.57817 | 41f669ea437dd9560ca0f7a1475167b8 | 21.8 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 3.76299 | 5ddf594c32bc120726c2c793d48f49b1 | 58.3 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0146484 | 5ddf594c32bc120726c2c793d48f49b1 | 58.3 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 4.57818 | 14f8ea15398551b5bccb6eabd4406201 | 20.2 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | 14f8ea15398551b5bccb6eabd4406201 | 20.2 |
+| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 24 | ae06f7ac41429f1f0c3a0d9e1dbefd44 | 85.8 |
+| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 30 | bbe80aa58bde09ec7e68f423965cd4ff | 30.6 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 24 | bfdf3d76fe57f02d79a6887b2419076f | 94.5 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 30 | 865c591b21566271158984f7c0d0053b | 30.6 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 24 | 991f64a55cadcabec0303b088b86aa1a | 84.3 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 30 | 261b003d441f042066d8c49405f8f407 | 27.8 |
+| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 24 | a1e1fa33b36bc27e5640669eff3fdecb | 80.2 |
+| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 30 | 9ee71d646a2d15006c807921c123218b | 27.2 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 24 | a7eb4b99aef1ab7aa309b81161e6a0bd | 80.7 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 26 | dad341b8153d1ec0a7f2b7e89c75767b | 25.8 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 24 | 35274cc8aa97966fb788fe6d6084549c | 78.6 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 24 | a655fe81e05d0ce3271e44cc39c22ba2 | 26.7 |
+| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 24 | d2783b3cd6200f46ea7c15f5e76384ec | 76.8 |
+| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 30 | af6269ae36efe5529d5f4e13323d4258 | 33.1 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 24 | 710e5e223952c7c42a84559f6af040bf | 46.3 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 30 | 98530eeb3c298dd7e8eebcbc0d845edc | 24.9 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 13.2743 | f119faf6e8e61e0af4101d8d39ab38b8 | 143.3 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 8.52644 | c5406eb81036e1480e3dc451d8135dfa | 67.5 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 13.0752 | d2578b0b59785e8f3b62ffebfb7e1134 | 192.4 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 8.52522 | 33ed4c0f27e129b485bd851ef2c2c44a | 67.1 |
+| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 10 | 16a81a9df3f296b4f83f0e22ceb6ecbe | 108.4 |
+| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 10 | b68aaaffafe9fffafff62b665445b59d | 33.8 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 10 | 75b76e28201deefa84066f1ab388a32b | 120.1 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 10 | 2aae976b9f21238f6501111c9e26eee3 | 34.0 |
+| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 10 | 9e8cd17ff9a58f7788247693f662b790 | 100.1 |
+| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 10 | a29d09d1e7087d0914b2fe75eaa2ad76 | 95.7 |
+| comparator | tb_comparator_tres | comp.tres | fs | sch | full | full | 10 | 41b5f62b6e2d9ba6d47affc9d6bcf793 | 42.1 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 10 | a1100a34fbdaa83f53eed73ad9580d45 | 103.6 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 10 | a8ec6d060147bba61889370c0a6b3dfa | 39.1 |
+| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 10 | 7d38977695ba0c3b2fe7ed933337de0a | 94.7 |
+| comparator | tb_comparator_tres | comp.tres | sf | sch | full | full | 10 | ac7f95de95e441d284cfd69b791f64df | 34.3 |
+| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 10 | 6c34cace2cba0f35a03d079844c46c27 | 104.2 |
+| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 10 | 1fbba049160bcb60d61bec888d86fc78 | 30.5 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 10 | 3e7f2f99b1dd0a8696bdd717f3985808 | 90.8 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | sch | full | full | 10 | c3078aa1fd970002803fb3cab87479a9 | 31.2 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 10 | 0fe59e451b149de06253985bf5ee9055 | 101.8 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 10 | 2c29a7588676acea015a1b56616a3539 | 31.8 |
+| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 10 | 0638c0d0bdc3000d07c93134fc9b34c9 | 96.6 |
+| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 10 | 90f90e1f3dae04ccd4706405804a0893 | 100.7 |
+| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 10 | 08f9845c65c1402c98bdfbe5ddb6364d | 32.0 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 10 | 9d52876e3da0209c7488ac28017232bd | 61.0 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 10 | 547021b6f5791906074b3f7199543634 | 22.8 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | e2dcde029b9b608617d270ff0c4c93f6 | 79.4 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | 9c2346e1797c8a9c7f7d3d5dc8cf74ed | 1.1 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | fbebc315487b96b0efd9bf4bdac67a54 | 41.2 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | fbebc315487b96b0efd9bf4bdac67a54 | 41.2 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | short | ci | -0.688695 | fa294db7ffd0790ae912d44129b9a192 | 1.1 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | short | ci | 6.23134 | fa294db7ffd0790ae912d44129b9a192 | 1.1 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 421a6ce8aa728ba7f57c5f9c1f1615fe | 78.9 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 421a6ce8aa728ba7f57c5f9c1f1615fe | 78.9 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | 1ebbf0a051347ae3625c6902bc7349a6 | 1.5 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | 1ebbf0a051347ae3625c6902bc7349a6 | 1.5 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | 0a7fb0beccbfceceb1585e70790b26e8 | 92.3 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | 0a7fb0beccbfceceb1585e70790b26e8 | 92.3 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 57654ce412ce44be83fd80fed2900067 | 1.3 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 57654ce412ce44be83fd80fed2900067 | 1.3 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | d07dd1370f176e58e353600587747632 | 86.3 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | d07dd1370f176e58e353600587747632 | 86.3 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | 259f75b505b20fad9f48c935d2a4941b | 1.6 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | 259f75b505b20fad9f48c935d2a4941b | 1.6 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | d4995d53f20e2e8166fcf1027d351d7a | 115.9 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | d4995d53f20e2e8166fcf1027d351d7a | 115.9 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | b29b8d434135b466cce4b3fc26818bc2 | 1.8 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | b29b8d434135b466cce4b3fc26818bc2 | 1.8 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | 109fdf622ba127fe632890ec874783f0 | 87.4 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | 109fdf622ba127fe632890ec874783f0 | 87.4 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | 7ef520fab393e0935d41789c09ef637b | 1.5 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | 7ef520fab393e0935d41789c09ef637b | 1.5 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 7582312220d3b0a4e3d27ed151327c3c | 88.1 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 7582312220d3b0a4e3d27ed151327c3c | 88.1 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 37204c6e6132c54534779aef8465e226 | 1.4 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 37204c6e6132c54534779aef8465e226 | 1.4 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 8dd97840a16825b495d19bc9d25c3641 | 71.8 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 8dd97840a16825b495d19bc9d25c3641 | 71.8 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 3b0c6d378069c5527c3ead6dfc374358 | 1.5 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 3b0c6d378069c5527c3ead6dfc374358 | 1.5 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | db701a1ac95b4df7c6f36074d4ad04cd | 214.3 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | db701a1ac95b4df7c6f36074d4ad04cd | 214.3 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | e9d114327d3548841e76a22405be481e | 3.9 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | e9d114327d3548841e76a22405be481e | 3.9 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 1d8ff728bfd9c853365ba6ba4f931deb | 67.5 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 1d8ff728bfd9c853365ba6ba4f931deb | 67.5 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | short | ci | -0.090646 | f9b39ded95b4d307c1d560d624ad349a | 1.3 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | short | ci | 9.71837 | f9b39ded95b4d307c1d560d624ad349a | 1.3 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 9a4ced4746031632324dfe728caa5069 | 126.3 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | 8a4be0942eebcf2ef4e8fe463e510901 | 2.9 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | 38eaafa1221bb2b5a96202535a13fff8 | 157.7 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 0455da108d6c83222b2f7028d1a7fdf7 | 2.8 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | 8840c6236ea621718f6a6cace3cc729f | 398.8 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 4725fb248793be0020daaa5a8b28b1d2 | 5.4 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 7f8c3c9382538e0d5eaf10118fb3eec8 | 233.2 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 7f8c3c9382538e0d5eaf10118fb3eec8 | 233.2 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | 82dbf0942fe52d837fddaec3de6c5974 | 6.2 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | 82dbf0942fe52d837fddaec3de6c5974 | 6.2 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | 5c84ecbeba9f5ed8055a8784edca3165 | 578.9 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | 5c84ecbeba9f5ed8055a8784edca3165 | 578.9 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 11f72f4cdc98028f673888c9aeec051e | 10.8 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 11f72f4cdc98028f673888c9aeec051e | 10.8 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | e01a078e2a060c9feb5fb23a8e027127 | 644.4 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | e01a078e2a060c9feb5fb23a8e027127 | 644.4 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | fb54a4a90338fce9f18e8df1148567bf | 11.0 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | fb54a4a90338fce9f18e8df1148567bf | 11.0 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 46af814572b4c8891ddced0df42e7a38 | 659.6 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 46af814572b4c8891ddced0df42e7a38 | 659.6 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | e993209e28b8b2acceed977232464a3a | 9.7 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | e993209e28b8b2acceed977232464a3a | 9.7 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 3f365b407808ae41d8fb75d05f65c04c | 1018.5 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 3f365b407808ae41d8fb75d05f65c04c | 1018.5 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | 3fdfcd794d4517253a05e7a0c7b11a70 | 12.1 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | 3fdfcd794d4517253a05e7a0c7b11a70 | 12.1 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 93aaa041f14e5a28478b2809a8e4ed3c | 684.0 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 93aaa041f14e5a28478b2809a8e4ed3c | 684.0 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | b65969612ea9f1a0f5b22bd0c5798d0d | 11.1 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | b65969612ea9f1a0f5b22bd0c5798d0d | 11.1 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | ecdebd3ebc732c70d656f4ba6268ff96 | 323.3 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | ecdebd3ebc732c70d656f4ba6268ff96 | 323.3 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 43dc9835066297c1798998a1442f6c4c | 5.3 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 43dc9835066297c1798998a1442f6c4c | 5.3 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | 57d715096fde3ff9e8568ff58e39dca0 | 537.1 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | 57d715096fde3ff9e8568ff58e39dca0 | 537.1 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 0688ffdc5930675e610aafbbfc4d0ef0 | 8.1 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 0688ffdc5930675e610aafbbfc4d0ef0 | 8.1 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | 5bf016324e90592068f01bf0f641dc3c | 584.7 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | 5bf016324e90592068f01bf0f641dc3c | 584.7 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | 9bfe9f7832ae97d7be3bd4b8fe45e726 | 9.1 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | 9bfe9f7832ae97d7be3bd4b8fe45e726 | 9.1 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | a061f2aba91abc192dc36d2a1b08cf69 | 572.7 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | a061f2aba91abc192dc36d2a1b08cf69 | 572.7 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | dc1627b0ef444cb64e327b5e0e2b2132 | 9.8 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | dc1627b0ef444cb64e327b5e0e2b2132 | 9.8 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | 0e6f03730e2004d4966f4f9c4929a85a | 625.7 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 765a77a073878eadb6812d3a7a023dc7 | 9.0 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | 9d0cc824059f0533c0392b2e521c90e7 | 768.4 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | a36015eff8e255efdc308d9202a26683 | 12.8 |
+| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 43b09717a846647e9408f2fdc31593d1 | 59.9 |
+| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 1a4c03208a84ccb091e81308d095b71d | 1.1 |
+| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 59.2 |
+| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 59.2 |
+| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 59.2 |
+| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 59.2 |
+| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
+| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
+| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | c8b4ee7edd9efb95e410c43b50ef0b86 | 26.2 |
+| reference | tb_ref_vint_xc | ref.vint_swing | behav | behav | full | ci | 0.84381 | 5454e099fa3fcfc6d14066f73ddb2919 | 0.5 |
 
 ## Short forms against full forms
 
@@ -356,8 +773,52 @@ The figure CI gates (the short form) beside the full form's, same row, corner an
 | tb_comparator_offset | comp.offset | tt | sch | 11.3331 | 8.52644 | +2.807 (+32.9 %) |
 | tb_comparator_offset_xc | comp.offset | tt | rcx | 6.2915 | 13.0752 | -6.784 (-51.9 %) |
 | tb_comparator_offset_xc | comp.offset | tt | sch | 11.8825 | 8.52522 | +3.357 (+39.4 %) |
-| tb_ref_delay | ref.delay_drop | behav | behav | 33.5132 | 33.5132 | +0 (+0.0 %) |
-| tb_ref_delay_xc | ref.delay_drop | behav | behav | 33.7613 | 33.7613 | +0 (+0.0 %) |
+| tb_ref_budget_all | ref.bud_all | behav | behav | 55.6914 | 55.4363 | +0.2551 (+0.5 %) |
+| tb_ref_budget_all_xc | ref.bud_all | behav | behav | 55.7045 | 55.734 | -0.0295 (-0.1 %) |
+| tb_ref_budget_capmis | ref.bud_capmis | behav | behav | -0.941131 | -1.13043 | +0.1893 (+16.7 %) |
+| tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | 5.95379 | 6.03542 | -0.08163 (-1.4 %) |
+| tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | -0.688695 | -1.25229 | +0.5636 (+45.0 %) |
+| tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | 6.23134 | 5.88201 | +0.3493 (+5.9 %) |
+| tb_ref_budget_gain | ref.bud_gain | behav | behav | -0.229734 | 0.37187 | -0.6016 (-161.8 %) |
+| tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | 5.15409 | 4.09226 | +1.062 (+25.9 %) |
+| tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | 0.140803 | 0.570805 | -0.43 (-75.3 %) |
+| tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | 5.32225 | 4.18965 | +1.133 (+27.0 %) |
+| tb_ref_budget_hys | ref.bud_hys | behav | behav | 0.679981 | -0.0590033 | +0.739 (+1252.4 %) |
+| tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | 7.61996 | 6.59658 | +1.023 (+15.5 %) |
+| tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | 0.900268 | -0.0831757 | +0.9834 (+1182.4 %) |
+| tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | 8.17635 | 6.51215 | +1.664 (+25.6 %) |
+| tb_ref_budget_ktc | ref.bud_ktc | behav | behav | 0.380849 | 0.237974 | +0.1429 (+60.0 %) |
+| tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | 3.76029 | 3.7497 | +0.01059 (+0.3 %) |
+| tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | 0.688871 | 0.325333 | +0.3635 (+111.7 %) |
+| tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | 4.38794 | 3.87091 | +0.517 (+13.4 %) |
+| tb_ref_budget_mem | ref.bud_mem | behav | behav | -0.234099 | -1.03938 | +0.8053 (+77.5 %) |
+| tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | 8.72925 | 4.53423 | +4.195 (+92.5 %) |
+| tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | 0.199351 | -0.915788 | +1.115 (+121.8 %) |
+| tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | 9.36702 | 4.4049 | +4.962 (+112.7 %) |
+| tb_ref_budget_offset | ref.bud_offset | behav | behav | -0.937805 | -0.578317 | -0.3595 (-62.2 %) |
+| tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | 7.69739 | 6.2717 | +1.426 (+22.7 %) |
+| tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | -0.628847 | -0.473211 | -0.1556 (-32.9 %) |
+| tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | 8.29369 | 6.36205 | +1.932 (+30.4 %) |
+| tb_ref_budget_ripple | ref.bud_ripple | behav | behav | 50.5657 | 50.5552 | +0.0105 (+0.0 %) |
+| tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | 22.824 | 23.1061 | -0.2821 (-1.2 %) |
+| tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | 50.555 | 50.5511 | +0.0039 (+0.0 %) |
+| tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | 22.8305 | 23.0121 | -0.1816 (-0.8 %) |
+| tb_ref_budget_skew | ref.bud_skew | behav | behav | 0.00889471 | -0.180346 | +0.1892 (+104.9 %) |
+| tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | 7.80465 | 7.67127 | +0.1334 (+1.7 %) |
+| tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | -0.187597 | -0.54239 | +0.3548 (+65.4 %) |
+| tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | 7.28281 | 7.26661 | +0.0162 (+0.2 %) |
+| tb_ref_budget_slew | ref.bud_slew | behav | behav | -0.384207 | -0.384207 | +0 (+0.0 %) |
+| tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | 5.87652 | 5.87652 | +0 (+0.0 %) |
+| tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | -0.196384 | -0.196384 | +0 (+0.0 %) |
+| tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | 5.71741 | 5.71741 | +0 (+0.0 %) |
+| tb_ref_budget_tau | ref.bud_tau | behav | behav | -0.124814 | 0.0419537 | -0.1668 (-397.5 %) |
+| tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | 9.54995 | 5.5316 | +4.018 (+72.6 %) |
+| tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | -0.090646 | 0.200594 | -0.2912 (-145.2 %) |
+| tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | 9.71837 | 5.83956 | +3.879 (+66.4 %) |
+| tb_ref_delay | ref.delay_drop | behav | behav | 18.9596 | 18.9596 | +0 (+0.0 %) |
+| tb_ref_delay_xc | ref.delay_drop | behav | behav | 19.1118 | 19.1118 | +0 (+0.0 %) |
+| tb_ref_early | ref.early_gain | behav | behav | -0.799624 | -0.799624 | +0 (+0.0 %) |
+| tb_ref_early_xc | ref.early_gain | behav | behav | -0.603129 | -0.603129 | +0 (+0.0 %) |
 
 ## Time
 
@@ -365,17 +826,17 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 
 | block | tier | runs | CPU s | CPU min |
 |---|---|---|---|---|
-| comparator | ci | 36 | 1210 | 20.2 |
-| comparator | full only | 30 | 1329 | 22.1 |
-| reference | ci | 8 | 285 | 4.7 |
-| reference | full only | 2 | 208 | 3.5 |
+| comparator | ci | 36 | 1647 | 27.5 |
+| comparator | full only | 38 | 2412 | 40.2 |
+| reference | ci | 32 | 1479 | 24.6 |
+| reference | full only | 26 | 7750 | 129.2 |
 
-All runs: 3032 CPU s (50.5 CPU min).
-The full sign-off's runs (gates, extraction and 76 bench runs to do) took 390 s of wall time on 8 cores (runs/signoff_time_full.txt).
+All runs: 13288 CPU s (221.5 CPU min).
+The full sign-off's runs (gates, extraction and 54 bench runs to do) took 419 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `7fcdcf855896f5fdfc6678a60cf47fa5`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `19f827ddb9075062a8c18f78931018b7`.
 
 | input | md5 | note |
 |---|---|---|
@@ -384,24 +845,26 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | cells/comparator/bench/comparator_core.inc | 2d7be1625c0109dc489cdc7bc8287752 |  |
 | cells/comparator/bench/comparator_harness.inc | aa233aabd2d847451eb084292c06af93 |  |
 | cells/comparator/bench/comparator_source.inc | 27ee0d8543423d07b67f2e5a62e84075 |  |
-| cells/comparator/bench/tb_comparator_idd.spice | 16a6d2e8d5b905871ae692590f55163b |  |
-| cells/comparator/bench/tb_comparator_idd_xc.spice | 9484a633a07445ccd025ad07d6ca87ed |  |
+| cells/comparator/bench/tb_comparator_idd.spice | abec067c880511d308099fe31a8cb132 |  |
+| cells/comparator/bench/tb_comparator_idd_xc.spice | 420d69ab3c7637501dcfc935d1ed3d11 |  |
 | cells/comparator/bench/tb_comparator_kick.spice | 4f33ca50f4541734238af336b0ad75f6 |  |
 | cells/comparator/bench/tb_comparator_kick_xc.spice | 868515a123486e334065b0df86d92e6a |  |
-| cells/comparator/bench/tb_comparator_lost.spice | 1113edeb96baf09fc1e8e16481a66f6d |  |
-| cells/comparator/bench/tb_comparator_lost_xc.spice | 6734a0117e1e99b088d58341999c3383 |  |
+| cells/comparator/bench/tb_comparator_lost.spice | 56d2697a1b769d93e40c6443cc596a0e |  |
+| cells/comparator/bench/tb_comparator_lost_xc.spice | 5585d6fea0902945e4cd64d89b878913 |  |
 | cells/comparator/bench/tb_comparator_offset.spice | 099d2287dba09b25907fbc28ce316046 |  |
 | cells/comparator/bench/tb_comparator_offset_xc.spice | fd500a60e72480d303e3e1c638dee84e |  |
-| cells/comparator/bench/tb_comparator_tres.spice | 28d6d5b7ba32be1b287faeb281fec094 |  |
-| cells/comparator/bench/tb_comparator_tres_xc.spice | d735d0e5589109c0895089f00aac0b33 |  |
+| cells/comparator/bench/tb_comparator_tres.spice | 700ae6fd3a41d7eb941f532130fbd47c |  |
+| cells/comparator/bench/tb_comparator_tres_xc.spice | d44f85cd805573afb569d9eafb60e079 |  |
 | cells/comparator/layout/comparator.tcl | 7cdffdc8f55ab746383597da01746ed2 |  |
 | cells/comparator/xschem/comparator.sch | dbb1236b4ced69c33c5ba9ae0c5696f9 |  |
 | cells/comparator/xschem/comparator.sym | 035f6720dcae30468c0c7f6070d24166 |  |
+| flow/budget_tables.tcl | 432816d86b23619239debb6d37f7aca2 |  |
 | flow/cell.mk | e668d2070c4783517d6c911e9d566a97 |  |
 | flow/check_conditions.tcl | 773f2ef1237aa9d01161b6e7393cca48 |  |
 | flow/check_coverage.tcl | 3a3186426ce6ecefab689018a114cb85 |  |
+| flow/check_hand_analysis.tcl | cc729baa324d9023234d6565180df66b |  |
 | flow/check_spec.tcl | f587386189cac77bfcea68a89f45c018 |  |
-| flow/datasheet.tcl | 9ac94a9c8807f03560fd5b7f9bcdc6e0 |  |
+| flow/datasheet.tcl | 4054e00bf77632f85d724c20d7c4af20 |  |
 | flow/drc.sh | e5ebd5b09b9ef2131bfb637fffa5b653 |  |
 | flow/kit.sh | 458241cf661403e935ff0521cf8a8709 |  |
 | flow/layout_lib.tcl | 4eb38797d6f899ad2121aa6b7fc34ba5 |  |
@@ -417,29 +880,55 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/release.tcl | ae266ab5837643516d97dae3af8c8632 |  |
 | flow/signoff_report.tcl | 8d2de0dc26aa7fe0edd0cbf9a3aab48c |  |
 | flow/sim.sh | f83cf42933f0c0e4c0ae4fac28a7f998 |  |
-| flow/sndr.inc | 8f9423e8833edcf66f0953772e27636e |  |
-| flow/sndr_movsum.inc | 52cf730c03da28189168c607dc2b5b0c |  |
-| reference/bench/ref_cases.inc | 8a3313d9f3fad14bb91439d850a81f83 |  |
-| reference/bench/ref_measure.inc | 23ff3c0afe1fa0abbedd05b896dff537 |  |
-| reference/bench/ref_modulator.inc | f41cde60fb5b70a10bf5b6fceafe3a33 |  |
+| flow/sndr.inc | 5b25629483ec11a817f9df1c66626d09 |  |
+| flow/sndr_movsum.inc | 9f81696beb423063d1bdc4aed544f5be |  |
+| reference/bench/ref_budget.inc | 29555b921bf4dd972dd9390dd73b1922 |  |
+| reference/bench/ref_cases.inc | 22d18082e8d9ab2b34ca49afded813b6 |  |
+| reference/bench/ref_measure.inc | 4324441de394b7ba7bf47eec420e979e |  |
+| reference/bench/ref_modulator.inc | 0553fb0726985dde818a675c2637d8a7 |  |
 | reference/bench/ref_read.inc | b3586dc6500ee4c6c4b3d17c4b72fe0d |  |
 | reference/bench/ref_read_stream.inc | 05546acc3d95c7a85475311bc59b1a4e |  |
-| reference/bench/ref_run.inc | 209ef560afb0451f373252a229b485a5 |  |
-| reference/bench/tb_ref_delay.spice | 3c92fc41f172ca63777098a534172735 |  |
+| reference/bench/ref_run.inc | 367c43f72d39f09136be5d6f9fa3b93e |  |
+| reference/bench/tb_ref_budget_all.spice | 2e27cf2af4576801750337106c42887a |  |
+| reference/bench/tb_ref_budget_all_xc.spice | fafe44889035408a5e90e64522226d27 |  |
+| reference/bench/tb_ref_budget_capmis.spice | 5e0b3933e2700152bf4b43c40b672834 |  |
+| reference/bench/tb_ref_budget_capmis_xc.spice | cfe4c5602bec0a3055dae35a0844a8f0 |  |
+| reference/bench/tb_ref_budget_gain.spice | 27842002494e3809a80cd75023d2797e |  |
+| reference/bench/tb_ref_budget_gain_xc.spice | 343afdecea84bbec113f6875e06f9244 |  |
+| reference/bench/tb_ref_budget_hys.spice | 7d41b06ca5de8e0aba5a67d37d304c48 |  |
+| reference/bench/tb_ref_budget_hys_xc.spice | c5f08848b7dba5c5f6b71a06c9a291ac |  |
+| reference/bench/tb_ref_budget_ktc.spice | bf020ff72ac6875208d97e523a4ab498 |  |
+| reference/bench/tb_ref_budget_ktc_xc.spice | 451f0b51959dfbb6895e54a81ca1b744 |  |
+| reference/bench/tb_ref_budget_mem.spice | d45dcbb1db191bfe0ef85443f42ac263 |  |
+| reference/bench/tb_ref_budget_mem_xc.spice | 06bf1d0dc2a242ec079024b03701b906 |  |
+| reference/bench/tb_ref_budget_offset.spice | 4c24b992921e8dbbf4d14197aff0548b |  |
+| reference/bench/tb_ref_budget_offset_xc.spice | 2e73d26bbaf072b6cd6da9c5067a709e |  |
+| reference/bench/tb_ref_budget_ripple.spice | 15e8183b3c420d1258539fb70ec6a66c |  |
+| reference/bench/tb_ref_budget_ripple_xc.spice | df2c90f6bd762a3bee9e80f313d41099 |  |
+| reference/bench/tb_ref_budget_skew.spice | b7ea7cb572a0f3d993d3ffd264e23bd5 |  |
+| reference/bench/tb_ref_budget_skew_xc.spice | b7c75ee03ceb173ae2e5edefa0ae1c4b |  |
+| reference/bench/tb_ref_budget_slew.spice | 22c520c8c14f5b2491c8824db8a0d725 |  |
+| reference/bench/tb_ref_budget_slew_xc.spice | 3da0bbdf0156901ce3bca07eef05069e |  |
+| reference/bench/tb_ref_budget_tau.spice | 7dab1d40b5369a9cf150b3c239f082f4 |  |
+| reference/bench/tb_ref_budget_tau_xc.spice | 3c599e6dcc4e6ceb3eea5fcd1ffd83ef |  |
+| reference/bench/tb_ref_delay.spice | db16660310dbe1adf9de560f75c9ebdc |  |
 | reference/bench/tb_ref_delay_xc.spice | 9aa23003cd0b40cc3fddf3b7a79bdc96 |  |
-| reference/bench/tb_ref_early.spice | 3074c379b7b7b15626d26c0a439d6570 |  |
-| reference/bench/tb_ref_early_xc.spice | c5546839a3cda89febfda2f400a1b2bd |  |
+| reference/bench/tb_ref_early.spice | 18895ae104a8607848739469c3747a9b |  |
+| reference/bench/tb_ref_early_xc.spice | 7b76a98d75f8dd4eea10f3f1dc13c240 |  |
 | reference/bench/tb_ref_k16.spice | 7e8ac6d7285afb306d62a97a4e5703ff |  |
 | reference/bench/tb_ref_k16_xc.spice | 5eb6ccbe3a141c997e3b67e224d955bf |  |
 | reference/bench/tb_ref_snr.spice | e120d048c3e04812eec6b01f4e040357 |  |
 | reference/bench/tb_ref_snr_xc.spice | fdae761c1a05c54aee77377e4e90dced |  |
+| reference/bench/tb_ref_vint.spice | 401517bf7957a48205f8e46d408e7947 |  |
+| reference/bench/tb_ref_vint_xc.spice | d375ee0f9cc3670330bdf2ed656fb2f4 |  |
 | reference/kd1s_integrator.spice | 30fd3c7f2a3965cbc7542e28691b8d42 |  |
 | reference/kd1s_k16.spice | 50a613aa32728244d987730e62d7b8cd |  |
 | reference/kd1s_k4.spice | d467eea7a9a092f4953b936fc04cf816 |  |
-| reference/kd1s_k8.spice | a8279f02e3fdc2c0d397de3f3a923cc7 |  |
-| reference/kd1s_path.spice | d1e376d5c5ce1a053879fd194132b16f |  |
-| spec/spec_table.md | 60cc7c21f7277f5a3b71f68647821fd8 |  |
-| spec/unmet.md | 57ce2772df2916ed5827196a9c58225e |  |
+| reference/kd1s_k8.spice | 7cd0184e413b7da5c4c51acfc001f897 |  |
+| reference/kd1s_opamp_integrator.spice | bf98633fd7fd3ce4706b5549ac58a5a9 |  |
+| reference/kd1s_path.spice | 67816ffe17ac32a14931696e80aec16d |  |
+| spec/spec_table.md | 941f97d5ad32e9bb7751392b6abf83ed |  |
+| spec/unmet.md | f7833ed1a9f053878d5eab1971927b71 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_bjt.spice | 3b30a39c5e844d18c29922e57017b574 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_capacitors.spice | 1ec7da86578bc3ae87caeb225a3de7a4 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_diodes.spice | f250b62dd23022875691083c952111f2 |  |

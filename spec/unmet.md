@@ -14,12 +14,58 @@ reason. `out of reach` is `-`, or `analysis: ...; attempt 1: ...; attempt 2: ...
 
 | row | corner | view | reason | out of reach |
 |-----|--------|------|--------|--------------|
+| comp.tres | tt | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic a right decision would not be held either: the own charge, still against it while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) | - |
+| comp.tres | tt | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 21.5-27.3 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history | - |
+| comp.tres | ss | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.9-27.9 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) | - |
+| comp.tres | ss | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 19.0-25.5 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; and on a quiet input it resolved in 0.896 ns (the sign-off before this timing), beyond the hand analysis's 0.625 ns as well | - |
+| comp.tres | ff | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 26.1-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) | - |
+| comp.tres | ff | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history | - |
+| comp.lost | tt | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) | - |
+| comp.lost | tt | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 21.6-27.4 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history | - |
+| comp.lost | ss | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.0-27.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) | - |
+| comp.lost | ss | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 19.0-25.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history | - |
+| comp.lost | ff | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 26.2-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) | - |
+| comp.lost | ff | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history | - |
 | mod.sndr | * | * | block not built: the transistor-level modulator needs its op-amp, clock generator, path network, input switch and bias cell | - |
 | mod.idd | * | * | block not built: the transistor-level modulator | - |
 | mod.ripple | * | * | block not built: the transistor-level modulator (and the bias cell that sets its references) | - |
 | mod.area | * | * | block not built: the layout of the whole modulator | - |
 | mod.early_gain | * | * | block not built: the transistor-level modulator and its early-phase bench | - |
+| ref.early_gain | behav | behav | early less nominal SNDR -0.80 dB at Tcomp 0.95 Ts/K = 1.1875 ns (early 46.56 dB, nominal 47.36 dB, means of bins 17 19 23; limit 3 dB), on the model with the op-amp of the hand analysis (tau = T1/10 = 125 ps, a0 1e5, the DAC gated by the decision): one slice of excess loop delay costs the early assignment more than the nominal assignment loses at 0.95 T1, although there its op-amp has only 62.5 ps (0.5 tau) to settle each decision's charge before the next comparator samples; nominal wins on SNDR at every point of the regime Ts/2K < Tcomp <= Ts/K the full form sweeps (0.55 to 0.95 T1: by 9.56 down to 0.80 dB; no crossover), so use case 3's early-phase gain does not show on this model with this op-amp | - |
 | opamp.gain | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.pm | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.settle | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.slew | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.swing | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.cm_err | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.cmfb_pm | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.cmfb_ugf | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.noise | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.psrr | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.offset | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.idd | * | * | block not built: the integrator op-amp with CMFB | - |
+| opamp.area | * | * | block not built: the integrator op-amp with CMFB | - |
+| bsw.ron | * | * | block not built: the bootstrapped input switch | - |
+| bsw.oxide | * | * | block not built: the bootstrapped input switch | - |
+| bsw.idd | * | * | block not built: the bootstrapped input switch | - |
+| bsw.area | * | * | block not built: the bootstrapped input switch | - |
+| clkgen.width | * | * | block not built: the 8-phase clock generator | - |
+| clkgen.gap | * | * | block not built: the 8-phase clock generator | - |
+| clkgen.skew | * | * | block not built: the 8-phase clock generator | - |
+| clkgen.edge | * | * | block not built: the 8-phase clock generator | - |
+| clkgen.order | * | * | block not built: the 8-phase clock generator | - |
+| clkgen.startup | * | * | block not built: the 8-phase clock generator | - |
+| clkgen.idd | * | * | block not built: the 8-phase clock generator | - |
+| clkgen.area | * | * | block not built: the 8-phase clock generator | - |
+| pathnet.cap_match | * | * | block not built: the path network | - |
+| pathnet.idd | * | * | block not built: the path network | - |
+| pathnet.area | * | * | block not built: the path network | - |
+| bias.accuracy | * | * | block not built: the bias cell | - |
+| bias.vcm_err | * | * | block not built: the bias cell | - |
+| bias.startup | * | * | block not built: the bias cell | - |
+| bias.psrr | * | * | block not built: the bias cell | - |
+| bias.idd | * | * | block not built: the bias cell | - |
+| bias.area | * | * | block not built: the bias cell | - |
 
 ## Items of the specification not built
 
@@ -63,7 +109,6 @@ two against each other).
 | fault.cap_spacing | not built: needs the capacitor arrays |
 | fault.guard_ring | not built: needs the layout check of use case 4 |
 | ci.central_layout | not built: the modulator's layout |
-| milestone.hand_analysis | not built: the hand analysis of the first milestone |
 | p2.k16 | not built: the transistor-level K=16 option |
 | p2.decimator | not built: the on-tile adder and decimator |
 | p2.tile | not built: the top-level tile with analog pads |

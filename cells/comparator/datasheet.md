@@ -2,7 +2,8 @@
 
 Regenerative-latch comparator for the umkd1s KD1S modulator: eight of them quantize the shared
 integrator, one per path, each clocked by its own phase of the 8-phase generator. A decision
-must be held before the next time slice, Ts/K = 1.25 ns.
+must land within Ts/2K = 0.625 ns of its clock edge (the hand analysis's budget,
+`spec/hand_analysis.md` Sec. 4.1) and be held until the next edge.
 
 ## Pins (subckt order)
 
@@ -25,7 +26,8 @@ must be held before the next time slice, Ts/K = 1.25 ns.
   to VDD - Vt through M3/M4, which saves the charge of a full swing on the two largest nodes
   every cycle (5.5 uA of supply current at ss/hrhc, +-10 mV toggling, measured by taking the two
   reset devices out of an extracted netlist); without them the reset kicks the inputs harder
-  (comp.kick, below).
+  (comp.kick, below). With the modulator's input timing the unreset nodes are also its memory
+  (Margins and what to watch: comp.tres and comp.lost miss).
 - Inverters M11..M14 (P 2, N 1): the latch nodes xn/xp drive only these, whose input load does
   not depend on the held state (driving the hold latch directly gave the comparator memory).
 - Output stage, push-pull: M19/M20 (4/0.15, gates sn/sp) pull the losing side's output down
@@ -60,7 +62,9 @@ Measured by `make CELL=comparator signoff`; limits, their reasons and every cond
 corner's own RC extraction corner (Magic `ngspice(<rc>)`): tt with nominal, ss with high-R
 high-C (hrhc), ff with low-R low-C (lrlc), at 27 C and 1.8 V. Stretch lines (gate nothing):
 ss at 125 C and 1.71 V (hrhc), ff at -40 C and 1.89 V (lrlc), ss and fs at -40 C and 1.71 V
-(hrhc; tres and lost decisions), ss at 125 C and 1.89 V (hrhc; supply current). `ss_rcnom` /
+(hrhc; tres and lost decisions), ss at 125 C and 1.89 V (hrhc; supply current), sf and fs at
+27 C and 1.8 V (nominal wiring; tres and supply current, which depend on the N/P balance:
+`spec/hand_analysis.md` Sec. 9). `ss_rcnom` /
 `ff_rcnom` are the ss and ff devices with the nominal extraction, printed to show what each RC
 corner costs. Every figure is cross-checked by a second bench (below the spec lines).
 
@@ -68,50 +72,58 @@ corner costs. Every figure is cross-checked by a second bench (below the spec li
 
 | row | corner | view | value | limit | margin | status |
 |---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 0.301 ns | <= 1.25 ns | +0.949 ns (75.9 %) | PASS |
-| comp.tres | tt | rcx | 0.6149 ns | <= 1.25 ns | +0.6351 ns (50.8 %) | PASS |
-| comp.tres | ss | sch | 0.3686 ns | <= 1.25 ns | +0.8814 ns (70.5 %) | PASS |
-| comp.tres | ss | rcx | 0.8956 ns | <= 1.25 ns | +0.3544 ns (28.3 %) | PASS |
-| comp.tres | ff | sch | 0.2535 ns | <= 1.25 ns | +0.9965 ns (79.7 %) | PASS |
-| comp.tres | ff | rcx | 0.4767 ns | <= 1.25 ns | +0.7733 ns (61.9 %) | PASS |
-| comp.tres | ss_125C_1v71 | sch | 0.3669 ns | <= 1.25 ns | +0.8831 ns (70.6 %) | PASS |
-| comp.tres | ss_125C_1v71 | rcx | 0.8683 ns | <= 1.25 ns | +0.3817 ns (30.5 %) | PASS |
-| comp.tres | ff_n40C_1v89 | sch | 0.244 ns | <= 1.25 ns | +1.006 ns (80.5 %) | PASS |
-| comp.tres | ff_n40C_1v89 | rcx | 0.4648 ns | <= 1.25 ns | +0.7852 ns (62.8 %) | PASS |
-| comp.tres | ss_n40C_1v71 | sch | 0.4612 ns | <= 1.25 ns | +0.7888 ns (63.1 %) | PASS |
-| comp.tres | ss_n40C_1v71 | rcx | 1.172 ns | <= 1.25 ns | +0.07787 ns (6.2 %) | PASS |
-| comp.tres | fs_n40C_1v71 | sch | 0.4128 ns | <= 1.25 ns | +0.8372 ns (67.0 %) | PASS |
-| comp.tres | fs_n40C_1v71 | rcx | 1.032 ns | <= 1.25 ns | +0.218 ns (17.4 %) | PASS |
-| comp.tres | ss_rcnom | rcx | 0.7568 ns | <= 1.25 ns | +0.4932 ns (39.5 %) | PASS |
-| comp.tres | ff_rcnom | rcx | 0.5188 ns | <= 1.25 ns | +0.7312 ns (58.5 %) | PASS |
-| comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | tt | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ff | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ff | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss_125C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss_125C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ff_n40C_1v89 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ff_n40C_1v89 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | fs_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | fs_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.idd | tt | sch | 21.37 uA | <= 50 uA | +28.63 uA (57.3 %) | PASS |
-| comp.idd | tt | rcx | 41.58 uA | <= 50 uA | +8.419 uA (16.8 %) | PASS |
-| comp.idd | ss | sch | 21.06 uA | <= 50 uA | +28.94 uA (57.9 %) | PASS |
-| comp.idd | ss | rcx | 45.86 uA | <= 50 uA | +4.141 uA (8.3 %) | PASS |
-| comp.idd | ff | sch | 21.81 uA | <= 50 uA | +28.19 uA (56.4 %) | PASS |
-| comp.idd | ff | rcx | 40.84 uA | <= 50 uA | +9.163 uA (18.3 %) | PASS |
-| comp.idd | ss_125C_1v71 | sch | 22.36 uA | <= 50 uA | +27.64 uA (55.3 %) | PASS |
-| comp.idd | ss_125C_1v71 | rcx | 47.35 uA | <= 50 uA | +2.65 uA (5.3 %) | PASS |
-| comp.idd | ff_n40C_1v89 | sch | 21.19 uA | <= 50 uA | +28.81 uA (57.6 %) | PASS |
-| comp.idd | ff_n40C_1v89 | rcx | 40.4 uA | <= 50 uA | +9.599 uA (19.2 %) | PASS |
-| comp.idd | ss_125C_1v89 | sch | 25.07 uA | <= 50 uA | +24.93 uA (49.9 %) | PASS |
-| comp.idd | ss_125C_1v89 | rcx | 53.37 uA | <= 50 uA | -3.37 uA (-6.7 %) | MISS (stretch) |
-| comp.idd | ss_rcnom | rcx | 40.75 uA | <= 50 uA | +9.248 uA (18.5 %) | PASS |
-| comp.idd | ff_rcnom | rcx | 42.81 uA | <= 50 uA | +7.187 uA (14.4 %) | PASS |
+| comp.tres | tt | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | tt | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | ss | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | ss | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | ff | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | ff | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
+| comp.tres | ss_125C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ss_125C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ff_n40C_1v89 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ff_n40C_1v89 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ss_n40C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ss_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | fs_n40C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | fs_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ss_rcnom | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (rcref) |
+| comp.tres | ff_rcnom | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (rcref) |
+| comp.tres | sf | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | sf | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | fs | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | fs | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.lost | tt | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
+| comp.lost | tt | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
+| comp.lost | ss | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
+| comp.lost | ss | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
+| comp.lost | ff | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
+| comp.lost | ff | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
+| comp.lost | ss_125C_1v71 | sch | 26 decisions | <= 0 decisions | -26 decisions | MISS (stretch) |
+| comp.lost | ss_125C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
+| comp.lost | ff_n40C_1v89 | sch | 30 decisions | <= 0 decisions | -30 decisions | MISS (stretch) |
+| comp.lost | ff_n40C_1v89 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
+| comp.lost | ss_n40C_1v71 | sch | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
+| comp.lost | ss_n40C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
+| comp.lost | fs_n40C_1v71 | sch | 30 decisions | <= 0 decisions | -30 decisions | MISS (stretch) |
+| comp.lost | fs_n40C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
+| comp.idd | tt | sch | 22.32 uA | <= 50 uA | +27.68 uA (55.4 %) | PASS |
+| comp.idd | tt | rcx | 42.21 uA | <= 50 uA | +7.79 uA (15.6 %) | PASS |
+| comp.idd | ss | sch | 22.43 uA | <= 50 uA | +27.57 uA (55.1 %) | PASS |
+| comp.idd | ss | rcx | 46.85 uA | <= 50 uA | +3.149 uA (6.3 %) | PASS |
+| comp.idd | ff | sch | 22.24 uA | <= 50 uA | +27.76 uA (55.5 %) | PASS |
+| comp.idd | ff | rcx | 40.72 uA | <= 50 uA | +9.284 uA (18.6 %) | PASS |
+| comp.idd | ss_125C_1v71 | sch | 23.08 uA | <= 50 uA | +26.92 uA (53.8 %) | PASS |
+| comp.idd | ss_125C_1v71 | rcx | 47.33 uA | <= 50 uA | +2.673 uA (5.3 %) | PASS |
+| comp.idd | ff_n40C_1v89 | sch | 22.08 uA | <= 50 uA | +27.92 uA (55.8 %) | PASS |
+| comp.idd | ff_n40C_1v89 | rcx | 40.88 uA | <= 50 uA | +9.116 uA (18.2 %) | PASS |
+| comp.idd | ss_125C_1v89 | sch | 25.43 uA | <= 50 uA | +24.57 uA (49.1 %) | PASS |
+| comp.idd | ss_125C_1v89 | rcx | 52.78 uA | <= 50 uA | -2.777 uA (-5.6 %) | MISS (stretch) |
+| comp.idd | ss_rcnom | rcx | 41.95 uA | <= 50 uA | +8.053 uA (16.1 %) | PASS |
+| comp.idd | ff_rcnom | rcx | 42.57 uA | <= 50 uA | +7.428 uA (14.9 %) | PASS |
+| comp.idd | sf | sch | 21.43 uA | <= 50 uA | +28.57 uA (57.1 %) | PASS |
+| comp.idd | sf | rcx | 41.53 uA | <= 50 uA | +8.466 uA (16.9 %) | PASS |
+| comp.idd | fs | sch | 23.11 uA | <= 50 uA | +26.89 uA (53.8 %) | PASS |
+| comp.idd | fs | rcx | 42.69 uA | <= 50 uA | +7.313 uA (14.6 %) | PASS |
 | comp.kick | tt | sch | 4.578 mV | <= 10 mV | +5.422 mV (54.2 %) | PASS |
 | comp.kick | tt | rcx | 3.76 mV | <= 10 mV | +6.24 mV (62.4 %) | PASS |
 | comp.kick | ss | sch | 4.047 mV | <= 10 mV | +5.953 mV (59.5 %) | PASS |
@@ -131,21 +143,21 @@ RC-corner shift on the R+C view (corner extraction against nominal, same devices
 
 | row | corner | rc | value | value with nominal RC | shift |
 |---|---|---|---|---|---|
-| comp.tres | ss | hrhc | 0.8956 ns | 0.7568 ns | +0.1389 ns (+18.4 %) |
-| comp.idd | ss | hrhc | 45.86 uA | 40.75 uA | +5.107 uA (+12.5 %) |
-| comp.tres | ff | lrlc | 0.4767 ns | 0.5188 ns | -0.04204 ns (-8.1 %) |
-| comp.idd | ff | lrlc | 40.84 uA | 42.81 uA | -1.976 uA (-4.6 %) |
+| comp.tres | ss | hrhc | 10 ns | 10 ns | +0 ns (+0.0 %) |
+| comp.idd | ss | hrhc | 46.85 uA | 41.95 uA | +4.904 uA (+11.7 %) |
+| comp.tres | ff | lrlc | 10 ns | 10 ns | +0 ns (+0.0 %) |
+| comp.idd | ff | lrlc | 40.72 uA | 42.57 uA | -1.856 uA (-4.4 %) |
 
 Cross-checks (second bench against the row's bench):
 
 | row | corner | view | first | second | difference | tol | status |
 |---|---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 0.301 ns | 0.3092 ns | +0.00813 ns (2.7 %) | 10 % | PASS |
-| comp.tres | tt | rcx | 0.6149 ns | 0.6314 ns | +0.0164 ns (2.7 %) | 10 % | PASS |
-| comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
-| comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
-| comp.idd | tt | sch | 21.37 uA | 21.35 uA | -0.0163 uA (0.1 %) | 2 % | PASS |
-| comp.idd | tt | rcx | 41.58 uA | 41.52 uA | -0.0562 uA (0.1 %) | 2 % | PASS |
+| comp.tres | tt | sch | 10 ns | 10 ns | +0 ns (0.0 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 10 ns | 10 ns | +0 ns (0.0 %) | 10 % | PASS |
+| comp.lost | tt | sch | 30 decisions | 30 decisions | +0 decisions (0.0 %) | 25 % | PASS |
+| comp.lost | tt | rcx | 24 decisions | 24 decisions | +0 decisions (0.0 %) | 25 % | PASS |
+| comp.idd | tt | sch | 22.32 uA | 22.35 uA | +0.027 uA (0.1 %) | 2 % | PASS |
+| comp.idd | tt | rcx | 42.21 uA | 42.18 uA | -0.0314 uA (0.1 %) | 2 % | PASS |
 | comp.kick | tt | sch | 4.578 mV | 4.578 mV | +1e-05 mV (0.0 %) | 10 % | PASS |
 | comp.kick | tt | rcx | 3.76 mV | 3.763 mV | +0.00262 mV (0.1 %) | 10 % | PASS |
 | comp.kickvth | tt | sch | 0 mV | 0 mV | +0 mV | 10 % + 0.1 mV | PASS |
@@ -157,15 +169,27 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 
 | row | kind | lines | worst line | margin | verdict |
 |---|---|---|---|---|---|
-| comp.tres | binding | 16/16 pass (6 gating) | ss/rcx | +0.3544 ns | PASS |
-| comp.lost | binding | 14/14 pass (6 gating) | tt/sch | +0 decisions | PASS |
-| comp.idd | binding | 13/14 pass (6 gating) | ss/rcx | +4.141 uA | PASS |
+| comp.tres | binding | 0/20 pass (6 gating) | tt/sch | -9.375 ns | UNMET |
+| comp.lost | binding | 0/14 pass (6 gating) | tt/sch | -30 decisions | UNMET |
+| comp.idd | binding | 17/18 pass (6 gating) | ss/rcx | +3.149 uA | PASS |
 | comp.kick | binding | 6/6 pass (6 gating) | ff/sch | +4.922 mV | PASS |
 | comp.kickvth | binding | 6/6 pass (6 gating) | ss/rcx | +0.475 mV | PASS |
 | comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +6.726 mV | PASS |
 
-Unmet list, binding figures not met: no entry for the rows shown (6 for other rows)
-Unmet list, items of the specification not built (43, spec/unmet.md; spec/coverage.md says where each is to be built):
+Unmet list, binding figures not met (spec/unmet.md):
+- comp.tres tt sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic a right decision would not be held either: the own charge, still against it while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) -- now: tt/sch UNMET
+- comp.tres tt rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 21.5-27.3 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: tt/rcx UNMET
+- comp.tres ss sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.9-27.9 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) -- now: ss/sch UNMET
+- comp.tres ss rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 19.0-25.5 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; and on a quiet input it resolved in 0.896 ns (the sign-off before this timing), beyond the hand analysis's 0.625 ns as well -- now: ss/rcx UNMET
+- comp.tres ff sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 26.1-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) -- now: ff/sch UNMET
+- comp.tres ff rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ff/rcx UNMET
+- comp.lost tt sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) -- now: tt/sch UNMET
+- comp.lost tt rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 21.6-27.4 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: tt/rcx UNMET
+- comp.lost ss sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.0-27.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) -- now: ss/sch UNMET
+- comp.lost ss rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 19.0-25.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ss/rcx UNMET
+- comp.lost ff sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 26.2-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) -- now: ff/sch UNMET
+- comp.lost ff rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ff/rcx UNMET
+Unmet list, items of the specification not built (42, spec/unmet.md; spec/coverage.md says where each is to be built):
 
 | cell | gate | status | detail |
 |---|---|---|---|
@@ -178,68 +202,122 @@ Unmet list, items of the specification not built (43, spec/unmet.md; spec/covera
 
 Bench notes (INFO lines of the runs):
 
-- tb_comparator_idd-ff-rcx: comp.idd vth_mV 0
-- tb_comparator_idd-ff-rcx: comp.idd_10mV_uA 38.8425
-- tb_comparator_idd-ff-rcx: comp.cclk_fF 30.2871 (rising edge charge / VDD)
-- tb_comparator_idd-ff-rcx: comp.cclk_fall_fF 30.2801 (falling edge charge / VDD)
-- tb_comparator_idd-ff-sch: comp.idd vth_mV 0
-- tb_comparator_idd-ff-sch: comp.idd_10mV_uA 20.8387
-- tb_comparator_idd-ff-sch: comp.cclk_fF 17.5677 (rising edge charge / VDD)
-- tb_comparator_idd-ff-sch: comp.cclk_fall_fF 17.4933 (falling edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd vth_mV -0.05
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_10mV_uA 38.6274
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fF 30.0915 (rising edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fall_fF 30.0828 (falling edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd vth_mV 0
-- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_10mV_uA 20.317
-- tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fF 17.3767 (rising edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fall_fF 17.3077 (falling edge charge / VDD)
-- tb_comparator_idd-ff_rcnom-rcx: comp.idd vth_mV -0.1
-- tb_comparator_idd-ff_rcnom-rcx: comp.idd_10mV_uA 40.6739
-- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fF 31.9602 (rising edge charge / VDD)
-- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fall_fF 31.9588 (falling edge charge / VDD)
-- tb_comparator_idd-ss-rcx: comp.idd vth_mV -0.45
-- tb_comparator_idd-ss-rcx: comp.idd_10mV_uA 44.1934
-- tb_comparator_idd-ss-rcx: comp.cclk_fF 35.2463 (rising edge charge / VDD)
-- tb_comparator_idd-ss-rcx: comp.cclk_fall_fF 35.2488 (falling edge charge / VDD)
-- tb_comparator_idd-ss-sch: comp.idd vth_mV 0
-- tb_comparator_idd-ss-sch: comp.idd_10mV_uA 20.4356
-- tb_comparator_idd-ss-sch: comp.cclk_fF 16.6798 (rising edge charge / VDD)
-- tb_comparator_idd-ss-sch: comp.cclk_fall_fF 16.5999 (falling edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd vth_mV -0.55
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_10mV_uA 44.9915
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fF 35.5914 (rising edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fall_fF 35.5967 (falling edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v71-sch: comp.idd vth_mV 0
-- tb_comparator_idd-ss_125C_1v71-sch: comp.idd_10mV_uA 21.4902
-- tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fF 17.0159 (rising edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fall_fF 16.9177 (falling edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd vth_mV -0.55
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_10mV_uA 50.4423
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fF 35.836 (rising edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fall_fF 35.8407 (falling edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v89-sch: comp.idd vth_mV 0
-- tb_comparator_idd-ss_125C_1v89-sch: comp.idd_10mV_uA 23.9367
-- tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fF 17.2368 (rising edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fall_fF 17.151 (falling edge charge / VDD)
-- tb_comparator_idd-ss_rcnom-rcx: comp.idd vth_mV 0
-- tb_comparator_idd-ss_rcnom-rcx: comp.idd_10mV_uA 39.3904
-- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fF 31.0103 (rising edge charge / VDD)
-- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fall_fF 31.0096 (falling edge charge / VDD)
-- tb_comparator_idd-tt-rcx: comp.idd vth_mV -0.05
-- tb_comparator_idd-tt-rcx: comp.idd_10mV_uA 39.89
-- tb_comparator_idd-tt-rcx: comp.cclk_fF 31.4717 (rising edge charge / VDD)
-- tb_comparator_idd-tt-rcx: comp.cclk_fall_fF 31.4705 (falling edge charge / VDD)
-- tb_comparator_idd-tt-sch: comp.idd vth_mV 0
-- tb_comparator_idd-tt-sch: comp.idd_10mV_uA 20.5771
-- tb_comparator_idd-tt-sch: comp.cclk_fF 17.1108 (rising edge charge / VDD)
-- tb_comparator_idd-tt-sch: comp.cclk_fall_fF 17.0334 (falling edge charge / VDD)
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc vth_mV -0.0830078
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge in window: integ() 6643.98 fC, meas integ 6648.6 fC
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 415.249 fC
-- tb_comparator_idd_xc-tt-sch: comp.idd_xc vth_mV 0
-- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3415.84 fC, meas integ 3397.36 fC
-- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 213.49 fC
+- tb_comparator_idd-ff-rcx: comp.idd vth_mV 0.00017 (up 24.9, down -24.8997)
+- tb_comparator_idd-ff-rcx: comp.idd_10mV_uA 41.058
+- tb_comparator_idd-ff-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ff-rcx: comp.cclk_fF 30.926 (rising edge charge / VDD)
+- tb_comparator_idd-ff-rcx: comp.cclk_fall_fF 30.9218 (falling edge charge / VDD)
+- tb_comparator_idd-ff-rcx: comp.idd_edge_uA 44.7325 (+/-25.8998 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ff-sch: comp.idd vth_mV -0.19981 (up 28, down -28.3996)
+- tb_comparator_idd-ff-sch: comp.idd_10mV_uA 22.3994
+- tb_comparator_idd-ff-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ff-sch: comp.cclk_fF 18.1576 (rising edge charge / VDD)
+- tb_comparator_idd-ff-sch: comp.cclk_fall_fF 18.0773 (falling edge charge / VDD)
+- tb_comparator_idd-ff-sch: comp.idd_edge_uA 28.4652 (+/-29.1998 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd vth_mV 0.00015 (up 21.4, down -21.3997)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_10mV_uA 41.2681
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fF 30.7207 (rising edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fall_fF 30.7105 (falling edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_edge_uA 44.1331 (+/-22.3999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd vth_mV -0.749855 (up 24, down -25.4997)
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_10mV_uA 22.2258
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fF 17.9379 (rising edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fall_fF 17.8844 (falling edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_edge_uA 27.9606 (+/-25.7499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd vth_mV -0.149895 (up 26.1, down -26.3998)
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd_10mV_uA 42.9291
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fF 32.6175 (rising edge charge / VDD)
+- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fall_fF 32.6183 (falling edge charge / VDD)
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd_edge_uA 45.3186 (+/-27.2499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-fs-rcx: comp.idd vth_mV 0.000115 (up 22.2, down -22.1998)
+- tb_comparator_idd-fs-rcx: comp.idd_10mV_uA 43.0172
+- tb_comparator_idd-fs-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-fs-rcx: comp.cclk_fF 31.8816 (rising edge charge / VDD)
+- tb_comparator_idd-fs-rcx: comp.cclk_fall_fF 31.8852 (falling edge charge / VDD)
+- tb_comparator_idd-fs-rcx: comp.idd_edge_uA 45.2592 (+/-23.1999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-fs-sch: comp.idd vth_mV 0.000145 (up 25.5, down -25.4997)
+- tb_comparator_idd-fs-sch: comp.idd_10mV_uA 23.2132
+- tb_comparator_idd-fs-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-fs-sch: comp.cclk_fF 17.518 (rising edge charge / VDD)
+- tb_comparator_idd-fs-sch: comp.cclk_fall_fF 17.4162 (falling edge charge / VDD)
+- tb_comparator_idd-fs-sch: comp.idd_edge_uA 29.2048 (+/-26.4999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
+- tb_comparator_idd-sf-rcx: comp.idd vth_mV -0.149895 (up 26.1, down -26.3998)
+- tb_comparator_idd-sf-rcx: comp.idd_10mV_uA 41.8187
+- tb_comparator_idd-sf-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-sf-rcx: comp.cclk_fF 32.3242 (rising edge charge / VDD)
+- tb_comparator_idd-sf-rcx: comp.cclk_fall_fF 32.3256 (falling edge charge / VDD)
+- tb_comparator_idd-sf-rcx: comp.idd_edge_uA 43.8398 (+/-27.2499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-sf-sch: comp.idd vth_mV -0.349875 (up 29.3, down -29.9998)
+- tb_comparator_idd-sf-sch: comp.idd_10mV_uA 21.5202
+- tb_comparator_idd-sf-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-sf-sch: comp.cclk_fF 17.854 (rising edge charge / VDD)
+- tb_comparator_idd-sf-sch: comp.cclk_fall_fF 17.777 (falling edge charge / VDD)
+- tb_comparator_idd-sf-sch: comp.idd_edge_uA 26.7388 (+/-30.6499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
+- tb_comparator_idd-ss-rcx: comp.idd vth_mV -0.49988 (up 21.1, down -22.0998)
+- tb_comparator_idd-ss-rcx: comp.idd_10mV_uA 47.2236
+- tb_comparator_idd-ss-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ss-rcx: comp.cclk_fF 35.8824 (rising edge charge / VDD)
+- tb_comparator_idd-ss-rcx: comp.cclk_fall_fF 35.888 (falling edge charge / VDD)
+- tb_comparator_idd-ss-rcx: comp.idd_edge_uA 48.9675 (+/-22.5999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss-sch: comp.idd vth_mV 0.05009 (up 26.9, down -26.7998)
+- tb_comparator_idd-ss-sch: comp.idd_10mV_uA 22.5145
+- tb_comparator_idd-ss-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ss-sch: comp.cclk_fF 17.239 (rising edge charge / VDD)
+- tb_comparator_idd-ss-sch: comp.cclk_fall_fF 17.141 (falling edge charge / VDD)
+- tb_comparator_idd-ss-sch: comp.idd_edge_uA 27.5806 (+/-27.8499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd vth_mV -0.64994 (up 26.2, down -27.4999)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_10mV_uA 47.6222
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fF 36.2357 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fall_fF 36.2418 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_edge_uA 50.2279 (+/-27.8499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss_125C_1v71-sch: comp.idd vth_mV 0.00012 (up 34.1, down -34.0998)
+- tb_comparator_idd-ss_125C_1v71-sch: comp.idd_10mV_uA 23.1534
+- tb_comparator_idd-ss_125C_1v71-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fF 17.578 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fall_fF 17.465 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-sch: comp.idd_edge_uA 29.0672 (+/-35.0999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd vth_mV -0.599825 (up 23.5, down -24.6997)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_10mV_uA 53.2651
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fF 36.4306 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fall_fF 36.4377 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_edge_uA 56.0015 (+/-25.0998 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss_125C_1v89-sch: comp.idd vth_mV 0.05008 (up 31.1, down -30.9998)
+- tb_comparator_idd-ss_125C_1v89-sch: comp.idd_10mV_uA 25.5487
+- tb_comparator_idd-ss_125C_1v89-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fF 17.7523 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fall_fF 17.6517 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-sch: comp.idd_edge_uA 32.4399 (+/-32.0499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd vth_mV 0.00012 (up 22.1, down -22.0998)
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd_10mV_uA 42.2691
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fF 31.6169 (rising edge charge / VDD)
+- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fall_fF 31.621 (falling edge charge / VDD)
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd_edge_uA 43.7996 (+/-23.0999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-tt-rcx: comp.idd vth_mV -0.499815 (up 23.5, down -24.4996)
+- tb_comparator_idd-tt-rcx: comp.idd_10mV_uA 42.5361
+- tb_comparator_idd-tt-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-tt-rcx: comp.cclk_fF 32.1053 (rising edge charge / VDD)
+- tb_comparator_idd-tt-rcx: comp.cclk_fall_fF 32.1077 (falling edge charge / VDD)
+- tb_comparator_idd-tt-rcx: comp.idd_edge_uA 44.5297 (+/-24.9998 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-tt-sch: comp.idd vth_mV 0.000125 (up 26, down -25.9997)
+- tb_comparator_idd-tt-sch: comp.idd_10mV_uA 22.4285
+- tb_comparator_idd-tt-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
+- tb_comparator_idd-tt-sch: comp.cclk_fF 17.6854 (rising edge charge / VDD)
+- tb_comparator_idd-tt-sch: comp.cclk_fall_fF 17.5953 (falling edge charge / VDD)
+- tb_comparator_idd-tt-sch: comp.idd_edge_uA 28.4206 (+/-26.9999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc vth_mV -0.0701904 (after a + -24.9725, after a - 24.8322)
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge in window: integ() 6748.61 fC, meas integ 6741.59 fC
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc decisions of the input's sign: 0 of 17
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 421.788 fC
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc vth_mV 0 (after a + -25.8087, after a - 25.8087)
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3575.24 fC, meas integ 3554.45 fC
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc decisions of the input's sign: 0 of 17
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 223.453 fC
 - tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.025 vth_ideal_mV 0.025 shift_mV 0 updown_source_mV 0.1 updown_ideal_mV 0.1 ramp_mV 2.4
 - tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 4.30987 at_next_edge_mV 0.0423302 other_slices_peak_mV 4.30987 before_edge_uV 0.587583
 - tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 4.29934 at_next_edge_mV -0.0490137 other_slices_peak_mV 4.29934 before_edge_uV -0.65982
@@ -264,222 +342,366 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_kick_xc-tt-sch: comp.kick_xc vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 hyst_source_uV -48.8281 hyst_ideal_uV -9.76562
 - tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_plus other_slices_peak_mV 4.57818
 - tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_minus other_slices_peak_mV 4.57818
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999991 VDD
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999991 VDD
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999991 VDD
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV -1.4516E-16 (first + written going up at -2.64698E-16, first - going down at -2.56227E-17)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.99999 VDD
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.99999 VDD
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.99999 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV 0.2 (first + written going up at 0.4, first - going down at -2.5411E-17)
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64804E-16, first - going down at -2.53051E-17)
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.2 (first + written going up at -2.6491E-16, first - going down at -0.4)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.4 (first + written going up at -0.2, first - going down at -0.6)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.4 (first + written going up at -0.2, first - going down at -0.6)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV -0.1 (first + written going up at -2.64685E-16, first - going down at -0.2)
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 threshold_mV -0.3 (first + written going up at -2.64698E-16, first - going down at -0.6)
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 threshold_mV -0.5 (first + written going up at -0.2, first - going down at -0.8)
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -0.6 (first + written going up at -0.2, first - going down at -1)
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV 0.1 (first + written going up at 0.2, first - going down at -2.5411E-17)
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.5 (first + written going up at -0.2, first - going down at -0.8)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999976 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.6 (first + written going up at -0.2, first - going down at -1)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999976 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.6 (first + written going up at -0.2, first - going down at -1)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999976 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999974 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 threshold_mV -1.45054E-16 (first + written going up at -2.64698E-16, first - going down at -2.5411E-17)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999974 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV -0.1 (first + written going up at -2.64724E-16, first - going down at -0.2)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999974 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.3 (first + written going up at 0.2, first - going down at -0.8)
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.3 (first + written going up at 0.2, first - going down at -0.8)
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.4 (first + written going up at 0.2, first - going down at -1)
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 threshold_mV 0 (first + written going up at 0.2, first - going down at -0.2)
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV -0.1 (first + written going up at -2.64698E-16, first - going down at -0.2)
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.2 (first + written going up at -2.64698E-16, first - going down at -0.4)
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV -0.3 (first + written going up at -0.2, first - going down at -0.4)
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 threshold_mV -1.4516E-16 (first + written going up at -2.6491E-16, first - going down at -2.5411E-17)
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV 0.1 (first + written going up at 0.2, first - going down at -2.5411E-17)
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV -0.117188 (after a + -0.195312, after a - -0.0390625)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV -0.078125 (after a + -0.117188, after a - -0.0390625)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV -0.0390625 (after a + -0.117188, after a - 0.0390625)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999998 VDD
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999997 VDD
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -0.0390625, after a - 0.0390625)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999997 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV -0.09991 (first + written going up at 23.6, first - going down at -23.7998: memory 23.6999 mV)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -0.999993 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV 0.100325 (first + written going up at 25.2, first - going down at -24.9993: memory 25.0997 mV)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -0.999993 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV 0.00034 (first + written going up at 28.8, first - going down at -28.7993: memory 28.7997 mV)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -0.999993 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV 0.000225 (first + written going up at 26.2, first - going down at -26.1996: memory 26.1998 mV)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -0.99999 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 threshold_mV 0.000375 (first + written going up at 28.4, first - going down at -28.3993: memory 28.3996 mV)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 10 of 10, worst held swing -0.99999 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 threshold_mV -0.299725 (first + written going up at 33, first - going down at -33.5994: memory 33.2997 mV)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 10 of 10, worst held swing -0.99999 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV 0.00011 (first + written going up at 19.6, first - going down at -19.5998: memory 19.5999 mV)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV 0.00029 (first + written going up at 21.4, first - going down at -21.3994: memory 21.3997 mV)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV 0.000375 (first + written going up at 24.4, first - going down at -24.3993: memory 24.3996 mV)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 threshold_mV 0.00029 (first + written going up at 21.4, first - going down at -21.3994: memory 21.3997 mV)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 threshold_mV -0.299725 (first + written going up at 25, first - going down at -25.5995: memory 25.2997 mV)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 10 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV -0.499675 (first + written going up at 28, first - going down at -28.9994: memory 28.4997 mV)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 10 of 10, worst held swing -1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.19981 (first + written going up at 18.2, first - going down at -18.5996: memory 18.3998 mV)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.29966 (first + written going up at 20.2, first - going down at -20.7993: memory 20.4997 mV)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.49986 (first + written going up at 22.2, first - going down at -23.1997: memory 22.6999 mV)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0.10029 (first + written going up at 21.6, first - going down at -21.3994: memory 21.4997 mV)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0.00021 (first + written going up at 22.4, first - going down at -22.3996: memory 22.3998 mV)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 lost 10 of 10, worst held swing -1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 7.5E-05 (first + written going up at 24, first - going down at -23.9998: memory 23.9999 mV)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 lost 10 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 threshold_mV -0.39991 (first + written going up at 19, first - going down at -19.7998: memory 19.3999 mV)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 threshold_mV -0.499775 (first + written going up at 21.2, first - going down at -22.1996: memory 21.6998 mV)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -1.09972 (first + written going up at 23.4, first - going down at -25.5995: memory 24.4997 mV)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV 7.5E-05 (first + written going up at 24, first - going down at -23.9998: memory 23.9999 mV)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 threshold_mV 0.00016 (first + written going up at 27, first - going down at -26.9997: memory 26.9998 mV)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 lost 10 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 threshold_mV 9E-05 (first + written going up at 27.8, first - going down at -27.7998: memory 27.7999 mV)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 lost 10 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.59974 (first + written going up at 24.6, first - going down at -25.7995: memory 25.1997 mV)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -0.999981 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.599875 (first + written going up at 26.2, first - going down at -27.3998: memory 26.7999 mV)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -0.999981 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.69989 (first + written going up at 30.2, first - going down at -31.5998: memory 30.8999 mV)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -0.999981 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0.000125 (first + written going up at 31.4, first - going down at -31.3998: memory 31.3999 mV)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -0.999974 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0.000225 (first + written going up at 34.2, first - going down at -34.1996: memory 34.1998 mV)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 8 of 10, worst held swing -0.999974 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0.00014 (first + written going up at 35.2, first - going down at -35.1997: memory 35.1999 mV)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 8 of 10, worst held swing -0.999974 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.29981 (first + written going up at 18, first - going down at -18.5996: memory 18.2998 mV)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.39969 (first + written going up at 20.4, first - going down at -21.1994: memory 20.7997 mV)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.499925 (first + written going up at 23, first - going down at -23.9998: memory 23.4999 mV)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0.00021 (first + written going up at 22.4, first - going down at -22.3996: memory 22.3998 mV)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 7.5E-05 (first + written going up at 24, first - going down at -23.9998: memory 23.9999 mV)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0.10031 (first + written going up at 25.4, first - going down at -25.1994: memory 25.2997 mV)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 threshold_mV 0.000275 (first + written going up at 21.6, first - going down at -21.5995: memory 21.5997 mV)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV -0.29964 (first + written going up at 24, first - going down at -24.5993: memory 24.2996 mV)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.199875 (first + written going up at 27, first - going down at -27.3998: memory 27.1999 mV)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV 0.00034 (first + written going up at 24.8, first - going down at -24.7993: memory 24.7997 mV)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 threshold_mV -0.39976 (first + written going up at 25.2, first - going down at -25.9995: memory 25.5998 mV)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 lost 10 of 10, worst held swing -0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV 0.000225 (first + written going up at 30.2, first - going down at -30.1995: memory 30.1998 mV)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 lost 10 of 10, worst held swing -0.999999 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV -0.0976562 (after a + -27.3926, after a - 27.1973)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 8 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV -0.0488281 (after a + -24.9512, after a - 24.8535)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 8 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -22.0215, after a - 22.0215)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 8 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -30.0293, after a - 30.0293)
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 10 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 threshold_mV 0 (after a + -25.8301, after a - 25.8301)
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 lost 10 of 10, worst held swing -1.00001 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -24.5605, after a - 24.5605)
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 lost 10 of 10, worst held swing -1.00001 VDD
 - tb_comparator_offset-tt-rcx: comp.offset mean_mV 1.3 sigma_mV 3.99144 samples 20
 - tb_comparator_offset-tt-sch: comp.offset mean_mV 0.275 sigma_mV 2.75048 samples 20
 - tb_comparator_offset_xc-tt-rcx: comp.offset mean_mV 1.32422 sigma_mV 3.91699 samples 20
 - tb_comparator_offset_xc-tt-rcx: comp.offset_xc memory_flips 55 bisections_per_sample 2 halvings 9
 - tb_comparator_offset_xc-tt-sch: comp.offset mean_mV 0.257812 sigma_mV 2.7558 samples 20
 - tb_comparator_offset_xc-tt-sch: comp.offset_xc memory_flips 59 bisections_per_sample 2 halvings 9
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.1 (up 0.2, down 6.50415E-16)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 0.475002 neg 0.476724
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 0.05 (up 0.1, down 6.50521E-16)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 0.447222 neg 0.448173
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 0.432814 neg 0.433112
-- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.85 pos 0.251891 neg 0.253549
-- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.9 0.05 (up 0.1, down 6.50627E-16)
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.9 pos 0.237223 neg 0.238939
-- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.95 pos 0.230154 neg 0.230154
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 0.05 (up -2.64698E-16, down 0.1)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 0.464814 neg 0.463327
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 0.42376 neg 0.421884
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -0.05 (up -2.64698E-16, down -0.1)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 0.404088 neg 0.401997
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.85 pos 0.244012 neg 0.244012
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.9 0 (up -0.1, down 0.1)
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 0.222688 neg 0.222688
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.21218 neg 0.21218
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.1 (up -2.64698E-16, down -0.2)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.51876 neg 0.514311
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.15 (up -0.1, down -0.2)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.487624 neg 0.483591
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.2 (up -0.1, down -0.3)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.471039 neg 0.46743
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.25 (up -0.1, down -0.4)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.03205 neg 1.02503
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.35 (up -0.2, down -0.5)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.837866 neg 0.829411
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.4 (up -0.2, down -0.6)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.756812 neg 0.757748
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.409552 neg 0.41282
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.9 0 (up 0.1, down -0.1)
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.342389 neg 0.342389
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 0 (up 0.1, down -0.1)
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.31474 neg 0.31474
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.85 -0.35 (up -0.1, down -0.6)
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.85 pos 0.895643 neg 0.892608
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.5 (up -0.2, down -0.8)
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 0.81648 neg 0.80354
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.95 -0.55 (up -0.2, down -0.9)
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.95 pos 0.772843 neg 0.768672
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50521E-16)
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.85 pos 0.365781 neg 0.368558
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.9 1.92965E-16 (up -2.64698E-16, down 6.50627E-16)
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.9 pos 0.334306 neg 0.334306
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.95 -0.05 (up -2.64698E-16, down -0.1)
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.95 pos 0.319131 neg 0.316355
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.85 -0.45 (up -0.2, down -0.7)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.85 pos 0.868341 neg 0.865235
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.9 -0.55 (up -0.2, down -0.9)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.823022 neg 0.817132
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.95 -0.65 (up -0.3, down -1)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.800543 neg 0.792364
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.85 0.05 (up 0.1, down 6.50415E-16)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.364478 neg 0.366916
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.9 0.05 (up 0.1, down 6.50521E-16)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.344683 neg 0.347047
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.334534 neg 0.334534
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.3 (up 0.1, down -0.7)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.17213 neg 1.15187
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.35 (up 0.1, down -0.8)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.02611 neg 1.02427
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.5 (up -2.64698E-16, down -1)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 1.00588 neg 0.975433
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.85 1.92965E-16 (up -2.64592E-16, down 6.50521E-16)
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.461217 neg 0.461217
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.406772 neg 0.406772
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.386786 neg 0.386786
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.05 (up 0.2, down -0.1)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.755473 neg 0.756769
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 -0.05 (up 0.1, down -0.2)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.686834 neg 0.680646
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.1 (up 0.1, down -0.3)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.652948 neg 0.645758
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 0 (up 0.1, down -0.1)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.614941 neg 0.614374
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.1 (up -2.64698E-16, down -0.2)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.570582 neg 0.565284
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.15 (up -2.64645E-16, down -0.3)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.546861 neg 0.5416
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 0 (up -0.2, down 0.2)
-- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.301027 neg 0.301027
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.9 pos 0.279247 neg 0.279247
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 1.92912E-16 (up -2.64698E-16, down 6.50521E-16)
-- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 0.267579 neg 0.267579
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 -0.126953 (after pos -0.205078, after neg -0.0488281, hysteresis -156.25 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.56098 (outp 95 % 0.56098, outn 5 % 0.51151; VDD/2: outp rise 0.49427, outn fall 0.44485)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 neg 0.55765 (outn 95 % 0.55765, outp 5 % 0.50738; VDD/2: outn rise 0.49198, outp fall 0.44199)
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 -0.078125 (after pos -0.146484, after neg -0.00976562, hysteresis -136.719 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 pos 0.58475 (outp 95 % 0.58475, outn 5 % 0.53536; VDD/2: outp rise 0.518, outn fall 0.46862)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 neg 0.58132 (outn 95 % 0.58132, outp 5 % 0.53114; VDD/2: outn rise 0.51556, outp fall 0.4656)
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 -0.0292969 (after pos -0.0878906, after neg 0.0292969, hysteresis -117.188 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 pos 0.63139 (outp 95 % 0.63139, outn 5 % 0.58205; VDD/2: outp rise 0.56466, outn fall 0.51539)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 0.62809 (outn 95 % 0.62809, outp 5 % 0.578; VDD/2: outn rise 0.56234, outp fall 0.51251)
-- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.95 0 (after pos -0.00976562, after neg 0.00976562, hysteresis -19.5312 uV)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 pos 0.27591 (outp 95 % 0.27591, outn 5 % 0.24864; VDD/2: outp rise 0.24358, outn fall 0.22001)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 neg 0.27591 (outn 95 % 0.27591, outp 5 % 0.24864; VDD/2: outn rise 0.24358, outp fall 0.22001)
-- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.9 0 (after pos -0.00976562, after neg 0.00976562, hysteresis -19.5312 uV)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.9 pos 0.28722 (outp 95 % 0.28722, outn 5 % 0.26029; VDD/2: outp rise 0.25506, outn fall 0.23152)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.9 neg 0.28722 (outn 95 % 0.28722, outp 5 % 0.26029; VDD/2: outn rise 0.25506, outp fall 0.23152)
-- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.85 0 (after pos -0.00976562, after neg 0.00976562, hysteresis -19.5312 uV)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 pos 0.30916 (outp 95 % 0.30916, outn 5 % 0.28194; VDD/2: outp rise 0.2768, outn fall 0.25334)
-- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 neg 0.30916 (outn 95 % 0.30916, outp 5 % 0.28194; VDD/2: outn rise 0.2768, outp fall 0.25334)
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.100055 (up 23.8, down -23.5999: memory 23.6999 mV)
+- tb_comparator_tres-ff-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 0.00017 (up 24.9, down -24.8997: memory 24.8998 mV)
+- tb_comparator_tres-ff-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 0.000175 (up 28.8, down -28.7996: memory 28.7998 mV)
+- tb_comparator_tres-ff-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.85 0.00012 (up 26.1, down -26.0998: memory 26.0999 mV)
+- tb_comparator_tres-ff-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.79998 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.79998 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.9 0.00019 (up 28.4, down -28.3996: memory 28.3998 mV)
+- tb_comparator_tres-ff-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.79998 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.79998 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.95 -1.04986 (up 31.5, down -33.5997: memory 32.5499 mV)
+- tb_comparator_tres-ff-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.79998 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.79998 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 0.100065 (up 19.6, down -19.3999: memory 19.4999 mV)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 0.00015 (up 21.4, down -21.3997: memory 21.3999 mV)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -0.04981 (up 24.3, down -24.3996: memory 24.3498 mV)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 -0.04985 (up 21.3, down -21.3997: memory 21.3498 mV)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.9 -0.749855 (up 24, down -25.4997: memory 24.7499 mV)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 -1.14987 (up 27.5, down -29.7997: memory 28.6499 mV)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 8E-05 (up 23, down -22.9998: memory 22.9999 mV)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.149895 (up 26.1, down -26.3998: memory 26.2499 mV)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.199805 (up 27.9, down -28.2996: memory 28.0998 mV)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.85 0.050195 (up 20.4, down -20.2996: memory 20.3498 mV)
+- tb_comparator_tres-fs-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.9 0.000115 (up 22.2, down -22.1998: memory 22.1999 mV)
+- tb_comparator_tres-fs-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.95 -0.04985 (up 25.3, down -25.3997: memory 25.3498 mV)
+- tb_comparator_tres-fs-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.85 -0.099945 (up 23.4, down -23.5999: memory 23.4999 mV)
+- tb_comparator_tres-fs-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.9 0.000145 (up 25.5, down -25.4997: memory 25.4999 mV)
+- tb_comparator_tres-fs-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.95 0.050105 (up 26.5, down -26.3998: memory 26.4499 mV)
+- tb_comparator_tres-fs-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.2499 (up 18.1, down -18.5998: memory 18.3499 mV)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.349825 (up 20.1, down -20.7996: memory 20.4498 mV)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.449925 (up 22.2, down -23.0998: memory 22.6499 mV)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.85 0.05015 (up 21.5, down -21.3997: memory 21.4498 mV)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.9 0.000105 (up 22.4, down -22.3998: memory 22.3999 mV)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 -0.04996 (up 23.9, down -23.9999: memory 23.95 mV)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.85 0.35008 (up 23.7, down -22.9998: memory 23.3499 mV)
+- tb_comparator_tres-sf-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.9 -0.149895 (up 26.1, down -26.3998: memory 26.2499 mV)
+- tb_comparator_tres-sf-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.95 -0.199855 (up 29.1, down -29.4997: memory 29.2999 mV)
+- tb_comparator_tres-sf-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.85 -0.149805 (up 28, down -28.2996: memory 28.1498 mV)
+- tb_comparator_tres-sf-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.9 -0.349875 (up 29.3, down -29.9998: memory 29.6499 mV)
+- tb_comparator_tres-sf-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.95 -1.04985 (up 35.2, down -37.2997: memory 36.2499 mV)
+- tb_comparator_tres-sf-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.85 -0.449955 (up 19, down -19.8999: memory 19.45 mV)
+- tb_comparator_tres-ss-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.44988 (up 21.2, down -22.0998: memory 21.6499 mV)
+- tb_comparator_tres-ss-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.95 -0.999855 (up 23.5, down -25.4997: memory 24.4999 mV)
+- tb_comparator_tres-ss-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.85 -0.04996 (up 23.9, down -23.9999: memory 23.95 mV)
+- tb_comparator_tres-ss-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.9 0.100095 (up 26.9, down -26.6998: memory 26.7999 mV)
+- tb_comparator_tres-ss-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.95 -0.049955 (up 27.8, down -27.8999: memory 27.85 mV)
+- tb_comparator_tres-ss-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.85 -0.549865 (up 24.6, down -25.6997: memory 25.1499 mV)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.70997 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.70996 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.9 -0.64994 (up 26.2, down -27.4999: memory 26.8499 mV)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.70997 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.70996 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.95 -0.29991 (up 30.2, down -30.7998: memory 30.4999 mV)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.70997 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.70996 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.85 0.20008 (up 31.4, down -30.9998: memory 31.1999 mV)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.70996 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.70995 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.9 0.00012 (up 34.1, down -34.0998: memory 34.0999 mV)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.70996 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.70995 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.95 7.5E-05 (up 35.1, down -35.0999: memory 35.0999 mV)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.70996 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.70995 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.2499 (up 18.1, down -18.5998: memory 18.3499 mV)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.39984 (up 20.3, down -21.0997: memory 20.6998 mV)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.249935 (up 22.9, down -23.3999: memory 23.1499 mV)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.85 0.00011 (up 22.3, down -22.2998: memory 22.2999 mV)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.9 0.15005 (up 24, down -23.6999: memory 23.85 mV)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 0.00016 (up 25.1, down -25.0997: memory 25.0998 mV)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.000195 (up 20.3, down -20.2996: memory 20.2998 mV)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 0.00012 (up 22.1, down -22.0998: memory 22.0999 mV)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.449885 (up 25.3, down -26.1998: memory 25.7499 mV)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 -0.04986 (up 21.5, down -21.5997: memory 21.5499 mV)
+- tb_comparator_tres-tt-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.499815 (up 23.5, down -24.4996: memory 23.9998 mV)
+- tb_comparator_tres-tt-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.14993 (up 27, down -27.2999: memory 27.1499 mV)
+- tb_comparator_tres-tt-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 0.000175 (up 24.8, down -24.7996: memory 24.7998 mV)
+- tb_comparator_tres-tt-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 0.000125 (up 26, down -25.9997: memory 25.9999 mV)
+- tb_comparator_tres-tt-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 0.000115 (up 30.2, down -30.1998: memory 30.1999 mV)
+- tb_comparator_tres-tt-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 -0.12207 (after pos -27.3987, after neg 27.1545, hysteresis -54553.2 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.95 polarity 1: decision wrong or not held (end 6.6523E-06 1.80001, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.95 polarity -1: decision wrong or not held (end 6.22425E-06 1.80001, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 -0.0671387 (after pos -24.9695, after neg 24.8352, hysteresis -49804.7 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.9 polarity 1: decision wrong or not held (end 6.62851E-06 1.80001, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.9 polarity -1: decision wrong or not held (end 6.20202E-06 1.80001, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 -0.0183105 (after pos -22.0398, after neg 22.0032, hysteresis -44043 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.85 polarity 1: decision wrong or not held (end 6.61743E-06 1.80001, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.85 polarity -1: decision wrong or not held (end 6.19171E-06 1.80001, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.95 0.00610352 (after pos -30.011, after neg 30.0232, hysteresis -60034.2 uV)
+- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.95 polarity 1: decision wrong or not held (end 1.59536E-06 1.8, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.95 polarity -1: decision wrong or not held (end 1.59536E-06 1.8, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.9 0 (after pos -25.8118, after neg 25.8118, hysteresis -51623.5 uV)
+- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.9 polarity 1: decision wrong or not held (end 1.59537E-06 1.8, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.9 polarity -1: decision wrong or not held (end 1.59537E-06 1.8, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.85 0.0244141 (after pos -24.5178, after neg 24.5667, hysteresis -49084.5 uV)
+- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.85 polarity 1: decision wrong or not held (end 1.5954E-06 1.8, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.85 polarity -1: decision wrong or not held (end 1.5954E-06 1.8, winner, loser): counted as the whole period, 10 ns
 
 Extracted capacitance per net, RC corner hrhc (fF, coupling counted on both nets): VDD 31.55, VSS 212.63, clk 18.30, dn 27.26, dp 27.62, inn 18.72, inp 18.77, outn 30.57, outp 30.19, sn 19.01, snb 11.77, sp 18.27, spb 11.49, tail 39.53, xn 19.73, xp 19.65.
 
@@ -493,7 +715,7 @@ Extracted capacitance per net, RC corner nom (fF, coupling counted on both nets)
 
 Before: the first, one-row floorplan (53.9 x 15.9 um) with its circuit (input pair 16 um a
 side at L 0.3, tail 4, latch 2, hold-latch overwrite by NMOS only, dn/dp reset), measured with
-today's benches (a worktree at the commit of the one-row layout with the present `bench/` and spec table);
+the benches of that time (a worktree at the commit of the one-row layout with the `bench/` and spec table of the two-row rework, the input changed 4-6 ns before each edge);
 after: the figures above. rcx with each corner's own RC extraction.
 
 | figure | corner | before sch | before rcx | after sch | after rcx |
@@ -552,30 +774,81 @@ which reports the supply, clock period and high time, the load, the input common
 source impedance the run really used
 (`flow/check_conditions.tcl` holds them against the table):
 
+The input's timing (tres, lost, idd and their cross-checks): the modulator's, from the hand
+analysis of the first milestone (`spec/hand_analysis.md`, Sec. 3.6, 4.1 and 4.4). Each comparator
+is clocked on the nominal phase, its delay (clock edge to the DAC's switch) is budgeted at
+Ts/2K = 0.625 ns, and the DAC is gated by the decision: no charge moves on a path before its
+comparator has decided. So the shared integrator output, the comparator's input, last moves when
+the previous path's decision lands, 0.625 ns before this comparator's clock edge (50 %), a fast
+step (within 50 ps) of up to 0.9 V differential (cs/cf = 1/4 of vin - vdac, vdac +/-1.8 V); the
+op-amp's settling tail after it is the op-amp's budget and is left out. It is quiet from there
+until 0.625 ns after the edge, when the path's own decision lands and its charge moves the input
+by up to 0.9 V against that decision (g (x - d), d the new decision), then once a slice (1.25 ns)
+by at most 0.9 V; the held decision must survive all of it until the next edge. The benches add
+that history to the input (`Bhist`: -0.9 V times the sign of the decision the period expects,
+times a window that is 0 from 0.625 ns before each edge to 0.625 ns after it, all steps 50 ps
+long): the input sits 0.9 V on the side opposite to the coming decision (the worst case for
+memory: the full step from the value under test), steps to the value under test 0.625 ns before
+the edge, and steps 0.9 V against the decision 0.625 ns after it (its own charge, while the
+clock is still high); 1.875 and 3.125 ns after the edge two more steps (each at most 0.9 V) take
+it to the next period's opposite side (none where the next decision has the same sign), and the
+next period's last step comes 9.375 ns after the edge, before a decision is read. The threshold
+searches (ramps, bisections) keep the history before the edge and leave out the own charge alone
+(their window stays closed to 1.875 ns after the edge, where the next slice's step comes): with
+the own charge in them there is no threshold to find on the schematic, where the input 0.9 V
+against a held decision while the clock falls overturns it about 0.7 ns after the fall (at tt
+sch, Vcm 0.9 V, measured apart: decisions of 30, 50, 100 and 200 mV overturned, 400 mV held; the
+same step 0.6 ns after the fall, at edge + 1.875 ns, left them alone), so a ramp's held signs
+would follow the own charge, not the value under test. Their decisions count by the sign held
+at the end of the period, as the measured ones do.
+
 - `tb_comparator_tres`: clock 100 MHz, high one slice (1.25 ns at 50 %), 50 ps edges; 10 fF on
   each output; at each input common mode 0.85, 0.9, 0.95 V. Step 1 finds the netlist's
-  threshold at that common mode: a 2 mV-per-clock ramp up and down brackets it, then a
-  0.1 mV-per-clock ramp up and down over the bracket +-1 mV (mean of the two switch points,
-  +-0.05 mV; about 1.1 us of simulated time a common mode, where the former single ramp took
-  4 us for one); step 2 applies threshold +1, -1, +1 mV in successive periods, so both measured
-  decisions follow the opposite decision. tres = clock edge (50 %) to |outp - outn| = 0.9 VDD,
-  the worst over common modes and polarities, counted only if every decision is right and still
-  held at the end of its period.
-- `tb_comparator_lost`: at each common mode, the threshold as in tres (the fine ramp at
-  0.2 mV per clock, +-0.1 mV), then ten decisions, threshold -50 +1 -1 +1 -1 +50 -1 +1 -1 +1 mV,
-  each read 9.9 ns after its clock edge: lost when the held outp - outn is not beyond 0.9 VDD
-  with the input's sign. The figure is the count over the 30 decisions; INFO lines give the
-  count and the worst held swing per common mode. Where small decisions are lost the ramp's two
-  switch points spread apart (up to +1.6 / -1.4 mV at fs, -40 C, 1.71 V, Vcm 0.85 V on the
-  layout before the two-row rework); their mean is still the threshold.
+  threshold at that common mode with the history: a 4 mV-per-clock ramp over +-96 mV up (the
+  history below) and down (the history above) finds the two switch points within 4 mV, then a
+  0.1 mV-per-clock ramp over each (its coarse point -5 to +1 mV going up, +5 to -1 mV going
+  down), each decision read by the sign it holds at the end of its period; threshold = mean of
+  the two switch points (+-0.05 mV), half their difference the memory the last step leaves
+  (INFO); about 2.2 us of simulated time a common mode. Step 2 applies threshold +50, -1, +1 mV
+  in successive periods, the first (conditioning) on a quiet input, 50 mV so that it is "+"
+  whatever the threshold the history gave (the mean of two switch points a memory moves reads
+  -1.05 mV at ff sch, Vcm 0.95 V, where a quiet input's is 0: at +1 mV the conditioning decision
+  went "-"), the two measured ones with the history, so both follow the opposite decision.
+  tres = clock edge (50 %) to |outp - outn| = 0.9 VDD with the input's sign, the worst over
+  common modes and polarities; a decision wrong or not held beyond 0.9 VDD at the end of its
+  period counts as the whole period (10 ns, read from the clock): a lower bound of a time that
+  never came, so the row misses rather than printing nothing (a missing figure could not stand
+  in the unmet list, since its cross-check would fail). A conditioning decision wrong or a
+  threshold not found: no figure.
+- `tb_comparator_lost`: at each common mode, the threshold as in tres (the fine ramps at
+  0.2 mV per clock, +-0.1 mV), then ten decisions, threshold -50 +1 -1 +1 -1 +50 -1 +1 -1 +1 mV
+  (each value changed 4.375 ns after the edge before it, with a slice step), each with the
+  history (0.9 V on its opposite side until 0.625 ns before its edge, 0.9 V against it from
+  0.625 ns after, the next decision's last step 9.375 ns after), each read 9.9 ns after its
+  clock edge: lost when the held outp - outn is not beyond 0.9 VDD with the input's sign. The
+  figure is the count over the 30 decisions; INFO lines give the switch points (the memory), the
+  count and the worst held swing per common mode.
 - `tb_comparator_idd`: average VDD current over 10 periods, decision toggling every period at
-  +-1 mV about the netlist's own threshold (found first with a 0.1 mV-per-clock ramp), 10 fF
-  loads; +-10 mV is printed beside it (INFO). 1 mV is the worse case: the latch lingers near
-  metastability and conducts from VDD to ground meanwhile. The clock's own drive is not in VDD
-  (it belongs to the phase generator); the load the clock pin presents to it is printed as
-  `INFO comp.cclk_fF` (the charge the clock source delivers per rising edge, over the edge and
-  the high phase, / VDD) and `INFO comp.cclk_fall_fF` (the charge it takes back per falling
-  edge / VDD).
+  +-1 mV about the netlist's own threshold, with the history around every decision (its sign the
+  toggle's), 10 fF loads; +-10 mV is printed beside it (INFO). On a quiet input 1 mV is the
+  worse case: the latch lingers near metastability and conducts from VDD to ground meanwhile.
+  The threshold is found as in tres (with the history, Vcm 0.9 V). With the history this
+  comparator's memory (switch points 21-29 mV either side at Vcm 0.9 V) decides every +-1 mV
+  and +-10 mV decision with the history's sign, not the input's (INFO: 0 of 10 of the input's
+  sign at every signoff corner and view): they still toggle every cycle, and the row's current
+  is theirs. Against the quiet input the figure rose by 4.4 % at tt sch (22.32 against 21.37
+  uA), 1.5 % at tt rcx (42.21 against 41.58) and 2.2 % at ss rcx (46.85 against 45.86); +-10 mV
+  now reads within 0.9 % of +-1 mV. Step 4, printed only (`INFO comp.idd_edge_uA`), toggles
+  1 mV beyond each switch point instead, where the history leaves the latch near its metastable
+  point: 28.4 uA at tt sch, 44.5 at tt rcx, 27.6 at ss sch, 49.0 at ss rcx (2 % under the
+  50 uA budget), 28.5 at ff sch, 44.7 at ff rcx; on rcx those decisions take the input's sign
+  and are held, on sch each is overturned at the clock's fall (the own charge, above), which
+  costs a second transition every cycle. The row stays at 1 mV about the threshold, which its
+  cross-check measures the same way (they agree within 0.12 %); the edge figure is the margin to
+  keep in mind. The clock's own drive is not in VDD (it belongs to the phase generator); the
+  load the clock pin presents to it is printed as `INFO comp.cclk_fF` (the charge the clock
+  source delivers per rising edge, over the edge and the high phase, / VDD) and
+  `INFO comp.cclk_fall_fF` (the charge it takes back per falling edge / VDD).
 - `tb_comparator_kick`: the comparator on the integrator stand-in (1 kOhm + 0.5 pF per input,
   `comparator_source.inc`), with a reference copy of the same netlist on the ideal source in the
   same analysis. Step 1 ramps the source +-2.5 mV at 0.05 mV per clock (and, where a threshold
@@ -586,10 +859,25 @@ source impedance the run really used
   slices (rising edge + Ts/K to the next rising edge - 0.1 ns), the worse decision; INFO lines
   give each decision's value, the peak over the next path's slice alone, the residual at the
   next path's edge and the error left before this comparator's own next edge.
+  Its source is quiet around each decision (changed 4 ns after the edge), not the modulator's
+  timing: the stand-in network (1 kOhm, 0.5 pF: 0.5 ns) cannot carry the analysis's fast step (a
+  0.9 V step 0.625 ns before the edge would still be about 0.29 V from its value at the edge,
+  0.9 V x exp(-0.575 ns / 0.5 ns): the comparator would decide on the stand-in's lag; the step's
+  settling is the op-amp's budget), and a source step in the other paths' slices would put on
+  the input, against the replica, the settling through the comparator's input capacitance, which
+  is the op-amp's load, not a kick tied to the decision. The memory changes which way a 1 mV decision goes, not the kick a
+  decision gives, and the figure is the worse of the two decisions already.
 - `tb_comparator_offset`: 20 Monte Carlo samples (`setseed 1`, `mc_source` before each); per
   sample a +-20 mV ramp (the row's limit either side) up and down at 1 mV per clock, threshold =
   mean of the two switch points (resolution +-0.5 mV). Its short form, which CI runs, takes the
   first 5 of the same samples (spec table, Benches); the report gives both forms' figures.
+  Its ramp is slow (the input changes 1 mV per clock), not the modulator's timing: the memory the
+  last step (0.9 V from the opposite side, 0.625 ns before the edge) leaves moves the two switch
+  points by +-24.7-25.9 mV in opposite directions (tt, sch and rcx, the first 5 Monte Carlo
+  samples), which cancels in their mean: with that history the mean moved by at most 0.05 mV
+  (sch) and 0.10 mV (rcx) per sample against a quiet input (bisection to 0.1 mV, the same 5
+  samples, measured apart), far inside the 0.5 mV the ramp resolves, while the +-20 mV ramp
+  would no longer hold the switch points.
 
 The ramps and bisection trials, read only through the decisions they leave held, run with a
 maximum time step of 100 ps (ramps) or 50 ps (bisection trials); the analyses that time a
@@ -605,20 +893,33 @@ twice, and CI holds an R+C figure to the report within the row's cross-check tol
 
 Cross-check benches (the same quantity another way; tolerances in the spec table):
 
-- `tb_comparator_tres_xc`: at each common mode (high to low), threshold by bisection on a
-  DC-held input (after a + and after a - decision), each polarity in its own transient after the
-  opposite decision, end point = the later single-ended output within 5 % of its rail. It reads
-  2.6-2.7 % above the first bench at tt by construction (both outputs within 5 % of the rails implies
-  |outp - outn| >= 0.9 VDD).
-- `tb_comparator_lost_xc`: at each common mode (high to low), threshold by bisection (8
-  halvings of +-10 mV, after a + and after a - decision), then threshold +10 -1 +1 -1 +1 -10 +1
-  -1 +1 -1 mV with the input changing 2.5 ns before each edge; a decision counts as written when
-  the sign-true outp - outn stays beyond 0.9 VDD over the whole second half of its period. It
-  counted the same as the first bench where decisions are lost (4 at fs, -40 C, 1.71 V, rcx on
-  the layout before the two-row rework; 15 on the planted weak-overwrite fault).
-- `tb_comparator_idd_xc`: threshold by bisection (after a + and after a - decision), then the
-  charge drawn from VDD (`integ`) over 16 whole periods at another offset, the input toggling
-  +-1 mV in the opposite order (a repeating pwl scaled by a VCVS).
+- `tb_comparator_tres_xc`: the same input timing; at each common mode (high to low), threshold
+  by bisection on a DC-held input (after a + decision with the history above, after a - with it
+  below; the trial's input held from its last step, 0.625 ns before the edge, to the end of the
+  trial: no own charge, as in the first bench's ramps), each polarity in its own transient after
+  the opposite decision, with the own charge and the next, opposite decision's last step, end
+  point = the later single-ended output within 5 % of its rail; a decision wrong or not held
+  counts as the whole period (the period before it, read from the clock). With the input changed
+  6 ns before the edge it read 2.6-2.7 % above the first bench at tt by construction (both
+  outputs within 5 % of the rails implies |outp - outn| >= 0.9 VDD). With the modulator's timing
+  both read the whole period at tt, sch and rcx; their thresholds agree within 0.43 mV (tt rcx,
+  Vcm 0.9 V; within 0.03 mV elsewhere) and their memories (half the switch points' distance)
+  within 0.9 mV.
+- `tb_comparator_lost_xc`: the same input timing; at each common mode (high to low), threshold by
+  bisection (11 halvings of +-100 mV, after a + and after a - decision, with the history before
+  the edge), then threshold +50 -1 +1 -1 +1 -50 +1 -1 +1 -1 mV, each value arriving with the
+  history's step 3.125 ns after the edge before it; a decision counts as written when the
+  sign-true outp - outn stays beyond 0.9 VDD over the whole second half of its period. With the
+  input changed 2.5 ns (this bench) and 6 ns (the first) before the edge they counted the same
+  where decisions were lost (4 at fs, -40 C, 1.71 V, rcx on the layout before the two-row rework;
+  15 on the planted weak-overwrite fault); with the modulator's timing 30 and 30 at tt sch, 24
+  and 24 at tt rcx.
+- `tb_comparator_idd_xc`: the same input timing; threshold by bisection (after a + and after a -
+  decision, +-100 mV, with the history before the edge), then the charge drawn from VDD
+  (`integ`) over 16 whole periods at another offset, the input toggling +-1 mV in the opposite
+  order (a repeating pwl scaled by a VCVS, changed with the history's step 3.125 ns after each
+  edge), the history's sign with it; every decision must be held and the opposite of the one
+  before (INFO: how many took the input's sign; 0 of 17 at tt, sch and rcx).
 - `tb_comparator_kick_xc`: both thresholds by bisection on DC-held sources (to 10 uV); the
   kickback not from node voltages but from the comparator's pin currents (0 V sources) and the
   network's element values, solving C dv/dt = (vsrc - v)/R - ipin per input with `integ`; one
@@ -630,17 +931,39 @@ Cross-check benches (the same quantity another way; tolerances in the spec table
 
 ## Margins and what to watch
 
-- **tres at ss with its own hrhc extraction** is 0.896 ns at Vcm 0.85 V (28 % margin; 0.812 ns
-  at 0.9 V, 0.773 ns at 0.95 V; 0.757 ns with the nominal extraction, so the ss corner's wiring
-  costs +18 %). The slowest stretch line is ss, -40 C, 1.71 V: 1.163 ns (7 % margin), then fs,
-  -40 C, 1.71 V: 1.032 ns. The common mode matters most at the cold, slow corners: the input
-  pair's overdrive shrinks with Vcm.
-- **Supply current** at ss/hrhc is 45.9 uA against the 50 uA budget (8 % margin) at +-1 mV
-  toggling, 44.2 uA at +-10 mV; the stretch line ss, 125 C, 1.89 V reads 53.4 uA and misses the
-  budget (it gates nothing). Most of the current is wiring capacitance charged every cycle: the
-  schematic draws 21 uA. Per 10 fF added on both nodes of a pair the current grows by 4.5 uA
-  (xn/xp), 3.0 (dn/dp), 2.6 (snb/spb), 1.9 (sn/sp) and 1.8 uA (outn/outp) (measured at ss/hrhc by
-  adding capacitors to an extracted netlist while the layout was being reworked).
+- **The modulator's input timing: memory, and the own charge at the clock's fall.** With the
+  input moving as the hand analysis says (its last step, 0.9 V from the opposite side, 0.625 ns
+  before the edge; the own charge, 0.9 V against the decision, 0.625 ns after it), comp.tres and
+  comp.lost miss at tt, ss and ff on both views (spec/unmet.md): every measured 1 mV decision is
+  wrong (tres reads the whole period, 10 ns), and the lost sequence loses all 30 decisions on the
+  schematic and the 24 of 1 mV on the R+C view. Two faults of the circuit: (1) the drain nodes
+  dn/dp (and the tail) are not reset, so the last step leaves the switch points 19-34 mV either
+  side of the threshold (the benches' INFO lines: 19.0-25.5 mV at ss rcx, 26.1-33.6 mV at ff sch,
+  growing with Vcm), and a 1 mV input decides as its history did; this alone misses both rows on
+  every view; (2) on the schematic the own charge, still 0.9 V against the decision when the
+  clock falls (edge + 1.25 ns), overturns the held decision about 0.7 ns after the fall (tt sch,
+  Vcm 0.9 V, measured apart: 30 to 200 mV overturned, 400 mV held; the +-50 mV decisions of the
+  lost sequence are lost at tt, ss and ff sch, held on rcx; the same step 0.6 ns after the fall
+  left them alone): the held output is not isolated from an input that stands against it while
+  the clock falls. The stretch corners sf and fs (27 C, nominal wiring) read the same (10 ns;
+  switch points 20-37 mV). The tres figures of the next bullet were measured by the benches
+  before this timing (the input changed 4-6 ns before the edge), where none of this shows: they
+  hold for a quiet input only.
+- **tres at ss with its own hrhc extraction** was 0.896 ns at Vcm 0.85 V on a quiet input (0.812
+  ns at 0.9 V, 0.773 ns at 0.95 V; 0.757 ns with the nominal extraction, so the ss corner's
+  wiring costs +18 %): beyond the 0.625 ns the hand analysis tightened the row to (Ts/2K, spec
+  table; tt rcx's 0.615 ns sits just inside): that alone would miss ss rcx, memory or not. The
+  slowest stretch line was ss, -40 C, 1.71 V: 1.172 ns, then fs, -40 C, 1.71 V: 1.032 ns. The
+  common mode matters most at the cold, slow corners: the input pair's overdrive shrinks with
+  Vcm.
+- **Supply current** at ss/hrhc is 46.9 uA against the 50 uA budget (6 % margin) at +-1 mV
+  toggling with the modulator's history (47.2 uA at +-10 mV; 45.9 uA on a quiet input); toggling
+  1 mV beyond the history's switch points it reads 49.0 uA (2 % margin: INFO comp.idd_edge_uA).
+  The stretch line ss, 125 C, 1.89 V read 53.4 uA on a quiet input and misses the budget (it
+  gates nothing). Most of the current is wiring capacitance charged every cycle: the schematic
+  draws 22 uA. Per 10 fF added on both nodes of a pair the current grows by 4.5 uA (xn/xp), 3.0
+  (dn/dp), 2.6 (snb/spb), 1.9 (sn/sp) and 1.8 uA (outn/outp) (measured at ss/hrhc by adding
+  capacitors to an extracted netlist while the layout was being reworked, on a quiet input).
 - **Kickback** is 3.1-5.1 mV over the other paths' slices, against a 10 mV limit set by what the
   loop absorbs (spec table). The threshold shift it causes on the source is 0-0.025 mV (0.5 mV
   limit). The kick follows the latch reset (the next path's slice); the residual left before this

@@ -17,7 +17,10 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
   `args[0]`: `strip_rc` (all parasitic R and C removed), `drop_device` (the first device card
   removed), `wrong_style:<rc>` (the netlist handed over as RC corner `<rc>`).
 - `spec`: `flow/sim.sh` of bench `args[0]` at corner `args[1]`, view `args[2]` with the fixture as
-  the netlist, then the spec checker on row `args[3]`, which must print FAIL.
+  the netlist, then the spec checker on row `args[3]`, which must print FAIL. Where the good
+  netlist's own line (that row, corner and view) stands in the unmet list, the checker reads a
+  copy of the list without the row's lines (else it would print UNMET for both), and the test's
+  log names the listed line.
 
 | fault | gate | fixture | planted | args | expect |
 |-------|------|---------|---------|------|--------|
