@@ -932,7 +932,9 @@ corners_ok() {    # SPEC
     blocks=$(md "$1" "| block |" 4 | awk -F'\t' '$2 == "cell" { print $1 }') || return 1
     while IFS=$'\t' read -r id block _ _ _ _ _ _ corners _; do
         grep -qxF "$block" <<< "$blocks" || continue
-        case $id in comp.offset|mod.fs_spur|mod.area) continue ;; esac
+        # Monte Carlo rows run at tt (the specification: "a short fixed-seed Monte Carlo") and a
+        # layout's area is one figure: neither has a process corner to sweep
+        case $id in comp.offset|opamp.offset|pathnet.cap_match|mod.fs_spur|*.area) continue ;; esac
         for c in tt ss ff; do [[ " $corners " == *" $c "* ]] || bad="$bad $id($c)"; done
         n=$((n+1))
     done < <(md "$1" "| id |" 12)

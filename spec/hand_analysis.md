@@ -46,7 +46,8 @@ voltages are differential unless "per side" is said.
   specification's 40 dB row (mod.ripple). The ripple's common-mode part (the positive and the
   negative DAC levels move together by d/2) is rejected by the differential integrator (its
   CMFB, Sec. 3.8). What the rails cost elsewhere (op-amp and bias PSRR) is budgeted in Sec. 3.9
-  and Sec. 7; sweep `ripple` (Sec. 10) measures the model's figure.
+  and Sec. 7; sweep `ripple` (Sec. 10.10) measures the model's
+  figure: 50.6 dB from tone to spur at 10 mV.
 
 ## 2. Capacitors
 
@@ -62,7 +63,7 @@ in-band input-referred noise is sigma^2 / 64.
   27.1 dB under the quantisation noise: an SNR loss of 0.009 dB.
 - The 1 dB point: sigma^2 / 64 = 6.4e-7 V^2, sigma = 6.4 mV rms, reached at cs = 4 kT / sigma^2 =
   0.40 fF. **kT/C sets no bound on the capacitors here**; matching (Sec. 2.2) and parasitics do.
-  Sweep `ktc` (Sec. 10) checks the 6.4 mV.
+  Sweep `ktc` (Sec. 10.9) measures it: 9.8 mV (Sec. 10 says why a little further out).
 
 ### 2.2 Path capacitor matching against the fs-spur row
 
@@ -86,8 +87,8 @@ sum they fall back on the tone as a gain error).
 
 Hence the unit: 5 um x 5 um, C = 2 x 5.15^2 = 53 fF, sigma = 0.47 % / 5.15 = **0.091 %**, a
 quarter of the 1 dB point (folded noise 0.05 dB). A 7 um unit (102 fF, 0.066 %) would buy
-nothing the budget needs and double the op-amp's load (Sec. 3.3). Sweep `capmis` (Sec. 10)
-checks the 1 dB point; row pathnet.cap_match holds the layout to sigma <= 0.1 %.
+nothing the budget needs and double the op-amp's load (Sec. 3.3). Sweep `capmis` (Sec. 10.7)
+measures the 1 dB point, 0.67 %; row pathnet.cap_match holds the layout to sigma <= 0.1 %.
 
 The fs-spur row (mod.fs_spur, stretch, <= -50 dBFS) is not set by the capacitors: with a zero-mean
 x - d, their error carries no tone at m fs. Its spurs come from the comparators' offsets
@@ -139,7 +140,8 @@ Predicted losses: 40 dB: 0.03 dB; 34 dB: 0.13 dB; 30 dB: 0.33 dB; 26 dB: 0.78 dB
 The specification's 40 dB (opamp.gain) is **confirmed**: 15 dB above the analysis's need, which
 Saxena et al., KD1S modulator, Sec. II puts in the same place ("the op-amp's dc gain can be as
 low as the modest value of OSR"; here OSR K = 64, 36 dB, with g = 1/4 easing it by 12 dB). Sweep
-`gain` (Sec. 10) checks the prediction; its stress point is 20 dB.
+`gain` (Sec. 10.1) checks the prediction: its 1 dB point lies at 22.3 dB (the SNDR floor, Sec. 10),
+and its stress point is 14 dB.
 
 ### 3.3 Feedback factor and load
 
@@ -298,13 +300,16 @@ O_m the pattern's m-th Fourier coefficient, E|O_m|^2 = sigma^2 / K. At m = 4 (si
 a typical spur is 2 (sigma / sqrt 8) x 2 x 4 = 5.7 sigma, against full scale 1.8 V:
 
 - sigma = 6.7 mV (the comparator row's 20 mV as |mean| + 3 sigma): 38 mV, **-33.5 dBFS**;
-- the stretch row's -50 dBFS needs sigma <= 1.0 mV, 1/7 of what today's comparator gives.
+- the stretch row's -50 dBFS needs sigma <= 1.0 mV: a seventh of the row's budget, and a third to
+  a fifth of today's comparator (|mean| + 3 sigma = 8.5 mV on the schematic and 13.3 mV on the R+C
+  view, over 20 Monte Carlo samples: sigma at most 2.8 and 4.4 mV).
 
 The spurs at m fs fall outside the band (after the path sum they fold onto DC), so the SNDR is
-not hurt: sweep `offset` (Sec. 10) measures the in-band loss of a spread. The comparator offset
+not hurt: sweep `offset` (Sec. 10.4) measures the in-band loss of a spread:
+1 dB only at 30 mV sigma. The comparator offset
 row stays at 20 mV (**confirmed**: the SNDR rows need no less); the fs-spur stretch row is
-expected to miss unless the offsets are trimmed or the comparator's input pair grown by about
-50 times in area, which the load of Sec. 3.3 forbids. It is measured by the modulator's
+expected to miss unless the offsets are trimmed or the comparator's input pair grown by about ten
+times in area (sigma goes as 1/sqrt(area)), which the load of Sec. 3.3 forbids. It is measured by the modulator's
 Monte Carlo bench (mod.fs_spur) and gates nothing.
 
 ### 4.3 Kickback
@@ -400,17 +405,17 @@ list with their figures.
 
 - **Ron**: the sampling phase lasts 1.15 ns (Sec. 5); cs = 53 fF plus about 10 fF of switch and
   wiring: for 19 time constants in it, tau_s = 60 ps, Ron <= 60 ps / 63 fF = **950 Ohm**, rounded
-  to 1 kOhm with the bottom-plate switch counted apart. Row bootswitch.ron.
+  to 1 kOhm with the bottom-plate switch counted apart. Row bsw.ron.
 - **Spread and THD**: a tracking time constant tau_s shifts the sampled tone's phase by 2 pi fin
   tau_s = 2 pi x 2 MHz x 60 ps = 7.5e-4 rad; a Ron that varies by 20 % over the input range
   modulates that shift by 1.5e-4, about -76 dBc of distortion: the specification's stretch rows
   (20 % spread, -60 dBc THD) are **confirmed** with 16 dB between them.
 - **Oxide stress**: a bootstrapped gate rides VDD above the input; no device may see more than
   the 1.8 V devices' rating plus 10 % across any two terminals: |Vgs|, |Vgd|, |Vds| <= 1.98 V
-  (row bootswitch.oxide, binding).
+  (row bsw.oxide, binding).
 - **Current**: 16 switches, each recharging a bootstrap capacitor of about 4 times its switch's
   gate (about 40 fF) by 1.8 V at 100 MHz: 16 x 7 uA = 0.12 mA; **<= 0.15 mA** with its clock
-  drive. Row bootswitch.idd.
+  drive. Row bsw.idd.
 
 ## 7. Bias cell
 
@@ -418,10 +423,11 @@ list with their figures.
   common-mode reference vcm = 0.9 V; no DAC reference (Sec. 1: the rails), no comparator bias
   (dynamic).
 - **Accuracy**: the op-amp's gm scales about as the square root of its current (strong
-  inversion) or as the current (weak); a current 10 % low raises tau by 5-10 %, and the residual
-  of Sec. 3.4 from e^-4 to e^-3.7 (2.5 %): still inside the settling row's 2 %-at-0.625-ns
-  budget only with the op-amp's own margin, so **+/-10 % over PVT** (row bias.accuracy); vcm
-  within +/-20 mV (row bias.vcm_err, Sec. 3.1).
+  inversion) or as the current (weak); a current 10 % low raises tau by 5-10 %, from 125 ps to
+  131-138 ps, and the settling to 1 % from 0.58 ns to 0.60-0.63 ns against the settling row's
+  0.625 ns (Sec. 3.5): the op-amp meets its row at the bias cell's low corner only if the bias
+  holds **+/-10 % over PVT** (row bias.accuracy; the tau sweep still loses under 0.9 dB at 156 ps);
+  vcm within +/-20 mV (row bias.vcm_err, Sec. 3.1).
 - **Start-up**: a self-biased reference has a zero-current state; the cell must leave it at every
   corner and supply ramp: within 1 % of its final current <= 10 us after VDD reaches 1.71 V, from
   ramps of 1 us and 100 us (row bias.startup).
