@@ -340,7 +340,7 @@ tau = T1/10, Tcomp = Ts/2K, g = 1/4):
 - Before the last step the input can sit anywhere within +/-0.88 V, also on the side opposite
   to the coming decision: the worst case for a comparator that remembers its input.
 
-These numbers print in `tb_ref_vint`'s INFO lines. The comparator benches (comp.tres, comp.lost)
+These numbers print in `tb_ref_vint`'s INFO lines. The comparator benches (comp.tres, comp.lost, comp.idd)
 apply the worst of them to every decision: the input on the opposite side, the last step of the
 full 0.9 V to the value under test 0.625 ns before the edge, quiet until 0.625 ns after it, then
 0.9 V against the decision (the comparator's datasheet gives the sequence). A row that misses
@@ -827,7 +827,7 @@ Swing: largest \|v(vint)\| 0.877 V (ref.vint_swing: limit <= 0.9 V, margin 0.023
 | ref.k8_minus_k4 | K=4 against K=8 differs by 9 dB +/- 2 | >= 7 dB | confirmed | 1.5 bits per doubling of OSR K (Saxena et al., KD1S modulator, Sec. IV.A) |
 | ref.k8_minus_k4_max | K=4 against K=8 differs by 9 dB +/- 2 | <= 11 dB | confirmed | as ref.k8_minus_k4 |
 | ref.delay_drop | SNR falls as comparator delay grows from Ts/2K to Ts/2 | >= 12 dB | confirmed | Sec. 11: measured off the ties, with the op-amp of Sec. 3.4 |
-| ref.early_gain | early beats nominal (use case 3) | >= 3 dB | confirmed | Sec. 4.1 and 11: measured off the ties with the op-amp of Sec. 3.4, the limit kept as written; the model misses it (nominal wins by 3.7 dB at 0.95 T1), so it stands in the unmet list |
+| ref.early_gain | early beats nominal (use case 3) | >= 3 dB | confirmed | Sec. 4.1 and 11: measured off the ties with the op-amp of Sec. 3.4, the limit kept as written; the model misses it (nominal wins by 0.80 dB at 0.95 T1 and by more everywhere else in the regime), so it stands in the unmet list |
 | mod.sndr | SNDR >= 48 dB | >= 48 dB | confirmed | Sec. 10: every budget at once leaves the model above it (ref.bud_all) |
 | mod.idd | analog supply current <= 3 mA | <= 3 mA | confirmed | Sec. 8: 2.85 mA budgeted |
 | mod.ripple | 10 mV ripple at 1 MHz >= 40 dB below the tone | >= 40 dB | confirmed | Sec. 1: -51 dBc from the rail references (sweep ripple) |
