@@ -77,7 +77,8 @@ foreach id [lsort [array names S]] {
     }
 }
 # --- 3. the current and area budgets
-proc row_limit {id mult unit_to} {
+# the limit of row ID times MULT, in mA (a current) or mm2 (an area); "" for a row not in the table
+proc row_limit {id mult} {
     global S
     if {![info exists S($id)]} { return "" }
     lassign $S($id) op limit unit
@@ -96,7 +97,7 @@ foreach r $bt {
         regexp {^([0-9]+) x (\S+)$} $cell -> mult id
         lappend named $id
         if {![string is double -strict $val]} { finding "$where: '$val' is not a number"; continue }
-        set lim [row_limit $id $mult x]
+        set lim [row_limit $id $mult]
         if {$lim eq ""} { finding "$where: row '$id' is not in the spec table"; continue }
         if {abs($lim - $val) > 1e-9 * max(1.0, abs($val))} { finding "$where: $val, but the spec table's $cell gives $lim" }
     }
@@ -110,7 +111,7 @@ if {![info exists sumline]} { die "$opt(-doc): the budget table of Sec. 8 has no
 lassign $sumline n irow icur arow aarea
 foreach {what sum id stated} [list current $sumI $irow $icur area $sumA $arow $aarea] {
     set stated [string trim $stated *]
-    set lim [row_limit $id 1 x]
+    set lim [row_limit $id 1]
     if {$lim eq ""} { finding "$opt(-doc):$n: sum: row '$id' is not in the spec table"; continue }
     if {![string is double -strict $stated] || abs($stated - $sum) > 1e-6} { finding "$opt(-doc):$n: the $what's sum line says '$stated', the blocks add up to [format %.4g $sum]" }
     if {$sum > $lim + 1e-9} { finding "$opt(-doc):$n: the blocks' $what budgets add up to [format %.4g $sum], over $id's limit $lim" }

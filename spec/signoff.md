@@ -832,11 +832,11 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 | reference | full only | 26 | 7750 | 129.2 |
 
 All runs: 13288 CPU s (221.5 CPU min).
-The full sign-off's runs (gates, extraction and 54 bench runs to do) took 419 s of wall time on 8 cores (runs/signoff_time_full.txt).
+The full sign-off's runs (gates, extraction and 0 bench runs to do) took 5 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `19f827ddb9075062a8c18f78931018b7`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `8717751c5c5142650b8c2babc68774a5`.
 
 | input | md5 | note |
 |---|---|---|
@@ -862,7 +862,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/cell.mk | e668d2070c4783517d6c911e9d566a97 |  |
 | flow/check_conditions.tcl | 773f2ef1237aa9d01161b6e7393cca48 |  |
 | flow/check_coverage.tcl | 3a3186426ce6ecefab689018a114cb85 |  |
-| flow/check_hand_analysis.tcl | cc729baa324d9023234d6565180df66b |  |
+| flow/check_hand_analysis.tcl | 3e4cad945a35560f031656e94ccd2966 |  |
 | flow/check_spec.tcl | f587386189cac77bfcea68a89f45c018 |  |
 | flow/datasheet.tcl | 4054e00bf77632f85d724c20d7c4af20 |  |
 | flow/drc.sh | e5ebd5b09b9ef2131bfb637fffa5b653 |  |
