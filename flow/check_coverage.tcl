@@ -4,10 +4,13 @@
 # Reads spec/coverage.md (one line per item: where it is built, or -, and its proof: row:<id> and
 # test:<glob> tokens), the unmet list's two tables (spec/unmet.md) and this run: the row verdicts
 # of the spec checker (flow/check_spec.tcl -gates on RUNS, tier ci by default: the runs of make test) and the test results of `make test`
-# (FILE: "PASS <name>" / "FAIL <name>" lines, written by tests/run_tests.sh).
+# (FILE: "PASS <name>" / "FAIL <name>" / "MISS <name>" lines, written by tests/run_tests.sh; MISS:
+# a planted fault's test that fails and stands in the unmet list's third table, planted faults not
+# caught).
 # An item's proof holds when every token does: a binding row's verdict is PASS (a stretch row's
 # PASS or MISS: measured and printed, it gates nothing), and every test the glob names ran and
-# passed (at least one). Then, per item:
+# passed (at least one) but those that are listed misses, each in the unmet list's third table (a
+# glob that names only listed misses proves nothing). Then, per item:
 #   where -   it must be in the unmet list's items; its proof must not hold (then it is built)
 #   where set proven: it must not be in the unmet list; not proven: it must be listed, as an item
 #             or through its rows (every failing row reads UNMET: its lines are listed figures)
@@ -50,7 +53,7 @@ set f [open $opt(-tests)]; set n 0
 foreach line [split [read $f] \n] {
     incr n
     if {[string trim $line] eq ""} continue
-    if {![regexp {^(PASS|FAIL) (\S+)$} $line -> st name]} { close $f; die "$opt(-tests):$n: expected 'PASS|FAIL <name>', got '$line'" }
+    if {![regexp {^(PASS|FAIL|MISS) (\S+)$} $line -> st name]} { close $f; die "$opt(-tests):$n: expected 'PASS|FAIL|MISS <name>', got '$line'" }
     set TEST($name) $st
 }
 close $f
@@ -62,6 +65,8 @@ if {[catch {md::parse_table $out "| row | kind | lines |" 6 "check_spec's output
 foreach r $vrows { set RV([lindex $r 1 0]) [lindex $r 1 5] }
 foreach id [array names RK] { if {![info exists RV($id)]} { die "check_spec printed no verdict for row '$id'" } }
 
+# the unmet list's planted faults not caught (third table)
+foreach r [table $opt(-unmet) "| fault test |" 2] { set LFAULT([lindex $r 1 0]) [lindex $r 0] }
 # the unmet list's items
 foreach r [table $opt(-unmet) "| item |" 2] {
     lassign $r n cells
@@ -135,9 +140,15 @@ proc token {tok} {
     set g [string range $tok 5 end]
     set names [lsort [array names ::TEST $g]]
     if {![llength $names]} { return [list 0 "test $g never ran" 0] }
-    set bad [lmap t $names {expr {$::TEST($t) eq "PASS" ? [continue] : $t}}]
+    set bad [lmap t $names {expr {$::TEST($t) in {PASS MISS} ? [continue] : $t}}]
     if {[llength $bad]} { return [list 0 "test [join $bad {, }] FAIL" 0] }
-    return [list 1 "[llength $names] test[expr {[llength $names] > 1 ? "s" : ""}] PASS" 0]
+    # a listed miss must stand in the unmet list's third table; it proves nothing, the others must
+    set miss [lmap t $names {expr {$::TEST($t) eq "MISS" ? $t : [continue]}}]
+    set unl [lmap t $miss {expr {[info exists ::LFAULT($t)] ? [continue] : $t}}]
+    if {[llength $unl]} { return [list 0 "test [join $unl {, }] MISS but not in the unmet list's planted faults" 0] }
+    set np [expr {[llength $names] - [llength $miss]}]
+    if {!$np} { return [list 0 "test [join $miss {, }] not caught (listed)" 1] }
+    return [list 1 "$np test[expr {$np > 1 ? "s" : ""}] PASS[expr {[llength $miss] ? ", [llength $miss] listed as not caught ([join $miss {, }])" : ""}]" 0]
 }
 
 set nb 0; set nn 0; set np 0

@@ -314,6 +314,16 @@ foreach r [read_table $opt(-unmet) "| row |" 5] {
     lappend unmet [list $id $c $v $why $oor]
 }
 set unmet_items [lmap r [read_table $opt(-unmet) "| item |" 2] {lindex $r 1}]
+# the third table: planted faults no gate catches, each a test of `make test` (<block>_faultNN_<gate>,
+# flow: tests/run_tests.sh) that fails and stays in as a listed miss, with its reason
+set unmet_faults {}
+foreach r [read_table $opt(-unmet) "| fault test |" 2] {
+    lassign $r n cells
+    lassign $cells t why
+    if {![regexp {^[A-Za-z0-9]+_fault[0-9][0-9]_[a-z_]+$} $t]} { die "$opt(-unmet):$n: fault test '$t' is not a planted fault's test name (<block>_faultNN_<gate>)" }
+    if {$why eq "" || $why eq "-"} { die "$opt(-unmet):$n: fault test '$t': give the reason it is not caught" }
+    lappend unmet_faults $cells
+}
 
 if {![file isdirectory $opt(-runs)]} { puts stderr "check_spec: warning: runs folder $opt(-runs) not found; every value is missing" }
 
@@ -539,6 +549,10 @@ if {![llength $unmet_items]} { puts "Unmet list, items of the specification not 
     puts "Unmet list, items of the specification not built ([llength $unmet_items], spec/unmet.md; spec/coverage.md says where each is to be built):"
     # listed whole when the whole table is shown; a block's or a row's view gives the count
     if {$opt(-block) eq "" && $opt(-rows) eq "*"} { foreach u $unmet_items { puts "- [lindex $u 0]: [lindex $u 1]" } }
+}
+if {![llength $unmet_faults]} { puts "Unmet list, planted faults not caught: empty" } else {
+    puts "Unmet list, planted faults not caught ([llength $unmet_faults], spec/unmet.md; each stays in make test as a listed miss):"
+    if {$opt(-block) eq "" && $opt(-rows) eq "*"} { foreach u $unmet_faults { puts "- [lindex $u 0]: [lindex $u 1]" } }
 }
 foreach e $errs { puts "error: $e" }
 

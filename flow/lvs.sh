@@ -24,11 +24,13 @@ else
     # netgen's final line says "Top level cell failed pin matching." also when the netlists
     # themselves differ (a short or an open in the layout) and its pin table then lists pins it
     # paired by force: on a failed run, name that first, with the device and net counts that differ
-    # (only then: on a hierarchical run a subcell may print it before being flattened and matched)
-    if [ -n "$why" ] && grep -q '^Netlists do not match\.' "$rep" && ! grep -q '^Final result: Netlists do not match' "$rep"; then
+    # (only then: on a hierarchical run a subcell may print it before being flattened and matched);
+    # where the final line itself says that the netlists differ, the counts follow it
+    if [ -n "$why" ] && grep -q '^Netlists do not match\.' "$rep"; then
         counts=$(grep -E '^Number of (devices|nets): [0-9]+ \*\*Mismatch\*\*' "$rep" \
             | sed -E 's/^Number of ([a-z]+): ([0-9]+) .*\|Number of [a-z]+: ([0-9]+).*/\1 \2 in the layout, \3 in the schematic/' | paste -sd ';' - | sed 's/;/; /g')
-        why="Netlists do not match${counts:+ ($counts)}; ${why:-}"
+        if grep -q '^Final result: Netlists do not match' "$rep"; then why="$why${counts:+ ($counts)}"
+        else why="Netlists do not match${counts:+ ($counts)}; ${why:-}"; fi
     fi
     # the top cell's pin table: netgen's final line stays "Circuits match uniquely." when a pin
     # of one side is connected to nothing (a layout pin label on a floating shape, a port the

@@ -6,7 +6,8 @@
 # exits 1 (2 on bad input). On success it writes the release notes (default
 # runs/release/release_notes.md; a flow never writes into a committed source) from the spec table:
 # every row with its limit, the specification's figure, its worst gating line and verdict, and the
-# rows that stand out of reach with their record. It also refuses while an item of spec/coverage.md is
+# rows that stand out of reach with their record. It also refuses while a planted fault stands in the
+# unmet list as not caught, an item of spec/coverage.md is
 # not built, or the last `make test` (runs/tests/test_results.txt) did not pass whole.
 set repo [file dirname [file dirname [file normalize [info script]]]]
 proc die {msg} { puts stderr "release: error: $msg"; exit 2 }
@@ -40,6 +41,11 @@ foreach r [table $opt(-unmet) "| item |" 2] {
     lappend block "item $it: $why"
     set listed($it) 1
 }
+# a planted fault that no gate catches: its gate is not proven
+foreach r [table $opt(-unmet) "| fault test |" 2] {
+    lassign [lindex $r 1] ft why
+    lappend block "fault $ft: not caught: $why"
+}
 # an item of the specification not built blocks the release even when someone dropped it from
 # the unmet list (the coverage check fails CI on that too)
 foreach r [table $opt(-coverage) "| item |" 5] {
@@ -59,7 +65,7 @@ if {$code != 0} {
     lappend block "the sign-off fails (flow/check_spec.tcl -gates on $opt(-runs)): [expr {$sum ne "" ? $sum : "no summary"}]"
 }
 if {[llength $block]} {
-    puts "release: refused: [llength $block] entr[expr {[llength $block] == 1 ? "y" : "ies"}] block it ($opt(-unmet) holds rows or items that are neither met nor out of reach, or the sign-off fails):"
+    puts "release: refused: [llength $block] entr[expr {[llength $block] == 1 ? "y" : "ies"}] block it ($opt(-unmet) holds rows or items that are neither met nor out of reach or planted faults not caught, or the sign-off fails):"
     foreach b $block { puts "- $b" }
     exit 1
 }

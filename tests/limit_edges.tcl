@@ -92,7 +92,7 @@ file delete -force $out
 file mkdir $out
 set empty $out/unmet_empty.md
 set f [open $empty w]
-puts $f "| row | corner | view | reason | out of reach |\n|---|---|---|---|---|\n\n| item | reason |\n|---|---|"
+puts $f "| row | corner | view | reason | out of reach |\n|---|---|---|---|---|\n\n| item | reason |\n|---|---|\n\n| fault test | reason |\n|---|---|"
 close $f
 
 # fill ROOT SPECWHERE XCWHERE: write every line's result under ROOT. SPECWHERE and XCWHERE are
@@ -314,7 +314,7 @@ foreach id $multi {
     lassign [lindex $gl 0] - c1 v1; lassign [lindex $gl 1] - c2 v2
     set um $out/single/unmet-$id.md
     set f [open $um w]
-    puts $f "| row | corner | view | reason | out of reach |\n|---|---|---|---|---|\n| $id | $c1 | $v1 | listed by the test | - |\n\n| item | reason |\n|---|---|"
+    puts $f "| row | corner | view | reason | out of reach |\n|---|---|---|---|---|\n| $id | $c1 | $v1 | listed by the test | - |\n\n| item | reason |\n|---|---|\n\n| fault test | reason |\n|---|---|"
     close $f
     set k1 "spec $id $c1 $v1"; set k2 "spec $id $c2 $v2"
     set root $out/single/listed-$id

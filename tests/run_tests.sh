@@ -27,7 +27,10 @@
 #   - the SNDR procedure: known answers within 0.01 dB (and planted procedure bugs caught), no
 #     figure from a short, aborted or mid-transition record;
 #   - planted faults every block declares in its folder's faults.md (DRC, LVS on the schematic
-#     side and in the layout: a pin swap, a short, an open; rcx, spec);
+#     side and in the layout: a pin swap, a short, an open; rcx, spec), each spec fault beside its
+#     twin (the same bench on the design's own netlist, whose line must pass); a fault that no gate
+#     catches stays in as a listed miss (spec/unmet.md, planted faults not caught: printed MISS,
+#     not counted as a failure; listed yet caught, it fails);
 #   - RC corners: the extractions are ordered (hrhc > nom > lrlc in total R and C), and one
 #     corner's netlist missing one net's capacitance fails the sign-off alone;
 #   - the committed views are the ones this run produced, the datasheets' figures the report's;
@@ -45,7 +48,7 @@ CASES=$ROOT/tests/cases
 T=$ROOT/runs/tests                # every test writes below here, never into a source folder
 rm -rf "$T"; mkdir -p "$T"
 LEDGER0=$(cat runs/cpu_ledger.txt 2>/dev/null | wc -l)   # the runs before this make test
-pass=0; fail=0; failed=()
+pass=0; fail=0; failed=(); miss=0; misses=()
 # the built blocks of the spec table's Blocks table: all of them (CELLS), those with a layout
 # (LAYCELLS, kind cell), and each one's folder
 declare -A FOLDER
@@ -65,6 +68,20 @@ run() {
 }
 verdict() {    # NAME RC TIME: count and print a test's verdict
     local name=$1 rc=$2 secs=$3
+    # a planted fault listed as not caught (spec/unmet.md, third table) that fails is a listed miss:
+    # printed and recorded (MISS), not counted as a failure; listed yet passing, it fails: the list
+    # only shrinks
+    if [ -n "${LISTED_MISS[$name]+x}" ]; then
+        SEEN_MISS[$name]=1
+        if [ "$rc" -ne 0 ]; then
+            miss=$((miss+1)); misses+=("$name")
+            echo "MISS  $name   ($secs; listed in spec/unmet.md as not caught; log: runs/tests/$name.log)"
+            echo "MISS $name" >> "$T/test_results.txt"
+            return
+        fi
+        echo "$name: listed in spec/unmet.md (planted faults not caught), yet it passes: remove its line there" | tee -a "$T/$name.log"
+        rc=1
+    fi
     if [ "$rc" -eq 0 ]; then
         pass=$((pass+1)); echo "PASS  $name   ($secs)"; echo "PASS $name" >> "$T/test_results.txt"
     else
@@ -126,6 +143,30 @@ fresh() {
 }
 # md FILE HEADER NCOL: the rows of a markdown table, tab-separated
 md() { tclsh flow/md_table.tcl "$@"; }
+# the planted faults no gate catches (the unmet list's third table: test name, reason); an empty
+# table is an empty list, an unreadable or malformed one stops the tests
+declare -A LISTED_MISS SEEN_MISS SPECF
+lm=$(md spec/unmet.md "| fault test |" 2 2> "$T/unmet_faults.err"); lmrc=$?
+if [ $lmrc -ne 0 ] && ! grep -q "has no rows" "$T/unmet_faults.err"; then cat "$T/unmet_faults.err"; echo "run_tests: spec/unmet.md: the table of planted faults not caught cannot be read"; exit 2; fi
+while IFS=$'\t' read -r lt lwhy; do [ -n "$lt" ] && LISTED_MISS[$lt]=$lwhy; done <<< "$lm"
+# spec_fault_verdict ROW CORNER VIEW EXPECT FAULTRUNS TWINRUNS [UNMET]: a planted spec fault is
+# caught when the checker's line (row, corner, view) on the fault's runs reads EXPECT and fails,
+# and the same line on the runs of the unchanged design (its twin: the same bench, corner, view and
+# unmet list) reads PASS; where the twin does not pass, the row cannot tell the fault from the
+# design and the fault is not caught, whatever its own line reads
+spec_fault_verdict() {
+    local row=$1 corner=$2 view=$3 expect=$4 fr=$5 tr=$6 unmet=${7:-} fres tres frc trc fl tl
+    local uo=(); [ -z "$unmet" ] || uo=(-unmet "$unmet")
+    fres=$(tclsh flow/check_spec.tcl -runs "$fr" "${uo[@]}" -rows "$row" -corners "$corner" -views "$view" 2>&1); frc=$?
+    tres=$(tclsh flow/check_spec.tcl -runs "$tr" "${uo[@]}" -rows "$row" -corners "$corner" -views "$view" 2>&1); trc=$?
+    fl=$(grep -E "^\| ${row//./\\.} \| $corner \| $view \| " <<< "$fres" | head -1)
+    tl=$(grep -E "^\| ${row//./\\.} \| $corner \| $view \| " <<< "$tres" | head -1)
+    echo "fault ($fr): ${fl:-no line} (checker exit $frc)"
+    echo "twin  ($tr): ${tl:-no line} (checker exit $trc)"
+    [[ $tl == *"| PASS |" ]] || { echo "NOT CAUGHT: the unchanged design's line does not pass, so the row cannot tell the fault from the design"; return 1; }
+    [ $frc -eq 1 ] && grep -qE -- "^\| .*\| $expect \|\$" <<< "$fl" || { echo "NOT CAUGHT: the fault's line does not read $expect (checker exit 1)"; return 1; }
+    echo "caught: the fault's line fails, its twin's passes"
+}
 
 echo "== kit and bad input"
 run nokit_missing_root  expect_fail nz '^nokit: ' env PDK_ROOT=/nonexistent/pdk make --no-print-directory CELL=comparator netlist
@@ -147,7 +188,7 @@ run bad_block_folder    expect_fail 2 "block 'opamp': folder 'cells/opamp' does 
 run bad_xc_zero_tol     expect_fail 2 "tol '0' not a fraction in \\(0, 1\\), nor 0 with an absolute floor" bash -c "sed '/^| ref.snr_k16 | tb_ref_k16_xc/s/| 0 + 1 dB |/| 0 |/' spec/spec_table.md > '$T/bad_tol.md' && tclsh flow/check_spec.tcl -spec '$T/bad_tol.md'"
 run bad_tier            expect_fail 2 "corner 'tt': tier 'nightly' not ci or full" bash -c "sed '/^| tt | tt | nom |/s/| signoff | ci |/| signoff | nightly |/' spec/spec_table.md > '$T/bad_tier.md' && tclsh flow/check_spec.tcl -spec '$T/bad_tier.md'"
 run signoff_corner_not_in_ci expect_fail 2 "corner 'ss': a signoff corner runs in CI: tier 'full', not ci" bash -c "sed '/^| ss | ss | hrhc |/s/| signoff | ci |/| signoff | full |/' spec/spec_table.md > '$T/bad_tier_ss.md' && tclsh flow/check_spec.tcl -spec '$T/bad_tier_ss.md'"
-run bad_short_form      expect_fail 2 "bench 'tb_comparator_offset': short 'mc_n=five': give - or name=value pairs" bash -c "sed '/^| tb_comparator_offset |/s/| mc_n=5 |/| mc_n=five |/' spec/spec_table.md > '$T/bad_short.md' && tclsh flow/check_spec.tcl -spec '$T/bad_short.md'"
+run bad_short_form      expect_fail 2 "bench 'tb_comparator_offset': short 'mc_n=five': give - or name=value pairs" bash -c "sed '/^| tb_comparator_offset |/s/| mc_n=10 |/| mc_n=five |/' spec/spec_table.md > '$T/bad_short.md' && tclsh flow/check_spec.tcl -spec '$T/bad_short.md'"
 run bad_tier_option     expect_fail 2 "-tier 'nightly' not ci or full" tclsh flow/check_spec.tcl -tier nightly
 run bad_form            expect_fail 2 "unknown form 'quick'" bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice tt sch x.spice "$T/x" quick
 run no_short_form       expect_fail 2 'bench tb_comparator_tres has no short form' bash flow/sim.sh cells/comparator/bench/tb_comparator_tres.spice tt sch runs/comparator/netlist/comparator_sim.spice "$T/x" short
@@ -199,10 +240,13 @@ bg_start sndr_short_run_no_result bash -c "
     res=\$(tclsh flow/check_spec.tcl -runs '$S/short_run/runs' -rows ref.snr_k16); echo \"\$res\"
     grep -qE '^\| ref.snr_k16 \| behav \| behav \| missing \|' <<< \"\$res\""
 # every block's planted spec faults (faults.md, gate spec: a run of a bench on the fixture netlist,
-# whose row must FAIL); their freshness is checked with the other faults below. Where the good
-# netlist's own line (row, corner, view) stands in the unmet list, the checker would print UNMET for
-# the faulty figure too and could not tell the two apart: that fault's checker then reads a copy of
-# the unmet list without the row's lines, so its figure must read FAIL, and its log says why
+# whose row must FAIL); their freshness is checked with the other faults below. Each fault runs
+# beside its twin, the same bench, corner and view on the unchanged design's netlist, whose line
+# must PASS (spec_fault_verdict): a row the design itself misses cannot catch a fault. Where the
+# good netlist's own line (row, corner, view) stands in the unmet list, the checker would print
+# UNMET for both: fault and twin are then checked against a copy of the unmet list without the
+# row's lines (the fault's figure must read FAIL, the twin's PASS), and the log says why. A fault
+# that is not caught stays in as a listed miss (spec/unmet.md, planted faults not caught)
 for c in $CELLS; do
     [ -f "${FOLDER[$c]}/faults.md" ] || continue
     k=0
@@ -220,13 +264,27 @@ for c in $CELLS; do
               echo "so the checker reads $out/unmet.md, the unmet list without the lines of $row: the fault's figure must read FAIL"; } > "$out/unmet_note.txt"
             unmet_opt="-unmet '$out/unmet.md'"; note="cat '$out/unmet_note.txt'"
         fi
+        # the twin: the same bench, corner and view on the unchanged design's netlist (a fixture is
+        # a schematic-side netlist, so the view is sch or behav)
+        case $view in
+            sch|behav) twin_net=runs/$c/netlist/${c}_sim.spice ;;
+            *) twin_net="" ;;
+        esac
+        mkdir -p "$out"
+        um=-; [ -z "$unmet_opt" ] || um=$out/unmet.md
+        SPECF[$name]="$row $corner $view $out $um $expect"
         bg_start "$name" bash -c "
             $note
-            bash flow/sim.sh ${FOLDER[$c]}/bench/$bench.spice $corner $view '$CASES/$fixture' '$out/runs/$c/$bench-$corner-$view' &&
-            res=\$(tclsh flow/check_spec.tcl -runs '$out/runs' $unmet_opt -rows $row -corners $corner -views $view); rc=\$?; echo \"\$res\";
-            [ \$rc -eq 1 ] && grep -qE '^\| $row \| $corner \| $view \| .*\| $expect \|\$' <<< \"\$res\""
+            [ -n '$twin_net' ] || { echo 'fault $name: view $view: a planted netlist fault runs on the sch or behav view'; exit 1; }
+            bash flow/sim.sh ${FOLDER[$c]}/bench/$bench.spice $corner $view '$CASES/$fixture' '$out/runs/$c/$bench-$corner-$view'
+            bash flow/sim.sh ${FOLDER[$c]}/bench/$bench.spice $corner $view '$twin_net' '$out/twin/runs/$c/$bench-$corner-$view'
+            $(declare -f spec_fault_verdict)
+            spec_fault_verdict $row $corner $view '$expect' '$out/runs' '$out/twin/runs' ${unmet_opt:+'$out/unmet.md'}"
     done < <(md "${FOLDER[$c]}/faults.md" "| fault |" 6)
 done
+# the case filed beside the specification (shared/cases/c-fault-twin): every spec fault's bench on
+# the unchanged netlist, by its own procedure, must read PASS; a missing case fails
+bg_start fault_twin_case bash ../shared/cases/c-fault-twin/run.sh
 
 echo "== CI's sign-off (tier ci: the corners of tier ci, each bench in its short form; every block at once)"
 run signoff_runs make --no-print-directory TIER=ci runs
@@ -317,7 +375,7 @@ run conditions_single_run_load_past cond_single load_past 's/^COND cload_outp .*
 run conditions_single_run_load_twin cond_single load_twin 's/^COND cload_outp .*/COND cload_outp 1.0009E-14/' '^COND cload_outp 1.0009E-14$' PASS
 
 # the short form: a short run's conditions must show the short form's variable as the bench ran it
-# (COND mc_n 5), a full run's another value; planted among all of the block's runs (ci tier): the
+# (COND mc_n 10), a full run's another value; planted among all of the block's runs (ci tier): the
 # short offset run with its bench having ignored the variable (COND mc_n 20) or handed over as the
 # full form; each must FAIL on that run's form check alone; the untouched copy passes
 SR=short/tb_comparator_offset-tt-sch
@@ -335,7 +393,7 @@ form_single() {    # NAME SED FILE WANT
     [ "$(grep -c '| FAIL |' <<< "$out")" -eq 1 ] || { echo "expected exactly one failing check"; return 1; }
     grep -qE -- "$want" <<< "$out" || { echo "expected: $want"; return 1; }
 }
-run conditions_short_form_ignored  form_single ignored 's/^COND mc_n 5$/COND mc_n 20/' ngspice.log "\\| $SR \\| form \\| FAIL \\| mc_n 20, not the short form's 5"
+run conditions_short_form_ignored  form_single ignored 's/^COND mc_n 10$/COND mc_n 20/' ngspice.log "\\| $SR \\| form \\| FAIL \\| mc_n 20, not the short form's 10"
 run conditions_short_form_as_full  form_single as_full 's/^form short$/form full/' conditions.txt "\\| $SR \\| form \\| FAIL \\| run in form 'full', not 'short'"
 run conditions_short_form_twin     form_single twin '' '' PASS
 echo "== SNDR procedure: known answers, no figure from a bad record, the second computation"
@@ -539,6 +597,10 @@ release_today() {
         grep -qF -- "- item $it: " <<< "$out" || { echo "item $it not printed"; return 1; }
     done
     grep -qE '^- figure mod\.sndr \* \*: ' <<< "$out" || { echo "figure mod.sndr not printed"; return 1; }
+    # and every planted fault the list holds as not caught
+    for it in "${!LISTED_MISS[@]}"; do
+        grep -qF -- "- fault $it: not caught: " <<< "$out" || { echo "fault $it not printed"; return 1; }
+    done
 }
 run release_refuses_today release_today
 grep -E '^- (figure|item) ' "$T/release_refuses_today.log" | head -3 | sed 's/^/      /'
@@ -546,7 +608,7 @@ grep -E '^- (figure|item) ' "$T/release_refuses_today.log" | head -3 | sed 's/^/
 # without a record, refused; listed with an analysis but two attempts, refused (the checker stops);
 # listed with an analysis, three attempts and the best figure, the release goes through
 REL=$T/limit_edges/single_ge_rows/single/amp.gain-ss-rcx-past
-unmet_with() { printf '| row | corner | view | reason | out of reach |\n|---|---|---|---|---|\n| amp.gain | ss | rcx | planted by the test | %s |\n\n| item | reason |\n|---|---|\n' "$1" > "$2"; }
+unmet_with() { printf '| row | corner | view | reason | out of reach |\n|---|---|---|---|---|\n| amp.gain | ss | rcx | planted by the test | %s |\n\n| fault test | reason |\n|---|---|\n%s\n| item | reason |\n|---|---|\n' "$1" "${REL_FAULT:-}" > "$2"; }
 OOR3='analysis: test; attempt 1: a; attempt 2: b; attempt 3: c; best: 39.8 dB'
 OOR2='analysis: test; attempt 1: a; attempt 2: b; best: 39.8 dB'
 OOR3MEETS='analysis: test; attempt 1: a; attempt 2: b; attempt 3: c; best: 40.2 dB'
@@ -586,6 +648,9 @@ run release_refuses_second_failing_line expect_fail 1 'the sign-off fails' relea
 run release_refuses_item_dropped_from_list expect_fail 1 'item amp.todo: not built' release_case drop "$OOR3" - -coverage "$T/rel_drop_cov.md"
 run release_refuses_failed_tests expect_fail 1 'the last make test did not pass .*FAIL y' release_case ft "$OOR3" - -tests "$T/rel_ft_tests.txt"
 run release_allows_out_of_reach expect_pass 'release: notes written' release_out_of_reach
+# a planted fault listed as not caught blocks the release as well
+release_listed_fault() { local REL_FAULT=$'| comparator_fault99_spec | planted by the test |\n'; release_case fault "$OOR3" -; }
+run release_refuses_listed_fault expect_fail 1 'fault comparator_fault99_spec: not caught: planted by the test' release_listed_fault
 
 
 echo "== DRC rule edges: one 5 nm grid step under a rule fails Magic and KLayout, exactly at it passes"
@@ -723,7 +788,7 @@ run datasheet_rejects_stale_figure expect_fail 1 'spec comp.tres tt sch: [0-9.]+
     grep -q '^| comp.tres | tt | sch | 1[0-9.]* ns |' '$T/stale_report.md' &&
     tclsh flow/datasheet.tcl check comparator '$T/stale_report.md'"
 # the floor of a zero-by-design row (comp.kickvth: 0.1 mV) must not hide a real change
-run datasheet_rejects_stale_floor_row expect_fail 1 'comp.kickvth tt rcx: 0 in the datasheet, 0.2 now' bash -c "
+run datasheet_rejects_stale_floor_row expect_fail 1 'comp.kickvth tt rcx: 0(\.0[0-9]*)? in the datasheet, 0.2 now' bash -c "
     sed 's/^| comp.kickvth | tt | rcx | [0-9.]* mV |/| comp.kickvth | tt | rcx | 0.2 mV |/' spec/signoff.md > '$T/stale_floor_report.md' &&
     grep -q '^| comp.kickvth | tt | rcx | 0.2 mV |' '$T/stale_floor_report.md' &&
     tclsh flow/datasheet.tcl check comparator '$T/stale_floor_report.md'"
@@ -769,7 +834,7 @@ for s in "past 1.021 FAIL" "twin 1.019 PASS" "past_down 0.979 FAIL" "twin_down 0
     [ "$3" = PASS ] || want=(expect_fail 1 'comp.idd tt rcx full: CI [0-9.e+-]+, report [0-9.e+-]+ \(another deck, allowed xc 2 %\)')
     run "signoff_report_other_deck_$1" "${want[@]}" report_scaled_check other_$1 tb_comparator_idd comp.idd tt rcx full $2 0000
 done
-# a short form's figure (comp.offset tt sch, 5 samples) 20 % off, beyond the row's 10 % cross-check
+# a short form's figure (comp.offset tt sch, 10 samples) 20 % off, beyond the row's 10 % cross-check
 # tolerance as well as the last digit: CI's short runs are held to the report too
 run signoff_report_catches_short_figure expect_fail 1 'comp.offset tt sch short: CI' report_scaled_check short tb_comparator_offset comp.offset tt sch short 1.2
 run signoff_report_catches_missing_figure expect_fail 1 'tb_comparator_kick comp.kick ff rcx full: not in the report' bash -c "
@@ -967,6 +1032,54 @@ run ci_tier_catches_demoted_ss expect_fail 1 "corner ss: devices ss, role stretc
     $(declare -f md ci_corners_ok); ci_corners_ok '$T/ci_demoted.md'"
 echo "== tests run in the background (started above, beside the sign-off's runs and the tests since)"
 for name in "${BGORDER[@]}"; do bg_collect "$name"; done
+# the fault-and-twin verdict itself, on the kept runs of the first spec fault caught above: fed the
+# fault's runs as its own twin, the twin's as the fault, the two swapped, a twin whose run is gone
+# or whose figure is garbled, it must say "not caught" (exit 1); a twin one step past the row's
+# limit must too, its passing twin one step inside (exactly at the limit) reads caught, as the
+# real pair does
+sv_name=""
+for n in "${!SPECF[@]}"; do grep -qx "PASS $n" "$T/test_results.txt" && { [ -z "$sv_name" ] || [[ $n < $sv_name ]]; } && sv_name=$n; done
+if [ -z "$sv_name" ]; then
+    run spec_fault_verdict_cases bash -c "echo 'no spec fault was caught: the verdict has no runs to be tested on'; exit 1"
+else
+    read -r sv_row sv_c sv_v sv_out sv_unmet sv_exp <<< "${SPECF[$sv_name]}"
+    [ "$sv_unmet" = - ] && sv_unmet=""
+    sv_lim=$(md spec/spec_table.md "| id |" 12 | awk -F'\t' -v r="$sv_row" '$1 == r { print $6, $7 }')
+    echo "-- the verdict tested on the runs of $sv_name ($sv_row $sv_c $sv_v, limit $sv_lim)"
+    # sv_twin_at NAME VALUE: a copy of the twin's runs with the row's figure set to VALUE
+    sv_twin_at() {
+        local d=$T/spec_verdict/$1; rm -rf "$d"; mkdir -p "$d"; cp -r "$sv_out/twin/runs" "$d/"
+        local r; r=$(ls -d "$d"/runs/*/*-$sv_c-$sv_v)
+        sed -i "s/^$sv_row .*/$sv_row $2/" "$r/results.txt"; grep -qx "$sv_row $2" "$r/results.txt" || { echo "the planted figure did not apply"; return 3; }
+        echo "$d/runs"
+    }
+    sv() { spec_fault_verdict "$sv_row" "$sv_c" "$sv_v" "$sv_exp" "$1" "$2" $sv_unmet; }
+    run spec_fault_verdict_real_pair expect_pass '^caught: ' sv "$sv_out/runs" "$sv_out/twin/runs"
+    run spec_fault_verdict_twin_is_fault expect_fail 1 "NOT CAUGHT: the unchanged design's line does not pass" sv "$sv_out/runs" "$sv_out/runs"
+    run spec_fault_verdict_fault_is_twin expect_fail 1 "NOT CAUGHT: the fault's line does not read" sv "$sv_out/twin/runs" "$sv_out/twin/runs"
+    run spec_fault_verdict_swapped expect_fail 1 "NOT CAUGHT: " sv "$sv_out/twin/runs" "$sv_out/runs"
+    run spec_fault_verdict_twin_gone expect_fail 1 "NOT CAUGHT: the unchanged design's line does not pass" sv "$sv_out/runs" "$T/spec_verdict/no_such_runs"
+    run spec_fault_verdict_twin_garbled expect_fail 1 "NOT CAUGHT: the unchanged design's line does not pass" bash -c "
+        $(declare -f sv_twin_at spec_fault_verdict sv); T='$T' sv_out='$sv_out' sv_row='$sv_row' sv_c='$sv_c' sv_v='$sv_v' sv_exp='$sv_exp' sv_unmet='$sv_unmet'
+        tw=\$(sv_twin_at garbled x1x) || exit 3; sv '$sv_out/runs' \"\$tw\""
+    read -r sv_op sv_l <<< "$sv_lim"
+    sv_past=$(awk -v l="$sv_l" -v op="$sv_op" 'BEGIN { s = (l == 0 ? 1e-6 : (l < 0 ? -l : l) * 1e-6); printf "%.9g", (op == "<=") ? l + s : l - s }')
+    run spec_fault_verdict_twin_past_limit expect_fail 1 "NOT CAUGHT: the unchanged design's line does not pass" bash -c "
+        $(declare -f sv_twin_at spec_fault_verdict sv); T='$T' sv_out='$sv_out' sv_row='$sv_row' sv_c='$sv_c' sv_v='$sv_v' sv_exp='$sv_exp' sv_unmet='$sv_unmet'
+        tw=\$(sv_twin_at past $sv_past) || exit 3; sv '$sv_out/runs' \"\$tw\""
+    run spec_fault_verdict_twin_at_limit expect_pass '^caught: ' bash -c "
+        $(declare -f sv_twin_at spec_fault_verdict sv); T='$T' sv_out='$sv_out' sv_row='$sv_row' sv_c='$sv_c' sv_v='$sv_v' sv_exp='$sv_exp' sv_unmet='$sv_unmet'
+        tw=\$(sv_twin_at at $sv_l) || exit 3; sv '$sv_out/runs' \"\$tw\""
+fi
+# every planted fault listed as not caught ran and was seen (a listed name that matches no test
+# would otherwise stand in the list unchecked)
+listed_misses_ran() {
+    local t bad=""
+    for t in "${!LISTED_MISS[@]}"; do [ -n "${SEEN_MISS[$t]:-}" ] || bad="$bad $t"; done
+    [ -z "$bad" ] || { echo "listed in spec/unmet.md as planted faults not caught, but no such test ran:$bad"; return 1; }
+    echo "${#LISTED_MISS[@]} listed planted faults not caught, each run: ${!LISTED_MISS[*]}"
+}
+run listed_misses_ran listed_misses_ran
 # the specification: CI ends within 60 minutes. make test's own time so far (the sign-off and every
 # test; what .ci/run does before it takes seconds) must be at most 3600 s; the check fed 3601 s must
 # fail and 3599 s pass
@@ -1007,6 +1120,19 @@ run coverage_catches_binding_made_stretch expect_fail 1 "uc2.sndr: row mod.sndr 
     sed '/^| mod.sndr |/s/| binding | >= | 48 |/| stretch | >= | 48 |/' spec/spec_table.md > '$T/cov_demoted.md' && grep -q '^| mod.sndr | .* | stretch | >= | 48 |' '$T/cov_demoted.md' &&
     grep -v '^| mod.sndr | \\* | \\* |' spec/unmet.md > '$T/cov_demoted_unmet.md' &&
     tclsh flow/check_coverage.tcl -tests '$T/cov_results.txt' -spec '$T/cov_demoted.md' -unmet '$T/cov_demoted_unmet.md'"
+# a planted fault's test recorded as a miss (MISS) proves nothing and must stand in the unmet list's
+# planted faults: the first caught spec fault turned into a miss fails the coverage while the list
+# lacks it, and passes with it listed
+if [ -n "$sv_name" ]; then
+    sed "s/^PASS $sv_name\$/MISS $sv_name/" "$T/test_results.txt" > "$T/cov_miss.txt"
+    awk -v n="$sv_name" '{ print } /^\| fault test \| reason \|/ { h = 1; next } h && /^\|[-| ]+\|$/ { print "| " n " | planted by the test |"; h = 0 }' spec/unmet.md > "$T/cov_miss_listed.md"
+    run coverage_catches_unlisted_miss expect_fail 1 "test $sv_name MISS but not in the unmet list's planted faults" bash -c "
+        grep -qx 'MISS $sv_name' '$T/cov_miss.txt' || { echo 'the planted miss did not apply'; exit 3; }
+        tclsh flow/check_coverage.tcl -tests '$T/cov_miss.txt'"
+    run coverage_listed_miss_twin expect_pass "^check_coverage: .* 0 errors" bash -c "
+        grep -q '^| $sv_name | planted by the test |' '$T/cov_miss_listed.md' || { echo 'the planted listing did not apply'; exit 3; }
+        tclsh flow/check_coverage.tcl -tests '$T/cov_miss.txt' -unmet '$T/cov_miss_listed.md'"
+fi
 run coverage_complete tclsh flow/check_coverage.tcl -tests "$T/test_results.txt"
 sed -n '/^| item |/,/^check_coverage:/p' "$T/coverage_complete.log" | grep -vE '^\| [^|]+ \| [^|]+ \| [^|]+ \| [^|]+ \| PASS \|$'
 run sources_untouched_after bash -c "git status --porcelain -- cells reference spec flow tests | diff '$T/status_before.txt' - && echo 'no source changed'"
@@ -1020,6 +1146,7 @@ awk '{ printf "      %8.1f s  %s\n", $1, $2 }' "$T/cpu_per_run.txt"
 awk '{ split($2, p, "/"); g = (p[1] == "tests") ? "tests (planted runs)" : p[1]; s[g] += $1; n[g]++; t += $1 }
      END { for (g in s) printf "      %-22s %3d runs %8.0f CPU s\n", g, n[g], s[g]; printf "      %-22s %3d runs %8.0f CPU s (%.1f CPU min), wall %d s on %d cores\n", "all", NR, t, t / 60, '"$SECONDS"', '"$(nproc)"' }' "$T/cpu_per_run.txt"
 echo
+[ $miss -eq 0 ] || echo "listed misses (planted faults not caught, spec/unmet.md; not counted as failures): ${misses[*]}"
 [ $fail -eq 0 ] || echo "failed: ${failed[*]}"
 echo "$pass passed, $fail failed"
 [ $fail -eq 0 ]

@@ -11,7 +11,7 @@
 Vd d 0 pwl(0 -20m 0.4u 20m 0.8u -20m)
 .control
 setseed 1
-* the short form (spec table, Benches: short mc_n=5) takes the first mc_n of the same samples:
+* the short form (spec table, Benches: short mc_n=10) takes the first mc_n of the same samples:
 * the same seed, so its samples are the full form's first ones
 let n = 20
 if $?mc_n

@@ -24,7 +24,7 @@ Vpre d1 0 pwl(0 -100m 9n -100m 9.05n 0)
 Vx d d1 dc 0
 .control
 setseed 1
-* the short form (spec table, Benches: short mc_n=5) takes the first mc_n of the same samples:
+* the short form (spec table, Benches: short mc_n=10) takes the first mc_n of the same samples:
 * the same seed, so its samples are the full form's first ones
 let n = 20
 if $?mc_n

@@ -50,8 +50,8 @@ set bottom_right {
 }
 set top {
     {well {
-        M21  pfet_01v8 2   0.15 2 l sn   {VDD snb VDD}
-        M25  pfet_01v8 2   0.15 3 l snb  {VDD outp VDD outp}
+        M21  pfet_01v8 2   0.15 1 l sn   {VDD snb}
+        M25  pfet_01v8 2   0.15 2 l snb  {VDD outp VDD}
         M15  pfet_01v8 2   0.15 1 l outn {VDD outp}
     }}
     {sub {
@@ -60,10 +60,12 @@ set top {
     }}
     {well {
         M11  pfet_01v8 2   0.15 1 l xn   {VDD sn}
+        M9   pfet_01v8 2   0.15 1 l clk  {VDD dn}
         M7   pfet_01v8 0.5 0.15 1 l clk  {VDD xn}
         M5   pfet_01v8 2   0.15 1 l xp   {VDD xn}
         M6   pfet_01v8 2   0.15 1 r xn   {xp VDD}
         M8   pfet_01v8 0.5 0.15 1 r clk  {xp VDD}
+        M10  pfet_01v8 2   0.15 1 r clk  {dp VDD}
         M13  pfet_01v8 2   0.15 1 r xp   {sp VDD}
     }}
     {sub {
@@ -72,8 +74,8 @@ set top {
     }}
     {well {
         M16  pfet_01v8 2   0.15 1 r outp {outn VDD}
-        M26  pfet_01v8 2   0.15 3 r spb  {outn VDD outn VDD}
-        M23  pfet_01v8 2   0.15 2 r sp   {VDD spb VDD}
+        M26  pfet_01v8 2   0.15 2 r spb  {VDD outn VDD}
+        M23  pfet_01v8 2   0.15 1 r sp   {spb VDD}
     }}
 }
 # met2 channel, bottom to top, "|" = grounded shield track (the first one also takes the

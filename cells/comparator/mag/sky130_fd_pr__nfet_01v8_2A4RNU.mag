@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797459148
+timestamp 1797546215
 << checkpaint >>
 rect -1293 1564 1293 1648
 rect -1321 1560 1321 1564

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797459148
+timestamp 1797546215
 << checkpaint >>
 rect -1293 1464 1293 1548
 rect -1321 1460 1321 1464

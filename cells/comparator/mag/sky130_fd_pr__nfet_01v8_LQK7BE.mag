@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797459148
+timestamp 1797546215
 << checkpaint >>
 rect -1275 1395 1275 1417
 rect -1321 1391 1321 1395

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797459148
+timestamp 1797546215
 << checkpaint >>
 rect -1341 1586 1437 1648
 rect -1419 1564 1437 1586

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797459148
+timestamp 1797546215
 << checkpaint >>
 rect -1373 1522 1421 1560
 rect -1421 -1522 1421 1522

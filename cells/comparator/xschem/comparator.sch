@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {comparator: StrongARM latch + inverter buffers + hold latch with a push-pull overwrite} -40 -560 0 0 0.6 0.6 {}
-T {StrongARM latch (M0A/M0B..M8; the tail is split in two, one each side of the input pair): clk low = precharge xp/xn to VDD (dn/dp follow to VDD - Vt through M3/M4), clk high = evaluate/regenerate.} -40 -500 0 0 0.35 0.35 {}
+T {StrongARM latch (M0A/M0B..M10; the tail is split in two, one each side of the input pair): clk low = reset xp/xn (M7/M8) and the drain nodes dn/dp (M9/M10) to VDD, so no node of the latch carries the last input into the next decision; clk high = evaluate/regenerate.} -40 -500 0 0 0.35 0.35 {}
 T {MD1/MD2 are dummies of the input pair (all terminals on VSS), for layout matching only.} -40 -470 0 0 0.35 0.35 {}
 T {Inverters M11..M14 isolate the StrongARM nodes xp/xn from the state-dependent input load of the hold latch;} -40 -440 0 0 0.35 0.35 {}
 T {without them the latch state loads xp/xn unequally and the comparator gets memory/hysteresis.} -40 -410 0 0 0.35 0.35 {}
@@ -343,6 +343,50 @@ N 880 -160 850 -160 {lab=clk}
 C {lab_pin.sym} 850 -160 0 0 {name=l54 sig_type=std_logic lab=clk}
 N 920 -160 950 -160 {lab=VDD}
 C {lab_pin.sym} 950 -160 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 100 280 0 0 {name=M9
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 120 250 120 220 {lab=VDD}
+C {lab_pin.sym} 120 220 3 1 {name=l_m9_s sig_type=std_logic lab=VDD}
+N 120 310 120 340 {lab=dn}
+C {lab_pin.sym} 120 340 1 1 {name=l_m9_d sig_type=std_logic lab=dn}
+N 80 280 50 280 {lab=clk}
+C {lab_pin.sym} 50 280 0 0 {name=l_m9_g sig_type=std_logic lab=clk}
+N 120 280 150 280 {lab=VDD}
+C {lab_pin.sym} 150 280 0 1 {name=l_m9_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 280 0 0 {name=M10
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 920 250 920 220 {lab=VDD}
+C {lab_pin.sym} 920 220 3 1 {name=l_m10_s sig_type=std_logic lab=VDD}
+N 920 310 920 340 {lab=dp}
+C {lab_pin.sym} 920 340 1 1 {name=l_m10_d sig_type=std_logic lab=dp}
+N 880 280 850 280 {lab=clk}
+C {lab_pin.sym} 850 280 0 0 {name=l_m10_g sig_type=std_logic lab=clk}
+N 920 280 950 280 {lab=VDD}
+C {lab_pin.sym} 950 280 0 1 {name=l_m10_b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=M11
 W=2
 L=0.15
@@ -564,9 +608,9 @@ C {lab_pin.sym} 1950 1080 0 0 {name=l102 sig_type=std_logic lab=sp}
 N 2020 1080 2050 1080 {lab=VSS}
 C {lab_pin.sym} 2050 1080 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M21
-W=4
+W=2
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -608,9 +652,9 @@ C {lab_pin.sym} 2350 0 0 0 {name=l_M22_g sig_type=std_logic lab=sn}
 N 2420 0 2450 0 {lab=VSS}
 C {lab_pin.sym} 2450 0 0 1 {name=l_M22_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=M23
-W=4
+W=2
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -652,9 +696,9 @@ C {lab_pin.sym} 2650 0 0 0 {name=l_M24_g sig_type=std_logic lab=sp}
 N 2720 0 2750 0 {lab=VSS}
 C {lab_pin.sym} 2750 0 0 1 {name=l_M24_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M25
-W=6
+W=4
 L=0.15
-nf=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -674,9 +718,9 @@ C {lab_pin.sym} 2350 400 0 0 {name=l_M25_g sig_type=std_logic lab=snb}
 N 2420 400 2450 400 {lab=VDD}
 C {lab_pin.sym} 2450 400 0 1 {name=l_M25_b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 400 0 0 {name=M26
-W=6
+W=4
 L=0.15
-nf=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

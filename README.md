@@ -40,7 +40,7 @@ unknown kit stops every step with a message starting `nokit`.
 Two tiers (spec table, Conditions `tier`; Benches `short`). CI runs the corners of tier `ci`:
 every signoff corner (tt, ss and ff on the schematic and the R+C view, each with its own RC
 extraction, and the behavioural corner), each bench in its short form (the offset's Monte Carlo
-on the first 5 of its 20 samples, the same seed; the reference's delay sweep on the two delays its
+on the first 10 of its 20 samples, the same seed; the reference's delay sweep on the two delays its
 row takes). `make` runs everything: the stretch PVT and RC-reference corners, the full forms, and
 the short forms beside them, and writes `spec/signoff.md` (committed): the printed spec table,
 every figure of every run with the digest of its deck, the short forms against the full forms, the
@@ -68,7 +68,7 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 |---|---|
 | `spec/spec_table.md` | the one spec table: every block of the specification (where it lives, or `-` while not built); every limit with its reason and the specification's figure (`specified`: a limit equals it or is tighter, never eased), every row of the specification among them; the conditions of every corner (device section, RC extraction corner, temperature, VDD, role; `behav` for the behavioural reference) and bench (clock, load); the cross-check of every reported figure with its tolerance |
 | `spec/coverage.md` | one line per item of the specification (block, row, use case and its acceptance, hand-over view, fault, CI duty, milestone, phase-2 item): its section, where it is built (or `-`) and what proves it (`row:` a spec row's verdict, `test:` a test of `make test`) |
-| `spec/unmet.md` | the unmet list: binding figures not yet met (each with its reason, and `out of reach` with an analysis, three attempts and the best figure where that is shown) and every item of the specification not built; CI prints it; it only shrinks |
+| `spec/unmet.md` | the unmet list: binding figures not yet met (each with its reason, and `out of reach` with an analysis, three attempts and the best figure where that is shown), the planted faults no gate catches (each with its reason; their tests print as listed misses) and every item of the specification not built; CI prints it; it only shrinks |
 | `spec/hand_analysis.md` | the first milestone's hand analysis: signal and reference levels, capacitors, the integrator op-amp, the comparator (its delay regime and input timing in the modulator), clock generator, bootstrapped switch, bias cell, every block's current and area budget, the corners, the budget sweeps of the reference, the reference's delay rows off their ties, and the verdict (confirmed or tightened) on every row the specification gives; `flow/check_hand_analysis.tcl` holds it and the spec table to each other, and `flow/budget_tables.tcl` prints its sweep tables from the full-form runs (`check` against them after `make`, `report` against the committed report in `make test`) |
 | `reference/` | the behavioural KD1S of use case 1 (model files `kd1s_*.spice`, `bench/` with the reference benches and their cross-checks, `faults.md`, `datasheet.md`): ideal parts live only here |
 | `flow/sndr.inc`, `flow/sndr_movsum.inc` | the one SNDR procedure every modulator bench includes (path bits -> sinc^2 resampled at fs -> 1024-point spectrum -> SNR, SNDR, dBFS; no figure from a short or broken record) and its independent second computation (the K fs stream, a moving K-sum, a K x 1024-point spectrum) |
@@ -100,7 +100,7 @@ never for an edit of the spec table's prose (`runs/<cell>/stamps/`).
 
 | block | status | datasheet |
 |---|---|---|
-| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; two-row floorplan mirror-symmetric about the latch core. Its benches apply the modulator's input timing of the hand analysis (spec/hand_analysis.md, Sec. 4.4: the last step, 0.9 V from the opposite side, 0.625 ns before the edge; the path's own charge, 0.9 V against the decision, 0.625 ns after it). Under it the delay row (tightened by the hand analysis to 0.625 ns) and the lost-decision row miss at tt, ss and ff on both views and stand in the unmet list: the drain nodes are not reset, so every 1 mV decision after the step is decided by the comparator's memory of the old input (its threshold 19-34 mV towards it), and on the schematic a large input after the clock falls also overturns held decisions (30 of 30 lost on sch, 24 of 30 on rcx). Passing: supply current 42.2 / 46.9 / 40.7 uA on rcx at tt / ss / ff (6 % margin at ss), kickback 3.1-5.1 mV (limit 10), threshold shift on the integrator stand-in 0-0.025 mV (limit 0.5), offset 8.5 / 13.3 mV (sch / rcx, limit 20); one stretch line misses (supply current at ss, 125 C, 1.89 V: 52.8 uA); every figure cross-checked | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
+| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; two-row floorplan mirror-symmetric about the latch core, 36.2 x 19.8 um. Its benches apply the modulator's input timing of the hand analysis (spec/hand_analysis.md, Sec. 4.4: the last step, 0.9 V from the opposite side, 0.625 ns before the edge; the path's own charge, 0.9 V against the decision, 0.625 ns after it). Every node of the latch, the drain nodes dn/dp among them, is reset to VDD while the clock is low, so the last step leaves at most 0.70 mV of memory and no decision is lost at tt, ss and ff on either view. Delay 0.322 / 0.398 / 0.266 ns on sch at tt / ss / ff (limit 0.625), but 0.684 / 1.033 / 0.521 ns on rcx: it misses at tt and ss rcx; supply current 24.5 uA on sch, 48.0 / 53.1 / 46.2 uA on rcx at tt / ss / ff (limit 50: misses at ss rcx, the dn/dp reset's full swing); those three lines stand in the unmet list. Passing: kickback 2.0-2.8 mV (limit 10), threshold shift on the integrator stand-in 0-0.025 mV (limit 0.5), offset 9.8 / 14.0 mV (sch / rcx, limit 20); every figure cross-checked. One planted fault (the hold latch's NMOS overwrite devices alone cut) is not caught and stands in the unmet list | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
 | `reference` | behavioural KD1S of use case 1, K = 4, 8, 16, comparator delay and phase assignment as parameters, and the non-ideal parameters of the hand analysis's budget sweeps (finite op-amp: gain, settling, slew; the DAC gated by the decision; comparator offsets, hysteresis and input memory; capacitor mismatch, clock skew, kT/C noise, reference ripple); the SNDR procedure and its independent second computation. At -1 dBFS, means of the bins 17, 19, 23: K=8 SNR 57.15 dB (window 56.5-60.5, 0.65 dB margin), K=8 minus K=4 8.64 dB (7-11); with the hand analysis's op-amp and off the timing ties, SNR falls 18.96 dB from tcomp Ts/2K to 4.9 ns (limit 12) and early loses to nominal by 0.80 dB SNDR at 0.95 Ts/K (limit +3: unmet); K=16 66.9 dB (stretch 65.6); the eleven budget sweeps each within 1 dB at their budget and every budget at once 55.44 dB (limit 50); every figure cross-checked by the second computation | [reference/datasheet.md](reference/datasheet.md) |
 
 Every row of the specification is in the spec table, and every item of it (78: the design's
@@ -117,9 +117,11 @@ settling, slew, swing, CMFB, noise, PSRR, offset, current and area; the clock ge
 gap, skew, edges, order, start-up, current and area; the switch's Ron, oxide stress, current and
 area; the path network's capacitor matching, current and area; the bias cell's accuracy, vcm,
 start-up, PSRR, current and area) print as UNMET and stand in `spec/unmet.md` with the reason "block not built", their stretch rows
-print as `not built`, and nothing runs for them; every item not built stands in the list's second
-table. CI prints the list; `make release` refuses while it holds anything but figures shown out of
-reach. The list only shrinks: a listed line or item that passes fails CI.
+print as `not built`, and nothing runs for them; every item not built stands in the list's last
+table, and every planted fault that no gate catches in the table before it (planted faults not
+caught; its test stays in `make test` and prints `MISS`, not counted as a failure). CI prints the list; `make
+release` refuses while it holds anything but figures shown out of reach. The list only shrinks: a
+listed line, item or fault that passes fails CI.
 
 ## Conventions
 
@@ -141,6 +143,13 @@ reach. The list only shrinks: a listed line or item that passes fails CI.
   (`.lib` section, `.temp`, `.param vsup`) from it, benches take VDD from `vsup` and report
   the conditions they ran at (`COND` lines), and `flow/check_conditions.tcl` holds those, the
   temperature ngspice announces and the netlist each run used against the table.
+- A planted fault proves its gate only beside its twin: every `spec` fault (a bench run on a
+  planted netlist, whose row must fail) runs with the same bench, corner and view on the design's
+  own netlist, whose line must pass; where the design itself misses the row, the fault is not
+  caught, whatever its own line reads (`spec_fault_verdict` in `tests/run_tests.sh`, itself tested
+  with the two swapped, a twin missing, garbled, or one step past the row's limit). The case
+  filed beside the specification that runs every such twin by its own procedure
+  (`../shared/cases/c-fault-twin/run.sh`) runs in `make test` too.
 - Every reported figure has a second bench that measures it another way (`<bench>_xc`); the
   checker fails a line when the two disagree by more than the tolerance in the spec table
   (a fraction of the first figure, plus an absolute floor in the row's unit, `0.1 + 0.1 mV`,

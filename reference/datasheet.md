@@ -259,6 +259,7 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 Unmet list, binding figures not met (spec/unmet.md):
 - ref.early_gain behav behav: early less nominal SNDR -0.80 dB at Tcomp 0.95 Ts/K = 1.1875 ns (early 46.56 dB, nominal 47.36 dB, means of bins 17 19 23; limit 3 dB), on the model with the op-amp of the hand analysis (tau = T1/10 = 125 ps, a0 1e5, the DAC gated by the decision): one slice of excess loop delay costs the early assignment more than the nominal assignment loses at 0.95 T1, although there its op-amp has only 62.5 ps (0.5 tau) to settle each decision's charge before the next comparator samples; nominal wins on SNDR at every point of the regime Ts/2K < Tcomp <= Ts/K the full form sweeps (0.55 to 0.95 T1: by 9.56 down to 0.80 dB; no crossover), so use case 3's early-phase gain does not show on this model with this op-amp -- now: behav/behav UNMET
 Unmet list, items of the specification not built (42, spec/unmet.md; spec/coverage.md says where each is to be built):
+Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test as a listed miss):
 
 Bench notes (INFO lines of the runs):
 

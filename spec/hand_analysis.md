@@ -355,15 +355,18 @@ modulator, Sec. II notes that delta-sigma loops tolerate "simple, low-gain and h
 comparators". Sweeps `hys` and `mem` (Sec. 10.5, 10.6) give the hysteresis and the memory at which
 the SNDR falls by 1 dB; budgets h = 5 mV and m = 0.03.
 
-What the transistor comparator does under the timing of Sec. 4.4 (its datasheet and the unmet
-list): its drain nodes are not reset, so after the 0.9 V last step 0.625 ns before the edge its
-threshold sits 20-34 mV towards the old input (m = 0.02-0.04), and a held decision can be
-overturned by a large input step after the clock falls. The first is a memory the loop tolerates
-(the sweep's figure at m = 0.03); the second loses whole decisions. The comparator's rows stay as
-written (**confirmed**): comp.lost (no decision lost: a lost decision feeds back a full-scale
-error, unbounded memory) and comp.tres (1 mV of overdrive resolved after the opposite decision)
-ask for a comparator that forgets its input, which today's does not; both stand in the unmet
-list with their figures.
+What the transistor comparator did under the timing of Sec. 4.4 while its drain nodes dn/dp were
+not reset (the sign-off of commit 28b30ad): after the 0.9 V last step 0.625 ns before the edge its
+threshold sat 20-34 mV towards the old input (m = 0.02-0.04), every 1 mV decision followed that
+old input, and on the schematic a large input step after the clock fell overturned held
+decisions. The first is a memory the loop tolerates (the sweep's figure at m = 0.03); the second
+loses whole decisions. The comparator's rows stay as written (**confirmed**): comp.lost (no
+decision lost: a lost decision feeds back a full-scale error, unbounded memory) and comp.tres (1
+mV of overdrive resolved after the opposite decision) ask for a comparator that forgets its
+input. With dn/dp reset to VDD while the clock is low (M9/M10, W 2 um), the memory is at most
+0.70 mV (m < 0.001) at tt, ss and ff on the schematic and the R+C view and no decision is lost
+there (full sign-off, spec/signoff.md); comp.tres passes on the schematic and misses on the R+C
+view at tt and ss, where it stands in the unmet list with its figures.
 
 ### 4.6 Current
 
@@ -441,7 +444,7 @@ list with their figures.
 | block | current row | current (mA) | how | area row | area (mm2) | how |
 |---|---|---|---|---|---|---|
 | integrator op-amp with CMFB | opamp.idd | 1.3 | the pair's 1.1 mA (Sec. 3.4), the CMFB and the cascodes' bias 0.2 | opamp.area | 0.02 | input pair 2 x (about 100 um x 0.15 um) common-centroid with dummies, cascodes, loads, guard ring |
-| 8 comparators | 8 x comp.idd | 0.4 | 8 x 50 uA | - | 0.008 | 8 x 746 um2 (the comparator's layout, 37.7 x 19.8 um) plus spacing; no row: the comparator's layout is built and measured |
+| 8 comparators | 8 x comp.idd | 0.4 | 8 x 50 uA | - | 0.008 | 8 x 715 um2 (the comparator's layout, 36.2 x 19.8 um) plus spacing; no row: the comparator's layout is built and measured |
 | clock generator | clkgen.idd | 0.65 | Sec. 5 | clkgen.area | 0.015 | 8 phase cells, the master's divider, shielded lines |
 | path network (capacitors, switches, DAC) | pathnet.idd | 0.2 | recharging 16 x 53 fF from the rails at 100 MHz (16 x 9.5 uA = 0.15) and the DAC's gate logic | pathnet.area | 0.02 | 24 units of 5.15 x 5.15 um in a dummy ring (about 0.005), 8 paths' switches and DAC logic |
 | bootstrapped switches | bsw.idd | 0.15 | Sec. 6 | bsw.area | 0.01 | 16 x about 600 um2 |
@@ -610,8 +613,9 @@ Budget h 5 mV: loss -0.06 dB (ref.bud_hys: limit <= 1 dB, margin 1.06 dB). Stres
 
 The comparator acts on (1 - m) v(vint) + m v(vint one slice earlier): the part m of the input
 before the last step that a comparator without reset keeps. Budget m = 0.03: the transistor
-comparator under the modulator's timing moves its threshold by 20-34 mV for the 0.9 V last step
-(its datasheet), m = 0.02-0.04.
+comparator under the modulator's timing moved its threshold by 20-34 mV for the 0.9 V last step
+before its drain nodes were reset (m = 0.02-0.04, the sign-off of commit 28b30ad); with the reset,
+at most 0.70 mV (m < 0.001, Sec. 4.5).
 
 <!-- budget:mem begin -->
 

@@ -4,79 +4,79 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 
 ## Verdict
 
-- spec table, tier full: 361 lines, 106 pass, 0 fail, 209 unmet
+- spec table, tier full: 361 lines, 127 pass, 0 fail, 200 unmet
 - conditions: 132 runs, 0 mismatches
 
 ## Spec table (tier full: every corner, each bench in its full form)
 
 | row | corner | view | value | limit | margin | status |
 |---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | tt | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | ss | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | ss | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | ff | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | ff | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | ss_125C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ss_125C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ff_n40C_1v89 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ff_n40C_1v89 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ss_n40C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | tt | sch | 0.3217 ns | <= 0.625 ns (specified 1.25) | +0.3033 ns (48.5 %) | PASS |
+| comp.tres | tt | rcx | 0.6837 ns | <= 0.625 ns (specified 1.25) | -0.05872 ns (-9.4 %) | UNMET |
+| comp.tres | ss | sch | 0.3977 ns | <= 0.625 ns (specified 1.25) | +0.2273 ns (36.4 %) | PASS |
+| comp.tres | ss | rcx | 1.033 ns | <= 0.625 ns (specified 1.25) | -0.4085 ns (-65.4 %) | UNMET |
+| comp.tres | ff | sch | 0.2662 ns | <= 0.625 ns (specified 1.25) | +0.3588 ns (57.4 %) | PASS |
+| comp.tres | ff | rcx | 0.521 ns | <= 0.625 ns (specified 1.25) | +0.104 ns (16.6 %) | PASS |
+| comp.tres | ss_125C_1v71 | sch | missing | <= 0.625 ns (specified 1.25) |  | missing (stretch) |
+| comp.tres | ss_125C_1v71 | rcx | 0.963 ns | <= 0.625 ns (specified 1.25) | -0.338 ns (-54.1 %) | MISS (stretch) |
+| comp.tres | ff_n40C_1v89 | sch | 0.2599 ns | <= 0.625 ns (specified 1.25) | +0.3651 ns (58.4 %) | PASS |
+| comp.tres | ff_n40C_1v89 | rcx | 0.5166 ns | <= 0.625 ns (specified 1.25) | +0.1084 ns (17.3 %) | PASS |
+| comp.tres | ss_n40C_1v71 | sch | 0.4948 ns | <= 0.625 ns (specified 1.25) | +0.1302 ns (20.8 %) | PASS |
 | comp.tres | ss_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | fs_n40C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | fs_n40C_1v71 | sch | 0.4563 ns | <= 0.625 ns (specified 1.25) | +0.1687 ns (27.0 %) | PASS |
 | comp.tres | fs_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ss_rcnom | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (rcref) |
-| comp.tres | ff_rcnom | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (rcref) |
-| comp.tres | sf | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | sf | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | fs | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | fs | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.lost | tt | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
-| comp.lost | tt | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
-| comp.lost | ss | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
-| comp.lost | ss | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
-| comp.lost | ff | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
-| comp.lost | ff | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
-| comp.lost | ss_125C_1v71 | sch | 26 decisions | <= 0 decisions | -26 decisions | MISS (stretch) |
-| comp.lost | ss_125C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
-| comp.lost | ff_n40C_1v89 | sch | 30 decisions | <= 0 decisions | -30 decisions | MISS (stretch) |
-| comp.lost | ff_n40C_1v89 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
-| comp.lost | ss_n40C_1v71 | sch | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
-| comp.lost | ss_n40C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
-| comp.lost | fs_n40C_1v71 | sch | 30 decisions | <= 0 decisions | -30 decisions | MISS (stretch) |
-| comp.lost | fs_n40C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
-| comp.idd | tt | sch | 22.32 uA | <= 50 uA | +27.68 uA (55.4 %) | PASS |
-| comp.idd | tt | rcx | 42.21 uA | <= 50 uA | +7.79 uA (15.6 %) | PASS |
-| comp.idd | ss | sch | 22.43 uA | <= 50 uA | +27.57 uA (55.1 %) | PASS |
-| comp.idd | ss | rcx | 46.85 uA | <= 50 uA | +3.149 uA (6.3 %) | PASS |
-| comp.idd | ff | sch | 22.24 uA | <= 50 uA | +27.76 uA (55.5 %) | PASS |
-| comp.idd | ff | rcx | 40.72 uA | <= 50 uA | +9.284 uA (18.6 %) | PASS |
-| comp.idd | ss_125C_1v71 | sch | 23.08 uA | <= 50 uA | +26.92 uA (53.8 %) | PASS |
-| comp.idd | ss_125C_1v71 | rcx | 47.33 uA | <= 50 uA | +2.673 uA (5.3 %) | PASS |
-| comp.idd | ff_n40C_1v89 | sch | 22.08 uA | <= 50 uA | +27.92 uA (55.8 %) | PASS |
-| comp.idd | ff_n40C_1v89 | rcx | 40.88 uA | <= 50 uA | +9.116 uA (18.2 %) | PASS |
-| comp.idd | ss_125C_1v89 | sch | 25.43 uA | <= 50 uA | +24.57 uA (49.1 %) | PASS |
-| comp.idd | ss_125C_1v89 | rcx | 52.78 uA | <= 50 uA | -2.777 uA (-5.6 %) | MISS (stretch) |
-| comp.idd | ss_rcnom | rcx | 41.95 uA | <= 50 uA | +8.053 uA (16.1 %) | PASS |
-| comp.idd | ff_rcnom | rcx | 42.57 uA | <= 50 uA | +7.428 uA (14.9 %) | PASS |
-| comp.idd | sf | sch | 21.43 uA | <= 50 uA | +28.57 uA (57.1 %) | PASS |
-| comp.idd | sf | rcx | 41.53 uA | <= 50 uA | +8.466 uA (16.9 %) | PASS |
-| comp.idd | fs | sch | 23.11 uA | <= 50 uA | +26.89 uA (53.8 %) | PASS |
-| comp.idd | fs | rcx | 42.69 uA | <= 50 uA | +7.313 uA (14.6 %) | PASS |
-| comp.kick | tt | sch | 4.578 mV | <= 10 mV | +5.422 mV (54.2 %) | PASS |
-| comp.kick | tt | rcx | 3.76 mV | <= 10 mV | +6.24 mV (62.4 %) | PASS |
-| comp.kick | ss | sch | 4.047 mV | <= 10 mV | +5.953 mV (59.5 %) | PASS |
-| comp.kick | ss | rcx | 3.117 mV | <= 10 mV | +6.883 mV (68.8 %) | PASS |
-| comp.kick | ff | sch | 5.078 mV | <= 10 mV | +4.922 mV (49.2 %) | PASS |
-| comp.kick | ff | rcx | 4.31 mV | <= 10 mV | +5.69 mV (56.9 %) | PASS |
-| comp.kickvth | tt | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.kickvth | tt | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.tres | ss_rcnom | rcx | 0.8514 ns | <= 0.625 ns (specified 1.25) | -0.2264 ns (-36.2 %) | MISS (rcref) |
+| comp.tres | ff_rcnom | rcx | 0.5669 ns | <= 0.625 ns (specified 1.25) | +0.05814 ns (9.3 %) | PASS |
+| comp.tres | sf | sch | 0.2975 ns | <= 0.625 ns (specified 1.25) | +0.3275 ns (52.4 %) | PASS |
+| comp.tres | sf | rcx | 0.6314 ns | <= 0.625 ns (specified 1.25) | -0.006377 ns (-1.0 %) | MISS (stretch) |
+| comp.tres | fs | sch | 0.3698 ns | <= 0.625 ns (specified 1.25) | +0.2552 ns (40.8 %) | PASS |
+| comp.tres | fs | rcx | 0.8052 ns | <= 0.625 ns (specified 1.25) | -0.1802 ns (-28.8 %) | MISS (stretch) |
+| comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | tt | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_125C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_125C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff_n40C_1v89 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff_n40C_1v89 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_n40C_1v71 | rcx | 4 decisions | <= 0 decisions | -4 decisions | MISS (stretch) |
+| comp.lost | fs_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | fs_n40C_1v71 | rcx | 8 decisions | <= 0 decisions | -8 decisions | MISS (stretch) |
+| comp.idd | tt | sch | 24.51 uA | <= 50 uA | +25.49 uA (51.0 %) | PASS |
+| comp.idd | tt | rcx | 48.04 uA | <= 50 uA | +1.959 uA (3.9 %) | PASS |
+| comp.idd | ss | sch | 24.75 uA | <= 50 uA | +25.25 uA (50.5 %) | PASS |
+| comp.idd | ss | rcx | 53.07 uA | <= 50 uA | -3.068 uA (-6.1 %) | UNMET |
+| comp.idd | ff | sch | 24.33 uA | <= 50 uA | +25.67 uA (51.3 %) | PASS |
+| comp.idd | ff | rcx | 46.22 uA | <= 50 uA | +3.781 uA (7.6 %) | PASS |
+| comp.idd | ss_125C_1v71 | sch | 25.42 uA | <= 50 uA | +24.58 uA (49.2 %) | PASS |
+| comp.idd | ss_125C_1v71 | rcx | 53.59 uA | <= 50 uA | -3.587 uA (-7.2 %) | MISS (stretch) |
+| comp.idd | ff_n40C_1v89 | sch | 24.13 uA | <= 50 uA | +25.87 uA (51.7 %) | PASS |
+| comp.idd | ff_n40C_1v89 | rcx | 46.39 uA | <= 50 uA | +3.609 uA (7.2 %) | PASS |
+| comp.idd | ss_125C_1v89 | sch | 27.74 uA | <= 50 uA | +22.26 uA (44.5 %) | PASS |
+| comp.idd | ss_125C_1v89 | rcx | 59.4 uA | <= 50 uA | -9.398 uA (-18.8 %) | MISS (stretch) |
+| comp.idd | ss_rcnom | rcx | 47.75 uA | <= 50 uA | +2.255 uA (4.5 %) | PASS |
+| comp.idd | ff_rcnom | rcx | 48.42 uA | <= 50 uA | +1.575 uA (3.2 %) | PASS |
+| comp.idd | sf | sch | 23.19 uA | <= 50 uA | +26.81 uA (53.6 %) | PASS |
+| comp.idd | sf | rcx | 46.86 uA | <= 50 uA | +3.137 uA (6.3 %) | PASS |
+| comp.idd | fs | sch | 25.68 uA | <= 50 uA | +24.32 uA (48.6 %) | PASS |
+| comp.idd | fs | rcx | 48.95 uA | <= 50 uA | +1.054 uA (2.1 %) | PASS |
+| comp.kick | tt | sch | 2.788 mV | <= 10 mV | +7.212 mV (72.1 %) | PASS |
+| comp.kick | tt | rcx | 2.169 mV | <= 10 mV | +7.831 mV (78.3 %) | PASS |
+| comp.kick | ss | sch | 2.713 mV | <= 10 mV | +7.287 mV (72.9 %) | PASS |
+| comp.kick | ss | rcx | 2.251 mV | <= 10 mV | +7.749 mV (77.5 %) | PASS |
+| comp.kick | ff | sch | 2.832 mV | <= 10 mV | +7.168 mV (71.7 %) | PASS |
+| comp.kick | ff | rcx | 2.037 mV | <= 10 mV | +7.963 mV (79.6 %) | PASS |
+| comp.kickvth | tt | sch | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | tt | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
 | comp.kickvth | ss | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.kickvth | ss | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | ss | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.kickvth | ff | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.kickvth | ff | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.offset | tt | sch | 8.526 mV | <= 20 mV | +11.47 mV (57.4 %) | PASS |
-| comp.offset | tt | rcx | 13.27 mV | <= 20 mV | +6.726 mV (33.6 %) | PASS |
+| comp.kickvth | ff | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.offset | tt | sch | 9.806 mV | <= 20 mV | +10.19 mV (51.0 %) | PASS |
+| comp.offset | tt | rcx | 14.04 mV | <= 20 mV | +5.955 mV (29.8 %) | PASS |
 | ref.snr_k8 | behav | behav | 57.15 dB | >= 56.5 dB | +0.6473 dB (1.1 %) | PASS |
 | ref.snr_k8_max | behav | behav | 57.15 dB | <= 60.5 dB | +3.353 dB (5.5 %) | PASS |
 | ref.k8_minus_k4 | behav | behav | 8.635 dB | >= 7 dB | +1.635 dB (23.4 %) | PASS |
@@ -330,27 +330,27 @@ RC-corner shift on the R+C view (corner extraction against nominal, same devices
 
 | row | corner | rc | value | value with nominal RC | shift |
 |---|---|---|---|---|---|
-| comp.tres | ss | hrhc | 10 ns | 10 ns | +0 ns (+0.0 %) |
-| comp.idd | ss | hrhc | 46.85 uA | 41.95 uA | +4.904 uA (+11.7 %) |
-| comp.tres | ff | lrlc | 10 ns | 10 ns | +0 ns (+0.0 %) |
-| comp.idd | ff | lrlc | 40.72 uA | 42.57 uA | -1.856 uA (-4.4 %) |
+| comp.tres | ss | hrhc | 1.033 ns | 0.8514 ns | +0.1821 ns (+21.4 %) |
+| comp.idd | ss | hrhc | 53.07 uA | 47.75 uA | +5.323 uA (+11.1 %) |
+| comp.tres | ff | lrlc | 0.521 ns | 0.5669 ns | -0.04587 ns (-8.1 %) |
+| comp.idd | ff | lrlc | 46.22 uA | 48.42 uA | -2.205 uA (-4.6 %) |
 
 Cross-checks (second bench against the row's bench):
 
 | row | corner | view | first | second | difference | tol | status |
 |---|---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 10 ns | 10 ns | +0 ns (0.0 %) | 10 % | PASS |
-| comp.tres | tt | rcx | 10 ns | 10 ns | +0 ns (0.0 %) | 10 % | PASS |
-| comp.lost | tt | sch | 30 decisions | 30 decisions | +0 decisions (0.0 %) | 25 % | PASS |
-| comp.lost | tt | rcx | 24 decisions | 24 decisions | +0 decisions (0.0 %) | 25 % | PASS |
-| comp.idd | tt | sch | 22.32 uA | 22.35 uA | +0.027 uA (0.1 %) | 2 % | PASS |
-| comp.idd | tt | rcx | 42.21 uA | 42.18 uA | -0.0314 uA (0.1 %) | 2 % | PASS |
-| comp.kick | tt | sch | 4.578 mV | 4.578 mV | +1e-05 mV (0.0 %) | 10 % | PASS |
-| comp.kick | tt | rcx | 3.76 mV | 3.763 mV | +0.00262 mV (0.1 %) | 10 % | PASS |
-| comp.kickvth | tt | sch | 0 mV | 0 mV | +0 mV | 10 % + 0.1 mV | PASS |
-| comp.kickvth | tt | rcx | 0 mV | 0.01465 mV | +0.0146 mV | 10 % + 0.1 mV | PASS |
-| comp.offset | tt | sch | 8.526 mV | 8.525 mV | -0.00122 mV (0.0 %) | 10 % | PASS |
-| comp.offset | tt | rcx | 13.27 mV | 13.08 mV | -0.199 mV (1.5 %) | 10 % | PASS |
+| comp.tres | tt | sch | 0.3217 ns | 0.3315 ns | +0.00981 ns (3.0 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 0.6837 ns | 0.7036 ns | +0.0198 ns (2.9 %) | 10 % | PASS |
+| comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
+| comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
+| comp.idd | tt | sch | 24.51 uA | 24.56 uA | +0.046 uA (0.2 %) | 2 % | PASS |
+| comp.idd | tt | rcx | 48.04 uA | 47.99 uA | -0.0508 uA (0.1 %) | 2 % | PASS |
+| comp.kick | tt | sch | 2.788 mV | 2.791 mV | +0.00261 mV (0.1 %) | 10 % | PASS |
+| comp.kick | tt | rcx | 2.169 mV | 2.169 mV | +0.00024 mV (0.0 %) | 10 % | PASS |
+| comp.kickvth | tt | sch | 0.025 mV | 0 mV | -0.025 mV (100.0 %) | 10 % + 0.1 mV | PASS |
+| comp.kickvth | tt | rcx | 0.025 mV | 0.0293 mV | +0.0043 mV (17.2 %) | 10 % + 0.1 mV | PASS |
+| comp.offset | tt | sch | 9.806 mV | 9.813 mV | +0.00701 mV (0.1 %) | 10 % | PASS |
+| comp.offset | tt | rcx | 14.04 mV | 14.26 mV | +0.215 mV (1.5 %) | 10 % | PASS |
 | ref.snr_k8 | behav | behav | 57.15 dB | 57.39 dB | +0.243 dB (0.4 %) | 0 % + 1 dB | PASS |
 | ref.snr_k8_max | behav | behav | 57.15 dB | 57.39 dB | +0.243 dB (0.4 %) | 0 % + 1 dB | PASS |
 | ref.k8_minus_k4 | behav | behav | 8.635 dB | 8.851 dB | +0.216 dB (2.5 %) | 0 % + 1 dB | PASS |
@@ -385,12 +385,12 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 
 | row | kind | lines | worst line | margin | verdict |
 |---|---|---|---|---|---|
-| comp.tres | binding | 0/20 pass (6 gating) | tt/sch | -9.375 ns | UNMET |
-| comp.lost | binding | 0/14 pass (6 gating) | tt/sch | -30 decisions | UNMET |
-| comp.idd | binding | 17/18 pass (6 gating) | ss/rcx | +3.149 uA | PASS |
-| comp.kick | binding | 6/6 pass (6 gating) | ff/sch | +4.922 mV | PASS |
-| comp.kickvth | binding | 6/6 pass (6 gating) | ss/rcx | +0.475 mV | PASS |
-| comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +6.726 mV | PASS |
+| comp.tres | binding | 11/20 pass (6 gating) | ss/rcx | -0.4085 ns | UNMET |
+| comp.lost | binding | 12/14 pass (6 gating) | tt/sch | +0 decisions | PASS |
+| comp.idd | binding | 15/18 pass (6 gating) | ss/rcx | -3.068 uA | UNMET |
+| comp.kick | binding | 6/6 pass (6 gating) | ff/sch | +7.168 mV | PASS |
+| comp.kickvth | binding | 6/6 pass (6 gating) | tt/sch | +0.475 mV | PASS |
+| comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +5.955 mV | PASS |
 | ref.snr_k8 | binding | 1/1 pass (1 gating) | behav/behav | +0.6473 dB | PASS |
 | ref.snr_k8_max | binding | 1/1 pass (1 gating) | behav/behav | +3.353 dB | PASS |
 | ref.k8_minus_k4 | binding | 1/1 pass (1 gating) | behav/behav | +1.635 dB | PASS |
@@ -465,18 +465,9 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 | bias.area | binding | 0/1 pass (1 gating) | - | - | UNMET |
 
 Unmet list, binding figures not met (spec/unmet.md):
-- comp.tres tt sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic a right decision would not be held either: the own charge, still against it while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) -- now: tt/sch UNMET
-- comp.tres tt rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 21.5-27.3 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: tt/rcx UNMET
-- comp.tres ss sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.9-27.9 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) -- now: ss/sch UNMET
-- comp.tres ss rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 19.0-25.5 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; and on a quiet input it resolved in 0.896 ns (the sign-off before this timing), beyond the hand analysis's 0.625 ns as well -- now: ss/rcx UNMET
-- comp.tres ff sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 26.1-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) -- now: ff/sch UNMET
-- comp.tres ff rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ff/rcx UNMET
-- comp.lost tt sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) -- now: tt/sch UNMET
-- comp.lost tt rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 21.6-27.4 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: tt/rcx UNMET
-- comp.lost ss sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.0-27.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) -- now: ss/sch UNMET
-- comp.lost ss rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 19.0-25.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ss/rcx UNMET
-- comp.lost ff sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 26.2-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) -- now: ff/sch UNMET
-- comp.lost ff rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ff/rcx UNMET
+- comp.tres tt rcx: 0.684 ns on the R+C netlist (nominal extraction) against 0.322 ns on the schematic (full sign-off, this netlist): the extracted capacitance (225 fF over the 14 signal nets) more than doubles the time to resolve 1 mV; whether part of it is the extraction's own count (each net's coupling capacitance also charged to the supplies) is not measured yet -- now: tt/rcx UNMET
+- comp.tres ss rcx: 1.033 ns on the R+C netlist (hrhc extraction, 282 fF over the 14 signal nets) against 0.398 ns on the schematic (full sign-off, this netlist), as at tt rcx -- now: ss/rcx UNMET
+- comp.idd ss rcx: 53.07 uA on the R+C netlist (hrhc extraction) against 24.75 uA on the schematic (full sign-off, this netlist): the drain-node reset (M9/M10, which clears the memory that lost every 1 mV decision with the modulator's input timing) charges dn and dp to VDD each cycle, and the extracted capacitance (282 fF) carries the rest; 46.85 uA before the reset (the sign-off of commit 28b30ad) -- now: ss/rcx UNMET
 - mod.sndr * *: block not built: the transistor-level modulator needs its op-amp, clock generator, path network, input switch and bias cell -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
 - mod.idd * *: block not built: the transistor-level modulator -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
 - mod.ripple * *: block not built: the transistor-level modulator (and the bias cell that sets its references) -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
@@ -560,15 +551,17 @@ Unmet list, items of the specification not built (42, spec/unmet.md; spec/covera
 - design.fd_1v8: not built: the fully differential 1.8 V signal path with its one shared integrator op-amp (the comparator is differential at 1.8 V; the op-amp and the path network are not built)
 - ci.miss_fails: not built: nothing records a release yet; once one is cut, a listed binding line must stop passing CI (today a miss not in the unmet list fails CI, a listed one reads UNMET)
 - ci.lvs_no_black_box: not built: no check or planted fault shows that LVS black-boxes none of the project's own cells (the comparator's only subcells are the kit generator's devices)
+Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test as a listed miss):
+- comparator_fault16_spec: the hold latch's overwrite devices M19/M20 cut from W 4 to 1 um: the push-pull pair M25/M26 still writes every decision, so comp.lost reads 0 of 30 at tt on the schematic as the design does; the copy with M25/M26 cut as well (fault 18 of the comparator's faults.md) is caught
 
 | cell | gate | status | detail |
 |---|---|---|---|
 | comparator | drc_klayout | PASS | 0 errors |
 | comparator | drc_magic | PASS | 0 errors |
 | comparator | lvs | PASS | Circuits match uniquely, no property errors |
-| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 234 R (55311 ohm), 346 C (277.5 fF), all 14 signal nets loaded |
-| comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 234 R (30344 ohm), 346 C (203.7 fF), all 14 signal nets loaded |
-| comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 234 R (41541 ohm), 346 C (222.4 fF), all 14 signal nets loaded |
+| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (281.7 fF), all 14 signal nets loaded |
+| comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (206.1 fF), all 14 signal nets loaded |
+| comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (225.1 fF), all 14 signal nets loaded |
 
 ## Figures
 
@@ -576,192 +569,192 @@ Every figure of every run of the full sign-off, as the bench printed it; `form` 
 
 | block | bench | row | corner | view | form | tier | value | deck | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 6.24264 | 47b18d61c70f8611dd1b0521a4abc99f | 42.2 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 11.3331 | 7d073e90da0fbe84e78edef5f5054d2e | 18.7 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 6.2915 | 73217635a3b98419be514511076aecd0 | 54.0 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 11.8825 | 94edc9bc36a2331be1ad5e0b3edc21ec | 17.4 |
-| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 40.716 | b8eae47813f0426c260e3d2c56577529 | 52.0 |
-| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 22.2383 | 62827ccb4f441cd69b6515c338903c48 | 23.3 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 40.8842 | ef864bf0e6e78c21174e8cdb7708ac29 | 55.6 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 22.0769 | 0a4f5d7e09d18324e148658d6b00e40c | 18.4 |
-| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 42.5717 | f3761414957fcaba6ea70dee6d078e02 | 57.0 |
-| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 42.6873 | 48d0d0fd781a1d82e398796f6dd720d2 | 48.1 |
-| comparator | tb_comparator_idd | comp.idd | fs | sch | full | full | 23.1101 | 1cbe568222bb0d428bb16e67a3f3ecc0 | 22.0 |
-| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 41.5344 | ffde330caa093ef8a1e8d1b5eedd9495 | 53.0 |
-| comparator | tb_comparator_idd | comp.idd | sf | sch | full | full | 21.426 | ba7b266df80c7d2416f8255c582e666f | 20.4 |
-| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 46.8508 | 170983ab21c32b3db174fc0f46775d09 | 57.8 |
-| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 22.4315 | d2677b01d5399cea9cc3433581478037 | 23.3 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 47.3273 | f304a38c7efe3f09c278f1e60f82763f | 50.1 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 23.082 | 65d867b3a8e083473501d37cf16f406c | 23.0 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 52.7774 | 8fb565dd15f9c6ea649a23f643c29fa6 | 54.1 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 25.4313 | 9ac1b6bb18af4c1ba6a2f574a25e6881 | 22.1 |
-| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 41.9473 | 4f2704821f558c5bd751a9f4cedf5012 | 53.2 |
-| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 42.2102 | 529cd4cb0f7be1b77da5dd798dea05b2 | 54.1 |
-| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 22.3183 | 61197f3d3a802e3b5e5c464ebe0d983b | 23.9 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 42.1788 | 248dc821f1e81b3e14f8e575c7a2dc50 | 21.1 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 22.3453 | 0ac88cacc2d549c6bfff7416d111a868 | 11.1 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0 | 0279a6508e1ac747987d478e685539b1 | 63.9 |
-| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 4.30987 | 0279a6508e1ac747987d478e685539b1 | 63.9 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | 923a88fb8896ff54053edb0d91ef4af2 | 23.0 |
-| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 5.07841 | 923a88fb8896ff54053edb0d91ef4af2 | 23.0 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0.025 | b9f90448a3158dbda59c0cb54e152454 | 70.3 |
-| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 3.11719 | b9f90448a3158dbda59c0cb54e152454 | 70.3 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 5ae61d3d6c9c011b64b984179b331df1 | 24.2 |
-| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 4.04687 | 5ae61d3d6c9c011b64b984179b331df1 | 24.2 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0 | a5cb73a057d0204a6f71e2c195308bb9 | 68.5 |
-| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 3.76037 | a5cb73a057d0204a6f71e2c195308bb9 | 68.5 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0 | 41f669ea437dd9560ca0f7a1475167b8 | 21.8 |
-| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 4.57817 | 41f669ea437dd9560ca0f7a1475167b8 | 21.8 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 3.76299 | 5ddf594c32bc120726c2c793d48f49b1 | 58.3 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0146484 | 5ddf594c32bc120726c2c793d48f49b1 | 58.3 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 4.57818 | 14f8ea15398551b5bccb6eabd4406201 | 20.2 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | 14f8ea15398551b5bccb6eabd4406201 | 20.2 |
-| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 24 | ae06f7ac41429f1f0c3a0d9e1dbefd44 | 85.8 |
-| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 30 | bbe80aa58bde09ec7e68f423965cd4ff | 30.6 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 24 | bfdf3d76fe57f02d79a6887b2419076f | 94.5 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 30 | 865c591b21566271158984f7c0d0053b | 30.6 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 24 | 991f64a55cadcabec0303b088b86aa1a | 84.3 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 30 | 261b003d441f042066d8c49405f8f407 | 27.8 |
-| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 24 | a1e1fa33b36bc27e5640669eff3fdecb | 80.2 |
-| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 30 | 9ee71d646a2d15006c807921c123218b | 27.2 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 24 | a7eb4b99aef1ab7aa309b81161e6a0bd | 80.7 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 26 | dad341b8153d1ec0a7f2b7e89c75767b | 25.8 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 24 | 35274cc8aa97966fb788fe6d6084549c | 78.6 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 24 | a655fe81e05d0ce3271e44cc39c22ba2 | 26.7 |
-| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 24 | d2783b3cd6200f46ea7c15f5e76384ec | 76.8 |
-| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 30 | af6269ae36efe5529d5f4e13323d4258 | 33.1 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 24 | 710e5e223952c7c42a84559f6af040bf | 46.3 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 30 | 98530eeb3c298dd7e8eebcbc0d845edc | 24.9 |
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 13.2743 | f119faf6e8e61e0af4101d8d39ab38b8 | 143.3 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 8.52644 | c5406eb81036e1480e3dc451d8135dfa | 67.5 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 13.0752 | d2578b0b59785e8f3b62ffebfb7e1134 | 192.4 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 8.52522 | 33ed4c0f27e129b485bd851ef2c2c44a | 67.1 |
-| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 10 | 16a81a9df3f296b4f83f0e22ceb6ecbe | 108.4 |
-| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 10 | b68aaaffafe9fffafff62b665445b59d | 33.8 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 10 | 75b76e28201deefa84066f1ab388a32b | 120.1 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 10 | 2aae976b9f21238f6501111c9e26eee3 | 34.0 |
-| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 10 | 9e8cd17ff9a58f7788247693f662b790 | 100.1 |
-| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 10 | a29d09d1e7087d0914b2fe75eaa2ad76 | 95.7 |
-| comparator | tb_comparator_tres | comp.tres | fs | sch | full | full | 10 | 41b5f62b6e2d9ba6d47affc9d6bcf793 | 42.1 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 10 | a1100a34fbdaa83f53eed73ad9580d45 | 103.6 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 10 | a8ec6d060147bba61889370c0a6b3dfa | 39.1 |
-| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 10 | 7d38977695ba0c3b2fe7ed933337de0a | 94.7 |
-| comparator | tb_comparator_tres | comp.tres | sf | sch | full | full | 10 | ac7f95de95e441d284cfd69b791f64df | 34.3 |
-| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 10 | 6c34cace2cba0f35a03d079844c46c27 | 104.2 |
-| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 10 | 1fbba049160bcb60d61bec888d86fc78 | 30.5 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 10 | 3e7f2f99b1dd0a8696bdd717f3985808 | 90.8 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | sch | full | full | 10 | c3078aa1fd970002803fb3cab87479a9 | 31.2 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 10 | 0fe59e451b149de06253985bf5ee9055 | 101.8 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 10 | 2c29a7588676acea015a1b56616a3539 | 31.8 |
-| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 10 | 0638c0d0bdc3000d07c93134fc9b34c9 | 96.6 |
-| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 10 | 90f90e1f3dae04ccd4706405804a0893 | 100.7 |
-| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 10 | 08f9845c65c1402c98bdfbe5ddb6364d | 32.0 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 10 | 9d52876e3da0209c7488ac28017232bd | 61.0 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 10 | 547021b6f5791906074b3f7199543634 | 22.8 |
-| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | e2dcde029b9b608617d270ff0c4c93f6 | 79.4 |
-| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | 9c2346e1797c8a9c7f7d3d5dc8cf74ed | 1.1 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | fbebc315487b96b0efd9bf4bdac67a54 | 41.2 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | fbebc315487b96b0efd9bf4bdac67a54 | 41.2 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | short | ci | -0.688695 | fa294db7ffd0790ae912d44129b9a192 | 1.1 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | short | ci | 6.23134 | fa294db7ffd0790ae912d44129b9a192 | 1.1 |
-| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 421a6ce8aa728ba7f57c5f9c1f1615fe | 78.9 |
-| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 421a6ce8aa728ba7f57c5f9c1f1615fe | 78.9 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | 1ebbf0a051347ae3625c6902bc7349a6 | 1.5 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | 1ebbf0a051347ae3625c6902bc7349a6 | 1.5 |
-| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | 0a7fb0beccbfceceb1585e70790b26e8 | 92.3 |
-| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | 0a7fb0beccbfceceb1585e70790b26e8 | 92.3 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 57654ce412ce44be83fd80fed2900067 | 1.3 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 57654ce412ce44be83fd80fed2900067 | 1.3 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | d07dd1370f176e58e353600587747632 | 86.3 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | d07dd1370f176e58e353600587747632 | 86.3 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | 259f75b505b20fad9f48c935d2a4941b | 1.6 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | 259f75b505b20fad9f48c935d2a4941b | 1.6 |
-| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | d4995d53f20e2e8166fcf1027d351d7a | 115.9 |
-| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | d4995d53f20e2e8166fcf1027d351d7a | 115.9 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | b29b8d434135b466cce4b3fc26818bc2 | 1.8 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | b29b8d434135b466cce4b3fc26818bc2 | 1.8 |
-| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | 109fdf622ba127fe632890ec874783f0 | 87.4 |
-| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | 109fdf622ba127fe632890ec874783f0 | 87.4 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | 7ef520fab393e0935d41789c09ef637b | 1.5 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | 7ef520fab393e0935d41789c09ef637b | 1.5 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 7582312220d3b0a4e3d27ed151327c3c | 88.1 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 7582312220d3b0a4e3d27ed151327c3c | 88.1 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 37204c6e6132c54534779aef8465e226 | 1.4 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 37204c6e6132c54534779aef8465e226 | 1.4 |
-| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 8dd97840a16825b495d19bc9d25c3641 | 71.8 |
-| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 8dd97840a16825b495d19bc9d25c3641 | 71.8 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 3b0c6d378069c5527c3ead6dfc374358 | 1.5 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 3b0c6d378069c5527c3ead6dfc374358 | 1.5 |
-| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | db701a1ac95b4df7c6f36074d4ad04cd | 214.3 |
-| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | db701a1ac95b4df7c6f36074d4ad04cd | 214.3 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | e9d114327d3548841e76a22405be481e | 3.9 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | e9d114327d3548841e76a22405be481e | 3.9 |
-| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 1d8ff728bfd9c853365ba6ba4f931deb | 67.5 |
-| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 1d8ff728bfd9c853365ba6ba4f931deb | 67.5 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 17.0724 | 3946b8a8ee67cdc2a1a7f31ec9c5f553 | 50.9 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 9.23327 | 0e96a1bc66793ae1a3bc8664fbf465d7 | 26.3 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 17.4435 | 30ff1b441c73eec8898b3058d11a606d | 63.5 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 8.97268 | e72cf92c8fef41b60e84f9b9abd84393 | 35.9 |
+| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 46.2194 | 5985ce5048fe6a846006f0e868d53264 | 44.4 |
+| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 24.3293 | 143c221485858fc1cc45611436f79ef3 | 20.5 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 46.3914 | 2affbe03ea8edd0ae1199a9c886bd24d | 38.6 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 24.1268 | 763a57d5ab2c66922dfdf8ffec81722e | 19.7 |
+| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 48.4245 | f47c4c5c2fa90e1840cc09118e7405ff | 35.6 |
+| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 48.9464 | eabe9031d81d23c467693f176c25514c | 37.4 |
+| comparator | tb_comparator_idd | comp.idd | fs | sch | full | full | 25.6784 | 0af48917432fe977116b560fab4c3f71 | 18.5 |
+| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 46.863 | e00dccf8c5590ba2a6eb2fa190e9e3c7 | 38.6 |
+| comparator | tb_comparator_idd | comp.idd | sf | sch | full | full | 23.1933 | c69b9a2bc07f5d1654cdc53758648270 | 18.4 |
+| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 53.0683 | e4616e3cca07370841c90564c394c504 | 34.3 |
+| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 24.7545 | 66c2d2fd77b9d04d94f23db18b0ca5b0 | 20.7 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 53.5866 | a74a6b5d9523ebf7af01b67cb0855124 | 37.2 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 25.4168 | 7a126f5c5c01f5df03d60c93124060a2 | 19.4 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 59.3976 | 85b8c50a0865022183385de6d4b3bc91 | 37.8 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 27.7412 | bcf8c322734b54158e6bfd77303074b7 | 17.5 |
+| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 47.7452 | 0f00c65b28a5b37c580b0e2932b129eb | 38.4 |
+| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 48.0413 | ee79873531491e5b1e0b07e00b9b6b85 | 39.5 |
+| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 24.5116 | 320a0beea2304b93da115a8c822d0cb0 | 19.6 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 47.9905 | df7d5ed153264712c6fe3031a3a39463 | 16.8 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 24.5576 | 32cf9afb1c3e3c951dd754c4baa2f2e7 | 10.1 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0.025 | 697e8162e735c3f833f172fdde7d6dfe | 36.5 |
+| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 2.03706 | 697e8162e735c3f833f172fdde7d6dfe | 36.5 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | c32f0f6a753464dec65c9ac7cc83f0b8 | 19.3 |
+| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 2.83209 | c32f0f6a753464dec65c9ac7cc83f0b8 | 19.3 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0 | 66bd7100d1e57dc8f7e88bfbd676a6f0 | 37.0 |
+| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 2.25102 | 66bd7100d1e57dc8f7e88bfbd676a6f0 | 37.0 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 6f54212c06526d460e58e4a28d3baa2b | 21.8 |
+| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 2.71296 | 6f54212c06526d460e58e4a28d3baa2b | 21.8 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0.025 | 259f24573f3761dbae459931d63a614e | 37.4 |
+| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 2.16859 | 259f24573f3761dbae459931d63a614e | 37.4 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0.025 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 19.7 |
+| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 2.78845 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 19.7 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 2.16883 | ff248c4a8b3529e9fd9aab6d7095c0e8 | 36.5 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0292969 | ff248c4a8b3529e9fd9aab6d7095c0e8 | 36.5 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 2.79106 | f7e09f7b225aed7c216f8dd4a6273feb | 17.8 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | f7e09f7b225aed7c216f8dd4a6273feb | 17.8 |
+| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 3ad57d4c4196fb2b6cd87c4e3474f7b1 | 54.5 |
+| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 104df296c846155b25fdcf1402c51542 | 25.6 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 936eeacd2aedcf4c5507fe086c0c1829 | 60.8 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | 3834cc2d85afeff9e985105503995d8d | 26.9 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 8 | 00fa98681448845179dcad49a07aa202 | 50.3 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 873dd203f93c9cb5665b43e11b882812 | 29.1 |
+| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | ee0a57a90969ae9a3bac291ca3af9624 | 48.8 |
+| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | 93bc674cec1dff6abde6779d40ca1a8d | 26.1 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | 830af7d59992bc3fc6cbcbed039cb774 | 49.5 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 8eafaba65ef74e6ab90e1b8e935e4166 | 27.2 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 4 | 9458ad258dcbea0cee3a4ee0286e6392 | 49.6 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | 37a3881e541e65b525997d956bb28d9c | 24.1 |
+| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | e35560f7faf19b930f5341720f9db915 | 50.2 |
+| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | 085649b929f46f451905d0fe317e75a4 | 23.1 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | a1357139309c060733faa0b753d607b3 | 41.3 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 3a08d81ec06720dc04284756051e06ca | 17.7 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 14.045 | 64c260cb66429ab99c543542c38c5b85 | 101.2 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 9.80637 | be1c22844c91c788fb407d61a40e6722 | 46.9 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 14.2596 | 59c07991abb09c7f6a3809f001951bad | 122.7 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 9.81338 | 509c508375b9ef7bce7f21c16b576d96 | 54.8 |
+| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.52099 | f7004469dce52bd337f7c1d7d342354e | 62.0 |
+| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.266242 | 4706d74325ad77f66c2da164ab8d3565 | 31.1 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.51663 | d4a6857cc32af9135e4a3d9feead896b | 70.1 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.259902 | ee0cbd76ddaf83d28d92518ec57d0bf0 | 27.8 |
+| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.56686 | ce9f8fd2ac673d4c87fa4d1ee1a462b8 | 62.5 |
+| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 0.805193 | 769c1da228d3f16105f7afcb69e2937b | 60.9 |
+| comparator | tb_comparator_tres | comp.tres | fs | sch | full | full | 0.369841 | 200c2405ce0a420dcd613ba7d9390bec | 26.7 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 10 | e3caab6fc13570d6357d9a09403d9e2c | 59.2 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.456292 | af8acbb8d10190a72b50a23c4d9da58f | 26.9 |
+| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 0.631377 | b50acdb79fc1b088b7b6b2aa00d2cdcf | 61.2 |
+| comparator | tb_comparator_tres | comp.tres | sf | sch | full | full | 0.297508 | a65dcdddbb232eba826c8f8654c6c6ed | 27.8 |
+| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 1.03347 | 9d08b474c8b4df4de04621a6e63e7234 | 61.5 |
+| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.397743 | bfd09238478708a32e25e01328634fb5 | 30.8 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.963049 | 445c60754de6fd2ce927e730431ea1f5 | 60.7 |
+| comparator | tb_comparator_tres | - | ss_125C_1v71 | sch | full | full | no figure | 24fc8e590b984cb01ffafec3088d85de | 29.4 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 10 | cd859f5b2edaec3f03a074a421dd18e5 | 59.1 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.494832 | cbadbbce78c650422bc5b4df6c43f85c | 29.7 |
+| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.851382 | 3dd3845965bd5eb8c826770aef483f10 | 63.5 |
+| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.683724 | 8334195e8e4cc01c60d912271b868b8a | 60.5 |
+| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.321684 | c237573c3d80bbbd9fdf70ab05b19aff | 30.7 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.70357 | 2ae78ae8bfa74816c0440643ca32dc69 | 40.9 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.33149 | bc4c58b4fc21e96d965b63cb9f509d51 | 21.2 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | e2dcde029b9b608617d270ff0c4c93f6 | 60.6 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | 9c2346e1797c8a9c7f7d3d5dc8cf74ed | 0.7 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | fbebc315487b96b0efd9bf4bdac67a54 | 31.9 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | fbebc315487b96b0efd9bf4bdac67a54 | 31.9 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | short | ci | -0.688695 | fa294db7ffd0790ae912d44129b9a192 | 0.6 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | short | ci | 6.23134 | fa294db7ffd0790ae912d44129b9a192 | 0.6 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 421a6ce8aa728ba7f57c5f9c1f1615fe | 51.8 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 421a6ce8aa728ba7f57c5f9c1f1615fe | 51.8 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | 1ebbf0a051347ae3625c6902bc7349a6 | 0.8 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | 1ebbf0a051347ae3625c6902bc7349a6 | 0.8 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | 0a7fb0beccbfceceb1585e70790b26e8 | 68.7 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | 0a7fb0beccbfceceb1585e70790b26e8 | 68.7 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 57654ce412ce44be83fd80fed2900067 | 0.8 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 57654ce412ce44be83fd80fed2900067 | 0.8 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | d07dd1370f176e58e353600587747632 | 63.3 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | d07dd1370f176e58e353600587747632 | 63.3 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | 259f75b505b20fad9f48c935d2a4941b | 0.8 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | 259f75b505b20fad9f48c935d2a4941b | 0.8 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | d4995d53f20e2e8166fcf1027d351d7a | 101.7 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | d4995d53f20e2e8166fcf1027d351d7a | 101.7 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | b29b8d434135b466cce4b3fc26818bc2 | 1.4 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | b29b8d434135b466cce4b3fc26818bc2 | 1.4 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | 109fdf622ba127fe632890ec874783f0 | 66.4 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | 109fdf622ba127fe632890ec874783f0 | 66.4 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | 7ef520fab393e0935d41789c09ef637b | 1.2 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | 7ef520fab393e0935d41789c09ef637b | 1.2 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 7582312220d3b0a4e3d27ed151327c3c | 65.9 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 7582312220d3b0a4e3d27ed151327c3c | 65.9 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 37204c6e6132c54534779aef8465e226 | 1.1 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 37204c6e6132c54534779aef8465e226 | 1.1 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 8dd97840a16825b495d19bc9d25c3641 | 60.0 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 8dd97840a16825b495d19bc9d25c3641 | 60.0 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 3b0c6d378069c5527c3ead6dfc374358 | 1.0 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 3b0c6d378069c5527c3ead6dfc374358 | 1.0 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | db701a1ac95b4df7c6f36074d4ad04cd | 184.0 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | db701a1ac95b4df7c6f36074d4ad04cd | 184.0 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | e9d114327d3548841e76a22405be481e | 3.7 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | e9d114327d3548841e76a22405be481e | 3.7 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 1d8ff728bfd9c853365ba6ba4f931deb | 51.3 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 1d8ff728bfd9c853365ba6ba4f931deb | 51.3 |
 | reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | short | ci | -0.090646 | f9b39ded95b4d307c1d560d624ad349a | 1.3 |
 | reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | short | ci | 9.71837 | f9b39ded95b4d307c1d560d624ad349a | 1.3 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 9a4ced4746031632324dfe728caa5069 | 126.3 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | 8a4be0942eebcf2ef4e8fe463e510901 | 2.9 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | 38eaafa1221bb2b5a96202535a13fff8 | 157.7 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 0455da108d6c83222b2f7028d1a7fdf7 | 2.8 |
-| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | 8840c6236ea621718f6a6cace3cc729f | 398.8 |
-| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 4725fb248793be0020daaa5a8b28b1d2 | 5.4 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 7f8c3c9382538e0d5eaf10118fb3eec8 | 233.2 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 7f8c3c9382538e0d5eaf10118fb3eec8 | 233.2 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | 82dbf0942fe52d837fddaec3de6c5974 | 6.2 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | 82dbf0942fe52d837fddaec3de6c5974 | 6.2 |
-| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | 5c84ecbeba9f5ed8055a8784edca3165 | 578.9 |
-| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | 5c84ecbeba9f5ed8055a8784edca3165 | 578.9 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 11f72f4cdc98028f673888c9aeec051e | 10.8 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 11f72f4cdc98028f673888c9aeec051e | 10.8 |
-| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | e01a078e2a060c9feb5fb23a8e027127 | 644.4 |
-| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | e01a078e2a060c9feb5fb23a8e027127 | 644.4 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | fb54a4a90338fce9f18e8df1148567bf | 11.0 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | fb54a4a90338fce9f18e8df1148567bf | 11.0 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 46af814572b4c8891ddced0df42e7a38 | 659.6 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 46af814572b4c8891ddced0df42e7a38 | 659.6 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | e993209e28b8b2acceed977232464a3a | 9.7 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | e993209e28b8b2acceed977232464a3a | 9.7 |
-| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 3f365b407808ae41d8fb75d05f65c04c | 1018.5 |
-| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 3f365b407808ae41d8fb75d05f65c04c | 1018.5 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | 3fdfcd794d4517253a05e7a0c7b11a70 | 12.1 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | 3fdfcd794d4517253a05e7a0c7b11a70 | 12.1 |
-| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 93aaa041f14e5a28478b2809a8e4ed3c | 684.0 |
-| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 93aaa041f14e5a28478b2809a8e4ed3c | 684.0 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | b65969612ea9f1a0f5b22bd0c5798d0d | 11.1 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | b65969612ea9f1a0f5b22bd0c5798d0d | 11.1 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | ecdebd3ebc732c70d656f4ba6268ff96 | 323.3 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | ecdebd3ebc732c70d656f4ba6268ff96 | 323.3 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 43dc9835066297c1798998a1442f6c4c | 5.3 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 43dc9835066297c1798998a1442f6c4c | 5.3 |
-| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | 57d715096fde3ff9e8568ff58e39dca0 | 537.1 |
-| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | 57d715096fde3ff9e8568ff58e39dca0 | 537.1 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 0688ffdc5930675e610aafbbfc4d0ef0 | 8.1 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 0688ffdc5930675e610aafbbfc4d0ef0 | 8.1 |
-| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | 5bf016324e90592068f01bf0f641dc3c | 584.7 |
-| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | 5bf016324e90592068f01bf0f641dc3c | 584.7 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | 9bfe9f7832ae97d7be3bd4b8fe45e726 | 9.1 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | 9bfe9f7832ae97d7be3bd4b8fe45e726 | 9.1 |
-| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | a061f2aba91abc192dc36d2a1b08cf69 | 572.7 |
-| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | a061f2aba91abc192dc36d2a1b08cf69 | 572.7 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | dc1627b0ef444cb64e327b5e0e2b2132 | 9.8 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | dc1627b0ef444cb64e327b5e0e2b2132 | 9.8 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | 0e6f03730e2004d4966f4f9c4929a85a | 625.7 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 765a77a073878eadb6812d3a7a023dc7 | 9.0 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | 9d0cc824059f0533c0392b2e521c90e7 | 768.4 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | a36015eff8e255efdc308d9202a26683 | 12.8 |
-| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 43b09717a846647e9408f2fdc31593d1 | 59.9 |
-| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 1a4c03208a84ccb091e81308d095b71d | 1.1 |
-| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 59.2 |
-| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 59.2 |
-| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 59.2 |
-| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 59.2 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 9a4ced4746031632324dfe728caa5069 | 110.2 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | 8a4be0942eebcf2ef4e8fe463e510901 | 2.4 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | 38eaafa1221bb2b5a96202535a13fff8 | 119.5 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 0455da108d6c83222b2f7028d1a7fdf7 | 2.2 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | 8840c6236ea621718f6a6cace3cc729f | 363.0 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 4725fb248793be0020daaa5a8b28b1d2 | 3.7 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 7f8c3c9382538e0d5eaf10118fb3eec8 | 221.0 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 7f8c3c9382538e0d5eaf10118fb3eec8 | 221.0 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | 82dbf0942fe52d837fddaec3de6c5974 | 5.3 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | 82dbf0942fe52d837fddaec3de6c5974 | 5.3 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | 5c84ecbeba9f5ed8055a8784edca3165 | 411.3 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | 5c84ecbeba9f5ed8055a8784edca3165 | 411.3 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 11f72f4cdc98028f673888c9aeec051e | 6.9 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 11f72f4cdc98028f673888c9aeec051e | 6.9 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | e01a078e2a060c9feb5fb23a8e027127 | 503.8 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | e01a078e2a060c9feb5fb23a8e027127 | 503.8 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | fb54a4a90338fce9f18e8df1148567bf | 8.0 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | fb54a4a90338fce9f18e8df1148567bf | 8.0 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 46af814572b4c8891ddced0df42e7a38 | 516.5 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 46af814572b4c8891ddced0df42e7a38 | 516.5 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | e993209e28b8b2acceed977232464a3a | 6.7 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | e993209e28b8b2acceed977232464a3a | 6.7 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 3f365b407808ae41d8fb75d05f65c04c | 851.1 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 3f365b407808ae41d8fb75d05f65c04c | 851.1 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | 3fdfcd794d4517253a05e7a0c7b11a70 | 8.5 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | 3fdfcd794d4517253a05e7a0c7b11a70 | 8.5 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 93aaa041f14e5a28478b2809a8e4ed3c | 530.6 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 93aaa041f14e5a28478b2809a8e4ed3c | 530.6 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | b65969612ea9f1a0f5b22bd0c5798d0d | 7.6 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | b65969612ea9f1a0f5b22bd0c5798d0d | 7.6 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | ecdebd3ebc732c70d656f4ba6268ff96 | 283.0 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | ecdebd3ebc732c70d656f4ba6268ff96 | 283.0 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 43dc9835066297c1798998a1442f6c4c | 3.5 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 43dc9835066297c1798998a1442f6c4c | 3.5 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | 57d715096fde3ff9e8568ff58e39dca0 | 440.1 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | 57d715096fde3ff9e8568ff58e39dca0 | 440.1 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 0688ffdc5930675e610aafbbfc4d0ef0 | 7.3 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 0688ffdc5930675e610aafbbfc4d0ef0 | 7.3 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | 5bf016324e90592068f01bf0f641dc3c | 446.9 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | 5bf016324e90592068f01bf0f641dc3c | 446.9 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | 9bfe9f7832ae97d7be3bd4b8fe45e726 | 7.8 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | 9bfe9f7832ae97d7be3bd4b8fe45e726 | 7.8 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | a061f2aba91abc192dc36d2a1b08cf69 | 451.5 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | a061f2aba91abc192dc36d2a1b08cf69 | 451.5 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | dc1627b0ef444cb64e327b5e0e2b2132 | 9.6 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | dc1627b0ef444cb64e327b5e0e2b2132 | 9.6 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | 0e6f03730e2004d4966f4f9c4929a85a | 473.2 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 765a77a073878eadb6812d3a7a023dc7 | 7.6 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | 9d0cc824059f0533c0392b2e521c90e7 | 537.5 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | a36015eff8e255efdc308d9202a26683 | 11.1 |
+| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 43b09717a846647e9408f2fdc31593d1 | 36.5 |
+| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 1a4c03208a84ccb091e81308d095b71d | 0.6 |
+| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 37.8 |
+| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 37.8 |
+| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 37.8 |
+| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 37.8 |
 | reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
 | reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
 | reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
 | reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
-| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | c8b4ee7edd9efb95e410c43b50ef0b86 | 26.2 |
-| reference | tb_ref_vint_xc | ref.vint_swing | behav | behav | full | ci | 0.84381 | 5454e099fa3fcfc6d14066f73ddb2919 | 0.5 |
+| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | c8b4ee7edd9efb95e410c43b50ef0b86 | 17.6 |
+| reference | tb_ref_vint_xc | ref.vint_swing | behav | behav | full | ci | 0.84381 | 5454e099fa3fcfc6d14066f73ddb2919 | 0.4 |
 
 ## Short forms against full forms
 
@@ -769,10 +762,10 @@ The figure CI gates (the short form) beside the full form's, same row, corner an
 
 | bench | row | corner | view | short | full | short - full |
 |---|---|---|---|---|---|---|
-| tb_comparator_offset | comp.offset | tt | rcx | 6.24264 | 13.2743 | -7.032 (-53.0 %) |
-| tb_comparator_offset | comp.offset | tt | sch | 11.3331 | 8.52644 | +2.807 (+32.9 %) |
-| tb_comparator_offset_xc | comp.offset | tt | rcx | 6.2915 | 13.0752 | -6.784 (-51.9 %) |
-| tb_comparator_offset_xc | comp.offset | tt | sch | 11.8825 | 8.52522 | +3.357 (+39.4 %) |
+| tb_comparator_offset | comp.offset | tt | rcx | 17.0724 | 14.045 | +3.027 (+21.6 %) |
+| tb_comparator_offset | comp.offset | tt | sch | 9.23327 | 9.80637 | -0.5731 (-5.8 %) |
+| tb_comparator_offset_xc | comp.offset | tt | rcx | 17.4435 | 14.2596 | +3.184 (+22.3 %) |
+| tb_comparator_offset_xc | comp.offset | tt | sch | 8.97268 | 9.81338 | -0.8407 (-8.6 %) |
 | tb_ref_budget_all | ref.bud_all | behav | behav | 55.6914 | 55.4363 | +0.2551 (+0.5 %) |
 | tb_ref_budget_all_xc | ref.bud_all | behav | behav | 55.7045 | 55.734 | -0.0295 (-0.1 %) |
 | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | -0.941131 | -1.13043 | +0.1893 (+16.7 %) |
@@ -826,17 +819,17 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 
 | block | tier | runs | CPU s | CPU min |
 |---|---|---|---|---|
-| comparator | ci | 36 | 1647 | 27.5 |
-| comparator | full only | 38 | 2412 | 40.2 |
-| reference | ci | 32 | 1479 | 24.6 |
-| reference | full only | 26 | 7750 | 129.2 |
+| comparator | ci | 36 | 1235 | 20.6 |
+| comparator | full only | 38 | 1666 | 27.8 |
+| reference | ci | 32 | 1147 | 19.1 |
+| reference | full only | 26 | 6123 | 102.1 |
 
-All runs: 13288 CPU s (221.5 CPU min).
-The full sign-off's runs (gates, extraction and 0 bench runs to do) took 5 s of wall time on 8 cores (runs/signoff_time_full.txt).
+All runs: 10171 CPU s (169.5 CPU min).
+The full sign-off's runs (gates, extraction and 8 bench runs to do) took 123 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `8717751c5c5142650b8c2babc68774a5`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `4b36780bf0c489a4f9a31aa66a1b3ee0`.
 
 | input | md5 | note |
 |---|---|---|
@@ -851,24 +844,24 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | cells/comparator/bench/tb_comparator_kick_xc.spice | 868515a123486e334065b0df86d92e6a |  |
 | cells/comparator/bench/tb_comparator_lost.spice | 56d2697a1b769d93e40c6443cc596a0e |  |
 | cells/comparator/bench/tb_comparator_lost_xc.spice | 5585d6fea0902945e4cd64d89b878913 |  |
-| cells/comparator/bench/tb_comparator_offset.spice | 099d2287dba09b25907fbc28ce316046 |  |
-| cells/comparator/bench/tb_comparator_offset_xc.spice | fd500a60e72480d303e3e1c638dee84e |  |
+| cells/comparator/bench/tb_comparator_offset.spice | 8eb824944c4e1b767f71f445a5438fbc |  |
+| cells/comparator/bench/tb_comparator_offset_xc.spice | 477bb9de595d83c129fb07977f52c5c6 |  |
 | cells/comparator/bench/tb_comparator_tres.spice | 700ae6fd3a41d7eb941f532130fbd47c |  |
 | cells/comparator/bench/tb_comparator_tres_xc.spice | d44f85cd805573afb569d9eafb60e079 |  |
-| cells/comparator/layout/comparator.tcl | 7cdffdc8f55ab746383597da01746ed2 |  |
-| cells/comparator/xschem/comparator.sch | dbb1236b4ced69c33c5ba9ae0c5696f9 |  |
+| cells/comparator/layout/comparator.tcl | 8cf878b0463f2963c8c9676b3e5e2333 |  |
+| cells/comparator/xschem/comparator.sch | 73355cdf42dc6aeed7228e80a831c53f |  |
 | cells/comparator/xschem/comparator.sym | 035f6720dcae30468c0c7f6070d24166 |  |
 | flow/budget_tables.tcl | 432816d86b23619239debb6d37f7aca2 |  |
 | flow/cell.mk | e668d2070c4783517d6c911e9d566a97 |  |
 | flow/check_conditions.tcl | 773f2ef1237aa9d01161b6e7393cca48 |  |
-| flow/check_coverage.tcl | 3a3186426ce6ecefab689018a114cb85 |  |
+| flow/check_coverage.tcl | 01fff345b01a90fc4176077def7e7cd5 |  |
 | flow/check_hand_analysis.tcl | 3e4cad945a35560f031656e94ccd2966 |  |
-| flow/check_spec.tcl | f587386189cac77bfcea68a89f45c018 |  |
+| flow/check_spec.tcl | ca6b639718865d097ca0093222450fda |  |
 | flow/datasheet.tcl | 4054e00bf77632f85d724c20d7c4af20 |  |
 | flow/drc.sh | e5ebd5b09b9ef2131bfb637fffa5b653 |  |
 | flow/kit.sh | 458241cf661403e935ff0521cf8a8709 |  |
 | flow/layout_lib.tcl | 4eb38797d6f899ad2121aa6b7fc34ba5 |  |
-| flow/lvs.sh | 4559caee31bf0df06752d7b43816d513 |  |
+| flow/lvs.sh | 992598820472c186763912f251b2e880 |  |
 | flow/lvs_fingers.tcl | 0724842b6e6eec16d2f687a84e2dc548 |  |
 | flow/lvs_setup.tcl | 56148a7daf4527328869d4f4992dddb4 |  |
 | flow/magic.sh | ae39c2d5d8e593e6281f056f7e3df7d3 |  |
@@ -877,7 +870,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/mutate_layout.sh | 14bb5499fa9a51fea24a692efbacd8e9 |  |
 | flow/netlist.sh | ee9a70b3e0530bc7b034a71bb32dd407 |  |
 | flow/rcx_gate.tcl | 4df38c8c2568d0cc10ead6bd76a6b5d9 |  |
-| flow/release.tcl | ae266ab5837643516d97dae3af8c8632 |  |
+| flow/release.tcl | 4634c7e0e1541a5f6dfee41eae1c0773 |  |
 | flow/signoff_report.tcl | 8d2de0dc26aa7fe0edd0cbf9a3aab48c |  |
 | flow/sim.sh | f83cf42933f0c0e4c0ae4fac28a7f998 |  |
 | flow/sndr.inc | 5b25629483ec11a817f9df1c66626d09 |  |
@@ -927,8 +920,8 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | reference/kd1s_k8.spice | 7cd0184e413b7da5c4c51acfc001f897 |  |
 | reference/kd1s_opamp_integrator.spice | bf98633fd7fd3ce4706b5549ac58a5a9 |  |
 | reference/kd1s_path.spice | 67816ffe17ac32a14931696e80aec16d |  |
-| spec/spec_table.md | 941f97d5ad32e9bb7751392b6abf83ed |  |
-| spec/unmet.md | f7833ed1a9f053878d5eab1971927b71 |  |
+| spec/spec_table.md | 126557104bfb8d30c8c30d57e9bb9331 |  |
+| spec/unmet.md | 48bec13748c33649815d401a05ca9cf9 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_bjt.spice | 3b30a39c5e844d18c29922e57017b574 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_capacitors.spice | 1ec7da86578bc3ae87caeb225a3de7a4 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_diodes.spice | f250b62dd23022875691083c952111f2 |  |

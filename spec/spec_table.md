@@ -67,7 +67,7 @@ built: its rows print, nothing runs for it, and its binding lines stand in the u
 | ref.bud_offset_stress | reference | tb_ref_budget_offset | SNDR loss at sigma = 100 mV against none, as ref.bud_offset | binding | >= | 4.5 | dB | behav | behav | - | the hand analysis (spec/hand_analysis.md), budget sweeps: the offsets at 100 mV; the limit sits about 1.5 dB (a single record's scatter) under the losses the full form and the short form read, so the row fails when the model stops showing the effect, and ref.bud_offset cannot pass for a model blind to it |
 | ref.bud_hys | reference | tb_ref_budget_hys | SNDR loss at comparator hysteresis 5 mV (every path's threshold moves by h against a change of its held decision) against none (the ideal integrator; the paths' non-ideal parts with only the hysteresis; sweep 0, 2, 5, 10, 20, 50, 100, 200 mV), at the hand analysis's design point D (K=8, nominal assignment, comparator delay Ts/2K = 0.625 ns, integrator gain cs/cf = 1/4, DAC +/-1.8 V), -1 dBFS, each SNDR the mean of bins 17, 19, 23 (the SNDR procedure, nothing excluded); loss = SNDR at the sweep's zero point - SNDR at the point; the sweep and its 1 dB point are printed | binding | <= | 1 | dB | behav | behav | - | the hand analysis (spec/hand_analysis.md), budget sweeps: the threshold memory a comparator may keep (5 mV) must cost the SNDR at most 1 dB |
 | ref.bud_hys_stress | reference | tb_ref_budget_hys | SNDR loss at 200 mV of hysteresis against none, as ref.bud_hys | binding | >= | 5 | dB | behav | behav | - | the hand analysis (spec/hand_analysis.md), budget sweeps: the memory at 200 mV; the limit sits about 1.5 dB (a single record's scatter) under the losses the full form and the short form read, so the row fails when the model stops showing the effect, and ref.bud_hys cannot pass for a model blind to it |
-| ref.bud_mem | reference | tb_ref_budget_mem | SNDR loss at comparator input memory m = 3 % (every path's comparator acts on (1 - m) v(vint) + m v(vint one slice earlier), the value before the last step: a fraction m of the last step is missing from what it compares) against none (the ideal integrator; the paths' non-ideal parts with only the memory; sweep 0, 1, 2, 3, 5, 10, 20, 30 %), at the hand analysis's design point D (K=8, nominal assignment, comparator delay Ts/2K = 0.625 ns, integrator gain cs/cf = 1/4, DAC +/-1.8 V), -1 dBFS, each SNDR the mean of bins 17, 19, 23 (the SNDR procedure, nothing excluded); loss = SNDR at the sweep's zero point - SNDR at the point; the sweep and its 1 dB point are printed | binding | <= | 1 | dB | behav | behav | - | the hand analysis (spec/hand_analysis.md), budget sweeps: the input memory a comparator may keep (3 % of the last step: the transistor comparator under the modulator's input timing moves its threshold by 20-34 mV for the 0.9 V last step, 2-4 % of it: cells/comparator/datasheet.md, spec/unmet.md comp.tres) must cost the SNDR at most 1 dB |
+| ref.bud_mem | reference | tb_ref_budget_mem | SNDR loss at comparator input memory m = 3 % (every path's comparator acts on (1 - m) v(vint) + m v(vint one slice earlier), the value before the last step: a fraction m of the last step is missing from what it compares) against none (the ideal integrator; the paths' non-ideal parts with only the memory; sweep 0, 1, 2, 3, 5, 10, 20, 30 %), at the hand analysis's design point D (K=8, nominal assignment, comparator delay Ts/2K = 0.625 ns, integrator gain cs/cf = 1/4, DAC +/-1.8 V), -1 dBFS, each SNDR the mean of bins 17, 19, 23 (the SNDR procedure, nothing excluded); loss = SNDR at the sweep's zero point - SNDR at the point; the sweep and its 1 dB point are printed | binding | <= | 1 | dB | behav | behav | - | the hand analysis (spec/hand_analysis.md), budget sweeps: the input memory a comparator may keep (3 % of the last step: the transistor comparator moved its threshold by 20-34 mV for the 0.9 V last step, 2-4 % of it, before its drain nodes dn/dp were reset (commit 28b30ad); with the reset, at most 0.70 mV, 0.08 %, at tt, ss, ff on sch and rcx: the memory INFO lines of tb_comparator_tres and tb_comparator_lost, full sign-off) must cost the SNDR at most 1 dB |
 | ref.bud_mem_stress | reference | tb_ref_budget_mem | SNDR loss at m = 30 % against none, as ref.bud_mem | binding | >= | 3 | dB | behav | behav | - | the hand analysis (spec/hand_analysis.md), budget sweeps: the memory at 30 %; the limit sits about 1.5 dB (a single record's scatter) under the losses the full form and the short form read, so the row fails when the model stops showing the effect, and ref.bud_mem cannot pass for a model blind to it |
 | ref.bud_capmis | reference | tb_ref_budget_capmis | SNDR loss at sampling-capacitor errors of sigma = 0.1 % (cs_k = cs (1 + sigma z_k), z_k eight fixed standard-normal draws of their own: setseed 2, sgauss, printed) against none (the ideal integrator and paths but for their capacitors; sweep 0, 0.1, 0.2, 0.5, 1, 2 %), at the hand analysis's design point D (K=8, nominal assignment, comparator delay Ts/2K = 0.625 ns, integrator gain cs/cf = 1/4, DAC +/-1.8 V), -1 dBFS, each SNDR the mean of bins 17, 19, 23 (the SNDR procedure, nothing excluded); loss = SNDR at the sweep's zero point - SNDR at the point; the sweep and its 1 dB point are printed | binding | <= | 1 | dB | behav | behav | - | the hand analysis (spec/hand_analysis.md), budget sweeps: the path network's capacitor matching (the 53 fF MIM unit: the kit's sw_mm_cmim = 4.7e-3 / sqrt(area in um2) gives 0.091 %; row pathnet.cap_match 0.1 %) must cost the SNDR at most 1 dB (the analysis predicts its 1 dB point near 0.43 %) |
 | ref.bud_capmis_stress | reference | tb_ref_budget_capmis | SNDR loss at sigma = 2 % against none, as ref.bud_capmis | binding | >= | 4 | dB | behav | behav | - | the hand analysis (spec/hand_analysis.md), budget sweeps: the folded noise at 2 %; the limit sits about 1.5 dB (a single record's scatter) under the losses the full form and the short form read, so the row fails when the model stops showing the effect, and ref.bud_capmis cannot pass for a model blind to it |
@@ -166,12 +166,12 @@ itself. A short form measures the same row against the same limit; `make` runs b
 |-------|------|-------|-------|-----|------|------|------|-------|------|
 | tb_comparator_tres | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | the path's phase: 100 MHz, one slice high (Ts/K); the integrator's common-mode window; the modulator's input timing (spec/hand_analysis.md, Sec. 4.4): each decision's last step 0.625 ns before its rising edge (50 %), within 50 ps, 0.9 V differential from the side opposite to the decision, the input quiet until 0.625 ns after the edge, then 0.9 V against the decision within 50 ps (its own charge) and at most 0.9 V a slice after it (the threshold steps leave the own charge out: their input held to 1.875 ns after the edge) |
 | tb_comparator_idd | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | - | clock and load as tres; the modulator's input timing as tres, the history's sign the toggle's (the threshold steps as tres) |
-| tb_comparator_offset | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | mc_n=5 | clock and load as tres; a slow ramp, not the modulator's timing (datasheet: why); short form: the first 5 of the same 20 Monte Carlo samples (setseed 1) |
+| tb_comparator_offset | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | mc_n=10 | clock and load as tres; a slow ramp, not the modulator's timing (datasheet: why); short form: the first 10 of the same 20 Monte Carlo samples (setseed 1); the first 5 read 20.84 mV at tt rcx against 14.05 mV for the 20 (full sign-off of the comparator with its drain nodes reset): five samples no longer judged the row as the full form does; ten read 17.07 mV |
 | tb_comparator_tres_xc | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | as tres, the same input timing |
 | tb_comparator_lost | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | as tres, the same input timing |
 | tb_comparator_lost_xc | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | as tres, the same input timing |
 | tb_comparator_idd_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | - | as tb_comparator_idd |
-| tb_comparator_offset_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | mc_n=5 | as tb_comparator_offset (a DC-held input, changed 6 ns before the edge); short form as tb_comparator_offset |
+| tb_comparator_offset_xc | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | mc_n=10 | as tb_comparator_offset (a DC-held input, changed 6 ns before the edge); short form as tb_comparator_offset |
 | tb_comparator_kick | 10 | 1.25 | 10 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | - | clock and load as tres, on the integrator stand-in: 1 kOhm from the ideal source, 0.5 pF to ground, per input; a quiet source (changed 6 ns before the edge), not the modulator's timing (datasheet: why) |
 | tb_comparator_kick_xc | 10 | 1.25 | 10 | 0.9 | 1000 | 500 | ns ns fF V ohm fF | - | as kick |
 | tb_ref_snr | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | the reference's path period (fs = 100 MHz) and its comparator clock's high time (50 % duty: the model's comparator acts on the rising edge only); no load, an ideal differential-mode source |
@@ -244,12 +244,12 @@ bench that tolerance would expose.
 
 | row | xbench | corners | views | tol | catches |
 |-----|--------|---------|-------|-----|---------|
-| comp.tres | tb_comparator_tres_xc | tt | sch rcx | 0.1 | a factor of 2 either way (48 % or 107 % off); the clock's falling edge taken for its rising (1.25 ns off: 122-310 % at tt); a decision wrong or not held in one bench only (it reads the whole period, 10 ns, against a resolution time); the best common mode reported for the worst (Vcm 0.95 V reads 15 % (sch) and 19 % (rcx) below 0.85 V at tt); not the better polarity reported for the worse, which differ by < 0.5 % at tt. Measured: the second bench reads 3.5 % (sch) and 3.0 % (rcx) higher by construction (both outputs within 5 % of their rails; it was 3.6-3.9 % at Vcm 0.9 V alone), worst Vcm 0.85 V in both; the two thresholds agree within 0.04 mV at every Vcm (all this with the input changed 6 ns before the edge). With the modulator's input timing (the last step 0.625 ns before the edge, the own charge 0.625 ns after it) both read the whole period (10 ns) at tt, sch and rcx, every measured decision wrong; their thresholds agree within 0.43 mV, their memories (half the switch points' distance) within 0.9 mV |
-| comp.lost | tb_comparator_lost_xc | tt | sch rcx | 0.25 | a count of the written decisions reported for the lost ones (30 for 0); a factor of 2 either way (100 % or 50 % off; against a first count of 0 any other count fails): both run 10 decisions per Vcm, 8 of 1 mV, and agree where decisions are lost (measured with the input changed 6 and 2.5 ns before the edge: 4 and 4 at fs_n40C_1v71 rcx, 15 and 15 on the planted weak-overwrite fault, 0 and 0 at tt; with the modulator's input timing, which both now use: 30 and 30 at tt sch, 24 and 24 at tt rcx); not a first bench that can never see a loss: it reads 30 (sch) and 24 (rcx) of 30 at tt with the modulator's timing (before it, the planted weak-overwrite fault, cells/comparator/faults.md, caught that) |
-| comp.idd | tb_comparator_idd_xc | tt | sch rcx | 0.02 | a factor of 2; a sign slip (negative current: 200 % off); an input that stops toggling (-22 % sch, -28 % rcx at tt with the modulator's input history, -38 % on the quiet input before it); a window holding only the static current; each bench finds the threshold itself with the history (ramp, bisection), and the two agree within 0.12 % at tt, sch and rcx. No longer caught since the history: the +/-10 mV current reported for the +/-1 mV one (the memory decides both: +0.5 % sch, +0.8 % rcx at tt; -3.5 % and -5 % on the quiet input) |
+| comp.tres | tb_comparator_tres_xc | tt | sch rcx | 0.1 | a factor of 2 either way (48 % or 107 % off); the clock's falling edge taken for its rising (1.25 ns off: 122-310 % at tt); a decision wrong or not held in one bench only (it reads the whole period, 10 ns, against a resolution time); the best common mode reported for the worst (Vcm 0.95 V reads 15 % (sch) and 19 % (rcx) below 0.85 V at tt); not the better polarity reported for the worse, which differ by < 0.5 % at tt. Measured: the second bench reads 3.5 % (sch) and 3.0 % (rcx) higher by construction (both outputs within 5 % of their rails; it was 3.6-3.9 % at Vcm 0.9 V alone), worst Vcm 0.85 V in both; the two thresholds agree within 0.04 mV at every Vcm (all this with the input changed 6 ns before the edge, on the comparator before its drain nodes dn/dp were reset). With the modulator's input timing (the last step 0.625 ns before the edge, the own charge 0.625 ns after it): before that reset both read the whole period (10 ns) at tt, sch and rcx, every measured decision wrong (commit 28b30ad); with it, 0.3217 and 0.3315 ns on sch, 0.6837 and 0.7036 ns on rcx at tt (3.0 % and 2.9 %, full sign-off) |
+| comp.lost | tb_comparator_lost_xc | tt | sch rcx | 0.25 | a count of the written decisions reported for the lost ones (30 for 0); a factor of 2 either way (100 % or 50 % off; against a first count of 0 any other count fails): both run 10 decisions per Vcm, 8 of 1 mV, and agree where decisions are lost (measured with the input changed 6 and 2.5 ns before the edge: 4 and 4 at fs_n40C_1v71 rcx, 15 and 15 on the planted weak-overwrite fault, 0 and 0 at tt; with the modulator's input timing, which both now use: 30 and 30 at tt sch, 24 and 24 at tt rcx on the comparator before its drain nodes dn/dp were reset, commit 28b30ad; 0 and 0 at tt sch and rcx with the reset, full sign-off); not a first bench that can never see a loss: on the planted fault with every overwrite device weak (cells/comparator/faults.md) both read 15 of 30 at tt sch |
+| comp.idd | tb_comparator_idd_xc | tt | sch rcx | 0.02 | a factor of 2; a sign slip (negative current: 200 % off); an input that stops toggling (-22 % sch, -28 % rcx at tt with the modulator's input history, -38 % on the quiet input before it; measured on the comparator before its drain nodes dn/dp were reset, commit 28b30ad); a window holding only the static current; each bench finds the threshold itself with the history (ramp, bisection), and the two agree within 0.2 % at tt, sch and rcx (full sign-off). Not caught on the comparator of commit 28b30ad, not measured since the reset: the +/-10 mV current reported for the +/-1 mV one (its memory decided both: +0.5 % sch, +0.8 % rcx at tt; -3.5 % and -5 % on the quiet input) |
 | comp.kick | tb_comparator_kick_xc | tt | sch rcx | 0.1 | a factor of 2 (50 % or 100 % off); one input's single-ended kick reported for the differential (+102 % sch, +80 % rcx at tt); the residual at the next path's edge alone (-99.9 % sch, -98 % rcx); a source step counted as kickback (the first bench measures against a replica of the network without a comparator, the second from the comparator's own pin current); not the comparator's own slice included, nor the next path's slice alone: on this design the largest kick lies in the next path's slice (the two peaks agree within 0.2 %) |
 | comp.kickvth | tb_comparator_kick_xc | tt | sch rcx | 0.1 + 0.1 mV | a factor of 2 at tt rcx (0.9 mV: 0.45 off against 0.19 allowed); both DUTs on the same source (0 against 0.9). On sch the shift is 0 by symmetry in both benches, where a relative tolerance means nothing: the 0.1 mV floor covers the ramp's resolution of a difference of two thresholds (0.05 mV) and the bisection's (0.01 mV) |
-| comp.offset | tb_comparator_offset_xc | tt | sch rcx | 0.1 | a factor of 2; sigma or 2 sigma reported for 3 sigma (-60 %, -30 %); not a one-direction ramp error here (-4 to +8 %: with the input changed 6 ns before the edge, as both benches change it, this comparator has < 0.2 mV of memory, shown per sample by the second bench's updown_mV; the modulator's last step 0.625 ns before the edge leaves +/-24.7-25.9 mV at tt, which cancels in the mean of the two directions to 0.1 mV: datasheet); the two draw the same Monte Carlo samples and agreed within 0.5 mV per sample |
+| comp.offset | tb_comparator_offset_xc | tt | sch rcx | 0.1 | a factor of 2; sigma or 2 sigma reported for 3 sigma (-60 %, -30 %); not a one-direction ramp error here (-4 to +8 %: with the input changed 6 ns before the edge, as both benches change it, this comparator has < 0.2 mV of memory, shown per sample by the second bench's updown_mV; the modulator's last step 0.625 ns before the edge left +/-24.7-25.9 mV at tt before the drain nodes dn/dp were reset, commit 28b30ad, which cancelled in the mean of the two directions to 0.1 mV; with the reset it leaves at most 0.70 mV: the memory INFO lines of the full sign-off); the two draw the same Monte Carlo samples and agreed within 0.5 mV per sample |
 | ref.snr_k8 | tb_ref_snr_xc | behav | behav | 0 + 1 dB | the second computation of the same bits (the K fs stream read on a slice grid, a moving K-sum, a K x 1024-point spectrum: flow/sndr_movsum.inc), which shares no code with the first: a factor of 2 in the noise (3 dB); the bare path sum (sinc, about 40 dB) in the procedure; one path read from the wrong period (e.g. read before it decided) or the paths summed out of order by the per-period read (ref_read.inc), which the slice-grid read does not share. The tolerance holds the reported figures, means of three records: single records differ by up to 1.14 dB (bin 19: sinc^2 folds in some noise from near fs, which a tonal 1-bit loop puts in tones), their means by 0.02 to 0.9 dB (datasheet) |
 | ref.snr_k8_max | tb_ref_snr_xc | behav | behav | 0 + 1 dB | as ref.snr_k8 |
 | ref.k8_minus_k4 | tb_ref_snr_xc | behav | behav | 0 + 1 dB | as ref.snr_k8, for both K; a K=4 record read as K=8 (or the reverse) by either computation |

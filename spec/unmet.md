@@ -3,8 +3,8 @@
 Everything the specification asks that is not met yet. CI prints this list; no release is cut
 while it holds an entry (`make release` refuses), except a binding figure that an analysis and
 three recorded attempts show out of reach, with its best figure. An entry leaves only when its
-figure passes or its item is built and proven: a listed line or item that passes fails CI until
-its entry is deleted.
+figure passes, its item is built and proven or its planted fault is caught: a listed line, item
+or fault that passes fails CI until its entry is deleted.
 
 ## Binding figures not met
 
@@ -14,18 +14,9 @@ reason. `out of reach` is `-`, or `analysis: ...; attempt 1: ...; attempt 2: ...
 
 | row | corner | view | reason | out of reach |
 |-----|--------|------|--------|--------------|
-| comp.tres | tt | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic a right decision would not be held either: the own charge, still against it while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) | - |
-| comp.tres | tt | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 21.5-27.3 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history | - |
-| comp.tres | ss | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.9-27.9 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) | - |
-| comp.tres | ss | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 19.0-25.5 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; and on a quiet input it resolved in 0.896 ns (the sign-off before this timing), beyond the hand analysis's 0.625 ns as well | - |
-| comp.tres | ff | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 26.1-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) | - |
-| comp.tres | ff | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history | - |
-| comp.lost | tt | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) | - |
-| comp.lost | tt | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 21.6-27.4 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history | - |
-| comp.lost | ss | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.0-27.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) | - |
-| comp.lost | ss | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 19.0-25.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history | - |
-| comp.lost | ff | sch | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 26.2-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) | - |
-| comp.lost | ff | rcx | with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history | - |
+| comp.tres | tt | rcx | 0.684 ns on the R+C netlist (nominal extraction) against 0.322 ns on the schematic (full sign-off, this netlist): the extracted capacitance (225 fF over the 14 signal nets) more than doubles the time to resolve 1 mV; whether part of it is the extraction's own count (each net's coupling capacitance also charged to the supplies) is not measured yet | - |
+| comp.tres | ss | rcx | 1.033 ns on the R+C netlist (hrhc extraction, 282 fF over the 14 signal nets) against 0.398 ns on the schematic (full sign-off, this netlist), as at tt rcx | - |
+| comp.idd | ss | rcx | 53.07 uA on the R+C netlist (hrhc extraction) against 24.75 uA on the schematic (full sign-off, this netlist): the drain-node reset (M9/M10, which clears the memory that lost every 1 mV decision with the modulator's input timing) charges dn and dp to VDD each cycle, and the extracted capacitance (282 fF) carries the rest; 46.85 uA before the reset (the sign-off of commit 28b30ad) | - |
 | mod.sndr | * | * | block not built: the transistor-level modulator needs its op-amp, clock generator, path network, input switch and bias cell | - |
 | mod.idd | * | * | block not built: the transistor-level modulator | - |
 | mod.ripple | * | * | block not built: the transistor-level modulator (and the bias cell that sets its references) | - |
@@ -66,6 +57,17 @@ reason. `out of reach` is `-`, or `analysis: ...; attempt 1: ...; attempt 2: ...
 | bias.psrr | * | * | block not built: the bias cell | - |
 | bias.idd | * | * | block not built: the bias cell | - |
 | bias.area | * | * | block not built: the bias cell | - |
+
+## Planted faults not caught
+
+One line per planted fault whose test fails because no gate tells the fault from the design
+(a fault of a block's faults.md, named by its test in `make test`: <block>_faultNN_<gate>), with
+its reason. The test stays in and prints as a listed miss; a listed test that passes fails CI
+until its line is deleted.
+
+| fault test | reason |
+|------------|--------|
+| comparator_fault16_spec | the hold latch's overwrite devices M19/M20 cut from W 4 to 1 um: the push-pull pair M25/M26 still writes every decision, so comp.lost reads 0 of 30 at tt on the schematic as the design does; the copy with M25/M26 cut as well (fault 18 of the comparator's faults.md) is caught |
 
 ## Items of the specification not built
 

@@ -10,7 +10,7 @@ must land within Ts/2K = 0.625 ns of its clock edge (the hand analysis's budget,
 | pin | dir | function |
 |---|---|---|
 | inp, inn | in | differential input (common mode 0.85-0.95 V, the integrator's window: tres and lost decisions are measured at 0.85, 0.9 and 0.95 V, the other benches at 0.9 V) |
-| clk | in | the path's phase: high = evaluate (one slice, 1.25 ns), low = reset; it presents 30-35 fF (extracted, tt-ss) to the clock generator |
+| clk | in | the path's phase: high = evaluate (one slice, 1.25 ns), low = reset; it presents 44-49 fF on the R+C view at tt-ss (22 fF on the schematic; INFO comp.cclk_fF of the supply-current bench) to the clock generator |
 | outp, outn | out | decision, complementary, held through the reset phase until the next evaluation |
 | VDD, VSS | supply | 1.8 V, ground (VSS is also the guard ring and substrate) |
 
@@ -19,27 +19,32 @@ must land within Ts/2K = 0.625 ns of its clock edge (the hand analysis's budget,
 ## Circuit (`xschem/comparator.sch`)
 
 - StrongARM latch: input pair M1A/M1B (inp), M2A/M2B (inn), each W 12 / L 0.15 um, nf 4, so
-  24 um a side (W x L per side 3.6 um2, against 4.8 before the two-row rework: the offset row still holds);
-  split tail M0A/M0B (6/0.15, nf 2, one each side of the pair); NMOS latch M3/M4 4/0.15 (nf 2,
-  the latch node on the middle stripe); PMOS latch M5/M6 2/0.15; reset PMOS M7/M8 0.5/0.15 on
-  the latch nodes only. The drain nodes dn/dp are not reset to VDD: they follow the latch nodes
-  to VDD - Vt through M3/M4, which saves the charge of a full swing on the two largest nodes
-  every cycle (5.5 uA of supply current at ss/hrhc, +-10 mV toggling, measured by taking the two
-  reset devices out of an extracted netlist); without them the reset kicks the inputs harder
-  (comp.kick, below). With the modulator's input timing the unreset nodes are also its memory
-  (Margins and what to watch: comp.tres and comp.lost miss).
+  24 um a side (W x L per side 3.6 um2); split tail M0A/M0B (6/0.15, nf 2, one each side of the
+  pair); NMOS latch M3/M4 4/0.15 (nf 2, the latch node on the middle stripe); PMOS latch M5/M6
+  2/0.15; reset PMOS M7/M8 0.5/0.15 on the latch nodes and M9/M10 2/0.15 on the drain nodes
+  dn/dp. With the clock low every node of the latch returns to VDD, so nothing of the last input
+  is carried into the next decision: with the modulator's input timing (its last step 0.9 V from
+  the opposite side 0.625 ns before the edge) the two switch points sit at most 0.70 mV apart
+  from the threshold at tt, ss and ff on both views (the benches' memory INFO lines), where
+  they sat 19-34 mV apart while dn/dp followed the latch nodes only to VDD - Vt (commit
+  28b30ad). The full swing on dn/dp costs supply current (Before and after the drain-node
+  reset, below). M9/M10 at 0.42 um left 2 mV of memory on the R+C view at tt (its reset too
+  slow through the wiring), at 1 um 0.6 mV at ss rcx; 2 um leaves 0.1 mV.
 - Inverters M11..M14 (P 2, N 1): the latch nodes xn/xp drive only these, whose input load does
   not depend on the held state (driving the hold latch directly gave the comparator memory).
-- Output stage, push-pull: M19/M20 (4/0.15, gates sn/sp) pull the losing side's output down
-  while M25/M26 (PMOS 6/0.15, gates snb/spb from the inverters M21..M24, P 4 / N 2) pull the
-  other output up in the same step; the hold latch M15..M18 (P 2, N 1) only keeps the decision
-  through the reset phase. Before the two-row rework the rising output waited for the falling one through
-  the hold latch: on the first two-row layout that stage took 0.34 of the 1.06 ns at ss/hrhc.
+- Output stage, push-pull: M19/M20 (4/0.15, nf 2, gates sn/sp) pull the losing side's output
+  down while M25/M26 (PMOS 4/0.15, nf 2, gates snb/spb from the inverters M21..M24, P 2 / N 2)
+  pull the other output up in the same step; the hold latch M15..M18 (P 2, N 1) only keeps the
+  decision through the reset phase. Either path alone writes a decision: M19/M20 cut to 1 um
+  still lose none (a listed miss among the planted faults), both paths cut to 0.42 um lose 15 of
+  30 at tt sch. M25/M26 were 6 um (nf 3) and M21/M23 4 um (nf 2) before the drain-node reset:
+  the smaller stage took back 2.7 uA of the reset's supply current at ss rcx (55.8 against 53.1 uA) and loses no more
+  decisions (the same 4 and 8 at the -40 C stretch corners on rcx).
 - Dummies MD1/MD2 (3/0.15) beside the input pair, all terminals on VSS.
 
 ## Layout (`layout/comparator.tcl`, view in `mag/`)
 
-37.7 um x 19.8 um (746 um2; eight comparators take 0.006 mm2 of the 0.25 mm2 budget). Two rows
+36.2 um x 19.8 um (715 um2; eight comparators take 0.006 mm2 of the 0.25 mm2 budget). Two rows
 of kit-generated devices face one met2 channel, mirror-symmetric about the latch core's centre
 line: the input stage in the bottom row (ABBA pair with dummies, split tail at its ends, the two
 gate straps of each half side by side so inp's and inn's see the same neighbours), the latch
@@ -72,646 +77,555 @@ corner costs. Every figure is cross-checked by a second bench (below the spec li
 
 | row | corner | view | value | limit | margin | status |
 |---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | tt | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | ss | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | ss | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | ff | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | ff | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | UNMET |
-| comp.tres | ss_125C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ss_125C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ff_n40C_1v89 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ff_n40C_1v89 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ss_n40C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | tt | sch | 0.3217 ns | <= 0.625 ns (specified 1.25) | +0.3033 ns (48.5 %) | PASS |
+| comp.tres | tt | rcx | 0.6837 ns | <= 0.625 ns (specified 1.25) | -0.05872 ns (-9.4 %) | UNMET |
+| comp.tres | ss | sch | 0.3977 ns | <= 0.625 ns (specified 1.25) | +0.2273 ns (36.4 %) | PASS |
+| comp.tres | ss | rcx | 1.033 ns | <= 0.625 ns (specified 1.25) | -0.4085 ns (-65.4 %) | UNMET |
+| comp.tres | ff | sch | 0.2662 ns | <= 0.625 ns (specified 1.25) | +0.3588 ns (57.4 %) | PASS |
+| comp.tres | ff | rcx | 0.521 ns | <= 0.625 ns (specified 1.25) | +0.104 ns (16.6 %) | PASS |
+| comp.tres | ss_125C_1v71 | sch | missing | <= 0.625 ns (specified 1.25) |  | missing (stretch) |
+| comp.tres | ss_125C_1v71 | rcx | 0.963 ns | <= 0.625 ns (specified 1.25) | -0.338 ns (-54.1 %) | MISS (stretch) |
+| comp.tres | ff_n40C_1v89 | sch | 0.2599 ns | <= 0.625 ns (specified 1.25) | +0.3651 ns (58.4 %) | PASS |
+| comp.tres | ff_n40C_1v89 | rcx | 0.5166 ns | <= 0.625 ns (specified 1.25) | +0.1084 ns (17.3 %) | PASS |
+| comp.tres | ss_n40C_1v71 | sch | 0.4948 ns | <= 0.625 ns (specified 1.25) | +0.1302 ns (20.8 %) | PASS |
 | comp.tres | ss_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | fs_n40C_1v71 | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | fs_n40C_1v71 | sch | 0.4563 ns | <= 0.625 ns (specified 1.25) | +0.1687 ns (27.0 %) | PASS |
 | comp.tres | fs_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ss_rcnom | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (rcref) |
-| comp.tres | ff_rcnom | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (rcref) |
-| comp.tres | sf | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | sf | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | fs | sch | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | fs | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.lost | tt | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
-| comp.lost | tt | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
-| comp.lost | ss | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
-| comp.lost | ss | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
-| comp.lost | ff | sch | 30 decisions | <= 0 decisions | -30 decisions | UNMET |
-| comp.lost | ff | rcx | 24 decisions | <= 0 decisions | -24 decisions | UNMET |
-| comp.lost | ss_125C_1v71 | sch | 26 decisions | <= 0 decisions | -26 decisions | MISS (stretch) |
-| comp.lost | ss_125C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
-| comp.lost | ff_n40C_1v89 | sch | 30 decisions | <= 0 decisions | -30 decisions | MISS (stretch) |
-| comp.lost | ff_n40C_1v89 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
-| comp.lost | ss_n40C_1v71 | sch | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
-| comp.lost | ss_n40C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
-| comp.lost | fs_n40C_1v71 | sch | 30 decisions | <= 0 decisions | -30 decisions | MISS (stretch) |
-| comp.lost | fs_n40C_1v71 | rcx | 24 decisions | <= 0 decisions | -24 decisions | MISS (stretch) |
-| comp.idd | tt | sch | 22.32 uA | <= 50 uA | +27.68 uA (55.4 %) | PASS |
-| comp.idd | tt | rcx | 42.21 uA | <= 50 uA | +7.79 uA (15.6 %) | PASS |
-| comp.idd | ss | sch | 22.43 uA | <= 50 uA | +27.57 uA (55.1 %) | PASS |
-| comp.idd | ss | rcx | 46.85 uA | <= 50 uA | +3.149 uA (6.3 %) | PASS |
-| comp.idd | ff | sch | 22.24 uA | <= 50 uA | +27.76 uA (55.5 %) | PASS |
-| comp.idd | ff | rcx | 40.72 uA | <= 50 uA | +9.284 uA (18.6 %) | PASS |
-| comp.idd | ss_125C_1v71 | sch | 23.08 uA | <= 50 uA | +26.92 uA (53.8 %) | PASS |
-| comp.idd | ss_125C_1v71 | rcx | 47.33 uA | <= 50 uA | +2.673 uA (5.3 %) | PASS |
-| comp.idd | ff_n40C_1v89 | sch | 22.08 uA | <= 50 uA | +27.92 uA (55.8 %) | PASS |
-| comp.idd | ff_n40C_1v89 | rcx | 40.88 uA | <= 50 uA | +9.116 uA (18.2 %) | PASS |
-| comp.idd | ss_125C_1v89 | sch | 25.43 uA | <= 50 uA | +24.57 uA (49.1 %) | PASS |
-| comp.idd | ss_125C_1v89 | rcx | 52.78 uA | <= 50 uA | -2.777 uA (-5.6 %) | MISS (stretch) |
-| comp.idd | ss_rcnom | rcx | 41.95 uA | <= 50 uA | +8.053 uA (16.1 %) | PASS |
-| comp.idd | ff_rcnom | rcx | 42.57 uA | <= 50 uA | +7.428 uA (14.9 %) | PASS |
-| comp.idd | sf | sch | 21.43 uA | <= 50 uA | +28.57 uA (57.1 %) | PASS |
-| comp.idd | sf | rcx | 41.53 uA | <= 50 uA | +8.466 uA (16.9 %) | PASS |
-| comp.idd | fs | sch | 23.11 uA | <= 50 uA | +26.89 uA (53.8 %) | PASS |
-| comp.idd | fs | rcx | 42.69 uA | <= 50 uA | +7.313 uA (14.6 %) | PASS |
-| comp.kick | tt | sch | 4.578 mV | <= 10 mV | +5.422 mV (54.2 %) | PASS |
-| comp.kick | tt | rcx | 3.76 mV | <= 10 mV | +6.24 mV (62.4 %) | PASS |
-| comp.kick | ss | sch | 4.047 mV | <= 10 mV | +5.953 mV (59.5 %) | PASS |
-| comp.kick | ss | rcx | 3.117 mV | <= 10 mV | +6.883 mV (68.8 %) | PASS |
-| comp.kick | ff | sch | 5.078 mV | <= 10 mV | +4.922 mV (49.2 %) | PASS |
-| comp.kick | ff | rcx | 4.31 mV | <= 10 mV | +5.69 mV (56.9 %) | PASS |
-| comp.kickvth | tt | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.kickvth | tt | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
+| comp.tres | ss_rcnom | rcx | 0.8514 ns | <= 0.625 ns (specified 1.25) | -0.2264 ns (-36.2 %) | MISS (rcref) |
+| comp.tres | ff_rcnom | rcx | 0.5669 ns | <= 0.625 ns (specified 1.25) | +0.05814 ns (9.3 %) | PASS |
+| comp.tres | sf | sch | 0.2975 ns | <= 0.625 ns (specified 1.25) | +0.3275 ns (52.4 %) | PASS |
+| comp.tres | sf | rcx | 0.6314 ns | <= 0.625 ns (specified 1.25) | -0.006377 ns (-1.0 %) | MISS (stretch) |
+| comp.tres | fs | sch | 0.3698 ns | <= 0.625 ns (specified 1.25) | +0.2552 ns (40.8 %) | PASS |
+| comp.tres | fs | rcx | 0.8052 ns | <= 0.625 ns (specified 1.25) | -0.1802 ns (-28.8 %) | MISS (stretch) |
+| comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | tt | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_125C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_125C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff_n40C_1v89 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ff_n40C_1v89 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | ss_n40C_1v71 | rcx | 4 decisions | <= 0 decisions | -4 decisions | MISS (stretch) |
+| comp.lost | fs_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
+| comp.lost | fs_n40C_1v71 | rcx | 8 decisions | <= 0 decisions | -8 decisions | MISS (stretch) |
+| comp.idd | tt | sch | 24.51 uA | <= 50 uA | +25.49 uA (51.0 %) | PASS |
+| comp.idd | tt | rcx | 48.04 uA | <= 50 uA | +1.959 uA (3.9 %) | PASS |
+| comp.idd | ss | sch | 24.75 uA | <= 50 uA | +25.25 uA (50.5 %) | PASS |
+| comp.idd | ss | rcx | 53.07 uA | <= 50 uA | -3.068 uA (-6.1 %) | UNMET |
+| comp.idd | ff | sch | 24.33 uA | <= 50 uA | +25.67 uA (51.3 %) | PASS |
+| comp.idd | ff | rcx | 46.22 uA | <= 50 uA | +3.781 uA (7.6 %) | PASS |
+| comp.idd | ss_125C_1v71 | sch | 25.42 uA | <= 50 uA | +24.58 uA (49.2 %) | PASS |
+| comp.idd | ss_125C_1v71 | rcx | 53.59 uA | <= 50 uA | -3.587 uA (-7.2 %) | MISS (stretch) |
+| comp.idd | ff_n40C_1v89 | sch | 24.13 uA | <= 50 uA | +25.87 uA (51.7 %) | PASS |
+| comp.idd | ff_n40C_1v89 | rcx | 46.39 uA | <= 50 uA | +3.609 uA (7.2 %) | PASS |
+| comp.idd | ss_125C_1v89 | sch | 27.74 uA | <= 50 uA | +22.26 uA (44.5 %) | PASS |
+| comp.idd | ss_125C_1v89 | rcx | 59.4 uA | <= 50 uA | -9.398 uA (-18.8 %) | MISS (stretch) |
+| comp.idd | ss_rcnom | rcx | 47.75 uA | <= 50 uA | +2.255 uA (4.5 %) | PASS |
+| comp.idd | ff_rcnom | rcx | 48.42 uA | <= 50 uA | +1.575 uA (3.2 %) | PASS |
+| comp.idd | sf | sch | 23.19 uA | <= 50 uA | +26.81 uA (53.6 %) | PASS |
+| comp.idd | sf | rcx | 46.86 uA | <= 50 uA | +3.137 uA (6.3 %) | PASS |
+| comp.idd | fs | sch | 25.68 uA | <= 50 uA | +24.32 uA (48.6 %) | PASS |
+| comp.idd | fs | rcx | 48.95 uA | <= 50 uA | +1.054 uA (2.1 %) | PASS |
+| comp.kick | tt | sch | 2.788 mV | <= 10 mV | +7.212 mV (72.1 %) | PASS |
+| comp.kick | tt | rcx | 2.169 mV | <= 10 mV | +7.831 mV (78.3 %) | PASS |
+| comp.kick | ss | sch | 2.713 mV | <= 10 mV | +7.287 mV (72.9 %) | PASS |
+| comp.kick | ss | rcx | 2.251 mV | <= 10 mV | +7.749 mV (77.5 %) | PASS |
+| comp.kick | ff | sch | 2.832 mV | <= 10 mV | +7.168 mV (71.7 %) | PASS |
+| comp.kick | ff | rcx | 2.037 mV | <= 10 mV | +7.963 mV (79.6 %) | PASS |
+| comp.kickvth | tt | sch | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | tt | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
 | comp.kickvth | ss | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.kickvth | ss | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | ss | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.kickvth | ff | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.kickvth | ff | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.offset | tt | sch | 8.526 mV | <= 20 mV | +11.47 mV (57.4 %) | PASS |
-| comp.offset | tt | rcx | 13.27 mV | <= 20 mV | +6.726 mV (33.6 %) | PASS |
+| comp.kickvth | ff | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.offset | tt | sch | 9.806 mV | <= 20 mV | +10.19 mV (51.0 %) | PASS |
+| comp.offset | tt | rcx | 14.04 mV | <= 20 mV | +5.955 mV (29.8 %) | PASS |
 
 RC-corner shift on the R+C view (corner extraction against nominal, same devices):
 
 | row | corner | rc | value | value with nominal RC | shift |
 |---|---|---|---|---|---|
-| comp.tres | ss | hrhc | 10 ns | 10 ns | +0 ns (+0.0 %) |
-| comp.idd | ss | hrhc | 46.85 uA | 41.95 uA | +4.904 uA (+11.7 %) |
-| comp.tres | ff | lrlc | 10 ns | 10 ns | +0 ns (+0.0 %) |
-| comp.idd | ff | lrlc | 40.72 uA | 42.57 uA | -1.856 uA (-4.4 %) |
+| comp.tres | ss | hrhc | 1.033 ns | 0.8514 ns | +0.1821 ns (+21.4 %) |
+| comp.idd | ss | hrhc | 53.07 uA | 47.75 uA | +5.323 uA (+11.1 %) |
+| comp.tres | ff | lrlc | 0.521 ns | 0.5669 ns | -0.04587 ns (-8.1 %) |
+| comp.idd | ff | lrlc | 46.22 uA | 48.42 uA | -2.205 uA (-4.6 %) |
 
 Cross-checks (second bench against the row's bench):
 
 | row | corner | view | first | second | difference | tol | status |
 |---|---|---|---|---|---|---|---|
-| comp.tres | tt | sch | 10 ns | 10 ns | +0 ns (0.0 %) | 10 % | PASS |
-| comp.tres | tt | rcx | 10 ns | 10 ns | +0 ns (0.0 %) | 10 % | PASS |
-| comp.lost | tt | sch | 30 decisions | 30 decisions | +0 decisions (0.0 %) | 25 % | PASS |
-| comp.lost | tt | rcx | 24 decisions | 24 decisions | +0 decisions (0.0 %) | 25 % | PASS |
-| comp.idd | tt | sch | 22.32 uA | 22.35 uA | +0.027 uA (0.1 %) | 2 % | PASS |
-| comp.idd | tt | rcx | 42.21 uA | 42.18 uA | -0.0314 uA (0.1 %) | 2 % | PASS |
-| comp.kick | tt | sch | 4.578 mV | 4.578 mV | +1e-05 mV (0.0 %) | 10 % | PASS |
-| comp.kick | tt | rcx | 3.76 mV | 3.763 mV | +0.00262 mV (0.1 %) | 10 % | PASS |
-| comp.kickvth | tt | sch | 0 mV | 0 mV | +0 mV | 10 % + 0.1 mV | PASS |
-| comp.kickvth | tt | rcx | 0 mV | 0.01465 mV | +0.0146 mV | 10 % + 0.1 mV | PASS |
-| comp.offset | tt | sch | 8.526 mV | 8.525 mV | -0.00122 mV (0.0 %) | 10 % | PASS |
-| comp.offset | tt | rcx | 13.27 mV | 13.08 mV | -0.199 mV (1.5 %) | 10 % | PASS |
+| comp.tres | tt | sch | 0.3217 ns | 0.3315 ns | +0.00981 ns (3.0 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 0.6837 ns | 0.7036 ns | +0.0198 ns (2.9 %) | 10 % | PASS |
+| comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
+| comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
+| comp.idd | tt | sch | 24.51 uA | 24.56 uA | +0.046 uA (0.2 %) | 2 % | PASS |
+| comp.idd | tt | rcx | 48.04 uA | 47.99 uA | -0.0508 uA (0.1 %) | 2 % | PASS |
+| comp.kick | tt | sch | 2.788 mV | 2.791 mV | +0.00261 mV (0.1 %) | 10 % | PASS |
+| comp.kick | tt | rcx | 2.169 mV | 2.169 mV | +0.00024 mV (0.0 %) | 10 % | PASS |
+| comp.kickvth | tt | sch | 0.025 mV | 0 mV | -0.025 mV (100.0 %) | 10 % + 0.1 mV | PASS |
+| comp.kickvth | tt | rcx | 0.025 mV | 0.0293 mV | +0.0043 mV (17.2 %) | 10 % + 0.1 mV | PASS |
+| comp.offset | tt | sch | 9.806 mV | 9.813 mV | +0.00701 mV (0.1 %) | 10 % | PASS |
+| comp.offset | tt | rcx | 14.04 mV | 14.26 mV | +0.215 mV (1.5 %) | 10 % | PASS |
 
 Row verdicts (every line and cross-check of a row; the worst gating line):
 
 | row | kind | lines | worst line | margin | verdict |
 |---|---|---|---|---|---|
-| comp.tres | binding | 0/20 pass (6 gating) | tt/sch | -9.375 ns | UNMET |
-| comp.lost | binding | 0/14 pass (6 gating) | tt/sch | -30 decisions | UNMET |
-| comp.idd | binding | 17/18 pass (6 gating) | ss/rcx | +3.149 uA | PASS |
-| comp.kick | binding | 6/6 pass (6 gating) | ff/sch | +4.922 mV | PASS |
-| comp.kickvth | binding | 6/6 pass (6 gating) | ss/rcx | +0.475 mV | PASS |
-| comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +6.726 mV | PASS |
+| comp.tres | binding | 11/20 pass (6 gating) | ss/rcx | -0.4085 ns | UNMET |
+| comp.lost | binding | 12/14 pass (6 gating) | tt/sch | +0 decisions | PASS |
+| comp.idd | binding | 15/18 pass (6 gating) | ss/rcx | -3.068 uA | UNMET |
+| comp.kick | binding | 6/6 pass (6 gating) | ff/sch | +7.168 mV | PASS |
+| comp.kickvth | binding | 6/6 pass (6 gating) | tt/sch | +0.475 mV | PASS |
+| comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +5.955 mV | PASS |
 
 Unmet list, binding figures not met (spec/unmet.md):
-- comp.tres tt sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic a right decision would not be held either: the own charge, still against it while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) -- now: tt/sch UNMET
-- comp.tres tt rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 21.5-27.3 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: tt/rcx UNMET
-- comp.tres ss sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.9-27.9 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) -- now: ss/sch UNMET
-- comp.tres ss rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 19.0-25.5 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; and on a quiet input it resolved in 0.896 ns (the sign-off before this timing), beyond the hand analysis's 0.625 ns as well -- now: ss/rcx UNMET
-- comp.tres ff sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 26.1-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; on the schematic the own charge, still against a decision while the clock falls, also overturns held decisions of 50 mV (comp.lost) -- now: ff/sch UNMET
-- comp.tres ff rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) every measured 1 mV decision is wrong, so tres reads the whole period (10 ns) at Vcm 0.85, 0.9 and 0.95 V: the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the two switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ff/rcx UNMET
-- comp.lost tt sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.8-30.2 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it about 0.7 ns after the fall (decisions of 30 to 200 mV overturned, 400 mV held, at Vcm 0.9 V, measured apart; a step after the fall did not) -- now: tt/sch UNMET
-- comp.lost tt rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 21.6-27.4 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: tt/rcx UNMET
-- comp.lost ss sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 24.0-27.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) -- now: ss/sch UNMET
-- comp.lost ss rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 19.0-25.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ss/rcx UNMET
-- comp.lost ff sch: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) all 30 decisions are lost: the 24 of 1 mV because the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 26.2-33.6 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history; the 6 of 50 mV because the own charge, still against the decision while the clock falls, overturns it (as at tt, measured apart) -- now: ff/sch UNMET
-- comp.lost ff rcx: with the modulator's input timing (spec/hand_analysis.md, Sec. 4.4: the last step 0.9 V from the opposite side 0.625 ns before the edge, the own charge 0.9 V against the decision 0.625 ns after it) 24 of the 30 decisions are lost, every one of 1 mV (those of 50 mV are written and held): the drain nodes dn/dp (and the tail) are not reset, so the last step leaves the switch points 23.6-28.8 mV either side of the threshold (the memory, INFO) and a 1 mV input follows its history -- now: ff/rcx UNMET
+- comp.tres tt rcx: 0.684 ns on the R+C netlist (nominal extraction) against 0.322 ns on the schematic (full sign-off, this netlist): the extracted capacitance (225 fF over the 14 signal nets) more than doubles the time to resolve 1 mV; whether part of it is the extraction's own count (each net's coupling capacitance also charged to the supplies) is not measured yet -- now: tt/rcx UNMET
+- comp.tres ss rcx: 1.033 ns on the R+C netlist (hrhc extraction, 282 fF over the 14 signal nets) against 0.398 ns on the schematic (full sign-off, this netlist), as at tt rcx -- now: ss/rcx UNMET
+- comp.idd ss rcx: 53.07 uA on the R+C netlist (hrhc extraction) against 24.75 uA on the schematic (full sign-off, this netlist): the drain-node reset (M9/M10, which clears the memory that lost every 1 mV decision with the modulator's input timing) charges dn and dp to VDD each cycle, and the extracted capacitance (282 fF) carries the rest; 46.85 uA before the reset (the sign-off of commit 28b30ad) -- now: ss/rcx UNMET
 Unmet list, items of the specification not built (42, spec/unmet.md; spec/coverage.md says where each is to be built):
+Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test as a listed miss):
 
 | cell | gate | status | detail |
 |---|---|---|---|
 | comparator | drc_klayout | PASS | 0 errors |
 | comparator | drc_magic | PASS | 0 errors |
 | comparator | lvs | PASS | Circuits match uniquely, no property errors |
-| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 234 R (55311 ohm), 346 C (277.5 fF), all 14 signal nets loaded |
-| comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 234 R (30344 ohm), 346 C (203.7 fF), all 14 signal nets loaded |
-| comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 234 R (41541 ohm), 346 C (222.4 fF), all 14 signal nets loaded |
+| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (281.7 fF), all 14 signal nets loaded |
+| comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (206.1 fF), all 14 signal nets loaded |
+| comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (225.1 fF), all 14 signal nets loaded |
 
 Bench notes (INFO lines of the runs):
 
-- tb_comparator_idd-ff-rcx: comp.idd vth_mV 0.00017 (up 24.9, down -24.8997)
-- tb_comparator_idd-ff-rcx: comp.idd_10mV_uA 41.058
-- tb_comparator_idd-ff-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ff-rcx: comp.cclk_fF 30.926 (rising edge charge / VDD)
-- tb_comparator_idd-ff-rcx: comp.cclk_fall_fF 30.9218 (falling edge charge / VDD)
-- tb_comparator_idd-ff-rcx: comp.idd_edge_uA 44.7325 (+/-25.8998 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ff-sch: comp.idd vth_mV -0.19981 (up 28, down -28.3996)
-- tb_comparator_idd-ff-sch: comp.idd_10mV_uA 22.3994
-- tb_comparator_idd-ff-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ff-sch: comp.cclk_fF 18.1576 (rising edge charge / VDD)
-- tb_comparator_idd-ff-sch: comp.cclk_fall_fF 18.0773 (falling edge charge / VDD)
-- tb_comparator_idd-ff-sch: comp.idd_edge_uA 28.4652 (+/-29.1998 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd vth_mV 0.00015 (up 21.4, down -21.3997)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_10mV_uA 41.2681
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fF 30.7207 (rising edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fall_fF 30.7105 (falling edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_edge_uA 44.1331 (+/-22.3999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd vth_mV -0.749855 (up 24, down -25.4997)
-- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_10mV_uA 22.2258
-- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fF 17.9379 (rising edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fall_fF 17.8844 (falling edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_edge_uA 27.9606 (+/-25.7499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
-- tb_comparator_idd-ff_rcnom-rcx: comp.idd vth_mV -0.149895 (up 26.1, down -26.3998)
-- tb_comparator_idd-ff_rcnom-rcx: comp.idd_10mV_uA 42.9291
-- tb_comparator_idd-ff_rcnom-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fF 32.6175 (rising edge charge / VDD)
-- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fall_fF 32.6183 (falling edge charge / VDD)
-- tb_comparator_idd-ff_rcnom-rcx: comp.idd_edge_uA 45.3186 (+/-27.2499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-fs-rcx: comp.idd vth_mV 0.000115 (up 22.2, down -22.1998)
-- tb_comparator_idd-fs-rcx: comp.idd_10mV_uA 43.0172
-- tb_comparator_idd-fs-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-fs-rcx: comp.cclk_fF 31.8816 (rising edge charge / VDD)
-- tb_comparator_idd-fs-rcx: comp.cclk_fall_fF 31.8852 (falling edge charge / VDD)
-- tb_comparator_idd-fs-rcx: comp.idd_edge_uA 45.2592 (+/-23.1999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-fs-sch: comp.idd vth_mV 0.000145 (up 25.5, down -25.4997)
-- tb_comparator_idd-fs-sch: comp.idd_10mV_uA 23.2132
-- tb_comparator_idd-fs-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-fs-sch: comp.cclk_fF 17.518 (rising edge charge / VDD)
-- tb_comparator_idd-fs-sch: comp.cclk_fall_fF 17.4162 (falling edge charge / VDD)
-- tb_comparator_idd-fs-sch: comp.idd_edge_uA 29.2048 (+/-26.4999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
-- tb_comparator_idd-sf-rcx: comp.idd vth_mV -0.149895 (up 26.1, down -26.3998)
-- tb_comparator_idd-sf-rcx: comp.idd_10mV_uA 41.8187
-- tb_comparator_idd-sf-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-sf-rcx: comp.cclk_fF 32.3242 (rising edge charge / VDD)
-- tb_comparator_idd-sf-rcx: comp.cclk_fall_fF 32.3256 (falling edge charge / VDD)
-- tb_comparator_idd-sf-rcx: comp.idd_edge_uA 43.8398 (+/-27.2499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-sf-sch: comp.idd vth_mV -0.349875 (up 29.3, down -29.9998)
-- tb_comparator_idd-sf-sch: comp.idd_10mV_uA 21.5202
-- tb_comparator_idd-sf-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-sf-sch: comp.cclk_fF 17.854 (rising edge charge / VDD)
-- tb_comparator_idd-sf-sch: comp.cclk_fall_fF 17.777 (falling edge charge / VDD)
-- tb_comparator_idd-sf-sch: comp.idd_edge_uA 26.7388 (+/-30.6499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
-- tb_comparator_idd-ss-rcx: comp.idd vth_mV -0.49988 (up 21.1, down -22.0998)
-- tb_comparator_idd-ss-rcx: comp.idd_10mV_uA 47.2236
-- tb_comparator_idd-ss-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ss-rcx: comp.cclk_fF 35.8824 (rising edge charge / VDD)
-- tb_comparator_idd-ss-rcx: comp.cclk_fall_fF 35.888 (falling edge charge / VDD)
-- tb_comparator_idd-ss-rcx: comp.idd_edge_uA 48.9675 (+/-22.5999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ss-sch: comp.idd vth_mV 0.05009 (up 26.9, down -26.7998)
-- tb_comparator_idd-ss-sch: comp.idd_10mV_uA 22.5145
-- tb_comparator_idd-ss-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ss-sch: comp.cclk_fF 17.239 (rising edge charge / VDD)
-- tb_comparator_idd-ss-sch: comp.cclk_fall_fF 17.141 (falling edge charge / VDD)
-- tb_comparator_idd-ss-sch: comp.idd_edge_uA 27.5806 (+/-27.8499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd vth_mV -0.64994 (up 26.2, down -27.4999)
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_10mV_uA 47.6222
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fF 36.2357 (rising edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fall_fF 36.2418 (falling edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_edge_uA 50.2279 (+/-27.8499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ss_125C_1v71-sch: comp.idd vth_mV 0.00012 (up 34.1, down -34.0998)
-- tb_comparator_idd-ss_125C_1v71-sch: comp.idd_10mV_uA 23.1534
-- tb_comparator_idd-ss_125C_1v71-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fF 17.578 (rising edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fall_fF 17.465 (falling edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v71-sch: comp.idd_edge_uA 29.0672 (+/-35.0999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd vth_mV -0.599825 (up 23.5, down -24.6997)
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_10mV_uA 53.2651
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fF 36.4306 (rising edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fall_fF 36.4377 (falling edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_edge_uA 56.0015 (+/-25.0998 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ss_125C_1v89-sch: comp.idd vth_mV 0.05008 (up 31.1, down -30.9998)
-- tb_comparator_idd-ss_125C_1v89-sch: comp.idd_10mV_uA 25.5487
-- tb_comparator_idd-ss_125C_1v89-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fF 17.7523 (rising edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fall_fF 17.6517 (falling edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v89-sch: comp.idd_edge_uA 32.4399 (+/-32.0499 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
-- tb_comparator_idd-ss_rcnom-rcx: comp.idd vth_mV 0.00012 (up 22.1, down -22.0998)
-- tb_comparator_idd-ss_rcnom-rcx: comp.idd_10mV_uA 42.2691
-- tb_comparator_idd-ss_rcnom-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fF 31.6169 (rising edge charge / VDD)
-- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fall_fF 31.621 (falling edge charge / VDD)
-- tb_comparator_idd-ss_rcnom-rcx: comp.idd_edge_uA 43.7996 (+/-23.0999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-tt-rcx: comp.idd vth_mV -0.499815 (up 23.5, down -24.4996)
-- tb_comparator_idd-tt-rcx: comp.idd_10mV_uA 42.5361
-- tb_comparator_idd-tt-rcx: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-tt-rcx: comp.cclk_fF 32.1053 (rising edge charge / VDD)
-- tb_comparator_idd-tt-rcx: comp.cclk_fall_fF 32.1077 (falling edge charge / VDD)
-- tb_comparator_idd-tt-rcx: comp.idd_edge_uA 44.5297 (+/-24.9998 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-tt-sch: comp.idd vth_mV 0.000125 (up 26, down -25.9997)
-- tb_comparator_idd-tt-sch: comp.idd_10mV_uA 22.4285
-- tb_comparator_idd-tt-sch: comp.idd decisions of the input's sign (1 mV): 0 of 10
-- tb_comparator_idd-tt-sch: comp.cclk_fF 17.6854 (rising edge charge / VDD)
-- tb_comparator_idd-tt-sch: comp.cclk_fall_fF 17.5953 (falling edge charge / VDD)
-- tb_comparator_idd-tt-sch: comp.idd_edge_uA 28.4206 (+/-26.9999 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 0 of 10)
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc vth_mV -0.0701904 (after a + -24.9725, after a - 24.8322)
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge in window: integ() 6748.61 fC, meas integ 6741.59 fC
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc decisions of the input's sign: 0 of 17
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 421.788 fC
-- tb_comparator_idd_xc-tt-sch: comp.idd_xc vth_mV 0 (after a + -25.8087, after a - 25.8087)
-- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3575.24 fC, meas integ 3554.45 fC
-- tb_comparator_idd_xc-tt-sch: comp.idd_xc decisions of the input's sign: 0 of 17
-- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 223.453 fC
-- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.025 vth_ideal_mV 0.025 shift_mV 0 updown_source_mV 0.1 updown_ideal_mV 0.1 ramp_mV 2.4
-- tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 4.30987 at_next_edge_mV 0.0423302 other_slices_peak_mV 4.30987 before_edge_uV 0.587583
-- tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 4.29934 at_next_edge_mV -0.0490137 other_slices_peak_mV 4.29934 before_edge_uV -0.65982
+- tb_comparator_idd-ff-rcx: comp.idd vth_mV 0.0500396 (up 0.1, down 7.91733E-05)
+- tb_comparator_idd-ff-rcx: comp.idd_10mV_uA 44.184
+- tb_comparator_idd-ff-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ff-rcx: comp.cclk_fF 42.0134 (rising edge charge / VDD)
+- tb_comparator_idd-ff-rcx: comp.cclk_fall_fF 42.0171 (falling edge charge / VDD)
+- tb_comparator_idd-ff-rcx: comp.idd_edge_uA 46.1766 (+/-1.04996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ff-sch: comp.idd vth_mV 3.542E-05 (up 0.1, down -0.0999292)
+- tb_comparator_idd-ff-sch: comp.idd_10mV_uA 23.3219
+- tb_comparator_idd-ff-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ff-sch: comp.cclk_fF 22.9242 (rising edge charge / VDD)
+- tb_comparator_idd-ff-sch: comp.cclk_fall_fF 22.8666 (falling edge charge / VDD)
+- tb_comparator_idd-ff-sch: comp.idd_edge_uA 24.2841 (+/-1.09996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd vth_mV -0.0499646 (up 1.91429E-16, down -0.0999292)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_10mV_uA 44.6028
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fF 41.6531 (rising edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fall_fF 41.6515 (falling edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_edge_uA 46.3526 (+/-1.04996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd vth_mV 3.542E-05 (up 0.1, down -0.0999292)
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_10mV_uA 23.2295
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fF 22.5387 (rising edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fall_fF 22.5117 (falling edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_edge_uA 24.0897 (+/-1.09996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd vth_mV -0.149802 (up -0.1, down -0.199604)
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd_10mV_uA 46.2499
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fF 44.6286 (rising edge charge / VDD)
+- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fall_fF 44.6354 (falling edge charge / VDD)
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd_edge_uA 48.3772 (+/-1.0498 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-fs-rcx: comp.idd vth_mV -0.0497979 (up 1.91429E-16, down -0.0995958)
+- tb_comparator_idd-fs-rcx: comp.idd_10mV_uA 47.326
+- tb_comparator_idd-fs-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-fs-rcx: comp.cclk_fF 43.908 (rising edge charge / VDD)
+- tb_comparator_idd-fs-rcx: comp.cclk_fall_fF 43.9168 (falling edge charge / VDD)
+- tb_comparator_idd-fs-rcx: comp.idd_edge_uA 48.9113 (+/-1.0498 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-fs-sch: comp.idd vth_mV 0.0002021 (up 0.1, down -0.0995958)
+- tb_comparator_idd-fs-sch: comp.idd_10mV_uA 24.8283
+- tb_comparator_idd-fs-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-fs-sch: comp.cclk_fF 22.2941 (rising edge charge / VDD)
+- tb_comparator_idd-fs-sch: comp.cclk_fall_fF 22.2131 (falling edge charge / VDD)
+- tb_comparator_idd-fs-sch: comp.idd_edge_uA 25.6406 (+/-1.0998 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-sf-rcx: comp.idd vth_mV -0.149802 (up -0.1, down -0.199604)
+- tb_comparator_idd-sf-rcx: comp.idd_10mV_uA 45.2839
+- tb_comparator_idd-sf-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-sf-rcx: comp.cclk_fF 44.057 (rising edge charge / VDD)
+- tb_comparator_idd-sf-rcx: comp.cclk_fall_fF 44.0648 (falling edge charge / VDD)
+- tb_comparator_idd-sf-rcx: comp.idd_edge_uA 46.8281 (+/-1.0498 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-sf-sch: comp.idd vth_mV 3.542E-05 (up 0.1, down -0.0999292)
+- tb_comparator_idd-sf-sch: comp.idd_10mV_uA 22.4498
+- tb_comparator_idd-sf-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-sf-sch: comp.cclk_fF 22.3395 (rising edge charge / VDD)
+- tb_comparator_idd-sf-sch: comp.cclk_fall_fF 22.2883 (falling edge charge / VDD)
+- tb_comparator_idd-sf-sch: comp.idd_edge_uA 23.1647 (+/-1.09996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss-rcx: comp.idd vth_mV -0.599823 (up -0.5, down -0.699646)
+- tb_comparator_idd-ss-rcx: comp.idd_10mV_uA 52.2361
+- tb_comparator_idd-ss-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ss-rcx: comp.cclk_fF 49.427 (rising edge charge / VDD)
+- tb_comparator_idd-ss-rcx: comp.cclk_fall_fF 49.4369 (falling edge charge / VDD)
+- tb_comparator_idd-ss-rcx: comp.idd_edge_uA 53.0783 (+/-1.09982 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss-sch: comp.idd vth_mV 0.0502063 (up 0.1, down 0.000412534)
+- tb_comparator_idd-ss-sch: comp.idd_10mV_uA 24.1223
+- tb_comparator_idd-ss-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ss-sch: comp.cclk_fF 21.7321 (rising edge charge / VDD)
+- tb_comparator_idd-ss-sch: comp.cclk_fall_fF 21.6577 (falling edge charge / VDD)
+- tb_comparator_idd-ss-sch: comp.idd_edge_uA 24.7408 (+/-1.04979 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd vth_mV -0.699827 (up -0.6, down -0.799654)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_10mV_uA 52.0889
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fF 50.047 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fall_fF 50.055 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_edge_uA 53.5543 (+/-1.09983 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss_125C_1v71-sch: comp.idd vth_mV 0.000206267 (up -3.49189E-16, down 0.000412534)
+- tb_comparator_idd-ss_125C_1v71-sch: comp.idd_10mV_uA 24.5351
+- tb_comparator_idd-ss_125C_1v71-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fF 22.3234 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fall_fF 22.2346 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-sch: comp.idd_edge_uA 25.4169 (+/-0.999794 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd vth_mV -0.699827 (up -0.6, down -0.799654)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_10mV_uA 56.9535
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fF 50.3315 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fall_fF 50.3405 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_edge_uA 59.3025 (+/-1.09983 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss_125C_1v89-sch: comp.idd vth_mV 4.375E-05 (up -0.1, down 0.100087)
+- tb_comparator_idd-ss_125C_1v89-sch: comp.idd_10mV_uA 26.5934
+- tb_comparator_idd-ss_125C_1v89-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fF 22.5785 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fall_fF 22.4984 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-sch: comp.idd_edge_uA 27.7976 (+/-0.899956 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd vth_mV -0.0497979 (up 1.91429E-16, down -0.0995958)
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd_10mV_uA 46.5779
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fF 43.3539 (rising edge charge / VDD)
+- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fall_fF 43.3627 (falling edge charge / VDD)
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd_edge_uA 47.7254 (+/-1.0498 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-tt-rcx: comp.idd vth_mV -0.149802 (up -0.1, down -0.199604)
+- tb_comparator_idd-tt-rcx: comp.idd_10mV_uA 46.3914
+- tb_comparator_idd-tt-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-tt-rcx: comp.cclk_fF 43.9876 (rising edge charge / VDD)
+- tb_comparator_idd-tt-rcx: comp.cclk_fall_fF 43.9955 (falling edge charge / VDD)
+- tb_comparator_idd-tt-rcx: comp.idd_edge_uA 48.0052 (+/-1.0498 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-tt-sch: comp.idd vth_mV 3.542E-05 (up 0.1, down -0.0999292)
+- tb_comparator_idd-tt-sch: comp.idd_10mV_uA 23.7086
+- tb_comparator_idd-tt-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
+- tb_comparator_idd-tt-sch: comp.cclk_fF 22.3171 (rising edge charge / VDD)
+- tb_comparator_idd-tt-sch: comp.cclk_fall_fF 22.2497 (falling edge charge / VDD)
+- tb_comparator_idd-tt-sch: comp.idd_edge_uA 24.4747 (+/-1.09996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc vth_mV -0.112915 (after a + -0.125122, after a - -0.100708)
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge in window: integ() 7678.48 fC, meas integ 7675.31 fC
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc decisions of the input's sign: 17 of 17
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 479.905 fC
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc vth_mV 0 (after a + -0.00915527, after a - 0.00915527)
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3929.22 fC, meas integ 3927.36 fC
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc decisions of the input's sign: 17 of 17
+- tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 245.576 fC
+- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.025 vth_ideal_mV 0 shift_mV 0.025 updown_source_mV 0.1 updown_ideal_mV 0.05 ramp_mV 2.4
+- tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 2.03706 at_next_edge_mV 0.020726 other_slices_peak_mV 2.03706 before_edge_uV -0.0360805
+- tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 2.01896 at_next_edge_mV -0.0532724 other_slices_peak_mV 2.01896 before_edge_uV 0.0408711
 - tb_comparator_kick-ff-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
-- tb_comparator_kick-ff-sch: comp.kick decision_minus next_slice_peak_mV 5.07841 at_next_edge_mV -0.00789989 other_slices_peak_mV 5.07841 before_edge_uV 0.132555
-- tb_comparator_kick-ff-sch: comp.kick decision_plus next_slice_peak_mV 5.07841 at_next_edge_mV 0.00789984 other_slices_peak_mV 5.07841 before_edge_uV -0.132569
-- tb_comparator_kick-ss-rcx: comp.kick vth_source_mV -0.425 vth_ideal_mV -0.45 shift_mV 0.025 updown_source_mV 0.6 updown_ideal_mV 0.55 ramp_mV 2.4
-- tb_comparator_kick-ss-rcx: comp.kick decision_minus next_slice_peak_mV 2.39841 at_next_edge_mV 0.182002 other_slices_peak_mV 3.11719 before_edge_uV 4.64275
-- tb_comparator_kick-ss-rcx: comp.kick decision_plus next_slice_peak_mV 2.40097 at_next_edge_mV -0.18732 other_slices_peak_mV 3.11667 before_edge_uV -4.69502
-- tb_comparator_kick-ss-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
-- tb_comparator_kick-ss-sch: comp.kick decision_minus next_slice_peak_mV 4.04687 at_next_edge_mV -0.00271207 other_slices_peak_mV 4.04687 before_edge_uV 0.0192588
-- tb_comparator_kick-ss-sch: comp.kick decision_plus next_slice_peak_mV 4.04687 at_next_edge_mV 0.0027121 other_slices_peak_mV 4.04687 before_edge_uV -0.0191641
-- tb_comparator_kick-tt-rcx: comp.kick vth_source_mV -0.075 vth_ideal_mV -0.075 shift_mV 0 updown_source_mV 0.2 updown_ideal_mV 0.2 ramp_mV 2.4
-- tb_comparator_kick-tt-rcx: comp.kick decision_minus next_slice_peak_mV 3.7555 at_next_edge_mV 0.0832418 other_slices_peak_mV 3.76037 before_edge_uV 1.1168
-- tb_comparator_kick-tt-rcx: comp.kick decision_plus next_slice_peak_mV 3.74918 at_next_edge_mV -0.0865167 other_slices_peak_mV 3.75373 before_edge_uV -1.20751
-- tb_comparator_kick-tt-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
-- tb_comparator_kick-tt-sch: comp.kick decision_minus next_slice_peak_mV 4.57817 at_next_edge_mV -0.00466575 other_slices_peak_mV 4.57817 before_edge_uV 0.0775541
-- tb_comparator_kick-tt-sch: comp.kick decision_plus next_slice_peak_mV 4.57817 at_next_edge_mV 0.00466574 other_slices_peak_mV 4.57817 before_edge_uV -0.077518
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc vth_source_mV -0.0634766 vth_ideal_mV -0.078125 shift_mV 0.0146484 hyst_source_uV -195.312 hyst_ideal_uV -126.953
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_plus other_slices_peak_mV 3.7565
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_minus other_slices_peak_mV 3.76299
-- tb_comparator_kick_xc-tt-sch: comp.kick_xc vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 hyst_source_uV -48.8281 hyst_ideal_uV -9.76562
-- tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_plus other_slices_peak_mV 4.57818
-- tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_minus other_slices_peak_mV 4.57818
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV -0.09991 (first + written going up at 23.6, first - going down at -23.7998: memory 23.6999 mV)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -0.999993 VDD
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV 0.100325 (first + written going up at 25.2, first - going down at -24.9993: memory 25.0997 mV)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -0.999993 VDD
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV 0.00034 (first + written going up at 28.8, first - going down at -28.7993: memory 28.7997 mV)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -0.999993 VDD
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV 0.000225 (first + written going up at 26.2, first - going down at -26.1996: memory 26.1998 mV)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -0.99999 VDD
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 threshold_mV 0.000375 (first + written going up at 28.4, first - going down at -28.3993: memory 28.3996 mV)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 10 of 10, worst held swing -0.99999 VDD
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 threshold_mV -0.299725 (first + written going up at 33, first - going down at -33.5994: memory 33.2997 mV)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 10 of 10, worst held swing -0.99999 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV 0.00011 (first + written going up at 19.6, first - going down at -19.5998: memory 19.5999 mV)
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV 0.00029 (first + written going up at 21.4, first - going down at -21.3994: memory 21.3997 mV)
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV 0.000375 (first + written going up at 24.4, first - going down at -24.3993: memory 24.3996 mV)
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 threshold_mV 0.00029 (first + written going up at 21.4, first - going down at -21.3994: memory 21.3997 mV)
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 threshold_mV -0.299725 (first + written going up at 25, first - going down at -25.5995: memory 25.2997 mV)
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 10 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV -0.499675 (first + written going up at 28, first - going down at -28.9994: memory 28.4997 mV)
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 10 of 10, worst held swing -1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.19981 (first + written going up at 18.2, first - going down at -18.5996: memory 18.3998 mV)
+- tb_comparator_kick-ff-sch: comp.kick decision_minus next_slice_peak_mV 2.83209 at_next_edge_mV 0.00364506 other_slices_peak_mV 2.83209 before_edge_uV -0.0577201
+- tb_comparator_kick-ff-sch: comp.kick decision_plus next_slice_peak_mV 2.83209 at_next_edge_mV -0.00364513 other_slices_peak_mV 2.83209 before_edge_uV 0.0576933
+- tb_comparator_kick-ss-rcx: comp.kick vth_source_mV -0.55 vth_ideal_mV -0.55 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
+- tb_comparator_kick-ss-rcx: comp.kick decision_minus next_slice_peak_mV 2.25102 at_next_edge_mV 0.200206 other_slices_peak_mV 2.25102 before_edge_uV -0.0476077
+- tb_comparator_kick-ss-rcx: comp.kick decision_plus next_slice_peak_mV 2.139 at_next_edge_mV -0.240852 other_slices_peak_mV 2.139 before_edge_uV -0.00450057
+- tb_comparator_kick-ss-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV -0.15 updown_ideal_mV -0.15 ramp_mV 2.4
+- tb_comparator_kick-ss-sch: comp.kick decision_minus next_slice_peak_mV 2.71296 at_next_edge_mV -0.00473325 other_slices_peak_mV 2.71296 before_edge_uV -0.0638841
+- tb_comparator_kick-ss-sch: comp.kick decision_plus next_slice_peak_mV 2.71296 at_next_edge_mV 0.00473314 other_slices_peak_mV 2.71296 before_edge_uV 0.0638504
+- tb_comparator_kick-tt-rcx: comp.kick vth_source_mV -0.1 vth_ideal_mV -0.125 shift_mV 0.025 updown_source_mV 0.05 updown_ideal_mV 0.1 ramp_mV 2.4
+- tb_comparator_kick-tt-rcx: comp.kick decision_minus next_slice_peak_mV 2.16859 at_next_edge_mV 0.0631169 other_slices_peak_mV 2.16859 before_edge_uV -0.0419364
+- tb_comparator_kick-tt-rcx: comp.kick decision_plus next_slice_peak_mV 2.1204 at_next_edge_mV -0.0968261 other_slices_peak_mV 2.1204 before_edge_uV 0.031087
+- tb_comparator_kick-tt-sch: comp.kick vth_source_mV 0.075 vth_ideal_mV 0.05 shift_mV 0.025 updown_source_mV 0 updown_ideal_mV -0.05 ramp_mV 2.4
+- tb_comparator_kick-tt-sch: comp.kick decision_minus next_slice_peak_mV 2.78598 at_next_edge_mV -0.0033894 other_slices_peak_mV 2.78598 before_edge_uV -0.0557632
+- tb_comparator_kick-tt-sch: comp.kick decision_plus next_slice_peak_mV 2.78845 at_next_edge_mV 0.00276123 other_slices_peak_mV 2.78845 before_edge_uV 0.0662616
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc vth_source_mV -0.0830078 vth_ideal_mV -0.112305 shift_mV 0.0292969 hyst_source_uV 0 hyst_ideal_uV 0
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_plus other_slices_peak_mV 2.12081
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_minus other_slices_peak_mV 2.16883
+- tb_comparator_kick_xc-tt-sch: comp.kick_xc vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 hyst_source_uV -9.76562 hyst_ideal_uV 9.76562
+- tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_plus other_slices_peak_mV 2.79106
+- tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_minus other_slices_peak_mV 2.79106
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV -0.0996083 (first + written going up at 0, first - going down at -0.199217: memory 0.0996083 mV)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV 0.100408 (first + written going up at 0.2, first - going down at 0.000816803: memory 0.0995916 mV)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999992 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999992 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 threshold_mV 7.50125E-05 (first + written going up at 0, first - going down at 0.000150025: memory -7.50125E-05 mV)
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999992 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV 0.000408401 (first + written going up at 0, first - going down at 0.000816803: memory -0.000408401 mV)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV -0.0999417 (first + written going up at 0, first - going down at -0.199883: memory 0.0999417 mV)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV -0.0996083 (first + written going up at 0, first - going down at -0.199217: memory 0.0996083 mV)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 threshold_mV 9.17E-05 (first + written going up at -0.2, first - going down at 0.200183: memory -0.200092 mV)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV 7.50125E-05 (first + written going up at 0, first - going down at 0.000150025: memory -7.50125E-05 mV)
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.29966 (first + written going up at 20.2, first - going down at -20.7993: memory 20.4997 mV)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.49986 (first + written going up at 22.2, first - going down at -23.1997: memory 22.6999 mV)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0.10029 (first + written going up at 21.6, first - going down at -21.3994: memory 21.4997 mV)
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0.00021 (first + written going up at 22.4, first - going down at -22.3996: memory 22.3998 mV)
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 lost 10 of 10, worst held swing -1 VDD
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 7.5E-05 (first + written going up at 24, first - going down at -23.9998: memory 23.9999 mV)
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 lost 10 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 threshold_mV -0.39991 (first + written going up at 19, first - going down at -19.7998: memory 19.3999 mV)
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 threshold_mV -0.499775 (first + written going up at 21.2, first - going down at -22.1996: memory 21.6998 mV)
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -1.09972 (first + written going up at 23.4, first - going down at -25.5995: memory 24.4997 mV)
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV 7.5E-05 (first + written going up at 24, first - going down at -23.9998: memory 23.9999 mV)
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 threshold_mV 0.00016 (first + written going up at 27, first - going down at -26.9997: memory 26.9998 mV)
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 lost 10 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 threshold_mV 9E-05 (first + written going up at 27.8, first - going down at -27.7998: memory 27.7999 mV)
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 lost 10 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.59974 (first + written going up at 24.6, first - going down at -25.7995: memory 25.1997 mV)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -0.999981 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.599875 (first + written going up at 26.2, first - going down at -27.3998: memory 26.7999 mV)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -0.999981 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.69989 (first + written going up at 30.2, first - going down at -31.5998: memory 30.8999 mV)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -0.999981 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0.000125 (first + written going up at 31.4, first - going down at -31.3998: memory 31.3999 mV)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -0.999974 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0.000225 (first + written going up at 34.2, first - going down at -34.1996: memory 34.1998 mV)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 8 of 10, worst held swing -0.999974 VDD
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0.00014 (first + written going up at 35.2, first - going down at -35.1997: memory 35.1999 mV)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 8 of 10, worst held swing -0.999974 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.29981 (first + written going up at 18, first - going down at -18.5996: memory 18.2998 mV)
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.39969 (first + written going up at 20.4, first - going down at -21.1994: memory 20.7997 mV)
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.499925 (first + written going up at 23, first - going down at -23.9998: memory 23.4999 mV)
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 0.00021 (first + written going up at 22.4, first - going down at -22.3996: memory 22.3998 mV)
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 7.5E-05 (first + written going up at 24, first - going down at -23.9998: memory 23.9999 mV)
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 0.10031 (first + written going up at 25.4, first - going down at -25.1994: memory 25.2997 mV)
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 threshold_mV 0.000275 (first + written going up at 21.6, first - going down at -21.5995: memory 21.5997 mV)
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV -0.29964 (first + written going up at 24, first - going down at -24.5993: memory 24.2996 mV)
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.199875 (first + written going up at 27, first - going down at -27.3998: memory 27.1999 mV)
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV 0.00034 (first + written going up at 24.8, first - going down at -24.7993: memory 24.7997 mV)
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 10 of 10, worst held swing -0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 threshold_mV -0.39976 (first + written going up at 25.2, first - going down at -25.9995: memory 25.5998 mV)
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 lost 10 of 10, worst held swing -0.999999 VDD
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV 0.000225 (first + written going up at 30.2, first - going down at -30.1995: memory 30.1998 mV)
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 lost 10 of 10, worst held swing -0.999999 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV -0.0976562 (after a + -27.3926, after a - 27.1973)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 8 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV -0.0488281 (after a + -24.9512, after a - 24.8535)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 8 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -22.0215, after a - 22.0215)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 8 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -30.0293, after a - 30.0293)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 10 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 threshold_mV 0 (after a + -25.8301, after a - 25.8301)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 lost 10 of 10, worst held swing -1.00001 VDD
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -24.5605, after a - 24.5605)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 lost 10 of 10, worst held swing -1.00001 VDD
-- tb_comparator_offset-tt-rcx: comp.offset mean_mV 1.3 sigma_mV 3.99144 samples 20
-- tb_comparator_offset-tt-sch: comp.offset mean_mV 0.275 sigma_mV 2.75048 samples 20
-- tb_comparator_offset_xc-tt-rcx: comp.offset mean_mV 1.32422 sigma_mV 3.91699 samples 20
-- tb_comparator_offset_xc-tt-rcx: comp.offset_xc memory_flips 55 bisections_per_sample 2 halvings 9
-- tb_comparator_offset_xc-tt-sch: comp.offset mean_mV 0.257812 sigma_mV 2.7558 samples 20
-- tb_comparator_offset_xc-tt-sch: comp.offset_xc memory_flips 59 bisections_per_sample 2 halvings 9
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.100055 (up 23.8, down -23.5999: memory 23.6999 mV)
-- tb_comparator_tres-ff-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 0.00017 (up 24.9, down -24.8997: memory 24.8998 mV)
-- tb_comparator_tres-ff-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 0.000175 (up 28.8, down -28.7996: memory 28.7998 mV)
-- tb_comparator_tres-ff-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.85 0.00012 (up 26.1, down -26.0998: memory 26.0999 mV)
-- tb_comparator_tres-ff-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.79998 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.79998 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.9 0.00019 (up 28.4, down -28.3996: memory 28.3998 mV)
-- tb_comparator_tres-ff-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.79998 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.79998 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.95 -1.04986 (up 31.5, down -33.5997: memory 32.5499 mV)
-- tb_comparator_tres-ff-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.79998 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.79998 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 0.100065 (up 19.6, down -19.3999: memory 19.4999 mV)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 0.00015 (up 21.4, down -21.3997: memory 21.3999 mV)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -0.04981 (up 24.3, down -24.3996: memory 24.3498 mV)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 -0.04985 (up 21.3, down -21.3997: memory 21.3498 mV)
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.9 -0.749855 (up 24, down -25.4997: memory 24.7499 mV)
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 -1.14987 (up 27.5, down -29.7997: memory 28.6499 mV)
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.89 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 8E-05 (up 23, down -22.9998: memory 22.9999 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.149895 (up 26.1, down -26.3998: memory 26.2499 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.199805 (up 27.9, down -28.2996: memory 28.0998 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.85 0.050195 (up 20.4, down -20.2996: memory 20.3498 mV)
-- tb_comparator_tres-fs-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.9 0.000115 (up 22.2, down -22.1998: memory 22.1999 mV)
-- tb_comparator_tres-fs-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.95 -0.04985 (up 25.3, down -25.3997: memory 25.3498 mV)
-- tb_comparator_tres-fs-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.85 -0.099945 (up 23.4, down -23.5999: memory 23.4999 mV)
-- tb_comparator_tres-fs-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.9 0.000145 (up 25.5, down -25.4997: memory 25.4999 mV)
-- tb_comparator_tres-fs-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.95 0.050105 (up 26.5, down -26.3998: memory 26.4499 mV)
-- tb_comparator_tres-fs-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.79999 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.2499 (up 18.1, down -18.5998: memory 18.3499 mV)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.499642 (first + written going up at -0.4, first - going down at -0.599283: memory 0.0996416 mV)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.499642 (first + written going up at -0.4, first - going down at -0.599283: memory 0.0996416 mV)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV -0.0999417 (first + written going up at 0, first - going down at -0.199883: memory 0.0999417 mV)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 7.50125E-05 (first + written going up at 0, first - going down at 0.000150025: memory -7.50125E-05 mV)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 threshold_mV -0.499642 (first + written going up at -0.4, first - going down at -0.599283: memory 0.0996416 mV)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 threshold_mV -0.599658 (first + written going up at -0.4, first - going down at -0.799317: memory 0.199658 mV)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -0.699658 (first + written going up at -0.6, first - going down at -0.799317: memory 0.0996583 mV)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV 0.0004584 (first + written going up at -0.6, first - going down at 0.600917: memory -0.600458 mV)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 threshold_mV 0.000408401 (first + written going up at 0, first - going down at 0.000816803: memory -0.000408401 mV)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.599658 (first + written going up at -0.4, first - going down at -0.799317: memory 0.199658 mV)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.99998 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.699658 (first + written going up at -0.6, first - going down at -0.799317: memory 0.0996583 mV)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.99998 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.799675 (first + written going up at -0.6, first - going down at -0.99935: memory 0.199675 mV)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.99998 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold not found (no switch point inside the ramps, or the fine ramp's conditioning - decision not held): sequence around 0 mV
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999981 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0.000408401 (first + written going up at 0, first - going down at 0.000816803: memory -0.000408401 mV)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999981 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999981 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.399642 (first + written going up at -0.2, first - going down at -0.599283: memory 0.199642 mV)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 4 of 10, worst held swing -0.999999 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.499642 (first + written going up at -0.4, first - going down at -0.599283: memory 0.0996416 mV)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.599658 (first + written going up at -0.4, first - going down at -0.799317: memory 0.199658 mV)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 threshold_mV -0.0996083 (first + written going up at 0, first - going down at -0.199217: memory 0.0996083 mV)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV -0.0996083 (first + written going up at 0, first - going down at -0.199217: memory 0.0996083 mV)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.0996083 (first + written going up at 0, first - going down at -0.199217: memory 0.0996083 mV)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV -0.146484 (after a + -0.146484, after a - -0.146484)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999979 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV -0.146484 (after a + -0.146484, after a - -0.146484)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999979 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV -0.0488281 (after a + -0.0488281, after a - -0.0488281)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999979 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_offset-tt-rcx: comp.offset mean_mV -0.25 sigma_mV 4.59834 samples 20
+- tb_comparator_offset-tt-sch: comp.offset mean_mV -0.05 sigma_mV 3.25212 samples 20
+- tb_comparator_offset_xc-tt-rcx: comp.offset mean_mV -0.199219 sigma_mV 4.68678 samples 20
+- tb_comparator_offset_xc-tt-rcx: comp.offset_xc memory_flips 0 bisections_per_sample 2 halvings 9
+- tb_comparator_offset_xc-tt-sch: comp.offset mean_mV -0.240234 sigma_mV 3.19105 samples 20
+- tb_comparator_offset_xc-tt-sch: comp.offset_xc memory_flips 13 bisections_per_sample 2 halvings 9
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 0.52099 neg 0.519254
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 0.480991 neg 0.480921
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 0.461056 neg 0.456781
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.85 0.00021045 (up -0.1, down 0.100421: memory -0.10021 mV)
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.85 pos 0.266219 neg 0.266242
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.9 pos 0.247504 neg 0.247528
+- tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.95 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
+- tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.95 pos 0.237055 neg 0.237073
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 0.000206267 (up -1.32349E-16, down 0.000412534: memory -0.000206267 mV)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 0.51663 neg 0.513064
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 -0.0499646 (up 1.91429E-16, down -0.0999292: memory 0.0499646 mV)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 0.461235 neg 0.456709
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 0.431425 neg 0.429042
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 4.79E-05 (up -0.2, down 0.200096: memory -0.200048 mV)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.85 pos 0.25988 neg 0.259902
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 0.233727 neg 0.233751
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
+- tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.22031 neg 0.220334
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.566197 neg 0.56686
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.52452 neg 0.521707
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.249806 (up -0.2, down -0.299613: memory 0.0498063 mV)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.501392 neg 0.495539
+- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.85 -0.0499646 (up 1.91429E-16, down -0.0999292: memory 0.0499646 mV)
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.85 pos 0.805193 neg 0.801526
+- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.9 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.9 pos 0.677033 neg 0.676493
+- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.95 -0.149798 (up -0.2, down -0.0995958: memory -0.0502021 mV)
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.95 pos 0.613769 neg 0.608412
+- tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.85 0.00021875 (up -0.3, down 0.300438: memory -0.300219 mV)
+- tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.85 pos 0.369806 neg 0.369841
+- tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.9 0.0002021 (up 0.1, down -0.0995958: memory 0.0997979 mV)
+- tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.9 pos 0.318791 neg 0.318828
+- tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.95 pos 0.291874 neg 0.291899
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.34981 (up -0.3, down -0.399621: memory 0.0498104 mV)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
 - tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.349825 (up 20.1, down -20.7996: memory 20.4498 mV)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.449925 (up 22.2, down -23.0998: memory 22.6499 mV)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.85 0.05015 (up 21.5, down -21.3997: memory 21.4498 mV)
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.9 0.000105 (up 22.4, down -22.3998: memory 22.3999 mV)
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 -0.04996 (up 23.9, down -23.9999: memory 23.95 mV)
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.85 0.35008 (up 23.7, down -22.9998: memory 23.3499 mV)
-- tb_comparator_tres-sf-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.9 -0.149895 (up 26.1, down -26.3998: memory 26.2499 mV)
-- tb_comparator_tres-sf-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.95 -0.199855 (up 29.1, down -29.4997: memory 29.2999 mV)
-- tb_comparator_tres-sf-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.85 -0.149805 (up 28, down -28.2996: memory 28.1498 mV)
-- tb_comparator_tres-sf-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.9 -0.349875 (up 29.3, down -29.9998: memory 29.6499 mV)
-- tb_comparator_tres-sf-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.95 -1.04985 (up 35.2, down -37.2997: memory 36.2499 mV)
-- tb_comparator_tres-sf-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.85 -0.449955 (up 19, down -19.8999: memory 19.45 mV)
-- tb_comparator_tres-ss-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.44988 (up 21.2, down -22.0998: memory 21.6499 mV)
-- tb_comparator_tres-ss-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.95 -0.999855 (up 23.5, down -25.4997: memory 24.4999 mV)
-- tb_comparator_tres-ss-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.85 -0.04996 (up 23.9, down -23.9999: memory 23.95 mV)
-- tb_comparator_tres-ss-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.9 0.100095 (up 26.9, down -26.6998: memory 26.7999 mV)
-- tb_comparator_tres-ss-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.95 -0.049955 (up 27.8, down -27.8999: memory 27.85 mV)
-- tb_comparator_tres-ss-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.85 -0.549865 (up 24.6, down -25.6997: memory 25.1499 mV)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.70997 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.70996 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.9 -0.64994 (up 26.2, down -27.4999: memory 26.8499 mV)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.70997 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.70996 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.95 -0.29991 (up 30.2, down -30.7998: memory 30.4999 mV)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.70997 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.70996 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.85 0.20008 (up 31.4, down -30.9998: memory 31.1999 mV)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.70996 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.70995 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.9 0.00012 (up 34.1, down -34.0998: memory 34.0999 mV)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.70996 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.70995 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.95 7.5E-05 (up 35.1, down -35.0999: memory 35.0999 mV)
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.70996 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.70995 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.2499 (up 18.1, down -18.5998: memory 18.3499 mV)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.71001 V at the end of its period): counted as the whole period
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.449815 (up -0.4, down -0.499629: memory 0.0498146 mV)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.94407 neg 0.939124
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.549819 (up -0.5, down -0.599637: memory 0.0498187 mV)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.818606 neg 0.814503
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.85 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.456258 neg 0.456292
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.368562 neg 0.368604
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.330742 neg 0.330778
+- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.85 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.85 pos 0.631377 neg 0.623917
+- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.9 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.9 pos 0.592598 neg 0.589209
+- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.95 -0.199806 (up -0.1, down -0.299613: memory 0.0998063 mV)
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.95 pos 0.572311 neg 0.568831
+- tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.85 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
+- tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.85 pos 0.297487 neg 0.297508
+- tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.9 pos 0.281711 neg 0.281731
+- tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.95 pos 0.272898 neg 0.272923
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.85 -0.499819 (up -0.4, down -0.599637: memory 0.0998187 mV)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.85 pos 1.03347 neg 1.02273
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.599823 (up -0.5, down -0.699646: memory 0.0998229 mV)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 0.884887 neg 0.875257
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.95 -0.699827 (up -0.6, down -0.799654: memory 0.0998271 mV)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.95 pos 0.818007 neg 0.808456
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.85 0.00023545 (up -0.7, down 0.700471: memory -0.700235 mV)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.85 pos 0.397699 neg 0.397743
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.9 0.000206267 (up -1.32349E-16, down 0.000412534: memory -0.000206267 mV)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.9 pos 0.354545 neg 0.354584
+- tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.95 pos 0.33158 neg 0.331609
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.85 -0.599823 (up -0.5, down -0.699646: memory 0.0998229 mV)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.85 pos 0.963049 neg 0.953504
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.9 -0.699827 (up -0.6, down -0.799654: memory 0.0998271 mV)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.886392 neg 0.875549
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.95 -0.799831 (up -0.7, down -0.899663: memory 0.0998313 mV)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.842766 neg 0.830783
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.391086 neg 0.391113
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.9 0.000206267 (up -1.32349E-16, down 0.000412534: memory -0.000206267 mV)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.364222 neg 0.364263
+- tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.348102 neg 0.348136
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.399815 (up -0.3, down -0.499629: memory 0.0998146 mV)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
 - tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.39984 (up 20.3, down -21.0997: memory 20.6998 mV)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.71001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.249935 (up 22.9, down -23.3999: memory 23.1499 mV)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.71001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.71001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.85 0.00011 (up 22.3, down -22.2998: memory 22.2999 mV)
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.9 0.15005 (up 24, down -23.6999: memory 23.85 mV)
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 0.00016 (up 25.1, down -25.0997: memory 25.0998 mV)
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.000195 (up 20.3, down -20.2996: memory 20.2998 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 0.00012 (up 22.1, down -22.0998: memory 22.0999 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.449885 (up 25.3, down -26.1998: memory 25.7499 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.80001 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 -0.04986 (up 21.5, down -21.5997: memory 21.5499 mV)
-- tb_comparator_tres-tt-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.499815 (up 23.5, down -24.4996: memory 23.9998 mV)
-- tb_comparator_tres-tt-rcx: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-rcx: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.14993 (up 27, down -27.2999: memory 27.1499 mV)
-- tb_comparator_tres-tt-rcx: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-rcx: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 0.000175 (up 24.8, down -24.7996: memory 24.7998 mV)
-- tb_comparator_tres-tt-sch: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-sch: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 0.000125 (up 26, down -25.9997: memory 25.9999 mV)
-- tb_comparator_tres-tt-sch: comp.tres vcm 0.9: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-sch: comp.tres vcm 0.9: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.9 pos 10 neg 10
-- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 0.000115 (up 30.2, down -30.1998: memory 30.1999 mV)
-- tb_comparator_tres-tt-sch: comp.tres vcm 0.95: decision - (threshold - 1 mV) wrong or not held (1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-sch: comp.tres vcm 0.95: decision + (threshold + 1 mV) wrong or not held (-1.8 V at the end of its period): counted as the whole period
-- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 10 neg 10
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 -0.12207 (after pos -27.3987, after neg 27.1545, hysteresis -54553.2 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.95 polarity 1: decision wrong or not held (end 6.6523E-06 1.80001, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.95 polarity -1: decision wrong or not held (end 6.22425E-06 1.80001, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 -0.0671387 (after pos -24.9695, after neg 24.8352, hysteresis -49804.7 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.9 polarity 1: decision wrong or not held (end 6.62851E-06 1.80001, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.9 polarity -1: decision wrong or not held (end 6.20202E-06 1.80001, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 -0.0183105 (after pos -22.0398, after neg 22.0032, hysteresis -44043 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.85 polarity 1: decision wrong or not held (end 6.61743E-06 1.80001, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-rcx: comp.tres_xc: vcm 0.85 polarity -1: decision wrong or not held (end 6.19171E-06 1.80001, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.95 0.00610352 (after pos -30.011, after neg 30.0232, hysteresis -60034.2 uV)
-- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.95 polarity 1: decision wrong or not held (end 1.59536E-06 1.8, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.95 polarity -1: decision wrong or not held (end 1.59536E-06 1.8, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.9 0 (after pos -25.8118, after neg 25.8118, hysteresis -51623.5 uV)
-- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.9 polarity 1: decision wrong or not held (end 1.59537E-06 1.8, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.9 polarity -1: decision wrong or not held (end 1.59537E-06 1.8, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.85 0.0244141 (after pos -24.5178, after neg 24.5667, hysteresis -49084.5 uV)
-- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.85 polarity 1: decision wrong or not held (end 1.5954E-06 1.8, winner, loser): counted as the whole period, 10 ns
-- tb_comparator_tres_xc-tt-sch: comp.tres_xc: vcm 0.85 polarity -1: decision wrong or not held (end 1.5954E-06 1.8, winner, loser): counted as the whole period, 10 ns
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.499819 (up -0.4, down -0.599637: memory 0.0998187 mV)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.06392 neg 1.05088
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.599823 (up -0.5, down -0.699646: memory 0.0998229 mV)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.94869 neg 0.938552
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.85 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.494798 neg 0.494832
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.422895 neg 0.422941
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.393542 neg 0.393586
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 -0.0499646 (up 1.91429E-16, down -0.0999292: memory 0.0499646 mV)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.851382 neg 0.847347
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.744351 neg 0.74426
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.692717 neg 0.685947
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.683724 neg 0.682342
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.619318 neg 0.612998
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.580722 neg 0.578243
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.321662 neg 0.321684
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.9 pos 0.293401 neg 0.293428
+- tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 0.277793 neg 0.27783
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 -0.158691 (after pos -0.177002, after neg -0.140381, hysteresis -36.6211 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.60022 (outp 95 % 0.60022, outn 5 % 0.52763; VDD/2: outp rise 0.51974, outn fall 0.46443)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 neg 0.59676 (outn 95 % 0.59676, outp 5 % 0.52388; VDD/2: outn rise 0.51739, outp fall 0.46189)
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 -0.115967 (after pos -0.128174, after neg -0.10376, hysteresis -24.4141 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 pos 0.63695 (outp 95 % 0.63695, outn 5 % 0.56458; VDD/2: outp rise 0.55649, outn fall 0.50122)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 neg 0.63331 (outn 95 % 0.63331, outp 5 % 0.56049; VDD/2: outn rise 0.55392, outp fall 0.49845)
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 -0.0671387 (after pos -0.0793457, after neg -0.0549316, hysteresis -24.4141 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 pos 0.70357 (outp 95 % 0.70357, outn 5 % 0.63128; VDD/2: outp rise 0.62305, outn fall 0.56794)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 0.70059 (outn 95 % 0.70059, outp 5 % 0.62778; VDD/2: outn rise 0.62113, outp fall 0.5658)
+- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.95 0 (after pos -0.00610352, after neg 0.00610352, hysteresis -12.207 uV)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 pos 0.28757 (outp 95 % 0.28757, outn 5 % 0.25125; VDD/2: outp rise 0.24867, outn fall 0.22411)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 neg 0.28757 (outn 95 % 0.28757, outp 5 % 0.25125; VDD/2: outn rise 0.24867, outp fall 0.22411)
+- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.9 0 (after pos -0.00610352, after neg 0.00610352, hysteresis -12.207 uV)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.9 pos 0.30319 (outp 95 % 0.30319, outn 5 % 0.26675; VDD/2: outp rise 0.26422, outn fall 0.23967)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.9 neg 0.30319 (outn 95 % 0.30319, outp 5 % 0.26675; VDD/2: outn rise 0.26422, outp fall 0.23967)
+- tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.85 0 (after pos -0.00610352, after neg 0.00610352, hysteresis -12.207 uV)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 pos 0.33149 (outp 95 % 0.33149, outn 5 % 0.29528; VDD/2: outp rise 0.29242, outn fall 0.26799)
+- tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 neg 0.33149 (outn 95 % 0.33149, outp 5 % 0.29528; VDD/2: outn rise 0.29242, outp fall 0.26799)
 
-Extracted capacitance per net, RC corner hrhc (fF, coupling counted on both nets): VDD 31.55, VSS 212.63, clk 18.30, dn 27.26, dp 27.62, inn 18.72, inp 18.77, outn 30.57, outp 30.19, sn 19.01, snb 11.77, sp 18.27, spb 11.49, tail 39.53, xn 19.73, xp 19.65.
+Extracted capacitance per net, RC corner hrhc (fF, coupling counted on both nets): VDD 30.81, VSS 216.55, clk 24.94, dn 32.02, dp 32.33, inn 18.49, inp 18.57, outn 28.35, outp 28.06, sn 17.03, snb 9.64, sp 16.29, spb 9.30, tail 39.54, xn 20.78, xp 20.70.
 
-Extracted capacitance per net, RC corner lrlc (fF, coupling counted on both nets): VDD 26.92, VSS 156.58, clk 12.64, dn 19.80, dp 19.79, inn 12.77, inp 12.82, outn 22.81, outp 22.70, sn 13.00, snb 8.26, sp 12.81, spb 8.21, tail 30.09, xn 14.14, xp 14.10.
+Extracted capacitance per net, RC corner lrlc (fF, coupling counted on both nets): VDD 26.46, VSS 158.84, clk 16.95, dn 23.16, dp 23.11, inn 12.56, inp 12.64, outn 21.01, outp 21.02, sn 11.78, snb 6.74, sp 11.57, spb 6.66, tail 30.10, xn 14.79, xp 14.75.
 
-Extracted capacitance per net, RC corner nom (fF, coupling counted on both nets): VDD 28.56, VSS 170.74, clk 14.22, dn 21.38, dp 21.44, inn 14.14, inp 14.18, outn 24.63, outp 24.46, sn 14.90, snb 9.32, sp 14.58, spb 9.22, tail 32.02, xn 15.55, xp 15.50.
+Extracted capacitance per net, RC corner nom (fF, coupling counted on both nets): VDD 28.02, VSS 173.37, clk 19.28, dn 25.13, dp 25.16, inn 13.93, inp 14.01, outn 22.69, outp 22.62, sn 13.39, snb 7.62, sp 13.05, spb 7.48, tail 32.03, xn 16.27, xp 16.22.
 
 <!-- end of figures -->
 
-## Before and after the two-row rework (comparator hardened)
+## Before and after the drain-node reset
+
+Before: the comparator of commit 28b30ad (dn/dp not reset, output stage M25/M26 6 um, M21/M23
+4 um), its figures from that commit's full sign-off report; after: this netlist, the figures
+above (full sign-off). The benches are the same (the modulator's input timing of the hand
+analysis, Sec. 4.4). rcx with each corner's own RC extraction.
+
+| figure | corner | before sch | before rcx | after sch | after rcx |
+|---|---|---|---|---|---|
+| tres, worst over Vcm 0.85/0.9/0.95 V (ns; limit 0.625) | tt | 10 (every decision wrong) | 10 | 0.322 | 0.684 (misses) |
+| | ss | 10 | 10 | 0.398 | 1.033 (misses) |
+| | ff | 10 | 10 | 0.266 | 0.521 |
+| lost decisions (of 30) | tt | 30 | 24 | 0 | 0 |
+| | ss | 30 | 24 | 0 | 0 |
+| | ff | 30 | 24 | 0 | 0 |
+| memory: half the distance of the switch points after the last step (mV) | tt, ss, ff | 24-34 | 19-29 | <= 0.70 | <= 0.20 |
+| supply current, +-1 mV (uA; limit 50) | tt | 22.3 | 42.2 | 24.5 | 48.0 |
+| | ss | 22.4 | 46.9 | 24.8 | 53.1 (misses) |
+| | ff | 22.2 | 40.7 | 24.3 | 46.2 |
+| kickback (mV; limit 10) | tt | 4.58 | 3.76 | 2.79 | 2.17 |
+| | ss | 4.05 | 3.12 | 2.71 | 2.25 |
+| | ff | 5.08 | 4.31 | 2.83 | 2.04 |
+| threshold shift on the 1 kOhm + 0.5 pF source (mV; limit 0.5) | tt, ss, ff | 0 | 0-0.025 | 0-0.025 | 0-0.025 |
+| offset, \|mean\| + 3 sigma (mV; limit 20) | tt | 8.5 | 13.3 | 9.8 | 14.0 |
+
+The reset makes every decision the input's: on the schematic the delay row passes with 36-57 %
+margin and no decision is lost at any signoff corner; the kick is smaller (both drain nodes now
+recharge at once, not the winner's side first through the latch). What it costs is the charge of
+the full swing on dn/dp every cycle: 2.1-2.3 uA on the schematic, 5.5-6.2 uA on the R+C view (after
+2.7 uA taken back by the smaller output stage), which puts the supply current at ss/hrhc 3.1 uA
+over the budget. On the R+C view the comparator is 2.1 (tt) to 2.6 (ss) times slower than on the
+schematic, and the delay row misses at tt and ss there (spec/unmet.md). The R+C view carries
+225 fF (nom) and 282 fF (hrhc) over its 14 signal nets.
+
+## Before and after the two-row rework (comparator hardened; history, before the drain-node reset)
 
 Before: the first, one-row floorplan (53.9 x 15.9 um) with its circuit (input pair 16 um a
 side at L 0.3, tail 4, latch 2, hold-latch overwrite by NMOS only, dn/dp reset), measured with
@@ -795,9 +709,9 @@ it to the next period's opposite side (none where the next decision has the same
 next period's last step comes 9.375 ns after the edge, before a decision is read. The threshold
 searches (ramps, bisections) keep the history before the edge and leave out the own charge alone
 (their window stays closed to 1.875 ns after the edge, where the next slice's step comes): with
-the own charge in them there is no threshold to find on the schematic, where the input 0.9 V
-against a held decision while the clock falls overturns it about 0.7 ns after the fall (at tt
-sch, Vcm 0.9 V, measured apart: decisions of 30, 50, 100 and 200 mV overturned, 400 mV held; the
+the own charge in them there was no threshold to find on the schematic of the comparator before
+its drain-node reset (commit 28b30ad), where the input 0.9 V against a held decision while the
+clock fell overturned it about 0.7 ns after the fall (at tt sch, Vcm 0.9 V, measured apart: decisions of 30, 50, 100 and 200 mV overturned, 400 mV held; the
 same step 0.6 ns after the fall, at edge + 1.875 ns, left them alone), so a ramp's held signs
 would follow the own charge, not the value under test. Their decisions count by the sign held
 at the end of the period, as the measured ones do.
@@ -811,9 +725,9 @@ at the end of the period, as the measured ones do.
   the two switch points (+-0.05 mV), half their difference the memory the last step leaves
   (INFO); about 2.2 us of simulated time a common mode. Step 2 applies threshold +50, -1, +1 mV
   in successive periods, the first (conditioning) on a quiet input, 50 mV so that it is "+"
-  whatever the threshold the history gave (the mean of two switch points a memory moves reads
-  -1.05 mV at ff sch, Vcm 0.95 V, where a quiet input's is 0: at +1 mV the conditioning decision
-  went "-"), the two measured ones with the history, so both follow the opposite decision.
+  whatever the threshold the history gave (before the drain-node reset, commit 28b30ad, the mean of two switch points a memory
+  moved read -1.05 mV at ff sch, Vcm 0.95 V, where a quiet input's is 0: at +1 mV the
+  conditioning decision went "-"), the two measured ones with the history, so both follow the opposite decision.
   tres = clock edge (50 %) to |outp - outn| = 0.9 VDD with the input's sign, the worst over
   common modes and polarities; a decision wrong or not held beyond 0.9 VDD at the end of its
   period counts as the whole period (10 ns, read from the clock): a lower bound of a time that
@@ -832,20 +746,15 @@ at the end of the period, as the measured ones do.
   +-1 mV about the netlist's own threshold, with the history around every decision (its sign the
   toggle's), 10 fF loads; +-10 mV is printed beside it (INFO). On a quiet input 1 mV is the
   worse case: the latch lingers near metastability and conducts from VDD to ground meanwhile.
-  The threshold is found as in tres (with the history, Vcm 0.9 V). With the history this
-  comparator's memory (switch points 21-29 mV either side at Vcm 0.9 V) decides every +-1 mV
-  and +-10 mV decision with the history's sign, not the input's (INFO: 0 of 10 of the input's
-  sign at every signoff corner and view): they still toggle every cycle, and the row's current
-  is theirs. Against the quiet input the figure rose by 4.4 % at tt sch (22.32 against 21.37
-  uA), 1.5 % at tt rcx (42.21 against 41.58) and 2.2 % at ss rcx (46.85 against 45.86); +-10 mV
-  now reads within 0.9 % of +-1 mV. Step 4, printed only (`INFO comp.idd_edge_uA`), toggles
-  1 mV beyond each switch point instead, where the history leaves the latch near its metastable
-  point: 28.4 uA at tt sch, 44.5 at tt rcx, 27.6 at ss sch, 49.0 at ss rcx (2 % under the
-  50 uA budget), 28.5 at ff sch, 44.7 at ff rcx; on rcx those decisions take the input's sign
-  and are held, on sch each is overturned at the clock's fall (the own charge, above), which
-  costs a second transition every cycle. The row stays at 1 mV about the threshold, which its
-  cross-check measures the same way (they agree within 0.12 %); the edge figure is the margin to
-  keep in mind. The clock's own drive is not in VDD (it belongs to the phase generator); the
+  The threshold is found as in tres (with the history, Vcm 0.9 V). Every +-1 mV
+  decision takes the input's sign (INFO: 10 of 10 at tt, ss and ff on both views); before the
+  drain-node reset (commit 28b30ad) the memory the history left (switch points 21-29 mV either
+  side at Vcm 0.9 V) decided every one with the history's sign instead. +-10 mV reads 23.7 uA at
+  tt sch, 46.4 at tt rcx, 52.2 at ss rcx. Step 4, printed only (`INFO comp.idd_edge_uA`),
+  toggles 1 mV beyond each switch point instead: 24.5 uA at tt sch, 48.0 at tt rcx, 24.7 at ss
+  sch, 53.1 at ss rcx, 24.3 at ff sch, 46.2 at ff rcx, the row's own figures within 0.2 %, since
+  the switch points now lie within 0.1 mV of the threshold. The row stays at 1 mV about the
+  threshold, which its cross-check measures the same way (they agree within 0.2 %). The clock's own drive is not in VDD (it belongs to the phase generator); the
   load the clock pin presents to it is printed as `INFO comp.cclk_fF` (the charge the clock
   source delivers per rising edge, over the edge and the high phase, / VDD) and
   `INFO comp.cclk_fall_fF` (the charge it takes back per falling edge / VDD).
@@ -870,14 +779,15 @@ at the end of the period, as the measured ones do.
 - `tb_comparator_offset`: 20 Monte Carlo samples (`setseed 1`, `mc_source` before each); per
   sample a +-20 mV ramp (the row's limit either side) up and down at 1 mV per clock, threshold =
   mean of the two switch points (resolution +-0.5 mV). Its short form, which CI runs, takes the
-  first 5 of the same samples (spec table, Benches); the report gives both forms' figures.
-  Its ramp is slow (the input changes 1 mV per clock), not the modulator's timing: the memory the
-  last step (0.9 V from the opposite side, 0.625 ns before the edge) leaves moves the two switch
-  points by +-24.7-25.9 mV in opposite directions (tt, sch and rcx, the first 5 Monte Carlo
-  samples), which cancels in their mean: with that history the mean moved by at most 0.05 mV
-  (sch) and 0.10 mV (rcx) per sample against a quiet input (bisection to 0.1 mV, the same 5
-  samples, measured apart), far inside the 0.5 mV the ramp resolves, while the +-20 mV ramp
-  would no longer hold the switch points.
+  first 10 of the same samples (spec table, Benches: the first 5 read 20.84 mV at tt rcx against 14.05 mV for the 20); the report gives both forms' figures.
+  Its ramp is slow (the input changes 1 mV per clock), not the modulator's timing: before the
+  drain-node reset (commit 28b30ad) the memory the last step (0.9 V from the opposite side,
+  0.625 ns before the edge) left moved the two switch points by +-24.7-25.9 mV in opposite
+  directions (tt, sch and rcx, the first 5 Monte Carlo samples), which cancelled in their mean
+  (at most 0.05 mV sch, 0.10 mV rcx per sample against a quiet input, measured apart) while the
+  +-20 mV ramp would no longer have held the switch points; with the reset the last step leaves
+  at most 0.70 mV (the memory INFO lines of tres and lost), inside the ramp's 0.5 mV steps'
+  reach either way.
 
 The ramps and bisection trials, read only through the decisions they leave held, run with a
 maximum time step of 100 ps (ramps) or 50 ps (bisection trials); the analyses that time a
@@ -902,9 +812,9 @@ Cross-check benches (the same quantity another way; tolerances in the spec table
   counts as the whole period (the period before it, read from the clock). With the input changed
   6 ns before the edge it read 2.6-2.7 % above the first bench at tt by construction (both
   outputs within 5 % of the rails implies |outp - outn| >= 0.9 VDD). With the modulator's timing
-  both read the whole period at tt, sch and rcx; their thresholds agree within 0.43 mV (tt rcx,
-  Vcm 0.9 V; within 0.03 mV elsewhere) and their memories (half the switch points' distance)
-  within 0.9 mV.
+  they read 0.3217 and 0.3315 ns at tt sch, 0.6837 and 0.7036 ns at tt rcx (3.0 % and 2.9 %);
+  their thresholds agree within 0.1 mV at every Vcm (tt, sch and rcx); before the drain-node
+  reset (commit 28b30ad) both read the whole period.
 - `tb_comparator_lost_xc`: the same input timing; at each common mode (high to low), threshold by
   bisection (11 halvings of +-100 mV, after a + and after a - decision, with the history before
   the edge), then threshold +50 -1 +1 -1 +1 -50 +1 -1 +1 -1 mV, each value arriving with the
@@ -912,14 +822,16 @@ Cross-check benches (the same quantity another way; tolerances in the spec table
   sign-true outp - outn stays beyond 0.9 VDD over the whole second half of its period. With the
   input changed 2.5 ns (this bench) and 6 ns (the first) before the edge they counted the same
   where decisions were lost (4 at fs, -40 C, 1.71 V, rcx on the layout before the two-row rework;
-  15 on the planted weak-overwrite fault); with the modulator's timing 30 and 30 at tt sch, 24
-  and 24 at tt rcx.
+  15 on the planted weak-overwrite fault); with the modulator's timing, before the drain-node reset
+  (commit 28b30ad), 30 and 30 at tt sch, 24 and 24 at tt rcx; with it, 0 and 0 at tt sch and rcx,
+  and 15 and 15 on the planted fault with every overwrite device weak.
 - `tb_comparator_idd_xc`: the same input timing; threshold by bisection (after a + and after a -
   decision, +-100 mV, with the history before the edge), then the charge drawn from VDD
   (`integ`) over 16 whole periods at another offset, the input toggling +-1 mV in the opposite
   order (a repeating pwl scaled by a VCVS, changed with the history's step 3.125 ns after each
   edge), the history's sign with it; every decision must be held and the opposite of the one
-  before (INFO: how many took the input's sign; 0 of 17 at tt, sch and rcx).
+  before (INFO: how many took the input's sign; 17 of 17 at tt, sch and rcx, 0 of 17 before the
+  drain-node reset).
 - `tb_comparator_kick_xc`: both thresholds by bisection on DC-held sources (to 10 uV); the
   kickback not from node voltages but from the comparator's pin currents (0 V sources) and the
   network's element values, solving C dv/dt = (vsrc - v)/R - ipin per input with `integ`; one
@@ -931,55 +843,44 @@ Cross-check benches (the same quantity another way; tolerances in the spec table
 
 ## Margins and what to watch
 
-- **The modulator's input timing: memory, and the own charge at the clock's fall.** With the
-  input moving as the hand analysis says (its last step, 0.9 V from the opposite side, 0.625 ns
-  before the edge; the own charge, 0.9 V against the decision, 0.625 ns after it), comp.tres and
-  comp.lost miss at tt, ss and ff on both views (spec/unmet.md): every measured 1 mV decision is
-  wrong (tres reads the whole period, 10 ns), and the lost sequence loses all 30 decisions on the
-  schematic and the 24 of 1 mV on the R+C view. Two faults of the circuit: (1) the drain nodes
-  dn/dp (and the tail) are not reset, so the last step leaves the switch points 19-34 mV either
-  side of the threshold (the benches' INFO lines: 19.0-25.5 mV at ss rcx, 26.1-33.6 mV at ff sch,
-  growing with Vcm), and a 1 mV input decides as its history did; this alone misses both rows on
-  every view; (2) on the schematic the own charge, still 0.9 V against the decision when the
-  clock falls (edge + 1.25 ns), overturns the held decision about 0.7 ns after the fall (tt sch,
-  Vcm 0.9 V, measured apart: 30 to 200 mV overturned, 400 mV held; the +-50 mV decisions of the
-  lost sequence are lost at tt, ss and ff sch, held on rcx; the same step 0.6 ns after the fall
-  left them alone): the held output is not isolated from an input that stands against it while
-  the clock falls. The stretch corners sf and fs (27 C, nominal wiring) read the same (10 ns;
-  switch points 20-37 mV). The tres figures of the next bullet were measured by the benches
-  before this timing (the input changed 4-6 ns before the edge), where none of this shows: they
-  hold for a quiet input only.
-- **tres at ss with its own hrhc extraction** was 0.896 ns at Vcm 0.85 V on a quiet input (0.812
-  ns at 0.9 V, 0.773 ns at 0.95 V; 0.757 ns with the nominal extraction, so the ss corner's
-  wiring costs +18 %): beyond the 0.625 ns the hand analysis tightened the row to (Ts/2K, spec
-  table; tt rcx's 0.615 ns sits just inside): that alone would miss ss rcx, memory or not. The
-  slowest stretch line was ss, -40 C, 1.71 V: 1.172 ns, then fs, -40 C, 1.71 V: 1.032 ns. The
-  common mode matters most at the cold, slow corners: the input pair's overdrive shrinks with
-  Vcm.
-- **Supply current** at ss/hrhc is 46.9 uA against the 50 uA budget (6 % margin) at +-1 mV
-  toggling with the modulator's history (47.2 uA at +-10 mV; 45.9 uA on a quiet input); toggling
-  1 mV beyond the history's switch points it reads 49.0 uA (2 % margin: INFO comp.idd_edge_uA).
-  The stretch line ss, 125 C, 1.89 V read 53.4 uA on a quiet input and misses the budget (it
-  gates nothing). Most of the current is wiring capacitance charged every cycle: the schematic
-  draws 22 uA. Per 10 fF added on both nodes of a pair the current grows by 4.5 uA (xn/xp), 3.0
-  (dn/dp), 2.6 (snb/spb), 1.9 (sn/sp) and 1.8 uA (outn/outp) (measured at ss/hrhc by adding
-  capacitors to an extracted netlist while the layout was being reworked, on a quiet input).
-- **Kickback** is 3.1-5.1 mV over the other paths' slices, against a 10 mV limit set by what the
+- **The delay on the R+C view.** With the modulator's input timing the comparator resolves 1 mV
+  in 0.322 / 0.398 / 0.266 ns on the schematic at tt / ss / ff, but 0.684 / 1.033 / 0.521 ns on
+  the R+C view: the delay row (0.625 ns, the hand analysis's Ts/2K) misses at tt and ss rcx
+  (spec/unmet.md). Per common mode at ss rcx: 1.033 / 0.885 / 0.818 ns at Vcm 0.85 / 0.9 /
+  0.95 V; the low end of the common-mode window is the slow one. The extraction's capacitance
+  (225 fF nom, 282 fF hrhc over 14 nets) is what slows it; how much of that capacitance the
+  extraction counts twice (coupling capacitance also charged to the supplies) is not measured
+  yet.
+- **Supply current** at ss/hrhc is 53.1 uA against the 50 uA budget (misses, spec/unmet.md):
+  the drain-node reset's full swing on dn/dp every cycle (Before and after the drain-node reset,
+  above). tt rcx reads 48.0 uA (4 % margin), ff rcx 46.2 uA. +-10 mV toggling reads 52.2 uA at
+  ss rcx; 1 mV beyond each switch point (INFO comp.idd_edge_uA) 53.1 uA. Most of the current is
+  wiring capacitance charged every cycle: the schematic draws 24-25 uA.
+- **Stretch lines.** tres at ss, 125 C, 1.71 V on the schematic prints no figure: at Vcm 0.85 V
+  the fine threshold ramp's first decisions after its start read "+" from 1.05 mV below the
+  coarse ramp's switch point (the signs settle after about 20 decisions), so the bench finds no
+  switch point inside its ramp and gives none (Vcm 0.9 and 0.95 V resolve in 0.364 and 0.348
+  ns). At ss, 27 C the same ramp shows it too (Vcm 0.85 V: a memory of -0.70 mV, the largest at a
+  signoff corner). At -40 C and 1.71 V (ss and fs) on the R+C view every tres decision at
+  Vcm 0.85 V is wrong (10 ns), and 4 (ss) and 8 (fs) of the 10 decisions at Vcm 0.85 V of the
+  lost sequence are lost; these gate nothing, and stay to be looked at with the op-amp's real common mode.
+- **Kickback** is 2.0-2.8 mV over the other paths' slices, against a 10 mV limit set by what the
   loop absorbs (spec table). The threshold shift it causes on the source is 0-0.025 mV (0.5 mV
-  limit). The kick follows the latch reset (the next path's slice); the residual left before this
-  comparator's own next edge is about 1 uV.
-- The extracted layout's systematic threshold is within 0.55 mV at every signoff corner and
-  common mode (largest at ss/hrhc: -0.35, -0.45, -0.55 mV at Vcm 0.85, 0.9, 0.95 V); it was -1.25
-  mV at ff/lrlc before the two-row rework.
-- Offset on the extracted layout (13.3 mV, |mean| + 3 sigma) is above the schematic's (8.5 mV);
-  before the two-row rework it was the other way round (6.7 against 11.2 mV). The two draw different
-  samples: the extracted netlist has one device per finger, so mismatch is drawn per finger,
-  where the schematic draws one value per multi-finger device. Which the kit's mismatch model
-  intends is not settled here; both lines gate (34 % margin on rcx).
+  limit).
+- The extracted layout's systematic threshold is within 0.70 mV at every signoff corner and
+  common mode (largest at ss/hrhc: -0.50, -0.60, -0.70 mV at Vcm 0.85, 0.9, 0.95 V).
+- Offset on the extracted layout (14.0 mV, |mean| + 3 sigma) is above the schematic's (9.8 mV).
+  The two draw different samples: the extracted netlist has one device per finger, so mismatch
+  is drawn per finger, where the schematic draws one value per multi-finger device. Which the
+  kit's mismatch model intends is not settled here; both lines gate (30 % margin on rcx).
+- The clock pin presents 44-49 fF on the R+C view at tt-ss (22 fF on the schematic): M9/M10 and
+  their wiring added to it; the clock generator must drive it.
 - The 10 fF output load stands in for the path network, which does not exist yet; its real load
   will replace it. tres and lost decisions are measured over the common-mode window 0.85-0.95 V
   (the integrator's output common mode 0.9 V +- 50 mV, assumed; the hand analysis has
   not set another); supply current, kickback and offset at 0.9 V only.
-- The specification's latch-width fault ("latch widths cut so that Tcomp exceeds Ts/K") cannot be planted
-  on the schematic: with M3..M6 all at the minimum 0.42 um the schematic still resolves in
-  0.39 ns (tt) / 0.53 ns (ss); the starved-tail fault stands in for it.
+- The specification's latch-width fault ("latch widths cut so that Tcomp exceeds Ts/K") cannot be
+  planted on the schematic: with M3..M6 all at the minimum 0.42 um the schematic still resolves
+  in 0.38 ns at tt (this netlist, measured apart), and with M3/M4 alone cut in 0.42 ns; the
+  starved-tail fault stands in for it (its bench finds no switch point: no figure, which fails
+  the row).

@@ -17,10 +17,13 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
   `args[0]`: `strip_rc` (all parasitic R and C removed), `drop_device` (the first device card
   removed), `wrong_style:<rc>` (the netlist handed over as RC corner `<rc>`).
 - `spec`: `flow/sim.sh` of bench `args[0]` at corner `args[1]`, view `args[2]` with the fixture as
-  the netlist, then the spec checker on row `args[3]`, which must print FAIL. Where the good
-  netlist's own line (that row, corner and view) stands in the unmet list, the checker reads a
-  copy of the list without the row's lines (else it would print UNMET for both), and the test's
-  log names the listed line.
+  the netlist, then the spec checker on row `args[3]`, which must print `expect` and fail; beside
+  it the same bench, corner and view on the design's own generated netlist (the fault's twin),
+  whose line must PASS: a row the unchanged comparator misses cannot tell a fault from the design.
+  Where the good netlist's own line stands in the unmet list, both are checked against a copy of
+  the list without the row's lines (else both would print UNMET), and the test's log names the
+  listed line. A fault that is not caught stays in this table and in the unmet list's planted
+  faults not caught, with its reason; `make test` prints it as a listed miss.
 
 | fault | gate | fixture | planted | args | expect |
 |-------|------|---------|---------|------|--------|
@@ -31,13 +34,14 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 | input device with 2 fingers instead of 4 at the same total W | lvs | comparator_nf_changed.spice | -1 +1 | - | lvs comparator: FAIL |
 | reset device missing | lvs | comparator_missing_device.spice | -1 +0 | - | lvs comparator: FAIL |
 | extra device (nfet outp to VSS) | lvs | comparator_extra_device.spice | -0 +1 | - | lvs comparator: FAIL |
-| clk and inp pin labels swapped in the layout, every other pin in place | lvs_layout | - | - | swap_labels clk inp | lvs comparator: FAIL .*pins differ: clk . inp \*\*Mismatch\*\*; inp . clk \*\*Mismatch\*\*$ |
+| clk and inp pin labels swapped in the layout, every other pin in place | lvs_layout | - | - | swap_labels clk inp | lvs comparator: FAIL .*pins differ: (clk . inp \*\*Mismatch\*\*; inp . clk\|inp . clk \*\*Mismatch\*\*; clk . inp) \*\*Mismatch\*\*$ |
 | outp and outn pin labels swapped in the layout (netgen's pin table pairs them, the circuit does not) | lvs_layout | - | - | swap_labels outp outn | lvs comparator: FAIL .*Netlists do not match |
-| inp and inn shorted in the layout (met2 joining their tracks beside the pins) | lvs_layout | - | - | short metal2 -0.2 7.3 -0.1 7.86 | lvs comparator: FAIL Netlists do not match \(nets 15 in the layout, 16 in the schematic\) |
-| clk opened in the layout (its met2 track cut on the centre line, devices on both pieces) | lvs_layout | - | - | open metal2 17.8 9.78 18.05 10.0 | lvs comparator: FAIL Netlists do not match \(nets 17 in the layout, 16 in the schematic\) |
+| inp and inn shorted in the layout (met2 joining their tracks beside the pins) | lvs_layout | - | - | short metal2 1.03 7.3 1.13 7.86 | lvs comparator: FAIL Netlists do not match \(nets 15 in the layout, 16 in the schematic\) |
+| clk opened in the layout (its met2 track cut on the centre line, devices on both pieces) | lvs_layout | - | - | open metal2 18.26 9.78 18.51 10.0 | lvs comparator: FAIL .*Netlists do not match\.? \(nets 17 in the layout, 16 in the schematic\) |
 | R+C netlist without its parasitics | rcx | - | - | strip_rc nom | rcx_nom comparator: FAIL no parasitic resistor; no capacitance on |
 | R+C netlist that lost a device | rcx | - | - | drop_device nom | rcx_nom comparator: FAIL sky130_fd_pr__.*total W |
 | nominal extraction handed over as the ss corner's hrhc | rcx | - | - | wrong_style:hrhc nom | rcx_hrhc comparator: FAIL extracted in style ngspice\(\), not ngspice\(hrhc\) |
-| tail starved (W 6 -> 0.42, L 0.15 -> 0.55): too slow | spec | comparator_slow_tail.spice | -2 +2 | tb_comparator_tres tt sch comp.tres | FAIL |
-| hold-latch overwrite devices M19/M20 weak (W 4 -> 1 um, nf 2 -> 1): the held decision is never overwritten | spec | comparator_weak_overwrite.spice | -2 +2 | tb_comparator_lost tt sch comp.lost | FAIL |
+| tail starved (W 6 -> 0.42, L 0.15 -> 0.55): too slow; the bench finds no switch point in its fine ramp (no decision there resolves and holds within its period), so the row has no figure, which fails | spec | comparator_slow_tail.spice | -2 +2 | tb_comparator_tres tt sch comp.tres | missing .*FAIL |
+| hold-latch overwrite devices M19/M20 weak (W 4 -> 1 um, nf 2 -> 1): meant to leave the held decision in place; not caught: the push-pull pair M25/M26 still writes every decision (listed miss) | spec | comparator_weak_overwrite.spice | -2 +2 | tb_comparator_lost tt sch comp.lost | FAIL |
 | 1 fF from clk to inp (asymmetric clock coupling): threshold shift on the integrator's 1 kOhm + 0.5 pF source | spec | comparator_kick_clk_inp.spice | -0 +1 | tb_comparator_kick tt sch comp.kickvth | FAIL |
+| hold-latch overwrite weak on both of its paths (M19/M20 and the push-pull M25/M26, W 4 -> 0.42 um, nf 2 -> 1): held decisions not overwritten | spec | comparator_weak_overwrite_all.spice | -4 +4 | tb_comparator_lost tt sch comp.lost | FAIL |
