@@ -2,14 +2,14 @@
 # check_coverage.tcl -tests FILE ?-coverage FILE? ?-unmet FILE? ?-spec FILE? ?-runs DIR? ?-tier ci|full? ?-specification FILE?
 # Is every item of the specification either proven by a passing check or in the unmet list?
 # Reads spec/coverage.md (one line per item: where it is built, or -, and its proof: row:<id> and
-# test:<glob> tokens), the unmet list's two tables (spec/unmet.md) and this run: the row verdicts
+# test:<glob> tokens), the unmet list's three tables (spec/unmet.md) and this run: the row verdicts
 # of the spec checker (flow/check_spec.tcl -gates on RUNS, tier ci by default: the runs of make test) and the test results of `make test`
 # (FILE: "PASS <name>" / "FAIL <name>" / "MISS <name>" lines, written by tests/run_tests.sh; MISS:
-# a planted fault's test that fails and stands in the unmet list's third table, planted faults not
+# a planted fault's test that fails and stands in the unmet list's table of planted faults not
 # caught).
 # An item's proof holds when every token does: a binding row's verdict is PASS (a stretch row's
 # PASS or MISS: measured and printed, it gates nothing), and every test the glob names ran and
-# passed (at least one) but those that are listed misses, each in the unmet list's third table (a
+# passed (at least one) but those that are listed misses, each in the unmet list's planted faults not caught (a
 # glob that names only listed misses proves nothing). Then, per item:
 #   where -   it must be in the unmet list's items; its proof must not hold (then it is built)
 #   where set proven: it must not be in the unmet list; not proven: it must be listed, as an item
@@ -65,7 +65,7 @@ if {[catch {md::parse_table $out "| row | kind | lines |" 6 "check_spec's output
 foreach r $vrows { set RV([lindex $r 1 0]) [lindex $r 1 5] }
 foreach id [array names RK] { if {![info exists RV($id)]} { die "check_spec printed no verdict for row '$id'" } }
 
-# the unmet list's planted faults not caught (third table)
+# the unmet list's planted faults not caught (its table between the figures and the items)
 foreach r [table $opt(-unmet) "| fault test |" 2] { set LFAULT([lindex $r 1 0]) [lindex $r 0] }
 # the unmet list's items
 foreach r [table $opt(-unmet) "| item |" 2] {
@@ -142,7 +142,7 @@ proc token {tok} {
     if {![llength $names]} { return [list 0 "test $g never ran" 0] }
     set bad [lmap t $names {expr {$::TEST($t) in {PASS MISS} ? [continue] : $t}}]
     if {[llength $bad]} { return [list 0 "test [join $bad {, }] FAIL" 0] }
-    # a listed miss must stand in the unmet list's third table; it proves nothing, the others must
+    # a listed miss must stand in the unmet list's planted faults not caught; it proves nothing, the others must
     set miss [lmap t $names {expr {$::TEST($t) eq "MISS" ? $t : [continue]}}]
     set unl [lmap t $miss {expr {[info exists ::LFAULT($t)] ? [continue] : $t}}]
     if {[llength $unl]} { return [list 0 "test [join $unl {, }] MISS but not in the unmet list's planted faults" 0] }

@@ -292,7 +292,7 @@ if {$opt(-lines) ne ""} {
 # signoff corner/view it is measured at, else it could never match and never shrink. `out of
 # reach` is `-`, or the record that lets a row stand at a release: the analysis, three attempts
 # and the best figure, in that order ("analysis: ...; attempt 1: ...; attempt 2: ...; attempt 3:
-# ...; best: ..."). The second table, items of the specification not built, belongs to the
+# ...; best: ..."). The last table, items of the specification not built, belongs to the
 # coverage check (flow/check_coverage.tcl); it is printed here with the rest of the list.
 set oor_re {^analysis: .+; attempt 1: .+; attempt 2: .+; attempt 3: .+; best: ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?) (\S+)$}
 set unmet {}
@@ -314,7 +314,7 @@ foreach r [read_table $opt(-unmet) "| row |" 5] {
     lappend unmet [list $id $c $v $why $oor]
 }
 set unmet_items [lmap r [read_table $opt(-unmet) "| item |" 2] {lindex $r 1}]
-# the third table: planted faults no gate catches, each a test of `make test` (<block>_faultNN_<gate>,
+# the unmet list's table between the figures and the items: planted faults no gate catches, each a test of `make test` (<block>_faultNN_<gate>,
 # flow: tests/run_tests.sh) that fails and stays in as a listed miss, with its reason
 set unmet_faults {}
 foreach r [read_table $opt(-unmet) "| fault test |" 2] {

@@ -25,7 +25,7 @@ proc table {file head ncol} {
     return $rows
 }
 
-# the checker validates both tables of the unmet list (an out-of-reach record of the wrong form
+# the checker validates the tables of the unmet list (an out-of-reach record of the wrong form
 # stops it with exit 2) and gives the sign-off verdict
 set rc [catch {exec tclsh $repo/flow/check_spec.tcl -spec $opt(-spec) -unmet $opt(-unmet) -runs $opt(-runs) -tier $opt(-tier) -gates 2>@1} out]
 set code [expr {$rc ? ([lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : 2) : 0}]

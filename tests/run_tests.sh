@@ -68,7 +68,7 @@ run() {
 }
 verdict() {    # NAME RC TIME: count and print a test's verdict
     local name=$1 rc=$2 secs=$3
-    # a planted fault listed as not caught (spec/unmet.md, third table) that fails is a listed miss:
+    # a planted fault listed as not caught (spec/unmet.md, planted faults not caught) that fails is a listed miss:
     # printed and recorded (MISS), not counted as a failure; listed yet passing, it fails: the list
     # only shrinks
     if [ -n "${LISTED_MISS[$name]+x}" ]; then
@@ -143,7 +143,7 @@ fresh() {
 }
 # md FILE HEADER NCOL: the rows of a markdown table, tab-separated
 md() { tclsh flow/md_table.tcl "$@"; }
-# the planted faults no gate catches (the unmet list's third table: test name, reason); an empty
+# the planted faults no gate catches (the unmet list's table of them: test name, reason); an empty
 # table is an empty list, an unreadable or malformed one stops the tests
 declare -A LISTED_MISS SEEN_MISS SPECF
 lm=$(md spec/unmet.md "| fault test |" 2 2> "$T/unmet_faults.err"); lmrc=$?
@@ -164,7 +164,7 @@ spec_fault_verdict() {
     echo "fault ($fr): ${fl:-no line} (checker exit $frc)"
     echo "twin  ($tr): ${tl:-no line} (checker exit $trc)"
     [[ $tl == *"| PASS |" ]] || { echo "NOT CAUGHT: the unchanged design's line does not pass, so the row cannot tell the fault from the design"; return 1; }
-    [ $frc -eq 1 ] && grep -qE -- "^\| .*\| $expect \|\$" <<< "$fl" || { echo "NOT CAUGHT: the fault's line does not read $expect (checker exit 1)"; return 1; }
+    [ $frc -eq 1 ] && grep -qE -- "^\| .*\| $expect \|\$" <<< "$fl" || { echo "NOT CAUGHT: the fault's line does not read $expect with the checker failing"; return 1; }
     echo "caught: the fault's line fails, its twin's passes"
 }
 
@@ -592,7 +592,7 @@ release_today() {
     echo "$out"; echo "exit $rc"
     [ $rc -ne 0 ] || { echo "make release went through"; return 1; }
     grep -qE '^release: refused: [0-9]+ entries block it' <<< "$out" || { echo "no refusal line"; return 1; }
-    # the list printed: every item of the unmet list's second table, and its figures
+    # the list printed: every item of the unmet list's last table, and its figures
     local it; for it in $(md spec/unmet.md "| item |" 2 | cut -f1); do
         grep -qF -- "- item $it: " <<< "$out" || { echo "item $it not printed"; return 1; }
     done

@@ -13,7 +13,7 @@ it, or `-` while nothing does; `proof` is what shows it holds, as tokens:
 - `-` no proof yet (only with `where` `-`).
 
 `flow/check_coverage.tcl` holds this table against the unmet list (`spec/unmet.md`) and the run:
-an item whose `where` is `-` must stand in the unmet list's second table; an item neither proven
+an item whose `where` is `-` must stand in the unmet list's last table (items of the specification not built); an item neither proven
 nor listed fails CI, and so does a listed item that is proven. CI prints the result and the list.
 
 | item | section | the specification's words | where | proof |

@@ -825,11 +825,11 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 | reference | full only | 26 | 6123 | 102.1 |
 
 All runs: 10171 CPU s (169.5 CPU min).
-The full sign-off's runs (gates, extraction and 8 bench runs to do) took 123 s of wall time on 8 cores (runs/signoff_time_full.txt).
+The full sign-off's runs (gates, extraction and 0 bench runs to do) took 3 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `4b36780bf0c489a4f9a31aa66a1b3ee0`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `907719d275af25106441ee7066cb1290`.
 
 | input | md5 | note |
 |---|---|---|
@@ -854,9 +854,9 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/budget_tables.tcl | 432816d86b23619239debb6d37f7aca2 |  |
 | flow/cell.mk | e668d2070c4783517d6c911e9d566a97 |  |
 | flow/check_conditions.tcl | 773f2ef1237aa9d01161b6e7393cca48 |  |
-| flow/check_coverage.tcl | 01fff345b01a90fc4176077def7e7cd5 |  |
+| flow/check_coverage.tcl | 00e79a75a49abcc2b9b4df07569b7d03 |  |
 | flow/check_hand_analysis.tcl | 3e4cad945a35560f031656e94ccd2966 |  |
-| flow/check_spec.tcl | ca6b639718865d097ca0093222450fda |  |
+| flow/check_spec.tcl | 8b01920a1217c7b4dbbb93a9fa346f20 |  |
 | flow/datasheet.tcl | 4054e00bf77632f85d724c20d7c4af20 |  |
 | flow/drc.sh | e5ebd5b09b9ef2131bfb637fffa5b653 |  |
 | flow/kit.sh | 458241cf661403e935ff0521cf8a8709 |  |
@@ -870,7 +870,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/mutate_layout.sh | 14bb5499fa9a51fea24a692efbacd8e9 |  |
 | flow/netlist.sh | ee9a70b3e0530bc7b034a71bb32dd407 |  |
 | flow/rcx_gate.tcl | 4df38c8c2568d0cc10ead6bd76a6b5d9 |  |
-| flow/release.tcl | 4634c7e0e1541a5f6dfee41eae1c0773 |  |
+| flow/release.tcl | 27f8755d74cc1f9371669fff3fa077f6 |  |
 | flow/signoff_report.tcl | 8d2de0dc26aa7fe0edd0cbf9a3aab48c |  |
 | flow/sim.sh | f83cf42933f0c0e4c0ae4fac28a7f998 |  |
 | flow/sndr.inc | 5b25629483ec11a817f9df1c66626d09 |  |
