@@ -1059,17 +1059,13 @@ else
     run spec_fault_verdict_fault_is_twin expect_fail 1 "NOT CAUGHT: the fault's line does not read" sv "$sv_out/twin/runs" "$sv_out/twin/runs"
     run spec_fault_verdict_swapped expect_fail 1 "NOT CAUGHT: " sv "$sv_out/twin/runs" "$sv_out/runs"
     run spec_fault_verdict_twin_gone expect_fail 1 "NOT CAUGHT: the unchanged design's line does not pass" sv "$sv_out/runs" "$T/spec_verdict/no_such_runs"
-    run spec_fault_verdict_twin_garbled expect_fail 1 "NOT CAUGHT: the unchanged design's line does not pass" bash -c "
-        $(declare -f sv_twin_at spec_fault_verdict sv); T='$T' sv_out='$sv_out' sv_row='$sv_row' sv_c='$sv_c' sv_v='$sv_v' sv_exp='$sv_exp' sv_unmet='$sv_unmet'
-        tw=\$(sv_twin_at garbled x1x) || exit 3; sv '$sv_out/runs' \"\$tw\""
+    # sv_twin_case NAME VALUE: the fault's runs against a copy of the twin's with its figure at VALUE
+    sv_twin_case() { local tw; tw=$(sv_twin_at "$1" "$2") || { echo "$tw"; return 3; }; sv "$sv_out/runs" "$tw"; }
     read -r sv_op sv_l <<< "$sv_lim"
     sv_past=$(awk -v l="$sv_l" -v op="$sv_op" 'BEGIN { s = (l == 0 ? 1e-6 : (l < 0 ? -l : l) * 1e-6); printf "%.9g", (op == "<=") ? l + s : l - s }')
-    run spec_fault_verdict_twin_past_limit expect_fail 1 "NOT CAUGHT: the unchanged design's line does not pass" bash -c "
-        $(declare -f sv_twin_at spec_fault_verdict sv); T='$T' sv_out='$sv_out' sv_row='$sv_row' sv_c='$sv_c' sv_v='$sv_v' sv_exp='$sv_exp' sv_unmet='$sv_unmet'
-        tw=\$(sv_twin_at past $sv_past) || exit 3; sv '$sv_out/runs' \"\$tw\""
-    run spec_fault_verdict_twin_at_limit expect_pass '^caught: ' bash -c "
-        $(declare -f sv_twin_at spec_fault_verdict sv); T='$T' sv_out='$sv_out' sv_row='$sv_row' sv_c='$sv_c' sv_v='$sv_v' sv_exp='$sv_exp' sv_unmet='$sv_unmet'
-        tw=\$(sv_twin_at at $sv_l) || exit 3; sv '$sv_out/runs' \"\$tw\""
+    run spec_fault_verdict_twin_garbled expect_fail 1 "NOT CAUGHT: the unchanged design's line does not pass" sv_twin_case garbled x1x
+    run spec_fault_verdict_twin_past_limit expect_fail 1 "NOT CAUGHT: the unchanged design's line does not pass" sv_twin_case past "$sv_past"
+    run spec_fault_verdict_twin_at_limit expect_pass '^caught: ' sv_twin_case at "$sv_l"
 fi
 # every planted fault listed as not caught ran and was seen (a listed name that matches no test
 # would otherwise stand in the list unchecked)
