@@ -24,8 +24,10 @@
 #                  once: its points (zero, all, and all with the ripple where the run has it)
 #   delay          tb_ref_delay: SNR per comparator delay (the ties marked), the row's two points
 #                  and the drop (ref.delay_drop)
-#   early          tb_ref_early: SNDR early, nominal and their difference (and the SNRs) per delay,
-#                  the crossover, the row's figure (ref.early_gain)
+#   early          tb_ref_early: SNDR early, nominal, their difference and the SNRs' per delay, for
+#                  each set of bins the run took; per set, the points where early wins and where
+#                  it wins by the row's limit, every crossing of 0, the ranges of the two SNDRs
+#                  against mod.sndr's limit; the row's figure (ref.early_gain)
 #   vint           tb_ref_vint: the step statistics at the sampling instants, the settling tail,
 #                  the movement before the path's own decision, the swing (ref.vint_swing)
 # A row figure prints as "<number> <unit> (<row id>: limit <op> <limit> <unit>, margin <m> <unit>)";
@@ -36,9 +38,9 @@
 #   INFO ref.bud_<name> budget <par> <v> <unit>: loss <l> dB (...); stress <par> <v> <unit>: loss <l> dB
 #   INFO ref.bud_<name> budget <par> <v> <unit>: SFDR <f> dB (...); stress <par> <v> <unit>: SFDR loss <g> dB
 #   INFO ref.bud_all point zero|all|ripple: SNR <x> dB, SNDR <y> dB, SFDR <f> dB[, loss <l> dB ...]
-#   INFO ref.delay tcomp <t> ns (<t1> T1[, tie: ...]): SNR <x> dB (...)   INFO ref.delay row: ...
-#   INFO ref.early tcomp <t> ns (<t1> T1): SNDR early <a> dB, nominal <b> dB, early less nominal <g> dB; SNR early <c> dB, nominal <d> dB, less <h> dB (...)
-#   INFO ref.early crossover: ...
+#   INFO ref.delay tcomp <t> ns (<t1> T1[, tie: ...]): SNR <x> dB (..., mean of bins <bins>)   INFO ref.delay row: ...
+#   INFO ref.early tcomp <t> ns (<t1> T1): SNDR early <a> dB, nominal <b> dB, early less nominal <g> dB; SNR early <c> dB, nominal <d> dB, less <h> dB (K=8, mean of bins <bins>)
+#   INFO ref.early row: tcomp <t> ns (<t1> T1), bins <bins>: early less nominal <g> dB
 #   INFO ref.vint step ...; INFO ref.vint still moving ...; INFO ref.vint moving between ...; INFO ref.vint largest |v(vint)| ...
 #   RESULT <row id> <value>
 set repo [file dirname [file dirname [file normalize [info script]]]]
@@ -232,16 +234,19 @@ proc budget_table {n log} {
 proc delay_table {log} {
     global num
     set lines [readlog $log]
-    set pts {}; set model ""; set rowt ""
+    set pts {}; set model ""; set rowt ""; set bins {}
     foreach l $lines {
-        if {[regexp "^INFO ref.delay tcomp ($num) ns \\(($num) T1(, tie: (\[^;\]*);\[^)\]*)?\\): SNR ($num) dB" $l -> t t1 - tie x]} {
-            lappend pts [list $t $t1 $tie $x]
+        if {[regexp "^INFO ref.delay tcomp ($num) ns \\(($num) T1(, tie: (\[^;\]*);\[^)\]*)?\\): SNR ($num) dB \\(\[^)\]*mean of bins (\[0-9 \]+)\\)" $l -> t t1 - tie x b]} {
+            lappend pts [list $t $t1 $tie $x]; lappend bins $b
+        } elseif {[string match "INFO ref.delay tcomp *" $l]} {
+            die "$log: unparsed line (a delay's figure without its label of bins?): $l"
         } elseif {[regexp {^INFO ref.delay model: (.*)$} $l -> model]} {
         } elseif {[regexp "^INFO ref.delay row: SNR ($num) dB at ($num) ns less ($num) dB at ($num) ns" $l -> slo tlo shi thi]} {
             set rowt [list $slo $tlo $shi $thi]
         }
     }
     if {![llength $pts] || $rowt eq ""} { die "$log: no INFO ref.delay tcomp or row lines (an unfinished run?)" }
+    if {[llength [lsort -unique $bins]] != 1} { die "$log: the delays are means of different bins ([join [lsort -unique $bins] {; }])" }
     lassign $rowt slo tlo shi thi
     set drop [result $lines ref.delay_drop $log]
     set out [list "<!-- delay begin -->" "" "| tcomp (ns) | tcomp (T1) | SNR (dB) | note |" "|---|---|---|---|"]
@@ -250,7 +255,7 @@ proc delay_table {log} {
         set note [expr {$tie ne "" ? "tie ($tie), not in the row" : ($t == $tlo ? "the row's first point" : ($t == $thi ? "the row's second point" : ""))}]
         lappend out "| [fv $t] | [fv $t1] | [f2 $x] | $note |"
     }
-    lappend out "" "Model: $model; K=8, nominal assignment, -1 dBFS, each SNR the mean of bins 17, 19, 23."
+    lappend out "" "Model: $model; K=8, nominal assignment, -1 dBFS, each SNR the mean of bins [join [lindex $bins 0] {, }]."
     lappend out "SNR [f2 $slo] dB at [fv $tlo] ns less [f2 $shi] dB at [fv $thi] ns: drop [rowfig ref.delay_drop $drop f2]."
     lappend out "" "<!-- delay end -->"
     return $out
@@ -259,28 +264,89 @@ proc delay_table {log} {
 proc early_table {log} {
     global num
     set lines [readlog $log]
-    set pts {}; set model ""; set cross ""
+    # per set of bins (their label, in the order the run prints them): its points in tcomp order
+    set sets {}; set model ""; set row ""
     foreach l $lines {
-        if {[regexp "^INFO ref.early tcomp ($num) ns \\(($num) T1\\): SNDR early ($num) dB, nominal ($num) dB, early less nominal ($num) dB; SNR early ($num) dB, nominal ($num) dB, less ($num) dB" $l -> t t1 de dn g se sn sg]} {
-            lappend pts [list $t $t1 $de $dn $g $se $sn $sg]
+        if {[regexp "^INFO ref.early tcomp ($num) ns \\(($num) T1\\): SNDR early ($num) dB, nominal ($num) dB, early less nominal ($num) dB; SNR early ($num) dB, nominal ($num) dB, less ($num) dB \\(K=8, mean of bins (\[0-9 \]+)\\)$" $l -> t t1 de dn g se sn sg b]} {
+            dict lappend sets $b [list $t $t1 $de $dn $g $se $sn $sg]
+        } elseif {[string match "INFO ref.early tcomp * SNDR *" $l]} {
+            die "$log: unparsed line (a delay's figures without its label of bins?): $l"
         } elseif {[regexp {^INFO ref.early model: (.*)$} $l -> model]} {
-        } elseif {[regexp {^INFO ref.early crossover: (.*)$} $l -> cross]} {
+        } elseif {[regexp "^INFO ref.early row: tcomp ($num) ns \\(($num) T1\\), bins (\[0-9 \]+): early less nominal ($num) dB$" $l -> rt rt1 rb rg]} {
+            set row [list $rt $rt1 $rb $rg]
         }
     }
-    if {![llength $pts]} { die "$log: no INFO ref.early tcomp lines (an unfinished run?)" }
+    if {![dict size $sets] || $row eq "" || $model eq ""} { die "$log: no INFO ref.early tcomp, row or model lines (an unfinished run?)" }
     set gain [result $lines ref.early_gain $log]
-    set out [list "<!-- early begin -->" "" "| tcomp (ns) | tcomp (T1) | SNDR early (dB) | SNDR nominal (dB) | early - nominal (dB) | SNR early (dB) | SNR nominal (dB) | SNR early - nominal (dB) |" "|---|---|---|---|---|---|---|---|"]
-    set last ""
-    foreach p $pts {
-        lassign $p t t1 de dn g se sn sg
-        lappend out "| [fv $t] | [fv $t1] | [f2 $de] | [f2 $dn] | [f2 $g] | [f2 $se] | [f2 $sn] | [f2 $sg] |"
-        set last $p
+    lassign $row rt rt1 rb rg
+    set names [dict keys $sets]
+    # every set holds the same delays, in rising order, and the row's set the row's point
+    set ts [lmap p [dict get $sets [lindex $names 0]] {lindex $p 0}]
+    foreach b $names {
+        set tb [lmap p [dict get $sets $b] {lindex $p 0}]
+        if {$tb ne $ts} { die "$log: the bins $b were run at the delays $tb, the bins [lindex $names 0] at $ts" }
     }
-    lassign $last t t1
-    if {[f2 [lindex $last 4]] ne [f2 $gain]} { die "$log: RESULT ref.early_gain $gain is not the last point's difference [lindex $last 4]" }
-    lappend out "" "Model: $model; K=8, -1 dBFS, each figure the mean of bins 17, 19, 23."
-    if {$cross ne ""} { lappend out "Crossover: [subst -nobackslashes -novariables [regsub -all {[-+]?[0-9]+\.[0-9]+(?:[eE][-+]?[0-9]+)?} $cross {[format %.5g &]}]]." }
-    lappend out "At [fv $t] ns ([fv $t1] T1), the row's point: early less nominal SNDR [rowfig ref.early_gain $gain f2]."
+    if {[lsort -real $ts] ne $ts || [llength [lsort -unique -real $ts]] != [llength $ts]} { die "$log: the delays $ts are not in rising order, each once" }
+    if {$rb ni $names} { die "$log: the row's bins $rb have no points" }
+    set rp [lsearch -exact -index 0 [dict get $sets $rb] $rt]
+    if {$rp < 0} { die "$log: the row's delay $rt ns is not a point of the bins $rb" }
+    set rpg [lindex [dict get $sets $rb] $rp 4]
+    if {[f2 $rpg] ne [f2 $rg] || [f2 $rg] ne [f2 $gain]} { die "$log: RESULT ref.early_gain $gain, the row's line $rg and the point's difference $rpg (bins $rb, $rt ns) differ" }
+    lassign $::LIM(ref.early_gain) - glim
+    lassign $::LIM(mod.sndr) - slim
+    set hdr "| tcomp (ns) | tcomp (T1) |"; set sep "|---|---|"
+    foreach b $names {
+        append hdr " SNDR early, bins $b (dB) | SNDR nominal (dB) | early - nominal (dB) | SNR early - nominal (dB) |"
+        append sep "---|---|---|---|"
+    }
+    set out [list "<!-- early begin -->" "" $hdr $sep]
+    for {set i 0} {$i < [llength $ts]} {incr i} {
+        set p0 [lindex [dict get $sets [lindex $names 0]] $i]
+        set cells [list [fv [lindex $p0 0]] [fv [lindex $p0 1]]]
+        foreach b $names {
+            lassign [lindex [dict get $sets $b] $i] - - de dn g - - sg
+            lappend cells [f2 $de] [f2 $dn] [f2 $g] [f2 $sg]
+        }
+        lappend out "| [join $cells { | }] |"
+    }
+    lappend out "" "Model: $model; K=8, -1 dBFS, each figure the mean of its set of bins ([join [lmap b $names {join $b {, }}] {; }])."
+    foreach b $names {
+        set P [dict get $sets $b]
+        set n [llength $P]
+        set win {}; set win3 {}; set cross {}; set nomok ""; set nomfail 0; set eok {}
+        set emin ""; set emax ""; set nmin ""; set nmax ""
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $P $i] t t1 de dn g
+            if {$g > 0} { lappend win [fv $t1] }
+            if {$g >= $glim} { lappend win3 [fv $t1] }
+            if {$de >= $slim} { lappend eok [fv $t1] }
+            if {!$nomfail && $dn >= $slim} { set nomok $t1 } else { set nomfail 1 }
+            foreach {v lo hi} [list $de emin emax $dn nmin nmax] {
+                if {[set $lo] eq "" || $v < [set $lo]} { set $lo $v }
+                if {[set $hi] eq "" || $v > [set $hi]} { set $hi $v }
+            }
+            if {$i > 0} {
+                lassign [lindex $P [expr {$i - 1}]] ta ta1 - - ga
+                if {($ga <= 0) != ($g <= 0)} {
+                    # where the difference crosses 0, linear between the two points
+                    set tx [expr {$ta1 + ($t1 - $ta1) * (0 - $ga) / ($g - $ga)}]
+                    lappend cross [expr {$g > 0 ? "early ahead from [format %.3f $tx] T1" : "nominal ahead from [format %.3f $tx] T1"}]
+                }
+            }
+        }
+        set t0 [fv [lindex $P 0 1]]; set tn [fv [lindex $P end 1]]
+        set s "Bins $b: early wins (early less nominal > 0) at [llength $win] of $n points"
+        if {[llength $win]} { append s " ([join $win {, }] T1)" }
+        append s ", by the row's $glim dB or more at [llength $win3]"
+        if {[llength $win3]} { append s " ([join $win3 {, }] T1)" }
+        append s "; crossings of 0 (linear between points): "
+        if {[llength $cross]} { append s [join $cross {, }] } elseif {[llength $win]} { append s "none, early wins at every point from $t0 to $tn T1" } else { append s "none, nominal wins or ties at every point from $t0 to $tn T1" }
+        append s ". SNDR early [f2 $emin] to [f2 $emax] dB, at or above mod.sndr's $slim dB at [llength $eok] of $n points"
+        append s "; nominal [f2 $nmin] to [f2 $nmax] dB, at or above $slim dB "
+        append s [expr {$nomok eq "" ? "at no point from $t0 T1 on" : ($nomfail ? "at every point up to [fv $nomok] T1" : "at every point up to $tn T1")}]
+        lappend out "$s."
+    }
+    lappend out "At [fv $rt] ns ([fv $rt1] T1), the row's point, bins $rb: early less nominal SNDR [rowfig ref.early_gain $gain f2]."
     lappend out "" "<!-- early end -->"
     return $out
 }

@@ -585,6 +585,56 @@ run hand_analysis_tables_catch_changed_figure expect_fail 1 "table budget:tau in
     sed '/^Budget tau /s/: loss [-0-9.]* dB (ref.bud_tau:/: loss 9.99 dB (ref.bud_tau:/' spec/hand_analysis.md > '$T/ha_tables.md' &&
     grep -q 'loss 9.99 dB (ref.bud_tau:' '$T/ha_tables.md' || { echo 'the planted figure did not apply'; exit 1; }
     tclsh flow/budget_tables.tcl report '$T/ha_tables.md'"
+# the early table of Sec. 11 (use case 3) states what the run shows, set of bins by set: a log
+# written for the test (tests/cases/ref_early_table.txt) with early rising in one set and falling
+# in the other, nominal falling in one and rising in the other (so a range printed max to min
+# fails either way), every crossing named in both directions, nominal at or above mod.sndr's limit
+# before and after a point below it (only the points up to the first one below count), a tie of
+# 0 dB (not a win), wins by 2.99 dB (not counted at the row's 3 dB) and by exactly 3 dB (counted);
+# its labels are the run's: a delay line without its bins, sets run at different delays, a row
+# figure that is not its point's, a row at no point of the run give no table
+early_table_case() {    # NAME SED WANT: WANT "pass" (the lines below must print) or an error text
+    local name=$1 sed=$2 want=$3 d=$T/early_table/$1/reference/tb_ref_early-behav-behav
+    mkdir -p "$d"; sed "$sed" "$CASES/ref_early_table.txt" > "$d/ngspice.log"
+    [ -z "$sed" ] || ! cmp -s "$CASES/ref_early_table.txt" "$d/ngspice.log" || { echo "the planted change did not apply"; return 1; }
+    local out rc; out=$(tclsh flow/budget_tables.tcl -runs "$T/early_table/$1" print 2>&1); rc=$?
+    echo "$out"; echo "exit $rc"
+    if [ "$want" != pass ]; then
+        [ $rc -eq 2 ] || { echo "expected exit 2"; return 1; }
+        grep -qF -- "$want" <<< "$out" || { echo "expected: $want"; return 1; }; return 0
+    fi
+    [ $rc -eq 0 ] || { echo "expected exit 0"; return 1; }
+    local l; while IFS= read -r l; do grep -qF -- "$l" <<< "$out" || { echo "expected: $l"; return 1; }; done <<'EOF'
+each figure the mean of its set of bins (17, 19, 23; 29, 31, 37).
+Bins 17 19 23: early wins (early less nominal > 0) at 2 of 4 points (0.7, 0.9 T1), by the row's 3 dB or more at 1 (0.9 T1); crossings of 0 (linear between points): early ahead from 0.675 T1, nominal ahead from 0.753 T1, early ahead from 0.842 T1.
+SNDR early 46.00 to 46.60 dB, at or above mod.sndr's 48 dB at 0 of 4 points; nominal 43.00 to 55.00 dB, at or above 48 dB at every point up to 0.6 T1.
+Bins 29 31 37: early wins (early less nominal > 0) at 2 of 4 points (0.6, 0.9 T1), by the row's 3 dB or more at 2 (0.6, 0.9 T1); crossings of 0 (linear between points): nominal ahead from 0.658 T1, early ahead from 0.800 T1.
+SNDR early 52.40 to 53.00 dB, at or above mod.sndr's 48 dB at 4 of 4 points; nominal 48.50 to 56.00 dB, at or above 48 dB at every point up to 0.9 T1.
+At 1.125 ns (0.9 T1), the row's point, bins 17 19 23: early less nominal SNDR 3.60 dB (ref.early_gain: limit >= 3 dB, margin 0.60 dB).
+| 0.875 | 0.7 | 46.20 | 43.21 | 2.99 | -3.00 | 52.80 | 56.00 | -3.20 | -3.00 |
+| 1 | 0.8 | 46.40 | 49.00 | -2.60 | -2.00 | 52.60 | 52.60 | 0.00 | 0.00 |
+EOF
+}
+run early_table_every_set early_table_case early_table_every_set '' pass
+run early_table_unlabelled_delay early_table_case early_table_unlabelled_delay '/^INFO ref.early tcomp 1 ns/s/ (K=8, mean of bins 29 31 37)$//' 'unparsed line (a delay'
+run early_table_sets_differ early_table_case early_table_sets_differ '/mean of bins 29 31 37/s/^INFO ref.early tcomp 1 ns (0.8 T1)/INFO ref.early tcomp 1.0625 ns (0.85 T1)/' 'the bins 29 31 37 were run at the delays 0.75 0.875 1.0625 1.125'
+run early_table_row_not_its_point early_table_case early_table_row_not_its_point 's/^RESULT ref.early_gain 3.6$/RESULT ref.early_gain 4/' 'RESULT ref.early_gain 4, the row'
+run early_table_row_off_the_points early_table_case early_table_row_off_the_points 's/^INFO ref.early row: tcomp 1.125 ns (0.9 T1)/INFO ref.early row: tcomp 1.15 ns (0.92 T1)/' "the row's delay 1.15 ns is not a point of the bins 17 19 23"
+# a bench's label of bins is the run's: ref_cases.inc writes rc_bins from the bins vector before any
+# record (a deck with one case runs none), three bins and one; and no bench prints a literal list
+run ref_bins_label_from_run bash -c "
+    d='$T/bins_label'; mkdir -p \$d; cp reference/bench/*.inc flow/*.inc \$d/
+    for b in '29 31 37' '19'; do
+        printf '* bins label\n.control\nsetplot const\ncompose bins values %s\ncompose ck values 8\ncompose ctc values 30p\ncompose cea values 0\n.include ref_cases.inc\necho \"INFO label <\$rc_bins>\"\n.endc\n.end\n' \"\$b\" > \$d/deck.spice
+        (cd \$d && ngspice -b deck.spice > deck.log 2>&1)
+        grep -F \"INFO label <\$b>\" \$d/deck.log || { echo \"bins \$b: label not the run's\"; cat \$d/deck.log; exit 1; }
+    done
+    if grep -nE '^[^*].*mean of bins [0-9]' reference/bench/*.spice reference/bench/*.inc; then echo 'a bench prints a literal list of bins'; exit 1; fi"
+# the delay table's label too: a delay line without its bins gives no table
+run delay_table_unlabelled_delay expect_fail 2 'unparsed line \(a delay' bash -c "
+    mkdir -p '$T/delay_table/reference/tb_ref_delay-behav-behav'
+    printf '%s\n' 'INFO ref.delay model: m' 'INFO ref.delay tcomp 0.625 ns (0.5 T1): SNR 57 dB (K=8, nominal)' 'INFO ref.delay row: SNR 57 dB at 0.625 ns less 40 dB at 4.9 ns' 'RESULT ref.delay_drop 17' > '$T/delay_table/reference/tb_ref_delay-behav-behav/ngspice.log'
+    tclsh flow/budget_tables.tcl -runs '$T/delay_table' print"
 
 echo "== release: refused while the unmet list holds anything but rows out of reach"
 release_today() {

@@ -5,6 +5,9 @@
 * nrec (the records run): a bench prints its RESULT only when nok = nrec. Two cases at least, one
 * bin or more: ngspice cannot index a one-element vector, so a single bin is read as the mean of
 * `bins` (its one value).
+* Also leaves rc_bins, the bins as text ("17 19 23"), which a bench prints with its means so that
+* a label always names the bins the run took, and snr_r[j] and sndr_r[j], each record's own
+* figures, j = ib * ncase + ic (bin ib of `bins`, case ic), for a bench that averages a subset.
 * Options, variables a bench sets before (a budget sweep, tb_ref_budget_*):
 *   rc_par   the model parameters each case alters (ref_modulator.inc's .params, e.g.
 *            set rc_par = ( a0 tau )), each with a vector cp_<name> of one value per case in the
@@ -24,6 +27,22 @@ setplot const
 let ncase = length(ck)
 let nbin = length(bins)
 let nrec = ncase * nbin
+* the bins as text, for the labels of the means
+set rc_bins = ""
+let rc_i = 0
+while rc_i lt nbin
+  if nbin eq 1
+    let rc_b = mean(bins)
+  else
+    let rc_b = bins[rc_i]
+  end
+  if rc_i eq 0
+    set rc_bins = "$&rc_b"
+  else
+    set rc_bins = "$rc_bins $&rc_b"
+  end
+  let rc_i = rc_i + 1
+end
 let nok = 0
 let nctc = length(ctc)
 let ncea = length(cea)
@@ -34,6 +53,8 @@ else
   let sndr = vector(ncase) * 0
   let sfdr = vector(ncase) * 0
   let cea_m = vector(ncase) * 0 - 2
+  let snr_r = vector(nrec) * 0
+  let sndr_r = vector(nrec) * 0
   let ib = 0
   while ib lt nbin
     if nbin eq 1
@@ -101,6 +122,9 @@ else
         echo "ref_cases: $sd_tag bin $&rd_bin: the record's comparator clock is neither early nor nominal: no figure"
         let sd_ok = 0
       end
+      let rc_j = ib * ncase + ic
+      let snr_r[rc_j] = sd_snr
+      let sndr_r[rc_j] = sd_sndr
       let snr[ic] = snr[ic] + sd_snr / nbin
       let sndr[ic] = sndr[ic] + sd_sndr / nbin
       let sfdr[ic] = sfdr[ic] + sd_sfdr / nbin

@@ -61,12 +61,12 @@ if (nok eq nrec) and (nrec gt 0)
     let t = ctc[id] * 1e9
     let tt1 = ctc[id] / 1.25n
     if ctie[id] eq 1
-      echo "INFO ref.delay tcomp $&t ns ($&tt1 T1, tie: the DAC edge passes the next path's comparator sampling instant; not in the row): SNR $&x dB (K=8, nominal, mean of bins 17 19 23)"
+      echo "INFO ref.delay tcomp $&t ns ($&tt1 T1, tie: the DAC edge passes the next path's comparator sampling instant; not in the row): SNR $&x dB (K=8, nominal, mean of bins $rc_bins)"
     else
       if ctie[id] eq 2
-        echo "INFO ref.delay tcomp $&t ns ($&tt1 T1, tie: the decision lands as the integrating switch opens at 4.99 ns; not in the row): SNR $&x dB (K=8, nominal, mean of bins 17 19 23)"
+        echo "INFO ref.delay tcomp $&t ns ($&tt1 T1, tie: the decision lands as the integrating switch opens at 4.99 ns; not in the row): SNR $&x dB (K=8, nominal, mean of bins $rc_bins)"
       else
-        echo "INFO ref.delay tcomp $&t ns ($&tt1 T1): SNR $&x dB (K=8, nominal, mean of bins 17 19 23)"
+        echo "INFO ref.delay tcomp $&t ns ($&tt1 T1): SNR $&x dB (K=8, nominal, mean of bins $rc_bins)"
       end
     end
     let id = id + 1

@@ -20,7 +20,7 @@ if (nok eq nrec) and (nrec gt 0)
   let snr8 = snr[0]
   let snr4 = snr[1]
   let d84 = snr8 - snr4
-  echo "INFO ref.snr_k4 $&snr4 dB (K=4, mean of bins 17 19 23)"
+  echo "INFO ref.snr_k4 $&snr4 dB (K=4, mean of bins $rc_bins)"
   echo "RESULT ref.snr_k8 $&snr8"
   echo "RESULT ref.snr_k8_max $&snr8"
   echo "RESULT ref.k8_minus_k4 $&d84"

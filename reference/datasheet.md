@@ -88,21 +88,27 @@ prints the sweep around the point (full form; INFO lines, figures below).
   contrast and never taken by the row: 53.76 dB at 1.25 ns and 24.37 dB at 5 ns.
   The fall to 4.9 ns is about Fig. 8 of Saxena et al., KD1S modulator, Sec. IV.D (about 18 dB
   from 9 to 6 bits), whose model that paper does not give.
-- `tb_ref_early`, row ref.early_gain: SNDR early less nominal at 0.95 T1 = 1.1875 ns, the point
-  nearest the written Ts/K that is 5 % of T1 off its tie, inside the regime Ts/2K < Tcomp <= Ts/K
-  of Saxena et al., KD1S modulator, Sec. IV.C, eq. (5). Nominal: each decision's charge moves
-  when it lands (the gated DAC) and has T1 - Tcomp to settle before the next comparator samples
-  (62.5 ps = 0.5 tau at 0.95 T1). Early: the decision is ready before its own p2 starts, so its
-  charge settles for almost a slice before any comparator reads it, but the next path's
-  comparator samples before it moves: one slice of excess loop delay. SNDR early / nominal (means
-  of bins 17 19 23) at 0.6875 / 0.8125 / 0.9375 / 1.0625 / 1.1875 ns (0.55 .. 0.95 T1): 46.49 /
-  56.05, 46.46 / 54.43, 46.59 / 51.49, 46.61 / 51.42, 46.56 / 47.36 dB; early less nominal -9.56,
-  -7.97, -4.90, -4.81, -0.80 dB. Nominal wins at every point, so the bench finds no crossover and
-  the row reads -0.80 dB against its 3 dB (the cross-check, which takes each record's assignment
-  from its own clock's phase, -0.60): one slice of excess loop delay costs the early assignment
-  more than the nominal loses with tau = T1/10, even 62.5 ps before the tie. Early is
-  harmonic-limited (its SNR is 53.60 dB at 0.95 T1, nominal's 52.04 dB: on SNR early wins there by
-  1.56 dB, but use case 3 judges SNDR). The row stands in the unmet list.
+- `tb_ref_early`, row ref.early_gain: SNDR early less nominal at 0.95 T1 = 1.1875 ns on bins 17
+  19 23 (the primes nearest the specification's tone near 2 MHz), the point nearest the written
+  Ts/K that is 5 % of T1 off its tie, inside the regime Ts/2K < Tcomp <= Ts/K of Saxena et al.,
+  KD1S modulator, Sec. IV.C, eq. (5); the point was fixed before the full form swept the regime
+  and is kept. Nominal: each decision's charge moves when it lands (the gated DAC) and has
+  T1 - Tcomp to settle before the next comparator samples (62.5 ps = 0.5 tau at 0.95 T1). Early:
+  the decision is ready before its own p2 starts, so its charge settles for almost a slice before
+  any comparator reads it, but the next path's comparator samples before it moves: one slice of
+  excess loop delay, whatever Tcomp is. The full form runs 13 delays, 0.55 to 0.8 T1 by 0.05 T1
+  and 0.8 to 0.975 T1 by 0.025 T1, on bins 17 19 23 and on 29 31 37 (tones whose 3rd harmonic
+  falls out of the band); its table, with the points where early wins, every crossing and the
+  ranges of both SNDRs, is in the hand analysis, Sec. 11 (`flow/budget_tables.tcl` writes it from
+  the run). In short: early's SNDR is flat (46.5-46.6 dB on bins 17 19 23, 52.8-53.2 dB on 29 31
+  37); nominal's falls towards T1 (56.0 to 43.1 dB on bins 17 19 23), not monotonically; nominal
+  wins at every point up to 0.875 T1 on both sets, and early wins at three of the four points from
+  0.9 to 0.975 T1 on each set, by 3 dB or more at 0.9 T1 (and at 0.975 T1 on bins 29 31 37). At
+  the row's point nominal is ahead on the row's bins: the row reads -0.80 dB against its 3 dB (the
+  cross-check, which takes each record's assignment from its own clock's phase, -0.60) and stands
+  in the unmet list. Early is harmonic-limited where its 3rd harmonic falls in the band (its SNR
+  is 53.60 dB at 0.95 T1 on bins 17 19 23, nominal's 52.04 dB: on SNR early wins there by 1.56 dB,
+  but use case 3 judges SNDR).
 
 ## The SNDR procedure (`flow/sndr.inc`) and its cross-check (`flow/sndr_movsum.inc`)
 
@@ -139,7 +145,7 @@ the harmonics counted as noise, fails.
 |---|---|---|
 | `tb_ref_snr` | ref.snr_k8, ref.snr_k8_max, ref.k8_minus_k4, ref.k8_minus_k4_max | K = 8 and K = 4, ideal comparator: 6 |
 | `tb_ref_delay` | ref.delay_drop | K = 8, the op-amp integrator, nominal, tcomp 0.625, 0.9375, 1.25 (tie), 1.875, 3.125, 4.375, 4.8, 4.9, 5 (tie) ns: 27; its short form (CI) the two delays the row takes, 0.625 and 4.9 ns: 6, the same records |
-| `tb_ref_early` | ref.early_gain | K = 8, the op-amp integrator, early and nominal at tcomp 0.6875, 0.8125, 0.9375, 1.0625, 1.1875 ns: 30; its short form (CI) the row's point, 1.1875 ns: 6, the same records |
+| `tb_ref_early` | ref.early_gain | K = 8, the op-amp integrator, early and nominal at 13 delays from 0.6875 to 1.21875 ns (0.55 to 0.8 T1 by 0.05 T1, 0.8 to 0.975 T1 by 0.025 T1), bins 17 19 23 and 29 31 37: 156; its short form (CI) the row's point, 1.1875 ns, bins 17 19 23: 6, the same records |
 | `tb_ref_k16` | ref.snr_k16 (stretch) | K = 16, ideal comparator, bin 19: 1 |
 | `tb_ref_*_xc` | the cross-checks | the same records, the second computation: read from the bench's own run (`ref_run.inc`: the bench writes each record, `flow/sim.sh` hands its folder to the cross-check when the deck is the same), not simulated again |
 
@@ -257,7 +263,7 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 | ref.bud_all | binding | 1/1 pass (1 gating) | behav/behav | +5.436 dB | PASS |
 
 Unmet list, binding figures not met (spec/unmet.md):
-- ref.early_gain behav behav: early less nominal SNDR -0.80 dB at Tcomp 0.95 Ts/K = 1.1875 ns (early 46.56 dB, nominal 47.36 dB, means of bins 17 19 23; limit 3 dB), on the model with the op-amp of the hand analysis (tau = T1/10 = 125 ps, a0 1e5, the DAC gated by the decision): one slice of excess loop delay costs the early assignment more than the nominal assignment loses at 0.95 T1, although there its op-amp has only 62.5 ps (0.5 tau) to settle each decision's charge before the next comparator samples; nominal wins on SNDR at every point of the regime Ts/2K < Tcomp <= Ts/K the full form sweeps (0.55 to 0.95 T1: by 9.56 down to 0.80 dB; no crossover), so use case 3's early-phase gain does not show on this model with this op-amp -- now: behav/behav UNMET
+- ref.early_gain behav behav: early less nominal SNDR -0.80 dB at Tcomp 0.95 Ts/K = 1.1875 ns (early 46.56 dB, nominal 47.36 dB, means of bins 17 19 23; limit 3 dB), on the model with the op-amp of the hand analysis (tau = T1/10 = 125 ps, a0 1e5, the DAC gated by the decision): at the row's point, fixed before the sweep, nominal is ahead on the row's bins although its op-amp has only 62.5 ps (0.5 tau) to settle each decision's charge. Over the regime Ts/2K < Tcomp <= Ts/K the full form (hand analysis, Sec. 11) has nominal ahead at every point up to 0.875 Ts/K on both sets of bins; above it early wins at 0.9, 0.925 and 0.975 Ts/K on bins 17 19 23 (by 3 dB or more at 0.9 Ts/K: 3.50 dB) and at 0.9, 0.95 and 0.975 Ts/K on bins 29 31 37 (by 3 dB or more at 0.9 and 0.975 Ts/K; which points clear 3 dB moves by the cross-check's 0.3 dB), so use case 3's early-phase gain shows in this model only within about one op-amp time constant of Ts/K, and not at the row's point -- now: behav/behav UNMET
 Unmet list, items of the specification not built (42, spec/unmet.md; spec/coverage.md says where each is to be built):
 Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test as a listed miss):
 
@@ -515,25 +521,75 @@ Bench notes (INFO lines of the runs):
 - tb_ref_delay_xc-behav-behav: 27 records, one INFO line each in the run's ngspice.log
 - tb_ref_early-behav-behav: ref.early model: op-amp integrator (integ 1), a0 100000, tau 125 ps, cf 4 pF, cs 1 pF
 - tb_ref_early-behav-behav: ref.early tcomp 0.6875 ns (0.55 T1): SNDR early 46.4858 dB, nominal 56.0474 dB, early less nominal -9.56163 dB; SNR early 53.5874 dB, nominal 57.8272 dB, less -4.23978 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early-behav-behav: ref.early tcomp 0.75 ns (0.6 T1): SNDR early 46.4945 dB, nominal 55.5764 dB, early less nominal -9.08184 dB; SNR early 53.4533 dB, nominal 57.7844 dB, less -4.33108 dB (K=8, mean of bins 17 19 23)
 - tb_ref_early-behav-behav: ref.early tcomp 0.8125 ns (0.65 T1): SNDR early 46.461 dB, nominal 54.4291 dB, early less nominal -7.96815 dB; SNR early 53.427 dB, nominal 57.7133 dB, less -4.28634 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early-behav-behav: ref.early tcomp 0.875 ns (0.7 T1): SNDR early 46.5147 dB, nominal 52.8343 dB, early less nominal -6.31955 dB; SNR early 53.6985 dB, nominal 57.3535 dB, less -3.65508 dB (K=8, mean of bins 17 19 23)
 - tb_ref_early-behav-behav: ref.early tcomp 0.9375 ns (0.75 T1): SNDR early 46.5885 dB, nominal 51.4891 dB, early less nominal -4.9006 dB; SNR early 53.6798 dB, nominal 57.309 dB, less -3.62921 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early-behav-behav: ref.early tcomp 1 ns (0.8 T1): SNDR early 46.4931 dB, nominal 50.4548 dB, early less nominal -3.96174 dB; SNR early 53.5216 dB, nominal 57.6745 dB, less -4.1529 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early-behav-behav: ref.early tcomp 1.03125 ns (0.825 T1): SNDR early 46.5138 dB, nominal 50.148 dB, early less nominal -3.6342 dB; SNR early 53.5735 dB, nominal 57.5446 dB, less -3.97116 dB (K=8, mean of bins 17 19 23)
 - tb_ref_early-behav-behav: ref.early tcomp 1.0625 ns (0.85 T1): SNDR early 46.6097 dB, nominal 51.4176 dB, early less nominal -4.80795 dB; SNR early 53.7679 dB, nominal 56.2961 dB, less -2.5282 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early-behav-behav: ref.early tcomp 1.09375 ns (0.875 T1): SNDR early 46.5714 dB, nominal 51.3758 dB, early less nominal -4.80435 dB; SNR early 53.7308 dB, nominal 53.973 dB, less -0.242261 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early-behav-behav: ref.early tcomp 1.125 ns (0.9 T1): SNDR early 46.5523 dB, nominal 43.0476 dB, early less nominal 3.50476 dB; SNR early 53.7105 dB, nominal 51.6129 dB, less 2.09763 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early-behav-behav: ref.early tcomp 1.15625 ns (0.925 T1): SNDR early 46.5523 dB, nominal 46.2659 dB, early less nominal 0.286381 dB; SNR early 53.7105 dB, nominal 54.1958 dB, less -0.48532 dB (K=8, mean of bins 17 19 23)
 - tb_ref_early-behav-behav: ref.early tcomp 1.1875 ns (0.95 T1): SNDR early 46.5611 dB, nominal 47.3608 dB, early less nominal -0.799624 dB; SNR early 53.6007 dB, nominal 52.0441 dB, less 1.55662 dB (K=8, mean of bins 17 19 23)
-- tb_ref_early-behav-behav: ref.early crossover: none; nominal wins or ties at every point from 0.6875 ns to 1.1875 ns
-- tb_ref_early-behav-behav: 30 records, one INFO line each in the run's ngspice.log
+- tb_ref_early-behav-behav: ref.early row: tcomp 1.1875 ns (0.95 T1), bins 17 19 23: early less nominal -0.799624 dB
+- tb_ref_early-behav-behav: ref.early tcomp 1.21875 ns (0.975 T1): SNDR early 46.5166 dB, nominal 43.728 dB, early less nominal 2.78861 dB; SNR early 53.4988 dB, nominal 45.6175 dB, less 7.88127 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early-behav-behav: ref.early tcomp 0.6875 ns (0.55 T1): SNDR early 53.2067 dB, nominal 57.0358 dB, early less nominal -3.82913 dB; SNR early 53.8757 dB, nominal 58.0944 dB, less -4.21864 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 0.75 ns (0.6 T1): SNDR early 53.0431 dB, nominal 56.6764 dB, early less nominal -3.63332 dB; SNR early 53.6259 dB, nominal 57.8216 dB, less -4.19578 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 0.8125 ns (0.65 T1): SNDR early 52.9037 dB, nominal 56.8799 dB, early less nominal -3.97619 dB; SNR early 53.5687 dB, nominal 57.8555 dB, less -4.28675 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 0.875 ns (0.7 T1): SNDR early 52.9673 dB, nominal 57.124 dB, early less nominal -4.15671 dB; SNR early 53.6 dB, nominal 58.031 dB, less -4.43096 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 0.9375 ns (0.75 T1): SNDR early 52.8303 dB, nominal 56.7059 dB, early less nominal -3.87563 dB; SNR early 53.3942 dB, nominal 57.1595 dB, less -3.76526 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 1 ns (0.8 T1): SNDR early 52.8147 dB, nominal 57.8677 dB, early less nominal -5.05305 dB; SNR early 53.3887 dB, nominal 58.3458 dB, less -4.95706 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 1.03125 ns (0.825 T1): SNDR early 52.7873 dB, nominal 57.4992 dB, early less nominal -4.71183 dB; SNR early 53.4257 dB, nominal 58.3308 dB, less -4.90506 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 1.0625 ns (0.85 T1): SNDR early 52.837 dB, nominal 55.5094 dB, early less nominal -2.67243 dB; SNR early 53.5088 dB, nominal 57.204 dB, less -3.6952 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 1.09375 ns (0.875 T1): SNDR early 52.837 dB, nominal 53.33 dB, early less nominal -0.493039 dB; SNR early 53.5088 dB, nominal 53.8335 dB, less -0.32474 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 1.125 ns (0.9 T1): SNDR early 52.7584 dB, nominal 49.6382 dB, early less nominal 3.12015 dB; SNR early 53.4302 dB, nominal 49.82 dB, less 3.61018 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 1.15625 ns (0.925 T1): SNDR early 52.8241 dB, nominal 53.0216 dB, early less nominal -0.197562 dB; SNR early 53.4032 dB, nominal 53.1948 dB, less 0.208341 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 1.1875 ns (0.95 T1): SNDR early 52.9013 dB, nominal 50.9543 dB, early less nominal 1.94697 dB; SNR early 53.5133 dB, nominal 51.5746 dB, less 1.93866 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: ref.early tcomp 1.21875 ns (0.975 T1): SNDR early 52.9225 dB, nominal 48.2602 dB, early less nominal 4.66224 dB; SNR early 53.5052 dB, nominal 48.5469 dB, less 4.95825 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early-behav-behav: 156 records, one INFO line each in the run's ngspice.log
 - tb_ref_early_xc-behav-behav: ref.early model: op-amp integrator (integ 1), a0 100000, tau 125 ps, cf 4 pF, cs 1 pF
 - tb_ref_early_xc-behav-behav: ref.early tcomp 0.6875 ns: measured assignment of the cases 0 x 2 + (0, 1): 1, 0; early = case 0, nominal = case 1 (pair ok 1)
-- tb_ref_early_xc-behav-behav: ref.early tcomp 0.8125 ns: measured assignment of the cases 1 x 2 + (0, 1): 1, 0; early = case 2, nominal = case 3 (pair ok 1)
-- tb_ref_early_xc-behav-behav: ref.early tcomp 0.9375 ns: measured assignment of the cases 2 x 2 + (0, 1): 1, 0; early = case 4, nominal = case 5 (pair ok 1)
-- tb_ref_early_xc-behav-behav: ref.early tcomp 1.0625 ns: measured assignment of the cases 3 x 2 + (0, 1): 1, 0; early = case 6, nominal = case 7 (pair ok 1)
-- tb_ref_early_xc-behav-behav: ref.early tcomp 1.1875 ns: measured assignment of the cases 4 x 2 + (0, 1): 1, 0; early = case 8, nominal = case 9 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.75 ns: measured assignment of the cases 1 x 2 + (0, 1): 1, 0; early = case 2, nominal = case 3 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.8125 ns: measured assignment of the cases 2 x 2 + (0, 1): 1, 0; early = case 4, nominal = case 5 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.875 ns: measured assignment of the cases 3 x 2 + (0, 1): 1, 0; early = case 6, nominal = case 7 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.9375 ns: measured assignment of the cases 4 x 2 + (0, 1): 1, 0; early = case 8, nominal = case 9 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1 ns: measured assignment of the cases 5 x 2 + (0, 1): 1, 0; early = case 10, nominal = case 11 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.03125 ns: measured assignment of the cases 6 x 2 + (0, 1): 1, 0; early = case 12, nominal = case 13 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.0625 ns: measured assignment of the cases 7 x 2 + (0, 1): 1, 0; early = case 14, nominal = case 15 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.09375 ns: measured assignment of the cases 8 x 2 + (0, 1): 1, 0; early = case 16, nominal = case 17 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.125 ns: measured assignment of the cases 9 x 2 + (0, 1): 1, 0; early = case 18, nominal = case 19 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.15625 ns: measured assignment of the cases 10 x 2 + (0, 1): 1, 0; early = case 20, nominal = case 21 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.1875 ns: measured assignment of the cases 11 x 2 + (0, 1): 1, 0; early = case 22, nominal = case 23 (pair ok 1)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.21875 ns: measured assignment of the cases 12 x 2 + (0, 1): 1, 0; early = case 24, nominal = case 25 (pair ok 1)
 - tb_ref_early_xc-behav-behav: ref.early tcomp 0.6875 ns (0.55 T1): SNDR early 46.8552 dB, nominal 56.2891 dB, early less nominal -9.43394 dB; SNR early 54.3425 dB, nominal 58.1334 dB, less -3.79083 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.75 ns (0.6 T1): SNDR early 46.8615 dB, nominal 55.9162 dB, early less nominal -9.05478 dB; SNR early 54.1596 dB, nominal 58.2896 dB, less -4.12998 dB (K=8, mean of bins 17 19 23)
 - tb_ref_early_xc-behav-behav: ref.early tcomp 0.8125 ns (0.65 T1): SNDR early 46.8427 dB, nominal 54.7467 dB, early less nominal -7.90402 dB; SNR early 54.1795 dB, nominal 58.2717 dB, less -4.09219 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.875 ns (0.7 T1): SNDR early 46.8891 dB, nominal 53.0012 dB, early less nominal -6.1121 dB; SNR early 54.4648 dB, nominal 57.6611 dB, less -3.19622 dB (K=8, mean of bins 17 19 23)
 - tb_ref_early_xc-behav-behav: ref.early tcomp 0.9375 ns (0.75 T1): SNDR early 46.9737 dB, nominal 51.5809 dB, early less nominal -4.6072 dB; SNR early 54.4779 dB, nominal 57.6884 dB, less -3.21048 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1 ns (0.8 T1): SNDR early 46.8698 dB, nominal 50.7154 dB, early less nominal -3.84558 dB; SNR early 54.3119 dB, nominal 58.2565 dB, less -3.94466 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.03125 ns (0.825 T1): SNDR early 46.8883 dB, nominal 50.2384 dB, early less nominal -3.35009 dB; SNR early 54.3487 dB, nominal 57.9543 dB, less -3.60562 dB (K=8, mean of bins 17 19 23)
 - tb_ref_early_xc-behav-behav: ref.early tcomp 1.0625 ns (0.85 T1): SNDR early 47.0019 dB, nominal 51.5839 dB, early less nominal -4.58203 dB; SNR early 54.5429 dB, nominal 56.7935 dB, less -2.2506 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.09375 ns (0.875 T1): SNDR early 46.9598 dB, nominal 51.4836 dB, early less nominal -4.52388 dB; SNR early 54.4227 dB, nominal 54.3196 dB, less 0.103093 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.125 ns (0.9 T1): SNDR early 46.9391 dB, nominal 43.2134 dB, early less nominal 3.72568 dB; SNR early 54.3796 dB, nominal 51.8753 dB, less 2.50424 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.15625 ns (0.925 T1): SNDR early 46.9391 dB, nominal 46.2735 dB, early less nominal 0.665635 dB; SNR early 54.3796 dB, nominal 54.2386 dB, less 0.140946 dB (K=8, mean of bins 17 19 23)
 - tb_ref_early_xc-behav-behav: ref.early tcomp 1.1875 ns (0.95 T1): SNDR early 46.948 dB, nominal 47.5511 dB, early less nominal -0.603129 dB; SNR early 54.303 dB, nominal 52.6588 dB, less 1.64426 dB (K=8, mean of bins 17 19 23)
-- tb_ref_early_xc-behav-behav: ref.early crossover: none; nominal wins or ties at every point from 0.6875 ns to 1.1875 ns
-- tb_ref_early_xc-behav-behav: 60 records, one INFO line each in the run's ngspice.log
+- tb_ref_early_xc-behav-behav: ref.early row: tcomp 1.1875 ns (0.95 T1), bins 17 19 23: early less nominal -0.603129 dB
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.21875 ns (0.975 T1): SNDR early 46.9184 dB, nominal 43.8122 dB, early less nominal 3.10619 dB; SNR early 54.2422 dB, nominal 45.8889 dB, less 8.35332 dB (K=8, mean of bins 17 19 23)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.6875 ns (0.55 T1): SNDR early 53.2188 dB, nominal 57.2792 dB, early less nominal -4.06046 dB; SNR early 53.8769 dB, nominal 58.4392 dB, less -4.56222 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.75 ns (0.6 T1): SNDR early 53.0896 dB, nominal 56.8942 dB, early less nominal -3.80465 dB; SNR early 53.6587 dB, nominal 58.1411 dB, less -4.48248 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.8125 ns (0.65 T1): SNDR early 52.9743 dB, nominal 57.0859 dB, early less nominal -4.11159 dB; SNR early 53.6137 dB, nominal 58.1265 dB, less -4.51279 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.875 ns (0.7 T1): SNDR early 53.0532 dB, nominal 57.3085 dB, early less nominal -4.25528 dB; SNR early 53.6671 dB, nominal 58.2507 dB, less -4.58357 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 0.9375 ns (0.75 T1): SNDR early 52.9395 dB, nominal 56.9791 dB, early less nominal -4.03954 dB; SNR early 53.4935 dB, nominal 57.4444 dB, less -3.9509 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1 ns (0.8 T1): SNDR early 52.9306 dB, nominal 58.0363 dB, early less nominal -5.10562 dB; SNR early 53.496 dB, nominal 58.4947 dB, less -4.99871 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.03125 ns (0.825 T1): SNDR early 52.9109 dB, nominal 57.6475 dB, early less nominal -4.73656 dB; SNR early 53.5474 dB, nominal 58.5351 dB, less -4.98769 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.0625 ns (0.85 T1): SNDR early 52.9568 dB, nominal 55.591 dB, early less nominal -2.63418 dB; SNR early 53.6234 dB, nominal 57.3558 dB, less -3.73242 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.09375 ns (0.875 T1): SNDR early 52.9568 dB, nominal 53.4618 dB, early less nominal -0.504965 dB; SNR early 53.6234 dB, nominal 53.9807 dB, less -0.357307 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.125 ns (0.9 T1): SNDR early 52.8669 dB, nominal 49.9694 dB, early less nominal 2.89743 dB; SNR early 53.5334 dB, nominal 50.1833 dB, less 3.35019 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.15625 ns (0.925 T1): SNDR early 52.9251 dB, nominal 53.4146 dB, early less nominal -0.489567 dB; SNR early 53.4996 dB, nominal 53.6366 dB, less -0.136976 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.1875 ns (0.95 T1): SNDR early 52.9979 dB, nominal 51.2182 dB, early less nominal 1.77972 dB; SNR early 53.6051 dB, nominal 51.7998 dB, less 1.80532 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: ref.early tcomp 1.21875 ns (0.975 T1): SNDR early 53.01 dB, nominal 48.4264 dB, early less nominal 4.58366 dB; SNR early 53.5883 dB, nominal 48.7632 dB, less 4.82503 dB (K=8, mean of bins 29 31 37)
+- tb_ref_early_xc-behav-behav: 312 records, one INFO line each in the run's ngspice.log
 - tb_ref_k16-behav-behav: 1 records, one INFO line each in the run's ngspice.log
 - tb_ref_k16_xc-behav-behav: 1 records, one INFO line each in the run's ngspice.log
 - tb_ref_snr-behav-behav: ref.snr_k4 48.5128 dB (K=4, mean of bins 17 19 23)

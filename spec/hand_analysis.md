@@ -263,31 +263,66 @@ references': r <= 1.604 V x 10^(-61/20) = 1.4 mV, i.e. a PSRR referred to the in
 ### 4.1 Delay regime, the early-phase rule and the op-amp's settling
 
 Saxena et al., KD1S modulator, Sec. IV.C, eq. (5): when Ts/2K < Tcomp <= Ts/K, each comparator is
-clocked one phase early (use case 3). Early clocking gives the integrator a whole slice to settle
-but adds one slice of delay to the loop: each comparator no longer sees the path just before it.
-The reference (Sec. 11, `tb_ref_early` and `tb_ref_delay`, with the op-amp of Sec. 3.4 and the
-gated DAC of Sec. 3.6) shows what that costs:
+clocked one phase early (use case 3). The two assignments pay for the delay in different ways:
 
-- early: the SNDR stays at 46.5-46.6 dB over the whole regime (0.55 to 0.95 T1), under the
-  specification's 48 dB row (mod.sndr); its SNR is 53.4-53.8 dB, the rest is distortion (a
-  first-order loop with a slice of excess delay at -1 dBFS);
-- nominal: SNDR 56.0 dB at 0.55 T1, falling to 47.4 dB at 0.95 T1; SNR 57.7 dB at Ts/2K
-  (`tb_ref_delay`), 57.3 dB at 0.75 T1;
-- so with this op-amp the nominal assignment wins everywhere in the regime: there is no crossover
-  up to 0.95 T1.
+- nominal: path k's decision lands Tcomp after its comparator's edge and the next comparator
+  samples T1 after that edge, so the op-amp has T1 - Tcomp to settle the decision's charge; the
+  residual e^-(T1 - Tcomp)/tau follows the signal and distorts (Sec. 3.4). With tau = T1/10 it is
+  e^-5 = 0.7 % at Ts/2K, e^-1 = 37 % at 0.9 T1 and e^-0.25 = 78 % at 0.975 T1;
+- early: each decision is ready before its own integrating phase starts, whatever Tcomp is in the
+  regime, so its charge settles for almost a whole slice; but each comparator no longer sees the
+  path just before it: one slice of excess delay in a first-order loop, a cost that does not
+  depend on Tcomp.
+
+The reference measures both over the regime (`tb_ref_early`, full form, Sec. 11: 13 delays from
+0.55 to 0.975 T1, the op-amp of Sec. 3.4, the gated DAC of Sec. 3.6) on two sets of tones: bins
+17, 19, 23, the primes nearest the specification's tone near 2 MHz, whose 3rd harmonics fall in
+the band, and bins 29, 31, 37, whose 3rd harmonics fall out of it. The lines under its table in
+Sec. 11 state, set by set, what the run shows; in short:
+
+- early: the SNDR is flat over the regime, 46.5-46.6 dB on bins 17, 19, 23 and 52.8-53.2 dB on
+  bins 29, 31, 37 (its SNR 53.4-53.9 dB on both): the excess delay costs distortion, which counts
+  where the 3rd harmonic lands in the band;
+- nominal: the SNDR falls as Tcomp nears T1, from 56.0 dB at 0.55 T1 to 43.1 dB at 0.9 T1 and
+  43.7 dB at 0.975 T1 on bins 17, 19, 23 (from 57.0 dB at 0.55 T1 to 48.3 dB at 0.975 T1 on 29,
+  31, 37), and not monotonically: above 0.8 T1 two points 0.025 T1 apart differ by up to 8.3 dB
+  (a tonal loop);
+- so **neither assignment wins over the whole regime**. Nominal wins on both sets at every point
+  up to 0.875 T1, where the op-amp still has T1 - Tcomp >= 1.25 tau. Above it the order changes
+  from one point to the next: on both sets early wins at three of the four points from 0.9 to
+  0.975 T1 (the first crossing at 0.889 T1 on bins 17, 19, 23 and at 0.878 T1 on 29, 31, 37),
+  by the row's 3 dB or more at 0.9 T1 (and at 0.975 T1 on bins 29, 31, 37), and nominal is ahead
+  at 0.95 T1 on bins 17, 19, 23. The crossover lies where the settling residual grows to what one
+  slice of excess delay costs, about one tau before T1 with this op-amp; by the same reasoning a
+  slower op-amp moves it down the regime (the model was run at tau = T1/10 only).
+  An earlier sweep of five points (0.55, 0.65, 0.75, 0.85 and 0.95 T1) on one set of bins missed
+  every point where early wins and was read as "no crossover in the regime", which the finer
+  sweep shows to be false.
 
 Hence the design:
 
 - **nominal assignment, Tcomp <= Ts/2K = 0.625 ns** (clock edge to the DAC's switch: the
-  comparator and the DAC's gate drive), the op-amp of Sec. 3.4 settling in the other half slice;
+  comparator and the DAC's gate drive), the op-amp of Sec. 3.4 settling in the other half slice:
+  the design point D (nominal, Tcomp = Ts/2K, tau = T1/10, g = 1/4) of Sec. 3.1, 4.4 and 10;
 - the specification's delay row comp.tres (1.25 ns, Ts/K) is **tightened to 0.625 ns**, the
-  factor of 2 the specification allows;
-- the early assignment stays selectable (the clock generator's strap, Sec. 5) for use case 3, but
-  the model says it does not beat the nominal one with this op-amp: the rows ref.early_gain (the
-  reference, Sec. 11) and mod.early_gain (the transistor modulator) keep their limits as written
-  (**confirmed**: a limit is never eased) and stand in the unmet list with this reason; the early
-  assignment's SNDR stays near 46 dB in the model whatever the delay, under mod.sndr's 48 dB, so
-  no design that meets the SNDR row can rely on it.
+  factor of 2 the specification allows. This rests on the slice budget and on the SNDR row, not on
+  early never winning: the slice T1 holds the comparator's delay and the op-amp's settling (5 tau
+  in T1/2, Sec. 3.4); at the specification's tone near 2 MHz (bins 17, 19, 23) the early
+  assignment's SNDR stays under mod.sndr's 48 dB at every point of the regime, so it cannot carry
+  a design that must meet that row (on bins 29, 31, 37, whose harmonics fall out of the band, it
+  stays above it); nominal keeps 48 dB on bins 17, 19, 23 at every point up to 0.875 T1 only,
+  and its SNDR already falls by 4.6 dB from 0.55 to 0.75 T1 (56.0 to 51.5 dB), margin that the
+  budgets of Sec. 10 share;
+- the early assignment stays selectable (the clock generator's strap, Sec. 5) for use case 3; the
+  rows ref.early_gain (the reference, Sec. 11) and mod.early_gain (the transistor modulator) keep
+  their limits as written (**confirmed**: a limit is never eased). ref.early_gain is measured at
+  0.95 T1, the point fixed before the sweep (the nearest to Ts/K 5 % of T1 off its tie) and kept:
+  moved after the sweep to a point where early happens to win, the row would be chosen by its
+  outcome. There nominal is ahead on the row's bins, so the row misses and stands in the unmet
+  list, which names the points where early does win. mod.early_gain compares the two on the
+  transistor modulator, whose comparator is designed for Tcomp <= Ts/2K, where the model has
+  nominal ahead (by 9.6 dB on bins 17, 19, 23 and 3.8 dB on 29, 31, 37 at 0.55 T1, the sweep's
+  point nearest Ts/2K): it is expected to stay unmet.
 
 ### 4.2 Offset spread across paths and the fs spurs
 
@@ -783,24 +818,44 @@ SNR 57.73 dB at 0.625 ns less 38.77 dB at 4.9 ns: drop 18.96 dB (ref.delay_drop:
 
 <!-- delay end -->
 
-- **ref.early_gain** (use case 3): early less nominal SNDR at 0.95 T1 = 1.1875 ns, the nearest
-  point to the written Ts/K that is 5 % of T1 off its tie, over the regime Ts/2K < Tcomp <= Ts/K.
-  Limit 3 dB, as written. With the op-amp the analysis gives, the nominal assignment wins at every
-  point of the regime: the row misses and stands in the unmet list with that reason (Sec. 4.1).
+- **ref.early_gain** (use case 3): early less nominal SNDR at 0.95 T1 = 1.1875 ns on bins 17, 19,
+  23, the nearest point to the written Ts/K that is 5 % of T1 off its tie, fixed before the sweep
+  and kept (Sec. 4.1). Limit 3 dB, as written. The full form sweeps the regime Ts/2K < Tcomp <=
+  Ts/K: 0.55 to 0.8 T1 by 0.05 T1, where no SNDR moves by more than 1.6 dB from one point to the
+  next, and 0.8 to 0.975 T1 by 0.025 T1, where the nominal SNDR is rough (0.975 T1 is 31 ps
+  before the tie at T1, more than the 20 ps edges), on the row's bins and on 29, 31, 37. The lines
+  under the table state, per set of bins, the points where early wins and where it wins by the
+  row's 3 dB, every crossing of 0 and where either SNDR meets mod.sndr's 48 dB, as the run printed
+  them (`flow/budget_tables.tcl` writes them from the run, and its `check` holds them to the runs
+  after `make`). The cross-check (`tb_ref_early_xc`: the same records through the second SNDR
+  computation) finds the same points where early wins on both sets and the same crossings within
+  0.006 T1; which points clear 3 dB differs (on bins 17, 19, 23 it has 0.9 and 0.975 T1, at 3.73
+  and 3.11 dB; on 29, 31, 37 only 0.975 T1, 0.9 T1 reading 2.90 dB), so those counts hold to about
+  0.3 dB. Early wins only near the top of the regime, and not at the row's point on the row's
+  bins: the row misses and stands in the unmet list (Sec. 4.1).
 
 <!-- early begin -->
 
-| tcomp (ns) | tcomp (T1) | SNDR early (dB) | SNDR nominal (dB) | early - nominal (dB) | SNR early (dB) | SNR nominal (dB) | SNR early - nominal (dB) |
-|---|---|---|---|---|---|---|---|
-| 0.6875 | 0.55 | 46.49 | 56.05 | -9.56 | 53.59 | 57.83 | -4.24 |
-| 0.8125 | 0.65 | 46.46 | 54.43 | -7.97 | 53.43 | 57.71 | -4.29 |
-| 0.9375 | 0.75 | 46.59 | 51.49 | -4.90 | 53.68 | 57.31 | -3.63 |
-| 1.0625 | 0.85 | 46.61 | 51.42 | -4.81 | 53.77 | 56.30 | -2.53 |
-| 1.1875 | 0.95 | 46.56 | 47.36 | -0.80 | 53.60 | 52.04 | 1.56 |
+| tcomp (ns) | tcomp (T1) | SNDR early, bins 17 19 23 (dB) | SNDR nominal (dB) | early - nominal (dB) | SNR early - nominal (dB) | SNDR early, bins 29 31 37 (dB) | SNDR nominal (dB) | early - nominal (dB) | SNR early - nominal (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.6875 | 0.55 | 46.49 | 56.05 | -9.56 | -4.24 | 53.21 | 57.04 | -3.83 | -4.22 |
+| 0.75 | 0.6 | 46.49 | 55.58 | -9.08 | -4.33 | 53.04 | 56.68 | -3.63 | -4.20 |
+| 0.8125 | 0.65 | 46.46 | 54.43 | -7.97 | -4.29 | 52.90 | 56.88 | -3.98 | -4.29 |
+| 0.875 | 0.7 | 46.51 | 52.83 | -6.32 | -3.66 | 52.97 | 57.12 | -4.16 | -4.43 |
+| 0.9375 | 0.75 | 46.59 | 51.49 | -4.90 | -3.63 | 52.83 | 56.71 | -3.88 | -3.77 |
+| 1 | 0.8 | 46.49 | 50.45 | -3.96 | -4.15 | 52.81 | 57.87 | -5.05 | -4.96 |
+| 1.03125 | 0.825 | 46.51 | 50.15 | -3.63 | -3.97 | 52.79 | 57.50 | -4.71 | -4.91 |
+| 1.0625 | 0.85 | 46.61 | 51.42 | -4.81 | -2.53 | 52.84 | 55.51 | -2.67 | -3.70 |
+| 1.09375 | 0.875 | 46.57 | 51.38 | -4.80 | -0.24 | 52.84 | 53.33 | -0.49 | -0.32 |
+| 1.125 | 0.9 | 46.55 | 43.05 | 3.50 | 2.10 | 52.76 | 49.64 | 3.12 | 3.61 |
+| 1.15625 | 0.925 | 46.55 | 46.27 | 0.29 | -0.49 | 52.82 | 53.02 | -0.20 | 0.21 |
+| 1.1875 | 0.95 | 46.56 | 47.36 | -0.80 | 1.56 | 52.90 | 50.95 | 1.95 | 1.94 |
+| 1.21875 | 0.975 | 46.52 | 43.73 | 2.79 | 7.88 | 52.92 | 48.26 | 4.66 | 4.96 |
 
-Model: op-amp integrator (integ 1), a0 100000, tau 125 ps, cf 4 pF, cs 1 pF; K=8, -1 dBFS, each figure the mean of bins 17, 19, 23.
-Crossover: none; nominal wins or ties at every point from 0.6875 ns to 1.1875 ns.
-At 1.1875 ns (0.95 T1), the row's point: early less nominal SNDR -0.80 dB (ref.early_gain: limit >= 3 dB, margin -3.80 dB).
+Model: op-amp integrator (integ 1), a0 100000, tau 125 ps, cf 4 pF, cs 1 pF; K=8, -1 dBFS, each figure the mean of its set of bins (17, 19, 23; 29, 31, 37).
+Bins 17 19 23: early wins (early less nominal > 0) at 3 of 13 points (0.9, 0.925, 0.975 T1), by the row's 3 dB or more at 1 (0.9 T1); crossings of 0 (linear between points): early ahead from 0.889 T1, nominal ahead from 0.932 T1, early ahead from 0.956 T1. SNDR early 46.46 to 46.61 dB, at or above mod.sndr's 48 dB at 0 of 13 points; nominal 43.05 to 56.05 dB, at or above 48 dB at every point up to 0.875 T1.
+Bins 29 31 37: early wins (early less nominal > 0) at 3 of 13 points (0.9, 0.95, 0.975 T1), by the row's 3 dB or more at 2 (0.9, 0.975 T1); crossings of 0 (linear between points): early ahead from 0.878 T1, nominal ahead from 0.924 T1, early ahead from 0.927 T1. SNDR early 52.76 to 53.21 dB, at or above mod.sndr's 48 dB at 13 of 13 points; nominal 48.26 to 57.87 dB, at or above 48 dB at every point up to 0.975 T1.
+At 1.1875 ns (0.95 T1), the row's point, bins 17 19 23: early less nominal SNDR -0.80 dB (ref.early_gain: limit >= 3 dB, margin -3.80 dB).
 
 <!-- early end -->
 
@@ -831,13 +886,13 @@ Swing: largest \|v(vint)\| 0.877 V (ref.vint_swing: limit <= 0.9 V, margin 0.023
 | ref.k8_minus_k4 | K=4 against K=8 differs by 9 dB +/- 2 | >= 7 dB | confirmed | 1.5 bits per doubling of OSR K (Saxena et al., KD1S modulator, Sec. IV.A) |
 | ref.k8_minus_k4_max | K=4 against K=8 differs by 9 dB +/- 2 | <= 11 dB | confirmed | as ref.k8_minus_k4 |
 | ref.delay_drop | SNR falls as comparator delay grows from Ts/2K to Ts/2 | >= 12 dB | confirmed | Sec. 11: measured off the ties, with the op-amp of Sec. 3.4 |
-| ref.early_gain | early beats nominal (use case 3) | >= 3 dB | confirmed | Sec. 4.1 and 11: measured off the ties with the op-amp of Sec. 3.4, the limit kept as written; the model misses it (nominal wins by 0.80 dB at 0.95 T1 and by more everywhere else in the regime), so it stands in the unmet list |
+| ref.early_gain | early beats nominal (use case 3) | >= 3 dB | confirmed | Sec. 4.1 and 11: measured off the ties with the op-amp of Sec. 3.4 at the point fixed before the sweep, the limit kept as written; the model misses it there (nominal ahead by 0.80 dB at 0.95 T1) though early wins at some points nearer Ts/K, so it stands in the unmet list |
 | mod.sndr | SNDR >= 48 dB | >= 48 dB | confirmed | Sec. 10: every budget at once leaves the model above it (ref.bud_all) |
 | mod.idd | analog supply current <= 3 mA | <= 3 mA | confirmed | Sec. 8: 2.85 mA budgeted |
 | mod.ripple | 10 mV ripple at 1 MHz >= 40 dB below the tone | >= 40 dB | confirmed | Sec. 1: -51 dBc from the rail references (sweep ripple) |
 | mod.area | area <= 0.25 mm2 | <= 0.25 mm2 | confirmed | Sec. 8: 0.098 mm2 budgeted to the blocks |
 | mod.fs_spur | spurs at multiples of fs <= -50 dBFS (stretch) | <= -50 dBFS | confirmed | Sec. 4.2: expected to miss with the comparator's 6.7 mV sigma (about -33.5 dBFS); a stretch row |
-| mod.early_gain | early beats nominal on the transistor modulator | >= 1 dB | confirmed | Sec. 4.1: kept as written; the model says the nominal assignment wins with the op-amp of Sec. 3.4, so the row is expected to stay unmet |
+| mod.early_gain | early beats nominal on the transistor modulator | >= 1 dB | confirmed | Sec. 4.1: kept as written; at the design's delay (within Ts/2K) the model has the nominal assignment ahead with the op-amp of Sec. 3.4, so the row is expected to stay unmet |
 | opamp.gain | op-amp DC gain >= 40 dB | >= 40 dB | confirmed | Sec. 3.2: 24.8 dB needed |
 | opamp.ugf | op-amp unity-gain frequency >= 300 MHz (stretch) | >= 600 MHz | tightened | Sec. 3.4: the loop needs 1.27 GHz; the binding row opamp.settle holds it |
 | comp.tres | comparator 1 mV overdrive resolved in <= 1.25 ns (Ts/K) | <= 0.625 ns | tightened | Sec. 4.1: nominal assignment, the op-amp settling in the other half slice |

@@ -473,7 +473,7 @@ Unmet list, binding figures not met (spec/unmet.md):
 - mod.ripple * *: block not built: the transistor-level modulator (and the bias cell that sets its references) -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
 - mod.area * *: block not built: the layout of the whole modulator -- now: tt/rcx UNMET
 - mod.early_gain * *: block not built: the transistor-level modulator and its early-phase bench -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
-- ref.early_gain behav behav: early less nominal SNDR -0.80 dB at Tcomp 0.95 Ts/K = 1.1875 ns (early 46.56 dB, nominal 47.36 dB, means of bins 17 19 23; limit 3 dB), on the model with the op-amp of the hand analysis (tau = T1/10 = 125 ps, a0 1e5, the DAC gated by the decision): one slice of excess loop delay costs the early assignment more than the nominal assignment loses at 0.95 T1, although there its op-amp has only 62.5 ps (0.5 tau) to settle each decision's charge before the next comparator samples; nominal wins on SNDR at every point of the regime Ts/2K < Tcomp <= Ts/K the full form sweeps (0.55 to 0.95 T1: by 9.56 down to 0.80 dB; no crossover), so use case 3's early-phase gain does not show on this model with this op-amp -- now: behav/behav UNMET
+- ref.early_gain behav behav: early less nominal SNDR -0.80 dB at Tcomp 0.95 Ts/K = 1.1875 ns (early 46.56 dB, nominal 47.36 dB, means of bins 17 19 23; limit 3 dB), on the model with the op-amp of the hand analysis (tau = T1/10 = 125 ps, a0 1e5, the DAC gated by the decision): at the row's point, fixed before the sweep, nominal is ahead on the row's bins although its op-amp has only 62.5 ps (0.5 tau) to settle each decision's charge. Over the regime Ts/2K < Tcomp <= Ts/K the full form (hand analysis, Sec. 11) has nominal ahead at every point up to 0.875 Ts/K on both sets of bins; above it early wins at 0.9, 0.925 and 0.975 Ts/K on bins 17 19 23 (by 3 dB or more at 0.9 Ts/K: 3.50 dB) and at 0.9, 0.95 and 0.975 Ts/K on bins 29 31 37 (by 3 dB or more at 0.9 and 0.975 Ts/K; which points clear 3 dB moves by the cross-check's 0.3 dB), so use case 3's early-phase gain shows in this model only within about one op-amp time constant of Ts/K, and not at the row's point -- now: behav/behav UNMET
 - opamp.gain * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
 - opamp.pm * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
 - opamp.settle * *: block not built: the integrator op-amp with CMFB -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
@@ -569,192 +569,192 @@ Every figure of every run of the full sign-off, as the bench printed it; `form` 
 
 | block | bench | row | corner | view | form | tier | value | deck | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 17.0724 | 3946b8a8ee67cdc2a1a7f31ec9c5f553 | 50.9 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 9.23327 | 0e96a1bc66793ae1a3bc8664fbf465d7 | 26.3 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 17.4435 | 30ff1b441c73eec8898b3058d11a606d | 63.5 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 8.97268 | e72cf92c8fef41b60e84f9b9abd84393 | 35.9 |
-| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 46.2194 | 5985ce5048fe6a846006f0e868d53264 | 44.4 |
-| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 24.3293 | 143c221485858fc1cc45611436f79ef3 | 20.5 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 46.3914 | 2affbe03ea8edd0ae1199a9c886bd24d | 38.6 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 24.1268 | 763a57d5ab2c66922dfdf8ffec81722e | 19.7 |
-| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 48.4245 | f47c4c5c2fa90e1840cc09118e7405ff | 35.6 |
-| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 48.9464 | eabe9031d81d23c467693f176c25514c | 37.4 |
-| comparator | tb_comparator_idd | comp.idd | fs | sch | full | full | 25.6784 | 0af48917432fe977116b560fab4c3f71 | 18.5 |
-| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 46.863 | e00dccf8c5590ba2a6eb2fa190e9e3c7 | 38.6 |
-| comparator | tb_comparator_idd | comp.idd | sf | sch | full | full | 23.1933 | c69b9a2bc07f5d1654cdc53758648270 | 18.4 |
-| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 53.0683 | e4616e3cca07370841c90564c394c504 | 34.3 |
-| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 24.7545 | 66c2d2fd77b9d04d94f23db18b0ca5b0 | 20.7 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 53.5866 | a74a6b5d9523ebf7af01b67cb0855124 | 37.2 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 25.4168 | 7a126f5c5c01f5df03d60c93124060a2 | 19.4 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 59.3976 | 85b8c50a0865022183385de6d4b3bc91 | 37.8 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 27.7412 | bcf8c322734b54158e6bfd77303074b7 | 17.5 |
-| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 47.7452 | 0f00c65b28a5b37c580b0e2932b129eb | 38.4 |
-| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 48.0413 | ee79873531491e5b1e0b07e00b9b6b85 | 39.5 |
-| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 24.5116 | 320a0beea2304b93da115a8c822d0cb0 | 19.6 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 47.9905 | df7d5ed153264712c6fe3031a3a39463 | 16.8 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 24.5576 | 32cf9afb1c3e3c951dd754c4baa2f2e7 | 10.1 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0.025 | 697e8162e735c3f833f172fdde7d6dfe | 36.5 |
-| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 2.03706 | 697e8162e735c3f833f172fdde7d6dfe | 36.5 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | c32f0f6a753464dec65c9ac7cc83f0b8 | 19.3 |
-| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 2.83209 | c32f0f6a753464dec65c9ac7cc83f0b8 | 19.3 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0 | 66bd7100d1e57dc8f7e88bfbd676a6f0 | 37.0 |
-| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 2.25102 | 66bd7100d1e57dc8f7e88bfbd676a6f0 | 37.0 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 6f54212c06526d460e58e4a28d3baa2b | 21.8 |
-| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 2.71296 | 6f54212c06526d460e58e4a28d3baa2b | 21.8 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0.025 | 259f24573f3761dbae459931d63a614e | 37.4 |
-| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 2.16859 | 259f24573f3761dbae459931d63a614e | 37.4 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0.025 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 19.7 |
-| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 2.78845 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 19.7 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 2.16883 | ff248c4a8b3529e9fd9aab6d7095c0e8 | 36.5 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0292969 | ff248c4a8b3529e9fd9aab6d7095c0e8 | 36.5 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 2.79106 | f7e09f7b225aed7c216f8dd4a6273feb | 17.8 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | f7e09f7b225aed7c216f8dd4a6273feb | 17.8 |
-| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 3ad57d4c4196fb2b6cd87c4e3474f7b1 | 54.5 |
-| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 104df296c846155b25fdcf1402c51542 | 25.6 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 936eeacd2aedcf4c5507fe086c0c1829 | 60.8 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | 3834cc2d85afeff9e985105503995d8d | 26.9 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 8 | 00fa98681448845179dcad49a07aa202 | 50.3 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 873dd203f93c9cb5665b43e11b882812 | 29.1 |
-| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | ee0a57a90969ae9a3bac291ca3af9624 | 48.8 |
-| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | 93bc674cec1dff6abde6779d40ca1a8d | 26.1 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | 830af7d59992bc3fc6cbcbed039cb774 | 49.5 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 8eafaba65ef74e6ab90e1b8e935e4166 | 27.2 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 4 | 9458ad258dcbea0cee3a4ee0286e6392 | 49.6 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | 37a3881e541e65b525997d956bb28d9c | 24.1 |
-| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | e35560f7faf19b930f5341720f9db915 | 50.2 |
-| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | 085649b929f46f451905d0fe317e75a4 | 23.1 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | a1357139309c060733faa0b753d607b3 | 41.3 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 3a08d81ec06720dc04284756051e06ca | 17.7 |
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 14.045 | 64c260cb66429ab99c543542c38c5b85 | 101.2 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 9.80637 | be1c22844c91c788fb407d61a40e6722 | 46.9 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 14.2596 | 59c07991abb09c7f6a3809f001951bad | 122.7 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 9.81338 | 509c508375b9ef7bce7f21c16b576d96 | 54.8 |
-| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.52099 | f7004469dce52bd337f7c1d7d342354e | 62.0 |
-| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.266242 | 4706d74325ad77f66c2da164ab8d3565 | 31.1 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.51663 | d4a6857cc32af9135e4a3d9feead896b | 70.1 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.259902 | ee0cbd76ddaf83d28d92518ec57d0bf0 | 27.8 |
-| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.56686 | ce9f8fd2ac673d4c87fa4d1ee1a462b8 | 62.5 |
-| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 0.805193 | 769c1da228d3f16105f7afcb69e2937b | 60.9 |
-| comparator | tb_comparator_tres | comp.tres | fs | sch | full | full | 0.369841 | 200c2405ce0a420dcd613ba7d9390bec | 26.7 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 10 | e3caab6fc13570d6357d9a09403d9e2c | 59.2 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.456292 | af8acbb8d10190a72b50a23c4d9da58f | 26.9 |
-| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 0.631377 | b50acdb79fc1b088b7b6b2aa00d2cdcf | 61.2 |
-| comparator | tb_comparator_tres | comp.tres | sf | sch | full | full | 0.297508 | a65dcdddbb232eba826c8f8654c6c6ed | 27.8 |
-| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 1.03347 | 9d08b474c8b4df4de04621a6e63e7234 | 61.5 |
-| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.397743 | bfd09238478708a32e25e01328634fb5 | 30.8 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.963049 | 445c60754de6fd2ce927e730431ea1f5 | 60.7 |
-| comparator | tb_comparator_tres | - | ss_125C_1v71 | sch | full | full | no figure | 24fc8e590b984cb01ffafec3088d85de | 29.4 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 10 | cd859f5b2edaec3f03a074a421dd18e5 | 59.1 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.494832 | cbadbbce78c650422bc5b4df6c43f85c | 29.7 |
-| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.851382 | 3dd3845965bd5eb8c826770aef483f10 | 63.5 |
-| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.683724 | 8334195e8e4cc01c60d912271b868b8a | 60.5 |
-| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.321684 | c237573c3d80bbbd9fdf70ab05b19aff | 30.7 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.70357 | 2ae78ae8bfa74816c0440643ca32dc69 | 40.9 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.33149 | bc4c58b4fc21e96d965b63cb9f509d51 | 21.2 |
-| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | e2dcde029b9b608617d270ff0c4c93f6 | 60.6 |
-| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | 9c2346e1797c8a9c7f7d3d5dc8cf74ed | 0.7 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | fbebc315487b96b0efd9bf4bdac67a54 | 31.9 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | fbebc315487b96b0efd9bf4bdac67a54 | 31.9 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | short | ci | -0.688695 | fa294db7ffd0790ae912d44129b9a192 | 0.6 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | short | ci | 6.23134 | fa294db7ffd0790ae912d44129b9a192 | 0.6 |
-| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 421a6ce8aa728ba7f57c5f9c1f1615fe | 51.8 |
-| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 421a6ce8aa728ba7f57c5f9c1f1615fe | 51.8 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | 1ebbf0a051347ae3625c6902bc7349a6 | 0.8 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | 1ebbf0a051347ae3625c6902bc7349a6 | 0.8 |
-| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | 0a7fb0beccbfceceb1585e70790b26e8 | 68.7 |
-| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | 0a7fb0beccbfceceb1585e70790b26e8 | 68.7 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 57654ce412ce44be83fd80fed2900067 | 0.8 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 57654ce412ce44be83fd80fed2900067 | 0.8 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | d07dd1370f176e58e353600587747632 | 63.3 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | d07dd1370f176e58e353600587747632 | 63.3 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | 259f75b505b20fad9f48c935d2a4941b | 0.8 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | 259f75b505b20fad9f48c935d2a4941b | 0.8 |
-| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | d4995d53f20e2e8166fcf1027d351d7a | 101.7 |
-| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | d4995d53f20e2e8166fcf1027d351d7a | 101.7 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | b29b8d434135b466cce4b3fc26818bc2 | 1.4 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | b29b8d434135b466cce4b3fc26818bc2 | 1.4 |
-| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | 109fdf622ba127fe632890ec874783f0 | 66.4 |
-| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | 109fdf622ba127fe632890ec874783f0 | 66.4 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | 7ef520fab393e0935d41789c09ef637b | 1.2 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | 7ef520fab393e0935d41789c09ef637b | 1.2 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 7582312220d3b0a4e3d27ed151327c3c | 65.9 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 7582312220d3b0a4e3d27ed151327c3c | 65.9 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 37204c6e6132c54534779aef8465e226 | 1.1 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 37204c6e6132c54534779aef8465e226 | 1.1 |
-| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 8dd97840a16825b495d19bc9d25c3641 | 60.0 |
-| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 8dd97840a16825b495d19bc9d25c3641 | 60.0 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 3b0c6d378069c5527c3ead6dfc374358 | 1.0 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 3b0c6d378069c5527c3ead6dfc374358 | 1.0 |
-| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | db701a1ac95b4df7c6f36074d4ad04cd | 184.0 |
-| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | db701a1ac95b4df7c6f36074d4ad04cd | 184.0 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | e9d114327d3548841e76a22405be481e | 3.7 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | e9d114327d3548841e76a22405be481e | 3.7 |
-| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 1d8ff728bfd9c853365ba6ba4f931deb | 51.3 |
-| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 1d8ff728bfd9c853365ba6ba4f931deb | 51.3 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | short | ci | -0.090646 | f9b39ded95b4d307c1d560d624ad349a | 1.3 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | short | ci | 9.71837 | f9b39ded95b4d307c1d560d624ad349a | 1.3 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 9a4ced4746031632324dfe728caa5069 | 110.2 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | 8a4be0942eebcf2ef4e8fe463e510901 | 2.4 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | 38eaafa1221bb2b5a96202535a13fff8 | 119.5 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 0455da108d6c83222b2f7028d1a7fdf7 | 2.2 |
-| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | 8840c6236ea621718f6a6cace3cc729f | 363.0 |
-| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 4725fb248793be0020daaa5a8b28b1d2 | 3.7 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 7f8c3c9382538e0d5eaf10118fb3eec8 | 221.0 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 7f8c3c9382538e0d5eaf10118fb3eec8 | 221.0 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | 82dbf0942fe52d837fddaec3de6c5974 | 5.3 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | 82dbf0942fe52d837fddaec3de6c5974 | 5.3 |
-| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | 5c84ecbeba9f5ed8055a8784edca3165 | 411.3 |
-| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | 5c84ecbeba9f5ed8055a8784edca3165 | 411.3 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 11f72f4cdc98028f673888c9aeec051e | 6.9 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 11f72f4cdc98028f673888c9aeec051e | 6.9 |
-| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | e01a078e2a060c9feb5fb23a8e027127 | 503.8 |
-| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | e01a078e2a060c9feb5fb23a8e027127 | 503.8 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | fb54a4a90338fce9f18e8df1148567bf | 8.0 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | fb54a4a90338fce9f18e8df1148567bf | 8.0 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 46af814572b4c8891ddced0df42e7a38 | 516.5 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 46af814572b4c8891ddced0df42e7a38 | 516.5 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | e993209e28b8b2acceed977232464a3a | 6.7 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | e993209e28b8b2acceed977232464a3a | 6.7 |
-| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 3f365b407808ae41d8fb75d05f65c04c | 851.1 |
-| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 3f365b407808ae41d8fb75d05f65c04c | 851.1 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | 3fdfcd794d4517253a05e7a0c7b11a70 | 8.5 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | 3fdfcd794d4517253a05e7a0c7b11a70 | 8.5 |
-| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 93aaa041f14e5a28478b2809a8e4ed3c | 530.6 |
-| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 93aaa041f14e5a28478b2809a8e4ed3c | 530.6 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | b65969612ea9f1a0f5b22bd0c5798d0d | 7.6 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | b65969612ea9f1a0f5b22bd0c5798d0d | 7.6 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | ecdebd3ebc732c70d656f4ba6268ff96 | 283.0 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | ecdebd3ebc732c70d656f4ba6268ff96 | 283.0 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 43dc9835066297c1798998a1442f6c4c | 3.5 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 43dc9835066297c1798998a1442f6c4c | 3.5 |
-| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | 57d715096fde3ff9e8568ff58e39dca0 | 440.1 |
-| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | 57d715096fde3ff9e8568ff58e39dca0 | 440.1 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 0688ffdc5930675e610aafbbfc4d0ef0 | 7.3 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 0688ffdc5930675e610aafbbfc4d0ef0 | 7.3 |
-| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | 5bf016324e90592068f01bf0f641dc3c | 446.9 |
-| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | 5bf016324e90592068f01bf0f641dc3c | 446.9 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | 9bfe9f7832ae97d7be3bd4b8fe45e726 | 7.8 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | 9bfe9f7832ae97d7be3bd4b8fe45e726 | 7.8 |
-| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | a061f2aba91abc192dc36d2a1b08cf69 | 451.5 |
-| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | a061f2aba91abc192dc36d2a1b08cf69 | 451.5 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | dc1627b0ef444cb64e327b5e0e2b2132 | 9.6 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | dc1627b0ef444cb64e327b5e0e2b2132 | 9.6 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | 0e6f03730e2004d4966f4f9c4929a85a | 473.2 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 765a77a073878eadb6812d3a7a023dc7 | 7.6 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | 9d0cc824059f0533c0392b2e521c90e7 | 537.5 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | a36015eff8e255efdc308d9202a26683 | 11.1 |
-| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 43b09717a846647e9408f2fdc31593d1 | 36.5 |
-| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 1a4c03208a84ccb091e81308d095b71d | 0.6 |
-| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 37.8 |
-| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 37.8 |
-| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 37.8 |
-| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 6c8c0f6e149a7e8f17aaaa4258ae237b | 37.8 |
-| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
-| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | 58e6bb1cb2b39ae7df23419e0fb38b44 | 1.2 |
-| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | c8b4ee7edd9efb95e410c43b50ef0b86 | 17.6 |
-| reference | tb_ref_vint_xc | ref.vint_swing | behav | behav | full | ci | 0.84381 | 5454e099fa3fcfc6d14066f73ddb2919 | 0.4 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 17.0724 | 64356980ec4de6f397a90fd0a67ceda7 | 100.0 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 9.23327 | 0e96a1bc66793ae1a3bc8664fbf465d7 | 48.3 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 17.4435 | 1890e76ea221aab4384dd46cf3f0f726 | 113.8 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 8.97268 | e72cf92c8fef41b60e84f9b9abd84393 | 72.9 |
+| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 46.2194 | 5dc898ee1502bf829e6c91c9628fe43c | 67.5 |
+| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 24.3293 | 143c221485858fc1cc45611436f79ef3 | 37.1 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 46.3914 | 9bb36b36ee59d16f08bcf81ac7c8f3c8 | 88.3 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 24.1268 | 763a57d5ab2c66922dfdf8ffec81722e | 36.8 |
+| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 48.4245 | 0b7f362735b44a7fd2ecd43c328d2217 | 70.6 |
+| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 48.9464 | 18d5cd3a58bbdcdec28f558d1d59c37a | 61.2 |
+| comparator | tb_comparator_idd | comp.idd | fs | sch | full | full | 25.6784 | 0af48917432fe977116b560fab4c3f71 | 29.3 |
+| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 46.863 | 54bafcb967d32068155c78f60b0f361b | 65.3 |
+| comparator | tb_comparator_idd | comp.idd | sf | sch | full | full | 23.1933 | c69b9a2bc07f5d1654cdc53758648270 | 29.7 |
+| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 53.0683 | 88c0cc89c5da09f8599744fde45b7a71 | 78.5 |
+| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 24.7545 | 66c2d2fd77b9d04d94f23db18b0ca5b0 | 33.6 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 53.5866 | 8480f28c08db21b9b2b6865fde53aef5 | 63.9 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 25.4168 | 7a126f5c5c01f5df03d60c93124060a2 | 32.7 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 59.3976 | 50a30f00088e972ed2ddea41a2c4063a | 72.4 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 27.7412 | bcf8c322734b54158e6bfd77303074b7 | 32.5 |
+| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 47.7452 | eea7af6bc10b5d3ec8fc82b1902cbc77 | 82.7 |
+| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 48.0413 | fb693d9ed80d2e46077174c2160d431a | 71.5 |
+| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 24.5116 | 320a0beea2304b93da115a8c822d0cb0 | 35.2 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 47.9905 | bc6bccc93c786904f1e8411ff161f864 | 31.8 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 24.5576 | 32cf9afb1c3e3c951dd754c4baa2f2e7 | 17.4 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0.025 | 99f7c5aecbf480fef8ab64b97d14bc0c | 82.5 |
+| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 2.03706 | 99f7c5aecbf480fef8ab64b97d14bc0c | 82.5 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | c32f0f6a753464dec65c9ac7cc83f0b8 | 30.9 |
+| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 2.83209 | c32f0f6a753464dec65c9ac7cc83f0b8 | 30.9 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0 | d36e6e9b56e5ab875270ab70d3eef7d8 | 77.9 |
+| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 2.25102 | d36e6e9b56e5ab875270ab70d3eef7d8 | 77.9 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 6f54212c06526d460e58e4a28d3baa2b | 33.5 |
+| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 2.71296 | 6f54212c06526d460e58e4a28d3baa2b | 33.5 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0.025 | c9eff3261db4ee394a0b45e161cc3128 | 75.5 |
+| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 2.16859 | c9eff3261db4ee394a0b45e161cc3128 | 75.5 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0.025 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 36.6 |
+| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 2.78845 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 36.6 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 2.16883 | 056349319c2709256829a089bf511a05 | 75.3 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0292969 | 056349319c2709256829a089bf511a05 | 75.3 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 2.79106 | f7e09f7b225aed7c216f8dd4a6273feb | 27.1 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | f7e09f7b225aed7c216f8dd4a6273feb | 27.1 |
+| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 5ff34dd024f4255f1817e77262066ac4 | 102.0 |
+| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 104df296c846155b25fdcf1402c51542 | 46.3 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | ab14b05d0139032c3c55191cc0d69a29 | 125.0 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | 3834cc2d85afeff9e985105503995d8d | 52.3 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 8 | 60615a288ef7c3610e38d942aa85f567 | 118.7 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 873dd203f93c9cb5665b43e11b882812 | 53.9 |
+| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | 014206df980a3d087c1152ee90920480 | 96.1 |
+| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | 93bc674cec1dff6abde6779d40ca1a8d | 46.4 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | 8fc7436c9cd304aed759ae9effd2916b | 93.6 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 8eafaba65ef74e6ab90e1b8e935e4166 | 50.0 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 4 | 1274c043c39bf087d225d2982e0071a4 | 102.0 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | 37a3881e541e65b525997d956bb28d9c | 42.6 |
+| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | b675643bb802dca2af97fe24b4978791 | 117.9 |
+| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | 085649b929f46f451905d0fe317e75a4 | 42.9 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | 1b2fa404ea4c5d4ebc57ba97ee62ad99 | 63.5 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 3a08d81ec06720dc04284756051e06ca | 31.1 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 14.045 | 7962cf721bbba32a6572bb7544fd6cd0 | 212.6 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 9.80637 | be1c22844c91c788fb407d61a40e6722 | 109.1 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 14.2596 | 888d54c8e1d2d4e4d270e3ecc2ddffb9 | 273.3 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 9.81338 | 509c508375b9ef7bce7f21c16b576d96 | 116.4 |
+| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.52099 | 91fbcc136cdf963932c79e9575fa02c5 | 113.4 |
+| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.266242 | 4706d74325ad77f66c2da164ab8d3565 | 66.6 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.51663 | c955a7764dea0cb1b96cc34c68f27c88 | 156.7 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.259902 | ee0cbd76ddaf83d28d92518ec57d0bf0 | 59.4 |
+| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.56686 | b887014e0c83d4ff68071cc0e726ce92 | 122.6 |
+| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 0.805193 | 42f1dc57c085f2b230adf3244a898657 | 139.7 |
+| comparator | tb_comparator_tres | comp.tres | fs | sch | full | full | 0.369841 | 200c2405ce0a420dcd613ba7d9390bec | 58.1 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 10 | af58d859b4c2e4c729faf114db1d73ae | 121.3 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.456292 | af8acbb8d10190a72b50a23c4d9da58f | 52.6 |
+| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 0.631377 | 88fad824affb81ff7ed2d0350969ddb0 | 141.0 |
+| comparator | tb_comparator_tres | comp.tres | sf | sch | full | full | 0.297508 | a65dcdddbb232eba826c8f8654c6c6ed | 62.1 |
+| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 1.03347 | 3b4b2c44272887c0aac9b384fd644dc6 | 113.8 |
+| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.397743 | bfd09238478708a32e25e01328634fb5 | 65.2 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.963049 | 45946880aa6e3f6b81c3cd5504c6457f | 122.6 |
+| comparator | tb_comparator_tres | - | ss_125C_1v71 | sch | full | full | no figure | 24fc8e590b984cb01ffafec3088d85de | 54.2 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 10 | 3d1894f39492abe2d7847d1d59f64802 | 148.2 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.494832 | cbadbbce78c650422bc5b4df6c43f85c | 61.0 |
+| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.851382 | 62593b588e4ce66f1a80b981e3db3a2d | 122.4 |
+| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.683724 | 798d8924893337a661a17b7e640499db | 140.9 |
+| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.321684 | c237573c3d80bbbd9fdf70ab05b19aff | 65.5 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.70357 | 3c18a28c1b124c1bc58fb7cff801805f | 69.1 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.33149 | bc4c58b4fc21e96d965b63cb9f509d51 | 33.2 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | 29b5cc98b78c0b7aee8311395a6cc8c4 | 111.2 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | 5da9689f479329cbd14fd78a610b8790 | 1.2 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | a92535419f9a7473ce8a774c80c2d852 | 54.7 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | a92535419f9a7473ce8a774c80c2d852 | 54.7 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | short | ci | -0.688695 | 1b4ca771c6d16ff1638b5fd7b18cda5e | 1.5 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | short | ci | 6.23134 | 1b4ca771c6d16ff1638b5fd7b18cda5e | 1.5 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 13a8b8a6806e91e533d7b6ba34076ff9 | 110.4 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 13a8b8a6806e91e533d7b6ba34076ff9 | 110.4 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | ea33e35ede6a5af1cab6cb1dec015eab | 2.1 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | ea33e35ede6a5af1cab6cb1dec015eab | 2.1 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | a800e98e858dfa08dd08ae9809d4bd6b | 105.7 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | a800e98e858dfa08dd08ae9809d4bd6b | 105.7 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 35966fb2bd9544fdce1e5ab79b5304de | 2.3 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 35966fb2bd9544fdce1e5ab79b5304de | 2.3 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | 5448f85ab2491071c9c115e20ea808fa | 118.7 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | 5448f85ab2491071c9c115e20ea808fa | 118.7 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | 83dbe18aff075068f796b55acc49adee | 1.7 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | 83dbe18aff075068f796b55acc49adee | 1.7 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | ab24d504ba2926eaaa69dd987c3a5060 | 140.7 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | ab24d504ba2926eaaa69dd987c3a5060 | 140.7 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | fdea9b110c158200af7842d039c17ed0 | 1.7 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | fdea9b110c158200af7842d039c17ed0 | 1.7 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | a149df5ab3407595467acc7966c01785 | 109.7 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | a149df5ab3407595467acc7966c01785 | 109.7 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | a6233a0e8271eef39a07edd4a128efea | 1.6 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | a6233a0e8271eef39a07edd4a128efea | 1.6 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 8f33bc81342607813cfcdfdcaf48385b | 108.6 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 8f33bc81342607813cfcdfdcaf48385b | 108.6 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 2b81d7e12f9d53c6c9faa533c5c8bc3a | 1.6 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 2b81d7e12f9d53c6c9faa533c5c8bc3a | 1.6 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 8c72f808bf6c9e909100899a5159def1 | 111.2 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 8c72f808bf6c9e909100899a5159def1 | 111.2 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 12be06e148291d4bbd66b8696df8541d | 1.9 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 12be06e148291d4bbd66b8696df8541d | 1.9 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | 0122bbb0bc63e9c958b4b1a062bed5f5 | 305.5 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | 0122bbb0bc63e9c958b4b1a062bed5f5 | 305.5 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | fde07ce2f15f0c5a7ac443eeb7298c77 | 5.7 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | fde07ce2f15f0c5a7ac443eeb7298c77 | 5.7 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 1698bb6e09df0d7706f2694d5c4f1b3f | 105.8 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 1698bb6e09df0d7706f2694d5c4f1b3f | 105.8 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | short | ci | -0.090646 | 2b61b0967057d5fbe1294cddbff9abfe | 1.4 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | short | ci | 9.71837 | 2b61b0967057d5fbe1294cddbff9abfe | 1.4 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 9203cecf67b592496f8f0d59a3193794 | 180.6 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | 3983604b8ee96c288ea564d695f17857 | 3.9 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | b7dc02ec3ea59d72c026ee42e0821f48 | 189.0 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 07e00fd16e86cab3a225d3fb36ce51fe | 3.3 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | 6d360ab5216666acfea95fb1594500ba | 624.1 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 9034485ca553835bc7616de50a75b4cb | 8.0 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 6355d907c1cc7aac2608b24ab605f769 | 373.3 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 6355d907c1cc7aac2608b24ab605f769 | 373.3 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | c55f74a12bd336fe6e6e8731c66ab083 | 8.7 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | c55f74a12bd336fe6e6e8731c66ab083 | 8.7 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | 5a06c43ccfc54a72675d12c045fe72d7 | 861.4 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | 5a06c43ccfc54a72675d12c045fe72d7 | 861.4 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 1a938793ffaa9f17dc59b491867cebba | 12.3 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 1a938793ffaa9f17dc59b491867cebba | 12.3 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | 411bf573dedf50f4c03ed8847193aa5d | 951.7 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | 411bf573dedf50f4c03ed8847193aa5d | 951.7 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | c8b07d86548cfffce0da87ab82b04ea8 | 13.2 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | c8b07d86548cfffce0da87ab82b04ea8 | 13.2 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 8830a838dfde9c6449875d1aabb44962 | 1009.8 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 8830a838dfde9c6449875d1aabb44962 | 1009.8 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | 1f33b7d8aa3a9655ca03758c639df12c | 13.0 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | 1f33b7d8aa3a9655ca03758c639df12c | 13.0 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 192801db678c11e25686075dd7347a8b | 1495.9 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 192801db678c11e25686075dd7347a8b | 1495.9 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | fb5b1a42e14a2c64a3d0a948023e90da | 15.3 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | fb5b1a42e14a2c64a3d0a948023e90da | 15.3 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 9ec853a1df6873d1e84ae6ad8410c9f0 | 1014.4 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 9ec853a1df6873d1e84ae6ad8410c9f0 | 1014.4 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | 1905516e81eceaa03a4b9893576e08be | 13.5 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | 1905516e81eceaa03a4b9893576e08be | 13.5 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | 862d7359873bb102d4deaef7c828131c | 524.3 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | 862d7359873bb102d4deaef7c828131c | 524.3 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 85ea2d1e901448267305bca301505c7f | 7.2 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 85ea2d1e901448267305bca301505c7f | 7.2 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | c101a31cbe8afd42a2e8e180e77e5ae8 | 869.3 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | c101a31cbe8afd42a2e8e180e77e5ae8 | 869.3 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 5f6af9c466abbf578f6364cb0bfd04d2 | 15.1 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 5f6af9c466abbf578f6364cb0bfd04d2 | 15.1 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | dce08fdad79bfe7dbb8b3f09c785b5d1 | 906.5 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | dce08fdad79bfe7dbb8b3f09c785b5d1 | 906.5 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | fa5e917985dbf9667ccff08f17cfbc88 | 15.4 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | fa5e917985dbf9667ccff08f17cfbc88 | 15.4 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | f233d016bf35686eb9d709c5e2a1e4a3 | 870.7 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | f233d016bf35686eb9d709c5e2a1e4a3 | 870.7 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | c61f124d7851333a876e9228a8fa4cbf | 11.4 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | c61f124d7851333a876e9228a8fa4cbf | 11.4 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | 332b4aa450901b64dddc7da4a1415644 | 943.9 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 43ff38d2f58e563692d5129b675cb40e | 17.1 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | 8926340eca72f4ff3a13060097431103 | 5611.3 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | 4a5aecad64b6429d25d9baeb85892b83 | 69.9 |
+| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | dd093ee07ac02bdddfa04c43eef96495 | 57.9 |
+| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 93670e8a5a458ca81999c457229a2905 | 1.2 |
+| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 2bed14f3de0414e27f9be258f3dc6055 | 64.4 |
+| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 2bed14f3de0414e27f9be258f3dc6055 | 64.4 |
+| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 2bed14f3de0414e27f9be258f3dc6055 | 64.4 |
+| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 2bed14f3de0414e27f9be258f3dc6055 | 64.4 |
+| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | 25dc5e9ab35af0bdc31e9368c8afc839 | 1.6 |
+| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | 25dc5e9ab35af0bdc31e9368c8afc839 | 1.6 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | 25dc5e9ab35af0bdc31e9368c8afc839 | 1.6 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | 25dc5e9ab35af0bdc31e9368c8afc839 | 1.6 |
+| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | 7625a767f6e41aa8e33065564336ca5d | 27.6 |
+| reference | tb_ref_vint_xc | ref.vint_swing | behav | behav | full | ci | 0.84381 | 44e40b6b8aa22b3756096f1e6448f910 | 0.6 |
 
 ## Short forms against full forms
 
@@ -819,17 +819,17 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 
 | block | tier | runs | CPU s | CPU min |
 |---|---|---|---|---|
-| comparator | ci | 36 | 1235 | 20.6 |
-| comparator | full only | 38 | 1666 | 27.8 |
-| reference | ci | 32 | 1147 | 19.1 |
-| reference | full only | 26 | 6123 | 102.1 |
+| comparator | ci | 36 | 2361 | 39.3 |
+| comparator | full only | 38 | 3437 | 57.3 |
+| reference | ci | 32 | 1935 | 32.3 |
+| reference | full only | 26 | 16277 | 271.3 |
 
-All runs: 10171 CPU s (169.5 CPU min).
-The full sign-off's runs (gates, extraction and 0 bench runs to do) took 3 s of wall time on 8 cores (runs/signoff_time_full.txt).
+All runs: 24009 CPU s (400.2 CPU min).
+The full sign-off's runs (gates, extraction and 0 bench runs to do) took 7 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `907719d275af25106441ee7066cb1290`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `88c8dc058768a28c502bb74964e596e0`.
 
 | input | md5 | note |
 |---|---|---|
@@ -851,7 +851,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | cells/comparator/layout/comparator.tcl | 8cf878b0463f2963c8c9676b3e5e2333 |  |
 | cells/comparator/xschem/comparator.sch | 73355cdf42dc6aeed7228e80a831c53f |  |
 | cells/comparator/xschem/comparator.sym | 035f6720dcae30468c0c7f6070d24166 |  |
-| flow/budget_tables.tcl | 432816d86b23619239debb6d37f7aca2 |  |
+| flow/budget_tables.tcl | eb9151972e502df9d9567becf8b3e22d |  |
 | flow/cell.mk | e668d2070c4783517d6c911e9d566a97 |  |
 | flow/check_conditions.tcl | 773f2ef1237aa9d01161b6e7393cca48 |  |
 | flow/check_coverage.tcl | 00e79a75a49abcc2b9b4df07569b7d03 |  |
@@ -876,7 +876,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/sndr.inc | 5b25629483ec11a817f9df1c66626d09 |  |
 | flow/sndr_movsum.inc | 9f81696beb423063d1bdc4aed544f5be |  |
 | reference/bench/ref_budget.inc | 29555b921bf4dd972dd9390dd73b1922 |  |
-| reference/bench/ref_cases.inc | 22d18082e8d9ab2b34ca49afded813b6 |  |
+| reference/bench/ref_cases.inc | 5f01166831b2feac99cac0ddf21f1e3e |  |
 | reference/bench/ref_measure.inc | 4324441de394b7ba7bf47eec420e979e |  |
 | reference/bench/ref_modulator.inc | 0553fb0726985dde818a675c2637d8a7 |  |
 | reference/bench/ref_read.inc | b3586dc6500ee4c6c4b3d17c4b72fe0d |  |
@@ -904,13 +904,13 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | reference/bench/tb_ref_budget_slew_xc.spice | 3da0bbdf0156901ce3bca07eef05069e |  |
 | reference/bench/tb_ref_budget_tau.spice | 7dab1d40b5369a9cf150b3c239f082f4 |  |
 | reference/bench/tb_ref_budget_tau_xc.spice | 3c599e6dcc4e6ceb3eea5fcd1ffd83ef |  |
-| reference/bench/tb_ref_delay.spice | db16660310dbe1adf9de560f75c9ebdc |  |
+| reference/bench/tb_ref_delay.spice | 44074b440cab71097759cae1c9280a6d |  |
 | reference/bench/tb_ref_delay_xc.spice | 9aa23003cd0b40cc3fddf3b7a79bdc96 |  |
-| reference/bench/tb_ref_early.spice | 18895ae104a8607848739469c3747a9b |  |
+| reference/bench/tb_ref_early.spice | aaf0cde040661177fc73a3ec3a08c9e9 |  |
 | reference/bench/tb_ref_early_xc.spice | 7b76a98d75f8dd4eea10f3f1dc13c240 |  |
 | reference/bench/tb_ref_k16.spice | 7e8ac6d7285afb306d62a97a4e5703ff |  |
 | reference/bench/tb_ref_k16_xc.spice | 5eb6ccbe3a141c997e3b67e224d955bf |  |
-| reference/bench/tb_ref_snr.spice | e120d048c3e04812eec6b01f4e040357 |  |
+| reference/bench/tb_ref_snr.spice | a0a9868d912ea7c26da4dd9e304e55da |  |
 | reference/bench/tb_ref_snr_xc.spice | fdae761c1a05c54aee77377e4e90dced |  |
 | reference/bench/tb_ref_vint.spice | 401517bf7957a48205f8e46d408e7947 |  |
 | reference/bench/tb_ref_vint_xc.spice | d375ee0f9cc3670330bdf2ed656fb2f4 |  |
@@ -920,8 +920,8 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | reference/kd1s_k8.spice | 7cd0184e413b7da5c4c51acfc001f897 |  |
 | reference/kd1s_opamp_integrator.spice | bf98633fd7fd3ce4706b5549ac58a5a9 |  |
 | reference/kd1s_path.spice | 67816ffe17ac32a14931696e80aec16d |  |
-| spec/spec_table.md | 126557104bfb8d30c8c30d57e9bb9331 |  |
-| spec/unmet.md | 48bec13748c33649815d401a05ca9cf9 |  |
+| spec/spec_table.md | 65e4ccca4fcc28f77263a8885244ed4e |  |
+| spec/unmet.md | 754d3fa72cace7b5d5de3f815cef2400 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_bjt.spice | 3b30a39c5e844d18c29922e57017b574 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_capacitors.spice | 1ec7da86578bc3ae87caeb225a3de7a4 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_diodes.spice | f250b62dd23022875691083c952111f2 |  |

@@ -54,7 +54,7 @@ built: its rows print, nothing runs for it, and its binding lines stand in the u
 | ref.k8_minus_k4 | reference | tb_ref_snr | SNR of the K=8 modulator less that of the K=4 one at the same fs (100 MHz per path) and band (6.25 MHz): OSR K 64 against 32; both as ref.snr_k8 (ideal, -1 dBFS, mean of bins 17, 19, 23) | binding | >= | 7 | dB | behav | behav | 7 | specification, use case 1, Accept: K=4 against K=8 differs by 9 dB +/- 2, the 1.5 bits per doubling of OSR K of a first-order loop. Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 12 |
 | ref.k8_minus_k4_max | reference | tb_ref_snr | as ref.k8_minus_k4 (the upper side of the same window) | binding | <= | 11 | dB | behav | behav | 11 | specification, use case 1, Accept: 9 dB + 2 dB. Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 12 |
 | ref.delay_drop | reference | tb_ref_delay | SNR at comparator delay Ts/2K (0.625 ns) less the SNR at 4.9 ns, just inside Ts/2 (90 ps = 7.2 % of T1 = Ts/K before the path's integrating switch opens), K=8, nominal phases, the finite op-amp integrator of the hand analysis (integ 1: a0 1e5, tau = T1/10 = 125 ps, the DAC gated by the decision, cs/cf = 1 pF / 4 pF), each as ref.snr_k8 (-1 dBFS, mean of bins 17, 19, 23); the full form prints the sweep 0.625, 0.9375, 1.875, 3.125, 4.375, 4.8, 4.9 ns and, marked as ties and outside the row, 1.25 and 5 ns. Delay: the comparator clock's 50 % point to its DAC's 50 % point | binding | >= | 12 | dB | behav | behav | 0 | specification, use case 1, Accept: SNR falls as comparator delay grows from Ts/2K to Ts/2 (specified 0: a fall; Saxena et al., KD1S modulator, Sec. IV.D, Fig. 8: 9 bits to 6 bits, about 18 dB). 12 dB: a fall far beyond the 0.5 dB scatter of a three-bin mean, so the model's comparator delay truly breaks the noise-shaping chain. Both points at least 5 % of T1 (62.5 ps) off the model's timing ties, where a figure rests on which of two coincident events ngspice takes first: Tcomp = m T1 (the DAC edge passes another path's comparator sampling instant) and 4.99 ns (it passes the 50 % point of the fall of the path's own integrating phase; at Ts/2 itself every path feeds back its previous period's decision). 4.9 ns is the last sweep point before that tie, where each decision still moves its charge within its integrating phase; with the op-amp of the hand analysis (spec/hand_analysis.md, Sec. 3.4, 3.6 and 11). Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 11 and 12 |
-| ref.early_gain | reference | tb_ref_early | SNDR with every comparator clocked one phase (Ts/K) early less the SNDR with the nominal assignment, both at comparator delay 0.95 Ts/K (1.1875 ns: the nearest point to Ts/K 5 % of T1 off its tie), K=8, -1 dBFS, mean of bins 17, 19, 23, the SNDR procedure (nothing excluded), the finite op-amp integrator as ref.delay_drop (a0 1e5, tau = T1/10, the DAC gated by the decision, cs/cf = 1/4); the full form prints early and nominal at 0.55, 0.65, 0.75, 0.85, 0.95 Ts/K and the crossover where early starts to win (interpolated) | binding | >= | 3 | dB | behav | behav | 0 | specification, use case 3, Accept (on the behavioural bench of use case 1): for Ts/2K < Tcomp <= Ts/K each comparator is clocked one phase early so that v_int carries the latest feedback (Saxena et al., KD1S modulator, Sec. IV.C, eq. (5)); judged on SNDR; specified 0: early must beat nominal. 3 dB: six times the scatter of a three-bin mean. Measured at 0.95 Ts/K, not at Ts/K itself: there the DAC edge passes the next path's comparator sampling instant (a timing tie of the model, as ref.delay_drop), and 0.95 Ts/K is the nearest point 5 % of T1 off it inside the regime; with the op-amp of the hand analysis (spec/hand_analysis.md, Sec. 3.4, 3.6 and 11). Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 4.1, 11 and 12: kept as written although the model misses it (unmet list): with the op-amp the analysis gives, nominal beats early everywhere in the regime |
+| ref.early_gain | reference | tb_ref_early | SNDR with every comparator clocked one phase (Ts/K) early less the SNDR with the nominal assignment, both at comparator delay 0.95 Ts/K (1.1875 ns: the nearest point to Ts/K 5 % of T1 off its tie), K=8, -1 dBFS, mean of bins 17, 19, 23 (the primes nearest the specification's tone near 2 MHz), the SNDR procedure (nothing excluded), the finite op-amp integrator as ref.delay_drop (a0 1e5, tau = T1/10, the DAC gated by the decision, cs/cf = 1/4); the full form prints early and nominal over the regime, 0.55 to 0.8 Ts/K by 0.05 and 0.8 to 0.975 Ts/K by 0.025, on bins 17, 19, 23 and on 29, 31, 37 | binding | >= | 3 | dB | behav | behav | 0 | specification, use case 3, Accept (on the behavioural bench of use case 1): for Ts/2K < Tcomp <= Ts/K each comparator is clocked one phase early so that v_int carries the latest feedback (Saxena et al., KD1S modulator, Sec. IV.C, eq. (5)); judged on SNDR; specified 0: early must beat nominal. 3 dB: a margin over the scatter of a three-bin mean, set at the first milestone and kept. Measured at 0.95 Ts/K, not at Ts/K itself: there the DAC edge passes the next path's comparator sampling instant (a timing tie of the model, as ref.delay_drop), and 0.95 Ts/K is the nearest point 5 % of T1 off it inside the regime, fixed before the sweep and kept (a point moved to where early wins would be chosen by the outcome); with the op-amp of the hand analysis (spec/hand_analysis.md, Sec. 3.4, 3.6 and 11). Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 4.1, 11 and 12: kept as written although the model misses it at its point (unmet list): with the op-amp the analysis gives, early wins only at some points near the top of the regime |
 | ref.snr_k16 | reference | tb_ref_k16 | SNR of the behavioural K=16 modulator at the same fs and band (OSR K = 128), ideal comparator, -1 dBFS, one record on bin 19, the SNDR procedure as ref.snr_k8 | stretch | >= | 65.6 | dB | behav | behav | - | specification, phase 2 (K=16 option), here on the behavioural model only. The K=8 rule of use case 1 carried over: the Neff formula at OSR K = 128 (67.6 dB) less 2 dB |
 | ref.vint_swing | reference | tb_ref_vint | largest \|v(vint)\| (the differential integrator output) over one -1 dBFS record on bin 19 at the hand analysis's design point D: K=8, nominal assignment, comparator delay Ts/2K, the finite op-amp (tau = T1/10, a0 = 1e5, the DAC gated by the decision), integrator gain cs/cf = 1/4 | binding | <= | 0.9 | V | behav | behav | - | the hand analysis (spec/hand_analysis.md), Sec. 3.1: the swing the op-amp's rows (opamp.swing) rest on, g (VDD + \|x\|) = 0.9 V at full scale; a model that swings further (an ungated DAC, a larger integrator gain) invalidates them |
 | ref.bud_gain | reference | tb_ref_budget_gain | SNDR loss at the op-amp's DC gain a0 = 40 dB against a0 = 60 dB (the finite op-amp with settling tau = 10 ps, so that only the gain acts, no slew limit, the DAC gated by the decision; paths ideal; sweep 60, 50, 40, 34, 30, 26, 20, 14 dB), at the hand analysis's design point D (K=8, nominal assignment, comparator delay Ts/2K = 0.625 ns, integrator gain cs/cf = 1/4, DAC +/-1.8 V), -1 dBFS, each SNDR the mean of bins 17, 19, 23 (the SNDR procedure, nothing excluded); loss = SNDR at the sweep's zero point - SNDR at the point; the sweep and its 1 dB point are printed | binding | <= | 1 | dB | behav | behav | - | the hand analysis (spec/hand_analysis.md), budget sweeps: the specification's binding op-amp gain row (opamp.gain, 40 dB) must cost the SNDR at most 1 dB (the analysis predicts 0.03 dB: the integrator leaks g/A of its state per slice, the 1 dB point near 25 dB) |
@@ -83,7 +83,7 @@ built: its rows print, nothing runs for it, and its binding lines stand in the u
 | mod.ripple | modulator | tb_mod_ripple | 10 mV VDD ripple near 1 MHz (coherent, bin 11: 1.07 MHz) with the -1 dBFS tone on bin 19: the tone's power less that of the largest in-band spur the ripple causes, the SNDR procedure | binding | >= | 40 | dB | tt ss ff | sch rcx | 40 | specification, use case 2, binding rows: the tile's digital logic shares the supply. Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 1: with the rails as the DAC's references 10 mV of ripple lands at -51 dBc (sweep ref.bud_ripple); the op-amp's and the bias cell's PSRR rows keep their shares under it |
 | mod.area | modulator | tb_mod_area | area of the modulator's layout (bounding box of the top cell) | binding | <= | 0.25 | mm2 | tt | rcx | 0.25 | specification, use case 2, binding rows (measured on the layout; one line). Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 8: the blocks' areas are budgeted to 0.098 mm2 (each block's .area row), the rest for the top level |
 | mod.fs_spur | modulator | tb_mod_mc | largest spur at a multiple of fs (1..7 fs in the K fs bit stream's spectrum: path mismatch repeats every Ts), worst over 20 fixed-seed Monte Carlo samples (mismatch section, setseed 1) | stretch | <= | -50 | dBFS | tt | sch | -50 | specification, use case 2, stretch rows (20 fixed-seed Monte Carlo runs). Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 4.2 (expected to miss: comparator offsets of 6.7 mV sigma give spurs near -33.5 dBFS; -50 dBFS needs 1 mV) |
-| mod.early_gain | modulator | tb_mod_early | SNDR with the comparators clocked one phase early less the SNDR with the nominal assignment, transistor modulator, as mod.sndr | binding | >= | 1 | dB | tt ss ff | sch rcx | 0 | specification, use case 3, Accept: the bench shows the early-phase assignment beating the nominal one on SNDR (specified 0: early beats nominal; the specification does not call this row stretch, so it binds). 1 dB: more than a single record's 1 dB scatter. Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 4.1 and 12: kept as written; the design runs the nominal assignment with the comparator's delay within Ts/2K, and the behavioural model with the op-amp the analysis gives has nominal beat early everywhere in the regime (ref.early_gain), so this row is expected to stay unmet |
+| mod.early_gain | modulator | tb_mod_early | SNDR with the comparators clocked one phase early less the SNDR with the nominal assignment, transistor modulator, as mod.sndr | binding | >= | 1 | dB | tt ss ff | sch rcx | 0 | specification, use case 3, Accept: the bench shows the early-phase assignment beating the nominal one on SNDR (specified 0: early beats nominal; the specification does not call this row stretch, so it binds). 1 dB: more than a single record's 1 dB scatter. Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 4.1 and 12: kept as written; the design runs the nominal assignment with the comparator's delay within Ts/2K, where the behavioural model with the op-amp the analysis gives has nominal ahead of early (ref.early_gain's full form: early wins only at some points near the top of the regime), so this row is expected to stay unmet |
 | opamp.gain | opamp | tb_opamp_ac | DC gain of the integrator op-amp's differential loop, in the integrator's own feedback configuration and load | binding | >= | 40 | dB | tt ss ff | sch rcx | 40 | specification, use case 2, binding rows. Confirmed by the hand analysis (spec/hand_analysis.md), Sec. 3.2: the integrator leaks g/A of its state per slice, and a 1 dB loss needs A < 24.8 dB at g = 1/4; 40 dB leaves 15 dB (sweep ref.bud_gain) |
 | opamp.ugf | opamp | tb_opamp_ac | unity-gain frequency of the op-amp's differential loop, same configuration | stretch | >= | 600 | MHz | tt ss ff | sch rcx | 300 | specification, use case 2, stretch rows. Tightened by the hand analysis (spec/hand_analysis.md), Sec. 3.4, by the factor of 2 the specification allows: the settling per slice (tau <= T1/10) needs a loop crossover of 1.27 GHz, which the binding row opamp.settle holds |
 | opamp.pm | opamp | tb_opamp_ac | phase margin of the op-amp's differential loop, in the integrator's feedback configuration and load (beta = cf/(cf + 4 cs + cp) = 0.447, effective load 0.457 pF) | binding | >= | 60 | deg | tt ss ff | sch rcx | - | the hand analysis (spec/hand_analysis.md), Sec. 3.4: at 60 deg the loop overshoots by about 9 % and settles about as a single pole at the same crossover, so the 4 time constants of the settling budget hold |
@@ -178,7 +178,7 @@ itself. A short form measures the same row against the same limit; `make` runs b
 | tb_ref_snr_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | as tb_ref_snr |
 | tb_ref_delay | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | ref_ndelay=2 | as tb_ref_snr; short form: the delays Ts/2K and 4.9 ns (just inside Ts/2) alone (the two the row takes, the same records), the sweep's other points and its two tie points in the full form only |
 | tb_ref_delay_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | ref_ndelay=2 | as tb_ref_snr; short form as tb_ref_delay |
-| tb_ref_early | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | ref_ntcomp=1 | as tb_ref_snr; short form: the row's delay 0.95 Ts/K alone, early and nominal (the same records), the sweep over Ts/2K < Tcomp <= Ts/K in the full form only |
+| tb_ref_early | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | ref_ntcomp=1 | as tb_ref_snr; short form: the row's delay 0.95 Ts/K on the row's bins 17, 19, 23 alone, early and nominal (the same records), the sweep over Ts/2K < Tcomp <= Ts/K (13 delays) and the bins 29, 31, 37 in the full form only |
 | tb_ref_early_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | ref_ntcomp=1 | as tb_ref_snr; short form as tb_ref_early |
 | tb_ref_k16 | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | as tb_ref_snr |
 | tb_ref_k16_xc | 10 | 5 | - | - | - | - | ns ns fF V ohm fF | - | as tb_ref_snr |

@@ -22,7 +22,7 @@ reason. `out of reach` is `-`, or `analysis: ...; attempt 1: ...; attempt 2: ...
 | mod.ripple | * | * | block not built: the transistor-level modulator (and the bias cell that sets its references) | - |
 | mod.area | * | * | block not built: the layout of the whole modulator | - |
 | mod.early_gain | * | * | block not built: the transistor-level modulator and its early-phase bench | - |
-| ref.early_gain | behav | behav | early less nominal SNDR -0.80 dB at Tcomp 0.95 Ts/K = 1.1875 ns (early 46.56 dB, nominal 47.36 dB, means of bins 17 19 23; limit 3 dB), on the model with the op-amp of the hand analysis (tau = T1/10 = 125 ps, a0 1e5, the DAC gated by the decision): one slice of excess loop delay costs the early assignment more than the nominal assignment loses at 0.95 T1, although there its op-amp has only 62.5 ps (0.5 tau) to settle each decision's charge before the next comparator samples; nominal wins on SNDR at every point of the regime Ts/2K < Tcomp <= Ts/K the full form sweeps (0.55 to 0.95 T1: by 9.56 down to 0.80 dB; no crossover), so use case 3's early-phase gain does not show on this model with this op-amp | - |
+| ref.early_gain | behav | behav | early less nominal SNDR -0.80 dB at Tcomp 0.95 Ts/K = 1.1875 ns (early 46.56 dB, nominal 47.36 dB, means of bins 17 19 23; limit 3 dB), on the model with the op-amp of the hand analysis (tau = T1/10 = 125 ps, a0 1e5, the DAC gated by the decision): at the row's point, fixed before the sweep, nominal is ahead on the row's bins although its op-amp has only 62.5 ps (0.5 tau) to settle each decision's charge. Over the regime Ts/2K < Tcomp <= Ts/K the full form (hand analysis, Sec. 11) has nominal ahead at every point up to 0.875 Ts/K on both sets of bins; above it early wins at 0.9, 0.925 and 0.975 Ts/K on bins 17 19 23 (by 3 dB or more at 0.9 Ts/K: 3.50 dB) and at 0.9, 0.95 and 0.975 Ts/K on bins 29 31 37 (by 3 dB or more at 0.9 and 0.975 Ts/K; which points clear 3 dB moves by the cross-check's 0.3 dB), so use case 3's early-phase gain shows in this model only within about one op-amp time constant of Ts/K, and not at the row's point | - |
 | opamp.gain | * | * | block not built: the integrator op-amp with CMFB | - |
 | opamp.pm | * | * | block not built: the integrator op-amp with CMFB | - |
 | opamp.settle | * | * | block not built: the integrator op-amp with CMFB | - |
