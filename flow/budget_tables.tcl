@@ -314,17 +314,13 @@ proc early_table {log} {
         set P [dict get $sets $b]
         set n [llength $P]
         set win {}; set win3 {}; set cross {}; set nomok ""; set nomfail 0; set eok {}
-        set emin ""; set emax ""; set nmin ""; set nmax ""
+        set des [lmap p $P {lindex $p 2}]; set dns [lmap p $P {lindex $p 3}]
         for {set i 0} {$i < $n} {incr i} {
             lassign [lindex $P $i] t t1 de dn g
             if {$g > 0} { lappend win [fv $t1] }
             if {$g >= $glim} { lappend win3 [fv $t1] }
             if {$de >= $slim} { lappend eok [fv $t1] }
             if {!$nomfail && $dn >= $slim} { set nomok $t1 } else { set nomfail 1 }
-            foreach {v lo hi} [list $de emin emax $dn nmin nmax] {
-                if {[set $lo] eq "" || $v < [set $lo]} { set $lo $v }
-                if {[set $hi] eq "" || $v > [set $hi]} { set $hi $v }
-            }
             if {$i > 0} {
                 lassign [lindex $P [expr {$i - 1}]] ta ta1 - - ga
                 if {($ga <= 0) != ($g <= 0)} {
@@ -341,8 +337,8 @@ proc early_table {log} {
         if {[llength $win3]} { append s " ([join $win3 {, }] T1)" }
         append s "; crossings of 0 (linear between points): "
         if {[llength $cross]} { append s [join $cross {, }] } elseif {[llength $win]} { append s "none, early wins at every point from $t0 to $tn T1" } else { append s "none, nominal wins or ties at every point from $t0 to $tn T1" }
-        append s ". SNDR early [f2 $emin] to [f2 $emax] dB, at or above mod.sndr's $slim dB at [llength $eok] of $n points"
-        append s "; nominal [f2 $nmin] to [f2 $nmax] dB, at or above $slim dB "
+        append s ". SNDR early [f2 [tcl::mathfunc::min {*}$des]] to [f2 [tcl::mathfunc::max {*}$des]] dB, at or above mod.sndr's $slim dB at [llength $eok] of $n points"
+        append s "; nominal [f2 [tcl::mathfunc::min {*}$dns]] to [f2 [tcl::mathfunc::max {*}$dns]] dB, at or above $slim dB "
         append s [expr {$nomok eq "" ? "at no point from $t0 T1 on" : ($nomfail ? "at every point up to [fv $nomok] T1" : "at every point up to $tn T1")}]
         lappend out "$s."
     }

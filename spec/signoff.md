@@ -825,11 +825,11 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 | reference | full only | 26 | 16277 | 271.3 |
 
 All runs: 24009 CPU s (400.2 CPU min).
-The full sign-off's runs (gates, extraction and 0 bench runs to do) took 7 s of wall time on 8 cores (runs/signoff_time_full.txt).
+The full sign-off's runs (gates, extraction and 0 bench runs to do) took 13 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `88c8dc058768a28c502bb74964e596e0`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `59ec3311520f397e663570bccd4c5c06`.
 
 | input | md5 | note |
 |---|---|---|
@@ -851,7 +851,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | cells/comparator/layout/comparator.tcl | 8cf878b0463f2963c8c9676b3e5e2333 |  |
 | cells/comparator/xschem/comparator.sch | 73355cdf42dc6aeed7228e80a831c53f |  |
 | cells/comparator/xschem/comparator.sym | 035f6720dcae30468c0c7f6070d24166 |  |
-| flow/budget_tables.tcl | eb9151972e502df9d9567becf8b3e22d |  |
+| flow/budget_tables.tcl | c7c337e0414388f4f3533b080559c8d9 |  |
 | flow/cell.mk | e668d2070c4783517d6c911e9d566a97 |  |
 | flow/check_conditions.tcl | 773f2ef1237aa9d01161b6e7393cca48 |  |
 | flow/check_coverage.tcl | 00e79a75a49abcc2b9b4df07569b7d03 |  |
