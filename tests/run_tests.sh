@@ -586,17 +586,37 @@ run hand_analysis_tables_catch_changed_figure expect_fail 1 "table budget:tau in
     grep -q 'loss 9.99 dB (ref.bud_tau:' '$T/ha_tables.md' || { echo 'the planted figure did not apply'; exit 1; }
     tclsh flow/budget_tables.tcl report '$T/ha_tables.md'"
 # the early table of Sec. 11 (use case 3) states what the run shows, set of bins by set: a log
-# written for the test (tests/cases/ref_early_table.txt) with early rising in one set and falling
+# written for the test (early_table_log) with early rising in one set and falling
 # in the other, nominal falling in one and rising in the other (so a range printed max to min
 # fails either way), every crossing named in both directions, nominal at or above mod.sndr's limit
 # before and after a point below it (only the points up to the first one below count), a tie of
 # 0 dB (not a win), wins by 2.99 dB (not counted at the row's 3 dB) and by exactly 3 dB (counted);
 # its labels are the run's: a delay line without its bins, sets run at different delays, a row
 # figure that is not its point's, a row at no point of the run give no table
+early_table_log() {    # the log written for these tests (not a run of the model)
+    cat <<'EOF'
+* a log written for the test of flow/budget_tables.tcl's early table (not a run of the model): two
+* sets of bins; in the first early rises, nominal falls to its least at the last point and crosses
+* early three times, early wins by 2.99 dB (under the row's 3 dB) at 0.7 T1, nominal is at or
+* above 48 dB at 0.6 and 0.8 T1 but not at 0.7; in the second early falls, nominal rises from its
+* least at the first point, early wins by exactly 3 dB at 0.9 T1 and ties (0 dB) at 0.8 T1
+INFO ref.early model: op-amp integrator (integ 1), a0 100000, tau 125 ps, cf 4 pF, cs 1 pF
+INFO ref.early tcomp 0.75 ns (0.6 T1): SNDR early 46 dB, nominal 55 dB, early less nominal -9 dB; SNR early 53 dB, nominal 57 dB, less -4 dB (K=8, mean of bins 17 19 23)
+INFO ref.early tcomp 0.875 ns (0.7 T1): SNDR early 46.2 dB, nominal 43.21 dB, early less nominal 2.99 dB; SNR early 53 dB, nominal 56 dB, less -3 dB (K=8, mean of bins 17 19 23)
+INFO ref.early tcomp 1 ns (0.8 T1): SNDR early 46.4 dB, nominal 49 dB, early less nominal -2.6 dB; SNR early 53 dB, nominal 55 dB, less -2 dB (K=8, mean of bins 17 19 23)
+INFO ref.early tcomp 1.125 ns (0.9 T1): SNDR early 46.6 dB, nominal 43 dB, early less nominal 3.6 dB; SNR early 53 dB, nominal 50 dB, less 3 dB (K=8, mean of bins 17 19 23)
+INFO ref.early row: tcomp 1.125 ns (0.9 T1), bins 17 19 23: early less nominal 3.6 dB
+INFO ref.early tcomp 0.75 ns (0.6 T1): SNDR early 53 dB, nominal 48.5 dB, early less nominal 4.5 dB; SNR early 53.5 dB, nominal 49 dB, less 4.5 dB (K=8, mean of bins 29 31 37)
+INFO ref.early tcomp 0.875 ns (0.7 T1): SNDR early 52.8 dB, nominal 56 dB, early less nominal -3.2 dB; SNR early 53.5 dB, nominal 56.5 dB, less -3 dB (K=8, mean of bins 29 31 37)
+INFO ref.early tcomp 1 ns (0.8 T1): SNDR early 52.6 dB, nominal 52.6 dB, early less nominal 0 dB; SNR early 53 dB, nominal 53 dB, less 0 dB (K=8, mean of bins 29 31 37)
+INFO ref.early tcomp 1.125 ns (0.9 T1): SNDR early 52.4 dB, nominal 49.4 dB, early less nominal 3 dB; SNR early 53 dB, nominal 50 dB, less 3 dB (K=8, mean of bins 29 31 37)
+RESULT ref.early_gain 3.6
+EOF
+}
 early_table_case() {    # NAME SED WANT: WANT "pass" (the lines below must print) or an error text
     local name=$1 sed=$2 want=$3 d=$T/early_table/$1/reference/tb_ref_early-behav-behav
-    mkdir -p "$d"; sed "$sed" "$CASES/ref_early_table.txt" > "$d/ngspice.log"
-    [ -z "$sed" ] || ! cmp -s "$CASES/ref_early_table.txt" "$d/ngspice.log" || { echo "the planted change did not apply"; return 1; }
+    mkdir -p "$d"; early_table_log > "$T/early_table/$1.orig"; sed "$sed" "$T/early_table/$1.orig" > "$d/ngspice.log"
+    [ -z "$sed" ] || ! cmp -s "$T/early_table/$1.orig" "$d/ngspice.log" || { echo "the planted change did not apply"; return 1; }
     local out rc; out=$(tclsh flow/budget_tables.tcl -runs "$T/early_table/$1" print 2>&1); rc=$?
     echo "$out"; echo "exit $rc"
     if [ "$want" != pass ]; then
