@@ -1,7 +1,10 @@
 #!/usr/bin/env bash
 # drc.sh MAG OUTDIR [SEARCH] -- full DRC by both decks: Magic's drc(full) and KLayout's
 # sky130A_mr.drc on the GDS Magic writes. Gate lines go to OUTDIR/drc_magic.gate and
-# OUTDIR/drc_klayout.gate; exits 1 unless both count 0 errors.
+# OUTDIR/drc_klayout.gate; exits 1 unless both count 0 errors. A count is only taken on what was
+# checked: Magic must have read the whole hierarchy without a message and found it not empty
+# (flow/magic_steps.tcl, open_top), the GDS must hold the cells Magic read with their shapes
+# (flow/gds_cells.sh) and KLayout's report must name the top cell; else both gates FAIL.
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 source "$here/kit.sh"
@@ -10,19 +13,36 @@ mag=$1 out=$2 search=${3:-}
 [ -f "$mag" ] || { echo "drc.sh: layout not found: $mag" >&2; exit 2; }
 top=$(basename "$mag" .mag)
 mkdir -p "$out"
-rm -f "$out/magic_drc.txt" "$out/$top.gds" "$out/klayout.lyrdb"
-bash "$here/magic.sh" drc MAG="$mag" OUTDIR="$out" SEARCH="$search"
-nm=$(awk '$1=="count"{print $2}' "$out/magic_drc.txt")
+rm -f "$out/magic_drc.txt" "$out/magic_cells.txt" "$out/$top.gds" "$out/$top.gds.txt" "$out/klayout.lyrdb" "$out"/drc_*.gate
+# not_checked WHY: both gates FAIL, nothing was counted
+not_checked() {
+    echo "drc_magic FAIL not checked: $1" > "$out/drc_magic.gate"
+    echo "drc_klayout FAIL not checked: $1" > "$out/drc_klayout.gate"
+    echo "drc $top: FAIL not checked: $1"
+    exit 1
+}
+if ! bash "$here/magic.sh" drc MAG="$mag" OUTDIR="$out" SEARCH="$search" 2> "$out/magic_drc.err"; then
+    cat "$out/magic_drc.err" >&2
+    not_checked "$(grep -m1 '^magic (' "$out/magic_drc.err" || echo "Magic's DRC step failed (log: $out/magic_drc.log)")"
+fi
+nm=$(awk '$1 == "count" && $2 ~ /^[0-9]+$/ { print $2 }' "$out/magic_drc.txt" 2>/dev/null)
+[ -n "$nm" ] || not_checked "Magic wrote no error count ($out/magic_drc.txt)"
+gv=$(bash "$here/gds_cells.sh" "$out/$top.gds" "$out/magic_cells.txt" "$top") || not_checked "${gv#gds $top: FAIL }"
 [ "$nm" = 0 ] && vm="PASS 0 errors" || vm="FAIL $nm errors ($(sed -n 2p "$out/magic_drc.txt"))"
 klayout -b -r "$KIT_KLAYOUT_DRC" -rd input="$out/$top.gds" -rd top_cell="$top" -rd report="$out/klayout.lyrdb" \
     -rd feol=true -rd beol=true -rd offgrid=true > "$out/klayout_drc.log" 2>&1 || true
 if [ -s "$out/klayout.lyrdb" ] && grep -q '<report-database>' "$out/klayout.lyrdb"; then
-    nk=$(grep -c '<item>' "$out/klayout.lyrdb" || true)
-    [ "$nk" = 0 ] && vk="PASS 0 errors" || vk="FAIL $nk errors ($(sed -n '/<items>/,$p' "$out/klayout.lyrdb" | grep -o "<category>[^<]*" | sed "s/<category>//; s/'//g" | sort | uniq -c | head -3 | tr -s ' \\n' ' '))"
+    kt=$(sed -n 's|.*<top-cell>\(.*\)</top-cell>.*|\1|p' "$out/klayout.lyrdb" | head -1)
+    if [ "$kt" != "$top" ]; then
+        vk="FAIL KLayout's report is of cell '$kt', not $top"
+    else
+        nk=$(grep -c '<item>' "$out/klayout.lyrdb" || true)
+        [ "$nk" = 0 ] && vk="PASS 0 errors" || vk="FAIL $nk errors ($(sed -n '/<items>/,$p' "$out/klayout.lyrdb" | grep -o "<category>[^<]*" | sed "s/<category>//; s/'//g" | sort | uniq -c | head -3 | tr -s ' \\n' ' '))"
+    fi
 else
     vk="FAIL KLayout wrote no report (see $out/klayout_drc.log)"
 fi
 echo "drc_magic $vm" > "$out/drc_magic.gate"
 echo "drc_klayout $vk" > "$out/drc_klayout.gate"
-echo "drc $top: magic $vm; klayout $vk"
+echo "drc $top: magic $vm; klayout $vk ($gv)"
 case "$vm$vk" in PASS*PASS*) ;; *) exit 1;; esac

@@ -3,11 +3,15 @@
 #   STEP=drc     CELL MAG OUTDIR [SEARCH]   full DRC count + listing, then GDS for KLayout
 #   STEP=lvs     CELL MAG OUTDIR [SEARCH]   hierarchical extraction -> OUTDIR/CELL.spice
 #   STEP=rcx     CELL MAG OUTDIR RC [SEARCH] [RCX_IGNORE]  flat R+C extraction in RC corner RC -> OUTDIR/CELL_rcx.spice
-#   STEP=mutate  MAG OUTDIR MUTATION MARGS   paint (short) or erase (open) a layer in a box of the top cell, save it
+#   STEP=mutate  MAG OUTDIR MUTATION MARGS   paint (short) or erase (open) a layer in boxes of the top cell, save it
 # Parameters come from the environment. Any Tcl error exits 1 (Magic itself would exit 0).
 
 set ::flowdir [file dirname [file normalize [info script]]]
 set ::cwd0 [pwd]   ;# relative paths in the environment are relative to where make ran
+# no file locks: the gates read one layout in several Magic runs at once (make -j), and a lock
+# held by another run would print "already locked ... Opening read-only" into the read open_top
+# judges; no step writes a file another run reads (layout and mutate write their own folder)
+locking disable
 
 proc env_or {name {default ""}} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
@@ -15,15 +19,74 @@ proc env_or {name {default ""}} {
     return $default
 }
 
-# open the top cell from its .mag, with any extra search folders (a fixture's subcells)
+# Magic's messages while it reads a layout, caught from its output channels (a channel transform
+# that keeps what is written and passes it on): Magic reports a file it could not read, a format
+# error or an unknown layer there and goes on with what it has, so the read is judged on them
+proc catch_output {cmd chan args} {
+    switch -- $cmd {
+        initialize { return {initialize finalize write} }
+        write { append ::read_log [lindex $args 0]; return [lindex $args 0] }
+    }
+    return ""
+}
+
+# open the top cell from its .mag, with any extra search folders (a fixture's subcells), and read
+# the whole hierarchy now. The read must be clean and complete, else no step has checked what it
+# was given: every line Magic printed while reading says a cell was read from one of these
+# folders, every cell of the hierarchy is one it read, and none holds neither paint nor a subcell
+# (a file Magic could not read becomes an empty cell). ::cells gets {cell paint-types children}
+# for each cell, the top first.
 proc open_top {} {
     set mag [file normalize [file join $::cwd0 [env_or MAG]]]
     if {![file exists $mag]} { error "layout not found: $mag" }
-    foreach d [split [env_or SEARCH " "] " :"] { if {$d ne ""} { addpath [file normalize [file join $::cwd0 $d]] } }
-    addpath [file dirname $mag]
-    load [file rootname [file tail $mag]] -dereference
+    set dirs {}
+    foreach d [split [env_or SEARCH " "] " :"] { if {$d ne ""} { lappend dirs [file normalize [file join $::cwd0 $d]] } }
+    lappend dirs [file dirname $mag]
+    foreach d $dirs { addpath $d }
+    set top [file rootname [file tail $mag]]
+    set ::read_log ""
+    chan push stdout catch_output
+    chan push stderr catch_output
+    set failed [catch { load $top -dereference; select top cell; expand } msg]
+    chan pop stderr
+    chan pop stdout
+    if {$failed} { error "reading $mag: $msg" }
+    set read [dict create]
+    set other {}
+    foreach line [split [string trimright $::read_log \n] \n] {
+        if {([regexp {^Cell (\S+) read from path (\S+)$} $line -> c p] && [file normalize $p] in $dirs)
+            || ([regexp {^Cell (\S+) read from current working directory$} $line -> c] && [set p [pwd]] in $dirs)} {
+            dict set read $c $p
+        } else {
+            # a binary file echoed back: its bytes shown as "?", the line cut at 160 characters
+            lappend other [string range [regsub -all {[^\x20-\x7e]} [string trim $line] ?] 0 159]
+        }
+    }
+    if {[llength $other]} { error "reading $mag: Magic reported: [join [lrange $other 0 5] { | }]" }
+    set ::cells {}
+    set todo [list $top]
+    set seen {}
+    while {[llength $todo]} {
+        set todo [lassign $todo c]
+        if {$c in $seen} continue
+        lappend seen $c
+        if {![dict exists $read $c]} { error "reading $mag: cell $c of its hierarchy was not read from a .mag file in [join $dirs {, }]" }
+        set kids [lsort -unique [cellname list children $c]]
+        lappend todo {*}$kids
+        load $c
+        select top cell
+        set bbox [box values]
+        select clear
+        box values {*}$bbox
+        select area
+        set paint [lindex [what -list] 0]
+        select clear
+        if {$paint eq "" && $kids eq ""} { error "reading $mag: cell $c holds no paint and no subcell: an empty layout is not one to check" }
+        lappend ::cells [list $c [llength $paint] $kids]
+    }
+    load $top
     select top cell
-    return [file rootname [file tail $mag]]
+    return $top
 }
 
 proc step_layout {} {
@@ -45,11 +108,18 @@ proc step_drc {} {
     file mkdir $outdir
     cd $outdir
     set top [open_top]
+    # the hierarchy Magic read (open_top), for the check that the GDS written below holds it
+    set f [open [file join $outdir magic_cells.txt] w]
+    foreach c $::cells {
+        lassign $c name npaint kids
+        puts $f "cell $name paint $npaint children [expr {$kids eq {} ? {-} : [join $kids ,]}]"
+    }
+    close $f
     drc style drc(full)
     drc check
     drc catchup
     set n [drc list count total]
-    if {$n eq ""} { set n 0 }
+    if {![string is integer -strict $n]} { error "drc list count total gave '$n', not a count" }
     set f [open [file join $outdir magic_drc.txt] w]
     puts $f "count $n"
     # list the reasons in a box 1 um larger than the cell: Magic may mark an error just outside
@@ -106,58 +176,66 @@ proc step_rcx {} {
     ext2spice -p $outdir -o [file join $outdir ${top}_rcx.spice]
 }
 
-# STEP=mutate MAG OUTDIR MUTATION MARGS: a planted layout fault for the LVS gate's own tests
+# STEP=mutate MAG OUTDIR MUTATION MARGS: a planted layout fault for the gates' own tests
 # (flow/mutate_layout.sh copies the cell's .mag files into OUTDIR and calls this on the copy of
-# the top cell, MAG). MUTATION short paints, open erases layer MARGS = "LAYER X1 Y1 X2 Y2" (um)
-# in that box of the top cell only, then saves it. An open whose box holds none of LAYER in the
-# top cell fails, naming the subcells whose LAYER lies there if that is why.
+# the top cell, MAG). MUTATION short paints, open erases layer LAYER of MARGS = "LAYER X1 Y1 X2
+# Y2 [X1 Y1 X2 Y2 ...]" (um) in each box of the top cell only, then saves it. An open whose box
+# holds none of LAYER in the top cell fails, naming the subcells whose LAYER lies there if that
+# is why.
 proc step_mutate {} {
     set outdir [file normalize [env_or OUTDIR]]
     set mut [env_or MUTATION]
     if {$mut ni {short open}} { error "unknown mutation '$mut' (this step knows: short open)" }
     set margs [env_or MARGS]
-    if {[llength $margs] != 5} { error "$mut: expected LAYER X1 Y1 X2 Y2 (um), got '$margs'" }
-    lassign $margs layer x1 y1 x2 y2
+    if {[llength $margs] < 5 || ([llength $margs] - 1) % 4 != 0} { error "$mut: expected LAYER X1 Y1 X2 Y2 \[X1 Y1 X2 Y2 ...\] (um), got '$margs'" }
+    set layer [lindex $margs 0]
     set type [tech layers $layer]
     if {$type eq ""} { error "$mut: unknown layer '$layer'" }
-    foreach v {x1 y1 x2 y2} {
-        if {![string is double -strict [set $v]]} { error "$mut: [string toupper $v] '[set $v]' is not a number (um)" }
+    set boxes {}
+    foreach {x1 y1 x2 y2} [lrange $margs 1 end] {
+        foreach v {x1 y1 x2 y2} {
+            if {![string is double -strict [set $v]]} { error "$mut: [string toupper $v] '[set $v]' is not a number (um)" }
+        }
+        if {$x1 >= $x2 || $y1 >= $y2} { error "$mut: empty box ($x1 $y1) ($x2 $y2): need X1 < X2 and Y1 < Y2" }
+        lappend boxes [list $x1 $y1 $x2 $y2]
     }
-    if {$x1 >= $x2 || $y1 >= $y2} { error "$mut: empty box ($x1 $y1) ($x2 $y2): need X1 < X2 and Y1 < Y2" }
     cd $outdir
     set top [open_top]
-    set where "box ($x1 $y1) ($x2 $y2) um"
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    select clear
-    select area $type
-    set found [lindex [what -list] 0]
-    select clear
-    if {$mut eq "open"} {
-        if {$found eq ""} {
-            # is the layer there in a subcell? look in a flattened copy (never saved)
-            flatten __mutate_flat
-            load __mutate_flat
-            box values ${x1}um ${y1}um ${x2}um ${y2}um
-            select area $type
-            set inflat [lindex [what -list] 0]
-            select clear
-            load $top
-            box values ${x1}um ${y1}um ${x2}um ${y2}um
-            select area
-            set subs [lmap c [lindex [what -list] 2] {lindex $c 0}]
-            select clear
-            if {$inflat ne ""} {
-                error "open: nothing erased: the $type in the $where is not drawn in top cell $top but in subcell(s) [join $subs {, }]: pick a wire of the top cell"
+    foreach b $boxes {
+        lassign $b x1 y1 x2 y2
+        set where "box ($x1 $y1) ($x2 $y2) um"
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        select clear
+        select area $type
+        set found [lindex [what -list] 0]
+        select clear
+        if {$mut eq "open"} {
+            if {$found eq ""} {
+                # is the layer there in a subcell? look in a flattened copy (never saved)
+                flatten __mutate_flat
+                load __mutate_flat
+                box values ${x1}um ${y1}um ${x2}um ${y2}um
+                select area $type
+                set inflat [lindex [what -list] 0]
+                select clear
+                load $top
+                box values ${x1}um ${y1}um ${x2}um ${y2}um
+                select area
+                set subs [lmap c [lindex [what -list] 2] {lindex $c 0}]
+                select clear
+                if {$inflat ne ""} {
+                    error "open: nothing erased: the $type in the $where is not drawn in top cell $top but in subcell(s) [join $subs {, }]: pick a wire of the top cell"
+                }
+                error "open: nothing erased: no $type in the $where (top cell $top or its subcells)"
             }
-            error "open: nothing erased: no $type in the $where (top cell $top or its subcells)"
+            erase $type
+        } else {
+            paint $type
         }
-        erase $type
-    } else {
-        paint $type
+        puts "MUTATE $mut $type $where in $top (top-cell $type there before: [expr {$found eq {} ? {none} : $found}])"
     }
     select top cell
     save $top
-    puts "MUTATE $mut $type $where in $top (top-cell $type there before: [expr {$found eq {} ? {none} : $found}])"
 }
 
 if {[catch {step_[env_or STEP]} msg]} {

@@ -1,24 +1,25 @@
 #!/usr/bin/env bash
 # mutate_layout.sh SRC_MAG_DIR OUTDIR MUTATION [ARGS...] -- a layout with one planted fault, to show
-# that the LVS gate (flow/lvs.sh) rejects it. Copies every .mag of SRC_MAG_DIR into OUTDIR (its old
+# that the LVS or DRC gate (flow/lvs.sh, flow/drc.sh) rejects it. Copies every .mag of SRC_MAG_DIR into OUTDIR (its old
 # .mag files removed first) and changes only the top cell (the one .mag no other .mag uses):
 #   none                      the plain copy (the control: it must still pass LVS)
 #   swap_labels A B           pin labels A and B trade texts; the port lines stay where they are,
 #                             so port number and position keep together and only the names move
-#   short LAYER X1 Y1 X2 Y2   paint LAYER in the box (um, top-cell coordinates)     } Magic batch,
-#   open  LAYER X1 Y1 X2 Y2   erase the top cell's LAYER in the box; fails if none  } flow/magic.sh
-#                             is there (and names the subcells if their LAYER is)      step mutate
+#   short LAYER X1 Y1 X2 Y2 [X1 Y1 X2 Y2 ...]  paint LAYER in each box (um, top-cell      } Magic
+#                             coordinates)                                              } batch,
+#   open  LAYER X1 Y1 X2 Y2 [...]  erase the top cell's LAYER in each box; fails where } magic.sh
+#                             there is none (and names the subcells if their LAYER is)  } step mutate
 # Any mutation that leaves the top cell as it was (apart from its timestamp) is an error.
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 die() { echo "mutate_layout: error: $*" >&2; exit 2; }
-usage="usage: mutate_layout.sh SRC_MAG_DIR OUTDIR none | swap_labels A B | short LAYER X1 Y1 X2 Y2 | open LAYER X1 Y1 X2 Y2"
+usage="usage: mutate_layout.sh SRC_MAG_DIR OUTDIR none | swap_labels A B | short LAYER X1 Y1 X2 Y2 [X1 Y1 X2 Y2 ...] | open LAYER X1 Y1 X2 Y2 [...]"
 [ $# -ge 3 ] || die "$usage"
 src=$1 out=$2 mut=$3; shift 3
 case $mut in
     none)        [ $# -eq 0 ] || die "none takes no arguments" ;;
     swap_labels) [ $# -eq 2 ] || die "swap_labels takes two label names (A B)" ;;
-    short|open)  [ $# -eq 5 ] || die "$mut takes LAYER X1 Y1 X2 Y2 (um)" ;;
+    short|open)  [ $# -ge 5 ] && [ $(( ($# - 1) % 4 )) -eq 0 ] || die "$mut takes LAYER X1 Y1 X2 Y2 [X1 Y1 X2 Y2 ...] (um)" ;;
     *)           die "unknown mutation '$mut' (known: none swap_labels short open)" ;;
 esac
 [ -d "$src" ] || die "source folder not found: $src"

@@ -748,6 +748,112 @@ while IFS=$'\t' read -r case rule value expect mre kre; do
     fi
 done < <(md "$CASES/drc_edges/edges.md" "| case |" 6)
 
+echo "== a layout not read whole, or with nothing in it, is never checked: DRC, LVS and R+C extraction fail on it"
+# damaged_layout KIND CELL DST: the cell's generated layout folder copied to DST, its top cell's
+# .mag (or, for sub*, that of the first subcell the top cell places) damaged as KIND names
+damaged_layout() {
+    local kind=$1 c=$2 dst=$3 src=runs/$2/layout top sub
+    rm -rf "$dst"; mkdir -p "$dst"; cp "$src"/*.mag "$dst/"
+    top=$dst/$c.mag; sub=$dst/$(awk '$1 == "use" { print $2; exit }' "$top").mag
+    case $kind in
+    twin) ;;
+    empty) : > "$top" ;;
+    garbled) printf 'this is not a magic file\n<<< garbled by the test >>>\n' > "$top" ;;
+    binary) printf '\x89\x00\xffGDS\x10\x02\x00\x1c\x01\x02' > "$top" ;;
+    truncated) head -n $(( $(wc -l < "$src/$c.mag") / 2 )) "$src/$c.mag" > "$top" ;;
+    header_only) printf 'magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\n<< end >>\n' > "$top" ;;
+    nokit) sed 's/^tech sky130A$/tech nokit/' "$src/$c.mag" > "$top" ;;
+    unknown_layer) awk '!done && /^<< [a-z0-9_]+ >>$/ && $2 != "checkpaint" { $0 = "<< notalayer >>"; done = 1 } { print }' "$src/$c.mag" > "$top" ;;
+    sub_garbled) printf 'this is not a magic file\n' > "$sub" ;;
+    sub_empty) : > "$sub" ;;
+    sub_missing) rm -f "$sub" ;;
+    # the subcell beside the layout no more, but in the folder the DRC step runs in (its own output)
+    sub_elsewhere) mkdir -p "$dst/../drc"; mv "$sub" "$dst/../drc/" ;;
+    *) echo "damaged_layout: unknown kind $kind"; return 1 ;;
+    esac
+    [ $kind = twin ] || ! diff -rq -x '*.log' "$src" "$dst" > /dev/null || { echo "damaged_layout: $kind changed nothing"; return 1; }
+}
+for c in $LAYCELLS; do
+    while IFS='|' read -r kind pat; do
+        d=$T/layout_read/$c/$kind
+        run "layout_copy_${c}_$kind" damaged_layout "$kind" "$c" "$d/layout"
+        if [ $kind = twin ]; then
+            bg_start "drc_read_${c}_twin" expect_pass "$pat" bash flow/drc.sh "$d/layout/$c.mag" "$d/drc"
+        else
+            bg_start "drc_read_${c}_$kind" expect_fail 1 "drc $c: FAIL not checked: magic \(drc\): reading [^ ]*/$kind/layout/$c.mag: $pat" bash flow/drc.sh "$d/layout/$c.mag" "$d/drc"
+        fi
+    done <<EOT
+twin|^drc $c: magic PASS 0 errors; klayout PASS 0 errors \(gds $c: [0-9]+ cells as Magic read them, [1-9][0-9]* shapes\)$
+empty|Magic reported: File $c contained format error
+garbled|Magic reported: First line in file must be "magic"; instead saw: this is not a magic file
+binary|Magic reported: First line in file must be "magic"
+truncated|Magic reported: File $c contained format error
+header_only|cell $c holds no paint and no subcell
+nokit|Magic reported: Cell $c has technology "nokit"
+unknown_layer|Magic reported: .*Unrecognized layer \(type\) name "notalayer"
+sub_garbled|Magic reported: First line in file must be "magic".* \| File [^ ]* contained format error
+sub_empty|Magic reported: File [^ ]* contained format error
+sub_missing|Magic reported: File [^ ]*\.mag couldn't be read
+sub_elsewhere|Magic reported: Cell [^ ]* read from current working directory
+EOT
+    # the other steps that read a layout (open_top in flow/magic_steps.tcl) refuse it the same way
+    for kind in garbled sub_missing; do
+        d=$T/layout_read/$c/$kind
+        bg_start "lvs_extract_read_${c}_$kind" expect_fail 1 "magic \(lvs\): reading [^ ]*/$kind/layout/$c.mag: Magic reported: " bash flow/magic.sh lvs MAG="$d/layout/$c.mag" OUTDIR="$d/lvs"
+        bg_start "rcx_extract_read_${c}_$kind" expect_fail 1 "magic \(rcx\): reading [^ ]*/$kind/layout/$c.mag: Magic reported: " bash flow/magic.sh rcx MAG="$d/layout/$c.mag" OUTDIR="$d/rcx" RC=nom
+    done
+done
+# the case filed beside the specification (shared/cases/c-drc-garbled): every laid-out cell's empty
+# and garbled top cell fail the DRC gate, the unchanged copy passes
+bg_start drc_garbled_case bash ../shared/cases/c-drc-garbled/run.sh
+
+echo "== the GDS the DRC gate hands KLayout holds the cells Magic read, their subcells and their shapes (flow/gds_cells.sh)"
+# gds_case KIND CELL: flow/gds_cells.sh on the twin DRC run's GDS and list of the cells Magic read
+# (runs/tests/gds_cells/CELL/drc; copied to .../KIND), one of the two changed as KIND names
+gds_case() {
+    local kind=$1 c=$2 tw=$T/gds_cells/$2/drc dir=$T/gds_cells/$2/$1 top=$2 child
+    rm -rf "$dir"; mkdir -p "$dir"
+    cp "$tw/magic_cells.txt" "$dir/cells.txt"; cp "$tw/$c.gds" "$dir/$c.gds"
+    child=$(awk -v c="$c" '$2 == c { split($6, k, ","); print k[1] }' "$tw/magic_cells.txt")
+    case $kind in
+    twin) ;;
+    no_gds) rm "$dir/$c.gds" ;;
+    gds_cut) head -c $(( $(stat -c %s "$tw/$c.gds") / 2 )) "$tw/$c.gds" > "$dir/$c.gds" ;;
+    gds_garbage) printf 'not a stream file\n' > "$dir/$c.gds" ;;
+    gds_no_shapes) strmclip -r 1000,1000,1000.01,1000.01 -t "$c" -x "$c" "$tw/$c.gds" "$dir/$c.gds" ;;
+    cells_empty) : > "$dir/cells.txt" ;;
+    cells_unparsed) sed '2s/ paint / colour /' "$tw/magic_cells.txt" > "$dir/cells.txt" ;;
+    cells_renamed_top) sed "1s/^cell $c /cell ${c}_renamed /" "$tw/magic_cells.txt" > "$dir/cells.txt"; top=${c}_renamed ;;
+    cells_top_second) { sed -n 2p "$tw/magic_cells.txt"; sed -n 1p "$tw/magic_cells.txt"; sed 1,2d "$tw/magic_cells.txt"; } > "$dir/cells.txt" ;;
+    cells_extra_cell) echo "cell ${c}_not_written paint 3 children -" >> "$dir/cells.txt" ;;
+    cells_extra_child) awk -v c="$c" '$2 == c { $6 = $6 ",not_written_cell" } { print }' "$tw/magic_cells.txt" > "$dir/cells.txt" ;;
+    cells_one_child_less) awk -v c="$c" -v k="$child" '$2 == c { n = split($6, a, ","); s = ""; for (i = 1; i <= n; i++) if (a[i] != k) s = s (s == "" ? "" : ",") a[i]; $6 = (s == "" ? "-" : s) } { print }' "$tw/magic_cells.txt" > "$dir/cells.txt" ;;
+    *) echo "gds_case: unknown kind $kind"; return 1 ;;
+    esac
+    [ $kind = twin ] || ! { cmp -s "$tw/magic_cells.txt" "$dir/cells.txt" && cmp -s "$tw/$c.gds" "$dir/$c.gds"; } || { echo "gds_case: $kind changed nothing"; return 1; }
+    bash flow/gds_cells.sh "$dir/$c.gds" "$dir/cells.txt" "$top"
+}
+for c in $LAYCELLS; do
+    run "gds_cells_${c}_twin_drc" expect_pass "drc $c: magic PASS" bash flow/drc.sh "runs/$c/layout/$c.mag" "$T/gds_cells/$c/drc"
+    while IFS='|' read -r kind pat; do
+        if [ "$kind" = twin ]; then run "gds_cells_${c}_$kind" expect_pass "$pat" gds_case "$kind" "$c"
+        else run "gds_cells_${c}_$kind" expect_fail 1 "$pat" gds_case "$kind" "$c"; fi
+    done <<EOT
+twin|^gds $c: [0-9]+ cells as Magic read them, [1-9][0-9]* shapes$
+no_gds|FAIL no GDS
+gds_cut|FAIL KLayout could not read the GDS: .*end-of-file
+gds_garbage|FAIL KLayout could not read the GDS
+gds_no_shapes|FAIL cell $c has paint in Magic and no shape in the GDS
+cells_empty|FAIL no list of the cells Magic read
+cells_unparsed|FAIL unparsed line in the cells Magic read
+cells_renamed_top|FAIL no cell ${c}_renamed in the GDS
+cells_top_second|FAIL the list of cells Magic read starts with .*, not the top cell $c
+cells_extra_cell|FAIL cell ${c}_not_written \(read by Magic\) is not in the GDS
+cells_extra_child|FAIL cell $c: subcell not_written_cell \(in Magic\) is not placed in the GDS
+cells_one_child_less|FAIL cell $c: the GDS places .*, which Magic does not
+EOT
+done
+
 echo "== planted faults: each gate must reject its fault (<block folder>/faults.md)"
 for c in $CELLS; do
     [ -f "${FOLDER[$c]}/faults.md" ] || { run "faults_listed_$c" bash -c "echo '${FOLDER[$c]}/faults.md: no planted faults declared'; exit 1"; continue; }
@@ -758,7 +864,10 @@ for c in $CELLS; do
         set -- $args
         case $gate in
         drc)
-            bg_start "$name" expect_fail 1 "$expect" bash flow/drc.sh "$CASES/$fixture" "$out" "runs/$c/layout" ;;
+            # the generated layout copied and changed by flow/mutate_layout.sh (args: the mutation)
+            bg_start "$name" expect_fail 1 "$expect" bash -c "
+                bash flow/mutate_layout.sh runs/$c/layout '$out/layout' $args &&
+                bash flow/drc.sh '$out/layout/$c.mag' '$out/drc'" ;;
         lvs)
             run "${name}_fresh" fresh "$CASES/$fixture" "$N/$c.spice" "$planted"
             run "$name" expect_fail 1 "$expect" bash flow/lvs.sh "runs/$c/lvs/$c.spice" "$CASES/$fixture" "$c" "$out" ;;
@@ -789,6 +898,14 @@ for c in $CELLS; do
         esac
     done < <(md "${FOLDER[$c]}/faults.md" "| fault |" 6)
     [ $k -gt 0 ] || run "faults_listed_$c" bash -c "echo '${FOLDER[$c]}/faults.md lists no fault'; exit 1"
+done
+# the twin of the DRC faults: the same copy with no change must PASS DRC (so a DRC fault's FAIL
+# comes from the fault, not from the copy)
+for c in $LAYCELLS; do
+    grep -q '| drc |' "${FOLDER[$c]}/faults.md" || continue
+    bg_start "${c}_drc_layout_twin" expect_pass "drc $c: magic PASS 0 errors; klayout PASS 0 errors" bash -c "
+        bash flow/mutate_layout.sh runs/$c/layout '$T/faults/$c/drc_twin/layout' none &&
+        bash flow/drc.sh '$T/faults/$c/drc_twin/layout/$c.mag' '$T/faults/$c/drc_twin/drc'"
 done
 # the twin of the layout faults: the same copy, extraction and LVS with no change must PASS (so a
 # layout fault's FAIL comes from the fault, not from the copy)

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 0
+timestamp 1
 << locali >>
 rect 0 400 100 600
 rect 133 400 233 600

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 0
+timestamp 1
 << locali >>
 rect 0 -30 34 64
 << metal1 >>

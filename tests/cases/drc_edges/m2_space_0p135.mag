@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 0
+timestamp 1
 << metal1 >>
 rect 0 0 100 200
 rect 128 0 228 200

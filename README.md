@@ -55,7 +55,7 @@ input, and commit the report it writes.
 `.ci/run` is the CI entry: it runs `apt-get update` and `apt-get install -y` of the Debian
 packages the flow and tests call (`bash make tcl tcl8.6 gawk sed grep diffutils coreutils
 findutils git`), checks that the EDA tools and the kit that come with the machine are there
-(xschem, magic, netgen, klayout, ngspice, `$PDK_ROOT/sky130A`; it stops with a message naming a
+(xschem, magic, netgen, klayout with its stream tools strm2txt and strmclip, ngspice, `$PDK_ROOT/sky130A`; it stops with a message naming a
 missing one, it never installs them), then runs exactly `make test`. It passes with `HOME` set
 to an empty folder: the flow needs nothing from it (xschem creates its `~/.xschem` there).
 
@@ -76,12 +76,12 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `flow/cell.mk` | the one Makefile pattern every block uses (included by `Makefile` with `CELL=`; a behavioural block has no layout steps) |
 | `flow/layout_lib.tcl` | layout procs shared by cells: two rows of kit-generated devices facing one met2 channel (placement, straps, risers and their clearance check, tracks, shared slots, shields, guard ring, taps) |
 | `flow/magic_steps.tcl`, `magic.sh` | Magic batch steps: layout, DRC + GDS, LVS extraction, R+C extraction per RC corner |
-| `flow/drc.sh`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates, the xschem netlister, one ngspice run at a corner of the spec table, the kit check |
+| `flow/drc.sh`, `gds_cells.sh`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates (the DRC gate's GDS held against the cells Magic read), the xschem netlister, one ngspice run at a corner of the spec table, the kit check |
 | `flow/lvs_fingers.tcl`, `lvs_setup.tcl` | LVS finger by finger with exact W and L (the kit's netgen setup merges fingers, ignores nf and allows 1 %) |
 | `flow/check_spec.tcl` | the spec checker: `| row | corner | view | value | limit | margin | status |`, the RC-corner shift, the cross-checks, a verdict per row (its worst gating line; FAIL when any one line or cross-check fails), the unmet list, then the gate verdicts |
 | `flow/check_coverage.tcl` | the coverage check: every item of `spec/coverage.md` proven by a passing row or test of this run, or in the unmet list; a listed item that is proven fails |
 | `flow/release.tcl` | `make release`: refuses while the unmet list holds an item or a figure not shown out of reach, or the sign-off fails; else writes `runs/release/release_notes.md` from the spec table |
-| `flow/mutate_layout.sh` | a copy of a generated layout with one planted fault (two pin labels swapped, a short or an open painted in Magic) for the LVS gate's tests |
+| `flow/mutate_layout.sh` | a copy of a generated layout with one planted fault (two pin labels swapped, a short or an open painted in Magic, in one box or several) for the LVS and DRC gates' tests |
 | `flow/md_table.tcl` | the one reader of the markdown tables (spec table, unmet list, fault lists, rule-edge cases) |
 | `flow/check_conditions.tcl` | every run against the spec table's conditions: device section, RC extraction, temperature ngspice ran at, VDD, clock, load |
 | `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, capacitance on every signal net, and was extracted in its RC corner's style |
@@ -134,6 +134,18 @@ listed line, item or fault that passes fails CI.
   lines and cross-checks (`tests/limit_edges.tcl -single`), the conditions of one run (VDD,
   temperature, load), one RC corner's netlist missing one net's capacitance, one pin swapped in
   the layout, one rule of a second layer (li1, met2) cut beside a clean met1 pair.
+- A gate counts only what it has read. Every Magic step reads the whole hierarchy before it works
+  (`flow/magic_steps.tcl`, `open_top`) and stops when Magic prints anything while reading but that
+  a cell was read from the folders it was given (a format error, a file it could not read, an
+  unknown layer or technology, a cell found elsewhere), when a cell of the hierarchy was not read,
+  or when a cell holds neither paint nor a subcell. The DRC gate then holds the GDS it hands
+  KLayout against the cells Magic read (`flow/gds_cells.sh`, reading it back with KLayout's
+  `strm2txt`: every cell, its subcells, shapes wherever Magic has paint) and KLayout's report
+  against the top cell, so "0 errors" is never the count of an empty or unread layout. Tested on
+  an empty, garbled, binary, cut-short, header-only, wrong-kit (`nokit`) and unknown-layer top
+  cell, a garbled, empty, missing or misplaced subcell, and on a changed GDS or cell list
+  (`drc_read_*`, `gds_cells_*`); the case filed beside the specification
+  (`../shared/cases/c-drc-garbled/run.sh`) runs in `make test` too.
 - R+C extraction is flat (`extresist` on hierarchy is unreliable). Supply nets keep their
   capacitance but get no resistor network: Magic models the substrate under the devices as a
   chain of well resistors from device to device, blind to the tap strips 0.5 um away; on the

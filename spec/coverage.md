@@ -75,7 +75,7 @@ nor listed fails CI, and so does a listed item that is proven. CI prints the res
 | ci.stretch | CI | a row marked stretch is measured and printed, and gates nothing | flow/check_spec.tcl | test:limit_edges_both_sides test:limit_edges_single_both_sides |
 | ci.limit_revision | CI | a limit may be revised once, at the first milestone, from hand analysis, by a factor of 2 at most; the specification's figure is printed beside it (here: never eased) | spec/spec_table.md `specified`, flow/check_spec.tcl | test:limit_not_eased_* |
 | ci.central_layout | CI | the central block is laid out whole | - | - |
-| ci.drc | CI | each layout has zero errors on the kit's full DRC deck | flow/drc.sh (Magic and KLayout) | test:signoff_comparator test:drc_edge_* |
+| ci.drc | CI | each layout has zero errors on the kit's full DRC deck | flow/drc.sh (Magic and KLayout, on the whole hierarchy read without a message; flow/gds_cells.sh) | test:signoff_comparator test:drc_edge_* test:drc_read_* test:gds_cells_* test:drc_garbled_case |
 | ci.lvs | CI | matches its schematic in LVS with pins and device sizes (no property errors) | flow/lvs.sh, flow/lvs_fingers.tcl | test:signoff_comparator test:comparator_fault*_lvs test:comparator_fault*_lvs_layout test:comparator_lvs_layout_twin |
 | ci.lvs_no_black_box | CI | LVS with no black box of own cells | - | - |
 | ci.rcx | CI | meets its figures after parasitic extraction | flow/magic_steps.tcl (rcx), flow/rcx_gate.tcl, the rcx view of every row | test:signoff_comparator test:rcx_gate_* |

@@ -12,7 +12,7 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 | row | corner | view | value | limit | margin | status |
 |---|---|---|---|---|---|---|
 | comp.tres | tt | sch | 0.3217 ns | <= 0.625 ns (specified 1.25) | +0.3033 ns (48.5 %) | PASS |
-| comp.tres | tt | rcx | 0.6837 ns | <= 0.625 ns (specified 1.25) | -0.05872 ns (-9.4 %) | UNMET |
+| comp.tres | tt | rcx | 0.6837 ns | <= 0.625 ns (specified 1.25) | -0.05873 ns (-9.4 %) | UNMET |
 | comp.tres | ss | sch | 0.3977 ns | <= 0.625 ns (specified 1.25) | +0.2273 ns (36.4 %) | PASS |
 | comp.tres | ss | rcx | 1.033 ns | <= 0.625 ns (specified 1.25) | -0.4085 ns (-65.4 %) | UNMET |
 | comp.tres | ff | sch | 0.2662 ns | <= 0.625 ns (specified 1.25) | +0.3588 ns (57.4 %) | PASS |
@@ -28,7 +28,7 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 | comp.tres | ss_rcnom | rcx | 0.8514 ns | <= 0.625 ns (specified 1.25) | -0.2264 ns (-36.2 %) | MISS (rcref) |
 | comp.tres | ff_rcnom | rcx | 0.5669 ns | <= 0.625 ns (specified 1.25) | +0.05814 ns (9.3 %) | PASS |
 | comp.tres | sf | sch | 0.2975 ns | <= 0.625 ns (specified 1.25) | +0.3275 ns (52.4 %) | PASS |
-| comp.tres | sf | rcx | 0.6314 ns | <= 0.625 ns (specified 1.25) | -0.006377 ns (-1.0 %) | MISS (stretch) |
+| comp.tres | sf | rcx | 0.6314 ns | <= 0.625 ns (specified 1.25) | -0.006378 ns (-1.0 %) | MISS (stretch) |
 | comp.tres | fs | sch | 0.3698 ns | <= 0.625 ns (specified 1.25) | +0.2552 ns (40.8 %) | PASS |
 | comp.tres | fs | rcx | 0.8052 ns | <= 0.625 ns (specified 1.25) | -0.1802 ns (-28.8 %) | MISS (stretch) |
 | comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
@@ -569,192 +569,192 @@ Every figure of every run of the full sign-off, as the bench printed it; `form` 
 
 | block | bench | row | corner | view | form | tier | value | deck | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 17.0724 | 64356980ec4de6f397a90fd0a67ceda7 | 100.0 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 9.23327 | 0e96a1bc66793ae1a3bc8664fbf465d7 | 48.3 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 17.4435 | 1890e76ea221aab4384dd46cf3f0f726 | 113.8 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 8.97268 | e72cf92c8fef41b60e84f9b9abd84393 | 72.9 |
-| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 46.2194 | 5dc898ee1502bf829e6c91c9628fe43c | 67.5 |
-| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 24.3293 | 143c221485858fc1cc45611436f79ef3 | 37.1 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 46.3914 | 9bb36b36ee59d16f08bcf81ac7c8f3c8 | 88.3 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 24.1268 | 763a57d5ab2c66922dfdf8ffec81722e | 36.8 |
-| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 48.4245 | 0b7f362735b44a7fd2ecd43c328d2217 | 70.6 |
-| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 48.9464 | 18d5cd3a58bbdcdec28f558d1d59c37a | 61.2 |
-| comparator | tb_comparator_idd | comp.idd | fs | sch | full | full | 25.6784 | 0af48917432fe977116b560fab4c3f71 | 29.3 |
-| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 46.863 | 54bafcb967d32068155c78f60b0f361b | 65.3 |
-| comparator | tb_comparator_idd | comp.idd | sf | sch | full | full | 23.1933 | c69b9a2bc07f5d1654cdc53758648270 | 29.7 |
-| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 53.0683 | 88c0cc89c5da09f8599744fde45b7a71 | 78.5 |
-| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 24.7545 | 66c2d2fd77b9d04d94f23db18b0ca5b0 | 33.6 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 53.5866 | 8480f28c08db21b9b2b6865fde53aef5 | 63.9 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 25.4168 | 7a126f5c5c01f5df03d60c93124060a2 | 32.7 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 59.3976 | 50a30f00088e972ed2ddea41a2c4063a | 72.4 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 27.7412 | bcf8c322734b54158e6bfd77303074b7 | 32.5 |
-| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 47.7452 | eea7af6bc10b5d3ec8fc82b1902cbc77 | 82.7 |
-| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 48.0413 | fb693d9ed80d2e46077174c2160d431a | 71.5 |
-| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 24.5116 | 320a0beea2304b93da115a8c822d0cb0 | 35.2 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 47.9905 | bc6bccc93c786904f1e8411ff161f864 | 31.8 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 24.5576 | 32cf9afb1c3e3c951dd754c4baa2f2e7 | 17.4 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0.025 | 99f7c5aecbf480fef8ab64b97d14bc0c | 82.5 |
-| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 2.03706 | 99f7c5aecbf480fef8ab64b97d14bc0c | 82.5 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | c32f0f6a753464dec65c9ac7cc83f0b8 | 30.9 |
-| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 2.83209 | c32f0f6a753464dec65c9ac7cc83f0b8 | 30.9 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0 | d36e6e9b56e5ab875270ab70d3eef7d8 | 77.9 |
-| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 2.25102 | d36e6e9b56e5ab875270ab70d3eef7d8 | 77.9 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 6f54212c06526d460e58e4a28d3baa2b | 33.5 |
-| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 2.71296 | 6f54212c06526d460e58e4a28d3baa2b | 33.5 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0.025 | c9eff3261db4ee394a0b45e161cc3128 | 75.5 |
-| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 2.16859 | c9eff3261db4ee394a0b45e161cc3128 | 75.5 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0.025 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 36.6 |
-| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 2.78845 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 36.6 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 2.16883 | 056349319c2709256829a089bf511a05 | 75.3 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0292969 | 056349319c2709256829a089bf511a05 | 75.3 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 2.79106 | f7e09f7b225aed7c216f8dd4a6273feb | 27.1 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | f7e09f7b225aed7c216f8dd4a6273feb | 27.1 |
-| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 5ff34dd024f4255f1817e77262066ac4 | 102.0 |
-| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 104df296c846155b25fdcf1402c51542 | 46.3 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | ab14b05d0139032c3c55191cc0d69a29 | 125.0 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | 3834cc2d85afeff9e985105503995d8d | 52.3 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 8 | 60615a288ef7c3610e38d942aa85f567 | 118.7 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 873dd203f93c9cb5665b43e11b882812 | 53.9 |
-| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | 014206df980a3d087c1152ee90920480 | 96.1 |
-| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | 93bc674cec1dff6abde6779d40ca1a8d | 46.4 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | 8fc7436c9cd304aed759ae9effd2916b | 93.6 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 8eafaba65ef74e6ab90e1b8e935e4166 | 50.0 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 4 | 1274c043c39bf087d225d2982e0071a4 | 102.0 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | 37a3881e541e65b525997d956bb28d9c | 42.6 |
-| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | b675643bb802dca2af97fe24b4978791 | 117.9 |
-| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | 085649b929f46f451905d0fe317e75a4 | 42.9 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | 1b2fa404ea4c5d4ebc57ba97ee62ad99 | 63.5 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 3a08d81ec06720dc04284756051e06ca | 31.1 |
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 14.045 | 7962cf721bbba32a6572bb7544fd6cd0 | 212.6 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 9.80637 | be1c22844c91c788fb407d61a40e6722 | 109.1 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 14.2596 | 888d54c8e1d2d4e4d270e3ecc2ddffb9 | 273.3 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 9.81338 | 509c508375b9ef7bce7f21c16b576d96 | 116.4 |
-| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.52099 | 91fbcc136cdf963932c79e9575fa02c5 | 113.4 |
-| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.266242 | 4706d74325ad77f66c2da164ab8d3565 | 66.6 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.51663 | c955a7764dea0cb1b96cc34c68f27c88 | 156.7 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.259902 | ee0cbd76ddaf83d28d92518ec57d0bf0 | 59.4 |
-| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.56686 | b887014e0c83d4ff68071cc0e726ce92 | 122.6 |
-| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 0.805193 | 42f1dc57c085f2b230adf3244a898657 | 139.7 |
-| comparator | tb_comparator_tres | comp.tres | fs | sch | full | full | 0.369841 | 200c2405ce0a420dcd613ba7d9390bec | 58.1 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 10 | af58d859b4c2e4c729faf114db1d73ae | 121.3 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.456292 | af8acbb8d10190a72b50a23c4d9da58f | 52.6 |
-| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 0.631377 | 88fad824affb81ff7ed2d0350969ddb0 | 141.0 |
-| comparator | tb_comparator_tres | comp.tres | sf | sch | full | full | 0.297508 | a65dcdddbb232eba826c8f8654c6c6ed | 62.1 |
-| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 1.03347 | 3b4b2c44272887c0aac9b384fd644dc6 | 113.8 |
-| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.397743 | bfd09238478708a32e25e01328634fb5 | 65.2 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.963049 | 45946880aa6e3f6b81c3cd5504c6457f | 122.6 |
-| comparator | tb_comparator_tres | - | ss_125C_1v71 | sch | full | full | no figure | 24fc8e590b984cb01ffafec3088d85de | 54.2 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 10 | 3d1894f39492abe2d7847d1d59f64802 | 148.2 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.494832 | cbadbbce78c650422bc5b4df6c43f85c | 61.0 |
-| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.851382 | 62593b588e4ce66f1a80b981e3db3a2d | 122.4 |
-| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.683724 | 798d8924893337a661a17b7e640499db | 140.9 |
-| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.321684 | c237573c3d80bbbd9fdf70ab05b19aff | 65.5 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.70357 | 3c18a28c1b124c1bc58fb7cff801805f | 69.1 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.33149 | bc4c58b4fc21e96d965b63cb9f509d51 | 33.2 |
-| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | 29b5cc98b78c0b7aee8311395a6cc8c4 | 111.2 |
-| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | 5da9689f479329cbd14fd78a610b8790 | 1.2 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | a92535419f9a7473ce8a774c80c2d852 | 54.7 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | a92535419f9a7473ce8a774c80c2d852 | 54.7 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | short | ci | -0.688695 | 1b4ca771c6d16ff1638b5fd7b18cda5e | 1.5 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | short | ci | 6.23134 | 1b4ca771c6d16ff1638b5fd7b18cda5e | 1.5 |
-| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 13a8b8a6806e91e533d7b6ba34076ff9 | 110.4 |
-| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 13a8b8a6806e91e533d7b6ba34076ff9 | 110.4 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | ea33e35ede6a5af1cab6cb1dec015eab | 2.1 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | ea33e35ede6a5af1cab6cb1dec015eab | 2.1 |
-| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | a800e98e858dfa08dd08ae9809d4bd6b | 105.7 |
-| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | a800e98e858dfa08dd08ae9809d4bd6b | 105.7 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 35966fb2bd9544fdce1e5ab79b5304de | 2.3 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 35966fb2bd9544fdce1e5ab79b5304de | 2.3 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | 5448f85ab2491071c9c115e20ea808fa | 118.7 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | 5448f85ab2491071c9c115e20ea808fa | 118.7 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | 83dbe18aff075068f796b55acc49adee | 1.7 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | 83dbe18aff075068f796b55acc49adee | 1.7 |
-| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | ab24d504ba2926eaaa69dd987c3a5060 | 140.7 |
-| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | ab24d504ba2926eaaa69dd987c3a5060 | 140.7 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | fdea9b110c158200af7842d039c17ed0 | 1.7 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | fdea9b110c158200af7842d039c17ed0 | 1.7 |
-| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | a149df5ab3407595467acc7966c01785 | 109.7 |
-| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | a149df5ab3407595467acc7966c01785 | 109.7 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | a6233a0e8271eef39a07edd4a128efea | 1.6 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | a6233a0e8271eef39a07edd4a128efea | 1.6 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 8f33bc81342607813cfcdfdcaf48385b | 108.6 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 8f33bc81342607813cfcdfdcaf48385b | 108.6 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 2b81d7e12f9d53c6c9faa533c5c8bc3a | 1.6 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 2b81d7e12f9d53c6c9faa533c5c8bc3a | 1.6 |
-| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 8c72f808bf6c9e909100899a5159def1 | 111.2 |
-| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 8c72f808bf6c9e909100899a5159def1 | 111.2 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 12be06e148291d4bbd66b8696df8541d | 1.9 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 12be06e148291d4bbd66b8696df8541d | 1.9 |
-| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | 0122bbb0bc63e9c958b4b1a062bed5f5 | 305.5 |
-| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | 0122bbb0bc63e9c958b4b1a062bed5f5 | 305.5 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | fde07ce2f15f0c5a7ac443eeb7298c77 | 5.7 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | fde07ce2f15f0c5a7ac443eeb7298c77 | 5.7 |
-| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 1698bb6e09df0d7706f2694d5c4f1b3f | 105.8 |
-| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 1698bb6e09df0d7706f2694d5c4f1b3f | 105.8 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | short | ci | -0.090646 | 2b61b0967057d5fbe1294cddbff9abfe | 1.4 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | short | ci | 9.71837 | 2b61b0967057d5fbe1294cddbff9abfe | 1.4 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 9203cecf67b592496f8f0d59a3193794 | 180.6 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | 3983604b8ee96c288ea564d695f17857 | 3.9 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | b7dc02ec3ea59d72c026ee42e0821f48 | 189.0 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 07e00fd16e86cab3a225d3fb36ce51fe | 3.3 |
-| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | 6d360ab5216666acfea95fb1594500ba | 624.1 |
-| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 9034485ca553835bc7616de50a75b4cb | 8.0 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 6355d907c1cc7aac2608b24ab605f769 | 373.3 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 6355d907c1cc7aac2608b24ab605f769 | 373.3 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | c55f74a12bd336fe6e6e8731c66ab083 | 8.7 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | c55f74a12bd336fe6e6e8731c66ab083 | 8.7 |
-| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | 5a06c43ccfc54a72675d12c045fe72d7 | 861.4 |
-| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | 5a06c43ccfc54a72675d12c045fe72d7 | 861.4 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 1a938793ffaa9f17dc59b491867cebba | 12.3 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 1a938793ffaa9f17dc59b491867cebba | 12.3 |
-| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | 411bf573dedf50f4c03ed8847193aa5d | 951.7 |
-| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | 411bf573dedf50f4c03ed8847193aa5d | 951.7 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | c8b07d86548cfffce0da87ab82b04ea8 | 13.2 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | c8b07d86548cfffce0da87ab82b04ea8 | 13.2 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 8830a838dfde9c6449875d1aabb44962 | 1009.8 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 8830a838dfde9c6449875d1aabb44962 | 1009.8 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | 1f33b7d8aa3a9655ca03758c639df12c | 13.0 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | 1f33b7d8aa3a9655ca03758c639df12c | 13.0 |
-| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 192801db678c11e25686075dd7347a8b | 1495.9 |
-| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 192801db678c11e25686075dd7347a8b | 1495.9 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | fb5b1a42e14a2c64a3d0a948023e90da | 15.3 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | fb5b1a42e14a2c64a3d0a948023e90da | 15.3 |
-| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 9ec853a1df6873d1e84ae6ad8410c9f0 | 1014.4 |
-| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 9ec853a1df6873d1e84ae6ad8410c9f0 | 1014.4 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | 1905516e81eceaa03a4b9893576e08be | 13.5 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | 1905516e81eceaa03a4b9893576e08be | 13.5 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | 862d7359873bb102d4deaef7c828131c | 524.3 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | 862d7359873bb102d4deaef7c828131c | 524.3 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 85ea2d1e901448267305bca301505c7f | 7.2 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 85ea2d1e901448267305bca301505c7f | 7.2 |
-| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | c101a31cbe8afd42a2e8e180e77e5ae8 | 869.3 |
-| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | c101a31cbe8afd42a2e8e180e77e5ae8 | 869.3 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 5f6af9c466abbf578f6364cb0bfd04d2 | 15.1 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 5f6af9c466abbf578f6364cb0bfd04d2 | 15.1 |
-| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | dce08fdad79bfe7dbb8b3f09c785b5d1 | 906.5 |
-| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | dce08fdad79bfe7dbb8b3f09c785b5d1 | 906.5 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | fa5e917985dbf9667ccff08f17cfbc88 | 15.4 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | fa5e917985dbf9667ccff08f17cfbc88 | 15.4 |
-| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | f233d016bf35686eb9d709c5e2a1e4a3 | 870.7 |
-| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | f233d016bf35686eb9d709c5e2a1e4a3 | 870.7 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | c61f124d7851333a876e9228a8fa4cbf | 11.4 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | c61f124d7851333a876e9228a8fa4cbf | 11.4 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | 332b4aa450901b64dddc7da4a1415644 | 943.9 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 43ff38d2f58e563692d5129b675cb40e | 17.1 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | 8926340eca72f4ff3a13060097431103 | 5611.3 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | 4a5aecad64b6429d25d9baeb85892b83 | 69.9 |
-| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | dd093ee07ac02bdddfa04c43eef96495 | 57.9 |
-| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 93670e8a5a458ca81999c457229a2905 | 1.2 |
-| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 2bed14f3de0414e27f9be258f3dc6055 | 64.4 |
-| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 2bed14f3de0414e27f9be258f3dc6055 | 64.4 |
-| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 2bed14f3de0414e27f9be258f3dc6055 | 64.4 |
-| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 2bed14f3de0414e27f9be258f3dc6055 | 64.4 |
-| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | 25dc5e9ab35af0bdc31e9368c8afc839 | 1.6 |
-| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | 25dc5e9ab35af0bdc31e9368c8afc839 | 1.6 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | 25dc5e9ab35af0bdc31e9368c8afc839 | 1.6 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | 25dc5e9ab35af0bdc31e9368c8afc839 | 1.6 |
-| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | 7625a767f6e41aa8e33065564336ca5d | 27.6 |
-| reference | tb_ref_vint_xc | ref.vint_swing | behav | behav | full | ci | 0.84381 | 44e40b6b8aa22b3756096f1e6448f910 | 0.6 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 17.0724 | 3b7a24cf8cb193d821dea6724ec8ed27 | 80.5 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 9.23327 | 0e96a1bc66793ae1a3bc8664fbf465d7 | 50.9 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 17.4435 | 0d0dc39aca4839e263b56ca4cd246263 | 102.4 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 8.97268 | e72cf92c8fef41b60e84f9b9abd84393 | 65.7 |
+| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 46.2194 | 14958e104ee37b69dd7e449d3a28bceb | 92.1 |
+| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 24.3293 | 143c221485858fc1cc45611436f79ef3 | 22.8 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 46.3914 | 4c6c0aab2c39833313ea98de8bb547b7 | 61.9 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 24.1268 | 763a57d5ab2c66922dfdf8ffec81722e | 23.5 |
+| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 48.4245 | f3f29d7c293005b552787210b64335fe | 85.4 |
+| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 48.9464 | 8dc488b4725b3d370584abb92f0181fe | 79.6 |
+| comparator | tb_comparator_idd | comp.idd | fs | sch | full | full | 25.6784 | 0af48917432fe977116b560fab4c3f71 | 37.6 |
+| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 46.863 | 2ab0331caa14a548700c44ac2db6c75b | 78.3 |
+| comparator | tb_comparator_idd | comp.idd | sf | sch | full | full | 23.1933 | c69b9a2bc07f5d1654cdc53758648270 | 24.0 |
+| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 53.0683 | a7bbfac14f94b6ccbf0bbf17b8db8481 | 75.5 |
+| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 24.7545 | 66c2d2fd77b9d04d94f23db18b0ca5b0 | 23.4 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 53.5866 | 07ccbc5e05c51d7e1fea939870def5cd | 63.3 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 25.4168 | 7a126f5c5c01f5df03d60c93124060a2 | 22.7 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 59.3976 | 8823ea61f32c2ebc796df9f9e145c924 | 69.9 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 27.7412 | bcf8c322734b54158e6bfd77303074b7 | 23.0 |
+| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 47.7452 | a3f65a362e4c070a36652759b958dfe6 | 63.0 |
+| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 48.0413 | b252b1c1931f2367fc35f48f7cc6b13a | 79.7 |
+| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 24.5116 | 320a0beea2304b93da115a8c822d0cb0 | 23.2 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 47.9905 | 26fd068d6dfcc00bf05b5ae98e0e20f2 | 39.3 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 24.5576 | 32cf9afb1c3e3c951dd754c4baa2f2e7 | 19.6 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0.025 | 682d6b4ff2d5b0bc6b7b1b37e8787fbe | 124.4 |
+| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 2.03706 | 682d6b4ff2d5b0bc6b7b1b37e8787fbe | 124.4 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | c32f0f6a753464dec65c9ac7cc83f0b8 | 37.8 |
+| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 2.83209 | c32f0f6a753464dec65c9ac7cc83f0b8 | 37.8 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0 | d38ce5f5466227b44623d019ddbfa769 | 86.6 |
+| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 2.25102 | d38ce5f5466227b44623d019ddbfa769 | 86.6 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 6f54212c06526d460e58e4a28d3baa2b | 28.3 |
+| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 2.71296 | 6f54212c06526d460e58e4a28d3baa2b | 28.3 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0.025 | 2c16d19d3e2b5e35dc26367b0d32ba09 | 111.0 |
+| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 2.16859 | 2c16d19d3e2b5e35dc26367b0d32ba09 | 111.0 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0.025 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 23.3 |
+| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 2.78845 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 23.3 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 2.16883 | 72702d1416c776d2513574e9b29ce183 | 86.7 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0292969 | 72702d1416c776d2513574e9b29ce183 | 86.7 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 2.79106 | f7e09f7b225aed7c216f8dd4a6273feb | 32.9 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | f7e09f7b225aed7c216f8dd4a6273feb | 32.9 |
+| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 181e75e36859ae81af5756f89a55cb83 | 93.6 |
+| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 104df296c846155b25fdcf1402c51542 | 39.9 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 28cb9af22e91a08b8908b224b88d8b5d | 92.2 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | 3834cc2d85afeff9e985105503995d8d | 49.6 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 8 | e87f0a823f565471965ece6590876ad7 | 87.9 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 873dd203f93c9cb5665b43e11b882812 | 41.5 |
+| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | a7d6486c4c02d558340d16f0e8e83e8b | 94.0 |
+| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | 93bc674cec1dff6abde6779d40ca1a8d | 47.8 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | eb04cb6a47bff180b80b36ab3bb71ee4 | 107.8 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 8eafaba65ef74e6ab90e1b8e935e4166 | 46.5 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 4 | 3136e69d6ab54836c27e4e5d663dbddf | 118.6 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | 37a3881e541e65b525997d956bb28d9c | 28.7 |
+| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | 303a7adf07e8ee5b905dbada3de97160 | 140.9 |
+| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | 085649b929f46f451905d0fe317e75a4 | 30.1 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | 88bea4ba25f7470b62ca42395005cbd1 | 67.9 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 3a08d81ec06720dc04284756051e06ca | 36.9 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 14.045 | eac2a57c27c12ed9e0da25765734c45c | 152.0 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 9.80637 | be1c22844c91c788fb407d61a40e6722 | 69.4 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 14.2596 | 54e0542cddc592210fcf4857f52c2e1d | 183.6 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 9.81338 | 509c508375b9ef7bce7f21c16b576d96 | 74.4 |
+| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.52099 | bbdc813bda0d0bf701e7ef229ba88019 | 103.0 |
+| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.266242 | 4706d74325ad77f66c2da164ab8d3565 | 42.1 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.51663 | cc3fbf856753a68fab07af9c45e96011 | 139.8 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.259902 | ee0cbd76ddaf83d28d92518ec57d0bf0 | 40.5 |
+| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.566859 | dbb9acb0269e7d668bd675cd06946cbb | 114.4 |
+| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 0.805193 | 2fc762f6f2d4d23dfb301e917a0c650c | 131.0 |
+| comparator | tb_comparator_tres | comp.tres | fs | sch | full | full | 0.369841 | 200c2405ce0a420dcd613ba7d9390bec | 37.8 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 10 | d9195686e0423848e543af2dd713f2a2 | 109.7 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.456292 | af8acbb8d10190a72b50a23c4d9da58f | 53.0 |
+| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 0.631378 | fb570127076e4b0b5639b7a53fc97c76 | 100.4 |
+| comparator | tb_comparator_tres | comp.tres | sf | sch | full | full | 0.297508 | a65dcdddbb232eba826c8f8654c6c6ed | 53.2 |
+| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 1.03347 | 86ff2e5e168d7bd2b9ef2c358fc7e6c5 | 142.2 |
+| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.397743 | bfd09238478708a32e25e01328634fb5 | 44.0 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.963049 | dfe03d172f1b694e5fd9029669d3ce81 | 96.1 |
+| comparator | tb_comparator_tres | - | ss_125C_1v71 | sch | full | full | no figure | 24fc8e590b984cb01ffafec3088d85de | 44.7 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 10 | eb1584be0fb3d8cb54d378502669b6dc | 127.4 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.494832 | cbadbbce78c650422bc5b4df6c43f85c | 33.4 |
+| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.851383 | eb94f1387c857df5f0446c3ffade532a | 111.7 |
+| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.683725 | 2b829e503368d2fe26a81850940b4f54 | 109.0 |
+| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.321684 | c237573c3d80bbbd9fdf70ab05b19aff | 49.9 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.70357 | 5aad3b88008d03ffdb5f2a1119729895 | 74.9 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.33149 | bc4c58b4fc21e96d965b63cb9f509d51 | 22.6 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | 29b5cc98b78c0b7aee8311395a6cc8c4 | 88.9 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | 5da9689f479329cbd14fd78a610b8790 | 0.9 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | a92535419f9a7473ce8a774c80c2d852 | 67.7 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | a92535419f9a7473ce8a774c80c2d852 | 67.7 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | short | ci | -0.688695 | 1b4ca771c6d16ff1638b5fd7b18cda5e | 1.6 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | short | ci | 6.23134 | 1b4ca771c6d16ff1638b5fd7b18cda5e | 1.6 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 13a8b8a6806e91e533d7b6ba34076ff9 | 126.8 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 13a8b8a6806e91e533d7b6ba34076ff9 | 126.8 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | ea33e35ede6a5af1cab6cb1dec015eab | 1.7 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | ea33e35ede6a5af1cab6cb1dec015eab | 1.7 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | a800e98e858dfa08dd08ae9809d4bd6b | 112.5 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | a800e98e858dfa08dd08ae9809d4bd6b | 112.5 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 35966fb2bd9544fdce1e5ab79b5304de | 1.6 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 35966fb2bd9544fdce1e5ab79b5304de | 1.6 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | 5448f85ab2491071c9c115e20ea808fa | 150.7 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | 5448f85ab2491071c9c115e20ea808fa | 150.7 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | 83dbe18aff075068f796b55acc49adee | 1.6 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | 83dbe18aff075068f796b55acc49adee | 1.6 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | ab24d504ba2926eaaa69dd987c3a5060 | 201.0 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | ab24d504ba2926eaaa69dd987c3a5060 | 201.0 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | fdea9b110c158200af7842d039c17ed0 | 2.6 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | fdea9b110c158200af7842d039c17ed0 | 2.6 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | a149df5ab3407595467acc7966c01785 | 97.7 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | a149df5ab3407595467acc7966c01785 | 97.7 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | a6233a0e8271eef39a07edd4a128efea | 2.3 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | a6233a0e8271eef39a07edd4a128efea | 2.3 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 8f33bc81342607813cfcdfdcaf48385b | 99.7 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 8f33bc81342607813cfcdfdcaf48385b | 99.7 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 2b81d7e12f9d53c6c9faa533c5c8bc3a | 1.4 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 2b81d7e12f9d53c6c9faa533c5c8bc3a | 1.4 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 8c72f808bf6c9e909100899a5159def1 | 88.8 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 8c72f808bf6c9e909100899a5159def1 | 88.8 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 12be06e148291d4bbd66b8696df8541d | 1.6 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 12be06e148291d4bbd66b8696df8541d | 1.6 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | 0122bbb0bc63e9c958b4b1a062bed5f5 | 343.0 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | 0122bbb0bc63e9c958b4b1a062bed5f5 | 343.0 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | fde07ce2f15f0c5a7ac443eeb7298c77 | 4.4 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | fde07ce2f15f0c5a7ac443eeb7298c77 | 4.4 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 1698bb6e09df0d7706f2694d5c4f1b3f | 108.5 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 1698bb6e09df0d7706f2694d5c4f1b3f | 108.5 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | short | ci | -0.090646 | 2b61b0967057d5fbe1294cddbff9abfe | 1.1 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | short | ci | 9.71837 | 2b61b0967057d5fbe1294cddbff9abfe | 1.1 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 9203cecf67b592496f8f0d59a3193794 | 233.4 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | 3983604b8ee96c288ea564d695f17857 | 2.4 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | b7dc02ec3ea59d72c026ee42e0821f48 | 192.9 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 07e00fd16e86cab3a225d3fb36ce51fe | 2.3 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | 6d360ab5216666acfea95fb1594500ba | 625.6 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 9034485ca553835bc7616de50a75b4cb | 5.1 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 6355d907c1cc7aac2608b24ab605f769 | 404.7 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 6355d907c1cc7aac2608b24ab605f769 | 404.7 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | c55f74a12bd336fe6e6e8731c66ab083 | 8.3 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | c55f74a12bd336fe6e6e8731c66ab083 | 8.3 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | 5a06c43ccfc54a72675d12c045fe72d7 | 717.7 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | 5a06c43ccfc54a72675d12c045fe72d7 | 717.7 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 1a938793ffaa9f17dc59b491867cebba | 10.1 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 1a938793ffaa9f17dc59b491867cebba | 10.1 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | 411bf573dedf50f4c03ed8847193aa5d | 795.5 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | 411bf573dedf50f4c03ed8847193aa5d | 795.5 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | c8b07d86548cfffce0da87ab82b04ea8 | 8.6 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | c8b07d86548cfffce0da87ab82b04ea8 | 8.6 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 8830a838dfde9c6449875d1aabb44962 | 820.7 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 8830a838dfde9c6449875d1aabb44962 | 820.7 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | 1f33b7d8aa3a9655ca03758c639df12c | 16.1 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | 1f33b7d8aa3a9655ca03758c639df12c | 16.1 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 192801db678c11e25686075dd7347a8b | 1378.6 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 192801db678c11e25686075dd7347a8b | 1378.6 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | fb5b1a42e14a2c64a3d0a948023e90da | 14.7 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | fb5b1a42e14a2c64a3d0a948023e90da | 14.7 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 9ec853a1df6873d1e84ae6ad8410c9f0 | 816.3 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 9ec853a1df6873d1e84ae6ad8410c9f0 | 816.3 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | 1905516e81eceaa03a4b9893576e08be | 11.9 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | 1905516e81eceaa03a4b9893576e08be | 11.9 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | 862d7359873bb102d4deaef7c828131c | 427.6 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | 862d7359873bb102d4deaef7c828131c | 427.6 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 85ea2d1e901448267305bca301505c7f | 7.7 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 85ea2d1e901448267305bca301505c7f | 7.7 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | c101a31cbe8afd42a2e8e180e77e5ae8 | 712.1 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | c101a31cbe8afd42a2e8e180e77e5ae8 | 712.1 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 5f6af9c466abbf578f6364cb0bfd04d2 | 9.3 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 5f6af9c466abbf578f6364cb0bfd04d2 | 9.3 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | dce08fdad79bfe7dbb8b3f09c785b5d1 | 678.9 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | dce08fdad79bfe7dbb8b3f09c785b5d1 | 678.9 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | fa5e917985dbf9667ccff08f17cfbc88 | 13.2 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | fa5e917985dbf9667ccff08f17cfbc88 | 13.2 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | f233d016bf35686eb9d709c5e2a1e4a3 | 728.3 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | f233d016bf35686eb9d709c5e2a1e4a3 | 728.3 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | c61f124d7851333a876e9228a8fa4cbf | 12.2 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | c61f124d7851333a876e9228a8fa4cbf | 12.2 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | 332b4aa450901b64dddc7da4a1415644 | 889.3 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 43ff38d2f58e563692d5129b675cb40e | 15.3 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | 8926340eca72f4ff3a13060097431103 | 4799.0 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | 4a5aecad64b6429d25d9baeb85892b83 | 52.7 |
+| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | dd093ee07ac02bdddfa04c43eef96495 | 76.2 |
+| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 93670e8a5a458ca81999c457229a2905 | 1.1 |
+| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 2bed14f3de0414e27f9be258f3dc6055 | 53.7 |
+| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 2bed14f3de0414e27f9be258f3dc6055 | 53.7 |
+| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 2bed14f3de0414e27f9be258f3dc6055 | 53.7 |
+| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 2bed14f3de0414e27f9be258f3dc6055 | 53.7 |
+| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | 25dc5e9ab35af0bdc31e9368c8afc839 | 2.3 |
+| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | 25dc5e9ab35af0bdc31e9368c8afc839 | 2.3 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | 25dc5e9ab35af0bdc31e9368c8afc839 | 2.3 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | 25dc5e9ab35af0bdc31e9368c8afc839 | 2.3 |
+| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | 7625a767f6e41aa8e33065564336ca5d | 24.4 |
+| reference | tb_ref_vint_xc | ref.vint_swing | behav | behav | full | ci | 0.84381 | 44e40b6b8aa22b3756096f1e6448f910 | 0.3 |
 
 ## Short forms against full forms
 
@@ -819,17 +819,17 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 
 | block | tier | runs | CPU s | CPU min |
 |---|---|---|---|---|
-| comparator | ci | 36 | 2361 | 39.3 |
-| comparator | full only | 38 | 3437 | 57.3 |
-| reference | ci | 32 | 1935 | 32.3 |
-| reference | full only | 26 | 16277 | 271.3 |
+| comparator | ci | 36 | 2345 | 39.1 |
+| comparator | full only | 38 | 2878 | 48.0 |
+| reference | ci | 32 | 2095 | 34.9 |
+| reference | full only | 26 | 13980 | 233.0 |
 
-All runs: 24009 CPU s (400.2 CPU min).
-The full sign-off's runs (gates, extraction and 0 bench runs to do) took 13 s of wall time on 8 cores (runs/signoff_time_full.txt).
+All runs: 21297 CPU s (354.9 CPU min).
+The full sign-off's runs (gates, extraction and 132 bench runs to do) took 5084 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `59ec3311520f397e663570bccd4c5c06`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `9a9f50cd7d3da694bb751ee4dedc8233`.
 
 | input | md5 | note |
 |---|---|---|
@@ -858,16 +858,17 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/check_hand_analysis.tcl | 3e4cad945a35560f031656e94ccd2966 |  |
 | flow/check_spec.tcl | 8b01920a1217c7b4dbbb93a9fa346f20 |  |
 | flow/datasheet.tcl | 4054e00bf77632f85d724c20d7c4af20 |  |
-| flow/drc.sh | e5ebd5b09b9ef2131bfb637fffa5b653 |  |
+| flow/drc.sh | 1677dc4ac3870837b6efd5d4230e74a4 |  |
+| flow/gds_cells.sh | 90a111619b35016c23e788a2a3afa892 |  |
 | flow/kit.sh | 458241cf661403e935ff0521cf8a8709 |  |
 | flow/layout_lib.tcl | 4eb38797d6f899ad2121aa6b7fc34ba5 |  |
 | flow/lvs.sh | 992598820472c186763912f251b2e880 |  |
 | flow/lvs_fingers.tcl | 0724842b6e6eec16d2f687a84e2dc548 |  |
 | flow/lvs_setup.tcl | 56148a7daf4527328869d4f4992dddb4 |  |
 | flow/magic.sh | ae39c2d5d8e593e6281f056f7e3df7d3 |  |
-| flow/magic_steps.tcl | af47a3d822cffbff0903fa31b07078cc |  |
+| flow/magic_steps.tcl | 84661c7e4afe71204c08df44037706c7 |  |
 | flow/md_table.tcl | 9b058f702f97ab387a89ca21152f37bd |  |
-| flow/mutate_layout.sh | 14bb5499fa9a51fea24a692efbacd8e9 |  |
+| flow/mutate_layout.sh | d8a4d81395491f6578028f4b9d335051 |  |
 | flow/netlist.sh | ee9a70b3e0530bc7b034a71bb32dd407 |  |
 | flow/rcx_gate.tcl | 4df38c8c2568d0cc10ead6bd76a6b5d9 |  |
 | flow/release.tcl | 27f8755d74cc1f9371669fff3fa077f6 |  |

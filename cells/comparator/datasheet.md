@@ -78,7 +78,7 @@ corner costs. Every figure is cross-checked by a second bench (below the spec li
 | row | corner | view | value | limit | margin | status |
 |---|---|---|---|---|---|---|
 | comp.tres | tt | sch | 0.3217 ns | <= 0.625 ns (specified 1.25) | +0.3033 ns (48.5 %) | PASS |
-| comp.tres | tt | rcx | 0.6837 ns | <= 0.625 ns (specified 1.25) | -0.05872 ns (-9.4 %) | UNMET |
+| comp.tres | tt | rcx | 0.6837 ns | <= 0.625 ns (specified 1.25) | -0.05873 ns (-9.4 %) | UNMET |
 | comp.tres | ss | sch | 0.3977 ns | <= 0.625 ns (specified 1.25) | +0.2273 ns (36.4 %) | PASS |
 | comp.tres | ss | rcx | 1.033 ns | <= 0.625 ns (specified 1.25) | -0.4085 ns (-65.4 %) | UNMET |
 | comp.tres | ff | sch | 0.2662 ns | <= 0.625 ns (specified 1.25) | +0.3588 ns (57.4 %) | PASS |
@@ -94,7 +94,7 @@ corner costs. Every figure is cross-checked by a second bench (below the spec li
 | comp.tres | ss_rcnom | rcx | 0.8514 ns | <= 0.625 ns (specified 1.25) | -0.2264 ns (-36.2 %) | MISS (rcref) |
 | comp.tres | ff_rcnom | rcx | 0.5669 ns | <= 0.625 ns (specified 1.25) | +0.05814 ns (9.3 %) | PASS |
 | comp.tres | sf | sch | 0.2975 ns | <= 0.625 ns (specified 1.25) | +0.3275 ns (52.4 %) | PASS |
-| comp.tres | sf | rcx | 0.6314 ns | <= 0.625 ns (specified 1.25) | -0.006377 ns (-1.0 %) | MISS (stretch) |
+| comp.tres | sf | rcx | 0.6314 ns | <= 0.625 ns (specified 1.25) | -0.006378 ns (-1.0 %) | MISS (stretch) |
 | comp.tres | fs | sch | 0.3698 ns | <= 0.625 ns (specified 1.25) | +0.2552 ns (40.8 %) | PASS |
 | comp.tres | fs | rcx | 0.8052 ns | <= 0.625 ns (specified 1.25) | -0.1802 ns (-28.8 %) | MISS (stretch) |
 | comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
@@ -328,8 +328,8 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_kick-ss-sch: comp.kick decision_minus next_slice_peak_mV 2.71296 at_next_edge_mV -0.00473325 other_slices_peak_mV 2.71296 before_edge_uV -0.0638841
 - tb_comparator_kick-ss-sch: comp.kick decision_plus next_slice_peak_mV 2.71296 at_next_edge_mV 0.00473314 other_slices_peak_mV 2.71296 before_edge_uV 0.0638504
 - tb_comparator_kick-tt-rcx: comp.kick vth_source_mV -0.1 vth_ideal_mV -0.125 shift_mV 0.025 updown_source_mV 0.05 updown_ideal_mV 0.1 ramp_mV 2.4
-- tb_comparator_kick-tt-rcx: comp.kick decision_minus next_slice_peak_mV 2.16859 at_next_edge_mV 0.0631169 other_slices_peak_mV 2.16859 before_edge_uV -0.0419364
-- tb_comparator_kick-tt-rcx: comp.kick decision_plus next_slice_peak_mV 2.1204 at_next_edge_mV -0.0968261 other_slices_peak_mV 2.1204 before_edge_uV 0.031087
+- tb_comparator_kick-tt-rcx: comp.kick decision_minus next_slice_peak_mV 2.16859 at_next_edge_mV 0.063117 other_slices_peak_mV 2.16859 before_edge_uV -0.0419364
+- tb_comparator_kick-tt-rcx: comp.kick decision_plus next_slice_peak_mV 2.12041 at_next_edge_mV -0.0968261 other_slices_peak_mV 2.12041 before_edge_uV 0.031087
 - tb_comparator_kick-tt-sch: comp.kick vth_source_mV 0.075 vth_ideal_mV 0.05 shift_mV 0.025 updown_source_mV 0 updown_ideal_mV -0.05 ramp_mV 2.4
 - tb_comparator_kick-tt-sch: comp.kick decision_minus next_slice_peak_mV 2.78598 at_next_edge_mV -0.0033894 other_slices_peak_mV 2.78598 before_edge_uV -0.0557632
 - tb_comparator_kick-tt-sch: comp.kick decision_plus next_slice_peak_mV 2.78845 at_next_edge_mV 0.00276123 other_slices_peak_mV 2.78845 before_edge_uV 0.0662616
@@ -466,17 +466,17 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.22031 neg 0.220334
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.566197 neg 0.56686
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.566198 neg 0.566859
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.52452 neg 0.521707
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.52452 neg 0.521706
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.249806 (up -0.2, down -0.299613: memory 0.0498063 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.501392 neg 0.495539
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.501393 neg 0.495538
 - tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.85 -0.0499646 (up 1.91429E-16, down -0.0999292: memory 0.0499646 mV)
 - tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.85 pos 0.805193 neg 0.801526
 - tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.9 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
 - tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.9 pos 0.677033 neg 0.676493
 - tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.95 -0.149798 (up -0.2, down -0.0995958: memory -0.0502021 mV)
-- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.95 pos 0.613769 neg 0.608412
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.95 pos 0.61377 neg 0.608411
 - tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.85 0.00021875 (up -0.3, down 0.300438: memory -0.300219 mV)
 - tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.85 pos 0.369806 neg 0.369841
 - tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.9 0.0002021 (up 0.1, down -0.0995958: memory 0.0997979 mV)
@@ -498,11 +498,11 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.330742 neg 0.330778
 - tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.85 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.85 pos 0.631377 neg 0.623917
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.85 pos 0.631378 neg 0.623916
 - tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.9 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.9 pos 0.592598 neg 0.589209
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.9 pos 0.592599 neg 0.589208
 - tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.95 -0.199806 (up -0.1, down -0.299613: memory 0.0998063 mV)
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.95 pos 0.572311 neg 0.568831
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.95 pos 0.572312 neg 0.56883
 - tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.85 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
 - tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.85 pos 0.297487 neg 0.297508
 - tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
@@ -547,17 +547,17 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.393542 neg 0.393586
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 -0.0499646 (up 1.91429E-16, down -0.0999292: memory 0.0499646 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.851382 neg 0.847347
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.851383 neg 0.847347
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.744351 neg 0.74426
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.744352 neg 0.744259
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.692717 neg 0.685947
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.692718 neg 0.685946
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.683724 neg 0.682342
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.683725 neg 0.682341
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.619318 neg 0.612998
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.619319 neg 0.612997
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.580722 neg 0.578243
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.580723 neg 0.578242
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.321662 neg 0.321684
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
@@ -566,7 +566,7 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 0.277793 neg 0.27783
 - tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 -0.158691 (after pos -0.177002, after neg -0.140381, hysteresis -36.6211 uV)
 - tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.60022 (outp 95 % 0.60022, outn 5 % 0.52763; VDD/2: outp rise 0.51974, outn fall 0.46443)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 neg 0.59676 (outn 95 % 0.59676, outp 5 % 0.52388; VDD/2: outn rise 0.51739, outp fall 0.46189)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 neg 0.59676 (outn 95 % 0.59676, outp 5 % 0.52388; VDD/2: outn rise 0.51738, outp fall 0.46189)
 - tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 -0.115967 (after pos -0.128174, after neg -0.10376, hysteresis -24.4141 uV)
 - tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 pos 0.63695 (outp 95 % 0.63695, outn 5 % 0.56458; VDD/2: outp rise 0.55649, outn fall 0.50122)
 - tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 neg 0.63331 (outn 95 % 0.63331, outp 5 % 0.56049; VDD/2: outn rise 0.55392, outp fall 0.49845)

@@ -6,7 +6,9 @@ exits non-zero. Fixtures are project-written inputs in `tests/cases/`; a netlist
 differ from the netlist the flow generates now in exactly the lines `planted` gives (`-removed
 +added`), else it has gone stale and would test an old circuit. Gates:
 
-- `drc`: `flow/drc.sh` on the fixture .mag (it places the generated cell and adds a shape).
+- `drc`: `flow/drc.sh` on a copy of the generated layout changed by `flow/mutate_layout.sh` with
+  `args` (`short LAYER X1 Y1 X2 Y2 ...`: LAYER painted in each box, um). The same copy unchanged
+  (`none`) must pass (`comparator_drc_layout_twin`).
 - `lvs`: `flow/lvs.sh` of the extracted layout against the fixture (a schematic-side netlist).
 - `lvs_layout`: the generated layout copied and changed by `flow/mutate_layout.sh` with `args`
   (`swap_labels A B`: two pin labels trade names, every other pin in place; `short LAYER X1 Y1 X2
@@ -27,7 +29,7 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 
 | fault | gate | fixture | planted | args | expect |
 |-------|------|---------|---------|------|--------|
-| met1 spacing 0.135 um (one grid step under m1.2) beside the cell | drc | comparator_drc_spacing_cut.mag | - | - | magic FAIL .*met1\.2.*klayout FAIL .*m1\.2 |
+| met1 spacing 0.135 um (one grid step under m1.2) beside the cell: two 1 x 2 um met1 boxes left of it | drc | - | - | short metal1 -3.0 0 -2.0 2.0 -1.865 0 -0.865 2.0 | magic FAIL .*met1\.2.*klayout FAIL .*m1\.2 |
 | clock and an input swapped on the tail and an input device | lvs | comparator_swap_clk_inp.spice | -2 +2 | - | lvs comparator: FAIL |
 | latch device W one grid step narrower (4 -> 3.995 um) | lvs | comparator_w_step.spice | -1 +1 | - | lvs comparator: FAIL.*property errors |
 | latch device L one grid step longer (0.15 -> 0.155 um) | lvs | comparator_l_step.spice | -1 +1 | - | lvs comparator: FAIL.*property errors |
