@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # mutate_layout.sh SRC_MAG_DIR OUTDIR MUTATION [ARGS...] -- a layout with one planted fault, to show
-# that the LVS or DRC gate (flow/lvs.sh, flow/drc.sh) rejects it. Copies every .mag of SRC_MAG_DIR into OUTDIR (its old
-# .mag files removed first) and changes only the top cell (the one .mag no other .mag uses):
-#   none                      the plain copy (the control: it must still pass LVS)
+# that the LVS or DRC gate (flow/lvs.sh, flow/drc.sh) rejects it. Copies every .mag of SRC_MAG_DIR
+# into OUTDIR (its old .mag files removed first) and changes only the top cell (the one .mag no
+# other .mag uses):
+#   none                      the plain copy (the control: it must still pass LVS and DRC)
 #   swap_labels A B           pin labels A and B trade texts; the port lines stay where they are,
 #                             so port number and position keep together and only the names move
 #   short LAYER X1 Y1 X2 Y2 [X1 Y1 X2 Y2 ...]  paint LAYER in each box (um, top-cell      } Magic

@@ -825,11 +825,11 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 | reference | full only | 26 | 13980 | 233.0 |
 
 All runs: 21297 CPU s (354.9 CPU min).
-The full sign-off's runs (gates, extraction and 132 bench runs to do) took 5084 s of wall time on 8 cores (runs/signoff_time_full.txt).
+The full sign-off's runs (gates, extraction and 0 bench runs to do) took 10 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `9a9f50cd7d3da694bb751ee4dedc8233`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `6b1403f67d01438d555fda1af1576b95`.
 
 | input | md5 | note |
 |---|---|---|
@@ -859,7 +859,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/check_spec.tcl | 8b01920a1217c7b4dbbb93a9fa346f20 |  |
 | flow/datasheet.tcl | 4054e00bf77632f85d724c20d7c4af20 |  |
 | flow/drc.sh | 1677dc4ac3870837b6efd5d4230e74a4 |  |
-| flow/gds_cells.sh | 90a111619b35016c23e788a2a3afa892 |  |
+| flow/gds_cells.sh | 4b72ba3c76dac288196644e30e3b7127 |  |
 | flow/kit.sh | 458241cf661403e935ff0521cf8a8709 |  |
 | flow/layout_lib.tcl | 4eb38797d6f899ad2121aa6b7fc34ba5 |  |
 | flow/lvs.sh | 992598820472c186763912f251b2e880 |  |
@@ -868,7 +868,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/magic.sh | ae39c2d5d8e593e6281f056f7e3df7d3 |  |
 | flow/magic_steps.tcl | 84661c7e4afe71204c08df44037706c7 |  |
 | flow/md_table.tcl | 9b058f702f97ab387a89ca21152f37bd |  |
-| flow/mutate_layout.sh | d8a4d81395491f6578028f4b9d335051 |  |
+| flow/mutate_layout.sh | 284a8d9bc5f957ad6acfe81e95d59899 |  |
 | flow/netlist.sh | ee9a70b3e0530bc7b034a71bb32dd407 |  |
 | flow/rcx_gate.tcl | 4df38c8c2568d0cc10ead6bd76a6b5d9 |  |
 | flow/release.tcl | 27f8755d74cc1f9371669fff3fa077f6 |  |
