@@ -749,11 +749,13 @@ while IFS=$'\t' read -r case rule value expect mre kre; do
 done < <(md "$CASES/drc_edges/edges.md" "| case |" 6)
 
 echo "== a layout not read whole, or with nothing in it, is never checked: DRC, LVS and R+C extraction fail on it"
-# damaged_layout KIND CELL DST: the cell's generated layout folder copied to DST, its top cell's
-# .mag (or, for sub*, that of the first subcell the top cell places) damaged as KIND names
+# damaged_layout KIND CELL DST: the cell's generated layout folder copied to DST by
+# flow/mutate_layout.sh (none: the copy the DRC planted faults start from, so the twin here is
+# theirs too), its top cell's .mag (or, for sub*, that of the first subcell the top cell places)
+# damaged as KIND names
 damaged_layout() {
     local kind=$1 c=$2 dst=$3 src=runs/$2/layout top sub
-    rm -rf "$dst"; mkdir -p "$dst"; cp "$src"/*.mag "$dst/"
+    rm -rf "$dst"; bash flow/mutate_layout.sh "$src" "$dst" none || return 1
     top=$dst/$c.mag; sub=$dst/$(awk '$1 == "use" { print $2; exit }' "$top").mag
     case $kind in
     twin) ;;
@@ -808,10 +810,11 @@ done
 bg_start drc_garbled_case bash ../shared/cases/c-drc-garbled/run.sh
 
 echo "== the GDS the DRC gate hands KLayout holds the cells Magic read, their subcells and their shapes (flow/gds_cells.sh)"
-# gds_case KIND CELL: flow/gds_cells.sh on the twin DRC run's GDS and list of the cells Magic read
-# (runs/tests/gds_cells/CELL/drc; copied to .../KIND), one of the two changed as KIND names
+# gds_case KIND CELL: flow/gds_cells.sh on the GDS and the list of the cells Magic read from the
+# unchanged copy's DRC run (drc_read_CELL_twin above), copied to runs/tests/gds_cells/CELL/KIND,
+# one of the two changed as KIND names
 gds_case() {
-    local kind=$1 c=$2 tw=$T/gds_cells/$2/drc dir=$T/gds_cells/$2/$1 top=$2 child
+    local kind=$1 c=$2 tw=$T/layout_read/$2/twin/drc dir=$T/gds_cells/$2/$1 top=$2 child
     rm -rf "$dir"; mkdir -p "$dir"
     cp "$tw/magic_cells.txt" "$dir/cells.txt"; cp "$tw/$c.gds" "$dir/$c.gds"
     child=$(awk -v c="$c" '$2 == c { split($6, k, ","); print k[1] }' "$tw/magic_cells.txt")
@@ -834,7 +837,8 @@ gds_case() {
     bash flow/gds_cells.sh "$dir/$c.gds" "$dir/cells.txt" "$top"
 }
 for c in $LAYCELLS; do
-    run "gds_cells_${c}_twin_drc" expect_pass "drc $c: magic PASS" bash flow/drc.sh "runs/$c/layout/$c.mag" "$T/gds_cells/$c/drc"
+    # the unchanged copy's DRC run must have ended (its verdict comes with the background tests)
+    [ -z "${BGPID[drc_read_${c}_twin]:-}" ] || wait "${BGPID[drc_read_${c}_twin]}"
     while IFS='|' read -r kind pat; do
         if [ "$kind" = twin ]; then run "gds_cells_${c}_$kind" expect_pass "$pat" gds_case "$kind" "$c"
         else run "gds_cells_${c}_$kind" expect_fail 1 "$pat" gds_case "$kind" "$c"; fi
@@ -898,14 +902,6 @@ for c in $CELLS; do
         esac
     done < <(md "${FOLDER[$c]}/faults.md" "| fault |" 6)
     [ $k -gt 0 ] || run "faults_listed_$c" bash -c "echo '${FOLDER[$c]}/faults.md lists no fault'; exit 1"
-done
-# the twin of the DRC faults: the same copy with no change must PASS DRC (so a DRC fault's FAIL
-# comes from the fault, not from the copy)
-for c in $LAYCELLS; do
-    grep -q '| drc |' "${FOLDER[$c]}/faults.md" || continue
-    bg_start "${c}_drc_layout_twin" expect_pass "drc $c: magic PASS 0 errors; klayout PASS 0 errors" bash -c "
-        bash flow/mutate_layout.sh runs/$c/layout '$T/faults/$c/drc_twin/layout' none &&
-        bash flow/drc.sh '$T/faults/$c/drc_twin/layout/$c.mag' '$T/faults/$c/drc_twin/drc'"
 done
 # the twin of the layout faults: the same copy, extraction and LVS with no change must PASS (so a
 # layout fault's FAIL comes from the fault, not from the copy)

@@ -8,7 +8,7 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 
 - `drc`: `flow/drc.sh` on a copy of the generated layout changed by `flow/mutate_layout.sh` with
   `args` (`short LAYER X1 Y1 X2 Y2 ...`: LAYER painted in each box, um). The same copy unchanged
-  (`none`) must pass (`comparator_drc_layout_twin`).
+  (`none`) must pass (`drc_read_comparator_twin`).
 - `lvs`: `flow/lvs.sh` of the extracted layout against the fixture (a schematic-side netlist).
 - `lvs_layout`: the generated layout copied and changed by `flow/mutate_layout.sh` with `args`
   (`swap_labels A B`: two pin labels trade names, every other pin in place; `short LAYER X1 Y1 X2
