@@ -120,8 +120,8 @@ $(call net_rcx,$(1)): $(MAG)
 	bash $(FLOW)/magic.sh rcx MAG=$(MAG) OUTDIR=$(RUN)/rcx_$(1) RC=$(1)
 
 # the R+C netlist must be the extracted circuit of its RC corner with its parasitics (pins, every
-# device, C on every signal net, the extraction style asked), else the rcx benches would
-# measure something else
+# device, C on every signal net and each net's C as the capacitance-only extraction counts it,
+# the extraction style asked), else the rcx benches would measure something else
 rcx_$(1): $(call net_rcx,$(1)) $(NET_LVS)
 	tclsh $(FLOW)/rcx_gate.tcl $(call net_rcx,$(1)) $(NET_LVS) $(CELL) $(RUN)/rcx_$(1) $(1)
 .PHONY: rcx_$(1)

@@ -149,6 +149,12 @@ proc step_lvs {} {
 # and n-well under the devices as a one-dimensional chain of well resistors from device to
 # device, blind to the tap strips beside them, which on the comparator's input pair alone made a
 # 4 mV systematic offset that the real substrate (tapped 0.5 um away) does not have.
+# Two netlists come out of the one extraction: OUTDIR/CELL_conly.spice, capacitance only (the
+# reference flow/rcx_gate.tcl holds each net's capacitance against), and OUTDIR/CELL_rcx.spice,
+# with each net's capacitance spread over its resistor network once (rcx_caps_once). The
+# extraction runs without "extract do resistance": extresist is called here, and with that
+# option Magic 8.3.629 writes each net's substrate capacitance up to 5 % larger (tail 5.97
+# against 5.70 fF at nom) than its capacitance-only extraction of the same layout.
 proc step_rcx {} {
     set outdir [file normalize [env_or OUTDIR]]
     set rc [env_or RC]
@@ -163,17 +169,81 @@ proc step_rcx {} {
     select top cell
     extract style $style
     extract path $outdir
-    extract do resistance
     extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist off
+    ext2spice -p $outdir -o [file join $outdir ${top}_conly.spice]
     ext2sim labels on
     ext2sim -p $outdir
     extresist tolerance 10
     foreach net [env_or RCX_IGNORE "VSS VDD"] { extresist ignore $net }
     extresist all
-    ext2spice lvs
-    ext2spice cthresh 0
+    rcx_caps_once $outdir $top
     ext2spice extresist on
     ext2spice -p $outdir -o [file join $outdir ${top}_rcx.spice]
+}
+
+# The resistor network of a net must carry the net's capacitance once. Magic 8.3.629's extresist
+# does not: it gives the sub-nodes of each net it splits (the rnode records of TOP.res.ext) the
+# net's coupling capacitance, moved to the substrate, and none of its substrate capacitance, while
+# ext2spice still writes the coupling capacitors and the net's substrate capacitance at the net's
+# own name (the extraction record TOP.ext). Each signal net thus carried its coupling twice (tail
+# 32.0 against 18.7 fF). Here the sub-nodes take the net's substrate capacitance instead, shared
+# in the proportions extresist gave them (its share by area), and the net's own record gives its
+# substrate capacitance up; a net whose sub-nodes got nothing (no coupling) keeps it whole at its
+# name. Stops, writing nothing, when the sub-nodes of a net do not carry exactly the net's
+# coupling: then extresist did something this step does not undo.
+proc rcx_caps_once {outdir top} {
+    set extf [file join $outdir $top.ext]
+    set resf [file join $outdir $top.res.ext]
+    foreach f [list $extf $resf] { if {![file readable $f]} { error "R+C capacitance: no $f" } }
+    set fh [open $extf]; set ext [split [read $fh] \n]; close $fh
+    set fh [open $resf]; set res [split [read $fh] \n]; close $fh
+    # substrate C of each net and its coupling C, aF
+    foreach line $ext {
+        if {[regexp {^node "([^"]+)" \S+ (\S+) } $line -> n c]} { set sub($n) $c; set cpl($n) 0.0 }
+    }
+    foreach line $ext {
+        if {[regexp {^cap "([^"]+)" "([^"]+)" (\S+)$} $line -> a b c]} {
+            foreach n [list $a $b] {
+                if {![info exists cpl($n)]} { error "R+C capacitance: $extf: cap on '$n', which has no node record" }
+                set cpl($n) [expr {$cpl($n) + $c}]
+            }
+        }
+    }
+    # the sub-nodes of each split net: rnode "NET" or "NET.<letter><n>"
+    foreach line $res {
+        if {![regexp {^rnode "([^"]+)" \S+ (\S+) } $line -> name c]} continue
+        set n $name
+        if {![info exists sub($n)]} { regsub {\.[a-z]+[0-9]+$} $name {} n }
+        if {![info exists sub($n)]} { error "R+C capacitance: $resf: sub-node '$name' of no net of $extf" }
+        if {![info exists got($n)]} { set got($n) 0.0 }
+        set got($n) [expr {$got($n) + $c}]
+    }
+    foreach n [array names got] {
+        if {abs($got($n) - $cpl($n)) > 1e-4 * $cpl($n) + 0.01} {
+            error "R+C capacitance: net $n: extresist gave its sub-nodes [format %.2f $got($n)] aF, its coupling is [format %.2f $cpl($n)] aF: not the distribution this step undoes"
+        }
+    }
+    set out {}
+    foreach line $res {
+        if {[regexp {^(rnode "([^"]+)" \S+ )(\S+)( .*)$} $line -> head name c tail]} {
+            set n $name
+            if {![info exists sub($n)]} { regsub {\.[a-z]+[0-9]+$} $name {} n }
+            if {$got($n) > 0} { set line "$head[format %.6g [expr {$sub($n) * $c / $got($n)}]]$tail" }
+        }
+        lappend out $line
+    }
+    set fh [open $resf w]; puts -nonewline $fh [join $out \n]; close $fh
+    set out {}
+    foreach line $ext {
+        if {[regexp {^(node "([^"]+)" \S+ )\S+( .*)$} $line -> head n tail] && [info exists got($n)] && $got($n) > 0} {
+            set line "${head}0$tail"
+        }
+        lappend out $line
+    }
+    set fh [open $extf w]; puts -nonewline $fh [join $out \n]; close $fh
 }
 
 # STEP=mutate MAG OUTDIR MUTATION MARGS: a planted layout fault for the gates' own tests

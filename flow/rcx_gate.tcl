@@ -8,7 +8,11 @@
 #   - the netlist holds parasitic resistors, and every signal net of the schematic carries
 #     capacitance (supplies are not asked: they get no resistor network, see magic_steps.tcl),
 #   - the extraction beside it (CELL.ext in the netlist's folder) ran in RC's style, ngspice(RC)
-#     (nom: ngspice()), so a corner's benches never get another corner's parasitics.
+#     (nom: ngspice()), so a corner's benches never get another corner's parasitics,
+#   - every net carries the capacitance of the capacitance-only netlist of the same extraction
+#     beside it (CELL_conly.spice) within 1 %, coupling counted on both nets: splitting a net into
+#     a resistor network moves its capacitance and adds none (flow/magic_steps.tcl,
+#     rcx_caps_once, on the capacitance extresist counted twice); the same nets in both.
 # Writes OUTDIR/rcx.gate ("rcx_RC PASS|FAIL <detail>"), OUTDIR/rcx_caps.txt (total C per net,
 # fF: coupling counted on both nets) and OUTDIR/rcx_totals.txt (total R in ohm, total C in fF);
 # exits 1 on FAIL, 2 on bad input.
@@ -116,6 +120,42 @@ set bare {}
 foreach n $nets { if {![info exists C($n)] || $C($n) <= 0} { lappend bare $n } }
 if {[llength $bare]} { lappend why "no capacitance on [join $bare {, }]" }
 
+# each net's capacitance against the capacitance-only netlist of the same extraction (per net:
+# its capacitors to ground and to other nets; a net's own sub-nodes joined by a capacitor count
+# once, as the gate's total above does)
+set conlyf [file join [file dirname $rcx] ${cell}_conly.spice]
+set worst ""
+if {![file readable $conlyf]} {
+    lappend why "no capacitance-only netlist $conlyf (capacitance per net not checked)"
+} else {
+    lassign [read_subckt $conlyf $cell] opins obody
+    foreach w $obody {
+        if {![string match -nocase c* [lindex $w 0]]} continue
+        set v [num [lindex $w 3]]
+        if {$v eq ""} { die "$conlyf: capacitor value '[lindex $w 3]' is not a number" }
+        foreach n [lsort -unique [list [root [lindex $w 1]] [root [lindex $w 2]]]] {
+            if {$n eq "0"} continue
+            if {![info exists CO($n)]} { set CO($n) 0 }
+            set CO($n) [expr {$CO($n) + $v}]
+        }
+    }
+    if {![array size CO]} { lappend why "$conlyf holds no capacitor (capacitance per net not checked)" }
+    set off {}
+    foreach n [lsort [array names CO]] {
+        if {![info exists C($n)]} { lappend off "net $n: no capacitance in the R+C netlist, [format %.3f [expr {$CO($n) * 1e15}]] fF in the capacitance-only one"; continue }
+        set d [expr {$C($n) - $CO($n)}]
+        set pct [expr {$CO($n) > 0 ? 100.0 * $d / $CO($n) : ($d == 0 ? 0.0 : 1e9)}]
+        if {$worst eq "" || abs($pct) > abs([lindex $worst 1])} { set worst [list $n $pct] }
+        if {abs($d) > 0.01 * $CO($n) + 1e-19} {
+            lappend off "net $n: [format %.3f [expr {$C($n) * 1e15}]] fF in the R+C netlist, [format %.3f [expr {$CO($n) * 1e15}]] fF in the capacitance-only one ([format %+.2f $pct] %, limit 1 %)"
+        }
+    }
+    foreach n [lsort [array names C]] {
+        if {![info exists CO($n)]} { lappend off "net $n: [format %.3f [expr {$C($n) * 1e15}]] fF in the R+C netlist, not in the capacitance-only one" }
+    }
+    if {[llength $off]} { lappend why "capacitance per net: [join $off {; }]" }
+}
+
 # the extraction style of the .ext the netlist was written from
 set style [expr {$rc eq "nom" ? "ngspice()" : "ngspice($rc)"}]
 set extf [file join [file dirname $rcx] $cell.ext]
@@ -135,7 +175,7 @@ set f [open [file join $outdir rcx_totals.txt] w]
 puts $f "R_ohm [format %.1f $rtot]\nC_fF [format %.2f [expr {$ctot * 1e15}]]"
 close $f
 if {![llength $why]} {
-    set verdict "PASS $style: [llength [array names RW]] device kinds with the schematic's W, $nr R ([format %.0f $rtot] ohm), $nc C ([format %.1f [expr {$ctot * 1e15}]] fF), all [llength $nets] signal nets loaded"
+    set verdict "PASS $style: [llength [array names RW]] device kinds with the schematic's W, $nr R ([format %.0f $rtot] ohm), $nc C ([format %.1f [expr {$ctot * 1e15}]] fF), all [llength $nets] signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: [lindex $worst 0] [format %+.3f [lindex $worst 1]] %)"
 } else {
     set verdict "FAIL [join $why {; }]"
 }

@@ -32,7 +32,9 @@
 #     catches stays in as a listed miss (spec/unmet.md, planted faults not caught: printed MISS,
 #     not counted as a failure; listed yet caught, it fails);
 #   - RC corners: the extractions are ordered (hrhc > nom > lrlc in total R and C), and one
-#     corner's netlist missing one net's capacitance fails the sign-off alone;
+#     corner's netlist missing one net's capacitance, or with it 1.1 % off the capacitance-only
+#     extraction either way, fails the sign-off alone (0.9 % passes); the R+C step stops on
+#     sub-node capacitance it does not undo;
 #   - the committed views are the ones this run produced, the datasheets' figures the report's;
 #   - the repository: only the field's languages, only the specification's devices and no ideal
 #     element in a signed-off cell, one cell per file, test inputs in place, nothing generated
@@ -884,11 +886,18 @@ for c in $CELLS; do
                 bash flow/lvs.sh '$out/lvs/$c.spice' '$N/$c.spice' $c '$out/lvs'" ;;
         rcx)
             mut=$1 rc=$2 src=runs/$c/rcx_$2; mkdir -p "$out"
-            cp "$src/$c.ext" "$out/"
+            cp "$src/$c.ext" "$src/${c}_conly.spice" "$out/"
             case $mut in
             strip_rc)     grep -vE '^[RC]' "$src/${c}_rcx.spice" > "$out/${c}_rcx.spice"; grc=$rc ;;
             drop_device)  sed '0,/^X/{/^X/d}' "$src/${c}_rcx.spice" > "$out/${c}_rcx.spice"; grc=$rc ;;
             wrong_style:*) cp "$src/${c}_rcx.spice" "$out/"; grc=${mut#wrong_style:} ;;
+            double_coupling)
+                # each coupling capacitor between two nets also to VSS from each end but a supply's, as
+                # Magic's extresist left it (its coupling moved to the substrate and kept)
+                awk '{ print } /^C/ { a = $2; b = $3; sub(/\..*/, "", a); sub(/\..*/, "", b)
+                    if (a == b || a == "VSS" || b == "VSS") next
+                    if (a != "VDD") printf "Cdup%d %s VSS %s\n", ++n, $2, $4
+                    if (b != "VDD") printf "Cdup%d %s VSS %s\n", ++n, $3, $4 }' "$src/${c}_rcx.spice" > "$out/${c}_rcx.spice"; grc=$rc ;;
             *) echo "${FOLDER[$c]}/faults.md: unknown rcx mutation '$mut'"; grc=bad ;;
             esac
             run "$name" expect_fail 1 "$expect" tclsh flow/rcx_gate.tcl "$out/${c}_rcx.spice" "$N/$c.spice" "$c" "$out" "$grc" ;;
@@ -920,22 +929,48 @@ for c in $LAYCELLS; do
         awk '{ r[NR]=\$3; c[NR]=\$5 } END { ok = (r[1] < r[2] && r[2] < r[3] && c[1] < c[2] && c[2] < c[3]); if (!ok) print \"not ordered lrlc < nom < hrhc\"; exit !ok }' '$T/rc_$c.txt'"
 done
 
-echo "== rcx gate: one RC corner's netlist missing one net's capacitance while the others are complete"
+echo "== rcx gate: each net's capacitance as the capacitance-only extraction counts it, in each RC corner"
+# plant_c SRC DST NET MODE ARG: a copy of R+C netlist SRC with net NET's capacitance changed:
+# keep N (its first N capacitors kept, the others removed), pct P (its total, counted as the
+# gate counts it, moved by P %: more through one added capacitor to VSS, less by scaling its
+# capacitors to VSS), ghost (a capacitor on a net the extraction does not have)
+plant_c() {
+    awk -v net="$3" -v mode="$4" -v arg="${5:-0}" '
+        function root(n) { sub(/\..*/, "", n); return n }
+        function val(s,  u) { u = substr(s, length(s)); if (u == "f") return substr(s, 1, length(s) - 1) * 1e-15
+            if (u == "p") return substr(s, 1, length(s) - 1) * 1e-12; return s + 0 }
+        function on(a, b) { return root(a) == net || root(b) == net }
+        function gnd(a, b) { return (root(a) == net && b == "VSS") || (root(b) == net && a == "VSS") }
+        NR == FNR { if (/^C/ && on($2, $3)) { tot += val($4); if (gnd($2, $3)) g += val($4) } next }
+        /^C/ && on($2, $3) {
+            n++
+            if (mode == "keep" && n > arg) next
+            if (mode == "pct" && arg < 0 && gnd($2, $3)) { $4 = sprintf("%.9gf", val($4) * (1 + arg / 100 * tot / g) * 1e15) }
+        }
+        /^\.ends/ && !done { done = 1
+            if (mode == "pct" && arg > 0) printf "Cplant %s VSS %.9gf\n", net, tot * arg / 100 * 1e15
+            if (mode == "ghost") print "Cplant ghost VSS 0.01f" }
+        { print }
+        END { if (!tot || (mode == "pct" && arg < 0 && tot * -arg / 100 > g)) { print "plant_c: net " net " has too little capacitance for " mode " " arg > "/dev/stderr"; exit 1 } }' "$1" "$1" > "$2"
+}
+# the signal nets of a cell's capacitance-only netlist of RC corner RC, most capacitance first
+nets_by_c() {
+    awk '/^C/ { v = $4; u = substr(v, length(v)); if (u == "f") v = substr(v, 1, length(v) - 1) * 1
+            else if (u == "p") v = substr(v, 1, length(v) - 1) * 1000; else v = v * 1e15
+            if ($2 != "VSS" && $2 != "VDD") c[$2] += v; if ($3 != "VSS" && $3 != "VDD") c[$3] += v }
+         END { for (n in c) print c[n], n }' "runs/$1/rcx_$2/${1}_conly.spice" | sort -rn | awk '{ print $2 }'
+}
 # the comparator's runs linked into a tree with its three R+C netlists copied; in the ss corner's
-# (hrhc) every capacitor on outp removed: that corner's gate and the sign-off must FAIL while the
-# other corners' gates pass; the twin keeps one capacitor on outp (the gate asks for some), PASS
-rcx_single() {    # NAME KEEP WANT: KEEP capacitors on outp kept in the hrhc netlist; WANT PASS or FAIL
-    local name=$1 keep=$2 want=$3 tree=$T/rcx_single/$1/runs/comparator rc out code
+# (hrhc) outp's capacitance changed by MODE ARG: that corner's gate and the sign-off must FAIL
+# printing WANT while the other corners' gates pass, or (WANT = PASS) all pass
+rcx_single() {    # NAME MODE ARG WANT
+    local name=$1 mode=$2 arg=$3 want=$4 tree=$T/rcx_single/$1/runs/comparator rc out code
     link_runs "$tree" 'rcx_*'
     for rc in nom hrhc lrlc; do
-        mkdir -p "$tree/rcx_$rc" && cp "runs/comparator/rcx_$rc/comparator.ext" "runs/comparator/rcx_$rc/comparator_rcx.spice" "$tree/rcx_$rc/" || return 1
+        mkdir -p "$tree/rcx_$rc" && cp runs/comparator/rcx_$rc/{comparator.ext,comparator_conly.spice,comparator_rcx.spice} "$tree/rcx_$rc/" || return 1
     done
-    awk -v keep="$keep" '/^C/ { a = $2; b = $3; sub(/\..*/, "", a); sub(/\..*/, "", b)
-            if (a == "outp" || b == "outp") { n++; if (n > keep) next } } { print }' \
-        "runs/comparator/rcx_hrhc/comparator_rcx.spice" > "$tree/rcx_hrhc/comparator_rcx.spice"
-    local n; n=$(awk '/^C/ { a = $2; b = $3; sub(/\..*/, "", a); sub(/\..*/, "", b); if (a == "outp" || b == "outp") n++ } END { print n + 0 }' "$tree/rcx_hrhc/comparator_rcx.spice")
-    echo "capacitors on outp in the hrhc netlist: $n (kept $keep)"
-    [ "$n" -eq "$keep" ] || { echo "the planted netlist did not come out as planned"; return 1; }
+    plant_c runs/comparator/rcx_hrhc/comparator_rcx.spice "$tree/rcx_hrhc/comparator_rcx.spice" outp "$mode" "$arg" || return 1
+    ! cmp -s runs/comparator/rcx_hrhc/comparator_rcx.spice "$tree/rcx_hrhc/comparator_rcx.spice" || { echo "the planted netlist did not change"; return 1; }
     for rc in nom hrhc lrlc; do
         tclsh flow/rcx_gate.tcl "$tree/rcx_$rc/comparator_rcx.spice" runs/comparator/netlist/comparator.spice comparator "$tree/rcx_$rc" $rc
     done
@@ -946,11 +981,79 @@ rcx_single() {    # NAME KEEP WANT: KEEP capacitors on outp kept in the hrhc net
         return 0
     fi
     [ $code -eq 1 ] || { echo "expected the sign-off to fail (exit 1, got $code)"; return 1; }
-    grep -qE '^\| comparator \| rcx_hrhc \| FAIL \| .*no capacitance on outp' <<< "$out" || { echo "expected rcx_hrhc FAIL on outp"; return 1; }
+    grep -qE "^\| comparator \| rcx_hrhc \| FAIL \| .*$want" <<< "$out" || { echo "expected rcx_hrhc FAIL: $want"; return 1; }
     [ "$(grep -c '| FAIL |' <<< "$out")" -eq 1 ] || { echo "expected the hrhc gate alone to fail, every other gate and line passing"; return 1; }
 }
-run rcx_gate_one_corner_missing_net_c rcx_single past 0 FAIL
-run rcx_gate_one_corner_twin rcx_single twin 1 PASS
+run rcx_gate_one_corner_missing_net_c rcx_single missing_net_c keep 0 'no capacitance on outp'
+run rcx_gate_one_corner_one_cap_left rcx_single one_cap_left keep 1 'capacitance per net: .*net outp: [0-9.]+ fF in the R\+C netlist'
+run rcx_gate_one_corner_net_c_above rcx_single net_c_above pct 1.1 'capacitance per net: net outp: .*\(\+1\.10 %, limit 1 %\)'
+run rcx_gate_one_corner_net_c_above_twin rcx_single net_c_above_twin pct 0.9 PASS
+run rcx_gate_one_corner_net_c_below rcx_single net_c_below pct -1.1 'capacitance per net: net outp: .*\(-1\.10 %, limit 1 %\)'
+run rcx_gate_one_corner_net_c_below_twin rcx_single net_c_below_twin pct -0.9 PASS
+# the gate on a copy of a cell's nominal R+C netlist (CASE folder) with the plants given
+rcx_cap_case() {    # CELL CASE [NET MODE ARG]...: the gate's output, its exit status passed on
+    local c=$1 d=$T/rcx_cap/$1/$2; shift 2
+    mkdir -p "$d" && cp runs/$c/rcx_nom/{$c.ext,${c}_conly.spice,${c}_rcx.spice} "$d/" || return 2
+    while [ $# -ge 3 ]; do
+        plant_c "$d/${c}_rcx.spice" "$d/planted.spice" "$1" "$2" "$3" && mv "$d/planted.spice" "$d/${c}_rcx.spice" || return 2
+        shift 3
+    done
+    tclsh flow/rcx_gate.tcl "$d/${c}_rcx.spice" "runs/$c/netlist/$c.spice" "$c" "$d" nom
+}
+for c in $LAYCELLS; do
+    read -r A B < <(nets_by_c $c nom | head -2 | sort | tr '\n' ' ')
+    [ -n "${B:-}" ] || { run "rcx_cap_nets_$c" bash -c "echo 'no two signal nets with capacitance in runs/$c/rcx_nom/${c}_conly.spice'; exit 1"; continue; }
+    # the largest deviation the gate reports, on unequal plants in both orders (a signed maximum,
+    # a minimum, the first or the last net would name the wrong one in one of them)
+    run "rcx_cap_largest_off_${c}_second" expect_pass "PASS .*largest off: $B -0\.800 %" rcx_cap_case $c order1 $A pct 0.5 $B pct -0.8
+    run "rcx_cap_largest_off_${c}_first" expect_pass "PASS .*largest off: $A \+0\.800 %" rcx_cap_case $c order2 $A pct 0.8 $B pct -0.5
+    run "rcx_cap_unchanged_$c" expect_pass "rcx_nom $c: PASS .*each net's C within 1 % of the capacitance-only extraction" rcx_cap_case $c unchanged
+    run "rcx_cap_extra_net_$c" expect_fail 1 "capacitance per net: net ghost: 0\.010 fF in the R\+C netlist, not in the capacitance-only one" rcx_cap_case $c ghost $A ghost 0
+    # the capacitance-only netlist missing, garbled, cut short or without a capacitor: no verdict
+    run "rcx_cap_conly_missing_$c" expect_fail 1 "no capacitance-only netlist .*capacitance per net not checked" bash -c "
+        $(declare -f plant_c rcx_cap_case); T='$T'; rcx_cap_case $c missing >/dev/null; rm '$T/rcx_cap/$c/missing/${c}_conly.spice'
+        tclsh flow/rcx_gate.tcl '$T/rcx_cap/$c/missing/${c}_rcx.spice' runs/$c/netlist/$c.spice $c '$T/rcx_cap/$c/missing' nom"
+    for kind in garbled cut nocap; do
+        case $kind in
+        garbled) edit='0,/^C/s/^\(C[^ ]* [^ ]* [^ ]*\) .*/\1 x1f/'; code=2; pat="capacitor value 'x1f' is not a number" ;;
+        cut)     edit='/^\.subckt/,$d'; code=2; pat="no '\.subckt $c'" ;;
+        nocap)   edit='/^C/d'; code=1; pat="holds no capacitor \(capacitance per net not checked\)" ;;
+        esac
+        run "rcx_cap_conly_${kind}_$c" expect_fail $code "$pat" bash -c "
+            $(declare -f plant_c rcx_cap_case); T='$T'; rcx_cap_case $c $kind >/dev/null; sed -i '$edit' '$T/rcx_cap/$c/$kind/${c}_conly.spice'
+            tclsh flow/rcx_gate.tcl '$T/rcx_cap/$c/$kind/${c}_rcx.spice' runs/$c/netlist/$c.spice $c '$T/rcx_cap/$c/$kind' nom"
+    done
+done
+# the R+C step stops, writing no netlist, when extresist's sub-node capacitance is not the net's
+# coupling it undoes: a copy of the flow's Magic scripts patched after extresist (a deliberate
+# test bug: one sub-node's capacitance doubled; the .res.ext removed), and the unpatched copy
+rcx_step_case() {    # CELL NAME [TCL]: the patched copy's R+C step on the cell's layout
+    local c=$1 d=$T/rcx_step/$1/$2
+    mkdir -p "$d/flow" && cp flow/magic.sh flow/kit.sh flow/magic_steps.tcl "$d/flow/" || return 2
+    if [ -n "${3:-}" ]; then
+        printf '%s\n' "$3" > "$d/patch.tcl"
+        sed -i "/^    extresist all\$/r $d/patch.tcl" "$d/flow/magic_steps.tcl"
+        grep -q "deliberate test bug" "$d/flow/magic_steps.tcl" || { echo "the patch did not apply"; return 2; }
+    fi
+    bash "$d/flow/magic.sh" rcx MAG=runs/$c/layout/$c.mag OUTDIR="$d/rcx" RC=nom || return 1
+    [ -s "$d/rcx/${c}_rcx.spice" ] || { echo "no netlist written"; return 1; }
+    tclsh flow/rcx_gate.tcl "$d/rcx/${c}_rcx.spice" "runs/$c/netlist/$c.spice" "$c" "$d/rcx" nom
+}
+for c in $LAYCELLS; do
+    bg_start "rcx_step_twin_$c" expect_pass "rcx_nom $c: PASS" rcx_step_case $c twin
+    bg_start "rcx_step_subnode_c_changed_$c" expect_fail 1 "magic \(rcx\): R\+C capacitance: net [^ ]+: extresist gave its sub-nodes [0-9.]+ aF, its coupling is [0-9.]+ aF" rcx_step_case $c doubled \
+        '    # deliberate test bug: the first sub-node capacitance doubled
+    set fh [open [file join $outdir $top.res.ext]]; set lines [split [read $fh] \n]; close $fh
+    set i [lsearch -regexp $lines {^rnode "[^"]+" \S+ [0-9.]*[1-9]}]
+    regexp {^(rnode "[^"]+" \S+ )(\S+)(.*)$} [lindex $lines $i] -> a c b
+    lset lines $i "$a[expr {2 * $c}]$b"
+    set fh [open [file join $outdir $top.res.ext] w]; puts -nonewline $fh [join $lines \n]; close $fh'
+    bg_start "rcx_step_res_ext_missing_$c" expect_fail 1 "magic \(rcx\): R\+C capacitance: no .*/$c\.res\.ext" rcx_step_case $c nores \
+        '    file delete [file join $outdir $top.res.ext] ;# deliberate test bug: extresist output removed'
+done
+# the case filed beside the specification: per signal net, the R+C netlist of RC corner nom against
+# Magic's capacitance-only extraction run apart, within 10 %
+bg_start rcx_capsum_case bash ../shared/cases/c-rcx-capsum/run.sh
 
 echo "== committed views and datasheets"
 # the .mag files under cells/<cell>/mag are the generated layout, not a hand-edited copy

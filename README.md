@@ -84,7 +84,7 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `flow/mutate_layout.sh` | a copy of a generated layout with one planted fault (two pin labels swapped, a short or an open painted in Magic, in one box or several) for the LVS and DRC gates' tests |
 | `flow/md_table.tcl` | the one reader of the markdown tables (spec table, unmet list, fault lists, rule-edge cases) |
 | `flow/check_conditions.tcl` | every run against the spec table's conditions: device section, RC extraction, temperature ngspice ran at, VDD, clock, load |
-| `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, capacitance on every signal net, and was extracted in its RC corner's style |
+| `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, capacitance on every signal net, each net's capacitance within 1 % of the capacitance-only netlist of the same extraction, and was extracted in its RC corner's style |
 | `flow/datasheet.tcl` | writes a datasheet's figures block from a run (`make CELL=<cell> datasheet`); `make test` checks it against the report |
 | `spec/signoff.md`, `flow/signoff_report.tcl` | the full sign-off's report, written by `make` (`write`) and checked by `make test` (`check`: its digest against the current inputs, CI's figures against its figures) |
 | `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults, DRC rule edges, a spec table with `>=` rows, the SNDR procedure's known-answer and no-figure decks) |
@@ -100,7 +100,7 @@ never for an edit of the spec table's prose (`runs/<cell>/stamps/`).
 
 | block | status | datasheet |
 |---|---|---|
-| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete; two-row floorplan mirror-symmetric about the latch core, 36.2 x 19.8 um. Its benches apply the modulator's input timing of the hand analysis (spec/hand_analysis.md, Sec. 4.4: the last step, 0.9 V from the opposite side, 0.625 ns before the edge; the path's own charge, 0.9 V against the decision, 0.625 ns after it). Every node of the latch, the drain nodes dn/dp among them, is reset to VDD while the clock is low, so the last step leaves at most 0.70 mV of memory and no decision is lost at tt, ss and ff on either view. Delay 0.322 / 0.398 / 0.266 ns on sch at tt / ss / ff (limit 0.625), but 0.684 / 1.033 / 0.521 ns on rcx: it misses at tt and ss rcx; supply current 24.5 uA on sch, 48.0 / 53.1 / 46.2 uA on rcx at tt / ss / ff (limit 50: misses at ss rcx, the dn/dp reset's full swing); those three lines stand in the unmet list. Passing: kickback 2.0-2.8 mV (limit 10), threshold shift on the integrator stand-in 0-0.025 mV (limit 0.5), offset 9.8 / 14.0 mV (sch / rcx, limit 20); every figure cross-checked. One planted fault (the hold latch's NMOS overwrite devices alone cut) is not caught and stands in the unmet list | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
+| `comparator` | DRC 0 (Magic, KLayout), LVS unique match finger by finger, R+C netlists of 3 RC corners complete, each net's capacitance counted once (within 1 % of Magic's capacitance-only extraction); two-row floorplan mirror-symmetric about the latch core, 36.2 x 19.8 um. Its benches apply the modulator's input timing of the hand analysis (spec/hand_analysis.md, Sec. 4.4: the last step, 0.9 V from the opposite side, 0.625 ns before the edge; the path's own charge, 0.9 V against the decision, 0.625 ns after it). Every node of the latch, the drain nodes dn/dp among them, is reset to VDD while the clock is low, so the last step leaves at most 0.70 mV of memory and no decision is lost at tt, ss and ff on either view. Delay 0.322 / 0.398 / 0.266 ns on sch at tt / ss / ff (limit 0.625), 0.562 / 0.805 / 0.435 ns on rcx: it misses at ss rcx, which stands in the unmet list. Passing: supply current 24.5 uA on sch, 38.5 / 42.0 / 37.3 uA on rcx at tt / ss / ff (limit 50), kickback 2.5-2.8 mV (limit 10), threshold shift on the integrator stand-in 0-0.05 mV (limit 0.5), offset 9.8 / 14.3 mV (sch / rcx, limit 20); every figure cross-checked. One planted fault (the hold latch's NMOS overwrite devices alone cut) is not caught and stands in the unmet list | [cells/comparator/datasheet.md](cells/comparator/datasheet.md) |
 | `reference` | behavioural KD1S of use case 1, K = 4, 8, 16, comparator delay and phase assignment as parameters, and the non-ideal parameters of the hand analysis's budget sweeps (finite op-amp: gain, settling, slew; the DAC gated by the decision; comparator offsets, hysteresis and input memory; capacitor mismatch, clock skew, kT/C noise, reference ripple); the SNDR procedure and its independent second computation. At -1 dBFS, means of the bins 17, 19, 23: K=8 SNR 57.15 dB (window 56.5-60.5, 0.65 dB margin), K=8 minus K=4 8.64 dB (7-11); with the hand analysis's op-amp and off the timing ties, SNR falls 18.96 dB from tcomp Ts/2K to 4.9 ns (limit 12) and early loses to nominal by 0.80 dB SNDR at 0.95 Ts/K (limit +3: unmet); K=16 66.9 dB (stretch 65.6); the eleven budget sweeps each within 1 dB at their budget and every budget at once 55.44 dB (limit 50); every figure cross-checked by the second computation | [reference/datasheet.md](reference/datasheet.md) |
 
 Every row of the specification is in the spec table, and every item of it (78: the design's
@@ -132,7 +132,8 @@ listed line, item or fault that passes fails CI.
 - Every check over several corners, views, ports, clocks or layers has a case where a single item
   fails one step past its limit while the rest pass, and its passing twin one step inside: spec
   lines and cross-checks (`tests/limit_edges.tcl -single`), the conditions of one run (VDD,
-  temperature, load), one RC corner's netlist missing one net's capacitance, one pin swapped in
+  temperature, load), one RC corner's netlist missing one net's capacitance or with it 1.1 % off
+  the capacitance-only extraction either way (0.9 % passes), one pin swapped in
   the layout, one rule of a second layer (li1, met2) cut beside a clean met1 pair.
 - A gate counts only what it has read. Every Magic step reads the whole hierarchy before it works
   (`flow/magic_steps.tcl`, `open_top`) and stops when Magic prints anything while reading but that
@@ -150,6 +151,20 @@ listed line, item or fault that passes fails CI.
   capacitance but get no resistor network: Magic models the substrate under the devices as a
   chain of well resistors from device to device, blind to the tap strips 0.5 um away; on the
   comparator's input pair that artefact alone made a 4 mV systematic offset.
+- A net's resistor network carries its capacitance once. Magic 8.3.629's `extresist` gives the
+  sub-nodes of a net it splits the net's coupling capacitance, moved to the substrate, while
+  `ext2spice` still writes the coupling capacitors and the net's substrate capacitance: every
+  signal net carried its coupling twice (tail 32.0 against 18.7 fF, 225 against 132 fF in all at
+  nom), which made the R+C view slow and power-hungry and its kickback low. The R+C step
+  (`flow/magic_steps.tcl`, `rcx_caps_once`) gives the sub-nodes the net's substrate capacitance
+  instead, in the shares `extresist` gave them, and stops when their sum is not the net's coupling
+  (then Magic did something the step does not undo); it extracts without `extract do
+  resistance`, which wrote substrate capacitances up to 5 % above the capacitance-only
+  extraction's. The rcx gate holds each net's capacitance in the R+C netlist within 1 % of the
+  capacitance-only netlist of the same extraction (`<cell>_conly.spice`), tested at 1.1 % either
+  way on one net of one RC corner (its twins at 0.9 % pass), with the double count planted as a fault, and the case
+  filed beside the specification (`../shared/cases/c-rcx-capsum/run.sh`: Magic's
+  capacitance-only extraction run apart, within 10 %) runs in `make test`.
 - Monte Carlo uses the kit's `*_mm` sections with `setseed` and `mc_source` before every sample.
 - Corners come from the spec table's Conditions: `flow/sim.sh` writes each run's `corner.spice`
   (`.lib` section, `.temp`, `.param vsup`) from it, benches take VDD from `vsup` and report

@@ -78,7 +78,7 @@ nor listed fails CI, and so does a listed item that is proven. CI prints the res
 | ci.drc | CI | each layout has zero errors on the kit's full DRC deck | flow/drc.sh (Magic and KLayout, on the whole hierarchy read without a message; flow/gds_cells.sh) | test:signoff_comparator test:drc_edge_* test:drc_read_* test:gds_cells_* test:drc_garbled_case |
 | ci.lvs | CI | matches its schematic in LVS with pins and device sizes (no property errors) | flow/lvs.sh, flow/lvs_fingers.tcl | test:signoff_comparator test:comparator_fault*_lvs test:comparator_fault*_lvs_layout test:comparator_lvs_layout_twin |
 | ci.lvs_no_black_box | CI | LVS with no black box of own cells | - | - |
-| ci.rcx | CI | meets its figures after parasitic extraction | flow/magic_steps.tcl (rcx), flow/rcx_gate.tcl, the rcx view of every row | test:signoff_comparator test:rcx_gate_* |
+| ci.rcx | CI | meets its figures after parasitic extraction | flow/magic_steps.tcl (rcx: each net's capacitance counted once), flow/rcx_gate.tcl (each net within 1 % of the capacitance-only extraction), the rcx view of every row | test:signoff_comparator test:rcx_gate_* test:rcx_cap_* test:rcx_step_* test:rcx_capsum_case |
 | ci.memories | CI | memories also pass a transistor-level write-and-read pattern test | n/a while the design holds no memory (the Blocks table names none; the test fails when one appears) | test:no_memory_block |
 | ci.fault_missized | CI | CI plants a key device mis-sized | cells/comparator/faults.md | test:comparator_fault*_lvs test:comparator_fault*_spec |
 | ci.fault_short_open | CI | CI plants a net shorted or opened in the layout | cells/comparator/faults.md (lvs_layout: flow/mutate_layout.sh) | test:comparator_fault*_lvs_layout test:comparator_lvs_layout_twin |

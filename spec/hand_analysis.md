@@ -336,8 +336,8 @@ a typical spur is 2 (sigma / sqrt 8) x 2 x 4 = 5.7 sigma, against full scale 1.8
 
 - sigma = 6.7 mV (the comparator row's 20 mV as |mean| + 3 sigma): 38 mV, **-33.5 dBFS**;
 - the stretch row's -50 dBFS needs sigma <= 1.0 mV: a seventh of the row's budget, and a third to
-  a fifth of today's comparator (|mean| + 3 sigma = 8.5 mV on the schematic and 13.3 mV on the R+C
-  view, over 20 Monte Carlo samples: sigma at most 2.8 and 4.4 mV).
+  a fifth of today's comparator (|mean| + 3 sigma = 9.8 mV on the schematic and 14.3 mV on the R+C
+  view, over 20 Monte Carlo samples, full sign-off in spec/signoff.md: sigma at most 3.3 and 4.8 mV).
 
 The spurs at m fs fall outside the band (after the path sum they fold onto DC), so the SNDR is
 not hurt: sweep `offset` (Sec. 10.4) measures the in-band loss of a spread:
@@ -400,8 +400,8 @@ decision lost: a lost decision feeds back a full-scale error, unbounded memory) 
 mV of overdrive resolved after the opposite decision) ask for a comparator that forgets its
 input. With dn/dp reset to VDD while the clock is low (M9/M10, W 2 um), the memory is at most
 0.70 mV (m < 0.001) at tt, ss and ff on the schematic and the R+C view and no decision is lost
-there (full sign-off, spec/signoff.md); comp.tres passes on the schematic and misses on the R+C
-view at tt and ss, where it stands in the unmet list with its figures.
+there (full sign-off, spec/signoff.md); comp.tres passes on the schematic and on the R+C view at tt and
+ff, and misses on the R+C view at ss, where it stands in the unmet list with its figure.
 
 ### 4.6 Current
 

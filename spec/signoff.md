@@ -4,7 +4,7 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 
 ## Verdict
 
-- spec table, tier full: 361 lines, 127 pass, 0 fail, 200 unmet
+- spec table, tier full: 361 lines, 134 pass, 0 fail, 198 unmet
 - conditions: 132 runs, 0 mismatches
 
 ## Spec table (tier full: every corner, each bench in its full form)
@@ -12,25 +12,25 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 | row | corner | view | value | limit | margin | status |
 |---|---|---|---|---|---|---|
 | comp.tres | tt | sch | 0.3217 ns | <= 0.625 ns (specified 1.25) | +0.3033 ns (48.5 %) | PASS |
-| comp.tres | tt | rcx | 0.6837 ns | <= 0.625 ns (specified 1.25) | -0.05873 ns (-9.4 %) | UNMET |
+| comp.tres | tt | rcx | 0.5621 ns | <= 0.625 ns (specified 1.25) | +0.06288 ns (10.1 %) | PASS |
 | comp.tres | ss | sch | 0.3977 ns | <= 0.625 ns (specified 1.25) | +0.2273 ns (36.4 %) | PASS |
-| comp.tres | ss | rcx | 1.033 ns | <= 0.625 ns (specified 1.25) | -0.4085 ns (-65.4 %) | UNMET |
+| comp.tres | ss | rcx | 0.8048 ns | <= 0.625 ns (specified 1.25) | -0.1798 ns (-28.8 %) | UNMET |
 | comp.tres | ff | sch | 0.2662 ns | <= 0.625 ns (specified 1.25) | +0.3588 ns (57.4 %) | PASS |
-| comp.tres | ff | rcx | 0.521 ns | <= 0.625 ns (specified 1.25) | +0.104 ns (16.6 %) | PASS |
+| comp.tres | ff | rcx | 0.4346 ns | <= 0.625 ns (specified 1.25) | +0.1904 ns (30.5 %) | PASS |
 | comp.tres | ss_125C_1v71 | sch | missing | <= 0.625 ns (specified 1.25) |  | missing (stretch) |
-| comp.tres | ss_125C_1v71 | rcx | 0.963 ns | <= 0.625 ns (specified 1.25) | -0.338 ns (-54.1 %) | MISS (stretch) |
+| comp.tres | ss_125C_1v71 | rcx | 0.7725 ns | <= 0.625 ns (specified 1.25) | -0.1475 ns (-23.6 %) | MISS (stretch) |
 | comp.tres | ff_n40C_1v89 | sch | 0.2599 ns | <= 0.625 ns (specified 1.25) | +0.3651 ns (58.4 %) | PASS |
-| comp.tres | ff_n40C_1v89 | rcx | 0.5166 ns | <= 0.625 ns (specified 1.25) | +0.1084 ns (17.3 %) | PASS |
+| comp.tres | ff_n40C_1v89 | rcx | 0.4262 ns | <= 0.625 ns (specified 1.25) | +0.1988 ns (31.8 %) | PASS |
 | comp.tres | ss_n40C_1v71 | sch | 0.4948 ns | <= 0.625 ns (specified 1.25) | +0.1302 ns (20.8 %) | PASS |
-| comp.tres | ss_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ss_n40C_1v71 | rcx | 1.048 ns | <= 0.625 ns (specified 1.25) | -0.423 ns (-67.7 %) | MISS (stretch) |
 | comp.tres | fs_n40C_1v71 | sch | 0.4563 ns | <= 0.625 ns (specified 1.25) | +0.1687 ns (27.0 %) | PASS |
-| comp.tres | fs_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ss_rcnom | rcx | 0.8514 ns | <= 0.625 ns (specified 1.25) | -0.2264 ns (-36.2 %) | MISS (rcref) |
-| comp.tres | ff_rcnom | rcx | 0.5669 ns | <= 0.625 ns (specified 1.25) | +0.05814 ns (9.3 %) | PASS |
+| comp.tres | fs_n40C_1v71 | rcx | 0.9758 ns | <= 0.625 ns (specified 1.25) | -0.3508 ns (-56.1 %) | MISS (stretch) |
+| comp.tres | ss_rcnom | rcx | 0.6982 ns | <= 0.625 ns (specified 1.25) | -0.07319 ns (-11.7 %) | MISS (rcref) |
+| comp.tres | ff_rcnom | rcx | 0.4669 ns | <= 0.625 ns (specified 1.25) | +0.1581 ns (25.3 %) | PASS |
 | comp.tres | sf | sch | 0.2975 ns | <= 0.625 ns (specified 1.25) | +0.3275 ns (52.4 %) | PASS |
-| comp.tres | sf | rcx | 0.6314 ns | <= 0.625 ns (specified 1.25) | -0.006378 ns (-1.0 %) | MISS (stretch) |
+| comp.tres | sf | rcx | 0.5217 ns | <= 0.625 ns (specified 1.25) | +0.1033 ns (16.5 %) | PASS |
 | comp.tres | fs | sch | 0.3698 ns | <= 0.625 ns (specified 1.25) | +0.2552 ns (40.8 %) | PASS |
-| comp.tres | fs | rcx | 0.8052 ns | <= 0.625 ns (specified 1.25) | -0.1802 ns (-28.8 %) | MISS (stretch) |
+| comp.tres | fs | rcx | 0.6537 ns | <= 0.625 ns (specified 1.25) | -0.0287 ns (-4.6 %) | MISS (stretch) |
 | comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | tt | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | ss | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
@@ -42,41 +42,41 @@ Written by `make` (flow/signoff_report.tcl write) after the full sign-off; `make
 | comp.lost | ff_n40C_1v89 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | ff_n40C_1v89 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | ss_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss_n40C_1v71 | rcx | 4 decisions | <= 0 decisions | -4 decisions | MISS (stretch) |
+| comp.lost | ss_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | fs_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | fs_n40C_1v71 | rcx | 8 decisions | <= 0 decisions | -8 decisions | MISS (stretch) |
+| comp.lost | fs_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.idd | tt | sch | 24.51 uA | <= 50 uA | +25.49 uA (51.0 %) | PASS |
-| comp.idd | tt | rcx | 48.04 uA | <= 50 uA | +1.959 uA (3.9 %) | PASS |
+| comp.idd | tt | rcx | 38.5 uA | <= 50 uA | +11.5 uA (23.0 %) | PASS |
 | comp.idd | ss | sch | 24.75 uA | <= 50 uA | +25.25 uA (50.5 %) | PASS |
-| comp.idd | ss | rcx | 53.07 uA | <= 50 uA | -3.068 uA (-6.1 %) | UNMET |
+| comp.idd | ss | rcx | 41.98 uA | <= 50 uA | +8.019 uA (16.0 %) | PASS |
 | comp.idd | ff | sch | 24.33 uA | <= 50 uA | +25.67 uA (51.3 %) | PASS |
-| comp.idd | ff | rcx | 46.22 uA | <= 50 uA | +3.781 uA (7.6 %) | PASS |
+| comp.idd | ff | rcx | 37.27 uA | <= 50 uA | +12.73 uA (25.5 %) | PASS |
 | comp.idd | ss_125C_1v71 | sch | 25.42 uA | <= 50 uA | +24.58 uA (49.2 %) | PASS |
-| comp.idd | ss_125C_1v71 | rcx | 53.59 uA | <= 50 uA | -3.587 uA (-7.2 %) | MISS (stretch) |
+| comp.idd | ss_125C_1v71 | rcx | 42.62 uA | <= 50 uA | +7.379 uA (14.8 %) | PASS |
 | comp.idd | ff_n40C_1v89 | sch | 24.13 uA | <= 50 uA | +25.87 uA (51.7 %) | PASS |
-| comp.idd | ff_n40C_1v89 | rcx | 46.39 uA | <= 50 uA | +3.609 uA (7.2 %) | PASS |
+| comp.idd | ff_n40C_1v89 | rcx | 37.24 uA | <= 50 uA | +12.76 uA (25.5 %) | PASS |
 | comp.idd | ss_125C_1v89 | sch | 27.74 uA | <= 50 uA | +22.26 uA (44.5 %) | PASS |
-| comp.idd | ss_125C_1v89 | rcx | 59.4 uA | <= 50 uA | -9.398 uA (-18.8 %) | MISS (stretch) |
-| comp.idd | ss_rcnom | rcx | 47.75 uA | <= 50 uA | +2.255 uA (4.5 %) | PASS |
-| comp.idd | ff_rcnom | rcx | 48.42 uA | <= 50 uA | +1.575 uA (3.2 %) | PASS |
+| comp.idd | ss_125C_1v89 | rcx | 47.03 uA | <= 50 uA | +2.974 uA (5.9 %) | PASS |
+| comp.idd | ss_rcnom | rcx | 38.48 uA | <= 50 uA | +11.52 uA (23.0 %) | PASS |
+| comp.idd | ff_rcnom | rcx | 38.7 uA | <= 50 uA | +11.3 uA (22.6 %) | PASS |
 | comp.idd | sf | sch | 23.19 uA | <= 50 uA | +26.81 uA (53.6 %) | PASS |
-| comp.idd | sf | rcx | 46.86 uA | <= 50 uA | +3.137 uA (6.3 %) | PASS |
+| comp.idd | sf | rcx | 37.21 uA | <= 50 uA | +12.79 uA (25.6 %) | PASS |
 | comp.idd | fs | sch | 25.68 uA | <= 50 uA | +24.32 uA (48.6 %) | PASS |
-| comp.idd | fs | rcx | 48.95 uA | <= 50 uA | +1.054 uA (2.1 %) | PASS |
+| comp.idd | fs | rcx | 39.61 uA | <= 50 uA | +10.39 uA (20.8 %) | PASS |
 | comp.kick | tt | sch | 2.788 mV | <= 10 mV | +7.212 mV (72.1 %) | PASS |
-| comp.kick | tt | rcx | 2.169 mV | <= 10 mV | +7.831 mV (78.3 %) | PASS |
+| comp.kick | tt | rcx | 2.539 mV | <= 10 mV | +7.461 mV (74.6 %) | PASS |
 | comp.kick | ss | sch | 2.713 mV | <= 10 mV | +7.287 mV (72.9 %) | PASS |
-| comp.kick | ss | rcx | 2.251 mV | <= 10 mV | +7.749 mV (77.5 %) | PASS |
+| comp.kick | ss | rcx | 2.588 mV | <= 10 mV | +7.412 mV (74.1 %) | PASS |
 | comp.kick | ff | sch | 2.832 mV | <= 10 mV | +7.168 mV (71.7 %) | PASS |
-| comp.kick | ff | rcx | 2.037 mV | <= 10 mV | +7.963 mV (79.6 %) | PASS |
+| comp.kick | ff | rcx | 2.482 mV | <= 10 mV | +7.518 mV (75.2 %) | PASS |
 | comp.kickvth | tt | sch | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
-| comp.kickvth | tt | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | tt | rcx | 0.05 mV | <= 0.5 mV | +0.45 mV (90.0 %) | PASS |
 | comp.kickvth | ss | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.kickvth | ss | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.kickvth | ff | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.kickvth | ff | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | ff | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.offset | tt | sch | 9.806 mV | <= 20 mV | +10.19 mV (51.0 %) | PASS |
-| comp.offset | tt | rcx | 14.04 mV | <= 20 mV | +5.955 mV (29.8 %) | PASS |
+| comp.offset | tt | rcx | 14.29 mV | <= 20 mV | +5.709 mV (28.5 %) | PASS |
 | ref.snr_k8 | behav | behav | 57.15 dB | >= 56.5 dB | +0.6473 dB (1.1 %) | PASS |
 | ref.snr_k8_max | behav | behav | 57.15 dB | <= 60.5 dB | +3.353 dB (5.5 %) | PASS |
 | ref.k8_minus_k4 | behav | behav | 8.635 dB | >= 7 dB | +1.635 dB (23.4 %) | PASS |
@@ -330,27 +330,27 @@ RC-corner shift on the R+C view (corner extraction against nominal, same devices
 
 | row | corner | rc | value | value with nominal RC | shift |
 |---|---|---|---|---|---|
-| comp.tres | ss | hrhc | 1.033 ns | 0.8514 ns | +0.1821 ns (+21.4 %) |
-| comp.idd | ss | hrhc | 53.07 uA | 47.75 uA | +5.323 uA (+11.1 %) |
-| comp.tres | ff | lrlc | 0.521 ns | 0.5669 ns | -0.04587 ns (-8.1 %) |
-| comp.idd | ff | lrlc | 46.22 uA | 48.42 uA | -2.205 uA (-4.6 %) |
+| comp.tres | ss | hrhc | 0.8048 ns | 0.6982 ns | +0.1066 ns (+15.3 %) |
+| comp.idd | ss | hrhc | 41.98 uA | 38.48 uA | +3.501 uA (+9.1 %) |
+| comp.tres | ff | lrlc | 0.4346 ns | 0.4669 ns | -0.03232 ns (-6.9 %) |
+| comp.idd | ff | lrlc | 37.27 uA | 38.7 uA | -1.422 uA (-3.7 %) |
 
 Cross-checks (second bench against the row's bench):
 
 | row | corner | view | first | second | difference | tol | status |
 |---|---|---|---|---|---|---|---|
 | comp.tres | tt | sch | 0.3217 ns | 0.3315 ns | +0.00981 ns (3.0 %) | 10 % | PASS |
-| comp.tres | tt | rcx | 0.6837 ns | 0.7036 ns | +0.0198 ns (2.9 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 0.5621 ns | 0.577 ns | +0.0149 ns (2.7 %) | 10 % | PASS |
 | comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
 | comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
 | comp.idd | tt | sch | 24.51 uA | 24.56 uA | +0.046 uA (0.2 %) | 2 % | PASS |
-| comp.idd | tt | rcx | 48.04 uA | 47.99 uA | -0.0508 uA (0.1 %) | 2 % | PASS |
+| comp.idd | tt | rcx | 38.5 uA | 38.46 uA | -0.0403 uA (0.1 %) | 2 % | PASS |
 | comp.kick | tt | sch | 2.788 mV | 2.791 mV | +0.00261 mV (0.1 %) | 10 % | PASS |
-| comp.kick | tt | rcx | 2.169 mV | 2.169 mV | +0.00024 mV (0.0 %) | 10 % | PASS |
+| comp.kick | tt | rcx | 2.539 mV | 2.542 mV | +0.00279 mV (0.1 %) | 10 % | PASS |
 | comp.kickvth | tt | sch | 0.025 mV | 0 mV | -0.025 mV (100.0 %) | 10 % + 0.1 mV | PASS |
-| comp.kickvth | tt | rcx | 0.025 mV | 0.0293 mV | +0.0043 mV (17.2 %) | 10 % + 0.1 mV | PASS |
+| comp.kickvth | tt | rcx | 0.05 mV | 0.0293 mV | -0.0207 mV (41.4 %) | 10 % + 0.1 mV | PASS |
 | comp.offset | tt | sch | 9.806 mV | 9.813 mV | +0.00701 mV (0.1 %) | 10 % | PASS |
-| comp.offset | tt | rcx | 14.04 mV | 14.26 mV | +0.215 mV (1.5 %) | 10 % | PASS |
+| comp.offset | tt | rcx | 14.29 mV | 14.31 mV | +0.0178 mV (0.1 %) | 10 % | PASS |
 | ref.snr_k8 | behav | behav | 57.15 dB | 57.39 dB | +0.243 dB (0.4 %) | 0 % + 1 dB | PASS |
 | ref.snr_k8_max | behav | behav | 57.15 dB | 57.39 dB | +0.243 dB (0.4 %) | 0 % + 1 dB | PASS |
 | ref.k8_minus_k4 | behav | behav | 8.635 dB | 8.851 dB | +0.216 dB (2.5 %) | 0 % + 1 dB | PASS |
@@ -385,12 +385,12 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 
 | row | kind | lines | worst line | margin | verdict |
 |---|---|---|---|---|---|
-| comp.tres | binding | 11/20 pass (6 gating) | ss/rcx | -0.4085 ns | UNMET |
-| comp.lost | binding | 12/14 pass (6 gating) | tt/sch | +0 decisions | PASS |
-| comp.idd | binding | 15/18 pass (6 gating) | ss/rcx | -3.068 uA | UNMET |
+| comp.tres | binding | 13/20 pass (6 gating) | ss/rcx | -0.1798 ns | UNMET |
+| comp.lost | binding | 14/14 pass (6 gating) | tt/sch | +0 decisions | PASS |
+| comp.idd | binding | 18/18 pass (6 gating) | ss/rcx | +8.019 uA | PASS |
 | comp.kick | binding | 6/6 pass (6 gating) | ff/sch | +7.168 mV | PASS |
-| comp.kickvth | binding | 6/6 pass (6 gating) | tt/sch | +0.475 mV | PASS |
-| comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +5.955 mV | PASS |
+| comp.kickvth | binding | 6/6 pass (6 gating) | tt/rcx | +0.45 mV | PASS |
+| comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +5.709 mV | PASS |
 | ref.snr_k8 | binding | 1/1 pass (1 gating) | behav/behav | +0.6473 dB | PASS |
 | ref.snr_k8_max | binding | 1/1 pass (1 gating) | behav/behav | +3.353 dB | PASS |
 | ref.k8_minus_k4 | binding | 1/1 pass (1 gating) | behav/behav | +1.635 dB | PASS |
@@ -465,9 +465,7 @@ Row verdicts (every line and cross-check of a row; the worst gating line):
 | bias.area | binding | 0/1 pass (1 gating) | - | - | UNMET |
 
 Unmet list, binding figures not met (spec/unmet.md):
-- comp.tres tt rcx: 0.684 ns on the R+C netlist (nominal extraction) against 0.322 ns on the schematic (full sign-off, this netlist): the extracted capacitance (225 fF over the 14 signal nets) more than doubles the time to resolve 1 mV; whether part of it is the extraction's own count (each net's coupling capacitance also charged to the supplies) is not measured yet -- now: tt/rcx UNMET
-- comp.tres ss rcx: 1.033 ns on the R+C netlist (hrhc extraction, 282 fF over the 14 signal nets) against 0.398 ns on the schematic (full sign-off, this netlist), as at tt rcx -- now: ss/rcx UNMET
-- comp.idd ss rcx: 53.07 uA on the R+C netlist (hrhc extraction) against 24.75 uA on the schematic (full sign-off, this netlist): the drain-node reset (M9/M10, which clears the memory that lost every 1 mV decision with the modulator's input timing) charges dn and dp to VDD each cycle, and the extracted capacitance (282 fF) carries the rest; 46.85 uA before the reset (the sign-off of commit 28b30ad) -- now: ss/rcx UNMET
+- comp.tres ss rcx: 0.805 ns on the R+C netlist (hrhc extraction, 164 fF in its 336 capacitors, each net's coupling counted once) against 0.398 ns on the schematic (full sign-off, this netlist): the extracted capacitance and the RC of the slow corner double the time to resolve 1 mV; tt rcx reads 0.562 ns (10 % margin); 1.033 ns while the R+C netlists counted each net's coupling twice (the sign-off of commit 2e8b37c) -- now: ss/rcx UNMET
 - mod.sndr * *: block not built: the transistor-level modulator needs its op-amp, clock generator, path network, input switch and bias cell -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
 - mod.idd * *: block not built: the transistor-level modulator -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
 - mod.ripple * *: block not built: the transistor-level modulator (and the bias cell that sets its references) -- now: ff/rcx UNMET, ff/sch UNMET, ss/rcx UNMET, ss/sch UNMET, tt/rcx UNMET, tt/sch UNMET
@@ -559,9 +557,9 @@ Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test
 | comparator | drc_klayout | PASS | 0 errors |
 | comparator | drc_magic | PASS | 0 errors |
 | comparator | lvs | PASS | Circuits match uniquely, no property errors |
-| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (281.7 fF), all 14 signal nets loaded |
-| comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (206.1 fF), all 14 signal nets loaded |
-| comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (225.1 fF), all 14 signal nets loaded |
+| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (163.6 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp +0.000 %) |
+| comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (121.0 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp -0.001 %) |
+| comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (131.8 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: dn +0.000 %) |
 
 ## Figures
 
@@ -569,87 +567,87 @@ Every figure of every run of the full sign-off, as the bench printed it; `form` 
 
 | block | bench | row | corner | view | form | tier | value | deck | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 17.0724 | 3b7a24cf8cb193d821dea6724ec8ed27 | 80.5 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 17.6125 | b3f3e23654f92f012838378ef716349a | 78.7 |
 | comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 9.23327 | 0e96a1bc66793ae1a3bc8664fbf465d7 | 50.9 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 17.4435 | 0d0dc39aca4839e263b56ca4cd246263 | 102.4 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 17.8141 | 330c4568743eb429a593300ed328689b | 99.3 |
 | comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 8.97268 | e72cf92c8fef41b60e84f9b9abd84393 | 65.7 |
-| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 46.2194 | 14958e104ee37b69dd7e449d3a28bceb | 92.1 |
+| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 37.2742 | 72cd6073920fedd2e58887fb72eda613 | 63.9 |
 | comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 24.3293 | 143c221485858fc1cc45611436f79ef3 | 22.8 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 46.3914 | 4c6c0aab2c39833313ea98de8bb547b7 | 61.9 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 37.2401 | d48d3a9f1db4262ca2507c2dd35d5660 | 66.3 |
 | comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 24.1268 | 763a57d5ab2c66922dfdf8ffec81722e | 23.5 |
-| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 48.4245 | f3f29d7c293005b552787210b64335fe | 85.4 |
-| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 48.9464 | 8dc488b4725b3d370584abb92f0181fe | 79.6 |
+| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 38.6967 | c388136eca838b759c084dcbb7b5bed6 | 65.0 |
+| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 39.6097 | aaa564c0b5096b20ec3f494e326007f9 | 63.4 |
 | comparator | tb_comparator_idd | comp.idd | fs | sch | full | full | 25.6784 | 0af48917432fe977116b560fab4c3f71 | 37.6 |
-| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 46.863 | 2ab0331caa14a548700c44ac2db6c75b | 78.3 |
+| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 37.2123 | b0595ca813b0dda36fee170e43053b7e | 62.9 |
 | comparator | tb_comparator_idd | comp.idd | sf | sch | full | full | 23.1933 | c69b9a2bc07f5d1654cdc53758648270 | 24.0 |
-| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 53.0683 | a7bbfac14f94b6ccbf0bbf17b8db8481 | 75.5 |
+| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 41.981 | fe4584d60f42a1828f4467e3733b6764 | 65.8 |
 | comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 24.7545 | 66c2d2fd77b9d04d94f23db18b0ca5b0 | 23.4 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 53.5866 | 07ccbc5e05c51d7e1fea939870def5cd | 63.3 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 42.6214 | 9a342b4ed618d2e0c62b4926ed342e45 | 59.8 |
 | comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 25.4168 | 7a126f5c5c01f5df03d60c93124060a2 | 22.7 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 59.3976 | 8823ea61f32c2ebc796df9f9e145c924 | 69.9 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 47.0257 | 2e2d4c9fc29ec03f858f8dbe714cd17e | 60.4 |
 | comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 27.7412 | bcf8c322734b54158e6bfd77303074b7 | 23.0 |
-| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 47.7452 | a3f65a362e4c070a36652759b958dfe6 | 63.0 |
-| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 48.0413 | b252b1c1931f2367fc35f48f7cc6b13a | 79.7 |
+| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 38.4796 | 2e806021cd8fd69d238022d5fc4c936b | 70.5 |
+| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 38.5045 | ef65bd4209ba77497561cc7ce06067c5 | 63.6 |
 | comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 24.5116 | 320a0beea2304b93da115a8c822d0cb0 | 23.2 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 47.9905 | 26fd068d6dfcc00bf05b5ae98e0e20f2 | 39.3 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 38.4642 | fc6e4e097ba7668429f452b4936ee5f3 | 34.3 |
 | comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 24.5576 | 32cf9afb1c3e3c951dd754c4baa2f2e7 | 19.6 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0.025 | 682d6b4ff2d5b0bc6b7b1b37e8787fbe | 124.4 |
-| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 2.03706 | 682d6b4ff2d5b0bc6b7b1b37e8787fbe | 124.4 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0 | 0aea4e7b9761ae3048fd4d425c545c02 | 79.5 |
+| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 2.4819 | 0aea4e7b9761ae3048fd4d425c545c02 | 79.5 |
 | comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | c32f0f6a753464dec65c9ac7cc83f0b8 | 37.8 |
 | comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 2.83209 | c32f0f6a753464dec65c9ac7cc83f0b8 | 37.8 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0 | d38ce5f5466227b44623d019ddbfa769 | 86.6 |
-| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 2.25102 | d38ce5f5466227b44623d019ddbfa769 | 86.6 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0 | 0af924b3b0798f2ade800468c0c21ecf | 83.1 |
+| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 2.58846 | 0af924b3b0798f2ade800468c0c21ecf | 83.1 |
 | comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 6f54212c06526d460e58e4a28d3baa2b | 28.3 |
 | comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 2.71296 | 6f54212c06526d460e58e4a28d3baa2b | 28.3 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0.025 | 2c16d19d3e2b5e35dc26367b0d32ba09 | 111.0 |
-| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 2.16859 | 2c16d19d3e2b5e35dc26367b0d32ba09 | 111.0 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0.05 | bd0dcbd0c8b11977a3029061e335d520 | 85.7 |
+| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 2.53907 | bd0dcbd0c8b11977a3029061e335d520 | 85.7 |
 | comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0.025 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 23.3 |
 | comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 2.78845 | 03ca55e9dd484e7b6a0c4053e8cab2bf | 23.3 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 2.16883 | 72702d1416c776d2513574e9b29ce183 | 86.7 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0292969 | 72702d1416c776d2513574e9b29ce183 | 86.7 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 2.54186 | 5a2ff7e90fcafe3f3626cb81693ebaba | 117.7 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0292969 | 5a2ff7e90fcafe3f3626cb81693ebaba | 117.7 |
 | comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 2.79106 | f7e09f7b225aed7c216f8dd4a6273feb | 32.9 |
 | comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | f7e09f7b225aed7c216f8dd4a6273feb | 32.9 |
-| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 181e75e36859ae81af5756f89a55cb83 | 93.6 |
+| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 2484bfa279a3847158fc783ec2c4127c | 84.0 |
 | comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | 104df296c846155b25fdcf1402c51542 | 39.9 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 28cb9af22e91a08b8908b224b88d8b5d | 92.2 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | e71f8f97713ed3a232d4f6c4b92d37b5 | 152.9 |
 | comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | 3834cc2d85afeff9e985105503995d8d | 49.6 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 8 | e87f0a823f565471965ece6590876ad7 | 87.9 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 0 | e86ca5b496650ba23fbb7b56d992c7c6 | 105.6 |
 | comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 873dd203f93c9cb5665b43e11b882812 | 41.5 |
-| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | a7d6486c4c02d558340d16f0e8e83e8b | 94.0 |
+| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | bf85dd2742063b39cc3821090e9440cf | 83.9 |
 | comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | 93bc674cec1dff6abde6779d40ca1a8d | 47.8 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | eb04cb6a47bff180b80b36ab3bb71ee4 | 107.8 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | 48d895e08afa4e899571b0faa9801bec | 87.4 |
 | comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 8eafaba65ef74e6ab90e1b8e935e4166 | 46.5 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 4 | 3136e69d6ab54836c27e4e5d663dbddf | 118.6 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 0 | 6fe1ef1b4ca5d89e817721a37269a734 | 84.7 |
 | comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | 37a3881e541e65b525997d956bb28d9c | 28.7 |
-| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | 303a7adf07e8ee5b905dbada3de97160 | 140.9 |
+| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | d51711d299c358c9385a667a1a7d7c49 | 95.0 |
 | comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | 085649b929f46f451905d0fe317e75a4 | 30.1 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | 88bea4ba25f7470b62ca42395005cbd1 | 67.9 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | a671f0b368dd6081ef200aafd5888edd | 56.9 |
 | comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | 3a08d81ec06720dc04284756051e06ca | 36.9 |
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 14.045 | eac2a57c27c12ed9e0da25765734c45c | 152.0 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 14.2914 | adb4c943199d98772c04c620b92f2fad | 169.6 |
 | comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 9.80637 | be1c22844c91c788fb407d61a40e6722 | 69.4 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 14.2596 | 54e0542cddc592210fcf4857f52c2e1d | 183.6 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 14.3092 | 9953f4daa5350b47ebf6b7c16e8f8e07 | 164.5 |
 | comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 9.81338 | 509c508375b9ef7bce7f21c16b576d96 | 74.4 |
-| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.52099 | bbdc813bda0d0bf701e7ef229ba88019 | 103.0 |
+| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.434553 | 6cb8c246aa3ab2b86b0a0511f21888cb | 99.2 |
 | comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.266242 | 4706d74325ad77f66c2da164ab8d3565 | 42.1 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.51663 | cc3fbf856753a68fab07af9c45e96011 | 139.8 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.426201 | 602b955651cf948521605d29ba593533 | 120.6 |
 | comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.259902 | ee0cbd76ddaf83d28d92518ec57d0bf0 | 40.5 |
-| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.566859 | dbb9acb0269e7d668bd675cd06946cbb | 114.4 |
-| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 0.805193 | 2fc762f6f2d4d23dfb301e917a0c650c | 131.0 |
+| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.466875 | 7fe70910c7a4ee7efefb5af32960f72a | 103.2 |
+| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 0.653697 | bd730be94e6fb7a251b36600961ac95e | 119.0 |
 | comparator | tb_comparator_tres | comp.tres | fs | sch | full | full | 0.369841 | 200c2405ce0a420dcd613ba7d9390bec | 37.8 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 10 | d9195686e0423848e543af2dd713f2a2 | 109.7 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 0.975799 | c5c4b9d8f595dfa5ae1dd7757eab813d | 128.6 |
 | comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.456292 | af8acbb8d10190a72b50a23c4d9da58f | 53.0 |
-| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 0.631378 | fb570127076e4b0b5639b7a53fc97c76 | 100.4 |
+| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 0.521697 | 74a6ea2728fa29c20a4d4f7eef497b00 | 117.0 |
 | comparator | tb_comparator_tres | comp.tres | sf | sch | full | full | 0.297508 | a65dcdddbb232eba826c8f8654c6c6ed | 53.2 |
-| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 1.03347 | 86ff2e5e168d7bd2b9ef2c358fc7e6c5 | 142.2 |
+| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 0.804822 | 2021e171c0be3ad3c0d86fc400fa900f | 96.4 |
 | comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.397743 | bfd09238478708a32e25e01328634fb5 | 44.0 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.963049 | dfe03d172f1b694e5fd9029669d3ce81 | 96.1 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.772516 | 29571b6778cdad2dd3fcecff129214af | 91.0 |
 | comparator | tb_comparator_tres | - | ss_125C_1v71 | sch | full | full | no figure | 24fc8e590b984cb01ffafec3088d85de | 44.7 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 10 | eb1584be0fb3d8cb54d378502669b6dc | 127.4 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 1.04804 | 46fb1911e1a6e90640c9b306e821f648 | 92.0 |
 | comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.494832 | cbadbbce78c650422bc5b4df6c43f85c | 33.4 |
-| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.851383 | eb94f1387c857df5f0446c3ffade532a | 111.7 |
-| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.683725 | 2b829e503368d2fe26a81850940b4f54 | 109.0 |
+| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.69819 | e47c70bca05710340404f42b1c2c17ae | 97.0 |
+| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.562119 | 0ff47e0e54982ab9c1deeb78f3b07910 | 93.6 |
 | comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.321684 | c237573c3d80bbbd9fdf70ab05b19aff | 49.9 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.70357 | 5aad3b88008d03ffdb5f2a1119729895 | 74.9 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.57703 | d42d8ff718b2142bdc64debecc58c8fc | 61.9 |
 | comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.33149 | bc4c58b4fc21e96d965b63cb9f509d51 | 22.6 |
 | reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | 29b5cc98b78c0b7aee8311395a6cc8c4 | 88.9 |
 | reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | 5da9689f479329cbd14fd78a610b8790 | 0.9 |
@@ -762,9 +760,9 @@ The figure CI gates (the short form) beside the full form's, same row, corner an
 
 | bench | row | corner | view | short | full | short - full |
 |---|---|---|---|---|---|---|
-| tb_comparator_offset | comp.offset | tt | rcx | 17.0724 | 14.045 | +3.027 (+21.6 %) |
+| tb_comparator_offset | comp.offset | tt | rcx | 17.6125 | 14.2914 | +3.321 (+23.2 %) |
 | tb_comparator_offset | comp.offset | tt | sch | 9.23327 | 9.80637 | -0.5731 (-5.8 %) |
-| tb_comparator_offset_xc | comp.offset | tt | rcx | 17.4435 | 14.2596 | +3.184 (+22.3 %) |
+| tb_comparator_offset_xc | comp.offset | tt | rcx | 17.8141 | 14.3092 | +3.505 (+24.5 %) |
 | tb_comparator_offset_xc | comp.offset | tt | sch | 8.97268 | 9.81338 | -0.8407 (-8.6 %) |
 | tb_ref_budget_all | ref.bud_all | behav | behav | 55.6914 | 55.4363 | +0.2551 (+0.5 %) |
 | tb_ref_budget_all_xc | ref.bud_all | behav | behav | 55.7045 | 55.734 | -0.0295 (-0.1 %) |
@@ -819,17 +817,17 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 
 | block | tier | runs | CPU s | CPU min |
 |---|---|---|---|---|
-| comparator | ci | 36 | 2345 | 39.1 |
-| comparator | full only | 38 | 2878 | 48.0 |
+| comparator | ci | 36 | 2084 | 34.7 |
+| comparator | full only | 38 | 2785 | 46.4 |
 | reference | ci | 32 | 2095 | 34.9 |
 | reference | full only | 26 | 13980 | 233.0 |
 
-All runs: 21297 CPU s (354.9 CPU min).
-The full sign-off's runs (gates, extraction and 0 bench runs to do) took 10 s of wall time on 8 cores (runs/signoff_time_full.txt).
+All runs: 20943 CPU s (349.1 CPU min).
+The full sign-off's runs (gates, extraction and 0 bench runs to do) took 7 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `6b1403f67d01438d555fda1af1576b95`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `ca400a87a37624b9739bc89b0fdc4bc2`.
 
 | input | md5 | note |
 |---|---|---|
@@ -852,7 +850,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | cells/comparator/xschem/comparator.sch | 73355cdf42dc6aeed7228e80a831c53f |  |
 | cells/comparator/xschem/comparator.sym | 035f6720dcae30468c0c7f6070d24166 |  |
 | flow/budget_tables.tcl | c7c337e0414388f4f3533b080559c8d9 |  |
-| flow/cell.mk | e668d2070c4783517d6c911e9d566a97 |  |
+| flow/cell.mk | 755cfe5740ff4f9e8d88f3a298f6a3ee |  |
 | flow/check_conditions.tcl | 773f2ef1237aa9d01161b6e7393cca48 |  |
 | flow/check_coverage.tcl | 00e79a75a49abcc2b9b4df07569b7d03 |  |
 | flow/check_hand_analysis.tcl | 3e4cad945a35560f031656e94ccd2966 |  |
@@ -866,11 +864,11 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/lvs_fingers.tcl | 0724842b6e6eec16d2f687a84e2dc548 |  |
 | flow/lvs_setup.tcl | 56148a7daf4527328869d4f4992dddb4 |  |
 | flow/magic.sh | ae39c2d5d8e593e6281f056f7e3df7d3 |  |
-| flow/magic_steps.tcl | 84661c7e4afe71204c08df44037706c7 |  |
+| flow/magic_steps.tcl | 69a8c568582589b8db8ff60b7316b13c |  |
 | flow/md_table.tcl | 9b058f702f97ab387a89ca21152f37bd |  |
 | flow/mutate_layout.sh | 284a8d9bc5f957ad6acfe81e95d59899 |  |
 | flow/netlist.sh | ee9a70b3e0530bc7b034a71bb32dd407 |  |
-| flow/rcx_gate.tcl | 4df38c8c2568d0cc10ead6bd76a6b5d9 |  |
+| flow/rcx_gate.tcl | da8369c88f58da6aff0d35b698f227ae |  |
 | flow/release.tcl | 27f8755d74cc1f9371669fff3fa077f6 |  |
 | flow/signoff_report.tcl | 8d2de0dc26aa7fe0edd0cbf9a3aab48c |  |
 | flow/sim.sh | f83cf42933f0c0e4c0ae4fac28a7f998 |  |
@@ -921,8 +919,8 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | reference/kd1s_k8.spice | 7cd0184e413b7da5c4c51acfc001f897 |  |
 | reference/kd1s_opamp_integrator.spice | bf98633fd7fd3ce4706b5549ac58a5a9 |  |
 | reference/kd1s_path.spice | 67816ffe17ac32a14931696e80aec16d |  |
-| spec/spec_table.md | 65e4ccca4fcc28f77263a8885244ed4e |  |
-| spec/unmet.md | 754d3fa72cace7b5d5de3f815cef2400 |  |
+| spec/spec_table.md | 46004569bdcbed6b7e63c2cef51e54a0 |  |
+| spec/unmet.md | 2fd9e9298c897712ff59db1773d8bc45 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_bjt.spice | 3b30a39c5e844d18c29922e57017b574 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_capacitors.spice | 1ec7da86578bc3ae87caeb225a3de7a4 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_diodes.spice | f250b62dd23022875691083c952111f2 |  |

@@ -166,7 +166,7 @@ itself. A short form measures the same row against the same limit; `make` runs b
 |-------|------|-------|-------|-----|------|------|------|-------|------|
 | tb_comparator_tres | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | the path's phase: 100 MHz, one slice high (Ts/K); the integrator's common-mode window; the modulator's input timing (spec/hand_analysis.md, Sec. 4.4): each decision's last step 0.625 ns before its rising edge (50 %), within 50 ps, 0.9 V differential from the side opposite to the decision, the input quiet until 0.625 ns after the edge, then 0.9 V against the decision within 50 ps (its own charge) and at most 0.9 V a slice after it (the threshold steps leave the own charge out: their input held to 1.875 ns after the edge) |
 | tb_comparator_idd | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | - | clock and load as tres; the modulator's input timing as tres, the history's sign the toggle's (the threshold steps as tres) |
-| tb_comparator_offset | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | mc_n=10 | clock and load as tres; a slow ramp, not the modulator's timing (datasheet: why); short form: the first 10 of the same 20 Monte Carlo samples (setseed 1); the first 5 read 20.84 mV at tt rcx against 14.05 mV for the 20 (full sign-off of the comparator with its drain nodes reset): five samples no longer judged the row as the full form does; ten read 17.07 mV |
+| tb_comparator_offset | 10 | 1.25 | 10 | 0.9 | - | - | ns ns fF V ohm fF | mc_n=10 | clock and load as tres; a slow ramp, not the modulator's timing (datasheet: why); short form: the first 10 of the same 20 Monte Carlo samples (setseed 1); the first 5 read 20.84 mV at tt rcx against 14.05 mV for the 20 (full sign-off of the comparator with its drain nodes reset, on R+C netlists that counted each net's coupling twice): five samples no longer judged the row as the full form does; ten read 17.07 mV (17.61 against 14.29 mV with it counted once) |
 | tb_comparator_tres_xc | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | as tres, the same input timing |
 | tb_comparator_lost | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | as tres, the same input timing |
 | tb_comparator_lost_xc | 10 | 1.25 | 10 | 0.85 0.9 0.95 | - | - | ns ns fF V ohm fF | - | as tres, the same input timing |

@@ -14,9 +14,7 @@ reason. `out of reach` is `-`, or `analysis: ...; attempt 1: ...; attempt 2: ...
 
 | row | corner | view | reason | out of reach |
 |-----|--------|------|--------|--------------|
-| comp.tres | tt | rcx | 0.684 ns on the R+C netlist (nominal extraction) against 0.322 ns on the schematic (full sign-off, this netlist): the extracted capacitance (225 fF over the 14 signal nets) more than doubles the time to resolve 1 mV; whether part of it is the extraction's own count (each net's coupling capacitance also charged to the supplies) is not measured yet | - |
-| comp.tres | ss | rcx | 1.033 ns on the R+C netlist (hrhc extraction, 282 fF over the 14 signal nets) against 0.398 ns on the schematic (full sign-off, this netlist), as at tt rcx | - |
-| comp.idd | ss | rcx | 53.07 uA on the R+C netlist (hrhc extraction) against 24.75 uA on the schematic (full sign-off, this netlist): the drain-node reset (M9/M10, which clears the memory that lost every 1 mV decision with the modulator's input timing) charges dn and dp to VDD each cycle, and the extracted capacitance (282 fF) carries the rest; 46.85 uA before the reset (the sign-off of commit 28b30ad) | - |
+| comp.tres | ss | rcx | 0.805 ns on the R+C netlist (hrhc extraction, 164 fF in its 336 capacitors, each net's coupling counted once) against 0.398 ns on the schematic (full sign-off, this netlist): the extracted capacitance and the RC of the slow corner double the time to resolve 1 mV; tt rcx reads 0.562 ns (10 % margin); 1.033 ns while the R+C netlists counted each net's coupling twice (the sign-off of commit 2e8b37c) | - |
 | mod.sndr | * | * | block not built: the transistor-level modulator needs its op-amp, clock generator, path network, input switch and bias cell | - |
 | mod.idd | * | * | block not built: the transistor-level modulator | - |
 | mod.ripple | * | * | block not built: the transistor-level modulator (and the bias cell that sets its references) | - |

@@ -10,7 +10,7 @@ must land within Ts/2K = 0.625 ns of its clock edge (the hand analysis's budget,
 | pin | dir | function |
 |---|---|---|
 | inp, inn | in | differential input (common mode 0.85-0.95 V, the integrator's window: tres and lost decisions are measured at 0.85, 0.9 and 0.95 V, the other benches at 0.9 V) |
-| clk | in | the path's phase: high = evaluate (one slice, 1.25 ns), low = reset; it presents 44-49 fF on the R+C view at tt-ss (22 fF on the schematic; INFO comp.cclk_fF of the supply-current bench) to the clock generator |
+| clk | in | the path's phase: high = evaluate (one slice, 1.25 ns), low = reset; it presents 39-43 fF on the R+C view at tt-ss (22 fF on the schematic; INFO comp.cclk_fF of the supply-current bench) to the clock generator |
 | outp, outn | out | decision, complementary, held through the reset phase until the next evaluation |
 | VDD, VSS | supply | 1.8 V, ground (VSS is also the guard ring and substrate) |
 
@@ -29,7 +29,8 @@ must land within Ts/2K = 0.625 ns of its clock edge (the hand analysis's budget,
   they sat 19-34 mV apart while dn/dp followed the latch nodes only to VDD - Vt (commit
   28b30ad). The full swing on dn/dp costs supply current (Before and after the drain-node
   reset, below). M9/M10 at 0.42 um left 2 mV of memory on the R+C view at tt (its reset too
-  slow through the wiring), at 1 um 0.6 mV at ss rcx; 2 um leaves 0.1 mV.
+  slow through the wiring), at 1 um 0.6 mV at ss rcx; 2 um leaves 0.1 mV (those trials on the R+C
+  netlists of the time, which counted each net's coupling capacitance twice: Margins, below).
 - Inverters M11..M14 (P 2, N 1): the latch nodes xn/xp drive only these, whose input load does
   not depend on the held state (driving the hold latch directly gave the comparator memory).
 - Output stage, push-pull: M19/M20 (4/0.15, nf 2, gates sn/sp) pull the losing side's output
@@ -38,8 +39,9 @@ must land within Ts/2K = 0.625 ns of its clock edge (the hand analysis's budget,
   decision through the reset phase. Either path alone writes a decision: M19/M20 cut to 1 um
   still lose none (a listed miss among the planted faults), both paths cut to 0.42 um lose 15 of
   30 at tt sch. M25/M26 were 6 um (nf 3) and M21/M23 4 um (nf 2) before the drain-node reset:
-  the smaller stage took back 2.7 uA of the reset's supply current at ss rcx (55.8 against 53.1 uA) and loses no more
-  decisions (the same 4 and 8 at the -40 C stretch corners on rcx).
+  the smaller stage took back 2.7 uA of the reset's supply current at ss rcx (55.8 against 53.1 uA) and lost no more
+  decisions (the same 4 and 8 at the -40 C stretch corners on rcx), both on the R+C netlists that
+  counted each net's coupling twice; with it counted once, none is lost at those corners.
 - Dummies MD1/MD2 (3/0.15) beside the input pair, all terminals on VSS.
 
 ## Layout (`layout/comparator.tcl`, view in `mag/`)
@@ -78,25 +80,25 @@ corner costs. Every figure is cross-checked by a second bench (below the spec li
 | row | corner | view | value | limit | margin | status |
 |---|---|---|---|---|---|---|
 | comp.tres | tt | sch | 0.3217 ns | <= 0.625 ns (specified 1.25) | +0.3033 ns (48.5 %) | PASS |
-| comp.tres | tt | rcx | 0.6837 ns | <= 0.625 ns (specified 1.25) | -0.05873 ns (-9.4 %) | UNMET |
+| comp.tres | tt | rcx | 0.5621 ns | <= 0.625 ns (specified 1.25) | +0.06288 ns (10.1 %) | PASS |
 | comp.tres | ss | sch | 0.3977 ns | <= 0.625 ns (specified 1.25) | +0.2273 ns (36.4 %) | PASS |
-| comp.tres | ss | rcx | 1.033 ns | <= 0.625 ns (specified 1.25) | -0.4085 ns (-65.4 %) | UNMET |
+| comp.tres | ss | rcx | 0.8048 ns | <= 0.625 ns (specified 1.25) | -0.1798 ns (-28.8 %) | UNMET |
 | comp.tres | ff | sch | 0.2662 ns | <= 0.625 ns (specified 1.25) | +0.3588 ns (57.4 %) | PASS |
-| comp.tres | ff | rcx | 0.521 ns | <= 0.625 ns (specified 1.25) | +0.104 ns (16.6 %) | PASS |
+| comp.tres | ff | rcx | 0.4346 ns | <= 0.625 ns (specified 1.25) | +0.1904 ns (30.5 %) | PASS |
 | comp.tres | ss_125C_1v71 | sch | missing | <= 0.625 ns (specified 1.25) |  | missing (stretch) |
-| comp.tres | ss_125C_1v71 | rcx | 0.963 ns | <= 0.625 ns (specified 1.25) | -0.338 ns (-54.1 %) | MISS (stretch) |
+| comp.tres | ss_125C_1v71 | rcx | 0.7725 ns | <= 0.625 ns (specified 1.25) | -0.1475 ns (-23.6 %) | MISS (stretch) |
 | comp.tres | ff_n40C_1v89 | sch | 0.2599 ns | <= 0.625 ns (specified 1.25) | +0.3651 ns (58.4 %) | PASS |
-| comp.tres | ff_n40C_1v89 | rcx | 0.5166 ns | <= 0.625 ns (specified 1.25) | +0.1084 ns (17.3 %) | PASS |
+| comp.tres | ff_n40C_1v89 | rcx | 0.4262 ns | <= 0.625 ns (specified 1.25) | +0.1988 ns (31.8 %) | PASS |
 | comp.tres | ss_n40C_1v71 | sch | 0.4948 ns | <= 0.625 ns (specified 1.25) | +0.1302 ns (20.8 %) | PASS |
-| comp.tres | ss_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
+| comp.tres | ss_n40C_1v71 | rcx | 1.048 ns | <= 0.625 ns (specified 1.25) | -0.423 ns (-67.7 %) | MISS (stretch) |
 | comp.tres | fs_n40C_1v71 | sch | 0.4563 ns | <= 0.625 ns (specified 1.25) | +0.1687 ns (27.0 %) | PASS |
-| comp.tres | fs_n40C_1v71 | rcx | 10 ns | <= 0.625 ns (specified 1.25) | -9.375 ns (-1500.0 %) | MISS (stretch) |
-| comp.tres | ss_rcnom | rcx | 0.8514 ns | <= 0.625 ns (specified 1.25) | -0.2264 ns (-36.2 %) | MISS (rcref) |
-| comp.tres | ff_rcnom | rcx | 0.5669 ns | <= 0.625 ns (specified 1.25) | +0.05814 ns (9.3 %) | PASS |
+| comp.tres | fs_n40C_1v71 | rcx | 0.9758 ns | <= 0.625 ns (specified 1.25) | -0.3508 ns (-56.1 %) | MISS (stretch) |
+| comp.tres | ss_rcnom | rcx | 0.6982 ns | <= 0.625 ns (specified 1.25) | -0.07319 ns (-11.7 %) | MISS (rcref) |
+| comp.tres | ff_rcnom | rcx | 0.4669 ns | <= 0.625 ns (specified 1.25) | +0.1581 ns (25.3 %) | PASS |
 | comp.tres | sf | sch | 0.2975 ns | <= 0.625 ns (specified 1.25) | +0.3275 ns (52.4 %) | PASS |
-| comp.tres | sf | rcx | 0.6314 ns | <= 0.625 ns (specified 1.25) | -0.006378 ns (-1.0 %) | MISS (stretch) |
+| comp.tres | sf | rcx | 0.5217 ns | <= 0.625 ns (specified 1.25) | +0.1033 ns (16.5 %) | PASS |
 | comp.tres | fs | sch | 0.3698 ns | <= 0.625 ns (specified 1.25) | +0.2552 ns (40.8 %) | PASS |
-| comp.tres | fs | rcx | 0.8052 ns | <= 0.625 ns (specified 1.25) | -0.1802 ns (-28.8 %) | MISS (stretch) |
+| comp.tres | fs | rcx | 0.6537 ns | <= 0.625 ns (specified 1.25) | -0.0287 ns (-4.6 %) | MISS (stretch) |
 | comp.lost | tt | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | tt | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | ss | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
@@ -108,83 +110,81 @@ corner costs. Every figure is cross-checked by a second bench (below the spec li
 | comp.lost | ff_n40C_1v89 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | ff_n40C_1v89 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | ss_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | ss_n40C_1v71 | rcx | 4 decisions | <= 0 decisions | -4 decisions | MISS (stretch) |
+| comp.lost | ss_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.lost | fs_n40C_1v71 | sch | 0 decisions | <= 0 decisions | +0 decisions | PASS |
-| comp.lost | fs_n40C_1v71 | rcx | 8 decisions | <= 0 decisions | -8 decisions | MISS (stretch) |
+| comp.lost | fs_n40C_1v71 | rcx | 0 decisions | <= 0 decisions | +0 decisions | PASS |
 | comp.idd | tt | sch | 24.51 uA | <= 50 uA | +25.49 uA (51.0 %) | PASS |
-| comp.idd | tt | rcx | 48.04 uA | <= 50 uA | +1.959 uA (3.9 %) | PASS |
+| comp.idd | tt | rcx | 38.5 uA | <= 50 uA | +11.5 uA (23.0 %) | PASS |
 | comp.idd | ss | sch | 24.75 uA | <= 50 uA | +25.25 uA (50.5 %) | PASS |
-| comp.idd | ss | rcx | 53.07 uA | <= 50 uA | -3.068 uA (-6.1 %) | UNMET |
+| comp.idd | ss | rcx | 41.98 uA | <= 50 uA | +8.019 uA (16.0 %) | PASS |
 | comp.idd | ff | sch | 24.33 uA | <= 50 uA | +25.67 uA (51.3 %) | PASS |
-| comp.idd | ff | rcx | 46.22 uA | <= 50 uA | +3.781 uA (7.6 %) | PASS |
+| comp.idd | ff | rcx | 37.27 uA | <= 50 uA | +12.73 uA (25.5 %) | PASS |
 | comp.idd | ss_125C_1v71 | sch | 25.42 uA | <= 50 uA | +24.58 uA (49.2 %) | PASS |
-| comp.idd | ss_125C_1v71 | rcx | 53.59 uA | <= 50 uA | -3.587 uA (-7.2 %) | MISS (stretch) |
+| comp.idd | ss_125C_1v71 | rcx | 42.62 uA | <= 50 uA | +7.379 uA (14.8 %) | PASS |
 | comp.idd | ff_n40C_1v89 | sch | 24.13 uA | <= 50 uA | +25.87 uA (51.7 %) | PASS |
-| comp.idd | ff_n40C_1v89 | rcx | 46.39 uA | <= 50 uA | +3.609 uA (7.2 %) | PASS |
+| comp.idd | ff_n40C_1v89 | rcx | 37.24 uA | <= 50 uA | +12.76 uA (25.5 %) | PASS |
 | comp.idd | ss_125C_1v89 | sch | 27.74 uA | <= 50 uA | +22.26 uA (44.5 %) | PASS |
-| comp.idd | ss_125C_1v89 | rcx | 59.4 uA | <= 50 uA | -9.398 uA (-18.8 %) | MISS (stretch) |
-| comp.idd | ss_rcnom | rcx | 47.75 uA | <= 50 uA | +2.255 uA (4.5 %) | PASS |
-| comp.idd | ff_rcnom | rcx | 48.42 uA | <= 50 uA | +1.575 uA (3.2 %) | PASS |
+| comp.idd | ss_125C_1v89 | rcx | 47.03 uA | <= 50 uA | +2.974 uA (5.9 %) | PASS |
+| comp.idd | ss_rcnom | rcx | 38.48 uA | <= 50 uA | +11.52 uA (23.0 %) | PASS |
+| comp.idd | ff_rcnom | rcx | 38.7 uA | <= 50 uA | +11.3 uA (22.6 %) | PASS |
 | comp.idd | sf | sch | 23.19 uA | <= 50 uA | +26.81 uA (53.6 %) | PASS |
-| comp.idd | sf | rcx | 46.86 uA | <= 50 uA | +3.137 uA (6.3 %) | PASS |
+| comp.idd | sf | rcx | 37.21 uA | <= 50 uA | +12.79 uA (25.6 %) | PASS |
 | comp.idd | fs | sch | 25.68 uA | <= 50 uA | +24.32 uA (48.6 %) | PASS |
-| comp.idd | fs | rcx | 48.95 uA | <= 50 uA | +1.054 uA (2.1 %) | PASS |
+| comp.idd | fs | rcx | 39.61 uA | <= 50 uA | +10.39 uA (20.8 %) | PASS |
 | comp.kick | tt | sch | 2.788 mV | <= 10 mV | +7.212 mV (72.1 %) | PASS |
-| comp.kick | tt | rcx | 2.169 mV | <= 10 mV | +7.831 mV (78.3 %) | PASS |
+| comp.kick | tt | rcx | 2.539 mV | <= 10 mV | +7.461 mV (74.6 %) | PASS |
 | comp.kick | ss | sch | 2.713 mV | <= 10 mV | +7.287 mV (72.9 %) | PASS |
-| comp.kick | ss | rcx | 2.251 mV | <= 10 mV | +7.749 mV (77.5 %) | PASS |
+| comp.kick | ss | rcx | 2.588 mV | <= 10 mV | +7.412 mV (74.1 %) | PASS |
 | comp.kick | ff | sch | 2.832 mV | <= 10 mV | +7.168 mV (71.7 %) | PASS |
-| comp.kick | ff | rcx | 2.037 mV | <= 10 mV | +7.963 mV (79.6 %) | PASS |
+| comp.kick | ff | rcx | 2.482 mV | <= 10 mV | +7.518 mV (75.2 %) | PASS |
 | comp.kickvth | tt | sch | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
-| comp.kickvth | tt | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | tt | rcx | 0.05 mV | <= 0.5 mV | +0.45 mV (90.0 %) | PASS |
 | comp.kickvth | ss | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.kickvth | ss | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.kickvth | ff | sch | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
-| comp.kickvth | ff | rcx | 0.025 mV | <= 0.5 mV | +0.475 mV (95.0 %) | PASS |
+| comp.kickvth | ff | rcx | 0 mV | <= 0.5 mV | +0.5 mV (100.0 %) | PASS |
 | comp.offset | tt | sch | 9.806 mV | <= 20 mV | +10.19 mV (51.0 %) | PASS |
-| comp.offset | tt | rcx | 14.04 mV | <= 20 mV | +5.955 mV (29.8 %) | PASS |
+| comp.offset | tt | rcx | 14.29 mV | <= 20 mV | +5.709 mV (28.5 %) | PASS |
 
 RC-corner shift on the R+C view (corner extraction against nominal, same devices):
 
 | row | corner | rc | value | value with nominal RC | shift |
 |---|---|---|---|---|---|
-| comp.tres | ss | hrhc | 1.033 ns | 0.8514 ns | +0.1821 ns (+21.4 %) |
-| comp.idd | ss | hrhc | 53.07 uA | 47.75 uA | +5.323 uA (+11.1 %) |
-| comp.tres | ff | lrlc | 0.521 ns | 0.5669 ns | -0.04587 ns (-8.1 %) |
-| comp.idd | ff | lrlc | 46.22 uA | 48.42 uA | -2.205 uA (-4.6 %) |
+| comp.tres | ss | hrhc | 0.8048 ns | 0.6982 ns | +0.1066 ns (+15.3 %) |
+| comp.idd | ss | hrhc | 41.98 uA | 38.48 uA | +3.501 uA (+9.1 %) |
+| comp.tres | ff | lrlc | 0.4346 ns | 0.4669 ns | -0.03232 ns (-6.9 %) |
+| comp.idd | ff | lrlc | 37.27 uA | 38.7 uA | -1.422 uA (-3.7 %) |
 
 Cross-checks (second bench against the row's bench):
 
 | row | corner | view | first | second | difference | tol | status |
 |---|---|---|---|---|---|---|---|
 | comp.tres | tt | sch | 0.3217 ns | 0.3315 ns | +0.00981 ns (3.0 %) | 10 % | PASS |
-| comp.tres | tt | rcx | 0.6837 ns | 0.7036 ns | +0.0198 ns (2.9 %) | 10 % | PASS |
+| comp.tres | tt | rcx | 0.5621 ns | 0.577 ns | +0.0149 ns (2.7 %) | 10 % | PASS |
 | comp.lost | tt | sch | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
 | comp.lost | tt | rcx | 0 decisions | 0 decisions | +0 decisions | 25 % | PASS |
 | comp.idd | tt | sch | 24.51 uA | 24.56 uA | +0.046 uA (0.2 %) | 2 % | PASS |
-| comp.idd | tt | rcx | 48.04 uA | 47.99 uA | -0.0508 uA (0.1 %) | 2 % | PASS |
+| comp.idd | tt | rcx | 38.5 uA | 38.46 uA | -0.0403 uA (0.1 %) | 2 % | PASS |
 | comp.kick | tt | sch | 2.788 mV | 2.791 mV | +0.00261 mV (0.1 %) | 10 % | PASS |
-| comp.kick | tt | rcx | 2.169 mV | 2.169 mV | +0.00024 mV (0.0 %) | 10 % | PASS |
+| comp.kick | tt | rcx | 2.539 mV | 2.542 mV | +0.00279 mV (0.1 %) | 10 % | PASS |
 | comp.kickvth | tt | sch | 0.025 mV | 0 mV | -0.025 mV (100.0 %) | 10 % + 0.1 mV | PASS |
-| comp.kickvth | tt | rcx | 0.025 mV | 0.0293 mV | +0.0043 mV (17.2 %) | 10 % + 0.1 mV | PASS |
+| comp.kickvth | tt | rcx | 0.05 mV | 0.0293 mV | -0.0207 mV (41.4 %) | 10 % + 0.1 mV | PASS |
 | comp.offset | tt | sch | 9.806 mV | 9.813 mV | +0.00701 mV (0.1 %) | 10 % | PASS |
-| comp.offset | tt | rcx | 14.04 mV | 14.26 mV | +0.215 mV (1.5 %) | 10 % | PASS |
+| comp.offset | tt | rcx | 14.29 mV | 14.31 mV | +0.0178 mV (0.1 %) | 10 % | PASS |
 
 Row verdicts (every line and cross-check of a row; the worst gating line):
 
 | row | kind | lines | worst line | margin | verdict |
 |---|---|---|---|---|---|
-| comp.tres | binding | 11/20 pass (6 gating) | ss/rcx | -0.4085 ns | UNMET |
-| comp.lost | binding | 12/14 pass (6 gating) | tt/sch | +0 decisions | PASS |
-| comp.idd | binding | 15/18 pass (6 gating) | ss/rcx | -3.068 uA | UNMET |
+| comp.tres | binding | 13/20 pass (6 gating) | ss/rcx | -0.1798 ns | UNMET |
+| comp.lost | binding | 14/14 pass (6 gating) | tt/sch | +0 decisions | PASS |
+| comp.idd | binding | 18/18 pass (6 gating) | ss/rcx | +8.019 uA | PASS |
 | comp.kick | binding | 6/6 pass (6 gating) | ff/sch | +7.168 mV | PASS |
-| comp.kickvth | binding | 6/6 pass (6 gating) | tt/sch | +0.475 mV | PASS |
-| comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +5.955 mV | PASS |
+| comp.kickvth | binding | 6/6 pass (6 gating) | tt/rcx | +0.45 mV | PASS |
+| comp.offset | binding | 2/2 pass (2 gating) | tt/rcx | +5.709 mV | PASS |
 
 Unmet list, binding figures not met (spec/unmet.md):
-- comp.tres tt rcx: 0.684 ns on the R+C netlist (nominal extraction) against 0.322 ns on the schematic (full sign-off, this netlist): the extracted capacitance (225 fF over the 14 signal nets) more than doubles the time to resolve 1 mV; whether part of it is the extraction's own count (each net's coupling capacitance also charged to the supplies) is not measured yet -- now: tt/rcx UNMET
-- comp.tres ss rcx: 1.033 ns on the R+C netlist (hrhc extraction, 282 fF over the 14 signal nets) against 0.398 ns on the schematic (full sign-off, this netlist), as at tt rcx -- now: ss/rcx UNMET
-- comp.idd ss rcx: 53.07 uA on the R+C netlist (hrhc extraction) against 24.75 uA on the schematic (full sign-off, this netlist): the drain-node reset (M9/M10, which clears the memory that lost every 1 mV decision with the modulator's input timing) charges dn and dp to VDD each cycle, and the extracted capacitance (282 fF) carries the rest; 46.85 uA before the reset (the sign-off of commit 28b30ad) -- now: ss/rcx UNMET
+- comp.tres ss rcx: 0.805 ns on the R+C netlist (hrhc extraction, 164 fF in its 336 capacitors, each net's coupling counted once) against 0.398 ns on the schematic (full sign-off, this netlist): the extracted capacitance and the RC of the slow corner double the time to resolve 1 mV; tt rcx reads 0.562 ns (10 % margin); 1.033 ns while the R+C netlists counted each net's coupling twice (the sign-off of commit 2e8b37c) -- now: ss/rcx UNMET
 Unmet list, items of the specification not built (42, spec/unmet.md; spec/coverage.md says where each is to be built):
 Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test as a listed miss):
 
@@ -193,157 +193,157 @@ Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test
 | comparator | drc_klayout | PASS | 0 errors |
 | comparator | drc_magic | PASS | 0 errors |
 | comparator | lvs | PASS | Circuits match uniquely, no property errors |
-| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (281.7 fF), all 14 signal nets loaded |
-| comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (206.1 fF), all 14 signal nets loaded |
-| comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (225.1 fF), all 14 signal nets loaded |
+| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (163.6 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp +0.000 %) |
+| comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (121.0 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp -0.001 %) |
+| comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (131.8 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: dn +0.000 %) |
 
 Bench notes (INFO lines of the runs):
 
-- tb_comparator_idd-ff-rcx: comp.idd vth_mV 0.0500396 (up 0.1, down 7.91733E-05)
-- tb_comparator_idd-ff-rcx: comp.idd_10mV_uA 44.184
+- tb_comparator_idd-ff-rcx: comp.idd vth_mV 0.100044 (up 0.1, down 0.100087)
+- tb_comparator_idd-ff-rcx: comp.idd_10mV_uA 35.5318
 - tb_comparator_idd-ff-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
-- tb_comparator_idd-ff-rcx: comp.cclk_fF 42.0134 (rising edge charge / VDD)
-- tb_comparator_idd-ff-rcx: comp.cclk_fall_fF 42.0171 (falling edge charge / VDD)
-- tb_comparator_idd-ff-rcx: comp.idd_edge_uA 46.1766 (+/-1.04996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ff-rcx: comp.cclk_fF 37.5974 (rising edge charge / VDD)
+- tb_comparator_idd-ff-rcx: comp.cclk_fall_fF 37.6009 (falling edge charge / VDD)
+- tb_comparator_idd-ff-rcx: comp.idd_edge_uA 37.2743 (+/-0.999956 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
 - tb_comparator_idd-ff-sch: comp.idd vth_mV 3.542E-05 (up 0.1, down -0.0999292)
 - tb_comparator_idd-ff-sch: comp.idd_10mV_uA 23.3219
 - tb_comparator_idd-ff-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
 - tb_comparator_idd-ff-sch: comp.cclk_fF 22.9242 (rising edge charge / VDD)
 - tb_comparator_idd-ff-sch: comp.cclk_fall_fF 22.8666 (falling edge charge / VDD)
 - tb_comparator_idd-ff-sch: comp.idd_edge_uA 24.2841 (+/-1.09996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd vth_mV -0.0499646 (up 1.91429E-16, down -0.0999292)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_10mV_uA 44.6028
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd vth_mV 0.0500396 (up 0.1, down 7.91733E-05)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_10mV_uA 35.6958
 - tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fF 41.6531 (rising edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fall_fF 41.6515 (falling edge charge / VDD)
-- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_edge_uA 46.3526 (+/-1.04996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fF 37.2389 (rising edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.cclk_fall_fF 37.237 (falling edge charge / VDD)
+- tb_comparator_idd-ff_n40C_1v89-rcx: comp.idd_edge_uA 37.2078 (+/-1.04996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
 - tb_comparator_idd-ff_n40C_1v89-sch: comp.idd vth_mV 3.542E-05 (up 0.1, down -0.0999292)
 - tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_10mV_uA 23.2295
 - tb_comparator_idd-ff_n40C_1v89-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
 - tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fF 22.5387 (rising edge charge / VDD)
 - tb_comparator_idd-ff_n40C_1v89-sch: comp.cclk_fall_fF 22.5117 (falling edge charge / VDD)
 - tb_comparator_idd-ff_n40C_1v89-sch: comp.idd_edge_uA 24.0897 (+/-1.09996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ff_rcnom-rcx: comp.idd vth_mV -0.149802 (up -0.1, down -0.199604)
-- tb_comparator_idd-ff_rcnom-rcx: comp.idd_10mV_uA 46.2499
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd vth_mV -0.0499646 (up -3.49189E-16, down -0.0999292)
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd_10mV_uA 36.8532
 - tb_comparator_idd-ff_rcnom-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
-- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fF 44.6286 (rising edge charge / VDD)
-- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fall_fF 44.6354 (falling edge charge / VDD)
-- tb_comparator_idd-ff_rcnom-rcx: comp.idd_edge_uA 48.3772 (+/-1.0498 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-fs-rcx: comp.idd vth_mV -0.0497979 (up 1.91429E-16, down -0.0995958)
-- tb_comparator_idd-fs-rcx: comp.idd_10mV_uA 47.326
+- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fF 39.4168 (rising edge charge / VDD)
+- tb_comparator_idd-ff_rcnom-rcx: comp.cclk_fall_fF 39.4231 (falling edge charge / VDD)
+- tb_comparator_idd-ff_rcnom-rcx: comp.idd_edge_uA 38.657 (+/-1.04996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-fs-rcx: comp.idd vth_mV 0.0500396 (up 0.1, down 7.91733E-05)
+- tb_comparator_idd-fs-rcx: comp.idd_10mV_uA 38.1083
 - tb_comparator_idd-fs-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
-- tb_comparator_idd-fs-rcx: comp.cclk_fF 43.908 (rising edge charge / VDD)
-- tb_comparator_idd-fs-rcx: comp.cclk_fall_fF 43.9168 (falling edge charge / VDD)
-- tb_comparator_idd-fs-rcx: comp.idd_edge_uA 48.9113 (+/-1.0498 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-fs-rcx: comp.cclk_fF 38.7111 (rising edge charge / VDD)
+- tb_comparator_idd-fs-rcx: comp.cclk_fall_fF 38.7193 (falling edge charge / VDD)
+- tb_comparator_idd-fs-rcx: comp.idd_edge_uA 39.5751 (+/-1.04996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
 - tb_comparator_idd-fs-sch: comp.idd vth_mV 0.0002021 (up 0.1, down -0.0995958)
 - tb_comparator_idd-fs-sch: comp.idd_10mV_uA 24.8283
 - tb_comparator_idd-fs-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
 - tb_comparator_idd-fs-sch: comp.cclk_fF 22.2941 (rising edge charge / VDD)
 - tb_comparator_idd-fs-sch: comp.cclk_fall_fF 22.2131 (falling edge charge / VDD)
 - tb_comparator_idd-fs-sch: comp.idd_edge_uA 25.6406 (+/-1.0998 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-sf-rcx: comp.idd vth_mV -0.149802 (up -0.1, down -0.199604)
-- tb_comparator_idd-sf-rcx: comp.idd_10mV_uA 45.2839
+- tb_comparator_idd-sf-rcx: comp.idd vth_mV 0.0500396 (up 0.1, down 7.91733E-05)
+- tb_comparator_idd-sf-rcx: comp.idd_10mV_uA 35.8532
 - tb_comparator_idd-sf-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
-- tb_comparator_idd-sf-rcx: comp.cclk_fF 44.057 (rising edge charge / VDD)
-- tb_comparator_idd-sf-rcx: comp.cclk_fall_fF 44.0648 (falling edge charge / VDD)
-- tb_comparator_idd-sf-rcx: comp.idd_edge_uA 46.8281 (+/-1.0498 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-sf-rcx: comp.cclk_fF 38.845 (rising edge charge / VDD)
+- tb_comparator_idd-sf-rcx: comp.cclk_fall_fF 38.8524 (falling edge charge / VDD)
+- tb_comparator_idd-sf-rcx: comp.idd_edge_uA 37.182 (+/-1.04996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
 - tb_comparator_idd-sf-sch: comp.idd vth_mV 3.542E-05 (up 0.1, down -0.0999292)
 - tb_comparator_idd-sf-sch: comp.idd_10mV_uA 22.4498
 - tb_comparator_idd-sf-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
 - tb_comparator_idd-sf-sch: comp.cclk_fF 22.3395 (rising edge charge / VDD)
 - tb_comparator_idd-sf-sch: comp.cclk_fall_fF 22.2883 (falling edge charge / VDD)
 - tb_comparator_idd-sf-sch: comp.idd_edge_uA 23.1647 (+/-1.09996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ss-rcx: comp.idd vth_mV -0.599823 (up -0.5, down -0.699646)
-- tb_comparator_idd-ss-rcx: comp.idd_10mV_uA 52.2361
+- tb_comparator_idd-ss-rcx: comp.idd vth_mV -0.34981 (up -0.3, down -0.399621)
+- tb_comparator_idd-ss-rcx: comp.idd_10mV_uA 40.8758
 - tb_comparator_idd-ss-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
-- tb_comparator_idd-ss-rcx: comp.cclk_fF 49.427 (rising edge charge / VDD)
-- tb_comparator_idd-ss-rcx: comp.cclk_fall_fF 49.4369 (falling edge charge / VDD)
-- tb_comparator_idd-ss-rcx: comp.idd_edge_uA 53.0783 (+/-1.09982 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss-rcx: comp.cclk_fF 42.7007 (rising edge charge / VDD)
+- tb_comparator_idd-ss-rcx: comp.cclk_fall_fF 42.7094 (falling edge charge / VDD)
+- tb_comparator_idd-ss-rcx: comp.idd_edge_uA 41.9607 (+/-1.04981 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
 - tb_comparator_idd-ss-sch: comp.idd vth_mV 0.0502063 (up 0.1, down 0.000412534)
 - tb_comparator_idd-ss-sch: comp.idd_10mV_uA 24.1223
 - tb_comparator_idd-ss-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
 - tb_comparator_idd-ss-sch: comp.cclk_fF 21.7321 (rising edge charge / VDD)
 - tb_comparator_idd-ss-sch: comp.cclk_fall_fF 21.6577 (falling edge charge / VDD)
 - tb_comparator_idd-ss-sch: comp.idd_edge_uA 24.7408 (+/-1.04979 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd vth_mV -0.699827 (up -0.6, down -0.799654)
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_10mV_uA 52.0889
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd vth_mV -0.34981 (up -0.3, down -0.399621)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_10mV_uA 40.9368
 - tb_comparator_idd-ss_125C_1v71-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fF 50.047 (rising edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fall_fF 50.055 (falling edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_edge_uA 53.5543 (+/-1.09983 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fF 43.3071 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.cclk_fall_fF 43.3146 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v71-rcx: comp.idd_edge_uA 42.5856 (+/-1.04981 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
 - tb_comparator_idd-ss_125C_1v71-sch: comp.idd vth_mV 0.000206267 (up -3.49189E-16, down 0.000412534)
 - tb_comparator_idd-ss_125C_1v71-sch: comp.idd_10mV_uA 24.5351
 - tb_comparator_idd-ss_125C_1v71-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
 - tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fF 22.3234 (rising edge charge / VDD)
 - tb_comparator_idd-ss_125C_1v71-sch: comp.cclk_fall_fF 22.2346 (falling edge charge / VDD)
 - tb_comparator_idd-ss_125C_1v71-sch: comp.idd_edge_uA 25.4169 (+/-0.999794 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd vth_mV -0.699827 (up -0.6, down -0.799654)
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_10mV_uA 56.9535
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd vth_mV -0.34981 (up -0.3, down -0.399621)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_10mV_uA 44.7024
 - tb_comparator_idd-ss_125C_1v89-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fF 50.3315 (rising edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fall_fF 50.3405 (falling edge charge / VDD)
-- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_edge_uA 59.3025 (+/-1.09983 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fF 43.5607 (rising edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.cclk_fall_fF 43.5696 (falling edge charge / VDD)
+- tb_comparator_idd-ss_125C_1v89-rcx: comp.idd_edge_uA 46.9747 (+/-1.04981 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
 - tb_comparator_idd-ss_125C_1v89-sch: comp.idd vth_mV 4.375E-05 (up -0.1, down 0.100087)
 - tb_comparator_idd-ss_125C_1v89-sch: comp.idd_10mV_uA 26.5934
 - tb_comparator_idd-ss_125C_1v89-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
 - tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fF 22.5785 (rising edge charge / VDD)
 - tb_comparator_idd-ss_125C_1v89-sch: comp.cclk_fall_fF 22.4984 (falling edge charge / VDD)
 - tb_comparator_idd-ss_125C_1v89-sch: comp.idd_edge_uA 27.7976 (+/-0.899956 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-ss_rcnom-rcx: comp.idd vth_mV -0.0497979 (up 1.91429E-16, down -0.0995958)
-- tb_comparator_idd-ss_rcnom-rcx: comp.idd_10mV_uA 46.5779
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd vth_mV 0.0500396 (up 0.1, down 7.91733E-05)
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd_10mV_uA 37.3868
 - tb_comparator_idd-ss_rcnom-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
-- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fF 43.3539 (rising edge charge / VDD)
-- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fall_fF 43.3627 (falling edge charge / VDD)
-- tb_comparator_idd-ss_rcnom-rcx: comp.idd_edge_uA 47.7254 (+/-1.0498 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd-tt-rcx: comp.idd vth_mV -0.149802 (up -0.1, down -0.199604)
-- tb_comparator_idd-tt-rcx: comp.idd_10mV_uA 46.3914
+- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fF 38.1632 (rising edge charge / VDD)
+- tb_comparator_idd-ss_rcnom-rcx: comp.cclk_fall_fF 38.1722 (falling edge charge / VDD)
+- tb_comparator_idd-ss_rcnom-rcx: comp.idd_edge_uA 38.4561 (+/-1.04996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-tt-rcx: comp.idd vth_mV 0.0500396 (up 0.1, down 7.91733E-05)
+- tb_comparator_idd-tt-rcx: comp.idd_10mV_uA 37.0707
 - tb_comparator_idd-tt-rcx: comp.idd decisions of the input's sign (1 mV): 10 of 10
-- tb_comparator_idd-tt-rcx: comp.cclk_fF 43.9876 (rising edge charge / VDD)
-- tb_comparator_idd-tt-rcx: comp.cclk_fall_fF 43.9955 (falling edge charge / VDD)
-- tb_comparator_idd-tt-rcx: comp.idd_edge_uA 48.0052 (+/-1.0498 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
+- tb_comparator_idd-tt-rcx: comp.cclk_fF 38.7796 (rising edge charge / VDD)
+- tb_comparator_idd-tt-rcx: comp.cclk_fall_fF 38.7873 (falling edge charge / VDD)
+- tb_comparator_idd-tt-rcx: comp.idd_edge_uA 38.472 (+/-1.04996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
 - tb_comparator_idd-tt-sch: comp.idd vth_mV 3.542E-05 (up 0.1, down -0.0999292)
 - tb_comparator_idd-tt-sch: comp.idd_10mV_uA 23.7086
 - tb_comparator_idd-tt-sch: comp.idd decisions of the input's sign (1 mV): 10 of 10
 - tb_comparator_idd-tt-sch: comp.cclk_fF 22.3171 (rising edge charge / VDD)
 - tb_comparator_idd-tt-sch: comp.cclk_fall_fF 22.2497 (falling edge charge / VDD)
 - tb_comparator_idd-tt-sch: comp.idd_edge_uA 24.4747 (+/-1.09996 mV about the threshold, 1 mV beyond each switch point; decisions of the input's sign: 10 of 10)
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc vth_mV -0.112915 (after a + -0.125122, after a - -0.100708)
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge in window: integ() 7678.48 fC, meas integ 7675.31 fC
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc vth_mV 0.0305176 (after a + 0.0213623, after a - 0.0396729)
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge in window: integ() 6154.28 fC, meas integ 6151.75 fC
 - tb_comparator_idd_xc-tt-rcx: comp.idd_xc decisions of the input's sign: 17 of 17
-- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 479.905 fC
+- tb_comparator_idd_xc-tt-rcx: comp.idd_xc charge per clock cycle 384.642 fC
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc vth_mV 0 (after a + -0.00915527, after a - 0.00915527)
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge in window: integ() 3929.22 fC, meas integ 3927.36 fC
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc decisions of the input's sign: 17 of 17
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 245.576 fC
-- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.025 vth_ideal_mV 0 shift_mV 0.025 updown_source_mV 0.1 updown_ideal_mV 0.05 ramp_mV 2.4
-- tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 2.03706 at_next_edge_mV 0.020726 other_slices_peak_mV 2.03706 before_edge_uV -0.0360805
-- tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 2.01896 at_next_edge_mV -0.0532724 other_slices_peak_mV 2.01896 before_edge_uV 0.0408711
+- tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.125 vth_ideal_mV 0.125 shift_mV 0 updown_source_mV 0 updown_ideal_mV 0 ramp_mV 2.4
+- tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 2.4819 at_next_edge_mV 0.0171682 other_slices_peak_mV 2.4819 before_edge_uV -0.0250792
+- tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 2.47021 at_next_edge_mV -0.0490095 other_slices_peak_mV 2.47021 before_edge_uV 0.038206
 - tb_comparator_kick-ff-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
 - tb_comparator_kick-ff-sch: comp.kick decision_minus next_slice_peak_mV 2.83209 at_next_edge_mV 0.00364506 other_slices_peak_mV 2.83209 before_edge_uV -0.0577201
 - tb_comparator_kick-ff-sch: comp.kick decision_plus next_slice_peak_mV 2.83209 at_next_edge_mV -0.00364513 other_slices_peak_mV 2.83209 before_edge_uV 0.0576933
-- tb_comparator_kick-ss-rcx: comp.kick vth_source_mV -0.55 vth_ideal_mV -0.55 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
-- tb_comparator_kick-ss-rcx: comp.kick decision_minus next_slice_peak_mV 2.25102 at_next_edge_mV 0.200206 other_slices_peak_mV 2.25102 before_edge_uV -0.0476077
-- tb_comparator_kick-ss-rcx: comp.kick decision_plus next_slice_peak_mV 2.139 at_next_edge_mV -0.240852 other_slices_peak_mV 2.139 before_edge_uV -0.00450057
+- tb_comparator_kick-ss-rcx: comp.kick vth_source_mV -0.3 vth_ideal_mV -0.3 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
+- tb_comparator_kick-ss-rcx: comp.kick decision_minus next_slice_peak_mV 2.58846 at_next_edge_mV 0.127313 other_slices_peak_mV 2.58846 before_edge_uV -0.0194171
+- tb_comparator_kick-ss-rcx: comp.kick decision_plus next_slice_peak_mV 2.50751 at_next_edge_mV -0.166538 other_slices_peak_mV 2.50751 before_edge_uV 0.000467807
 - tb_comparator_kick-ss-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV -0.15 updown_ideal_mV -0.15 ramp_mV 2.4
 - tb_comparator_kick-ss-sch: comp.kick decision_minus next_slice_peak_mV 2.71296 at_next_edge_mV -0.00473325 other_slices_peak_mV 2.71296 before_edge_uV -0.0638841
 - tb_comparator_kick-ss-sch: comp.kick decision_plus next_slice_peak_mV 2.71296 at_next_edge_mV 0.00473314 other_slices_peak_mV 2.71296 before_edge_uV 0.0638504
-- tb_comparator_kick-tt-rcx: comp.kick vth_source_mV -0.1 vth_ideal_mV -0.125 shift_mV 0.025 updown_source_mV 0.05 updown_ideal_mV 0.1 ramp_mV 2.4
-- tb_comparator_kick-tt-rcx: comp.kick decision_minus next_slice_peak_mV 2.16859 at_next_edge_mV 0.063117 other_slices_peak_mV 2.16859 before_edge_uV -0.0419364
-- tb_comparator_kick-tt-rcx: comp.kick decision_plus next_slice_peak_mV 2.12041 at_next_edge_mV -0.0968261 other_slices_peak_mV 2.12041 before_edge_uV 0.031087
+- tb_comparator_kick-tt-rcx: comp.kick vth_source_mV 0.05 vth_ideal_mV 0 shift_mV 0.05 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
+- tb_comparator_kick-tt-rcx: comp.kick decision_minus next_slice_peak_mV 2.53907 at_next_edge_mV 0.0438737 other_slices_peak_mV 2.53907 before_edge_uV -0.0266173
+- tb_comparator_kick-tt-rcx: comp.kick decision_plus next_slice_peak_mV 2.50487 at_next_edge_mV -0.0765776 other_slices_peak_mV 2.50487 before_edge_uV 0.031028
 - tb_comparator_kick-tt-sch: comp.kick vth_source_mV 0.075 vth_ideal_mV 0.05 shift_mV 0.025 updown_source_mV 0 updown_ideal_mV -0.05 ramp_mV 2.4
 - tb_comparator_kick-tt-sch: comp.kick decision_minus next_slice_peak_mV 2.78598 at_next_edge_mV -0.0033894 other_slices_peak_mV 2.78598 before_edge_uV -0.0557632
 - tb_comparator_kick-tt-sch: comp.kick decision_plus next_slice_peak_mV 2.78845 at_next_edge_mV 0.00276123 other_slices_peak_mV 2.78845 before_edge_uV 0.0662616
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc vth_source_mV -0.0830078 vth_ideal_mV -0.112305 shift_mV 0.0292969 hyst_source_uV 0 hyst_ideal_uV 0
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_plus other_slices_peak_mV 2.12081
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_minus other_slices_peak_mV 2.16883
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc vth_source_mV 0.0537109 vth_ideal_mV 0.0244141 shift_mV 0.0292969 hyst_source_uV 0 hyst_ideal_uV 0
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_plus other_slices_peak_mV 2.50732
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_minus other_slices_peak_mV 2.54186
 - tb_comparator_kick_xc-tt-sch: comp.kick_xc vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 hyst_source_uV -9.76562 hyst_ideal_uV 9.76562
 - tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_plus other_slices_peak_mV 2.79106
 - tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_minus other_slices_peak_mV 2.79106
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV 0.300092 (first + written going up at 0.4, first - going down at 0.200183: memory 0.0999083 mV)
 - tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999993 VDD
 - tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
 - tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999993 VDD
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV -0.0996083 (first + written going up at 0, first - going down at -0.199217: memory 0.0996083 mV)
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
 - tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999993 VDD
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV 0.100408 (first + written going up at 0.2, first - going down at 0.000816803: memory 0.0995916 mV)
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999992 VDD
@@ -351,11 +351,11 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999992 VDD
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.95 threshold_mV 7.50125E-05 (first + written going up at 0, first - going down at 0.000150025: memory -7.50125E-05 mV)
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999992 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV 0.000408401 (first + written going up at 0, first - going down at 0.000816803: memory -0.000408401 mV)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV -0.0999417 (first + written going up at 0, first - going down at -0.199883: memory 0.0999417 mV)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV -0.0996083 (first + written going up at 0, first - going down at -0.199217: memory 0.0996083 mV)
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 threshold_mV 9.17E-05 (first + written going up at -0.2, first - going down at 0.200183: memory -0.200092 mV)
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
@@ -363,23 +363,23 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV 7.50125E-05 (first + written going up at 0, first - going down at 0.000150025: memory -7.50125E-05 mV)
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 8 of 10, worst held swing -1 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.499642 (first + written going up at -0.4, first - going down at -0.599283: memory 0.0996416 mV)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.499642 (first + written going up at -0.4, first - going down at -0.599283: memory 0.0996416 mV)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.199625 (first + written going up at 0, first - going down at -0.39925: memory 0.199625 mV)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV -0.0999417 (first + written going up at 0, first - going down at -0.199883: memory 0.0999417 mV)
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 7.50125E-05 (first + written going up at 0, first - going down at 0.000150025: memory -7.50125E-05 mV)
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 threshold_mV -0.499642 (first + written going up at -0.4, first - going down at -0.599283: memory 0.0996416 mV)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 threshold_mV -0.599658 (first + written going up at -0.4, first - going down at -0.799317: memory 0.199658 mV)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -0.699658 (first + written going up at -0.6, first - going down at -0.799317: memory 0.0996583 mV)
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -0.399642 (first + written going up at -0.2, first - going down at -0.599283: memory 0.199642 mV)
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV 0.0004584 (first + written going up at -0.6, first - going down at 0.600917: memory -0.600458 mV)
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
@@ -387,11 +387,11 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.599658 (first + written going up at -0.4, first - going down at -0.799317: memory 0.199658 mV)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
 - tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.99998 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.699658 (first + written going up at -0.6, first - going down at -0.799317: memory 0.0996583 mV)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
 - tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.99998 VDD
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.799675 (first + written going up at -0.6, first - going down at -0.99935: memory 0.199675 mV)
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.499642 (first + written going up at -0.4, first - going down at -0.599283: memory 0.0996416 mV)
 - tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.99998 VDD
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold not found (no switch point inside the ramps, or the fine ramp's conditioning - decision not held): sequence around 0 mV
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999981 VDD
@@ -399,11 +399,11 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999981 VDD
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999981 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.399642 (first + written going up at -0.2, first - going down at -0.599283: memory 0.199642 mV)
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 4 of 10, worst held swing -0.999999 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.499642 (first + written going up at -0.4, first - going down at -0.599283: memory 0.0996416 mV)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.199625 (first + written going up at 0, first - going down at -0.39925: memory 0.199625 mV)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.599658 (first + written going up at -0.4, first - going down at -0.799317: memory 0.199658 mV)
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
@@ -411,11 +411,11 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 threshold_mV -0.0996083 (first + written going up at 0, first - going down at -0.199217: memory 0.0996083 mV)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV -0.0996083 (first + written going up at 0, first - going down at -0.199217: memory 0.0996083 mV)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV -0.0996083 (first + written going up at 0, first - going down at -0.199217: memory 0.0996083 mV)
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
@@ -423,156 +423,152 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV -0.146484 (after a + -0.146484, after a - -0.146484)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999979 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV -0.146484 (after a + -0.146484, after a - -0.146484)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999979 VDD
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV -0.0488281 (after a + -0.0488281, after a - -0.0488281)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999979 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999972 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV 0.0488281 (after a + 0.0488281, after a - 0.0488281)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999972 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV 0.0488281 (after a + 0.0488281, after a - 0.0488281)
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999972 VDD
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999993 VDD
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999993 VDD
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999993 VDD
-- tb_comparator_offset-tt-rcx: comp.offset mean_mV -0.25 sigma_mV 4.59834 samples 20
+- tb_comparator_offset-tt-rcx: comp.offset mean_mV -0.2 sigma_mV 4.69714 samples 20
 - tb_comparator_offset-tt-sch: comp.offset mean_mV -0.05 sigma_mV 3.25212 samples 20
-- tb_comparator_offset_xc-tt-rcx: comp.offset mean_mV -0.199219 sigma_mV 4.68678 samples 20
+- tb_comparator_offset_xc-tt-rcx: comp.offset mean_mV -0.0820312 sigma_mV 4.74238 samples 20
 - tb_comparator_offset_xc-tt-rcx: comp.offset_xc memory_flips 0 bisections_per_sample 2 halvings 9
 - tb_comparator_offset_xc-tt-sch: comp.offset mean_mV -0.240234 sigma_mV 3.19105 samples 20
 - tb_comparator_offset_xc-tt-sch: comp.offset_xc memory_flips 13 bisections_per_sample 2 halvings 9
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 0.52099 neg 0.519254
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 0.480991 neg 0.480921
-- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
-- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 0.461056 neg 0.456781
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.85 0.250048 (up 0.3, down 0.200096: memory 0.0499521 mV)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.85 pos 0.429468 neg 0.434553
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.9 0.100044 (up 0.1, down 0.100087: memory -4.375E-05 mV)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.9 pos 0.404313 neg 0.402155
+- tb_comparator_tres-ff-rcx: comp.vth_mV vcm 0.95 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-ff-rcx: comp.tres_ns vcm 0.95 pos 0.38952 neg 0.385781
 - tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.85 0.00021045 (up -0.1, down 0.100421: memory -0.10021 mV)
 - tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.85 pos 0.266219 neg 0.266242
 - tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.9 pos 0.247504 neg 0.247528
 - tb_comparator_tres-ff-sch: comp.vth_mV vcm 0.95 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
 - tb_comparator_tres-ff-sch: comp.tres_ns vcm 0.95 pos 0.237055 neg 0.237073
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 0.000206267 (up -1.32349E-16, down 0.000412534: memory -0.000206267 mV)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 0.51663 neg 0.513064
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 -0.0499646 (up 1.91429E-16, down -0.0999292: memory 0.0499646 mV)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 0.461235 neg 0.456709
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
-- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 0.431425 neg 0.429042
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.85 pos 0.426201 neg 0.422134
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.9 pos 0.384594 neg 0.381633
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.vth_mV vcm 0.95 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-ff_n40C_1v89-rcx: comp.tres_ns vcm 0.95 pos 0.363203 neg 0.361493
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.85 4.79E-05 (up -0.2, down 0.200096: memory -0.200048 mV)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.85 pos 0.25988 neg 0.259902
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.9 pos 0.233727 neg 0.233751
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.22031 neg 0.220334
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.566198 neg 0.566859
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.52452 neg 0.521706
-- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.249806 (up -0.2, down -0.299613: memory 0.0498063 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.501393 neg 0.495538
-- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.85 -0.0499646 (up 1.91429E-16, down -0.0999292: memory 0.0499646 mV)
-- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.85 pos 0.805193 neg 0.801526
-- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.9 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
-- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.9 pos 0.677033 neg 0.676493
-- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.95 -0.149798 (up -0.2, down -0.0995958: memory -0.0502021 mV)
-- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.95 pos 0.61377 neg 0.608411
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.466875 neg 0.465237
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.0499646 (up -1.32349E-16, down -0.0999292: memory 0.0499646 mV)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.437609 neg 0.431907
+- tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.0499646 (up 1.91429E-16, down -0.0999292: memory 0.0499646 mV)
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.419346 neg 0.415352
+- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.85 pos 0.653697 neg 0.65051
+- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.9 pos 0.558462 neg 0.556821
+- tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.95 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.95 pos 0.509212 neg 0.509343
 - tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.85 0.00021875 (up -0.3, down 0.300438: memory -0.300219 mV)
 - tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.85 pos 0.369806 neg 0.369841
 - tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.9 0.0002021 (up 0.1, down -0.0995958: memory 0.0997979 mV)
 - tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.9 pos 0.318791 neg 0.318828
 - tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.95 pos 0.291874 neg 0.291899
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.34981 (up -0.3, down -0.399621: memory 0.0498104 mV)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (-1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.449815 (up -0.4, down -0.499629: memory 0.0498146 mV)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.94407 neg 0.939124
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.549819 (up -0.5, down -0.599637: memory 0.0498187 mV)
-- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.818606 neg 0.814503
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.199806 (up -0.1, down -0.299613: memory 0.0998063 mV)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 0.975799 neg 0.971309
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.249806 (up -0.2, down -0.299613: memory 0.0498063 mV)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.760724 neg 0.759113
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.34981 (up -0.3, down -0.399621: memory 0.0498104 mV)
+- tb_comparator_tres-fs_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.680541 neg 0.67517
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.85 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.456258 neg 0.456292
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.368562 neg 0.368604
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.330742 neg 0.330778
-- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.85 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.85 pos 0.631378 neg 0.623916
-- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.9 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.9 pos 0.592599 neg 0.589208
-- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.95 -0.199806 (up -0.1, down -0.299613: memory 0.0998063 mV)
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.95 pos 0.572312 neg 0.56883
+- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.85 pos 0.521697 neg 0.518677
+- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.9 pos 0.495209 neg 0.493969
+- tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.95 pos 0.482422 neg 0.479442
 - tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.85 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
 - tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.85 pos 0.297487 neg 0.297508
 - tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.9 pos 0.281711 neg 0.281731
 - tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.95 pos 0.272898 neg 0.272923
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.85 -0.499819 (up -0.4, down -0.599637: memory 0.0998187 mV)
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.85 pos 1.03347 neg 1.02273
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.599823 (up -0.5, down -0.699646: memory 0.0998229 mV)
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 0.884887 neg 0.875257
-- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.95 -0.699827 (up -0.6, down -0.799654: memory 0.0998271 mV)
-- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.95 pos 0.818007 neg 0.808456
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.85 -0.249806 (up -0.2, down -0.299613: memory 0.0498063 mV)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.85 pos 0.804822 neg 0.802134
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.9 -0.34981 (up -0.3, down -0.399621: memory 0.0498104 mV)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.9 pos 0.717451 neg 0.710832
+- tb_comparator_tres-ss-rcx: comp.vth_mV vcm 0.95 -0.399815 (up -0.3, down -0.499629: memory 0.0998146 mV)
+- tb_comparator_tres-ss-rcx: comp.tres_ns vcm 0.95 pos 0.669845 neg 0.665528
 - tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.85 0.00023545 (up -0.7, down 0.700471: memory -0.700235 mV)
 - tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.85 pos 0.397699 neg 0.397743
 - tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.9 0.000206267 (up -1.32349E-16, down 0.000412534: memory -0.000206267 mV)
 - tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.9 pos 0.354545 neg 0.354584
 - tb_comparator_tres-ss-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-ss-sch: comp.tres_ns vcm 0.95 pos 0.33158 neg 0.331609
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.85 -0.599823 (up -0.5, down -0.699646: memory 0.0998229 mV)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.85 pos 0.963049 neg 0.953504
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.9 -0.699827 (up -0.6, down -0.799654: memory 0.0998271 mV)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.886392 neg 0.875549
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.95 -0.799831 (up -0.7, down -0.899663: memory 0.0998313 mV)
-- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.842766 neg 0.830783
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.85 -0.34981 (up -0.3, down -0.399621: memory 0.0498104 mV)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.85 pos 0.772516 neg 0.764803
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.9 -0.34981 (up -0.3, down -0.399621: memory 0.0498104 mV)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.716955 neg 0.715348
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.vth_mV vcm 0.95 -0.449815 (up -0.4, down -0.499629: memory 0.0498146 mV)
+- tb_comparator_tres-ss_125C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.688273 neg 0.68291
 - tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.391086 neg 0.391113
 - tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.9 0.000206267 (up -1.32349E-16, down 0.000412534: memory -0.000206267 mV)
 - tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.364222 neg 0.364263
 - tb_comparator_tres-ss_125C_1v71-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-ss_125C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.348102 neg 0.348136
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.399815 (up -0.3, down -0.499629: memory 0.0998146 mV)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.85: decision - (threshold - 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres vcm 0.85: decision + (threshold + 1 mV) wrong or not held (1.71 V at the end of its period): counted as the whole period
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 10 neg 10
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.499819 (up -0.4, down -0.599637: memory 0.0998187 mV)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 1.06392 neg 1.05088
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.599823 (up -0.5, down -0.699646: memory 0.0998229 mV)
-- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.94869 neg 0.938552
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.85 -0.199806 (up -0.1, down -0.299613: memory 0.0998063 mV)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.85 pos 1.04804 neg 1.04601
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.9 -0.29981 (up -0.2, down -0.399621: memory 0.0998104 mV)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.9 pos 0.869286 neg 0.859838
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.vth_mV vcm 0.95 -0.34981 (up -0.3, down -0.399621: memory 0.0498104 mV)
+- tb_comparator_tres-ss_n40C_1v71-rcx: comp.tres_ns vcm 0.95 pos 0.808592 neg 0.804509
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.85 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.85 pos 0.494798 neg 0.494832
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.9 pos 0.422895 neg 0.422941
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.393542 neg 0.393586
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 -0.0499646 (up 1.91429E-16, down -0.0999292: memory 0.0499646 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.851383 neg 0.847347
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.744352 neg 0.744259
-- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.692718 neg 0.685946
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 -0.0497979 (up 1.91429E-16, down -0.0995958: memory 0.0497979 mV)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.683725 neg 0.682341
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.619319 neg 0.612997
-- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 -0.149802 (up -0.1, down -0.199604: memory 0.0498021 mV)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.580723 neg 0.578242
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.69819 neg 0.693457
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.620254 neg 0.617259
+- tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.579751 neg 0.578922
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.562119 neg 0.559183
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.512591 neg 0.511377
+- tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.487394 neg 0.48445
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.321662 neg 0.321684
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.9 pos 0.293401 neg 0.293428
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 0.277793 neg 0.27783
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 -0.158691 (after pos -0.177002, after neg -0.140381, hysteresis -36.6211 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.60022 (outp 95 % 0.60022, outn 5 % 0.52763; VDD/2: outp rise 0.51974, outn fall 0.46443)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 neg 0.59676 (outn 95 % 0.59676, outp 5 % 0.52388; VDD/2: outn rise 0.51738, outp fall 0.46189)
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 -0.115967 (after pos -0.128174, after neg -0.10376, hysteresis -24.4141 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 pos 0.63695 (outp 95 % 0.63695, outn 5 % 0.56458; VDD/2: outp rise 0.55649, outn fall 0.50122)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 neg 0.63331 (outn 95 % 0.63331, outp 5 % 0.56049; VDD/2: outn rise 0.55392, outp fall 0.49845)
-- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 -0.0671387 (after pos -0.0793457, after neg -0.0549316, hysteresis -24.4141 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 pos 0.70357 (outp 95 % 0.70357, outn 5 % 0.63128; VDD/2: outp rise 0.62305, outn fall 0.56794)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 0.70059 (outn 95 % 0.70059, outp 5 % 0.62778; VDD/2: outn rise 0.62113, outp fall 0.5658)
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 0 (after pos -0.00610352, after neg 0.00610352, hysteresis -12.207 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.50271 (outp 95 % 0.50271, outn 5 % 0.44567; VDD/2: outp rise 0.43671, outn fall 0.39114)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 neg 0.49961 (outn 95 % 0.49961, outp 5 % 0.44205; VDD/2: outn rise 0.43439, outp fall 0.38855)
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 0.0305176 (after pos 0.0183105, after neg 0.0427246, hysteresis -24.4141 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 pos 0.52869 (outp 95 % 0.52869, outn 5 % 0.47157; VDD/2: outp rise 0.46262, outn fall 0.4171)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 neg 0.52586 (outn 95 % 0.52586, outp 5 % 0.4684; VDD/2: outn rise 0.46063, outp fall 0.41483)
+- tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 0.0610352 (after pos 0.0549316, after neg 0.0671387, hysteresis -12.207 uV)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 pos 0.57703 (outp 95 % 0.57703, outn 5 % 0.52016; VDD/2: outp rise 0.51098, outn fall 0.46559)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 0.57477 (outn 95 % 0.57477, outp 5 % 0.51737; VDD/2: outn rise 0.50952, outp fall 0.46386)
 - tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.95 0 (after pos -0.00610352, after neg 0.00610352, hysteresis -12.207 uV)
 - tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 pos 0.28757 (outp 95 % 0.28757, outn 5 % 0.25125; VDD/2: outp rise 0.24867, outn fall 0.22411)
 - tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 neg 0.28757 (outn 95 % 0.28757, outp 5 % 0.25125; VDD/2: outn rise 0.24867, outp fall 0.22411)
@@ -583,11 +579,11 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 pos 0.33149 (outp 95 % 0.33149, outn 5 % 0.29528; VDD/2: outp rise 0.29242, outn fall 0.26799)
 - tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.85 neg 0.33149 (outn 95 % 0.33149, outp 5 % 0.29528; VDD/2: outn rise 0.29242, outp fall 0.26799)
 
-Extracted capacitance per net, RC corner hrhc (fF, coupling counted on both nets): VDD 30.81, VSS 216.55, clk 24.94, dn 32.02, dp 32.33, inn 18.49, inp 18.57, outn 28.35, outp 28.06, sn 17.03, snb 9.64, sp 16.29, spb 9.30, tail 39.54, xn 20.78, xp 20.70.
+Extracted capacitance per net, RC corner hrhc (fF, coupling counted on both nets): VDD 30.80, VSS 98.40, clk 18.10, dn 18.38, dp 18.50, inn 11.35, inp 11.41, outn 18.31, outp 18.18, sn 11.45, snb 5.74, sp 11.11, spb 5.59, tail 22.78, xn 13.52, xp 13.47.
 
-Extracted capacitance per net, RC corner lrlc (fF, coupling counted on both nets): VDD 26.46, VSS 158.84, clk 16.95, dn 23.16, dp 23.11, inn 12.56, inp 12.64, outn 21.01, outp 21.02, sn 11.78, snb 6.74, sp 11.57, spb 6.66, tail 30.10, xn 14.79, xp 14.75.
+Extracted capacitance per net, RC corner lrlc (fF, coupling counted on both nets): VDD 26.45, VSS 73.76, clk 12.51, dn 12.99, dp 12.92, inn 7.90, inp 7.96, outn 13.43, outp 13.45, sn 7.81, snb 3.91, sp 7.73, spb 3.89, tail 17.72, xn 9.79, xp 9.76.
 
-Extracted capacitance per net, RC corner nom (fF, coupling counted on both nets): VDD 28.02, VSS 173.37, clk 19.28, dn 25.13, dp 25.16, inn 13.93, inp 14.01, outn 22.69, outp 22.62, sn 13.39, snb 7.62, sp 13.05, spb 7.48, tail 32.03, xn 16.27, xp 16.22.
+Extracted capacitance per net, RC corner nom (fF, coupling counted on both nets): VDD 28.01, VSS 80.08, clk 14.04, dn 14.23, dp 14.20, inn 8.70, inp 8.76, outn 14.55, outp 14.53, sn 8.93, snb 4.45, sp 8.79, spb 4.40, tail 18.73, xn 10.65, xp 10.62.
 
 <!-- end of figures -->
 
@@ -596,41 +592,51 @@ Extracted capacitance per net, RC corner nom (fF, coupling counted on both nets)
 Before: the comparator of commit 28b30ad (dn/dp not reset, output stage M25/M26 6 um, M21/M23
 4 um), its figures from that commit's full sign-off report; after: this netlist, the figures
 above (full sign-off). The benches are the same (the modulator's input timing of the hand
-analysis, Sec. 4.4). rcx with each corner's own RC extraction.
+analysis, Sec. 4.4). rcx with each corner's own RC extraction. The R+C netlists of commit
+2e8b37c and before counted each net's coupling capacitance twice (Magic's extresist moved it to
+the substrate and kept the coupling capacitor; flow/magic_steps.tcl, rcx_caps_once, counts it
+once since): the before column and the "after, rcx x2" column (this netlist, full sign-off of
+commit 2e8b37c) were measured on such netlists, the last column on this netlist's R+C netlists
+as extracted now.
 
-| figure | corner | before sch | before rcx | after sch | after rcx |
-|---|---|---|---|---|---|
-| tres, worst over Vcm 0.85/0.9/0.95 V (ns; limit 0.625) | tt | 10 (every decision wrong) | 10 | 0.322 | 0.684 (misses) |
-| | ss | 10 | 10 | 0.398 | 1.033 (misses) |
-| | ff | 10 | 10 | 0.266 | 0.521 |
-| lost decisions (of 30) | tt | 30 | 24 | 0 | 0 |
-| | ss | 30 | 24 | 0 | 0 |
-| | ff | 30 | 24 | 0 | 0 |
-| memory: half the distance of the switch points after the last step (mV) | tt, ss, ff | 24-34 | 19-29 | <= 0.70 | <= 0.20 |
-| supply current, +-1 mV (uA; limit 50) | tt | 22.3 | 42.2 | 24.5 | 48.0 |
-| | ss | 22.4 | 46.9 | 24.8 | 53.1 (misses) |
-| | ff | 22.2 | 40.7 | 24.3 | 46.2 |
-| kickback (mV; limit 10) | tt | 4.58 | 3.76 | 2.79 | 2.17 |
-| | ss | 4.05 | 3.12 | 2.71 | 2.25 |
-| | ff | 5.08 | 4.31 | 2.83 | 2.04 |
-| threshold shift on the 1 kOhm + 0.5 pF source (mV; limit 0.5) | tt, ss, ff | 0 | 0-0.025 | 0-0.025 | 0-0.025 |
-| offset, \|mean\| + 3 sigma (mV; limit 20) | tt | 8.5 | 13.3 | 9.8 | 14.0 |
+| figure | corner | before sch | before rcx x2 | after sch | after rcx x2 | after rcx |
+|---|---|---|---|---|---|---|
+| tres, worst over Vcm 0.85/0.9/0.95 V (ns; limit 0.625) | tt | 10 (every decision wrong) | 10 | 0.322 | 0.684 (misses) | 0.562 |
+| | ss | 10 | 10 | 0.398 | 1.033 (misses) | 0.805 (misses) |
+| | ff | 10 | 10 | 0.266 | 0.521 | 0.435 |
+| lost decisions (of 30) | tt | 30 | 24 | 0 | 0 | 0 |
+| | ss | 30 | 24 | 0 | 0 | 0 |
+| | ff | 30 | 24 | 0 | 0 | 0 |
+| memory: half the distance of the switch points after the last step (mV) | tt, ss, ff | 24-34 | 19-29 | <= 0.70 | <= 0.20 | <= 0.20 |
+| supply current, +-1 mV (uA; limit 50) | tt | 22.3 | 42.2 | 24.5 | 48.0 | 38.5 |
+| | ss | 22.4 | 46.9 | 24.8 | 53.1 (misses) | 42.0 |
+| | ff | 22.2 | 40.7 | 24.3 | 46.2 | 37.3 |
+| kickback (mV; limit 10) | tt | 4.58 | 3.76 | 2.79 | 2.17 | 2.54 |
+| | ss | 4.05 | 3.12 | 2.71 | 2.25 | 2.59 |
+| | ff | 5.08 | 4.31 | 2.83 | 2.04 | 2.48 |
+| threshold shift on the 1 kOhm + 0.5 pF source (mV; limit 0.5) | tt, ss, ff | 0 | 0-0.025 | 0-0.025 | 0-0.025 | 0-0.05 |
+| offset, \|mean\| + 3 sigma (mV; limit 20) | tt | 8.5 | 13.3 | 9.8 | 14.0 | 14.3 |
 
 The reset makes every decision the input's: on the schematic the delay row passes with 36-57 %
 margin and no decision is lost at any signoff corner; the kick is smaller (both drain nodes now
 recharge at once, not the winner's side first through the latch). What it costs is the charge of
-the full swing on dn/dp every cycle: 2.1-2.3 uA on the schematic, 5.5-6.2 uA on the R+C view (after
-2.7 uA taken back by the smaller output stage), which puts the supply current at ss/hrhc 3.1 uA
-over the budget. On the R+C view the comparator is 2.1 (tt) to 2.6 (ss) times slower than on the
-schematic, and the delay row misses at tt and ss there (spec/unmet.md). The R+C view carries
-225 fF (nom) and 282 fF (hrhc) over its 14 signal nets.
+the full swing on dn/dp every cycle: 2.1-2.3 uA on the schematic, 5.5-6.2 uA on the R+C view
+that counted coupling twice (after 2.7 uA taken back by the smaller output stage). Counted once,
+the R+C view draws 37.3-42.0 uA at the signoff corners (16 % margin at ss/hrhc) and is 1.6 (ff)
+to 2.0 (ss) times slower than the schematic: the delay row passes at tt rcx with 10 % margin and
+misses at ss rcx (spec/unmet.md). The R+C view carries 132 fF (nom) and 164 fF (hrhc) in its
+336 capacitors; the double count had made it 225 and 282 fF. The kick reads 15-22 % higher on
+the R+C view than with the double count, whose extra grounded capacitance on the inputs (inp
+14.0 against 8.8 fF at nom) which divides the charge the latch kicks into them.
 
 ## Before and after the two-row rework (comparator hardened; history, before the drain-node reset)
 
 Before: the first, one-row floorplan (53.9 x 15.9 um) with its circuit (input pair 16 um a
 side at L 0.3, tail 4, latch 2, hold-latch overwrite by NMOS only, dn/dp reset), measured with
 the benches of that time (a worktree at the commit of the one-row layout with the `bench/` and spec table of the two-row rework, the input changed 4-6 ns before each edge);
-after: the figures above. rcx with each corner's own RC extraction.
+after: the two-row layout before the drain-node reset. rcx with each corner's own RC extraction, on
+R+C netlists that counted each net's coupling capacitance twice (as the per-net capacitance
+below does; see the section above).
 
 | figure | corner | before sch | before rcx | after sch | after rcx |
 |---|---|---|---|---|---|
@@ -750,9 +756,9 @@ at the end of the period, as the measured ones do.
   decision takes the input's sign (INFO: 10 of 10 at tt, ss and ff on both views); before the
   drain-node reset (commit 28b30ad) the memory the history left (switch points 21-29 mV either
   side at Vcm 0.9 V) decided every one with the history's sign instead. +-10 mV reads 23.7 uA at
-  tt sch, 46.4 at tt rcx, 52.2 at ss rcx. Step 4, printed only (`INFO comp.idd_edge_uA`),
-  toggles 1 mV beyond each switch point instead: 24.5 uA at tt sch, 48.0 at tt rcx, 24.7 at ss
-  sch, 53.1 at ss rcx, 24.3 at ff sch, 46.2 at ff rcx, the row's own figures within 0.2 %, since
+  tt sch, 37.1 at tt rcx, 40.9 at ss rcx. Step 4, printed only (`INFO comp.idd_edge_uA`),
+  toggles 1 mV beyond each switch point instead: 24.5 uA at tt sch, 38.5 at tt rcx, 24.7 at ss
+  sch, 42.0 at ss rcx, 24.3 at ff sch, 37.3 at ff rcx, the row's own figures within 0.2 %, since
   the switch points now lie within 0.1 mV of the threshold. The row stays at 1 mV about the
   threshold, which its cross-check measures the same way (they agree within 0.2 %). The clock's own drive is not in VDD (it belongs to the phase generator); the
   load the clock pin presents to it is printed as `INFO comp.cclk_fF` (the charge the clock
@@ -779,7 +785,8 @@ at the end of the period, as the measured ones do.
 - `tb_comparator_offset`: 20 Monte Carlo samples (`setseed 1`, `mc_source` before each); per
   sample a +-20 mV ramp (the row's limit either side) up and down at 1 mV per clock, threshold =
   mean of the two switch points (resolution +-0.5 mV). Its short form, which CI runs, takes the
-  first 10 of the same samples (spec table, Benches: the first 5 read 20.84 mV at tt rcx against 14.05 mV for the 20); the report gives both forms' figures.
+  first 10 of the same samples (spec table, Benches: the first 5 read 20.84 mV at tt rcx against 14.05 mV for the 20, on the R+C
+  netlist of commit 2e8b37c; the first 10 read 17.61 mV against 14.29 mV now); the report gives both forms' figures.
   Its ramp is slow (the input changes 1 mV per clock), not the modulator's timing: before the
   drain-node reset (commit 28b30ad) the memory the last step (0.9 V from the opposite side,
   0.625 ns before the edge) left moved the two switch points by +-24.7-25.9 mV in opposite
@@ -812,7 +819,7 @@ Cross-check benches (the same quantity another way; tolerances in the spec table
   counts as the whole period (the period before it, read from the clock). With the input changed
   6 ns before the edge it read 2.6-2.7 % above the first bench at tt by construction (both
   outputs within 5 % of the rails implies |outp - outn| >= 0.9 VDD). With the modulator's timing
-  they read 0.3217 and 0.3315 ns at tt sch, 0.6837 and 0.7036 ns at tt rcx (3.0 % and 2.9 %);
+  they read 0.3217 and 0.3315 ns at tt sch, 0.5621 and 0.5770 ns at tt rcx (3.0 % and 2.7 %);
   their thresholds agree within 0.1 mV at every Vcm (tt, sch and rcx); before the drain-node
   reset (commit 28b30ad) both read the whole period.
 - `tb_comparator_lost_xc`: the same input timing; at each common mode (high to low), threshold by
@@ -844,36 +851,38 @@ Cross-check benches (the same quantity another way; tolerances in the spec table
 ## Margins and what to watch
 
 - **The delay on the R+C view.** With the modulator's input timing the comparator resolves 1 mV
-  in 0.322 / 0.398 / 0.266 ns on the schematic at tt / ss / ff, but 0.684 / 1.033 / 0.521 ns on
-  the R+C view: the delay row (0.625 ns, the hand analysis's Ts/2K) misses at tt and ss rcx
-  (spec/unmet.md). Per common mode at ss rcx: 1.033 / 0.885 / 0.818 ns at Vcm 0.85 / 0.9 /
-  0.95 V; the low end of the common-mode window is the slow one. The extraction's capacitance
-  (225 fF nom, 282 fF hrhc over 14 nets) is what slows it; how much of that capacitance the
-  extraction counts twice (coupling capacitance also charged to the supplies) is not measured
-  yet.
-- **Supply current** at ss/hrhc is 53.1 uA against the 50 uA budget (misses, spec/unmet.md):
-  the drain-node reset's full swing on dn/dp every cycle (Before and after the drain-node reset,
-  above). tt rcx reads 48.0 uA (4 % margin), ff rcx 46.2 uA. +-10 mV toggling reads 52.2 uA at
-  ss rcx; 1 mV beyond each switch point (INFO comp.idd_edge_uA) 53.1 uA. Most of the current is
-  wiring capacitance charged every cycle: the schematic draws 24-25 uA.
+  in 0.322 / 0.398 / 0.266 ns on the schematic at tt / ss / ff, and 0.562 / 0.805 / 0.435 ns on
+  the R+C view: the delay row (0.625 ns, the hand analysis's Ts/2K) passes at tt rcx with 10 %
+  margin and misses at ss rcx (spec/unmet.md). Per common mode at ss rcx: 0.805 / 0.717 /
+  0.670 ns at Vcm 0.85 / 0.9 / 0.95 V; the low end of the common-mode window is the slow one.
+  The extraction's capacitance (132 fF nom, 164 fF hrhc in 336 capacitors, each net's as Magic's
+  capacitance-only extraction counts it: the rcx gate holds every net within 1 %) and the slow
+  corner's wiring resistance are what slow it; the ss devices with the nominal extraction read
+  0.698 ns (ss_rcnom).
+- **Supply current** on the R+C view is 38.5 / 42.0 / 37.3 uA at tt / ss / ff (16 % margin at
+  ss/hrhc); at ss, 125 C, 1.89 V (stretch) 47.0 uA. +-10 mV toggling reads 40.9 uA at ss rcx; 1 mV
+  beyond each switch point (INFO comp.idd_edge_uA) 42.0 uA. Most of it is wiring capacitance
+  charged every cycle and the drain-node reset's full swing on dn/dp (Before and after the
+  drain-node reset, above): the schematic draws 24-25 uA.
 - **Stretch lines.** tres at ss, 125 C, 1.71 V on the schematic prints no figure: at Vcm 0.85 V
   the fine threshold ramp's first decisions after its start read "+" from 1.05 mV below the
   coarse ramp's switch point (the signs settle after about 20 decisions), so the bench finds no
   switch point inside its ramp and gives none (Vcm 0.9 and 0.95 V resolve in 0.364 and 0.348
   ns). At ss, 27 C the same ramp shows it too (Vcm 0.85 V: a memory of -0.70 mV, the largest at a
-  signoff corner). At -40 C and 1.71 V (ss and fs) on the R+C view every tres decision at
-  Vcm 0.85 V is wrong (10 ns), and 4 (ss) and 8 (fs) of the 10 decisions at Vcm 0.85 V of the
-  lost sequence are lost; these gate nothing, and stay to be looked at with the op-amp's real common mode.
-- **Kickback** is 2.0-2.8 mV over the other paths' slices, against a 10 mV limit set by what the
-  loop absorbs (spec table). The threshold shift it causes on the source is 0-0.025 mV (0.5 mV
+  signoff corner). At -40 C and 1.71 V (ss and fs) on the R+C view tres reads 1.048 and 0.976 ns
+  (Vcm 0.85 V) and no decision is lost; with the coupling counted twice every tres decision at
+  Vcm 0.85 V was wrong there (10 ns) and 4 (ss) and 8 (fs) of 10 were lost (commit 2e8b37c).
+  These gate nothing, and stay to be looked at with the op-amp's real common mode.
+- **Kickback** is 2.5-2.8 mV over the other paths' slices, against a 10 mV limit set by what the
+  loop absorbs (spec table). The threshold shift it causes on the source is 0-0.05 mV (0.5 mV
   limit).
-- The extracted layout's systematic threshold is within 0.70 mV at every signoff corner and
-  common mode (largest at ss/hrhc: -0.50, -0.60, -0.70 mV at Vcm 0.85, 0.9, 0.95 V).
-- Offset on the extracted layout (14.0 mV, |mean| + 3 sigma) is above the schematic's (9.8 mV).
+- The extracted layout's systematic threshold is within 0.40 mV at every signoff corner and
+  common mode (largest at ss/hrhc: -0.25, -0.35, -0.40 mV at Vcm 0.85, 0.9, 0.95 V, tres bench).
+- Offset on the extracted layout (14.3 mV, |mean| + 3 sigma) is above the schematic's (9.8 mV).
   The two draw different samples: the extracted netlist has one device per finger, so mismatch
   is drawn per finger, where the schematic draws one value per multi-finger device. Which the
-  kit's mismatch model intends is not settled here; both lines gate (30 % margin on rcx).
-- The clock pin presents 44-49 fF on the R+C view at tt-ss (22 fF on the schematic): M9/M10 and
+  kit's mismatch model intends is not settled here; both lines gate (29 % margin on rcx).
+- The clock pin presents 39-43 fF on the R+C view at tt-ss (22 fF on the schematic): M9/M10 and
   their wiring added to it; the clock generator must drive it.
 - The 10 fF output load stands in for the path network, which does not exist yet; its real load
   will replace it. tres and lost decisions are measured over the common-mode window 0.85-0.95 V

@@ -17,7 +17,10 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
   pass (`comparator_lvs_layout_twin`).
 - `rcx`: `flow/rcx_gate.tcl` on a copy of this run's R+C netlist of RC corner `args[1]`, changed by
   `args[0]`: `strip_rc` (all parasitic R and C removed), `drop_device` (the first device card
-  removed), `wrong_style:<rc>` (the netlist handed over as RC corner `<rc>`).
+  removed), `wrong_style:<rc>` (the netlist handed over as RC corner `<rc>`), `double_coupling`
+  (each capacitor between two nets also from each end but a supply to VSS: the count Magic's
+  extresist leaves when it moves a net's coupling to the substrate and keeps the coupling
+  capacitor).
 - `spec`: `flow/sim.sh` of bench `args[0]` at corner `args[1]`, view `args[2]` with the fixture as
   the netlist, then the spec checker on row `args[3]`, which must print `expect` and fail; beside
   it the same bench, corner and view on the design's own generated netlist (the fault's twin),
@@ -47,3 +50,4 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 | hold-latch overwrite devices M19/M20 weak (W 4 -> 1 um, nf 2 -> 1): meant to leave the held decision in place; not caught: the push-pull pair M25/M26 still writes every decision (listed miss) | spec | comparator_weak_overwrite.spice | -2 +2 | tb_comparator_lost tt sch comp.lost | FAIL |
 | 1 fF from clk to inp (asymmetric clock coupling): threshold shift on the integrator's 1 kOhm + 0.5 pF source | spec | comparator_kick_clk_inp.spice | -0 +1 | tb_comparator_kick tt sch comp.kickvth | FAIL |
 | hold-latch overwrite weak on both of its paths (M19/M20 and the push-pull M25/M26, W 4 -> 0.42 um, nf 2 -> 1): held decisions not overwritten | spec | comparator_weak_overwrite_all.spice | -4 +4 | tb_comparator_lost tt sch comp.lost | FAIL |
+| R+C netlist with every coupling capacitance counted twice (once more to VSS from each end) | rcx | - | - | double_coupling nom | rcx_nom comparator: FAIL capacitance per net: net .* fF in the R\+C netlist, .* fF in the capacitance-only one \(\+[0-9.]+ %, limit 1 %\) |
