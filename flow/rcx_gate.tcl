@@ -59,6 +59,24 @@ proc param {words name} {
     return ""
 }
 proc root {net} { return [lindex [split $net .] 0] }
+# capacitance per net of the capacitor cards of BODY (a net's own sub-nodes joined by a capacitor
+# count it once) into array ARR; returns {count total}
+proc caps_per_net {file body arr} {
+    upvar $arr C
+    set nc 0; set ctot 0.0
+    foreach w $body {
+        if {![string match -nocase c* [lindex $w 0]]} continue
+        set v [num [lindex $w 3]]
+        if {$v eq ""} { die "$file: capacitor value '[lindex $w 3]' is not a number" }
+        incr nc; set ctot [expr {$ctot + $v}]
+        foreach n [lsort -unique [list [root [lindex $w 1]] [root [lindex $w 2]]]] {
+            if {$n eq "0"} continue
+            if {![info exists C($n)]} { set C($n) 0 }
+            set C($n) [expr {$C($n) + $v}]
+        }
+    }
+    return [list $nc $ctot]
+}
 
 lassign [read_subckt $sch $cell] spins sbody
 lassign [read_subckt $rcx $cell] rpins rbody
@@ -95,50 +113,27 @@ foreach w $sbody {
     if {![string match -nocase x* [lindex $w 0]]} continue
     foreach n [lrange $w 1 4] { if {$n ni $supplies && $n ni $nets} { lappend nets $n } }
 }
-set nr 0; set nc 0; set rtot 0.0; set ctot 0.0
+set nr 0; set rtot 0.0
 foreach w $rbody {
-    switch -glob -- [string tolower [lindex $w 0]] {
-        r* {
-            set v [num [lindex $w 3]]
-            if {$v eq ""} { die "$rcx: resistor value '[lindex $w 3]' is not a number" }
-            incr nr; set rtot [expr {$rtot + $v}]
-        }
-        c* {
-            set v [num [lindex $w 3]]
-            if {$v eq ""} { die "$rcx: capacitor value '[lindex $w 3]' is not a number" }
-            incr nc; set ctot [expr {$ctot + $v}]
-            foreach n [lsort -unique [list [root [lindex $w 1]] [root [lindex $w 2]]]] {
-                if {$n eq "0"} continue
-                if {![info exists C($n)]} { set C($n) 0 }
-                set C($n) [expr {$C($n) + $v}]
-            }
-        }
-    }
+    if {![string match -nocase r* [lindex $w 0]]} continue
+    set v [num [lindex $w 3]]
+    if {$v eq ""} { die "$rcx: resistor value '[lindex $w 3]' is not a number" }
+    incr nr; set rtot [expr {$rtot + $v}]
 }
+lassign [caps_per_net $rcx $rbody C] nc ctot
 if {$nr == 0} { lappend why "no parasitic resistor" }
 set bare {}
 foreach n $nets { if {![info exists C($n)] || $C($n) <= 0} { lappend bare $n } }
 if {[llength $bare]} { lappend why "no capacitance on [join $bare {, }]" }
 
-# each net's capacitance against the capacitance-only netlist of the same extraction (per net:
-# its capacitors to ground and to other nets; a net's own sub-nodes joined by a capacitor count
-# once, as the gate's total above does)
+# each net's capacitance against the capacitance-only netlist of the same extraction, counted alike
 set conlyf [file join [file dirname $rcx] ${cell}_conly.spice]
 set worst ""
 if {![file readable $conlyf]} {
     lappend why "no capacitance-only netlist $conlyf (capacitance per net not checked)"
 } else {
     lassign [read_subckt $conlyf $cell] opins obody
-    foreach w $obody {
-        if {![string match -nocase c* [lindex $w 0]]} continue
-        set v [num [lindex $w 3]]
-        if {$v eq ""} { die "$conlyf: capacitor value '[lindex $w 3]' is not a number" }
-        foreach n [lsort -unique [list [root [lindex $w 1]] [root [lindex $w 2]]]] {
-            if {$n eq "0"} continue
-            if {![info exists CO($n)]} { set CO($n) 0 }
-            set CO($n) [expr {$CO($n) + $v}]
-        }
-    }
+    caps_per_net $conlyf $obody CO
     if {![array size CO]} { lappend why "$conlyf holds no capacitor (capacitance per net not checked)" }
     set off {}
     foreach n [lsort [array names CO]] {

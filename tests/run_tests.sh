@@ -990,10 +990,16 @@ run rcx_gate_one_corner_net_c_above rcx_single net_c_above pct 1.1 'capacitance 
 run rcx_gate_one_corner_net_c_above_twin rcx_single net_c_above_twin pct 0.9 PASS
 run rcx_gate_one_corner_net_c_below rcx_single net_c_below pct -1.1 'capacitance per net: net outp: .*\(-1\.10 %, limit 1 %\)'
 run rcx_gate_one_corner_net_c_below_twin rcx_single net_c_below_twin pct -0.9 PASS
-# the gate on a copy of a cell's nominal R+C netlist (CASE folder) with the plants given
-rcx_cap_case() {    # CELL CASE [NET MODE ARG]...: the gate's output, its exit status passed on
-    local c=$1 d=$T/rcx_cap/$1/$2; shift 2
+# the gate on a copy of a cell's nominal R+C netlist (CASE folder) with the plants given, its
+# capacitance-only netlist beside it unchanged (CONLY -), removed (rm) or edited by sed CONLY
+rcx_cap_case() {    # CELL CASE CONLY [NET MODE ARG]...: the gate's output, its exit status passed on
+    local c=$1 d=$T/rcx_cap/$1/$2 conly=$3; shift 3
     mkdir -p "$d" && cp runs/$c/rcx_nom/{$c.ext,${c}_conly.spice,${c}_rcx.spice} "$d/" || return 2
+    case $conly in
+    -) ;;
+    rm) rm "$d/${c}_conly.spice" ;;
+    *) sed -i "$conly" "$d/${c}_conly.spice" && ! cmp -s "$d/${c}_conly.spice" runs/$c/rcx_nom/${c}_conly.spice || { echo "the edit '$conly' changed nothing"; return 2; } ;;
+    esac
     while [ $# -ge 3 ]; do
         plant_c "$d/${c}_rcx.spice" "$d/planted.spice" "$1" "$2" "$3" && mv "$d/planted.spice" "$d/${c}_rcx.spice" || return 2
         shift 3
@@ -1005,23 +1011,19 @@ for c in $LAYCELLS; do
     [ -n "${B:-}" ] || { run "rcx_cap_nets_$c" bash -c "echo 'no two signal nets with capacitance in runs/$c/rcx_nom/${c}_conly.spice'; exit 1"; continue; }
     # the largest deviation the gate reports, on unequal plants in both orders (a signed maximum,
     # a minimum, the first or the last net would name the wrong one in one of them)
-    run "rcx_cap_largest_off_${c}_second" expect_pass "PASS .*largest off: $B -0\.800 %" rcx_cap_case $c order1 $A pct 0.5 $B pct -0.8
-    run "rcx_cap_largest_off_${c}_first" expect_pass "PASS .*largest off: $A \+0\.800 %" rcx_cap_case $c order2 $A pct 0.8 $B pct -0.5
-    run "rcx_cap_unchanged_$c" expect_pass "rcx_nom $c: PASS .*each net's C within 1 % of the capacitance-only extraction" rcx_cap_case $c unchanged
-    run "rcx_cap_extra_net_$c" expect_fail 1 "capacitance per net: net ghost: 0\.010 fF in the R\+C netlist, not in the capacitance-only one" rcx_cap_case $c ghost $A ghost 0
+    run "rcx_cap_largest_off_${c}_second" expect_pass "PASS .*largest off: $B -0\.800 %" rcx_cap_case $c order1 - $A pct 0.5 $B pct -0.8
+    run "rcx_cap_largest_off_${c}_first" expect_pass "PASS .*largest off: $A \+0\.800 %" rcx_cap_case $c order2 - $A pct 0.8 $B pct -0.5
+    run "rcx_cap_unchanged_$c" expect_pass "rcx_nom $c: PASS .*each net's C within 1 % of the capacitance-only extraction" rcx_cap_case $c unchanged -
+    run "rcx_cap_extra_net_$c" expect_fail 1 "capacitance per net: net ghost: 0\.010 fF in the R\+C netlist, not in the capacitance-only one" rcx_cap_case $c ghost - $A ghost 0
     # the capacitance-only netlist missing, garbled, cut short or without a capacitor: no verdict
-    run "rcx_cap_conly_missing_$c" expect_fail 1 "no capacitance-only netlist .*capacitance per net not checked" bash -c "
-        $(declare -f plant_c rcx_cap_case); T='$T'; rcx_cap_case $c missing >/dev/null; rm '$T/rcx_cap/$c/missing/${c}_conly.spice'
-        tclsh flow/rcx_gate.tcl '$T/rcx_cap/$c/missing/${c}_rcx.spice' runs/$c/netlist/$c.spice $c '$T/rcx_cap/$c/missing' nom"
+    run "rcx_cap_conly_missing_$c" expect_fail 1 "no capacitance-only netlist .*capacitance per net not checked" rcx_cap_case $c missing rm
     for kind in garbled cut nocap; do
         case $kind in
         garbled) edit='0,/^C/s/^\(C[^ ]* [^ ]* [^ ]*\) .*/\1 x1f/'; code=2; pat="capacitor value 'x1f' is not a number" ;;
         cut)     edit='/^\.subckt/,$d'; code=2; pat="no '\.subckt $c'" ;;
         nocap)   edit='/^C/d'; code=1; pat="holds no capacitor \(capacitance per net not checked\)" ;;
         esac
-        run "rcx_cap_conly_${kind}_$c" expect_fail $code "$pat" bash -c "
-            $(declare -f plant_c rcx_cap_case); T='$T'; rcx_cap_case $c $kind >/dev/null; sed -i '$edit' '$T/rcx_cap/$c/$kind/${c}_conly.spice'
-            tclsh flow/rcx_gate.tcl '$T/rcx_cap/$c/$kind/${c}_rcx.spice' runs/$c/netlist/$c.spice $c '$T/rcx_cap/$c/$kind' nom"
+        run "rcx_cap_conly_${kind}_$c" expect_fail $code "$pat" rcx_cap_case $c $kind "$edit"
     done
 done
 # the R+C step stops, writing no netlist, when extresist's sub-node capacitance is not the net's

@@ -827,7 +827,7 @@ The full sign-off's runs (gates, extraction and 0 bench runs to do) took 7 s of 
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `ca400a87a37624b9739bc89b0fdc4bc2`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `a787f43e01c8c6e2ac5b9c22c1cfb720`.
 
 | input | md5 | note |
 |---|---|---|
@@ -868,7 +868,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/md_table.tcl | 9b058f702f97ab387a89ca21152f37bd |  |
 | flow/mutate_layout.sh | 284a8d9bc5f957ad6acfe81e95d59899 |  |
 | flow/netlist.sh | ee9a70b3e0530bc7b034a71bb32dd407 |  |
-| flow/rcx_gate.tcl | da8369c88f58da6aff0d35b698f227ae |  |
+| flow/rcx_gate.tcl | 7ecb95c83014570dff6aafde7e54d032 |  |
 | flow/release.tcl | 27f8755d74cc1f9371669fff3fa077f6 |  |
 | flow/signoff_report.tcl | 8d2de0dc26aa7fe0edd0cbf9a3aab48c |  |
 | flow/sim.sh | f83cf42933f0c0e4c0ae4fac28a7f998 |  |
