@@ -59,15 +59,24 @@ proc param {words name} {
     return ""
 }
 proc root {net} { return [lindex [split $net .] 0] }
+# the cards of BODY whose name starts with LETTER, each with its value (a number, else the gate
+# stops naming FILE and WHAT the card is): a flat list {words value ...}
+proc valued_cards {file body letter what} {
+    set out {}
+    foreach w $body {
+        if {![string match -nocase ${letter}* [lindex $w 0]]} continue
+        set v [num [lindex $w 3]]
+        if {$v eq ""} { die "$file: $what value '[lindex $w 3]' is not a number" }
+        lappend out $w $v
+    }
+    return $out
+}
 # capacitance per net of the capacitor cards of BODY (a net's own sub-nodes joined by a capacitor
 # count it once) into array ARR; returns {count total}
 proc caps_per_net {file body arr} {
     upvar $arr C
     set nc 0; set ctot 0.0
-    foreach w $body {
-        if {![string match -nocase c* [lindex $w 0]]} continue
-        set v [num [lindex $w 3]]
-        if {$v eq ""} { die "$file: capacitor value '[lindex $w 3]' is not a number" }
+    foreach {w v} [valued_cards $file $body c capacitor] {
         incr nc; set ctot [expr {$ctot + $v}]
         foreach n [lsort -unique [list [root [lindex $w 1]] [root [lindex $w 2]]]] {
             if {$n eq "0"} continue
@@ -114,10 +123,7 @@ foreach w $sbody {
     foreach n [lrange $w 1 4] { if {$n ni $supplies && $n ni $nets} { lappend nets $n } }
 }
 set nr 0; set rtot 0.0
-foreach w $rbody {
-    if {![string match -nocase r* [lindex $w 0]]} continue
-    set v [num [lindex $w 3]]
-    if {$v eq ""} { die "$rcx: resistor value '[lindex $w 3]' is not a number" }
+foreach {w v} [valued_cards $rcx $rbody r resistor] {
     incr nr; set rtot [expr {$rtot + $v}]
 }
 lassign [caps_per_net $rcx $rbody C] nc ctot

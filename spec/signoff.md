@@ -823,11 +823,11 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 | reference | full only | 26 | 13980 | 233.0 |
 
 All runs: 20943 CPU s (349.1 CPU min).
-The full sign-off's runs (gates, extraction and 0 bench runs to do) took 7 s of wall time on 8 cores (runs/signoff_time_full.txt).
+The full sign-off's runs (gates, extraction and 0 bench runs to do) took 6 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `a787f43e01c8c6e2ac5b9c22c1cfb720`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `4d7988937939db5f6093c626fc2cc92d`.
 
 | input | md5 | note |
 |---|---|---|
@@ -868,7 +868,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/md_table.tcl | 9b058f702f97ab387a89ca21152f37bd |  |
 | flow/mutate_layout.sh | 284a8d9bc5f957ad6acfe81e95d59899 |  |
 | flow/netlist.sh | ee9a70b3e0530bc7b034a71bb32dd407 |  |
-| flow/rcx_gate.tcl | 7ecb95c83014570dff6aafde7e54d032 |  |
+| flow/rcx_gate.tcl | 5ea506ae14b3b3c8061e44d1f2868ddc |  |
 | flow/release.tcl | 27f8755d74cc1f9371669fff3fa077f6 |  |
 | flow/signoff_report.tcl | 8d2de0dc26aa7fe0edd0cbf9a3aab48c |  |
 | flow/sim.sh | f83cf42933f0c0e4c0ae4fac28a7f998 |  |
