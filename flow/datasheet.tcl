@@ -122,6 +122,34 @@ foreach l [split $xl \n] {
     if {[lindex $l 0] eq "xc" && [llength $l] >= 7} { dict set floor [lindex $l 1] [lindex $l 6] }
 }
 set why {}
+# a cell drawn in xschem names its pins under "## Pins (subckt order)" (a table, pins of a row
+# separated by commas): they must stand in the order of the subckt line of its schematic's
+# netlist, the order every instance connects by (LVS holds the layout's to the same)
+if {[file exists $repo/$folder/xschem/$cell.sch]} {
+    set net $repo/runs/$cell/netlist/$cell.spice
+    if {![file readable $net]} { die "no netlist $net (make CELL=$cell netlist)" }
+    set f [open $net]; set nl [string map {"\n+" " "} [read $f]]; close $f
+    set ports {}
+    foreach l [split $nl \n] {
+        if {[string equal -nocase [lindex $l 0] .subckt] && [lindex $l 1] eq $cell} {
+            set ports [lsearch -all -inline -not [lrange $l 2 end] *=*]; break
+        }
+    }
+    if {![llength $ports]} { die "$net: no .subckt $cell line" }
+    set p0 [lsearch -exact $lines "## Pins (subckt order)"]
+    set pins {}
+    if {$p0 < 0} {
+        lappend why "no section '## Pins (subckt order)'"
+    } else {
+        foreach l [lrange $lines $p0+1 end] {
+            if {[string match "## *" $l]} break
+            set c [string trim [lindex [split $l |] 1]]
+            if {![string match |* [string trim $l]] || $c eq "pin" || [string match -* $c]} continue
+            lappend pins {*}[regexp -all -inline {[^\s,]+} $c]
+        }
+        if {$pins ne $ports} { lappend why "pins (the datasheet's own text): '$pins' under '## Pins (subckt order)', '$ports' in the subckt line of $net" }
+    }
+}
 dict for {k v} $want {
     if {![dict exists $have $k]} { lappend why "$k: not in the datasheet"; continue }
     lassign $v x st; lassign [dict get $have $k] y hst

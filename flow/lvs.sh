@@ -4,6 +4,11 @@
 # verdict is read from its report: pass only on "Circuits match uniquely." with no property error
 # and no pin of the top cell marked unmatched or mismatched in its pin table.
 # The comparison is finger by finger with exact W and L (flow/lvs_fingers.tcl, flow/lvs_setup.tcl).
+# netgen pairs the top cell's pins by name and never compares their order, while every instance
+# of the cell (the benches, the R+C view) connects to it by position: a subckt line with two
+# ports swapped is another circuit to its users. So the ports of .subckt CELL must stand in the
+# same order in both netlists, the layout's being the order of its pins' port numbers
+# (flow/layout_lib.tcl, lay::pin); a netlist without a .subckt CELL line fails.
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 source "$here/kit.sh"
@@ -47,7 +52,28 @@ else
     fi
     grep -qi 'property error' "$rep" && why="${why:+$why; }property errors (device sizes differ)"
 fi
-[ -z "$why" ] && verdict="PASS Circuits match uniquely, no property errors" || verdict="FAIL $why"
+# the ports of the .subckt CELL line, in order (continuation lines joined, name=value parameters
+# left out), after an "@"; nothing when the netlist has no such line
+subckt_ports() {
+    awk -v cell="$2" '
+        inl && /^\+/ { sub(/^\+/, ""); for (i = 1; i <= NF; i++) if ($i !~ /=/) p = p " " $i; next }
+        inl && /^\*/ { next }
+        inl { exit }
+        tolower($1) == ".subckt" && $2 == cell { inl = 1; for (i = 3; i <= NF; i++) if ($i !~ /=/) p = p " " $i }
+        END { if (inl) print "@" substr(p, 2) }' "$1"
+}
+sp=$(subckt_ports "$sch" "$cell") lp=$(subckt_ports "$lay" "$cell")
+if [ -z "$sp" ] || [ -z "$lp" ]; then
+    [ -n "$sp" ] || why="${why:+$why; }no .subckt $cell line in the schematic netlist"
+    [ -n "$lp" ] || why="${why:+$why; }no .subckt $cell line in the layout netlist"
+elif [ "$sp" != "$lp" ]; then
+    sp=${sp#@} lp=${lp#@}
+    at=$(awk -v a="$sp" -v b="$lp" 'BEGIN { n = split(a, s, " "); m = split(b, l, " ")
+        for (i = 1; i <= (n > m ? n : m); i++) if (s[i] != l[i])
+            printf "%sport %d is %s in the schematic, %s in the layout", (d++ ? "; " : ""), i, (i <= n ? s[i] : "missing"), (i <= m ? l[i] : "missing") }')
+    why="${why:+$why; }subckt ports differ by position: $at (schematic: $sp; layout: $lp)"
+fi
+[ -z "$why" ] && verdict="PASS Circuits match uniquely, no property errors, ports in the same order" || verdict="FAIL $why"
 echo "lvs $verdict" > "$out/lvs.gate"
 echo "lvs $cell: $verdict"
 case $verdict in PASS*) ;; *) exit 1;; esac

@@ -860,6 +860,66 @@ cells_one_child_less|FAIL cell $c: the GDS places .*, which Magic does not
 EOT
 done
 
+echo "== LVS holds the top cell's ports in order: two ports swapped in a subckt line fail LVS alone"
+# lvs_ports_case KIND CELL: the sign-off's extracted layout netlist and the schematic's LVS netlist
+# copied, the .subckt CELL line of one changed as KIND names (sch_* the schematic's, lay_* the
+# layout's), compared by flow/lvs.sh; every other line unchanged. netgen pairs pins by name, so
+# only the order check in flow/lvs.sh can fail a swap.
+lvs_ports_case() {
+    local kind=$1 c=$2 d=$T/lvs_ports/$2/$1 side prog
+    rm -rf "$d"; mkdir -p "$d"
+    cp "runs/$c/lvs/$c.spice" "$d/lay.spice"; cp "runs/$c/netlist/$c.spice" "$d/sch.spice"
+    side=${kind%%_*}
+    case ${kind#*_} in
+    twin) prog= ;;
+    first_two) prog='t = $3; $3 = $4; $4 = t' ;;
+    last_two) prog='t = $NF; $NF = $(NF-1); $(NF-1) = t' ;;
+    # the same line written over continuation lines, two ports to a line (then the last two swapped)
+    continued) prog='l = $1 " " $2; for (i = 3; i <= NF; i++) l = l ((i % 2) ? "\n+ " : " ") $i; $0 = l' ;;
+    continued_last_two) prog='t = $NF; $NF = $(NF-1); $(NF-1) = t; l = $1 " " $2; for (i = 3; i <= NF; i++) l = l ((i % 2) ? "\n+ " : " ") $i; $0 = l' ;;
+    upper) prog='$1 = ".SUBCKT"' ;;
+    last_dropped) prog='NF = NF - 1' ;;
+    renamed) prog='$2 = $2 "_renamed"' ;;
+    *) echo "lvs_ports_case: unknown kind $kind"; return 1 ;;
+    esac
+    if [ -n "$prog" ]; then
+        awk -v c="$c" "!done && tolower(\$1) == \".subckt\" && \$2 == c { $prog; done = 1 } { print }" "runs/$c/$([ $side = sch ] && echo netlist || echo lvs)/$c.spice" > "$d/$side.spice"
+        ! cmp -s "$d/$side.spice" "runs/$c/$([ $side = sch ] && echo netlist || echo lvs)/$c.spice" || { echo "lvs_ports_case: $kind changed nothing"; return 1; }
+    fi
+    grep -m1 -i -A2 "^\.subckt $c" "$d/$side.spice"
+    bash flow/lvs.sh "$d/lay.spice" "$d/sch.spice" "$c" "$d/out"
+}
+for c in $LAYCELLS; do
+    # the ports in the schematic's order (the layout holds the same order: its twin passes)
+    P=($(awk -v c="$c" 'tolower($1) == ".subckt" && $2 == c { for (i = 3; i <= NF; i++) print $i; exit }' "runs/$c/netlist/$c.spice"))
+    n=${#P[@]}
+    [ "$n" -ge 3 ] || { run "lvs_ports_${c}_read" bash -c "echo 'no .subckt $c line with 3 ports or more in runs/$c/netlist/$c.spice'; exit 1"; continue; }
+    a=${P[0]} b=${P[1]} y=${P[n-2]} z=${P[n-1]}
+    ok="^lvs $c: PASS Circuits match uniquely, no property errors, ports in the same order$"
+    diffs="lvs $c: FAIL subckt ports differ by position:"
+    while IFS='|' read -r kind pat; do
+        if [ -z "$pat" ]; then run "lvs_ports_${c}_$kind" expect_pass "$ok" lvs_ports_case "$kind" "$c"
+        else run "lvs_ports_${c}_$kind" expect_fail 1 "$pat" lvs_ports_case "$kind" "$c"; fi
+    done <<EOT
+sch_twin|
+lay_twin|
+sch_continued|
+sch_upper|
+sch_first_two|$diffs port 1 is $b in the schematic, $a in the layout; port 2 is $a in the schematic, $b in the layout \(
+sch_last_two|$diffs port $((n-1)) is $z in the schematic, $y in the layout; port $n is $y in the schematic, $z in the layout \(
+lay_first_two|$diffs port 1 is $a in the schematic, $b in the layout; port 2 is $b in the schematic, $a in the layout \(
+lay_last_two|$diffs port $((n-1)) is $y in the schematic, $z in the layout; port $n is $z in the schematic, $y in the layout \(
+sch_continued_last_two|$diffs port $((n-1)) is $z in the schematic, $y in the layout; port $n is $y in the schematic, $z in the layout \(
+sch_last_dropped|subckt ports differ by position: port $n is missing in the schematic, $z in the layout \(
+lay_last_dropped|subckt ports differ by position: port $n is $z in the schematic, missing in the layout \(
+sch_renamed|no \.subckt $c line in the schematic netlist
+lay_renamed|no \.subckt $c line in the layout netlist
+EOT
+done
+# the case filed beside the specification (shared/cases/c-lvs-portswap): for every laid-out cell,
+# the schematic's LVS netlist with its first two ports swapped fails LVS, the unchanged one passes
+run lvs_portswap_case bash ../shared/cases/c-lvs-portswap/run.sh
+
 echo "== planted faults: each gate must reject its fault (<block folder>/faults.md)"
 for c in $CELLS; do
     [ -f "${FOLDER[$c]}/faults.md" ] || { run "faults_listed_$c" bash -c "echo '${FOLDER[$c]}/faults.md: no planted faults declared'; exit 1"; continue; }
@@ -1070,6 +1130,36 @@ done
 # current inputs and to this run's figures), each within 1 %; a changed figure must be caught
 for c in $CELLS; do
     run "datasheet_current_$c" tclsh flow/datasheet.tcl check $c
+done
+# a drawn cell's datasheet lists its pins in the order of its schematic's subckt line (the order
+# every instance connects by): datasheet_pins_case KIND CELL checks a copy of the project's
+# sources whose datasheet's pin table is changed as KIND names (the first two pins traded, the
+# section's heading renamed) or whose schematic netlist is gone
+datasheet_pins_case() {
+    local kind=$1 c=$2 d=$T/datasheet_pins/$2/$1 ds a b
+    rm -rf "$d"; mkdir -p "$d/runs/$c"
+    cp -r flow spec reference cells "$d/"; cp -r "runs/$c/netlist" "$d/runs/$c/"
+    ds=$d/${FOLDER[$c]}/datasheet.md
+    read -r a b < <(awk -v c="$c" 'tolower($1) == ".subckt" && $2 == c { print $3, $4; exit }' "runs/$c/netlist/$c.spice")
+    case $kind in
+    twin) ;;
+    first_two) awk -v a="$a" -v b="$b" '/^## /{ s = ($0 == "## Pins (subckt order)") }
+        s && /^\| *[A-Za-z]/ { n = split($0, f, "|"); k = split(f[2], w, /[ ,]+/); p = ""
+            for (i = 1; i <= k; i++) if (w[i] != "") p = p (p == "" ? "" : ", ") (w[i] == a ? b : w[i] == b ? a : w[i])
+            $0 = f[1] "| " p " "; for (i = 3; i <= n; i++) $0 = $0 "|" f[i] } { print }' "${FOLDER[$c]}/datasheet.md" > "$ds" ;;
+    heading) sed 's/^## Pins (subckt order)$/## Pins/' "${FOLDER[$c]}/datasheet.md" > "$ds" ;;
+    no_netlist) rm -f "$d/runs/$c/netlist/$c.spice" ;;
+    *) echo "datasheet_pins_case: unknown kind $kind"; return 1 ;;
+    esac
+    [ $kind = twin ] || [ $kind = no_netlist ] || ! cmp -s "$ds" "${FOLDER[$c]}/datasheet.md" || { echo "datasheet_pins_case: $kind changed nothing"; return 1; }
+    tclsh "$d/flow/datasheet.tcl" check "$c"
+}
+for c in $CELLS; do
+    [ -f "${FOLDER[$c]}/xschem/$c.sch" ] || continue
+    run "datasheet_pins_${c}_twin" expect_pass "^datasheet $c: current" datasheet_pins_case twin "$c"
+    run "datasheet_pins_${c}_first_two" expect_fail 1 "pins \(the datasheet's own text\): '([^ ]+) ([^ ]+) .*' under '## Pins \(subckt order\)', '\2 \1 .*' in the subckt line" datasheet_pins_case first_two "$c"
+    run "datasheet_pins_${c}_heading" expect_fail 1 "no section '## Pins \(subckt order\)'" datasheet_pins_case heading "$c"
+    run "datasheet_pins_${c}_no_netlist" expect_fail 2 "datasheet: error: no netlist .*/runs/$c/netlist/$c.spice" datasheet_pins_case no_netlist "$c"
 done
 run datasheet_rejects_stale_figure expect_fail 1 'spec comp.tres tt sch: [0-9.]+ in the datasheet, 1[0-9.]+ now' bash -c "
     sed 's/^| comp.tres | tt | sch | \([0-9.]*\) ns |/| comp.tres | tt | sch | 1\1 ns |/' spec/signoff.md > '$T/stale_report.md' &&

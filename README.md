@@ -147,6 +147,18 @@ listed line, item or fault that passes fails CI.
   cell, a garbled, empty, missing or misplaced subcell, and on a changed GDS or cell list
   (`drc_read_*`, `gds_cells_*`); the case filed beside the specification
   (`../shared/cases/c-drc-garbled/run.sh`) runs in `make test` too.
+- LVS holds the top cell's ports in order. netgen pairs pins by name and never compares their
+  order, while every instance of a cell (the benches, the R+C view) connects to it by position:
+  with `inn inp` in place of `inp inn` the comparator's sense inverts wherever it is placed. So
+  `flow/lvs.sh` also fails when the ports of the `.subckt` line of the schematic's netlist and of
+  the extracted layout's (the order of the layout's port numbers, `lay::pin`) differ at any
+  position, naming each position, and when either netlist has no such line. Tested for every
+  laid-out cell on copies of the sign-off's netlists: the first two and the last two ports
+  swapped on either side, the last one dropped, the line written over continuation lines (twin,
+  and with a swap), in capitals (twin), or renamed (`lvs_ports_*`); the case filed beside the
+  specification (`../shared/cases/c-lvs-portswap/run.sh`) runs in `make test`. The datasheet's
+  "Pins (subckt order)" table is held to the same order (`flow/datasheet.tcl check`,
+  `datasheet_pins_*`).
 - R+C extraction is flat (`extresist` on hierarchy is unreliable). Supply nets keep their
   capacitance but get no resistor network: Magic models the substrate under the devices as a
   chain of well resistors from device to device, blind to the tap strips 0.5 um away; on the

@@ -556,7 +556,7 @@ Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test
 |---|---|---|---|
 | comparator | drc_klayout | PASS | 0 errors |
 | comparator | drc_magic | PASS | 0 errors |
-| comparator | lvs | PASS | Circuits match uniquely, no property errors |
+| comparator | lvs | PASS | Circuits match uniquely, no property errors, ports in the same order |
 | comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (163.6 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp +0.000 %) |
 | comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (121.0 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp -0.001 %) |
 | comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (131.8 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: dn +0.000 %) |
@@ -823,11 +823,11 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 | reference | full only | 26 | 13980 | 233.0 |
 
 All runs: 20943 CPU s (349.1 CPU min).
-The full sign-off's runs (gates, extraction and 0 bench runs to do) took 6 s of wall time on 8 cores (runs/signoff_time_full.txt).
+The full sign-off's runs (gates, extraction and 0 bench runs to do) took 7 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `4d7988937939db5f6093c626fc2cc92d`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `3bf736680e0b26085c17225b106be4bf`.
 
 | input | md5 | note |
 |---|---|---|
@@ -855,12 +855,12 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/check_coverage.tcl | 00e79a75a49abcc2b9b4df07569b7d03 |  |
 | flow/check_hand_analysis.tcl | 3e4cad945a35560f031656e94ccd2966 |  |
 | flow/check_spec.tcl | 8b01920a1217c7b4dbbb93a9fa346f20 |  |
-| flow/datasheet.tcl | 4054e00bf77632f85d724c20d7c4af20 |  |
+| flow/datasheet.tcl | 296220c5c219252630732b754dbe0f60 |  |
 | flow/drc.sh | 1677dc4ac3870837b6efd5d4230e74a4 |  |
 | flow/gds_cells.sh | 4b72ba3c76dac288196644e30e3b7127 |  |
 | flow/kit.sh | 458241cf661403e935ff0521cf8a8709 |  |
 | flow/layout_lib.tcl | 4eb38797d6f899ad2121aa6b7fc34ba5 |  |
-| flow/lvs.sh | 992598820472c186763912f251b2e880 |  |
+| flow/lvs.sh | 6c1719d3502a8d7e12087e8b35b91d3d |  |
 | flow/lvs_fingers.tcl | 0724842b6e6eec16d2f687a84e2dc548 |  |
 | flow/lvs_setup.tcl | 56148a7daf4527328869d4f4992dddb4 |  |
 | flow/magic.sh | ae39c2d5d8e593e6281f056f7e3df7d3 |  |

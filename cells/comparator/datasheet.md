@@ -192,7 +192,7 @@ Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test
 |---|---|---|---|
 | comparator | drc_klayout | PASS | 0 errors |
 | comparator | drc_magic | PASS | 0 errors |
-| comparator | lvs | PASS | Circuits match uniquely, no property errors |
+| comparator | lvs | PASS | Circuits match uniquely, no property errors, ports in the same order |
 | comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (163.6 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp +0.000 %) |
 | comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (121.0 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp -0.001 %) |
 | comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (131.8 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: dn +0.000 %) |

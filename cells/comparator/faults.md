@@ -39,7 +39,7 @@ differ from the netlist the flow generates now in exactly the lines `planted` gi
 | input device with 2 fingers instead of 4 at the same total W | lvs | comparator_nf_changed.spice | -1 +1 | - | lvs comparator: FAIL |
 | reset device missing | lvs | comparator_missing_device.spice | -1 +0 | - | lvs comparator: FAIL |
 | extra device (nfet outp to VSS) | lvs | comparator_extra_device.spice | -0 +1 | - | lvs comparator: FAIL |
-| clk and inp pin labels swapped in the layout, every other pin in place | lvs_layout | - | - | swap_labels clk inp | lvs comparator: FAIL .*pins differ: (clk . inp \*\*Mismatch\*\*; inp . clk\|inp . clk \*\*Mismatch\*\*; clk . inp) \*\*Mismatch\*\*$ |
+| clk and inp pin labels swapped in the layout, every other pin in place | lvs_layout | - | - | swap_labels clk inp | lvs comparator: FAIL .*pins differ: (clk . inp \*\*Mismatch\*\*; inp . clk\|inp . clk \*\*Mismatch\*\*; clk . inp) \*\*Mismatch\*\*; subckt ports differ by position: port 1 is inp in the schematic, clk in the layout; port 3 is clk in the schematic, inp in the layout \( |
 | outp and outn pin labels swapped in the layout (netgen's pin table pairs them, the circuit does not) | lvs_layout | - | - | swap_labels outp outn | lvs comparator: FAIL .*Netlists do not match |
 | inp and inn shorted in the layout (met2 joining their tracks beside the pins) | lvs_layout | - | - | short metal2 1.03 7.3 1.13 7.86 | lvs comparator: FAIL Netlists do not match \(nets 15 in the layout, 16 in the schematic\) |
 | clk opened in the layout (its met2 track cut on the centre line, devices on both pieces) | lvs_layout | - | - | open metal2 18.26 9.78 18.51 10.0 | lvs comparator: FAIL .*Netlists do not match\.? \(nets 17 in the layout, 16 in the schematic\) |
