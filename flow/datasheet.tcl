@@ -131,8 +131,9 @@ if {[file exists $repo/$folder/xschem/$cell.sch]} {
     set f [open $net]; set nl [string map {"\n+" " "} [read $f]]; close $f
     set ports {}
     foreach l [split $nl \n] {
-        if {[string equal -nocase [lindex $l 0] .subckt] && [lindex $l 1] eq $cell} {
-            set ports [lsearch -all -inline -not [lrange $l 2 end] *=*]; break
+        set w [regexp -all -inline {\S+} $l]
+        if {[string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq $cell} {
+            set ports [lsearch -all -inline -not [lrange $w 2 end] *=*]; break
         }
     }
     if {![llength $ports]} { die "$net: no .subckt $cell line" }

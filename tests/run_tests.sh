@@ -866,10 +866,10 @@ echo "== LVS holds the top cell's ports in order: two ports swapped in a subckt 
 # layout's), compared by flow/lvs.sh; every other line unchanged. netgen pairs pins by name, so
 # only the order check in flow/lvs.sh can fail a swap.
 lvs_ports_case() {
-    local kind=$1 c=$2 d=$T/lvs_ports/$2/$1 side prog
+    local kind=$1 c=$2 d=$T/lvs_ports/$2/$1 side=${1%%_*} src prog
     rm -rf "$d"; mkdir -p "$d"
     cp "runs/$c/lvs/$c.spice" "$d/lay.spice"; cp "runs/$c/netlist/$c.spice" "$d/sch.spice"
-    side=${kind%%_*}
+    src=$d/$side.spice.orig; cp "$d/$side.spice" "$src"
     case ${kind#*_} in
     twin) prog= ;;
     first_two) prog='t = $3; $3 = $4; $4 = t' ;;
@@ -883,8 +883,8 @@ lvs_ports_case() {
     *) echo "lvs_ports_case: unknown kind $kind"; return 1 ;;
     esac
     if [ -n "$prog" ]; then
-        awk -v c="$c" "!done && tolower(\$1) == \".subckt\" && \$2 == c { $prog; done = 1 } { print }" "runs/$c/$([ $side = sch ] && echo netlist || echo lvs)/$c.spice" > "$d/$side.spice"
-        ! cmp -s "$d/$side.spice" "runs/$c/$([ $side = sch ] && echo netlist || echo lvs)/$c.spice" || { echo "lvs_ports_case: $kind changed nothing"; return 1; }
+        awk -v c="$c" "!done && tolower(\$1) == \".subckt\" && \$2 == c { $prog; done = 1 } { print }" "$src" > "$d/$side.spice"
+        ! cmp -s "$d/$side.spice" "$src" || { echo "lvs_ports_case: $kind changed nothing"; return 1; }
     fi
     grep -m1 -i -A2 "^\.subckt $c" "$d/$side.spice"
     bash flow/lvs.sh "$d/lay.spice" "$d/sch.spice" "$c" "$d/out"

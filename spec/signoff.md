@@ -823,11 +823,11 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 | reference | full only | 26 | 13980 | 233.0 |
 
 All runs: 20943 CPU s (349.1 CPU min).
-The full sign-off's runs (gates, extraction and 0 bench runs to do) took 7 s of wall time on 8 cores (runs/signoff_time_full.txt).
+The full sign-off's runs (gates, extraction and 0 bench runs to do) took 14 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `3bf736680e0b26085c17225b106be4bf`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `ca12347347d7c1f1028c7f87a45ae0b6`.
 
 | input | md5 | note |
 |---|---|---|
@@ -855,7 +855,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/check_coverage.tcl | 00e79a75a49abcc2b9b4df07569b7d03 |  |
 | flow/check_hand_analysis.tcl | 3e4cad945a35560f031656e94ccd2966 |  |
 | flow/check_spec.tcl | 8b01920a1217c7b4dbbb93a9fa346f20 |  |
-| flow/datasheet.tcl | 296220c5c219252630732b754dbe0f60 |  |
+| flow/datasheet.tcl | c07f85b36c4ac89ad2c666cb8946f541 |  |
 | flow/drc.sh | 1677dc4ac3870837b6efd5d4230e74a4 |  |
 | flow/gds_cells.sh | 4b72ba3c76dac288196644e30e3b7127 |  |
 | flow/kit.sh | 458241cf661403e935ff0521cf8a8709 |  |
