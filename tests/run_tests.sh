@@ -865,18 +865,22 @@ echo "== LVS holds the top cell's ports in order: two ports swapped in a subckt 
 # copied, the .subckt CELL line of one changed as KIND names (sch_* the schematic's, lay_* the
 # layout's), compared by flow/lvs.sh; every other line unchanged. netgen pairs pins by name, so
 # only the order check in flow/lvs.sh can fail a swap.
+# subckt_ports CELL NETLIST: the ports of the netlist's .subckt CELL line, one per line
+subckt_ports() { awk -v c="$1" 'tolower($1) == ".subckt" && $2 == c { for (i = 3; i <= NF; i++) print $i; exit }' "$2"; }
 lvs_ports_case() {
     local kind=$1 c=$2 d=$T/lvs_ports/$2/$1 side=${1%%_*} src prog
     rm -rf "$d"; mkdir -p "$d"
     cp "runs/$c/lvs/$c.spice" "$d/lay.spice"; cp "runs/$c/netlist/$c.spice" "$d/sch.spice"
     src=$d/$side.spice.orig; cp "$d/$side.spice" "$src"
+    # the last two ports swapped; the line written over continuation lines, two ports to a line
+    local last='t = $NF; $NF = $(NF-1); $(NF-1) = t'
+    local wrap='l = $1 " " $2; for (i = 3; i <= NF; i++) l = l ((i % 2) ? "\n+ " : " ") $i; $0 = l'
     case ${kind#*_} in
     twin) prog= ;;
     first_two) prog='t = $3; $3 = $4; $4 = t' ;;
-    last_two) prog='t = $NF; $NF = $(NF-1); $(NF-1) = t' ;;
-    # the same line written over continuation lines, two ports to a line (then the last two swapped)
-    continued) prog='l = $1 " " $2; for (i = 3; i <= NF; i++) l = l ((i % 2) ? "\n+ " : " ") $i; $0 = l' ;;
-    continued_last_two) prog='t = $NF; $NF = $(NF-1); $(NF-1) = t; l = $1 " " $2; for (i = 3; i <= NF; i++) l = l ((i % 2) ? "\n+ " : " ") $i; $0 = l' ;;
+    last_two) prog=$last ;;
+    continued) prog=$wrap ;;
+    continued_last_two) prog="$last; $wrap" ;;
     upper) prog='$1 = ".SUBCKT"' ;;
     last_dropped) prog='NF = NF - 1' ;;
     renamed) prog='$2 = $2 "_renamed"' ;;
@@ -891,7 +895,7 @@ lvs_ports_case() {
 }
 for c in $LAYCELLS; do
     # the ports in the schematic's order (the layout holds the same order: its twin passes)
-    P=($(awk -v c="$c" 'tolower($1) == ".subckt" && $2 == c { for (i = 3; i <= NF; i++) print $i; exit }' "runs/$c/netlist/$c.spice"))
+    P=($(subckt_ports "$c" "runs/$c/netlist/$c.spice"))
     n=${#P[@]}
     [ "$n" -ge 3 ] || { run "lvs_ports_${c}_read" bash -c "echo 'no .subckt $c line with 3 ports or more in runs/$c/netlist/$c.spice'; exit 1"; continue; }
     a=${P[0]} b=${P[1]} y=${P[n-2]} z=${P[n-1]}
@@ -1140,7 +1144,7 @@ datasheet_pins_case() {
     rm -rf "$d"; mkdir -p "$d/runs/$c"
     cp -r flow spec reference cells "$d/"; cp -r "runs/$c/netlist" "$d/runs/$c/"
     ds=$d/${FOLDER[$c]}/datasheet.md
-    read -r a b < <(awk -v c="$c" 'tolower($1) == ".subckt" && $2 == c { print $3, $4; exit }' "runs/$c/netlist/$c.spice")
+    { read -r a; read -r b; } < <(subckt_ports "$c" "runs/$c/netlist/$c.spice")
     case $kind in
     twin) ;;
     first_two) awk -v a="$a" -v b="$b" '/^## /{ s = ($0 == "## Pins (subckt order)") }
