@@ -1358,6 +1358,51 @@ ci_runs_make_test() {
     echo ".ci/run ends with make test, the README's test command"
 }
 run ci_runs_make_test ci_runs_make_test
+# A failed install stops CI before the tests: .ci/run run with stand-ins first on PATH, an apt-get
+# (and a dpkg-query where the case needs one) and a make that records its call and does nothing.
+# Args: apt-get's body, dpkg-query's body ('' for the machine's), the expected exit (0 or nz),
+# then patterns the output must match, each on some line.
+ci_install_case() {
+    local apt=$1 dpkg=$2 code=$3 d out rc p; shift 3
+    d=$(mktemp -d "$T/ci_install.XXXXXX"); mkdir -p "$d/bin" "$d/home"
+    printf '#!/bin/sh\n%s\n' "$apt" > "$d/bin/apt-get"
+    [ -z "$dpkg" ] || printf '#!/bin/sh\n%s\n' "$dpkg" > "$d/bin/dpkg-query"
+    printf '#!/bin/sh\necho "$*" >> "%s/make_called"\n' "$d" > "$d/bin/make"
+    chmod +x "$d"/bin/*
+    out=$(PATH="$d/bin:$PATH" HOME="$d/home" CI=true bash .ci/run 2>&1 < /dev/null); rc=$?
+    echo "$out"; echo "exit $rc"
+    if [ "$code" = 0 ]; then
+        [ $rc -eq 0 ] || { echo "expected exit 0"; return 1; }
+        [ "$(cat "$d/make_called" 2> /dev/null)" = test ] || { echo "expected the tests to start with 'make test'; make was called with: '$(cat "$d/make_called" 2> /dev/null)'"; return 1; }
+    else
+        [ $rc -ne 0 ] || { echo "expected a non-zero exit"; return 1; }
+        [ ! -f "$d/make_called" ] || { echo "the tests were started after a failed install (make $(cat "$d/make_called"))"; return 1; }
+    fi
+    for p in "$@"; do grep -qE -- "$p" <<< "$out" || { echo "expected output matching: $p"; return 1; }; done
+}
+PK=$(sed -n 's/^PKGS="\(.*\)"$/\1/p' .ci/run)
+# dpkg-query stand-ins: gawk unknown to dpkg; git removed with its configuration left ("rc");
+# dpkg-query itself broken (so nothing can be shown installed)
+DPKG_NO_GAWK='[ "$3" = gawk ] && { echo "dpkg-query: no packages found matching gawk" >&2; exit 1; }; printf "ii "'
+DPKG_GIT_RC='[ "$3" = git ] && { printf "rc "; exit 0; }; printf "ii "'
+run ci_install_twin ci_install_case 'echo "apt stand-in: $*"; exit 0' '' 0 '^ci: HOME='
+run ci_install_update_fails ci_install_case '[ "$1" = update ] && { echo "E: The repository is not signed." >&2; exit 100; }; exit 0' '' nz \
+    "^ci: FAIL: 'apt-get update -q' exited 100; CI stops before the tests" '^    E: The repository is not signed\.$'
+run ci_install_install_fails ci_install_case '[ "$1" = install ] && { echo "E: Unable to locate package gawk" >&2; exit 100; }; exit 0' "$DPKG_NO_GAWK" nz \
+    "^ci: FAIL: 'apt-get install -y -q --no-install-recommends $PK' exited 100; CI stops" '^    E: Unable to locate package gawk$' '^ci: not installed: gawk$'
+run ci_install_exit_one ci_install_case '[ "$1" = install ] && { echo "E: dpkg was interrupted" >&2; exit 1; }; exit 0' '' nz \
+    "^ci: FAIL: 'apt-get install -y -q --no-install-recommends $PK' exited 1; CI stops" '^    E: dpkg was interrupted$' "^ci: dpkg lists all of $PK as installed, but the step did not complete$"
+run ci_install_zero_error_line ci_install_case '[ "$1" = install ] && echo "E: Sub-process /usr/bin/dpkg returned an error code (1)"; exit 0' '' nz \
+    "^ci: FAIL: 'apt-get install -y -q --no-install-recommends $PK' exited 0 but printed an error; CI stops" '^    E: Sub-process /usr/bin/dpkg returned an error code \(1\)$'
+run ci_install_warning_twin ci_install_case '[ "$1" = update ] && echo "W: Some index files failed to download. They have been ignored, or old ones used instead."; exit 0' '' 0 '^ci: HOME='
+run ci_install_no_apt ci_install_case 'echo "apt-get: not found" >&2; exit 127' '' nz "^ci: FAIL: 'apt-get update -q' exited 127; CI stops"
+run ci_install_zero_not_listed ci_install_case 'exit 0' "$DPKG_GIT_RC" nz \
+    '^ci: FAIL: apt-get install exited 0 but dpkg does not list as installed: git; CI stops before the tests$'
+run ci_install_zero_no_dpkg ci_install_case 'exit 0' 'echo "dpkg-query: broken" >&2; exit 2' nz \
+    "^ci: FAIL: apt-get install exited 0 but dpkg does not list as installed: $PK; CI stops before the tests$"
+# the case filed beside the specification (shared/cases/c-ci-aptfail): apt-get exits 100, and the
+# CI entry must stop non-zero without calling make
+run ci_aptfail_case bash ../shared/cases/c-ci-aptfail/run.sh
 # no copy of a kit's macros, standard cells, pads or bitcells: the only kit cells in the project's
 # layouts and netlists are sky130_fd_pr devices that Magic's generator draws
 no_kit_macros_copied() {

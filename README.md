@@ -54,10 +54,14 @@ input, and commit the report it writes.
 
 `.ci/run` is the CI entry: it runs `apt-get update` and `apt-get install -y` of the Debian
 packages the flow and tests call (`bash make tcl tcl8.6 gawk sed grep diffutils coreutils
-findutils git`), checks that the EDA tools and the kit that come with the machine are there
-(xschem, magic, netgen, klayout with its stream tools strm2txt and strmclip, ngspice, `$PDK_ROOT/sky130A`; it stops with a message naming a
-missing one, it never installs them), then runs exactly `make test`. It passes with `HOME` set
-to an empty folder: the flow needs nothing from it (xschem creates its `~/.xschem` there).
+findutils git`) and stops with exit 1 before the tests when either step exits non-zero or prints
+an error line (`E:`), or when dpkg does not list every one of them as installed afterwards; it
+prints apt's errors and last lines and names the packages not installed (a green run never rests
+on whatever the machine happened to have). It then checks that the EDA tools and the kit that
+come with the machine are there (xschem, magic, netgen, klayout with its stream tools strm2txt
+and strmclip, ngspice, `$PDK_ROOT/sky130A`; it stops with a message naming a missing one, it
+never installs them), then runs exactly `make test`. It passes with `HOME` set to an empty
+folder: the flow needs nothing from it (xschem creates its `~/.xschem` there).
 
 Tools (from the machine): xschem 3.4, Magic 8.3, netgen 1.5, KLayout 0.30 (`sky130A_mr.drc`),
 ngspice 45, tclsh 8.6, GNU make, bash.
@@ -159,6 +163,14 @@ listed line, item or fault that passes fails CI.
   specification (`../shared/cases/c-lvs-portswap/run.sh`) runs in `make test`. The datasheet's
   "Pins (subckt order)" table is held to the same order (`flow/datasheet.tcl check`,
   `datasheet_pins_*`).
+- A failed install fails CI. `.ci/run` reads the exit of `apt-get update` and of `apt-get install
+  -y`, fails a step that printed an error line even where it exited 0, and holds every package
+  against dpkg's list afterwards. Tested with a stand-in `apt-get`, `dpkg-query` and `make` first
+  on PATH (`ci_install_*`): update or install exiting 100, install exiting 1, apt-get not found
+  (127), install exiting 0 with an `E:` line, install exiting 0 with one package not listed
+  installed or with dpkg-query broken, each of which must stop before `make` is called; twins:
+  every step exiting 0, and update printing a `W:` warning. The case filed beside the
+  specification (`../shared/cases/c-ci-aptfail/run.sh`) runs in `make test`.
 - R+C extraction is flat (`extresist` on hierarchy is unreliable). Supply nets keep their
   capacitance but get no resistor network: Magic models the substrate under the devices as a
   chain of well resistors from device to device, blind to the tap strips 0.5 um away; on the

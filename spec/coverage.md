@@ -93,6 +93,6 @@ nor listed fails CI, and so does a listed item that is proven. CI prints the res
 | repo.test_inputs | Keep test inputs | test inputs the project writes in tests/cases/, files taken from elsewhere in tests/fixtures/ | tests/ | test:test_inputs_in_place |
 | repo.no_generated | Out of scope | no committed GDS, waveforms or extraction files | .gitignore | test:no_generated_files_committed |
 | repo.documents | Reference documents | the reference documents copied into shared/ by command, with a one-page index | ../shared/seeds/INDEX.md | test:document_index_complete |
-| repo.packages | Stack, Packages | the tools the specification names (xschem, Magic 8.3, netgen, ngspice 45, Tcl) and the packages CI installs; where one is not served, the nearest one that is, said in the README | README (Set-up), .ci/run | test:readme_names_tools |
+| repo.packages | Stack, Packages | the tools the specification names (xschem, Magic 8.3, netgen, ngspice 45, Tcl) and the packages CI installs; where one is not served, the nearest one that is, said in the README | README (Set-up), .ci/run (a failed install stops it before the tests) | test:readme_names_tools test:ci_install_* test:ci_aptfail_case |
 | ci.every_landing | CI | CI must run this check on every landing | .ci/run (runs make test) | test:ci_runs_make_test |
 | repo.out_of_scope | Out of scope | no copies of the kits' own macros or bitcells, no other foundry's process, no commercial EDA tool, no committed GDS, waveforms or extraction files, no web pages or servers | the repository | test:no_kit_macros_copied test:no_generated_files_committed test:nokit_unknown_kit |
