@@ -1336,19 +1336,20 @@ document_index_complete() {
     echo "$n documents, each in $idx"
 }
 run document_index_complete document_index_complete
+# the Debian packages .ci/run installs (its PKGS line)
+PK=$(sed -n 's/^PKGS="\(.*\)"$/\1/p' .ci/run)
 # the tools the specification names are the ones on the machine, at its versions (Magic 8.3,
 # ngspice 45), and the README names them and every package .ci/run installs (where one were not
 # served, the README would say which stands in for it)
 readme_names_tools() {
-    local pk p readme v; readme=$(tr '\n' ' ' < README.md)
+    local p readme v; readme=$(tr '\n' ' ' < README.md)
     for p in 'xschem' 'Magic 8\.3' 'netgen' 'ngspice 45' 'tclsh'; do grep -qE "$p" <<< "$readme" || { echo "README does not name $p"; return 1; }; done
     v=$(magic --version 2>&1 | head -1); [[ $v == 8.3.* ]] || { echo "magic is '$v', not 8.3 as the specification names"; return 1; }
     v=$(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]*' | head -1); [ "$v" = ngspice-45 ] || { echo "ngspice is '$v', not 45 as the specification names"; return 1; }
     for p in xschem netgen tclsh; do command -v $p > /dev/null || { echo "$p is not on this machine"; return 1; }; done
-    pk=$(sed -n 's/^PKGS="\(.*\)"$/\1/p' .ci/run)
-    [ -n "$pk" ] || { echo "no PKGS line in .ci/run"; return 1; }
-    for p in $pk; do grep -qE "(\`| )$p( |\`)" <<< "$readme" || { echo "README does not name the package $p that .ci/run installs"; return 1; }; done
-    echo "the specification's tools are here (Magic $(magic --version 2>&1 | head -1), ngspice 45) and named in the README, with every package .ci/run installs: $pk"
+    [ -n "$PK" ] || { echo "no PKGS line in .ci/run"; return 1; }
+    for p in $PK; do grep -qE "(\`| )$p( |\`)" <<< "$readme" || { echo "README does not name the package $p that .ci/run installs"; return 1; }; done
+    echo "the specification's tools are here (Magic $(magic --version 2>&1 | head -1), ngspice 45) and named in the README, with every package .ci/run installs: $PK"
 }
 run readme_names_tools readme_names_tools
 # CI runs exactly the README's test command on every landing
@@ -1380,7 +1381,6 @@ ci_install_case() {
     fi
     for p in "$@"; do grep -qE -- "$p" <<< "$out" || { echo "expected output matching: $p"; return 1; }; done
 }
-PK=$(sed -n 's/^PKGS="\(.*\)"$/\1/p' .ci/run)
 # dpkg-query stand-ins: gawk unknown to dpkg; git removed with its configuration left ("rc");
 # dpkg-query itself broken (so nothing can be shown installed)
 DPKG_NO_GAWK='[ "$3" = gawk ] && { echo "dpkg-query: no packages found matching gawk" >&2; exit 1; }; printf "ii "'
