@@ -28,12 +28,11 @@
 * slice, so the value at the end of p1 is one draw, independent between periods and paths), and
 * ripple vrip at frip on the DAC reference (the references are the rails, so the DAC drives
 * +/-(vref + ripple)). dt delays all three phases of the path (a clock skew of the path).
-.subckt kd1s_path in vint vg y k=0 kc=-1 kk=8 ts=10n tcomp=30p early=0 vref=1.8 vck=1.8 cs=1p ni=0 vos=0 hys=0 vn=0 vrip=0 frip=1e6 dt=0 gate=0 mem=0
-* kc: the slot of the comparator clock, k unless given (a planted fault swaps two paths' kc)
-.param tsl={ts/kk} gap=20p tr=20p kck={kc < 0 ? k : kc}
+.subckt kd1s_path in vint vg y k=0 kk=8 ts=10n tcomp=30p early=0 vref=1.8 vck=1.8 cs=1p ni=0 vos=0 hys=0 vn=0 vrip=0 frip=1e6 dt=0 gate=0 mem=0
+.param tsl={ts/kk} gap=20p tr=20p
 Vp1 p1 0 pulse(0 {vck} {k*tsl + gap + dt} {tr} {tr} {tsl - 2*gap - tr} {ts})
 Vp2 p2 0 pulse(0 {vck} {(k+1)*tsl + gap + dt} {tr} {tr} {ts/2 - 2*gap - tr} {ts})
-Vck ck 0 pulse(0 {vck} {(kck+1-early)*tsl + ts - tr/2 + dt} {tr} {tr} {ts/2 - tr} {ts})
+Vck ck 0 pulse(0 {vck} {(k+1-early)*tsl + ts - tr/2 + dt} {tr} {tr} {ts/2 - tr} {ts})
 .if (ni == 1)
 Vn in inn trrandom(2 {tsl/2} 0 {vn} 0)
 S1 inn top p1 0 swph
@@ -46,7 +45,7 @@ S2 bot 0 p1 0 swph
 * meets the DAC only once the comparator has decided, through a second switch on val, a copy of
 * the comparator clock delayed by tcomp; before it the top plate floats and no charge moves, so
 * the integrator never starts on the previous period's decision
-Vval val 0 pulse(0 {vck} {(kck+1-early)*tsl + ts - tr/2 + tcomp + dt} {tr} {tr} {ts/2 - tr} {ts})
+Vval val 0 pulse(0 {vck} {(k+1-early)*tsl + ts - tr/2 + tcomp + dt} {tr} {tr} {ts/2 - tr} {ts})
 S3 dac topg p2 0 swph
 S3g topg top val 0 swph
 Cpg topg 0 1f

@@ -131,17 +131,64 @@ expect_pass() {
     [ $rc -eq 0 ] || { echo "expected exit 0"; return 1; }
     grep -qE -- "$pat" <<< "$out" || { echo "expected output matching: $pat"; return 1; }
 }
-# fresh FIXTURE NETLIST "-R +A": a planted-fault fixture must differ from the design's own current
-# netlist in exactly the planted lines (R removed, A added); otherwise it has gone stale and
-# would test an old circuit
+# fresh COPY NETLIST "-R +A": a planted fault's copy of the design's current netlist must differ
+# from it in exactly the planted lines (R removed, A added; comment lines aside), so that the
+# patch plants what faults.md says and nothing more
 fresh() {
-    local fixture=$1 netlist=$2 planted=$3
+    local copy=$1 netlist=$2 planted=$3
     local d nr na
     read -r nr na <<< "$(tr -d '+-' <<< "$planted")"
-    d=$(diff <(grep -v '^\*' "$netlist") <(grep -v '^\*' "$fixture"))
+    d=$(diff <(grep -v '^\*' "$netlist") <(grep -v '^\*' "$copy"))
     echo "$d"
     [ "$(grep -c '^<' <<< "$d")" -eq "$nr" ] && [ "$(grep -c '^>' <<< "$d")" -eq "$na" ] \
-        || { echo "fixture $fixture is stale: it must differ from $netlist by $planted line(s)"; return 1; }
+        || { echo "the planted copy $copy differs from $netlist in other lines than the planted $planted"; return 1; }
+}
+# planted_fresh PATCH NETLIST COPY "-R +A": the fault's patch applied to a fresh copy of NETLIST
+# (tests/plant_fault.sh: a patch that no longer applies has gone stale), which must then differ
+# from it in exactly the planted lines
+planted_fresh() { bash tests/plant_fault.sh "$1" "$2" "$3" && fresh "$3" "$2" "$4"; }
+# no_fault_switch NETLIST BENCHDIR SRC...: the design holds no switch for planting a fault. No
+# design file SRC (schematic, layout, model) speaks of a fault, a planted one or a test bug; and
+# every parameter of a subckt of NETLIST (the block's generated netlist) that a condition reads
+# (.if, .elseif, a ?: expression) is set from a bench in BENCHDIR, through any chain of instances:
+# a parameter that chooses what the design does and that nothing sets serves only a fault, as the
+# path model's comparator-clock slot once did
+no_fault_switch() {
+    local net=$1 bdir=$2; shift 2
+    [ -s "$net" ] || { echo "no netlist $net"; return 1; }
+    ls "$bdir"/* > /dev/null 2>&1 || { echo "no bench files in $bdir"; return 1; }
+    [ $# -gt 0 ] || { echo "no source file of the design given"; return 1; }
+    local f; for f in "$@"; do [ -s "$f" ] || { echo "no source file $f"; return 1; }; done
+    local words; words=$(grep -nHIiwE 'faults?|planted|deliberate|test bugs?' "$@") && { echo "design files speak of a fault (a switch for one?):"; echo "$words"; return 1; }
+    local join='/^\+/ { buf = buf " " substr($0, 2); next } { if (buf != "") print buf; buf = $0 } END { if (buf != "") print buf }'
+    { awk "$join" "$net" | sed 's/^/N /'; for f in "$bdir"/*; do awk "$join" "$f" | sed 's/^/B /'; done; } > "$T/no_fault_switch.txt" || return 1
+    awk '
+    function word(p, s) { return s ~ ("(^|[^a-z0-9_])" p "([^a-z0-9_]|$)") }
+    { $0 = tolower($0); src = $1; $1 = ""; $0 = substr($0, 2) }
+    $1 == ".subckt" { cur = $2; if (src == "n") { nsub++; for (i = 3; i <= NF; i++) if (split($i, a, "=") == 2) { np++; par[cur, a[1]] = 1; pl[cur] = pl[cur] " " a[1] } }; next }
+    $1 == ".ends" { cur = ""; next }
+    /^x/ { for (i = 2; i <= NF && index($i, "=") == 0; i++) sb = $i
+           for (; i <= NF; i++) if ((e = index($i, "=")) > 1) { na++; asub[na] = sb; apar[na] = substr($i, 1, e - 1); acur[na] = cur; aval[na] = substr($i, e + 1) } }
+    src == "n" && cur != "" {
+        n = split(pl[cur], ps, " ")
+        if ($1 == ".if" || $1 == ".elseif") { for (j = 1; j <= n; j++) if (word(ps[j], $0)) cond[cur, ps[j]] = $0 }
+        s = $0
+        while (match(s, /\{[^}]*\?[^}]*\}/)) { e = substr(s, RSTART, RLENGTH); for (j = 1; j <= n; j++) if (word(ps[j], e)) cond[cur, ps[j]] = $0; s = substr(s, RSTART + RLENGTH) }
+    }
+    END {
+        if (nsub == 0) { print "no .subckt in the netlist"; exit 1 }
+        # a parameter is set when an instance gives it a value at the top of a bench, or inside a
+        # subckt a value other than one of that subckt'\''s own parameters that nothing sets
+        do { ch = 0
+            for (i = 1; i <= na; i++) {
+                if ((asub[i], apar[i]) in set) continue
+                v = aval[i]; gsub(/[{}'\'' ]/, "", v)
+                if (acur[i] == "" || !((acur[i], v) in par) || ((acur[i], v) in set)) { set[asub[i], apar[i]] = 1; ch = 1 }
+            } } while (ch)
+        for (k in cond) { split(k, kk, SUBSEP); if (!(k in set)) { bad++; printf "subckt %s: parameter %s chooses what the design does (%s), yet no bench sets it, through any instance: a switch that only a fault would throw\n", kk[1], kk[2], cond[k] } }
+        if (bad) exit 1
+        printf "%d subckts, %d parameters: each one a condition reads is set from a bench\n", nsub, np
+    }' "$T/no_fault_switch.txt"
 }
 # md FILE HEADER NCOL: the rows of a markdown table, tab-separated
 md() { tclsh flow/md_table.tcl "$@"; }
@@ -241,12 +288,13 @@ bg_start sndr_short_run_no_result bash -c "
     [ ! -s '$S/short_run/runs/reference/tb_ref_k16-behav-behav/results.txt' ] || { echo 'a short run gave a result'; exit 1; }
     res=\$(tclsh flow/check_spec.tcl -runs '$S/short_run/runs' -rows ref.snr_k16); echo \"\$res\"
     grep -qE '^\| ref.snr_k16 \| behav \| behav \| missing \|' <<< \"\$res\""
-# every block's planted spec faults (faults.md, gate spec: a run of a bench on the fixture netlist,
-# whose row must FAIL); their freshness is checked with the other faults below. Each fault runs
-# beside its twin, the same bench, corner and view on the unchanged design's netlist, whose line
-# must PASS (spec_fault_verdict): a row the design itself misses cannot catch a fault. Where the
-# good netlist's own line (row, corner, view) stands in the unmet list, the checker would print
-# UNMET for both: fault and twin are then checked against a copy of the unmet list without the
+# every block's planted spec faults (faults.md, gate spec: a run of a bench on a fresh copy of the
+# design's generated netlist with the fault's patch applied, tests/plant_fault.sh; its row must
+# FAIL); that the patch plants exactly its lines is checked with the other faults below. Each
+# fault runs beside its twin, the same bench, corner and view on the unchanged design's netlist,
+# whose line must PASS (spec_fault_verdict): a row the design itself misses cannot catch a fault.
+# Where the good netlist's own line (row, corner, view) stands in the unmet list, the checker
+# would print UNMET for both: fault and twin are then checked against a copy of the unmet list without the
 # row's lines (the fault's figure must read FAIL, the twin's PASS), and the log says why. A fault
 # that is not caught stays in as a listed miss (spec/unmet.md, planted faults not caught)
 for c in $CELLS; do
@@ -266,8 +314,8 @@ for c in $CELLS; do
               echo "so the checker reads $out/unmet.md, the unmet list without the lines of $row: the fault's figure must read FAIL"; } > "$out/unmet_note.txt"
             unmet_opt="-unmet '$out/unmet.md'"; note="cat '$out/unmet_note.txt'"
         fi
-        # the twin: the same bench, corner and view on the unchanged design's netlist (a fixture is
-        # a schematic-side netlist, so the view is sch or behav)
+        # the twin: the same bench, corner and view on the unchanged design's netlist (a fault's
+        # patch applies to the schematic-side netlist, so the view is sch or behav)
         case $view in
             sch|behav) twin_net=runs/$c/netlist/${c}_sim.spice ;;
             *) twin_net="" ;;
@@ -278,7 +326,8 @@ for c in $CELLS; do
         bg_start "$name" bash -c "
             $note
             [ -n '$twin_net' ] || { echo 'fault $name: view $view: a planted netlist fault runs on the sch or behav view'; exit 1; }
-            bash flow/sim.sh ${FOLDER[$c]}/bench/$bench.spice $corner $view '$CASES/$fixture' '$out/runs/$c/$bench-$corner-$view'
+            bash tests/plant_fault.sh '$CASES/$fixture' '$twin_net' '$out/planted/${c}_sim.spice' || exit 1
+            bash flow/sim.sh ${FOLDER[$c]}/bench/$bench.spice $corner $view '$out/planted/${c}_sim.spice' '$out/runs/$c/$bench-$corner-$view'
             bash flow/sim.sh ${FOLDER[$c]}/bench/$bench.spice $corner $view '$twin_net' '$out/twin/runs/$c/$bench-$corner-$view'
             $(declare -f spec_fault_verdict)
             spec_fault_verdict $row $corner $view '$expect' '$out/runs' '$out/twin/runs' ${unmet_opt:+'$out/unmet.md'}"
@@ -939,8 +988,12 @@ for c in $CELLS; do
                 bash flow/mutate_layout.sh runs/$c/layout '$out/layout' $args &&
                 bash flow/drc.sh '$out/layout/$c.mag' '$out/drc'" ;;
         lvs)
-            run "${name}_fresh" fresh "$CASES/$fixture" "$N/$c.spice" "$planted"
-            run "$name" expect_fail 1 "$expect" bash flow/lvs.sh "runs/$c/lvs/$c.spice" "$CASES/$fixture" "$c" "$out" ;;
+            # the fault's patch applied to a fresh copy of the schematic's LVS netlist, compared
+            # with the extracted layout
+            run "${name}_fresh" planted_fresh "$CASES/$fixture" "$N/$c.spice" "$out/fresh/$c.spice" "$planted"
+            run "$name" expect_fail 1 "$expect" bash -c "
+                bash tests/plant_fault.sh '$CASES/$fixture' '$N/$c.spice' '$out/planted/$c.spice' &&
+                bash flow/lvs.sh runs/$c/lvs/$c.spice '$out/planted/$c.spice' $c '$out'" ;;
         lvs_layout)
             # the generated layout copied and changed by flow/mutate_layout.sh (args: the mutation),
             # extracted, and compared with the design's own schematic netlist
@@ -967,8 +1020,9 @@ for c in $CELLS; do
             run "$name" expect_fail 1 "$expect" tclsh flow/rcx_gate.tcl "$out/${c}_rcx.spice" "$N/$c.spice" "$c" "$out" "$grc" ;;
         spec)
             # the run itself was started in the background at the top (its verdict under "tests
-            # run in the background"); here, that its fixture is the current netlist but the fault
-            run "${name}_fresh" fresh "$CASES/$fixture" "$N/${c}_sim.spice" "$planted"
+            # run in the background"); here, that its patch applies to the current netlist and
+            # plants exactly its lines
+            run "${name}_fresh" planted_fresh "$CASES/$fixture" "$N/${c}_sim.spice" "$out/fresh/${c}_sim.spice" "$planted"
             [ -n "${BGPID[$name]:-}" ] || run "$name" bash -c "echo 'fault $name: its run was never started'; exit 1" ;;
         *)
             run "$name" bash -c "echo '${FOLDER[$c]}/faults.md: fault \"$what\": unknown gate \"$gate\" (drc lvs rcx spec)'; exit 1" ;;
@@ -985,6 +1039,59 @@ for c in $LAYCELLS; do
         bash flow/magic.sh lvs MAG='$T/faults/$c/twin/layout/$c.mag' OUTDIR='$T/faults/$c/twin/lvs' &&
         bash flow/lvs.sh '$T/faults/$c/twin/lvs/$c.spice' 'runs/$c/netlist/$c.spice' $c '$T/faults/$c/twin/lvs'"
 done
+
+echo "== planted faults are patches to a fresh copy; the design holds no switch for one"
+# the first netlist fault any faults.md declares, for the tests of the planting itself
+FP=; FN=; FPL=
+for c in $CELLS; do
+    [ -f "${FOLDER[$c]}/faults.md" ] || continue
+    while IFS=$'\t' read -r what gate fixture planted args expect; do
+        case $gate in lvs) n=runs/$c/netlist/$c.spice ;; spec) n=runs/$c/netlist/${c}_sim.spice ;; *) continue ;; esac
+        [ -n "$FP" ] || { FP=$CASES/$fixture; FN=$n; FPL=$planted; }
+    done < <(md "${FOLDER[$c]}/faults.md" "| fault |" 6)
+done
+if [ -z "$FP" ]; then
+    run plant_fault_found bash -c "echo 'no faults.md declares a netlist fault (gate lvs or spec): the planting is not tested'; exit 1"
+else
+    mkdir -p "$T/plant"
+    # a design line inside the patch's first hunk changed: the patch no longer applies (stale)
+    hl=$(awk '/^@@/ { h = 1; next } h && /^[- ]/ { print substr($0, 2); exit }' "$FP")
+    awk -v l="$hl" '$0 == l && !d { $0 = $0 " stale"; d = 1 } 1' "$FN" > "$T/plant/stale_design.spice"
+    run plant_refuses_stale expect_fail 2 'does not apply .* gone stale' bash -c "
+        ! cmp -s '$FN' '$T/plant/stale_design.spice' || { echo 'the planted change did not apply'; exit 3; }
+        bash tests/plant_fault.sh '$FP' '$T/plant/stale_design.spice' '$T/plant/stale.spice'"
+    tail -n +4 "$FP" > "$T/plant/unmarked.patch"
+    run plant_refuses_unmarked expect_fail 2 'do not say that it is a deliberate test bug' bash tests/plant_fault.sh "$T/plant/unmarked.patch" "$FN" "$T/plant/unmarked.spice"
+    { echo "deliberate test bug: a whole copy of the design's netlist, not a patch"; cat "$FN"; } > "$T/plant/whole.patch"
+    run plant_refuses_whole_copy expect_fail 2 'a whole copy, not a patch' bash tests/plant_fault.sh "$T/plant/whole.patch" "$FN" "$T/plant/whole.spice"
+    run plant_refuses_missing_patch expect_fail 2 'no patch' bash tests/plant_fault.sh "$T/plant/none.patch" "$FN" "$T/plant/none.spice"
+    run plant_refuses_missing_design expect_fail 2 'no design file' bash tests/plant_fault.sh "$FP" "$T/plant/none.spice" "$T/plant/none2.spice"
+    # the copy must differ in exactly the planted lines: one more removed and added than declared fails
+    run planted_fresh_catches_count expect_fail 1 'other lines than the planted' bash -c "
+        $(declare -f fresh planted_fresh); read -r r a <<< \"\$(tr -d '+-' <<< '$FPL')\"
+        planted_fresh '$FP' '$FN' '$T/plant/count.spice' \"-\$((r + 1)) +\$((a + 1))\""
+    run planted_fresh_twin expect_pass 'applied to a fresh copy' bash -c "
+        $(declare -f fresh planted_fresh); planted_fresh '$FP' '$FN' '$T/plant/twin.spice' '$FPL'"
+fi
+# the design's own files (schematic, layout, model) and generated netlist against its benches
+# (no_fault_switch); and with a planted switch, a word or a parameter, each must fail
+for c in $CELLS; do
+    src=$(ls -d ${FOLDER[$c]}/xschem/* ${FOLDER[$c]}/layout/* ${FOLDER[$c]}/mag/* ${FOLDER[$c]}/*.spice 2>/dev/null | tr '\n' ' ')
+    net=runs/$c/netlist/${c}_sim.spice
+    run "no_fault_switch_$c" expect_pass 'is set from a bench' no_fault_switch "$net" "${FOLDER[$c]}/bench" $src
+    first=${src%% *}; mkdir -p "$T/switch_$c"
+    { cat "$first"; echo "* deliberate test bug: a planted fault switch"; } > "$T/switch_$c/$(basename "$first")"
+    run "no_fault_switch_catches_word_$c" expect_fail 1 'design files speak of a fault' \
+        no_fault_switch "$net" "${FOLDER[$c]}/bench" "$T/switch_$c/$(basename "$first")" ${src#* }
+    # a parameter sw=0 on the first subckt and a condition on it in its body, set by no bench
+    awk '/^\.subckt/ && !s { $0 = $0 " sw=0"; s = 1 } /^\.ends/ && !e { print ".if (sw == 1)"; print ".endif"; e = 1 } 1' "$net" > "$T/switch_$c/${c}_sim.spice"
+    run "no_fault_switch_catches_param_$c" expect_fail 1 'parameter sw chooses what the design does' \
+        no_fault_switch "$T/switch_$c/${c}_sim.spice" "${FOLDER[$c]}/bench" $src
+    run "no_fault_switch_needs_netlist_$c" expect_fail 1 'no netlist' no_fault_switch "$T/switch_$c/none.spice" "${FOLDER[$c]}/bench" $src
+done
+# the case filed beside the specification (shared/cases/c-fault-patches): every fixture a
+# faults.md names is marked as a deliberate test bug, no design file carries a fault switch
+run fault_patches_case bash ../shared/cases/c-fault-patches/run.sh
 
 echo "== RC corners: hrhc carries more R and C than nominal, lrlc less"
 for c in $LAYCELLS; do
@@ -1234,13 +1341,14 @@ run signoff_verdict_after_faults tclsh flow/check_spec.tcl -tier ci -gates
 
 echo "== the repository: languages, devices, one cell per file, test inputs, no generated files"
 # only the field's languages: Tcl, bash, SPICE and ngspice control scripts, xschem, Magic, make,
-# markdown; a file without one of their suffixes must be a bash or Tcl script
+# markdown, and unified diffs (the planted faults' patches, tests/cases/*.patch); a file without
+# one of their suffixes must be a bash or Tcl script
 languages_only() {
     local f bad="" n=0
     while read -r f; do
         n=$((n+1))
         case $f in
-            *.tcl|*.sh|*.spice|*.inc|*.sch|*.sym|*.mag|*.md|*.mk|Makefile|.gitignore) ;;
+            *.tcl|*.sh|*.spice|*.inc|*.sch|*.sym|*.mag|*.md|*.mk|tests/cases/*.patch|Makefile|.gitignore) ;;
             *) head -1 "$f" | grep -qE '^#!/usr/bin/env (bash|tclsh)$' || bad="$bad $f" ;;
         esac
     done < <(git ls-files)
@@ -1304,7 +1412,7 @@ run one_cell_per_file one_cell_per_file
 # inputs the project writes for tests live in tests/cases/, files taken from elsewhere in
 # tests/fixtures/; nothing else under tests/ but the test scripts
 test_inputs_in_place() {
-    local bad; bad=$(git ls-files tests | grep -vE '^tests/(run_tests\.sh|limit_edges\.tcl|cases/.+|fixtures/.+)$' || true)
+    local bad; bad=$(git ls-files tests | grep -vE '^tests/(run_tests\.sh|limit_edges\.tcl|plant_fault\.sh|cases/.+|fixtures/.+)$' || true)
     [ -z "$bad" ] || { echo "test inputs outside tests/cases and tests/fixtures: $bad"; return 1; }
     echo "$(git ls-files tests/cases | wc -l) project-written inputs in tests/cases, $(git ls-files tests/fixtures | wc -l) taken ones in tests/fixtures"
 }

@@ -53,8 +53,8 @@ tolerance where it is not (an R+C netlist Magic extracted apart). Run `make` aft
 input, and commit the report it writes.
 
 `.ci/run` is the CI entry: it runs `apt-get update` and `apt-get install -y` of the Debian
-packages the flow and tests call (`bash make tcl tcl8.6 gawk sed grep diffutils coreutils
-findutils git`) and stops with exit 1 before the tests when either step exits non-zero or prints
+packages the flow and tests call (`bash make tcl tcl8.6 gawk sed grep diffutils patch
+coreutils findutils git`) and stops with exit 1 before the tests when either step exits non-zero or prints
 an error line (`E:`), or when dpkg does not list every one of them as installed afterwards; it
 prints apt's errors and last lines and names the packages not installed (a green run never rests
 on whatever the machine happened to have). It then checks that the EDA tools and the kit that
@@ -91,7 +91,8 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `flow/rcx_gate.tcl` | the rcx gate: the R+C netlist has the schematic's pins in order, every device's W, resistors, capacitance on every signal net, each net's capacitance within 1 % of the capacitance-only netlist of the same extraction, and was extracted in its RC corner's style |
 | `flow/datasheet.tcl` | writes a datasheet's figures block from a run (`make CELL=<cell> datasheet`); `make test` checks it against the report |
 | `spec/signoff.md`, `flow/signoff_report.tcl` | the full sign-off's report, written by `make` (`write`) and checked by `make test` (`check`: its digest against the current inputs, CI's figures against its figures) |
-| `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults, DRC rule edges, a spec table with `>=` rows, the SNDR procedure's known-answer and no-figure decks) |
+| `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults as patches, DRC rule edges, a spec table with `>=` rows, the SNDR procedure's known-answer and no-figure decks) |
+| `tests/plant_fault.sh` | one planted fault: its patch (a unified diff, first lines saying it is a deliberate test bug) applied with no fuzz to a fresh copy of the netlist the flow generates now; a patch that does not apply has gone stale and fails |
 | `tests/limit_edges.tcl` | generated limit tests: every spec line and cross-check one step past its limit must FAIL, one step inside and exactly at it must PASS; with `-single`, each line of every several-line row alone one step past (the rest one step inside) must FAIL its row and the sign-off, and each cross-check alone past its tolerance likewise, each with its passing twin |
 
 Generated files go to `runs/<cell>/<step>/` and `runs/<cell>/<bench>-<corner>-<view>/` (a short
@@ -194,6 +195,19 @@ listed line, item or fault that passes fails CI.
   (`.lib` section, `.temp`, `.param vsup`) from it, benches take VDD from `vsup` and report
   the conditions they ran at (`COND` lines), and `flow/check_conditions.tcl` holds those, the
   temperature ngspice announces and the netlist each run used against the table.
+- A planted fault is a patch, never a switch in the design: each netlist fault a block's
+  `faults.md` names is a unified diff in `tests/cases/` whose first lines say that it is a
+  deliberate test bug, applied by `tests/plant_fault.sh` (GNU patch, no fuzz) to a fresh copy of
+  the netlist generated in the same run; it fails when the patch is missing, unmarked, a whole
+  netlist, or no longer applies, and the copy must differ from the netlist in exactly the lines
+  `planted` gives. Layout faults are `flow/mutate_layout.sh` changes to a fresh copy of the
+  generated layout. The design holds no switch for a fault (`no_fault_switch` in
+  `tests/run_tests.sh`): no schematic, layout or model file speaks of a fault, and every subckt
+  parameter a condition reads (`.if`, `?:`) is set from a bench; the behavioural path's
+  comparator clock follows its index alone. The case filed beside the specification
+  (`../shared/cases/c-fault-patches/run.sh`) runs in `make test`. What the parameter rule cannot
+  see: a parameter that nothing sets and that only arithmetic reads (a delay of 0 that a fault
+  would make 1 ns) passes it, unless its name or comment speaks of a fault.
 - A planted fault proves its gate only beside its twin: every `spec` fault (a bench run on a
   planted netlist, whose row must fail) runs with the same bench, corner and view on the design's
   own netlist, whose line must pass; where the design itself misses the row, the fault is not

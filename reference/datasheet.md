@@ -33,8 +33,9 @@ stage), so a decision that lands late in `p2` still moves its charge, after late
 sampled. The model is the differential mode: input about 0 V, full scale = `vref` = vsup (the
 differential reference; the hand analysis of the first milestone sets the real one).
 
-Parameters of `kd1s_k<K>`: `ts`, `tcomp`, `early`, `vref`, `vck`, `cs`, `cf`; a path also takes `kc`,
-the slot of its comparator clock (its own slot unless given; the planted fault swaps two). The benches hold one
+Parameters of `kd1s_k<K>`: `ts`, `tcomp`, `early`, `vref`, `vck`, `cs`, `cf`; a path's phases and
+comparator clock follow its index `k` alone (the model holds no switch for a fault: the planted
+faults are patches applied to a copy, `faults.md`). The benches hold one
 modulator (`reference/bench/ref_modulator.inc`) whose K, tcomp and phase assignment they alter
 between records (`alterparam`, then `reset` re-reads the deck and its `.if`); one at a time,
 because side by side the union of all their breakpoints sets every modulator's time step.

@@ -80,7 +80,7 @@ nor listed fails CI, and so does a listed item that is proven. CI prints the res
 | ci.lvs_no_black_box | CI | LVS with no black box of own cells | - | - |
 | ci.rcx | CI | meets its figures after parasitic extraction | flow/magic_steps.tcl (rcx: each net's capacitance counted once), flow/rcx_gate.tcl (each net within 1 % of the capacitance-only extraction), the rcx view of every row | test:signoff_comparator test:rcx_gate_* test:rcx_cap_* test:rcx_step_* test:rcx_capsum_case |
 | ci.memories | CI | memories also pass a transistor-level write-and-read pattern test | n/a while the design holds no memory (the Blocks table names none; the test fails when one appears) | test:no_memory_block |
-| ci.fault_missized | CI | CI plants a key device mis-sized | cells/comparator/faults.md | test:comparator_fault*_lvs test:comparator_fault*_spec |
+| ci.fault_missized | CI | CI plants a key device mis-sized | cells/comparator/faults.md (patches in tests/cases/ applied to a fresh copy by tests/plant_fault.sh; no switch in the design) | test:comparator_fault*_lvs test:comparator_fault*_spec test:plant_refuses_* test:planted_fresh_* test:no_fault_switch_* test:fault_patches_case |
 | ci.fault_short_open | CI | CI plants a net shorted or opened in the layout | cells/comparator/faults.md (lvs_layout: flow/mutate_layout.sh) | test:comparator_fault*_lvs_layout test:comparator_lvs_layout_twin |
 | ci.fault_spacing | CI | CI plants a spacing cut | cells/comparator/faults.md, tests/cases/drc_edges | test:comparator_fault*_drc test:drc_edge_* |
 | ci.time | CI | CI ends within 60 minutes | tests/run_tests.sh (the time of make test so far, at its end; the CPU seconds of every run printed) | test:ci_time_* |

@@ -649,110 +649,110 @@ Every figure of every run of the full sign-off, as the bench printed it; `form` 
 | comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.321684 | c237573c3d80bbbd9fdf70ab05b19aff | 49.9 |
 | comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.57703 | d42d8ff718b2142bdc64debecc58c8fc | 61.9 |
 | comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.33149 | bc4c58b4fc21e96d965b63cb9f509d51 | 22.6 |
-| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | 29b5cc98b78c0b7aee8311395a6cc8c4 | 88.9 |
-| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | 5da9689f479329cbd14fd78a610b8790 | 0.9 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | a92535419f9a7473ce8a774c80c2d852 | 67.7 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | a92535419f9a7473ce8a774c80c2d852 | 67.7 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | short | ci | -0.688695 | 1b4ca771c6d16ff1638b5fd7b18cda5e | 1.6 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | short | ci | 6.23134 | 1b4ca771c6d16ff1638b5fd7b18cda5e | 1.6 |
-| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 13a8b8a6806e91e533d7b6ba34076ff9 | 126.8 |
-| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 13a8b8a6806e91e533d7b6ba34076ff9 | 126.8 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | ea33e35ede6a5af1cab6cb1dec015eab | 1.7 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | ea33e35ede6a5af1cab6cb1dec015eab | 1.7 |
-| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | a800e98e858dfa08dd08ae9809d4bd6b | 112.5 |
-| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | a800e98e858dfa08dd08ae9809d4bd6b | 112.5 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 35966fb2bd9544fdce1e5ab79b5304de | 1.6 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 35966fb2bd9544fdce1e5ab79b5304de | 1.6 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | 5448f85ab2491071c9c115e20ea808fa | 150.7 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | 5448f85ab2491071c9c115e20ea808fa | 150.7 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | 83dbe18aff075068f796b55acc49adee | 1.6 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | 83dbe18aff075068f796b55acc49adee | 1.6 |
-| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | ab24d504ba2926eaaa69dd987c3a5060 | 201.0 |
-| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | ab24d504ba2926eaaa69dd987c3a5060 | 201.0 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | fdea9b110c158200af7842d039c17ed0 | 2.6 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | fdea9b110c158200af7842d039c17ed0 | 2.6 |
-| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | a149df5ab3407595467acc7966c01785 | 97.7 |
-| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | a149df5ab3407595467acc7966c01785 | 97.7 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | a6233a0e8271eef39a07edd4a128efea | 2.3 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | a6233a0e8271eef39a07edd4a128efea | 2.3 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 8f33bc81342607813cfcdfdcaf48385b | 99.7 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 8f33bc81342607813cfcdfdcaf48385b | 99.7 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 2b81d7e12f9d53c6c9faa533c5c8bc3a | 1.4 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 2b81d7e12f9d53c6c9faa533c5c8bc3a | 1.4 |
-| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 8c72f808bf6c9e909100899a5159def1 | 88.8 |
-| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 8c72f808bf6c9e909100899a5159def1 | 88.8 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 12be06e148291d4bbd66b8696df8541d | 1.6 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 12be06e148291d4bbd66b8696df8541d | 1.6 |
-| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | 0122bbb0bc63e9c958b4b1a062bed5f5 | 343.0 |
-| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | 0122bbb0bc63e9c958b4b1a062bed5f5 | 343.0 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | fde07ce2f15f0c5a7ac443eeb7298c77 | 4.4 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | fde07ce2f15f0c5a7ac443eeb7298c77 | 4.4 |
-| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 1698bb6e09df0d7706f2694d5c4f1b3f | 108.5 |
-| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 1698bb6e09df0d7706f2694d5c4f1b3f | 108.5 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | short | ci | -0.090646 | 2b61b0967057d5fbe1294cddbff9abfe | 1.1 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | short | ci | 9.71837 | 2b61b0967057d5fbe1294cddbff9abfe | 1.1 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 9203cecf67b592496f8f0d59a3193794 | 233.4 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | 3983604b8ee96c288ea564d695f17857 | 2.4 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | b7dc02ec3ea59d72c026ee42e0821f48 | 192.9 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 07e00fd16e86cab3a225d3fb36ce51fe | 2.3 |
-| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | 6d360ab5216666acfea95fb1594500ba | 625.6 |
-| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 9034485ca553835bc7616de50a75b4cb | 5.1 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 6355d907c1cc7aac2608b24ab605f769 | 404.7 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 6355d907c1cc7aac2608b24ab605f769 | 404.7 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | c55f74a12bd336fe6e6e8731c66ab083 | 8.3 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | c55f74a12bd336fe6e6e8731c66ab083 | 8.3 |
-| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | 5a06c43ccfc54a72675d12c045fe72d7 | 717.7 |
-| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | 5a06c43ccfc54a72675d12c045fe72d7 | 717.7 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 1a938793ffaa9f17dc59b491867cebba | 10.1 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 1a938793ffaa9f17dc59b491867cebba | 10.1 |
-| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | 411bf573dedf50f4c03ed8847193aa5d | 795.5 |
-| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | 411bf573dedf50f4c03ed8847193aa5d | 795.5 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | c8b07d86548cfffce0da87ab82b04ea8 | 8.6 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | c8b07d86548cfffce0da87ab82b04ea8 | 8.6 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 8830a838dfde9c6449875d1aabb44962 | 820.7 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 8830a838dfde9c6449875d1aabb44962 | 820.7 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | 1f33b7d8aa3a9655ca03758c639df12c | 16.1 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | 1f33b7d8aa3a9655ca03758c639df12c | 16.1 |
-| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 192801db678c11e25686075dd7347a8b | 1378.6 |
-| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 192801db678c11e25686075dd7347a8b | 1378.6 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | fb5b1a42e14a2c64a3d0a948023e90da | 14.7 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | fb5b1a42e14a2c64a3d0a948023e90da | 14.7 |
-| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 9ec853a1df6873d1e84ae6ad8410c9f0 | 816.3 |
-| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 9ec853a1df6873d1e84ae6ad8410c9f0 | 816.3 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | 1905516e81eceaa03a4b9893576e08be | 11.9 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | 1905516e81eceaa03a4b9893576e08be | 11.9 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | 862d7359873bb102d4deaef7c828131c | 427.6 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | 862d7359873bb102d4deaef7c828131c | 427.6 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 85ea2d1e901448267305bca301505c7f | 7.7 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 85ea2d1e901448267305bca301505c7f | 7.7 |
-| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | c101a31cbe8afd42a2e8e180e77e5ae8 | 712.1 |
-| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | c101a31cbe8afd42a2e8e180e77e5ae8 | 712.1 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 5f6af9c466abbf578f6364cb0bfd04d2 | 9.3 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 5f6af9c466abbf578f6364cb0bfd04d2 | 9.3 |
-| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | dce08fdad79bfe7dbb8b3f09c785b5d1 | 678.9 |
-| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | dce08fdad79bfe7dbb8b3f09c785b5d1 | 678.9 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | fa5e917985dbf9667ccff08f17cfbc88 | 13.2 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | fa5e917985dbf9667ccff08f17cfbc88 | 13.2 |
-| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | f233d016bf35686eb9d709c5e2a1e4a3 | 728.3 |
-| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | f233d016bf35686eb9d709c5e2a1e4a3 | 728.3 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | c61f124d7851333a876e9228a8fa4cbf | 12.2 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | c61f124d7851333a876e9228a8fa4cbf | 12.2 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | 332b4aa450901b64dddc7da4a1415644 | 889.3 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 43ff38d2f58e563692d5129b675cb40e | 15.3 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | 8926340eca72f4ff3a13060097431103 | 4799.0 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | 4a5aecad64b6429d25d9baeb85892b83 | 52.7 |
-| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | dd093ee07ac02bdddfa04c43eef96495 | 76.2 |
-| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 93670e8a5a458ca81999c457229a2905 | 1.1 |
-| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 2bed14f3de0414e27f9be258f3dc6055 | 53.7 |
-| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 2bed14f3de0414e27f9be258f3dc6055 | 53.7 |
-| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 2bed14f3de0414e27f9be258f3dc6055 | 53.7 |
-| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 2bed14f3de0414e27f9be258f3dc6055 | 53.7 |
-| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | 25dc5e9ab35af0bdc31e9368c8afc839 | 2.3 |
-| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | 25dc5e9ab35af0bdc31e9368c8afc839 | 2.3 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | 25dc5e9ab35af0bdc31e9368c8afc839 | 2.3 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | 25dc5e9ab35af0bdc31e9368c8afc839 | 2.3 |
-| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | 7625a767f6e41aa8e33065564336ca5d | 24.4 |
-| reference | tb_ref_vint_xc | ref.vint_swing | behav | behav | full | ci | 0.84381 | 44e40b6b8aa22b3756096f1e6448f910 | 0.3 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | 360422dd5c4ef9fd4aa4a12b9762e239 | 91.5 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | a19724ca147788899bcbf792ae60d9a5 | 0.8 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | 0ba80555dcbde3a36079c4b5258a0ce9 | 54.7 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | 0ba80555dcbde3a36079c4b5258a0ce9 | 54.7 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | short | ci | -0.688695 | 6461c745272c67d737913d93331d3541 | 0.8 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | short | ci | 6.23134 | 6461c745272c67d737913d93331d3541 | 0.8 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 215e9a1d22c852716f541fe6f8c14cbd | 88.6 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 215e9a1d22c852716f541fe6f8c14cbd | 88.6 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | b3b29343620473e4cf26c03910369eb3 | 1.1 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | b3b29343620473e4cf26c03910369eb3 | 1.1 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | 06f0026d6e1db5f57708f8b0de68ebe4 | 92.3 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | 06f0026d6e1db5f57708f8b0de68ebe4 | 92.3 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 056784f4f20f98cdecccdaf3e9b479d4 | 1.0 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 056784f4f20f98cdecccdaf3e9b479d4 | 1.0 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | e008ee629830e008fed52e4d0d79fd91 | 97.1 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | e008ee629830e008fed52e4d0d79fd91 | 97.1 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | be493eb0e9a80213fde88b1ce9eb5109 | 1.4 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | be493eb0e9a80213fde88b1ce9eb5109 | 1.4 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | 3485465ddcdad6c11b183d8705f85696 | 143.5 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | 3485465ddcdad6c11b183d8705f85696 | 143.5 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | 6428ff4fd202ad273080ff3c9fa58f4a | 1.6 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | 6428ff4fd202ad273080ff3c9fa58f4a | 1.6 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | 8e0c826dbc77a806674bae6a2a341a20 | 95.8 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | 8e0c826dbc77a806674bae6a2a341a20 | 95.8 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | ea6d488cc115b2ac953027d0af73148e | 1.1 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | ea6d488cc115b2ac953027d0af73148e | 1.1 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 00b59bc5f8acbb2c20da3ec167c4340e | 106.5 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 00b59bc5f8acbb2c20da3ec167c4340e | 106.5 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 74bf4a04aba3ecfb1a1bd04e1ee03e22 | 1.2 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 74bf4a04aba3ecfb1a1bd04e1ee03e22 | 1.2 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 118f4de520cafbf14c29f7d67dd3d900 | 81.7 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 118f4de520cafbf14c29f7d67dd3d900 | 81.7 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 1ab2f208a53e7ddbf3e380535fcf7822 | 1.2 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 1ab2f208a53e7ddbf3e380535fcf7822 | 1.2 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | 8ae3bcbf7d5d72bed8e369960ac34356 | 223.6 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | 8ae3bcbf7d5d72bed8e369960ac34356 | 223.6 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | bddf7e02f2e92bed02a4cbe47fbe3f61 | 3.2 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | bddf7e02f2e92bed02a4cbe47fbe3f61 | 3.2 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 3e029c0615067b74aea151bdba16c69c | 87.7 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 3e029c0615067b74aea151bdba16c69c | 87.7 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | short | ci | -0.090646 | 59e72e37d5f447919143468a946f8d71 | 1.0 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | short | ci | 9.71837 | 59e72e37d5f447919143468a946f8d71 | 1.0 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 390d58e4766ba83ca3781c1eee9ea13c | 151.4 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | e83ca0112f65855b36a6c902e39fa973 | 2.2 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | f61d4a1b40e39060ed0ff352ea8640d6 | 163.1 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 43ae4dfa56138efac5e8c002ce5da073 | 2.1 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | fbb9d5606afc10850adad6012e70bef1 | 572.8 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 176510236c05c1fbe25b24317bbec451 | 3.9 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 44f6ad4ec46eb0fa16279c4e09495bd0 | 275.1 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 44f6ad4ec46eb0fa16279c4e09495bd0 | 275.1 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | b7aa64944c1d55f92a9a12e6b580cc12 | 5.0 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | b7aa64944c1d55f92a9a12e6b580cc12 | 5.0 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | a795d741f4ad4f5b20de1d904a3d1c05 | 620.6 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | a795d741f4ad4f5b20de1d904a3d1c05 | 620.6 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 826681239eba28bc874caef2af48948b | 9.1 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 826681239eba28bc874caef2af48948b | 9.1 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | 9b644b4b6d367d3aa2a080da446f18cd | 788.1 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | 9b644b4b6d367d3aa2a080da446f18cd | 788.1 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | e98914f27ac802c18bd8837b42dd2cfa | 8.5 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | e98914f27ac802c18bd8837b42dd2cfa | 8.5 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 367883d77cec4051c1c9b155ffb9facd | 897.6 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 367883d77cec4051c1c9b155ffb9facd | 897.6 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | 26b7caa19f0b5584599961644b01b5f3 | 9.8 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | 26b7caa19f0b5584599961644b01b5f3 | 9.8 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 35cbb950037e5e22cd261437a40c82b7 | 1246.9 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 35cbb950037e5e22cd261437a40c82b7 | 1246.9 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | 91a4608624ac0271753a99ae3d208d53 | 11.0 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | 91a4608624ac0271753a99ae3d208d53 | 11.0 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 64a242a6648e47df9c6146d1cddaa490 | 800.9 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 64a242a6648e47df9c6146d1cddaa490 | 800.9 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | 0b7731c9b39253cb216f3093c33a7883 | 9.5 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | 0b7731c9b39253cb216f3093c33a7883 | 9.5 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | 3ed04ea80625aa82d9bf6fca45829e12 | 444.6 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | 3ed04ea80625aa82d9bf6fca45829e12 | 444.6 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 98409234e11cbda5777a27b0e562c966 | 4.1 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 98409234e11cbda5777a27b0e562c966 | 4.1 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | 15afe5c58848ab91877c7f528eff7cf5 | 617.6 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | 15afe5c58848ab91877c7f528eff7cf5 | 617.6 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 734df101a7439888322d6e67bb57b683 | 8.0 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 734df101a7439888322d6e67bb57b683 | 8.0 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | 1df03c7686a287ea4d513fff7d59e15c | 662.8 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | 1df03c7686a287ea4d513fff7d59e15c | 662.8 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | a3bf966353aff4f78a63fd781e7c7b84 | 9.2 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | a3bf966353aff4f78a63fd781e7c7b84 | 9.2 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | 6f0d4c764827eaa6d665ecad34e506af | 583.3 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | 6f0d4c764827eaa6d665ecad34e506af | 583.3 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | 0eaf3dfe7bedcaf9518426f8cdcdd0f3 | 9.5 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | 0eaf3dfe7bedcaf9518426f8cdcdd0f3 | 9.5 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | df8d5589f15900028acdb66d70ead3dd | 735.0 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 716fd1721583c9e0c9f62aa1b1b29dab | 12.1 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | b34c60646ec5b302a02893ba457cabd2 | 4169.3 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | 9a6e095b6d74b268c172d52eac204f5f | 82.5 |
+| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 24cc424b6f43bfb983252a5d090a8541 | 47.1 |
+| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 26a503704c94e54fa2f8ed58c38b0470 | 0.8 |
+| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 1f454f17f9292ec1f15163815b2ca8df | 56.6 |
+| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 1f454f17f9292ec1f15163815b2ca8df | 56.6 |
+| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 1f454f17f9292ec1f15163815b2ca8df | 56.6 |
+| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 1f454f17f9292ec1f15163815b2ca8df | 56.6 |
+| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | ad680f678d70491b97e75135499ceb28 | 1.1 |
+| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | ad680f678d70491b97e75135499ceb28 | 1.1 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | ad680f678d70491b97e75135499ceb28 | 1.1 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | ad680f678d70491b97e75135499ceb28 | 1.1 |
+| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | ee267469e1cf1407093a650a6eeb22eb | 24.4 |
+| reference | tb_ref_vint_xc | ref.vint_swing | behav | behav | full | ci | 0.84381 | acc33ee6f817a40741667953ff6fc62d | 0.3 |
 
 ## Short forms against full forms
 
@@ -819,15 +819,15 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 |---|---|---|---|---|
 | comparator | ci | 36 | 2084 | 34.7 |
 | comparator | full only | 38 | 2785 | 46.4 |
-| reference | ci | 32 | 2095 | 34.9 |
-| reference | full only | 26 | 13980 | 233.0 |
+| reference | ci | 32 | 1626 | 27.1 |
+| reference | full only | 26 | 12597 | 209.9 |
 
-All runs: 20943 CPU s (349.1 CPU min).
-The full sign-off's runs (gates, extraction and 0 bench runs to do) took 14 s of wall time on 8 cores (runs/signoff_time_full.txt).
+All runs: 19092 CPU s (318.2 CPU min).
+The full sign-off's runs (gates, extraction and 58 bench runs to do) took 4272 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `ca12347347d7c1f1028c7f87a45ae0b6`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `cb2a6a85458f591957d4c1758f7e12f4`.
 
 | input | md5 | note |
 |---|---|---|
@@ -918,7 +918,7 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | reference/kd1s_k4.spice | d467eea7a9a092f4953b936fc04cf816 |  |
 | reference/kd1s_k8.spice | 7cd0184e413b7da5c4c51acfc001f897 |  |
 | reference/kd1s_opamp_integrator.spice | bf98633fd7fd3ce4706b5549ac58a5a9 |  |
-| reference/kd1s_path.spice | 67816ffe17ac32a14931696e80aec16d |  |
+| reference/kd1s_path.spice | f57eceec2f294cf7ed5d9f1dca295444 |  |
 | spec/spec_table.md | 46004569bdcbed6b7e63c2cef51e54a0 |  |
 | spec/unmet.md | 2fd9e9298c897712ff59db1773d8bc45 |  |
 | kit/sky130A/libs.tech/combined/continuous/models_bjt.spice | 3b30a39c5e844d18c29922e57017b574 |  |
