@@ -54,10 +54,10 @@ input, and commit the report it writes.
 
 `.ci/run` is the CI entry: it runs `apt-get update` and `apt-get install -y` of the Debian
 packages the flow and tests call (`bash make tcl tcl8.6 gawk sed grep diffutils patch
-coreutils findutils git`) and stops with exit 1 before the tests when either step exits non-zero or prints
-an error line (`E:`), or when dpkg does not list every one of them as installed afterwards; it
-prints apt's errors and last lines and names the packages not installed (a green run never rests
-on whatever the machine happened to have). It then checks that the EDA tools and the kit that
+coreutils findutils git`) and stops with exit 1 before the tests when either step exits non-zero
+or prints an error line (`E:`), or when dpkg does not list every one of them as installed
+afterwards; it prints apt's errors and last lines and names the packages not installed (a green
+run never rests on whatever the machine happened to have). It then checks that the EDA tools and the kit that
 come with the machine are there (xschem, magic, netgen, klayout with its stream tools strm2txt
 and strmclip, ngspice, `$PDK_ROOT/sky130A`; it stops with a message naming a missing one, it
 never installs them), then runs exactly `make test`. It passes with `HOME` set to an empty

@@ -24,10 +24,11 @@ the lines `planted` gives (`-removed +added`). Gates:
   (each capacitor between two nets also from each end but a supply to VSS: the count Magic's
   extresist leaves when it moves a net's coupling to the substrate and keeps the coupling
   capacitor).
-- `spec`: `flow/sim.sh` of bench `args[0]` at corner `args[1]`, view `args[2]` with a copy of the
-  schematic's simulation netlist, the fixture's patch applied, as the netlist, then the spec checker on row `args[3]`, which must print `expect` and fail; beside
-  it the same bench, corner and view on the design's own generated netlist (the fault's twin),
-  whose line must PASS: a row the unchanged comparator misses cannot tell a fault from the design.
+- `spec`: `flow/sim.sh` of bench `args[0]` at corner `args[1]`, view `args[2]` on a copy of the
+  schematic's simulation netlist with the fixture's patch applied, then the spec checker on row
+  `args[3]`, which must print `expect` and fail; beside it the same bench, corner and view on the
+  design's own generated netlist (the fault's twin), whose line must PASS: a row the unchanged
+  comparator misses cannot tell a fault from the design.
   Where the good netlist's own line stands in the unmet list, both are checked against a copy of
   the list without the row's lines (else both would print UNMET), and the test's log names the
   listed line. A fault that is not caught stays in this table and in the unmet list's planted
