@@ -1064,6 +1064,12 @@ else
     run plant_refuses_unmarked expect_fail 2 'do not say that it is a deliberate test bug' bash tests/plant_fault.sh "$T/plant/unmarked.patch" "$FN" "$T/plant/unmarked.spice"
     { echo "deliberate test bug: a whole copy of the design's netlist, not a patch"; cat "$FN"; } > "$T/plant/whole.patch"
     run plant_refuses_whole_copy expect_fail 2 'a whole copy, not a patch' bash tests/plant_fault.sh "$T/plant/whole.patch" "$FN" "$T/plant/whole.spice"
+    # a hunk whose context holds this checkout's path (as xschem's sch_path line does) would apply
+    # only here: refused in every checkout
+    { echo "** sch_path: $ROOT/cells/x/xschem/x.sch"; cat "$FN"; } > "$T/plant/abs_design.spice"
+    awk 'NR == 2 { $0 = $0 " changed" } 1' "$T/plant/abs_design.spice" > "$T/plant/abs_faulted.spice"
+    { echo "deliberate test bug: a patch whose context holds an absolute path"; diff -u --label n --label n "$T/plant/abs_design.spice" "$T/plant/abs_faulted.spice"; } > "$T/plant/abs.patch"
+    run plant_refuses_checkout_path expect_fail 2 'a hunk line holds an absolute path' bash tests/plant_fault.sh "$T/plant/abs.patch" "$T/plant/abs_design.spice" "$T/plant/abs.spice"
     run plant_refuses_missing_patch expect_fail 2 'no patch' bash tests/plant_fault.sh "$T/plant/none.patch" "$FN" "$T/plant/none.spice"
     run plant_refuses_missing_design expect_fail 2 'no design file' bash tests/plant_fault.sh "$FP" "$T/plant/none.spice" "$T/plant/none2.spice"
     # the copy must differ in exactly the planted lines: one more removed and added than declared fails

@@ -199,7 +199,9 @@ listed line, item or fault that passes fails CI.
   `faults.md` names is a unified diff in `tests/cases/` whose first lines say that it is a
   deliberate test bug, applied by `tests/plant_fault.sh` (GNU patch, no fuzz) to a fresh copy of
   the netlist generated in the same run; it fails when the patch is missing, unmarked, a whole
-  netlist, or no longer applies, and the copy must differ from the netlist in exactly the lines
+  netlist, or no longer applies, or when a hunk holds an absolute path (xschem writes the
+  checkout's path on a netlist's first line: a patch with it as context would apply only in the
+  checkout that wrote it), and the copy must differ from the netlist in exactly the lines
   `planted` gives. Layout faults are `flow/mutate_layout.sh` changes to a fresh copy of the
   generated layout. The design holds no switch for a fault (`no_fault_switch` in
   `tests/run_tests.sh`): no schematic, layout or model file speaks of a fault, and every subckt
