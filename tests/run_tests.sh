@@ -336,6 +336,140 @@ done
 # the case filed beside the specification (shared/cases/c-fault-twin): every spec fault's bench on
 # the unchanged netlist, by its own procedure, must read PASS; a missing case fails
 bg_start fault_twin_case bash ../shared/cases/c-fault-twin/run.sh
+# every block's worst values on unequal inputs (<block folder>/worst.md): each case runs its bench
+# at its corner and view on the design as it is, or on a fresh copy of the netlist or of the bench
+# folder with the case's patch applied (tests/plant_fault.sh; the copy must differ in exactly the
+# planted lines), and tests/worst_items.tcl judges the run: the worst item is the one the case
+# makes worst, 2 % worse than every other, and the bench's RESULT equals it. The cases of one
+# worst value must put the worst item at different places (both orders: <first case>_orders,
+# checked once the background runs are collected)
+declare -A WORSTGRP
+for c in $CELLS; do
+    wt=${FOLDER[$c]}/worst.md
+    [ -f "$wt" ] || continue
+    k=0
+    while IFS=$'\t' read -r what bench row runat order planted items worse; do
+        k=$((k+1)); name=$(printf '%s_worst%02d' "$c" "$k"); out=$T/worst/$c/$k
+        read -r corner view <<< "$runat"
+        rm -rf "$out"; mkdir -p "$out"
+        WORSTGRP["$c|$what|$bench|$row"]+=" $name"
+        printf '%s\n' "$items" > "$out/items.txt"; printf '%s\n' "$worse" > "$out/worse.txt"
+        bg_start "$name" bash -c "
+            $(declare -f fresh planted_fresh)
+            net=runs/$c/netlist/${c}_sim.spice; bdir=${FOLDER[$c]}/bench
+            [ -s \"\$net\" ] || { echo \"no netlist \$net\"; exit 1; }
+            if [ '$order' != - ]; then
+                tgt=\$(sed -n 's/^--- //p' '$CASES/$order' | head -1)
+                if [ \"\$tgt\" = '${c}_sim.spice' ]; then
+                    planted_fresh '$CASES/$order' \"\$net\" '$out/${c}_sim.spice' '$planted' || exit 1
+                    net='$out/${c}_sim.spice'
+                elif [ -n \"\$tgt\" ] && [ -f \"\$bdir/\$tgt\" ]; then
+                    mkdir -p '$out/bench' && cp \"\$bdir\"/* '$out/bench/' || exit 1
+                    planted_fresh '$CASES/$order' \"\$bdir/\$tgt\" \"$out/planted_\$tgt\" '$planted' || exit 1
+                    cp \"$out/planted_\$tgt\" \"$out/bench/\$tgt\" || exit 1
+                    bdir='$out/bench'
+                else
+                    echo \"$order names '\$tgt': neither the netlist ${c}_sim.spice nor a file of \$bdir\"; exit 1
+                fi
+            fi
+            [ -f \"\$bdir/$bench.spice\" ] || { echo \"no bench \$bdir/$bench.spice\"; exit 1; }
+            bash flow/sim.sh \"\$bdir/$bench.spice\" '$corner' '$view' \"\$net\" '$out/run' || exit 1
+            tclsh tests/worst_items.tcl -log '$out/run/ngspice.log' -row '$row' -items \"\$(cat '$out/items.txt')\" -worse \"\$(cat '$out/worse.txt')\""
+    done < <(md "$wt" "| worst value |" 8)
+    [ $k -gt 0 ] || run "worst_listed_$c" bash -c "echo '$wt lists no case'; exit 1"
+done
+# the case filed beside the specification (shared/cases/c-kick-worse): the kick bench on the two
+# mirror couplings reads the worse decision's figure in both orders
+bg_start kick_worse_case bash ../shared/cases/c-kick-worse/run.sh
+# the judge itself (tests/worst_items.tcl) on made-up runs of a "<=" row (comp.kick) and a ">="
+# row (ref.snr_k8): items a and b unequal, in both orders; the best reported for the worst fails
+# in both orders; the RESULT one step (0.01 % of the item) past the 0.1 % window on either side
+# fails and one step inside passes; items 1.9 % apart cannot tell the worst (fail), 2.1 % can; a
+# worst item the case does not name fails; a log without RESULT, with two, with one item, with a
+# garbled figure, a missing log, a row not in the spec table, a pattern without two groups: exit 2
+WU=$T/worst_unit; rm -rf "$WU"; mkdir -p "$WU"
+# wu_log FILE ROW RESULT NAME=VALUE...: a made-up bench log
+wu_log() { local f=$1 row=$2 res=$3 iv; shift 3; : > "$f"; for iv in "$@"; do echo "INFO unit item ${iv%%=*} figure ${iv#*=}" >> "$f"; done; [ "$res" = - ] || echo "RESULT $row $res" >> "$f"; }
+wu() { tclsh tests/worst_items.tcl -log "$WU/$1.log" -row "$2" -items '^INFO unit item (\S+) figure (\S+)' -worse "$3"; }
+wu_case() { local n=$1 row=$2 worse=$3 res=$4; shift 4; wu_log "$WU/$n.log" "$row" "$res" "$@"; wu "$n" "$row" "$worse"; }
+run worst_judge_max_last   expect_pass "PASS reports 1.1, the worst of 2 items \('b', position 2 of 2" wu_case l comp.kick b 1.1 a=1.0 b=1.1
+run worst_judge_max_first  expect_pass "PASS reports 1.1, the worst of 2 items \('b', position 1 of 2" wu_case f comp.kick b 1.1 b=1.1 a=1.0
+run worst_judge_catches_best_last  expect_fail 1 "FAIL reports 1.0 \(item 'a'\), not the worst item 'b'" wu_case bl comp.kick b 1.0 a=1.0 b=1.1
+run worst_judge_catches_best_first expect_fail 1 "FAIL reports 1.0 \(item 'a'\), not the worst item 'b'" wu_case bf comp.kick b 1.0 b=1.1 a=1.0
+run worst_judge_min_last   expect_pass "PASS reports 50, the worst of 2 items \('a', position 2 of 2, op >=" wu_case ml ref.snr_k8 a 50 b=55 a=50
+run worst_judge_min_first  expect_pass "PASS reports 50, the worst of 2 items \('a', position 1 of 2, op >=" wu_case mf ref.snr_k8 a 50 a=50 b=55
+run worst_judge_catches_greatest_for_least expect_fail 1 "FAIL reports 55 \(item 'b'\), not the worst item 'a'" wu_case mg ref.snr_k8 a 55 a=50 b=55
+run worst_judge_catches_greatest_for_least_other_order expect_fail 1 "FAIL reports 55 \(item 'b'\), not the worst item 'a'" wu_case mg2 ref.snr_k8 a 55 b=55 a=50
+run worst_judge_result_past_above  expect_fail 1 "FAIL reports 1.10121 \(no item's figure\)" wu_case pa comp.kick b 1.10121 a=1.0 b=1.1
+run worst_judge_result_inside_above expect_pass "PASS reports 1.10099" wu_case ia comp.kick b 1.10099 a=1.0 b=1.1
+run worst_judge_result_past_below  expect_fail 1 "FAIL reports 1.09879 \(no item's figure\)" wu_case pb comp.kick b 1.09879 a=1.0 b=1.1
+run worst_judge_result_inside_below expect_pass "PASS reports 1.09901" wu_case ib comp.kick b 1.09901 a=1.0 b=1.1
+run worst_judge_catches_near_equal expect_fail 1 "item 'a' \(0.981\) is within 2 % of the worst 'b' \(1\)" wu_case ne comp.kick b 1 a=0.981 b=1
+run worst_judge_unequal_enough expect_pass "PASS reports 1, the worst of 2 items" wu_case ue comp.kick b 1 a=0.979 b=1
+run worst_judge_catches_unnamed_worst expect_fail 1 "the worst item is 'b', not one the case makes worst \('a'\)" wu_case un comp.kick a 1.1 a=1.0 b=1.1
+run worst_judge_glob expect_pass "PASS reports 1.1, the worst of 3 items \('b2'" wu_case gl comp.kick 'b*' 1.1 a=1.0 b1=1.09 b2=1.1
+run worst_judge_no_result   expect_fail 2 "0 RESULT lines of comp.kick" wu_case nr comp.kick b - a=1.0 b=1.1
+run worst_judge_two_results expect_fail 2 "2 RESULT lines of comp.kick" bash -c "$(declare -f wu_log wu); WU='$WU'; wu_log '$WU/tr.log' comp.kick 1.1 a=1.0 b=1.1; echo 'RESULT comp.kick 1.0' >> '$WU/tr.log'; wu tr comp.kick b"
+run worst_judge_one_item    expect_fail 2 "1 item\(s\) matched" wu_case oi comp.kick b 1.1 b=1.1
+run worst_judge_garbled     expect_fail 2 "item 'a' has figure 'x1x', not a number" wu_case ga comp.kick b 1.1 a=x1x b=1.1
+run worst_judge_no_log      expect_fail 2 "no log .*no_such.log" wu no_such comp.kick b
+run worst_judge_unknown_row expect_fail 2 "row comp.nosuch: no line in the spec table" wu_case ur comp.nosuch b 1.1 a=1.0 b=1.1
+run worst_judge_one_group   expect_fail 2 "has fewer than two groups" bash -c "$(declare -f wu_log); wu_log '$WU/og.log' comp.kick 1.1 a=1.0 b=1.1; tclsh tests/worst_items.tcl -log '$WU/og.log' -row comp.kick -items '^INFO unit item \S+ figure (\S+)' -worse b"
+# worst_orders RESULTS NAME...: the cases of one worst value passed, two at least, and put the
+# worst item at different places in their runs (their logs, $T/NAME.log)
+worst_orders() {
+    local res=$1 n p ps=""; shift
+    [ $# -ge 2 ] || { echo "one case only ($*): a worst value needs both orders"; return 1; }
+    for n in "$@"; do
+        grep -qx "PASS $n" "$res" || { echo "case $n did not pass: its order cannot count"; return 1; }
+        p=$(sed -n 's/^worst item .* at position \([0-9][0-9]*\) of [0-9][0-9]*$/\1/p' "$T/$n.log")
+        [ -n "$p" ] || { echo "case $n: no worst item's place in its log"; return 1; }
+        echo "$n: the worst item at position $p"; ps="$ps $p"
+    done
+    [ "$(tr ' ' '\n' <<< "$ps" | grep . | sort -u | wc -l)" -ge 2 ] || { echo "every case puts the worst item at position$ps: one order only"; return 1; }
+}
+# the orders check on made-up logs: two places pass; one place twice, one case alone, a case that
+# failed, a log without the place: each fails
+printf 'PASS worst_unit_o1\nPASS worst_unit_o2\nPASS worst_unit_o3\nFAIL worst_unit_o4\nPASS worst_unit_o5\n' > "$WU/results.txt"
+echo "worst item b at position 2 of 2" > "$T/worst_unit_o1.log"
+echo "worst item b at position 1 of 2" > "$T/worst_unit_o2.log"
+echo "worst item b at position 2 of 2" > "$T/worst_unit_o3.log"
+echo "worst item b at position 1 of 2" > "$T/worst_unit_o4.log"
+echo "worst comp.kick: PASS" > "$T/worst_unit_o5.log"
+run worst_orders_twin expect_pass "worst_unit_o2: the worst item at position 1" worst_orders "$WU/results.txt" worst_unit_o1 worst_unit_o2
+run worst_orders_catches_one_place expect_fail 1 "every case puts the worst item at position 2 2: one order only" worst_orders "$WU/results.txt" worst_unit_o1 worst_unit_o3
+run worst_orders_catches_one_case expect_fail 1 "one case only \(worst_unit_o1\)" worst_orders "$WU/results.txt" worst_unit_o1
+run worst_orders_catches_failed_case expect_fail 1 "case worst_unit_o4 did not pass" worst_orders "$WU/results.txt" worst_unit_o1 worst_unit_o4
+run worst_orders_catches_no_place expect_fail 1 "case worst_unit_o5: no worst item's place" worst_orders "$WU/results.txt" worst_unit_o1 worst_unit_o5
+# every row of a built block whose quantity takes a worst or the worse of several ("worst over
+# Vcm and polarity", "the worse decision") has cases on unequal inputs (two at least) in its
+# block's worst.md, for its bench and for each cross-check bench of the row; a copy of the tables
+# without the cases of one such bench fails, naming it
+# worst_cover SPEC WORSTTABLE...
+worst_cover() {
+    local spec=$1 id blk bench q b n bad="" seen=0; shift
+    local cases; cases=$(for f in "$@"; do md "$f" "| worst value |" 8 || exit 1; done) || { echo "a worst table cannot be read"; return 1; }
+    while IFS=$'\t' read -r id blk bench q; do
+        [[ " $CELLS " == *" $blk "* ]] || continue
+        grep -qiwE 'worst|worse' <<< "$q" || continue
+        for b in $bench $(md "$spec" "| row | xbench |" 6 | awk -F'\t' -v r="$id" '$1 == r { print $2 }'); do
+            n=$(awk -F'\t' -v b="$b" -v r="$id" '$2 == b && $3 == r' <<< "$cases" | grep -c .)
+            seen=$((seen+1)); echo "$id: $b: $n case(s)"
+            [ "$n" -ge 2 ] || bad="$bad $id/$b ($n case(s));"
+        done
+    done < <(md "$spec" "| id |" 12 | cut -f1-4)
+    [ $seen -gt 0 ] || { echo "no row of a built block takes a worst: nothing to cover (the spec table unread?)"; return 1; }
+    [ -z "$bad" ] || { echo "a worst value with no cases on unequal inputs in both orders:$bad"; return 1; }
+}
+WT=(); for c in $CELLS; do [ -f "${FOLDER[$c]}/worst.md" ] && WT+=("${FOLDER[$c]}/worst.md"); done
+run worst_cases_cover_rows worst_cover spec/spec_table.md "${WT[@]}"
+if [ ${#WT[@]} -gt 0 ]; then
+    wb=$(md "${WT[0]}" "| worst value |" 8 | awk -F'\t' 'NR == 1 { print $2 }')
+    awk -F'|' -v b="$wb" '{ x = $3; gsub(/ /, "", x) } x != b' "${WT[0]}" > "$T/worst_cover_cut.md"
+    run worst_cases_cover_catches_missing expect_fail 1 "a worst value with no cases .*/$wb \(0 case" worst_cover spec/spec_table.md "$T/worst_cover_cut.md" "${WT[@]:1}"
+else
+    run worst_cases_cover_catches_missing bash -c "echo 'no block has a worst.md: the cover check is not tested'; exit 1"
+fi
 
 echo "== CI's sign-off (tier ci: the corners of tier ci, each bench in its short form; every block at once)"
 run signoff_runs make --no-print-directory TIER=ci runs
@@ -453,13 +587,13 @@ S=$T/sndr; mkdir -p "$S"
 cp flow/*.inc reference/bench/*.inc "$CASES/sndr_known_answer.spice" "$CASES/sndr_no_figure.spice" "$S/"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$S/.spiceinit"
 # known_answer DIR: every KNOWN figure within 0.01 dB of its analytic value (0.3 dB would do;
-# the computations agree to 1e-4 dB, and 0.01 dB lets a band off by one bin show), all twelve present
+# the computations agree to 1e-4 dB, and 0.01 dB lets a band off by one bin show), all fourteen present
 known_answer() {
     (cd "$1" && ngspice -b sndr_known_answer.spice > known.log 2>&1)
     grep -E '^(KNOWN|SNDR|MOVSUM)' "$1/known.log"
     awk '$1 == "KNOWN" && $4 == "expected" { n++; d = $5 - $7; if (d < 0) d = -d; tol = 0.01;
             if (d > tol) { bad++; print "off by " d " dB (tol " tol "): " $0 } }
-         END { if (n != 12) { print n + 0 " KNOWN figures, expected 12"; exit 1 } exit bad > 0 }' "$1/known.log"
+         END { if (n != 14) { print n + 0 " KNOWN figures, expected 14"; exit 1 } exit bad > 0 }' "$1/known.log"
 }
 run sndr_known_answer known_answer "$S"
 # planted_known NAME FILE SED APPLIED MUSTFAIL [MUSTNOT]: the known answer run on a copy whose FILE
@@ -482,6 +616,13 @@ run sndr_known_answer_catches_sinc1 planted_known sinc1 sndr.inc \
 run sndr_known_answer_catches_harmonics planted_known noharm sndr_movsum.inc \
     's/let ms_harm = ms_harm + ms_p\[ms_h \* ms_bin\]/let ms_harm = ms_harm/' \
     '^ *let ms_harm = ms_harm$' 'KNOWN h3 movsum_snr'
+# the largest spur taken as the least (the tone over the quietest other band bin): the SFDR of both
+# spur cases must read off, the largest spur near the end of the band (h3) and near its start (lo)
+for o in h3 lo; do
+    run sndr_known_answer_catches_least_spur_$o planted_known least_spur_$o sndr.inc \
+        's/if sd_p\[sd_i\] gt sd_ps$/if (sd_ps eq 0) or (sd_p[sd_i] lt sd_ps)/' \
+        'if (sd_ps eq 0) or (sd_p\[sd_i\] lt sd_ps)' "KNOWN $o sinc2_sfdr"
+done
 # a short record, a value between the levels, a run that stopped half-way: no figure; the same
 # run to its end: a figure from both computations
 run sndr_no_figure bash -c "
@@ -1418,7 +1559,7 @@ run one_cell_per_file one_cell_per_file
 # inputs the project writes for tests live in tests/cases/, files taken from elsewhere in
 # tests/fixtures/; nothing else under tests/ but the test scripts
 test_inputs_in_place() {
-    local bad; bad=$(git ls-files tests | grep -vE '^tests/(run_tests\.sh|limit_edges\.tcl|plant_fault\.sh|cases/.+|fixtures/.+)$' || true)
+    local bad; bad=$(git ls-files tests | grep -vE '^tests/(run_tests\.sh|limit_edges\.tcl|plant_fault\.sh|worst_items\.tcl|cases/.+|fixtures/.+)$' || true)
     [ -z "$bad" ] || { echo "test inputs outside tests/cases and tests/fixtures: $bad"; return 1; }
     echo "$(git ls-files tests/cases | wc -l) project-written inputs in tests/cases, $(git ls-files tests/fixtures | wc -l) taken ones in tests/fixtures"
 }
@@ -1573,6 +1714,12 @@ run ci_tier_catches_demoted_ss expect_fail 1 "corner ss: devices ss, role stretc
     $(declare -f md ci_corners_ok); ci_corners_ok '$T/ci_demoted.md'"
 echo "== tests run in the background (started above, beside the sign-off's runs and the tests since)"
 for name in "${BGORDER[@]}"; do bg_collect "$name"; done
+# both orders of every worst value of the worst.md tables (the cases ran in the background)
+while IFS= read -r first; do
+    [ -n "$first" ] || continue
+    for key in "${!WORSTGRP[@]}"; do set -- ${WORSTGRP[$key]}; [ "$1" = "$first" ] && break; done
+    run "${1}_orders" worst_orders "$T/test_results.txt" "$@"
+done < <(for key in "${!WORSTGRP[@]}"; do set -- ${WORSTGRP[$key]}; echo "$1"; done | sort)
 # the fault-and-twin verdict itself, on the kept runs of the first spec fault caught above: fed the
 # fault's runs as its own twin, the twin's as the fault, the two swapped, a twin whose run is gone
 # or whose figure is garbled, it must say "not caught" (exit 1); a twin one step past the row's

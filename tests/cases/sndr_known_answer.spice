@@ -14,6 +14,7 @@
 *                                                                beyond it, and DC (out of band):
 *                                                                a64 = 5e-4, dc = 0.01
 *        (+ A3 sin(2 pi 3b m / (K n)), A3 = A * 10^(-45/20), in the case h3)
+*        (+ A3 sin(2 pi 2 m / (K n)) and no noise on bin 2, in the case lo)
 * White noise as a flat multitone with fixed quadratic phases: a random record's power in a few
 * dozen bins scatters by about 0.5 dB, more than the 0.3 dB held here. The noise below fs is what
 * resampling at fs folds into the band (onto the even bins, so it adds to the in-band noise in
@@ -32,7 +33,10 @@
 *   amplitude: 20 log10(A) dBFS;
 *   SFDR (the tone over the largest other band bin, case h3, where that bin is the harmonic: 16 dB
 *   above the folded noise's largest bin): sinc^2 10 log10(A^2 H(b)^2 / (A3^2 H(3b)^2)), moving sum
-*   10 log10(A^2 G(b)^2 / (A3^2 G(3b)^2)).
+*   10 log10(A^2 G(b)^2 / (A3^2 G(3b)^2)); case lo, where the largest other band bin is bin 2 (the
+*   second the procedure visits; in h3 the largest is bin 57 of 64, near the last): the same with
+*   bin 2 for 3b. The two cases hold the largest spur first and last, so the procedure's largest
+*   spur is tested on unequal bins in both orders (lo prints its SFDR lines alone).
 * Prints "KNOWN <case> <figure> expected <x> measured <y>" lines.
 .control
 setplot const
@@ -76,9 +80,12 @@ let x_ms_sndr = 10 * log10(aa^2 * gb^2 / (pn_g + a3^2 * g3^2))
 let x_dbfs = 20 * log10(aa)
 let x_sfdr = 10 * log10(aa^2 * gb^4 / (a3^2 * g3^4))
 let x_ms_sfdr = 10 * log10(aa^2 * gb^2 / (a3^2 * g3^2))
-* ---- two cases: white (tone + noise) and h3 (+ a 3rd harmonic)
+let g2 = sin(pi * 2 / nn) / (kk * sin(pi * 2 / (kk * nn)))
+let x_lo_sfdr = 10 * log10(aa^2 * gb^4 / (a3^2 * g2^4))
+let x_lo_ms_sfdr = 10 * log10(aa^2 * gb^2 / (a3^2 * g2^2))
+* ---- three cases: white (tone + noise), h3 (+ a 3rd harmonic) and lo (+ a spur on bin 2)
 let ic = 0
-while ic lt 2
+while ic lt 3
   setplot const
   let sd_k = kk
   let sd_n = nn
@@ -86,11 +93,18 @@ while ic lt 2
   let ms_k = kk
   let ms_n = nn
   let ms_bin = bb
-  let h3 = ic
+  let h3 = 0
+  let sp = 0
   if ic eq 0
     set sd_tag = "white"
-  else
+  end
+  if ic eq 1
     set sd_tag = "h3"
+    let h3 = 1
+  end
+  if ic eq 2
+    set sd_tag = "lo"
+    let sp = 2
   end
   * the stream at K*fs, K * (n + 1) samples from the period before the record
   setplot new
@@ -100,12 +114,15 @@ while ic lt 2
   setscale sc
   settype time sc
   let s = aa * sin(2 * pi * bb * m / (kk * nn)) + h3 * a3 * sin(2 * pi * 3 * bb * m / (kk * nn))
+  if sp gt 0
+    let s = s + a3 * sin(2 * pi * sp * m / (kk * nn))
+  end
   let j = 1
   while j le 64
-    if (j - 2 * floor(j / 2) eq 1) and (j ne bb) and (j ne 3 * bb)
+    if (j - 2 * floor(j / 2) eq 1) and (j ne bb) and (j ne 3 * bb) and (j ne sp)
       let s = s + an * cos(2 * pi * j * m / (kk * nn) + pi * j * j / 64)
     end
-    if (j - 2 * floor(j / 2) eq 0) and (j ne 2 * bb) and (j ne 64)
+    if (j - 2 * floor(j / 2) eq 0) and (j ne 2 * bb) and (j ne 64) and (j ne sp)
       let s = s + ao * cos(2 * pi * (nn - j) * m / (kk * nn) + pi * j * j / 32)
     end
     let j = j + 1
@@ -144,7 +161,11 @@ while ic lt 2
 .include sndr_movsum.inc
   setplot const
   destroy {$splot}
-  if (m_ok eq 1) and (ms_ok eq 1)
+  if (m_ok eq 1) and (ms_ok eq 1) and (ic eq 2)
+    echo "KNOWN $sd_tag sinc2_sfdr expected $&x_lo_sfdr measured $&m_sfdr"
+    echo "KNOWN $sd_tag movsum_sfdr expected $&x_lo_ms_sfdr measured $&ms_sfdr"
+  end
+  if (m_ok eq 1) and (ms_ok eq 1) and (ic lt 2)
     echo "KNOWN $sd_tag sinc2_snr expected $&x_snr measured $&m_snr"
     echo "KNOWN $sd_tag movsum_snr expected $&x_ms_snr measured $&ms_snr"
     if ic eq 0
@@ -157,7 +178,8 @@ while ic lt 2
       echo "KNOWN $sd_tag movsum_sfdr expected $&x_ms_sfdr measured $&ms_sfdr"
     end
     echo "KNOWN $sd_tag dbfs expected $&x_dbfs measured $&m_dbfs"
-  else
+  end
+  if (m_ok ne 1) or (ms_ok ne 1)
     echo "KNOWN $sd_tag: a computation gave no figure ($&m_ok $&ms_ok)"
   end
   let ic = ic + 1

@@ -74,9 +74,9 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `spec/coverage.md` | one line per item of the specification (block, row, use case and its acceptance, hand-over view, fault, CI duty, milestone, phase-2 item): its section, where it is built (or `-`) and what proves it (`row:` a spec row's verdict, `test:` a test of `make test`) |
 | `spec/unmet.md` | the unmet list: binding figures not yet met (each with its reason, and `out of reach` with an analysis, three attempts and the best figure where that is shown), the planted faults no gate catches (each with its reason; their tests print as listed misses) and every item of the specification not built; CI prints it; it only shrinks |
 | `spec/hand_analysis.md` | the first milestone's hand analysis: signal and reference levels, capacitors, the integrator op-amp, the comparator (its delay regime and input timing in the modulator), clock generator, bootstrapped switch, bias cell, every block's current and area budget, the corners, the budget sweeps of the reference, the reference's delay rows off their ties, and the verdict (confirmed or tightened) on every row the specification gives; `flow/check_hand_analysis.tcl` holds it and the spec table to each other, and `flow/budget_tables.tcl` prints its sweep tables from the full-form runs (`check` against them after `make`, `report` against the committed report in `make test`) |
-| `reference/` | the behavioural KD1S of use case 1 (model files `kd1s_*.spice`, `bench/` with the reference benches and their cross-checks, `faults.md`, `datasheet.md`): ideal parts live only here |
+| `reference/` | the behavioural KD1S of use case 1 (model files `kd1s_*.spice`, `bench/` with the reference benches and their cross-checks, `faults.md`, `worst.md`, `datasheet.md`): ideal parts live only here |
 | `flow/sndr.inc`, `flow/sndr_movsum.inc` | the one SNDR procedure every modulator bench includes (path bits -> sinc^2 resampled at fs -> 1024-point spectrum -> SNR, SNDR, dBFS; no figure from a short or broken record) and its independent second computation (the K fs stream, a moving K-sum, a K x 1024-point spectrum) |
-| `cells/<cell>/` | one folder per cell: `xschem/` schematic and symbol, `layout/<cell>.tcl` (Magic script that draws it), `mag/` (the generated layout, committed as a small view), `bench/` (ngspice benches and their cross-checks), `faults.md` (the cell's planted faults: fault, gate, expected verdict), `datasheet.md` |
+| `cells/<cell>/` | one folder per cell: `xschem/` schematic and symbol, `layout/<cell>.tcl` (Magic script that draws it), `mag/` (the generated layout, committed as a small view), `bench/` (ngspice benches and their cross-checks), `faults.md` (the cell's planted faults: fault, gate, expected verdict), `worst.md` (the cases of unequal inputs for each worst value its benches take), `datasheet.md` |
 | `flow/cell.mk` | the one Makefile pattern every block uses (included by `Makefile` with `CELL=`; a behavioural block has no layout steps) |
 | `flow/layout_lib.tcl` | layout procs shared by cells: two rows of kit-generated devices facing one met2 channel (placement, straps, risers and their clearance check, tracks, shared slots, shields, guard ring, taps) |
 | `flow/magic_steps.tcl`, `magic.sh` | Magic batch steps: layout, DRC + GDS, LVS extraction, R+C extraction per RC corner |
@@ -93,6 +93,7 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `spec/signoff.md`, `flow/signoff_report.tcl` | the full sign-off's report, written by `make` (`write`) and checked by `make test` (`check`: its digest against the current inputs, CI's figures against its figures) |
 | `tests/run_tests.sh` | `make test`; `tests/cases/` holds the inputs the project wrote for it (planted faults as patches, DRC rule edges, a spec table with `>=` rows, the SNDR procedure's known-answer and no-figure decks) |
 | `tests/plant_fault.sh` | one planted fault: its patch (a unified diff, first lines saying it is a deliberate test bug) applied with no fuzz to a fresh copy of the netlist the flow generates now; a patch that does not apply has gone stale and fails |
+| `tests/worst_items.tcl` | a bench's worst value judged against the items it takes it over (read from the bench's own lines): the worst item must be the one a case of `worst.md` makes worst, 2 % worse than every other, and the RESULT must equal it within 0.1 % |
 | `tests/limit_edges.tcl` | generated limit tests: every spec line and cross-check one step past its limit must FAIL, one step inside and exactly at it must PASS; with `-single`, each line of every several-line row alone one step past (the rest one step inside) must FAIL its row and the sign-off, and each cross-check alone past its tolerance likewise, each with its passing twin |
 
 Generated files go to `runs/<cell>/<step>/` and `runs/<cell>/<bench>-<corner>-<view>/` (a short
@@ -222,6 +223,34 @@ listed line, item or fault that passes fails CI.
   (a fraction of the first figure, plus an absolute floor in the row's unit, `0.1 + 0.1 mV`,
   where a figure is zero by design on some view and a fraction of it means nothing; a figure in dB
   is held to a difference in dB alone, `0 + 1 dB`).
+- A worst value a bench takes is run on unequal inputs in both orders. Each block's `worst.md`
+  names, for every worst the bench takes over items it prints, two cases or more that make one
+  item the worst: the comparator's worse decision of the kick (1 fF from one latch node to the
+  opposite input, and its mirror), worse polarity of the delay (10 fF on one of the latch's
+  inverter outputs, and its mirror), worst common mode (the bench as it is, and a copy that
+  visits the common modes in reverse), the delay cross-check's later output (the design, whose
+  rising output is last, and a copy with the falling output's pull-downs cut), each in the bench
+  and in its cross-check; the reference's larger reading of the integrator swing in the
+  cross-check of ref.vint_swing (a 0.3 V pulse on the measured node at one reading's times, then
+  at the other's). `make test` runs each case's bench at tt on the schematic (the reference at
+  behav) on a fresh copy of the netlist or of the bench folder with the case's patch, and
+  `tests/worst_items.tcl` holds the RESULT to the worst item (the greatest for a `<=` row, the
+  least for `>=`) within 0.1 %, the item the case names and 2 % worse than every other; the
+  cases of one worst value must put it at different places in the bench's order
+  (`<block>_worstNN`, `<block>_worstNN_orders`), and every row of a built block whose quantity
+  takes a worst or the worse of several has two cases at least for its bench and for each
+  cross-check bench (`worst_cases_cover_*`). The judge is tested on made-up logs in both
+  orders, with the best reported for the worst, one step either side of its 0.1 % window,
+  items 1.9 % and 2.1 % apart, and a missing, garbled or short log (`worst_judge_*`,
+  `worst_orders_*`). The SNDR procedure's largest spur (SFDR) is held to known answers with the
+  largest spur near the band's end and near its start, and fails both with the least taken for
+  it (`sndr_known_answer*`). The case filed beside the specification
+  (`../shared/cases/c-kick-worse/run.sh`) runs in `make test`. Not mended, for want of items a
+  bench prints: the largest |kickback| over time and over its sign within one decision (ngspice's
+  `meas max` and `min` on one waveform; a least taken for the sign's greatest read 0.35 mV against
+  the cross-check's 2.79 mV at tt on the schematic, a copy of the bench run once by hand, so the
+  cross-check line fails it), and ref.vint_swing's greatest |v(vint)| over the record in the
+  bench itself (`vecmax` over the waveform).
 - SNDR, the project's convention, computed once (`flow/sndr.inc`) and included by every modulator
   bench: the K path bits in path order form the K fs bit stream; the path sum is applied twice
   (sinc^2) and resampled at fs; a 1024-point FFT with a rectangular window on a coherent tone on a
