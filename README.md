@@ -249,8 +249,10 @@ listed line, item or fault that passes fails CI.
   bench prints: the largest |kickback| over time and over its sign within one decision (ngspice's
   `meas max` and `min` on one waveform; a least taken for the sign's greatest read 0.35 mV against
   the cross-check's 2.79 mV at tt on the schematic, a copy of the bench run once by hand, so the
-  cross-check line fails it), and ref.vint_swing's greatest |v(vint)| over the record in the
-  bench itself (`vecmax` over the waveform).
+  cross-check line fails it), ref.vint_swing's greatest |v(vint)| over the record in the bench
+  itself (`vecmax` over the waveform), and the least held swing over the ten decisions that
+  tb_comparator_lost and its cross-check print beside their count (the datasheet lists it; it
+  gates nothing, and neither bench prints the swing of each decision).
 - SNDR, the project's convention, computed once (`flow/sndr.inc`) and included by every modulator
   bench: the K path bits in path order form the K fs bit stream; the path sum is applied twice
   (sinc^2) and resampled at fs; a 1024-point FFT with a rectangular window on a coherent tone on a
