@@ -22,9 +22,11 @@
 * (50 %) + Ts/K to its next rising edge (- 0.1 ns), the worse of the two decisions: all eight
 * comparators sample the one integrator output, each in its own slice, so the kickback may hurt
 * wherever it lands outside this comparator's own slice (a slow reset only moves it into a later
-* path's slice). INFO lines give each decision's value, the peak over the next path's slice
-* alone, the residual at the next path's edge and the error left before this comparator's own
-* next edge.
+* path's slice). INFO lines give, per decision, the largest ek and the depth of its lowest (-ek)
+* over the next path's slice alone and over the other paths' slices, its value (the larger of
+* the last two: the figure takes the worse decision's), the residual at the next path's edge and
+* the error left before this comparator's own next edge; what the figure takes its worst over
+* is printed item by item (cells/comparator/worst.md tests it on unequal inputs).
 * A figure counts only when X1's three decisions are right and held at the end of their periods.
 * Step 2 ends at 35 ns, on whole periods from the first edge: the mean of the inputs (COND vcm)
 * then holds no part-period of kickback.
@@ -167,16 +169,22 @@ let t2s = te2 - 0.1n
 let t3s = te3 - 0.1n
 meas tran pre2 find ek at=$&t2s
 meas tran pre3 find ek at=$&t3s
-let kneg = 1e3 * max(mx2, -mn2)
-let kpos = 1e3 * max(mx3, -mn3)
+let nxp2 = 1e3 * mx2
+let nxn2 = -1e3 * mn2
+let nxp3 = 1e3 * mx3
+let nxn3 = -1e3 * mn3
 let at2_mv = 1e3 * at2
 let at3_mv = 1e3 * at3
 let cyc_neg = 1e3 * max(px2, -pn2)
 let cyc_pos = 1e3 * max(px3, -pn3)
+let cpp2 = 1e3 * px2
+let cpn2 = -1e3 * pn2
+let cpp3 = 1e3 * px3
+let cpn3 = -1e3 * pn3
 let pre2_uv = 1e6 * pre2
 let pre3_uv = 1e6 * pre3
-echo "INFO comp.kick decision_minus next_slice_peak_mV $&kneg at_next_edge_mV $&at2_mv other_slices_peak_mV $&cyc_neg before_edge_uV $&pre2_uv"
-echo "INFO comp.kick decision_plus next_slice_peak_mV $&kpos at_next_edge_mV $&at3_mv other_slices_peak_mV $&cyc_pos before_edge_uV $&pre3_uv"
+echo "INFO comp.kick decision_minus next_slice_pos_mV $&nxp2 next_slice_neg_mV $&nxn2 at_next_edge_mV $&at2_mv other_slices_pos_mV $&cpp2 other_slices_neg_mV $&cpn2 other_slices_peak_mV $&cyc_neg before_edge_uV $&pre2_uv"
+echo "INFO comp.kick decision_plus next_slice_pos_mV $&nxp3 next_slice_neg_mV $&nxn3 at_next_edge_mV $&at3_mv other_slices_pos_mV $&cpp3 other_slices_neg_mV $&cpn3 other_slices_peak_mV $&cyc_pos before_edge_uV $&pre3_uv"
 if (held1 gt v90) and (held2 lt v90n) and (held3 gt v90) and (te2 gt 0) and (te3 gt 0)
   let kick = max(cyc_neg, cyc_pos)
   echo "RESULT comp.kick $&kick"

@@ -157,14 +157,16 @@ while ip lt 2
   meas tran mn min ekm from=$&tfall to=$&tend
   let kk[ip] = 1e3 * max(mx, -mn)
   let km = kk[ip]
+  let kpx = 1e3 * mx
+  let knx = -1e3 * mn
   if ((w1 * sg) gt (-0.9 * vs)) or ((w2 * sg) lt (0.9 * vs)) or (tfall lt 15n)
     let fails = fails + 1
     echo "tb_comparator_kick_xc: decision $&sg wrong or not held: before $&w1, measured $&w2"
   end
   if sg gt 0
-    echo "INFO comp.kick_xc decision_plus other_slices_peak_mV $&km"
+    echo "INFO comp.kick_xc decision_plus other_slices_pos_mV $&kpx other_slices_neg_mV $&knx other_slices_peak_mV $&km"
   else
-    echo "INFO comp.kick_xc decision_minus other_slices_peak_mV $&km"
+    echo "INFO comp.kick_xc decision_minus other_slices_pos_mV $&kpx other_slices_neg_mV $&knx other_slices_peak_mV $&km"
   end
   let sg = -1
   let ip = ip + 1

@@ -34,8 +34,9 @@
 * RESULT: the number of decisions lost over all common modes (30 decisions). If a threshold is
 * not found (no switch point inside the ramps) the sequence runs around 0 mV and the INFO line
 * says so: the count then still shows what the comparator writes. INFO lines per common mode:
-* the threshold, the count, and the worst held swing: the smallest sign-true (outp - outn) at
-* the end of a period, as a fraction of VDD (negative where a decision was lost the other way).
+* the threshold, the count, and each decision's held swing: its sign-true (outp - outn) at the
+* end of its period, as a fraction of VDD (negative where a decision was lost the other way),
+* in the order of the sequence (no least of them is taken or reported).
 * Every analysis prints "COND vcm" (mean of v(inp), v(inn) over it) for the conditions test.
 .include comparator_harness.inc
 .include corner.spice
@@ -82,7 +83,7 @@ let k_t1 = 0
 let k_t2 = 0
 let k_tr = 0
 let k_lost = 0
-let k_worst = 0
+let k_sw = vector(1)
 let k = 0
 let k_tend = 0
 let s0 = 0
@@ -257,14 +258,14 @@ while ic lt ncm
   echo "COND vcm $&cvm"
   let vod = v(outp) - v(outn)
   let k_lost = 0
-  let k_worst = 1e3
+  let k_sw = vector(nseq) * 0
   let k = 0
   while k lt nseq
     let tk = 5n + 10n * k + 9.9n
     let sk = seq[k] / abs(seq[k])
     let hk = 0
     meas tran hk find vod at=$&tk
-    let k_worst = min(k_worst, sk * hk / vs)
+    let k_sw[k] = sk * hk / vs
     if (sk * hk) lt v90
       let k_lost = k_lost + 1
       let smv = 1e3 * seq[k]
@@ -272,7 +273,7 @@ while ic lt ncm
     end
     let k = k + 1
   end
-  echo "INFO comp.lost vcm $&k_cm lost $&k_lost of $&nseq, worst held swing $&k_worst VDD"
+  echo INFO comp.lost vcm $&k_cm lost $&k_lost of $&nseq held_swing_VDD $&k_sw
   let nlost = nlost + k_lost
   let ic = ic + 1
 end

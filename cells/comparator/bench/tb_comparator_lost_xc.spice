@@ -30,6 +30,9 @@
 * - common modes visited high to low (0.95, 0.9, 0.85 V); the first bench goes low to high.
 * RESULT: the number of decisions lost over all common modes (30 decisions). If a bisection
 * does not converge inside +/-100 mV the sequence runs around 0 mV and the INFO line says so.
+* INFO lines per common mode: the threshold, the count and each decision's held swing (its
+* sign-true outp - outn at its lowest over the second half of its period, as a fraction of VDD),
+* in the order of the sequence (no least of them is taken or reported).
 .include comparator_harness.inc
 .include corner.spice
 * d = vpre (conditioning input, bisection only) + vx (held DC: the trial input, or the threshold)
@@ -77,7 +80,7 @@ let dec = 0
 let vth = 0
 let k = 0
 let k_lost = 0
-let k_worst = 0
+let k_sw = vector(1)
 let k_tend = 10n * nseq + 5n
 let hfull = 0
 let hhalf = 0
@@ -194,7 +197,7 @@ while ic lt ncm
   echo "COND vcm $&cvm"
   let vod = v(outp) - v(outn)
   let k_lost = 0
-  let k_worst = 1e3
+  let k_sw = vector(nseq) * 0
   let k = 0
   while k lt nseq
     let sk = seq[k] / abs(seq[k])
@@ -204,7 +207,7 @@ while ic lt ncm
 *   impossible value first: a failed measure counts as lost
     let mk = -1e3
     meas tran mk min svod from=$&ta to=$&tb
-    let k_worst = min(k_worst, mk / vs)
+    let k_sw[k] = mk / vs
     if mk lt v90
       let k_lost = k_lost + 1
       let smv = 1e3 * seq[k]
@@ -212,7 +215,7 @@ while ic lt ncm
     end
     let k = k + 1
   end
-  echo "INFO comp.lost_xc vcm $&k_cm lost $&k_lost of $&nseq, worst held swing $&k_worst VDD"
+  echo INFO comp.lost_xc vcm $&k_cm lost $&k_lost of $&nseq held_swing_VDD $&k_sw
   let nlost = nlost + k_lost
   let ic = ic + 1
 end

@@ -224,35 +224,36 @@ listed line, item or fault that passes fails CI.
   where a figure is zero by design on some view and a fraction of it means nothing; a figure in dB
   is held to a difference in dB alone, `0 + 1 dB`).
 - A worst value a bench takes is run on unequal inputs in both orders. Each block's `worst.md`
-  names, for every worst the bench takes over items it prints, two cases or more that make one
-  item the worst: the comparator's worse decision of the kick (1 fF from one latch node to the
-  opposite input, and its mirror), worse polarity of the delay (10 fF on one of the latch's
-  inverter outputs, and its mirror), worst common mode (the bench as it is, and a copy that
-  visits the common modes in reverse), the delay cross-check's later output (the design, whose
-  rising output is last, and a copy with the falling output's pull-downs cut), each in the bench
-  and in its cross-check; the reference's larger reading of the integrator swing in the
-  cross-check of ref.vint_swing (a 0.3 V pulse on the measured node at one reading's times, then
-  at the other's). `make test` runs each case's bench at tt on the schematic (the reference at
-  behav) on a fresh copy of the netlist or of the bench folder with the case's patch, and
-  `tests/worst_items.tcl` holds the RESULT to the worst item (the greatest for a `<=` row, the
-  least for `>=`) within 0.1 %, the item the case names and 2 % worse than every other; the
-  cases of one worst value must put it at different places in the bench's order
-  (`<block>_worstNN`, `<block>_worstNN_orders`), and every row of a built block whose quantity
-  takes a worst or the worse of several has two cases at least for its bench and for each
-  cross-check bench (`worst_cases_cover_*`). The judge is tested on made-up logs in both
-  orders, with the best reported for the worst, one step either side of its 0.1 % window,
-  items 1.9 % and 2.1 % apart, and a missing, garbled or short log (`worst_judge_*`,
+  names, for every worst the bench takes over items it prints, two cases or more that make one item
+  the worst: the comparator's worse decision of the kick and the larger sign of its kickback (1 fF
+  from one latch node to the opposite input: the "-" decision kicks more, and positive; its mirror:
+  the "+" decision, negative), worse polarity of the delay (10 fF on one of the latch's inverter
+  outputs, and its mirror), worst common mode (the bench as it is, and a copy that visits the
+  common modes in reverse), the delay cross-check's later output (the design, whose rising output
+  is last, and a copy with the falling output's pull-downs cut), each in the bench and in its
+  cross-check; the reference's larger reading of the integrator swing in the cross-check of
+  ref.vint_swing (a 0.3 V pulse on the measured node at one reading's times, then at the other's).
+  `make test` runs each case's bench at tt on the schematic (the reference at behav) on a fresh
+  copy of the netlist or of the bench folder with the case's patch, and `tests/worst_items.tcl`
+  holds the RESULT to the worst item (the greatest for a `<=` row, the least for `>=`) within 0.1
+  %, the item the case names and 2 % worse than every other; the cases of one worst value must put
+  it at different places in the bench's order (`<block>_worstNN`, `<block>_worstNN_orders`), and
+  every row of a built block whose quantity takes a worst or the worse of several has two cases at
+  least for its bench and for each cross-check bench (`worst_cases_cover_*`). The judge is tested
+  on made-up logs in both orders, with the best reported for the worst, one step either side of its
+  0.1 % window, items 1.9 % and 2.1 % apart, and a missing, garbled or short log (`worst_judge_*`,
   `worst_orders_*`). The SNDR procedure's largest spur (SFDR) is held to known answers with the
-  largest spur near the band's end and near its start, and fails both with the least taken for
-  it (`sndr_known_answer*`). The case filed beside the specification
-  (`../shared/cases/c-kick-worse/run.sh`) runs in `make test`. Not mended, for want of items a
-  bench prints: the largest |kickback| over time and over its sign within one decision (ngspice's
-  `meas max` and `min` on one waveform; a least taken for the sign's greatest read 0.35 mV against
-  the cross-check's 2.79 mV at tt on the schematic, a copy of the bench run once by hand, so the
-  cross-check line fails it), ref.vint_swing's greatest |v(vint)| over the record in the bench
-  itself (`vecmax` over the waveform), and the least held swing over the ten decisions that
-  tb_comparator_lost and its cross-check print beside their count (the datasheet lists it; it
-  gates nothing, and neither bench prints the swing of each decision).
+  largest spur near the band's end and near its start, and fails both with the least taken for it
+  (`sndr_known_answer*`). The case filed beside the specification
+  (`../shared/cases/c-kick-worse/run.sh`) runs in `make test`. The benches print every item a
+  figure takes its worst over, and no least or greatest they do not test: the kick benches print
+  each decision's largest kickback of either sign over the next path's slice and over the other
+  paths' slices (the larger of the latter two is the decision's figure), and the lost benches print
+  each decision's held swing instead of their least. Not mended: a greatest over the time points of
+  one waveform, which ngspice takes (`meas max`, `min` and `vecmax`: the kickback within one
+  window, ref.vint_swing's greatest |v(vint)| over the record in its bench): no case of unequal
+  inputs in both orders holds them, only the cross-check of each such figure, which reads it
+  another way.
 - SNDR, the project's convention, computed once (`flow/sndr.inc`) and included by every modulator
   bench: the K path bits in path order form the K fs bit stream; the path sum is applied twice
   (sinc^2) and resampled at fs; a 1024-point FFT with a rectangular window on a coherent tone on a

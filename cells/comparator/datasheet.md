@@ -193,7 +193,7 @@ Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test
 | comparator | drc_klayout | PASS | 0 errors |
 | comparator | drc_magic | PASS | 0 errors |
 | comparator | lvs | PASS | Circuits match uniquely, no property errors, ports in the same order |
-| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (163.6 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp +0.000 %) |
+| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (163.6 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: tail +0.000 %) |
 | comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (121.0 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp -0.001 %) |
 | comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (131.8 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: dn +0.000 %) |
 
@@ -316,125 +316,125 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc decisions of the input's sign: 17 of 17
 - tb_comparator_idd_xc-tt-sch: comp.idd_xc charge per clock cycle 245.576 fC
 - tb_comparator_kick-ff-rcx: comp.kick vth_source_mV 0.125 vth_ideal_mV 0.125 shift_mV 0 updown_source_mV 0 updown_ideal_mV 0 ramp_mV 2.4
-- tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_peak_mV 2.4819 at_next_edge_mV 0.0171682 other_slices_peak_mV 2.4819 before_edge_uV -0.0250792
-- tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_peak_mV 2.47021 at_next_edge_mV -0.0490095 other_slices_peak_mV 2.47021 before_edge_uV 0.038206
+- tb_comparator_kick-ff-rcx: comp.kick decision_minus next_slice_pos_mV 2.4819 next_slice_neg_mV 0.380194 at_next_edge_mV 0.0171682 other_slices_pos_mV 2.4819 other_slices_neg_mV 0.380194 other_slices_peak_mV 2.4819 before_edge_uV -0.0250792
+- tb_comparator_kick-ff-rcx: comp.kick decision_plus next_slice_pos_mV 0.438196 next_slice_neg_mV 2.47021 at_next_edge_mV -0.0490095 other_slices_pos_mV 0.438196 other_slices_neg_mV 2.47021 other_slices_peak_mV 2.47021 before_edge_uV 0.038206
 - tb_comparator_kick-ff-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
-- tb_comparator_kick-ff-sch: comp.kick decision_minus next_slice_peak_mV 2.83209 at_next_edge_mV 0.00364506 other_slices_peak_mV 2.83209 before_edge_uV -0.0577201
-- tb_comparator_kick-ff-sch: comp.kick decision_plus next_slice_peak_mV 2.83209 at_next_edge_mV -0.00364513 other_slices_peak_mV 2.83209 before_edge_uV 0.0576933
+- tb_comparator_kick-ff-sch: comp.kick decision_minus next_slice_pos_mV 2.83209 next_slice_neg_mV 0.320675 at_next_edge_mV 0.00364506 other_slices_pos_mV 2.83209 other_slices_neg_mV 0.320675 other_slices_peak_mV 2.83209 before_edge_uV -0.0577201
+- tb_comparator_kick-ff-sch: comp.kick decision_plus next_slice_pos_mV 0.320675 next_slice_neg_mV 2.83209 at_next_edge_mV -0.00364513 other_slices_pos_mV 0.320675 other_slices_neg_mV 2.83209 other_slices_peak_mV 2.83209 before_edge_uV 0.0576933
 - tb_comparator_kick-ss-rcx: comp.kick vth_source_mV -0.3 vth_ideal_mV -0.3 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
-- tb_comparator_kick-ss-rcx: comp.kick decision_minus next_slice_peak_mV 2.58846 at_next_edge_mV 0.127313 other_slices_peak_mV 2.58846 before_edge_uV -0.0194171
-- tb_comparator_kick-ss-rcx: comp.kick decision_plus next_slice_peak_mV 2.50751 at_next_edge_mV -0.166538 other_slices_peak_mV 2.50751 before_edge_uV 0.000467807
+- tb_comparator_kick-ss-rcx: comp.kick decision_minus next_slice_pos_mV 2.58846 next_slice_neg_mV 0.504423 at_next_edge_mV 0.127313 other_slices_pos_mV 2.58846 other_slices_neg_mV 0.504423 other_slices_peak_mV 2.58846 before_edge_uV -0.0194172
+- tb_comparator_kick-ss-rcx: comp.kick decision_plus next_slice_pos_mV 0.525939 next_slice_neg_mV 2.50751 at_next_edge_mV -0.166538 other_slices_pos_mV 0.525939 other_slices_neg_mV 2.50751 other_slices_peak_mV 2.50751 before_edge_uV 0.000467779
 - tb_comparator_kick-ss-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV -0.15 updown_ideal_mV -0.15 ramp_mV 2.4
-- tb_comparator_kick-ss-sch: comp.kick decision_minus next_slice_peak_mV 2.71296 at_next_edge_mV -0.00473325 other_slices_peak_mV 2.71296 before_edge_uV -0.0638841
-- tb_comparator_kick-ss-sch: comp.kick decision_plus next_slice_peak_mV 2.71296 at_next_edge_mV 0.00473314 other_slices_peak_mV 2.71296 before_edge_uV 0.0638504
+- tb_comparator_kick-ss-sch: comp.kick decision_minus next_slice_pos_mV 2.71296 next_slice_neg_mV 0.382235 at_next_edge_mV -0.00473325 other_slices_pos_mV 2.71296 other_slices_neg_mV 0.382235 other_slices_peak_mV 2.71296 before_edge_uV -0.0638841
+- tb_comparator_kick-ss-sch: comp.kick decision_plus next_slice_pos_mV 0.382235 next_slice_neg_mV 2.71296 at_next_edge_mV 0.00473314 other_slices_pos_mV 0.382235 other_slices_neg_mV 2.71296 other_slices_peak_mV 2.71296 before_edge_uV 0.0638504
 - tb_comparator_kick-tt-rcx: comp.kick vth_source_mV 0.05 vth_ideal_mV 0 shift_mV 0.05 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
-- tb_comparator_kick-tt-rcx: comp.kick decision_minus next_slice_peak_mV 2.53907 at_next_edge_mV 0.0438737 other_slices_peak_mV 2.53907 before_edge_uV -0.0266173
-- tb_comparator_kick-tt-rcx: comp.kick decision_plus next_slice_peak_mV 2.50487 at_next_edge_mV -0.0765776 other_slices_peak_mV 2.50487 before_edge_uV 0.031028
+- tb_comparator_kick-tt-rcx: comp.kick decision_minus next_slice_pos_mV 2.53907 next_slice_neg_mV 0.425342 at_next_edge_mV 0.0438737 other_slices_pos_mV 2.53907 other_slices_neg_mV 0.425342 other_slices_peak_mV 2.53907 before_edge_uV -0.0266173
+- tb_comparator_kick-tt-rcx: comp.kick decision_plus next_slice_pos_mV 0.482023 next_slice_neg_mV 2.50487 at_next_edge_mV -0.0765776 other_slices_pos_mV 0.482023 other_slices_neg_mV 2.50487 other_slices_peak_mV 2.50487 before_edge_uV 0.031028
 - tb_comparator_kick-tt-sch: comp.kick vth_source_mV 0.075 vth_ideal_mV 0.05 shift_mV 0.025 updown_source_mV 0 updown_ideal_mV -0.05 ramp_mV 2.4
-- tb_comparator_kick-tt-sch: comp.kick decision_minus next_slice_peak_mV 2.78598 at_next_edge_mV -0.0033894 other_slices_peak_mV 2.78598 before_edge_uV -0.0557632
-- tb_comparator_kick-tt-sch: comp.kick decision_plus next_slice_peak_mV 2.78845 at_next_edge_mV 0.00276123 other_slices_peak_mV 2.78845 before_edge_uV 0.0662616
+- tb_comparator_kick-tt-sch: comp.kick decision_minus next_slice_pos_mV 2.78598 next_slice_neg_mV 0.347523 at_next_edge_mV -0.0033894 other_slices_pos_mV 2.78598 other_slices_neg_mV 0.347523 other_slices_peak_mV 2.78598 before_edge_uV -0.0557632
+- tb_comparator_kick-tt-sch: comp.kick decision_plus next_slice_pos_mV 0.349802 next_slice_neg_mV 2.78845 at_next_edge_mV 0.00276123 other_slices_pos_mV 0.349802 other_slices_neg_mV 2.78845 other_slices_peak_mV 2.78845 before_edge_uV 0.0662616
 - tb_comparator_kick_xc-tt-rcx: comp.kick_xc vth_source_mV 0.0537109 vth_ideal_mV 0.0244141 shift_mV 0.0292969 hyst_source_uV 0 hyst_ideal_uV 0
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_plus other_slices_peak_mV 2.50732
-- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_minus other_slices_peak_mV 2.54186
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_plus other_slices_pos_mV 0.482077 other_slices_neg_mV 2.50732 other_slices_peak_mV 2.50732
+- tb_comparator_kick_xc-tt-rcx: comp.kick_xc decision_minus other_slices_pos_mV 2.54186 other_slices_neg_mV 0.425427 other_slices_peak_mV 2.54186
 - tb_comparator_kick_xc-tt-sch: comp.kick_xc vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 hyst_source_uV -9.76562 hyst_ideal_uV 9.76562
-- tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_plus other_slices_peak_mV 2.79106
-- tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_minus other_slices_peak_mV 2.79106
+- tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_plus other_slices_pos_mV 0.349216 other_slices_neg_mV 2.79106 other_slices_peak_mV 2.79106
+- tb_comparator_kick_xc-tt-sch: comp.kick_xc decision_minus other_slices_pos_mV 2.79106 other_slices_neg_mV 0.349216 other_slices_peak_mV 2.79106
 - tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 threshold_mV 0.300092 (first + written going up at 0.4, first - going down at 0.200183: memory 0.0999083 mV)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993
 - tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993
 - tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
-- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost-ff-rcx: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993 0.999993
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.85 threshold_mV 0.100408 (first + written going up at 0.2, first - going down at 0.000816803: memory 0.0995916 mV)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999992 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.9 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999992 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992
 - tb_comparator_lost-ff-sch: comp.lost vcm 0.95 threshold_mV 7.50125E-05 (first + written going up at 0, first - going down at 0.000150025: memory -7.50125E-05 mV)
-- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999992 VDD
+- tb_comparator_lost-ff-sch: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992 0.999992
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
-- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-rcx: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 threshold_mV 9.17E-05 (first + written going up at -0.2, first - going down at 0.200183: memory -0.200092 mV)
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 threshold_mV 7.50125E-05 (first + written going up at 0, first - going down at 0.000150025: memory -7.50125E-05 mV)
-- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ff_n40C_1v89-sch: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.199625 (first + written going up at 0, first - going down at -0.39925: memory 0.199625 mV)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
-- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV -0.0999417 (first + written going up at 0, first - going down at -0.199883: memory 0.0999417 mV)
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 7.50125E-05 (first + written going up at 0, first - going down at 0.000150025: memory -7.50125E-05 mV)
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-fs_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 0.999999
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 0.999999
 - tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 threshold_mV -0.399642 (first + written going up at -0.2, first - going down at -0.599283: memory 0.199642 mV)
-- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss-rcx: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 0.999999
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.85 threshold_mV 0.0004584 (first + written going up at -0.6, first - going down at 0.600917: memory -0.600458 mV)
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.9 threshold_mV 0.000408401 (first + written going up at 0, first - going down at 0.000816803: memory -0.000408401 mV)
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ss-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss-sch: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.99998 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.99998
 - tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.99998 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.99998
 - tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.499642 (first + written going up at -0.4, first - going down at -0.599283: memory 0.0996416 mV)
-- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.99998 VDD
+- tb_comparator_lost-ss_125C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.999982 0.99998
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 threshold not found (no switch point inside the ramps, or the fine ramp's conditioning - decision not held): sequence around 0 mV
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999981 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 threshold_mV 0.000408401 (first + written going up at 0, first - going down at 0.000816803: memory -0.000408401 mV)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999981 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981
 - tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999981 VDD
+- tb_comparator_lost-ss_125C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981 0.999981
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 threshold_mV -0.199625 (first + written going up at 0, first - going down at -0.39925: memory 0.199625 mV)
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 0.999999
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 0.999999
 - tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 threshold_mV -0.299625 (first + written going up at -0.2, first - going down at -0.39925: memory 0.099625 mV)
-- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-ss_n40C_1v71-rcx: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 0.999999
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 1 VDD
+- tb_comparator_lost-ss_n40C_1v71-sch: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 1 1 1 1 1 1 1 1 1 1
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 threshold_mV 0.100075 (first + written going up at 0.2, first - going down at 0.000150025: memory 0.099925 mV)
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999
 - tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-rcx: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.85 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.85 lost 0 of 10 held_swing_VDD 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.9 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.9 lost 0 of 10 held_swing_VDD 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999
 - tb_comparator_lost-tt-sch: comp.lost vcm 0.95 threshold_mV 5.835E-05 (first + written going up at 0.2, first - going down at -0.199883: memory 0.199942 mV)
-- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 lost 0 of 10, worst held swing 0.999999 VDD
+- tb_comparator_lost-tt-sch: comp.lost vcm 0.95 lost 0 of 10 held_swing_VDD 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999 0.999999
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999972 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.95 lost 0 of 10 held_swing_VDD 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999992
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 threshold_mV 0.0488281 (after a + 0.0488281, after a - 0.0488281)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999972 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.9 lost 0 of 10 held_swing_VDD 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999992
 - tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 threshold_mV 0.0488281 (after a + 0.0488281, after a - 0.0488281)
-- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999972 VDD
+- tb_comparator_lost_xc-tt-rcx: comp.lost_xc vcm 0.85 lost 0 of 10 held_swing_VDD 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999972 0.999992
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.95 lost 0 of 10 held_swing_VDD 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999993
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.9 lost 0 of 10 held_swing_VDD 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999993
 - tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 threshold_mV 0 (after a + -0.0488281, after a - 0.0488281)
-- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 lost 0 of 10, worst held swing 0.999993 VDD
+- tb_comparator_lost_xc-tt-sch: comp.lost_xc vcm 0.85 lost 0 of 10 held_swing_VDD 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999994 0.999993
 - tb_comparator_offset-tt-rcx: comp.offset mean_mV -0.2 sigma_mV 4.69714 samples 20
 - tb_comparator_offset-tt-sch: comp.offset mean_mV -0.05 sigma_mV 3.25212 samples 20
 - tb_comparator_offset_xc-tt-rcx: comp.offset mean_mV -0.0820312 sigma_mV 4.74238 samples 20
@@ -747,7 +747,7 @@ at the end of the period, as the measured ones do.
   0.625 ns after, the next decision's last step 9.375 ns after), each read 9.9 ns after its
   clock edge: lost when the held outp - outn is not beyond 0.9 VDD with the input's sign. The
   figure is the count over the 30 decisions; INFO lines give the switch points (the memory), the
-  count and the worst held swing per common mode.
+  count and each decision's held swing per common mode.
 - `tb_comparator_idd`: average VDD current over 10 periods, decision toggling every period at
   +-1 mV about the netlist's own threshold, with the history around every decision (its sign the
   toggle's), 10 fF loads; +-10 mV is printed beside it (INFO). On a quiet input 1 mV is the
