@@ -235,8 +235,8 @@ listed line, item or fault that passes fails CI.
   ref.vint_swing (a 0.3 V pulse on the measured node at one reading's times, then at the other's).
   `make test` runs each case's bench at tt on the schematic (the reference at behav) on a fresh
   copy of the netlist or of the bench folder with the case's patch, and `tests/worst_items.tcl`
-  holds the RESULT to the worst item (the greatest for a `<=` row, the least for `>=`) within 0.1
-  %, the item the case names and 2 % worse than every other; the cases of one worst value must put
+  holds the RESULT to the worst item (the greatest for a `<=` row, the least for `>=`) within
+  0.1 %, the item the case names and 2 % worse than every other; the cases of one worst value must put
   it at different places in the bench's order (`<block>_worstNN`, `<block>_worstNN_orders`), and
   every row of a built block whose quantity takes a worst or the worse of several has two cases at
   least for its bench and for each cross-check bench (`worst_cases_cover_*`). The judge is tested

@@ -25,8 +25,8 @@ polarity or output and then the other.
 |-------------|-------|-----|-----|-------|---------|-------|-------|
 | the worse decision | tb_comparator_kick | comp.kick | tt sch | comparator_kick_xn_inp.patch | -0 +1 | `^INFO comp\.kick decision_(\S+) .*other_slices_peak_mV (\S+)` | minus |
 | the worse decision | tb_comparator_kick | comp.kick | tt sch | comparator_kick_xp_inn.patch | -0 +1 | `^INFO comp\.kick decision_(\S+) .*other_slices_peak_mV (\S+)` | plus |
-| the worse decision | tb_comparator_kick_xc | comp.kick | tt sch | comparator_kick_xn_inp.patch | -0 +1 | `^INFO comp\.kick_xc decision_(\S+) other_slices_peak_mV (\S+)` | minus |
-| the worse decision | tb_comparator_kick_xc | comp.kick | tt sch | comparator_kick_xp_inn.patch | -0 +1 | `^INFO comp\.kick_xc decision_(\S+) other_slices_peak_mV (\S+)` | plus |
+| the worse decision | tb_comparator_kick_xc | comp.kick | tt sch | comparator_kick_xn_inp.patch | -0 +1 | `^INFO comp\.kick_xc decision_(\S+) .*other_slices_peak_mV (\S+)` | minus |
+| the worse decision | tb_comparator_kick_xc | comp.kick | tt sch | comparator_kick_xp_inn.patch | -0 +1 | `^INFO comp\.kick_xc decision_(\S+) .*other_slices_peak_mV (\S+)` | plus |
 | the larger sign | tb_comparator_kick | comp.kick | tt sch | comparator_kick_xn_inp.patch | -0 +1 | `^INFO comp\.kick decision_(\S+) .*(other_slices_pos)_mV (\S+) ;; ^INFO comp\.kick decision_(\S+) .*(other_slices_neg)_mV (\S+)` | minus other_slices_pos |
 | the larger sign | tb_comparator_kick | comp.kick | tt sch | comparator_kick_xp_inn.patch | -0 +1 | `^INFO comp\.kick decision_(\S+) .*(other_slices_pos)_mV (\S+) ;; ^INFO comp\.kick decision_(\S+) .*(other_slices_neg)_mV (\S+)` | plus other_slices_neg |
 | the larger sign | tb_comparator_kick_xc | comp.kick | tt sch | comparator_kick_xn_inp.patch | -0 +1 | `^INFO comp\.kick_xc decision_(\S+) (other_slices_pos)_mV (\S+) ;; ^INFO comp\.kick_xc decision_(\S+) .*(other_slices_neg)_mV (\S+)` | minus other_slices_pos |
