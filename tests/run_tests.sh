@@ -343,7 +343,7 @@ bg_start fault_twin_case bash ../shared/cases/c-fault-twin/run.sh
 # makes worst, 2 % worse than every other, and the bench's RESULT equals it. The cases of one
 # worst value must put the worst item at different places (both orders: <first case>_orders,
 # checked once the background runs are collected)
-declare -A WORSTGRP
+declare -A WORSTGRP WORSTFIRST
 for c in $CELLS; do
     wt=${FOLDER[$c]}/worst.md
     [ -f "$wt" ] || continue
@@ -352,7 +352,9 @@ for c in $CELLS; do
         k=$((k+1)); name=$(printf '%s_worst%02d' "$c" "$k"); out=$T/worst/$c/$k
         read -r corner view <<< "$runat"
         rm -rf "$out"; mkdir -p "$out"
-        WORSTGRP["$c|$what|$bench|$row"]+=" $name"
+        key="$c|$what|$bench|$row"
+        [ -n "${WORSTGRP[$key]:-}" ] || WORSTFIRST[$name]=$key
+        WORSTGRP[$key]+=" $name"
         printf '%s\n' "$items" > "$out/items.txt"; printf '%s\n' "$worse" > "$out/worse.txt"
         bg_start "$name" bash -c "
             $(declare -f fresh planted_fresh)
@@ -1717,9 +1719,8 @@ for name in "${BGORDER[@]}"; do bg_collect "$name"; done
 # both orders of every worst value of the worst.md tables (the cases ran in the background)
 while IFS= read -r first; do
     [ -n "$first" ] || continue
-    for key in "${!WORSTGRP[@]}"; do set -- ${WORSTGRP[$key]}; [ "$1" = "$first" ] && break; done
-    run "${1}_orders" worst_orders "$T/test_results.txt" "$@"
-done < <(for key in "${!WORSTGRP[@]}"; do set -- ${WORSTGRP[$key]}; echo "$1"; done | sort)
+    run "${first}_orders" worst_orders "$T/test_results.txt" ${WORSTGRP[${WORSTFIRST[$first]}]}
+done < <(printf '%s\n' "${!WORSTFIRST[@]}" | sort)
 # the fault-and-twin verdict itself, on the kept runs of the first spec fault caught above: fed the
 # fault's runs as its own twin, the twin's as the fault, the two swapped, a twin whose run is gone
 # or whose figure is garbled, it must say "not caught" (exit 1); a twin one step past the row's

@@ -93,9 +93,9 @@ if {[llength $why]} {
     exit 1
 }
 if {abs($res - $wfig) > 0.001 * abs($wfig)} {
-    set bi 0
+    set bi ""
     foreach it $items { lassign $it - - name fig; if {abs($res - $fig) <= 0.001 * abs($fig)} { set bi $name } }
-    set which [expr {$bi eq 0 ? "no item's figure" : "item '$bi'"}]
+    set which [expr {$bi eq "" ? "no item's figure" : "item '$bi'"}]
     puts "worst $opt(-row): FAIL reports $res ($which), not the worst item '$wname' ($wfig, op $op)"
     exit 1
 }
