@@ -26,7 +26,9 @@ foreach c $cards {
         if {![string is integer -strict $v] || $v < 1} { die "$in: [lindex $w 0]: $name '$v' is not a positive integer" }
     }
     if {![string is double -strict $W] || $W <= 0} { die "$in: [lindex $w 0]: W '$W' is not a positive number (in um)" }
-    set wf [format %.6g [expr {double($W) / $nf}]]
+    # a finger's W to 12 significant digits: the quotient as exact as the netlist's W (6 digits
+    # would move a 3.000303 um finger to 3.0003, by 1e-4, the tolerance of flow/lvs_setup.tcl itself)
+    set wf [format %.12g [expr {double($W) / $nf}]]
     set k 0
     for {set i 0} {$i < $nf * $m} {incr i} {
         set nw [list "[lindex $w 0]_f[incr k]" {*}[lrange $w 1 5]]

@@ -1116,6 +1116,94 @@ done
 # the schematic's LVS netlist with its first two ports swapped fails LVS, the unchanged one passes
 run lvs_portswap_case bash ../shared/cases/c-lvs-portswap/run.sh
 
+echo "== LVS's size tolerance: one device's W or L just past it fails LVS alone, just inside it passes"
+# The tolerance the project states for LVS (flow/lvs_setup.tcl, its header; README, Conventions):
+# W and L equal within 0.01 %. It is held here, not read from the setup, so that a setup loosened
+# or tightened fails these cases. For every laid-out cell, on each side (the schematic's LVS
+# netlist, the extracted layout's) and for each device model whose cards give W and L on that side,
+# the first such card alone is changed: its W, or its L, times 1 + 1.01 x the tolerance and times
+# 1 - 1.01 x the tolerance must fail LVS on property errors; times 1 +- 0.99 x the
+# tolerance (the passing twins) must pass. netgen's edge lies within 1e-7 of 1e-4 (a W of 6 um
+# times 1.0001001 fails, times 1.0000999 passes): 1 % of the tolerance either side decides it.
+LVS_TOL=0.0001
+# size_models NETLIST: the models of the netlist's X cards that give both W= and L= (any case),
+# one per line, in the order of their first card
+size_models() {
+    awk '/^[Xx]/ { m = ""; w = 0; l = 0
+        for (i = 2; i <= NF; i++) { if ($i !~ /=/) m = $i; else if (tolower($i) ~ /^w=/) w = 1; else if (tolower($i) ~ /^l=/) l = 1 }
+        if (m != "" && w && l && !seen[m]++) print m }' "$1"
+}
+# lvs_size_case SIDE CELL MODEL PARAM FACTOR: both netlists of the sign-off copied, on SIDE (sch or
+# lay) the first X card of MODEL given PARAM (W or L) times FACTOR (12 significant digits), every
+# other device unchanged, compared by flow/lvs.sh. Where that card stands in a subcircuit other
+# than the cell's own (Magic writes one per generated device, and several instances may share it),
+# the subcircuit is copied under the name <name>_sized with the change, and its first instance
+# alone is pointed at the copy: one device changes, as on the schematic side.
+lvs_size_case() {
+    local side=$1 c=$2 model=$3 p=$4 f=$5 d=$T/lvs_size/$2/$1_${3##*__}_$4_$5
+    rm -rf "$d"; mkdir -p "$d"
+    cp "runs/$c/lvs/$c.spice" "$d/lay.spice"; cp "runs/$c/netlist/$c.spice" "$d/sch.spice"
+    mv "$d/$side.spice" "$d/$side.spice.orig"
+    awk -v m="$model" -v p="$p" -v f="$f" -v top="$c" '
+        # a line with the field equal to a (the first one) replaced by b; fields joined by one space
+        function retoken(s, a, b,   n, i, w, o) { n = split(s, w, " ")
+            for (i = 1; i <= n; i++) { if (w[i] == a) { w[i] = b; a = "\001" } o = o (i > 1 ? " " : "") w[i] }
+            return o }
+        # the card with PARAM (after the model) times FACTOR
+        function sized(s,   n, i, k, w, v, o) { n = split(s, w, " ")
+            for (i = 2; i <= n; i++) { if (w[i] == m) k = 1
+                if (k && tolower(w[i]) ~ ("^" tolower(p) "=")) { split(w[i], v, "="); w[i] = v[1] "=" sprintf("%.12g", v[2] * f); k = 0 }
+                o = o " " w[i] }
+            return w[1] o }
+        function card(s,   n, i, w, k) { n = split(s, w, " "); if (w[1] !~ /^[Xx]/) return 0
+            for (i = 2; i <= n; i++) { if (w[i] == m) k = 1; if (k && tolower(w[i]) ~ ("^" tolower(p) "=")) return 1 }
+            return 0 }
+        { L[NR] = $0 }
+        tolower($1) == ".subckt" { cur = $2; cs = NR }
+        tolower($1) == ".ends" { if (ln && cur == hit && !ce) ce = NR; cur = "" }
+        !ln && card($0) { ln = NR; hit = (cur == "" ? top : cur); hs = cs }
+        END {
+            if (!ln) { for (i = 1; i <= NR; i++) print L[i]; exit }
+            new = sized(L[ln]); print "changed: " new > "/dev/stderr"
+            for (i = 1; i <= NR; i++) {
+                l = L[i]
+                if (hit == top && i == ln) l = new
+                if (hit != top && !moved && (i < hs || i > ce) && l ~ /^[Xx+]/ && (" " l " ") ~ (" " hit " ")) {
+                    l = retoken(l, hit, hit "_sized"); moved = 1; print "instance: " l > "/dev/stderr" }
+                print l
+                if (hit != top && i == ce) for (k = hs; k <= ce; k++) print (k == ln ? new : (k == hs ? retoken(L[k], hit, hit "_sized") : L[k]))
+            }
+            if (hit != top && !moved) print "lvs_size_case: no instance of " hit > "/dev/stderr"
+        }' "$d/$side.spice.orig" > "$d/$side.spice"
+    ! cmp -s "$d/$side.spice" "$d/$side.spice.orig" || { echo "lvs_size_case: no $model card with $p= on the $side side"; return 1; }
+    bash flow/lvs.sh "$d/lay.spice" "$d/sch.spice" "$c" "$d/out"
+}
+read -r LVS_UP LVS_DN LVS_IN_UP LVS_IN_DN < <(awk -v t=$LVS_TOL 'BEGIN { printf "%.12g %.12g %.12g %.12g\n", 1 + 1.01 * t, 1 - 1.01 * t, 1 + 0.99 * t, 1 - 0.99 * t }')
+for c in $LAYCELLS; do
+    ok="^lvs $c: PASS Circuits match uniquely, no property errors, ports in the same order$"
+    # netgen names the property errors; on the layout side, where the changed device has a mirror
+    # twin, it also resolves the symmetry by property value and then pairs the mirrored pins wrongly
+    bad="^lvs $c: FAIL .*property errors \(device sizes differ\)$"
+    for side in sch lay; do
+        [ "$side" = sch ] && n=runs/$c/netlist/$c.spice || n=runs/$c/lvs/$c.spice
+        models=$(size_models "$n")
+        [ -n "$models" ] || { run "lvs_size_${c}_${side}_read" bash -c "echo 'no X card with W= and L= in $n'; exit 1"; continue; }
+        for model in $models; do
+            for p in W L; do
+                k=${model##*__}_$p
+                run "lvs_size_${c}_${side}_${k}_past_up" expect_fail 1 "$bad" lvs_size_case $side "$c" "$model" $p "$LVS_UP"
+                run "lvs_size_${c}_${side}_${k}_past_down" expect_fail 1 "$bad" lvs_size_case $side "$c" "$model" $p "$LVS_DN"
+                run "lvs_size_${c}_${side}_${k}_inside_up" expect_pass "$ok" lvs_size_case $side "$c" "$model" $p "$LVS_IN_UP"
+                run "lvs_size_${c}_${side}_${k}_inside_down" expect_pass "$ok" lvs_size_case $side "$c" "$model" $p "$LVS_IN_DN"
+            done
+        done
+    done
+done
+# the case filed beside the specification (shared/cases/c-lvs-tolerance): for every laid-out cell,
+# the first MOSFET card of the schematic's LVS netlist with W or L 0.02 % off fails LVS, 0.005 %
+# off passes
+run lvs_tolerance_case bash ../shared/cases/c-lvs-tolerance/run.sh
+
 echo "== planted faults: each gate must reject its fault (<block folder>/faults.md)"
 for c in $CELLS; do
     [ -f "${FOLDER[$c]}/faults.md" ] || { run "faults_listed_$c" bash -c "echo '${FOLDER[$c]}/faults.md: no planted faults declared'; exit 1"; continue; }

@@ -140,7 +140,8 @@ listed line, item or fault that passes fails CI.
   lines and cross-checks (`tests/limit_edges.tcl -single`), the conditions of one run (VDD,
   temperature, load), one RC corner's netlist missing one net's capacitance or with it 1.1 % off
   the capacitance-only extraction either way (0.9 % passes), one pin swapped in
-  the layout, one rule of a second layer (li1, met2) cut beside a clean met1 pair.
+  the layout, one device's W or L on either side of LVS for each device model, one rule of a
+  second layer (li1, met2) cut beside a clean met1 pair.
 - A gate counts only what it has read. Every Magic step reads the whole hierarchy before it works
   (`flow/magic_steps.tcl`, `open_top`) and stops when Magic prints anything while reading but that
   a cell was read from the folders it was given (a format error, a file it could not read, an
@@ -165,6 +166,20 @@ listed line, item or fault that passes fails CI.
   specification (`../shared/cases/c-lvs-portswap/run.sh`) runs in `make test`. The datasheet's
   "Pins (subckt order)" table is held to the same order (`flow/datasheet.tcl check`,
   `datasheet_pins_*`).
+- LVS compares W and L within 0.01 % (`flow/lvs_setup.tcl`; the kit's own setup allows 1 %, a
+  grid step on any device wider than 0.5 um). The tests hold that figure themselves rather than
+  read it from the setup, so a setup loosened or tightened fails them: for every laid-out cell, on
+  each side (the schematic's LVS netlist and the extracted layout's) and for each device model,
+  the first card alone with its W, or its L, times 1 + 1.01 x 0.01 % or 1 - 1.01 x 0.01 % must
+  fail LVS on property errors, and times 1 +- 0.99 x 0.01 % must pass (`lvs_size_*`; where
+  Magic's subcircuit for the device is shared by several instances, one instance is pointed at a
+  changed copy, so one device changes). netgen's edge lies between 0.00999 % and 0.01001 % (W 6 um times
+  1.0001001 fails, times 1.0000999 passes). netgen 1.5.321 compares with the tolerance set on its
+  first circuit, the layout: a tolerance set on the schematic's side alone changes no verdict.
+  The schematic's fingers are written with 12 significant digits of W (`flow/lvs_fingers.tcl`);
+  with 6, a 3.000303 um finger became 3.0003 and a W 0.0101 % off passed. The case filed beside
+  the specification (`../shared/cases/c-lvs-tolerance/run.sh`: 0.02 % off fails, 0.005 % passes)
+  runs in `make test`.
 - A failed install fails CI. `.ci/run` reads the exit of `apt-get update` and of `apt-get install
   -y`, fails a step that printed an error line even where it exited 0, and holds every package
   against dpkg's list afterwards. Tested with a stand-in `apt-get`, `dpkg-query` and `make` first
