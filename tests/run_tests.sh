@@ -89,6 +89,9 @@ verdict() {    # NAME RC TIME: count and print a test's verdict
     else
         fail=$((fail+1)); failed+=("$name"); echo "FAIL  $name   ($secs; log: runs/tests/$name.log)"
         echo "FAIL $name" >> "$T/test_results.txt"
+        # the log's error lines above its tail first: a make that fails one step among many (make -k)
+        # prints that step's error far from its end
+        awk -v n="$(( $(wc -l < "$T/$name.log") - 15 ))" 'FNR <= n && (/\*\*\* / || /: step [a-z]+ failed/ || /^magic \(/ || /[Ee]rror/) && k++ < 8 { print "      ! " $0 }' "$T/$name.log"
         tail -n 15 "$T/$name.log" | sed 's/^/      | /'
     fi
 }
