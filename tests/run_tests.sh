@@ -1126,8 +1126,8 @@ echo "== LVS's size tolerance: one device's W or L just past it fails LVS alone,
 # netlist, the extracted layout's) and for each device model whose cards give W and L on that side,
 # the first such card alone is changed: its W, or its L, times 1 + 1.01 x the tolerance and times
 # 1 - 1.01 x the tolerance must fail LVS on property errors; times 1 +- 0.99 x the
-# tolerance (the passing twins) must pass. netgen's edge lies within 1e-7 of 1e-4 (a W of 6 um
-# times 1.0001001 fails, times 1.0000999 passes): 1 % of the tolerance either side decides it.
+# tolerance (the passing twins) must pass. netgen's edge lies between 0.00999 % and 0.01001 % (a W
+# of 6 um times 1.0001001 fails, times 1.0000999 passes): 1 % of the tolerance either side decides.
 LVS_TOL=0.0001
 # size_models NETLIST: the models of the netlist's X cards that give both W= and L= (any case),
 # one per line, in the order of their first card
@@ -1152,19 +1152,18 @@ lvs_size_case() {
         function retoken(s, a, b,   n, i, w, o) { n = split(s, w, " ")
             for (i = 1; i <= n; i++) { if (w[i] == a) { w[i] = b; a = "\001" } o = o (i > 1 ? " " : "") w[i] }
             return o }
-        # the card with PARAM (after the model) times FACTOR
-        function sized(s,   n, i, k, w, v, o) { n = split(s, w, " ")
-            for (i = 2; i <= n; i++) { if (w[i] == m) k = 1
-                if (k && tolower(w[i]) ~ ("^" tolower(p) "=")) { split(w[i], v, "="); w[i] = v[1] "=" sprintf("%.12g", v[2] * f); k = 0 }
-                o = o " " w[i] }
-            return w[1] o }
-        function card(s,   n, i, w, k) { n = split(s, w, " "); if (w[1] !~ /^[Xx]/) return 0
-            for (i = 2; i <= n; i++) { if (w[i] == m) k = 1; if (k && tolower(w[i]) ~ ("^" tolower(p) "=")) return 1 }
+        # at: the index of PARAM after MODEL among the fields of an X card (split into w, nw of
+        # them), 0 if none; sized: the card with PARAM times FACTOR
+        function at(s,   i, k) { nw = split(s, w, " "); if (w[1] !~ /^[Xx]/) return 0
+            for (i = 2; i <= nw; i++) { if (w[i] == m) k = 1; if (k && tolower(w[i]) ~ ("^" tolower(p) "=")) return i }
             return 0 }
+        function sized(s,   i, v, o) { i = at(s); split(w[i], v, "="); w[i] = v[1] "=" sprintf("%.12g", v[2] * f)
+            for (i = 1; i <= nw; i++) o = o (i > 1 ? " " : "") w[i]
+            return o }
         { L[NR] = $0 }
         tolower($1) == ".subckt" { cur = $2; cs = NR }
         tolower($1) == ".ends" { if (ln && cur == hit && !ce) ce = NR; cur = "" }
-        !ln && card($0) { ln = NR; hit = (cur == "" ? top : cur); hs = cs }
+        !ln && at($0) { ln = NR; hit = (cur == "" ? top : cur); hs = cs }
         END {
             if (!ln) { for (i = 1; i <= NR; i++) print L[i]; exit }
             new = sized(L[ln]); print "changed: " new > "/dev/stderr"
@@ -1176,8 +1175,8 @@ lvs_size_case() {
                 print l
                 if (hit != top && i == ce) for (k = hs; k <= ce; k++) print (k == ln ? new : (k == hs ? retoken(L[k], hit, hit "_sized") : L[k]))
             }
-            if (hit != top && !moved) print "lvs_size_case: no instance of " hit > "/dev/stderr"
-        }' "$d/$side.spice.orig" > "$d/$side.spice"
+            if (hit != top && !moved) { print "lvs_size_case: no instance of " hit > "/dev/stderr"; exit 1 }
+        }' "$d/$side.spice.orig" > "$d/$side.spice" || return 1
     ! cmp -s "$d/$side.spice" "$d/$side.spice.orig" || { echo "lvs_size_case: no $model card with $p= on the $side side"; return 1; }
     bash flow/lvs.sh "$d/lay.spice" "$d/sch.spice" "$c" "$d/out"
 }
