@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
 # drc.sh MAG OUTDIR [SEARCH] -- full DRC by both decks: Magic's drc(full) and KLayout's
-# sky130A_mr.drc on the GDS Magic writes. Gate lines go to OUTDIR/drc_magic.gate and
-# OUTDIR/drc_klayout.gate; exits 1 unless both count 0 errors. A count is only taken on what was
-# checked: Magic must have read the whole hierarchy without a message and found it not empty
-# (flow/magic_steps.tcl, open_top), the GDS must hold the cells Magic read with their shapes
-# (flow/gds_cells.sh) and KLayout's report must name the top cell; else both gates FAIL.
+# sky130A_mr.drc, its front-end, back-end and off-grid sections, on the GDS Magic writes. Gate
+# lines go to OUTDIR/drc_magic.gate and OUTDIR/drc_klayout.gate; exits 1 unless both count 0
+# errors. A count is only taken on what was checked: Magic must have read the whole hierarchy
+# without a message and found it not empty (flow/magic_steps.tcl, open_top) and the GDS must hold
+# the cells Magic read with their shapes (flow/gds_cells.sh), else both gates FAIL; KLayout's
+# report must be of the top cell and list every rule category of the three sections
+# (flow/klayout_report.sh, flow/klayout_rules.md), else its gate FAILs.
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 source "$here/kit.sh"
@@ -31,17 +33,15 @@ gv=$(bash "$here/gds_cells.sh" "$out/$top.gds" "$out/magic_cells.txt" "$top") ||
 [ "$nm" = 0 ] && vm="PASS 0 errors" || vm="FAIL $nm errors ($(sed -n 2p "$out/magic_drc.txt"))"
 klayout -b -r "$KIT_KLAYOUT_DRC" -rd input="$out/$top.gds" -rd top_cell="$top" -rd report="$out/klayout.lyrdb" \
     -rd feol=true -rd beol=true -rd offgrid=true > "$out/klayout_drc.log" 2>&1 || true
-if [ -s "$out/klayout.lyrdb" ] && grep -q '<report-database>' "$out/klayout.lyrdb"; then
-    kt=$(sed -n 's|.*<top-cell>\(.*\)</top-cell>.*|\1|p' "$out/klayout.lyrdb" | head -1)
-    if [ "$kt" != "$top" ]; then
-        vk="FAIL KLayout's report is of cell '$kt', not $top"
-    else
-        nk=$(grep -c '<item>' "$out/klayout.lyrdb" || true)
-        [ "$nk" = 0 ] && vk="PASS 0 errors" || vk="FAIL $nk errors ($(sed -n '/<items>/,$p' "$out/klayout.lyrdb" | grep -o "<category>[^<]*" | sed "s/<category>//; s/'//g" | sort | uniq -c | head -3 | tr -s ' \\n' ' '))"
-    fi
-else
-    vk="FAIL KLayout wrote no report (see $out/klayout_drc.log)"
-fi
+# the count, taken only from a report of this cell that lists every rule of the three sections
+# asked for (flow/klayout_report.sh, flow/klayout_rules.md)
+rk=0; vk=$(bash "$here/klayout_report.sh" "$out/klayout.lyrdb" "$top") || rk=$?
+case $rk:$vk in
+0:"PASS 0 errors") ;;
+1:"FAIL "*) ;;
+*) vk="FAIL not checked: flow/klayout_report.sh exited $rk with '$vk'" ;;
+esac
+case $vk in "FAIL not checked: KLayout wrote no report"*) vk="$vk, see $out/klayout_drc.log" ;; esac
 echo "drc_magic $vm" > "$out/drc_magic.gate"
 echo "drc_klayout $vk" > "$out/drc_klayout.gate"
 echo "drc $top: magic $vm; klayout $vk ($gv)"

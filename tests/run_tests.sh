@@ -22,8 +22,11 @@
 #     sign-off (-single); broken copies of the checker must be caught by those tests; no limit
 #     eases the specification's figure; `make release` refuses while the unmet list holds items;
 #   - DRC rule edges: one grid step under a rule fails both decks on that rule alone, exactly at
-#     it passes both, on met1 and on a second layer beside a clean met1 pair
-#     (tests/cases/drc_edges/edges.md);
+#     it passes both, on front-end layers (poly, diffusion, nwell), on met1 and on a second layer
+#     beside a clean met1 pair (tests/cases/drc_edges/edges.md); KLayout's count is taken only
+#     from a report that lists every rule of the deck's front-end, back-end and off-grid sections
+#     (a report or rule list with one category missing or extra fails, as does the gate run with
+#     one section left out);
 #   - the SNDR procedure: known answers within 0.01 dB (and planted procedure bugs caught), no
 #     figure from a short, aborted or mid-transition record;
 #   - planted faults every block declares in its folder's faults.md (DRC, LVS on the schematic
@@ -920,7 +923,7 @@ release_listed_fault() { local REL_FAULT=$'| comparator_fault99_spec | planted b
 run release_refuses_listed_fault expect_fail 1 'fault comparator_fault99_spec: not caught: planted by the test' release_listed_fault
 
 
-echo "== DRC rule edges: one 5 nm grid step under a rule fails Magic and KLayout, exactly at it passes"
+echo "== DRC rule edges (front end: poly, diffusion, nwell; back end: met1, li1, met2): one 5 nm grid step under a rule fails Magic and KLayout, exactly at it passes"
 # drc_only MRE KRE CMD...: the DRC run must fail both decks on the rule named and on nothing else:
 # every reason Magic lists matches MRE and every KLayout category KRE (the li1 and met2 cases
 # carry a met1 pair exactly at its rule beside them, which must stay clean)
@@ -1053,6 +1056,109 @@ cells_extra_cell|FAIL cell ${c}_not_written \(read by Magic\) is not in the GDS
 cells_extra_child|FAIL cell $c: subcell not_written_cell \(in Magic\) is not placed in the GDS
 cells_one_child_less|FAIL cell $c: the GDS places .*, which Magic does not
 EOT
+done
+
+# the case filed beside the specification (shared/cases/c-drc-feol): a front-end rule (poly.2) one
+# step under fails both decks on it, exactly at it passes both
+bg_start drc_feol_case bash ../shared/cases/c-drc-feol/run.sh
+
+echo "== KLayout's count is taken only from a whole run: its report must list every rule of the deck's three sections"
+# klayout_report_case KIND: flow/klayout_report.sh on a copy of a report (the clean poly pair of
+# the rule-edge cases, or the one under poly.2 for the item cases) and of flow/klayout_rules.md,
+# one of them changed as KIND names
+KR=$T/klayout_report
+# lyrdb_drop NAME...: the report without the top-level categories named
+lyrdb_drop() {
+    awk -v drop=" $* " '
+        held != "" { if ($0 ~ /^ *<name>[^<]*<\/name>$/) { n = $0; gsub(/^ *<name>|<\/name>$/, "", n)
+                         if (index(drop, " " n " ")) { skip = 1; held = ""; next } }
+                     print held; held = "" }
+        skip { if ($0 ~ /^  <\/category>$/) skip = 0; next }
+        /^  <category>$/ { held = $0; next }
+        { print }'
+}
+# first SECTION: the first category of a section in the rule list
+first() { awk -v s=$1 '$1 == s { print $2; exit }' <<< "$KRULES"; }
+klayout_report_case() {
+    local kind=$1 d=$KR/$1 src=$T/drc_edges/poly_space_0p210/klayout.lyrdb top=poly_space_0p210
+    case $kind in item_*|fail_twin) src=$T/drc_edges/poly_space_0p205/klayout.lyrdb; top=poly_space_0p205 ;; esac
+    rm -rf "$d"; mkdir -p "$d"
+    cp "$src" "$d/r.lyrdb" && cp flow/klayout_rules.md "$d/rules.md" || return 2
+    case $kind in
+    twin|fail_twin) ;;
+    no_feol|no_beol|no_offgrid) lyrdb_drop $(awk -v s=${kind#no_} '$1 == s { print $2 }' <<< "$KRULES") < "$src" > "$d/r.lyrdb" ;;
+    one_feol|one_beol|one_offgrid) lyrdb_drop "$(first ${kind#one_})" < "$src" > "$d/r.lyrdb" ;;
+    last_offgrid) lyrdb_drop "$oN" < "$src" > "$d/r.lyrdb" ;;
+    extra) sed '0,/^  <category>$/s//  <category>\n   <name>nokit.1<\/name>\n   <description>not a rule of the deck<\/description>\n   <categories>\n   <\/categories>\n  <\/category>\n  <category>/' "$src" > "$d/r.lyrdb" ;;
+    top_renamed) sed "s|<top-cell>$top</top-cell>|<top-cell>${top}_x</top-cell>|" "$src" > "$d/r.lyrdb" ;;
+    no_report) rm "$d/r.lyrdb" ;;
+    empty) : > "$d/r.lyrdb" ;;
+    garbled) printf 'not a report\n' > "$d/r.lyrdb" ;;
+    no_categories) sed '/^ <categories>$/,/^ <\/categories>$/d' "$src" > "$d/r.lyrdb" ;;
+    item_unlisted) sed "/<items>/,\$s|<category>'poly.2'</category>|<category>'nokit.9'</category>|" "$src" > "$d/r.lyrdb" ;;
+    item_no_category) sed "/<items>/,\$s|<category>'poly.2'</category>||" "$src" > "$d/r.lyrdb" ;;
+    rules_missing) rm "$d/rules.md" ;;
+    rules_unparsed) echo "| feol |" >> "$d/rules.md" ;;
+    rules_twice) grep -m1 '^| feol |' flow/klayout_rules.md >> "$d/rules.md" ;;
+    rules_unknown_section) echo "| seal | nokit.2 |" >> "$d/rules.md" ;;
+    rules_no_offgrid) sed -i '/^| offgrid |/d' "$d/rules.md" ;;
+    rules_one_less) sed -i '/^| feol | poly\.2 |$/d' "$d/rules.md" ;;
+    *) echo "klayout_report_case: unknown kind $kind"; return 2 ;;
+    esac
+    case $kind in twin|fail_twin) ;; *)
+        ! { cmp -s "$src" "$d/r.lyrdb" && cmp -s flow/klayout_rules.md "$d/rules.md"; } || { echo "klayout_report_case: $kind changed nothing"; return 2; } ;;
+    esac
+    bash flow/klayout_report.sh "$d/r.lyrdb" "$top" "$d/rules.md"
+}
+# the clean and the failing report come from the rule-edge runs above
+for case in poly_space_0p210 poly_space_0p205; do [ -z "${BGPID[drc_edge_$case]:-}" ] || wait "${BGPID[drc_edge_$case]}"; done
+KRULES=$(md flow/klayout_rules.md "| section |" 2 | tr "\t" " ")      # "SECTION CATEGORY" lines
+nfeol=$(grep -c "^feol " <<< "$KRULES"); f1=$(first feol); b1=$(first beol); o1=$(first offgrid)
+oN=$(awk '$1 == "offgrid" { n = $2 } END { print n }' <<< "$KRULES")
+while IFS='|' read -r kind pat; do
+    if [ "$kind" = twin ] || [ "$kind" = fail_twin ]; then
+        [ $kind = twin ] && run "klayout_report_$kind" expect_pass "$pat" klayout_report_case $kind \
+                         || run "klayout_report_$kind" expect_fail 1 "$pat" klayout_report_case $kind
+    else
+        run "klayout_report_$kind" expect_fail 1 "^FAIL not checked: .*$pat" klayout_report_case $kind
+    fi
+done <<EOT2
+twin|^PASS 0 errors$
+fail_twin|^FAIL 1 errors \(1 poly\.2\)$
+no_feol|lacks rule categories .*: feol: $nfeol of its $nfeol rules \($f1 
+no_beol|lacks rule categories .*: beol: [0-9]+ of its [0-9]+ rules \($b1 
+no_offgrid|lacks rule categories .*: offgrid: [0-9]+ of its [0-9]+ rules \($o1 
+one_feol|lacks rule categories .*: feol: 1 of its $nfeol rules \($f1\)$
+one_beol|lacks rule categories .*: beol: 1 of its [0-9]+ rules \($b1\)$
+one_offgrid|lacks rule categories .*: offgrid: 1 of its [0-9]+ rules \($o1\)$
+last_offgrid|lacks rule categories .*: offgrid: 1 of its [0-9]+ rules \($oN\)$
+extra|lists rule categories rules.md does not hold, .*: 1 \(nokit\.1\)$
+top_renamed|report is of cell 'poly_space_0p210_x', not poly_space_0p210
+no_report|KLayout wrote no report
+empty|KLayout wrote no report
+garbled|KLayout wrote no report
+no_categories|lists no rule category
+item_unlisted|an item of KLayout's report is of category 'nokit\.9'
+item_no_category|holds 1 items and 0 item categories
+rules_missing|no rule list
+rules_unparsed|the rule list cannot be read: .*rules.md
+rules_twice|rules.md row [0-9]+: unparsed or repeated 'feol $f1'
+rules_unknown_section|rules.md row [0-9]+: unparsed or repeated 'seal nokit.2'
+rules_no_offgrid|holds no offgrid rule
+rules_one_less|lists rule categories rules.md does not hold, .*: 1 \(poly\.2\)$
+EOT2
+# the DRC gate run with a section of the deck left out (a fresh copy of the flow with flow/drc.sh
+# patched: each patch, tests/cases/drc_no_*.patch, is a deliberate test bug) fails KLayout's gate
+# on the clean poly pair, naming the section; the unpatched copy passes
+drc_section_case() {    # NAME [PATCH]
+    local d=$T/drc_section/$1
+    rm -rf "$d"; mkdir -p "$d" && cp -r flow "$d/flow" || return 2
+    if [ -n "${2:-}" ]; then bash tests/plant_fault.sh "$2" flow/drc.sh "$d/flow/drc.sh" || return 2; fi
+    bash "$d/flow/drc.sh" "$CASES/drc_edges/poly_space_0p210.mag" "$d/out"
+}
+bg_start drc_section_twin expect_pass "^drc poly_space_0p210: magic PASS 0 errors; klayout PASS 0 errors" drc_section_case twin
+for s in feol beol offgrid; do
+    bg_start "drc_section_no_$s" expect_fail 1 "klayout FAIL not checked: KLayout's report lacks rule categories .*: $s: [0-9]+ of its [0-9]+ rules" drc_section_case "no_$s" "$CASES/drc_no_$s.patch"
 done
 
 echo "== LVS holds the top cell's ports in order: two ports swapped in a subckt line fail LVS alone"

@@ -80,7 +80,7 @@ ngspice 45, tclsh 8.6, GNU make, bash.
 | `flow/cell.mk` | the one Makefile pattern every block uses (included by `Makefile` with `CELL=`; a behavioural block has no layout steps) |
 | `flow/layout_lib.tcl` | layout procs shared by cells: two rows of kit-generated devices facing one met2 channel (placement, straps, risers and their clearance check, tracks, shared slots, shields, guard ring, taps) |
 | `flow/magic_steps.tcl`, `magic.sh` | Magic batch steps: layout, DRC + GDS, LVS extraction, R+C extraction per RC corner |
-| `flow/drc.sh`, `gds_cells.sh`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates (the DRC gate's GDS held against the cells Magic read), the xschem netlister, one ngspice run at a corner of the spec table, the kit check |
+| `flow/drc.sh`, `gds_cells.sh`, `klayout_report.sh`, `klayout_rules.md`, `lvs.sh`, `netlist.sh`, `sim.sh`, `kit.sh` | the gates (the DRC gate's GDS held against the cells Magic read, KLayout's report against the rule categories of the deck's front-end, back-end and off-grid sections), the xschem netlister, one ngspice run at a corner of the spec table, the kit check |
 | `flow/lvs_fingers.tcl`, `lvs_setup.tcl` | LVS finger by finger with exact W and L (the kit's netgen setup merges fingers, ignores nf and allows 1 %) |
 | `flow/check_spec.tcl` | the spec checker: `| row | corner | view | value | limit | margin | status |`, the RC-corner shift, the cross-checks, a verdict per row (its worst gating line; FAIL when any one line or cross-check fails), the unmet list, then the gate verdicts |
 | `flow/check_coverage.tcl` | the coverage check: every item of `spec/coverage.md` proven by a passing row or test of this run, or in the unmet list; a listed item that is proven fails |
@@ -141,7 +141,9 @@ listed line, item or fault that passes fails CI.
   temperature, load), one RC corner's netlist missing one net's capacitance or with it 1.1 % off
   the capacitance-only extraction either way (0.9 % passes), one pin swapped in
   the layout, one device's W or L on either side of LVS for each device model, one rule of a
-  second layer (li1, met2) cut beside a clean met1 pair.
+  second layer (li1, met2) cut beside a clean met1 pair, one front-end rule (poly, diffusion and
+  nwell spacing and width: the deck's front-end section) one step under and exactly at, and one
+  rule category of each of KLayout's three sections missing from its report.
 - A gate counts only what it has read. Every Magic step reads the whole hierarchy before it works
   (`flow/magic_steps.tcl`, `open_top`) and stops when Magic prints anything while reading but that
   a cell was read from the folders it was given (a format error, a file it could not read, an
@@ -149,11 +151,19 @@ listed line, item or fault that passes fails CI.
   or when a cell holds neither paint nor a subcell. The DRC gate then holds the GDS it hands
   KLayout against the cells Magic read (`flow/gds_cells.sh`, reading it back with KLayout's
   `strm2txt`: every cell, its subcells, shapes wherever Magic has paint) and KLayout's report
-  against the top cell, so "0 errors" is never the count of an empty or unread layout. Tested on
+  against the top cell and against every rule category of the three sections of sky130A_mr.drc
+  it runs (front end, back end, off grid: `flow/klayout_report.sh`, `flow/klayout_rules.md`), so
+  "0 errors" is never the count of an empty or unread layout, nor of a run that skipped a section
+  (called without `-rd feol=true`, KLayout lists none of the 83 front-end rules and its report
+  holds no error for two poly shapes 0.205 um apart). Tested on
   an empty, garbled, binary, cut-short, header-only, wrong-kit (`nokit`) and unknown-layer top
   cell, a garbled, empty, missing or misplaced subcell, and on a changed GDS or cell list
-  (`drc_read_*`, `gds_cells_*`); the case filed beside the specification
-  (`../shared/cases/c-drc-garbled/run.sh`) runs in `make test` too.
+  (`drc_read_*`, `gds_cells_*`), on a copy of KLayout's report or of the rule list with one
+  category of a section missing or one more, a section's categories all missing, an item of a
+  category not listed, a garbled rule list (`klayout_report_*`), and on the gate run with one
+  section's option dropped (`drc_section_*`, patches to a fresh copy of `flow/drc.sh`); the cases
+  filed beside the specification (`../shared/cases/c-drc-garbled/run.sh`,
+  `../shared/cases/c-drc-feol/run.sh`) run in `make test` too.
 - LVS holds the top cell's ports in order. netgen pairs pins by name and never compares their
   order, while every instance of a cell (the benches, the R+C view) connects to it by position:
   with `inn inp` in place of `inp inn` the comparator's sense inverts wherever it is placed. So

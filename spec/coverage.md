@@ -75,7 +75,7 @@ nor listed fails CI, and so does a listed item that is proven. CI prints the res
 | ci.stretch | CI | a row marked stretch is measured and printed, and gates nothing | flow/check_spec.tcl | test:limit_edges_both_sides test:limit_edges_single_both_sides |
 | ci.limit_revision | CI | a limit may be revised once, at the first milestone, from hand analysis, by a factor of 2 at most; the specification's figure is printed beside it (here: never eased) | spec/spec_table.md `specified`, flow/check_spec.tcl | test:limit_not_eased_* |
 | ci.central_layout | CI | the central block is laid out whole | - | - |
-| ci.drc | CI | each layout has zero errors on the kit's full DRC deck | flow/drc.sh (Magic and KLayout, on the whole hierarchy read without a message; flow/gds_cells.sh) | test:signoff_comparator test:drc_edge_* test:drc_read_* test:gds_cells_* test:drc_garbled_case |
+| ci.drc | CI | each layout has zero errors on the kit's full DRC deck | flow/drc.sh (Magic and KLayout, on the whole hierarchy read without a message; flow/gds_cells.sh; KLayout's report lists every rule of the deck's three sections, flow/klayout_report.sh) | test:signoff_comparator test:drc_edge_* test:drc_read_* test:gds_cells_* test:drc_garbled_case test:klayout_report_* test:drc_section_* test:drc_feol_case |
 | ci.lvs | CI | matches its schematic in LVS with pins and device sizes (no property errors) | flow/lvs.sh (pins in the subckt line's order too), flow/lvs_fingers.tcl, flow/datasheet.tcl (the datasheet's pin order) | test:signoff_comparator test:comparator_fault*_lvs test:comparator_fault*_lvs_layout test:comparator_lvs_layout_twin test:lvs_ports_comparator_* test:lvs_portswap_case test:datasheet_pins_comparator_* |
 | ci.lvs_no_black_box | CI | LVS with no black box of own cells | - | - |
 | ci.rcx | CI | meets its figures after parasitic extraction | flow/magic_steps.tcl (rcx: each net's capacitance counted once), flow/rcx_gate.tcl (each net within 1 % of the capacitance-only extraction), the rcx view of every row | test:signoff_comparator test:rcx_gate_* test:rcx_cap_* test:rcx_step_* test:rcx_capsum_case |

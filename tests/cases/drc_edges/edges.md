@@ -4,7 +4,9 @@ Each case is its own top cell (`<case>.mag`, sky130A, `magscale 1 2`: 1 unit = 0
 Check one with `bash flow/drc.sh tests/cases/drc_edges/<case>.mag /tmp/drc_edges/<case>`.
 A PASS case must give 0 errors in both decks; a FAIL case must fail both decks and only on the
 rule named (`magic`: regex on Magic's DRC reason text; `klayout`: regex on the KLayout
-sky130A_mr.drc category).
+sky130A_mr.drc category). The rules come from both of that deck's drawn-layer sections: the
+back end (met1, li1, met2: `-rd beol=true`) and the front end (poly, diffusion, nwell:
+`-rd feol=true`).
 
 | case | rule | value (um) | expect | magic | klayout |
 |------|------|-----------:|--------|-------|---------|
@@ -18,6 +20,18 @@ sky130A_mr.drc category).
 | li1_space_0p165 | li1 spacing (li.3, min 0.17) | 0.165 | FAIL | `li\.3` | `li\.3` |
 | m2_space_0p140 | met2 spacing (m2.2, min 0.14) | 0.140 | PASS | - | - |
 | m2_space_0p135 | met2 spacing (m2.2, min 0.14) | 0.135 | FAIL | `met2\.2` | `m2\.2` |
+| poly_space_0p210 | poly spacing (poly.2, min 0.21) | 0.210 | PASS | - | - |
+| poly_space_0p205 | poly spacing (poly.2, min 0.21) | 0.205 | FAIL | `\(poly\.2\)` | `^poly\.2$` |
+| poly_width_0p150 | poly width (poly.1a, min 0.15) | 0.150 | PASS | - | - |
+| poly_width_0p145 | poly width (poly.1a, min 0.15) | 0.145 | FAIL | `\(poly\.1a\)` | `^poly\.1a$` |
+| diff_space_0p270 | diffusion spacing (difftap.3, min 0.27) | 0.270 | PASS | - | - |
+| diff_space_0p265 | diffusion spacing (difftap.3, min 0.27) | 0.265 | FAIL | `\(diff/tap\.3\)` | `^difftap\.3$` |
+| diff_width_0p150 | diffusion width (difftap.1, min 0.15) | 0.150 | PASS | - | - |
+| diff_width_0p145 | diffusion width (difftap.1, min 0.15) | 0.145 | FAIL | `\(diff/tap\.1\)` | `^difftap\.1_a$` |
+| nwell_width_0p840 | nwell width (nwell.1, min 0.84) | 0.840 | PASS | - | - |
+| nwell_width_0p835 | nwell width (nwell.1, min 0.84) | 0.835 | FAIL | `\(nwell\.1\)` | `^nwell\.1$` |
+| nwell_space_1p270 | nwell spacing (nwell.2a, min 1.27) | 1.270 | PASS | - | - |
+| nwell_space_1p265 | nwell spacing (nwell.2a, min 1.27) | 1.265 | FAIL | `\(nwell\.2a\)` | `^nwell\.2a$` |
 
 Notes
 - Spacing: two 0.50 x 1.00 met1 rectangles.
@@ -36,3 +50,18 @@ Notes
 - The nwell enclosure of pdiff (difftap.8, 0.18) is not used. KLayout's sky130A_mr.drc has no
   difftap.8 check (nor poly.8), so the 0.175 case passes KLayout. In Magic even the 0.180 case
   fails nwell.4 (nwell with no metal-connected N+ tap) and LU.3.
+- Poly: two 0.50 x 1.00 poly rectangles (spacing), one poly strip 1.00 um long (width).
+- Diffusion: two 0.50 x 1.00 N-diffusion rectangles (spacing), one strip 1.00 um long (width);
+  Magic writes the nsdm implant around it (0.125 each side, so nsdm width 0.395 >= 0.38 even on
+  the 0.145 strip). 1.09 um below sits a 0.41 x 0.41 P+ tap with its contact and li1: without a
+  metal-connected P tap within 15 um Magic reports LU.2 on every N-diffusion.
+- Nwell: one nwell 0.84 (0.835) x 2.00 um (width), or two 1.00 x 2.00 um nwells 1.27 (1.265) apart
+  (spacing), each holding a 0.41 x 0.41 N+ tap with its contact and li1: Magic's nwell.4 wants a
+  metal-connected N+ tap in every nwell. The tap is 0.21 um or more inside the well (difftap.10,
+  0.18).
+- The front-end rules no case draws (implants, licon, npc, the MIM cap's capm, the thick-oxide and
+  high-voltage layers) are held in another way: the gate takes KLayout's count only from a report
+  that lists every rule category of the deck's front-end, back-end and off-grid sections
+  (flow/klayout_report.sh against flow/klayout_rules.md), so a run that skipped a section fails.
+  In these cases the implants are written by Magic from the diffusion, not drawn, and every
+  vertex is on the 5 nm grid, so the off-grid checks have nothing to find.
