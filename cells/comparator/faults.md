@@ -55,3 +55,4 @@ the lines `planted` gives (`-removed +added`). Gates:
 | 1 fF from clk to inp (asymmetric clock coupling): threshold shift on the integrator's 1 kOhm + 0.5 pF source | spec | comparator_kick_clk_inp.patch | -0 +1 | tb_comparator_kick tt sch comp.kickvth | FAIL |
 | hold-latch overwrite weak on both of its paths (M19/M20 and the push-pull M25/M26, W 4 -> 0.42 um, nf 2 -> 1): held decisions not overwritten | spec | comparator_weak_overwrite_all.patch | -4 +4 | tb_comparator_lost tt sch comp.lost | FAIL |
 | R+C netlist with every coupling capacitance counted twice (once more to VSS from each end) | rcx | - | - | double_coupling nom | rcx_nom comparator: FAIL capacitance per net: net .* fF in the R\+C netlist, .* fF in the capacitance-only one \(\+[0-9.]+ %, limit 1 %\) |
+| poly spacing 0.205 um (one grid step under poly.2, a rule of the front-end section of KLayout's deck) beside the cell: two 0.5 x 1 um poly boxes left of it | drc | - | - | short poly -3.0 0 -2.5 1.0 -2.295 0 -1.795 1.0 | magic FAIL .*\(poly\.2\).*klayout FAIL .*poly\.2 |
