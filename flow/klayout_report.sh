@@ -50,7 +50,8 @@ extra=$(awk 'NR == FNR { want[$2] = 1; next } !($0 in want) { n++; if (n <= 4) l
 # the items: each one's category must be a listed one
 items=$(sed -n '/<items>/,/<\/items>/p' "$rep" | grep -o "<category>[^<]*" | sed "s/<category>//; s/'//g")
 ni=$(grep -c '<item>' "$rep" || true)
-[ "$ni" = "$(grep -c . <<< "$items")" ] || [ "$ni" = 0 -a -z "$items" ] || fail "KLayout's report holds $ni items and $(grep -c . <<< "$items") item categories"
+nc=$(grep -c . <<< "$items")
+[ "$ni" = "$nc" ] || fail "KLayout's report holds $ni items and $nc item categories"
 if [ "$ni" = 0 ]; then echo "PASS 0 errors"; exit 0; fi
 unk=$(grep -vxF -f <(echo "$cats") <<< "$items" | head -1)
 [ -z "$unk" ] || fail "an item of KLayout's report is of category '$unk', which the report does not list"

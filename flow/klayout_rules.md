@@ -3,11 +3,12 @@
 The rule categories KLayout's `sky130A_mr.drc` (sky130A of this machine's kit, deck release
 2024.2.11_01.09) lists in its report when `flow/drc.sh` runs it with `-rd feol=true -rd beol=true
 -rd offgrid=true`: one row per category, in the deck's order. `section` is the deck's own section
-the rule sits in: `feol` the front end (dnwell to cap2m), `beol` the back end (li1 to pad),
-`offgrid` the grid and angle checks. `flow/klayout_report.sh` takes KLayout's count only from a
-report that lists exactly these categories: a section that did not run (its option dropped from
-the call, another deck or release) leaves its rules out and fails the gate. The deck's seal-ring,
-floating-metal and copper rules are not asked for and are not listed.
+the rule sits in: `feol` the front end (dnwell to cap2m, and hvi and hvntm after the back end),
+`beol` the back end (li1 to pad), `offgrid` the grid and angle checks. `flow/klayout_report.sh`
+takes KLayout's count only from a report that lists exactly these categories: a section that did
+not run (its option dropped from the call, another deck or release) leaves its rules out and fails
+the gate. The deck's seal-ring, floating-metal and copper rules are not asked for and are not
+listed.
 
 | section | category |
 |---------|----------|
