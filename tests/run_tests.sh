@@ -1008,6 +1008,9 @@ done
 # the case filed beside the specification (shared/cases/c-drc-garbled): every laid-out cell's empty
 # and garbled top cell fail the DRC gate, the unchanged copy passes
 bg_start drc_garbled_case bash ../shared/cases/c-drc-garbled/run.sh
+# the case filed beside the specification (shared/cases/c-drc-feol): a front-end rule (poly.2) one
+# step under fails both decks on it, exactly at it passes both
+bg_start drc_feol_case bash ../shared/cases/c-drc-feol/run.sh
 
 echo "== the GDS the DRC gate hands KLayout holds the cells Magic read, their subcells and their shapes (flow/gds_cells.sh)"
 # gds_case KIND CELL: flow/gds_cells.sh on the GDS and the list of the cells Magic read from the
@@ -1057,10 +1060,6 @@ cells_extra_child|FAIL cell $c: subcell not_written_cell \(in Magic\) is not pla
 cells_one_child_less|FAIL cell $c: the GDS places .*, which Magic does not
 EOT
 done
-
-# the case filed beside the specification (shared/cases/c-drc-feol): a front-end rule (poly.2) one
-# step under fails both decks on it, exactly at it passes both
-bg_start drc_feol_case bash ../shared/cases/c-drc-feol/run.sh
 
 echo "== KLayout's count is taken only from a whole run: its report must list every rule of the deck's three sections"
 # klayout_report_case KIND: flow/klayout_report.sh on a copy of a report (the clean poly pair of
@@ -1116,12 +1115,11 @@ KRULES=$(md flow/klayout_rules.md "| section |" 2 | tr "\t" " ")      # "SECTION
 nfeol=$(grep -c "^feol " <<< "$KRULES"); f1=$(first feol); b1=$(first beol); o1=$(first offgrid)
 oN=$(awk '$1 == "offgrid" { n = $2 } END { print n }' <<< "$KRULES")
 while IFS='|' read -r kind pat; do
-    if [ "$kind" = twin ] || [ "$kind" = fail_twin ]; then
-        [ $kind = twin ] && run "klayout_report_$kind" expect_pass "$pat" klayout_report_case $kind \
-                         || run "klayout_report_$kind" expect_fail 1 "$pat" klayout_report_case $kind
-    else
-        run "klayout_report_$kind" expect_fail 1 "^FAIL not checked: .*$pat" klayout_report_case $kind
-    fi
+    case $kind in
+    twin) run "klayout_report_$kind" expect_pass "$pat" klayout_report_case $kind ;;
+    fail_twin) run "klayout_report_$kind" expect_fail 1 "$pat" klayout_report_case $kind ;;
+    *) run "klayout_report_$kind" expect_fail 1 "^FAIL not checked: .*$pat" klayout_report_case $kind ;;
+    esac
 done <<EOT2
 twin|^PASS 0 errors$
 fail_twin|^FAIL 1 errors \(1 poly\.2\)$
