@@ -557,7 +557,7 @@ Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test
 | comparator | drc_klayout | PASS | 0 errors |
 | comparator | drc_magic | PASS | 0 errors |
 | comparator | lvs | PASS | Circuits match uniquely, no property errors, ports in the same order |
-| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (163.6 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp +0.000 %) |
+| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (163.6 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: tail +0.000 %) |
 | comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (121.0 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp -0.001 %) |
 | comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (131.8 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: dn +0.000 %) |
 
@@ -567,191 +567,191 @@ Every figure of every run of the full sign-off, as the bench printed it; `form` 
 
 | block | bench | row | corner | view | form | tier | value | deck | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 17.6125 | aef5002b4df3ee300b368c2a5a84bf00 | 65.2 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 9.23327 | 0e96a1bc66793ae1a3bc8664fbf465d7 | 33.3 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 17.8141 | 86880b651f0cd4e83eeebfa0c963c140 | 69.0 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 8.97268 | e72cf92c8fef41b60e84f9b9abd84393 | 37.9 |
-| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 37.2742 | 6e4d596b6909a71b5d77c59f74d05092 | 45.4 |
-| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 24.3293 | 143c221485858fc1cc45611436f79ef3 | 19.9 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 37.2401 | b064ded9891ccf10896d4ba94dc4d6f0 | 51.7 |
-| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 24.1268 | 763a57d5ab2c66922dfdf8ffec81722e | 21.6 |
-| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 38.6967 | c6745985af8ff75e9c782362c0acb235 | 41.6 |
-| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 39.6097 | 428d79d8e93876eb2a5a9c0b443e6a6d | 40.0 |
-| comparator | tb_comparator_idd | comp.idd | fs | sch | full | full | 25.6784 | 0af48917432fe977116b560fab4c3f71 | 19.3 |
-| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 37.2123 | 65fe396c7752bc8dac1a35aa3ceb3faf | 41.0 |
-| comparator | tb_comparator_idd | comp.idd | sf | sch | full | full | 23.1933 | c69b9a2bc07f5d1654cdc53758648270 | 20.3 |
-| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 41.981 | a262cb5a09beb4307fc8dc6771238ab5 | 47.3 |
-| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 24.7545 | 66c2d2fd77b9d04d94f23db18b0ca5b0 | 17.6 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 42.6214 | a234dbdec6c45c98ef7ad7ac66ca2301 | 40.6 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 25.4168 | 7a126f5c5c01f5df03d60c93124060a2 | 16.8 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 47.0257 | 6797b6390b06e9e467fd28be16a15679 | 43.3 |
-| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 27.7412 | bcf8c322734b54158e6bfd77303074b7 | 18.1 |
-| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 38.4796 | 4ebd7da847140ed085d18868a9ed8334 | 39.4 |
-| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 38.5045 | 18d161473773cb64b121f7282c2e113f | 44.0 |
-| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 24.5116 | 320a0beea2304b93da115a8c822d0cb0 | 21.0 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 38.4642 | 67351dbc052f0201bc83d0f7e827fa43 | 16.9 |
-| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 24.5576 | 32cf9afb1c3e3c951dd754c4baa2f2e7 | 9.3 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0 | c5967fe13527d37cb952e045cf7b719a | 48.1 |
-| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 2.4819 | c5967fe13527d37cb952e045cf7b719a | 48.1 |
-| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | 8bc61e0c074e3a0b5e5e1f0a7f858677 | 20.3 |
-| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 2.83209 | 8bc61e0c074e3a0b5e5e1f0a7f858677 | 20.3 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0 | 879c261877acff8bd39d1eff62ebefc6 | 51.6 |
-| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 2.58846 | 879c261877acff8bd39d1eff62ebefc6 | 51.6 |
-| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 71311f66ed69e6b3aaf308c8777fa7f6 | 20.6 |
-| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 2.71296 | 71311f66ed69e6b3aaf308c8777fa7f6 | 20.6 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0.05 | d6a88871677a024ad02f80ca57f7b446 | 49.4 |
-| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 2.53907 | d6a88871677a024ad02f80ca57f7b446 | 49.4 |
-| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0.025 | f56886e9daa62f736a3db66254142bd8 | 20.4 |
-| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 2.78845 | f56886e9daa62f736a3db66254142bd8 | 20.4 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 2.54186 | 15442f105af2ed864d8e77f963425ac9 | 49.4 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0292969 | 15442f105af2ed864d8e77f963425ac9 | 49.4 |
-| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 2.79106 | 25640e7ec8bff6d352d5edc4ac055305 | 17.1 |
-| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | 25640e7ec8bff6d352d5edc4ac055305 | 17.1 |
-| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | 558ad6984be69ffc61c678101aa0e4bc | 58.1 |
-| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | b6aafd199e280288e1b44a5dd1452971 | 21.5 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | c2afbcb7d8fc4a18a1cc03d068f80f5f | 66.6 |
-| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | e51c2d07ecca2676c80059c5b197b9fa | 29.2 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 0 | 2fb6e01e680b87e5b9b879b04687250f | 54.7 |
-| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 5707b6b96afcbcff5c1419c508aafe5a | 24.4 |
-| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | c4e2954b992d8b0d4a215907352a87e7 | 57.3 |
-| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | 30fc8240b2f41765a601003af4012c8d | 22.0 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | facd4959a4bf9645bb53b878476ed222 | 57.8 |
-| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 813f469705a789bd2ffae751da3c2979 | 29.5 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 0 | 50b15fd8076beb923ae443f421c572cf | 56.2 |
-| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | 24c52adfeccad7af81f127db1e818970 | 23.3 |
-| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | 5917669530a1bb4285b87483ebc09473 | 66.6 |
-| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | 0a8d2338efb64b38c1bb377f85676d09 | 29.7 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | cbbd394a350a9ad364108079a31859b3 | 36.8 |
-| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | e963a48a1a972a6e3239a0ec46d3f17a | 18.4 |
-| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 14.2914 | 8cbfaa9dc66d5e347443480799b4166a | 122.1 |
-| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 9.80637 | be1c22844c91c788fb407d61a40e6722 | 61.1 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 14.3092 | 86efb4147ac17a97a09ca19c8c27f22c | 143.7 |
-| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 9.81338 | 509c508375b9ef7bce7f21c16b576d96 | 66.9 |
-| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.434553 | 724f438ca4abcef418fa68427f562b1d | 73.0 |
-| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.266242 | 4706d74325ad77f66c2da164ab8d3565 | 27.7 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.426201 | 48febc3ccf63db04f1bfef9dffe8a9f4 | 87.8 |
-| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.259902 | ee0cbd76ddaf83d28d92518ec57d0bf0 | 35.6 |
-| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.466875 | cfb41e0161a9081d61f75a08cec292f0 | 68.1 |
-| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 0.653697 | 2980c043c6d96b979e5bb264924f3565 | 73.9 |
-| comparator | tb_comparator_tres | comp.tres | fs | sch | full | full | 0.369841 | 200c2405ce0a420dcd613ba7d9390bec | 35.0 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 0.975799 | 9410419bab8cfc443a28a5ea2216dc05 | 71.7 |
-| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.456292 | af8acbb8d10190a72b50a23c4d9da58f | 27.0 |
-| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 0.521697 | 9aac6a9d6c5b1f72f711fdebd4e859c2 | 69.3 |
-| comparator | tb_comparator_tres | comp.tres | sf | sch | full | full | 0.297508 | a65dcdddbb232eba826c8f8654c6c6ed | 32.8 |
-| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 0.804822 | 3b1e279f594afde83b80d0d9c22e1ef8 | 64.8 |
-| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.397743 | bfd09238478708a32e25e01328634fb5 | 36.0 |
-| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.772516 | ac806bb07bac11fd01e48a476bdaed7a | 71.7 |
-| comparator | tb_comparator_tres | - | ss_125C_1v71 | sch | full | full | no figure | 24fc8e590b984cb01ffafec3088d85de | 23.8 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 1.04804 | 4cc33994773647d13369b917fd6b6f75 | 72.0 |
-| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.494832 | cbadbbce78c650422bc5b4df6c43f85c | 21.6 |
-| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.69819 | 96135685d4e081a60799e1515d85cba9 | 73.7 |
-| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.562119 | 6a9958ec9b1be45497228234482a2598 | 69.2 |
-| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.321684 | c237573c3d80bbbd9fdf70ab05b19aff | 29.6 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.57703 | 847baf4ded69cc06ed9dbac376c1e79b | 47.9 |
-| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.33149 | bc4c58b4fc21e96d965b63cb9f509d51 | 20.5 |
-| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | 360422dd5c4ef9fd4aa4a12b9762e239 | 76.9 |
-| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | a19724ca147788899bcbf792ae60d9a5 | 0.8 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | 0ba80555dcbde3a36079c4b5258a0ce9 | 40.0 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | 0ba80555dcbde3a36079c4b5258a0ce9 | 40.0 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | short | ci | 17.6125 | 9ff97c1f14fe19a5a45a6fb285af8867 | 46.8 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | short | ci | 9.23327 | 0e96a1bc66793ae1a3bc8664fbf465d7 | 28.6 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | short | ci | 17.8141 | 7eab851f707da922f84b41295b5d93dc | 65.3 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | short | ci | 8.97268 | e72cf92c8fef41b60e84f9b9abd84393 | 33.5 |
+| comparator | tb_comparator_idd | comp.idd | ff | rcx | full | ci | 37.2742 | 7be93f10b4d3075913200dc04f639b27 | 35.9 |
+| comparator | tb_comparator_idd | comp.idd | ff | sch | full | ci | 24.3293 | 143c221485858fc1cc45611436f79ef3 | 18.8 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | rcx | full | full | 37.2401 | 528b2a055dea6156abdfa08fe6df9275 | 40.1 |
+| comparator | tb_comparator_idd | comp.idd | ff_n40C_1v89 | sch | full | full | 24.1268 | 763a57d5ab2c66922dfdf8ffec81722e | 18.5 |
+| comparator | tb_comparator_idd | comp.idd | ff_rcnom | rcx | full | full | 38.6967 | 1d2895cfd87895a3047eed2827afe6fe | 39.1 |
+| comparator | tb_comparator_idd | comp.idd | fs | rcx | full | full | 39.6097 | 9474df557a4eebebf2da072bbad242bf | 38.3 |
+| comparator | tb_comparator_idd | comp.idd | fs | sch | full | full | 25.6784 | 0af48917432fe977116b560fab4c3f71 | 16.1 |
+| comparator | tb_comparator_idd | comp.idd | sf | rcx | full | full | 37.2123 | 50f513c0107a8dfdf0f035f801b07dbe | 37.9 |
+| comparator | tb_comparator_idd | comp.idd | sf | sch | full | full | 23.1933 | c69b9a2bc07f5d1654cdc53758648270 | 16.3 |
+| comparator | tb_comparator_idd | comp.idd | ss | rcx | full | ci | 41.981 | 9787102864a2121955abd7c3fedf5f51 | 36.0 |
+| comparator | tb_comparator_idd | comp.idd | ss | sch | full | ci | 24.7545 | 66c2d2fd77b9d04d94f23db18b0ca5b0 | 19.2 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | rcx | full | full | 42.6214 | 0b25280e18dcfd5cfb9d70ccc415ff37 | 36.2 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v71 | sch | full | full | 25.4168 | 7a126f5c5c01f5df03d60c93124060a2 | 20.2 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | rcx | full | full | 47.0257 | d4977039e27aec71fce59edf63b3afdb | 36.3 |
+| comparator | tb_comparator_idd | comp.idd | ss_125C_1v89 | sch | full | full | 27.7412 | bcf8c322734b54158e6bfd77303074b7 | 18.4 |
+| comparator | tb_comparator_idd | comp.idd | ss_rcnom | rcx | full | full | 38.4796 | d819209f39dffa47f2e324a8a5269c73 | 39.6 |
+| comparator | tb_comparator_idd | comp.idd | tt | rcx | full | ci | 38.5045 | 1d3a23d4d05bda681c01784831c44362 | 36.4 |
+| comparator | tb_comparator_idd | comp.idd | tt | sch | full | ci | 24.5116 | 320a0beea2304b93da115a8c822d0cb0 | 18.0 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | rcx | full | ci | 38.4642 | 4ee67f4b6d8d9e8fe44b31cace3fa5cc | 15.0 |
+| comparator | tb_comparator_idd_xc | comp.idd | tt | sch | full | ci | 24.5576 | 32cf9afb1c3e3c951dd754c4baa2f2e7 | 10.3 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | rcx | full | ci | 0 | 13aca7d7de9e2314625b9a8a964a931f | 37.7 |
+| comparator | tb_comparator_kick | comp.kick | ff | rcx | full | ci | 2.4819 | 13aca7d7de9e2314625b9a8a964a931f | 37.7 |
+| comparator | tb_comparator_kick | comp.kickvth | ff | sch | full | ci | 0 | 8bc61e0c074e3a0b5e5e1f0a7f858677 | 16.0 |
+| comparator | tb_comparator_kick | comp.kick | ff | sch | full | ci | 2.83209 | 8bc61e0c074e3a0b5e5e1f0a7f858677 | 16.0 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | rcx | full | ci | 0 | f187bab382a3124fcea18f92c8cbcb30 | 37.2 |
+| comparator | tb_comparator_kick | comp.kick | ss | rcx | full | ci | 2.58846 | f187bab382a3124fcea18f92c8cbcb30 | 37.2 |
+| comparator | tb_comparator_kick | comp.kickvth | ss | sch | full | ci | 0 | 71311f66ed69e6b3aaf308c8777fa7f6 | 15.6 |
+| comparator | tb_comparator_kick | comp.kick | ss | sch | full | ci | 2.71296 | 71311f66ed69e6b3aaf308c8777fa7f6 | 15.6 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | rcx | full | ci | 0.05 | ece3ff6a582de91453399eb70b0f36b5 | 42.1 |
+| comparator | tb_comparator_kick | comp.kick | tt | rcx | full | ci | 2.53907 | ece3ff6a582de91453399eb70b0f36b5 | 42.1 |
+| comparator | tb_comparator_kick | comp.kickvth | tt | sch | full | ci | 0.025 | f56886e9daa62f736a3db66254142bd8 | 15.6 |
+| comparator | tb_comparator_kick | comp.kick | tt | sch | full | ci | 2.78845 | f56886e9daa62f736a3db66254142bd8 | 15.6 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | rcx | full | ci | 2.54186 | 34db236098c2f49cf6f276f905fc37a0 | 38.0 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | rcx | full | ci | 0.0292969 | 34db236098c2f49cf6f276f905fc37a0 | 38.0 |
+| comparator | tb_comparator_kick_xc | comp.kick | tt | sch | full | ci | 2.79106 | 25640e7ec8bff6d352d5edc4ac055305 | 17.9 |
+| comparator | tb_comparator_kick_xc | comp.kickvth | tt | sch | full | ci | 0 | 25640e7ec8bff6d352d5edc4ac055305 | 17.9 |
+| comparator | tb_comparator_lost | comp.lost | ff | rcx | full | ci | 0 | e52f84c50e593e19a5fa95d05f716773 | 50.2 |
+| comparator | tb_comparator_lost | comp.lost | ff | sch | full | ci | 0 | b6aafd199e280288e1b44a5dd1452971 | 25.9 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | rcx | full | full | 0 | 9c74a6cfcd6053a420405fbd07925282 | 54.1 |
+| comparator | tb_comparator_lost | comp.lost | ff_n40C_1v89 | sch | full | full | 0 | e51c2d07ecca2676c80059c5b197b9fa | 22.4 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | rcx | full | full | 0 | 29526c5cdc2b949a920907bedf3e7436 | 47.9 |
+| comparator | tb_comparator_lost | comp.lost | fs_n40C_1v71 | sch | full | full | 0 | 5707b6b96afcbcff5c1419c508aafe5a | 21.1 |
+| comparator | tb_comparator_lost | comp.lost | ss | rcx | full | ci | 0 | b0475f3309b7b77ab70d6fc46cdad3ee | 50.6 |
+| comparator | tb_comparator_lost | comp.lost | ss | sch | full | ci | 0 | 30fc8240b2f41765a601003af4012c8d | 26.6 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | rcx | full | full | 0 | 6cb64bbb0e2ffce5b6eec056e55f31eb | 46.5 |
+| comparator | tb_comparator_lost | comp.lost | ss_125C_1v71 | sch | full | full | 0 | 813f469705a789bd2ffae751da3c2979 | 24.7 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | rcx | full | full | 0 | dab5d6bdd3c0b985836b67b549c978d9 | 50.8 |
+| comparator | tb_comparator_lost | comp.lost | ss_n40C_1v71 | sch | full | full | 0 | 24c52adfeccad7af81f127db1e818970 | 28.2 |
+| comparator | tb_comparator_lost | comp.lost | tt | rcx | full | ci | 0 | d87c5670d9fbfca1295407356cca5a1e | 51.6 |
+| comparator | tb_comparator_lost | comp.lost | tt | sch | full | ci | 0 | 0a8d2338efb64b38c1bb377f85676d09 | 22.1 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | rcx | full | ci | 0 | a2d0367d2647e80a39ce76a9cf9cbe33 | 34.2 |
+| comparator | tb_comparator_lost_xc | comp.lost | tt | sch | full | ci | 0 | e963a48a1a972a6e3239a0ec46d3f17a | 16.5 |
+| comparator | tb_comparator_offset | comp.offset | tt | rcx | full | ci | 14.2914 | da304ca4c91c5716099f6a7e02cc70cd | 85.7 |
+| comparator | tb_comparator_offset | comp.offset | tt | sch | full | ci | 9.80637 | be1c22844c91c788fb407d61a40e6722 | 48.8 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | rcx | full | ci | 14.3092 | bba8ef37a6aaf34dbdbe654ab1098d87 | 101.1 |
+| comparator | tb_comparator_offset_xc | comp.offset | tt | sch | full | ci | 9.81338 | 509c508375b9ef7bce7f21c16b576d96 | 56.4 |
+| comparator | tb_comparator_tres | comp.tres | ff | rcx | full | ci | 0.434553 | 57b474f130cd110efe63d29a41bc24d4 | 57.3 |
+| comparator | tb_comparator_tres | comp.tres | ff | sch | full | ci | 0.266242 | 4706d74325ad77f66c2da164ab8d3565 | 27.2 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | rcx | full | full | 0.426201 | b70beda5be057a8f895dafb391bd66da | 84.6 |
+| comparator | tb_comparator_tres | comp.tres | ff_n40C_1v89 | sch | full | full | 0.259902 | ee0cbd76ddaf83d28d92518ec57d0bf0 | 30.3 |
+| comparator | tb_comparator_tres | comp.tres | ff_rcnom | rcx | full | full | 0.466876 | a4a06c82bad556375cf69581cddfb724 | 60.3 |
+| comparator | tb_comparator_tres | comp.tres | fs | rcx | full | full | 0.653698 | 1663d513bda018d25ccf40824a2ed366 | 70.1 |
+| comparator | tb_comparator_tres | comp.tres | fs | sch | full | full | 0.369841 | 200c2405ce0a420dcd613ba7d9390bec | 28.2 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | rcx | full | full | 0.975799 | b56671c143e26c20adb396dc25964a56 | 56.9 |
+| comparator | tb_comparator_tres | comp.tres | fs_n40C_1v71 | sch | full | full | 0.456292 | af8acbb8d10190a72b50a23c4d9da58f | 24.2 |
+| comparator | tb_comparator_tres | comp.tres | sf | rcx | full | full | 0.521698 | 5e354ef2adee3f84bf4e5dfd07c4513c | 63.6 |
+| comparator | tb_comparator_tres | comp.tres | sf | sch | full | full | 0.297508 | a65dcdddbb232eba826c8f8654c6c6ed | 24.4 |
+| comparator | tb_comparator_tres | comp.tres | ss | rcx | full | ci | 0.804822 | 859bb46139ffeb93816be9b3acde52e4 | 55.5 |
+| comparator | tb_comparator_tres | comp.tres | ss | sch | full | ci | 0.397743 | bfd09238478708a32e25e01328634fb5 | 27.5 |
+| comparator | tb_comparator_tres | comp.tres | ss_125C_1v71 | rcx | full | full | 0.772516 | fe90f7be39b42ef6b58072bb99a8774d | 51.8 |
+| comparator | tb_comparator_tres | - | ss_125C_1v71 | sch | full | full | no figure | 24fc8e590b984cb01ffafec3088d85de | 33.0 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | rcx | full | full | 1.04804 | 966fd32312005eb05b280d1233ec701b | 52.3 |
+| comparator | tb_comparator_tres | comp.tres | ss_n40C_1v71 | sch | full | full | 0.494832 | cbadbbce78c650422bc5b4df6c43f85c | 27.6 |
+| comparator | tb_comparator_tres | comp.tres | ss_rcnom | rcx | full | full | 0.698191 | ad71b4d21b5895b0291ed304b56145bc | 66.1 |
+| comparator | tb_comparator_tres | comp.tres | tt | rcx | full | ci | 0.56212 | a61b02aef27ae692257c64c294b66be6 | 64.8 |
+| comparator | tb_comparator_tres | comp.tres | tt | sch | full | ci | 0.321684 | c237573c3d80bbbd9fdf70ab05b19aff | 25.9 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | rcx | full | ci | 0.57703 | 42ce75aaa3d4edad7a5b5503fb25bb43 | 38.9 |
+| comparator | tb_comparator_tres_xc | comp.tres | tt | sch | full | ci | 0.33149 | bc4c58b4fc21e96d965b63cb9f509d51 | 16.6 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | short | ci | 55.6914 | 360422dd5c4ef9fd4aa4a12b9762e239 | 61.1 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | short | ci | 55.7045 | a19724ca147788899bcbf792ae60d9a5 | 0.6 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | short | ci | -0.941131 | 0ba80555dcbde3a36079c4b5258a0ce9 | 32.2 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | short | ci | 5.95379 | 0ba80555dcbde3a36079c4b5258a0ce9 | 32.2 |
 | reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | short | ci | -0.688695 | 6461c745272c67d737913d93331d3541 | 0.7 |
 | reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | short | ci | 6.23134 | 6461c745272c67d737913d93331d3541 | 0.7 |
-| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 215e9a1d22c852716f541fe6f8c14cbd | 68.3 |
-| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 215e9a1d22c852716f541fe6f8c14cbd | 68.3 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | b3b29343620473e4cf26c03910369eb3 | 1.1 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | b3b29343620473e4cf26c03910369eb3 | 1.1 |
-| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | 06f0026d6e1db5f57708f8b0de68ebe4 | 69.7 |
-| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | 06f0026d6e1db5f57708f8b0de68ebe4 | 69.7 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 056784f4f20f98cdecccdaf3e9b479d4 | 1.1 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 056784f4f20f98cdecccdaf3e9b479d4 | 1.1 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | e008ee629830e008fed52e4d0d79fd91 | 82.6 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | e008ee629830e008fed52e4d0d79fd91 | 82.6 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | be493eb0e9a80213fde88b1ce9eb5109 | 1.1 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | be493eb0e9a80213fde88b1ce9eb5109 | 1.1 |
-| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | 3485465ddcdad6c11b183d8705f85696 | 103.7 |
-| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | 3485465ddcdad6c11b183d8705f85696 | 103.7 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | 6428ff4fd202ad273080ff3c9fa58f4a | 1.3 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | 6428ff4fd202ad273080ff3c9fa58f4a | 1.3 |
-| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | 8e0c826dbc77a806674bae6a2a341a20 | 82.3 |
-| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | 8e0c826dbc77a806674bae6a2a341a20 | 82.3 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | ea6d488cc115b2ac953027d0af73148e | 1.1 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | ea6d488cc115b2ac953027d0af73148e | 1.1 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 00b59bc5f8acbb2c20da3ec167c4340e | 80.3 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 00b59bc5f8acbb2c20da3ec167c4340e | 80.3 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 74bf4a04aba3ecfb1a1bd04e1ee03e22 | 1.1 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 74bf4a04aba3ecfb1a1bd04e1ee03e22 | 1.1 |
-| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 118f4de520cafbf14c29f7d67dd3d900 | 71.2 |
-| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 118f4de520cafbf14c29f7d67dd3d900 | 71.2 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 1ab2f208a53e7ddbf3e380535fcf7822 | 1.2 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 1ab2f208a53e7ddbf3e380535fcf7822 | 1.2 |
-| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | 8ae3bcbf7d5d72bed8e369960ac34356 | 206.3 |
-| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | 8ae3bcbf7d5d72bed8e369960ac34356 | 206.3 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | bddf7e02f2e92bed02a4cbe47fbe3f61 | 3.4 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | bddf7e02f2e92bed02a4cbe47fbe3f61 | 3.4 |
-| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 3e029c0615067b74aea151bdba16c69c | 71.8 |
-| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 3e029c0615067b74aea151bdba16c69c | 71.8 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | short | ci | -0.090646 | 59e72e37d5f447919143468a946f8d71 | 1.1 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | short | ci | 9.71837 | 59e72e37d5f447919143468a946f8d71 | 1.1 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 390d58e4766ba83ca3781c1eee9ea13c | 138.1 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | e83ca0112f65855b36a6c902e39fa973 | 2.3 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | f61d4a1b40e39060ed0ff352ea8640d6 | 126.9 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 43ae4dfa56138efac5e8c002ce5da073 | 2.2 |
-| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | fbb9d5606afc10850adad6012e70bef1 | 384.0 |
-| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 176510236c05c1fbe25b24317bbec451 | 4.2 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 44f6ad4ec46eb0fa16279c4e09495bd0 | 253.9 |
-| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 44f6ad4ec46eb0fa16279c4e09495bd0 | 253.9 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | b7aa64944c1d55f92a9a12e6b580cc12 | 4.5 |
-| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | b7aa64944c1d55f92a9a12e6b580cc12 | 4.5 |
-| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | a795d741f4ad4f5b20de1d904a3d1c05 | 531.2 |
-| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | a795d741f4ad4f5b20de1d904a3d1c05 | 531.2 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 826681239eba28bc874caef2af48948b | 7.6 |
-| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 826681239eba28bc874caef2af48948b | 7.6 |
-| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | 9b644b4b6d367d3aa2a080da446f18cd | 631.5 |
-| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | 9b644b4b6d367d3aa2a080da446f18cd | 631.5 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | e98914f27ac802c18bd8837b42dd2cfa | 7.5 |
-| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | e98914f27ac802c18bd8837b42dd2cfa | 7.5 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 367883d77cec4051c1c9b155ffb9facd | 641.0 |
-| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 367883d77cec4051c1c9b155ffb9facd | 641.0 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | 26b7caa19f0b5584599961644b01b5f3 | 7.4 |
-| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | 26b7caa19f0b5584599961644b01b5f3 | 7.4 |
-| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 35cbb950037e5e22cd261437a40c82b7 | 946.7 |
-| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 35cbb950037e5e22cd261437a40c82b7 | 946.7 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | 91a4608624ac0271753a99ae3d208d53 | 8.7 |
-| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | 91a4608624ac0271753a99ae3d208d53 | 8.7 |
-| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 64a242a6648e47df9c6146d1cddaa490 | 650.2 |
-| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 64a242a6648e47df9c6146d1cddaa490 | 650.2 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | 0b7731c9b39253cb216f3093c33a7883 | 7.6 |
-| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | 0b7731c9b39253cb216f3093c33a7883 | 7.6 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | 3ed04ea80625aa82d9bf6fca45829e12 | 308.4 |
-| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | 3ed04ea80625aa82d9bf6fca45829e12 | 308.4 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 98409234e11cbda5777a27b0e562c966 | 4.0 |
-| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 98409234e11cbda5777a27b0e562c966 | 4.0 |
-| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | 15afe5c58848ab91877c7f528eff7cf5 | 520.9 |
-| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | 15afe5c58848ab91877c7f528eff7cf5 | 520.9 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 734df101a7439888322d6e67bb57b683 | 6.8 |
-| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 734df101a7439888322d6e67bb57b683 | 6.8 |
-| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | 1df03c7686a287ea4d513fff7d59e15c | 589.2 |
-| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | 1df03c7686a287ea4d513fff7d59e15c | 589.2 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | a3bf966353aff4f78a63fd781e7c7b84 | 6.9 |
-| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | a3bf966353aff4f78a63fd781e7c7b84 | 6.9 |
-| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | 6f0d4c764827eaa6d665ecad34e506af | 527.6 |
-| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | 6f0d4c764827eaa6d665ecad34e506af | 527.6 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | 0eaf3dfe7bedcaf9518426f8cdcdd0f3 | 7.6 |
-| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | 0eaf3dfe7bedcaf9518426f8cdcdd0f3 | 7.6 |
-| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | df8d5589f15900028acdb66d70ead3dd | 619.1 |
-| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 716fd1721583c9e0c9f62aa1b1b29dab | 7.5 |
-| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | b34c60646ec5b302a02893ba457cabd2 | 3180.8 |
-| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | 9a6e095b6d74b268c172d52eac204f5f | 36.6 |
-| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 24cc424b6f43bfb983252a5d090a8541 | 43.9 |
-| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 26a503704c94e54fa2f8ed58c38b0470 | 0.7 |
-| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 1f454f17f9292ec1f15163815b2ca8df | 50.2 |
-| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 1f454f17f9292ec1f15163815b2ca8df | 50.2 |
-| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 1f454f17f9292ec1f15163815b2ca8df | 50.2 |
-| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 1f454f17f9292ec1f15163815b2ca8df | 50.2 |
-| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | ad680f678d70491b97e75135499ceb28 | 1.1 |
-| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | ad680f678d70491b97e75135499ceb28 | 1.1 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | ad680f678d70491b97e75135499ceb28 | 1.1 |
-| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | ad680f678d70491b97e75135499ceb28 | 1.1 |
-| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | ee267469e1cf1407093a650a6eeb22eb | 21.9 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | short | ci | -0.229734 | 215e9a1d22c852716f541fe6f8c14cbd | 52.0 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | short | ci | 5.15409 | 215e9a1d22c852716f541fe6f8c14cbd | 52.0 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | short | ci | 0.140803 | b3b29343620473e4cf26c03910369eb3 | 0.8 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | short | ci | 5.32225 | b3b29343620473e4cf26c03910369eb3 | 0.8 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | short | ci | 0.679981 | 06f0026d6e1db5f57708f8b0de68ebe4 | 61.5 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | short | ci | 7.61996 | 06f0026d6e1db5f57708f8b0de68ebe4 | 61.5 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | short | ci | 0.900268 | 056784f4f20f98cdecccdaf3e9b479d4 | 0.8 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | short | ci | 8.17635 | 056784f4f20f98cdecccdaf3e9b479d4 | 0.8 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | short | ci | 0.380849 | e008ee629830e008fed52e4d0d79fd91 | 59.6 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | short | ci | 3.76029 | e008ee629830e008fed52e4d0d79fd91 | 59.6 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | short | ci | 0.688871 | be493eb0e9a80213fde88b1ce9eb5109 | 0.9 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | short | ci | 4.38794 | be493eb0e9a80213fde88b1ce9eb5109 | 0.9 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | short | ci | -0.234099 | 3485465ddcdad6c11b183d8705f85696 | 87.3 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | short | ci | 8.72925 | 3485465ddcdad6c11b183d8705f85696 | 87.3 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | short | ci | 0.199351 | 6428ff4fd202ad273080ff3c9fa58f4a | 1.0 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | short | ci | 9.36702 | 6428ff4fd202ad273080ff3c9fa58f4a | 1.0 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | short | ci | -0.937805 | 8e0c826dbc77a806674bae6a2a341a20 | 67.2 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | short | ci | 7.69739 | 8e0c826dbc77a806674bae6a2a341a20 | 67.2 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | short | ci | -0.628847 | ea6d488cc115b2ac953027d0af73148e | 1.0 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | short | ci | 8.29369 | ea6d488cc115b2ac953027d0af73148e | 1.0 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | short | ci | 50.5657 | 00b59bc5f8acbb2c20da3ec167c4340e | 68.6 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | short | ci | 22.824 | 00b59bc5f8acbb2c20da3ec167c4340e | 68.6 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | short | ci | 50.555 | 74bf4a04aba3ecfb1a1bd04e1ee03e22 | 1.0 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | short | ci | 22.8305 | 74bf4a04aba3ecfb1a1bd04e1ee03e22 | 1.0 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | short | ci | 0.00889471 | 118f4de520cafbf14c29f7d67dd3d900 | 66.9 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | short | ci | 7.80465 | 118f4de520cafbf14c29f7d67dd3d900 | 66.9 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | short | ci | -0.187597 | 1ab2f208a53e7ddbf3e380535fcf7822 | 0.9 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | short | ci | 7.28281 | 1ab2f208a53e7ddbf3e380535fcf7822 | 0.9 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | short | ci | -0.384207 | 8ae3bcbf7d5d72bed8e369960ac34356 | 176.5 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | short | ci | 5.87652 | 8ae3bcbf7d5d72bed8e369960ac34356 | 176.5 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | short | ci | -0.196384 | bddf7e02f2e92bed02a4cbe47fbe3f61 | 2.6 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | short | ci | 5.71741 | bddf7e02f2e92bed02a4cbe47fbe3f61 | 2.6 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | short | ci | -0.124814 | 3e029c0615067b74aea151bdba16c69c | 59.4 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | short | ci | 9.54995 | 3e029c0615067b74aea151bdba16c69c | 59.4 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | short | ci | -0.090646 | 59e72e37d5f447919143468a946f8d71 | 0.9 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | short | ci | 9.71837 | 59e72e37d5f447919143468a946f8d71 | 0.9 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | short | ci | 18.9596 | 390d58e4766ba83ca3781c1eee9ea13c | 119.2 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | short | ci | 19.1118 | e83ca0112f65855b36a6c902e39fa973 | 1.7 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | short | ci | -0.799624 | f61d4a1b40e39060ed0ff352ea8640d6 | 109.9 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | short | ci | -0.603129 | 43ae4dfa56138efac5e8c002ce5da073 | 1.7 |
+| reference | tb_ref_budget_all | ref.bud_all | behav | behav | full | ci | 55.4363 | fbb9d5606afc10850adad6012e70bef1 | 358.9 |
+| reference | tb_ref_budget_all_xc | ref.bud_all | behav | behav | full | ci | 55.734 | 176510236c05c1fbe25b24317bbec451 | 3.3 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis | behav | behav | full | ci | -1.13043 | 44f6ad4ec46eb0fa16279c4e09495bd0 | 222.6 |
+| reference | tb_ref_budget_capmis | ref.bud_capmis_stress | behav | behav | full | ci | 6.03542 | 44f6ad4ec46eb0fa16279c4e09495bd0 | 222.6 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis | behav | behav | full | ci | -1.25229 | b7aa64944c1d55f92a9a12e6b580cc12 | 3.8 |
+| reference | tb_ref_budget_capmis_xc | ref.bud_capmis_stress | behav | behav | full | ci | 5.88201 | b7aa64944c1d55f92a9a12e6b580cc12 | 3.8 |
+| reference | tb_ref_budget_gain | ref.bud_gain | behav | behav | full | ci | 0.37187 | a795d741f4ad4f5b20de1d904a3d1c05 | 490.8 |
+| reference | tb_ref_budget_gain | ref.bud_gain_stress | behav | behav | full | ci | 4.09226 | a795d741f4ad4f5b20de1d904a3d1c05 | 490.8 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain | behav | behav | full | ci | 0.570805 | 826681239eba28bc874caef2af48948b | 6.4 |
+| reference | tb_ref_budget_gain_xc | ref.bud_gain_stress | behav | behav | full | ci | 4.18965 | 826681239eba28bc874caef2af48948b | 6.4 |
+| reference | tb_ref_budget_hys | ref.bud_hys | behav | behav | full | ci | -0.0590033 | 9b644b4b6d367d3aa2a080da446f18cd | 564.9 |
+| reference | tb_ref_budget_hys | ref.bud_hys_stress | behav | behav | full | ci | 6.59658 | 9b644b4b6d367d3aa2a080da446f18cd | 564.9 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys | behav | behav | full | ci | -0.0831757 | e98914f27ac802c18bd8837b42dd2cfa | 6.4 |
+| reference | tb_ref_budget_hys_xc | ref.bud_hys_stress | behav | behav | full | ci | 6.51215 | e98914f27ac802c18bd8837b42dd2cfa | 6.4 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc | behav | behav | full | ci | 0.237974 | 367883d77cec4051c1c9b155ffb9facd | 578.1 |
+| reference | tb_ref_budget_ktc | ref.bud_ktc_stress | behav | behav | full | ci | 3.7497 | 367883d77cec4051c1c9b155ffb9facd | 578.1 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc | behav | behav | full | ci | 0.325333 | 26b7caa19f0b5584599961644b01b5f3 | 6.4 |
+| reference | tb_ref_budget_ktc_xc | ref.bud_ktc_stress | behav | behav | full | ci | 3.87091 | 26b7caa19f0b5584599961644b01b5f3 | 6.4 |
+| reference | tb_ref_budget_mem | ref.bud_mem | behav | behav | full | ci | -1.03938 | 35cbb950037e5e22cd261437a40c82b7 | 857.0 |
+| reference | tb_ref_budget_mem | ref.bud_mem_stress | behav | behav | full | ci | 4.53423 | 35cbb950037e5e22cd261437a40c82b7 | 857.0 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem | behav | behav | full | ci | -0.915788 | 91a4608624ac0271753a99ae3d208d53 | 7.9 |
+| reference | tb_ref_budget_mem_xc | ref.bud_mem_stress | behav | behav | full | ci | 4.4049 | 91a4608624ac0271753a99ae3d208d53 | 7.9 |
+| reference | tb_ref_budget_offset | ref.bud_offset | behav | behav | full | ci | -0.578317 | 64a242a6648e47df9c6146d1cddaa490 | 583.0 |
+| reference | tb_ref_budget_offset | ref.bud_offset_stress | behav | behav | full | ci | 6.2717 | 64a242a6648e47df9c6146d1cddaa490 | 583.0 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset | behav | behav | full | ci | -0.473211 | 0b7731c9b39253cb216f3093c33a7883 | 6.4 |
+| reference | tb_ref_budget_offset_xc | ref.bud_offset_stress | behav | behav | full | ci | 6.36205 | 0b7731c9b39253cb216f3093c33a7883 | 6.4 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple | behav | behav | full | ci | 50.5552 | 3ed04ea80625aa82d9bf6fca45829e12 | 277.4 |
+| reference | tb_ref_budget_ripple | ref.bud_ripple_stress | behav | behav | full | ci | 23.1061 | 3ed04ea80625aa82d9bf6fca45829e12 | 277.4 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple | behav | behav | full | ci | 50.5511 | 98409234e11cbda5777a27b0e562c966 | 3.3 |
+| reference | tb_ref_budget_ripple_xc | ref.bud_ripple_stress | behav | behav | full | ci | 23.0121 | 98409234e11cbda5777a27b0e562c966 | 3.3 |
+| reference | tb_ref_budget_skew | ref.bud_skew | behav | behav | full | ci | -0.180346 | 15afe5c58848ab91877c7f528eff7cf5 | 476.5 |
+| reference | tb_ref_budget_skew | ref.bud_skew_stress | behav | behav | full | ci | 7.67127 | 15afe5c58848ab91877c7f528eff7cf5 | 476.5 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew | behav | behav | full | ci | -0.54239 | 734df101a7439888322d6e67bb57b683 | 6.5 |
+| reference | tb_ref_budget_skew_xc | ref.bud_skew_stress | behav | behav | full | ci | 7.26661 | 734df101a7439888322d6e67bb57b683 | 6.5 |
+| reference | tb_ref_budget_slew | ref.bud_slew | behav | behav | full | ci | -0.384207 | 1df03c7686a287ea4d513fff7d59e15c | 514.8 |
+| reference | tb_ref_budget_slew | ref.bud_slew_stress | behav | behav | full | ci | 5.87652 | 1df03c7686a287ea4d513fff7d59e15c | 514.8 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew | behav | behav | full | ci | -0.196384 | a3bf966353aff4f78a63fd781e7c7b84 | 6.7 |
+| reference | tb_ref_budget_slew_xc | ref.bud_slew_stress | behav | behav | full | ci | 5.71741 | a3bf966353aff4f78a63fd781e7c7b84 | 6.7 |
+| reference | tb_ref_budget_tau | ref.bud_tau | behav | behav | full | ci | 0.0419537 | 6f0d4c764827eaa6d665ecad34e506af | 494.1 |
+| reference | tb_ref_budget_tau | ref.bud_tau_stress | behav | behav | full | ci | 5.5316 | 6f0d4c764827eaa6d665ecad34e506af | 494.1 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau | behav | behav | full | ci | 0.200594 | 0eaf3dfe7bedcaf9518426f8cdcdd0f3 | 6.6 |
+| reference | tb_ref_budget_tau_xc | ref.bud_tau_stress | behav | behav | full | ci | 5.83956 | 0eaf3dfe7bedcaf9518426f8cdcdd0f3 | 6.6 |
+| reference | tb_ref_delay | ref.delay_drop | behav | behav | full | ci | 18.9596 | df8d5589f15900028acdb66d70ead3dd | 563.5 |
+| reference | tb_ref_delay_xc | ref.delay_drop | behav | behav | full | ci | 19.1118 | 716fd1721583c9e0c9f62aa1b1b29dab | 7.4 |
+| reference | tb_ref_early | ref.early_gain | behav | behav | full | ci | -0.799624 | b34c60646ec5b302a02893ba457cabd2 | 2769.8 |
+| reference | tb_ref_early_xc | ref.early_gain | behav | behav | full | ci | -0.603129 | 9a6e095b6d74b268c172d52eac204f5f | 31.9 |
+| reference | tb_ref_k16 | ref.snr_k16 | behav | behav | full | ci | 66.8992 | 24cc424b6f43bfb983252a5d090a8541 | 33.6 |
+| reference | tb_ref_k16_xc | ref.snr_k16 | behav | behav | full | ci | 67.7864 | 26a503704c94e54fa2f8ed58c38b0470 | 0.6 |
+| reference | tb_ref_snr | ref.snr_k8 | behav | behav | full | ci | 57.1473 | 1f454f17f9292ec1f15163815b2ca8df | 37.8 |
+| reference | tb_ref_snr | ref.snr_k8_max | behav | behav | full | ci | 57.1473 | 1f454f17f9292ec1f15163815b2ca8df | 37.8 |
+| reference | tb_ref_snr | ref.k8_minus_k4 | behav | behav | full | ci | 8.63451 | 1f454f17f9292ec1f15163815b2ca8df | 37.8 |
+| reference | tb_ref_snr | ref.k8_minus_k4_max | behav | behav | full | ci | 8.63451 | 1f454f17f9292ec1f15163815b2ca8df | 37.8 |
+| reference | tb_ref_snr_xc | ref.snr_k8 | behav | behav | full | ci | 57.3902 | ad680f678d70491b97e75135499ceb28 | 0.7 |
+| reference | tb_ref_snr_xc | ref.snr_k8_max | behav | behav | full | ci | 57.3902 | ad680f678d70491b97e75135499ceb28 | 0.7 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4 | behav | behav | full | ci | 8.85095 | ad680f678d70491b97e75135499ceb28 | 0.7 |
+| reference | tb_ref_snr_xc | ref.k8_minus_k4_max | behav | behav | full | ci | 8.85095 | ad680f678d70491b97e75135499ceb28 | 0.7 |
+| reference | tb_ref_vint | ref.vint_swing | behav | behav | full | ci | 0.876859 | ee267469e1cf1407093a650a6eeb22eb | 17.6 |
 | reference | tb_ref_vint_xc | ref.vint_swing | behav | behav | full | ci | 0.84381 | acc33ee6f817a40741667953ff6fc62d | 0.3 |
 
 ## Short forms against full forms
@@ -817,17 +817,17 @@ CPU seconds of the bench runs (ngspice, one thread each) per block and tier: `ci
 
 | block | tier | runs | CPU s | CPU min |
 |---|---|---|---|---|
-| comparator | ci | 36 | 1383 | 23.0 |
-| comparator | full only | 38 | 1893 | 31.6 |
-| reference | ci | 32 | 1355 | 22.6 |
-| reference | full only | 26 | 9901 | 165.0 |
+| comparator | ci | 36 | 1175 | 19.6 |
+| comparator | full only | 38 | 1618 | 27.0 |
+| reference | ci | 32 | 1127 | 18.8 |
+| reference | full only | 26 | 8854 | 147.6 |
 
-All runs: 14532 CPU s (242.2 CPU min).
-The full sign-off's runs (gates, extraction and 132 bench runs to do) took 3261 s of wall time on 8 cores (runs/signoff_time_full.txt).
+All runs: 12774 CPU s (212.9 CPU min).
+The full sign-off's runs (gates, extraction and 132 bench runs to do) took 2809 s of wall time on 8 cores (runs/signoff_time_full.txt).
 
 ## Inputs
 
-Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `d172c9d10e58fce6a987fef58299665f`.
+Every input the sign-off depends on and its md5 (a tool: the md5 of its version text). Digest of the list: `028737ba150d1cd3335fdfa457adbd15`.
 
 | input | md5 | note |
 |---|---|---|
@@ -859,8 +859,8 @@ Every input the sign-off depends on and its md5 (a tool: the md5 of its version 
 | flow/drc.sh | 3c3e5fc61779964174f030d35f50f9f5 |  |
 | flow/gds_cells.sh | 4b72ba3c76dac288196644e30e3b7127 |  |
 | flow/kit.sh | 458241cf661403e935ff0521cf8a8709 |  |
-| flow/klayout_report.sh | 5f6437e3664c41b099c2139f5651cc08 |  |
-| flow/klayout_rules.md | e37a75d9a76f69d6e1c9f7cb13a17354 |  |
+| flow/klayout_report.sh | caa099a8af5419c020590958527b52ac |  |
+| flow/klayout_rules.md | bcb66f4b28013adbda389c45701fd88a |  |
 | flow/layout_lib.tcl | 4eb38797d6f899ad2121aa6b7fc34ba5 |  |
 | flow/lvs.sh | 6c1719d3502a8d7e12087e8b35b91d3d |  |
 | flow/lvs_fingers.tcl | c90ae8322de7a9ee26b755c62a948a76 |  |

@@ -193,7 +193,7 @@ Unmet list, planted faults not caught (1, spec/unmet.md; each stays in make test
 | comparator | drc_klayout | PASS | 0 errors |
 | comparator | drc_magic | PASS | 0 errors |
 | comparator | lvs | PASS | Circuits match uniquely, no property errors, ports in the same order |
-| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (163.6 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp +0.000 %) |
+| comparator | rcx_hrhc | PASS | ngspice(hrhc): 2 device kinds with the schematic's W, 226 R (53166 ohm), 336 C (163.6 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: tail +0.000 %) |
 | comparator | rcx_lrlc | PASS | ngspice(lrlc): 2 device kinds with the schematic's W, 226 R (29040 ohm), 336 C (121.0 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: inp -0.001 %) |
 | comparator | rcx_nom | PASS | ngspice(): 2 device kinds with the schematic's W, 226 R (39852 ohm), 336 C (131.8 fF), all 14 signal nets loaded, each net's C within 1 % of the capacitance-only extraction (largest off: dn +0.000 %) |
 
@@ -323,7 +323,7 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_kick-ff-sch: comp.kick decision_plus next_slice_pos_mV 0.320675 next_slice_neg_mV 2.83209 at_next_edge_mV -0.00364513 other_slices_pos_mV 0.320675 other_slices_neg_mV 2.83209 other_slices_peak_mV 2.83209 before_edge_uV 0.0576933
 - tb_comparator_kick-ss-rcx: comp.kick vth_source_mV -0.3 vth_ideal_mV -0.3 shift_mV 0 updown_source_mV 0.05 updown_ideal_mV 0.05 ramp_mV 2.4
 - tb_comparator_kick-ss-rcx: comp.kick decision_minus next_slice_pos_mV 2.58846 next_slice_neg_mV 0.504423 at_next_edge_mV 0.127313 other_slices_pos_mV 2.58846 other_slices_neg_mV 0.504423 other_slices_peak_mV 2.58846 before_edge_uV -0.0194171
-- tb_comparator_kick-ss-rcx: comp.kick decision_plus next_slice_pos_mV 0.525939 next_slice_neg_mV 2.50751 at_next_edge_mV -0.166538 other_slices_pos_mV 0.525939 other_slices_neg_mV 2.50751 other_slices_peak_mV 2.50751 before_edge_uV 0.000467806
+- tb_comparator_kick-ss-rcx: comp.kick decision_plus next_slice_pos_mV 0.525939 next_slice_neg_mV 2.50751 at_next_edge_mV -0.166538 other_slices_pos_mV 0.525939 other_slices_neg_mV 2.50751 other_slices_peak_mV 2.50751 before_edge_uV 0.000467791
 - tb_comparator_kick-ss-sch: comp.kick vth_source_mV 0 vth_ideal_mV 0 shift_mV 0 updown_source_mV -0.15 updown_ideal_mV -0.15 ramp_mV 2.4
 - tb_comparator_kick-ss-sch: comp.kick decision_minus next_slice_pos_mV 2.71296 next_slice_neg_mV 0.382235 at_next_edge_mV -0.00473325 other_slices_pos_mV 2.71296 other_slices_neg_mV 0.382235 other_slices_peak_mV 2.71296 before_edge_uV -0.0638841
 - tb_comparator_kick-ss-sch: comp.kick decision_plus next_slice_pos_mV 0.382235 next_slice_neg_mV 2.71296 at_next_edge_mV 0.00473314 other_slices_pos_mV 0.382235 other_slices_neg_mV 2.71296 other_slices_peak_mV 2.71296 before_edge_uV 0.0638504
@@ -466,17 +466,17 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.vth_mV vcm 0.95 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
 - tb_comparator_tres-ff_n40C_1v89-sch: comp.tres_ns vcm 0.95 pos 0.22031 neg 0.220334
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.466875 neg 0.465237
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.466876 neg 0.465237
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.9 -0.0499646 (up -1.32349E-16, down -0.0999292: memory 0.0499646 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.437609 neg 0.431907
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.43761 neg 0.431906
 - tb_comparator_tres-ff_rcnom-rcx: comp.vth_mV vcm 0.95 -0.0499646 (up 1.91429E-16, down -0.0999292: memory 0.0499646 mV)
-- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.419346 neg 0.415352
+- tb_comparator_tres-ff_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.419346 neg 0.415351
 - tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.85 pos 0.653697 neg 0.65051
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.85 pos 0.653698 neg 0.65051
 - tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.9 pos 0.558462 neg 0.556821
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.9 pos 0.558463 neg 0.55682
 - tb_comparator_tres-fs-rcx: comp.vth_mV vcm 0.95 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.95 pos 0.509212 neg 0.509343
+- tb_comparator_tres-fs-rcx: comp.tres_ns vcm 0.95 pos 0.509213 neg 0.509342
 - tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.85 0.00021875 (up -0.3, down 0.300438: memory -0.300219 mV)
 - tb_comparator_tres-fs-sch: comp.tres_ns vcm 0.85 pos 0.369806 neg 0.369841
 - tb_comparator_tres-fs-sch: comp.vth_mV vcm 0.9 0.0002021 (up 0.1, down -0.0995958: memory 0.0997979 mV)
@@ -496,11 +496,11 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-fs_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.330742 neg 0.330778
 - tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.85 pos 0.521697 neg 0.518677
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.85 pos 0.521698 neg 0.518676
 - tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.9 pos 0.495209 neg 0.493969
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.9 pos 0.49521 neg 0.493968
 - tb_comparator_tres-sf-rcx: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
-- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.95 pos 0.482422 neg 0.479442
+- tb_comparator_tres-sf-rcx: comp.tres_ns vcm 0.95 pos 0.482423 neg 0.47944
 - tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.85 3.95866E-05 (up 1.91429E-16, down 7.91733E-05: memory -3.95866E-05 mV)
 - tb_comparator_tres-sf-sch: comp.tres_ns vcm 0.85 pos 0.297487 neg 0.297508
 - tb_comparator_tres-sf-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
@@ -543,17 +543,17 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-ss_n40C_1v71-sch: comp.tres_ns vcm 0.95 pos 0.393542 neg 0.393586
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.69819 neg 0.693457
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.85 pos 0.698191 neg 0.693456
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.620254 neg 0.617259
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.9 pos 0.620255 neg 0.617258
 - tb_comparator_tres-ss_rcnom-rcx: comp.vth_mV vcm 0.95 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.579751 neg 0.578922
+- tb_comparator_tres-ss_rcnom-rcx: comp.tres_ns vcm 0.95 pos 0.579752 neg 0.57892
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.85 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.562119 neg 0.559183
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.85 pos 0.56212 neg 0.559182
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.9 0.0500396 (up 0.1, down 7.91733E-05: memory 0.0499604 mV)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.512591 neg 0.511377
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.9 pos 0.512592 neg 0.511376
 - tb_comparator_tres-tt-rcx: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
-- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.487394 neg 0.48445
+- tb_comparator_tres-tt-rcx: comp.tres_ns vcm 0.95 pos 0.487395 neg 0.484449
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.85 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.85 pos 0.321662 neg 0.321684
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.9 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
@@ -561,14 +561,14 @@ Bench notes (INFO lines of the runs):
 - tb_comparator_tres-tt-sch: comp.vth_mV vcm 0.95 3.542E-05 (up 0.1, down -0.0999292: memory 0.0999646 mV)
 - tb_comparator_tres-tt-sch: comp.tres_ns vcm 0.95 pos 0.277793 neg 0.27783
 - tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.95 0 (after pos -0.00610352, after neg 0.00610352, hysteresis -12.207 uV)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.50271 (outp 95 % 0.50271, outn 5 % 0.44567; VDD/2: outp rise 0.43671, outn fall 0.39114)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 pos 0.50271 (outp 95 % 0.50271, outn 5 % 0.44567; VDD/2: outp rise 0.43672, outn fall 0.39115)
 - tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.95 neg 0.49961 (outn 95 % 0.49961, outp 5 % 0.44205; VDD/2: outn rise 0.43439, outp fall 0.38855)
 - tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.9 0.0305176 (after pos 0.0183105, after neg 0.0427246, hysteresis -24.4141 uV)
 - tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 pos 0.52869 (outp 95 % 0.52869, outn 5 % 0.47157; VDD/2: outp rise 0.46262, outn fall 0.4171)
 - tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.9 neg 0.52586 (outn 95 % 0.52586, outp 5 % 0.4684; VDD/2: outn rise 0.46063, outp fall 0.41483)
 - tb_comparator_tres_xc-tt-rcx: comp.vth_mV vcm 0.85 0.0610352 (after pos 0.0549316, after neg 0.0671387, hysteresis -12.207 uV)
 - tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 pos 0.57703 (outp 95 % 0.57703, outn 5 % 0.52016; VDD/2: outp rise 0.51098, outn fall 0.46559)
-- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 0.57477 (outn 95 % 0.57477, outp 5 % 0.51737; VDD/2: outn rise 0.50952, outp fall 0.46386)
+- tb_comparator_tres_xc-tt-rcx: comp.tres_ns vcm 0.85 neg 0.57477 (outn 95 % 0.57477, outp 5 % 0.51737; VDD/2: outn rise 0.50951, outp fall 0.46386)
 - tb_comparator_tres_xc-tt-sch: comp.vth_mV vcm 0.95 0 (after pos -0.00610352, after neg 0.00610352, hysteresis -12.207 uV)
 - tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 pos 0.28757 (outp 95 % 0.28757, outn 5 % 0.25125; VDD/2: outp rise 0.24867, outn fall 0.22411)
 - tb_comparator_tres_xc-tt-sch: comp.tres_ns vcm 0.95 neg 0.28757 (outn 95 % 0.28757, outp 5 % 0.25125; VDD/2: outn rise 0.24867, outp fall 0.22411)
